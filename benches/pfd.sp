@@ -14,7 +14,7 @@ xrb_z vdd_ref 0 refin_z ref_z clk2_z refbuf
 vfin_z fdivsrc_z 0 pulse(0 {vdd} 1006p 100p 100p 2.4n 5n)
 xfin_z fdivsrc_z fdivin_z 0 rppd w=4u l=0.6u
 xfb_z fdiv_z fdivin_z vdd 0 sg13g2_buf_2
-xpfd_z vdd_pfd 0 ref_z fdiv_z up_z upb_z dn_z dnb_z pfd
+xpfd_z vdd_pfd 0 ref_z fdiv_z vdd up_z upb_z dn_z dnb_z pfd
 xcp_z vdd 0 up_z upb_z dn_z dnb_z vp_z vi_z iref_z 0 vdd vdd vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 pumps
 iref_z 0 iref_z 20u
 vvp_z vp_z 0 {0.6 * vdd}
@@ -27,7 +27,7 @@ xrb_p vdd 0 refin_p ref_p clk2_p refbuf
 vfin_p fdivsrc_p 0 pulse(0 {vdd} 1106p 100p 100p 2.4n 5n)
 xfin_p fdivsrc_p fdivin_p 0 rppd w=4u l=0.6u
 xfb_p fdiv_p fdivin_p vdd 0 sg13g2_buf_2
-xpfd_p vdd 0 ref_p fdiv_p up_p upb_p dn_p dnb_p pfd
+xpfd_p vdd 0 ref_p fdiv_p vdd up_p upb_p dn_p dnb_p pfd
 xcp_p vdd 0 up_p upb_p dn_p dnb_p vp_p vi_p iref_p 0 vdd vdd vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 pumps
 iref_p 0 iref_p 20u
 vvp_p vp_p 0 {0.6 * vdd}
@@ -40,7 +40,7 @@ xrb_m vdd 0 refin_m ref_m clk2_m refbuf
 vfin_m fdivsrc_m 0 pulse(0 {vdd} 906p 100p 100p 2.4n 5n)
 xfin_m fdivsrc_m fdivin_m 0 rppd w=4u l=0.6u
 xfb_m fdiv_m fdivin_m vdd 0 sg13g2_buf_2
-xpfd_m vdd 0 ref_m fdiv_m up_m upb_m dn_m dnb_m pfd
+xpfd_m vdd 0 ref_m fdiv_m vdd up_m upb_m dn_m dnb_m pfd
 xcp_m vdd 0 up_m upb_m dn_m dnb_m vp_m vi_m iref_m 0 vdd vdd vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 pumps
 iref_m 0 iref_m 20u
 vvp_m vp_m 0 {0.6 * vdd}
@@ -53,7 +53,7 @@ xrb_ps vdd 0 refin_ps ref_ps clk2_ps refbuf
 vfin_ps fdivsrc_ps 0 pulse(0 {vdd} 1016p 100p 100p 2.4n 5n)
 xfin_ps fdivsrc_ps fdivin_ps 0 rppd w=4u l=0.6u
 xfb_ps fdiv_ps fdivin_ps vdd 0 sg13g2_buf_2
-xpfd_ps vdd 0 ref_ps fdiv_ps up_ps upb_ps dn_ps dnb_ps pfd
+xpfd_ps vdd 0 ref_ps fdiv_ps vdd up_ps upb_ps dn_ps dnb_ps pfd
 xcp_ps vdd 0 up_ps upb_ps dn_ps dnb_ps vp_ps vi_ps iref_ps 0 vdd vdd vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 pumps
 iref_ps 0 iref_ps 20u
 vvp_ps vp_ps 0 {0.6 * vdd}
@@ -66,7 +66,7 @@ xrb_ms vdd 0 refin_ms ref_ms clk2_ms refbuf
 vfin_ms fdivsrc_ms 0 pulse(0 {vdd} 996p 100p 100p 2.4n 5n)
 xfin_ms fdivsrc_ms fdivin_ms 0 rppd w=4u l=0.6u
 xfb_ms fdiv_ms fdivin_ms vdd 0 sg13g2_buf_2
-xpfd_ms vdd 0 ref_ms fdiv_ms up_ms upb_ms dn_ms dnb_ms pfd
+xpfd_ms vdd 0 ref_ms fdiv_ms vdd up_ms upb_ms dn_ms dnb_ms pfd
 xcp_ms vdd 0 up_ms upb_ms dn_ms dnb_ms vp_ms vi_ms iref_ms 0 vdd vdd vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 pumps
 iref_ms 0 iref_ms 20u
 vvp_ms vp_ms 0 {0.6 * vdd}

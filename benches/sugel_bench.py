@@ -1,24 +1,47 @@
 #!/usr/bin/env python3
-"""Sugel's command benches: `loop` (more to come on the same measurements)."""
+"""Sugel's command benches, one function a bench."""
 
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sugel import loop, measure, spice  # noqa: E402
+from sugel import loop as loop_run, measure, spice  # noqa: E402
+from sugel.point import BenchError, point_from_env  # noqa: E402
+
+
+def say(line):
+    print(line, flush=True)
+
+
+def loop():
+    point = point_from_env()
+    loop_run.run_point(point, log=say)
+
+
+BENCHES = {"loop": loop}
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return seconds / 60
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop",):
-        print("usage: sugel_bench.py loop", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: sugel_bench.py {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
+    name = argv[1]
     try:
-        point = loop.point_from_env()
-        loop.run_point(point, log=lambda line: print(line, flush=True))
-    except (loop.BenchError, measure.MeasureError, spice.SimulationError) as err:
-        print(f"loop bench failed: {err}", file=sys.stderr)
+        BENCHES[name]()
+    except (BenchError, measure.MeasureError, spice.SimulationError) as err:
+        print(f"{name} bench failed: {err}", file=sys.stderr)
         return 1
+    finally:
+        say(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -91,7 +91,7 @@ xmn5 OUTB z VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xmp5 OUTB z VDD VDD sg13_lv_pmos w=5.2u l=0.13u as=1.768p ad=1.768p ps=11.08u pd=11.08u $ 165 ua/um on, l 0.13
 .ends
 
-.subckt pfd VDD VSS REF FDIV UP UPB DN DNB
+.subckt pfd VDD VSS REF FDIV PFD_EN UP UPB DN DNB
 
 * input buffers
 xmnr1 refn REF VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 428 ua/um on, l 0.13
@@ -115,8 +115,12 @@ xmnb sa qdn VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 xmpa nand qup VDD VDD sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u $ 165 ua/um on, l 0.13
 xmpb nand qdn VDD VDD sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u $ 165 ua/um on, l 0.13
 xrd nand slow VSS rppd w=0.5u l=3u
-xmnd rst slow VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 428 ua/um on, l 0.13
+xmnd rst slow sd VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ twice the inverter's, two in series
+xmne sd PFD_EN VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ twice the inverter's, two in series
 xmpd rst slow VDD VDD sg13_lv_pmos w=3.9u l=0.13u as=1.326p ad=1.326p ps=8.48u pd=8.48u $ 165 ua/um on, l 0.13
+
+* hold both flops reset while PFD_EN is low
+xmpe rst PFD_EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static hold, speed not needed
 
 * drivers
 xdup VDD VSS qdup UP UPB pfd_driver_up

@@ -1,13 +1,12 @@
 """Whole-loop transistor run: ten reference cycles started in lock after a phase step."""
 
-import os
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from sugel import measure, pumps, spice, vco
+from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 200e6
@@ -40,48 +39,6 @@ xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=
 
 # first bank code tried per channel; the search moves from there
 CODE_GUESS = {31: 18, 32: 13}
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-@dataclass
-class Point:
-    corner: str
-    vdd: float
-    temp: float
-    ndiv: int
-    header: str
-    netlist: list
-    folder: Path
-
-
-def parse_ndiv(text):
-    if text is None or text.strip() == "":
-        raise BenchError("SIGNOFF_NDIV is not set; the loop bench needs 31 or 32")
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_NDIV is {text!r}, not a number") from None
-    if value not in (31.0, 32.0):
-        raise BenchError(f"SIGNOFF_NDIV is {text}; only 31 and 32 are channels")
-    return int(value)
-
-
-def point_from_env(env=os.environ):
-    missing = [k for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
-                           "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(k)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    ndiv = parse_ndiv(env.get("SIGNOFF_NDIV"))
-    header = Path(env["SIGNOFF_HEADER"])
-    netlist = Path(env["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"missing file {path}")
-    return Point(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
-                 ndiv, header.read_text(), [str(netlist)], Path(env["SIGNOFF_DIR"]))
 
 
 def code_bits(code):
@@ -140,7 +97,7 @@ def loop_deck(point, code, vi_preset, refin_edges, enable_time, tstop, wave_file
     controls = {f"B{4 - k}": bit for k, bit in enumerate(code_bits(code))}
     controls.update({f"PTRIM{4 - k}": bit for k, bit in enumerate(code_bits(TRIM))})
     controls.update({f"ITRIM{4 - k}": bit for k, bit in enumerate(code_bits(TRIM))})
-    controls.update(NSEL=int(point.ndiv == 32), VI_SEL1=0, VI_SEL0=0, CALP_UP=0, CALP_DN=0,
+    controls.update(NSEL=int(point.ndiv == 32), PFD_EN=1, VI_SEL1=0, VI_SEL0=0, CALP_UP=0, CALP_DN=0,
                     CALI_UP=0, EN=1)
     fvco = point.ndiv * FREF
     step = 1 / (fvco * STEPS_PER_CYCLE)
@@ -151,7 +108,7 @@ def loop_deck(point, code, vi_preset, refin_edges, enable_time, tstop, wave_file
     pll_file.write_text(pll_text(behavioural))
     includes.append(str(pll_file))
     ports = ("vdd 0 REFIN CKP CKN CLK2 FDIV B4 B3 B2 B1 B0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 "
-             "ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 NSEL PUMP_EN VI_SEL1 VI_SEL0 CALP_UP CALP_DN "
+             "ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 NSEL PFD_EN PUMP_EN VI_SEL1 VI_SEL0 CALP_UP CALP_DN "
              "CALI_UP EN")
     lines = [f"sugel loop, {point.corner}, ndiv {point.ndiv}", point.header]
     lines += [f".include {p}" for p in includes]

@@ -1,18 +1,18 @@
 import numpy as np
 import pytest
 
-from sugel import loop
+from sugel import loop, point
 
 
 @pytest.mark.parametrize("text, value", [("31", 31), ("32", 32), ("31.0", 31), ("32.0", 32)])
 def test_ndiv_accepts_both_channels(text, value):
-    assert loop.parse_ndiv(text) == value
+    assert point.parse_ndiv(text) == value
 
 
 @pytest.mark.parametrize("text", [None, "", "30", "33", "31.5", "sixty", "-32"])
 def test_ndiv_rejects_anything_else(text):
-    with pytest.raises(loop.BenchError):
-        loop.parse_ndiv(text)
+    with pytest.raises(point.BenchError):
+        point.parse_ndiv(text)
 
 
 def test_point_from_env_needs_every_variable(tmp_path):
@@ -23,16 +23,16 @@ def test_point_from_env_needs_every_variable(tmp_path):
     env = dict(SIGNOFF_CORNER="typical", SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27",
                SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_DIR=str(tmp_path), SIGNOFF_NDIV="32")
-    point = loop.point_from_env(env)
-    assert point.ndiv == 32 and point.vdd == 1.2 and point.netlist == [str(netlist)]
+    here = point.point_from_env(env)
+    assert here.ndiv == 32 and here.vdd == 1.2 and here.netlist == [str(netlist)]
     for key in env:
         broken = dict(env)
         del broken[key]
-        with pytest.raises(loop.BenchError):
-            loop.point_from_env(broken)
+        with pytest.raises(point.BenchError):
+            point.point_from_env(broken)
     missing = dict(env, SIGNOFF_NETLIST=str(tmp_path / "none.spice"))
-    with pytest.raises(loop.BenchError):
-        loop.point_from_env(missing)
+    with pytest.raises(point.BenchError):
+        point.point_from_env(missing)
 
 
 def pwl_pairs(text):
@@ -58,14 +58,14 @@ def test_reference_pulse_of_its_own_width():
 
 
 def test_overlapping_reference_edges_fail():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(point.BenchError):
         loop.reference_pwl([1e-9, 2e-9], 1.2)
 
 
 def test_code_bits_msb_first():
     assert loop.code_bits(13) == [0, 1, 1, 0, 1]
     assert loop.code_bits(16) == [1, 0, 0, 0, 0]
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(point.BenchError):
         loop.code_bits(32)
 
 

@@ -2,11 +2,11 @@
 
 .subckt sugel_pll VDD VSS REFIN CKP CKN CLK2 FDIV
 + B4 B3 B2 B1 B0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0
-+ NSEL PUMP_EN VI_SEL1 VI_SEL0 CALP_UP CALP_DN CALI_UP EN
++ NSEL PFD_EN PUMP_EN VI_SEL1 VI_SEL0 CALP_UP CALP_DN CALI_UP EN
 
 * reference and detector
 xref VDD VSS REFIN REF CLK2 refbuf
-xpfd VDD VSS REF FDIV UP UPB DN DNB pfd
+xpfd VDD VSS REF FDIV PFD_EN UP UPB DN DNB pfd
 cw_up UP VSS 4f
 cw_upb UPB VSS 4f
 cw_dn DN VSS 4f
