@@ -7,7 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sugel import loop as loop_run, measure, spice  # noqa: E402
+from sugel import blocks, divider as divider_run, loop as loop_run, measure  # noqa: E402
+from sugel import model as model_run, spice  # noqa: E402
+from sugel import settle as settle_run, tuning  # noqa: E402
 from sugel.point import BenchError, point_from_env  # noqa: E402
 
 
@@ -20,7 +22,33 @@ def loop():
     loop_run.run_point(point, log=say)
 
 
-BENCHES = {"loop": loop}
+def divider():
+    point = point_from_env(channel=False)
+    divider_run.run_point(point, log=say)
+
+
+def model():
+    point = point_from_env()
+    try:
+        blocks.run_point(point, log=say)
+    except model_run.ModelError as err:
+        raise BenchError(f"model: {err}") from None
+
+
+def vco():
+    point = point_from_env(channel=False)
+    tuning.run_point(point, log=say)
+
+
+def settle():
+    point = point_from_env()
+    try:
+        settle_run.run(point, log=say)
+    except model_run.ModelError as err:
+        raise BenchError(f"settle: {err}") from None
+
+
+BENCHES = {"loop": loop, "divider": divider, "model": model, "vco": vco, "settle": settle}
 
 
 def cpu_minutes():

@@ -6,12 +6,17 @@ xc_p VP VSS cap_cmim w=21u l=21u
 xc_i VI VSS cap_cmim w=57.7u l=57.7u
 
 * reference ladder
-xr_ladder0 VDD vi_hi VSS rppd w=4u l=13.89u
-xr_ladder1 vi_hi vref VSS rppd w=4u l=7.99u
-xr_ladder2 vref vi_mid VSS rppd w=4u l=5.04u
-xr_ladder3 vi_mid vi_lo VSS rppd w=4u l=13.3u
-xr_ladder4 vi_lo VSS VSS rppd w=4u l=14.48u
+xr_ref_top VDD vref VSS rppd w=4u l=21.6u $ thevenin 850 ohm
+xr_ref_bottom vref VSS VSS rppd w=4u l=32.52u $ thevenin 850 ohm
 xc_vref vref VSS cap_cmim w=52u l=52u
+
+* vi tap ladder
+* The taps have a ladder of their own, so that a calibration leg's current
+* through RP into vref leaves VI where it is.
+xr_tap3 VDD vi_hi VSS rppd w=4u l=13.06u $ thevenin 850 ohm at vi_mid
+xr_tap2 vi_hi vi_mid VSS rppd w=4u l=12.37u $ thevenin 850 ohm at vi_mid
+xr_tap1 vi_mid vi_lo VSS rppd w=4u l=12.43u $ thevenin 850 ohm at vi_mid
+xr_tap0 vi_lo VSS VSS rppd w=4u l=13.53u $ thevenin 850 ohm at vi_mid
 xc_vi_hi vi_hi VSS cap_cmim w=26u l=26u
 xc_vi_mid vi_mid VSS cap_cmim w=26u l=26u
 xc_vi_lo vi_lo VSS cap_cmim w=26u l=26u

@@ -26,5 +26,5 @@ x1 TP TN VSS B1 vco_bank_bit wc=5.89u ws=24.4u ng=4
 x0 TP TN VSS B0 vco_bank_bit wc=4.4u ws=13.6u ng=2
 
 * fixed tank capacitance
-xcf TP TN cap_cmim w=10.86u l=10.86u $ 177 ff
+xcf TP TN cap_cmim w=9.59u l=9.59u $ 138 ff
 .ends vco_bank

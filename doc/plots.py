@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet: lock transient of a loop run and tuning curves at typical."""
+"""Plots for the datasheet: lock transient of a loop run and tuning curves of a vco run."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sugel import loop, measure, spice, vco  # noqa: E402
+from sugel import loop, measure, spice  # noqa: E402
 
 OUT = ROOT / "doc"
 
@@ -39,34 +39,28 @@ def lock_transient(run, name):
     fig.savefig(OUT / "lock_transient.png", dpi=80)
 
 
-def tuning_curves(work):
-    header = spice.kit_header("typical")
-    cells = sorted((ROOT / "cells").glob("*.spice"))
-    netlist = Path(work) / "cells.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text("".join(p.read_text() + "\n" for p in cells))
-    includes = [str(netlist), str(ROOT / "top/vco.spice")]
-    vdd = 1.2
-    levels = np.linspace(loop.VI_LO_SHARE, loop.VI_HI_SHARE, 4) * vdd
+def tuning_curves(run, name):
+    figures = spice.parse_figures((run / "command.log").read_text())
+    levels = [figures[f"vi_{level}_v"] for level in ("lo", "mid", "hi")]
     fig, ax = plt.subplots(figsize=(6, 4))
-    for code in range(0, 32, 3):
-        freqs = [vco.tuning_point(header, includes, code, vi, loop.VREF_SHARE * vdd, vdd,
-                                  Path(work) / f"c{code}_{k}", loop.BLOCK_BIAS) / 1e9
-                 for k, vi in enumerate(levels)]
-        ax.plot(levels, freqs, "o-", label=f"code {code}")
+    colours = plt.cm.viridis(np.linspace(0, 1, 32))
+    for code in range(32):
+        freqs = [figures[f"code{code}_{level}_ghz"] for level in ("lo", "mid", "hi")]
+        ax.plot(levels, freqs, "o-", ms=2, lw=0.8, color=colours[code],
+                label=f"code {code}" if code % 8 == 0 or code == 31 else None)
     ax.axhline(6.2, color="grey", lw=0.5)
     ax.axhline(6.4, color="grey", lw=0.5)
     ax.set_xlabel("VI (V), VP at VREF")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("oscillator tuning at typical (schematic, every third code)", fontsize=9)
-    ax.legend(fontsize=6, ncol=2)
+    ax.set_title(f"{name}: oscillator tuning, every bank code (schematic)", fontsize=9)
+    ax.legend(fontsize=6)
     fig.tight_layout()
     fig.savefig(OUT / "tuning_curves.png", dpi=80)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        print("usage: plots.py LOOP_RUN_FOLDER WORK_FOLDER", file=sys.stderr)
+        print("usage: plots.py LOOP_RUN_FOLDER VCO_RUN_FOLDER", file=sys.stderr)
         sys.exit(2)
     lock_transient(Path(sys.argv[1]), Path(sys.argv[1]).name)
-    tuning_curves(sys.argv[2])
+    tuning_curves(Path(sys.argv[2]), f"vco bench, {Path(sys.argv[2]).name}")

@@ -1,11 +1,11 @@
-"""Whole-loop transistor run: ten reference cycles started in lock after a phase step."""
-
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from sugel import measure, pumps, spice, vco
+from sugel import measure, pumps, spice
 from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,18 +13,26 @@ FREF = 200e6
 TREF = 1 / FREF
 PHASE_STEP = 150e-12
 COUNTED = 10
-STEPS_PER_CYCLE = 51
 ALIGNED = 1
-LEAD_IN = 6e-9
+STEPS_PER_CYCLE = 51
+OPTIONS = "method=trap klu"
 REF_EDGE = 100e-12
 REF_IMPEDANCE = 100.0
+CONTROL_IMPEDANCE = 1e3
 LOAD = 100e-15
+CML_SWING = 0.45
 TRIM = 14
-FREQ_TOLERANCE = 200e-6
-LEAD_IN_RUNS = 2
 PARENTS = ["top/vco.spice", "top/divider.spice", "top/sugel_pll.spice"]
 BEHAVIOURAL = {"vco": "benches/behavioural/vco_behav.spice",
                "divider": "benches/behavioural/divider_behav.spice"}
+
+# lead-in: the run stops at LEAD_IN, the reference is placed on the divider's edges and the
+# run resumes; the frequency is taken from FREQ_FROM on, once the tank has its amplitude
+LEAD_IN = 4.5e-9
+FREQ_FROM = 1.5e-9
+GUARD = 0.3e-9
+ALIGN_TOLERANCE = 20e-12
+KICK = "ikick xpll.TP xpll.TN pulse(0 6m 10p 20p 20p 60p 1)"
 
 # ladder taps as shares of VDD
 VREF_SHARE = 0.6
@@ -39,12 +47,31 @@ xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=
 
 # first bank code tried per channel; the search moves from there
 CODE_GUESS = {31: 18, 32: 13}
+CODE_MOVES = 4
+VI_PROBE = 0.08
+PREDICTION_TOLERANCE = 50e-6
+PREDICTION_RUNS = 2
+
+PORTS = ("vdd 0 REFIN CKP CKN CLK2 FDIV B4 B3 B2 B1 B0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 "
+         "ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 NSEL PFD_EN PUMP_EN VI_SEL1 VI_SEL0 CALP_UP "
+         "CALP_DN CALI_UP EN")
+WAVES = ["ref", "fdiv", "vco", "vp", "vi", "idd"]
+PROBES = "v(xpll.REF) v(FDIV) vco v(xpll.VP) v(xpll.VI) idd"
+SAVED = "v(xpll.REF) v(FDIV) v(xpll.TP) v(xpll.TN) v(xpll.VP) v(xpll.VI) i(vdd)"
 
 
 def code_bits(code):
     if not 0 <= code <= 31:
         raise BenchError(f"code {code} outside 0..31")
     return [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
+
+
+def bus(name, code):
+    return {f"{name}{4 - k}": bit for k, bit in enumerate(code_bits(code))}
+
+
+def time_step(ndiv):
+    return 1 / (ndiv * FREF * STEPS_PER_CYCLE)
 
 
 def reference_pwl(edges, vdd, width=TREF / 2, edge=REF_EDGE):
@@ -63,19 +90,18 @@ def reference_pwl(edges, vdd, width=TREF / 2, edge=REF_EDGE):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def control_lines(controls, vdd, enable_time=None):
-    """Static controls through kit buffers, as the logic drives them."""
-    lines = [f"vbench_hi bench_hi 0 {vdd}", "vbench_lo bench_lo 0 0",
-             f"vbench_vdd bench_vdd 0 {vdd}"]
+def enable_pwl(time, vdd, edge=REF_EDGE):
+    if time is None:
+        return "0 0"
+    return f"0 0 {time - edge / 2:.6e} 0 {time + edge / 2:.6e} {vdd:.4g}"
+
+
+def control_lines(controls, vdd):
+    """Static controls from a source resistance that stands in for the logic's drivers."""
+    lines = [f"vcontrol_high control_high 0 {vdd}", "vcontrol_low control_low 0 0"]
     for name, level in controls.items():
-        lines.append(f"xdrv_{name.lower()} {name} {'bench_hi' if level else 'bench_lo'} "
-                     f"bench_vdd 0 sg13g2_buf_1")
-    if enable_time is None:
-        lines.append("xdrv_pump_en PUMP_EN bench_lo bench_vdd 0 sg13g2_buf_1")
-    else:
-        lines.append(f"vpump_en pump_en_src 0 pwl(0 0 {enable_time:.6e} 0 "
-                     f"{enable_time + REF_EDGE:.6e} {vdd})")
-        lines.append("xdrv_pump_en PUMP_EN pump_en_src bench_vdd 0 sg13g2_buf_1")
+        source = "control_high" if level else "control_low"
+        lines.append(f"rcontrol_{name.lower()} {source} {name} {CONTROL_IMPEDANCE:g}")
     return lines
 
 
@@ -91,46 +117,43 @@ def pll_text(behavioural=None):
     return text
 
 
-def loop_deck(point, code, vi_preset, refin_edges, enable_time, tstop, wave_file,
-              behavioural=None):
+def tank_deck(point, code, vi, wave_file):
+    """Oscillator with both buffers, the filter and the bias, stepped as the loop run is."""
     vdd = point.vdd
-    controls = {f"B{4 - k}": bit for k, bit in enumerate(code_bits(code))}
-    controls.update({f"PTRIM{4 - k}": bit for k, bit in enumerate(code_bits(TRIM))})
-    controls.update({f"ITRIM{4 - k}": bit for k, bit in enumerate(code_bits(TRIM))})
-    controls.update(NSEL=int(point.ndiv == 32), PFD_EN=1, VI_SEL1=0, VI_SEL0=0, CALP_UP=0, CALP_DN=0,
-                    CALI_UP=0, EN=1)
-    fvco = point.ndiv * FREF
-    step = 1 / (fvco * STEPS_PER_CYCLE)
-    includes = [*point.netlist, str(spice.STDCELLS)]
-    includes += [str(ROOT / p) for p in PARENTS if not p.endswith("sugel_pll.spice")]
-    includes += [str(ROOT / BEHAVIOURAL[b]) for b in (behavioural or {})]
-    pll_file = point.folder / "sugel_pll_bench.spice"
-    pll_file.write_text(pll_text(behavioural))
-    includes.append(str(pll_file))
-    ports = ("vdd 0 REFIN CKP CKN CLK2 FDIV B4 B3 B2 B1 B0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 "
-             "ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 NSEL PFD_EN PUMP_EN VI_SEL1 VI_SEL0 CALP_UP CALP_DN "
-             "CALI_UP EN")
-    lines = [f"sugel loop, {point.corner}, ndiv {point.ndiv}", point.header]
-    lines += [f".include {p}" for p in includes]
+    step = time_step(point.ndiv)
+    controls = bus("B", code)
+    controls.update(VI_SEL1=0, VI_SEL0=0, PUMP_EN=1)
+    lines = [f"sugel loop tank, {point.corner}, code {code}, vi {vi:.4f}", point.header]
+    lines += [f".include {p}" for p in [*point.netlist, str(ROOT / "top/vco.spice")]]
     lines += [
-        ".option method=trap",
+        f".option {OPTIONS}",
+        ".save v(tp) v(tn)",
         f"vdd vdd 0 {vdd}",
-        f"vrefin refin_src 0 pwl({reference_pwl(refin_edges, vdd)})",
-        f"rrefin refin_src REFIN {REF_IMPEDANCE}",
-        *control_lines(controls, vdd, enable_time),
-        f"xpll {ports} sugel_pll",
-        f"cload_p CKP 0 {LOAD}",
-        f"cload_n CKN 0 {LOAD}",
-        "xclk2_load clk2_logic CLK2 bench_vdd 0 sg13g2_inv_1",
-        "xfdiv_load fdiv_logic FDIV bench_vdd 0 sg13g2_inv_1",
-        "ikick xpll.TP xpll.TN pulse(0 200u 10p 20p 20p 60p 1)",
-        f".ic v(xpll.VI)={vi_preset:.4f}",
-        f".tran {step / 4:.3e} {tstop:.6e} 0 {step:.3e}",
+        *control_lines(controls, vdd),
+        BLOCK_BIAS,
+        "xlpf vdd 0 vp vi VI_SEL1 VI_SEL0 PUMP_EN lpf",
+        "xvco vdd 0 tp tn vi vp B4 B3 B2 B1 B0 iref_vco vco",
+        "cw_tp tp 0 8f",
+        "cw_tn tn 0 8f",
+        "cw_iref_cml iref_cml 0 30f",
+        "xobuf vdd 0 tp tn ckp ckn iref_cml cml_buf",
+        f"cload_p ckp 0 {LOAD}",
+        f"cload_n ckn 0 {LOAD}",
+        "xdbuf vdd 0 tp tn dckp dckn iref_cml div_buf",
+        "* the first divider cell loads the tank through div_buf as much as the whole",
+        "* divider does; held at divide by 2, with the next cell's clock input as its load",
+        f"vmi_low mi_low 0 {vdd - CML_SWING:.4f}",
+        "xc1 vdd 0 dckp dckn o1p o1n mi_low vdd mo1p mo1n control_high iref_cml div23_cml "
+        "scale=1",
+        "cw_o1p o1p 0 13f",
+        "cw_o1n o1n 0 13f",
+        KICK.replace("xpll.TP xpll.TN", "tp tn"),
+        f".ic v(vi)={vi:.4f}",
+        f".tran {step / 4:.4e} {LEAD_IN:.6e} 0 {step:.4e}",
         ".control",
         "run",
-        "let vco = v(xpll.TP) - v(xpll.TN)",
-        "let idd = -i(vdd)",
-        f"wrdata {wave_file} v(xpll.REF) v(FDIV) vco v(xpll.VP) v(xpll.VI) idd",
+        "let vco = v(tp) - v(tn)",
+        f"wrdata {wave_file} vco",
         ".endc",
         ".end",
         "",
@@ -138,33 +161,26 @@ def loop_deck(point, code, vi_preset, refin_edges, enable_time, tstop, wave_file
     return "\n".join(lines)
 
 
-WAVES = ["ref", "fdiv", "vco", "vp", "vi", "idd"]
-
-
-def run_waves(point, name, **deck_args):
-    wave_file = f"{name}.txt"
-    deck = loop_deck(point, wave_file=wave_file, **deck_args)
-    spice.run(deck, point.folder, name)
-    return measure.read_wrdata(point.folder / wave_file, WAVES)
-
-
-def edges(waves, name, vdd):
-    return measure.crossings(waves["time"], waves[name], vdd / 2, rising=True)
+def tank_frequency(point, code, vi, folder):
+    name = f"tank_{code}_{vi:.4f}".replace(".", "p")
+    deck = tank_deck(point, code, vi, f"{name}.txt")
+    spice.run(deck, Path(folder) / name, name)
+    waves = measure.read_wrdata(Path(folder) / name / f"{name}.txt", ["vco"])
+    return frequency(waves, FREQ_FROM, LEAD_IN)
 
 
 def choose_code(point, folder):
-    """Bank code whose tuning range holds the channel best, and the VI that lands on it."""
+    """Bank code whose tuning range holds the channel best, the VI that lands on it, and
+    the frequency that the tank run predicts there."""
     target = point.ndiv * FREF
     vdd = point.vdd
-    vi_mid, vp_rest = VI_MID_SHARE * vdd, VREF_SHARE * vdd
-    includes = [*point.netlist, str(ROOT / "top/vco.spice")]
+    vi_mid = VI_MID_SHARE * vdd
     cache = {}
 
     def freq(code, vi):
         key = (code, round(vi, 4))
         if key not in cache:
-            cache[key] = vco.tuning_point(point.header, includes, code, vi, vp_rest, vdd,
-                                          folder / f"tune_{code}_{len(cache)}", BLOCK_BIAS)
+            cache[key] = tank_frequency(point, code, key[1], folder)
         return cache[key]
 
     code = CODE_GUESS[point.ndiv]
@@ -173,113 +189,265 @@ def choose_code(point, folder):
     step = abs(freq(neighbour, vi_mid) - f_here) / abs(neighbour - code)
     if step <= 0:
         raise BenchError("bank step is zero")
-    for _ in range(4):
+    for _ in range(CODE_MOVES):
         move = int(round((f_here - target) / step))
         if move == 0:
             break
         code = min(31, max(0, code + move))
         f_here = freq(code, vi_mid)
-    vi_probe = vi_mid + 0.08
-    slope = (freq(code, vi_probe) - f_here) / (vi_probe - vi_mid)
+
+    vi_probe = vi_mid + VI_PROBE
+    slope = (freq(code, vi_probe) - f_here) / VI_PROBE
     if slope <= 0:
         raise BenchError(f"VCO frequency does not rise with VI at code {code}")
-    vi = vi_mid + (target - f_here) / slope
-    lo, hi = VI_LO_SHARE * vdd, VI_HI_SHARE * vdd
-    if not lo <= vi <= hi:
-        raise BenchError(f"channel {target / 1e9:.3f} GHz needs VI {vi:.3f} V at code {code}, "
-                         f"outside {lo:.3f}..{hi:.3f} V")
-    return code, vi, slope, f_here, step
+    vi, f_vi = vi_mid, f_here
+    for _ in range(PREDICTION_RUNS):
+        vi = round(vi + (target - f_vi) / slope, 4)
+        lo, hi = VI_LO_SHARE * vdd, VI_HI_SHARE * vdd
+        if not lo <= vi <= hi:
+            raise BenchError(f"channel {target / 1e9:.3f} GHz needs VI {vi:.3f} V at code "
+                             f"{code}, outside {lo:.3f}..{hi:.3f} V")
+        f_vi = freq(code, vi)
+        if abs(f_vi / target - 1) <= PREDICTION_TOLERANCE:
+            break
+    return code, vi, f_vi, slope, f_here, step
 
 
 def frequency(waves, start, stop):
     vco_edges = measure.crossings(waves["time"], waves["vco"], 0.0, rising=True)
     inside = vco_edges[(vco_edges >= start) & (vco_edges <= stop)]
-    if inside.size < 20:
+    if inside.size < 10:
         raise BenchError(f"oscillator: only {inside.size} cycles between {start:.3g} "
                          f"and {stop:.3g} s")
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def run_point(point, behavioural=None, log=print):
+def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop, behavioural=None):
+    vdd = point.vdd
+    controls = bus("B", code)
+    controls.update(bus("PTRIM", ptrim))
+    controls.update(bus("ITRIM", itrim))
+    controls.update(NSEL=int(point.ndiv == 32), PUMP_EN=1, VI_SEL1=0, VI_SEL0=0, CALP_UP=0,
+                    CALP_DN=0, CALI_UP=0, EN=1)
+    step = time_step(point.ndiv)
+    includes = [*point.netlist, str(spice.STDCELLS)]
+    includes += [str(ROOT / p) for p in PARENTS if not p.endswith("sugel_pll.spice")]
+    includes += [str(ROOT / BEHAVIOURAL[b]) for b in (behavioural or {})]
+    pll_file = point.folder / "sugel_pll_bench.spice"
+    pll_file.write_text(pll_text(behavioural))
+    includes.append(str(pll_file))
+    lines = [f"sugel loop, {point.corner}, ndiv {point.ndiv}", point.header]
+    lines += [f".include {p}" for p in includes]
+    lines += [
+        f".option {OPTIONS}",
+        f".save {SAVED}",
+        f"vdd vdd 0 {vdd}",
+        f"vrefin refin_src 0 pwl({reference_pwl(refin_edges, vdd)})",
+        f"rrefin refin_src REFIN {REF_IMPEDANCE}",
+        *control_lines(controls, vdd),
+        f"vpfd_en pfd_en_src 0 pwl({enable_pwl(None, vdd)})",
+        f"rpfd_en pfd_en_src PFD_EN {CONTROL_IMPEDANCE:g}",
+        f"xpll {PORTS} sugel_pll",
+        f"cload_p CKP 0 {LOAD}",
+        f"cload_n CKN 0 {LOAD}",
+        "xclk2_load clk2_logic CLK2 control_high 0 sg13g2_inv_1",
+        "xfdiv_load fdiv_logic FDIV control_high 0 sg13g2_inv_1",
+        KICK,
+        f".ic v(xpll.VI)={vi_preset:.4f}",
+        f".tran {step / 4:.3e} {tstop:.6e} 0 {step:.3e}",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+class Session:
+    """One ngspice process in pipe mode, so that a run can stop, be altered and resume."""
+
+    FAILURE = re.compile(r"\berror\b|simulation interrupted|simulation\(s\) aborted|"
+                         r"timestep too small|singular matrix|no such vector|failed", re.I)
+    HARMLESS = re.compile(r"(gmin|source) stepping failed|^warning: singular matrix", re.I)
+    PAUSED = ("run simulation interrupted", "simulation interrupted")
+
+    def __init__(self, deck_text, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spice.write_spiceinit(self.folder)
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(deck_text)
+        self.log_file = self.folder / f"{name}.log"
+        self.lines = []
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            env=dict(os.environ, PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2",
+                     OMP_NUM_THREADS="1"))
+
+    def send(self, *commands, stopping=False):
+        """Run commands and return their output; a stop breakpoint may interrupt the run."""
+        self.count += 1
+        marker = f"sugel_session_mark_{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise spice.SimulationError(f"ngspice ended early on {self.deck}") from None
+        output = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            self.lines += output
+            self.close()
+            raise spice.SimulationError(f"ngspice ended early on {self.deck}: "
+                                        + " ".join(output[-3:]).strip())
+        self.lines += output
+        paused = stopping and any("condition met: stop" in line for line in output)
+        bad = [line.strip() for line in output if self.FAILURE.search(line)
+               and not self.HARMLESS.search(line)
+               and not (paused and line.strip() in self.PAUSED)]
+        if stopping and not paused:
+            bad.append("the run did not reach its stop")
+        if bad:
+            self.close()
+            raise spice.SimulationError(f"ngspice failed on {self.deck}: " + "; ".join(bad[:5]))
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.lines += self.process.stdout.readlines()
+            self.process.wait()
+        self.log_file.write_text("".join(self.lines))
+        return self.process.returncode
+
+
+def edges(waves, name, vdd):
+    return measure.crossings(waves["time"], waves[name], vdd / 2, rising=True)
+
+
+def read_waves(path, stop):
+    waves = measure.read_wrdata(path, WAVES)
+    if abs(waves["time"][-1] - stop) > 1e-15 + 1e-9 * stop:
+        raise BenchError(f"{path}: record ends at {waves['time'][-1]:.6g} s, not {stop:.6g} s")
+    return waves
+
+
+def schedule(fdiv_last, period, ref_delay, nominal):
+    """Reference edges and the PFD_EN time that put the loop in phase and then step it.
+
+    fdiv_last is the last divider edge of the lead-in and period the divider's period. The
+    lead-in's reference pulses that start before LEAD_IN are kept. PFD_EN rises at least
+    GUARD after the lead-in and up to half a period before the aligned edges, which meet
+    the next divider edges; the counted edges come PHASE_STEP early. Returns the REFIN
+    edges, the enable time and the first counted divider edge.
+    """
+    kept = [e for e in nominal if e - REF_EDGE / 2 < LEAD_IN]
+    start = LEAD_IN + GUARD
+    if kept:
+        start = max(start, kept[-1] + TREF / 2 + REF_EDGE / 2 + GUARD)
+    j = 1
+    while fdiv_last + j * period < start + GUARD + REF_EDGE:
+        j += 1
+    first = fdiv_last + j * period
+    enable = max(start, first - TREF / 2)
+    anchor = first + ALIGNED * TREF
+    aligned = [first + k * TREF for k in range(ALIGNED)]
+    counted = [anchor - PHASE_STEP + k * TREF for k in range(COUNTED)]
+    refin = kept + [e - ref_delay for e in aligned + counted]
+    return refin, enable, anchor
+
+
+def end_time(anchor):
+    """Last counted cycle plus the quarter period that its VI step averages over."""
+    return anchor - PHASE_STEP + (COUNTED - 1) * TREF + 0.75 * TREF + REF_EDGE
+
+
+def run_point(point, trims=(TRIM, TRIM), log=print):
     folder = point.folder
     folder.mkdir(parents=True, exist_ok=True)
-    target = point.ndiv * FREF
     vdd = point.vdd
+    ptrim, itrim = trims
 
-    if behavioural and "vco" in behavioural:
-        code, vi, slope = CODE_GUESS[point.ndiv], VI_MID_SHARE * vdd, behavioural["vco"]["ki"]
-    else:
-        code, vi, slope, f_mid, step = choose_code(point, folder / "blocks")
-        log(f"bank_code = {code}")
-        log(f"vco_block_f_mid_ghz = {f_mid / 1e9:.5f}")
-        log(f"vco_block_step_mhz = {step / 1e6:.3f}")
-        log(f"vco_block_ki_mhz_per_v = {slope / 1e6:.3f}")
+    code, vi, f_block, slope, f_mid, step = choose_code(point, folder / "blocks")
+    log(f"bank_code = {code}")
+    log(f"vco_block_f_mid_ghz = {f_mid / 1e9:.5f}")
+    log(f"vco_block_step_mhz = {step / 1e6:.3f}")
+    log(f"vco_block_ki_mhz_per_v = {slope / 1e6:.3f}")
     log(f"vi_preset_v = {vi:.4f}")
+    log(f"vco_block_f_ghz = {f_block / 1e9:.6f}")
 
-    currents = pumps.pump_currents(point.header, [*point.netlist], TRIM, TRIM, VREF_SHARE * vdd,
-                                   vi, vdd, folder / "blocks" / "pumps")
+    currents = pumps.pump_currents(point.header, [*point.netlist], ptrim, itrim,
+                                   VREF_SHARE * vdd, vi, vdd, folder / "blocks" / "pumps")
     for key in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
         log(f"{key}_ua = {currents[key] * 1e6:.3f}")
 
-    # lead-in with the pumps off: free-running frequency and divider phase. The operating
-    # point, and with it the divider's starting state, depends on VI, so after a VI
-    # correction the pumps-off lead-in runs again and the loop run keeps that VI.
-    tstop = LEAD_IN + TREF
-    nominal = [1e-9 + k * TREF for k in range(int(tstop / TREF) + 1)]
-    for attempt in range(LEAD_IN_RUNS):
-        waves = run_waves(point, f"lead_in_{attempt}", code=code, vi_preset=vi,
-                          refin_edges=nominal, enable_time=None, tstop=tstop,
-                          behavioural=behavioural)
-        f_free = frequency(waves, LEAD_IN / 2, tstop)
-        error = f_free / target - 1
-        log(f"lead_in_{attempt}_freq_error_ppm = {error * 1e6:.1f}")
-        if abs(error) <= FREQ_TOLERANCE or attempt == LEAD_IN_RUNS - 1:
-            break
-        vi += (target - f_free) / slope
-    log(f"vi_start_v = {vi:.4f}")
-    fdiv_edges = edges(waves, "fdiv", vdd)
-    ref_edges = edges(waves, "ref", vdd)
-    if fdiv_edges.size < 2:
-        raise BenchError(f"divider gave {fdiv_edges.size} edges in the {tstop:.3g} s lead-in")
-    refs_late = ref_edges[ref_edges > nominal[1]]
-    if refs_late.size == 0:
-        raise BenchError("no REF edge after the reference buffer")
-    ref_delay = refs_late[0] - max(n for n in nominal if n < refs_late[0])
-    log(f"ref_buffer_delay_ps = {ref_delay * 1e12:.2f}")
-    last = fdiv_edges[-1]
-    period = point.ndiv / f_free
+    # the deck's stop time covers the latest anchor; the run ends at its own stop
+    nominal = [1e-9 + k * TREF for k in range(int(LEAD_IN / TREF) + 2)]
+    latest = LEAD_IN + 3 * GUARD + REF_EDGE + TREF / 2 + (ALIGNED + 1) * TREF
+    deck = loop_deck(point, code, ptrim, itrim, vi, nominal, end_time(latest) + TREF)
+    session = Session(deck, folder, "loop")
+    try:
+        session.send(f"stop when time = {LEAD_IN:.6e}", "run", stopping=True)
+        session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
+                     f"wrdata lead_in.txt {PROBES}")
+        lead = read_waves(folder / "lead_in.txt", LEAD_IN)
 
-    # reference train: in phase up to the step, then PHASE_STEP ahead of the divider
-    j = 1
-    while last + j * period <= LEAD_IN + (ALIGNED + 0.5) * TREF:
-        j += 1
-    anchor = last + j * period
-    before = [anchor - k * TREF for k in range(int((anchor - 1e-9) / TREF), 0, -1)]
-    after = [anchor - PHASE_STEP + k * TREF for k in range(COUNTED)]
-    # One extra, narrow reference pulse between two lead-in edges leaves the tristate PFD
-    # idle whatever state the operating point gave it, as it is in a locked loop.
-    extra = anchor - (ALIGNED + 2) * TREF + 0.64 * TREF
-    pfd_edges = sorted(before + [(extra, 0.2 * TREF)] + after,
-                       key=lambda e: e[0] if isinstance(e, tuple) else e)
-    refin = [(e[0] - ref_delay, e[1]) if isinstance(e, tuple) else e - ref_delay
-             for e in pfd_edges]
-    enable = anchor - (ALIGNED + 0.5) * TREF
-    tstop = after[-1] + 0.75 * TREF + 0.1e-9
-    waves = run_waves(point, "loop", code=code, vi_preset=vi, refin_edges=refin,
-                      enable_time=enable, tstop=tstop, behavioural=behavioural)
+        f_run = frequency(lead, FREQ_FROM, LEAD_IN)
+        log(f"lead_in_freq_ghz = {f_run / 1e9:.6f}")
+        log(f"freq_agree_ppm = {(f_run / f_block - 1) * 1e6:.1f}")
+        fdiv_edges = edges(lead, "fdiv", vdd)
+        ref_edges = edges(lead, "ref", vdd)
+        if fdiv_edges.size == 0:
+            raise BenchError(f"divider gave no edge in the {LEAD_IN:.3g} s lead-in")
+        if ref_edges.size == 0:
+            raise BenchError("no REF edge in the lead-in")
+        ref_delay = ref_edges[0] - nominal[0]
+        log(f"ref_buffer_delay_ps = {ref_delay * 1e12:.2f}")
+        refin, enable, anchor = schedule(fdiv_edges[-1], point.ndiv / f_run, ref_delay, nominal)
+        tstop = end_time(anchor)
 
+        session.send("delete all",
+                     f"alter @vrefin[pwl] = [ {reference_pwl(refin, vdd)} ]",
+                     f"alter @vpfd_en[pwl] = [ {enable_pwl(enable, vdd)} ]",
+                     f"stop when time = {tstop:.6e}", "resume", stopping=True)
+        session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
+                     f"wrdata loop.txt {PROBES}", "rusage all")
+    finally:
+        session.close()
+    waves = read_waves(folder / "loop.txt", tstop)
+    return judge(point, waves, enable, anchor, log)
+
+
+def judge(point, waves, enable, anchor, log):
+    vdd = point.vdd
     time = waves["time"]
     ref_edges = edges(waves, "ref", vdd)
     fdiv_edges = edges(waves, "fdiv", vdd)
     vco_edges = measure.crossings(time, waves["vco"], 0.0, rising=True)
     counted = ref_edges[ref_edges > anchor - PHASE_STEP - TREF / 4]
     aligned = ref_edges[(ref_edges > enable) & (ref_edges < anchor - PHASE_STEP - TREF / 4)]
+    if aligned.size != ALIGNED:
+        raise BenchError(f"{aligned.size} reference edges between PFD_EN and the step, "
+                         f"{ALIGNED} expected")
     cycles = measure.loop_cycles(counted, fdiv_edges, vco_edges, time, waves["vp"],
                                  waves["vi"], point.ndiv, TREF, COUNTED)
     for k, ref in enumerate(aligned, 1):
         inside = fdiv_edges[np.abs(fdiv_edges - ref) < TREF / 2]
-        if inside.size == 1:
-            log(f"aligned{k}_phase_error_ps = {(inside[0] - ref) * 1e12:.2f}")
+        if inside.size != 1:
+            raise BenchError(f"aligned cycle {k} holds {inside.size} divider edges")
+        error = inside[0] - ref
+        log(f"aligned{k}_phase_error_ps = {error * 1e12:.2f}")
+        if abs(error) > ALIGN_TOLERANCE:
+            raise BenchError(f"aligned cycle {k} is {error * 1e12:.1f} ps off; the lead-in "
+                             f"did not place the reference on the divider")
     for k, c in enumerate(cycles, 1):
         log(f"cycle{k}_fdiv_edges = {c.fdiv_edges}")
         log(f"cycle{k}_vco_cycles = {c.vco_cycles}")

@@ -125,3 +125,243 @@ def loop_cycles(ref_edges, fdiv_edges, vco_edges, time, vp, vi, ndiv, period, co
         cycles.append(Cycle(ref, 1, between, float(error), float(vp_ends[1] - vp_ends[0]),
                             vi_step, good))
     return cycles
+
+
+def division_counts(fdiv_edges, vco_edges, start, lead, periods):
+    """Oscillator cycles in each divider period after start.
+
+    The divider edges after start open the periods. The first lead periods are skipped, and
+    up to periods of the rest are counted, fewer when the divider stops. A cycle belongs to
+    the period in which its rising edge falls.
+    """
+    fdiv_edges = np.asarray(fdiv_edges, float)
+    vco_edges = np.asarray(vco_edges, float)
+    for name, values in (("divider", fdiv_edges), ("oscillator", vco_edges)):
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"division_counts: {name} edges are not a list of times")
+        if np.any(np.diff(values) <= 0):
+            raise MeasureError(f"division_counts: {name} edges are not in order")
+    if lead < 0 or periods < 1:
+        raise MeasureError("division_counts: lead must be 0 or more and periods 1 or more")
+    opened = fdiv_edges[fdiv_edges > start][lead:lead + periods + 1]
+    if opened.size and (vco_edges.size == 0 or vco_edges[0] > opened[0]
+                        or vco_edges[-1] < opened[-1]):
+        raise MeasureError("division_counts: oscillator edges do not cover the divider periods")
+    return [int(np.count_nonzero((vco_edges > a) & (vco_edges <= b)))
+            for a, b in zip(opened[:-1], opened[1:])]
+
+
+def bad_periods(counts, ndiv, periods):
+    """Periods that did not hold exactly ndiv cycles, a missing period counting as bad."""
+    if len(counts) > periods:
+        raise MeasureError(f"bad_periods: {len(counts)} counts for {periods} periods")
+    return sum(count != ndiv for count in counts) + periods - len(counts)
+
+
+def oscillation(time, value, start, stop):
+    """Frequency, amplitude and settling of a zero-mean oscillation over [start, stop].
+
+    freq counts rising zero crossings, drift is the second half's frequency against the
+    first half's less one, and steps is the period over the longest simulator step.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("oscillation: window outside the record")
+    inside = (time >= start) & (time <= stop)
+    edges = crossings(time[inside], value[inside], 0.0)
+    if edges.size < 4:
+        raise MeasureError(f"oscillation: {edges.size} rising crossings in the window")
+    middle = edges.size // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (edges.size - 1 - middle) / (edges[-1] - edges[middle])
+    freq = (edges.size - 1) / (edges[-1] - edges[0])
+    span = (time >= edges[0]) & (time <= edges[-1])
+    longest = float(np.max(np.diff(time[span])))
+    amplitude = (float(np.max(value[inside])) - float(np.min(value[inside]))) / 2
+    return {"freq": float(freq), "amplitude": amplitude, "drift": float(second / first - 1),
+            "steps": 1 / (freq * longest)}
+
+
+def resonance(freq, reactance):
+    """Frequency at which a parallel tank's reactance falls through zero, from a cubic
+    through the four points about the one crossing."""
+    freq = np.asarray(freq, float)
+    reactance = np.asarray(reactance, float)
+    if freq.shape != reactance.shape or freq.size < 4 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("resonance: frequencies must rise, with a reactance for each")
+    if not np.all(np.isfinite(reactance)):
+        raise MeasureError("resonance: reactance is not finite")
+    falls = np.nonzero((reactance[:-1] > 0) & (reactance[1:] <= 0))[0]
+    if falls.size != 1:
+        raise MeasureError(f"resonance: {falls.size} falling zero crossings, one expected")
+    k = min(max(falls[0] - 1, 0), freq.size - 4)
+    scale = freq[falls[0]]
+    fit = np.polyfit(freq[k:k + 4] / scale, reactance[k:k + 4], 3)
+    low, high = freq[falls[0]] / scale, freq[falls[0] + 1] / scale
+    for _ in range(60):
+        middle = (low + high) / 2
+        if np.polyval(fit, middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return float((low + high) / 2 * scale)
+
+
+def compliance(volts, current, centre, rising=True, share=0.9):
+    """Output voltage at which a pump's current falls to share of its value at centre,
+    searching upwards from centre when rising, downwards otherwise; the end of the
+    sweep if it never does."""
+    volts = np.asarray(volts, float)
+    current = np.asarray(current, float)
+    if volts.shape != current.shape or volts.size < 3 or np.any(np.diff(volts) <= 0):
+        raise MeasureError("compliance: voltages must rise, with a current for each")
+    if not volts[0] - 1e-6 <= centre <= volts[-1] + 1e-6:
+        raise MeasureError("compliance: centre outside the sweep")
+    centre = min(max(centre, volts[0]), volts[-1])
+    level = share * float(np.interp(centre, volts, current))
+    if not level > 0:
+        raise MeasureError("compliance: no current at the centre")
+    if not rising:
+        volts, current, centre = -volts[::-1], current[::-1], -centre
+    beyond = np.nonzero((volts > centre) & (current < level))[0]
+    if beyond.size == 0:
+        edge = volts[-1]
+    else:
+        k = beyond[0]
+        edge = volts[k - 1] + (current[k - 1] - level) / (current[k - 1] - current[k]) * (
+            volts[k] - volts[k - 1])
+    return float(edge if rising else -edge)
+
+
+def chain_delay(time, stages):
+    """Delay from the first stage to the last rising edge of the last stage, traced back one
+    stage at a time to the latest crossing, either way, of the stage before.
+
+    stages is a list of (wave, level), input first. Each step must be shorter than half the
+    period of its input, which the trace checks against the input's crossings.
+    """
+    time = np.asarray(time, float)
+    if len(stages) < 2:
+        raise MeasureError("chain_delay: two or more stages needed")
+    last_wave, last_level = stages[-1]
+    finals = crossings(time, last_wave, last_level, rising=True)
+    if finals.size == 0:
+        raise MeasureError("chain_delay: the last stage never rises")
+    moment = finals[-1]
+    steps = []
+    for wave, level in reversed(stages[:-1]):
+        edges = np.sort(np.concatenate((crossings(time, wave, level, rising=True),
+                                        crossings(time, wave, level, rising=False))))
+        before = np.nonzero(edges <= moment)[0]
+        if before.size < 2:
+            raise MeasureError("chain_delay: an input stage has too few crossings")
+        k = before[-1]
+        step = moment - edges[k]
+        if step >= edges[k] - edges[k - 1]:
+            raise MeasureError("chain_delay: a stage is slower than half its input period")
+        steps.append(float(step))
+        moment = edges[k]
+    return float(sum(steps)), steps[::-1]
+
+
+def ordered_times(values, name):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} edges are not a list of times")
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name} edges are not in order")
+    return values
+
+
+def phase_errors(ref_edges, fdiv_edges, period):
+    """Divider edge less reference edge for every reference edge, pairing each with the
+    divider edge within half a period of it; nan where there is not exactly one."""
+    ref_edges = ordered_times(ref_edges, "reference")
+    fdiv_edges = ordered_times(fdiv_edges, "divider")
+    if not period > 0:
+        raise MeasureError("phase_errors: the period must be positive")
+    errors = np.full(ref_edges.size, np.nan)
+    for k, ref in enumerate(ref_edges):
+        near = fdiv_edges[(fdiv_edges >= ref - period / 2) & (fdiv_edges < ref + period / 2)]
+        if near.size == 1:
+            errors[k] = near[0] - ref
+    return errors
+
+
+def hold_deviation(times, errors, start, stop):
+    """Largest deviation of the phase errors from their mean, and the mean, over the
+    reference edges in [start, stop]. Every cycle there must have its divider edge."""
+    times = ordered_times(times, "reference")
+    errors = np.asarray(errors, float)
+    if errors.shape != times.shape:
+        raise MeasureError("hold_deviation: one error is needed for each reference edge")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError("hold_deviation: window outside the record")
+    inside = (times >= start) & (times <= stop)
+    chosen = errors[inside]
+    if chosen.size < 2:
+        raise MeasureError(f"hold_deviation: {chosen.size} reference edges in the window")
+    if not np.all(np.isfinite(chosen)):
+        raise MeasureError("hold_deviation: a cycle in the window has no single divider edge")
+    mean = float(np.mean(chosen))
+    return float(np.max(np.abs(chosen - mean))), mean
+
+
+def rise_time(time, value, low, high):
+    """10 to 90 % time of the last rising edge from low to high."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if not high > low:
+        raise MeasureError("rise_time: high must lie above low")
+    tops = crossings(time, value, low + 0.9 * (high - low), rising=True)
+    if tops.size == 0:
+        raise MeasureError("rise_time: no rising edge reaches 90 %")
+    bottoms = crossings(time, value, low + 0.1 * (high - low), rising=True)
+    bottoms = bottoms[bottoms <= tops[-1]]
+    if bottoms.size == 0:
+        raise MeasureError("rise_time: the last rising edge has no 10 % crossing")
+    return float(tops[-1] - bottoms[-1])
+
+
+def window_max(time, value, start, stop):
+    """Largest value over [start, stop]."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("window_max: window outside the record")
+    inside = (time >= start) & (time <= stop)
+    ends = np.interp([start, stop], time, value)
+    return float(max(np.max(value[inside], initial=-np.inf), *ends))
+
+
+def pulse_widths(time, up, dn, level, spans):
+    """Width of the one UP and the one DN pulse in each span, as (up, dn) pairs."""
+    widths = []
+    for start, stop in spans:
+        pair = []
+        for name, wave in (("UP", up), ("DN", dn)):
+            rises = crossings(time, wave, level, rising=True)
+            falls = crossings(time, wave, level, rising=False)
+            rises = rises[(rises >= start) & (rises < stop)]
+            falls = falls[(falls >= start) & (falls < stop)]
+            if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+                raise MeasureError(f"pulse_widths: {rises.size} rising and {falls.size} falling "
+                                   f"{name} edges in {start:.4g}..{stop:.4g} s, one pulse expected")
+            pair.append(float(falls[0] - rises[0]))
+        widths.append(tuple(pair))
+    return widths
+
+
+def window_charges(time, current, spans, idle=0.0):
+    """Charge of current over each span, less idle current over the span's length."""
+    return [(window_mean(time, current, start, stop) - idle) * (stop - start)
+            for start, stop in spans]
+
+
+def charge_error_pct(charge, up_width, dn_width, up_current, dn_current):
+    """Charge against the static currents times the pulse widths, in percent of the latter."""
+    expected = up_current * up_width - dn_current * dn_width
+    if not np.isfinite(charge) or not np.isfinite(expected) or expected == 0:
+        raise MeasureError("charge_error_pct: no static charge to compare with")
+    return 100 * (charge - expected) / abs(expected)

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from sugel import spice
+from sugel import measure, spice
 from sugel.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -171,3 +171,150 @@ def tuning_figures(header, includes, code, vi, vp, vdd, folder, bias_lines=None,
 def tuning_point(header, includes, code, vi, vp, vdd, folder, bias_lines=None):
     """Oscillation frequency in Hz at one bank code, VI and VP."""
     return tuning_figures(header, includes, code, vi, vp, vdd, folder, bias_lines)["freq"]
+
+
+# sweeps: one bank code, several VI and VP levels in one run
+
+STEPS_PER_CYCLE = 200
+FREQ_CEILING = 7.6e9
+KICK = "6m"
+SWEEP_START_NS = 1.5
+SWEEP_SETTLE_NS = 0.8
+SWEEP_MEASURE_NS = 0.75
+EDGE_NS = 0.02
+MAX_FREQ_DRIFT = 150e-6
+
+# bias from the bias cell, the pumps' reference into a diode as in the pumps
+SWEEP_BIAS = """\
+xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
+xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+"""
+
+
+def max_step(freq_ceiling=FREQ_CEILING):
+    return 1 / (STEPS_PER_CYCLE * freq_ceiling)
+
+
+def sweep_times(count):
+    """Change times and measurement windows (ns) of count levels."""
+    hold = SWEEP_SETTLE_NS + SWEEP_MEASURE_NS
+    changes = [SWEEP_START_NS + SWEEP_MEASURE_NS + k * hold for k in range(count - 1)]
+    windows = [(SWEEP_START_NS, SWEEP_START_NS + SWEEP_MEASURE_NS)]
+    windows += [(t + SWEEP_SETTLE_NS, t + hold) for t in changes]
+    return changes, windows
+
+
+def pwl(values, changes, edge_ns=EDGE_NS):
+    points = [f"0 {values[0]:.6g}"]
+    for value, before, t in zip(values[1:], values, changes):
+        points.append(f"{t - edge_ns:.4f}n {before:.6g} {t:.4f}n {value:.6g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def sweep_deck(header, includes, code, levels, vdd, wave_file, bias_lines=SWEEP_BIAS,
+               temp=None, freq_ceiling=FREQ_CEILING, filter_like=False):
+    """With filter_like, VI and VP see the loop filter's impedances, which only a single
+    level can settle through."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"bank code {code} outside 0..31")
+    if not levels or (filter_like and len(levels) != 1):
+        raise ValueError("one level or more, exactly one with filter_like")
+    paths, has_div_buf = _include_list(includes)
+    if not has_div_buf:
+        raise ValueError("the sweep needs div_buf as the tank's divider load")
+    changes, windows = sweep_times(len(levels))
+    stop = windows[-1][1] + 0.05
+    step = max_step(freq_ceiling)
+    vi_levels = [vi for vi, _ in levels]
+    vp_levels = [vp for _, vp in levels]
+
+    lines = [f"* oscillator sweep, code {code}, {len(levels)} levels", header]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [f".include {path}" for path in paths]
+    lines += [
+        ".option method=trap klu",
+        "",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* bank code",
+    ]
+    lines += [f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in (4, 3, 2, 1, 0)]
+    if filter_like:
+        control = [
+            f"vvi vi_src 0 {vi_levels[0]}",
+            "xri vi_src vi 0 rppd w=10u l=1u",
+            "xci vi 0 cap_cmim w=57.7u l=57.7u",
+            f"vvp vp_src 0 {vp_levels[0]}",
+            "xrp vp_src vp 0 rppd w=1u l=38.7u",
+            "xcp vp 0 cap_cmim w=21u l=21u",
+        ]
+    else:
+        control = [
+            f"vvi vi_src 0 {pwl(vi_levels, changes)}",
+            "xri vi_src vi 0 rppd w=10u l=1u $ 30 ohm, settles in 0.3 ns",
+            "xci vi 0 cap_cmim w=26u l=26u",
+            f"vvp vp_src 0 {pwl(vp_levels, changes)}",
+            "xrp vp_src vp 0 rppd w=10u l=1u $ 30 ohm, settles in 0.3 ns",
+            "xcp vp 0 cap_cmim w=26u l=26u",
+        ]
+    lines += ["", "* control levels", *control, "",
+        bias_lines,
+        "* oscillator and its loads",
+        "xvco vdd 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
+        "cw_tp tp 0 8f",
+        "cw_tn tn 0 8f",
+        "xobuf vdd 0 tp tn ckp ckn iref_cml cml_buf",
+        "xlp ckp 0 cap_cmim w=8.165u l=8.165u",
+        "xln ckn 0 cap_cmim w=8.165u l=8.165u",
+        "xdbuf vdd 0 tp tn dckp dckn iref_cml div_buf",
+        "xldp dckp 0 cap_cmim w=3.65u l=3.65u",
+        "xldn dckn 0 cap_cmim w=3.65u l=3.65u",
+        "cw_iref_cml iref_cml 0 30f",
+        "",
+        "* A kick of 6 mA for 60 ps starts the tank near its amplitude, so the first level",
+        "* settles in 1.5 ns.",
+        f"ikick tp tn pulse(0 {KICK} 10p 20p 20p 60p 1)",
+        "",
+        ".control",
+        f"tran {step * 1e12 / 2:.4f}p {stop:.4f}n 0 {step * 1e12:.4f}p",
+        "let vd = v(tp) - v(tn)",
+        f"wrdata {wave_file} vd v(vi) v(vp)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), windows
+
+
+def check_level(figures, folder, level):
+    if figures["amplitude"] < MIN_AMPLITUDE:
+        raise SimulationError(f"{folder}: tank does not oscillate at level {level}")
+    if figures["steps"] < STEPS_PER_CYCLE:
+        raise SimulationError(f"{folder}: {figures['steps']:.0f} steps a cycle at level {level}")
+    if abs(figures["drift"]) > MAX_FREQ_DRIFT:
+        raise SimulationError(f"{folder}: frequency still moving at level {level} "
+                              f"({figures['drift'] * 1e6:+.0f} ppm)")
+    return figures
+
+
+def sweep(header, includes, code, levels, vdd, folder, bias_lines=SWEEP_BIAS, temp=None,
+          freq_ceiling=FREQ_CEILING, filter_like=False):
+    """Oscillator figures at one bank code for each (vi, vp) level, in one run.
+
+    Each entry holds freq (Hz), amplitude (V, differential peak), drift (relative frequency
+    change across its window), steps (simulator steps a cycle), vi and vp (V, as simulated).
+    """
+    folder = Path(folder)
+    deck, windows = sweep_deck(header, includes, code, levels, vdd, "sweep.txt", bias_lines,
+                               temp, freq_ceiling, filter_like)
+    spice.run(deck, folder, "sweep")
+    waves = measure.read_wrdata(folder / "sweep.txt", ["vd", "vi", "vp"])
+    results = []
+    for k, (start, stop) in enumerate(windows):
+        figures = check_level(measure.oscillation(waves["time"], waves["vd"], start * 1e-9,
+                                                  stop * 1e-9), folder, k)
+        figures["vi"] = measure.window_mean(waves["time"], waves["vi"], start * 1e-9, stop * 1e-9)
+        figures["vp"] = measure.window_mean(waves["time"], waves["vp"], start * 1e-9, stop * 1e-9)
+        results.append(figures)
+    return results

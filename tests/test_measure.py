@@ -126,3 +126,201 @@ def test_read_wrdata_garbled_fails(tmp_path, text):
 def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+def chirp(start_freq, end_freq, stop=4e-9, points=20001, amplitude=0.7):
+    t = np.linspace(0, stop, points)
+    freq = start_freq + (end_freq - start_freq) * t / stop
+    phase = 2 * np.pi * np.cumsum(freq) * (t[1] - t[0])
+    return t, amplitude * np.sin(phase + 0.4)
+
+
+def test_oscillation_known_tone():
+    from sugel.measure import oscillation
+    t, v = chirp(6.3e9, 6.3e9)
+    got = oscillation(t, v, 0.5e-9, 3.5e-9)
+    assert got["freq"] == pytest.approx(6.3e9, rel=2e-4)
+    assert got["amplitude"] == pytest.approx(0.7, rel=1e-3)
+    assert abs(got["drift"]) < 2e-4
+    assert got["steps"] == pytest.approx(1 / (6.3e9 * 2e-13), rel=1e-6)
+
+
+@pytest.mark.parametrize("start, end", [(6.2e9, 6.4e9), (6.4e9, 6.2e9)])
+def test_oscillation_drift_sign(start, end):
+    from sugel.measure import oscillation
+    t, v = chirp(start, end)
+    got = oscillation(t, v, 0.0, 4e-9)
+    assert np.sign(got["drift"]) == np.sign(end - start)
+    assert abs(got["drift"]) == pytest.approx(abs(end - start) / 6.3e9 / 2, rel=0.2)
+
+
+def test_oscillation_refuses_a_short_or_outside_window():
+    from sugel.measure import oscillation
+    t, v = chirp(6.3e9, 6.3e9)
+    with pytest.raises(MeasureError):
+        oscillation(t, v, 1e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        oscillation(t, v, 1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        oscillation(t, np.zeros_like(t), 0.5e-9, 3.5e-9)
+
+
+from sugel.measure import bad_periods, division_counts  # noqa: E402
+
+
+def divider_edges(ndiv=31, periods=6, fvco=7e9, swallow=None):
+    """Oscillator edges and divider edges every ndiv cycles, one period optionally one longer."""
+    vco = np.arange(0, (periods + 2) * (ndiv + 1)) / fvco + 3e-12
+    cycles = [ndiv] * periods
+    if swallow is not None:
+        cycles[swallow] += 1
+    marks = np.concatenate(([5], 5 + np.cumsum(cycles)))
+    return vco[marks] + 20e-12, vco
+
+
+def test_division_counts_known_periods():
+    fdiv, vco = divider_edges(ndiv=31)
+    counts = division_counts(fdiv, vco, 0.0, 1, 4)
+    assert counts == [31, 31, 31, 31]
+    assert bad_periods(counts, 31, 4) == 0
+    # the same edges read against the other channel, or by half, are all wrong
+    assert bad_periods(counts, 32, 4) == 4
+    half = division_counts(fdiv[::2], vco, 0.0, 0, 2)
+    assert half == [62, 62] and bad_periods(half, 31, 2) == 2
+
+
+def test_division_counts_sees_one_late_swallow():
+    fdiv, vco = divider_edges(ndiv=32, swallow=3)
+    counts = division_counts(fdiv, vco, 0.0, 1, 4)
+    assert counts == [32, 32, 33, 32]
+    assert bad_periods(counts, 32, 4) == 1
+    # the swallow inside the skipped lead period is not judged
+    fdiv, vco = divider_edges(ndiv=32, swallow=0)
+    assert bad_periods(division_counts(fdiv, vco, 0.0, 1, 4), 32, 4) == 0
+
+
+def test_stalled_divider_counts_every_missing_period():
+    fdiv, vco = divider_edges(ndiv=31)
+    counts = division_counts(fdiv[:3], vco, 0.0, 1, 4)
+    assert counts == [31]
+    assert bad_periods(counts, 31, 4) == 3
+    assert bad_periods(division_counts(fdiv, vco, fdiv[-1], 1, 4), 31, 4) == 4
+
+
+def test_division_counts_rejects_garbled_edges():
+    fdiv, vco = divider_edges()
+    with pytest.raises(MeasureError):
+        division_counts(fdiv[::-1], vco, 0.0, 1, 4)
+    with pytest.raises(MeasureError):
+        division_counts(fdiv, np.append(vco, np.nan), 0.0, 1, 4)
+    with pytest.raises(MeasureError):
+        division_counts(fdiv, vco[: vco.size // 2], 0.0, 1, 4)
+    with pytest.raises(MeasureError):
+        bad_periods([31] * 5, 31, 4)
+
+
+def reference_and_divider(count=8, error=30e-12, period=5e-9):
+    ref = 1e-9 + period * np.arange(count)
+    return ref, ref + error
+
+
+def test_phase_errors_sign_follows_the_later_edge():
+    from sugel.measure import phase_errors
+    ref, fdiv = reference_and_divider()
+    assert np.allclose(phase_errors(ref, fdiv, 5e-9), 30e-12, rtol=0, atol=1e-16)
+    assert np.allclose(phase_errors(fdiv, ref, 5e-9), -30e-12, rtol=0, atol=1e-16)
+
+
+def test_phase_errors_pair_within_half_a_period():
+    from sugel.measure import phase_errors
+    ref, fdiv = reference_and_divider(error=-2.4e-9)
+    assert np.allclose(phase_errors(ref, fdiv, 5e-9), -2.4e-9, rtol=0, atol=1e-16)
+    ref, fdiv = reference_and_divider(error=2.6e-9)
+    errors = phase_errors(ref, fdiv, 5e-9)
+    assert np.isnan(errors[0])
+    assert np.allclose(errors[1:], -2.4e-9, rtol=0, atol=1e-16)
+
+
+def test_phase_errors_missing_or_extra_edge_is_nan():
+    from sugel.measure import phase_errors
+    ref, fdiv = reference_and_divider()
+    errors = phase_errors(ref, np.delete(fdiv, 3), 5e-9)
+    assert np.isnan(errors[3]) and np.all(np.isfinite(np.delete(errors, 3)))
+    errors = phase_errors(ref, np.sort(np.append(fdiv, fdiv[5] + 1e-9)), 5e-9)
+    assert np.isnan(errors[5]) and np.all(np.isfinite(np.delete(errors, 5)))
+
+
+@pytest.mark.parametrize("ref, fdiv, period", [
+    ([1e-9, 6e-9, 5e-9], [1e-9, 6e-9], 5e-9),
+    ([1e-9, np.nan], [1e-9, 6e-9], 5e-9),
+    ([1e-9, 6e-9], [[1e-9, 6e-9]], 5e-9),
+    ([1e-9, 6e-9], [1e-9, 6e-9], 0.0),
+])
+def test_phase_errors_garbled_input_fails(ref, fdiv, period):
+    from sugel.measure import phase_errors
+    with pytest.raises(MeasureError):
+        phase_errors(ref, fdiv, period)
+
+
+def test_hold_deviation_known_ripple():
+    from sugel.measure import hold_deviation
+    times = 5e-9 * np.arange(40)
+    errors = 3e-12 + 2e-12 * (-1.0) ** np.arange(40)
+    deviation, mean = hold_deviation(times, errors, times[10], times[-1])
+    assert deviation == pytest.approx(2e-12, rel=1e-9)
+    assert mean == pytest.approx(3e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_deviation_takes_the_worst_side_in_either_order(order):
+    from sugel.measure import hold_deviation
+    times = 5e-9 * np.arange(10)
+    errors = np.array([0, 0, 4, 0, 0, 0, -6, 0, 0, 0], float)[::order] * 1e-12
+    deviation, mean = hold_deviation(times, errors, times[0], times[-1])
+    assert mean == pytest.approx(-0.2e-12, rel=1e-9)
+    assert deviation == pytest.approx(5.8e-12, rel=1e-9)
+
+
+def test_hold_deviation_counts_the_window_only():
+    from sugel.measure import hold_deviation
+    times = 5e-9 * np.arange(20)
+    errors = np.where(np.arange(20) < 10, 1e-9, 1e-12)
+    errors[15] = 2e-12
+    deviation, mean = hold_deviation(times, errors, times[10], times[-1])
+    assert mean == pytest.approx(1.1e-12, rel=1e-9)
+    assert deviation == pytest.approx(0.9e-12, rel=1e-9)
+
+
+def test_hold_deviation_fails_without_a_clean_window():
+    from sugel.measure import hold_deviation
+    times = 5e-9 * np.arange(10)
+    errors = np.zeros(10)
+    broken = errors.copy()
+    broken[7] = np.nan
+    with pytest.raises(MeasureError):
+        hold_deviation(times, broken, times[2], times[-1])
+    with pytest.raises(MeasureError):
+        hold_deviation(times, errors, times[2], times[-1] + 1e-9)
+    with pytest.raises(MeasureError):
+        hold_deviation(times, errors, times[3], times[3] + 1e-9)
+    with pytest.raises(MeasureError):
+        hold_deviation(times, errors[:-1], times[2], times[-1])
+
+
+def test_rise_time_of_the_last_edge():
+    from sugel.measure import rise_time
+    t = np.linspace(0, 10e-9, 100001)
+    first = np.clip((t - 1e-9) / 200e-12, 0, 1) * (t < 4e-9)
+    second = np.clip((t - 6e-9) / 50e-12, 0, 1)
+    v = 1.2 * (first + second)
+    assert rise_time(t, v, 0.0, 1.2) == pytest.approx(40e-12, abs=0.2e-12)
+    assert rise_time(t[t < 5e-9], v[t < 5e-9], 0.0, 1.2) == pytest.approx(160e-12, abs=0.2e-12)
+
+
+def test_rise_time_fails_without_an_edge():
+    from sugel.measure import rise_time
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        rise_time(t, np.zeros_like(t), 0.0, 1.2)
+    with pytest.raises(MeasureError):
+        rise_time(t, t * 1e9, 1.2, 0.0)

@@ -1,0 +1,953 @@
+"""Block runs that give the model its parameters at one corner."""
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from sugel import measure, model, pumps, spice
+from sugel.point import BenchError
+from sugel.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+VCO_PARENT = ROOT / "top" / "vco.spice"
+DIVIDER_PARENT = ROOT / "top" / "divider.spice"
+PARALLEL = 2
+
+# ladder taps as shares of VDD, for bench holds only; the model reads the taps from lpf
+VI_MID_SHARE = 0.505
+
+# oscillator levels
+STEPS_PER_CYCLE = 200
+FREQ_CEILING = 7.2e9
+START_NS = 2.0
+SETTLE_VP_NS = 0.35
+SETTLE_VI_NS = 1.2
+SETTLE_FAR_NS = 2.0
+MEASURE_NS = 0.8
+EDGE_NS = 0.02
+MIN_AMPLITUDE = 0.1
+MAX_DRIFT = 100e-6
+
+OSCILLATOR_BIAS = """\
+xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
+xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cw_iref_cml iref_cml 0 30f
+"""
+
+
+@dataclass(frozen=True)
+class Level:
+    code: int
+    vi: float
+    vp: float
+
+
+def with_temperature(header, temp):
+    """The corner's header at another temperature."""
+    if temp is None:
+        return header
+    text, count = re.subn(r"^\s*\.temp\s+\S+.*$", f".temp {temp:g}", header, flags=re.M | re.I)
+    if count == 0:
+        text = header + f"\n.temp {temp:g}\n"
+    return text
+
+
+def level_times(levels):
+    """Change times and measurement windows (ns) of levels. A VI step changes the tank's
+    amplitude, and the frequency follows it for about 1 ns, so VI steps settle longer
+    than VP steps."""
+    changes, windows = [], [(START_NS, START_NS + MEASURE_NS)]
+    for before, level in zip(levels, levels[1:]):
+        if level.code != before.code:
+            raise BenchError("a bank code change needs a run of its own")
+        jump = abs(level.vi - before.vi)
+        settle = SETTLE_VP_NS if jump == 0 else SETTLE_VI_NS if jump <= 0.2 else SETTLE_FAR_NS
+        changes.append(windows[-1][1])
+        windows.append((changes[-1] + settle, changes[-1] + settle + MEASURE_NS))
+    return changes, windows
+
+
+def pwl(values, changes, edge_ns=EDGE_NS):
+    points = [f"0 {values[0]:.6g}"]
+    for value, before, t in zip(values[1:], values, changes):
+        if value != before:
+            points.append(f"{t - edge_ns:.4f}n {before:.6g} {t:.4f}n {value:.6g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def oscillator_deck(header, netlist, levels, vdd, wave_file, freq_ceiling=FREQ_CEILING):
+    for level in levels:
+        if not 0 <= level.code <= 31:
+            raise BenchError(f"bank code {level.code} outside 0..31")
+    changes, windows = level_times(levels)
+    stop = windows[-1][1] + 0.01
+    step = 1e12 / (STEPS_PER_CYCLE * freq_ceiling)
+    lines = [f"* oscillator at {len(levels)} levels", header]
+    lines += [f".include {path}" for path in [*netlist, VCO_PARENT]]
+    lines += [".option method=trap klu", "", f"vdd vdd 0 {vdd}", "", "* bank code"]
+    for bit in (4, 3, 2, 1, 0):
+        values = [vdd * (level.code >> bit & 1) for level in levels]
+        lines.append(f"vb{bit} b{bit}_src 0 {pwl(values, changes)}")
+        lines.append(f"rb{bit} b{bit}_src b{bit} 1k")
+    lines += [
+        "",
+        "* control levels",
+        f"vvi vi_src 0 {pwl([level.vi for level in levels], changes)}",
+        "xri vi_src vi 0 rppd w=10u l=1u $ 30 ohm, settles in 0.3 ns",
+        "xci vi 0 cap_cmim w=26u l=26u",
+        f"vvp vp_src 0 {pwl([level.vp for level in levels], changes)}",
+        "xrp vp_src vp 0 rppd w=10u l=1u $ 30 ohm, settles in 0.3 ns",
+        "xcp vp 0 cap_cmim w=26u l=26u",
+        "",
+        OSCILLATOR_BIAS,
+        "* oscillator and its loads",
+        "xvco vdd 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
+        "cw_tp tp 0 8f",
+        "cw_tn tn 0 8f",
+        "xobuf vdd 0 tp tn ckp ckn iref_cml cml_buf",
+        "xlp ckp 0 cap_cmim w=8.165u l=8.165u",
+        "xln ckn 0 cap_cmim w=8.165u l=8.165u",
+        "xdbuf vdd 0 tp tn dckp dckn iref_cml div_buf",
+        "xldp dckp 0 cap_cmim w=3.65u l=3.65u",
+        "xldn dckn 0 cap_cmim w=3.65u l=3.65u",
+        "",
+        "* A 6 mA kick of 60 ps starts the tank near its amplitude.",
+        "ikick tp tn pulse(0 6m 10p 20p 20p 60p 1)",
+        "",
+        ".control",
+        f"tran {step / 2:.4f}p {stop:.4f}n 0 {step:.4f}p",
+        "let vd = v(tp) - v(tn)",
+        f"wrdata {wave_file} vd v(vi) v(vp)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), windows
+
+
+def oscillator_levels(header, netlist, levels, vdd, folder):
+    """Frequency (Hz), amplitude, drift and the simulated VI and VP of every level, in one run."""
+    folder = Path(folder)
+    deck, windows = oscillator_deck(header, netlist, levels, vdd, "levels.txt")
+    spice.run(deck, folder, "levels")
+    waves = measure.read_wrdata(folder / "levels.txt", ["vd", "vi", "vp"])
+    results = []
+    for level, (start, stop) in zip(levels, windows):
+        figures = measure.oscillation(waves["time"], waves["vd"], start * 1e-9, stop * 1e-9)
+        where = f"{folder.name}: code {level.code}, vi {level.vi:.3f}, vp {level.vp:.3f}"
+        if figures["amplitude"] < MIN_AMPLITUDE:
+            raise SimulationError(f"{where}: the tank does not oscillate")
+        if figures["steps"] < STEPS_PER_CYCLE:
+            raise SimulationError(f"{where}: {figures['steps']:.0f} steps a cycle")
+        if abs(figures["drift"]) > MAX_DRIFT:
+            raise SimulationError(f"{where}: frequency still moving "
+                                  f"({figures['drift'] * 1e6:+.0f} ppm)")
+        figures["vi"] = measure.window_mean(waves["time"], waves["vi"], start * 1e-9, stop * 1e-9)
+        figures["vp"] = measure.window_mean(waves["time"], waves["vp"], start * 1e-9, stop * 1e-9)
+        results.append(figures)
+    return results
+
+
+def run_parallel(jobs):
+    """Run independent block runs, PARALLEL ngspice processes at a time."""
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
+def logic_sources(names, levels, vdd):
+    """Static logic inputs from bench sources through 1 kOhm."""
+    lines = []
+    for name in names:
+        lines.append(f"v{name} {name}_src 0 {levels.get(name, 0) * vdd:g}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    return lines
+
+
+SWEEP_STEP = 0.25
+
+
+def knot_sources(knots, logic, analog, vdd):
+    """B sources that follow knots, a list of (s, values), linearly in the DC sweep of
+    vstate, so every sweep point starts from a near solution. Logic inputs (0 or 1) go
+    through 1 kOhm, analog ones (volts) drive their node directly."""
+    lines = ["vstate state 0 0"]
+    for name in (*logic, *analog):
+        scale = vdd if name in logic else 1.0
+        points = ", ".join(f"{at:g}, {values.get(name, 0) * scale:.9g}" for at, values in knots)
+        if name in logic:
+            lines += [f"b{name} {name}_src 0 v = pwl(v(state), {points})",
+                      f"r{name} {name}_src {name} 1k"]
+        else:
+            lines.append(f"b{name} {name} 0 v = pwl(v(state), {points})")
+    return lines
+
+
+def knot_rows(sweep, positions):
+    """Rows of a sweep at the given positions of vstate."""
+    rows = []
+    for at in positions:
+        k = int(np.argmin(np.abs(sweep - at)))
+        if abs(sweep[k] - at) > SWEEP_STEP / 4:
+            raise SimulationError(f"sweep has no point at {at}")
+        rows.append(k)
+    return rows
+
+
+def trim_levels(prefix, code):
+    return {f"{prefix}{b}": code >> b & 1 for b in range(5)}
+
+
+PUMP_PORTS = ("up upb dn dnb {vp} {vi} iref_cp ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 "
+              "itrim2 itrim1 itrim0 pump_en calp_up calp_dn cali_up")
+PUMP_INPUTS = ("up", "upb", "dn", "dnb", "pump_en", "calp_up", "calp_dn", "cali_up",
+               *[f"ptrim{b}" for b in range(5)], *[f"itrim{b}" for b in range(5)])
+
+
+# filter, pumps and varactor around VP and VI
+
+HOLD_OHMS = 10e6
+VP_AC_HZ = 1e8
+VI_AC_HZ = 10e6
+IDLE = dict(upb=1, dnb=1, pump_en=1, **trim_levels("ptrim", 14), **trim_levels("itrim", 14))
+FILTER_STATES = {
+    "mid": dict(IDLE, vi_sel1=1),
+    "lo": dict(IDLE, vi_sel0=1),
+    "hi": dict(IDLE, vi_sel1=1, vi_sel0=1),
+    "calp_up": dict(IDLE, vi_sel1=1, calp_up=1),
+    "calp_dn": dict(IDLE, vi_sel1=1, calp_dn=1),
+    "cali_up": dict(IDLE, vi_sel1=1, cali_up=1),
+    "released": dict(IDLE),
+}
+
+
+@dataclass
+class Filter:
+    vref: float
+    vi_lo: float
+    vi_mid: float
+    vi_hi: float
+    vp_up: float
+    vp_dn: float
+    calp_up: float
+    calp_dn: float
+    cali_up: float
+    vi_leak: float
+    vi_shift: float
+    rp: float
+    r_vref: float
+    cp: float
+    ci: float
+
+
+FILTER_WAVES = ["vp", "vi", "ip", "ii", "hold", "vref"]
+
+
+def filter_deck(header, netlist, vdd, wave_file):
+    inputs = PUMP_INPUTS + ("vi_sel1", "vi_sel0")
+    states = list(FILTER_STATES.values())
+    lines = ["* pumps, filter and varactor at their operating points", header]
+    lines += [f".include {path}" for path in netlist]
+    lines += [
+        f"vdd vdd 0 {vdd}",
+        pumps.DEFAULT_BIAS,
+        "xpumps vdd 0 " + PUMP_PORTS.format(vp="vp_pump", vi="vi_pump") + " pumps",
+        "vmeas_p vp_pump vp 0",
+        "vmeas_i vi_pump vi 0",
+        "xlpf vdd 0 vp vi vi_sel1 vi_sel0 pump_en lpf",
+        "cw_vp vp 0 10f",
+        "cw_vi vi 0 10f",
+        "",
+        "* varactor, its gates at the tank's common mode through the coil",
+        "xcoil tp tn vdd coil_pi",
+        "xvar tp tn vi vp 0 varactor",
+        "",
+        "* VI floats when released, so a 10 MOhm hold reads the leakage into it",
+        f"rhold vi hold {HOLD_OHMS:g}",
+        f"vhold hold 0 {VI_MID_SHARE * vdd:.4f}",
+        "* VP and VI hardly couple at these frequencies, so both are driven at once",
+        "iac_p 0 vp dc 0 ac 1",
+        "iac_i 0 vi dc 0 ac 1",
+        "",
+        *knot_sources(list(enumerate(states)), inputs, (), vdd),
+        ".control",
+        f"dc vstate 0 {len(states) - 1} {SWEEP_STEP}",
+        "let ip = i(vmeas_p)",
+        "let ii = i(vmeas_i)",
+        "let hold = v(vi) - v(hold)",
+        f"wrdata {wave_file} v(vp) v(vi) ip ii hold v(xlpf.vref)",
+        f"alter vstate = {len(states) - 1}",
+        f"ac dec 1 {VI_AC_HZ:g} {VP_AC_HZ:g}",
+        "let yp = 1 / v(vp)",
+        "let yi = 1 / v(vi)",
+        "let ypi = imag(yp)",
+        "let yii = imag(yi)",
+        "let bp = ypi[1]",
+        "let bi = yii[0]",
+        "print bp bi",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def filter_figures(waves, figures):
+    """Filter from the state sweep and the printed AC figures of filter_deck."""
+    f = {}
+    rows = knot_rows(waves["time"], range(len(FILTER_STATES)))
+    for k, state in zip(rows, FILTER_STATES):
+        for name in FILTER_WAVES:
+            f[f"{state}_{name}"] = float(waves[name][k])
+    try:
+        bp, bi = figures["bp"], figures["bi"]
+    except KeyError as missing:
+        raise SimulationError(f"filter run printed no {missing}") from None
+    calp_up = f["calp_up_ip"] - f["mid_ip"]
+    calp_dn = f["mid_ip"] - f["calp_dn_ip"]
+    if not (calp_up > 0 and calp_dn > 0 and bp > 0 and bi > 0):
+        raise SimulationError("filter run: a leg current, CP or CI is not positive")
+    rp = ((f["calp_up_vp"] - f["calp_up_vref"]) / calp_up
+          + (f["calp_dn_vref"] - f["calp_dn_vp"]) / calp_dn) / 2
+    r_total = ((f["calp_up_vp"] - f["mid_vp"]) / calp_up
+               + (f["mid_vp"] - f["calp_dn_vp"]) / calp_dn) / 2
+    return Filter(
+        vref=f["mid_vp"], vi_lo=f["lo_vi"], vi_mid=f["mid_vi"], vi_hi=f["hi_vi"],
+        vp_up=f["calp_up_vp"], vp_dn=f["calp_dn_vp"], calp_up=calp_up, calp_dn=calp_dn,
+        cali_up=f["cali_up_ii"] - f["mid_ii"], vi_leak=f["released_hold"] / HOLD_OHMS,
+        vi_shift=(f["calp_up_vi"] - f["calp_dn_vi"]) / 2, rp=rp, r_vref=r_total - rp,
+        cp=bp / (2 * math.pi * VP_AC_HZ), ci=bi / (2 * math.pi * VI_AC_HZ))
+
+
+def filter_run(header, netlist, vdd, folder):
+    folder = Path(folder)
+    log = spice.run(filter_deck(header, netlist, vdd, "states.txt"), folder, "filter")
+    waves = measure.read_wrdata(folder / "states.txt", FILTER_WAVES)
+    return filter_figures(waves, spice.parse_figures(log))
+
+
+# pump currents per trim code and compliance
+
+
+COMPLIANCE_SPAN = 20
+
+
+def pump_states(vis, codes):
+    states = []
+    for k in range(len(vis)):
+        for code in codes:
+            trims = dict(pump_en=1, **trim_levels("ptrim", code), **trim_levels("itrim", code))
+            states.append((k, code, dict(trims, up=1, dnb=1)))
+            states.append((k, code, dict(trims, upb=1, dn=1)))
+    return states
+
+
+def pump_knots(vdd, vp, vis, codes, sweep_code):
+    """Knots of the pump sweep: every state at its VP and VI, then both outputs driven from
+    their lock voltages to VDD with UP on and to VSS with DN on."""
+    knots = []
+    for n, (k, code, levels) in enumerate(pump_states(vis, codes)):
+        knots.append((n, dict(levels, vp=vp, vi=vis[k])))
+    trims = dict(pump_en=1, **trim_levels("ptrim", sweep_code), **trim_levels("itrim", sweep_code))
+    start = len(knots)
+    ramps = {}
+    for name, levels, end in (("up", dict(trims, up=1, dnb=1), vdd),
+                              ("dn", dict(trims, upb=1, dn=1), 0.0)):
+        ramps[name] = (start, start + COMPLIANCE_SPAN)
+        knots.append((start, dict(levels, vp=vp, vi=vis[0])))
+        knots.append((start + COMPLIANCE_SPAN, dict(levels, vp=end, vi=end)))
+        start += COMPLIANCE_SPAN + 1
+    return knots, ramps
+
+
+def pump_deck(header, netlist, vdd, vp, vis, codes, sweep_code, wave_file):
+    knots, _ = pump_knots(vdd, vp, vis, codes, sweep_code)
+    lines = ["* pump currents per trim code, VP and VI held", header]
+    lines += [f".include {path}" for path in netlist]
+    lines += [
+        f"vdd vdd 0 {vdd}",
+        pumps.DEFAULT_BIAS,
+        "xpumps vdd 0 " + PUMP_PORTS.format(vp="vp", vi="vi") + " pumps",
+        *knot_sources(knots, PUMP_INPUTS, ("vp", "vi"), vdd),
+        ".control",
+        f"dc vstate 0 {knots[-1][0]} {SWEEP_STEP}",
+        f"wrdata {wave_file} v(vp) v(vi) i(bvp) i(bvi)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+@dataclass
+class PumpTable:
+    ip: dict
+    ii: dict
+    vp_min: float
+    vp_max: float
+    vi_min: float
+    vi_max: float
+
+
+def pump_run(header, netlist, vdd, vp, vis, codes, sweep_code, folder):
+    """Mean of the UP and DN currents of both pumps at each code and each VI in vis, and the
+    compliance of both pumps at sweep_code from vp and vis[0]."""
+    folder = Path(folder)
+    codes = sorted(set(codes) | {sweep_code})
+    states = pump_states(vis, codes)
+    spice.run(pump_deck(header, netlist, vdd, vp, vis, codes, sweep_code, "sweep.txt"),
+              folder, "pumps")
+    waves = measure.read_wrdata(folder / "sweep.txt", ["vp", "vi", "ip", "ii"])
+    sweep = waves["time"]
+    rows = knot_rows(sweep, range(len(states)))
+    ip, ii = {}, {}
+    for n in range(0, len(states), 2):
+        k, code, _ = states[n]
+        up, dn = rows[n], rows[n + 1]
+        ip[k, code] = float(waves["ip"][up] - waves["ip"][dn]) / 2
+        ii[k, code] = float(waves["ii"][up] - waves["ii"][dn]) / 2
+    _, ramps = pump_knots(vdd, vp, vis, codes, sweep_code)
+    limits = {}
+    for name, (first, last) in ramps.items():
+        inside = (sweep >= first - 1e-9) & (sweep <= last + 1e-9)
+        for node, centre in (("vp", vp), ("vi", vis[0])):
+            volts = waves[node][inside]
+            current = waves["i" + node[1]][inside]
+            if name == "dn":
+                volts, current = volts[::-1], -current[::-1]
+            limits[node, name] = measure.compliance(volts, current, centre, rising=name == "up")
+    return PumpTable(ip, ii, limits["vp", "dn"], limits["vp", "up"], limits["vi", "dn"],
+                     limits["vi", "up"])
+
+
+# oscillator: small-signal resonance per code
+
+RESONANCE_BAND = (4.5e9, 8.5e9)
+RESONANCE_POINTS = 81
+
+
+def resonance_deck(header, netlist, vdd, vi, vp, codes, prefix):
+    lines = ["* tank resonance per bank code at the operating point", header]
+    lines += [f".include {path}" for path in [*netlist, VCO_PARENT]]
+    lines += [f"vdd vdd 0 {vdd}"] + [f"vb{b} b{b} 0 0" for b in range(5)]
+    lines += [
+        f"vvi vi 0 {vi:.5f}",
+        f"vvp vp 0 {vp:.5f}",
+        OSCILLATOR_BIAS,
+        "xvco vdd 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
+        "cw_tp tp 0 8f",
+        "cw_tn tn 0 8f",
+        "xobuf vdd 0 tp tn ckp ckn iref_cml cml_buf",
+        "xlp ckp 0 cap_cmim w=8.165u l=8.165u",
+        "xln ckn 0 cap_cmim w=8.165u l=8.165u",
+        "xdbuf vdd 0 tp tn dckp dckn iref_cml div_buf",
+        "xldp dckp 0 cap_cmim w=3.65u l=3.65u",
+        "xldn dckn 0 cap_cmim w=3.65u l=3.65u",
+        "iac tn tp dc 0 ac 1",
+        ".control",
+    ]
+    for code in codes:
+        lines += [f"alter vb{b} = {vdd * (code >> b & 1):g}" for b in range(5)]
+        lines += ["op", f"ac lin {RESONANCE_POINTS} {RESONANCE_BAND[0]:g} {RESONANCE_BAND[1]:g}",
+                  "let z = v(tp) - v(tn)", f"wrdata {prefix}{code}.txt imag(z)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def resonances(header, netlist, vdd, vi, vp, folder, codes=range(model.CODES)):
+    """Small-signal parallel resonance of the loaded tank at each bank code (Hz)."""
+    folder = Path(folder)
+    codes = list(codes)
+    spice.run(resonance_deck(header, netlist, vdd, vi, vp, codes, "z"), folder, "resonance")
+    result = {}
+    for code in codes:
+        waves = measure.read_wrdata(folder / f"z{code}.txt", ["reactance"])
+        result[code] = measure.resonance(waves["time"], waves["reactance"])
+    return result
+
+
+# oscillator table at one temperature
+
+PRIOR_RATIO = 1.022
+VP_SPAN = 0.2
+
+
+@dataclass
+class Tank:
+    """Oscillator frequencies at one temperature: the small-signal resonance of some codes,
+    and transient levels at some. An unmeasured code takes its resonance times the ratio of
+    the nearest measured code, and the VI and VP shape of the nearest fully measured code
+    with its slopes scaled by the cube of the frequency ratio. Codes without a resonance
+    here follow the reference tank's prediction, scaled to the nearest code that has one."""
+
+    header: str
+    netlist: list
+    vdd: float
+    filter: Filter
+    cal_step: float
+    folder: Path
+    resonance: dict = field(default_factory=dict)
+    reference: "Tank" = None
+    mid: dict = field(default_factory=dict)
+    mid_vp: dict = field(default_factory=dict)
+    vi_points: dict = field(default_factory=dict)
+    vi_curve: dict = field(default_factory=dict)
+    vp_curve: dict = field(default_factory=dict)
+    runs: int = 0
+
+    def vi_levels(self):
+        """VI_LO, halfway to VI_MID, VI_MID, where CALI_UP takes VI, and VI_HI."""
+        f = self.filter
+        step = min(f.vi_mid + self.cal_step, (f.vi_mid + f.vi_hi) / 2)
+        return f.vi_lo, (f.vi_lo + f.vi_mid) / 2, f.vi_mid, step, f.vi_hi
+
+    def vp_levels(self):
+        f = self.filter
+        return [f.vp_up, f.vp_dn, f.vref + VP_SPAN, f.vref - VP_SPAN]
+
+    def predicted(self, code):
+        if code in self.mid:
+            return self.mid[code]
+        if code not in self.resonance:
+            near = min(self.resonance, key=lambda c: (abs(c - code), c))
+            return (self.reference.predicted(code) * self.predicted(near)
+                    / self.reference.predicted(near))
+        anchors = [c for c in self.mid if c in self.resonance]
+        if anchors:
+            near = min(anchors, key=lambda c: (abs(c - code), c))
+            return self.resonance[code] * self.mid[near] / self.resonance[near]
+        if self.reference is not None:
+            ratio = self.reference.predicted(code) / self.reference.resonance[code]
+            return self.resonance[code] * ratio
+        return self.resonance[code] * PRIOR_RATIO
+
+    def plan(self, code, kind):
+        """Levels of a run: "mid" alone, "full" from VI_LO to VI_HI with the VP levels at
+        VI_MID, "near" the same without the window ends, "ends" VI_LO and VI_HI alone."""
+        f = self.filter
+        lo, q1, mid, step, hi = self.vi_levels()
+        at_vref = {"mid": [mid], "full": [lo, q1, mid], "near": [q1, mid], "ends": [lo, hi]}[kind]
+        levels = [Level(code, vi, f.vref) for vi in at_vref]
+        if kind in ("full", "near"):
+            levels += [Level(code, mid, vp) for vp in self.vp_levels()]
+            levels += [Level(code, step, f.vref)] + ([Level(code, hi, f.vref)] if kind == "full"
+                                                     else [])
+        return levels
+
+    def _run(self, code, kind):
+        levels = self.plan(code, kind)
+        folder = self.folder / f"code{code}_{kind}"
+        return code, levels, oscillator_levels(self.header, self.netlist, levels, self.vdd, folder)
+
+    def measure(self, runs):
+        """runs: (code, kind) pairs, run PARALLEL at a time."""
+        f = self.filter
+        for code, levels, results in run_parallel([
+                (lambda c=c, k=k: self._run(c, k)) for c, k in runs]):
+            self.runs += 1
+            for level, result in zip(levels, results):
+                if level.vp == f.vref:
+                    self.vi_points.setdefault(code, {})[result["vi"]] = result["freq"]
+                    if level.vi == f.vi_mid:
+                        self.mid[code] = result["freq"]
+                        self.mid_vp[code] = result["vp"]
+            vp = [(r["vp"], r["freq"]) for l, r in zip(levels, results)
+                  if l.vi == f.vi_mid and l.vp != f.vref]
+            if vp:
+                self.vp_curve[code] = sorted([(self.mid_vp[code], 0.0)]
+                                             + [(v, x - self.mid[code]) for v, x in vp])
+            if len(self.vi_points.get(code, ())) > 1:
+                self.vi_curve[code] = sorted(self.vi_points[code].items())
+
+    def span(self, code):
+        points = self.vi_curve.get(code)
+        return (points[0][0], points[-1][0]) if points else None
+
+    def curves(self, code):
+        """VI curve at VREF and VP curve at VI_MID of one code, derived where unmeasured."""
+        if not self.vi_curve or not self.vp_curve:
+            raise BenchError("no fully measured code at this temperature")
+        base_vi = min((c for c in self.vi_curve if len(self.vi_curve[c]) > 2),
+                      key=lambda c: (abs(c - code), c))
+        base_vp = min(self.vp_curve, key=lambda c: (abs(c - code), c))
+        centre = self.predicted(code)
+        vi_points, vi_f = map(np.array, zip(*self.vi_curve[base_vi]))
+        scale = (centre / self.mid[base_vi]) ** 3
+        vi_f = centre + scale * (vi_f - self.mid[base_vi])
+        vp_points, vp_df = map(np.array, zip(*self.vp_curve[base_vp]))
+        vp_df = vp_df * (centre / self.mid[base_vp]) ** 3
+        return model.Curve(vi_points, vi_f), model.Curve(vp_points, vp_df)
+
+    def oscillator(self):
+        pairs = [self.curves(code) for code in range(model.CODES)]
+        return model.Oscillator([p[0] for p in pairs], [p[1] for p in pairs], self.filter.vref)
+
+
+# loop delay: PFD and divider
+
+PFD_LEAD = 200e-12
+PFD_PAIRS = (0.3e-9, 1.8e-9)
+PFD_HIGH = 0.5e-9
+CLOCK_EDGE = 100e-12
+
+
+def pfd_deck(header, netlist, vdd, wave_file):
+    def pulses(lead):
+        points = ["0 0"]
+        for start in PFD_PAIRS:
+            t = start + lead
+            points += [f"{t - CLOCK_EDGE / 2:.4e} 0", f"{t + CLOCK_EDGE / 2:.4e} {vdd}",
+                       f"{t + PFD_HIGH - CLOCK_EDGE / 2:.4e} {vdd}",
+                       f"{t + PFD_HIGH + CLOCK_EDGE / 2:.4e} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    lines = ["* pfd delay into the pumps", header]
+    lines += [f".include {path}" for path in netlist]
+    lines += [
+        ".option method=trap",
+        f"vdd vdd 0 {vdd}",
+        pumps.DEFAULT_BIAS,
+        "* the first pair leaves the flops reset, the second is measured",
+        f"vref ref_src 0 {pulses(0.0)}",
+        "rref ref_src ref 100",
+        f"vfdiv fdiv_src 0 {pulses(PFD_LEAD)}",
+        "rfdiv fdiv_src fdiv 100",
+        f"ven pfd_en 0 {vdd}",
+        "xpfd vdd 0 ref fdiv pfd_en up upb dn dnb pfd",
+        "cw_up up 0 4f",
+        "cw_upb upb 0 4f",
+        "cw_dn dn 0 4f",
+        "cw_dnb dnb 0 4f",
+        "xpumps vdd 0 " + PUMP_PORTS.format(vp="vp", vi="vi") + " pumps",
+        f"vvp vp 0 {0.6 * vdd:.4f}",
+        f"vvi vi 0 {VI_MID_SHARE * vdd:.4f}",
+        *logic_sources(PUMP_INPUTS[4:], dict(pump_en=1, **trim_levels("ptrim", 14),
+                                             **trim_levels("itrim", 14)), vdd),
+        ".control",
+        f"tran 1p {PFD_PAIRS[-1] + PFD_LEAD + PFD_HIGH + 0.3e-9:.4e} 0 4p",
+        f"wrdata {wave_file} v(ref) v(fdiv) v(up) v(dn)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def pfd_delay(header, netlist, vdd, folder):
+    """Mean of REF to UP and FDIV to DN, both rising, in the last cycle."""
+    folder = Path(folder)
+    spice.run(pfd_deck(header, netlist, vdd, "pfd.txt"), folder, "pfd")
+    waves = measure.read_wrdata(folder / "pfd.txt", ["ref", "fdiv", "up", "dn"])
+    delays = []
+    for source, output in (("ref", "up"), ("fdiv", "dn")):
+        inputs = measure.crossings(waves["time"], waves[source], vdd / 2)
+        outputs = measure.crossings(waves["time"], waves[output], vdd / 2)
+        if inputs.size != len(PFD_PAIRS):
+            raise SimulationError(f"pfd run: {inputs.size} {source.upper()} edges")
+        after = outputs[outputs > inputs[-1]]
+        if after.size == 0:
+            raise SimulationError(f"pfd run: {output.upper()} did not follow {source.upper()}")
+        delays.append(float(after[0] - inputs[-1]))
+    if not all(0 < d < model.TREF / 4 for d in delays):
+        raise SimulationError(f"pfd run: delays {delays} out of range")
+    return sum(delays) / 2
+
+
+DIVIDER_SWING = 0.37
+DIVIDER_STEPS = 25
+DIVIDER_SPANS = (5e-9, 12e-9)
+
+
+def divider_deck(header, netlist, vdd, ndiv, span, wave_file):
+    freq = ndiv * model.FREF
+    step = 1 / (DIVIDER_STEPS * freq)
+    lines = ["* divider delay from the tank nodes to FDIV", header]
+    lines += [f".include {path}" for path in [*netlist, spice.STDCELLS, DIVIDER_PARENT]]
+    lines += [
+        ".option method=trap klu",
+        f"vdd vdd 0 {vdd}",
+        OSCILLATOR_BIAS,
+        "* the tank's swing through a source resistance",
+        f"vtp tp_src 0 sin({vdd} {DIVIDER_SWING} {freq:.6g})",
+        f"vtn tn_src 0 sin({vdd} {-DIVIDER_SWING} {freq:.6g})",
+        "xrtp tp_src tp 0 rppd w=10u l=1u",
+        "xrtn tn_src tn 0 rppd w=10u l=1u",
+        "cw_tp tp 0 8f",
+        "cw_tn tn 0 8f",
+        "xdbuf vdd 0 tp tn dckp dckn iref_cml div_buf",
+        "xdiv vdd 0 dckp dckn nsel fdiv iref_cml divider",
+        f"vnsel nsel_src 0 {vdd if ndiv == 32 else 0}",
+        "rnsel nsel_src nsel 1k",
+        "cw_fdiv fdiv 0 6f",
+        "xmnf fdivn fdiv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+        "xmpf fdivn fdiv vdd vdd sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u",
+        ".control",
+        f"tran {step / 4:.3e} {span:.4e} 0 {step:.3e}",
+        "let tank = v(tp) - v(tn)",
+        "let dck = v(dckp) - v(dckn)",
+        "let o1 = v(xdiv.o1p) - v(xdiv.o1n)",
+        "let o2 = v(xdiv.o2p) - v(xdiv.o2n)",
+        "let o3 = v(xdiv.o3p) - v(xdiv.o3n)",
+        f"wrdata {wave_file} tank dck o1 o2 o3 v(xdiv.ck4) v(fdiv)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def divider_delay(header, netlist, vdd, ndiv, folder):
+    """Tank crossing to FDIV rising edge, traced through the buffer, the three CML cells,
+    the level shifter and the first CMOS cell."""
+    folder = Path(folder)
+    names = ["tank", "dck", "o1", "o2", "o3", "ck4", "fdiv"]
+    levels = [0.0] * 5 + [vdd / 2] * 2
+    for span in DIVIDER_SPANS:
+        spice.run(divider_deck(header, netlist, vdd, ndiv, span, "divider.txt"), folder, "divider")
+        waves = measure.read_wrdata(folder / "divider.txt", names)
+        # the operating point sets when the first FDIV edge comes, so a longer run follows
+        # only when the short one holds none
+        if measure.crossings(waves["time"], waves["fdiv"], vdd / 2).size:
+            break
+    total, _ = measure.chain_delay(waves["time"], [(waves[n], v) for n, v in zip(names, levels)])
+    return total
+
+
+# the model bench
+
+C2_TEMPS = (-40.0, 125.0)
+C2_CHANNEL = 32
+NEIGHBOURS = 1
+
+
+def flat_oscillator(tank):
+    """Predicted frequencies at VI_MID and VREF for every code, flat in VI and VP."""
+    flat = [model.Curve([0.0, 1.0], [tank.predicted(c)] * 2) for c in range(model.CODES)]
+    zero = model.Curve([0.0, 1.0], [0.0, 0.0])
+    return model.Oscillator(flat, [zero] * model.CODES, tank.filter.vref)
+
+
+def plant_case(tank, oscillator, pump=None, delay=0.0, ip_codes=None, ii_codes=None):
+    f = tank.filter
+    case = dict(oscillator=oscillator, fref=model.FREF, vref=f.vref, vi_lo=f.vi_lo,
+                vi_mid=f.vi_mid, vi_hi=f.vi_hi, ip_unit=22e-6, ii_unit=2e-6, calp_up=f.calp_up,
+                calp_dn=f.calp_dn, cali_up=f.cali_up, vi_leak=f.vi_leak, rp=f.rp,
+                r_vref=f.r_vref, cp=f.cp, ci=f.ci, vp_min=0.0, vp_max=tank.vdd, vi_min=0.0,
+                vi_max=tank.vdd, delay=delay)
+    if pump is not None:
+        case.update(vp_min=pump.vp_min, vp_max=pump.vp_max, vi_min=pump.vi_min,
+                    vi_max=pump.vi_max)
+    if ip_codes is not None:
+        case.update(ip_codes=ip_codes, ii_codes=ii_codes)
+    return case
+
+
+PREDICTION_SPREAD = 1.5e-3
+
+
+def search(tank, ndiv, kind="full", anchor=False, neighbours=True):
+    """Bank code as the logic's search finds it on this tank. The chosen code is measured
+    with the levels of kind, after a run at VI_MID alone when anchor is set. A neighbour
+    that is only predicted is measured too when the prediction's spread could change the
+    choice."""
+    target = ndiv * model.FREF
+    for _ in range(5):
+        plant = model.Plant(plant_case(tank, flat_oscillator(tank)))
+        plant.apply(NSEL=ndiv - 31)
+        code, _, _ = model.bank_search(plant)
+        if anchor and code not in tank.mid:
+            tank.measure([(code, "mid")])
+            anchor = False
+            continue
+        runs = []
+        if code not in tank.mid or (kind != "mid" and code not in tank.vp_curve):
+            runs.append((code, kind))
+        elif neighbours:
+            here = abs(tank.mid[code] - target)
+            for other in (code - 1, code + 1):
+                if 0 <= other < model.CODES and other not in tank.mid:
+                    there = abs(tank.predicted(other) - target)
+                    if abs(there - here) < 2 * PREDICTION_SPREAD * target:
+                        runs.append((other, "mid"))
+        if not runs:
+            return code
+        tank.measure(runs)
+    raise BenchError(f"bank search for N = {ndiv} did not settle on a measured code")
+
+
+def nearest_curve(tank, code):
+    return min(tank.vi_curve, key=lambda c: (abs(c - code), c))
+
+
+def calibrate(tank, ndiv):
+    plant = model.Plant(plant_case(tank, tank.oscillator()))
+    return model.calibrate(plant, ndiv)
+
+
+@dataclass
+class Setting:
+    ndiv: int
+    code: int
+    ptrim: int
+    itrim: int
+
+
+def lock_point(tank, setting):
+    """Lock VI, KP over VREF +- VP_SPAN and KI at the lock VI of a setting on this tank."""
+    oscillator = tank.oscillator()
+    f = tank.filter
+    target = setting.ndiv * model.FREF
+    vi = oscillator.lock_vi(setting.code, target, f.vi_lo, f.vi_hi)
+    if vi is None:
+        raise BenchError(f"N = {setting.ndiv} at code {setting.code}: the channel lies outside "
+                         f"VI_LO..VI_HI ({f.vi_lo:.3f}..{f.vi_hi:.3f} V)")
+    vi_curve = oscillator.vi_curves[setting.code]
+    vp_curve = oscillator.vp_curves[setting.code]
+    scale = (target / float(vi_curve(f.vi_mid))) ** 3
+    kp = float(vp_curve(f.vref + VP_SPAN) - vp_curve(f.vref - VP_SPAN)) / (2 * VP_SPAN) * scale
+    ki = float(vi_curve.slope(vi))
+    return vi, kp, ki
+
+
+def loop_at(tank, pump, setting, vi_index, delay):
+    vi, kp, ki = lock_point(tank, setting)
+    f = tank.filter
+    return model.Loop(ip=pump.ip[vi_index, setting.ptrim], rp=f.rp, cp=f.cp, kp=kp,
+                      ii=pump.ii[vi_index, setting.itrim], ki=ki, ci=f.ci, ndiv=setting.ndiv,
+                      delay=delay)
+
+
+END_CODES = 6
+
+
+def prepare(point, temp, folder, reference=None, codes=range(model.CODES)):
+    header = with_temperature(point.header, temp)
+    filt = filter_run(header, point.netlist, point.vdd, folder / "filter")
+    registers = model.REGISTERS
+    cal_step = filt.cali_up * (1 << registers["TI"]) * model.CLK2 / filt.ci
+    tank = Tank(header, point.netlist, point.vdd, filt, cal_step, folder, reference=reference)
+    tank.resonance = resonances(header, point.netlist, point.vdd, filt.vi_mid, filt.vref,
+                                folder / "resonance", codes)
+    return tank
+
+
+def report(log, prefix, values):
+    for name, value, scale, digits in values:
+        log(f"{prefix}{name} = {value * scale:.{digits}f}")
+
+
+def run_point(point, log=print):
+    folder = point.folder / "model"
+    ndiv, other = point.ndiv, 63 - point.ndiv
+    tank, (pfd, divider) = run_parallel([
+        lambda: prepare(point, point.temp, folder / f"t{point.temp:g}"),
+        lambda: (pfd_delay(point.header, point.netlist, point.vdd, folder / "pfd"),
+                 divider_delay(point.header, point.netlist, point.vdd, ndiv,
+                               folder / "divider"))])
+    delay = pfd + divider
+    f = tank.filter
+
+    # calibration of both channels at the corner
+    code = search(tank, ndiv, anchor=True)
+    search(tank, other, kind="mid", neighbours=False)
+    calibrations = {n: calibrate(tank, n) for n in (ndiv, other)}
+    settings = {n: Setting(n, c.code, c.ptrim, c.itrim) for n, c in calibrations.items()}
+    cal = calibrations[ndiv]
+    here = [settings[ndiv], settings[other]]
+    vis = [lock_point(tank, s)[0] for s in here]
+    pump = pump_run(tank.header, point.netlist, point.vdd, f.vref, vis,
+                    [s.ptrim for s in here] + [s.itrim for s in here], here[0].ptrim,
+                    folder / "pumps")
+    loop = loop_at(tank, pump, settings[ndiv], 0, delay)
+
+    log(f"bank_code = {cal.code}")
+    log(f"ptrim = {cal.ptrim}")
+    log(f"itrim = {cal.itrim}")
+    log(f"cal_fail = {int(cal.cal_fail)}")
+    log(f"trim_sat = {int(cal.trim_sat)}")
+    for key, value in cal.counts.items():
+        log(f"count_{key} = {value}")
+    report(log, "", [
+        ("vref_v", f.vref, 1, 4), ("vi_lo_v", f.vi_lo, 1, 4), ("vi_mid_v", f.vi_mid, 1, 4),
+        ("vi_hi_v", f.vi_hi, 1, 4), ("vi_lock_v", vis[0], 1, 4), ("vp_up_v", f.vp_up, 1, 4),
+        ("vp_dn_v", f.vp_dn, 1, 4), ("vi_shift_mv", f.vi_shift, 1e3, 3),
+        ("calp_up_ua", f.calp_up, 1e6, 3), ("calp_dn_ua", f.calp_dn, 1e6, 3),
+        ("cali_up_ua", f.cali_up, 1e6, 4), ("vi_leak_na", f.vi_leak, 1e9, 4),
+        ("rp_kohm", f.rp, 1e-3, 4), ("r_vref_kohm", f.r_vref, 1e-3, 4), ("cp_pf", f.cp, 1e12, 4),
+        ("ci_pf", f.ci, 1e12, 4), ("ip_ua", loop.ip, 1e6, 3), ("ii_ua", loop.ii, 1e6, 3),
+        ("kp_mhz_per_v", loop.kp, 1e-6, 3), ("ki_mhz_per_v", loop.ki, 1e-6, 3),
+        ("vp_min_v", pump.vp_min, 1, 4), ("vp_max_v", pump.vp_max, 1, 4),
+        ("vi_min_v", pump.vi_min, 1, 4), ("vi_max_v", pump.vi_max, 1, 4),
+        ("pfd_delay_ps", pfd, 1e12, 2), ("divider_delay_ps", divider, 1e12, 2),
+        ("fc_mhz", loop.crossover(), 1e-6, 4), ("fz_mhz", loop.fz, 1e-6, 4),
+        ("fp_mhz", loop.fp, 1e-6, 4), ("k", loop.k, 1, 6), ("alpha", loop.alpha, 1, 6),
+        ("beta", loop.beta, 1, 6)])
+    p_target, i_target = model.fit_targets(loop, cal)
+    log(f"p_target_fit = {p_target:.1f}")
+    log(f"i_target_fit = {i_target:.1f}")
+    log(f"bw_mhz = {loop.bandwidth() / 1e6:.4f}")
+    log(f"pm_deg = {loop.phase_margin():.3f}")
+
+    # relock from the other channel
+    ip_codes = np.full(model.CODES, pump.ip[0, here[0].ptrim])
+    ii_codes = np.full(model.CODES, pump.ii[0, here[0].itrim])
+    ip_codes[here[1].ptrim] = pump.ip[1, here[1].ptrim]
+    ii_codes[here[1].itrim] = pump.ii[1, here[1].itrim]
+    ip_codes[here[0].ptrim] = pump.ip[0, here[0].ptrim]
+    ii_codes[here[0].itrim] = pump.ii[0, here[0].itrim]
+    plant = model.Plant(plant_case(tank, tank.oscillator(), pump, delay, ip_codes, ii_codes))
+    start = (other, here[1].code, here[1].ptrim, here[1].itrim, vis[1])
+    new = (ndiv, here[0].code, here[0].ptrim, here[0].itrim, vis[0])
+    log(f"other_bank_code = {here[1].code}")
+    log(f"other_ptrim = {here[1].ptrim}")
+    log(f"other_itrim = {here[1].itrim}")
+    log(f"other_vi_lock_v = {vis[1]:.4f}")
+    log(f"relock_us = {model.relock_time(plant, start, new) * 1e6:.4f}")
+
+    # review case C2: trims calibrated at one temperature end, run at the other. It does
+    # not depend on the channel, so one channel carries it to halve its cost.
+    if ndiv != C2_CHANNEL:
+        log(f"oscillator_runs = {tank.runs}")
+        return
+    near = range(max(code - END_CODES, 0), min(code + END_CODES + 1, model.CODES))
+    tanks = {point.temp: tank}
+    others = [t for t in C2_TEMPS if t != point.temp]
+    tanks.update(zip(others, run_parallel([
+        (lambda t=t: prepare(point, t, folder / f"t{t:g}", tank, near)) for t in others])))
+    ends = {}
+    for temp in C2_TEMPS:
+        search(tanks[temp], ndiv, kind="full" if temp == point.temp else "near",
+               neighbours=False)
+        c = calibrate(tanks[temp], ndiv)
+        ends[temp] = Setting(ndiv, c.code, c.ptrim, c.itrim)
+    for temp, setting in ends.items():
+        run_tank = tanks[C2_TEMPS[1] if temp == C2_TEMPS[0] else C2_TEMPS[0]]
+        if setting.code not in run_tank.mid:
+            run_tank.measure([(setting.code, "mid")])
+        vi = lock_point(run_tank, setting)[0]
+        low, high = run_tank.span(nearest_curve(run_tank, setting.code))
+        if not low <= vi <= high:
+            run_tank.measure([(nearest_curve(run_tank, setting.code), "ends")])
+    jobs, runs = [], []
+    for temp, setting in ends.items():
+        run_tank = tanks[C2_TEMPS[1] if temp == C2_TEMPS[0] else C2_TEMPS[0]]
+        vi = lock_point(run_tank, setting)[0]
+        runs.append((temp, run_tank, setting))
+        jobs.append(lambda t=run_tank, s=setting, v=vi: pump_run(
+            t.header, point.netlist, point.vdd, t.filter.vref, [v], [s.ptrim, s.itrim], s.ptrim,
+            t.folder / "pumps_c2"))
+    bandwidths = []
+    for (temp, run_tank, setting), end_pump in zip(runs, run_parallel(jobs)):
+        bw = loop_at(run_tank, end_pump, setting, 0, delay).bandwidth()
+        tag = "cold" if temp < 0 else "hot"
+        log(f"c2_{tag}_bank_code = {setting.code}")
+        log(f"c2_{tag}_ptrim = {setting.ptrim}")
+        log(f"c2_{tag}_itrim = {setting.itrim}")
+        log(f"c2_{tag}_bw_mhz = {bw / 1e6:.4f}")
+        bandwidths.append(bw)
+    log(f"oscillator_runs = {sum(t.runs for t in tanks.values())}")
+    worst = max(bandwidths, key=lambda bw: abs(bw - model.BANDWIDTH_TARGET))
+    log(f"bw_c2_mhz = {worst / 1e6:.4f}")

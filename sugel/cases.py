@@ -1,0 +1,297 @@
+"""Plant cases for the model and the logic bench, from block runs of the schematic."""
+
+import argparse
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from sugel import pumps, search, spice, vco
+from sugel.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FREF = 200e6
+CODES = 32
+TRIM = 14
+KP_SPAN = 0.2
+TEST_CURRENT = 10e-6
+AC_FREQUENCY = 100e6
+COMPLIANCE_SHARE = 0.9
+DELAY_PLANNED = 0.6e-9
+WORKERS = 3
+
+CONTROL_PORTS = ("up", "upb", "dn", "dnb", "pump_en", "calp_up", "calp_dn", "cali_up",
+                 "vi_sel1", "vi_sel0")
+IDLE = dict(up=0, upb=1, dn=0, dnb=1, pump_en=1, calp_up=0, calp_dn=0, cali_up=0,
+            vi_sel1=1, vi_sel0=0)
+
+
+def netlist(folder):
+    """Every cell of cells/ in one file, as the sign-off netlist holds them."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    path.write_text("".join(p.read_text() + "\n" for p in sorted((ROOT / "cells").glob("*.spice"))))
+    return [str(path), str(ROOT / "top" / "vco.spice")]
+
+
+def filter_deck(header, includes, vdd, controls, body, control_block):
+    """Pumps, filter, bias and the oscillator at rest, with the controls held by sources."""
+    lines = ["* filter and pumps at rest", header]
+    lines += [f".include {path}" for path in includes]
+    lines += [f"vdd vdd 0 {vdd}", ""]
+    for name in CONTROL_PORTS:
+        lines.append(f"v{name} {name}_src 0 {controls[name] * vdd}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    lines += [f"vt{name}{b} {name}{b} 0 {(TRIM >> b & 1) * vdd}"
+              for name in ("ptrim", "itrim") for b in range(5)]
+    lines += [f"vb{b} b{b} 0 0" for b in range(5)]
+    lines += [
+        "xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm",
+        "xpumps vdd 0 up upb dn dnb vp vi iref_cp ptrim4 ptrim3 ptrim2 ptrim1 ptrim0",
+        "+ itrim4 itrim3 itrim2 itrim1 itrim0 pump_en calp_up calp_dn cali_up pumps",
+        "xlpf vdd 0 vp vi vi_sel1 vi_sel0 pump_en lpf",
+        "cw_vp vp 0 10f",
+        "cw_vi vi 0 10f",
+        "xvco vdd 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
+        "xmcml iref_cml iref_cml 0 0 sg13_lv_nmos w=10u l=0.26u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+        *body,
+        ".control",
+        *control_block,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def filter_figures(header, includes, vdd, folder):
+    """Ladder taps, RP, the VREF Thevenin resistance, CP, CI and the VI leakage."""
+    folder = Path(folder)
+    dc = filter_deck(header, includes, vdd, IDLE, ["itest 0 vp dc 0"], [
+        "op",
+        "let vref0 = v(xlpf.vref)",
+        "let vp0 = v(vp)",
+        "print v(xlpf.vi_lo) v(xlpf.vi_mid) v(xlpf.vi_hi) vref0 vp0",
+        f"alter itest dc = {TEST_CURRENT}",
+        "op",
+        "let vref1 = v(xlpf.vref)",
+        "let vp1 = v(vp)",
+        "print vref1 vp1",
+    ])
+    figures = spice.parse_figures(spice.run(dc, folder / "dc", "dc"))
+    try:
+        figures["r_vref"] = (figures["vref1"] - figures["vref0"]) / TEST_CURRENT
+        figures["rp"] = (figures["vp1"] - figures["vref1"] - figures["vp0"]
+                         + figures["vref0"]) / TEST_CURRENT
+    except KeyError as missing:
+        raise SimulationError(f"filter deck printed no {missing}") from None
+
+    released = dict(IDLE, vi_sel1=0, vi_sel0=0)
+    ac = filter_deck(header, includes, vdd, released,
+                     ["iacp 0 vp dc 0 ac 1", "iaci 0 vi dc 0 ac 0"], [
+        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+        f"let cp = imag(1 / v(vp)) / {2 * math.pi * AC_FREQUENCY:.6e}",
+        "print cp",
+        "alter iacp ac = 0",
+        "alter iaci ac = 1",
+        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+        f"let ci = imag(1 / v(vi)) / {2 * math.pi * AC_FREQUENCY:.6e}",
+        "print ci",
+    ])
+    figures.update(spice.parse_figures(spice.run(ac, folder / "ac", "ac")))
+
+    vi_mid = figures.get("v(xlpf.vi_mid)")
+    if vi_mid is None:
+        raise SimulationError("filter deck printed no VI_MID tap")
+    leak = filter_deck(header, includes, vdd, released, [f"vhold vi 0 {vi_mid}"], [
+        "op",
+        "let vi_leak = i(vhold)",
+        "print vi_leak",
+    ])
+    figures.update(spice.parse_figures(spice.run(leak, folder / "leak", "leak")))
+
+    names = {"v(xlpf.vi_lo)": "vi_lo", "v(xlpf.vi_mid)": "vi_mid", "v(xlpf.vi_hi)": "vi_hi",
+             "vref0": "vref", "r_vref": "r_vref", "rp": "rp", "cp": "cp", "ci": "ci",
+             "vi_leak": "vi_leak"}
+    missing = [key for key in names if key not in figures]
+    if missing:
+        raise SimulationError("filter decks printed no " + ", ".join(missing))
+    return {names[key]: figures[key] for key in names}
+
+
+def compliance_deck(header, includes, vdd, node, direction, wave_file):
+    """Sweep of one pump output with one pump direction on."""
+    controls = dict(IDLE, up=int(direction == "up"), upb=int(direction != "up"),
+                    dn=int(direction == "dn"), dnb=int(direction != "dn"))
+    lines = [f"* {node} compliance, {direction}", header]
+    lines += [f".include {path}" for path in includes]
+    lines += [f"vdd vdd 0 {vdd}", f"vdd_pumps vdd_p 0 {vdd}"]
+    for name in CONTROL_PORTS[:8]:
+        lines.append(f"v{name} {name}_src 0 {controls[name] * vdd}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    lines += [f"vt{name}{b} {name}{b} 0 {(TRIM >> b & 1) * vdd}"
+              for name in ("ptrim", "itrim") for b in range(5)]
+    lines += [
+        "xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm",
+        "xmvco iref_vco iref_vco 0 0 sg13_lv_nmos w=5u l=0.5u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u",
+        "xmcml iref_cml iref_cml 0 0 sg13_lv_nmos w=10u l=0.26u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+        "xpumps vdd_p 0 up upb dn dnb vp vi iref_cp ptrim4 ptrim3 ptrim2 ptrim1 ptrim0",
+        "+ itrim4 itrim3 itrim2 itrim1 itrim0 pump_en calp_up calp_dn cali_up pumps",
+        f"vvp vp 0 {0.6 * vdd}",
+        f"vvi vi 0 {0.5 * vdd}",
+        ".control",
+        f"dc v{node} 0 {vdd} {vdd / 120:.5f}",
+        f"wrdata {wave_file} i(v{node})",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def compliance_edge(voltage, current, centre, share=COMPLIANCE_SHARE):
+    """Voltages on each side of centre where |current| falls to share of its value at centre."""
+    voltage = np.asarray(voltage, float)
+    magnitude = np.abs(np.asarray(current, float))
+    if voltage.size < 3 or np.any(np.diff(voltage) <= 0):
+        raise ValueError("compliance: voltages must rise over three or more points")
+    if not voltage[0] < centre < voltage[-1]:
+        raise ValueError("compliance: centre outside the sweep")
+    level = share * float(np.interp(centre, voltage, magnitude))
+    if level <= 0:
+        raise ValueError("compliance: no current at the centre")
+    below = magnitude < level
+    low = voltage[0]
+    for k in range(int(np.searchsorted(voltage, centre)) - 1, -1, -1):
+        if below[k]:
+            low = np.interp(level, [magnitude[k], magnitude[k + 1]], [voltage[k], voltage[k + 1]])
+            break
+    high = voltage[-1]
+    for k in range(int(np.searchsorted(voltage, centre)), voltage.size):
+        if below[k]:
+            high = np.interp(level, [magnitude[k], magnitude[k - 1]], [voltage[k], voltage[k - 1]])
+            break
+    return float(low), float(high)
+
+
+def compliance(header, includes, vdd, vref, vi_mid, folder):
+    """vp_min, vp_max, vi_min, vi_max: where the pump current falls to 90 %."""
+    edges = {}
+    for node, centre in (("vp", vref), ("vi", vi_mid)):
+        for direction in ("up", "dn"):
+            name = f"{node}_{direction}"
+            deck = compliance_deck(header, includes, vdd, node, direction, f"{name}.txt")
+            spice.run(deck, Path(folder) / name, name)
+            data = np.loadtxt(Path(folder) / name / f"{name}.txt")
+            edges[name] = compliance_edge(data[:, 0], data[:, 1], centre)
+    # an up pump runs out of headroom at the top, a down pump at the bottom
+    return {"vp_min": edges["vp_dn"][0], "vp_max": edges["vp_up"][1],
+            "vi_min": edges["vi_dn"][0], "vi_max": edges["vi_up"][1]}
+
+
+def bank_table(header, includes, vdd, taps, folder, workers=WORKERS):
+    levels = [(taps["vi_lo"], taps["vref"]), (taps["vi_mid"], taps["vref"]),
+              (taps["vi_hi"], taps["vref"])]
+
+    def one(code):
+        return vco.sweep(header, includes, code, levels, vdd, Path(folder) / f"code{code}")
+
+    with ThreadPoolExecutor(workers) as pool:
+        rows = list(pool.map(one, range(CODES)))
+    return {"bank_f_lo": [row[0]["freq"] for row in rows],
+            "bank_f_mid": [row[1]["freq"] for row in rows],
+            "bank_f_hi": [row[2]["freq"] for row in rows]}
+
+
+def proportional_gain(header, includes, vdd, taps, codes, folder, workers=WORKERS):
+    levels = [(taps["vi_mid"], taps["vref"] - KP_SPAN), (taps["vi_mid"], taps["vref"] + KP_SPAN)]
+
+    def one(code):
+        low, high = vco.sweep(header, includes, code, levels, vdd, Path(folder) / f"kp{code}")
+        return (high["freq"] - low["freq"]) / (high["vp"] - low["vp"])
+
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(one, codes))
+
+
+def pump_figures(header, includes, vdd, taps, folder):
+    currents = pumps.pump_currents(header, list(includes), TRIM, TRIM, taps["vref"],
+                                   taps["vi_mid"], vdd, folder)
+    units = 16 + TRIM
+    return {"ip_unit": (currents["ip_up"] + currents["ip_dn"]) / 2 / units,
+            "ii_unit": (currents["ii_up"] + currents["ii_dn"]) / 2 / units,
+            "calp_up": currents["calp_up"], "calp_dn": currents["calp_dn"],
+            "cali_up": currents["cali_up"]}
+
+
+def make_case(corner, folder):
+    settings = spice.CORNERS[corner]
+    vdd = settings["vdd"]
+    header = spice.kit_header(corner)
+    includes = netlist(folder)
+
+    taps = filter_figures(header, includes, vdd, Path(folder) / "filter")
+    limits = compliance(header, includes, vdd, taps["vref"], taps["vi_mid"],
+                        Path(folder) / "compliance")
+    currents = pump_figures(header, includes, vdd, taps, Path(folder) / "pumps")
+    table = bank_table(header, includes, vdd, taps, Path(folder) / "bank")
+
+    channel_codes = []
+    for ndiv in (31, 32):
+        code = search.bank_search(lambda c: table["bank_f_mid"][c], ndiv, FREF)
+        channel_codes.append(code)
+    kp = proportional_gain(header, includes, vdd, taps, channel_codes, Path(folder) / "kp")
+
+    case = {
+        "source": "",
+        "corner": corner, "vdd": vdd, "temp": settings["temp"], "fref": FREF,
+        "vref": taps["vref"], "vi_lo": taps["vi_lo"], "vi_mid": taps["vi_mid"],
+        "vi_hi": taps["vi_hi"],
+        **table,
+        "kp": float(np.mean(kp)),
+        **currents,
+        "vi_leak": taps["vi_leak"], "rp": taps["rp"], "r_vref": taps["r_vref"],
+        "cp": taps["cp"], "ci": taps["ci"],
+        **limits,
+        "delay": DELAY_PLANNED,
+    }
+    case["source"] = (
+        f"python3 -m sugel.cases {corner}: schematic block runs at the {corner} corner in ngspice. "
+        f"Bank table from oscillator sweeps of every code (bias_bm, both buffers loaded, "
+        f"{vco.STEPS_PER_CYCLE} or more steps a cycle, each level measured "
+        f"{vco.SWEEP_START_NS:g} to {vco.SWEEP_START_NS + vco.SWEEP_MEASURE_NS:g} ns after a start-up kick or "
+        f"{vco.SWEEP_SETTLE_NS:g} ns after a level change). kp is the mean over the channel codes "
+        f"{channel_codes[0]} (N 31) and {channel_codes[1]} (N 32) of the slope over "
+        f"vref +-{KP_SPAN:g} V at VI_MID. Pump currents from sugel/pumps.py at trims {TRIM}, "
+        f"VP at vref and VI at VI_MID, units as current over {16 + TRIM}. Taps, rp, r_vref and "
+        f"vi_leak from operating points and cp, ci from an AC run at {AC_FREQUENCY / 1e6:g} MHz of "
+        f"pumps, lpf, bias_bm and the oscillator at rest. Compliance where the pump current "
+        f"falls to {COMPLIANCE_SHARE:.0%} of its value at vref or VI_MID, trims {TRIM}. "
+        f"delay is the planned {DELAY_PLANNED * 1e9:g} ns, not a measurement."
+    )
+    return case
+
+
+def write_case(case, path):
+    text = json.dumps(case, indent=1)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sugel.cases")
+    parser.add_argument("corners", nargs="+", choices=sorted(spice.CORNERS))
+    parser.add_argument("--work", default=str(ROOT / "build" / "cases"))
+    args = parser.parse_args(argv)
+    for corner in args.corners:
+        case = make_case(corner, Path(args.work) / corner)
+        write_case(case, CASES / f"plant_{corner}.json")
+        print(f"wrote {CASES / f'plant_{corner}.json'}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,256 @@
+"""Settling run: transistor reference buffer, PFD, pumps, filter and bias around an oscillator
+and divider fitted at the corner."""
+
+import resource
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from sugel import blocks, measure, spice
+from sugel.point import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+BEHAVIOURAL = ROOT / "benches" / "behavioural" / "vco_divider_behav.spice"
+FREF = 200e6
+TREF = 1 / FREF
+
+RUN_TIME = 2e-6
+HOLD_WINDOW = 0.5e-6
+SUMMARY_TIMES = (0.5e-6, 1e-6, 1.5e-6, 2e-6)
+PHASE_ERROR = 1e-9
+VI_OFFSET = 0.01
+REF_EDGE = 100e-12
+REF_IMPEDANCE = 100.0
+REF_CORNERS = 5
+PFD_ENABLE_LEAD = 0.5e-9
+MAX_STEP = 1e-9
+METHOD = "gear"
+RELTOL = 1e-3
+TRTOL = 7
+
+# fitted tables, 17 points centred on the lock VI and on VREF
+GRID = 17
+VI_STEP = 0.025
+VP_STEP = 0.05
+
+DIVIDER_WAVES = ["tank", "dck", "o1", "o2", "o3", "ck4", "fdiv"]
+PUMP_CONTROLS = ("PUMP_EN", "CALP_UP", "CALP_DN", "CALI_UP", "VI_SEL1", "VI_SEL0", "EN")
+
+
+@dataclass
+class Fit:
+    ndiv: int
+    code: int
+    ptrim: int
+    itrim: int
+    cal_fail: bool
+    vref: float
+    vi_lock: float
+    kp: float
+    ki: float
+    delay: float
+    edge: float
+    vi_table: list
+    vp_table: list
+
+    @property
+    def channel(self):
+        return self.ndiv * FREF
+
+
+def grid(centre, step):
+    return centre + step * (np.arange(GRID) - GRID // 2)
+
+
+def tables(vi_curve, vp_curve, vi_centre, vp_centre, channel):
+    """F(VI) / channel - 1 and G(VP) / channel on the grids of the behavioural block."""
+    vi_table = np.asarray(vi_curve(grid(vi_centre, VI_STEP)), float) / channel - 1
+    vp_table = np.asarray(vp_curve(grid(vp_centre, VP_STEP)), float) / channel
+    return vi_table.tolist(), vp_table.tolist()
+
+
+def divider_timing(point, folder):
+    """Delay from the tank to FDIV and the 10 to 90 % time of FDIV, from the real divider."""
+    delay = blocks.divider_delay(point.header, point.netlist, point.vdd, point.ndiv, folder)
+    waves = measure.read_wrdata(Path(folder) / "divider.txt", DIVIDER_WAVES)
+    edge = measure.rise_time(waves["time"], waves["fdiv"], 0.0, point.vdd)
+    return delay, edge
+
+
+def fit(point, folder, log=print):
+    """Bank code and trims as the logic finds them, and the oscillator and divider at them."""
+    folder = Path(folder)
+    tank = blocks.prepare(point, None, folder / "blocks")
+    blocks.search(tank, point.ndiv)
+    cal = blocks.calibrate(tank, point.ndiv)
+    setting = blocks.Setting(point.ndiv, cal.code, cal.ptrim, cal.itrim)
+    vi_lock, kp, ki = blocks.lock_point(tank, setting)
+    oscillator = tank.oscillator()
+    vref = tank.filter.vref
+    vi_table, vp_table = tables(oscillator.vi_curves[cal.code], oscillator.vp_curves[cal.code],
+                                vi_lock, vref, point.ndiv * FREF)
+    delay, edge = divider_timing(point, folder / "divider")
+    result = Fit(point.ndiv, cal.code, cal.ptrim, cal.itrim, bool(cal.cal_fail), vref, vi_lock,
+                 kp, ki, delay, edge, vi_table, vp_table)
+    log(f"bank_code = {result.code}")
+    log(f"ptrim = {result.ptrim}")
+    log(f"itrim = {result.itrim}")
+    log(f"cal_fail = {int(result.cal_fail)}")
+    log(f"vi_lock_v = {vi_lock:.4f}")
+    log(f"kp_mhz_per_v = {kp / 1e6:.3f}")
+    log(f"ki_mhz_per_v = {ki / 1e6:.3f}")
+    log(f"divider_delay_ps = {delay * 1e12:.2f}")
+    log(f"fdiv_edge_ps = {edge * 1e12:.2f}")
+    log(f"oscillator_runs = {tank.runs}")
+    return result
+
+
+def behavioural_parameters(fit):
+    values = dict(fref=FREF, delay=fit.delay, edge=fit.edge, vi_centre=fit.vi_lock,
+                  vi_step=VI_STEP, vp_centre=fit.vref, vp_step=VP_STEP)
+    values.update({f"i{k}": v for k, v in enumerate(fit.vi_table)})
+    values.update({f"p{k}": v for k, v in enumerate(fit.vp_table)})
+    return values
+
+
+def first_fdiv_edge(fit, vi):
+    """The divided phase starts at zero, so its first rising edge comes half a period in."""
+    ratio = 1 + float(np.interp(vi, grid(fit.vi_lock, VI_STEP), fit.vi_table))
+    return 0.5 / (FREF * ratio) + fit.edge / 1.6
+
+
+def reference_pwl(first, count, vdd, edge=REF_EDGE, corners=REF_CORNERS):
+    """PWL points of a clock whose rising edges are centred at first + k T, each edge a ramp
+    of edge with corners evenly along it."""
+    ramp = np.linspace(0, 1, corners)
+    points = [(0.0, 0.0)]
+    for k in range(count):
+        for centre, low, high in ((first + k * TREF, 0.0, vdd), (first + (k + 0.5) * TREF, vdd, 0.0)):
+            for share in ramp:
+                points.append((centre + (share - 0.5) * edge, low + share * (high - low)))
+    if points[1][0] <= 0:
+        raise BenchError("the first reference edge starts before time zero")
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def code_levels(prefix, code, vdd):
+    return {f"{prefix}{b}": vdd * (code >> b & 1) for b in range(5)}
+
+
+def settle_deck(point, fit, vi_preset, first_ref, tstop, wave_file):
+    vdd = point.vdd
+    controls = dict(code_levels("PTRIM", fit.ptrim, vdd), **code_levels("ITRIM", fit.itrim, vdd))
+    controls.update(PUMP_EN=vdd, CALP_UP=0, CALP_DN=0, CALI_UP=0, VI_SEL1=0, VI_SEL0=0, EN=vdd)
+    count = int(np.ceil((tstop - first_ref) / TREF)) + 1
+    enable = first_ref - PFD_ENABLE_LEAD
+    params = " ".join(f"{k}={v:.10g}" for k, v in behavioural_parameters(fit).items())
+    lines = [f"sugel settling run, {point.corner}, ndiv {point.ndiv}", point.header]
+    lines += [f".include {p}" for p in [*point.netlist, spice.STDCELLS, BEHAVIOURAL]]
+    lines += [
+        ".option klu",
+        f".option method={METHOD} reltol={RELTOL:g}",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* reference and detector",
+        "* Corners along each edge keep the steps short there, since an FDIV edge close behind",
+        "* could otherwise draw one long step across the reference edge.",
+        f"vrefin refin_src 0 pwl({reference_pwl(first_ref, count, vdd)})",
+        f"rrefin refin_src REFIN {REF_IMPEDANCE:g}",
+        "xref vdd 0 REFIN REF CLK2 refbuf",
+        "xclk2_load clk2_logic CLK2 vdd 0 sg13g2_inv_1",
+        "xpfd vdd 0 REF FDIV PFD_EN UP UPB DN DNB pfd",
+        "cw_up UP 0 4f",
+        "cw_upb UPB 0 4f",
+        "cw_dn DN 0 4f",
+        "cw_dnb DNB 0 4f",
+        "",
+        "* pumps, filter and bias",
+        "xbias vdd 0 EN IREF_CP IREF_VCO IREF_CML bias_bm",
+        "xcp vdd 0 UP UPB DN DNB VP VI IREF_CP PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0",
+        "+ ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 PUMP_EN CALP_UP CALP_DN CALI_UP pumps",
+        "xlpf vdd 0 VP VI VI_SEL1 VI_SEL0 PUMP_EN lpf",
+        "cw_vp VP 0 10f",
+        "cw_vi VI 0 10f",
+        "cw_iref_cml IREF_CML 0 30f",
+        "",
+        "* fitted oscillator and divider",
+        f"xosc vdd 0 VI VP FDIV IREF_VCO vco_divider_behav {params}",
+        "cw_fdiv FDIV 0 6f",
+        "xfdiv_load fdiv_logic FDIV vdd 0 sg13g2_inv_1",
+        "",
+        "* static controls",
+    ]
+    for name, level in controls.items():
+        lines.append(f"v{name.lower()} {name}_src 0 {level:g}")
+        lines.append(f"r{name.lower()} {name}_src {name} 1k")
+    lines += [
+        f"vpfd_en pfd_en_src 0 pwl(0 0 {enable:.6e} 0 {enable + REF_EDGE:.6e} {vdd})",
+        "rpfd_en pfd_en_src PFD_EN 1k",
+        "",
+        f".ic v(VI)={vi_preset:.5f}",
+        ".control",
+        "* An XSPICE device makes ngspice drop trtol to 1, which triples the steps; xtrtol keeps",
+        "* the default.",
+        f"set xtrtol={TRTOL:g}",
+        f"tran {REF_EDGE / 10:.3e} {tstop:.6e} 0 {MAX_STEP:.3e}",
+        f"wrdata {wave_file} v(REF) v(FDIV) v(VP) v(VI)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def summary(ref_edges, errors, first_ref, times=SUMMARY_TIMES):
+    """Phase error of the reference edge nearest each time after the first edge."""
+    result = []
+    for t in times:
+        k = int(np.argmin(np.abs(ref_edges - (first_ref + t))))
+        result.append((t, float(errors[k])))
+    return result
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(point, log=print, fitted=None):
+    """hold_ps of the settling run at the point; fitted skips the block runs."""
+    folder = Path(point.folder) / "settle"
+    folder.mkdir(parents=True, exist_ok=True)
+    before = cpu_seconds()
+    if fitted is None:
+        fitted = fit(point, folder, log)
+    log(f"fit_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
+
+    vi_preset = fitted.vi_lock + VI_OFFSET
+    first_ref = first_fdiv_edge(fitted, vi_preset) - PHASE_ERROR
+    if first_ref - PFD_ENABLE_LEAD < REF_EDGE:
+        raise BenchError("the first reference edge comes too early to enable the PFD first")
+    tstop = first_ref + RUN_TIME + 1.2 * TREF
+    log(f"vi_preset_v = {vi_preset:.4f}")
+
+    before = cpu_seconds()
+    deck = settle_deck(point, fitted, vi_preset, first_ref, tstop, "settle.txt")
+    spice.run(deck, folder, "settle")
+    log(f"settle_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
+
+    waves = measure.read_wrdata(folder / "settle.txt", ["ref", "fdiv", "vp", "vi"])
+    time = waves["time"]
+    ref_edges = measure.crossings(time, waves["ref"], point.vdd / 2)
+    fdiv_edges = measure.crossings(time, waves["fdiv"], point.vdd / 2)
+    errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)
+    if ref_edges.size == 0 or ref_edges[0] > first_ref + TREF / 2:
+        raise BenchError("no reference edge at the PFD in the first cycle")
+    end = ref_edges[0] + RUN_TIME + TREF / 4
+    hold, mean = measure.hold_deviation(ref_edges, errors, end - HOLD_WINDOW, end)
+    log(f"start_phase_error_ps = {errors[0] * 1e12:.2f}")
+    for t, error in summary(ref_edges, errors, ref_edges[0]):
+        log(f"phase_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
+    log(f"hold_mean_ps = {mean * 1e12:.3f}")
+    log(f"end_vp_v = {measure.window_mean(time, waves['vp'], end - HOLD_WINDOW, end):.4f}")
+    log(f"end_vi_v = {measure.window_mean(time, waves['vi'], end - HOLD_WINDOW, end):.4f}")
+    log(f"hold_ps = {hold * 1e12:.3f}")
+    return hold

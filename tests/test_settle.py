@@ -1,0 +1,115 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sugel import measure, model, settle, spice
+from sugel.point import BenchError, Point
+
+CHANNEL = 6.4e9
+VREF = 0.72
+KI = 160e6
+KP = 80e6
+
+
+def straight_fit(vi_lock=0.6, delay=600e-12, edge=40e-12, ptrim=11, itrim=9):
+    vi_curve = model.Curve([0.3, 0.9], [CHANNEL + KI * (0.3 - vi_lock), CHANNEL + KI * (0.9 - vi_lock)])
+    vp_curve = model.Curve([VREF - 0.2, VREF + 0.2], [-0.2 * KP, 0.2 * KP])
+    vi_table, vp_table = settle.tables(vi_curve, vp_curve, vi_lock, VREF, CHANNEL)
+    return settle.Fit(32, 13, ptrim, itrim, False, VREF, vi_lock, KP, KI, delay, edge,
+                      vi_table, vp_table)
+
+
+def test_tables_follow_the_curves_about_the_lock_point():
+    fit = straight_fit()
+    k = np.arange(settle.GRID) - settle.GRID // 2
+    assert np.allclose(fit.vi_table, KI * settle.VI_STEP * k / CHANNEL, rtol=0, atol=1e-12)
+    assert np.allclose(fit.vp_table, KP * settle.VP_STEP * k / CHANNEL, rtol=0, atol=1e-12)
+    assert fit.vi_table[settle.GRID // 2] == pytest.approx(0, abs=1e-15)
+    assert fit.vi_table[-1] > 0 and fit.vp_table[-1] > 0
+
+
+def test_first_fdiv_edge_is_half_a_period_of_the_preset_frequency():
+    fit = straight_fit()
+    vi = fit.vi_lock + 0.01
+    ratio = 1 + KI * 0.01 / CHANNEL
+    expected = 0.5 / (settle.FREF * ratio) + fit.edge / 1.6
+    assert settle.first_fdiv_edge(fit, vi) == pytest.approx(expected, rel=1e-12)
+    assert settle.first_fdiv_edge(fit, vi) < settle.first_fdiv_edge(fit, fit.vi_lock)
+
+
+def pwl_pairs(text):
+    values = [float(x) for x in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_reference_edges_centred_on_their_times():
+    time, level = pwl_pairs(settle.reference_pwl(2e-9, 3, 1.2))
+    assert np.all(np.diff(time) > 0)
+    rising = measure.crossings(time, level, 0.6, rising=True)
+    falling = measure.crossings(time, level, 0.6, rising=False)
+    assert np.allclose(rising, 2e-9 + settle.TREF * np.arange(3), rtol=0, atol=1e-15)
+    assert np.allclose(falling - rising, settle.TREF / 2, rtol=0, atol=1e-15)
+    ramp = time[(level > 0) & (level < 1.2)]
+    assert ramp.size == 3 * 2 * (settle.REF_CORNERS - 2)
+
+
+def test_reference_before_time_zero_fails():
+    with pytest.raises(BenchError):
+        settle.reference_pwl(settle.REF_EDGE / 4, 2, 1.2)
+
+
+def test_deck_sets_trims_preset_and_enable():
+    fit = straight_fit(ptrim=11, itrim=9)
+    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], Path("."))
+    deck = settle.settle_deck(point, fit, 0.61, 3e-9, 20e-9, "waves.txt")
+    lines = deck.splitlines()
+    levels = {line.split()[0]: float(line.split()[3]) for line in lines
+              if line.startswith(("vptrim", "vitrim"))}
+    assert [levels[f"vptrim{b}"] > 0 for b in (4, 3, 2, 1, 0)] == [False, True, False, True, True]
+    assert [levels[f"vitrim{b}"] > 0 for b in (4, 3, 2, 1, 0)] == [False, True, False, False, True]
+    assert ".ic v(VI)=0.61000" in lines
+    enable = next(line for line in lines if line.startswith("vpfd_en"))
+    times, _ = pwl_pairs(enable.split("pwl(")[1].rstrip(")"))
+    assert times[-1] < 3e-9 - settle.REF_EDGE / 2
+    instance = next(line for line in lines if line.startswith("xosc"))
+    assert "vco_divider_behav" in instance and "delay=6e-10" in instance
+    assert "i16=" in instance and "p16=" in instance
+
+
+def behavioural_deck(vi, vp_step, delays, fit):
+    header = spice.kit_header("typical")
+    cells = Path(__file__).resolve().parents[1] / "cells" / "varactor.spice"
+    lines = ["behavioural oscillator and divider", header, f".include {cells}",
+             f".include {settle.BEHAVIOURAL}", "vdd vdd 0 1.2", f"vvi vi 0 {vi}",
+             f"vvp vp 0 pwl(0 {VREF} 20n {VREF} 20.1n {VREF + vp_step})"]
+    for k, delay in enumerate(delays):
+        params = dict(settle.behavioural_parameters(fit), delay=delay)
+        values = " ".join(f"{name}={value:.10g}" for name, value in params.items())
+        lines += [f"xosc{k} vdd 0 vi vp fdiv{k} iref{k} vco_divider_behav {values}",
+                  f"cw{k} fdiv{k} 0 6f", f"iref{k} vdd iref{k} 50u"]
+    lines += [".control", "set xtrtol=7", "tran 10p 60n 0 200p",
+              "wrdata waves.txt " + " ".join(f"v(fdiv{k})" for k in range(len(delays))),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_behavioural_block_frequency_and_delay(tmp_path):
+    fit = straight_fit(vi_lock=0.6)
+    vi, vp_step = 0.625, 0.2
+    delays = [0.2e-9, 4.2e-9]
+    spice.run(behavioural_deck(vi, vp_step, delays, fit), tmp_path, "block")
+    waves = measure.read_wrdata(tmp_path / "waves.txt", ["a", "b"])
+    edges = [measure.crossings(waves["time"], waves[n], 0.6) for n in ("a", "b")]
+
+    ratio = 1 + KI * 0.025 / CHANNEL
+    before = edges[0][edges[0] < 20e-9]
+    assert np.mean(np.diff(before)) == pytest.approx(1 / (settle.FREF * ratio), rel=1e-6)
+
+    # after the VP step the later lag leaves its edges later by the frequency step times the
+    # difference of the delays
+    step = KP * vp_step / CHANNEL
+    late = [e[e > 40e-9] for e in edges]
+    expected = step * (delays[1] - delays[0]) / (ratio + step)
+    assert np.allclose(late[1] - late[0], expected, rtol=0.02, atol=0)
+    assert np.allclose(edges[1][edges[1] < 20e-9], before, rtol=0, atol=1e-14)
