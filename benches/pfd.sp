@@ -13,6 +13,7 @@ xrin refsrc refin 0 rppd w=4u l=0.6u
 xrb vdd_ref 0 refin ref clk2 refbuf
 
 * divider edges at +300 ps (held), +100, -100, +10, -10 and 0 ps
+* each comes 4 ps early, the extra delay of the divider's buffer at typical
 vfin fdivsrc 0 pwl(0 0
 + 1.246n 0 1.346n {vdd} 3.746n {vdd} 3.846n 0
 + 6.046n 0 6.146n {vdd} 8.546n {vdd} 8.646n 0
@@ -28,6 +29,7 @@ cw_fdiv fdiv 0 6f
 ven ensrc 0 pwl(0 0 4.2n 0 4.3n {vdd})
 xeb pfd_en ensrc vdd 0 sg13g2_buf_1
 
+* detector with the top level's wire loads
 xpfd vdd_pfd 0 ref fdiv pfd_en up upb dn dnb pfd
 cw_up up 0 4f
 cw_upb upb 0 4f

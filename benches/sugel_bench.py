@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sugel import blocks, divider as divider_run, loop as loop_run, measure  # noqa: E402
+from sugel import charge as charge_run  # noqa: E402
 from sugel import model as model_run, spice  # noqa: E402
 from sugel import settle as settle_run, tuning  # noqa: E402
 from sugel.point import BenchError, point_from_env  # noqa: E402
@@ -48,7 +49,13 @@ def settle():
         raise BenchError(f"settle: {err}") from None
 
 
-BENCHES = {"loop": loop, "divider": divider, "model": model, "vco": vco, "settle": settle}
+def charge():
+    point = point_from_env(channel=False)
+    charge_run.run_point(point, log=say)
+
+
+BENCHES = {"loop": loop, "divider": divider, "model": model, "vco": vco, "settle": settle,
+           "charge": charge}
 
 
 def cpu_minutes():

@@ -1,19 +1,26 @@
 * div23_cml: CML Vaucher 2/3 cell
-* Currents at scale 1 add to 4 mA. Every width scales with scale, and each rppd load
-* is widened by scale at fixed length, so its resistance falls as 1/scale. Tail finger
-* counts are rounded, and the rounding keeps the totals at 2.4 and 1.6 mA.
+* Currents at scale 1 add to 4 mA. Widths follow the current at a density in ua/um, and
+* each rppd load is widened by scale at fixed length, so its resistance falls as 1/scale.
+* Tail finger counts are rounded, and the rounding keeps the totals at 2.4 and 1.6 mA.
+*
+* Cell 1 runs at the full oscillator rate, up to 7.1 GHz at slow. Its output nodes are
+* limited by their own capacitance, so its pairs run at a higher density and its hold pairs
+* are narrower, which leaves 0.45 v of swing at dc and divides correctly to 7.6 GHz at slow.
+* Its clock pairs are wider to keep the tails out of triode at 1.14 v. Cells 2 and 3 are
+* clocked by the cell before, with slow edges and about 0.3 v of swing at slow, so their
+* hold-side clock device is 1.5 times wider and both latches of a cell hold near the clock
+* crossing instead of racing through.
 
 .subckt div23_cml_latch VDD VSS DP DN CP CN QP QN IREF_CML cur=1m scale=1
 * tail fingers match the 10 um bias diode, because the model's current per width
 * rises with finger width (a 100 um single finger mirrors 1.8 times the current)
 .param nt={max(1, floor(cur*scale/100e-6 + 0.5))}
-.param wp={cur*scale/50}
+.param wp={cur*scale/(scale > 0.8 ? 83 : 50)}
 .param np={max(1, floor(wp/10e-6 + 0.999))}
-.param wc={cur*scale/100}
+.param wq={cur*scale/(scale > 0.8 ? 125 : 50)}
+.param nq={max(1, floor(wq/10e-6 + 0.999))}
+.param wc={cur*scale/(scale > 0.8 ? 60 : 100)}
 .param nc={max(1, floor(wc/10e-6 + 0.999))}
-* Below scale 0.8 the clock comes from the cell before, with slow edges and about
-* 0.3 v of swing at slow. The hold side is made 1.5 times wider there, so that both
-* latches of a cell hold near the clock crossing instead of racing through.
 .param wh={wc*(scale > 0.8 ? 1 : 1.5)}
 .param nh={max(1, floor(wh/10e-6 + 0.999))}
 xrp VDD QP VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nominal cur
@@ -21,16 +28,16 @@ xrn VDD QN VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nomin
 xmt tail IREF_CML VSS VSS sg13_lv_nmos w={nt*10e-6} l=0.26e-6 ng={nt} as={nt*3.4e-12} ad={nt*3.4e-12} ps={nt*20.68e-6} pd={nt*20.68e-6} $ 10 ua/um in 10 um fingers
 
 * clock pair
-xmcs sample CP tail VSS sg13_lv_nmos w={wc} l=0.13e-6 ng={nc} as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+nc*0.34e-6)} pd={2*(wc+nc*0.34e-6)} $ gm/id 7.9 at l 0.13, 50 ua/um
-xmch hold CN tail VSS sg13_lv_nmos w={wh} l=0.13e-6 ng={nh} as={wh*0.34e-6} ad={wh*0.34e-6} ps={2*(wh+nh*0.34e-6)} pd={2*(wh+nh*0.34e-6)} $ gm/id 9.3 at 30 ua/um below 0.8
+xmcs sample CP tail VSS sg13_lv_nmos w={wc} l=0.13e-6 ng={nc} as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+nc*0.34e-6)} pd={2*(wc+nc*0.34e-6)} $ 60 ua/um in cell 1, 100 below
+xmch hold CN tail VSS sg13_lv_nmos w={wh} l=0.13e-6 ng={nh} as={wh*0.34e-6} ad={wh*0.34e-6} ps={2*(wh+nh*0.34e-6)} pd={2*(wh+nh*0.34e-6)} $ 67 ua/um below scale 0.8
 
 * sampling pair
-xmdp QN DP sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ gm/id 10 at l 0.13, 25 ua/um
-xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ gm/id 10 at l 0.13, 25 ua/um
+xmdp QN DP sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
+xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
 
 * hold pair
-xmhp QN QP hold VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ loop gain 2 at 25 ua/um
-xmhn QP QN hold VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ loop gain 2 at 25 ua/um
+xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ loop gain 1.6 at 125 ua/um in cell 1
+xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ loop gain 1.6 at 125 ua/um in cell 1
 .ends div23_cml_latch
 
 * latch whose input is D and P, with P a static CMOS bit
@@ -38,13 +45,12 @@ xmhn QP QN hold VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp
 * tail fingers match the 10 um bias diode, because the model's current per width
 * rises with finger width (a 100 um single finger mirrors 1.8 times the current)
 .param nt={max(1, floor(cur*scale/100e-6 + 0.5))}
-.param wp={cur*scale/50}
+.param wp={cur*scale/(scale > 0.8 ? 83 : 50)}
 .param np={max(1, floor(wp/10e-6 + 0.999))}
-.param wc={cur*scale/100}
+.param wq={cur*scale/(scale > 0.8 ? 125 : 50)}
+.param nq={max(1, floor(wq/10e-6 + 0.999))}
+.param wc={cur*scale/(scale > 0.8 ? 60 : 100)}
 .param nc={max(1, floor(wc/10e-6 + 0.999))}
-* Below scale 0.8 the clock comes from the cell before, with slow edges and about
-* 0.3 v of swing at slow. The hold side is made 1.5 times wider there, so that both
-* latches of a cell hold near the clock crossing instead of racing through.
 .param wh={wc*(scale > 0.8 ? 1 : 1.5)}
 .param nh={max(1, floor(wh/10e-6 + 0.999))}
 xrp VDD QP VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nominal cur
@@ -52,17 +58,17 @@ xrn VDD QN VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nomin
 xmt tail IREF_CML VSS VSS sg13_lv_nmos w={nt*10e-6} l=0.26e-6 ng={nt} as={nt*3.4e-12} ad={nt*3.4e-12} ps={nt*20.68e-6} pd={nt*20.68e-6} $ 10 ua/um in 10 um fingers
 
 * clock pair
-xmcs sample CP tail VSS sg13_lv_nmos w={wc} l=0.13e-6 ng={nc} as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+nc*0.34e-6)} pd={2*(wc+nc*0.34e-6)} $ gm/id 7.9 at l 0.13, 50 ua/um
-xmch hold CN tail VSS sg13_lv_nmos w={wh} l=0.13e-6 ng={nh} as={wh*0.34e-6} ad={wh*0.34e-6} ps={2*(wh+nh*0.34e-6)} pd={2*(wh+nh*0.34e-6)} $ gm/id 9.3 at 30 ua/um below 0.8
+xmcs sample CP tail VSS sg13_lv_nmos w={wc} l=0.13e-6 ng={nc} as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+nc*0.34e-6)} pd={2*(wc+nc*0.34e-6)} $ 60 ua/um in cell 1, 100 below
+xmch hold CN tail VSS sg13_lv_nmos w={wh} l=0.13e-6 ng={nh} as={wh*0.34e-6} ad={wh*0.34e-6} ps={2*(wh+nh*0.34e-6)} pd={2*(wh+nh*0.34e-6)} $ 67 ua/um below scale 0.8
 
 * sampling pair, true side opened by P
-xmdp QN DP gated VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ gm/id 10 at l 0.13, 25 ua/um
+xmdp QN DP gated VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
 xmsw gated P sample VSS sg13_lv_nmos w={2*wp} l=0.13e-6 ng={2*np} as={2*wp*0.34e-6} ad={2*wp*0.34e-6} ps={4*(wp+np*0.34e-6)} pd={4*(wp+np*0.34e-6)} $ switch in triode, 2x pair
-xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ gm/id 10 at l 0.13, 25 ua/um
+xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
 
 * hold pair
-xmhp QN QP hold VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ loop gain 2 at 25 ua/um
-xmhn QP QN hold VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ loop gain 2 at 25 ua/um
+xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ loop gain 1.6 at 125 ua/um in cell 1
+xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ loop gain 1.6 at 125 ua/um in cell 1
 .ends div23_cml_latchp
 
 * two-level and gate, A on top for the faster input
@@ -70,17 +76,15 @@ xmhn QP QN hold VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp
 * tail fingers match the 10 um bias diode, because the model's current per width
 * rises with finger width (a 100 um single finger mirrors 1.8 times the current)
 .param nt={max(1, floor(cur*scale/100e-6 + 0.5))}
-.param wp={cur*scale/50}
+.param wp={cur*scale/(scale > 0.8 ? 83 : 50)}
 .param np={max(1, floor(wp/10e-6 + 0.999))}
-.param wc={cur*scale/100}
-.param nc={max(1, floor(wc/10e-6 + 0.999))}
 xrp VDD OP VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nominal cur
 xrn VDD ON VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nominal cur
 xmt tail IREF_CML VSS VSS sg13_lv_nmos w={nt*10e-6} l=0.26e-6 ng={nt} as={nt*3.4e-12} ad={nt*3.4e-12} ps={nt*20.68e-6} pd={nt*20.68e-6} $ 10 ua/um in 10 um fingers
-xmbp top BP tail VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ gm/id 10 at l 0.13, 25 ua/um
-xmbn OP BN tail VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ gm/id 10 at l 0.13, 25 ua/um
-xmap ON AP top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ gm/id 10 at l 0.13, 25 ua/um
-xman OP AN top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ gm/id 10 at l 0.13, 25 ua/um
+xmbp top BP tail VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
+xmbn OP BN tail VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
+xmap ON AP top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
+xman OP AN top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
 .ends div23_cml_and
 
 .subckt div23_cml VDD VSS CKP CKN OP ON MIP MIN MOP MON P IREF_CML scale=1

@@ -3,7 +3,8 @@
 * loop filter
 xr_p VP vref VSS rppd w=1u l=38.7u
 xc_p VP VSS cap_cmim w=21u l=21u
-xc_i VI VSS cap_cmim w=57.7u l=57.7u
+xc_i1 VI VSS cap_cmim w=61.1u l=61.1u $ ci 11.9 pf with the pump and varactor, holds ii*ki/ci at ki 410 mhz/v
+xc_i2 VI VSS cap_cmim w=61.1u l=61.1u $ second half of ci
 
 * reference ladder
 xr_ref_top VDD vref VSS rppd w=4u l=21.6u $ thevenin 850 ohm

@@ -81,6 +81,13 @@ xmn_dnd_p dummy_p DNB src_pn VSS sg13_lv_nmos w=12u l=0.13u ng=8 as=4.08p ad=4.0
 xmp_rep_p replica_p VSS rep_pp VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ steering switch density at code 14
 xmn_rep_p replica_p VDD rep_pn VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ steering switch density at code 14
 
+* steering dummy
+* While one pump switch conducts into VP, the other DAC still draws its whole current
+* through dummy_p, far more than the dummy buffer carries. The capacitor holds the node
+* within about 40 mV through a 300 ps pulse. Without it the source nodes swung by 0.5 V
+* and dumped their charge into VP at the next edge.
+xc_dummy_p dummy_p VSS cap_cmim w=58u l=58u
+
 * replica loop sets the proportional up current
 xmn_otarp_tail otarp_tn IREF_CP VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 ua/um bus, 2 ua a finger
 xmn_otarp_inp otarp_an replica_p otarp_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 24 at l 0.5, 0.5 ua/um

@@ -179,12 +179,12 @@ addresses and of illegal window exponents are ignored, and unknown addresses rea
    * - 0x28
      - P_TARGET
      - rw
-     - 5850
+     - 6995
      - proportional trim target
    * - 0x2C
      - I_TARGET
      - rw
-     - 2900
+     - 3758
      - integral trim target
    * - 0x30
      - REACH_MARGIN
@@ -225,7 +225,7 @@ without LOL. RESTART runs the sequence again from the bias wait.
      - count the code and its neighbours inside 0 to 31 at W = 2^11 and keep the smallest
        |count − 2048|; a tie is measured once more, and a second tie keeps the higher code
    * - reach check
-     - with VI at VI_LO and then VI_HI, settle 256 CLK2 cycles and count at W = 2^11; CAL_FAIL
+     - with VI at VI_LO and then VI_HI, settle 64 CLK2 cycles and count at W = 2^11; CAL_FAIL
        unless count_lo + REACH_MARGIN ≤ 2048 ≤ count_hi − REACH_MARGIN, and then the sequencer
        stops in the failed state with the loop open
    * - proportional gain
@@ -259,3 +259,79 @@ The watchdog counts FDIV cycles since the last change of a CLK2 toggle, synchron
 FDIV domain. While LOCK is high, 8 FDIV cycles without a change clear LOCK and set LOL at the
 outputs, within about 60 ns of the last CLK2 edge. The CLK2 domain takes the event as LOL once
 CLK2 runs again.
+
+Verification
+------------
+
+``python3 tb/logic_bench.py`` runs the reset test and then the cocotb cases of ``tb/`` in Icarus,
+with ``sugel_ctrl`` in the loop of the model's Plant and the plant cases of ``tests/cases``. While
+PFD_EN is low, FDIV comes from an oscillator in the testbench whose period follows the plant.
+While the loop is closed, the plant moves one CLK2 cycle at a time and its own FDIV edges are
+placed in the simulator. In every case a monitor fails the case if a calibration leg is on while
+PUMP_EN is low or PFD_EN high, or if PFD_EN is high outside the closed-loop state. The bench
+prints ``failures`` and ``reset_unknowns`` for the ``logic`` rows.
+
+The results below are from one run of the bench with the typical plant case, which
+``python3 -m sugel.cases typical`` wrote from schematic block runs. They are model figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Case
+     - Checks
+     - Result
+   * - register_defaults
+     - reset values, targets equal to the model's
+     - pass
+   * - illegal_writes
+     - each legal exponent written and read; illegal exponents, unknown addresses and read-only
+       registers ignored; unknown addresses read zero (R6)
+     - pass
+   * - legal_windows
+     - calibration at WP 13 to 16, WI 12 to 14 and TI 4 to 8 against the model's rule, within
+       the trims of count differences two either way (R6)
+     - pass
+   * - cold_start_typical
+     - both channels calibrated from reset, codes nearest the channel, trims as the model's rule,
+       LOCK at N = 31, then a channel change at one edge with LOCK again after 16 windows and
+       no LOL
+     - pass: codes 18 and 13, PTRIM 17 and 18, ITRIM 21 and 21; LOCK 76 µs after closing and
+       81 µs after the change
+   * - cold_start_slow, cold_start_fast
+     - as at typical, with those corners' plant cases
+     - fail: no plant case yet
+   * - unreachable_1p2_steps, unreachable_1p45_steps
+     - target 1.2 and 1.45 steps above code 0: CAL_FAIL, code 0, loop open, no LOCK (R3)
+     - pass
+   * - neighbour_tie
+     - two codes exactly ten counts either side of the target at W = 2^11: tie seen, higher code
+       kept (R7)
+     - pass
+   * - stalled_divider
+     - divider dead above code 5, target near code 7: search ends at 7 (L5)
+     - pass
+   * - railed_2800ppm
+     - LOCK, then the loop railed: LOL, LOL sticky, no LOCK for 1.2 qualifications (R5)
+     - pass: LOL 1.5 µs after the rail
+   * - railed_310ppm, railed_150ppm
+     - loop closed with VI and VP held at their top and the error set exactly: no LOCK in 150
+       and 170 µs, qualification restarted after slips (R5, L11)
+     - pass: 4 and 2 restarts
+   * - reference_dropout
+     - 50 ns without reference and CLK2 after LOCK: LOL, LOCK back no sooner than 16 windows
+       later (C3)
+     - pass: LOCK back after 82.0 µs
+   * - clk2_stopped
+     - reference and CLK2 stopped with FDIV running: LOL and LOCK low within 100 ns (L12)
+     - pass: 55.5 ns after the last CLK2 edge
+   * - reset_every_state
+     - reset asserted in each sequencer state: every output known and at its reset value before
+       the next edge, sequence restarts
+     - pass
+
+The reset test (``tb/reset_test.sv``) checks every output bit for an unknown value under reset
+at power-up with no clock, with the clocks running, in several states, with either clock
+stopped and while every address is read. It found no unknown bit in 403 checks. On a copy of
+the tree with ``tests/faults/bank_search_inverted.patch`` applied, nine cases fail, among them
+every cold start.

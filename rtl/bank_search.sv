@@ -22,8 +22,7 @@ module bank_search (
 
     localparam logic [18:0] SEARCH_TARGET = 19'd512;
     localparam logic [18:0] CHECK_TARGET = 19'd2048;
-    localparam logic [8:0] CODE_SETTLE = 9'd64;
-    localparam logic [8:0] TAP_SETTLE = 9'd256;
+    localparam logic [6:0] SETTLE_CYCLES = 7'd64;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -31,7 +30,8 @@ module bank_search (
         COUNT,
         WAIT,
         DECIDE,
-        FINISH
+        CHOOSE,
+        HOLD
     } step_t;
 
     typedef enum logic [1:0] {
@@ -43,7 +43,7 @@ module bank_search (
 
     step_t       step;
     phase_t      phase;
-    logic [8:0]  settle;
+    logic [6:0]  settle;
     logic [2:0]  bit_index;
     logic [4:0]  base;
     logic [1:0]  slot;
@@ -130,14 +130,14 @@ module bank_search (
                     tie <= 1'b0;
                     second_pass <= 1'b0;
                     vi_sel <= VI_MID;
-                    settle <= CODE_SETTLE;
+                    settle <= SETTLE_CYCLES;
                     step <= SETTLE;
                 end
 
                 SETTLE: begin
-                    if (settle == 9'd1)
+                    if (settle == 7'd1)
                         step <= COUNT;
-                    settle <= settle - 9'd1;
+                    settle <= settle - 7'd1;
                 end
 
                 COUNT: begin
@@ -163,7 +163,7 @@ module bank_search (
                                 bit_index <= bit_index - 3'd1;
                                 code <= kept | (5'd1 << (bit_index - 3'd1));
                             end
-                            settle <= CODE_SETTLE;
+                            settle <= SETTLE_CYCLES;
                             step <= SETTLE;
                         end
 
@@ -172,10 +172,10 @@ module bank_search (
                             if (next_slot(candidates, slot + 2'd1) != 2'd3) begin
                                 slot <= next_slot(candidates, slot + 2'd1);
                                 code <= slot_code(base, next_slot(candidates, slot + 2'd1));
-                                settle <= CODE_SETTLE;
+                                settle <= SETTLE_CYCLES;
                                 step <= SETTLE;
                             end else begin
-                                step <= FINISH;
+                                step <= CHOOSE;
                             end
                         end
 
@@ -183,40 +183,40 @@ module bank_search (
                             count_lo <= count;
                             phase <= REACH_HI;
                             vi_sel <= VI_HI;
-                            settle <= TAP_SETTLE;
+                            settle <= SETTLE_CYCLES;
                             step <= SETTLE;
                         end
 
                         default: begin
-                            fail <= !({1'b0, count_lo} + {12'd0, reach_margin} <= {1'b0, CHECK_TARGET}
-                                      && {1'b0, CHECK_TARGET} + {12'd0, reach_margin} <= {1'b0, count});
+                            fail <= {1'b0, count_lo} + {12'd0, reach_margin} > {1'b0, CHECK_TARGET}
+                                    || {1'b0, CHECK_TARGET} + {12'd0, reach_margin} > {1'b0, count};
                             vi_sel <= VI_MID;
                             done <= 1'b1;
-                            step <= FINISH;
+                            step <= HOLD;
                         end
                     endcase
                 end
 
-                default: begin
-                    // neighbour pass ended: measure a tie once more, then keep the higher code
-                    if (phase == NEIGHBOUR) begin
-                        if (tied && !second_pass) begin
-                            tie <= 1'b1;
-                            second_pass <= 1'b1;
-                            candidates <= best;
-                            slot <= next_slot(best, 2'd0);
-                            code <= slot_code(base, next_slot(best, 2'd0));
-                            settle <= CODE_SETTLE;
-                            step <= SETTLE;
-                        end else begin
-                            code <= best[2] ? base + 5'd1 : best[1] ? base : base - 5'd1;
-                            phase <= REACH_LO;
-                            vi_sel <= VI_LO;
-                            settle <= TAP_SETTLE;
-                            step <= SETTLE;
-                        end
+                // a tie is measured once more, and a second tie keeps the higher code
+                CHOOSE: begin
+                    if (tied && !second_pass) begin
+                        tie <= 1'b1;
+                        second_pass <= 1'b1;
+                        candidates <= best;
+                        slot <= next_slot(best, 2'd0);
+                        code <= slot_code(base, next_slot(best, 2'd0));
+                        settle <= SETTLE_CYCLES;
+                        step <= SETTLE;
+                    end else begin
+                        code <= best[2] ? base + 5'd1 : best[1] ? base : base - 5'd1;
+                        phase <= REACH_LO;
+                        vi_sel <= VI_LO;
+                        settle <= SETTLE_CYCLES;
+                        step <= SETTLE;
                     end
                 end
+
+                default: ;
             endcase
         end
     end

@@ -70,7 +70,8 @@ module trim_cal (
     assign p_den = {12'd0, difference[19:0]} << (5'd17 - wp);
     assign i_shift = $signed({1'b0, wi}) + $signed({2'b0, ti}) - 6'sd22;
     assign i_num = (i_shift >= 0) ? {16'd0, i_target} << i_shift : {16'd0, i_target};
-    assign i_den = (i_shift >= 0) ? {12'd0, difference[19:0]} : {12'd0, difference[19:0]} << (-i_shift);
+    assign i_den = (i_shift >= 0) ? {12'd0, difference[19:0]}
+                                  : {12'd0, difference[19:0]} << (-i_shift);
 
     assign shifted = {remainder[31:0], quotient[31]};
 

@@ -17,7 +17,7 @@ VCO_PARENT = ROOT / "top" / "vco.spice"
 DIVIDER_PARENT = ROOT / "top" / "divider.spice"
 PARALLEL = 2
 
-# ladder taps as shares of VDD, for bench holds only; the model reads the taps from lpf
+# VI_MID as a share of VDD, only to hold VI in bench decks
 VI_MID_SHARE = 0.505
 
 # oscillator levels
@@ -545,15 +545,23 @@ class Tank:
     def measure(self, runs):
         """runs: (code, kind) pairs, run PARALLEL at a time."""
         f = self.filter
-        for code, levels, results in run_parallel([
-                (lambda c=c, k=k: self._run(c, k)) for c, k in runs]):
+        for (code, kind), (_, levels, results) in zip(runs, run_parallel([
+                (lambda c=c, k=k: self._run(c, k)) for c, k in runs])):
             self.runs += 1
+            # Points of one run share its history; a run with VI_MID among others replaces
+            # the code's points, because two runs' VI_MID levels can differ by some 50 ppm
+            # and a near double point would make the curve's slope meaningless.
+            if kind == "mid" and code in self.vi_curve:
+                continue
+            if kind != "ends":
+                self.vi_points[code] = {}
             for level, result in zip(levels, results):
-                if level.vp == f.vref:
-                    self.vi_points.setdefault(code, {})[result["vi"]] = result["freq"]
-                    if level.vi == f.vi_mid:
-                        self.mid[code] = result["freq"]
-                        self.mid_vp[code] = result["vp"]
+                if level.vp != f.vref:
+                    continue
+                if level.vi == f.vi_mid:
+                    self.mid[code] = result["freq"]
+                    self.mid_vp[code] = result["vp"]
+                self.vi_points.setdefault(code, {})[result["vi"]] = result["freq"]
             vp = [(r["vp"], r["freq"]) for l, r in zip(levels, results)
                   if l.vi == f.vi_mid and l.vp != f.vref]
             if vp:
@@ -748,13 +756,13 @@ def plant_case(tank, oscillator, pump=None, delay=0.0, ip_codes=None, ii_codes=N
 PREDICTION_SPREAD = 1.5e-3
 
 
-def search(tank, ndiv, kind="full", anchor=False, neighbours=True):
+def search(tank, ndiv, kind="full", anchor=False, neighbours=True, rounds=5):
     """Bank code as the logic's search finds it on this tank. The chosen code is measured
     with the levels of kind, after a run at VI_MID alone when anchor is set. A neighbour
     that is only predicted is measured too when the prediction's spread could change the
-    choice."""
+    choice. After rounds runs the code stands on its prediction."""
     target = ndiv * model.FREF
-    for _ in range(5):
+    for _ in range(rounds):
         plant = model.Plant(plant_case(tank, flat_oscillator(tank)))
         plant.apply(NSEL=ndiv - 31)
         code, _, _ = model.bank_search(plant)
@@ -775,6 +783,8 @@ def search(tank, ndiv, kind="full", anchor=False, neighbours=True):
         if not runs:
             return code
         tank.measure(runs)
+    if rounds < 5:
+        return code
     raise BenchError(f"bank search for N = {ndiv} did not settle on a measured code")
 
 
@@ -852,7 +862,9 @@ def run_point(point, log=print):
 
     # calibration of both channels at the corner
     code = search(tank, ndiv, anchor=True)
-    search(tank, other, kind="mid", neighbours=False)
+    # the other channel only starts the relock, so its code may stand on a prediction
+    # anchored at the measured code next to it
+    search(tank, other, kind="mid", neighbours=False, rounds=1)
     calibrations = {n: calibrate(tank, n) for n in (ndiv, other)}
     settings = {n: Setting(n, c.code, c.ptrim, c.itrim) for n, c in calibrations.items()}
     cal = calibrations[ndiv]
@@ -920,7 +932,7 @@ def run_point(point, log=print):
     ends = {}
     for temp in C2_TEMPS:
         search(tanks[temp], ndiv, kind="full" if temp == point.temp else "near",
-               neighbours=False)
+               anchor=temp != point.temp, neighbours=False)
         c = calibrate(tanks[temp], ndiv)
         ends[temp] = Setting(ndiv, c.code, c.ptrim, c.itrim)
     for temp, setting in ends.items():
@@ -941,12 +953,14 @@ def run_point(point, log=print):
             t.folder / "pumps_c2"))
     bandwidths = []
     for (temp, run_tank, setting), end_pump in zip(runs, run_parallel(jobs)):
-        bw = loop_at(run_tank, end_pump, setting, 0, delay).bandwidth()
+        crossed = loop_at(run_tank, end_pump, setting, 0, delay)
+        bw = crossed.bandwidth()
         tag = "cold" if temp < 0 else "hot"
-        log(f"c2_{tag}_bank_code = {setting.code}")
-        log(f"c2_{tag}_ptrim = {setting.ptrim}")
-        log(f"c2_{tag}_itrim = {setting.itrim}")
-        log(f"c2_{tag}_bw_mhz = {bw / 1e6:.4f}")
+        report(log, f"c2_{tag}_", [
+            ("bank_code", setting.code, 1, 0), ("ptrim", setting.ptrim, 1, 0),
+            ("itrim", setting.itrim, 1, 0), ("ip_ua", crossed.ip, 1e6, 3),
+            ("ii_ua", crossed.ii, 1e6, 3), ("kp_mhz_per_v", crossed.kp, 1e-6, 3),
+            ("ki_mhz_per_v", crossed.ki, 1e-6, 3), ("bw_mhz", bw, 1e-6, 4)])
         bandwidths.append(bw)
     log(f"oscillator_runs = {sum(t.runs for t in tanks.values())}")
     worst = max(bandwidths, key=lambda bw: abs(bw - model.BANDWIDTH_TARGET))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import pumps, search, spice, vco
+from sugel import blocks, pumps, search, spice, vco
 from sugel.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,7 +20,7 @@ KP_SPAN = 0.2
 TEST_CURRENT = 10e-6
 AC_FREQUENCY = 100e6
 COMPLIANCE_SHARE = 0.9
-DELAY_PLANNED = 0.6e-9
+DELAY_CHANNEL = 32
 WORKERS = 3
 
 CONTROL_PORTS = ("up", "upb", "dn", "dnb", "pump_en", "calp_up", "calp_dn", "cali_up",
@@ -69,9 +69,10 @@ def filter_deck(header, includes, vdd, controls, body, control_block):
 
 
 def filter_figures(header, includes, vdd, folder):
-    """Ladder taps, RP, the VREF Thevenin resistance, CP, CI and the VI leakage."""
+    """Ladder taps, RP, the VREF Thevenin resistance, CP, CI, the VI leakage and the
+    resistance from VI to its ladder through the select switch at VI_MID (r_vi)."""
     folder = Path(folder)
-    dc = filter_deck(header, includes, vdd, IDLE, ["itest 0 vp dc 0"], [
+    dc = filter_deck(header, includes, vdd, IDLE, ["itest 0 vp dc 0", "itest_vi 0 vi dc 0"], [
         "op",
         "let vref0 = v(xlpf.vref)",
         "let vp0 = v(vp)",
@@ -80,13 +81,20 @@ def filter_figures(header, includes, vdd, folder):
         "op",
         "let vref1 = v(xlpf.vref)",
         "let vp1 = v(vp)",
-        "print vref1 vp1",
+        "let vi1 = v(vi)",
+        "print vref1 vp1 vi1",
+        "alter itest dc = 0",
+        f"alter itest_vi dc = {TEST_CURRENT}",
+        "op",
+        "let vi2 = v(vi)",
+        "print vi2",
     ])
     figures = spice.parse_figures(spice.run(dc, folder / "dc", "dc"))
     try:
         figures["r_vref"] = (figures["vref1"] - figures["vref0"]) / TEST_CURRENT
         figures["rp"] = (figures["vp1"] - figures["vref1"] - figures["vp0"]
                          + figures["vref0"]) / TEST_CURRENT
+        figures["r_vi"] = (figures["vi2"] - figures["vi1"]) / TEST_CURRENT
     except KeyError as missing:
         raise SimulationError(f"filter deck printed no {missing}") from None
 
@@ -116,7 +124,7 @@ def filter_figures(header, includes, vdd, folder):
 
     names = {"v(xlpf.vi_lo)": "vi_lo", "v(xlpf.vi_mid)": "vi_mid", "v(xlpf.vi_hi)": "vi_hi",
              "vref0": "vref", "r_vref": "r_vref", "rp": "rp", "cp": "cp", "ci": "ci",
-             "vi_leak": "vi_leak"}
+             "vi_leak": "vi_leak", "r_vi": "r_vi"}
     missing = [key for key in names if key not in figures]
     if missing:
         raise SimulationError("filter decks printed no " + ", ".join(missing))
@@ -245,6 +253,8 @@ def make_case(corner, folder):
         code = search.bank_search(lambda c: table["bank_f_mid"][c], ndiv, FREF)
         channel_codes.append(code)
     kp = proportional_gain(header, includes, vdd, taps, channel_codes, Path(folder) / "kp")
+    pfd = blocks.pfd_delay(header, includes, vdd, Path(folder) / "pfd")
+    divider = blocks.divider_delay(header, includes, vdd, DELAY_CHANNEL, Path(folder) / "divider")
 
     case = {
         "source": "",
@@ -257,7 +267,7 @@ def make_case(corner, folder):
         "vi_leak": taps["vi_leak"], "rp": taps["rp"], "r_vref": taps["r_vref"],
         "cp": taps["cp"], "ci": taps["ci"],
         **limits,
-        "delay": DELAY_PLANNED,
+        "delay": pfd + divider,
     }
     case["source"] = (
         f"python3 -m sugel.cases {corner}: schematic block runs at the {corner} corner in ngspice. "
@@ -271,7 +281,9 @@ def make_case(corner, folder):
         f"vi_leak from operating points and cp, ci from an AC run at {AC_FREQUENCY / 1e6:g} MHz of "
         f"pumps, lpf, bias_bm and the oscillator at rest. Compliance where the pump current "
         f"falls to {COMPLIANCE_SHARE:.0%} of its value at vref or VI_MID, trims {TRIM}. "
-        f"delay is the planned {DELAY_PLANNED * 1e9:g} ns, not a measurement."
+        f"delay is the PFD's REF to UP and FDIV to DN delay ({pfd * 1e12:.0f} ps) plus the "
+        f"divider's tank to FDIV delay at N {DELAY_CHANNEL} ({divider * 1e12:.0f} ps), from "
+        f"the runs of sugel/blocks.py."
     )
     return case
 

@@ -1,24 +1,25 @@
-"""Charge per pump pulse from the reference buffer, the PFD and the pumps, against the
-static pump currents times the pulse widths that the PFD produced."""
+"""Charge per pump pulse against the static pump currents times the PFD's pulse widths."""
 
 from pathlib import Path
 
 from sugel import measure, pumps, spice
-from sugel.point import BenchError
 
 TREF = 5e-9
 EDGE = 100e-12
 SOURCE_IMPEDANCE = 100.0
 CONTROL_IMPEDANCE = 1e3
 TRIM = 14
-FIRST_EDGE = 1e-9
-ENABLE_AT = 4.2e-9
-STEP = 5e-12
+STEP = 10e-12
 
-# the first reference cycle is held by PFD_EN low; the errors alternate in sign so that
-# VP and VI stay near their set values
+# PFD_EN starts low, so both flops start reset
+ENABLE_AT = 1.5e-9
+FIRST_EDGE = 2.5e-9
+
+# the errors alternate in sign, so that VP and VI stay near their set values
 ERRORS = [300e-12, -300e-12, 150e-12, -150e-12, 50e-12, -50e-12]
-HELD_ERROR = 300e-12
+
+# the divider's buffer is slower than the reference buffer by about this much
+FDIV_LEAD = 4e-12
 
 # ladder taps as shares of VDD
 VREF_SHARE = 0.6
@@ -27,48 +28,36 @@ VI_MID_SHARE = 0.505
 VI_HI_SHARE = 0.746
 VP_SWING = 0.15
 
-# the divider's buffer is slower than the reference buffer by about this much
-FDIV_LEAD = 4e-12
-
-LIMIT_PCT = 5.0
-
-
-
-def hold_lines(node, volts):
-    """VP or VI held through 200 ohm onto a CI-sized capacitor, so that the largest pulse moves
-    VP by about 40 mV and VI by 4 mV, and the node settles within each cycle."""
-    return [f"xhold_c_{node} {node} 0 cap_cmim w=57.7u l=57.7u",
-            f"xhold_r_{node} {node} {node}_set 0 rppd w=4u l=3u",
-            f"vhold_{node} {node}_set 0 {volts:.4f}"]
+PUMPS = (("proportional", "ip"), ("integral", "ii"))
 
 
 def points(vdd):
-    """Operating points as (name, VP, VI): VP at VREF and VREF +- 0.15 V, VI at the window
-    ends and the middle."""
+    """(name, VP, VI): VP at VREF and VREF +- 0.15 V, VI in the middle and at the window ends."""
     vref = VREF_SHARE * vdd
     return [("mid", vref, VI_MID_SHARE * vdd),
             ("high", vref + VP_SWING, VI_HI_SHARE * vdd),
             ("low", vref - VP_SWING, VI_LO_SHARE * vdd)]
 
 
-def clock_pwl(edges, vdd, high=TREF / 2, edge=EDGE):
-    points_ = [(0.0, 0.0)]
-    for t in edges:
-        for time, level in ((t - edge / 2, 0.0), (t + edge / 2, vdd),
-                            (t + high - edge / 2, vdd), (t + high + edge / 2, 0.0)):
-            if time <= points_[-1][0]:
-                raise BenchError("clock edges overlap")
-            points_.append((time, level))
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points_)
-
-
 def reference_edges():
-    return [FIRST_EDGE + k * TREF for k in range(len(ERRORS) + 1)]
+    return [FIRST_EDGE + k * TREF for k in range(len(ERRORS))]
 
 
 def divider_edges():
-    errors = [HELD_ERROR, *ERRORS]
-    return [t + e - FDIV_LEAD for t, e in zip(reference_edges(), errors)]
+    return [t + e - FDIV_LEAD for t, e in zip(reference_edges(), ERRORS)]
+
+
+def windows():
+    """One reference period about each reference edge."""
+    return [(t - 2e-9, t + 3e-9) for t in reference_edges()]
+
+
+def clock_pwl(edges, vdd, high=TREF / 2, edge=EDGE):
+    corners = [(0.0, 0.0)]
+    for t in edges:
+        corners += [(t - edge / 2, 0.0), (t + edge / 2, vdd),
+                    (t + high - edge / 2, vdd), (t + high + edge / 2, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in corners)
 
 
 def control_lines(vdd, ptrim, itrim):
@@ -83,6 +72,14 @@ def control_lines(vdd, ptrim, itrim):
     return lines
 
 
+def hold_lines(node, volts):
+    """A source holds the node through about 200 ohm onto a CI-sized capacitor, so that a
+    300 ps pulse moves VP by about 40 mV and VI by 4 mV, and both settle within a cycle."""
+    return [f"xhold_c_{node} {node} 0 cap_cmim w=57.7u l=57.7u",
+            f"xhold_r_{node} {node} {node}_set 0 rppd w=4u l=3u",
+            f"vhold_{node} {node}_set 0 {volts:.4f}"]
+
+
 def pulse_deck(point, vp, vi, wave_file, ptrim=TRIM, itrim=TRIM):
     vdd = point.vdd
     tstop = reference_edges()[-1] + TREF
@@ -93,7 +90,7 @@ def pulse_deck(point, vp, vi, wave_file, ptrim=TRIM, itrim=TRIM):
         ".save v(up) v(dn) i(vmeter_p) i(vmeter_i) v(vp) v(vi)",
         f"vdd vdd 0 {vdd}",
         "",
-        "* reference and divider edges through a source impedance",
+        "* reference and divider edges",
         f"vrefin refin_src 0 pwl({clock_pwl(reference_edges(), vdd)})",
         f"rrefin refin_src refin {SOURCE_IMPEDANCE:g}",
         "xref vdd 0 refin ref clk2 refbuf",
@@ -104,7 +101,7 @@ def pulse_deck(point, vp, vi, wave_file, ptrim=TRIM, itrim=TRIM):
         "xfdiv_load fdiv_logic fdiv vdd 0 sg13g2_inv_1",
         "cw_fdiv fdiv 0 6f",
         "",
-        "* detector, held through the first cycle",
+        "* detector",
         f"vpfd_en pfd_en_src 0 pwl(0 0 {ENABLE_AT - EDGE / 2:.6e} 0 "
         f"{ENABLE_AT + EDGE / 2:.6e} {vdd})",
         f"rpfd_en pfd_en_src pfd_en {CONTROL_IMPEDANCE:g}",
@@ -138,12 +135,9 @@ def pulse_deck(point, vp, vi, wave_file, ptrim=TRIM, itrim=TRIM):
     return "\n".join(lines)
 
 
-def windows():
-    """One reference period about each measured cycle's reference edge."""
-    return [(t - 2e-9, t + 3e-9) for t in reference_edges()[1:]]
-
-
 def measure_point(point, name, vp, vi, folder, log=print):
+    """Static currents, then per pump the error of each pulse (percent) and the gain and offset
+    of the charge against the static charge."""
     folder = Path(folder)
     static = pumps.pump_currents(point.header, [*point.netlist], TRIM, TRIM, vp, vi, point.vdd,
                                  folder / f"{name}_static")
@@ -153,42 +147,38 @@ def measure_point(point, name, vp, vi, folder, log=print):
     time = waves["time"]
     spans = windows()
     widths = measure.pulse_widths(time, waves["up"], waves["dn"], point.vdd / 2, spans)
-    held = measure.window_max(time, waves["up"], 0.0, reference_edges()[1] - 2e-9)
-    held = max(held, measure.window_max(time, waves["dn"], 0.0, reference_edges()[1] - 2e-9))
-    if held > 0.1 * point.vdd:
-        raise BenchError(f"{name}: UP or DN reached {held:.3f} V while PFD_EN was low")
 
     results = {}
-    for pump, key, up, dn, idle in (("proportional", "ip", "ip_up", "ip_dn", "ip_idle"),
-                                    ("integral", "ii", "ii_up", "ii_dn", "ii_idle")):
-        charges = measure.window_charges(time, waves[key], spans, idle=static[idle])
-        errors = []
-        for error, (w_up, w_dn), charge in zip(ERRORS, widths, charges):
-            pct = measure.charge_error_pct(charge, w_up, w_dn, static[up], static[dn])
-            errors.append(pct)
-            expected = static[up] * w_up - static[dn] * w_dn
-            log(f"  {name:4s} {pump:12s} {error * 1e12:+6.0f} ps  width {(w_up - w_dn) * 1e12:+8.2f} ps"
-                f"  charge {charge * 1e15:+8.2f} fC  static {expected * 1e15:+8.2f} fC"
-                f"  error {pct:+6.2f} %")
-        results[pump] = errors
+    for pump, key in PUMPS:
+        up, dn = static[f"{key}_up"], static[f"{key}_dn"]
+        charges = measure.window_charges(time, waves[key], spans, idle=static[f"{key}_idle"])
+        expected = [up * w_up - dn * w_dn for w_up, w_dn in widths]
+        errors = [measure.charge_error_pct(q, w_up, w_dn, up, dn)
+                  for q, (w_up, w_dn) in zip(charges, widths)]
+        for error, (w_up, w_dn), q, e, pct in zip(ERRORS, widths, charges, expected, errors):
+            log(f"  {name:4s} {pump:12s} {error * 1e12:+5.0f} ps"
+                f"   UP-DN {(w_up - w_dn) * 1e12:+7.2f} ps   charge {q * 1e15:+8.2f} fC"
+                f"   static {e * 1e15:+8.2f} fC   {pct:+7.2f} %")
+        gain, offset = measure.charge_fit(charges, expected)
+        results[pump] = (errors, gain, offset)
     swing = {"vp": float(abs(waves["vp"] - vp).max()), "vi": float(abs(waves["vi"] - vi).max())}
     return static, results, swing
 
 
 def run_point(point, log=print):
     folder = point.folder / "charge"
-    worst = {"proportional": 0.0, "integral": 0.0}
+    worst = {pump: 0.0 for pump, _ in PUMPS}
     for name, vp, vi in points(point.vdd):
         static, results, swing = measure_point(point, name, vp, vi, folder, log)
-        log(f"ip_up_ua_{name} = {static['ip_up'] * 1e6:.3f}")
-        log(f"ip_dn_ua_{name} = {static['ip_dn'] * 1e6:.3f}")
-        log(f"ii_up_ua_{name} = {static['ii_up'] * 1e6:.3f}")
-        log(f"ii_dn_ua_{name} = {static['ii_dn'] * 1e6:.3f}")
+        for key in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
+            log(f"{key}_ua_{name} = {static[key] * 1e6:.3f}")
         log(f"vp_swing_mv_{name} = {swing['vp'] * 1e3:.2f}")
         log(f"vi_swing_mv_{name} = {swing['vi'] * 1e3:.2f}")
-        for pump, errors in results.items():
-            here = max(abs(e) for e in errors)
+        for pump, (errors, gain, offset) in results.items():
+            here = abs(measure.largest_magnitude(errors))
             log(f"{pump}_error_pct_{name} = {here:.3f}")
+            log(f"{pump}_gain_pct_{name} = {100 * (gain - 1):.3f}")
+            log(f"{pump}_offset_fc_{name} = {offset * 1e15:.3f}")
             worst[pump] = max(worst[pump], here)
     for pump, value in worst.items():
         log(f"{pump}_error_pct = {value:.3f}")

@@ -22,7 +22,6 @@ STEPS_PER_CYCLE = 50
 START = 1.5e-9
 JUDGED = 4
 LEAD_PERIODS = 1
-REF_EDGE = 100e-12
 
 BIAS = """xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
 xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,11 +1,12 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from sugel import measure, pumps, spice
+from sugel import blocks, measure, spice
 from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,7 +16,7 @@ PHASE_STEP = 150e-12
 COUNTED = 10
 ALIGNED = 1
 STEPS_PER_CYCLE = 51
-OPTIONS = "method=trap klu"
+OPTIONS = "method=trap klu trtol=15 reltol=2e-3"
 REF_EDGE = 100e-12
 REF_IMPEDANCE = 100.0
 CONTROL_IMPEDANCE = 1e3
@@ -23,34 +24,28 @@ LOAD = 100e-15
 CML_SWING = 0.45
 TRIM = 14
 PARENTS = ["top/vco.spice", "top/divider.spice", "top/sugel_pll.spice"]
-BEHAVIOURAL = {"vco": "benches/behavioural/vco_behav.spice",
-               "divider": "benches/behavioural/divider_behav.spice"}
 
 # lead-in: the run stops at LEAD_IN, the reference is placed on the divider's edges and the
 # run resumes; the frequency is taken from FREQ_FROM on, once the tank has its amplitude
 LEAD_IN = 4.5e-9
 FREQ_FROM = 1.5e-9
 GUARD = 0.3e-9
+VP_LEAD = 50e-12
+VP_SETTLE = 0.5e-9
 ALIGN_TOLERANCE = 20e-12
+RECORD_TOLERANCE = 0.1e-12
 KICK = "ikick xpll.TP xpll.TN pulse(0 6m 10p 20p 20p 60p 1)"
 
 # ladder taps as shares of VDD
 VREF_SHARE = 0.6
-VI_LO_SHARE = 0.263
 VI_MID_SHARE = 0.505
-VI_HI_SHARE = 0.746
 
 # the block runs take their bias from bias_bm, as the loop does
 BLOCK_BIAS = """xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
 xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 """
-
-# first bank code tried per channel; the search moves from there
-CODE_GUESS = {31: 18, 32: 13}
-CODE_MOVES = 4
-VI_PROBE = 0.08
-PREDICTION_TOLERANCE = 50e-6
-PREDICTION_RUNS = 2
+MIN_AMPLITUDE = 0.2
+MAX_DRIFT = 300e-6
 
 PORTS = ("vdd 0 REFIN CKP CKN CLK2 FDIV B4 B3 B2 B1 B0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 "
          "ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 NSEL PFD_EN PUMP_EN VI_SEL1 VI_SEL0 CALP_UP "
@@ -105,18 +100,6 @@ def control_lines(controls, vdd):
     return lines
 
 
-def pll_text(behavioural=None):
-    """sugel_pll with the named blocks swapped for their behavioural stand-ins."""
-    text = (ROOT / "top/sugel_pll.spice").read_text()
-    for block, params in (behavioural or {}).items():
-        values = " ".join(f"{k}={v:.6g}" for k, v in params.items())
-        text, count = re.subn(rf"^(x[^\n]*\s){block}[ \t]*$", rf"\g<1>{block}_behav {values}",
-                              text, flags=re.M)
-        if count != 1:
-            raise BenchError(f"sugel_pll has {count} instances of {block}")
-    return text
-
-
 def tank_deck(point, code, vi, wave_file):
     """Oscillator with both buffers, the filter and the bias, stepped as the loop run is."""
     vdd = point.vdd
@@ -127,7 +110,7 @@ def tank_deck(point, code, vi, wave_file):
     lines += [f".include {p}" for p in [*point.netlist, str(ROOT / "top/vco.spice")]]
     lines += [
         f".option {OPTIONS}",
-        ".save v(tp) v(tn)",
+        ".save v(tp) v(tn) v(vp) v(vi)",
         f"vdd vdd 0 {vdd}",
         *control_lines(controls, vdd),
         BLOCK_BIAS,
@@ -153,7 +136,7 @@ def tank_deck(point, code, vi, wave_file):
         ".control",
         "run",
         "let vco = v(tp) - v(tn)",
-        f"wrdata {wave_file} vco",
+        f"wrdata {wave_file} vco v(vp) v(vi)",
         ".endc",
         ".end",
         "",
@@ -161,68 +144,35 @@ def tank_deck(point, code, vi, wave_file):
     return "\n".join(lines)
 
 
-def tank_frequency(point, code, vi, folder):
+@dataclass
+class TankPoint:
+    freq: float
+    vp: float
+    vi: float
+
+
+def tank_point(point, code, vi, folder):
+    """Frequency and the mean VP and VI over the window that the lead-in measures."""
     name = f"tank_{code}_{vi:.4f}".replace(".", "p")
     deck = tank_deck(point, code, vi, f"{name}.txt")
     spice.run(deck, Path(folder) / name, name)
-    waves = measure.read_wrdata(Path(folder) / name / f"{name}.txt", ["vco"])
-    return frequency(waves, FREQ_FROM, LEAD_IN)
+    waves = measure.read_wrdata(Path(folder) / name / f"{name}.txt", ["vco", "vp", "vi"])
+    figures = oscillation(waves, FREQ_FROM, LEAD_IN)
+    return TankPoint(figures["freq"],
+                     measure.window_mean(waves["time"], waves["vp"], FREQ_FROM, LEAD_IN),
+                     measure.window_mean(waves["time"], waves["vi"], FREQ_FROM, LEAD_IN))
 
 
-def choose_code(point, folder):
-    """Bank code whose tuning range holds the channel best, the VI that lands on it, and
-    the frequency that the tank run predicts there."""
-    target = point.ndiv * FREF
-    vdd = point.vdd
-    vi_mid = VI_MID_SHARE * vdd
-    cache = {}
-
-    def freq(code, vi):
-        key = (code, round(vi, 4))
-        if key not in cache:
-            cache[key] = tank_frequency(point, code, key[1], folder)
-        return cache[key]
-
-    code = CODE_GUESS[point.ndiv]
-    f_here = freq(code, vi_mid)
-    neighbour = code + 1 if code < 31 else code - 1
-    step = abs(freq(neighbour, vi_mid) - f_here) / abs(neighbour - code)
-    if step <= 0:
-        raise BenchError("bank step is zero")
-    for _ in range(CODE_MOVES):
-        move = int(round((f_here - target) / step))
-        if move == 0:
-            break
-        code = min(31, max(0, code + move))
-        f_here = freq(code, vi_mid)
-
-    vi_probe = vi_mid + VI_PROBE
-    slope = (freq(code, vi_probe) - f_here) / VI_PROBE
-    if slope <= 0:
-        raise BenchError(f"VCO frequency does not rise with VI at code {code}")
-    vi, f_vi = vi_mid, f_here
-    for _ in range(PREDICTION_RUNS):
-        vi = round(vi + (target - f_vi) / slope, 4)
-        lo, hi = VI_LO_SHARE * vdd, VI_HI_SHARE * vdd
-        if not lo <= vi <= hi:
-            raise BenchError(f"channel {target / 1e9:.3f} GHz needs VI {vi:.3f} V at code "
-                             f"{code}, outside {lo:.3f}..{hi:.3f} V")
-        f_vi = freq(code, vi)
-        if abs(f_vi / target - 1) <= PREDICTION_TOLERANCE:
-            break
-    return code, vi, f_vi, slope, f_here, step
+def oscillation(waves, start, stop):
+    figures = measure.oscillation(waves["time"], waves["vco"], start, stop)
+    if figures["amplitude"] < MIN_AMPLITUDE:
+        raise BenchError(f"tank does not oscillate ({figures['amplitude']:.3f} V)")
+    if abs(figures["drift"]) > MAX_DRIFT:
+        raise BenchError(f"tank frequency still moving ({figures['drift'] * 1e6:+.0f} ppm)")
+    return figures
 
 
-def frequency(waves, start, stop):
-    vco_edges = measure.crossings(waves["time"], waves["vco"], 0.0, rising=True)
-    inside = vco_edges[(vco_edges >= start) & (vco_edges <= stop)]
-    if inside.size < 10:
-        raise BenchError(f"oscillator: only {inside.size} cycles between {start:.3g} "
-                         f"and {stop:.3g} s")
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
-def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop, behavioural=None):
+def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop):
     vdd = point.vdd
     controls = bus("B", code)
     controls.update(bus("PTRIM", ptrim))
@@ -230,12 +180,7 @@ def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop, behaviou
     controls.update(NSEL=int(point.ndiv == 32), PUMP_EN=1, VI_SEL1=0, VI_SEL0=0, CALP_UP=0,
                     CALP_DN=0, CALI_UP=0, EN=1)
     step = time_step(point.ndiv)
-    includes = [*point.netlist, str(spice.STDCELLS)]
-    includes += [str(ROOT / p) for p in PARENTS if not p.endswith("sugel_pll.spice")]
-    includes += [str(ROOT / BEHAVIOURAL[b]) for b in (behavioural or {})]
-    pll_file = point.folder / "sugel_pll_bench.spice"
-    pll_file.write_text(pll_text(behavioural))
-    includes.append(str(pll_file))
+    includes = [*point.netlist, str(spice.STDCELLS), *[str(ROOT / p) for p in PARENTS]]
     lines = [f"sugel loop, {point.corner}, ndiv {point.ndiv}", point.header]
     lines += [f".include {p}" for p in includes]
     lines += [
@@ -335,7 +280,7 @@ def edges(waves, name, vdd):
 
 def read_waves(path, stop):
     waves = measure.read_wrdata(path, WAVES)
-    if abs(waves["time"][-1] - stop) > 1e-15 + 1e-9 * stop:
+    if abs(waves["time"][-1] - stop) > RECORD_TOLERANCE:
         raise BenchError(f"{path}: record ends at {waves['time'][-1]:.6g} s, not {stop:.6g} s")
     return waves
 
@@ -370,24 +315,65 @@ def end_time(anchor):
     return anchor - PHASE_STEP + (COUNTED - 1) * TREF + 0.75 * TREF + REF_EDGE
 
 
-def run_point(point, trims=(TRIM, TRIM), log=print):
+def calibration(point, folder):
+    """Bank code, trims, lock VI and the sampled loop, as the model bench finds them."""
+    tank = blocks.prepare(point, point.temp, folder)
+    blocks.search(tank, point.ndiv, anchor=True)
+    cal = blocks.calibrate(tank, point.ndiv)
+    if cal.cal_fail:
+        raise BenchError(f"calibration fails at N = {point.ndiv}")
+    setting = blocks.Setting(point.ndiv, cal.code, cal.ptrim, cal.itrim)
+    vi, _, _ = blocks.lock_point(tank, setting)
+    pump = blocks.pump_run(tank.header, point.netlist, point.vdd, tank.filter.vref, [vi],
+                           [cal.ptrim, cal.itrim], cal.ptrim, folder / "pumps")
+    pfd, divider = blocks.run_parallel([
+        lambda: blocks.pfd_delay(point.header, point.netlist, point.vdd, folder / "pfd"),
+        lambda: blocks.divider_delay(point.header, point.netlist, point.vdd, point.ndiv,
+                                     folder / "divider")])
+    return tank, cal, vi, blocks.loop_at(tank, pump, setting, 0, pfd + divider)
+
+
+def preset(point, tank, code, vi, folder):
+    """VI that puts the loop run on the channel, the frequency predicted there with VP at
+    VREF, and the tank run's offset from the model's curves.
+
+    The model's curves come from runs at 200 steps a cycle with a lighter divider load, so
+    one tank run at the loop's own step and load gives the offset that moves them.
+    """
+    oscillator = tank.oscillator()
+    here = tank_point(point, code, vi, folder)
+    offset = here.freq - float(oscillator.frequency(code, here.vi, here.vp))
+    target = point.ndiv * FREF
+    f = tank.filter
+    vi = oscillator.lock_vi(code, target - offset, f.vi_lo, f.vi_hi)
+    if vi is None:
+        raise BenchError(f"N = {point.ndiv} at code {code}: the channel lies outside "
+                         f"VI_LO..VI_HI at the loop's step")
+    return vi, float(oscillator.frequency(code, vi, f.vref)) + offset, offset
+
+
+def run_point(point, log=print):
     folder = point.folder
     folder.mkdir(parents=True, exist_ok=True)
     vdd = point.vdd
-    ptrim, itrim = trims
 
-    code, vi, f_block, slope, f_mid, step = choose_code(point, folder / "blocks")
+    tank, cal, vi_model, loop_model = calibration(point, folder / "model")
+    code, ptrim, itrim = cal.code, cal.ptrim, cal.itrim
+    vi, f_block, offset = preset(point, tank, code, vi_model, folder / "tank")
     log(f"bank_code = {code}")
-    log(f"vco_block_f_mid_ghz = {f_mid / 1e9:.5f}")
-    log(f"vco_block_step_mhz = {step / 1e6:.3f}")
-    log(f"vco_block_ki_mhz_per_v = {slope / 1e6:.3f}")
+    log(f"ptrim = {ptrim}")
+    log(f"itrim = {itrim}")
+    log(f"vi_lock_model_v = {vi_model:.4f}")
+    log(f"tank_offset_ppm = {offset / (point.ndiv * FREF) * 1e6:.1f}")
     log(f"vi_preset_v = {vi:.4f}")
     log(f"vco_block_f_ghz = {f_block / 1e9:.6f}")
-
-    currents = pumps.pump_currents(point.header, [*point.netlist], ptrim, itrim,
-                                   VREF_SHARE * vdd, vi, vdd, folder / "blocks" / "pumps")
-    for key in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
-        log(f"{key}_ua = {currents[key] * 1e6:.3f}")
+    for name, value, scale in (("ip_ua", loop_model.ip, 1e6), ("ii_ua", loop_model.ii, 1e6),
+                               ("kp_mhz_per_v", loop_model.kp, 1e-6),
+                               ("ki_mhz_per_v", loop_model.ki, 1e-6),
+                               ("rp_kohm", loop_model.rp, 1e-3), ("cp_pf", loop_model.cp, 1e12),
+                               ("ci_pf", loop_model.ci, 1e12),
+                               ("delay_ps", loop_model.delay, 1e12)):
+        log(f"model_{name} = {value * scale:.4f}")
 
     # the deck's stop time covers the latest anchor; the run ends at its own stop
     nominal = [1e-9 + k * TREF for k in range(int(LEAD_IN / TREF) + 2)]
@@ -400,9 +386,10 @@ def run_point(point, trims=(TRIM, TRIM), log=print):
                      f"wrdata lead_in.txt {PROBES}")
         lead = read_waves(folder / "lead_in.txt", LEAD_IN)
 
-        f_run = frequency(lead, FREQ_FROM, LEAD_IN)
+        f_run = oscillation(lead, FREQ_FROM, LEAD_IN)["freq"]
         log(f"lead_in_freq_ghz = {f_run / 1e9:.6f}")
         log(f"freq_agree_ppm = {(f_run / f_block - 1) * 1e6:.1f}")
+        vp_rest = measure.window_mean(lead["time"], lead["vp"], FREQ_FROM, LEAD_IN)
         fdiv_edges = edges(lead, "fdiv", vdd)
         ref_edges = edges(lead, "ref", vdd)
         if fdiv_edges.size == 0:
@@ -411,7 +398,8 @@ def run_point(point, trims=(TRIM, TRIM), log=print):
             raise BenchError("no REF edge in the lead-in")
         ref_delay = ref_edges[0] - nominal[0]
         log(f"ref_buffer_delay_ps = {ref_delay * 1e12:.2f}")
-        refin, enable, anchor = schedule(fdiv_edges[-1], point.ndiv / f_run, ref_delay, nominal)
+        period = point.ndiv / f_run
+        refin, enable, anchor = schedule(fdiv_edges[-1], period, ref_delay, nominal)
         tstop = end_time(anchor)
 
         session.send("delete all",
@@ -423,10 +411,13 @@ def run_point(point, trims=(TRIM, TRIM), log=print):
     finally:
         session.close()
     waves = read_waves(folder / "loop.txt", tstop)
-    return judge(point, waves, enable, anchor, log)
+    good, power, cycles, aligned = judge(point, waves, enable, anchor, log)
+    compare(loop_model, cycles, aligned, period - TREF, vp_rest, log)
+    return good, power, cycles
 
 
 def judge(point, waves, enable, anchor, log):
+    """Lock figures of the counted cycles; returns them with the aligned cycle's error."""
     vdd = point.vdd
     time = waves["time"]
     ref_edges = edges(waves, "ref", vdd)
@@ -434,20 +425,14 @@ def judge(point, waves, enable, anchor, log):
     vco_edges = measure.crossings(time, waves["vco"], 0.0, rising=True)
     counted = ref_edges[ref_edges > anchor - PHASE_STEP - TREF / 4]
     aligned = ref_edges[(ref_edges > enable) & (ref_edges < anchor - PHASE_STEP - TREF / 4)]
-    if aligned.size != ALIGNED:
-        raise BenchError(f"{aligned.size} reference edges between PFD_EN and the step, "
-                         f"{ALIGNED} expected")
     cycles = measure.loop_cycles(counted, fdiv_edges, vco_edges, time, waves["vp"],
-                                 waves["vi"], point.ndiv, TREF, COUNTED)
+                                 waves["vi"], point.ndiv, TREF, COUNTED, VP_SETTLE, VP_LEAD)
+    errors = []
     for k, ref in enumerate(aligned, 1):
         inside = fdiv_edges[np.abs(fdiv_edges - ref) < TREF / 2]
-        if inside.size != 1:
-            raise BenchError(f"aligned cycle {k} holds {inside.size} divider edges")
-        error = inside[0] - ref
-        log(f"aligned{k}_phase_error_ps = {error * 1e12:.2f}")
-        if abs(error) > ALIGN_TOLERANCE:
-            raise BenchError(f"aligned cycle {k} is {error * 1e12:.1f} ps off; the lead-in "
-                             f"did not place the reference on the divider")
+        if inside.size == 1:
+            errors.append(inside[0] - ref)
+            log(f"aligned{k}_phase_error_ps = {errors[-1] * 1e12:.2f}")
     for k, c in enumerate(cycles, 1):
         log(f"cycle{k}_fdiv_edges = {c.fdiv_edges}")
         log(f"cycle{k}_vco_cycles = {c.vco_cycles}")
@@ -460,4 +445,59 @@ def judge(point, waves, enable, anchor, log):
     good = sum(c.good for c in cycles)
     log(f"power_mw = {power * 1e3:.3f}")
     log(f"tr_good_cycles = {good}")
-    return good, power, cycles
+
+    if len(errors) != ALIGNED:
+        raise BenchError(f"{len(errors)} of {ALIGNED} aligned cycles hold one divider edge")
+    if max(abs(e) for e in errors) > ALIGN_TOLERANCE:
+        raise BenchError(f"aligned cycle {max(errors, key=abs) * 1e12:.1f} ps off; the lead-in "
+                         f"did not place the reference on the divider")
+    return good, power, cycles, errors[-1]
+
+
+def predicted_errors(unit, step, offset, drift, count):
+    """Phase errors of the counted cycles from the loop's unit step response: the step
+    at cycle 0, the aligned cycle's error as a step one cycle earlier, and the divider's
+    free-running drift a cycle as a ramp from the aligned cycle on."""
+    unit = np.asarray(unit, float)
+    if unit.size < count + 1:
+        raise BenchError(f"step response of {unit.size} cycles, {count + 1} needed")
+    n = np.arange(count)
+    return step * unit[n] + offset * unit[n + 1] + drift * np.cumsum(unit)[n]
+
+
+def predicted_vp_steps(cycles, ip, rp, cp, vref, settle=None, lead=None):
+    """VP steps over the windows that loop_cycles reads, for a pump pulse of Ip as wide as
+    each cycle's error into RP and CP, from VP as the run had it before the pulse."""
+    settle = VP_SETTLE if settle is None else settle
+    lead = VP_LEAD if lead is None else lead
+    tau = rp * cp
+    steps = []
+    for c in cycles:
+        early = min(c.ref_edge, c.ref_edge + c.phase_error)
+        late = max(c.ref_edge, c.ref_edge + c.phase_error)
+        start, stop = early - lead, late + settle
+        before = c.vp_before - vref
+        pulse = np.sign(c.phase_error) * ip * rp * (np.exp(-(stop - late) / tau)
+                                                     - np.exp(-(stop - early) / tau))
+        steps.append(before * (np.exp(-(stop - start) / tau) - 1) + pulse)
+    return np.array(steps)
+
+
+def compare(loop_model, cycles, aligned_error, drift, vp_rest, log):
+    """The model's response to the same step, and its VP and VI steps a pulse."""
+    unit = loop_model.step_response(COUNTED + 1)
+    measured = np.array([c.phase_error for c in cycles])
+    predicted = predicted_errors(unit, PHASE_STEP, aligned_error, drift, COUNTED)
+    for k, value in enumerate(predicted, 1):
+        log(f"model_cycle{k}_phase_error_ps = {value * 1e12:.3f}")
+    log(f"agree_pct = {measure.response_difference_pct(measured, predicted, PHASE_STEP):.2f}")
+
+    vp = predicted_vp_steps(cycles, loop_model.ip, loop_model.rp, loop_model.cp, vp_rest)
+    vi = loop_model.ii * measured / loop_model.ci
+    for k, (p, i) in enumerate(zip(vp, vi), 1):
+        log(f"model_cycle{k}_vp_step_mv = {p * 1e3:.4f}")
+        log(f"model_cycle{k}_vi_step_mv = {i * 1e3:.4f}")
+    log(f"vp_step_error_pct = "
+        f"{measure.gain_error_pct([c.vp_step for c in cycles], vp):.2f}")
+    log(f"vi_step_error_pct = "
+        f"{measure.gain_error_pct([c.vi_step for c in cycles], vi):.2f}")

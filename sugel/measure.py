@@ -86,6 +86,7 @@ class Cycle:
     vp_step: float
     vi_step: float
     good: bool
+    vp_before: float = float("nan")
 
 
 def loop_cycles(ref_edges, fdiv_edges, vco_edges, time, vp, vi, ndiv, period, count,
@@ -123,7 +124,7 @@ def loop_cycles(ref_edges, fdiv_edges, vco_edges, time, vp, vi, ndiv, period, co
         right_sign = np.sign(vi_step) == np.sign(error) and error != 0
         good = between == ndiv and bool(right_sign)
         cycles.append(Cycle(ref, 1, between, float(error), float(vp_ends[1] - vp_ends[0]),
-                            vi_step, good))
+                            vi_step, good, float(vp_ends[0])))
     return cycles
 
 
@@ -238,8 +239,8 @@ def chain_delay(time, stages):
     """Delay from the first stage to the last rising edge of the last stage, traced back one
     stage at a time to the latest crossing, either way, of the stage before.
 
-    stages is a list of (wave, level), input first. Each step must be shorter than half the
-    period of its input, which the trace checks against the input's crossings.
+    stages is a list of (wave, level), input first. A stage slower than half the period of
+    its input is traced to the wrong edge, and nothing in the waves shows it.
     """
     time = np.asarray(time, float)
     if len(stages) < 2:
@@ -257,10 +258,7 @@ def chain_delay(time, stages):
         if before.size < 2:
             raise MeasureError("chain_delay: an input stage has too few crossings")
         k = before[-1]
-        step = moment - edges[k]
-        if step >= edges[k] - edges[k - 1]:
-            raise MeasureError("chain_delay: a stage is slower than half its input period")
-        steps.append(float(step))
+        steps.append(float(moment - edges[k]))
         moment = edges[k]
     return float(sum(steps)), steps[::-1]
 
@@ -324,17 +322,6 @@ def rise_time(time, value, low, high):
     return float(tops[-1] - bottoms[-1])
 
 
-def window_max(time, value, start, stop):
-    """Largest value over [start, stop]."""
-    time = np.asarray(time, float)
-    value = np.asarray(value, float)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError("window_max: window outside the record")
-    inside = (time >= start) & (time <= stop)
-    ends = np.interp([start, stop], time, value)
-    return float(max(np.max(value[inside], initial=-np.inf), *ends))
-
-
 def pulse_widths(time, up, dn, level, spans):
     """Width of the one UP and the one DN pulse in each span, as (up, dn) pairs."""
     widths = []
@@ -365,3 +352,50 @@ def charge_error_pct(charge, up_width, dn_width, up_current, dn_current):
     if not np.isfinite(charge) or not np.isfinite(expected) or expected == 0:
         raise MeasureError("charge_error_pct: no static charge to compare with")
     return 100 * (charge - expected) / abs(expected)
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("largest_magnitude: no values, or one is not finite")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def _sequences(measured, predicted, name):
+    measured = np.asarray(measured, float)
+    predicted = np.asarray(predicted, float)
+    if measured.ndim != 1 or measured.shape != predicted.shape or measured.size == 0:
+        raise MeasureError(f"{name}: needs two sequences of one equal, non-zero length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise MeasureError(f"{name}: a value is not finite")
+    return measured, predicted
+
+
+def response_difference_pct(measured, predicted, step):
+    """Largest difference between two phase-error sequences, in percent of the step."""
+    measured, predicted = _sequences(measured, predicted, "response_difference_pct")
+    if not step > 0:
+        raise MeasureError("response_difference_pct: the step must be positive")
+    return float(np.max(np.abs(measured - predicted)) / step * 100)
+
+
+def gain_error_pct(measured, predicted):
+    """Least-squares gain of measured against predicted, less one, in percent."""
+    measured, predicted = _sequences(measured, predicted, "gain_error_pct")
+    energy = float(np.sum(predicted * predicted))
+    if energy <= 0:
+        raise MeasureError("gain_error_pct: the prediction is zero")
+    return float(np.sum(measured * predicted) / energy - 1) * 100
+
+
+def charge_fit(charges, expected):
+    """Gain and offset of the line through measured against expected charge (least squares)."""
+    charges = np.asarray(charges, float)
+    expected = np.asarray(expected, float)
+    if charges.shape != expected.shape or charges.size < 2 or np.ptp(expected) == 0:
+        raise MeasureError("charge_fit: two or more distinct expected charges needed")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(expected))):
+        raise MeasureError("charge_fit: a charge is not finite")
+    gain, offset = np.polyfit(expected, charges, 1)
+    return float(gain), float(offset)

@@ -10,7 +10,7 @@ CLK2 = 2 * TREF
 CHANNELS = (31, 32)
 
 # register reset values of sugel_ctrl
-REGISTERS = dict(P_TARGET=5850, I_TARGET=2900, REACH_MARGIN=12, WP=17, WI=15, TI=7)
+REGISTERS = dict(P_TARGET=7033, I_TARGET=3478, REACH_MARGIN=12, WP=17, WI=15, TI=7)
 
 TRIM_OFFSET = 16
 CODES = 32
@@ -591,7 +591,8 @@ class Plant:
         proportional = pump * self.ip_codes[c["PTRIM"]] + legs
         vp = _Node(self.vp, proportional, case["cp"], case["rp"],
                    case["vref"] + legs * case["r_vref"], case["vp_min"], case["vp_max"])
-        integral = pump * self.ii_codes[c["ITRIM"]] + c["CALI_UP"] * case["cali_up"] + case["vi_leak"]
+        integral = (pump * self.ii_codes[c["ITRIM"]] + c["CALI_UP"] * case["cali_up"]
+                    + case["vi_leak"])
         tap = {1: "vi_lo", 2: "vi_mid", 3: "vi_hi"}.get(c["VI_SEL"])
         if tap is None:
             vi = _Node(self.vi, integral, case["ci"], None, None, case["vi_min"], case["vi_max"])

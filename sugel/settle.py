@@ -1,5 +1,4 @@
-"""Settling run: transistor reference buffer, PFD, pumps, filter and bias around an oscillator
-and divider fitted at the corner."""
+"""Settling run of the loop around an oscillator and divider fitted at the corner."""
 
 import resource
 from dataclasses import dataclass
@@ -22,11 +21,15 @@ PHASE_ERROR = 1e-9
 VI_OFFSET = 0.01
 REF_EDGE = 100e-12
 REF_IMPEDANCE = 100.0
+# An FDIV edge close behind a reference edge can draw one long step across the latter and
+# move it by tens of ps, so corners along the rising edge keep the steps short there.
 REF_CORNERS = 5
 PFD_ENABLE_LEAD = 0.5e-9
 MAX_STEP = 1e-9
 METHOD = "gear"
 RELTOL = 1e-3
+# ngspice drops trtol to 1 when an XSPICE device is present, which doubles the steps;
+# xtrtol keeps the default.
 TRTOL = 7
 
 # fitted tables, 17 points centred on the lock VI and on VREF
@@ -35,7 +38,6 @@ VI_STEP = 0.025
 VP_STEP = 0.05
 
 DIVIDER_WAVES = ["tank", "dck", "o1", "o2", "o3", "ck4", "fdiv"]
-PUMP_CONTROLS = ("PUMP_EN", "CALP_UP", "CALP_DN", "CALI_UP", "VI_SEL1", "VI_SEL0", "EN")
 
 
 @dataclass
@@ -53,10 +55,6 @@ class Fit:
     edge: float
     vi_table: list
     vp_table: list
-
-    @property
-    def channel(self):
-        return self.ndiv * FREF
 
 
 def grid(centre, step):
@@ -78,10 +76,12 @@ def divider_timing(point, folder):
     return delay, edge
 
 
-def fit(point, folder, log=print):
-    """Bank code and trims as the logic finds them, and the oscillator and divider at them."""
+def fit(point, folder, log=print, tank=None):
+    """Bank code and trims as the logic finds them, and the oscillator and divider at them.
+    A tank prepared at the point by the same bench saves its block runs."""
     folder = Path(folder)
-    tank = blocks.prepare(point, None, folder / "blocks")
+    if tank is None:
+        tank = blocks.prepare(point, None, folder / "blocks")
     blocks.search(tank, point.ndiv)
     cal = blocks.calibrate(tank, point.ndiv)
     setting = blocks.Setting(point.ndiv, cal.code, cal.ptrim, cal.itrim)
@@ -106,28 +106,30 @@ def fit(point, folder, log=print):
     return result
 
 
-def behavioural_parameters(fit):
-    values = dict(fref=FREF, delay=fit.delay, edge=fit.edge, vi_centre=fit.vi_lock,
-                  vi_step=VI_STEP, vp_centre=fit.vref, vp_step=VP_STEP)
-    values.update({f"i{k}": v for k, v in enumerate(fit.vi_table)})
-    values.update({f"p{k}": v for k, v in enumerate(fit.vp_table)})
+def behavioural_parameters(fitted):
+    values = dict(fref=FREF, delay=fitted.delay, edge=fitted.edge, vi_centre=fitted.vi_lock,
+                  vi_step=VI_STEP, vp_centre=fitted.vref, vp_step=VP_STEP)
+    values.update({f"i{k}": v for k, v in enumerate(fitted.vi_table)})
+    values.update({f"p{k}": v for k, v in enumerate(fitted.vp_table)})
     return values
 
 
-def first_fdiv_edge(fit, vi):
+def first_fdiv_edge(fitted, vi):
     """The divided phase starts at zero, so its first rising edge comes half a period in."""
-    ratio = 1 + float(np.interp(vi, grid(fit.vi_lock, VI_STEP), fit.vi_table))
-    return 0.5 / (FREF * ratio) + fit.edge / 1.6
+    ratio = 1 + float(np.interp(vi, grid(fitted.vi_lock, VI_STEP), fitted.vi_table))
+    return 0.5 / (FREF * ratio) + fitted.edge / 1.6
 
 
 def reference_pwl(first, count, vdd, edge=REF_EDGE, corners=REF_CORNERS):
-    """PWL points of a clock whose rising edges are centred at first + k T, each edge a ramp
-    of edge with corners evenly along it."""
-    ramp = np.linspace(0, 1, corners)
+    """PWL points of a clock whose rising edges are centred at first + k T, each a ramp of
+    edge with corners evenly along it, and falling edges half a period later."""
+    rising = np.linspace(0, 1, corners)
+    falling = np.array([0.0, 1.0])
     points = [(0.0, 0.0)]
     for k in range(count):
-        for centre, low, high in ((first + k * TREF, 0.0, vdd), (first + (k + 0.5) * TREF, vdd, 0.0)):
-            for share in ramp:
+        for centre, shares, low, high in ((first + k * TREF, rising, 0.0, vdd),
+                                          (first + (k + 0.5) * TREF, falling, vdd, 0.0)):
+            for share in shares:
                 points.append((centre + (share - 0.5) * edge, low + share * (high - low)))
     if points[1][0] <= 0:
         raise BenchError("the first reference edge starts before time zero")
@@ -138,13 +140,14 @@ def code_levels(prefix, code, vdd):
     return {f"{prefix}{b}": vdd * (code >> b & 1) for b in range(5)}
 
 
-def settle_deck(point, fit, vi_preset, first_ref, tstop, wave_file):
+def settle_deck(point, fitted, vi_preset, first_ref, tstop, wave_file):
     vdd = point.vdd
-    controls = dict(code_levels("PTRIM", fit.ptrim, vdd), **code_levels("ITRIM", fit.itrim, vdd))
+    controls = dict(code_levels("PTRIM", fitted.ptrim, vdd),
+                    **code_levels("ITRIM", fitted.itrim, vdd))
     controls.update(PUMP_EN=vdd, CALP_UP=0, CALP_DN=0, CALI_UP=0, VI_SEL1=0, VI_SEL0=0, EN=vdd)
     count = int(np.ceil((tstop - first_ref) / TREF)) + 1
     enable = first_ref - PFD_ENABLE_LEAD
-    params = " ".join(f"{k}={v:.10g}" for k, v in behavioural_parameters(fit).items())
+    params = " ".join(f"{k}={v:.10g}" for k, v in behavioural_parameters(fitted).items())
     lines = [f"sugel settling run, {point.corner}, ndiv {point.ndiv}", point.header]
     lines += [f".include {p}" for p in [*point.netlist, spice.STDCELLS, BEHAVIOURAL]]
     lines += [
@@ -153,8 +156,6 @@ def settle_deck(point, fit, vi_preset, first_ref, tstop, wave_file):
         f"vdd vdd 0 {vdd}",
         "",
         "* reference and detector",
-        "* Corners along each edge keep the steps short there, since an FDIV edge close behind",
-        "* could otherwise draw one long step across the reference edge.",
         f"vrefin refin_src 0 pwl({reference_pwl(first_ref, count, vdd)})",
         f"rrefin refin_src REFIN {REF_IMPEDANCE:g}",
         "xref vdd 0 REFIN REF CLK2 refbuf",
@@ -189,9 +190,8 @@ def settle_deck(point, fit, vi_preset, first_ref, tstop, wave_file):
         "rpfd_en pfd_en_src PFD_EN 1k",
         "",
         f".ic v(VI)={vi_preset:.5f}",
+        ".save v(REF) v(FDIV) v(VP) v(VI)",
         ".control",
-        "* An XSPICE device makes ngspice drop trtol to 1, which triples the steps; xtrtol keeps",
-        "* the default.",
         f"set xtrtol={TRTOL:g}",
         f"tran {REF_EDGE / 10:.3e} {tstop:.6e} 0 {MAX_STEP:.3e}",
         f"wrdata {wave_file} v(REF) v(FDIV) v(VP) v(VI)",
@@ -239,6 +239,7 @@ def run(point, log=print, fitted=None):
 
     waves = measure.read_wrdata(folder / "settle.txt", ["ref", "fdiv", "vp", "vi"])
     time = waves["time"]
+    log(f"time_points = {time.size}")
     ref_edges = measure.crossings(time, waves["ref"], point.vdd / 2)
     fdiv_edges = measure.crossings(time, waves["fdiv"], point.vdd / 2)
     errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)

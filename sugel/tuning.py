@@ -1,6 +1,8 @@
 """The vco bench: bank overlap, gains, the calibration step's slope and the integral reach."""
 
-from concurrent.futures import ThreadPoolExecutor
+import os
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +18,7 @@ KI_SPAN = 0.1
 KP_SPAN = 0.2
 SLOPE_SPAN = 0.03
 TRIM = 14
+CEILING_MARGIN = 1.06
 EXTREMES = {"cold_low": dict(temp=-40, vdd=1.14), "hot_high": dict(temp=125, vdd=1.26)}
 
 
@@ -130,17 +133,32 @@ class Bench:
         self.folder = Path(point.folder)
         self.includes = [*point.netlist, str(ROOT / "top" / "vco.spice")]
         self.pool = ThreadPoolExecutor(workers)
+        self.highs = {}
+        self.mids = {}
+        self.lock = threading.Lock()
+
+    def ceiling(self, code):
+        """Highest frequency that code can reach, from the fastest slower code run so far."""
+        known = [c for c in self.highs if c <= code]
+        if not known:
+            return vco.FREQ_CEILING
+        return min(vco.FREQ_CEILING, CEILING_MARGIN * self.highs[max(known)])
 
     def sweep(self, code, levels, name, temp=None, vdd=None, filter_like=False):
         return vco.sweep(self.point.header, self.includes, code, levels, vdd or self.point.vdd,
-                         self.folder / name, temp=temp, filter_like=filter_like)
+                         self.folder / name, temp=temp, freq_ceiling=self.ceiling(code),
+                         filter_like=filter_like)
 
     def table(self, taps):
         levels = [(taps["vi_lo"], taps["vref"]), (taps["vi_mid"], taps["vref"]),
                   (taps["vi_hi"], taps["vref"])]
-        jobs = [self.pool.submit(self.sweep, code, levels, f"bank/code{code}")
-                for code in range(CODES)]
-        rows = [job.result() for job in jobs]
+
+        def one(code):
+            row = self.sweep(code, levels, f"bank/code{code}")
+            self.highs[code] = row[2]["freq"]
+            return row
+
+        rows = list(self.pool.map(one, range(CODES)))
         return [np.array([row[k]["freq"] for row in rows]) for k in range(3)]
 
     def gains(self, code, taps, name):
@@ -164,34 +182,42 @@ class Bench:
         error = slope_error(up["freq"], dn["freq"], up["vp"], dn["vp"], slope)
         return error, up, dn, slope
 
+    def mid_at(self, extreme, code, shares):
+        """Frequency at VI_MID at an extreme, run once for both channels' searches."""
+        with self.lock:
+            future = self.mids.get((extreme, code))
+            owner = future is None
+            if owner:
+                future = self.mids[(extreme, code)] = Future()
+        if owner:
+            settings = EXTREMES[extreme]
+            vdd = settings["vdd"]
+            level = [(shares["vi_mid"] * vdd, shares["vref"] * vdd)]
+            try:
+                future.set_result(self.sweep(code, level, f"{extreme}/mid{code}",
+                                             temp=settings["temp"], vdd=vdd)[0]["freq"])
+            except Exception as err:
+                future.set_exception(err)
+        return future.result()
+
     def search_at(self, extreme, ndiv, shares):
         """Bank code that the logic's search chooses at a supply and temperature extreme."""
-        settings = EXTREMES[extreme]
-        vdd = settings["vdd"]
-        level = [(shares["vi_mid"] * vdd, shares["vref"] * vdd)]
-        cache = {}
-
-        def freq(code):
-            if code not in cache:
-                cache[code] = self.sweep(code, level, f"{extreme}/mid{code}",
-                                         temp=settings["temp"], vdd=vdd)[0]["freq"]
-            return cache[code]
-
-        return search.bank_search(freq, ndiv, FREF), cache
+        return search.bank_search(lambda code: self.mid_at(extreme, code, shares), ndiv, FREF)
 
     def reach_at(self, extreme, code, shares, name):
         settings = EXTREMES[extreme]
         vdd = settings["vdd"]
-        levels = [(shares["vi_lo"] * vdd, shares["vref"] * vdd),
-                  (shares["vi_hi"] * vdd, shares["vref"] * vdd)]
-        low, high = self.sweep(code, levels, name, temp=settings["temp"], vdd=vdd)
-        return low["freq"], high["freq"]
+        # the window ends are a large step apart, so each runs on its own
+        low, high = (self.sweep(code, [(shares[key] * vdd, shares["vref"] * vdd)],
+                                f"{name}/{key}", temp=settings["temp"], vdd=vdd)[0]["freq"]
+                     for key in ("vi_lo", "vi_hi"))
+        return low, high
 
     def extremes(self, ndiv, shares, steps):
         """Reach left both ways for one channel: calibrated at one extreme, run at the other."""
         results = {}
         for calibrated, running in (("cold_low", "hot_high"), ("hot_high", "cold_low")):
-            code, _ = self.search_at(calibrated, ndiv, shares)
+            code = self.search_at(calibrated, ndiv, shares)
             low, high = self.reach_at(running, code, shares, f"{running}/reach_n{ndiv}_c{code}")
             results[calibrated] = (code, reach_left(ndiv * FREF, low, high, steps[code]))
         return results
@@ -204,6 +230,7 @@ class Bench:
         for key in ("vi_lo", "vi_mid", "vi_hi", "vref"):
             log(f"{key}_v = {taps[key]:.4f}")
         log(f"r_vref_ohm = {taps['r_vref']:.1f}")
+        log(f"r_vi_mid_ohm = {taps['r_vi']:.1f}")
 
         lo, mid, hi = self.table(taps)
         for code in range(CODES):
@@ -255,7 +282,12 @@ class Bench:
         self.pool.shutdown()
 
 
-def run_point(point, log=print):
-    if point.temp is None:
-        raise BenchError("no temperature for the vco bench")
-    Bench(point, log).run()
+def run_point(point, log=print, env=os.environ):
+    """SUGEL_WORKERS caps the ngspice processes that run at once (default 4)."""
+    try:
+        workers = int(env.get("SUGEL_WORKERS", WORKERS))
+    except ValueError:
+        raise BenchError(f"SUGEL_WORKERS is {env['SUGEL_WORKERS']!r}, not a count") from None
+    if workers < 1:
+        raise BenchError("SUGEL_WORKERS must be at least 1")
+    Bench(point, log, workers).run()

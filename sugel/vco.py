@@ -287,14 +287,20 @@ def sweep_deck(header, includes, code, levels, vdd, wave_file, bias_lines=SWEEP_
     return "\n".join(lines), windows
 
 
-def check_level(figures, folder, level):
+def level_problem(figures):
     if figures["amplitude"] < MIN_AMPLITUDE:
-        raise SimulationError(f"{folder}: tank does not oscillate at level {level}")
+        return "tank does not oscillate"
     if figures["steps"] < STEPS_PER_CYCLE:
-        raise SimulationError(f"{folder}: {figures['steps']:.0f} steps a cycle at level {level}")
+        return f"only {figures['steps']:.0f} steps a cycle"
     if abs(figures["drift"]) > MAX_FREQ_DRIFT:
-        raise SimulationError(f"{folder}: frequency still moving at level {level} "
-                              f"({figures['drift'] * 1e6:+.0f} ppm)")
+        return f"frequency still moving ({figures['drift'] * 1e6:+.0f} ppm)"
+    return None
+
+
+def check_level(figures, folder, level):
+    problem = level_problem(figures)
+    if problem:
+        raise SimulationError(f"{folder}: {problem} at level {level}")
     return figures
 
 
@@ -304,6 +310,8 @@ def sweep(header, includes, code, levels, vdd, folder, bias_lines=SWEEP_BIAS, te
 
     Each entry holds freq (Hz), amplitude (V, differential peak), drift (relative frequency
     change across its window), steps (simulator steps a cycle), vi and vp (V, as simulated).
+    The step is set for 200 steps a cycle at freq_ceiling, and a run that turns out faster
+    runs again at FREQ_CEILING.
     """
     folder = Path(folder)
     deck, windows = sweep_deck(header, includes, code, levels, vdd, "sweep.txt", bias_lines,
@@ -312,8 +320,17 @@ def sweep(header, includes, code, levels, vdd, folder, bias_lines=SWEEP_BIAS, te
     waves = measure.read_wrdata(folder / "sweep.txt", ["vd", "vi", "vp"])
     results = []
     for k, (start, stop) in enumerate(windows):
-        figures = check_level(measure.oscillation(waves["time"], waves["vd"], start * 1e-9,
-                                                  stop * 1e-9), folder, k)
+        figures = measure.oscillation(waves["time"], waves["vd"], start * 1e-9, stop * 1e-9)
+        problem = level_problem(figures)
+        if problem and problem.endswith("steps a cycle") and freq_ceiling < FREQ_CEILING:
+            return sweep(header, includes, code, levels, vdd, folder / "full", bias_lines, temp,
+                         FREQ_CEILING, filter_like)
+        if problem and k > 0 and problem.startswith("frequency"):
+            # a large step settles slower than the others, so that level runs again on its own
+            results.append(sweep(header, includes, code, [levels[k]], vdd, folder / f"level{k}",
+                                 bias_lines, temp, freq_ceiling)[0])
+            continue
+        check_level(figures, folder, k)
         figures["vi"] = measure.window_mean(waves["time"], waves["vi"], start * 1e-9, stop * 1e-9)
         figures["vp"] = measure.window_mean(waves["time"], waves["vp"], start * 1e-9, stop * 1e-9)
         results.append(figures)

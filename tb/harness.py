@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from sugel import model  # noqa: E402
 
-CASES = Path(os.environ.get("SUGEL_PLANT_CASES", ROOT / "tests" / "cases"))
+CASES = ROOT / "tests" / "cases"
 FREF = model.FREF
 TREF = 1 / FREF
 FS = 1e-15
@@ -41,7 +40,7 @@ class BenchError(RuntimeError):
 def load_case(corner):
     path = CASES / f"plant_{corner}.json"
     if not path.is_file():
-        raise BenchError(f"no plant case {path}")
+        raise BenchError(f"no plant case {path.relative_to(ROOT)}")
     return json.loads(path.read_text())
 
 
@@ -99,67 +98,27 @@ def nearest_codes(case, ndiv, counts=2, window=2048):
     return {code for code, error in enumerate(errors) if error <= least + slack}
 
 
-def trim_code(numerator, denominator):
-    """Trim code and saturation from the logic's rule round(num / den) - 16."""
-    if denominator <= 0:
-        return 31, True
-    code = model.rounded_ratio(numerator, denominator) - model.TRIM_OFFSET
-    return min(max(code, 0), 31), not 0 <= code <= 31
+def trim_ranges(dp, di, registers):
+    """Trims of the model's rule for every count difference within two of dp and di.
 
-
-def rule_trims(dp, di, wp=17, wi=15, ti=7, p_target=None, i_target=None):
-    """PTRIM, ITRIM and saturation from the count differences, as trim_cal computes them."""
-    p_target = model.REGISTERS["P_TARGET"] if p_target is None else p_target
-    i_target = model.REGISTERS["I_TARGET"] if i_target is None else i_target
-    ptrim, p_saturated = trim_code(p_target, dp << (17 - wp))
-    shift = wi - 15 + ti - 7
-    if shift >= 0:
-        itrim, i_saturated = trim_code(i_target << shift, di)
-    else:
-        itrim, i_saturated = trim_code(i_target, di << -shift)
-    return ptrim, itrim, p_saturated or i_saturated
-
-
-def reference_trims(case, code, ndiv, wp=17, wi=15, ti=7, p_target=None, i_target=None):
-    """Trims from the plant counted as trim_cal counts, with its settle times.
-
-    Every count of the logic may differ by one from the plant's own edges in a window
-    of the same length, so a difference may differ by two; the ranges hold the trims
-    of every difference within two of the plant's.
+    Every count of the logic may differ by one from the plant's own edges in a window of
+    the same length, so a difference may differ by two.
     """
-    clk2 = 2 * TREF
-    plant = model.Plant(case)
-    plant.apply(BANK=code, NSEL=ndiv - 31, PUMP_EN=1, VI_SEL=2)
-    plant.advance(2e-6)
-
-    def count(exponent):
-        return len(plant.advance(2**exponent * TREF))
-
-    plant.apply(CALP_UP=1)
-    plant.advance(256 * clk2)
-    up = count(wp)
-    plant.apply(CALP_UP=0, CALP_DN=1)
-    plant.advance(256 * clk2)
-    down = count(wp)
-    plant.apply(CALP_DN=0)
-
-    plant.advance(256 * clk2)
-    plant.apply(VI_SEL=0)
-    before = count(wi)
-    plant.apply(CALI_UP=1)
-    plant.advance(2**ti * clk2)
-    plant.apply(CALI_UP=0)
-    plant.advance(64 * clk2)
-    after = count(wi)
-
-    dp, di = up - down, after - before
-    windows = dict(wp=wp, wi=wi, ti=ti, p_target=p_target, i_target=i_target)
-    ptrim, itrim, saturated = rule_trims(dp, di, **windows)
-    near = [rule_trims(dp + a, di + b, **windows) for a in range(-2, 3) for b in range(-2, 3)]
-    return dict(ptrim=ptrim, itrim=itrim, saturated=saturated, dp=dp, di=di,
-                ptrims=range(min(t[0] for t in near), max(t[0] for t in near) + 1),
+    near = [model.trim_codes(dp + a, di + b, registers) for a in range(-2, 3) for b in range(-2, 3)]
+    return dict(ptrims=range(min(t[0] for t in near), max(t[0] for t in near) + 1),
                 itrims=range(min(t[1] for t in near), max(t[1] for t in near) + 1),
                 saturations={t[2] for t in near})
+
+
+def reference_trims(case, code, ndiv, wp=17, wi=15, ti=7):
+    """The model's calibration of the trims at a code, with the ranges the logic may give."""
+    registers = dict(model.REGISTERS, WP=wp, WI=wi, TI=ti)
+    plant = model.Plant(case)
+    plant.apply(BANK=code, NSEL=ndiv - 31, VI_SEL=2)
+    plant.advance(2e-6)
+    ptrim, itrim, counts, saturated = model.trim_cal(plant, registers)
+    return dict(ptrim=ptrim, itrim=itrim, saturated=saturated, dp=counts["dp"], di=counts["di"],
+                **trim_ranges(counts["dp"], counts["di"], registers))
 
 
 def railed_case(case):
@@ -225,10 +184,10 @@ class Bench:
 
     @staticmethod
     def now():
-        return get_sim_time("step") * FS
+        return get_sim_time("fs") * FS
 
     async def wait(self, seconds):
-        await Timer(round(seconds / FS), unit="step")
+        await Timer(round(seconds / FS), unit="fs")
 
     # register port
 
@@ -351,7 +310,7 @@ class Bench:
                 for edge in plant.advance(boundary - plant.t):
                     self._place(edge)
                 last = None
-                await Timer(round((boundary - now) / FS), unit="step")
+                await Timer(round((boundary - now) / FS), unit="fs")
                 continue
 
             top.use_edges.value = 0
@@ -367,7 +326,7 @@ class Bench:
             if frequency == last and self.stall_above is None:
                 await First(change, self.kick.wait())
             else:
-                await First(change, self.kick.wait(), Timer(open_step, unit="step"))
+                await First(change, self.kick.wait(), Timer(open_step, unit="fs"))
             last = frequency
             await ReadWrite()
 

@@ -81,7 +81,8 @@ module tb_top;
 
     // the analog controls in one vector, so that one trigger sees any change
     logic [23:0] controls;
-    assign controls = {en, bank, ptrim, itrim, nsel, pfd_en, pump_en, vi_sel, calp_up, calp_dn, cali_up};
+    assign controls = {en, bank, ptrim, itrim, nsel, pfd_en, pump_en, vi_sel,
+                       calp_up, calp_dn, cali_up};
 
     sugel_ctrl dut (
         .clk2, .rst_n, .fdiv, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,

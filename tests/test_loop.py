@@ -69,13 +69,6 @@ def test_code_bits_msb_first():
         loop.code_bits(32)
 
 
-def test_behavioural_swap_touches_instances_only():
-    text = loop.pll_text({"divider": {"t_edge": 3e-11}})
-    assert "divider_behav t_edge=3e-11" in text
-    assert "* feedback divider" in text
-    assert loop.pll_text().count(" vco\n") == 1
-
-
 def load_bias_bench():
     import importlib.util
     from pathlib import Path
@@ -105,3 +98,144 @@ def test_bias_bench_refuses_a_run_at_another_temperature():
         bench.check_temp("Doing analysis at TEMP = 27.000000 and TNOM = 27", 125)
     with pytest.raises(bench.BenchError):
         bench.check_temp("no analysis line", -40)
+
+
+def test_schedule_meets_the_next_divider_edge_then_steps():
+    nominal = [1e-9, 6e-9]
+    refin, enable, anchor = loop.schedule(3.0e-9, 5.0001e-9, 76e-12, nominal)
+    first = 3.0e-9 + 5.0001e-9
+    assert refin[0] == nominal[0] and len(refin) == 1 + loop.ALIGNED + loop.COUNTED
+    assert refin[1] + 76e-12 == pytest.approx(first, abs=1e-16)
+    assert anchor == pytest.approx(first + loop.ALIGNED * loop.TREF, abs=1e-16)
+    counted = np.array(refin[1 + loop.ALIGNED:]) + 76e-12
+    expect = anchor - loop.PHASE_STEP + loop.TREF * np.arange(loop.COUNTED)
+    assert np.allclose(counted, expect, rtol=0, atol=1e-16)
+    assert loop.LEAD_IN + loop.GUARD <= enable <= first - loop.GUARD
+    assert enable == pytest.approx(first - loop.TREF / 2, abs=1e-16)
+    loop.reference_pwl(refin, 1.2)
+
+
+def test_schedule_skips_a_divider_edge_too_close_to_the_stop():
+    refin, enable, anchor = loop.schedule(0.1e-9, 5e-9, 0.0, [1e-9, 6e-9])
+    assert refin[1] == pytest.approx(10.1e-9, abs=1e-16)
+    assert enable == pytest.approx(7.6e-9, abs=1e-16)
+    refin, enable, _ = loop.schedule(0.5e-9, 5e-9, 0.0, [1e-9, 6e-9])
+    assert refin[1] == pytest.approx(5.5e-9, abs=1e-16)
+    assert enable == pytest.approx(loop.LEAD_IN + loop.GUARD, abs=1e-16)
+
+
+def test_enable_edge_is_centred():
+    assert loop.enable_pwl(None, 1.2) == "0 0"
+    time, level = pwl_pairs(loop.enable_pwl(5e-9, 1.2))
+    assert np.allclose(time, [0, 4.95e-9, 5.05e-9], rtol=0, atol=1e-18)
+    assert list(level) == [0, 0, 1.2]
+
+
+def test_controls_go_through_the_source_resistance_to_their_rail():
+    lines = loop.control_lines({"B4": 1, "NSEL": 0}, 1.14)
+    assert "vcontrol_high control_high 0 1.14" in lines
+    assert f"rcontrol_b4 control_high B4 {loop.CONTROL_IMPEDANCE:g}" in lines
+    assert f"rcontrol_nsel control_low NSEL {loop.CONTROL_IMPEDANCE:g}" in lines
+
+
+def deck_point(tmp_path, ndiv=32):
+    return point.Point("typical", 1.2, 27, ndiv, "* header", [], tmp_path)
+
+
+def test_tank_and_loop_decks_step_alike(tmp_path):
+    here = deck_point(tmp_path)
+    tank = loop.tank_deck(here, 13, 0.62, "tank.txt").splitlines()
+    whole = loop.loop_deck(here, 13, 14, 15, 0.62, [1e-9], 20e-9).splitlines()
+    for deck in (tank, whole):
+        steps = [line for line in deck if line.startswith(".tran")]
+        assert len(steps) == 1
+        assert float(steps[0].split()[-1]) == pytest.approx(1 / (6.4e9 * loop.STEPS_PER_CYCLE),
+                                                            rel=1e-3)
+        assert f".option {loop.OPTIONS}" in deck
+    assert "rcontrol_b0 control_high B0 1000" in whole and "rcontrol_b1 control_low B1 1000" in whole
+    assert "rcontrol_itrim0 control_high ITRIM0 1000" in whole
+    assert "rcontrol_ptrim0 control_low PTRIM0 1000" in whole
+    assert "rcontrol_pump_en control_high PUMP_EN 1000" in whole
+    assert any(line.startswith("xc1 ") and "div23_cml" in line for line in tank)
+
+
+def test_predicted_errors_from_a_known_step_response():
+    unit = 0.5 ** np.arange(6)
+    got = loop.predicted_errors(unit, 100.0, 0.0, 0.0, 5)
+    assert np.allclose(got, [100, 50, 25, 12.5, 6.25])
+    got = loop.predicted_errors(unit, 0.0, 8.0, 0.0, 5)
+    assert np.allclose(got, [4, 2, 1, 0.5, 0.25])
+    got = loop.predicted_errors(unit, 0.0, 0.0, 2.0, 3)
+    assert np.allclose(got, [2, 3, 3.5])
+    with pytest.raises(point.BenchError):
+        loop.predicted_errors(unit[:5], 100.0, 0.0, 0.0, 5)
+
+
+def cycle(error, vp_before=0.72, ref=10e-9):
+    from sugel.measure import Cycle
+    return Cycle(ref, 1, 32, error, 0.0, 0.0, True, vp_before)
+
+
+def test_predicted_vp_step_is_ip_times_error_over_cp_without_decay():
+    steps = loop.predicted_vp_steps([cycle(100e-12), cycle(-50e-12)], 600e-6, 1e9, 0.8e-12,
+                                    0.72)
+    assert np.allclose(steps, [75e-3, -37.5e-3], rtol=1e-3)
+
+
+def test_predicted_vp_step_decays_towards_vref():
+    tau = 10e3 * 1e-12
+    steps = loop.predicted_vp_steps([cycle(0.0, vp_before=0.82)], 600e-6, 10e3, 1e-12, 0.72)
+    span = loop.VP_LEAD + loop.VP_SETTLE
+    assert steps[0] == pytest.approx(0.1 * (np.exp(-span / tau) - 1), rel=1e-9)
+    late = loop.predicted_vp_steps([cycle(200e-12)], 600e-6, 10e3, 1e-12, 0.72)[0]
+    early = 600e-6 * 200e-12 / 1e-12
+    assert early * np.exp(-(loop.VP_SETTLE + 200e-12) / tau) < late
+    assert late < early * np.exp(-loop.VP_SETTLE / tau)
+
+
+RC_DECK = """session test
+vin a 0 pwl(0 0 1n 0 1.1n 1)
+r1 a b 1k
+c1 b 0 100f
+.tran 10p 10n 0 20p
+.end
+"""
+
+
+def test_session_stops_alters_and_resumes(tmp_path):
+    session = loop.Session(RC_DECK, tmp_path, "rc")
+    try:
+        session.send("stop when time = 3e-9", "run", stopping=True)
+        session.send("delete all", "alter @vin[pwl] = [ 0 0 1n 0 1.1n 1 4n 1 4.1n 0 ]",
+                     "stop when time = 8e-9", "resume", stopping=True)
+        session.send("wrdata rc.txt v(b)")
+    finally:
+        assert session.close() == 0
+    waves = loop.measure.read_wrdata(tmp_path / "rc.txt", ["b"])
+    assert waves["time"][-1] == pytest.approx(8e-9, rel=1e-9)
+    at = loop.measure.sample(waves["time"], waves["b"], [3.9e-9, 7.9e-9])
+    assert at[0] == pytest.approx(1.0, abs=1e-3) and at[1] == pytest.approx(0.0, abs=0.02)
+    assert (tmp_path / "rc.log").read_text().count("condition met") == 2
+
+
+def test_session_fails_when_the_run_ends_short_of_its_stop(tmp_path):
+    session = loop.Session(RC_DECK, tmp_path, "rc")
+    with pytest.raises(loop.spice.SimulationError):
+        session.send("stop when time = 20e-9", "run", stopping=True)
+    session.close()
+
+
+def test_session_fails_on_a_simulator_error(tmp_path):
+    session = loop.Session(RC_DECK, tmp_path, "rc")
+    with pytest.raises(loop.spice.SimulationError):
+        session.send("run", "wrdata rc.txt v(nonode)")
+    session.close()
+
+
+def test_read_waves_needs_the_record_to_reach_its_stop(tmp_path):
+    path = tmp_path / "w.txt"
+    rows = [" ".join(f"{t:.6e} {v:.3f}" for v in range(6)) for t in (0.0, 1e-9, 2e-9)]
+    path.write_text("\n".join(rows) + "\n")
+    assert loop.read_waves(path, 2e-9)["time"].size == 3
+    with pytest.raises(point.BenchError):
+        loop.read_waves(path, 3e-9)

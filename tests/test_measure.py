@@ -324,3 +324,221 @@ def test_rise_time_fails_without_an_edge():
         rise_time(t, np.zeros_like(t), 0.0, 1.2)
     with pytest.raises(MeasureError):
         rise_time(t, t * 1e9, 1.2, 0.0)
+
+
+def pulse_pair(t, up=(1e-9, 300e-12), dn=(1.1e-9, 150e-12), edge=20e-12):
+    def pulse(start, width):
+        rise = np.clip((t - start) / edge, 0, 1)
+        fall = np.clip((t - start - width) / edge, 0, 1)
+        return 1.2 * (rise - fall)
+    return pulse(*up), pulse(*dn)
+
+
+def test_pulse_widths_known_pulses():
+    from sugel.measure import pulse_widths
+    t = np.linspace(0, 12e-9, 120001)
+    up1, dn1 = pulse_pair(t)
+    up2, dn2 = pulse_pair(t, up=(6.05e-9, 80e-12), dn=(6e-9, 200e-12))
+    widths = pulse_widths(t, up1 + up2, dn1 + dn2, 0.6, [(0, 5e-9), (5e-9, 10e-9)])
+    assert np.allclose(widths, [(300e-12, 150e-12), (80e-12, 200e-12)], rtol=0, atol=0.05e-12)
+    swapped = pulse_widths(t, dn1 + dn2, up1 + up2, 0.6, [(0, 5e-9), (5e-9, 10e-9)])
+    assert np.allclose(swapped, [(150e-12, 300e-12), (200e-12, 80e-12)], rtol=0, atol=0.05e-12)
+
+
+def test_pulse_widths_fails_without_one_whole_pulse():
+    from sugel.measure import pulse_widths
+    t = np.linspace(0, 12e-9, 120001)
+    up, dn = pulse_pair(t)
+    with pytest.raises(MeasureError):
+        pulse_widths(t, up, np.zeros_like(t), 0.6, [(0, 5e-9)])
+    with pytest.raises(MeasureError):
+        pulse_widths(t, up, dn, 0.6, [(0, 1.2e-9)])
+    twice, _ = pulse_pair(t, up=(3e-9, 100e-12))
+    with pytest.raises(MeasureError):
+        pulse_widths(t, up + twice, dn, 0.6, [(0, 5e-9)])
+
+
+def test_window_charges_known_pulse_and_idle():
+    from sugel.measure import window_charges
+    t = np.linspace(0, 10e-9, 100001)
+    current = 1e-6 + np.where((t >= 1e-9) & (t < 1.3e-9), 660e-6, 0.0)
+    current -= np.where((t >= 6e-9) & (t < 6.1e-9), 660e-6, 0.0)
+    spans = [(0, 5e-9), (5e-9, 10e-9)]
+    assert np.allclose(window_charges(t, current, spans, idle=1e-6), [198e-15, -66e-15],
+                       rtol=2e-3, atol=0)
+    assert np.allclose(window_charges(t, current, spans), [203e-15, -61e-15], rtol=2e-3, atol=0)
+    with pytest.raises(MeasureError):
+        window_charges(t, current, [(5e-9, 11e-9)])
+
+
+def test_charge_error_sign_and_scale():
+    from sugel.measure import charge_error_pct
+    expected = 650e-6 * 300e-12 - 660e-6 * 150e-12
+    assert charge_error_pct(1.02 * expected, 300e-12, 150e-12, 650e-6, 660e-6) == \
+        pytest.approx(2.0, abs=1e-9)
+    down = 650e-6 * 150e-12 - 660e-6 * 300e-12
+    assert charge_error_pct(0.98 * down, 150e-12, 300e-12, 650e-6, 660e-6) == \
+        pytest.approx(2.0, abs=1e-9)
+    assert charge_error_pct(1.02 * down, 150e-12, 300e-12, 650e-6, 660e-6) == \
+        pytest.approx(-2.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        charge_error_pct(1e-15, 100e-12, 100e-12, 600e-6, 600e-6)
+    with pytest.raises(MeasureError):
+        charge_error_pct(float("nan"), 300e-12, 150e-12, 650e-6, 660e-6)
+
+
+def test_largest_magnitude_in_both_orders():
+    from sugel.measure import largest_magnitude
+    assert largest_magnitude([1.5, -4.0, 3.0]) == -4.0
+    assert largest_magnitude([-4.0, 3.0, 1.5]) == -4.0
+    assert largest_magnitude([-2.0, 7.0]) == 7.0
+    assert largest_magnitude([7.0, -2.0]) == 7.0
+    with pytest.raises(MeasureError):
+        largest_magnitude([])
+    with pytest.raises(MeasureError):
+        largest_magnitude([1.0, float("nan")])
+
+
+def tank_reactance(freq, f0, r=250.0, q=10.0):
+    detune = freq / f0 - f0 / freq
+    return (r / (1 + 1j * q * detune)).imag
+
+
+def test_resonance_of_a_known_tank():
+    from sugel.measure import resonance
+    freq = np.linspace(4.5e9, 8.5e9, 81)
+    assert resonance(freq, tank_reactance(freq, 6.31e9)) == pytest.approx(6.31e9, rel=2e-4)
+    assert resonance(freq, tank_reactance(freq, 5.55e9)) == pytest.approx(5.55e9, rel=2e-4)
+
+
+def test_resonance_refuses_garbled_sweeps():
+    from sugel.measure import resonance
+    freq = np.linspace(4.5e9, 8.5e9, 81)
+    x = tank_reactance(freq, 6.31e9)
+    with pytest.raises(MeasureError):
+        resonance(freq, -x)
+    with pytest.raises(MeasureError):
+        resonance(freq, np.concatenate((x[:40], [np.nan], x[41:])))
+    with pytest.raises(MeasureError):
+        resonance(freq[::-1], x[::-1])
+    with pytest.raises(MeasureError):
+        resonance(freq, np.concatenate((x, -x))[:81] * np.sign(np.sin(freq / 2e8)))
+
+
+def pump_sweep(knee, rising):
+    volts = np.linspace(0.0, 1.2, 241)
+    # flat 500 uA, falling 2 mA/V beyond the knee
+    beyond = volts - knee if rising else knee - volts
+    return volts, 500e-6 - 2e-3 * np.clip(beyond, 0, None)
+
+
+def test_compliance_finds_the_knee_both_ways():
+    from sugel.measure import compliance
+    volts, current = pump_sweep(0.95, rising=True)
+    assert compliance(volts, current, 0.72, rising=True) == pytest.approx(0.975, abs=1e-6)
+    volts, current = pump_sweep(0.30, rising=False)
+    assert compliance(volts, current, 0.72, rising=False) == pytest.approx(0.275, abs=1e-6)
+
+
+def test_compliance_beyond_the_sweep_and_bad_input():
+    from sugel.measure import compliance
+    volts, current = pump_sweep(2.0, rising=True)
+    assert compliance(volts, current, 0.72, rising=True) == pytest.approx(1.2)
+    with pytest.raises(MeasureError):
+        compliance(volts, current, 1.5)
+    with pytest.raises(MeasureError):
+        compliance(volts, -current, 0.72)
+    with pytest.raises(MeasureError):
+        compliance(volts[::-1], current, 0.72)
+
+
+def chain_waves(delays, period=0.15e-9, stop=5e-9):
+    """A differential clock and stages that each halve it after their delay."""
+    t = np.linspace(0, stop, 50001)
+    waves = [np.sin(2 * np.pi * t / period)]
+    edges = crossings(t, waves[0], 0.0, rising=True)
+    for delay in delays:
+        toggles = edges[::1] + delay
+        level = np.zeros_like(t)
+        for k, at in enumerate(toggles):
+            level[t >= at] = 1.0 if k % 2 == 0 else -1.0
+        waves.append(level)
+        edges = np.sort(np.concatenate((crossings(t, level, 0.0, True),
+                                        crossings(t, level, 0.0, False))))
+        edges = edges[::2]
+    return t, waves
+
+
+def test_chain_delay_adds_the_stages():
+    from sugel.measure import chain_delay
+    t, waves = chain_waves([20e-12, 50e-12, 90e-12])
+    total, steps = chain_delay(t, [(w, 0.0) for w in waves])
+    assert total == pytest.approx(160e-12, abs=0.3e-12)
+    assert steps == pytest.approx([20e-12, 50e-12, 90e-12], abs=0.3e-12)
+
+
+def test_chain_delay_refuses_a_missing_stage():
+    from sugel.measure import chain_delay
+    t, waves = chain_waves([20e-12, 50e-12])
+    with pytest.raises(MeasureError):
+        chain_delay(t, [(np.full_like(t, 1.0), 0.0), (waves[1], 0.0), (waves[2], 0.0)])
+    with pytest.raises(MeasureError):
+        chain_delay(t, [(waves[0], 0.0), (np.full_like(t, -1.0), 0.0)])
+    with pytest.raises(MeasureError):
+        chain_delay(t, [(waves[0], 0.0)])
+
+
+def test_response_difference_is_the_largest_gap_in_percent_of_the_step():
+    from sugel.measure import response_difference_pct
+    measured = np.array([150, 120, 100, 80]) * 1e-12
+    predicted = np.array([150, 126, 97, 80]) * 1e-12
+    assert response_difference_pct(measured, predicted, 150e-12) == pytest.approx(4.0)
+    assert response_difference_pct(predicted, measured, 150e-12) == pytest.approx(4.0)
+    assert response_difference_pct(measured[::-1], predicted[::-1], 150e-12) == pytest.approx(4.0)
+    assert response_difference_pct(measured, predicted, 75e-12) == pytest.approx(8.0)
+
+
+def test_response_difference_refuses_broken_input():
+    from sugel.measure import response_difference_pct
+    good = np.ones(4)
+    for measured, predicted, step in ((good, good[:3], 1.0), (good, good, 0.0),
+                                      (np.array([1, np.nan, 1, 1]), good, 1.0),
+                                      (np.array([]), np.array([]), 1.0)):
+        with pytest.raises(MeasureError):
+            response_difference_pct(measured, predicted, step)
+
+
+def test_gain_error_of_a_scaled_and_of_a_flipped_sequence():
+    from sugel.measure import gain_error_pct
+    predicted = np.array([75, 60, 48, 30]) * 1e-3
+    assert gain_error_pct(1.1 * predicted, predicted) == pytest.approx(10.0)
+    assert gain_error_pct(2 * predicted, predicted) == pytest.approx(100.0)
+    assert gain_error_pct(predicted, 2 * predicted) == pytest.approx(-50.0)
+    assert gain_error_pct(-predicted, predicted) == pytest.approx(-200.0)
+
+
+def test_gain_error_refuses_broken_input():
+    from sugel.measure import gain_error_pct
+    with pytest.raises(MeasureError):
+        gain_error_pct([1.0, 2.0], [0.0, 0.0])
+    with pytest.raises(MeasureError):
+        gain_error_pct([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError):
+        gain_error_pct([1.0, float("inf")], [1.0, 2.0])
+
+
+def test_charge_fit_gain_and_offset():
+    from sugel.measure import charge_fit
+    expected = np.array([200e-15, -195e-15, 104e-15, -96e-15, 39e-15, -29e-15])
+    gain, offset = charge_fit(0.96 * expected + 8e-15, expected)
+    assert gain == pytest.approx(0.96, abs=1e-9)
+    assert offset == pytest.approx(8e-15, abs=1e-21)
+    gain, offset = charge_fit(1.04 * expected[::-1] - 2e-15, expected[::-1])
+    assert gain == pytest.approx(1.04, abs=1e-9)
+    assert offset == pytest.approx(-2e-15, abs=1e-21)
+    with pytest.raises(MeasureError):
+        charge_fit([1e-15], [1e-15])
+    with pytest.raises(MeasureError):
+        charge_fit([1e-15, 2e-15], [1e-15, 1e-15])
+    with pytest.raises(MeasureError):
+        charge_fit([1e-15, float("nan")], [1e-15, 2e-15])

@@ -13,7 +13,8 @@ KP = 80e6
 
 
 def straight_fit(vi_lock=0.6, delay=600e-12, edge=40e-12, ptrim=11, itrim=9):
-    vi_curve = model.Curve([0.3, 0.9], [CHANNEL + KI * (0.3 - vi_lock), CHANNEL + KI * (0.9 - vi_lock)])
+    vi_curve = model.Curve([0.3, 0.9], [CHANNEL + KI * (0.3 - vi_lock),
+                                        CHANNEL + KI * (0.9 - vi_lock)])
     vp_curve = model.Curve([VREF - 0.2, VREF + 0.2], [-0.2 * KP, 0.2 * KP])
     vi_table, vp_table = settle.tables(vi_curve, vp_curve, vi_lock, VREF, CHANNEL)
     return settle.Fit(32, 13, ptrim, itrim, False, VREF, vi_lock, KP, KI, delay, edge,
@@ -51,7 +52,7 @@ def test_reference_edges_centred_on_their_times():
     assert np.allclose(rising, 2e-9 + settle.TREF * np.arange(3), rtol=0, atol=1e-15)
     assert np.allclose(falling - rising, settle.TREF / 2, rtol=0, atol=1e-15)
     ramp = time[(level > 0) & (level < 1.2)]
-    assert ramp.size == 3 * 2 * (settle.REF_CORNERS - 2)
+    assert ramp.size == 3 * (settle.REF_CORNERS - 2)
 
 
 def test_reference_before_time_zero_fails():
@@ -113,3 +114,39 @@ def test_behavioural_block_frequency_and_delay(tmp_path):
     expected = step * (delays[1] - delays[0]) / (ratio + step)
     assert np.allclose(late[1] - late[0], expected, rtol=0.02, atol=0)
     assert np.allclose(edges[1][edges[1] < 20e-9], before, rtol=0, atol=1e-14)
+
+
+def straight_beyond(x, grid, table):
+    table = np.asarray(table)
+    step = grid[1] - grid[0]
+    below = table[0] + (table[1] - table[0]) * (x - grid[0]) / step
+    above = table[-1] + (table[-1] - table[-2]) * (x - grid[-1]) / step
+    return np.where(x < grid[0], below, np.where(x > grid[-1], above, np.interp(x, grid, table)))
+
+
+def test_behavioural_tables_inside_and_beyond_the_grid(tmp_path):
+    vi_curve = model.Curve([0.3, 0.6, 0.9], [CHANNEL - 40e6, CHANNEL, CHANNEL + 70e6])
+    vp_curve = model.Curve([VREF - 0.3, VREF, VREF + 0.3], [-30e6, 0.0, 20e6])
+    vi_table, vp_table = settle.tables(vi_curve, vp_curve, 0.6, VREF, CHANNEL)
+    fit = settle.Fit(32, 13, 14, 14, False, VREF, 0.6, KP, KI, 600e-12, 40e-12, vi_table,
+                     vp_table)
+    values = " ".join(f"{k}={v:.10g}" for k, v in settle.behavioural_parameters(fit).items())
+    cells = Path(__file__).resolve().parents[1] / "cells" / "varactor.spice"
+    deck = "\n".join([
+        "behavioural tables", spice.kit_header("typical"), f".include {cells}",
+        f".include {settle.BEHAVIOURAL}", "vdd vdd 0 1.2", "vvi vi 0 0.6", f"vvp vp 0 {VREF}",
+        f"xosc vdd 0 vi vp fdiv iref vco_divider_behav {values}", "iref vdd iref 50u",
+        ".control", "dc vvi 0.3 0.9 0.01", "wrdata vi.txt v(xosc.deviation)",
+        f"alter vvi = 0.6", f"dc vvp {VREF - 0.6:.3f} {VREF + 0.45:.3f} 0.01",
+        "wrdata vp.txt v(xosc.deviation)", ".endc", ".end", ""])
+    spice.run(deck, tmp_path, "tables")
+    vi = measure.read_wrdata(tmp_path / "vi.txt", ["deviation"])
+    vp = measure.read_wrdata(tmp_path / "vp.txt", ["deviation"])
+    vi_grid = settle.grid(0.6, settle.VI_STEP)
+    vp_grid = settle.grid(VREF, settle.VP_STEP)
+    expected_vi = straight_beyond(vi["time"], vi_grid, vi_table) + vp_table[settle.GRID // 2]
+    expected_vp = straight_beyond(vp["time"], vp_grid, vp_table) + vi_table[settle.GRID // 2]
+    assert np.allclose(vi["deviation"], expected_vi, rtol=0, atol=1e-9)
+    assert np.allclose(vp["deviation"], expected_vp, rtol=0, atol=1e-9)
+    assert vi["time"][0] < vi_grid[0] and vi["time"][-1] > vi_grid[-1]
+    assert vp["time"][0] < vp_grid[0] and vp["time"][-1] > vp_grid[-1]

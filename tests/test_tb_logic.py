@@ -10,29 +10,17 @@ import logic_bench  # noqa: E402
 from logic_bench import BenchError  # noqa: E402
 
 
-def test_trim_code_rounds_half_up():
-    assert harness.trim_code(5850, 195) == (14, False)
-    assert harness.trim_code(5850, 200) == (13, False)
-    # 45 / 2 = 22.5 rounds to 23
-    assert harness.trim_code(45, 2) == (7, False)
-    assert harness.trim_code(43, 2) == (6, False)
-
-
-def test_trim_code_saturates_at_both_ends():
-    assert harness.trim_code(100, 200) == (0, True)
-    assert harness.trim_code(5850, 10) == (31, True)
-    assert harness.trim_code(5850, 0) == (31, True)
-    assert harness.trim_code(5850, -3) == (31, True)
-
-
-def test_rule_trims_shift_with_the_windows():
-    full = harness.rule_trims(192, 160)
-    assert harness.rule_trims(12, 160, wp=13) == full
-    assert harness.rule_trims(192, 10, wi=11) == full
-    assert harness.rule_trims(192, 80, wi=15, ti=6) == full
-    # a longer pulse doubles the target, so twice the difference gives the same trim
-    assert harness.rule_trims(192, 320, ti=8) == full
-    assert harness.rule_trims(192, 160, ti=8) != full
+def test_trim_ranges_hold_two_counts_either_way():
+    registers = dict(P_TARGET=5850, I_TARGET=2900, REACH_MARGIN=12, WP=17, WI=15, TI=7)
+    ranges = harness.trim_ranges(195, 100, registers)
+    assert list(ranges["ptrims"]) == [14]
+    assert ranges["saturations"] == {False}
+    # at W = 2^13 one count is a sixteenth of the difference
+    short = harness.trim_ranges(13, 100, dict(registers, WP=13))
+    assert list(short["ptrims"]) == list(range(8, 18))
+    # a difference that may read zero saturates
+    assert harness.trim_ranges(1, 100, registers)["saturations"] == {True}
+    assert True in harness.trim_ranges(195, 2, registers)["saturations"]
 
 
 def test_decode_fields_in_order():

@@ -150,3 +150,34 @@ def test_slope_error_sign_and_size():
     assert slope_error(6.4045e9, 6.3955e9, 0.78, 0.66, 10e6 / 0.12) == pytest.approx(-10.0)
     with pytest.raises(MeasureError):
         slope_error(6.405e9, 6.395e9, 0.66, 0.78, 10e6 / 0.12)
+
+
+def test_calibration_deck_holds_the_pfd_and_one_leg():
+    from sugel.tuning import calibration_deck
+    deck = calibration_deck("* header", [], 13, 1.2, "calp_dn", "w.txt")
+    levels = {l.split()[0]: float(l.split()[3]) for l in deck.splitlines()
+              if l.startswith("v") and l.split()[1].endswith("_src")}
+    assert levels["vup"] == 0 and levels["vdn"] == 0
+    assert levels["vupb"] == 1.2 and levels["vdnb"] == 1.2
+    assert levels["vpump_en"] == 1.2 and levels["vcalp_dn"] == 1.2
+    assert levels["vcalp_up"] == 0 and levels["vcali_up"] == 0
+    assert (levels["vvi_sel1"], levels["vvi_sel0"]) == (1.2, 0)
+    with pytest.raises(ValueError):
+        calibration_deck("* header", [], 13, 1.2, "cali_up", "w.txt")
+
+
+@pytest.mark.parametrize("change, problem", [
+    ({}, None), ({"amplitude": 0.05}, "tank"), ({"steps": 150}, "steps"),
+    ({"drift": 3e-4}, "frequency"), ({"drift": -3e-4}, "frequency")])
+def test_level_problem(change, problem):
+    figures = dict({"freq": 6.4e9, "amplitude": 0.5, "drift": 2e-5, "steps": 230}, **change)
+    found = vco.level_problem(figures)
+    assert (found is None) if problem is None else problem in found
+
+
+@pytest.mark.parametrize("workers", ["x", "0"])
+def test_bench_refuses_a_bad_worker_count(workers):
+    from sugel.point import BenchError
+    from sugel.tuning import run_point
+    with pytest.raises(BenchError):
+        run_point(None, env={"SUGEL_WORKERS": workers})

@@ -1,0 +1,194 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sugel import blocks, model
+from sugel.point import BenchError
+from sugel.spice import SimulationError
+
+HEADER = "* typical\n.lib models mos_tt\n.temp 27\n.param vdd=1.2\n"
+
+
+def test_header_at_another_temperature():
+    text = blocks.with_temperature(HEADER, -40)
+    assert ".temp -40" in text and ".temp 27" not in text
+    assert blocks.with_temperature(HEADER, None) == HEADER
+    assert blocks.with_temperature("* bare\n", 125).endswith(".temp 125\n")
+
+
+def test_levels_settle_by_the_size_of_the_step():
+    levels = [blocks.Level(13, 0.6, 0.72), blocks.Level(13, 0.6, 0.78),
+              blocks.Level(13, 0.73, 0.72), blocks.Level(13, 0.3, 0.72)]
+    changes, windows = blocks.level_times(levels)
+    assert windows[0] == (blocks.START_NS, blocks.START_NS + blocks.MEASURE_NS)
+    settles = [w[0] - c for c, w in zip(changes, windows[1:])]
+    assert settles == pytest.approx([blocks.SETTLE_VP_NS, blocks.SETTLE_VI_NS,
+                                     blocks.SETTLE_FAR_NS])
+    with pytest.raises(BenchError):
+        blocks.level_times([blocks.Level(13, 0.6, 0.72), blocks.Level(14, 0.6, 0.72)])
+
+
+def test_oscillator_deck_sets_the_code_msb_first_and_steps_the_levels():
+    levels = [blocks.Level(13, 0.6, 0.72), blocks.Level(13, 0.6, 0.78)]
+    deck, windows = blocks.oscillator_deck(HEADER, ["cells.spice"], levels, 1.2, "w.txt")
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vb")}
+    assert "pwl(0 1.2)" in sources["vb3"] and "pwl(0 0)" in sources["vb4"]
+    assert "pwl(0 1.2)" in sources["vb0"] and "pwl(0 0)" in sources["vb1"]
+    vp = next(line for line in deck.splitlines() if line.startswith("vvp"))
+    assert "0.72" in vp and "0.78" in vp
+    tran = next(line for line in deck.splitlines() if line.startswith("tran"))
+    assert 1e-12 * float(tran.split()[4][:-1]) * 7.2e9 * 200 <= 1.0 + 1e-9
+    with pytest.raises(BenchError):
+        blocks.oscillator_deck(HEADER, [], [blocks.Level(32, 0.6, 0.72)], 1.2, "w.txt")
+
+
+def test_knot_sources_follow_the_schedule():
+    lines = blocks.knot_sources([(0, dict(up=1, vp=0.7)), (2, dict(up=0, vp=0.9))],
+                                ("up",), ("vp",), 1.2)
+    assert "bup up_src 0 v = pwl(v(state), 0, 1.2, 2, 0)" in lines
+    assert "bvp vp 0 v = pwl(v(state), 0, 0.7, 2, 0.9)" in lines
+    sweep = np.arange(0, 2.01, blocks.SWEEP_STEP)
+    assert blocks.knot_rows(sweep, [0, 1, 2]) == [0, 4, 8]
+    with pytest.raises(SimulationError):
+        blocks.knot_rows(sweep, [3])
+
+
+def filter_waves(**changes):
+    """State sweep of the filter deck with a known filter: RP 10 kOhm, ladder 850 Ohm, legs
+    5.5 and 5.8 uA, CALI_UP 0.5 uA, 0.1 nA into the released VI."""
+    values = dict(vref=0.72, vi_lo=0.32, vi_mid=0.61, vi_hi=0.9, rp=10e3, r_vref=850.0,
+                  up=5.5e-6, dn=5.8e-6, cali=0.5e-6, leak=0.1e-9)
+    values.update(changes)
+    v = values
+    rows = {
+        "mid": (v["vref"], v["vi_mid"], 1e-11, 2e-11, 0.0, v["vref"]),
+        "lo": (v["vref"], v["vi_lo"], 1e-11, 2e-11, -0.29, v["vref"]),
+        "hi": (v["vref"], v["vi_hi"], 1e-11, 2e-11, 0.29, v["vref"]),
+        "calp_up": (v["vref"] + v["up"] * (v["rp"] + v["r_vref"]), v["vi_mid"], v["up"] + 1e-11,
+                    2e-11, 0.0, v["vref"] + v["up"] * v["r_vref"]),
+        "calp_dn": (v["vref"] - v["dn"] * (v["rp"] + v["r_vref"]), v["vi_mid"], 1e-11 - v["dn"],
+                    2e-11, 0.0, v["vref"] - v["dn"] * v["r_vref"]),
+        "cali_up": (v["vref"], v["vi_mid"], 1e-11, v["cali"] + 2e-11, 0.0, v["vref"]),
+        "released": (v["vref"], v["vi_mid"], 1e-11, 2e-11, v["leak"] * blocks.HOLD_OHMS,
+                     v["vref"]),
+    }
+    waves = {"time": np.arange(len(rows), dtype=float)}
+    for k, name in enumerate(blocks.FILTER_WAVES):
+        waves[name] = np.array([rows[state][k] for state in blocks.FILTER_STATES])
+    return waves
+
+
+def test_filter_from_known_states():
+    omega_p, omega_i = 2 * np.pi * blocks.VP_AC_HZ, 2 * np.pi * blocks.VI_AC_HZ
+    f = blocks.filter_figures(filter_waves(), dict(bp=omega_p * 0.8e-12, bi=omega_i * 5.5e-12))
+    assert f.rp == pytest.approx(10e3) and f.r_vref == pytest.approx(850.0)
+    assert f.calp_up == pytest.approx(5.5e-6) and f.calp_dn == pytest.approx(5.8e-6)
+    assert f.cali_up == pytest.approx(0.5e-6) and f.vi_leak == pytest.approx(0.1e-9)
+    assert f.cp == pytest.approx(0.8e-12) and f.ci == pytest.approx(5.5e-12)
+    assert (f.vi_lo, f.vi_mid, f.vi_hi, f.vref) == pytest.approx((0.32, 0.61, 0.9, 0.72))
+
+
+def test_filter_refuses_a_missing_figure_or_a_dead_leg():
+    with pytest.raises(SimulationError):
+        blocks.filter_figures(filter_waves(), dict(bp=1e-4))
+    with pytest.raises(SimulationError):
+        blocks.filter_figures(filter_waves(up=-1e-6), dict(bp=1e-4, bi=1e-4))
+
+
+def test_pump_run_reads_currents_and_compliance(monkeypatch, tmp_path):
+    vp, vis, codes = 0.72, [0.6, 0.5], [10, 14]
+
+    def current(code, state):
+        return (16 + code) * (22e-6 if state == "p" else 2e-6)
+
+    def fake_run(deck, folder, name):
+        knots, ramps = blocks.pump_knots(1.2, vp, vis, codes, 14)
+        at = np.array([k for k, _ in knots], float)
+        sweep = np.arange(0, at[-1] + 1e-9, blocks.SWEEP_STEP)
+        volts = {n: np.interp(sweep, at, [v[n] for _, v in knots]) for n in ("vp", "vi")}
+        signs = np.array([v.get("up", 0) - v.get("dn", 0) for _, v in knots], float)
+        size = {n: np.array([current(14, n) for _, v in knots]) for n in ("p", "i")}
+        for n, (k, code, levels) in enumerate(blocks.pump_states(vis, codes)):
+            size["p"][n], size["i"][n] = current(code, "p"), current(code, "i")
+        columns = []
+        for n, node in (("p", "vp"), ("i", "vi")):
+            flow = np.interp(sweep, at, signs * size[n])
+            # a knee 0.25 V either side of the start of each ramp
+            centre = vp if node == "vp" else vis[0]
+            flow = flow * np.clip(1 - 4 * (np.abs(volts[node] - centre) - 0.25), 0, 1)
+            columns.append(flow)
+        data = [sweep, volts["vp"], sweep, volts["vi"], sweep, columns[0], sweep, columns[1]]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / "sweep.txt", np.array(data).T)
+        return ""
+
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    table = blocks.pump_run(HEADER, [], 1.2, vp, vis, codes, 14, tmp_path)
+    assert table.ip[0, 10] == pytest.approx(26 * 22e-6)
+    assert table.ii[1, 14] == pytest.approx(30 * 2e-6)
+    assert table.vp_max == pytest.approx(0.72 + 0.275, abs=2e-3)
+    assert table.vp_min == pytest.approx(0.72 - 0.275, abs=2e-3)
+    assert table.vi_max == pytest.approx(0.6 + 0.275, abs=2e-3)
+    assert table.vi_min == pytest.approx(0.6 - 0.275, abs=2e-3)
+
+
+def synthetic_filter():
+    return blocks.Filter(vref=0.72, vi_lo=0.32, vi_mid=0.61, vi_hi=0.9, vp_up=0.78, vp_dn=0.66,
+                         calp_up=5.5e-6, calp_dn=5.5e-6, cali_up=0.5e-6, vi_leak=0.0,
+                         vi_shift=0.0, rp=10e3, r_vref=850.0, cp=0.8e-12, ci=5.5e-12)
+
+
+def truth(code, vi, vp):
+    """A made-up oscillator: 45 MHz a code, 200 MHz/V on VI, 90 MHz/V on VP."""
+    return 7.0e9 - 45e6 * code + 200e6 * (vi - 0.61) + 90e6 * (vp - 0.72)
+
+
+def synthetic_tank(tmp_path, monkeypatch, ratio=1.02):
+    tank = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
+    tank.resonance = {c: truth(c, 0.61, 0.72) / ratio for c in range(model.CODES)}
+    runs = []
+
+    def fake_levels(header, netlist, levels, vdd, folder):
+        runs.append(levels)
+        return [dict(freq=truth(l.code, l.vi, l.vp), vi=l.vi, vp=l.vp) for l in levels]
+
+    monkeypatch.setattr(blocks, "oscillator_levels", fake_levels)
+    return tank, runs
+
+
+def test_tank_predicts_from_the_nearest_measured_code(tmp_path, monkeypatch):
+    tank, _ = synthetic_tank(tmp_path, monkeypatch, ratio=1.03)
+    assert tank.predicted(10) == pytest.approx(truth(10, 0.61, 0.72) / 1.03 * blocks.PRIOR_RATIO)
+    tank.measure([(12, "full")])
+    assert tank.predicted(14) == pytest.approx(truth(14, 0.61, 0.72), rel=1e-12)
+    vi_curve, vp_curve = tank.curves(12)
+    assert float(vi_curve.slope(0.65)) == pytest.approx(200e6, rel=1e-6)
+    assert float(vp_curve(0.92)) == pytest.approx(90e6 * 0.2, rel=1e-6)
+    # a code without levels takes the shape, its slopes scaled by the cube of the frequency
+    vi_curve, _ = tank.curves(16)
+    scale = (truth(16, 0.61, 0.72) / truth(12, 0.61, 0.72)) ** 3
+    assert float(vi_curve.slope(0.65)) == pytest.approx(200e6 * scale, rel=1e-6)
+
+
+def test_search_finds_the_logic_code_and_measures_it_in_full(tmp_path, monkeypatch):
+    tank, runs = synthetic_tank(tmp_path, monkeypatch, ratio=1.021)
+    code = blocks.search(tank, 32, anchor=True)
+    exact = model.Plant(blocks.plant_case(tank, model.Oscillator(
+        [model.Curve([0.0, 1.0], [truth(c, 0.61, 0.72)] * 2) for c in range(32)],
+        [model.Curve([0.0, 1.0], [0.0, 0.0])] * 32, 0.72)))
+    exact.apply(NSEL=1)
+    assert code == model.bank_search(exact)[0]
+    assert code in tank.vp_curve and len(tank.vi_curve[code]) == 5
+    assert len(runs) <= 4
+
+
+def test_lock_point_of_a_setting(tmp_path, monkeypatch):
+    tank, _ = synthetic_tank(tmp_path, monkeypatch)
+    code = blocks.search(tank, 32, anchor=True)
+    vi, kp, ki = blocks.lock_point(tank, blocks.Setting(32, code, 14, 14))
+    assert truth(code, vi, 0.72) == pytest.approx(6.4e9, rel=1e-9)
+    assert kp == pytest.approx(90e6 * (6.4e9 / truth(code, 0.61, 0.72)) ** 3, rel=1e-6)
+    assert ki == pytest.approx(200e6, rel=1e-4)
+    with pytest.raises(BenchError):
+        blocks.lock_point(tank, blocks.Setting(32, 0, 14, 14))
