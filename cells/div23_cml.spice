@@ -3,13 +3,11 @@
 * each rppd load is widened by scale at fixed length, so its resistance falls as 1/scale.
 * Tail finger counts are rounded, and the rounding keeps the totals at 2.4 and 1.6 mA.
 *
-* Cell 1 runs at the full oscillator rate, up to 7.1 GHz at slow. Its output nodes are
-* limited by their own capacitance, so its pairs run at a higher density and its hold pairs
-* are narrower, which leaves 0.45 v of swing at dc and divides correctly to 7.6 GHz at slow.
-* Its clock pairs are wider to keep the tails out of triode at 1.14 v. Cells 2 and 3 are
-* clocked by the cell before, with slow edges and about 0.3 v of swing at slow, so their
-* hold-side clock device is 1.5 times wider and both latches of a cell hold near the clock
-* crossing instead of racing through.
+* Cell 1 (scale 1) runs at the oscillator's rate, up to 7.2 GHz at slow. Its pairs run at
+* 83 ua/um and its hold pairs at 125 ua/um to lighten its output nodes, and its clock pairs
+* at 60 ua/um keep the tails out of triode at 1.14 v. Cells 2 and 3 are clocked by the cell
+* before, with slow edges and about 0.3 v of swing at slow, so their hold-side clock device
+* is 1.5 times wider and both latches of a cell hold near the clock crossing.
 
 .subckt div23_cml_latch VDD VSS DP DN CP CN QP QN IREF_CML cur=1m scale=1
 * tail fingers match the 10 um bias diode, because the model's current per width
@@ -36,8 +34,8 @@ xmdp QN DP sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={
 xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
 
 * hold pair
-xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ loop gain 1.6 at 125 ua/um in cell 1
-xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ loop gain 1.6 at 125 ua/um in cell 1
+xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 125 ua/um in cell 1 holds 0.45 v at slow, 50 below
+xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 125 ua/um in cell 1 holds 0.45 v at slow, 50 below
 .ends div23_cml_latch
 
 * latch whose input is D and P, with P a static CMOS bit
@@ -67,8 +65,8 @@ xmsw gated P sample VSS sg13_lv_nmos w={2*wp} l=0.13e-6 ng={2*np} as={2*wp*0.34e
 xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
 
 * hold pair
-xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ loop gain 1.6 at 125 ua/um in cell 1
-xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ loop gain 1.6 at 125 ua/um in cell 1
+xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 125 ua/um in cell 1 holds 0.45 v at slow, 50 below
+xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 125 ua/um in cell 1 holds 0.45 v at slow, 50 below
 .ends div23_cml_latchp
 
 * two-level and gate, A on top for the faster input

@@ -97,6 +97,20 @@ Integral charge error (open)
    at all were both tried and neither helped. A dummy buffer with matched load drain voltages and
    a smaller source node are the next step.
 
+Dummy node collapsed during one-sided pulses
+   While one switch conducts into VP, the other DAC draws its whole current through dummy_p,
+   which the dummy buffer cannot supply, so the node fell 0.5 V in 300 ps and the NMOS source
+   node with it. The charge of a 300 ps pulse came out 26 % low (UP) and 41 % low (DN). A 5 pF
+   cap_cmim on dummy_p holds the node within about 40 mV, and the charge slope is within 4 % of
+   the static current at VREF.
+
+Charge offset at the steering switches (open)
+   Each pulse still carries −10 to +9 fC (proportional) and +0.5 to +1.1 fC (integral). An ideal
+   dummy with ideal gate edges leaves about 2 fC and −0.25 fC, and 30 % changes in the UPB or DNB
+   final stage move it by 10 to 20 fC, in opposite directions for the two pumps, so it comes
+   from the UP/UPB and DN/DNB crossings at the source nodes. Scaling both pumps' source-node
+   capacitance to their currents is the next step.
+
 Ladder resistance against power (open)
    The ladder's power times its tap resistance is fixed, so the mid tap meets 1 kΩ and 0.4 mW at
    typical only. At slow the tap is 1015 Ω and at fast the ladder draws 0.49 mW.
@@ -187,11 +201,24 @@ UP and UPB crossing
    transmission gate is now 0.6 and the complement inverter 0.85 of the first size, which puts the
    crossings within ±6.4 ps.
 
-Pulse-width offset (open)
-   At zero phase error UP falls 3 to 5 ps before DN, so the UP minus DN width has an offset of about
-   −4 ps and the gain at ±10 ps is off by more than 20 %. The reset NAND's series stack is not
-   symmetric. A reset gate of two NAND halves with swapped inputs is the next step, after which the
-   reset resistor is re-centred (the slow-corner overlap has 3.6 ps of margin now).
+Pulse-width offset
+   At zero phase error UP fell 3 to 5 ps before DN. Both flops' b nodes rose within 0.02 ps of
+   each other, so the reset gate was not the cause. The DN flop output and driver were exactly
+   half of the UP ones, but the pump's DN switches and the top level's wires load the DN side
+   with more than half of the UP load, and DN lagged by 7 ps on rising and 4 ps on falling edges.
+   The DN flop output and driver are now 0.635 of the UP ones and the DN driver's first PMOS
+   0.59, which leaves both skews within 2 ps and the offset at 0.5, 2.2 and −1.4 ps at typical,
+   slow and fast.
+
+Overlap over 250 ps with PFD_EN
+   The NAND with PFD_EN added 16 ps and took the slow overlap to 261 ps. The reset path was
+   made faster, the reset gate became two halves with swapped inputs, and the reset rppd grew
+   from 3 to 4.3 µm, so more of the delay has the resistor's small spread. Slow over fast fell
+   from 1.79 to 1.68, and the overlap is 182, 232 and 138 ps.
+
+Bench without wire loads
+   The pfd bench had none of the top level's wire capacitors on UP, UPB, DN, DNB and FDIV,
+   which hid a 7 ps DN lag and a 10 ps late FDIV. The bench now carries them.
 
 Bias
 ----
@@ -253,3 +280,44 @@ VI ripple hid the integral correction
    late in the run, so two cycles read a VI step of the wrong sign and the run scored 8 of 10. The
    VI step is now taken between averages over half a reference period about each end of the
    cycle, which rejects the ripple.
+
+
+Model bench
+-----------
+
+Bank code stepped within a run
+   Stepping the bank code inside one oscillator transient left the frequency moving by 400 ppm
+   after 0.35 ns, because the bank plates are biased through 100 kΩ. Each code now has a run of
+   its own from its operating point.
+
+Frequency after a VI step
+   A 0.13 V VI step changes the tank amplitude, and the frequency follows it for about 1 ns, so
+   0.35 ns of settling left up to 330 ppm of drift. VI steps now settle 1.2 ns (2 ns beyond
+   0.2 V) and VP steps 0.35 ns.
+
+Pump operating points
+   Each operating point of the pumps and filter took 1.2 to 2 s of gmin stepping. The states are
+   now points of one DC sweep whose inputs ramp between knots, so every point starts from the
+   last.
+
+RP from the admittance
+   The real part of the VP admittance at 1 GHz gave RP = 7.9 kΩ, from the rppd's own
+   capacitance. RP is now the DC drop across it with a calibration leg on (10.0 kΩ at typical).
+
+Two VI_MID points
+   VI_MID levels from two runs of one code, 0.01 mV and 61 ppm apart, made the interpolated KI
+   9.3 GHz/V. A run that measures a code's VI curve now replaces that code's earlier points.
+
+Control logic
+-------------
+
+Testbench plant stepped too often
+   The first testbench woke on every control output and every 320 ns, and cocotb wrapped each
+   trigger in a task, so a millisecond of calibration took 14 CPU-seconds. The controls now
+   reach Python as one vector, and a plant at rest takes no steps until a control changes.
+
+Railed loop error not set by the offset
+   An oscillator offset chosen for VI and VP at their top left VP swinging while the loop
+   slipped, so the mean error was unknown, and a correction measured at 2800 ppm let VP hold
+   a type-I lock at 310 ppm. The railed cases now hold VI and VP at their top compliance.
+

@@ -13,15 +13,18 @@ VREF_SHARE = 0.6
 VI_LO_SHARE = 0.263
 VI_HI_SHARE = 0.746
 
-# slowest and fastest oscillator setting, and a bound on the frequency of each
-ENDS = {"lo": dict(code=31, vi_share=VI_LO_SHARE, f_min=5.2e9, f_max=6.0e9),
-        "hi": dict(code=0, vi_share=VI_HI_SHARE, f_min=6.4e9, f_max=7.6e9)}
+# slowest and fastest oscillator setting, and bounds on the frequency of each
+ENDS = {"lo": dict(code=31, vi_share=VI_LO_SHARE, f_min=5.2e9, f_max=6.2e9),
+        "hi": dict(code=0, vi_share=VI_HI_SHARE, f_min=6.8e9, f_max=7.8e9)}
 CHANNELS = (31, 32)
 
 STEPS_PER_CYCLE = 50
-START = 1.5e-9
+SETTLE = 2.5e-9
+SETTLED_SHARE = 0.9
 JUDGED = 4
-LEAD_PERIODS = 1
+# The divider starts from its operating point in no particular state, and at slow it took
+# two periods to settle into division by 32.
+LEAD_PERIODS = 2
 
 BIAS = """xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
 xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -37,8 +40,8 @@ xcount count_clk fdiv bench_vdd 0 sg13g2_inv_1
 
 
 def run_span(ndiv, f_min):
-    """Simulated time: start-up, lead periods and the judged ones at the lowest frequency."""
-    return START + (LEAD_PERIODS + JUDGED + 1.2) * ndiv / f_min
+    """Simulated time: tank start-up, lead periods and the judged ones at the lowest frequency."""
+    return SETTLE + (LEAD_PERIODS + JUDGED + 1.2) * ndiv / f_min
 
 
 def divider_deck(header, includes, code, vi, ndiv, vdd, max_step, tstop, wave_file):
@@ -88,7 +91,9 @@ def divider_deck(header, includes, code, vi, ndiv, vdd, max_step, tstop, wave_fi
         "xdiv vdd_div 0 dckp dckn nsel fdiv iref_cml divider",
         FDIV_LOAD,
         "* start-up kick",
-        "ikick tp tn pulse(0 200u 10p 20p 20p 60p 1)",
+        "* The tank at code 31 and VI_LO grows by only 2.4 times a nanosecond at slow, so the",
+        "* kick is 2 ma to start it near 0.2 v and leave it settled within 2 ns.",
+        "ikick tp tn pulse(0 2m 10p 20p 20p 60p 1)",
         "",
         ".control",
         f"tran {max_step / 4:.3e} {tstop:.4e} 0 {max_step:.3e}",
@@ -118,10 +123,10 @@ def run_case(header, netlist, end, ndiv, vdd, folder, log=print):
     time = waves["time"]
     vco_edges = measure.crossings(time, waves["vco"], 0.0, rising=True)
     fdiv_edges = measure.crossings(time, waves["fdiv"], vdd / 2, rising=True)
-    late = vco_edges[vco_edges > START]
-    if late.size < 2 * ndiv:
-        raise BenchError(f"{name}: oscillator ran {late.size} cycles after {START:.3g} s")
+    settled, amplitude = measure.settle_time(time, waves["vco"], SETTLED_SHARE)
+    late = vco_edges[vco_edges > settled]
     freq = (late.size - 1) / (late[-1] - late[0])
+
     # the run's span and step were set from the bounds, so a frequency outside them voids it
     if freq < setting["f_min"]:
         raise BenchError(f"{name}: oscillator at {freq / 1e9:.3f} GHz, below the "
@@ -129,14 +134,19 @@ def run_case(header, netlist, end, ndiv, vdd, folder, log=print):
     if freq * max_step > 1 / STEPS_PER_CYCLE:
         raise BenchError(f"{name}: {1 / (freq * max_step):.1f} steps a cycle at "
                          f"{freq / 1e9:.3f} GHz, under {STEPS_PER_CYCLE}")
+    if settled + (LEAD_PERIODS + JUDGED + 1) * ndiv / freq > time[-1]:
+        raise BenchError(f"{name}: tank settled at {settled * 1e9:.2f} ns, too late for "
+                         f"{LEAD_PERIODS + JUDGED} divider periods before {time[-1] * 1e9:.2f} ns")
 
-    counts = measure.division_counts(fdiv_edges, vco_edges, START, LEAD_PERIODS, JUDGED)
+    counts = measure.division_counts(fdiv_edges, vco_edges, settled, LEAD_PERIODS, JUDGED)
     bad = measure.bad_periods(counts, ndiv, JUDGED)
     log(f"{name}_freq_ghz = {freq / 1e9:.4f}")
+    log(f"{name}_amplitude_v = {amplitude:.3f}")
+    log(f"{name}_settled_ns = {settled * 1e9:.3f}")
     for k, count in enumerate(counts, 1):
         log(f"{name}_period{k}_cycles = {count}")
     if counts:
-        opened = fdiv_edges[fdiv_edges > START][LEAD_PERIODS:LEAD_PERIODS + len(counts) + 1]
+        opened = fdiv_edges[fdiv_edges > settled][LEAD_PERIODS:LEAD_PERIODS + len(counts) + 1]
         current = measure.window_mean(time, waves["idiv"], opened[0], opened[-1])
         log(f"{name}_divider_ma = {current * 1e3:.3f}")
     log(f"{name}_bad_periods = {bad}")

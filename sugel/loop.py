@@ -14,11 +14,14 @@ FREF = 200e6
 TREF = 1 / FREF
 PHASE_STEP = 150e-12
 COUNTED = 10
-ALIGNED = 1
 STEPS_PER_CYCLE = 51
+# trtol and reltol at twice their defaults take 18 % of the iterations off the loop run and
+# moved no per-cycle figure by more than 0.25 ps or 0.2 % (typical, N = 32)
 OPTIONS = "method=trap klu trtol=15 reltol=2e-3"
 REF_EDGE = 100e-12
 REF_IMPEDANCE = 100.0
+# Through a source resistance the bank switches' gates follow the tank, which moves it by
+# some 1200 ppm, so the tank runs and the loop drive the controls alike.
 CONTROL_IMPEDANCE = 1e3
 LOAD = 100e-15
 CML_SWING = 0.45
@@ -31,9 +34,11 @@ LEAD_IN = 4.5e-9
 FREQ_FROM = 1.5e-9
 GUARD = 0.3e-9
 VP_LEAD = 50e-12
-VP_SETTLE = 0.5e-9
-ALIGN_TOLERANCE = 20e-12
+# the pump pulse ends the PFD's delay and reset overlap after the later edge, some 0.55 ns
+VP_SETTLE = 1.0e-9
+PLACEMENT_TOLERANCE = 20e-12
 RECORD_TOLERANCE = 0.1e-12
+# a 6 mA kick of 60 ps starts the tank near its amplitude
 KICK = "ikick xpll.TP xpll.TN pulse(0 6m 10p 20p 20p 60p 1)"
 
 # ladder taps as shares of VDD
@@ -177,6 +182,8 @@ def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop):
     controls = bus("B", code)
     controls.update(bus("PTRIM", ptrim))
     controls.update(bus("ITRIM", itrim))
+    # The pumps run from the operating point on, so their replica loops have settled;
+    # PFD_EN holds the PFD reset until the reference is placed.
     controls.update(NSEL=int(point.ndiv == 32), PUMP_EN=1, VI_SEL1=0, VI_SEL0=0, CALP_UP=0,
                     CALP_DN=0, CALI_UP=0, EN=1)
     step = time_step(point.ndiv)
@@ -286,13 +293,13 @@ def read_waves(path, stop):
 
 
 def schedule(fdiv_last, period, ref_delay, nominal):
-    """Reference edges and the PFD_EN time that put the loop in phase and then step it.
+    """Reference edges and the PFD_EN time that step the loop by PHASE_STEP from lock.
 
     fdiv_last is the last divider edge of the lead-in and period the divider's period. The
     lead-in's reference pulses that start before LEAD_IN are kept. PFD_EN rises at least
-    GUARD after the lead-in and up to half a period before the aligned edges, which meet
-    the next divider edges; the counted edges come PHASE_STEP early. Returns the REFIN
-    edges, the enable time and the first counted divider edge.
+    GUARD after the lead-in and up to half a period before the first counted edge, which
+    comes PHASE_STEP before the next divider edge. Returns the REFIN edges, the enable
+    time and that divider edge.
     """
     kept = [e for e in nominal if e - REF_EDGE / 2 < LEAD_IN]
     start = LEAD_IN + GUARD
@@ -301,13 +308,10 @@ def schedule(fdiv_last, period, ref_delay, nominal):
     j = 1
     while fdiv_last + j * period < start + GUARD + REF_EDGE:
         j += 1
-    first = fdiv_last + j * period
-    enable = max(start, first - TREF / 2)
-    anchor = first + ALIGNED * TREF
-    aligned = [first + k * TREF for k in range(ALIGNED)]
+    anchor = fdiv_last + j * period
+    enable = max(start, anchor - TREF / 2)
     counted = [anchor - PHASE_STEP + k * TREF for k in range(COUNTED)]
-    refin = kept + [e - ref_delay for e in aligned + counted]
-    return refin, enable, anchor
+    return kept + [e - ref_delay for e in counted], enable, anchor
 
 
 def end_time(anchor):
@@ -326,11 +330,10 @@ def calibration(point, folder):
     vi, _, _ = blocks.lock_point(tank, setting)
     pump = blocks.pump_run(tank.header, point.netlist, point.vdd, tank.filter.vref, [vi],
                            [cal.ptrim, cal.itrim], cal.ptrim, folder / "pumps")
-    pfd, divider = blocks.run_parallel([
-        lambda: blocks.pfd_delay(point.header, point.netlist, point.vdd, folder / "pfd"),
-        lambda: blocks.divider_delay(point.header, point.netlist, point.vdd, point.ndiv,
-                                     folder / "divider")])
-    return tank, cal, vi, blocks.loop_at(tank, pump, setting, 0, pfd + divider)
+    pfd = blocks.pfd_delay(point.header, point.netlist, point.vdd, folder / "pfd")
+    divider = blocks.divider_delay(point.header, point.netlist, point.vdd, point.ndiv,
+                                   folder / "divider")
+    return tank, cal, vi, blocks.loop_at(tank, pump, setting, 0, pfd + divider), pfd
 
 
 def preset(point, tank, code, vi, folder):
@@ -357,7 +360,7 @@ def run_point(point, log=print):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = point.vdd
 
-    tank, cal, vi_model, loop_model = calibration(point, folder / "model")
+    tank, cal, vi_model, loop_model, pfd_delay = calibration(point, folder / "model")
     code, ptrim, itrim = cal.code, cal.ptrim, cal.itrim
     vi, f_block, offset = preset(point, tank, code, vi_model, folder / "tank")
     log(f"bank_code = {code}")
@@ -377,7 +380,7 @@ def run_point(point, log=print):
 
     # the deck's stop time covers the latest anchor; the run ends at its own stop
     nominal = [1e-9 + k * TREF for k in range(int(LEAD_IN / TREF) + 2)]
-    latest = LEAD_IN + 3 * GUARD + REF_EDGE + TREF / 2 + (ALIGNED + 1) * TREF
+    latest = LEAD_IN + 3 * GUARD + REF_EDGE + TREF / 2 + TREF
     deck = loop_deck(point, code, ptrim, itrim, vi, nominal, end_time(latest) + TREF)
     session = Session(deck, folder, "loop")
     try:
@@ -411,28 +414,21 @@ def run_point(point, log=print):
     finally:
         session.close()
     waves = read_waves(folder / "loop.txt", tstop)
-    good, power, cycles, aligned = judge(point, waves, enable, anchor, log)
-    compare(loop_model, cycles, aligned, period - TREF, vp_rest, log)
+    good, power, cycles = judge(point, waves, enable, log)
+    compare(loop_model, pfd_delay, cycles, period - TREF, vp_rest, log)
     return good, power, cycles
 
 
-def judge(point, waves, enable, anchor, log):
-    """Lock figures of the counted cycles; returns them with the aligned cycle's error."""
+def judge(point, waves, enable, log):
+    """Lock figures of the counted cycles, the reference edges after PFD_EN."""
     vdd = point.vdd
     time = waves["time"]
     ref_edges = edges(waves, "ref", vdd)
     fdiv_edges = edges(waves, "fdiv", vdd)
     vco_edges = measure.crossings(time, waves["vco"], 0.0, rising=True)
-    counted = ref_edges[ref_edges > anchor - PHASE_STEP - TREF / 4]
-    aligned = ref_edges[(ref_edges > enable) & (ref_edges < anchor - PHASE_STEP - TREF / 4)]
+    counted = ref_edges[ref_edges > enable]
     cycles = measure.loop_cycles(counted, fdiv_edges, vco_edges, time, waves["vp"],
                                  waves["vi"], point.ndiv, TREF, COUNTED, VP_SETTLE, VP_LEAD)
-    errors = []
-    for k, ref in enumerate(aligned, 1):
-        inside = fdiv_edges[np.abs(fdiv_edges - ref) < TREF / 2]
-        if inside.size == 1:
-            errors.append(inside[0] - ref)
-            log(f"aligned{k}_phase_error_ps = {errors[-1] * 1e12:.2f}")
     for k, c in enumerate(cycles, 1):
         log(f"cycle{k}_fdiv_edges = {c.fdiv_edges}")
         log(f"cycle{k}_vco_cycles = {c.vco_cycles}")
@@ -446,28 +442,29 @@ def judge(point, waves, enable, anchor, log):
     log(f"power_mw = {power * 1e3:.3f}")
     log(f"tr_good_cycles = {good}")
 
-    if len(errors) != ALIGNED:
-        raise BenchError(f"{len(errors)} of {ALIGNED} aligned cycles hold one divider edge")
-    if max(abs(e) for e in errors) > ALIGN_TOLERANCE:
-        raise BenchError(f"aligned cycle {max(errors, key=abs) * 1e12:.1f} ps off; the lead-in "
-                         f"did not place the reference on the divider")
-    return good, power, cycles, errors[-1]
+    # the first divider edge comes before any pump pulse can move it
+    placement = cycles[0].phase_error - PHASE_STEP
+    log(f"placement_error_ps = {placement * 1e12:.2f}")
+    if not abs(placement) <= PLACEMENT_TOLERANCE:
+        raise BenchError(f"the first cycle is {placement * 1e12:.1f} ps off its step; the "
+                         f"lead-in did not place the reference on the divider")
+    return good, power, cycles
 
 
-def predicted_errors(unit, step, offset, drift, count):
-    """Phase errors of the counted cycles from the loop's unit step response: the step
-    at cycle 0, the aligned cycle's error as a step one cycle earlier, and the divider's
-    free-running drift a cycle as a ramp from the aligned cycle on."""
+def predicted_errors(unit, first, drift, count):
+    """Phase errors of the counted cycles from the loop's unit step response: the first
+    cycle's error as a step, and the divider's free-running drift a cycle as a ramp."""
     unit = np.asarray(unit, float)
-    if unit.size < count + 1:
-        raise BenchError(f"step response of {unit.size} cycles, {count + 1} needed")
-    n = np.arange(count)
-    return step * unit[n] + offset * unit[n + 1] + drift * np.cumsum(unit)[n]
+    if unit.size < count:
+        raise BenchError(f"step response of {unit.size} cycles, {count} needed")
+    ramp = np.concatenate(([0.0], np.cumsum(unit)[:count - 1]))
+    return first * unit[:count] + drift * ramp
 
 
-def predicted_vp_steps(cycles, ip, rp, cp, vref, settle=None, lead=None):
+def predicted_vp_steps(cycles, ip, rp, cp, vref, delay, settle=None, lead=None):
     """VP steps over the windows that loop_cycles reads, for a pump pulse of Ip as wide as
-    each cycle's error into RP and CP, from VP as the run had it before the pulse."""
+    each cycle's error, delay after the edges, into RP and CP, from VP as the run had it
+    before the pulse."""
     settle = VP_SETTLE if settle is None else settle
     lead = VP_LEAD if lead is None else lead
     tau = rp * cp
@@ -476,6 +473,7 @@ def predicted_vp_steps(cycles, ip, rp, cp, vref, settle=None, lead=None):
         early = min(c.ref_edge, c.ref_edge + c.phase_error)
         late = max(c.ref_edge, c.ref_edge + c.phase_error)
         start, stop = early - lead, late + settle
+        early, late = early + delay, late + delay
         before = c.vp_before - vref
         pulse = np.sign(c.phase_error) * ip * rp * (np.exp(-(stop - late) / tau)
                                                      - np.exp(-(stop - early) / tau))
@@ -483,16 +481,17 @@ def predicted_vp_steps(cycles, ip, rp, cp, vref, settle=None, lead=None):
     return np.array(steps)
 
 
-def compare(loop_model, cycles, aligned_error, drift, vp_rest, log):
+def compare(loop_model, pfd_delay, cycles, drift, vp_rest, log):
     """The model's response to the same step, and its VP and VI steps a pulse."""
-    unit = loop_model.step_response(COUNTED + 1)
+    unit = loop_model.step_response(COUNTED)
     measured = np.array([c.phase_error for c in cycles])
-    predicted = predicted_errors(unit, PHASE_STEP, aligned_error, drift, COUNTED)
+    predicted = predicted_errors(unit, measured[0], drift, COUNTED)
     for k, value in enumerate(predicted, 1):
         log(f"model_cycle{k}_phase_error_ps = {value * 1e12:.3f}")
     log(f"agree_pct = {measure.response_difference_pct(measured, predicted, PHASE_STEP):.2f}")
 
-    vp = predicted_vp_steps(cycles, loop_model.ip, loop_model.rp, loop_model.cp, vp_rest)
+    vp = predicted_vp_steps(cycles, loop_model.ip, loop_model.rp, loop_model.cp, vp_rest,
+                            pfd_delay)
     vi = loop_model.ii * measured / loop_model.ci
     for k, (p, i) in enumerate(zip(vp, vi), 1):
         log(f"model_cycle{k}_vp_step_mv = {p * 1e3:.4f}")

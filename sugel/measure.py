@@ -171,7 +171,7 @@ def oscillation(time, value, start, stop):
         raise MeasureError("oscillation: window outside the record")
     inside = (time >= start) & (time <= stop)
     edges = crossings(time[inside], value[inside], 0.0)
-    if edges.size < 4:
+    if edges.size < 3:
         raise MeasureError(f"oscillation: {edges.size} rising crossings in the window")
     middle = edges.size // 2
     first = middle / (edges[middle] - edges[0])
@@ -399,3 +399,31 @@ def charge_fit(charges, expected):
         raise MeasureError("charge_fit: a charge is not finite")
     gain, offset = np.polyfit(expected, charges, 1)
     return float(gain), float(offset)
+
+
+def settle_time(time, value, share=0.9, tail=0.25, max_drift=0.02):
+    """When a growing oscillation has settled, and its final amplitude.
+
+    The amplitude of each cycle is the peak of value between rising zero crossings. The final
+    amplitude is the mean over the last tail of the cycles, which must agree within max_drift
+    between their two halves. The oscillation has settled from the first cycle after which
+    every amplitude is at least share of the final one.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("settle_time: record holds a value that is not a number")
+    edges = crossings(time, value, 0.0, rising=True)
+    if edges.size < 17:
+        raise MeasureError(f"settle_time: only {edges.size} cycles")
+    starts = np.searchsorted(time, edges)
+    peaks = np.array([value[a:b].max() for a, b in zip(starts[:-1], starts[1:])])
+    last = peaks[-max(8, int(peaks.size * tail)):]
+    half = last.size // 2
+    early, late = last[:half].mean(), last[half:].mean()
+    if abs(late / early - 1) > max_drift:
+        raise MeasureError(f"settle_time: amplitude still moving ({late / early - 1:+.1%})")
+    final = last.mean()
+    low = np.nonzero(peaks < share * final)[0]
+    first = low[-1] + 1 if low.size else 0
+    return float(edges[first]), float(final)

@@ -93,16 +93,16 @@ def fit(point, folder, log=print, tank=None):
     delay, edge = divider_timing(point, folder / "divider")
     result = Fit(point.ndiv, cal.code, cal.ptrim, cal.itrim, bool(cal.cal_fail), vref, vi_lock,
                  kp, ki, delay, edge, vi_table, vp_table)
-    log(f"bank_code = {result.code}")
-    log(f"ptrim = {result.ptrim}")
-    log(f"itrim = {result.itrim}")
-    log(f"cal_fail = {int(result.cal_fail)}")
-    log(f"vi_lock_v = {vi_lock:.4f}")
-    log(f"kp_mhz_per_v = {kp / 1e6:.3f}")
-    log(f"ki_mhz_per_v = {ki / 1e6:.3f}")
-    log(f"divider_delay_ps = {delay * 1e12:.2f}")
-    log(f"fdiv_edge_ps = {edge * 1e12:.2f}")
-    log(f"oscillator_runs = {tank.runs}")
+    log(f"settle_bank_code = {result.code}")
+    log(f"settle_ptrim = {result.ptrim}")
+    log(f"settle_itrim = {result.itrim}")
+    log(f"settle_cal_fail = {int(result.cal_fail)}")
+    log(f"settle_vi_lock_v = {vi_lock:.4f}")
+    log(f"settle_kp_mhz_per_v = {kp / 1e6:.3f}")
+    log(f"settle_ki_mhz_per_v = {ki / 1e6:.3f}")
+    log(f"settle_divider_delay_ps = {delay * 1e12:.2f}")
+    log(f"settle_fdiv_edge_ps = {edge * 1e12:.2f}")
+    log(f"settle_oscillator_runs = {tank.runs}")
     return result
 
 
@@ -223,14 +223,14 @@ def run(point, log=print, fitted=None):
     before = cpu_seconds()
     if fitted is None:
         fitted = fit(point, folder, log)
-    log(f"fit_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
+    log(f"settle_fit_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
 
     vi_preset = fitted.vi_lock + VI_OFFSET
     first_ref = first_fdiv_edge(fitted, vi_preset) - PHASE_ERROR
     if first_ref - PFD_ENABLE_LEAD < REF_EDGE:
         raise BenchError("the first reference edge comes too early to enable the PFD first")
     tstop = first_ref + RUN_TIME + 1.2 * TREF
-    log(f"vi_preset_v = {vi_preset:.4f}")
+    log(f"settle_vi_preset_v = {vi_preset:.4f}")
 
     before = cpu_seconds()
     deck = settle_deck(point, fitted, vi_preset, first_ref, tstop, "settle.txt")
@@ -239,7 +239,7 @@ def run(point, log=print, fitted=None):
 
     waves = measure.read_wrdata(folder / "settle.txt", ["ref", "fdiv", "vp", "vi"])
     time = waves["time"]
-    log(f"time_points = {time.size}")
+    log(f"settle_time_points = {time.size}")
     ref_edges = measure.crossings(time, waves["ref"], point.vdd / 2)
     fdiv_edges = measure.crossings(time, waves["fdiv"], point.vdd / 2)
     errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)
@@ -247,11 +247,12 @@ def run(point, log=print, fitted=None):
         raise BenchError("no reference edge at the PFD in the first cycle")
     end = ref_edges[0] + RUN_TIME + TREF / 4
     hold, mean = measure.hold_deviation(ref_edges, errors, end - HOLD_WINDOW, end)
-    log(f"start_phase_error_ps = {errors[0] * 1e12:.2f}")
+    log(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
     for t, error in summary(ref_edges, errors, ref_edges[0]):
-        log(f"phase_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
-    log(f"hold_mean_ps = {mean * 1e12:.3f}")
-    log(f"end_vp_v = {measure.window_mean(time, waves['vp'], end - HOLD_WINDOW, end):.4f}")
-    log(f"end_vi_v = {measure.window_mean(time, waves['vi'], end - HOLD_WINDOW, end):.4f}")
+        log(f"settle_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
+    log(f"settle_mean_ps = {mean * 1e12:.3f}")
+    for node in ("vp", "vi"):
+        level = measure.window_mean(time, waves[node], end - HOLD_WINDOW, end)
+        log(f"settle_end_{node}_v = {level:.4f}")
     log(f"hold_ps = {hold * 1e12:.3f}")
     return hold

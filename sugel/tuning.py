@@ -71,7 +71,9 @@ def calibration_deck(header, includes, code, vdd, leg, wave_file, temp=None):
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += [f".include {path}" for path in includes]
-    lines += [".option method=trap klu", f"vdd vdd 0 {vdd}", "", "* controls, PFD held"]
+    # KLU warns of a singular matrix in this deck's operating point at slow, and the warning can
+    # come out joined to another line that the run check then reads as a failure
+    lines += [".option method=trap", f"vdd vdd 0 {vdd}", "", "* controls, PFD held"]
     for name in cases.CONTROL_PORTS:
         lines.append(f"v{name} {name}_src 0 {controls[name] * vdd}")
         lines.append(f"r{name} {name}_src {name} 1k")

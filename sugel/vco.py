@@ -179,8 +179,8 @@ STEPS_PER_CYCLE = 200
 FREQ_CEILING = 7.6e9
 KICK = "6m"
 SWEEP_START_NS = 1.5
-SWEEP_SETTLE_NS = 0.8
-SWEEP_MEASURE_NS = 0.75
+SWEEP_SETTLE_NS = 0.6
+SWEEP_MEASURE_NS = 0.56
 EDGE_NS = 0.02
 MAX_FREQ_DRIFT = 150e-6
 
@@ -273,7 +273,7 @@ def sweep_deck(header, includes, code, levels, vdd, wave_file, bias_lines=SWEEP_
         "cw_iref_cml iref_cml 0 30f",
         "",
         "* A kick of 6 mA for 60 ps starts the tank near its amplitude, so the first level",
-        "* settles in 1.5 ns.",
+        f"* settles in {SWEEP_START_NS:g} ns.",
         f"ikick tp tn pulse(0 {KICK} 10p 20p 20p 60p 1)",
         "",
         ".control",

@@ -33,16 +33,16 @@ def test_deck_sets_bank_code_msb_first_and_channel():
 
 def test_span_holds_the_judged_periods_at_the_lowest_frequency():
     span = divider.run_span(32, 6e9)
-    periods = (span - divider.START) * 6e9 / 32
+    periods = (span - divider.SETTLE) * 6e9 / 32
     assert periods >= divider.LEAD_PERIODS + divider.JUDGED + 1
 
 
-def fake_run(freq, ndiv, vdd=1.2, extra=0, stall_after=None, points_per_cycle=24):
+def fake_run(freq, ndiv, vdd=1.2, extra=0, stall_after=None, settle_at=0.0, points_per_cycle=24):
     """A run that writes a tank sine and an FDIV square with the given cycles a period."""
     def run(deck, folder, name):
         tstop = float(deck.split("\ntran ")[1].split()[1])
         time = np.arange(0, tstop, 1 / (freq * points_per_cycle))
-        tank = np.sin(2 * np.pi * freq * time - 0.3)
+        tank = np.where(time < settle_at, 0.05, 0.8) * np.sin(2 * np.pi * freq * time - 0.3)
         edges = []
         cycle = 5
         while cycle / freq < tstop:
@@ -82,7 +82,7 @@ def test_case_sees_a_swallow_error_and_the_other_channel(monkeypatch, tmp_path):
 
 
 def test_case_counts_a_stalled_divider_as_bad(monkeypatch, tmp_path):
-    # edges at 5.3, 9.9 and 14.5 ns, then none: one judged period of four
+    # edges at 0.75, 5.3, 9.9 and 14.5 ns, then none: one judged period of four
     monkeypatch.setattr(divider.spice, "run", fake_run(7.0e9, 32, stall_after=16e-9))
     bad, _ = divider.run_case(HEADER, [], "hi", 32, 1.2, tmp_path, lambda line: None)
     assert bad == divider.JUDGED - 1
@@ -95,3 +95,9 @@ def test_case_refuses_a_slow_tank_and_a_missing_record(monkeypatch, tmp_path):
     monkeypatch.setattr(divider.spice, "run", lambda deck, folder, name: "")
     with pytest.raises(MeasureError):
         divider.run_case(HEADER, [], "lo", 31, 1.2, tmp_path / "empty", lambda line: None)
+
+
+def test_case_waits_for_the_tank_to_settle(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider.spice, "run", fake_run(7.0e9, 31, settle_at=20e-9))
+    with pytest.raises(BenchError):
+        divider.run_case(HEADER, [], "hi", 31, 1.2, tmp_path, lambda line: None)

@@ -100,27 +100,26 @@ def test_bias_bench_refuses_a_run_at_another_temperature():
         bench.check_temp("no analysis line", -40)
 
 
-def test_schedule_meets_the_next_divider_edge_then_steps():
+def test_schedule_steps_the_reference_ahead_of_the_next_divider_edge():
     nominal = [1e-9, 6e-9]
     refin, enable, anchor = loop.schedule(3.0e-9, 5.0001e-9, 76e-12, nominal)
-    first = 3.0e-9 + 5.0001e-9
-    assert refin[0] == nominal[0] and len(refin) == 1 + loop.ALIGNED + loop.COUNTED
-    assert refin[1] + 76e-12 == pytest.approx(first, abs=1e-16)
-    assert anchor == pytest.approx(first + loop.ALIGNED * loop.TREF, abs=1e-16)
-    counted = np.array(refin[1 + loop.ALIGNED:]) + 76e-12
+    assert anchor == pytest.approx(8.0001e-9, abs=1e-16)
+    assert refin[0] == nominal[0] and len(refin) == 1 + loop.COUNTED
+    counted = np.array(refin[1:]) + 76e-12
     expect = anchor - loop.PHASE_STEP + loop.TREF * np.arange(loop.COUNTED)
     assert np.allclose(counted, expect, rtol=0, atol=1e-16)
-    assert loop.LEAD_IN + loop.GUARD <= enable <= first - loop.GUARD
-    assert enable == pytest.approx(first - loop.TREF / 2, abs=1e-16)
+    assert enable == pytest.approx(anchor - loop.TREF / 2, abs=1e-16)
+    assert enable >= loop.LEAD_IN + loop.GUARD
     loop.reference_pwl(refin, 1.2)
 
 
 def test_schedule_skips_a_divider_edge_too_close_to_the_stop():
     refin, enable, anchor = loop.schedule(0.1e-9, 5e-9, 0.0, [1e-9, 6e-9])
-    assert refin[1] == pytest.approx(10.1e-9, abs=1e-16)
+    assert anchor == pytest.approx(10.1e-9, abs=1e-16)
     assert enable == pytest.approx(7.6e-9, abs=1e-16)
-    refin, enable, _ = loop.schedule(0.5e-9, 5e-9, 0.0, [1e-9, 6e-9])
-    assert refin[1] == pytest.approx(5.5e-9, abs=1e-16)
+    refin, enable, anchor = loop.schedule(0.5e-9, 5e-9, 0.0, [1e-9, 6e-9])
+    assert anchor == pytest.approx(5.5e-9, abs=1e-16)
+    assert refin[1] == pytest.approx(5.5e-9 - loop.PHASE_STEP, abs=1e-16)
     assert enable == pytest.approx(loop.LEAD_IN + loop.GUARD, abs=1e-16)
 
 
@@ -160,15 +159,15 @@ def test_tank_and_loop_decks_step_alike(tmp_path):
 
 
 def test_predicted_errors_from_a_known_step_response():
-    unit = 0.5 ** np.arange(6)
-    got = loop.predicted_errors(unit, 100.0, 0.0, 0.0, 5)
+    unit = 0.5 ** np.arange(5)
+    got = loop.predicted_errors(unit, 100.0, 0.0, 5)
     assert np.allclose(got, [100, 50, 25, 12.5, 6.25])
-    got = loop.predicted_errors(unit, 0.0, 8.0, 0.0, 5)
-    assert np.allclose(got, [4, 2, 1, 0.5, 0.25])
-    got = loop.predicted_errors(unit, 0.0, 0.0, 2.0, 3)
-    assert np.allclose(got, [2, 3, 3.5])
+    got = loop.predicted_errors(unit, 0.0, 2.0, 4)
+    assert np.allclose(got, [0, 2, 3, 3.5])
+    got = loop.predicted_errors(unit, 100.0, -2.0, 3)
+    assert np.allclose(got, [100, 48, 22])
     with pytest.raises(point.BenchError):
-        loop.predicted_errors(unit[:5], 100.0, 0.0, 0.0, 5)
+        loop.predicted_errors(unit[:4], 100.0, 0.0, 5)
 
 
 def cycle(error, vp_before=0.72, ref=10e-9):
@@ -178,19 +177,22 @@ def cycle(error, vp_before=0.72, ref=10e-9):
 
 def test_predicted_vp_step_is_ip_times_error_over_cp_without_decay():
     steps = loop.predicted_vp_steps([cycle(100e-12), cycle(-50e-12)], 600e-6, 1e9, 0.8e-12,
-                                    0.72)
+                                    0.72, 0.3e-9)
     assert np.allclose(steps, [75e-3, -37.5e-3], rtol=1e-3)
 
 
 def test_predicted_vp_step_decays_towards_vref():
     tau = 10e3 * 1e-12
-    steps = loop.predicted_vp_steps([cycle(0.0, vp_before=0.82)], 600e-6, 10e3, 1e-12, 0.72)
+    steps = loop.predicted_vp_steps([cycle(0.0, vp_before=0.82)], 600e-6, 10e3, 1e-12, 0.72,
+                                    0.3e-9)
     span = loop.VP_LEAD + loop.VP_SETTLE
     assert steps[0] == pytest.approx(0.1 * (np.exp(-span / tau) - 1), rel=1e-9)
-    late = loop.predicted_vp_steps([cycle(200e-12)], 600e-6, 10e3, 1e-12, 0.72)[0]
+    late = loop.predicted_vp_steps([cycle(200e-12)], 600e-6, 10e3, 1e-12, 0.72, 0.3e-9)[0]
     early = 600e-6 * 200e-12 / 1e-12
-    assert early * np.exp(-(loop.VP_SETTLE + 200e-12) / tau) < late
-    assert late < early * np.exp(-loop.VP_SETTLE / tau)
+    assert early * np.exp(-(loop.VP_SETTLE - 0.3e-9 + 200e-12) / tau) < late
+    assert late < early * np.exp(-(loop.VP_SETTLE - 0.3e-9) / tau)
+    sooner = loop.predicted_vp_steps([cycle(200e-12)], 600e-6, 10e3, 1e-12, 0.72, 0.0)[0]
+    assert sooner < late
 
 
 RC_DECK = """session test

@@ -158,7 +158,7 @@ def test_oscillation_refuses_a_short_or_outside_window():
     from sugel.measure import oscillation
     t, v = chirp(6.3e9, 6.3e9)
     with pytest.raises(MeasureError):
-        oscillation(t, v, 1e-9, 1.5e-9)
+        oscillation(t, v, 1e-9, 1.3e-9)
     with pytest.raises(MeasureError):
         oscillation(t, v, 1e-9, 5e-9)
     with pytest.raises(MeasureError):
@@ -542,3 +542,33 @@ def test_charge_fit_gain_and_offset():
         charge_fit([1e-15, 2e-15], [1e-15, 1e-15])
     with pytest.raises(MeasureError):
         charge_fit([1e-15, float("nan")], [1e-15, 2e-15])
+
+
+def growing_tone(rate=2e9, stop=8e-9, freq=6e9, final=0.8):
+    t = np.linspace(0, stop, 40001)
+    envelope = final / (1 + 40 * np.exp(-rate * t))
+    return t, envelope * np.sin(2 * np.pi * freq * t)
+
+
+def test_settle_time_known_envelope():
+    from sugel.measure import settle_time
+    t, v = growing_tone()
+    settled, amplitude = settle_time(t, v, share=0.9)
+    # the envelope reaches 0.9 of its final value at ln(360) / rate
+    assert settled == pytest.approx(np.log(360) / 2e9, abs=1 / 6e9)
+    assert amplitude == pytest.approx(0.8, rel=2e-3)
+    faster, _ = settle_time(*growing_tone(rate=4e9), share=0.9)
+    assert faster < settled
+
+
+def test_settle_time_refuses_a_moving_or_short_record():
+    from sugel.measure import settle_time
+    with pytest.raises(MeasureError):
+        settle_time(*growing_tone(rate=0.3e9))
+    t, v = growing_tone(stop=2e-9)
+    with pytest.raises(MeasureError):
+        settle_time(t, v)
+    t, v = growing_tone()
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        settle_time(t, v)
