@@ -36,6 +36,7 @@ TRTOL = 7
 GRID = 17
 VI_STEP = 0.025
 VP_STEP = 0.05
+VARACTOR_HZ = 10e6
 
 DIVIDER_WAVES = ["tank", "dck", "o1", "o2", "o3", "ck4", "fdiv"]
 
@@ -53,6 +54,8 @@ class Fit:
     ki: float
     delay: float
     edge: float
+    c_vi: float
+    c_vp: float
     vi_table: list
     vp_table: list
 
@@ -76,6 +79,44 @@ def divider_timing(point, folder):
     return delay, edge
 
 
+def varactor_deck(point, vi, vp):
+    lines = ["* varactor capacitance seen from VI and VP", point.header]
+    lines += [f".include {p}" for p in point.netlist]
+    lines += [
+        f"vdd vdd 0 {point.vdd}",
+        f"vvi vi 0 dc {vi:.5f} ac 1",
+        f"vvp vp 0 dc {vp:.5f} ac 0",
+        "xvar vdd vdd vi vp 0 varactor",
+        ".control",
+        f"ac lin 1 {VARACTOR_HZ:g} {VARACTOR_HZ:g}",
+        f"let c_vi = -imag(i(vvi)) / {2 * np.pi * VARACTOR_HZ:.6e}",
+        "print c_vi",
+        "alter vvi acmag = 0",
+        "alter vvp acmag = 1",
+        f"ac lin 1 {VARACTOR_HZ:g} {VARACTOR_HZ:g}",
+        f"let c_vp = -imag(i(vvp)) / {2 * np.pi * VARACTOR_HZ:.6e}",
+        "print c_vp",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def varactor_load(point, vi, vp, folder):
+    """Small-signal capacitance of the varactor cell from VI and from VP, its gates at the
+    tank's common mode (VDD through the coil)."""
+    log = spice.run(varactor_deck(point, vi, vp), folder, "varactor")
+    figures = spice.parse_figures(log)
+    try:
+        loads = figures["c_vi"], figures["c_vp"]
+    except KeyError as missing:
+        raise spice.SimulationError(f"varactor run printed no {missing}") from None
+    if not all(0 < c < 1e-11 for c in loads):
+        raise spice.SimulationError(f"varactor run: capacitances {loads} out of range")
+    return loads
+
+
 def fit(point, folder, log=print, tank=None):
     """Bank code and trims as the logic finds them, and the oscillator and divider at them.
     A tank prepared at the point by the same bench saves its block runs."""
@@ -91,8 +132,9 @@ def fit(point, folder, log=print, tank=None):
     vi_table, vp_table = tables(oscillator.vi_curves[cal.code], oscillator.vp_curves[cal.code],
                                 vi_lock, vref, point.ndiv * FREF)
     delay, edge = divider_timing(point, folder / "divider")
+    c_vi, c_vp = varactor_load(point, vi_lock, vref, folder / "varactor")
     result = Fit(point.ndiv, cal.code, cal.ptrim, cal.itrim, bool(cal.cal_fail), vref, vi_lock,
-                 kp, ki, delay, edge, vi_table, vp_table)
+                 kp, ki, delay, edge, c_vi, c_vp, vi_table, vp_table)
     log(f"settle_bank_code = {result.code}")
     log(f"settle_ptrim = {result.ptrim}")
     log(f"settle_itrim = {result.itrim}")
@@ -102,13 +144,16 @@ def fit(point, folder, log=print, tank=None):
     log(f"settle_ki_mhz_per_v = {ki / 1e6:.3f}")
     log(f"settle_divider_delay_ps = {delay * 1e12:.2f}")
     log(f"settle_fdiv_edge_ps = {edge * 1e12:.2f}")
+    log(f"settle_varactor_vi_ff = {c_vi * 1e15:.2f}")
+    log(f"settle_varactor_vp_ff = {c_vp * 1e15:.2f}")
     log(f"settle_oscillator_runs = {tank.runs}")
     return result
 
 
 def behavioural_parameters(fitted):
-    values = dict(fref=FREF, delay=fitted.delay, edge=fitted.edge, vi_centre=fitted.vi_lock,
-                  vi_step=VI_STEP, vp_centre=fitted.vref, vp_step=VP_STEP)
+    values = dict(fref=FREF, delay=fitted.delay, edge=fitted.edge, c_vi=fitted.c_vi,
+                  c_vp=fitted.c_vp, vi_centre=fitted.vi_lock, vi_step=VI_STEP,
+                  vp_centre=fitted.vref, vp_step=VP_STEP)
     values.update({f"i{k}": v for k, v in enumerate(fitted.vi_table)})
     values.update({f"p{k}": v for k, v in enumerate(fitted.vp_table)})
     return values

@@ -280,6 +280,11 @@ class Bench:
                 log(f"reach_left_{calibrated}_n{ndiv}_steps = {reach:.3f}")
                 log(f"code_{calibrated}_n{ndiv} = {code}")
                 left.append(reach)
+            code = reaches[ndiv].result()["cold_low"][0]
+            ends = [self.mids.get((extreme, code)) for extreme in ("cold_low", "hot_high")]
+            if all(end is not None and end.done() for end in ends):
+                drift = (ends[1].result() - ends[0].result()) / steps[code]
+                log(f"drift_n{ndiv}_steps = {drift:.3f}")
         log(f"reach_left_steps = {min(left):.3f}")
         self.pool.shutdown()
 

@@ -17,8 +17,8 @@ def straight_fit(vi_lock=0.6, delay=600e-12, edge=40e-12, ptrim=11, itrim=9):
                                         CHANNEL + KI * (0.9 - vi_lock)])
     vp_curve = model.Curve([VREF - 0.2, VREF + 0.2], [-0.2 * KP, 0.2 * KP])
     vi_table, vp_table = settle.tables(vi_curve, vp_curve, vi_lock, VREF, CHANNEL)
-    return settle.Fit(32, 13, ptrim, itrim, False, VREF, vi_lock, KP, KI, delay, edge,
-                      vi_table, vp_table)
+    return settle.Fit(32, 13, ptrim, itrim, False, VREF, vi_lock, KP, KI, delay, edge, 0.3e-12,
+                      40e-15, vi_table, vp_table)
 
 
 def test_tables_follow_the_curves_about_the_lock_point():
@@ -79,9 +79,7 @@ def test_deck_sets_trims_preset_and_enable():
 
 
 def behavioural_deck(vi, vp_step, delays, fit):
-    header = spice.kit_header("typical")
-    cells = Path(__file__).resolve().parents[1] / "cells" / "varactor.spice"
-    lines = ["behavioural oscillator and divider", header, f".include {cells}",
+    lines = ["behavioural oscillator and divider", spice.kit_header("typical"),
              f".include {settle.BEHAVIOURAL}", "vdd vdd 0 1.2", f"vvi vi 0 {vi}",
              f"vvp vp 0 pwl(0 {VREF} 20n {VREF} 20.1n {VREF + vp_step})"]
     for k, delay in enumerate(delays):
@@ -128,13 +126,11 @@ def test_behavioural_tables_inside_and_beyond_the_grid(tmp_path):
     vi_curve = model.Curve([0.3, 0.6, 0.9], [CHANNEL - 40e6, CHANNEL, CHANNEL + 70e6])
     vp_curve = model.Curve([VREF - 0.3, VREF, VREF + 0.3], [-30e6, 0.0, 20e6])
     vi_table, vp_table = settle.tables(vi_curve, vp_curve, 0.6, VREF, CHANNEL)
-    fit = settle.Fit(32, 13, 14, 14, False, VREF, 0.6, KP, KI, 600e-12, 40e-12, vi_table,
-                     vp_table)
+    fit = settle.Fit(32, 13, 14, 14, False, VREF, 0.6, KP, KI, 600e-12, 40e-12, 0.3e-12, 40e-15,
+                     vi_table, vp_table)
     values = " ".join(f"{k}={v:.10g}" for k, v in settle.behavioural_parameters(fit).items())
-    cells = Path(__file__).resolve().parents[1] / "cells" / "varactor.spice"
     deck = "\n".join([
-        "behavioural tables", spice.kit_header("typical"), f".include {cells}",
-        f".include {settle.BEHAVIOURAL}", "vdd vdd 0 1.2", "vvi vi 0 0.6", f"vvp vp 0 {VREF}",
+        "behavioural tables", spice.kit_header("typical"), f".include {settle.BEHAVIOURAL}", "vdd vdd 0 1.2", "vvi vi 0 0.6", f"vvp vp 0 {VREF}",
         f"xosc vdd 0 vi vp fdiv iref vco_divider_behav {values}", "iref vdd iref 50u",
         ".control", "dc vvi 0.3 0.9 0.01", "wrdata vi.txt v(xosc.deviation)",
         f"alter vvi = 0.6", f"dc vvp {VREF - 0.6:.3f} {VREF + 0.45:.3f} 0.01",
@@ -150,3 +146,20 @@ def test_behavioural_tables_inside_and_beyond_the_grid(tmp_path):
     assert np.allclose(vp["deviation"], expected_vp, rtol=0, atol=1e-9)
     assert vi["time"][0] < vi_grid[0] and vi["time"][-1] > vi_grid[-1]
     assert vp["time"][0] < vp_grid[0] and vp["time"][-1] > vp_grid[-1]
+
+
+def test_varactor_load_reads_both_capacitances(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt varactor TP TN VI VP VSS\nci VI VSS 150f\ncp VP TP 12f\n.ends\n")
+    point = Point("typical", 1.2, 27, 32, spice.kit_header("typical"), [str(cells)], tmp_path)
+    c_vi, c_vp = settle.varactor_load(point, 0.6, VREF, tmp_path / "run")
+    assert c_vi == pytest.approx(150e-15, rel=1e-4)
+    assert c_vp == pytest.approx(12e-15, rel=1e-4)
+
+
+def test_varactor_load_without_a_cell_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt varactor TP TN VI VP VSS\nci VI VSS 150f\n.ends\n")
+    point = Point("typical", 1.2, 27, 32, spice.kit_header("typical"), [str(cells)], tmp_path)
+    with pytest.raises(spice.SimulationError):
+        settle.varactor_load(point, 0.6, VREF, tmp_path / "run")
