@@ -15,7 +15,7 @@ from sugel.spice import SimulationError
 ROOT = Path(__file__).resolve().parents[1]
 VCO_PARENT = ROOT / "top" / "vco.spice"
 DIVIDER_PARENT = ROOT / "top" / "divider.spice"
-PARALLEL = 2
+PARALLEL = 1
 
 # VI_MID as a share of VDD, only to hold VI in bench decks
 VI_MID_SHARE = 0.505

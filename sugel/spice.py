@@ -91,7 +91,7 @@ def run(deck_text, folder, name="run"):
     bad = [line for line in proc.stdout.splitlines()
            if re.search(r"\berror\b|simulation interrupted|timestep too small|singular matrix"
                         r"|no such vector|failed", line, re.I)
-           and not re.search(r"(gmin|source) stepping failed|^warning: singular matrix", line, re.I)]
+           and not re.search(r"(gmin|source) stepping failed|warning: singular matrix", line, re.I)]
     if proc.returncode != 0 or bad:
         detail = "; ".join(bad[:5]) or f"exit {proc.returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {detail}")

@@ -13,7 +13,7 @@ from sugel.point import BenchError
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 200e6
 CODES = 32
-WORKERS = 4
+WORKERS = 1
 KI_SPAN = 0.1
 KP_SPAN = 0.2
 SLOPE_SPAN = 0.03
@@ -290,7 +290,7 @@ class Bench:
 
 
 def run_point(point, log=print, env=os.environ):
-    """SUGEL_WORKERS caps the ngspice processes that run at once (default 4)."""
+    """SUGEL_WORKERS caps the ngspice processes that run at once (default 1)."""
     try:
         workers = int(env.get("SUGEL_WORKERS", WORKERS))
     except ValueError:
