@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases
 through it by reading and with small cycle models. Every finding below was fixed in the plan.
-A second reading of the plan and the specification added cases C1 to C3, which were taken into
-the first closed loop. The table gives each failing case, its severity, the fix and the test or
-run that covers it. A run that is not built yet is named as such, and its row stands in
-``signoff/pending``.
+A second reading of the plan and the specification added cases C1 to C3, and a review of the
+first closed loop added L1 to L12. The table gives each failing case, its severity, the fix and
+the test or run that covers it. Figures are from the benches of ``signoff/sugel.toml`` at
+typical, slow and fast, schematic unless marked as model. A row that is not met stands in
+``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -23,80 +24,152 @@ run that covers it. A run that is not built yet is named as such, and its row st
      - blocker
      - Transistor-level flip-flops with direct reset and a reset-delay path of 120 to 250 ps;
        integral pump replica-matched with a dummy branch; matched UP and DN drivers.
-     - The ``pfd`` bench row ``pfd_reset_overlap`` at every corner (built; 184, 246 and 136 ps
-       at typical, slow and fast on the schematic). The spe bench at both lock points with 16
-       samples and the spur bench with the real PFD are not built yet.
+     - ``pfd_reset_overlap`` at every corner (182, 232 and 138 ps). The spe bench with 16
+       samples and the spur bench with the real PFD come with the drawn pumps.
    * - R2
      - A full-unit calibration leg pushes VP 0.21 to 0.34 V off VREF, the PMOS leg leaves
        saturation and the trim sets the bandwidth 10 to 20 % high.
      - major
      - Iu/4 calibration legs, back-to-back UP and DN counts at W = 2^17, and a model trim rule
        that reproduces the measurement.
-     - The legs are built in ``pumps``. The vco bench's slope row and ``model.bw_mhz`` at every
-       corner are not built yet.
+     - ``cal_slope`` (−1.04, −0.79 and −1.87 %); ``model.bw_mhz`` at every corner, where the
+       model bench counts as the logic does.
    * - R3
      - A target 1.2 to 1.45 steps beyond the top code passes calibration and the loop rails.
      - major
      - Count with VI at VI_LO and VI_HI after the neighbour check, and set CAL_FAIL unless the
-       target lies between them with one count of margin.
-     - Logic bench cases at 1.2 and 1.45 steps, not built yet.
+       target lies between them with a margin.
+     - Logic bench cases ``unreachable_1p2_steps`` and ``unreachable_1p45_steps``: CAL_FAIL, loop
+       open (model).
    * - R4
      - The first loop table gave 3.6 to 3.7 MHz, and RP·CP moves outside the trim.
      - major
      - Loop table recomputed (Ip 660 µA, Ii 60 µA, CP 0.7 pF, fp near 8·fc) and the trim
-       target taken from the sampled model.
-     - The values are in ``pumps`` and ``lpf``. Model tests of fc, fz and bandwidth and
-       ``model.bw_mhz`` at every corner are not built yet.
+       targets taken from the sampled model.
+     - Model tests of fc, fz and bandwidth against their closed forms; ``bandwidth`` at every
+       corner (model).
    * - R5
      - A 256-cycle window cannot see a railed loop 310 or 2800 ppm off, so LOCK rises.
      - major
-     - REF minus FDIV difference accumulated since the loop closed, LOCK after 16 windows
-       within ±1, sticky LOL on an excursion of 2.
-     - Logic bench cases, not built yet.
+     - REF minus FDIV difference accumulated since qualification started, LOCK after 16
+       windows within ±1, sticky LOL on an excursion of 2.
+     - Logic bench cases ``railed_2800ppm`` (LOL after LOCK), ``railed_310ppm`` and
+       ``railed_150ppm`` (no LOCK).
    * - R6
      - A writable trim window breaks the fixed trim constant (5.9 MHz or 2 MHz).
      - minor
      - Windows as exponents with shifted constants, illegal writes ignored.
-     - Logic bench cases, not built yet.
+     - Logic bench cases ``illegal_writes`` and ``legal_windows``.
    * - R7
      - On a tie at W = 512 the search can keep a code out of reach.
      - minor
      - Neighbour check at W = 2048 with a second measurement on a tie, and reach of at least
        0.7 step each side of VI_MID.
-     - Logic tie case and the vco bench's overlap row, not built yet.
+     - Logic bench case ``neighbour_tie``; ``bank_overlap`` (238, 169 and 286 %).
    * - R8
      - Ten cycles after a 100 ps step hide a ±20 % gain error inside the agreement limit.
      - major
      - 150 ps step, agree_pct within 10 % and per-cycle parameters within 5 % as own rows.
-     - The ``loop`` bench takes the 150 ps step and prints the per-cycle phase error, VP step
-       and VI step (built). The model comparison is not built yet.
+     - ``loop_model_agreement``; ``loop_vp_step`` and ``loop_vi_step``, which miss (see L9).
    * - C1
      - A bank code calibrated at −40 °C and 1.14 V, run at 125 °C and 1.26 V, leaves too little VI
-       range. Oscillator runs at tt, ss and ff show the drift between those two conditions at 0.7
-       to 0.9 bank step. At ss the VI needed ends at the window top (10 mV to spare at 6.4 GHz,
-       none at 6.2 GHz), and with the code half a step off, as the search allows, 1.2 to 1.4
-       steps are needed against a reach of 0.8 to 1.2 steps.
+       range (drift 0.7 to 0.9 step, reach 0.8 to 1.2 steps a side).
      - major
-     - Open. The integral range and the CAL_FAIL margin are to cover half a step plus the full
-       supply and temperature drift, and a row is to hold lock at each extreme with codes
-       calibrated at the other.
-     - Not built yet: listed in ``signoff/pending`` as ``case-c1``. The runs above are
-       schematic oscillator runs outside CI.
+     - See L3.
+     - ``integral_reach`` (0.56, 1.05 and −0.03 step); open at fast.
    * - C2
      - After one trim, Ip·RP·KP followed the beta multiplier's current and moved by −16 % and
-       +25 % between −40 and 125 °C, so the bandwidth left 4 MHz ±20 % when the chip warmed or
-       cooled.
+       +25 % between −40 and 125 °C.
      - major
-     - IREF_CP now comes from a second core on a kit rsil resistor, whose positive temperature
-       coefficient holds the pump current flat. Ip·RP moves by at most 3.4 % over −40 to 125 °C
-       at the three corners (schematic).
-     - The ``bias`` bench row ``pump_bias_drift`` (at most 5 %) at every corner (built). The
-       model row that keeps the trims from the opposite temperature is not built yet.
+     - IREF_CP from a second core on a kit rsil resistor holds Ip·RP within 3.4 %. KP at VREF
+       still falls from 119 MHz/V at −40 °C to 79 MHz/V at 125 °C (typical), which no pump
+       trim follows. Open.
+     - ``pump_bias_drift`` (met); ``bandwidth_c2``, the bandwidth with trims kept from the
+       other temperature end: 2.54 and 5.73 MHz at typical (model), listed.
    * - C3
-     - After one loss of lock the accumulated REF minus FDIV difference never returns within ±1,
-       so LOCK stays low on a relocked loop.
+     - After one loss of lock the accumulated REF minus FDIV difference never returns within
+       ±1, so LOCK stays low on a relocked loop.
      - major
-     - The lock detector is to clear the accumulated difference whenever qualification restarts,
-       after LOL and after any excursion beyond ±1, with LOL kept sticky.
-     - Not built yet: a logic bench case with a reference dropout, listed in ``signoff/pending``
-       as ``case-c3``.
+     - The lock detector clears the accumulated difference whenever qualification restarts;
+       LOL stays sticky.
+     - Logic bench case ``reference_dropout``: LOL, and LOCK back 82 µs later (model).
+   * - L1
+     - Tuning runs at 80 steps a cycle and the loop at 51 disagree by 500 to 1400 ppm, since trap
+       makes an LC oscillator slow by (ω·h)²/12.
+     - major
+     - Frequencies from runs at 200 steps a cycle or more; the loop's VI from a tank run at
+       the loop's own step and loads; one lead-in.
+     - ``loop_frequency_prediction`` (within 200 ppm).
+   * - L2
+     - With PUMP_EN low the rest switch parallels RP during calibration, and PFD activity with
+       the pumps off charges VI.
+     - major
+     - PFD_EN holds the PFD reset during bank search and calibration; PUMP_EN rises before gain
+       calibration with PFD_EN still low.
+     - ``cal_slope`` through the real legs, lpf and select switch; ``pfd_enable_hold``; a
+       logic bench monitor over every case; the ``calibration_leg_wide`` fault.
+   * - L3
+     - Drift between the supply and temperature extremes plus half a step of search error
+       exceeds the integral reach at ss.
+     - major
+     - Integral varactor section twice as wide, with CI raised from 5.45 to 11.9 pF to hold
+       Ii·KI/CI. A finer bank cannot cover both channels over the capacitor corners with five
+       bits, and a wider VI window is held by the pumps' compliance. Lowering Iu,i in place of
+       raising CI would raise the static phase error from integral charge errors by the same
+       factor. The amplitude at code 13 fell from 0.75 to 0.57 V.
+     - ``integral_reach`` at every corner; at fast the drift is about 1.6 steps and the reach
+       left −0.03 step, listed.
+   * - L4
+     - VP climbs to the pump's compliance on relock and KP moves.
+     - major
+     - KP over VREF ±0.2 V; the nonlinear model clips VP and VI at the compliance measured by
+       the pump run, and relock comes from that form.
+     - ``relock`` and ``loop_model_agreement``.
+   * - L5
+     - A stalled divider reads a low count and walks the bank search the wrong way.
+     - major
+     - The divider divides over the oscillator's whole range; a count below half the target
+       in the fast half of the bank reads as too fast.
+     - DIVIDER_COVERED; logic bench case ``stalled_divider``.
+   * - L6
+     - Integral pump charge error of 0.5 to 1.4 fC a cycle at the VI window ends.
+     - major
+     - Removed in the pumps before they are drawn.
+     - ``pump_charge`` measures +0.5 to +1.1 fC a pulse on the integral pump; ``pump_offset``
+       and the spe bench come with the drawn pumps.
+   * - L7
+     - UP fell 3 to 5 ps before DN at zero error, and the slow overlap sat near its bound.
+     - minor
+     - DN flop output and driver at 0.635 of the UP ones, reset gate of two halves with swapped
+       inputs, a faster reset path and a longer reset rppd.
+     - ``pfd_reset_overlap`` (182, 232 and 138 ps), UP minus DN width 0.5, 2.2 and −1.4 ps.
+   * - L8
+     - The loop bench took 12.5 to 17.5 CPU-minutes a point and timed out on a slower machine.
+     - blocker
+     - One lead-in inside the run, controls through 1 kΩ, KLU, looser LTE tolerances, no
+       aligned cycle; the settling run in its own process with a carrier-free oscillator and
+       divider block; one ngspice process a bench job.
+     - ``cpu_minutes`` printed by every command bench; still 11.5 to 14.6 a point, listed.
+   * - L9
+     - VP steps 59 to 109 % of Ip·error/CP, VI rising 20.3 mV against 12.7 mV.
+     - major
+     - Cause found: FDIV reaches the PFD with a slower edge than REF (21 fC into VP at zero
+       error), and the proportional dummy node collapsed while one switch conducted. A 5 pF
+       cap_cmim holds the dummy node; the pumps are on from the operating point.
+     - ``pump_charge`` and ``loop_vp_step``, ``loop_vi_step``, which miss; listed.
+   * - L10
+     - A calibration leg's current into VREF moved the VI tap by 4 mV.
+     - major
+     - The VI taps have a ladder of their own; a leg now moves VI by about 5 µV.
+     - ``cal_slope``.
+   * - L11
+     - Re-qualification over 16 windows of 256 cycles raises LOCK on a loop 310 ppm off.
+     - major
+     - 16 windows of 1024 cycles.
+     - Logic bench cases ``railed_310ppm`` and ``railed_150ppm``, started just after a slip.
+   * - L12
+     - A lost reference freezes LOCK high.
+     - major
+     - A watchdog in the FDIV domain clears LOCK and sets LOL after 8 FDIV cycles without a
+       CLK2 edge.
+     - Logic bench case ``clk2_stopped``: LOL 55.5 ns after the last CLK2 edge.

@@ -179,12 +179,12 @@ addresses and of illegal window exponents are ignored, and unknown addresses rea
    * - 0x28
      - P_TARGET
      - rw
-     - 6995
+     - 7033
      - proportional trim target
    * - 0x2C
      - I_TARGET
      - rw
-     - 3758
+     - 3478
      - integral trim target
    * - 0x30
      - REACH_MARGIN

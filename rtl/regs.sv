@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module regs #(
-    parameter logic [15:0] P_TARGET_RESET = 16'd6995,
-    parameter logic [15:0] I_TARGET_RESET = 16'd3758,
+    parameter logic [15:0] P_TARGET_RESET = 16'd7033,
+    parameter logic [15:0] I_TARGET_RESET = 16'd3478,
     parameter logic [7:0]  REACH_MARGIN_RESET = 8'd12
 ) (
     input  logic        clk2,

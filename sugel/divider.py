@@ -1,5 +1,6 @@
 """Divider over the oscillator's range: the real tank at its slowest and fastest setting."""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sugel import measure, spice
@@ -25,6 +26,8 @@ JUDGED = 4
 # The divider starts from its operating point in no particular state, and at slow it took
 # two periods to settle into division by 32.
 LEAD_PERIODS = 2
+# two of the four cases at once, to stay well inside a run's time limit
+PARALLEL = 2
 
 BIAS = """xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
 xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -156,10 +159,10 @@ def run_case(header, netlist, end, ndiv, vdd, folder, log=print):
 def run_point(point, log=print):
     folder = point.folder
     folder.mkdir(parents=True, exist_ok=True)
-    total = 0
-    for end in ENDS:
-        for ndiv in CHANNELS:
-            bad, _ = run_case(point.header, point.netlist, end, ndiv, point.vdd, folder, log)
-            total += bad
+    cases = [(end, ndiv) for end in ENDS for ndiv in CHANNELS]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = list(pool.map(lambda case: run_case(point.header, point.netlist, *case,
+                                                      point.vdd, folder, log), cases))
+    total = sum(bad for bad, _ in results)
     log(f"bad_periods = {total}")
     return total

@@ -25,17 +25,22 @@ REF_IMPEDANCE = 100.0
 # move it by tens of ps, so corners along the rising edge keep the steps short there.
 REF_CORNERS = 5
 PFD_ENABLE_LEAD = 0.5e-9
+
+# simulator
+# Trapezoidal integration once ran VP off to -12 V within a picosecond, and a reltol of 2e-3
+# saves a quarter of the steps but leaves about 1.5 ps of numerical noise on the settled phase
+# error. ngspice drops trtol to 1 when an XSPICE device is present, which doubles the steps,
+# so xtrtol restores the default.
 MAX_STEP = 1e-9
 METHOD = "gear"
 RELTOL = 1e-3
-# ngspice drops trtol to 1 when an XSPICE device is present, which doubles the steps;
-# xtrtol keeps the default.
 TRTOL = 7
 
 # fitted tables, 17 points centred on the lock VI and on VREF
 GRID = 17
 VI_STEP = 0.025
 VP_STEP = 0.05
+
 VARACTOR_HZ = 10e6
 
 DIVIDER_WAVES = ["tank", "dck", "o1", "o2", "o3", "ck4", "fdiv"]

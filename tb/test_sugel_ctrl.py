@@ -139,7 +139,7 @@ async def legal_windows(dut):
     bench = Bench(dut, case)
     await bench.start()
     failures = []
-    code = calibrated(case, 31)["code"]
+    codes = nearest_codes(case, 31)
     settings = ([dict(wp=wp, wi=11, ti=7) for wp in range(13, 17)]
                 + [dict(wp=13, wi=wi, ti=7) for wi in range(12, 15)]
                 + [dict(wp=13, wi=11, ti=ti) for ti in (4, 5, 6, 8)])
@@ -165,7 +165,8 @@ async def legal_windows(dut):
         dut._log.info("%s: code %d ptrim %d itrim %d, rule %d %d (dP %d, dI %d)", setting,
                       got["code"], got["ptrim"], got["itrim"], ref["ptrim"], ref["itrim"],
                       ref["dp"], ref["di"])
-        check(failures, got["code"] == code, f"{setting}: code {got['code']}, not {code}")
+        check(failures, got["code"] in codes,
+              f"{setting}: code {got['code']}, nearest {sorted(codes)}")
         check(failures, got["ptrim"] in ref["ptrims"],
               f"{setting}: PTRIM {got['ptrim']} outside {list(ref['ptrims'])} by the rule")
         check(failures, got["itrim"] in ref["itrims"],
