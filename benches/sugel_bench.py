@@ -36,6 +36,14 @@ def model():
         raise BenchError(f"model: {err}") from None
 
 
+def c2():
+    point = point_from_env()
+    try:
+        blocks.run_point(point, log=say, opposite_ends=True)
+    except model_run.ModelError as err:
+        raise BenchError(f"c2: {err}") from None
+
+
 def vco():
     point = point_from_env(channel=False)
     tuning.run_point(point, log=say)
@@ -54,8 +62,8 @@ def charge():
     charge_run.run_point(point, log=say)
 
 
-BENCHES = {"loop": loop, "divider": divider, "model": model, "vco": vco, "settle": settle,
-           "charge": charge}
+BENCHES = {"loop": loop, "divider": divider, "model": model, "c2": c2, "vco": vco,
+           "settle": settle, "charge": charge}
 
 
 def cpu_minutes():

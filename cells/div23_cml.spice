@@ -1,11 +1,12 @@
 * div23_cml: CML Vaucher 2/3 cell
-* Currents at scale 1 add to 4 mA. Widths follow the current at a density in ua/um, and
-* each rppd load is widened by scale at fixed length, so its resistance falls as 1/scale.
-* Tail finger counts are rounded, and the rounding keeps the totals at 2.4 and 1.6 mA.
+* Currents at scale 1 add to 4 mA. Widths follow the current, at the densities given for
+* half the tail current, and each rppd load is widened by scale at fixed length, so its
+* resistance falls as 1/scale. Tail finger counts are rounded, and the rounding keeps the
+* totals at 2.4 and 1.6 mA.
 *
-* Cell 1 (scale 1) runs at the oscillator's rate, up to 7.2 GHz at slow. Its pairs run at
-* 83 ua/um and its hold pairs at 125 ua/um to lighten its output nodes, and its clock pairs
-* at 60 ua/um keep the tails out of triode at 1.14 v. Cells 2 and 3 are clocked by the cell
+* Cell 1 (scale 1) runs at the oscillator's rate, up to 7.3 GHz. Its pairs run at 42 ua/um
+* and its hold pairs at 63 ua/um to lighten its output nodes, and its clock pairs at
+* 30 ua/um keep the tails out of triode at 1.14 v. Cells 2 and 3 are clocked by the cell
 * before, with slow edges and about 0.3 v of swing at slow, so their hold-side clock device
 * is 1.5 times wider and both latches of a cell hold near the clock crossing.
 
@@ -26,16 +27,16 @@ xrn VDD QN VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nomin
 xmt tail IREF_CML VSS VSS sg13_lv_nmos w={nt*10e-6} l=0.26e-6 ng={nt} as={nt*3.4e-12} ad={nt*3.4e-12} ps={nt*20.68e-6} pd={nt*20.68e-6} $ 10 ua/um in 10 um fingers
 
 * clock pair
-xmcs sample CP tail VSS sg13_lv_nmos w={wc} l=0.13e-6 ng={nc} as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+nc*0.34e-6)} pd={2*(wc+nc*0.34e-6)} $ 60 ua/um in cell 1, 100 below
-xmch hold CN tail VSS sg13_lv_nmos w={wh} l=0.13e-6 ng={nh} as={wh*0.34e-6} ad={wh*0.34e-6} ps={2*(wh+nh*0.34e-6)} pd={2*(wh+nh*0.34e-6)} $ 67 ua/um below scale 0.8
+xmcs sample CP tail VSS sg13_lv_nmos w={wc} l=0.13e-6 ng={nc} as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+nc*0.34e-6)} pd={2*(wc+nc*0.34e-6)} $ 30 ua/um in cell 1, 50 below
+xmch hold CN tail VSS sg13_lv_nmos w={wh} l=0.13e-6 ng={nh} as={wh*0.34e-6} ad={wh*0.34e-6} ps={2*(wh+nh*0.34e-6)} pd={2*(wh+nh*0.34e-6)} $ 33 ua/um below scale 0.8
 
 * sampling pair
-xmdp QN DP sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
-xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
+xmdp QN DP sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 42 ua/um in cell 1, 25 below
+xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 42 ua/um in cell 1, 25 below
 
 * hold pair
-xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 125 ua/um in cell 1 holds 0.45 v at slow, 50 below
-xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 125 ua/um in cell 1 holds 0.45 v at slow, 50 below
+xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 63 ua/um in cell 1 holds 0.45 v at slow, 25 below
+xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 63 ua/um in cell 1 holds 0.45 v at slow, 25 below
 .ends div23_cml_latch
 
 * latch whose input is D and P, with P a static CMOS bit
@@ -56,17 +57,17 @@ xrn VDD QN VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nomin
 xmt tail IREF_CML VSS VSS sg13_lv_nmos w={nt*10e-6} l=0.26e-6 ng={nt} as={nt*3.4e-12} ad={nt*3.4e-12} ps={nt*20.68e-6} pd={nt*20.68e-6} $ 10 ua/um in 10 um fingers
 
 * clock pair
-xmcs sample CP tail VSS sg13_lv_nmos w={wc} l=0.13e-6 ng={nc} as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+nc*0.34e-6)} pd={2*(wc+nc*0.34e-6)} $ 60 ua/um in cell 1, 100 below
-xmch hold CN tail VSS sg13_lv_nmos w={wh} l=0.13e-6 ng={nh} as={wh*0.34e-6} ad={wh*0.34e-6} ps={2*(wh+nh*0.34e-6)} pd={2*(wh+nh*0.34e-6)} $ 67 ua/um below scale 0.8
+xmcs sample CP tail VSS sg13_lv_nmos w={wc} l=0.13e-6 ng={nc} as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+nc*0.34e-6)} pd={2*(wc+nc*0.34e-6)} $ 30 ua/um in cell 1, 50 below
+xmch hold CN tail VSS sg13_lv_nmos w={wh} l=0.13e-6 ng={nh} as={wh*0.34e-6} ad={wh*0.34e-6} ps={2*(wh+nh*0.34e-6)} pd={2*(wh+nh*0.34e-6)} $ 33 ua/um below scale 0.8
 
 * sampling pair, true side opened by P
-xmdp QN DP gated VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
+xmdp QN DP gated VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 42 ua/um in cell 1, 25 below
 xmsw gated P sample VSS sg13_lv_nmos w={2*wp} l=0.13e-6 ng={2*np} as={2*wp*0.34e-6} ad={2*wp*0.34e-6} ps={4*(wp+np*0.34e-6)} pd={4*(wp+np*0.34e-6)} $ switch in triode, 2x pair
-xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
+xmdn QP DN sample VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 42 ua/um in cell 1, 25 below
 
 * hold pair
-xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 125 ua/um in cell 1 holds 0.45 v at slow, 50 below
-xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 125 ua/um in cell 1 holds 0.45 v at slow, 50 below
+xmhp QN QP hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 63 ua/um in cell 1 holds 0.45 v at slow, 25 below
+xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq*0.34e-6} ps={2*(wq+nq*0.34e-6)} pd={2*(wq+nq*0.34e-6)} $ 63 ua/um in cell 1 holds 0.45 v at slow, 25 below
 .ends div23_cml_latchp
 
 * two-level and gate, A on top for the faster input
@@ -79,10 +80,10 @@ xmhn QP QN hold VSS sg13_lv_nmos w={wq} l=0.13e-6 ng={nq} as={wq*0.34e-6} ad={wq
 xrp VDD OP VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nominal cur
 xrn VDD ON VSS rppd w={2e-6*scale} l={(0.9/cur - 70)/257*1e-6} $ 0.45 v at nominal cur
 xmt tail IREF_CML VSS VSS sg13_lv_nmos w={nt*10e-6} l=0.26e-6 ng={nt} as={nt*3.4e-12} ad={nt*3.4e-12} ps={nt*20.68e-6} pd={nt*20.68e-6} $ 10 ua/um in 10 um fingers
-xmbp top BP tail VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
-xmbn OP BN tail VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
-xmap ON AP top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
-xman OP AN top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 83 ua/um in cell 1, 50 below
+xmbp top BP tail VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 42 ua/um in cell 1, 25 below
+xmbn OP BN tail VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 42 ua/um in cell 1, 25 below
+xmap ON AP top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 42 ua/um in cell 1, 25 below
+xman OP AN top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+np*0.34e-6)} pd={2*(wp+np*0.34e-6)} $ 42 ua/um in cell 1, 25 below
 .ends div23_cml_and
 
 .subckt div23_cml VDD VSS CKP CKN OP ON MIP MIN MOP MON P IREF_CML scale=1

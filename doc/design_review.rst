@@ -130,7 +130,8 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - major
      - The divider divides over the oscillator's whole range; a count below half the target
        in the fast half of the bank reads as too fast.
-     - DIVIDER_COVERED; logic bench case ``stalled_divider``.
+     - ``divider_range`` (no wrong count at typical, slow and fast); logic bench case
+       ``stalled_divider``.
    * - L6
      - Integral pump charge error of 0.5 to 1.4 fC a cycle at the VI window ends.
      - major

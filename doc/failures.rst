@@ -111,9 +111,10 @@ Charge offset at the steering switches (open)
    from the UP/UPB and DN/DNB crossings at the source nodes. Scaling both pumps' source-node
    capacitance to their currents is the next step.
 
-Ladder resistance against power (open)
-   The ladder's power times its tap resistance is fixed, so the mid tap meets 1 kΩ and 0.4 mW at
-   typical only. At slow the tap is 1015 Ω and at fast the ladder draws 0.49 mW.
+Ladder resistance against power
+   One ladder served VREF and the VI taps, so a calibration leg moved VI by 4 mV (L10). Each now has
+   its own ladder with 850 Ω Thevenin at typical (952 Ω slow, 759 Ω fast), about 0.83 mW together
+   at typical and 1.0 mW at fast, computed from the measured resistances.
 
 Oscillator
 ----------
@@ -146,6 +147,27 @@ Start-up kick
 Shared run folder
    Two tuning runs sharing one folder failed once, most likely racing on the ``.spiceinit`` that the
    runner writes. Every tuning point now runs in its own folder.
+
+Integral section widened for reach
+   Review case C1 needed about 1.6 bank steps of integral reach a side against 0.9 to 1.3. A
+   section 2.5 times wider in 2 µm fingers cut the amplitude at code 13 from 0.75 to 0.43 V at
+   typical, and 1 µm fingers gave 0.34 V, since the varactor's loss grows with its finger count.
+   The section is twice as wide in 4 µm fingers (0.57 V).
+
+Bias nodes recover slowly after start-up (open)
+   Starting the tank moves the core's tail gate and the IREF_CML filter node by 4 and 6 mV, which
+   return over 40 to 70 ns. At code 16 a 40 ns run gained 390 ppm between 2 and 39 ns, so tuning
+   runs read a few hundred ppm below steady state. Differences within one bench share the offset.
+
+Level steps inside one run
+   After a VI step the frequency overshoots by about 230 ppm and settles within 1 ns. A level that
+   still moves by more than 150 ppm across its window runs again on its own, and the window ends,
+   0.58 V apart, always run separately.
+
+KLU in the calibration deck
+   With KLU the deck of pumps, filter and oscillator warned of a singular matrix at slow, and the
+   warning came out joined to an OSDI line that the run check read as a failure. The deck runs
+   without KLU, and the run check now excuses the warning wherever it stands in a line.
 
 Divider back end
 ----------------
@@ -282,6 +304,39 @@ VI ripple hid the integral correction
    cycle, which rejects the ripple.
 
 
+Divider load and bank drive in the frequency prediction
+   With the divider buffer loaded by two 20 fF capacitors and the bank lines on ideal
+   sources, the tank run and the loop's lead-in disagreed by about 1000 ppm at the same VI
+   and time step. The whole divider as the buffer's load raised the tank by 970 ppm and its
+   first cell alone by 890 ppm, and a 1 kΩ source on the bank lines lowered it by 1240 ppm,
+   because the bank switches' gates then follow the tank. The tank run now loads the buffer
+   with the first divider cell, drives the controls as the loop does and steps as the loop
+   does, and agrees with the lead-in within 13 to 109 ppm.
+
+VP step read inside the pump pulse
+   The VP step was read 0.5 ns after the later edge, but the pulse ends about 0.55 ns after
+   it (PFD delay of 0.31 to 0.35 ns and the 0.2 ns reset overlap), so the reading fell into
+   the overlap's dip. It is now read 1 ns after the later edge, and the model's step covers
+   the same window with the PFD's delay.
+
+Pump charge does not follow the phase error (open)
+   With the pumps on from the operating point the charge a pulse still misses Ip times the
+   error (diagnostic loop run, typical, N = 32). UP rises 312 ps after REF and DN 348 ps
+   after FDIV, because FDIV comes from a kit flip-flop with a slower edge, so at zero error
+   the pumps put 21 fC into VP. While only one of UP and DN is on, the proportional dummy
+   node falls from 0.69 to 0.30 V, since its buffer cannot take the other branch's 650 µA,
+   and the DAC drains share charge with VP at each switch. VP steps come out 15 % below the
+   model's and VI steps 35 to 66 % above. The replica loops held their gates within 2 mV.
+
+Loop bench over its CPU budget (open)
+   The whole deck costs about 1100 Newton iterations a nanosecond at 9 to 12 ms each,
+   because some 800 PSP devices are evaluated 3.3 times a time point at the 51-step ceiling.
+   The pumps-off lead-ins were replaced by one lead-in inside the run (ngspice in pipe mode
+   stops, REFIN and PFD_EN are altered, and the run resumes), the kit buffers on static
+   controls by 1 kΩ, KLU was switched on, trtol and reltol went to twice their defaults
+   (18 % fewer iterations) and the aligned cycle was dropped (8 %). A point takes 11.5 to
+   14.6 CPU-minutes.
+
 Model bench
 -----------
 
@@ -320,4 +375,11 @@ Railed loop error not set by the offset
    An oscillator offset chosen for VI and VP at their top left VP swinging while the loop
    slipped, so the mean error was unknown, and a correction measured at 2800 ppm let VP hold
    a type-I lock at 310 ppm. The railed cases now hold VI and VP at their top compliance.
+
+Tie expectation in the window case
+   The logic bench's window case expected exactly the cold start's bank code, but at typical
+   codes 17 and 18 lie within two counts of the channel at W = 2^11, so the neighbour check
+   may keep either with the FDIV phase of the moment. The case now accepts the codes within
+   two counts of the nearest, as the cold starts do, and still checks each legal exponent's
+   trims against the shifted rule.
 

@@ -727,7 +727,6 @@ def divider_delay(header, netlist, vdd, ndiv, folder):
 # the model bench
 
 C2_TEMPS = (-40.0, 125.0)
-C2_CHANNEL = 32
 NEIGHBOURS = 1
 
 
@@ -849,7 +848,7 @@ def report(log, prefix, values):
         log(f"{prefix}{name} = {value * scale:.{digits}f}")
 
 
-def run_point(point, log=print):
+def run_point(point, log=print, opposite_ends=False):
     folder = point.folder / "model"
     ndiv, other = point.ndiv, 63 - point.ndiv
     tank, (pfd, divider) = run_parallel([
@@ -919,9 +918,8 @@ def run_point(point, log=print):
     log(f"other_vi_lock_v = {vis[1]:.4f}")
     log(f"relock_us = {model.relock_time(plant, start, new) * 1e6:.4f}")
 
-    # review case C2: trims calibrated at one temperature end, run at the other. It does
-    # not depend on the channel, so one channel carries it to halve its cost.
-    if ndiv != C2_CHANNEL:
+    # review case C2: trims calibrated at one temperature end, run at the other
+    if not opposite_ends:
         log(f"oscillator_runs = {tank.runs}")
         return
     near = range(max(code - END_CODES, 0), min(code + END_CODES + 1, model.CODES))

@@ -22,9 +22,9 @@ bias_bm -> IREF_CP (pumps), IREF_VCO (core tail), IREF_CML (CML tails)
 | leaf | function |
 |---|---|
 | `refbuf` | reference buffer (kit inverters) and CLK2 = REF/2 for the logic (kit flip-flop) |
-| `pfd` | tristate PFD with transistor-level flip-flops, direct reset and an rppd reset delay, matched UP/UPB and DN/DNB drivers |
+| `pfd` | tristate PFD with transistor-level flip-flops, direct reset, a reset gate of two NAND halves and an rppd reset delay, UP and DN drivers balanced for their loads; PFD_EN low holds both flip-flops reset |
 | `pumps` | proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs |
-| `lpf` | RP 10 kΩ to VREF, CP 0.7 pF, CI 5 pF, the reference ladder with taps VI_LO, VI_MID, VREF and VI_HI, the VI select switch |
+| `lpf` | RP 10 kΩ to VREF, CP 0.7 pF, CI 11.9 pF, the VREF ladder, a second ladder for the taps VI_LO, VI_MID and VI_HI, the VI select switch |
 | `bias_bm` | beta multipliers with start-up: IREF_CP from a core on rsil (flat over temperature), IREF_VCO and the IREF_CML line from a core on rppd |
 | `vco_core`, `vco_bank`, `varactor`, `coil_pi` | cross-coupled NMOS core with a filtered tail mirror, 5-bit cap_cmim bank, MOS varactor with integral (VI) and proportional (VP) sections, and the coil's π model (1.0 nH, Q = 10) |
 | `div_buf`, `cml_buf` | CML buffers from the tank to the divider and to the 100 fF outputs |
@@ -33,41 +33,80 @@ bias_bm -> IREF_CP (pumps), IREF_VCO (core tail), IREF_CML (CML tails)
 The parents `vco`, `divider` and `sugel_pll` in `top/` connect them. The divider retimes NSEL with
 FDIV, so a channel change takes effect at a division boundary.
 
+## Control logic
+
+`sugel_ctrl` (SystemVerilog in `rtl/`, one module a file, on CLK2 = 100 MHz) brings the synthesizer
+up from reset, finds each channel's bank code by a binary search with a neighbour and a reach
+check, calibrates both pump gains of each channel from FDIV counts with the PFD held and the pumps
+on, closes the loop and qualifies lock over 16 windows of 1024 reference cycles. Its ports,
+registers and sequence are in `doc/registers.rst`. The cocotb testbench in `tb/` closes the loops
+around the sampled model, with the oscillator, pump and filter figures of each corner taken from
+block runs (`tests/cases/plant_*.json`, written by `make cases`).
+
+## Loop model
+
+`sugel/model.py` holds the sampled loop: the core open loop k(z−α)/(z−1)², the extended form with
+the ripple pole exp(−T/(RP·CP)) and the PFD and divider delay, and a cycle-by-cycle nonlinear form
+with pump and node clipping, cycle slips and the logic's integer rules. The `model` bench measures
+the blocks at the corner, counts the calibration exactly as the logic does, and gives bandwidth,
+phase margin and relock from the model. P_TARGET and I_TARGET, the trim targets, were fitted by
+that bench at typical for a 4.0 MHz bandwidth.
+
 ## Results
 
-Every figure is from a schematic simulation in ngspice with the kit's models, from the benches
-of the sign-off run that `make signoff` starts (`signoff run signoff/sugel.toml`, verdict
-SIGNOFF OPEN); none is from a model or an extracted layout yet. The two channels are N = 31 (6.2 GHz) and N = 32 (6.4 GHz).
+The figures below come from one sign-off run of `signoff run signoff/sugel.toml` on a clean clone
+(verdict SIGNOFF OPEN), schematic simulations in ngspice with the kit's models unless marked
+model. A model figure comes from the sampled model with its parameters from schematic block runs
+at that corner. Two benches were changed after that run and checked at one corner each with
+`signoff sim`: the divider bench gained the bias cell in its netlist (0 bad periods at fast, and
+0 at typical and slow in earlier runs of the same deck), and review case C2 moved from the model
+bench to a bench of its own (`c2`, 5.73 MHz at typical). The two channels are N = 31 (6.2 GHz)
+and N = 32 (6.4 GHz), given as N = 31 / 32. No figure comes from an extracted layout yet.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| lock on transistors, ten reference cycles after a 150 ps step, N = 31 / 32 | 10 of 10 cycles | 10 / 10 | 10 / 10 | 10 / 10 | `loop` |
-| supply power of the whole loop in lock, N = 31 / 32 | at most 36 mW | 24.2 / 24.4 mW | | | `loop` |
-| PFD reset overlap (own row, design review R1) | 120 to 250 ps | 183.7 ps | 246.4 ps | 136.0 ps | `pfd` |
-| Ip·RP drift over −40 to 125 °C with the trim held (own row, case C2) | at most 5 % | 2.55 % | 1.93 % | 3.38 % | `bias` |
+| lock on transistors, ten reference cycles after a 150 ps step | 10 of 10 cycles | 10 / 10 | 10 / 10 | 10 / 10 | `loop` |
+| supply power of the whole loop in lock | at most 36 mW | 24.2 / 24.4 mW | 23.2 / 23.3 mW | 26.9 / 27.0 mW | `loop` |
+| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 4.4 / 2.3 % | 1.7 / 2.1 % | 3.2 / 1.6 % | `loop` |
+| closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 3.94 / 4.03 | 3.76 / 3.78 | 3.63 / 3.67 | `model` |
+| phase margin after trim (model) | at least 55° | 69.5 / 69.2° | 73.3 / 74.1° | 72.8 / 73.0° | `model` |
+| relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 1.06 / 1.26 µs | 0.79 / 2.29 µs | 0.46 / 0.70 µs | `model` |
+| overlap of adjacent bank codes | at least 30 % of a step | 238 % | 169 % | 286 % | `vco` |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
+| PFD reset overlap (own row, R1, L7) | 120 to 250 ps | 181.7 ps | 231.5 ps | 137.7 ps | `pfd` |
+| UP and DN while PFD_EN holds the PFD (own row, L2) | within 120 mV | 0.004 mV | 0.005 mV | 0.006 mV | `pfd` |
+| Ip·RP drift over −40 to 125 °C with the trim held (own row, C2) | at most 5 % | 2.55 % | 1.93 % | 3.38 % | `bias` |
+| calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −1.04 % | −0.81 % | −1.87 % | `vco` |
+| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 85 / 109 ppm | 7 / 44 ppm | −20 / 13 ppm | `loop` |
+| integral reach left at the opposite extreme (own row, C1, L3) | at least 0.2 step | 0.56 | 1.05 | **−0.03** | `vco` |
+| bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | **5.73** | no value | **2.48** | `c2` |
+| charge per pump pulse against the static current times the width (own row, L9) | at most 5 % | **33.8 %** | **41.6 %** | **31.5 %** | `charge` |
+| VP step per cycle against the model (own row, R8) | within 5 % | **−15.1 / −14.6 %** | **−15.3 / −14.5 %** | **−14.0 / −15.8 %** | `loop` |
+| VI step per cycle against the model (own row, R8) | within 5 % | **+55 / +55 %** | **+69 / +66 %** | **+36 / +35 %** | `loop` |
+| divider periods with a wrong count over the oscillator's range (own row, L5) | 0 | 0 | 0 | 0 | `divider` |
 
-The `loop` bench measures the oscillator against VI at the channel's bank code in a block run,
-presets VI, runs a lead-in with the pumps off to place the reference edges on the divider's, and
-then runs the whole transistor deck (every leaf block, the output buffer into 100 fF a side, the
-reference from a PWL source through 100 Ω with 100 ps edges) for one cycle in phase and ten cycles
-after the reference steps 150 ps ahead. A cycle counts when it holds exactly one FDIV edge, N
-oscillator cycles between FDIV edges, and a VI step of the sign that reduces the phase error. The
-bench also prints, for each cycle, the phase error and the VP and VI steps. Both pump trims are at
-code 14 in this run, since calibration is not built yet. At typical the 150 ps
-error falls to 61 ps (N = 31) and 56 ps (N = 32) over the ten cycles, at slow to 83 and 81 ps,
-and at fast to 41 and 37 ps. One point of the bench takes 12.5 to 17.5 minutes of one core when
-run alone and 16 to 21 minutes when the six points run at once, more than its 12-minute budget,
-which `signoff/pending` lists. The whole sign-off run takes about 22 minutes on 8 cores.
+Missed figures are in bold and stand in `signoff/pending` with their reasons, as do the rows not
+built yet (the settling run in the loop bench, jitter, reference spur, static phase error and the
+logic's flow). The C2 bench gives no value at slow because its filter run at −40 °C does not
+converge.
 
-The plots are made by `make plots` (`doc/plots.py`, which needs matplotlib) from a `loop` run at
-typical with N = 32 and from oscillator block runs at typical, both schematic.
+The loop bench calibrates the bank code and both trims as the logic does, through the model
+bench's block runs, presets VI from a tank run at the loop's own time step, and runs the whole
+transistor deck (every leaf block, the output buffer into 100 fF a side, the reference from a PWL
+source through 100 Ω with 100 ps edges) through a 4.5 ns lead-in. It then places the reference
+150 ps ahead of the divider and runs ten cycles. A cycle counts when it holds exactly one FDIV
+edge, N oscillator cycles between FDIV edges, and a VI step of the sign that reduces the phase
+error. One loop point takes 13.6 to 14.5 CPU-minutes, the vco bench 18.5 to 19.7 a corner and
+the divider bench about 26. The benches of the whole sign-off run took 41 minutes on 8 cores,
+more than the CI budget, which `signoff/pending` lists.
+
+The tuning-curve plot is made by `make plots` from a `vco` run at typical (schematic). The
+lock-transient plot is from a `loop` run at typical with N = 32 on the first closed loop's
+circuits and has not been made again since.
 
 ![lock transient](doc/lock_transient.png)
 
 ![tuning curves](doc/tuning_curves.png)
-
-Only the rows above are measured so far. Every other row of the specification, and every bench,
-fault and layout not built yet, stands in `signoff/pending` with its reason.
 
 ## Sign-off
 
@@ -79,16 +118,19 @@ that everything that failed is listed in `signoff/pending`.
 
 ## Set-up and use
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff` and Python 3.11.
+The machine needs ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff` and
+Python 3.11; cocotb comes from `requirements.txt`.
 Each of these two commands does its own set-up (a virtual environment in `build/venv` with the
 packages of `requirements.txt`) on a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make signoff` | the sign-off run of `signoff/sugel.toml` |
-| `make test` | the tests of the measurement code (pytest) |
+| `make test` | the tests of the measurement code, the model and the testbench helpers (pytest) |
 
-`make sizing` regenerates the gm/ID tables. CI runs `.ci/run`, which installs what it needs, runs
+`make sizing` regenerates the gm/ID tables, `make cases` the plant cases of the logic testbench
+(15 to 20 CPU-minutes a corner), `make plots` the plots, and `make crossings` runs the blocks'
+benches at the corner crossings (`benches/crossings.toml`), outside CI. CI runs `.ci/run`, which installs what it needs, runs
 both commands and prints `signoff/pending`.
 
 ## Contents
@@ -97,8 +139,9 @@ both commands and prints `signoff/pending`.
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE |
 | `top/` | the parents `vco`, `divider` and `sugel_pll`, included by benches |
-| `benches/` | the `pfd` deck bench, the command benches (`sugel_bench.py`) and behavioural stand-ins |
-| `sugel/` | the bench code: kit set-up, block runs, the whole-loop run and its measurements |
+| `benches/` | the `pfd` deck bench, the command benches (`sugel_bench.py`), the crossings configuration and the fitted oscillator-and-divider block of the settling run |
+| `sugel/` | the bench code: kit set-up, block runs, the whole-loop run, the settling run, the sampled model and the measurements |
+| `rtl/`, `tb/` | the control logic and its cocotb testbench, reset test and bench script |
 | `sizing/` | gm/ID and CML latch tables with the scripts that write them |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code and the model; `tests/cases/` the plant cases, `tests/faults/` the planted faults |
 | `doc/` | design review table and design failures |
