@@ -150,7 +150,8 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - One lead-in inside the run, controls through 1 kΩ, KLU, looser LTE tolerances, no
        aligned cycle; the settling run in its own process with a carrier-free oscillator and
        divider block; one ngspice process a bench job.
-     - ``cpu_minutes`` printed by every command bench; still 11.5 to 14.6 a point, listed.
+     - ``cpu_minutes`` printed by every command bench; 13.6 to 14.5 a point in the sign-off run,
+       and the settling run 15 to 19 outside CI, both listed.
    * - L9
      - VP steps 59 to 109 % of Ip·error/CP, VI rising 20.3 mV against 12.7 mV.
      - major

@@ -383,3 +383,43 @@ Tie expectation in the window case
    two counts of the nearest, as the cold starts do, and still checks each legal exponent's
    trims against the shifted rule.
 
+Settling run
+------------
+
+Edges from a source expression
+   FDIV as a smooth function of the integrated phase in a B source rose within one 100 ps step
+   (typical, N = 32), because the truncation-error control does not see a source's edge, and
+   the phase error moved in steps of tens of picoseconds. FDIV now comes from the XSPICE square
+   model, which integrates the phase and puts breakpoints on its edges.
+
+XSPICE lowers trtol
+   With an XSPICE device in the deck ngspice sets trtol to 1, which doubled the time points. The
+   run sets xtrtol to the default of 7.
+
+Trapezoidal integration diverged
+   With trapezoidal integration and reltol 2e-3, VP ran to −12 V within a picosecond 65 ns into a
+   run near lock (typical, N = 32). The run uses Gear integration.
+
+Long step across the reference edge
+   When an FDIV edge fell within the 100 ps reference ramp, the simulator stepped from the ramp's
+   start straight to the FDIV breakpoint, and the reference buffer's output came 4 to 30 ps early
+   in that cycle. Corners every 25 ps along each rising reference edge keep the steps short there.
+
+Numerical noise at reltol 2e-3
+   A reltol of 2e-3 saved a quarter of the time points but left about ±1.5 ps of cycle-to-cycle
+   noise on the settled phase error, and the hold figure read 2.2 ps against 0.43 ps at 1e-3
+   (typical, N = 32). The run keeps reltol 1e-3.
+
+Varactor model with its gates held
+   The varactor cell, its gates held at VDD as the load on VI and VP, stopped the fast-corner run
+   at N = 32 166 ns in with a timestep too small in its non-quasi-static model. The block now
+   loads VI and VP with the cell's small-signal capacitance at the lock point, from a short AC
+   run.
+
+CPU time (open)
+   The run takes 13 to 16.5 CPU-minutes a point, plus 1.3 to 3 for its block runs, against 4.
+   With a behavioural oscillator the reference and divider edges and the PFD pulses set the
+   steps, about 110 time points a reference cycle in lock, each over some 330 PSP devices. A
+   reference of 25 % duty did not merge the edge bursts. Inside the loop bench it would take a
+   point past its 30-minute limit, so the run is not in the loop bench yet.
+

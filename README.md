@@ -58,8 +58,8 @@ The figures below come from one sign-off run of `signoff run signoff/sugel.toml`
 (verdict SIGNOFF OPEN), schematic simulations in ngspice with the kit's models unless marked
 model. A model figure comes from the sampled model with its parameters from schematic block runs
 at that corner. Two benches were changed after that run and checked at one corner each with
-`signoff sim`: the divider bench gained the bias cell in its netlist (0 bad periods at fast, and
-0 at typical and slow in earlier runs of the same deck), and review case C2 moved from the model
+`signoff sim`: the divider bench gained the bias cell in its netlist (0 bad periods at fast and
+slow after the change, and 0 at typical in an earlier run of the same deck), and review case C2 moved from the model
 bench to a bench of its own (`c2`, 5.73 MHz at typical). The two channels are N = 31 (6.2 GHz)
 and N = 32 (6.4 GHz), given as N = 31 / 32. No figure comes from an extracted layout yet.
 
@@ -84,10 +84,14 @@ and N = 32 (6.4 GHz), given as N = 31 / 32. No figure comes from an extracted la
 | VP step per cycle against the model (own row, R8) | within 5 % | **−15.1 / −14.6 %** | **−15.3 / −14.5 %** | **−14.0 / −15.8 %** | `loop` |
 | VI step per cycle against the model (own row, R8) | within 5 % | **+55 / +55 %** | **+69 / +66 %** | **+36 / +35 %** | `loop` |
 | divider periods with a wrong count over the oscillator's range (own row, L5) | 0 | 0 | 0 | 0 | `divider` |
+| settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs (not in CI) | 0 to 5 ps | 0.89 / 0.005 ps | 4.19 / 3.67 ps | 0.49 / 0.93 ps | `settle` |
 
 Missed figures are in bold and stand in `signoff/pending` with their reasons, as do the rows not
-built yet (the settling run in the loop bench, jitter, reference spur, static phase error and the
-logic's flow). The C2 bench gives no value at slow because its filter run at −40 °C does not
+built yet (jitter, reference spur, static phase error and the logic's flow). The settling run
+for `lock_hold` (`sugel/settle.py`, transistor PFD, pumps, filter and bias around an oscillator
+and divider fitted to schematic block runs) was run at every point with `signoff sim` and a
+configuration of its own, outside CI, because it costs 15 to 19 CPU-minutes a point and does
+not fit inside the loop bench's time limit yet; `lock_hold` stays pending. The C2 bench gives no value at slow because its filter run at −40 °C does not
 converge.
 
 The loop bench calibrates the bank code and both trims as the logic does, through the model
