@@ -39,7 +39,7 @@ def model():
 def c2():
     point = point_from_env()
     try:
-        blocks.run_point(point, log=say, opposite_ends=True)
+        blocks.c2_point(point, log=say)
     except model_run.ModelError as err:
         raise BenchError(f"c2: {err}") from None
 

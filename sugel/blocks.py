@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import measure, model, pumps, spice
+from sugel import measure, model, pumps, spice, vco
 from sugel.point import BenchError
 from sugel.spice import SimulationError
 
@@ -23,11 +23,14 @@ VI_MID_SHARE = 0.505
 # oscillator levels
 STEPS_PER_CYCLE = 200
 FREQ_CEILING = 7.2e9
+# predicted frequency to the step's ceiling, for a single level and for VI_LO to VI_HI
+CEILING_MARGINS = {"mid": 1.01, "levels": 1.03}
 START_NS = 2.0
 SETTLE_VP_NS = 0.35
 SETTLE_VI_NS = 1.2
 SETTLE_FAR_NS = 2.0
-MEASURE_NS = 0.8
+MEASURE_NS = 0.6
+MEASURE_VP_NS = 0.5
 EDGE_NS = 0.02
 MIN_AMPLITUDE = 0.1
 MAX_DRIFT = 100e-6
@@ -59,15 +62,18 @@ def with_temperature(header, temp):
 def level_times(levels):
     """Change times and measurement windows (ns) of levels. A VI step changes the tank's
     amplitude, and the frequency follows it for about 1 ns, so VI steps settle longer
-    than VP steps."""
+    than VP steps. A VP step settles within 0.2 ns and takes a shorter window."""
     changes, windows = [], [(START_NS, START_NS + MEASURE_NS)]
     for before, level in zip(levels, levels[1:]):
         if level.code != before.code:
             raise BenchError("a bank code change needs a run of its own")
         jump = abs(level.vi - before.vi)
-        settle = SETTLE_VP_NS if jump == 0 else SETTLE_VI_NS if jump <= 0.2 else SETTLE_FAR_NS
+        if jump == 0:
+            settle, span = SETTLE_VP_NS, MEASURE_VP_NS
+        else:
+            settle, span = (SETTLE_VI_NS if jump <= 0.2 else SETTLE_FAR_NS), MEASURE_NS
         changes.append(windows[-1][1])
-        windows.append((changes[-1] + settle, changes[-1] + settle + MEASURE_NS))
+        windows.append((changes[-1] + settle, changes[-1] + settle + span))
     return changes, windows
 
 
@@ -129,10 +135,12 @@ def oscillator_deck(header, netlist, levels, vdd, wave_file, freq_ceiling=FREQ_C
     return "\n".join(lines), windows
 
 
-def oscillator_levels(header, netlist, levels, vdd, folder):
-    """Frequency (Hz), amplitude, drift and the simulated VI and VP of every level, in one run."""
+def oscillator_levels(header, netlist, levels, vdd, folder, freq_ceiling=FREQ_CEILING):
+    """Frequency (Hz), amplitude, drift and the simulated VI and VP of every level, in one run.
+    The step is set for STEPS_PER_CYCLE at freq_ceiling, and a run that turns out faster runs
+    again at FREQ_CEILING."""
     folder = Path(folder)
-    deck, windows = oscillator_deck(header, netlist, levels, vdd, "levels.txt")
+    deck, windows = oscillator_deck(header, netlist, levels, vdd, "levels.txt", freq_ceiling)
     spice.run(deck, folder, "levels")
     waves = measure.read_wrdata(folder / "levels.txt", ["vd", "vi", "vp"])
     results = []
@@ -141,6 +149,8 @@ def oscillator_levels(header, netlist, levels, vdd, folder):
         where = f"{folder.name}: code {level.code}, vi {level.vi:.3f}, vp {level.vp:.3f}"
         if figures["amplitude"] < MIN_AMPLITUDE:
             raise SimulationError(f"{where}: the tank does not oscillate")
+        if figures["steps"] < STEPS_PER_CYCLE and freq_ceiling < FREQ_CEILING:
+            return oscillator_levels(header, netlist, levels, vdd, folder / "full")
         if figures["steps"] < STEPS_PER_CYCLE:
             raise SimulationError(f"{where}: {figures['steps']:.0f} steps a cycle")
         if abs(figures["drift"]) > MAX_DRIFT:
@@ -167,7 +177,13 @@ def logic_sources(names, levels, vdd):
     return lines
 
 
-SWEEP_STEP = 0.25
+SWEEP_STEP = 1.0
+
+# The kit's compiled device models add no gmin, so nodes between off devices are nearly
+# floating. The filter's DC sweep failed at slow and -40 C, and every other operating point
+# needed gmin stepping. A shunt of 1 TOhm on every node stands in for gmin; it moves the
+# VI leakage at typical by 4 % and the delays and currents by less than 1e-6.
+SHUNT = ".option rshunt=1e12"
 
 
 def knot_sources(knots, logic, analog, vdd):
@@ -252,6 +268,7 @@ def filter_deck(header, netlist, vdd, wave_file):
     lines = ["* pumps, filter and varactor at their operating points", header]
     lines += [f".include {path}" for path in netlist]
     lines += [
+        SHUNT,
         f"vdd vdd 0 {vdd}",
         pumps.DEFAULT_BIAS,
         "xpumps vdd 0 " + PUMP_PORTS.format(vp="vp_pump", vi="vi_pump") + " pumps",
@@ -332,7 +349,8 @@ def filter_run(header, netlist, vdd, folder):
 # pump currents per trim code and compliance
 
 
-COMPLIANCE_SPAN = 20
+COMPLIANCE_SPAN = 80
+RAMP_GAP = 4
 
 
 def pump_states(vis, codes):
@@ -359,7 +377,7 @@ def pump_knots(vdd, vp, vis, codes, sweep_code):
         ramps[name] = (start, start + COMPLIANCE_SPAN)
         knots.append((start, dict(levels, vp=vp, vi=vis[0])))
         knots.append((start + COMPLIANCE_SPAN, dict(levels, vp=end, vi=end)))
-        start += COMPLIANCE_SPAN + 1
+        start += COMPLIANCE_SPAN + RAMP_GAP
     return knots, ramps
 
 
@@ -368,6 +386,7 @@ def pump_deck(header, netlist, vdd, vp, vis, codes, sweep_code, wave_file):
     lines = ["* pump currents per trim code, VP and VI held", header]
     lines += [f".include {path}" for path in netlist]
     lines += [
+        SHUNT,
         f"vdd vdd 0 {vdd}",
         pumps.DEFAULT_BIAS,
         "xpumps vdd 0 " + PUMP_PORTS.format(vp="vp", vi="vi") + " pumps",
@@ -432,7 +451,7 @@ RESONANCE_POINTS = 81
 def resonance_deck(header, netlist, vdd, vi, vp, codes, prefix):
     lines = ["* tank resonance per bank code at the operating point", header]
     lines += [f".include {path}" for path in [*netlist, VCO_PARENT]]
-    lines += [f"vdd vdd 0 {vdd}"] + [f"vb{b} b{b} 0 0" for b in range(5)]
+    lines += [".option klu", f"vdd vdd 0 {vdd}"] + [f"vb{b} b{b} 0 0" for b in range(5)]
     lines += [
         f"vvi vi 0 {vi:.5f}",
         f"vvp vp 0 {vp:.5f}",
@@ -451,7 +470,7 @@ def resonance_deck(header, netlist, vdd, vi, vp, codes, prefix):
     ]
     for code in codes:
         lines += [f"alter vb{b} = {vdd * (code >> b & 1):g}" for b in range(5)]
-        lines += ["op", f"ac lin {RESONANCE_POINTS} {RESONANCE_BAND[0]:g} {RESONANCE_BAND[1]:g}",
+        lines += [f"ac lin {RESONANCE_POINTS} {RESONANCE_BAND[0]:g} {RESONANCE_BAND[1]:g}",
                   "let z = v(tp) - v(tn)", f"wrdata {prefix}{code}.txt imag(z)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -540,7 +559,17 @@ class Tank:
     def _run(self, code, kind):
         levels = self.plan(code, kind)
         folder = self.folder / f"code{code}_{kind}"
-        return code, levels, oscillator_levels(self.header, self.netlist, levels, self.vdd, folder)
+        margin = CEILING_MARGINS["mid" if kind == "mid" else "levels"]
+        ceiling = min(self.predicted(code) * margin, FREQ_CEILING)
+        # a single level is the tuning sweep's own deck
+        if kind == "mid":
+            results = vco.sweep(self.header, [*self.netlist, VCO_PARENT], code,
+                                [(level.vi, level.vp) for level in levels], self.vdd, folder,
+                                freq_ceiling=ceiling)
+        else:
+            results = oscillator_levels(self.header, self.netlist, levels, self.vdd, folder,
+                                        ceiling)
+        return code, levels, results
 
     def measure(self, runs):
         """runs: (code, kind) pairs, run PARALLEL at a time."""
@@ -615,7 +644,8 @@ def pfd_deck(header, netlist, vdd, wave_file):
     lines = ["* pfd delay into the pumps", header]
     lines += [f".include {path}" for path in netlist]
     lines += [
-        ".option method=trap",
+        ".option method=trap klu",
+        SHUNT,
         f"vdd vdd 0 {vdd}",
         pumps.DEFAULT_BIAS,
         "* the first pair leaves the flops reset, the second is measured",
@@ -676,6 +706,7 @@ def divider_deck(header, netlist, vdd, ndiv, span, wave_file):
     lines += [f".include {path}" for path in [*netlist, spice.STDCELLS, DIVIDER_PARENT]]
     lines += [
         ".option method=trap klu",
+        SHUNT,
         f"vdd vdd 0 {vdd}",
         OSCILLATOR_BIAS,
         "* the tank's swing through a source resistance",
@@ -724,10 +755,9 @@ def divider_delay(header, netlist, vdd, ndiv, folder):
     return total
 
 
-# the model bench
+# calibration on the model
 
 C2_TEMPS = (-40.0, 125.0)
-NEIGHBOURS = 1
 
 
 def flat_oscillator(tank):
@@ -829,9 +859,6 @@ def loop_at(tank, pump, setting, vi_index, delay):
                       delay=delay)
 
 
-END_CODES = 6
-
-
 def prepare(point, temp, folder, reference=None, codes=range(model.CODES)):
     header = with_temperature(point.header, temp)
     filt = filter_run(header, point.netlist, point.vdd, folder / "filter")
@@ -843,37 +870,41 @@ def prepare(point, temp, folder, reference=None, codes=range(model.CODES)):
     return tank
 
 
+# the model bench
+
 def report(log, prefix, values):
     for name, value, scale, digits in values:
         log(f"{prefix}{name} = {value * scale:.{digits}f}")
 
 
-def run_point(point, log=print, opposite_ends=False):
-    folder = point.folder / "model"
-    ndiv, other = point.ndiv, 63 - point.ndiv
-    tank, (pfd, divider) = run_parallel([
-        lambda: prepare(point, point.temp, folder / f"t{point.temp:g}"),
-        lambda: (pfd_delay(point.header, point.netlist, point.vdd, folder / "pfd"),
-                 divider_delay(point.header, point.netlist, point.vdd, ndiv,
-                               folder / "divider"))])
-    delay = pfd + divider
-    f = tank.filter
+def loop_delays(point, folder):
+    """PFD and divider delays at the point."""
+    return (pfd_delay(point.header, point.netlist, point.vdd, folder / "pfd"),
+            divider_delay(point.header, point.netlist, point.vdd, point.ndiv, folder / "divider"))
 
-    # calibration of both channels at the corner
-    code = search(tank, ndiv, anchor=True)
+
+def calibrate_channels(tank, ndiv):
+    """Settings of the channel and of the other one, calibrated as the logic does."""
+    other = 63 - ndiv
+    search(tank, ndiv, anchor=True)
     # the other channel only starts the relock, so its code may stand on a prediction
     # anchored at the measured code next to it
     search(tank, other, kind="mid", neighbours=False, rounds=1)
     calibrations = {n: calibrate(tank, n) for n in (ndiv, other)}
-    settings = {n: Setting(n, c.code, c.ptrim, c.itrim) for n, c in calibrations.items()}
-    cal = calibrations[ndiv]
-    here = [settings[ndiv], settings[other]]
-    vis = [lock_point(tank, s)[0] for s in here]
-    pump = pump_run(tank.header, point.netlist, point.vdd, f.vref, vis,
-                    [s.ptrim for s in here] + [s.itrim for s in here], here[0].ptrim,
-                    folder / "pumps")
-    loop = loop_at(tank, pump, settings[ndiv], 0, delay)
+    settings = [Setting(n, c.code, c.ptrim, c.itrim) for n, c in calibrations.items()]
+    return settings, calibrations[ndiv]
 
+
+def channel_pumps(tank, settings):
+    """Pump currents at both channels' lock VI and compliance at the first one's PTRIM."""
+    vis = [lock_point(tank, s)[0] for s in settings]
+    codes = [s.ptrim for s in settings] + [s.itrim for s in settings]
+    pump = pump_run(tank.header, tank.netlist, tank.vdd, tank.filter.vref, vis, codes,
+                    settings[0].ptrim, tank.folder.parent / "pumps")
+    return pump, vis
+
+
+def report_calibration(log, cal):
     log(f"bank_code = {cal.code}")
     log(f"ptrim = {cal.ptrim}")
     log(f"itrim = {cal.itrim}")
@@ -881,9 +912,12 @@ def run_point(point, log=print, opposite_ends=False):
     log(f"trim_sat = {int(cal.trim_sat)}")
     for key, value in cal.counts.items():
         log(f"count_{key} = {value}")
+
+
+def report_loop(log, f, pump, loop, vi, pfd, divider):
     report(log, "", [
         ("vref_v", f.vref, 1, 4), ("vi_lo_v", f.vi_lo, 1, 4), ("vi_mid_v", f.vi_mid, 1, 4),
-        ("vi_hi_v", f.vi_hi, 1, 4), ("vi_lock_v", vis[0], 1, 4), ("vp_up_v", f.vp_up, 1, 4),
+        ("vi_hi_v", f.vi_hi, 1, 4), ("vi_lock_v", vi, 1, 4), ("vp_up_v", f.vp_up, 1, 4),
         ("vp_dn_v", f.vp_dn, 1, 4), ("vi_shift_mv", f.vi_shift, 1e3, 3),
         ("calp_up_ua", f.calp_up, 1e6, 3), ("calp_dn_ua", f.calp_dn, 1e6, 3),
         ("cali_up_ua", f.cali_up, 1e6, 4), ("vi_leak_na", f.vi_leak, 1e9, 4),
@@ -896,70 +930,93 @@ def run_point(point, log=print, opposite_ends=False):
         ("fc_mhz", loop.crossover(), 1e-6, 4), ("fz_mhz", loop.fz, 1e-6, 4),
         ("fp_mhz", loop.fp, 1e-6, 4), ("k", loop.k, 1, 6), ("alpha", loop.alpha, 1, 6),
         ("beta", loop.beta, 1, 6)])
+
+
+def relock(tank, pump, settings, vis, delay):
+    """Relock time from the other channel's lock to this channel's, with the pump currents
+    of both settings."""
+    here, other = settings
+    ip_codes = np.full(model.CODES, pump.ip[0, here.ptrim])
+    ii_codes = np.full(model.CODES, pump.ii[0, here.itrim])
+    ip_codes[other.ptrim] = pump.ip[1, other.ptrim]
+    ii_codes[other.itrim] = pump.ii[1, other.itrim]
+    ip_codes[here.ptrim] = pump.ip[0, here.ptrim]
+    ii_codes[here.itrim] = pump.ii[0, here.itrim]
+    plant = model.Plant(plant_case(tank, tank.oscillator(), pump, delay, ip_codes, ii_codes))
+    start = (other.ndiv, other.code, other.ptrim, other.itrim, vis[1])
+    new = (here.ndiv, here.code, here.ptrim, here.itrim, vis[0])
+    return model.relock_time(plant, start, new)
+
+
+def run_point(point, log=print):
+    """The model bench: block runs at the corner, calibration of both channels as the logic
+    counts, then bandwidth, phase margin and relock from the sampled model."""
+    folder = point.folder / "model"
+    tank = prepare(point, point.temp, folder / f"t{point.temp:g}")
+    pfd, divider = loop_delays(point, folder)
+    settings, cal = calibrate_channels(tank, point.ndiv)
+    pump, vis = channel_pumps(tank, settings)
+    loop = loop_at(tank, pump, settings[0], 0, pfd + divider)
+
+    report_calibration(log, cal)
+    report_loop(log, tank.filter, pump, loop, vis[0], pfd, divider)
     p_target, i_target = model.fit_targets(loop, cal)
     log(f"p_target_fit = {p_target:.1f}")
     log(f"i_target_fit = {i_target:.1f}")
     log(f"bw_mhz = {loop.bandwidth() / 1e6:.4f}")
     log(f"pm_deg = {loop.phase_margin():.3f}")
 
-    # relock from the other channel
-    ip_codes = np.full(model.CODES, pump.ip[0, here[0].ptrim])
-    ii_codes = np.full(model.CODES, pump.ii[0, here[0].itrim])
-    ip_codes[here[1].ptrim] = pump.ip[1, here[1].ptrim]
-    ii_codes[here[1].itrim] = pump.ii[1, here[1].itrim]
-    ip_codes[here[0].ptrim] = pump.ip[0, here[0].ptrim]
-    ii_codes[here[0].itrim] = pump.ii[0, here[0].itrim]
-    plant = model.Plant(plant_case(tank, tank.oscillator(), pump, delay, ip_codes, ii_codes))
-    start = (other, here[1].code, here[1].ptrim, here[1].itrim, vis[1])
-    new = (ndiv, here[0].code, here[0].ptrim, here[0].itrim, vis[0])
-    log(f"other_bank_code = {here[1].code}")
-    log(f"other_ptrim = {here[1].ptrim}")
-    log(f"other_itrim = {here[1].itrim}")
+    other = settings[1]
+    log(f"other_bank_code = {other.code}")
+    log(f"other_ptrim = {other.ptrim}")
+    log(f"other_itrim = {other.itrim}")
     log(f"other_vi_lock_v = {vis[1]:.4f}")
-    log(f"relock_us = {model.relock_time(plant, start, new) * 1e6:.4f}")
+    log(f"relock_us = {relock(tank, pump, settings, vis, pfd + divider) * 1e6:.4f}")
+    log(f"oscillator_runs = {tank.runs}")
 
-    # review case C2: trims calibrated at one temperature end, run at the other
-    if not opposite_ends:
-        log(f"oscillator_runs = {tank.runs}")
-        return
-    near = range(max(code - END_CODES, 0), min(code + END_CODES + 1, model.CODES))
-    tanks = {point.temp: tank}
-    others = [t for t in C2_TEMPS if t != point.temp]
-    tanks.update(zip(others, run_parallel([
-        (lambda t=t: prepare(point, t, folder / f"t{t:g}", tank, near)) for t in others])))
-    ends = {}
-    for temp in C2_TEMPS:
-        search(tanks[temp], ndiv, kind="full" if temp == point.temp else "near",
-               anchor=temp != point.temp, neighbours=False)
-        c = calibrate(tanks[temp], ndiv)
-        ends[temp] = Setting(ndiv, c.code, c.ptrim, c.itrim)
-    for temp, setting in ends.items():
-        run_tank = tanks[C2_TEMPS[1] if temp == C2_TEMPS[0] else C2_TEMPS[0]]
-        if setting.code not in run_tank.mid:
-            run_tank.measure([(setting.code, "mid")])
-        vi = lock_point(run_tank, setting)[0]
-        low, high = run_tank.span(nearest_curve(run_tank, setting.code))
-        if not low <= vi <= high:
-            run_tank.measure([(nearest_curve(run_tank, setting.code), "ends")])
-    jobs, runs = [], []
-    for temp, setting in ends.items():
-        run_tank = tanks[C2_TEMPS[1] if temp == C2_TEMPS[0] else C2_TEMPS[0]]
-        vi = lock_point(run_tank, setting)[0]
-        runs.append((temp, run_tank, setting))
-        jobs.append(lambda t=run_tank, s=setting, v=vi: pump_run(
-            t.header, point.netlist, point.vdd, t.filter.vref, [v], [s.ptrim, s.itrim], s.ptrim,
-            t.folder / "pumps_c2"))
-    bandwidths = []
-    for (temp, run_tank, setting), end_pump in zip(runs, run_parallel(jobs)):
-        crossed = loop_at(run_tank, end_pump, setting, 0, delay)
-        bw = crossed.bandwidth()
-        tag = "cold" if temp < 0 else "hot"
+
+# review case C2: trims calibrated at one temperature end, run at the other
+
+def end_setting(tank, ndiv):
+    search(tank, ndiv, kind="near", anchor=True, neighbours=False)
+    c = calibrate(tank, ndiv)
+    return Setting(ndiv, c.code, c.ptrim, c.itrim)
+
+
+def crossed_loop(tank, setting, netlist, delay):
+    """Loop of a setting on a tank at the other end, with the levels its lock VI needs."""
+    if setting.code not in tank.mid:
+        tank.measure([(setting.code, "mid")])
+    vi = lock_point(tank, setting)[0]
+    low, high = tank.span(nearest_curve(tank, setting.code))
+    if not low <= vi <= high:
+        tank.measure([(nearest_curve(tank, setting.code), "ends")])
+        vi = lock_point(tank, setting)[0]
+    pump = pump_run(tank.header, netlist, tank.vdd, tank.filter.vref, [vi],
+                    [setting.ptrim, setting.itrim], setting.ptrim, tank.folder / "pumps_c2")
+    return loop_at(tank, pump, setting, 0, delay)
+
+
+def c2_point(point, log=print):
+    """The c2 bench: bank code and trims calibrated at each temperature end and the loop run
+    at the other, with the PFD and divider delays of the point."""
+    folder = point.folder / "c2"
+    pfd, divider = loop_delays(point, folder)
+    tanks = {temp: prepare(point, temp, folder / f"t{temp:g}") for temp in C2_TEMPS}
+    ends = {temp: end_setting(tanks[temp], point.ndiv) for temp in C2_TEMPS}
+    cold, hot = C2_TEMPS
+    crossed = {cold: crossed_loop(tanks[hot], ends[cold], point.netlist, pfd + divider),
+               hot: crossed_loop(tanks[cold], ends[hot], point.netlist, pfd + divider)}
+
+    report(log, "", [("pfd_delay_ps", pfd, 1e12, 2), ("divider_delay_ps", divider, 1e12, 2)])
+    for temp, tag in ((cold, "cold"), (hot, "hot")):
+        setting, loop = ends[temp], crossed[temp]
         report(log, f"c2_{tag}_", [
             ("bank_code", setting.code, 1, 0), ("ptrim", setting.ptrim, 1, 0),
-            ("itrim", setting.itrim, 1, 0), ("ip_ua", crossed.ip, 1e6, 3),
-            ("ii_ua", crossed.ii, 1e6, 3), ("kp_mhz_per_v", crossed.kp, 1e-6, 3),
-            ("ki_mhz_per_v", crossed.ki, 1e-6, 3), ("bw_mhz", bw, 1e-6, 4)])
-        bandwidths.append(bw)
+            ("itrim", setting.itrim, 1, 0), ("ip_ua", loop.ip, 1e6, 3),
+            ("ii_ua", loop.ii, 1e6, 3), ("kp_mhz_per_v", loop.kp, 1e-6, 3),
+            ("ki_mhz_per_v", loop.ki, 1e-6, 3), ("bw_mhz", loop.bandwidth(), 1e-6, 4)])
     log(f"oscillator_runs = {sum(t.runs for t in tanks.values())}")
-    worst = max(bandwidths, key=lambda bw: abs(bw - model.BANDWIDTH_TARGET))
+    worst = max((loop.bandwidth() for loop in crossed.values()),
+                key=lambda bw: abs(bw - model.BANDWIDTH_TARGET))
     log(f"bw_c2_mhz = {worst / 1e6:.4f}")

@@ -25,6 +25,9 @@ def test_levels_settle_by_the_size_of_the_step():
     settles = [w[0] - c for c, w in zip(changes, windows[1:])]
     assert settles == pytest.approx([blocks.SETTLE_VP_NS, blocks.SETTLE_VI_NS,
                                      blocks.SETTLE_FAR_NS])
+    spans = [w[1] - w[0] for w in windows]
+    assert spans == pytest.approx([blocks.MEASURE_NS, blocks.MEASURE_VP_NS, blocks.MEASURE_NS,
+                                   blocks.MEASURE_NS])
     with pytest.raises(BenchError):
         blocks.level_times([blocks.Level(13, 0.6, 0.72), blocks.Level(14, 0.6, 0.72)])
 
@@ -48,10 +51,12 @@ def test_knot_sources_follow_the_schedule():
                                 ("up",), ("vp",), 1.2)
     assert "bup up_src 0 v = pwl(v(state), 0, 1.2, 2, 0)" in lines
     assert "bvp vp 0 v = pwl(v(state), 0, 0.7, 2, 0.9)" in lines
-    sweep = np.arange(0, 2.01, blocks.SWEEP_STEP)
+    sweep = np.arange(0, 2.01, blocks.SWEEP_STEP / 4)
     assert blocks.knot_rows(sweep, [0, 1, 2]) == [0, 4, 8]
     with pytest.raises(SimulationError):
         blocks.knot_rows(sweep, [3])
+    with pytest.raises(SimulationError):
+        blocks.knot_rows(np.array([0.0, 0.5, 2.0]) * blocks.SWEEP_STEP, [1])
 
 
 def filter_waves(**changes):
@@ -149,11 +154,16 @@ def synthetic_tank(tmp_path, monkeypatch, ratio=1.02):
     tank.resonance = {c: truth(c, 0.61, 0.72) / ratio for c in range(model.CODES)}
     runs = []
 
-    def fake_levels(header, netlist, levels, vdd, folder):
+    def fake_levels(header, netlist, levels, vdd, folder, freq_ceiling):
         runs.append(levels)
         return [dict(freq=truth(l.code, l.vi, l.vp), vi=l.vi, vp=l.vp) for l in levels]
 
+    def fake_sweep(header, includes, code, levels, vdd, folder, freq_ceiling):
+        return fake_levels(header, includes, [blocks.Level(code, vi, vp) for vi, vp in levels],
+                           vdd, folder, freq_ceiling)
+
     monkeypatch.setattr(blocks, "oscillator_levels", fake_levels)
+    monkeypatch.setattr(blocks.vco, "sweep", fake_sweep)
     return tank, runs
 
 
