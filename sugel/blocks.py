@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import measure, model, pumps, spice, vco
+from sugel import measure, model, pumps, spice
 from sugel.point import BenchError
 from sugel.spice import SimulationError
 
@@ -545,10 +545,12 @@ class Tank:
 
     def plan(self, code, kind):
         """Levels of a run: "mid" alone, "full" from VI_LO to VI_HI with the VP levels at
-        VI_MID, "near" the same without the window ends, "ends" VI_LO and VI_HI alone."""
+        VI_MID, "near" the same without the window ends, "ends" VI_LO and VI_HI alone, "lo" and
+        "hi" one of them."""
         f = self.filter
         lo, q1, mid, step, hi = self.vi_levels()
-        at_vref = {"mid": [mid], "full": [lo, q1, mid], "near": [q1, mid], "ends": [lo, hi]}[kind]
+        at_vref = {"mid": [mid], "full": [lo, q1, mid], "near": [q1, mid], "ends": [lo, hi],
+                   "lo": [lo], "hi": [hi]}[kind]
         levels = [Level(code, vi, f.vref) for vi in at_vref]
         if kind in ("full", "near"):
             levels += [Level(code, mid, vp) for vp in self.vp_levels()]
@@ -561,15 +563,8 @@ class Tank:
         folder = self.folder / f"code{code}_{kind}"
         margin = CEILING_MARGINS["mid" if kind == "mid" else "levels"]
         ceiling = min(self.predicted(code) * margin, FREQ_CEILING)
-        # a single level is the tuning sweep's own deck
-        if kind == "mid":
-            results = vco.sweep(self.header, [*self.netlist, VCO_PARENT], code,
-                                [(level.vi, level.vp) for level in levels], self.vdd, folder,
-                                freq_ceiling=ceiling)
-        else:
-            results = oscillator_levels(self.header, self.netlist, levels, self.vdd, folder,
-                                        ceiling)
-        return code, levels, results
+        return code, levels, oscillator_levels(self.header, self.netlist, levels, self.vdd,
+                                               folder, ceiling)
 
     def measure(self, runs):
         """runs: (code, kind) pairs, run PARALLEL at a time."""
@@ -582,7 +577,7 @@ class Tank:
             # and a near double point would make the curve's slope meaningless.
             if kind == "mid" and code in self.vi_curve:
                 continue
-            if kind != "ends":
+            if kind not in ("ends", "lo", "hi"):
                 self.vi_points[code] = {}
             for level, result in zip(levels, results):
                 if level.vp != f.vref:
@@ -990,7 +985,7 @@ def crossed_loop(tank, setting, netlist, delay):
     vi = lock_point(tank, setting)[0]
     low, high = tank.span(nearest_curve(tank, setting.code))
     if not low <= vi <= high:
-        tank.measure([(nearest_curve(tank, setting.code), "ends")])
+        tank.measure([(nearest_curve(tank, setting.code), "lo" if vi < low else "hi")])
         vi = lock_point(tank, setting)[0]
     pump = pump_run(tank.header, netlist, tank.vdd, tank.filter.vref, [vi],
                     [setting.ptrim, setting.itrim], setting.ptrim, tank.folder / "pumps_c2")

@@ -158,12 +158,7 @@ def synthetic_tank(tmp_path, monkeypatch, ratio=1.02):
         runs.append(levels)
         return [dict(freq=truth(l.code, l.vi, l.vp), vi=l.vi, vp=l.vp) for l in levels]
 
-    def fake_sweep(header, includes, code, levels, vdd, folder, freq_ceiling):
-        return fake_levels(header, includes, [blocks.Level(code, vi, vp) for vi, vp in levels],
-                           vdd, folder, freq_ceiling)
-
     monkeypatch.setattr(blocks, "oscillator_levels", fake_levels)
-    monkeypatch.setattr(blocks.vco, "sweep", fake_sweep)
     return tank, runs
 
 
@@ -202,3 +197,13 @@ def test_lock_point_of_a_setting(tmp_path, monkeypatch):
     assert ki == pytest.approx(200e6, rel=1e-4)
     with pytest.raises(BenchError):
         blocks.lock_point(tank, blocks.Setting(32, 0, 14, 14))
+
+
+def test_one_window_end_adds_a_point_to_the_curve(tmp_path, monkeypatch):
+    tank, runs = synthetic_tank(tmp_path, monkeypatch)
+    tank.measure([(12, "near")])
+    low, high = tank.span(12)
+    tank.measure([(12, "hi")])
+    assert runs[-1] == [blocks.Level(12, tank.filter.vi_hi, tank.filter.vref)]
+    assert tank.span(12) == (low, tank.filter.vi_hi) and high < tank.filter.vi_hi
+    assert len(tank.vi_curve[12]) == 4
