@@ -752,9 +752,6 @@ def divider_delay(header, netlist, vdd, ndiv, folder):
 
 # calibration on the model
 
-C2_TEMPS = (-40.0, 125.0)
-
-
 def flat_oscillator(tank):
     """Predicted frequencies at VI_MID and VREF for every code, flat in VI and VP."""
     flat = [model.Curve([0.0, 1.0], [tank.predicted(c)] * 2) for c in range(model.CODES)]
@@ -971,6 +968,9 @@ def run_point(point, log=print):
 
 
 # review case C2: trims calibrated at one temperature end, run at the other
+
+C2_TEMPS = (-40.0, 125.0)
+
 
 def end_setting(tank, ndiv):
     search(tank, ndiv, kind="near", anchor=True, neighbours=False)

@@ -207,3 +207,25 @@ def test_one_window_end_adds_a_point_to_the_curve(tmp_path, monkeypatch):
     assert runs[-1] == [blocks.Level(12, tank.filter.vi_hi, tank.filter.vref)]
     assert tank.span(12) == (low, tank.filter.vi_hi) and high < tank.filter.vi_hi
     assert len(tank.vi_curve[12]) == 4
+
+
+def test_crossed_loop_measures_the_window_end_its_lock_needs(tmp_path, monkeypatch):
+    tank, runs = synthetic_tank(tmp_path, monkeypatch)
+    tank.measure([(12, "near")])
+    calls = []
+
+    def fake_pump_run(header, netlist, vdd, vp, vis, codes, sweep_code, folder):
+        calls.append(vis)
+        table = {(0, c): (16 + c) * 22e-6 for c in codes}
+        return blocks.PumpTable(table, {k: v / 11 for k, v in table.items()}, 0.3, 1.0, 0.3, 1.0)
+
+    monkeypatch.setattr(blocks, "pump_run", fake_pump_run)
+    # code 14 reaches 6.4 GHz about 0.16 V above VI_MID, beyond the near run's span of code 12
+    setting = blocks.Setting(32, 14, 14, 14)
+    loop = blocks.crossed_loop(tank, setting, [], 0.5e-9)
+    assert runs[-2] == [blocks.Level(14, tank.filter.vi_mid, tank.filter.vref)]
+    assert runs[-1] == [blocks.Level(12, tank.filter.vi_hi, tank.filter.vref)]
+    scale = (truth(14, 0.61, 0.72) / truth(12, 0.61, 0.72)) ** 3
+    assert calls[0][0] == pytest.approx(0.61 + 0.03e9 / (200e6 * scale), rel=1e-6)
+    assert loop.ki == pytest.approx(200e6 * scale, rel=1e-3)
+    assert loop.ip == pytest.approx(30 * 22e-6)
