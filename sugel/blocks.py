@@ -364,11 +364,13 @@ def pump_states(vis, codes):
 
 
 def pump_knots(vdd, vp, vis, codes, sweep_code):
-    """Knots of the pump sweep: every state at its VP and VI, then both outputs driven from
-    their lock voltages to VDD with UP on and to VSS with DN on."""
+    """Knots of the pump sweep: every state at its VP and VI, then, unless sweep_code is None,
+    both outputs driven from their lock voltages to VDD with UP on and to VSS with DN on."""
     knots = []
     for n, (k, code, levels) in enumerate(pump_states(vis, codes)):
         knots.append((n, dict(levels, vp=vp, vi=vis[k])))
+    if sweep_code is None:
+        return knots, {}
     trims = dict(pump_en=1, **trim_levels("ptrim", sweep_code), **trim_levels("itrim", sweep_code))
     start = len(knots)
     ramps = {}
@@ -413,9 +415,9 @@ class PumpTable:
 
 def pump_run(header, netlist, vdd, vp, vis, codes, sweep_code, folder):
     """Mean of the UP and DN currents of both pumps at each code and each VI in vis, and the
-    compliance of both pumps at sweep_code from vp and vis[0]."""
+    compliance of both pumps at sweep_code from vp and vis[0], nan without a sweep_code."""
     folder = Path(folder)
-    codes = sorted(set(codes) | {sweep_code})
+    codes = sorted(set(codes) | ({sweep_code} - {None}))
     states = pump_states(vis, codes)
     spice.run(pump_deck(header, netlist, vdd, vp, vis, codes, sweep_code, "sweep.txt"),
               folder, "pumps")
@@ -429,7 +431,7 @@ def pump_run(header, netlist, vdd, vp, vis, codes, sweep_code, folder):
         ip[k, code] = float(waves["ip"][up] - waves["ip"][dn]) / 2
         ii[k, code] = float(waves["ii"][up] - waves["ii"][dn]) / 2
     _, ramps = pump_knots(vdd, vp, vis, codes, sweep_code)
-    limits = {}
+    limits = {(node, name): math.nan for node in ("vp", "vi") for name in ("up", "dn")}
     for name, (first, last) in ramps.items():
         inside = (sweep >= first - 1e-9) & (sweep <= last + 1e-9)
         for node, centre in (("vp", vp), ("vi", vis[0])):
@@ -988,7 +990,7 @@ def crossed_loop(tank, setting, netlist, delay):
         tank.measure([(nearest_curve(tank, setting.code), "lo" if vi < low else "hi")])
         vi = lock_point(tank, setting)[0]
     pump = pump_run(tank.header, netlist, tank.vdd, tank.filter.vref, [vi],
-                    [setting.ptrim, setting.itrim], setting.ptrim, tank.folder / "pumps_c2")
+                    [setting.ptrim, setting.itrim], None, tank.folder / "pumps_c2")
     return loop_at(tank, pump, setting, 0, delay)
 
 

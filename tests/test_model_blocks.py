@@ -229,3 +229,27 @@ def test_crossed_loop_measures_the_window_end_its_lock_needs(tmp_path, monkeypat
     assert calls[0][0] == pytest.approx(0.61 + 0.03e9 / (200e6 * scale), rel=1e-6)
     assert loop.ki == pytest.approx(200e6 * scale, rel=1e-3)
     assert loop.ip == pytest.approx(30 * 22e-6)
+
+
+def test_pump_sweep_without_compliance_holds_the_states_only():
+    knots, ramps = blocks.pump_knots(1.2, 0.72, [0.6], [10, 14], None)
+    assert ramps == {} and [at for at, _ in knots] == [0, 1, 2, 3]
+    assert [(v.get("up", 0), v.get("dn", 0)) for _, v in knots] == [(1, 0), (0, 1)] * 2
+
+
+def test_pump_run_without_compliance_reads_the_currents(monkeypatch, tmp_path):
+    def fake_run(deck, folder, name):
+        knots, _ = blocks.pump_knots(1.2, 0.72, [0.6], [10, 14], None)
+        sweep = np.array([at for at, _ in knots], float)
+        sign = np.array([v.get("up", 0) - v.get("dn", 0) for _, v in knots], float)
+        size = np.array([16 + (10 if k < 2 else 14) for k in range(4)], float)
+        data = [sweep, sweep * 0 + 0.72, sweep, sweep * 0 + 0.6, sweep, sign * size * 22e-6,
+                sweep, sign * size * 2e-6]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / "sweep.txt", np.array(data).T)
+        return ""
+
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    table = blocks.pump_run(HEADER, [], 1.2, 0.72, [0.6], [14, 10], None, tmp_path)
+    assert table.ip[0, 10] == pytest.approx(26 * 22e-6) and table.ii[0, 14] == pytest.approx(60e-6)
+    assert np.isnan(table.vp_max) and np.isnan(table.vi_min)
