@@ -693,7 +693,8 @@ def pfd_delay(header, netlist, vdd, folder):
 
 DIVIDER_SWING = 0.37
 DIVIDER_STEPS = 25
-DIVIDER_SPANS = (5e-9, 12e-9)
+# the first FDIV edge came at 3.5 to 4.0 ns at every corner and channel
+DIVIDER_SPANS = (4.5e-9, 12e-9)
 
 
 def divider_deck(header, netlist, vdd, ndiv, span, wave_file):
@@ -776,7 +777,9 @@ def plant_case(tank, oscillator, pump=None, delay=0.0, ip_codes=None, ii_codes=N
     return case
 
 
-PREDICTION_SPREAD = 1.5e-3
+# a prediction anchored at the next code; the ratio of the transient frequency to the
+# resonance moves by about 0.05 % from one code to the next
+PREDICTION_SPREAD = 0.75e-3
 
 
 def search(tank, ndiv, kind="full", anchor=False, neighbours=True, rounds=5):
