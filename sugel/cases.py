@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,18 +14,14 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FREF = 200e6
 CODES = 32
-TRIM = 14
+TRIM = vco.TRIM
 KP_SPAN = 0.2
 TEST_CURRENT = 10e-6
 AC_FREQUENCY = 100e6
 COMPLIANCE_SHARE = 0.9
 DELAY_CHANNEL = 32
-WORKERS = 3
-
-CONTROL_PORTS = ("up", "upb", "dn", "dnb", "pump_en", "calp_up", "calp_dn", "cali_up",
-                 "vi_sel1", "vi_sel0")
-IDLE = dict(up=0, upb=1, dn=0, dnb=1, pump_en=1, calp_up=0, calp_dn=0, cali_up=0,
-            vi_sel1=1, vi_sel0=0)
+CONTROL_PORTS = vco.CONTROL_PORTS
+IDLE = vco.IDLE
 
 
 def netlist(folder):
@@ -42,20 +37,9 @@ def filter_deck(header, includes, vdd, controls, body, control_block):
     """Pumps, filter, bias and the oscillator at rest, with the controls held by sources."""
     lines = ["* filter and pumps at rest", header]
     lines += [f".include {path}" for path in includes]
-    lines += [f"vdd vdd 0 {vdd}", ""]
-    for name in CONTROL_PORTS:
-        lines.append(f"v{name} {name}_src 0 {controls[name] * vdd}")
-        lines.append(f"r{name} {name}_src {name} 1k")
-    lines += [f"vt{name}{b} {name}{b} 0 {(TRIM >> b & 1) * vdd}"
-              for name in ("ptrim", "itrim") for b in range(5)]
+    lines += [f"vdd vdd 0 {vdd}", "", *vco.filter_lines(controls, vdd)]
     lines += [f"vb{b} b{b} 0 0" for b in range(5)]
     lines += [
-        "xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm",
-        "xpumps vdd 0 up upb dn dnb vp vi iref_cp ptrim4 ptrim3 ptrim2 ptrim1 ptrim0",
-        "+ itrim4 itrim3 itrim2 itrim1 itrim0 pump_en calp_up calp_dn cali_up pumps",
-        "xlpf vdd 0 vp vi vi_sel1 vi_sel0 pump_en lpf",
-        "cw_vp vp 0 10f",
-        "cw_vi vi 0 10f",
         "xvco vdd 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
         "xmcml iref_cml iref_cml 0 0 sg13_lv_nmos w=10u l=0.26u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
         *body,
@@ -201,29 +185,22 @@ def compliance(header, includes, vdd, vref, vi_mid, folder):
             "vi_min": edges["vi_dn"][0], "vi_max": edges["vi_up"][1]}
 
 
-def bank_table(header, includes, vdd, taps, folder, workers=WORKERS):
+def bank_table(tank, taps):
     levels = [(taps["vi_lo"], taps["vref"]), (taps["vi_mid"], taps["vref"]),
               (taps["vi_hi"], taps["vref"])]
-
-    def one(code):
-        return vco.sweep(header, includes, code, levels, vdd, Path(folder) / f"code{code}")
-
-    with ThreadPoolExecutor(workers) as pool:
-        rows = list(pool.map(one, range(CODES)))
+    rows = [tank.run(code, levels, f"bank/code{code}") for code in range(CODES)]
     return {"bank_f_lo": [row[0]["freq"] for row in rows],
             "bank_f_mid": [row[1]["freq"] for row in rows],
             "bank_f_hi": [row[2]["freq"] for row in rows]}
 
 
-def proportional_gain(header, includes, vdd, taps, codes, folder, workers=WORKERS):
+def proportional_gain(tank, taps, codes):
     levels = [(taps["vi_mid"], taps["vref"] - KP_SPAN), (taps["vi_mid"], taps["vref"] + KP_SPAN)]
-
-    def one(code):
-        low, high = vco.sweep(header, includes, code, levels, vdd, Path(folder) / f"kp{code}")
-        return (high["freq"] - low["freq"]) / (high["vp"] - low["vp"])
-
-    with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(one, codes))
+    gains = []
+    for code in codes:
+        low, high = tank.run(code, levels, f"kp{code}")
+        gains.append((high["freq"] - low["freq"]) / (high["vp"] - low["vp"]))
+    return gains
 
 
 def pump_figures(header, includes, vdd, taps, folder):
@@ -246,13 +223,14 @@ def make_case(corner, folder):
     limits = compliance(header, includes, vdd, taps["vref"], taps["vi_mid"],
                         Path(folder) / "compliance")
     currents = pump_figures(header, includes, vdd, taps, Path(folder) / "pumps")
-    table = bank_table(header, includes, vdd, taps, Path(folder) / "bank")
+    tank = vco.Oscillator(header, includes, vdd, folder)
+    table = bank_table(tank, taps)
 
     channel_codes = []
     for ndiv in (31, 32):
         code = search.bank_search(lambda c: table["bank_f_mid"][c], ndiv, FREF)
         channel_codes.append(code)
-    kp = proportional_gain(header, includes, vdd, taps, channel_codes, Path(folder) / "kp")
+    kp = proportional_gain(tank, taps, channel_codes)
     pfd = blocks.pfd_delay(header, includes, vdd, Path(folder) / "pfd")
     divider = blocks.divider_delay(header, includes, vdd, DELAY_CHANNEL, Path(folder) / "divider")
 
@@ -271,10 +249,10 @@ def make_case(corner, folder):
     }
     case["source"] = (
         f"python3 -m sugel.cases {corner}: schematic block runs at the {corner} corner in ngspice. "
-        f"Bank table from oscillator sweeps of every code (bias_bm, both buffers loaded, "
-        f"{vco.STEPS_PER_CYCLE} or more steps a cycle, each level measured "
-        f"{vco.SWEEP_START_NS:g} to {vco.SWEEP_START_NS + vco.SWEEP_MEASURE_NS:g} ns after a start-up kick or "
-        f"{vco.SWEEP_SETTLE_NS:g} ns after a level change). kp is the mean over the channel codes "
+        f"Bank table from oscillator runs of every code (bias_bm, both buffers loaded, "
+        f"{vco.STEPS_PER_CYCLE} or more steps a cycle, every level started afresh by a kick "
+        f"sized to land the tank on its amplitude and measured over {vco.WINDOW_PERIODS:g} "
+        f"periods from {vco.WINDOW_NS:g} ns on). kp is the mean over the channel codes "
         f"{channel_codes[0]} (N 31) and {channel_codes[1]} (N 32) of the slope over "
         f"vref +-{KP_SPAN:g} V at VI_MID. Pump currents from sugel/pumps.py at trims {TRIM}, "
         f"VP at vref and VI at VI_MID, units as current over {16 + TRIM}. Taps, rp, r_vref and "

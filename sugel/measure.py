@@ -427,3 +427,15 @@ def settle_time(time, value, share=0.9, tail=0.25, max_drift=0.02):
     low = np.nonzero(peaks < share * final)[0]
     first = low[-1] + 1 if low.size else 0
     return float(edges[first]), float(final)
+
+
+def peak_amplitude(time, value, start, stop):
+    """Half the peak-to-peak value over [start, stop]."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("peak_amplitude: window outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("peak_amplitude: fewer than two points in the window")
+    return (float(np.max(value[inside])) - float(np.min(value[inside]))) / 2

@@ -1,5 +1,7 @@
-"""Tuning points of the oscillator at transistor level."""
+"""The oscillator in bench decks: tuning points, fresh starts at set levels, and the tank on
+the real pumps and filter."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from sugel import measure, spice
@@ -23,6 +25,19 @@ xmcml iref_cml iref_cml 0 0 sg13_lv_nmos w=10u l=0.26u as=3.4p ad=3.4p ps=20.68u
 cw_iref_cml iref_cml 0 30f
 """
 
+# bias from the bias cell, the pumps' reference into a diode as in the pumps
+CELL_BIAS = """\
+xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
+xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cw_iref_cml iref_cml 0 30f
+"""
+
+CONTROL_PORTS = ("up", "upb", "dn", "dnb", "pump_en", "calp_up", "calp_dn", "cali_up",
+                 "vi_sel1", "vi_sel0")
+IDLE = dict(up=0, upb=1, dn=0, dnb=1, pump_en=1, calp_up=0, calp_dn=0, cali_up=0,
+            vi_sel1=1, vi_sel0=0)
+TRIM = 14
+
 
 def _include_list(includes):
     """Caller's includes, plus the buffer cells when no include defines them."""
@@ -36,6 +51,65 @@ def _include_list(includes):
     return paths, has_div_buf
 
 
+def bank_sources(code, vdd):
+    if not 0 <= code <= 31:
+        raise ValueError(f"bank code {code} outside 0..31")
+    return [f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in (4, 3, 2, 1, 0)]
+
+
+def oscillator_lines(core="vdd", buffer="vdd", div_buffer="vdd", has_div_buf=True):
+    """The oscillator with the output buffer into the clock tree and the divider buffer into
+    the first divider cell."""
+    lines = [
+        "* oscillator",
+        f"xvco {core} 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
+        "cw_tp tp 0 8f",
+        "cw_tn tn 0 8f",
+        "",
+        "* output buffer into the clock tree",
+        f"xobuf {buffer} 0 tp tn ckp ckn iref_cml cml_buf",
+        "xlp ckp 0 cap_cmim w=8.165u l=8.165u",
+        "xln ckn 0 cap_cmim w=8.165u l=8.165u",
+        "",
+    ]
+    if has_div_buf:
+        return lines + [
+            "* divider buffer into the first divider cell",
+            f"xdbuf {div_buffer} 0 tp tn dckp dckn iref_cml div_buf",
+            "xldp dckp 0 cap_cmim w=3.65u l=3.65u",
+            "xldn dckn 0 cap_cmim w=3.65u l=3.65u",
+        ]
+    # Without div_buf, a second output buffer stands in for its tank load.
+    return lines + [
+        "* stand-in for the divider buffer",
+        f"xdbuf {div_buffer} 0 tp tn dckp dckn iref_cml cml_buf",
+        "xldp dckp 0 cap_cmim w=8.165u l=8.165u",
+        "xldn dckn 0 cap_cmim w=8.165u l=8.165u",
+    ]
+
+
+def filter_lines(controls, vdd, trim=TRIM):
+    """Bias cell, pumps and loop filter with the logic's controls and trims from sources."""
+    lines = ["* controls and trims"]
+    for name in CONTROL_PORTS:
+        lines.append(f"v{name} {name}_src 0 {controls[name] * vdd}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    lines += [f"vt{name}{b} {name}{b} 0 {(trim >> b & 1) * vdd}"
+              for name in ("ptrim", "itrim") for b in range(5)]
+    return lines + [
+        "",
+        "* loop filter side",
+        "xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm",
+        "xpumps vdd 0 up upb dn dnb vp vi iref_cp ptrim4 ptrim3 ptrim2 ptrim1 ptrim0",
+        "+ itrim4 itrim3 itrim2 itrim1 itrim0 pump_en calp_up calp_dn cali_up pumps",
+        "xlpf vdd 0 vp vi vi_sel1 vi_sel0 pump_en lpf",
+        "cw_vp vp 0 10f",
+        "cw_vi vi 0 10f",
+    ]
+
+
+# tuning points: one code, VI and VP from ideal bias, the period over many cycles
+
 def _cycles(tstop_ns):
     return int((tstop_ns - START_NS - 0.5) * MIN_FREQ_GHZ)
 
@@ -46,13 +120,11 @@ def tuning_deck(header, includes, code, vi, vp, vdd, bias_lines=None, tstop_ns=1
     The tank carries div_buf and cml_buf, each into its load, and the period is
     averaged over every cycle after START_NS.
     """
-    if not 0 <= code <= 31:
-        raise ValueError(f"bank code {code} outside 0..31")
+    bank = bank_sources(code, vdd)
     cycles = _cycles(tstop_ns)
     if cycles < 10:
         raise ValueError(f"tstop_ns {tstop_ns} leaves too few cycles")
     paths, has_div_buf = _include_list(includes)
-    bits = [vdd if code >> bit & 1 else 0.0 for bit in (4, 3, 2, 1, 0)]
 
     lines = [f"* oscillator tuning point, code {code}, vi {vi:g}, vp {vp:g}", header]
     lines += [f".include {path}" for path in paths]
@@ -66,9 +138,7 @@ def tuning_deck(header, includes, code, vi, vp, vdd, bias_lines=None, tstop_ns=1
         f"vdbuf vdd_dbuf 0 {vdd}",
         "",
         "* bank code",
-    ]
-    lines += [f"vb{bit} b{bit} 0 {level}" for bit, level in zip((4, 3, 2, 1, 0), bits)]
-    lines += [
+        *bank,
         "",
         "* control nodes through filter-like impedances",
         f"vvi vi_src 0 {vi}",
@@ -79,32 +149,8 @@ def tuning_deck(header, includes, code, vi, vp, vdd, bias_lines=None, tstop_ns=1
         "xcp vp 0 cap_cmim w=21.6u l=21.6u",
         "",
         bias_lines if bias_lines is not None else DEFAULT_BIAS,
-        "* oscillator",
-        "xvco vdd_core 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
-        "cw_tp tp 0 8f",
-        "cw_tn tn 0 8f",
-        "",
-        "* output buffer into the clock tree",
-        "xobuf vdd_buf 0 tp tn ckp ckn iref_cml cml_buf",
-        "xlp ckp 0 cap_cmim w=8.165u l=8.165u",
-        "xln ckn 0 cap_cmim w=8.165u l=8.165u",
-        "",
+        *oscillator_lines("vdd_core", "vdd_buf", "vdd_dbuf", has_div_buf),
     ]
-    if has_div_buf:
-        lines += [
-            "* divider buffer into the first divider cell",
-            "xdbuf vdd_dbuf 0 tp tn dckp dckn iref_cml div_buf",
-            "xldp dckp 0 cap_cmim w=3.65u l=3.65u",
-            "xldn dckn 0 cap_cmim w=3.65u l=3.65u",
-        ]
-    else:
-        # Without div_buf, a second output buffer stands in for its tank load.
-        lines += [
-            "* stand-in for the divider buffer",
-            "xdbuf vdd_dbuf 0 tp tn dckp dckn iref_cml cml_buf",
-            "xldp dckp 0 cap_cmim w=8.165u l=8.165u",
-            "xldn dckn 0 cap_cmim w=8.165u l=8.165u",
-        ]
 
     window = f"from={START_NS + 2}n to={tstop_ns}n"
     middle = (START_NS + 2 + tstop_ns) / 2
@@ -173,165 +219,299 @@ def tuning_point(header, includes, code, vi, vp, vdd, folder, bias_lines=None):
     return tuning_figures(header, includes, code, vi, vp, vdd, folder, bias_lines)["freq"]
 
 
-# sweeps: one bank code, several VI and VP levels in one run
+# fresh starts: every level of a run starts the tank again from its operating point
 
 STEPS_PER_CYCLE = 200
 FREQ_CEILING = 7.6e9
-KICK = "6m"
-SWEEP_START_NS = 1.5
-SWEEP_SETTLE_NS = 0.6
-SWEEP_MEASURE_NS = 0.56
-EDGE_NS = 0.02
-MAX_FREQ_DRIFT = 150e-6
-
-# bias from the bias cell, the pumps' reference into a diode as in the pumps
-SWEEP_BIAS = """\
-xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
-xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-"""
-
-
-def max_step(freq_ceiling=FREQ_CEILING):
-    return 1 / (STEPS_PER_CYCLE * freq_ceiling)
+FREQ_FLOOR = 5.0e9
+CODE_STEP = 0.012
+STEP_MARGIN = 0.01
+KICK = 6.5e-3
+KICK_TIMES_PS = (10, 20, 60, 20)
+WINDOW_NS = 0.35
+WINDOW_PERIODS = 3.0
+KICK_TOLERANCE = 0.005
+SHARED_KICK_TOLERANCE = 0.015
+KICK_GAIN = 1.6
+MAX_FREQ_DRIFT = 100e-6
+RETRIES = 4
 
 
-def sweep_times(count):
-    """Change times and measurement windows (ns) of count levels."""
-    hold = SWEEP_SETTLE_NS + SWEEP_MEASURE_NS
-    changes = [SWEEP_START_NS + SWEEP_MEASURE_NS + k * hold for k in range(count - 1)]
-    windows = [(SWEEP_START_NS, SWEEP_START_NS + SWEEP_MEASURE_NS)]
-    windows += [(t + SWEEP_SETTLE_NS, t + hold) for t in changes]
-    return changes, windows
+@dataclass
+class Level:
+    """One start: VI and VP (V), the highest and lowest frequency expected (Hz), which set the
+    step and the window, the kick (A) and, on the pumps, the calibration legs' states."""
+    vi: float
+    vp: float
+    freq: float = FREQ_CEILING
+    kick: float = KICK
+    legs: tuple = ()
+    slowest: float = FREQ_FLOOR
 
 
-def pwl(values, changes, edge_ns=EDGE_NS):
-    points = [f"0 {values[0]:.6g}"]
-    for value, before, t in zip(values[1:], values, changes):
-        points.append(f"{t - edge_ns:.4f}n {before:.6g} {t:.4f}n {value:.6g}")
-    return "pwl(" + " ".join(points) + ")"
+def kick_end():
+    return sum(KICK_TIMES_PS) * 1e-12
 
 
-def sweep_deck(header, includes, code, levels, vdd, wave_file, bias_lines=SWEEP_BIAS,
-               temp=None, freq_ceiling=FREQ_CEILING, filter_like=False):
-    """With filter_like, VI and VP see the loop filter's impedances, which only a single
-    level can settle through."""
-    if not 0 <= code <= 31:
-        raise ValueError(f"bank code {code} outside 0..31")
-    if not levels or (filter_like and len(levels) != 1):
-        raise ValueError("one level or more, exactly one with filter_like")
-    paths, has_div_buf = _include_list(includes)
-    if not has_div_buf:
-        raise ValueError("the sweep needs div_buf as the tank's divider load")
-    changes, windows = sweep_times(len(levels))
-    stop = windows[-1][1] + 0.05
-    step = max_step(freq_ceiling)
-    vi_levels = [vi for vi, _ in levels]
-    vp_levels = [vp for _, vp in levels]
+def kick_pulse(kick):
+    delay, rise, width, fall = (t * 1e-12 for t in KICK_TIMES_PS)
+    return f"0 {kick:.6g} {delay:.4g} {rise:.4g} {fall:.4g} {width:.4g} 1"
 
-    lines = [f"* oscillator sweep, code {code}, {len(levels)} levels", header]
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
-    lines += [f".include {path}" for path in paths]
-    lines += [
-        ".option method=trap klu",
-        "",
-        f"vdd vdd 0 {vdd}",
-        "",
-        "* bank code",
-    ]
-    lines += [f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in (4, 3, 2, 1, 0)]
+
+def step(freq):
+    """Largest simulator step (s) that gives STEPS_PER_CYCLE at freq raised by STEP_MARGIN."""
+    return 1 / (STEPS_PER_CYCLE * freq * (1 + STEP_MARGIN))
+
+
+def window(slowest):
+    """Measurement window (s) of a start, WINDOW_PERIODS periods from WINDOW_NS on. It holds
+    two whole cycles or more while the tank runs at slowest or faster."""
+    start = WINDOW_NS * 1e-9
+    return start, start + WINDOW_PERIODS / slowest
+
+
+def control_lines(vi, vp, filter_like=False):
     if filter_like:
-        control = [
-            f"vvi vi_src 0 {vi_levels[0]}",
+        # the loop filter's impedances, which no level change settles through in one run
+        return [
+            f"vvi vi_src 0 {vi:.6g}",
             "xri vi_src vi 0 rppd w=10u l=1u",
             "xci vi 0 cap_cmim w=57.7u l=57.7u",
-            f"vvp vp_src 0 {vp_levels[0]}",
+            f"vvp vp_src 0 {vp:.6g}",
             "xrp vp_src vp 0 rppd w=1u l=38.7u",
             "xcp vp 0 cap_cmim w=21u l=21u",
         ]
-    else:
-        control = [
-            f"vvi vi_src 0 {pwl(vi_levels, changes)}",
-            "xri vi_src vi 0 rppd w=10u l=1u $ 30 ohm, settles in 0.3 ns",
-            "xci vi 0 cap_cmim w=26u l=26u",
-            f"vvp vp_src 0 {pwl(vp_levels, changes)}",
-            "xrp vp_src vp 0 rppd w=10u l=1u $ 30 ohm, settles in 0.3 ns",
-            "xcp vp 0 cap_cmim w=26u l=26u",
-        ]
-    lines += ["", "* control levels", *control, "",
-        bias_lines,
-        "* oscillator and its loads",
-        "xvco vdd 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
-        "cw_tp tp 0 8f",
-        "cw_tn tn 0 8f",
-        "xobuf vdd 0 tp tn ckp ckn iref_cml cml_buf",
-        "xlp ckp 0 cap_cmim w=8.165u l=8.165u",
-        "xln ckn 0 cap_cmim w=8.165u l=8.165u",
-        "xdbuf vdd 0 tp tn dckp dckn iref_cml div_buf",
-        "xldp dckp 0 cap_cmim w=3.65u l=3.65u",
-        "xldn dckn 0 cap_cmim w=3.65u l=3.65u",
-        "cw_iref_cml iref_cml 0 30f",
-        "",
-        "* A kick of 6 mA for 60 ps starts the tank near its amplitude, so the first level",
-        f"* settles in {SWEEP_START_NS:g} ns.",
-        f"ikick tp tn pulse(0 {KICK} 10p 20p 20p 60p 1)",
-        "",
-        ".control",
-        f"tran {step * 1e12 / 2:.4f}p {stop:.4f}n 0 {step * 1e12:.4f}p",
-        "let vd = v(tp) - v(tn)",
-        f"wrdata {wave_file} vd v(vi) v(vp)",
-        ".endc",
-        ".end",
-        "",
+    return [
+        f"vvi vi_src 0 {vi:.6g}",
+        "xri vi_src vi 0 rppd w=10u l=1u $ 30 ohm, settles in 0.3 ns",
+        "xci vi 0 cap_cmim w=26u l=26u",
+        f"vvp vp_src 0 {vp:.6g}",
+        "xrp vp_src vp 0 rppd w=10u l=1u $ 30 ohm, settles in 0.3 ns",
+        "xcp vp 0 cap_cmim w=26u l=26u",
     ]
-    return "\n".join(lines), windows
 
 
-def level_problem(figures):
+def start_commands(levels, vdd, calibration=False):
+    """One transient a level, each from its own operating point, into start{k}.txt."""
+    commands = []
+    for k, level in enumerate(levels):
+        if calibration:
+            commands += [f"alter v{port} dc = {on * vdd:.6g}" for port, on in level.legs]
+        else:
+            commands += [f"alter vvi dc = {level.vi:.6g}", f"alter vvp dc = {level.vp:.6g}"]
+        h = step(level.freq)
+        commands += [
+            f"alter @ikick[pulse] = [ {kick_pulse(level.kick)} ]",
+            f"tran {h / 2:.4e} {window(level.slowest)[1] + 10e-12:.4e} 0 {h:.4e}",
+            "let vd = v(tp) - v(tn)",
+            f"wrdata start{k}.txt vd v(vi) v(vp)",
+            "destroy all",
+        ]
+    return commands
+
+
+def start_deck(header, includes, code, levels, vdd, temp=None, filter_like=False):
+    """The tank at one bank code, started afresh at every level."""
+    bank = bank_sources(code, vdd)
+    if not levels:
+        raise ValueError("one level or more")
+    paths, has_div_buf = _include_list(includes)
+    if not has_div_buf:
+        raise ValueError("the starts need div_buf as the tank's divider load")
+    lines = [f"* oscillator starts, code {code}, {len(levels)} levels", header]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [f".include {path}" for path in paths]
+    lines += [".option method=trap klu", "", f"vdd vdd 0 {vdd}", "", "* bank code", *bank, "",
+              "* control levels", *control_lines(levels[0].vi, levels[0].vp, filter_like), "",
+              CELL_BIAS, *oscillator_lines(), "", "* start-up kick",
+              f"ikick tp tn pulse({kick_pulse(levels[0].kick)})", "",
+              ".control", *start_commands(levels, vdd), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def calibration_deck(header, includes, code, levels, vdd, temp=None):
+    """The tank on the real pumps and filter with the PFD held (UP and DN low), PUMP_EN high
+    and VI on VI_MID; each level names the calibration leg that is on."""
+    bank = bank_sources(code, vdd)
+    legs = [dict(level.legs) for level in levels]
+    if not levels or any(set(leg) != {"calp_up", "calp_dn"} or sum(leg.values()) > 1
+                         for leg in legs):
+        raise ValueError("every level sets calp_up and calp_dn, at most one of them on")
+    controls = dict(IDLE, **legs[0])
+    lines = [f"* oscillator on the pumps and filter, code {code}", header]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [f".include {path}" for path in includes]
+    # KLU warns of a singular matrix in this deck's operating point at slow, and the warning can
+    # come out joined to another line that the run check then reads as a failure
+    lines += [".option method=trap", f"vdd vdd 0 {vdd}", "", *filter_lines(controls, vdd), "",
+              "* bank code", *bank, "cw_iref_cml iref_cml 0 30f", "", *oscillator_lines(), "",
+              "* start-up kick", f"ikick tp tn pulse({kick_pulse(levels[0].kick)})", "",
+              ".control", *start_commands(levels, vdd, calibration=True), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def level_problem(figures, kick_tolerance=KICK_TOLERANCE):
     if figures["amplitude"] < MIN_AMPLITUDE:
         return "tank does not oscillate"
     if figures["steps"] < STEPS_PER_CYCLE:
         return f"only {figures['steps']:.0f} steps a cycle"
+    if abs(figures["first_amplitude"] / figures["amplitude"] - 1) > kick_tolerance:
+        return (f"kick missed the orbit (first cycle {figures['first_amplitude']:.4f} V "
+                f"against {figures['amplitude']:.4f} V)")
     if abs(figures["drift"]) > MAX_FREQ_DRIFT:
         return f"frequency still moving ({figures['drift'] * 1e6:+.0f} ppm)"
     return None
 
 
-def check_level(figures, folder, level):
-    problem = level_problem(figures)
-    if problem:
-        raise SimulationError(f"{folder}: {problem} at level {level}")
+def start_figures(path, level):
+    """Figures of one start: freq (Hz), amplitude and first_amplitude (V, differential peak,
+    in the window and in the first cycle after the kick), drift, steps, vi and vp (V, means
+    over the window) and the kick (A)."""
+    waves = measure.read_wrdata(path, ["vd", "vi", "vp"])
+    start, stop = window(level.slowest)
+    figures = measure.oscillation(waves["time"], waves["vd"], start, stop)
+    first = kick_end()
+    figures["first_amplitude"] = measure.peak_amplitude(waves["time"], waves["vd"], first,
+                                                        first + 1 / figures["freq"])
+    figures["vi"] = measure.window_mean(waves["time"], waves["vi"], start, stop)
+    figures["vp"] = measure.window_mean(waves["time"], waves["vp"], start, stop)
+    figures["kick"] = level.kick
     return figures
 
 
-def sweep(header, includes, code, levels, vdd, folder, bias_lines=SWEEP_BIAS, temp=None,
-          freq_ceiling=FREQ_CEILING, filter_like=False):
-    """Oscillator figures at one bank code for each (vi, vp) level, in one run.
+def orbit(figures):
+    """Frequency of a start and the kick that would have landed it on its amplitude."""
+    # The window still carries a fifth of the first cycle's error, and the first cycle grows
+    # as the kick to the power 0.8, so the kick moves by 1.6 times the error seen.
+    return figures["freq"], figures["kick"] * (figures["amplitude"]
+                                               / figures["first_amplitude"]) ** KICK_GAIN
 
-    Each entry holds freq (Hz), amplitude (V, differential peak), drift (relative frequency
-    change across its window), steps (simulator steps a cycle), vi and vp (V, as simulated).
-    The step is set for 200 steps a cycle at freq_ceiling, and a run that turns out faster
-    runs again at FREQ_CEILING.
-    """
-    folder = Path(folder)
-    deck, windows = sweep_deck(header, includes, code, levels, vdd, "sweep.txt", bias_lines,
-                               temp, freq_ceiling, filter_like)
-    spice.run(deck, folder, "sweep")
-    waves = measure.read_wrdata(folder / "sweep.txt", ["vd", "vi", "vp"])
-    results = []
-    for k, (start, stop) in enumerate(windows):
-        figures = measure.oscillation(waves["time"], waves["vd"], start * 1e-9, stop * 1e-9)
-        problem = level_problem(figures)
-        if problem and problem.endswith("steps a cycle") and freq_ceiling < FREQ_CEILING:
-            return sweep(header, includes, code, levels, vdd, folder / "full", bias_lines, temp,
-                         FREQ_CEILING, filter_like)
-        if problem and k > 0 and problem.startswith("frequency"):
-            # a large step settles slower than the others, so that level runs again on its own
-            results.append(sweep(header, includes, code, [levels[k]], vdd, folder / f"level{k}",
-                                 bias_lines, temp, freq_ceiling)[0])
-            continue
-        check_level(figures, folder, k)
-        figures["vi"] = measure.window_mean(waves["time"], waves["vi"], start * 1e-9, stop * 1e-9)
-        figures["vp"] = measure.window_mean(waves["time"], waves["vp"], start * 1e-9, stop * 1e-9)
-        results.append(figures)
-    return results
+
+def retry(level, tries):
+    """The level again after the starts in tries missed: the step follows the fastest tank
+    seen, and the kick comes from the last two tries' misses where there are two."""
+    last = tries[-1]
+    kick = orbit(last)[1]
+    if len(tries) > 1:
+        before = tries[-2]
+        miss, earlier = (t["first_amplitude"] - t["amplitude"] for t in (last, before))
+        if miss != earlier and last["kick"] != before["kick"]:
+            kick = last["kick"] - miss * (last["kick"] - before["kick"]) / (miss - earlier)
+    freq = max(level.freq, *(t["freq"] for t in tries))
+    slowest = min(level.slowest, *(t["freq"] for t in tries)) * (1 - STEP_MARGIN)
+    return Level(level.vi, level.vp, freq, kick, level.legs, slowest)
+
+
+def share(levels):
+    """The levels with one kick, their mean, and one step and window that suit them all."""
+    kick = sum(level.kick for level in levels) / len(levels)
+    freq = max(level.freq for level in levels)
+    slowest = min(level.slowest for level in levels)
+    return [Level(level.vi, level.vp, freq, kick, level.legs, slowest) for level in levels]
+
+
+class Oscillator:
+    """Starts of the tank at one supply and temperature. Every start's frequency, amplitude
+    and kick are kept, so that a later start near it gets the step and the kick that land it
+    on its orbit; a start that misses runs again with what it measured."""
+
+    def __init__(self, header, includes, vdd, folder, temp=None):
+        self.header = header
+        self.includes = list(includes)
+        self.vdd = vdd
+        self.temp = temp
+        self.folder = Path(folder)
+        self.known = []
+        self.starts = 0
+
+    def guess(self, code, vi, vp):
+        """Level with the frequency and kick of the nearest code run so far, taken between
+        its two VI levels on either side of vi when it has them."""
+        if not self.known:
+            return Level(vi, vp)
+        near = min(self.known, key=lambda k: abs(k[0] - code) + abs(k[1] - vi) / 0.1
+                   + abs(k[2] - vp) / 0.4)
+        same = [k for k in self.known if k[0] == near[0] and abs(k[2] - vp) < 0.05]
+        below = [k for k in same if k[1] <= vi]
+        above = [k for k in same if k[1] > vi]
+        if below and above:
+            low = max(below, key=lambda k: k[1])
+            high = min(above, key=lambda k: k[1])
+            share = (vi - low[1]) / (high[1] - low[1])
+            freq, kick = (a + share * (b - a) for a, b in zip(orbit(low[3]), orbit(high[3])))
+        else:
+            freq, kick = orbit(near[3])
+        faster = 1 + CODE_STEP * max(0, near[0] - code)
+        slower = (1 - CODE_STEP * max(0, code - near[0])) * (1 - STEP_MARGIN)
+        return Level(vi, vp, freq * faster, kick, slowest=freq * slower)
+
+    def run(self, code, levels, name, filter_like=False, shared=False):
+        """Figures of every (vi, vp) level at one bank code, each from a start of its own.
+        With shared, every start takes the same kick, step and window, so that the levels'
+        difference is free of what the starts leave unsettled."""
+        planned = [self.guess(code, vi, vp) for vi, vp in levels]
+        if shared:
+            planned = share(planned)
+
+        def deck(levels):
+            return start_deck(self.header, self.includes, code, levels, self.vdd, self.temp,
+                              filter_like)
+
+        return self._finish(code, planned, deck, name, shared)
+
+    def calibration(self, code, legs, vi, vp, name):
+        """Figures with each calibration leg of legs on in turn, on the pumps and filter, from
+        starts that share their kick; vi and vp are where the tank is expected."""
+        planned = []
+        for leg in legs:
+            level = self.guess(code, vi, vp)
+            level.legs = tuple((port, int(port == leg)) for port in ("calp_up", "calp_dn"))
+            planned.append(level)
+
+        def deck(levels):
+            return calibration_deck(self.header, self.includes, code, levels, self.vdd,
+                                    self.temp)
+
+        return self._finish(code, share(planned), deck, name, shared=True)
+
+    def _finish(self, code, planned, deck, name, shared):
+        """Run the planned starts, and again those that missed; shared starts run again
+        together."""
+        groups = [planned] if shared else [[level] for level in planned]
+        tolerance = SHARED_KICK_TOLERANCE if shared else KICK_TOLERANCE
+        tries = [[] for _ in planned]
+        folder = self.folder / name
+        spice.run(deck(planned), folder, "starts")
+        self.starts += len(planned)
+        for k, level in enumerate(planned):
+            tries[k].append(start_figures(folder / f"start{k}.txt", level))
+        results = [None] * len(planned)
+        first = 0
+        for group in groups:
+            members = range(first, first + len(group))
+            first += len(group)
+            for attempt in range(RETRIES + 1):
+                problems = [level_problem(tries[k][-1], tolerance) for k in members]
+                if not any(problems) or "tank does not oscillate" in problems:
+                    break
+                if attempt == RETRIES:
+                    break
+                again = [retry(planned[k], tries[k]) for k in members]
+                if shared:
+                    again = share(again)
+                where = folder / f"level{members[0]}_{attempt}"
+                spice.run(deck(again), where, "starts")
+                self.starts += len(again)
+                for j, (k, level) in enumerate(zip(members, again)):
+                    planned[k] = level
+                    tries[k].append(start_figures(where / f"start{j}.txt", level))
+            for k in members:
+                figures = tries[k][-1]
+                problem = level_problem(figures, tolerance)
+                if problem:
+                    raise SimulationError(f"{folder}: {problem} at level {k}")
+                self.known.append((code, figures["vi"], figures["vp"], figures))
+                results[k] = figures
+        return results

@@ -572,3 +572,15 @@ def test_settle_time_refuses_a_moving_or_short_record():
     v[100] = np.nan
     with pytest.raises(MeasureError):
         settle_time(t, v)
+
+
+def test_peak_amplitude_of_a_known_sine():
+    from sugel.measure import peak_amplitude
+    time = np.linspace(0, 2e-9, 2001)
+    value = 0.3 * np.sin(2 * np.pi * 5e9 * time) + 0.6 * (time > 1e-9)
+    assert peak_amplitude(time, value, 0.1e-9, 0.9e-9) == pytest.approx(0.3, rel=1e-3)
+    assert peak_amplitude(time, 2 * value, 0.1e-9, 0.9e-9) == pytest.approx(0.6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        peak_amplitude(time, value, 1.5e-9, 2.5e-9)
+    with pytest.raises(MeasureError):
+        peak_amplitude(time, value, 0.5e-9, 0.5e-9 + 1e-13)

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sugel import cases, search, vco
 from sugel.measure import MeasureError
+from sugel.spice import SimulationError
 
 FREF = 200e6
 
@@ -83,26 +86,44 @@ def test_compliance_refuses_bad_sweeps():
         cases.compliance_edge(voltage, np.zeros(121), 0.6)
 
 
-def test_sweep_windows_follow_the_level_changes():
-    changes, windows = vco.sweep_times(3)
-    assert len(changes) == 2 and len(windows) == 3
-    assert windows[0][0] == vco.SWEEP_START_NS
-    for change, window in zip(changes, windows[1:]):
-        assert window[0] == pytest.approx(change + vco.SWEEP_SETTLE_NS)
-        assert window[1] - window[0] == pytest.approx(vco.SWEEP_MEASURE_NS)
-    assert changes[0] >= windows[0][1]
+def test_step_and_window_give_the_cycles_asked_for():
+    for freq in (5.6e9, 6.4e9, 7.3e9):
+        assert 1 / (vco.step(freq) * freq) >= vco.STEPS_PER_CYCLE
+        start, stop = vco.window(freq)
+        assert start > vco.kick_end()
+        assert (stop - start) * freq == pytest.approx(vco.WINDOW_PERIODS)
+        assert vco.WINDOW_PERIODS >= 3
 
 
-def test_sweep_deck_holds_the_levels_in_order():
-    deck, _ = vco.sweep_deck("* header", ["div_buf.spice"], 5, [(0.3, 0.7), (0.6, 0.7)],
-                             1.2, "w.txt")
-    line = next(l for l in deck.splitlines() if l.startswith("vvi "))
-    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()[1::2]]
-    assert values[0] == 0.3 and values[-1] == 0.6
+def levels_of(deck, source):
+    return [float(line.split("=")[1]) for line in deck.splitlines()
+            if line.startswith(f"alter {source} dc")]
+
+
+def test_start_deck_starts_every_level_afresh():
+    levels = [vco.Level(0.3, 0.7, 6.4e9), vco.Level(0.6, 0.7, 6.5e9), vco.Level(0.9, 0.5, 6.6e9)]
+    deck = vco.start_deck("* header", ["div_buf.spice"], 5, levels, 1.2)
+    assert levels_of(deck, "vvi") == [0.3, 0.6, 0.9]
+    assert levels_of(deck, "vvp") == [0.7, 0.7, 0.5]
+    trans = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(trans) == 3
+    for tran, level in zip(trans, levels):
+        assert float(tran[4]) == pytest.approx(vco.step(level.freq))
+        assert float(tran[2]) > vco.window(level.slowest)[1]
+    assert [line for line in deck.splitlines() if line.startswith("wrdata")] == [
+        f"wrdata start{k}.txt vd v(vi) v(vp)" for k in range(3)]
     bits = {l.split()[0]: float(l.split()[3]) for l in deck.splitlines() if l.startswith("vb")}
     assert bits == {"vb4": 0.0, "vb3": 0.0, "vb2": 1.2, "vb1": 0.0, "vb0": 1.2}
     with pytest.raises(ValueError):
-        vco.sweep_deck("* header", ["div_buf.spice"], 32, [(0.3, 0.7)], 1.2, "w.txt")
+        vco.start_deck("* header", ["div_buf.spice"], 32, levels, 1.2)
+    with pytest.raises(ValueError):
+        vco.start_deck("* header", ["div_buf.spice"], 5, [], 1.2)
+
+
+def test_kick_pulse_carries_the_kick():
+    fields = vco.kick_pulse(6.2e-3).split()
+    assert float(fields[1]) == pytest.approx(6.2e-3)
+    assert sum(float(x) for x in fields[2:6]) == pytest.approx(vco.kick_end())
 
 
 def test_overlap_of_a_known_bank():
@@ -152,9 +173,12 @@ def test_slope_error_sign_and_size():
         slope_error(6.405e9, 6.395e9, 0.66, 0.78, 10e6 / 0.12)
 
 
+def leg_level(up, dn):
+    return vco.Level(0.6, 0.72, 6.4e9, legs=(("calp_up", up), ("calp_dn", dn)))
+
+
 def test_calibration_deck_holds_the_pfd_and_one_leg():
-    from sugel.tuning import calibration_deck
-    deck = calibration_deck("* header", [], 13, 1.2, "calp_dn", "w.txt")
+    deck = vco.calibration_deck("* header", [], 13, [leg_level(0, 1), leg_level(1, 0)], 1.2)
     levels = {l.split()[0]: float(l.split()[3]) for l in deck.splitlines()
               if l.startswith("v") and l.split()[1].endswith("_src")}
     assert levels["vup"] == 0 and levels["vdn"] == 0
@@ -162,22 +186,88 @@ def test_calibration_deck_holds_the_pfd_and_one_leg():
     assert levels["vpump_en"] == 1.2 and levels["vcalp_dn"] == 1.2
     assert levels["vcalp_up"] == 0 and levels["vcali_up"] == 0
     assert (levels["vvi_sel1"], levels["vvi_sel0"]) == (1.2, 0)
+    assert levels_of(deck, "vcalp_up") == [0, 1.2]
+    assert levels_of(deck, "vcalp_dn") == [1.2, 0]
     with pytest.raises(ValueError):
-        calibration_deck("* header", [], 13, 1.2, "cali_up", "w.txt")
+        vco.calibration_deck("* header", [], 13, [leg_level(1, 1)], 1.2)
+    with pytest.raises(ValueError):
+        vco.calibration_deck("* header", [], 13, [vco.Level(0.6, 0.72)], 1.2)
+
+
+GOOD_START = {"freq": 6.4e9, "amplitude": 0.5, "first_amplitude": 0.501, "drift": 2e-5,
+              "steps": 230}
 
 
 @pytest.mark.parametrize("change, problem", [
     ({}, None), ({"amplitude": 0.05}, "tank"), ({"steps": 150}, "steps"),
+    ({"first_amplitude": 0.51}, "kick"), ({"first_amplitude": 0.49}, "kick"),
     ({"drift": 3e-4}, "frequency"), ({"drift": -3e-4}, "frequency")])
 def test_level_problem(change, problem):
-    figures = dict({"freq": 6.4e9, "amplitude": 0.5, "drift": 2e-5, "steps": 230}, **change)
-    found = vco.level_problem(figures)
+    found = vco.level_problem(dict(GOOD_START, **change))
     assert (found is None) if problem is None else problem in found
 
 
-@pytest.mark.parametrize("workers", ["x", "0"])
-def test_bench_refuses_a_bad_worker_count(workers):
-    from sugel.point import BenchError
-    from sugel.tuning import run_point
-    with pytest.raises(BenchError):
-        run_point(None, env={"SUGEL_WORKERS": workers})
+def test_retry_moves_the_kick_toward_the_orbit_and_the_step_with_the_tank():
+    level = vco.Level(0.6, 0.72, 6.4e9, 6e-3)
+    high = vco.retry(level, [dict(GOOD_START, first_amplitude=0.52, kick=6e-3)])
+    low = vco.retry(level, [dict(GOOD_START, first_amplitude=0.48, kick=6e-3)])
+    assert low.kick > level.kick > high.kick
+    assert high.kick == pytest.approx(6e-3 * (0.5 / 0.52) ** vco.KICK_GAIN)
+    assert vco.retry(level, [dict(GOOD_START, freq=6.6e9, kick=6e-3)]).freq == 6.6e9
+    assert vco.retry(level, [dict(GOOD_START, freq=6.2e9, kick=6e-3)]).freq == 6.4e9
+
+
+def test_second_retry_takes_the_kick_between_two_misses():
+    tries = [dict(GOOD_START, first_amplitude=0.52, kick=6e-3),
+             dict(GOOD_START, first_amplitude=0.49, kick=5.7e-3)]
+    assert vco.retry(vco.Level(0.6, 0.72), tries).kick == pytest.approx(5.8e-3)
+
+
+def test_shared_levels_take_one_kick_step_and_window():
+    levels = vco.share([vco.Level(0.6, 0.7, 6.4e9, 6e-3, slowest=6.3e9),
+                        vco.Level(0.6, 0.74, 6.5e9, 6.2e-3, slowest=6.2e9)])
+    assert [(l.freq, l.slowest) for l in levels] == [(6.5e9, 6.2e9)] * 2
+    assert [l.kick for l in levels] == pytest.approx([6.1e-3] * 2)
+    assert [l.vp for l in levels] == [0.7, 0.74]
+
+
+def sine_record(path, freq, amplitude, first, stop):
+    """A tank record whose first cycle after the kick swings first and the rest amplitude."""
+    time = np.arange(0, stop, 1 / (250 * freq))
+    swing = np.where(time < vco.kick_end() + 1 / freq, first, amplitude)
+    rows = np.column_stack([time, swing * np.sin(2 * np.pi * freq * time), time,
+                            np.full_like(time, 0.6), time, np.full_like(time, 0.72)])
+    np.savetxt(path, rows)
+
+
+def fake_starts(freq, amplitude, orbit_kick):
+    """Stand-in for ngspice: every start's first cycle grows with its kick."""
+    def run(deck, folder, name):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        kicks = [float(line.split("[")[2].split()[1]) for line in deck.splitlines()
+                 if line.startswith("alter @ikick")]
+        for k, kick in enumerate(kicks):
+            stop = float([l for l in deck.splitlines() if l.startswith("tran ")][k].split()[2])
+            sine_record(Path(folder) / f"start{k}.txt", freq, amplitude,
+                        amplitude * (kick / orbit_kick) ** (1 / vco.KICK_GAIN), stop)
+        return ""
+    return run
+
+
+def test_oscillator_runs_a_missed_start_again(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco.spice, "run", fake_starts(6.4e9, 0.5, vco.KICK * 1.03))
+    tank = vco.Oscillator("* header", ["div_buf.spice"], 1.2, tmp_path)
+    (figures,) = tank.run(7, [(0.6, 0.72)], "code7")
+    assert figures["freq"] == pytest.approx(6.4e9, rel=1e-5)
+    assert figures["kick"] > vco.KICK and tank.starts > 1
+    # the next start near it takes the kick that worked
+    runs = tank.starts
+    tank.run(8, [(0.6, 0.72)], "code8")
+    assert tank.starts == runs + 1
+
+
+def test_oscillator_refuses_a_tank_that_does_not_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco.spice, "run", fake_starts(6.4e9, 0.02, vco.KICK))
+    tank = vco.Oscillator("* header", ["div_buf.spice"], 1.2, tmp_path)
+    with pytest.raises(SimulationError):
+        tank.run(7, [(0.6, 0.72)], "code7")
