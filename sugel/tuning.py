@@ -12,7 +12,7 @@ CODES = 32
 KI_SPAN = 0.1
 KP_SPAN = 0.2
 SLOPE_SPAN = 0.03
-PREDICTED_STEPS = 2.5
+PREDICTED_STEPS = 1.5
 EXTREMES = {"cold_low": dict(temp=-40, vdd=1.14), "hot_high": dict(temp=125, vdd=1.26)}
 
 
@@ -68,7 +68,7 @@ class Bench:
             settings = EXTREMES[extreme]
             self.ends[extreme] = vco.Oscillator(self.point.header, self.includes,
                                                 settings["vdd"], self.folder / extreme,
-                                                settings["temp"])
+                                                settings["temp"], reference=self.tank)
         return self.ends[extreme]
 
     def table(self, taps):
@@ -99,9 +99,10 @@ class Bench:
         return error, up, dn, slope
 
     def mid_at(self, extreme, code, shares, typical_mid, steps, target):
-        """Frequency at VI_MID at an extreme. A code whose frequency, scaled from typical by
-        the nearest code run at that extreme, lies more than PREDICTED_STEPS from the target
-        takes that scaled value, because no search decision turns on it."""
+        """Frequency at VI_MID at an extreme. A code runs only when its frequency, scaled from
+        the corner's table by the ratio at the nearest code run at that extreme, lies within
+        PREDICTED_STEPS of the target. The ratio moves by under 0.02 % a code (0.03 step), so
+        the search decides a code farther out exactly as a run would."""
         runs = self.mids[extreme]
         if code in runs:
             return runs[code]

@@ -230,7 +230,7 @@ KICK = 6.5e-3
 KICK_TIMES_PS = (10, 20, 60, 20)
 WINDOW_NS = 0.35
 WINDOW_PERIODS = 3.0
-KICK_TOLERANCE = 0.005
+KICK_TOLERANCE = 0.008
 SHARED_KICK_TOLERANCE = 0.015
 KICK_GAIN = 1.6
 MAX_FREQ_DRIFT = 100e-6
@@ -415,10 +415,12 @@ def share(levels):
 class Oscillator:
     """Starts of the tank at one supply and temperature. Every start's frequency, amplitude
     and kick are kept, so that a later start near it gets the step and the kick that land it
-    on its orbit; a start that misses runs again with what it measured."""
+    on its orbit; a start that misses runs again with what it measured. A reference tank at
+    another supply or temperature lends its table's shape."""
 
-    def __init__(self, header, includes, vdd, folder, temp=None):
+    def __init__(self, header, includes, vdd, folder, temp=None, reference=None):
         self.header = header
+        self.reference = reference
         self.includes = list(includes)
         self.vdd = vdd
         self.temp = temp
@@ -426,25 +428,43 @@ class Oscillator:
         self.known = []
         self.starts = 0
 
-    def guess(self, code, vi, vp):
-        """Level with the frequency and kick of the nearest code run so far, taken between
-        its two VI levels on either side of vi when it has them."""
-        if not self.known:
-            return Level(vi, vp)
-        near = min(self.known, key=lambda k: abs(k[0] - code) + abs(k[1] - vi) / 0.1
-                   + abs(k[2] - vp) / 0.4)
+    def nearest(self, code, vi, vp):
+        """Frequency and orbit kick of the nearest code run so far, taken between its two VI
+        levels on either side of vi where it has them, with that code and the VI and VP they
+        hold for."""
+        # the code itself first, then distance in codes, 0.1 V of VI and 0.4 V of VP alike
+        near = min(self.known, key=lambda k: (k[0] != code, abs(k[0] - code)
+                                              + abs(k[1] - vi) / 0.1 + abs(k[2] - vp) / 0.4))
         same = [k for k in self.known if k[0] == near[0] and abs(k[2] - vp) < 0.05]
         below = [k for k in same if k[1] <= vi]
         above = [k for k in same if k[1] > vi]
-        if below and above:
-            low = max(below, key=lambda k: k[1])
-            high = min(above, key=lambda k: k[1])
-            share = (vi - low[1]) / (high[1] - low[1])
-            freq, kick = (a + share * (b - a) for a, b in zip(orbit(low[3]), orbit(high[3])))
-        else:
-            freq, kick = orbit(near[3])
-        faster = 1 + CODE_STEP * max(0, near[0] - code)
-        slower = (1 - CODE_STEP * max(0, code - near[0])) * (1 - STEP_MARGIN)
+        if not (below and above):
+            return (*orbit(near[3]), near[0], near[1], near[2])
+        low = max(below, key=lambda k: k[1])
+        high = min(above, key=lambda k: k[1])
+        share = (vi - low[1]) / (high[1] - low[1])
+        freq, kick = (a + share * (b - a) for a, b in zip(orbit(low[3]), orbit(high[3])))
+        return freq, kick, near[0], vi, vp
+
+    def guess(self, code, vi, vp):
+        """Level for a start from the nearest starts so far. With a reference tank, the
+        reference's value at this level is scaled by the ratio between here and there at
+        the nearest point run here."""
+        if self.reference is not None and self.reference.known:
+            scale = self.reference.vdd / self.vdd
+            freq, kick = self.reference.nearest(code, vi * scale, vp * scale)[:2]
+            if self.known:
+                here_freq, here_kick, near, near_vi, near_vp = self.nearest(code, vi, vp)
+                there_freq, there_kick = self.reference.nearest(near, near_vi * scale,
+                                                                near_vp * scale)[:2]
+                freq *= here_freq / there_freq
+                kick *= here_kick / there_kick
+            return Level(vi, vp, freq, kick, slowest=freq * (1 - STEP_MARGIN))
+        if not self.known:
+            return Level(vi, vp)
+        freq, kick, near = self.nearest(code, vi, vp)[:3]
+        faster = 1 + CODE_STEP * max(0, near - code)
+        slower = (1 - CODE_STEP * max(0, code - near)) * (1 - STEP_MARGIN)
         return Level(vi, vp, freq * faster, kick, slowest=freq * slower)
 
     def run(self, code, levels, name, filter_like=False, shared=False):

@@ -271,3 +271,53 @@ def test_oscillator_refuses_a_tank_that_does_not_run(monkeypatch, tmp_path):
     tank = vco.Oscillator("* header", ["div_buf.spice"], 1.2, tmp_path)
     with pytest.raises(SimulationError):
         tank.run(7, [(0.6, 0.72)], "code7")
+
+
+def start_result(freq, kick):
+    return dict(GOOD_START, freq=freq, kick=kick, first_amplitude=0.5)
+
+
+def test_guess_between_vi_levels_and_from_a_reference_tank():
+    typical = vco.Oscillator("* header", [], 1.2, "unused")
+    typical.known += [(10, 0.3, 0.72, start_result(6.3e9, 5.8e-3)),
+                      (10, 0.9, 0.72, start_result(6.5e9, 7.0e-3)),
+                      (12, 0.6, 0.72, start_result(6.3e9, 6.3e-3))]
+    level = typical.guess(10, 0.45, 0.72)
+    assert level.kick == pytest.approx(6.1e-3) and level.freq == pytest.approx(6.35e9)
+    # a faster code than any run so far gets a shorter step
+    assert typical.guess(9, 0.3, 0.72).freq > 6.3e9
+    hot = vco.Oscillator("* header", [], 1.26, "unused", reference=typical)
+    assert hot.guess(10, 0.315, 0.756).kick == pytest.approx(5.8e-3)
+    hot.known.append((12, 0.63, 0.756, start_result(6.237e9, 6.93e-3)))
+    level = hot.guess(10, 0.315, 0.756)
+    assert level.kick == pytest.approx(5.8e-3 * 1.1)
+    assert level.freq == pytest.approx(6.3e9 * 0.99)
+
+
+class CountingTank:
+    def __init__(self, bank):
+        self.bank = bank
+        self.codes = []
+
+    def run(self, code, levels, name):
+        self.codes.append(code)
+        return [{"freq": self.bank(code)}]
+
+
+@pytest.mark.parametrize("ndiv", [31, 32])
+def test_search_at_an_extreme_runs_only_the_codes_near_the_target(ndiv):
+    from sugel.tuning import Bench, PREDICTED_STEPS
+    typical = linear_bank(7.0e9, 40e6)
+    hot = lambda code: 0.995 * typical(code) * (1 + 2e-4 * code)
+    bench = object.__new__(Bench)
+    bench.mids = {"hot_high": {}}
+    tank = CountingTank(hot)
+    bench.end = lambda extreme: tank
+    mids = np.array([typical(c) for c in range(32)])
+    steps = np.full(32, 40e6)
+    shares = {"vi_mid": 0.5, "vref": 0.6}
+    code = bench.search_at("hot_high", ndiv, shares, mids, steps)
+    assert code == search.bank_search(hot, ndiv, FREF)
+    assert len(tank.codes) < 8
+    for run in tank.codes[1:]:
+        assert abs(hot(run) - ndiv * FREF) < (PREDICTED_STEPS + 0.5) * 40e6
