@@ -20,8 +20,6 @@ TEST_CURRENT = 10e-6
 AC_FREQUENCY = 100e6
 COMPLIANCE_SHARE = 0.9
 DELAY_CHANNEL = 32
-CONTROL_PORTS = vco.CONTROL_PORTS
-IDLE = vco.IDLE
 
 
 def netlist(folder):
@@ -56,7 +54,7 @@ def filter_figures(header, includes, vdd, folder):
     """Ladder taps, RP, the VREF Thevenin resistance, CP, CI, the VI leakage and the
     resistance from VI to its ladder through the select switch at VI_MID (r_vi)."""
     folder = Path(folder)
-    dc = filter_deck(header, includes, vdd, IDLE, ["itest 0 vp dc 0", "itest_vi 0 vi dc 0"], [
+    dc = filter_deck(header, includes, vdd, vco.IDLE, ["itest 0 vp dc 0", "itest_vi 0 vi dc 0"], [
         "op",
         "let vref0 = v(xlpf.vref)",
         "let vp0 = v(vp)",
@@ -82,7 +80,7 @@ def filter_figures(header, includes, vdd, folder):
     except KeyError as missing:
         raise SimulationError(f"filter deck printed no {missing}") from None
 
-    released = dict(IDLE, vi_sel1=0, vi_sel0=0)
+    released = dict(vco.IDLE, vi_sel1=0, vi_sel0=0)
     ac = filter_deck(header, includes, vdd, released,
                      ["iacp 0 vp dc 0 ac 1", "iaci 0 vi dc 0 ac 0"], [
         f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
@@ -117,12 +115,12 @@ def filter_figures(header, includes, vdd, folder):
 
 def compliance_deck(header, includes, vdd, node, direction, wave_file):
     """Sweep of one pump output with one pump direction on."""
-    controls = dict(IDLE, up=int(direction == "up"), upb=int(direction != "up"),
+    controls = dict(vco.IDLE, up=int(direction == "up"), upb=int(direction != "up"),
                     dn=int(direction == "dn"), dnb=int(direction != "dn"))
     lines = [f"* {node} compliance, {direction}", header]
     lines += [f".include {path}" for path in includes]
     lines += [f"vdd vdd 0 {vdd}", f"vdd_pumps vdd_p 0 {vdd}"]
-    for name in CONTROL_PORTS[:8]:
+    for name in vco.CONTROL_PORTS[:8]:
         lines.append(f"v{name} {name}_src 0 {controls[name] * vdd}")
         lines.append(f"r{name} {name}_src {name} 1k")
     lines += [f"vt{name}{b} {name}{b} 0 {(TRIM >> b & 1) * vdd}"
@@ -198,7 +196,7 @@ def proportional_gain(tank, taps, codes):
     levels = [(taps["vi_mid"], taps["vref"] - KP_SPAN), (taps["vi_mid"], taps["vref"] + KP_SPAN)]
     gains = []
     for code in codes:
-        low, high = tank.run(code, levels, f"kp{code}")
+        low, high = tank.run(code, levels, f"kp{code}", shared=True)
         gains.append((high["freq"] - low["freq"]) / (high["vp"] - low["vp"]))
     return gains
 

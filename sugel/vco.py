@@ -224,12 +224,16 @@ def tuning_point(header, includes, code, vi, vp, vdd, folder, bias_lines=None):
 STEPS_PER_CYCLE = 200
 FREQ_CEILING = 7.6e9
 FREQ_FLOOR = 5.0e9
-CODE_STEP = 0.012
+CODE_STEP = 0.012  # largest step between codes, share of the frequency
 STEP_MARGIN = 0.01
 KICK = 6.5e-3
 KICK_TIMES_PS = (10, 20, 60, 20)
 WINDOW_NS = 0.35
 WINDOW_PERIODS = 3.0
+
+# The amplitude settles with a time constant near 0.4 ns and moves the frequency by about
+# 60 ppm per 0.1 %, so a start counts only when its first cycle lands within KICK_TOLERANCE
+# of the window's amplitude.
 KICK_TOLERANCE = 0.008
 SHARED_KICK_TOLERANCE = 0.015
 KICK_GAIN = 1.6
