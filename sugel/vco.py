@@ -54,7 +54,13 @@ def _include_list(includes):
 def bank_sources(code, vdd):
     if not 0 <= code <= 31:
         raise ValueError(f"bank code {code} outside 0..31")
-    return [f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in (4, 3, 2, 1, 0)]
+    # through 1 kohm, as the loop bench drives its static controls: the switch gates are
+    # not stiff, and direct drive reads about 900 ppm off the loop's frequency
+    lines = []
+    for bit in (4, 3, 2, 1, 0):
+        lines.append(f"vb{bit} b{bit}_src 0 {vdd if code >> bit & 1 else 0.0}")
+        lines.append(f"rb{bit} b{bit}_src b{bit} 1k")
+    return lines
 
 
 def oscillator_lines(core="vdd", buffer="vdd", div_buffer="vdd", has_div_buf=True):
