@@ -2,8 +2,8 @@
 + ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 PUMP_EN CALP_UP CALP_DN CALI_UP
 
 * control inverters
-xmn_inv_en en_b PUMP_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
-xmp_inv_en en_b PUMP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic inverter
+* PUMP_EN is not needed here. It is low only while PFD_EN holds UP and DN low, and the
+* steering switches then send both DAC currents into the dummies, as in lock.
 xmn_inv_ptrim4 ptrim_b4 PTRIM4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
 xmp_inv_ptrim4 ptrim_b4 PTRIM4 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic inverter
 xmn_inv_ptrim3 ptrim_b3 PTRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
@@ -33,47 +33,48 @@ xmp_inv_cali_up cali_up_b CALI_UP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=
 xmn_ref IREF_CP IREF_CP VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ gm/id 13 at l 0.5, 4 ua/um
 xc_iref IREF_CP VSS cap_cmim w=20u l=20u
 
+* proportional nmos gate line
+* The DAC's drain steps couple into its gates, so an RC keeps them off IREF_CP, which also
+* feeds the integral pump and the buffers.
+xr_gate_pn IREF_CP gate_pn VSS rppd w=0.5u l=40u $ 21 kohm
+xc_gate_pn gate_pn VSS cap_cmim w=30u l=30u $ 1.4 pf, about 50 ns with the dac gates
+
 * pmos bias lines
 xmn_pt_feed gate_pt IREF_CP VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4 ua/um bus, 2 ua a finger
 xmp_pt gate_pt gate_pt VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 11 at l 0.5, 2 ua/um
 
 * proportional pump
-* While the pumps are off their currents flow into the dummies, so the replica loops and
-* the drain nodes stay at their operating point and enabling gives no kick.
-xmp_pp_en src_pp en_b pp_drain VDD sg13_lv_pmos w=120u l=0.13u ng=30 as=40.8p ad=40.8p ps=260.4u pd=260.4u $ enable switch
-xmp_pp_off dummy_p PUMP_EN pp_drain VDD sg13_lv_pmos w=120u l=0.13u ng=30 as=40.8p ad=40.8p ps=260.4u pd=260.4u $ disable switch
-xmp_pp_fixed pp_drain gate_pp pp_fixed_s VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ gm/id 7 at l 0.5, 6 ua/um
+* The DAC drains are the steering switches' source node, with no enable switch between them.
+* The node rides on VP through each pulse and its capacitance takes charge from the pulse, and
+* a 120 um enable switch there cost about 15 % of the charge of a 150 ps step.
+xmp_pp_fixed src_pp gate_pp pp_fixed_s VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ gm/id 7 at l 0.5, 6 ua/um
 xmp_pp_fixed_sw pp_fixed_s VSS VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ matches trim switch
-xmp_pp_b4 pp_drain gate_pp pp_b4_s VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b4 src_pp gate_pp pp_b4_s VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ gm/id 7 at l 0.5, 6 ua/um
 xmp_pp_b4_sw pp_b4_s ptrim_b4 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ trim switch
-xmp_pp_b3 pp_drain gate_pp pp_b3_s VDD sg13_lv_pmos w=32u l=0.5u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b3 src_pp gate_pp pp_b3_s VDD sg13_lv_pmos w=32u l=0.5u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u $ gm/id 7 at l 0.5, 6 ua/um
 xmp_pp_b3_sw pp_b3_s ptrim_b3 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u $ trim switch
-xmp_pp_b2 pp_drain gate_pp pp_b2_s VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b2 src_pp gate_pp pp_b2_s VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ gm/id 7 at l 0.5, 6 ua/um
 xmp_pp_b2_sw pp_b2_s ptrim_b2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ trim switch
-xmp_pp_b1 pp_drain gate_pp pp_b1_s VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b1 src_pp gate_pp pp_b1_s VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ gm/id 7 at l 0.5, 6 ua/um
 xmp_pp_b1_sw pp_b1_s ptrim_b1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ trim switch
-xmp_pp_b0 pp_drain gate_pp pp_b0_s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b0 src_pp gate_pp pp_b0_s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/id 7 at l 0.5, 6 ua/um
 xmp_pp_b0_sw pp_b0_s ptrim_b0 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trim switch
-xmp_pp_rep pp_rep_drain gate_pp pp_rep_s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_rep rep_pp gate_pp pp_rep_s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/id 7 at l 0.5, 6 ua/um
 xmp_pp_rep_sw pp_rep_s VSS VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches trim switch
-xmp_pp_rep_en rep_pp VSS pp_rep_drain VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches enable switch at code 14
-xmn_pn_en src_pn PUMP_EN pn_drain VSS sg13_lv_nmos w=60u l=0.13u ng=30 as=20.4p ad=20.4p ps=140.4u pd=140.4u $ enable switch
-xmn_pn_off dummy_p en_b pn_drain VSS sg13_lv_nmos w=60u l=0.13u ng=30 as=20.4p ad=20.4p ps=140.4u pd=140.4u $ disable switch
-xmn_pn_fixed pn_drain IREF_CP pn_fixed_s VSS sg13_lv_nmos w=83.2u l=0.5u ng=32 as=28.288p ad=28.288p ps=188.16u pd=188.16u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_pn_fixed src_pn gate_pn pn_fixed_s VSS sg13_lv_nmos w=83.2u l=0.5u ng=32 as=28.288p ad=28.288p ps=188.16u pd=188.16u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_pn_fixed_sw pn_fixed_s VDD VSS VSS sg13_lv_nmos w=41.6u l=0.13u ng=16 as=14.144p ad=14.144p ps=94.08u pd=94.08u $ matches trim switch
-xmn_pn_b4 pn_drain IREF_CP pn_b4_s VSS sg13_lv_nmos w=83.2u l=0.5u ng=32 as=28.288p ad=28.288p ps=188.16u pd=188.16u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_pn_b4 src_pn gate_pn pn_b4_s VSS sg13_lv_nmos w=83.2u l=0.5u ng=32 as=28.288p ad=28.288p ps=188.16u pd=188.16u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_pn_b4_sw pn_b4_s PTRIM4 VSS VSS sg13_lv_nmos w=41.6u l=0.13u ng=16 as=14.144p ad=14.144p ps=94.08u pd=94.08u $ trim switch
-xmn_pn_b3 pn_drain IREF_CP pn_b3_s VSS sg13_lv_nmos w=41.6u l=0.5u ng=16 as=14.144p ad=14.144p ps=94.08u pd=94.08u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_pn_b3 src_pn gate_pn pn_b3_s VSS sg13_lv_nmos w=41.6u l=0.5u ng=16 as=14.144p ad=14.144p ps=94.08u pd=94.08u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_pn_b3_sw pn_b3_s PTRIM3 VSS VSS sg13_lv_nmos w=20.8u l=0.13u ng=8 as=7.072p ad=7.072p ps=47.04u pd=47.04u $ trim switch
-xmn_pn_b2 pn_drain IREF_CP pn_b2_s VSS sg13_lv_nmos w=20.8u l=0.5u ng=8 as=7.072p ad=7.072p ps=47.04u pd=47.04u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_pn_b2 src_pn gate_pn pn_b2_s VSS sg13_lv_nmos w=20.8u l=0.5u ng=8 as=7.072p ad=7.072p ps=47.04u pd=47.04u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_pn_b2_sw pn_b2_s PTRIM2 VSS VSS sg13_lv_nmos w=10.4u l=0.13u ng=4 as=3.536p ad=3.536p ps=23.52u pd=23.52u $ trim switch
-xmn_pn_b1 pn_drain IREF_CP pn_b1_s VSS sg13_lv_nmos w=10.4u l=0.5u ng=4 as=3.536p ad=3.536p ps=23.52u pd=23.52u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_pn_b1 src_pn gate_pn pn_b1_s VSS sg13_lv_nmos w=10.4u l=0.5u ng=4 as=3.536p ad=3.536p ps=23.52u pd=23.52u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_pn_b1_sw pn_b1_s PTRIM1 VSS VSS sg13_lv_nmos w=5.2u l=0.13u ng=2 as=1.768p ad=1.768p ps=11.76u pd=11.76u $ trim switch
-xmn_pn_b0 pn_drain IREF_CP pn_b0_s VSS sg13_lv_nmos w=5.2u l=0.5u ng=2 as=1.768p ad=1.768p ps=11.76u pd=11.76u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_pn_b0 src_pn gate_pn pn_b0_s VSS sg13_lv_nmos w=5.2u l=0.5u ng=2 as=1.768p ad=1.768p ps=11.76u pd=11.76u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_pn_b0_sw pn_b0_s PTRIM0 VSS VSS sg13_lv_nmos w=2.6u l=0.13u as=0.884p ad=0.884p ps=5.88u pd=5.88u $ trim switch
-xmn_pn_rep pn_rep_drain IREF_CP pn_rep_s VSS sg13_lv_nmos w=5.2u l=0.5u ng=2 as=1.768p ad=1.768p ps=11.76u pd=11.76u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_pn_rep rep_pn gate_pn pn_rep_s VSS sg13_lv_nmos w=5.2u l=0.5u ng=2 as=1.768p ad=1.768p ps=11.76u pd=11.76u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_pn_rep_sw pn_rep_s VDD VSS VSS sg13_lv_nmos w=2.6u l=0.13u as=0.884p ad=0.884p ps=5.88u pd=5.88u $ matches trim switch
-xmn_pn_rep_en rep_pn VDD pn_rep_drain VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches enable switch at code 14
 xmp_up_p VP UPB src_pp VDD sg13_lv_pmos w=36u l=0.13u ng=12 as=12.24p ad=12.24p ps=80.16u pd=80.16u $ steering switch
 xmp_upd_p dummy_p UP src_pp VDD sg13_lv_pmos w=36u l=0.13u ng=12 as=12.24p ad=12.24p ps=80.16u pd=80.16u $ steering switch
 xmn_dn_p VP DN src_pn VSS sg13_lv_nmos w=12u l=0.13u ng=8 as=4.08p ad=4.08p ps=29.44u pd=29.44u $ steering switch
@@ -102,52 +103,48 @@ xmn_otarp_mirror gate_pp otarp_ap VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p
 xc_comp_p gate_pp VDD cap_cmim w=52u l=52u
 
 * proportional dummy held at vp
-xmn_otap_tail otap_tn IREF_CP VSS VSS sg13_lv_nmos w=10u l=0.5u ng=20 as=3.4p ad=3.4p ps=33.6u pd=33.6u $ 4 ua/um bus, 2 ua a finger
-xmn_otap_inp otap_an VP otap_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 10 at l 0.5, 10 ua/um
-xmn_otap_inn dummy_p dummy_p otap_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 10 at l 0.5, 10 ua/um
-xmp_otap_diode otap_an otap_an VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ mirror load, l 0.5
-xmp_otap_mirror dummy_p otap_an VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ mirror load, l 0.5
-xmp_otap_tail otap_tp gate_pt VDD VDD sg13_lv_pmos w=20u l=0.5u ng=20 as=6.8p ad=6.8p ps=53.6u pd=53.6u $ 2 ua/um bus, 2 ua a finger
-xmp_otap_inp otap_ap VP otap_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 12 at l 0.5, 5 ua/um
-xmp_otap_inn dummy_p dummy_p otap_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 12 at l 0.5, 5 ua/um
-xmn_otap_diode otap_ap otap_ap VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ mirror load, l 0.5
-xmn_otap_mirror dummy_p otap_ap VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ mirror load, l 0.5
+* The dummy must follow VP between pulses, or the source nodes jump by the difference at
+* every switch edge. With 40 ua tails it lagged VP by 100 mV through a phase step.
+xmn_otap_tail otap_tn IREF_CP VSS VSS sg13_lv_nmos w=40u l=0.5u ng=80 as=13.6p ad=13.6p ps=134.4u pd=134.4u $ 4 ua/um bus, 2 ua a finger, 160 ua
+xmn_otap_inp otap_an VP otap_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 40 ua/um, small to keep its gate load off vp
+xmn_otap_inn dummy_p dummy_p otap_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 40 ua/um, small to keep its gate load off vp
+xmp_otap_diode otap_an otap_an VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u $ mirror load, l 0.5
+xmp_otap_mirror dummy_p otap_an VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u $ mirror load, l 0.5
+xmp_otap_tail otap_tp gate_pt VDD VDD sg13_lv_pmos w=80u l=0.5u ng=80 as=27.2p ad=27.2p ps=214.4u pd=214.4u $ 2 ua/um bus, 2 ua a finger, 160 ua
+xmp_otap_inp otap_ap VP otap_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ 20 ua/um, small to keep its gate load off vp
+xmp_otap_inn dummy_p dummy_p otap_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ 20 ua/um, small to keep its gate load off vp
+xmn_otap_diode otap_ap otap_ap VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ mirror load, l 0.5
+xmn_otap_mirror dummy_p otap_ap VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ mirror load, l 0.5
 
 * integral pump
-xmp_ip_en src_ip en_b ip_drain VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u $ enable switch
-xmp_ip_off dummy_i PUMP_EN ip_drain VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u $ disable switch
-xmp_ip_fixed ip_drain gate_pi ip_fixed_s VDD sg13_lv_pmos w=16u l=0.5u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_fixed src_ip gate_pi ip_fixed_s VDD sg13_lv_pmos w=16u l=0.5u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ gm/id 11 at l 0.5, 2 ua/um
 xmp_ip_fixed_sw ip_fixed_s VSS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ matches trim switch
-xmp_ip_b4 ip_drain gate_pi ip_b4_s VDD sg13_lv_pmos w=16u l=0.5u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b4 src_ip gate_pi ip_b4_s VDD sg13_lv_pmos w=16u l=0.5u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ gm/id 11 at l 0.5, 2 ua/um
 xmp_ip_b4_sw ip_b4_s itrim_b4 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ trim switch
-xmp_ip_b3 ip_drain gate_pi ip_b3_s VDD sg13_lv_pmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b3 src_ip gate_pi ip_b3_s VDD sg13_lv_pmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ gm/id 11 at l 0.5, 2 ua/um
 xmp_ip_b3_sw ip_b3_s itrim_b3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ trim switch
-xmp_ip_b2 ip_drain gate_pi ip_b2_s VDD sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b2 src_ip gate_pi ip_b2_s VDD sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ gm/id 11 at l 0.5, 2 ua/um
 xmp_ip_b2_sw ip_b2_s itrim_b2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ trim switch
-xmp_ip_b1 ip_drain gate_pi ip_b1_s VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b1 src_ip gate_pi ip_b1_s VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 11 at l 0.5, 2 ua/um
 xmp_ip_b1_sw ip_b1_s itrim_b1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ trim switch
-xmp_ip_b0 ip_drain gate_pi ip_b0_s VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b0 src_ip gate_pi ip_b0_s VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gm/id 11 at l 0.5, 2 ua/um
 xmp_ip_b0_sw ip_b0_s itrim_b0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trim switch
-xmp_ip_rep ip_rep_drain gate_pi ip_rep_s VDD sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_rep rep_ip gate_pi ip_rep_s VDD sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ gm/id 11 at l 0.5, 2 ua/um
 xmp_ip_rep_sw ip_rep_s VSS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ matches trim switch
-xmp_ip_rep_en rep_ip VSS ip_rep_drain VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ matches enable switch at code 14
-xmn_in_en src_in PUMP_EN in_drain VSS sg13_lv_nmos w=7.5u l=0.13u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u $ enable switch
-xmn_in_off dummy_i en_b in_drain VSS sg13_lv_nmos w=7.5u l=0.13u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u $ disable switch
-xmn_in_fixed in_drain IREF_CP in_fixed_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_fixed src_in IREF_CP in_fixed_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_fixed_sw in_fixed_s VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ matches trim switch
-xmn_in_b4 in_drain IREF_CP in_b4_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b4 src_in IREF_CP in_b4_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b4_sw in_b4_s ITRIM4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ trim switch
-xmn_in_b3 in_drain IREF_CP in_b3_s VSS sg13_lv_nmos w=4u l=0.5u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b3 src_in IREF_CP in_b3_s VSS sg13_lv_nmos w=4u l=0.5u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b3_sw in_b3_s ITRIM3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ trim switch
-xmn_in_b2 in_drain IREF_CP in_b2_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b2 src_in IREF_CP in_b2_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b2_sw in_b2_s ITRIM2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ trim switch
-xmn_in_b1 in_drain IREF_CP in_b1_s VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b1 src_in IREF_CP in_b1_s VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b1_sw in_b1_s ITRIM1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ trim switch
-xmn_in_b0 in_drain IREF_CP in_b0_s VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b0 src_in IREF_CP in_b0_s VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b0_sw in_b0_s ITRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trim switch
-xmn_in_rep in_rep_drain IREF_CP in_rep_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_rep rep_in IREF_CP in_rep_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_rep_sw in_rep_s VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ matches trim switch
-xmn_in_rep_en rep_in VDD in_rep_drain VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ matches enable switch at code 14
 xmp_up_i VI UPB src_ip VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ steering switch
 xmp_upd_i dummy_i UP src_ip VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ steering switch
 xmn_dn_i VI DN src_in VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ steering switch

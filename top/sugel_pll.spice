@@ -7,6 +7,7 @@
 * reference and detector
 xref VDD VSS REFIN REF CLK2 refbuf
 xpfd VDD VSS REF FDIV PFD_EN UP UPB DN DNB pfd
+cw_ref REF VSS 6f
 cw_up UP VSS 4f
 cw_upb UPB VSS 4f
 cw_dn DN VSS 4f
