@@ -67,17 +67,20 @@ xmn3 OUT y VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmp3 OUT y VDD VDD sg13_lv_pmos w=10.4u l=0.13u as=3.536p ad=3.536p ps=21.48u pd=21.48u $ 165 ua/um on, l 0.13
 
 * complement output
+* The last stage is 0.7 of the true output's. As strong as that one, it left about 10 fC
+* (proportional) and 0.7 fC (integral) a pulse beyond the static currents times the widths.
 xmn4 z x VSS VSS sg13_lv_nmos w=1.7u l=0.13u as=0.578p ad=0.578p ps=4.08u pd=4.08u $ 428 ua/um on, l 0.13
 xmp4 z x VDD VDD sg13_lv_pmos w=4.42u l=0.13u as=1.5028p ad=1.5028p ps=9.52u pd=9.52u $ 165 ua/um on, l 0.13
-xmn5 OUTB z VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 428 ua/um on, l 0.13
-xmp5 OUTB z VDD VDD sg13_lv_pmos w=10.4u l=0.13u as=3.536p ad=3.536p ps=21.48u pd=21.48u $ 165 ua/um on, l 0.13
+xmn5 OUTB z VSS VSS sg13_lv_nmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u $ 0.7 of xmp3 and xmn3
+xmp5 OUTB z VDD VDD sg13_lv_pmos w=7.28u l=0.13u as=2.475p ad=2.475p ps=15.24u pd=15.24u $ 0.7 of xmp3 and xmn3
 .ends
 
 .subckt pfd_driver_dn VDD VSS Q OUT OUTB
 * 0.635 of the up driver, which matches the up and dn rise delays into the pump's switches
-* and the wires. x rises slower still, so that the widths match at zero error.
+* and the wires. x rises slower still, so that UP less DN equals the phase error with REF and
+* FDIV from their own drivers.
 xmn1 x Q VSS VSS sg13_lv_nmos w=1.9u l=0.13u as=0.646p ad=0.646p ps=4.48u pd=4.48u $ 0.635 of up
-xmp1 x Q VDD VDD sg13_lv_pmos w=4.6u l=0.13u as=1.564p ad=1.564p ps=9.88u pd=9.88u $ 0.59 of up, dn fall against its rise
+xmp1 x Q VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.51 of up, dn width against up width
 
 * true output, transmission gate in place of an inverter
 xmn2 y VDD x VSS sg13_lv_nmos w=0.76u l=0.13u as=0.2584p ad=0.2584p ps=2.2u pd=2.2u $ 0.635 of up
@@ -85,11 +88,11 @@ xmp2 y VSS x VDD sg13_lv_pmos w=1.98u l=0.13u as=0.6732p ad=0.6732p ps=4.64u pd=
 xmn3 OUT y VSS VSS sg13_lv_nmos w=2.54u l=0.13u as=0.8636p ad=0.8636p ps=5.76u pd=5.76u $ 0.635 of up
 xmp3 OUT y VDD VDD sg13_lv_pmos w=6.6u l=0.13u as=2.244p ad=2.244p ps=13.88u pd=13.88u $ 0.635 of up
 
-* complement output
+* complement output, last stage weakened as in the up driver
 xmn4 z x VSS VSS sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u $ 0.635 of up
 xmp4 z x VDD VDD sg13_lv_pmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u $ 0.635 of up
-xmn5 OUTB z VSS VSS sg13_lv_nmos w=2.54u l=0.13u as=0.8636p ad=0.8636p ps=5.76u pd=5.76u $ 0.635 of up
-xmp5 OUTB z VDD VDD sg13_lv_pmos w=6.6u l=0.13u as=2.244p ad=2.244p ps=13.88u pd=13.88u $ 0.635 of up
+xmn5 OUTB z VSS VSS sg13_lv_nmos w=1.778u l=0.13u as=0.6045p ad=0.6045p ps=4.236u pd=4.236u $ 0.7 of xmp3 and xmn3
+xmp5 OUTB z VDD VDD sg13_lv_pmos w=4.62u l=0.13u as=1.571p ad=1.571p ps=9.92u pd=9.92u $ 0.7 of xmp3 and xmn3
 .ends
 
 .subckt pfd VDD VSS REF FDIV PFD_EN UP UPB DN DNB

@@ -13,11 +13,12 @@ xc_cml_load iref_cml 0 cap_cmim w=45u l=45u
 """
 
 # name, UP, DN, PUMP_EN, CALP_UP, CALP_DN, CALI_UP
+# PFD_EN is low whenever PUMP_EN is, so the disabled state has UP and DN low as well
 STATES = [
     ("up", 1, 0, 1, 0, 0, 0),
     ("dn", 0, 1, 1, 0, 0, 0),
     ("idle", 0, 0, 1, 0, 0, 0),
-    ("off", 1, 1, 0, 0, 0, 0),
+    ("off", 0, 0, 0, 0, 0, 0),
     ("cal_up", 0, 0, 0, 1, 0, 1),
     ("cal_dn", 0, 0, 0, 0, 1, 0),
 ]
