@@ -14,10 +14,14 @@ xc_vref vref VSS cap_cmim w=52u l=52u
 * vi tap ladder
 * The taps have a ladder of their own, so that a calibration leg's current
 * through RP into vref leaves VI where it is.
-xr_tap3 VDD vi_hi VSS rppd w=4u l=13.06u $ thevenin 850 ohm at vi_mid
-xr_tap2 vi_hi vi_mid VSS rppd w=4u l=12.37u $ thevenin 850 ohm at vi_mid
-xr_tap1 vi_mid vi_lo VSS rppd w=4u l=12.43u $ thevenin 850 ohm at vi_mid
-xr_tap0 vi_lo VSS VSS rppd w=4u l=13.53u $ thevenin 850 ohm at vi_mid
+* The lower half is rsil, so the taps rise with temperature and follow the tank,
+* which runs slower when hot.
+* At -40 C the taps sit at 0.263, 0.505 and 0.746 of VDD, and at 125 C near
+* 0.32, 0.62 and 0.80, so they are shares of VDD at one temperature only.
+xr_tap3 VDD vi_hi VSS rppd w=4u l=12.79u $ thevenin 920 ohm at vi_mid, 27 c
+xr_tap2 vi_hi vi_mid VSS rppd w=4u l=12.13u $ thevenin 920 ohm at vi_mid, 27 c
+xr_tap1 vi_mid vi_lo VSS rsil w=2u l=289.8u $ rsil, tc about +3100 ppm/K against +160 for rppd
+xr_tap0 vi_lo VSS VSS rsil w=2u l=314.9u $ rsil, tc about +3100 ppm/K against +160 for rppd
 xc_vi_hi vi_hi VSS cap_cmim w=26u l=26u
 xc_vi_mid vi_mid VSS cap_cmim w=26u l=26u
 xc_vi_lo vi_lo VSS cap_cmim w=26u l=26u
