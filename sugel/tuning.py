@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import cases, measure, search, vco
+from sugel import cases, measure, search, taps as ladder, vco
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 200e6
@@ -62,6 +62,7 @@ class Bench:
         self.tank = vco.Oscillator(point.header, self.includes, point.vdd, self.folder)
         self.ends = {}
         self.mids = {extreme: {} for extreme in EXTREMES}
+        self.taps = {}
 
     def end(self, extreme):
         if extreme not in self.ends:
@@ -98,7 +99,17 @@ class Bench:
         error = slope_error(up["freq"], dn["freq"], up["vp"], dn["vp"], slope)
         return error, up, dn, slope
 
-    def mid_at(self, extreme, code, shares, typical_mid, steps, target):
+    def end_taps(self, extreme):
+        """Ladder taps at an extreme; the VI taps rise with temperature."""
+        if extreme not in self.taps:
+            settings = EXTREMES[extreme]
+            self.taps[extreme] = ladder.taps_at(self.point.header, self.includes, settings["vdd"],
+                                                self.folder / extreme / "taps", settings["temp"])
+            for key, value in self.taps[extreme].items():
+                self.log(f"{extreme}_{key}_v = {value:.4f}")
+        return self.taps[extreme]
+
+    def mid_at(self, extreme, code, typical_mid, steps, target):
         """Frequency at VI_MID at an extreme. A code runs only when its frequency, scaled from
         the corner's table by the ratio at the nearest code run at that extreme, lies within
         PREDICTED_STEPS of the target. The ratio moves by under 0.02 % a code (0.03 step), so
@@ -111,29 +122,29 @@ class Bench:
             scaled = typical_mid[code] * runs[near] / typical_mid[near]
             if abs(scaled - target) > PREDICTED_STEPS * steps[code]:
                 return scaled
-        vdd = EXTREMES[extreme]["vdd"]
-        level = [(shares["vi_mid"] * vdd, shares["vref"] * vdd)]
+        taps = self.end_taps(extreme)
+        level = [(taps["vi_mid"], taps["vref"])]
         runs[code] = self.end(extreme).run(code, level, f"mid{code}")[0]["freq"]
         return runs[code]
 
-    def search_at(self, extreme, ndiv, shares, typical_mid, steps):
+    def search_at(self, extreme, ndiv, typical_mid, steps):
         """Bank code that the logic's search chooses at a supply and temperature extreme."""
         return search.bank_search(
-            lambda code: self.mid_at(extreme, code, shares, typical_mid, steps, ndiv * FREF),
+            lambda code: self.mid_at(extreme, code, typical_mid, steps, ndiv * FREF),
             ndiv, FREF)
 
-    def reach_at(self, extreme, code, shares, name):
-        vdd = EXTREMES[extreme]["vdd"]
+    def reach_at(self, extreme, code, name):
+        taps = self.end_taps(extreme)
         low, high = self.end(extreme).run(
-            code, [(shares[key] * vdd, shares["vref"] * vdd) for key in ("vi_lo", "vi_hi")], name)
+            code, [(taps[key], taps["vref"]) for key in ("vi_lo", "vi_hi")], name)
         return low["freq"], high["freq"]
 
-    def extremes(self, ndiv, shares, typical_mid, steps):
+    def extremes(self, ndiv, typical_mid, steps):
         """Reach left both ways for one channel: calibrated at one extreme, run at the other."""
         results = {}
         for calibrated, running in (("cold_low", "hot_high"), ("hot_high", "cold_low")):
-            code = self.search_at(calibrated, ndiv, shares, typical_mid, steps)
-            low, high = self.reach_at(running, code, shares, f"reach_n{ndiv}_c{code}")
+            code = self.search_at(calibrated, ndiv, typical_mid, steps)
+            low, high = self.reach_at(running, code, f"reach_n{ndiv}_c{code}")
             results[calibrated] = (code, reach_left(ndiv * FREF, low, high, steps[code]))
         return results
 
@@ -141,7 +152,6 @@ class Bench:
         point, log = self.point, self.log
         vdd = point.vdd
         taps = cases.filter_figures(point.header, self.includes, vdd, self.folder / "filter")
-        shares = {key: taps[key] / vdd for key in ("vi_lo", "vi_mid", "vi_hi", "vref")}
         for key in ("vi_lo", "vi_mid", "vi_hi", "vref"):
             log(f"{key}_v = {taps[key]:.4f}")
         log(f"r_vref_ohm = {taps['r_vref']:.1f}")
@@ -182,7 +192,7 @@ class Bench:
 
         left = []
         for ndiv in channels:
-            reaches = self.extremes(ndiv, shares, mid, steps)
+            reaches = self.extremes(ndiv, mid, steps)
             for calibrated, (code, reach) in reaches.items():
                 log(f"reach_left_{calibrated}_n{ndiv}_steps = {reach:.3f}")
                 log(f"code_{calibrated}_n{ndiv} = {code}")

@@ -315,8 +315,8 @@ def test_search_at_an_extreme_runs_only_the_codes_near_the_target(ndiv):
     bench.end = lambda extreme: tank
     mids = np.array([typical(c) for c in range(32)])
     steps = np.full(32, 40e6)
-    shares = {"vi_mid": 0.5, "vref": 0.6}
-    code = bench.search_at("hot_high", ndiv, shares, mids, steps)
+    bench.taps = {"hot_high": {"vi_mid": 0.63, "vref": 0.756}}
+    code = bench.search_at("hot_high", ndiv, mids, steps)
     assert code == search.bank_search(hot, ndiv, FREF)
     assert len(tank.codes) < 8
     for run in tank.codes[1:]:
