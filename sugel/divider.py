@@ -1,37 +1,57 @@
-"""Divider over the oscillator's range: the real tank at its slowest and fastest setting."""
+"""Divider over the oscillator's range: a tank run finds each end, and the divider is driven beyond it."""
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from sugel import measure, spice
 from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
-PARENTS = ["top/vco.spice", "top/divider.spice"]
+VCO_PARENT = ROOT / "top" / "vco.spice"
+DIVIDER_PARENT = ROOT / "top" / "divider.spice"
 
 # ladder taps as shares of VDD
 VREF_SHARE = 0.6
 VI_LO_SHARE = 0.263
 VI_HI_SHARE = 0.746
 
-# slowest and fastest oscillator setting, and bounds on the frequency of each
-ENDS = {"lo": dict(code=31, vi_share=VI_LO_SHARE, f_min=5.2e9, f_max=6.2e9),
-        "hi": dict(code=0, vi_share=VI_HI_SHARE, f_min=6.8e9, f_max=7.8e9)}
+# slowest and fastest oscillator setting, bounds on the tank there, and the side the drive goes
+ENDS = {"lo": dict(code=31, vi_share=VI_LO_SHARE, f_min=5.2e9, f_max=6.2e9, beyond=-1),
+        "hi": dict(code=0, vi_share=VI_HI_SHARE, f_min=6.8e9, f_max=7.8e9, beyond=1)}
 CHANNELS = (31, 32)
 
-STEPS_PER_CYCLE = 50
-SETTLE = 2.5e-9
-SETTLED_SHARE = 0.9
-JUDGED = 4
-# The divider starts from its operating point in no particular state, and at slow it took
-# two periods to settle into division by 32.
-LEAD_PERIODS = 2
-# two of the four cases at once, to stay well inside a run's time limit
-PARALLEL = 2
+# The drive sits 3 % beyond each end. That covers the tank run's capacitive divider load (the
+# divider raises the tank by about 0.1 %), VP away from VREF in lock and the trapezoidal
+# rule's frequency error several times over.
+MARGIN = 0.03
+
+# tank run
+TANK_STEPS = 100
+TANK_SPAN = 2.5e-9
+TANK_FROM = 1.0e-9
+TANK_DRIFT = 1e-3
+MIN_AMPLITUDE = 0.1
+
+# drive run
+# The FDIV edges moved by 1 ps from 50 to 20 steps a cycle at 7.37 GHz slow.
+DRIVE_STEPS = 20
+FIRST_NS = 0.9
+FIRST_CYCLES = 4
+GUARD = 0.5e-9
+TAIL = 0.2e-9
+AMPLITUDE_SPAN = (0.95, 1.02)
+NSEL_EDGE = 100e-12
 
 BIAS = """xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
 xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cw_iref_cml iref_cml 0 30f
+"""
+
+# the output buffer into the clock tree, which shares the tank and IREF_CML with the divider
+OUTPUT_BUFFER = """xobuf vdd 0 tp tn ckp ckn iref_cml cml_buf
+xlp ckp 0 cap_cmim w=8.165u l=8.165u
+xln ckn 0 cap_cmim w=8.165u l=8.165u
 """
 
 # FDIV drives the PFD's input inverter and the clock pin of the counter's first flop
@@ -41,19 +61,133 @@ xmpf fdivn fdiv bench_vdd bench_vdd sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.4
 xcount count_clk fdiv bench_vdd 0 sg13g2_inv_1
 """
 
+# CML cells: (output, modulus output) pins as the divider wires them
+CML_PINS = {1: ("o1", "mo1"), 2: ("o2", "mi1"), 3: ("o3", "mi2")}
+CML_SWING = 0.45
 
-def run_span(ndiv, f_min):
-    """Simulated time: tank start-up, lead periods and the judged ones at the lowest frequency."""
-    return SETTLE + (LEAD_PERIODS + JUDGED + 1.2) * ndiv / f_min
+
+def start_state(vdd):
+    """Initial conditions that start the divider in a legal state with no swallow pending.
+
+    Cells 1 to 3 output high with their end-of-cycle latches low, and cell 4 is one clock
+    before its end of cycle, so the first FDIV edge comes a few cycles in and opens a full
+    division by 31. Cell 5 is stopped with o5 low as after a period at 31.
+    """
+    lines = []
+
+    def cml(node, value):
+        high, low = vdd, vdd - CML_SWING
+        lines.append(f".ic v({node}p)={high if value else low:.3f} "
+                     f"v({node}n)={low if value else high:.3f}")
+
+    for cell, (out, modulus) in CML_PINS.items():
+        cml(f"xdiv.xc{cell}.q1", 1)
+        cml(f"xdiv.{out}", 1)
+        cml(f"xdiv.{modulus}", 0)
+        cml(f"xdiv.xc{cell}.q4", 0)
+    levels = {"xdiv.o4": 0, "fdiv": 0, "xdiv.xc4.swallow": 0, "xdiv.o5": 0, "xdiv.mo5": 0,
+              "xdiv.xc5.swallow": 0, "xdiv.nsel_r": 0, "xdiv.prog": 1}
+    lines += [f".ic v({node})={vdd * level:.3f}" for node, level in levels.items()]
+    return "\n".join(lines)
 
 
-def divider_deck(header, includes, code, vi, ndiv, vdd, max_step, tstop, wave_file):
+def bank_drivers(code):
     if not 0 <= code <= 31:
         raise BenchError(f"bank code {code} outside 0..31")
-    if ndiv not in CHANNELS:
-        raise BenchError(f"ndiv {ndiv} is not a channel")
-    bits = [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
-    lines = [f"* divider on the oscillator, code {code}, vi {vi:.4f}, ndiv {ndiv}", header]
+    lines = []
+    for bit in (4, 3, 2, 1, 0):
+        level = "bench_hi" if code >> bit & 1 else "bench_lo"
+        lines.append(f"xdrv_b{bit} {level} b{bit} 0 rppd w=0.5u l=3.85u")
+    return lines
+
+
+def tank_deck(header, includes, code, vi, vdd, max_step, wave_file):
+    lines = [f"* tank at code {code}, vi {vi:.4f}", header]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        ".option method=trap",
+        "",
+        f"vdd vdd 0 {vdd}",
+        "",
+        BIAS,
+        "* bank code, the logic's drive as 2 kohm",
+        f"vhi bench_hi 0 {vdd}",
+        "vlo bench_lo 0 0",
+        *bank_drivers(code),
+        "",
+        "* ladder taps through filter-like impedances",
+        f"vvi vi_src 0 {vi:.4f}",
+        "xri vi_src vi 0 rppd w=1u l=3.85u",
+        "xci vi 0 cap_cmim w=57.7u l=57.7u",
+        f"vvp vp_src 0 {VREF_SHARE * vdd:.4f}",
+        "xrp vp_src vp 0 rppd w=0.5u l=19.2u",
+        "xcp vp 0 cap_cmim w=21.6u l=21.6u",
+        "",
+        "* oscillator with both buffers",
+        "xvco vdd 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
+        "cw_tp tp 0 8f",
+        "cw_tn tn 0 8f",
+        OUTPUT_BUFFER,
+        "xdbuf vdd 0 tp tn dckp dckn iref_cml div_buf",
+        "xldp dckp 0 cap_cmim w=3.65u l=3.65u",
+        "xldn dckn 0 cap_cmim w=3.65u l=3.65u",
+        "",
+        "* A 4.4 mA kick of 80 ps puts 0.35 pC on the tank, near its orbit at both ends.",
+        "ikick tp tn pulse(0 4.4m 10p 20p 20p 60p 1)",
+        "",
+        ".control",
+        f"tran {max_step / 4:.3e} {TANK_SPAN:.4e} 0 {max_step:.3e}",
+        "let vd = v(tp) - v(tn)",
+        "let vc = (v(tp) + v(tn)) / 2",
+        f"wrdata {wave_file} vd vc",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def tank_figures(waves, end):
+    """Frequency, differential peak amplitude and common mode of the tank after its start."""
+    setting = ENDS[end]
+    time = waves["time"]
+    figures = measure.oscillation(time, waves["vd"], TANK_FROM, time[-1])
+    figures["common"] = measure.window_mean(time, waves["vc"], TANK_FROM, time[-1])
+    where = f"{end} tank"
+    if figures["amplitude"] < MIN_AMPLITUDE:
+        raise BenchError(f"{where}: the tank does not oscillate")
+    if not setting["f_min"] <= figures["freq"] <= setting["f_max"]:
+        raise BenchError(f"{where}: {figures['freq'] / 1e9:.3f} GHz outside the "
+                         f"{setting['f_min'] / 1e9:.1f} to {setting['f_max'] / 1e9:.1f} GHz "
+                         "that the run's step allows for")
+    if abs(figures["drift"]) > TANK_DRIFT:
+        raise BenchError(f"{where}: frequency still moving ({figures['drift'] * 1e6:+.0f} ppm)")
+    return figures
+
+
+def tank_run(header, includes, end, vdd, folder):
+    setting = ENDS[end]
+    max_step = 1 / (setting["f_max"] * TANK_STEPS)
+    deck = tank_deck(header, includes, setting["code"], setting["vi_share"] * vdd, vdd,
+                     max_step, "tank.txt")
+    spice.run(deck, folder, "tank")
+    return tank_figures(measure.read_wrdata(folder / "tank.txt", ["vd", "vc"]), end)
+
+
+def drive_times(freq):
+    """NSEL switch and end of the drive run: the first FDIV edge is due by first, and the
+    switch falls halfway through the period at 31 that it opens."""
+    first = FIRST_NS * 1e-9 + FIRST_CYCLES / freq
+    switch = first + CHANNELS[0] / 2 / freq
+    stop = first + sum(CHANNELS) / freq + TAIL
+    return switch, stop
+
+
+def drive_deck(header, includes, freq, amplitude, common, vdd, wave_file):
+    switch, stop = drive_times(freq)
+    max_step = 1 / (freq * DRIVE_STEPS)
+    half = amplitude / 2
+    lines = [f"* divider driven at {freq / 1e9:.4f} GHz, {amplitude:.3f} v", header]
     lines += [f".include {path}" for path in includes]
     lines += [
         ".option method=trap",
@@ -64,45 +198,32 @@ def divider_deck(header, includes, code, vi, ndiv, vdd, max_step, tstop, wave_fi
         f"vbench bench_vdd 0 {vdd}",
         "",
         BIAS,
-        "* static controls, the logic's drive as 2 kohm",
-        f"vhi bench_hi 0 {vdd}",
-        "vlo bench_lo 0 0",
-    ]
-    levels = dict(zip(("b4", "b3", "b2", "b1", "b0"), bits), nsel=int(ndiv == 32))
-    for name, bit in levels.items():
-        lines.append(f"xdrv_{name} {'bench_hi' if bit else 'bench_lo'} {name} 0 rppd w=0.5u l=3.85u")
-    lines += [
+        "* the core's tail mirror diode on IREF_VCO",
+        "xmvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u",
         "",
-        "* ladder taps through filter-like impedances",
-        f"vvi vi_src 0 {vi:.4f}",
-        "xri vi_src vi 0 rppd w=1u l=3.85u",
-        "xci vi 0 cap_cmim w=57.7u l=57.7u",
-        f"vvp vp_src 0 {VREF_SHARE * vdd:.4f}",
-        "xrp vp_src vp 0 rppd w=0.5u l=19.2u",
-        "xcp vp 0 cap_cmim w=21.6u l=21.6u",
-        "",
-        "* oscillator with its output buffer into the clock tree",
-        "xvco vdd 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",
+        "* the tank's swing, starting at its peak, through a source resistance",
+        f"vtp tp_src 0 sin({common:.4f} {half:.4f} {freq:.6g} 0 0 90)",
+        f"vtn tn_src 0 sin({common:.4f} {-half:.4f} {freq:.6g} 0 0 90)",
+        "xrtp tp_src tp 0 rppd w=10u l=1u",
+        "xrtn tn_src tn 0 rppd w=10u l=1u",
         "cw_tp tp 0 8f",
         "cw_tn tn 0 8f",
-        "xobuf vdd 0 tp tn ckp ckn iref_cml cml_buf",
-        "xlp ckp 0 cap_cmim w=8.165u l=8.165u",
-        "xln ckn 0 cap_cmim w=8.165u l=8.165u",
+        OUTPUT_BUFFER,
+        "* NSEL from 31 to 32, the logic's drive as 2 kohm",
+        f"vnsel nsel_src 0 pwl(0 0 {switch:.4e} 0 {switch + NSEL_EDGE:.4e} {vdd})",
+        "xdrv_nsel nsel_src nsel 0 rppd w=0.5u l=3.85u",
         "",
         "* divider",
         "xdbuf vdd_div 0 tp tn dckp dckn iref_cml div_buf",
         "xdiv vdd_div 0 dckp dckn nsel fdiv iref_cml divider",
         FDIV_LOAD,
-        "* start-up kick",
-        "* The tank at code 31 and VI_LO grows by only 2.4 times a nanosecond at slow, so the",
-        "* kick is 2 ma to start it near 0.2 v and leave it settled within 2 ns.",
-        "ikick tp tn pulse(0 2m 10p 20p 20p 60p 1)",
+        start_state(vdd),
         "",
         ".control",
-        f"tran {max_step / 4:.3e} {tstop:.4e} 0 {max_step:.3e}",
-        "let vco = v(tp) - v(tn)",
+        f"tran {max_step / 4:.3e} {stop:.4e} 0 {max_step:.3e}",
+        "let vd = v(tp) - v(tn)",
         "let idiv = -i(vdiv)",
-        f"wrdata {wave_file} vco v(fdiv) idiv",
+        f"wrdata {wave_file} vd v(fdiv) idiv",
         ".endc",
         ".end",
         "",
@@ -110,59 +231,58 @@ def divider_deck(header, includes, code, vi, ndiv, vdd, max_step, tstop, wave_fi
     return "\n".join(lines)
 
 
-def run_case(header, netlist, end, ndiv, vdd, folder, log=print):
-    setting = ENDS[end]
-    name = f"{end}{ndiv}"
-    vi = setting["vi_share"] * vdd
-    max_step = 1 / (setting["f_max"] * STEPS_PER_CYCLE)
-    tstop = run_span(ndiv, setting["f_min"])
-    includes = [*netlist, str(spice.STDCELLS)] + [str(ROOT / p) for p in PARENTS]
-    wave_file = f"{name}.txt"
-    deck = divider_deck(header, includes, setting["code"], vi, ndiv, vdd, max_step, tstop,
-                        wave_file)
-    spice.run(deck, folder / name, name)
-    waves = measure.read_wrdata(folder / name / wave_file, ["vco", "fdiv", "idiv"])
+def drive_run(header, includes, end, tank, vdd, folder, log=print):
+    """Bad periods of the divider driven beyond one end of the oscillator's range."""
+    freq = tank["freq"] * (1 + ENDS[end]["beyond"] * MARGIN)
+    deck = drive_deck(header, includes, freq, tank["amplitude"], tank["common"], vdd,
+                      "drive.txt")
+    text = spice.run(deck, folder, "drive")
+    # ngspice only warns about an initial condition on a node that does not exist
+    if "ic on non-existent node" in text.lower():
+        raise BenchError(f"{end} drive: the divider's start state names a missing node")
+    waves = measure.read_wrdata(folder / "drive.txt", ["vd", "fdiv", "idiv"])
 
     time = waves["time"]
-    vco_edges = measure.crossings(time, waves["vco"], 0.0, rising=True)
+    switch, _ = drive_times(freq)
+    vco_edges = measure.crossings(time, waves["vd"], 0.0, rising=True)
     fdiv_edges = measure.crossings(time, waves["fdiv"], vdd / 2, rising=True)
-    settled, amplitude = measure.settle_time(time, waves["vco"], SETTLED_SHARE)
-    late = vco_edges[vco_edges > settled]
-    freq = (late.size - 1) / (late[-1] - late[0])
+    drive = measure.oscillation(time, waves["vd"], vco_edges[0], time[-1])
+    ratio = drive["amplitude"] / tank["amplitude"]
+    if not AMPLITUDE_SPAN[0] <= ratio <= AMPLITUDE_SPAN[1]:
+        raise BenchError(f"{end} drive: {drive['amplitude']:.3f} V at the tank nodes against "
+                         f"the tank's {tank['amplitude']:.3f} V")
+    if abs(drive["freq"] / freq - 1) > 1e-3:
+        raise BenchError(f"{end} drive: {drive['freq'] / 1e9:.4f} GHz at the tank nodes "
+                         f"against {freq / 1e9:.4f} GHz set")
 
-    # the run's span and step were set from the bounds, so a frequency outside them voids it
-    if freq < setting["f_min"]:
-        raise BenchError(f"{name}: oscillator at {freq / 1e9:.3f} GHz, below the "
-                         f"{setting['f_min'] / 1e9:.2f} GHz that the run's span allows for")
-    if freq * max_step > 1 / STEPS_PER_CYCLE:
-        raise BenchError(f"{name}: {1 / (freq * max_step):.1f} steps a cycle at "
-                         f"{freq / 1e9:.3f} GHz, under {STEPS_PER_CYCLE}")
-    if settled + (LEAD_PERIODS + JUDGED + 1) * ndiv / freq > time[-1]:
-        raise BenchError(f"{name}: tank settled at {settled * 1e9:.2f} ns, too late for "
-                         f"{LEAD_PERIODS + JUDGED} divider periods before {time[-1] * 1e9:.2f} ns")
-
-    counts = measure.division_counts(fdiv_edges, vco_edges, settled, LEAD_PERIODS, JUDGED)
-    bad = measure.bad_periods(counts, ndiv, JUDGED)
-    log(f"{name}_freq_ghz = {freq / 1e9:.4f}")
-    log(f"{name}_amplitude_v = {amplitude:.3f}")
-    log(f"{name}_settled_ns = {settled * 1e9:.3f}")
-    for k, count in enumerate(counts, 1):
-        log(f"{name}_period{k}_cycles = {count}")
-    if counts:
-        opened = fdiv_edges[fdiv_edges > settled][LEAD_PERIODS:LEAD_PERIODS + len(counts) + 1]
-        current = measure.window_mean(time, waves["idiv"], opened[0], opened[-1])
-        log(f"{name}_divider_ma = {current * 1e3:.3f}")
-    log(f"{name}_bad_periods = {bad}")
-    return bad, freq
+    counts = measure.change_counts(fdiv_edges, vco_edges, switch, GUARD)
+    bad = sum(count != ndiv for count, ndiv in zip(counts, CHANNELS))
+    log(f"{end}_tank_ghz = {tank['freq'] / 1e9:.4f}")
+    log(f"{end}_tank_amplitude_v = {tank['amplitude']:.3f}")
+    log(f"{end}_tank_common_v = {tank['common']:.3f}")
+    log(f"{end}_drive_ghz = {freq / 1e9:.4f}")
+    log(f"{end}_drive_amplitude_v = {drive['amplitude']:.3f}")
+    if fdiv_edges.size:
+        log(f"{end}_first_fdiv_ns = {fdiv_edges[0] * 1e9:.3f}")
+    for ndiv, count in zip(CHANNELS, counts):
+        if count is not None:
+            log(f"{end}{ndiv}_cycles = {count}")
+    if None not in counts:
+        current = measure.window_mean(time, waves["idiv"], fdiv_edges[0], fdiv_edges[2])
+        log(f"{end}_divider_ma = {current * 1e3:.3f}")
+    log(f"{end}_bad_periods = {bad}")
+    return bad
 
 
 def run_point(point, log=print):
     folder = point.folder
     folder.mkdir(parents=True, exist_ok=True)
-    cases = [(end, ndiv) for end in ENDS for ndiv in CHANNELS]
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        results = list(pool.map(lambda case: run_case(point.header, point.netlist, *case,
-                                                      point.vdd, folder, log), cases))
-    total = sum(bad for bad, _ in results)
+    tank_includes = [*point.netlist, str(VCO_PARENT)]
+    drive_includes = [*point.netlist, str(spice.STDCELLS), str(DIVIDER_PARENT)]
+    total = 0
+    for end in ENDS:
+        tank = tank_run(point.header, tank_includes, end, point.vdd, folder / f"{end}_tank")
+        total += drive_run(point.header, drive_includes, end, tank, point.vdd,
+                           folder / f"{end}_drive", log)
     log(f"bad_periods = {total}")
     return total

@@ -427,3 +427,33 @@ def settle_time(time, value, share=0.9, tail=0.25, max_drift=0.02):
     low = np.nonzero(peaks < share * final)[0]
     first = low[-1] + 1 if low.size else 0
     return float(edges[first]), float(final)
+
+
+def change_counts(fdiv_edges, vco_edges, switch, guard):
+    """Oscillator cycles in the divider period before a channel change and in the one after.
+
+    The first divider edge opens the period before and must come at least guard ahead of the
+    switch. The first edge at least guard after the switch opens the period after. A cycle
+    belongs to the period in which its rising edge falls, and a period that never closes is
+    None.
+    """
+    fdiv_edges = np.asarray(fdiv_edges, float)
+    vco_edges = np.asarray(vco_edges, float)
+    for name, values in (("divider", fdiv_edges), ("oscillator", vco_edges)):
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"change_counts: {name} edges are not a list of times")
+        if np.any(np.diff(values) <= 0):
+            raise MeasureError(f"change_counts: {name} edges are not in order")
+    if not guard > 0:
+        raise MeasureError("change_counts: guard must be positive")
+
+    def count(opened):
+        if opened.size < 2:
+            return None
+        start, stop = opened[0], opened[1]
+        if vco_edges.size == 0 or vco_edges[0] > start or vco_edges[-1] < stop:
+            raise MeasureError("change_counts: oscillator edges do not cover the divider period")
+        return int(np.count_nonzero((vco_edges > start) & (vco_edges <= stop)))
+
+    before = fdiv_edges if fdiv_edges.size and fdiv_edges[0] <= switch - guard else fdiv_edges[:0]
+    return count(before), count(fdiv_edges[fdiv_edges >= switch + guard])

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -5,9 +6,10 @@ import pytest
 
 from sugel import divider
 from sugel.measure import MeasureError
-from sugel.point import BenchError
+from sugel.point import BenchError, Point
 
 HEADER = "* header\n"
+TANKS = {31: (5.6e9, 0.45), 0: (7.26e9, 0.74)}
 
 
 def deck_levels(deck):
@@ -19,85 +21,131 @@ def deck_levels(deck):
     return levels
 
 
-def test_deck_sets_bank_code_msb_first_and_channel():
-    deck = divider.divider_deck(HEADER, [], 13, 0.3, 32, 1.2, 2.6e-12, 30e-9, "w.txt")
-    assert deck_levels(deck) == {"b4": False, "b3": True, "b2": True, "b1": False, "b0": True,
-                                 "nsel": True}
-    deck = divider.divider_deck(HEADER, [], 31, 0.3, 31, 1.2, 2.6e-12, 30e-9, "w.txt")
-    assert deck_levels(deck)["nsel"] is False
+def test_tank_deck_sets_bank_code_msb_first():
+    deck = divider.tank_deck(HEADER, [], 13, 0.3, 1.2, 1.6e-12, "w.txt")
+    assert deck_levels(deck) == {"b4": False, "b3": True, "b2": True, "b1": False, "b0": True}
+    deck = divider.tank_deck(HEADER, [], 31, 0.3, 1.2, 1.6e-12, "w.txt")
+    assert all(deck_levels(deck).values())
     with pytest.raises(BenchError):
-        divider.divider_deck(HEADER, [], 32, 0.3, 31, 1.2, 2.6e-12, 30e-9, "w.txt")
-    with pytest.raises(BenchError):
-        divider.divider_deck(HEADER, [], 0, 0.3, 16, 1.2, 2.6e-12, 30e-9, "w.txt")
+        divider.tank_deck(HEADER, [], 32, 0.3, 1.2, 1.6e-12, "w.txt")
 
 
-def test_span_holds_the_judged_periods_at_the_lowest_frequency():
-    span = divider.run_span(32, 6e9)
-    periods = (span - divider.SETTLE) * 6e9 / 32
-    assert periods >= divider.LEAD_PERIODS + divider.JUDGED + 1
+def test_start_state_sets_each_latch_to_a_logic_level():
+    state = divider.start_state(1.2)
+    assert ".ic v(xdiv.o1p)=1.200 v(xdiv.o1n)=0.750" in state
+    assert ".ic v(xdiv.mi1p)=0.750 v(xdiv.mi1n)=1.200" in state
+    assert ".ic v(xdiv.xc3.q4p)=0.750 v(xdiv.xc3.q4n)=1.200" in state
+    assert ".ic v(fdiv)=0.000" in state
+    assert ".ic v(xdiv.nsel_r)=0.000" in state
+    assert ".ic v(xdiv.prog)=1.200" in state
+    deck = divider.drive_deck(HEADER, [], 7e9, 0.7, 1.19, 1.2, "w.txt")
+    assert state in deck
 
 
-def fake_run(freq, ndiv, vdd=1.2, extra=0, stall_after=None, settle_at=0.0, points_per_cycle=24):
-    """A run that writes a tank sine and an FDIV square with the given cycles a period."""
+@pytest.mark.parametrize("freq", [5.0e9, 6.2e9, 7.8e9])
+def test_switch_falls_well_inside_the_period_at_31(freq):
+    switch, stop = divider.drive_times(freq)
+    first = divider.FIRST_NS * 1e-9 + divider.FIRST_CYCLES / freq
+    # a first edge anywhere from the start to its bound leaves the switch clear of both edges
+    assert switch - first >= divider.GUARD
+    assert 31 / freq >= switch + divider.GUARD
+    assert stop >= first + 63 / freq
+
+
+def field(deck, pattern):
+    return re.search(pattern, deck, re.M).groups()
+
+
+def fake_run(counts=(31, 32), scale=0.98, drift=0.0, tanks=TANKS, warning=False,
+             points_per_cycle=24):
+    """Runs that write a tank tone, or the driven tone with FDIV edges after the given
+    cycle counts, the NSEL switch ignored."""
     def run(deck, folder, name):
-        tstop = float(deck.split("\ntran ")[1].split()[1])
-        time = np.arange(0, tstop, 1 / (freq * points_per_cycle))
-        tank = np.where(time < settle_at, 0.05, 0.8) * np.sin(2 * np.pi * freq * time - 0.3)
-        edges = []
-        cycle = 5
-        while cycle / freq < tstop:
-            edges.append((cycle + 0.25) / freq)
-            cycle += ndiv + (extra if len(edges) == 3 else 0)
-        if stall_after is not None:
-            edges = [e for e in edges if e < stall_after]
-        phase = np.zeros_like(time)
-        for edge in edges:
-            phase[(time >= edge) & (time < edge + 8 / freq)] = vdd
-        current = np.full_like(time, 10e-3)
-        rows = np.column_stack([time, tank, time, phase, time, current])
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        np.savetxt(Path(folder) / f"{name}.txt", rows)
-        return ""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        tstop = float(field(deck, r"^tran \S+ (\S+)")[0])
+        if name == "tank":
+            code = int(field(deck, r"^\* tank at code (\d+)")[0])
+            freq, amplitude = tanks[code]
+            time = np.arange(0, tstop, 1 / (freq * points_per_cycle))
+            phase = 2 * np.pi * freq * time * (1 + drift * time / tstop)
+            rows = [time, amplitude * np.sin(phase), time, np.full_like(time, 1.19)]
+        else:
+            common, half, freq = (float(x) for x in field(deck, r"^vtp tp_src 0 sin\((\S+) (\S+) (\S+)"))
+            time = np.arange(0, tstop, 1 / (freq * points_per_cycle))
+            tank = 2 * half * scale * np.cos(2 * np.pi * freq * time)
+            edges, cycle = [], 6
+            for count in counts:
+                edges.append((cycle + 0.75 + 0.3) / freq)
+                cycle += count
+            edges.append((cycle + 0.75 + 0.3) / freq)
+            fdiv = np.zeros_like(time)
+            for edge in edges:
+                fdiv[(time >= edge) & (time < edge + 8 / freq)] = 1.2
+            rows = [time, tank, time, fdiv, time, np.full_like(time, 9e-3)]
+        np.savetxt(folder / f"{name}.txt", np.column_stack(rows))
+        return "Warning : IC on non-existent node - xdiv.o9, ignored\n" if warning else ""
     return run
 
 
-@pytest.mark.parametrize("ndiv", [31, 32])
-def test_case_counts_a_clean_divider(monkeypatch, tmp_path, ndiv):
-    monkeypatch.setattr(divider.spice, "run", fake_run(7.0e9, ndiv))
+def point(tmp_path):
+    return Point("typical", 1.2, 27.0, None, HEADER, [], tmp_path)
+
+
+def test_clean_divider_counts_both_channels_beyond_both_ends(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider.spice, "run", fake_run())
     lines = []
-    bad, freq = divider.run_case(HEADER, [], "hi", ndiv, 1.2, tmp_path, lines.append)
-    assert bad == 0
-    assert freq == pytest.approx(7.0e9, rel=1e-3)
-    assert f"hi{ndiv}_bad_periods = 0" in lines
-    assert f"hi{ndiv}_period4_cycles = {ndiv}" in lines
+    assert divider.run_point(point(tmp_path), lines.append) == 0
+    assert "lo_drive_ghz = 5.4320" in lines
+    assert "hi_drive_ghz = 7.4778" in lines
+    assert "lo31_cycles = 31" in lines and "hi32_cycles = 32" in lines
+    assert "lo_tank_amplitude_v = 0.450" in lines
+    assert "lo_divider_ma = 9.000" in lines
+    assert lines[-1] == "bad_periods = 0"
 
 
-def test_case_sees_a_swallow_error_and_the_other_channel(monkeypatch, tmp_path):
-    monkeypatch.setattr(divider.spice, "run", fake_run(7.0e9, 31, extra=-1))
-    bad, _ = divider.run_case(HEADER, [], "hi", 31, 1.2, tmp_path, lambda line: None)
-    assert bad == 1
-    monkeypatch.setattr(divider.spice, "run", fake_run(7.0e9, 31))
-    bad, _ = divider.run_case(HEADER, [], "hi", 32, 1.2, tmp_path, lambda line: None)
-    assert bad == divider.JUDGED
+@pytest.mark.parametrize("counts, bad", [((30, 32), 1), ((31, 31), 1), ((32, 31), 2),
+                                         ((31, 33), 1)])
+def test_wrong_counts_are_bad_periods(monkeypatch, tmp_path, counts, bad):
+    monkeypatch.setattr(divider.spice, "run", fake_run(counts=counts))
+    lines = []
+    assert divider.run_point(point(tmp_path), lines.append) == 2 * bad
+    assert f"hi_bad_periods = {bad}" in lines
 
 
-def test_case_counts_a_stalled_divider_as_bad(monkeypatch, tmp_path):
-    # edges at 0.75, 5.3, 9.9 and 14.5 ns, then none: one judged period of four
-    monkeypatch.setattr(divider.spice, "run", fake_run(7.0e9, 32, stall_after=16e-9))
-    bad, _ = divider.run_case(HEADER, [], "hi", 32, 1.2, tmp_path, lambda line: None)
-    assert bad == divider.JUDGED - 1
+def test_stalled_divider_misses_both_periods(monkeypatch, tmp_path):
+    # one FDIV edge, then none
+    monkeypatch.setattr(divider.spice, "run", fake_run(counts=(200,)))
+    lines = []
+    assert divider.run_point(point(tmp_path), lines.append) == 4
+    assert not any("_cycles" in line for line in lines)
 
 
-def test_case_refuses_a_slow_tank_and_a_missing_record(monkeypatch, tmp_path):
-    monkeypatch.setattr(divider.spice, "run", fake_run(5.0e9, 31))
+def test_tank_outside_its_bounds_or_still_moving_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider.spice, "run", fake_run(tanks={31: (5.0e9, 0.45), 0: TANKS[0]}))
     with pytest.raises(BenchError):
-        divider.run_case(HEADER, [], "hi", 31, 1.2, tmp_path, lambda line: None)
+        divider.run_point(point(tmp_path / "slow"))
+    monkeypatch.setattr(divider.spice, "run", fake_run(drift=0.01))
+    with pytest.raises(BenchError):
+        divider.run_point(point(tmp_path / "moving"))
+    monkeypatch.setattr(divider.spice, "run", fake_run(tanks={31: (5.6e9, 0.02), 0: TANKS[0]}))
+    with pytest.raises(BenchError):
+        divider.run_point(point(tmp_path / "dead"))
+
+
+def test_drive_that_misses_the_tank_swing_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider.spice, "run", fake_run(scale=0.9))
+    with pytest.raises(BenchError):
+        divider.run_point(point(tmp_path / "low"))
+    monkeypatch.setattr(divider.spice, "run", fake_run(scale=1.05))
+    with pytest.raises(BenchError):
+        divider.run_point(point(tmp_path / "high"))
+
+
+def test_missing_start_node_or_record_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider.spice, "run", fake_run(warning=True))
+    with pytest.raises(BenchError):
+        divider.run_point(point(tmp_path / "node"))
     monkeypatch.setattr(divider.spice, "run", lambda deck, folder, name: "")
     with pytest.raises(MeasureError):
-        divider.run_case(HEADER, [], "lo", 31, 1.2, tmp_path / "empty", lambda line: None)
-
-
-def test_case_waits_for_the_tank_to_settle(monkeypatch, tmp_path):
-    monkeypatch.setattr(divider.spice, "run", fake_run(7.0e9, 31, settle_at=20e-9))
-    with pytest.raises(BenchError):
-        divider.run_case(HEADER, [], "hi", 31, 1.2, tmp_path, lambda line: None)
+        divider.run_point(point(tmp_path / "empty"))

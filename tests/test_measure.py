@@ -572,3 +572,50 @@ def test_settle_time_refuses_a_moving_or_short_record():
     v[100] = np.nan
     with pytest.raises(MeasureError):
         settle_time(t, v)
+
+
+from sugel.measure import change_counts  # noqa: E402
+
+
+def change_edges(first=31, second=32, fvco=7e9, lead=6):
+    """Oscillator edges, and divider edges after lead cycles, then first and second cycles."""
+    vco = np.arange(0, lead + first + second + 4) / fvco + 3e-12
+    marks = np.array([lead, lead + first, lead + first + second])
+    return vco[marks] + 20e-12, vco
+
+
+def test_change_counts_known_periods_in_order():
+    fdiv, vco = change_edges(31, 32)
+    switch = (fdiv[0] + fdiv[1]) / 2
+    assert change_counts(fdiv, vco, switch, 0.5e-9) == (31, 32)
+    fdiv, vco = change_edges(32, 31)
+    assert change_counts(fdiv, vco, (fdiv[0] + fdiv[1]) / 2, 0.5e-9) == (32, 31)
+    # a lost swallow shortens the first period by one cycle
+    fdiv, vco = change_edges(30, 32)
+    assert change_counts(fdiv, vco, (fdiv[0] + fdiv[1]) / 2, 0.5e-9) == (30, 32)
+
+
+def test_change_counts_misses_periods_that_do_not_close():
+    fdiv, vco = change_edges(31, 32)
+    switch = (fdiv[0] + fdiv[1]) / 2
+    assert change_counts(fdiv[:2], vco, switch, 0.5e-9) == (31, None)
+    assert change_counts(fdiv[:1], vco, switch, 0.5e-9) == (None, None)
+    assert change_counts(fdiv[:0], vco, switch, 0.5e-9) == (None, None)
+    # a first edge after the switch opens no period before it
+    assert change_counts(fdiv[1:], vco, switch, 0.5e-9) == (None, 32)
+    # an edge inside the guard opens nothing after the switch and closes the period before
+    inside = np.sort(np.append(fdiv[:1], switch + 0.1e-9))
+    assert change_counts(inside, vco, switch, 0.5e-9)[1] is None
+
+
+def test_change_counts_rejects_garbled_edges():
+    fdiv, vco = change_edges()
+    switch = (fdiv[0] + fdiv[1]) / 2
+    with pytest.raises(MeasureError):
+        change_counts(fdiv[::-1], vco, switch, 0.5e-9)
+    with pytest.raises(MeasureError):
+        change_counts(fdiv, np.append(vco, np.nan), switch, 0.5e-9)
+    with pytest.raises(MeasureError):
+        change_counts(fdiv, vco[:20], switch, 0.5e-9)
+    with pytest.raises(MeasureError):
+        change_counts(fdiv, vco, switch, 0.0)
