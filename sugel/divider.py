@@ -34,14 +34,17 @@ TANK_DRIFT = 1e-3
 MIN_AMPLITUDE = 0.1
 
 # drive run
-# The FDIV edges moved by 1 ps from 50 to 20 steps a cycle at 7.37 GHz slow.
+# 20 steps a cycle moved the FDIV edges by 1 ps against 50 at 7.37 GHz, slow.
 DRIVE_STEPS = 20
 FIRST_NS = 0.9
 FIRST_CYCLES = 4
 GUARD = 0.5e-9
-TAIL = 0.2e-9
-AMPLITUDE_SPAN = (0.95, 1.02)
+TAIL = 0.5e-9
 NSEL_EDGE = 100e-12
+# The source resistance into the two buffers' inputs takes 1.5 to 3 % of the swing, so the
+# source is set 2.5 % above the tank and the tank nodes are held to it within 2 %.
+SOURCE_GAIN = 1.025
+AMPLITUDE_SPAN = (0.98, 1.02)
 
 BIAS = """xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
 xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -186,7 +189,7 @@ def drive_times(freq):
 def drive_deck(header, includes, freq, amplitude, common, vdd, wave_file):
     switch, stop = drive_times(freq)
     max_step = 1 / (freq * DRIVE_STEPS)
-    half = amplitude / 2
+    half = SOURCE_GAIN * amplitude / 2
     lines = [f"* divider driven at {freq / 1e9:.4f} GHz, {amplitude:.3f} v", header]
     lines += [f".include {path}" for path in includes]
     lines += [

@@ -42,6 +42,14 @@ def test_start_state_sets_each_latch_to_a_logic_level():
     assert state in deck
 
 
+def test_drive_sources_are_opposite_and_make_up_the_source_loss():
+    deck = divider.drive_deck(HEADER, [], 7e9, 0.7, 1.19, 1.2, "w.txt")
+    common, half, freq = (float(x) for x in field(deck, r"^vtp tp_src 0 sin\((\S+) (\S+) (\S+)"))
+    assert (common, freq) == (1.19, 7e9)
+    assert 2 * half == pytest.approx(0.7 * divider.SOURCE_GAIN, abs=1e-4)
+    assert field(deck, r"^vtn tn_src 0 sin\((\S+) (\S+) (\S+)") == ("1.1900", f"{-half:.4f}", "7e+09")
+
+
 @pytest.mark.parametrize("freq", [5.0e9, 6.2e9, 7.8e9])
 def test_switch_falls_well_inside_the_period_at_31(freq):
     switch, stop = divider.drive_times(freq)
