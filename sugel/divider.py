@@ -1,8 +1,7 @@
-"""Divider over the oscillator's range: a tank run finds each end, and the divider is driven beyond it."""
+"""Divider over the oscillator's range: tank runs find both ends, and the divider is driven
+beyond them."""
 
 from pathlib import Path
-
-import numpy as np
 
 from sugel import measure, spice
 from sugel.point import BenchError
@@ -202,13 +201,14 @@ def drive_deck(header, includes, freq, amplitude, common, vdd, wave_file):
         "",
         BIAS,
         "* the core's tail mirror diode on IREF_VCO",
-        "xmvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u",
+        ("xmvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u "
+         "pd=5.68u $ as the core's diode"),
         "",
         "* the tank's swing, starting at its peak, through a source resistance",
         f"vtp tp_src 0 sin({common:.4f} {half:.4f} {freq:.6g} 0 0 90)",
         f"vtn tn_src 0 sin({common:.4f} {-half:.4f} {freq:.6g} 0 0 90)",
-        "xrtp tp_src tp 0 rppd w=10u l=1u",
-        "xrtn tn_src tn 0 rppd w=10u l=1u",
+        "xrtp tp_src tp 0 rppd w=10u l=1u $ about 30 ohm",
+        "xrtn tn_src tn 0 rppd w=10u l=1u $ about 30 ohm",
         "cw_tp tp 0 8f",
         "cw_tn tn 0 8f",
         OUTPUT_BUFFER,

@@ -44,10 +44,12 @@ def test_start_state_sets_each_latch_to_a_logic_level():
 
 def test_drive_sources_are_opposite_and_make_up_the_source_loss():
     deck = divider.drive_deck(HEADER, [], 7e9, 0.7, 1.19, 1.2, "w.txt")
-    common, half, freq = (float(x) for x in field(deck, r"^vtp tp_src 0 sin\((\S+) (\S+) (\S+)"))
+    source = field(deck, r"^vtp tp_src 0 sin\((\S+) (\S+) (\S+)")
+    common, half, freq = (float(x) for x in source)
     assert (common, freq) == (1.19, 7e9)
     assert 2 * half == pytest.approx(0.7 * divider.SOURCE_GAIN, abs=1e-4)
-    assert field(deck, r"^vtn tn_src 0 sin\((\S+) (\S+) (\S+)") == ("1.1900", f"{-half:.4f}", "7e+09")
+    opposite = field(deck, r"^vtn tn_src 0 sin\((\S+) (\S+) (\S+)")
+    assert opposite == ("1.1900", f"{-half:.4f}", "7e+09")
 
 
 @pytest.mark.parametrize("freq", [5.0e9, 6.2e9, 7.8e9])
@@ -79,7 +81,8 @@ def fake_run(counts=(31, 32), scale=0.98, drift=0.0, tanks=TANKS, warning=False,
             phase = 2 * np.pi * freq * time * (1 + drift * time / tstop)
             rows = [time, amplitude * np.sin(phase), time, np.full_like(time, 1.19)]
         else:
-            common, half, freq = (float(x) for x in field(deck, r"^vtp tp_src 0 sin\((\S+) (\S+) (\S+)"))
+            source = field(deck, r"^vtp tp_src 0 sin\((\S+) (\S+) (\S+)")
+            common, half, freq = (float(x) for x in source)
             time = np.arange(0, tstop, 1 / (freq * points_per_cycle))
             tank = 2 * half * scale * np.cos(2 * np.pi * freq * time)
             edges, cycle = [], 6
