@@ -1,9 +1,8 @@
 * div23_cml: CML Vaucher 2/3 cell
-* Currents at scale 1 add to 4.3 mA, with 0.3 mA of it in latch 2 and the second AND gate
-* of cell 1 only. Widths follow the current, at the densities given for half the tail
-* current, and each rppd load is widened by scale at fixed length, so its resistance falls
-* as 1/scale. Tail finger counts are rounded, and the rounding keeps the totals of cells 2
-* and 3 at 2.4 and 1.6 mA.
+* Currents at scale 1 add to 4.2 mA. Widths follow the current, at the densities given for
+* half the tail current, and each rppd load is widened by scale at fixed length, so its
+* resistance falls as 1/scale. Tail finger counts are rounded, and the rounding keeps the
+* totals at 2.5 and 1.6 mA.
 *
 * Cell 1 (scale 1) runs at the oscillator's rate, up to 7.3 GHz. Its pairs run at 42 ua/um
 * and its hold pairs at 63 ua/um to lighten its output nodes, and its clock pairs at
@@ -94,10 +93,10 @@ xman OP AN top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*
 * prescaler loop, latch 1 transparent while the clock is low
 xand1 VDD VSS ON OP q4n q4p d1p d1n IREF_CML div23_cml_and cur=0.7m scale={scale} $ below cml_latch 0.8 ma 20 ff, 55 ps
 xl1 VDD VSS d1p d1n CKN CKP q1p q1n IREF_CML div23_cml_latch cur=0.8m scale={scale} $ cml_latch 0.8 ma 20 ff, 55 ps
-xl2 VDD VSS q1p q1n CKP CKN OP ON IREF_CML div23_cml_latch cur={scale > 0.8 ? 1.2e-3 : 1.0e-3} scale={scale} $ cml_latch 1.0 ma 40 ff, 59 ps, 1.2 ma in cell 1 for 6 % above the slow top
+xl2 VDD VSS q1p q1n CKP CKN OP ON IREF_CML div23_cml_latch cur={scale > 0.5 ? 1.2e-3 : 1.0e-3} scale={scale} $ cml_latch 1.0 ma 40 ff, 59 ps, 1.2 ma in cells 1 and 2 for cell 2's modulus at the slow top
 
 * end-of-cycle logic
-xand3 VDD VSS OP ON MIP MIN d3p d3n IREF_CML div23_cml_and cur={scale > 0.8 ? 0.6e-3 : 0.5e-3} scale={scale} $ cml_latch 0.5 ma 20 ff, 65 ps, 0.6 ma in cell 1 for 6 % above the slow top
+xand3 VDD VSS OP ON MIP MIN d3p d3n IREF_CML div23_cml_and cur=0.5m scale={scale} $ cml_latch 0.5 ma 20 ff, 65 ps
 xl3 VDD VSS d3p d3n CKN CKP MOP MON IREF_CML div23_cml_latch cur=0.6m scale={scale} $ cml_latch 0.5 to 0.8 ma 40 ff
 xl4 VDD VSS MOP MON P CKP CKN q4p q4n IREF_CML div23_cml_latchp cur=0.4m scale={scale} $ below cml_latch 0.5 ma 10 ff, 59 ps
 .ends div23_cml
