@@ -7,10 +7,10 @@
 * Cell 1 (scale 1) runs at the oscillator's rate, up to 7.3 GHz. Its pairs run at 42 ua/um
 * and its hold pairs at 63 ua/um to lighten its output nodes, and its clock pairs at
 * 30 ua/um are switches with the tails near 0.16 v at slow. The hold loop gain there is
-* only 1.1 with the clock fully switched and falls below one at 0.3 v of clock, so cell 1
-* needs the full 0.5 v clock from div_buf. Cells 2 and 3 are clocked by the cell
-* before, with slow edges and about 0.3 v of swing at slow, so their hold-side clock device
-* is 1.5 times wider and both latches of a cell hold near the clock crossing.
+* 1.03 to 1.16 with 0.4 to 0.5 v of clock and below one at 0.3 v, so div_buf gives cell 1
+* a 0.5 v clock. Cells 2 and 3 are clocked by the cell before, with slow edges and about
+* 0.3 v of swing at slow, so their hold-side clock device is 1.5 times wider and both
+* latches of a cell hold near the clock crossing.
 
 .subckt div23_cml_latch VDD VSS DP DN CP CN QP QN IREF_CML cur=1m scale=1
 * tail fingers match the 10 um bias diode, because the model's current per width
