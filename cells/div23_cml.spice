@@ -1,14 +1,16 @@
 * div23_cml: CML Vaucher 2/3 cell
-* Currents at scale 1 add to 4 mA. Widths follow the current, at the densities given for
+* Currents at scale 1 add to 4.2 mA. Widths follow the current, at the densities given for
 * half the tail current, and each rppd load is widened by scale at fixed length, so its
 * resistance falls as 1/scale. Tail finger counts are rounded, and the rounding keeps the
-* totals at 2.4 and 1.6 mA.
+* totals at 2.5 and 1.6 mA.
 *
 * Cell 1 (scale 1) runs at the oscillator's rate, up to 7.3 GHz. Its pairs run at 42 ua/um
 * and its hold pairs at 63 ua/um to lighten its output nodes, and its clock pairs at
-* 30 ua/um keep the tails out of triode at 1.14 v. Cells 2 and 3 are clocked by the cell
-* before, with slow edges and about 0.3 v of swing at slow, so their hold-side clock device
-* is 1.5 times wider and both latches of a cell hold near the clock crossing.
+* 30 ua/um are switches with the tails near 0.16 v at slow. The hold loop gain there is
+* 1.03 to 1.16 with 0.4 to 0.5 v of clock and below one at 0.3 v, so div_buf gives cell 1
+* a 0.5 v clock. Cells 2 and 3 are clocked by the cell before, with slow edges and about
+* 0.3 v of swing at slow, so their hold-side clock device is 1.5 times wider and both
+* latches of a cell hold near the clock crossing.
 
 .subckt div23_cml_latch VDD VSS DP DN CP CN QP QN IREF_CML cur=1m scale=1
 * tail fingers match the 10 um bias diode, because the model's current per width
@@ -91,7 +93,7 @@ xman OP AN top VSS sg13_lv_nmos w={wp} l=0.13e-6 ng={np} as={wp*0.34e-6} ad={wp*
 * prescaler loop, latch 1 transparent while the clock is low
 xand1 VDD VSS ON OP q4n q4p d1p d1n IREF_CML div23_cml_and cur=0.7m scale={scale} $ below cml_latch 0.8 ma 20 ff, 55 ps
 xl1 VDD VSS d1p d1n CKN CKP q1p q1n IREF_CML div23_cml_latch cur=0.8m scale={scale} $ cml_latch 0.8 ma 20 ff, 55 ps
-xl2 VDD VSS q1p q1n CKP CKN OP ON IREF_CML div23_cml_latch cur=1.0m scale={scale} $ cml_latch 1.0 ma 40 ff, 59 ps
+xl2 VDD VSS q1p q1n CKP CKN OP ON IREF_CML div23_cml_latch cur={scale > 0.5 ? 1.2e-3 : 1.0e-3} scale={scale} $ cml_latch 1.0 ma 40 ff, 59 ps, 1.2 ma in cells 1 and 2 for cell 2's modulus at the slow top
 
 * end-of-cycle logic
 xand3 VDD VSS OP ON MIP MIN d3p d3n IREF_CML div23_cml_and cur=0.5m scale={scale} $ cml_latch 0.5 ma 20 ff, 65 ps
