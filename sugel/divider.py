@@ -3,21 +3,17 @@ beyond them."""
 
 from pathlib import Path
 
-from sugel import measure, spice
+from sugel import measure, spice, taps as ladder
 from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 VCO_PARENT = ROOT / "top" / "vco.spice"
 DIVIDER_PARENT = ROOT / "top" / "divider.spice"
 
-# ladder taps as shares of VDD
-VREF_SHARE = 0.6
-VI_LO_SHARE = 0.263
-VI_HI_SHARE = 0.746
 
 # slowest and fastest oscillator setting, bounds on the tank there, and the side the drive goes
-ENDS = {"lo": dict(code=31, vi_share=VI_LO_SHARE, f_min=5.2e9, f_max=6.2e9, beyond=-1),
-        "hi": dict(code=0, vi_share=VI_HI_SHARE, f_min=6.8e9, f_max=7.8e9, beyond=1)}
+ENDS = {"lo": dict(code=31, tap="vi_lo", f_min=5.2e9, f_max=6.2e9, beyond=-1),
+        "hi": dict(code=0, tap="vi_hi", f_min=6.8e9, f_max=7.8e9, beyond=1)}
 CHANNELS = (31, 32)
 
 # The drive sits 3 % beyond each end. That covers the tank run's capacitive divider load (the
@@ -103,8 +99,8 @@ def bank_drivers(code):
     return lines
 
 
-def tank_deck(header, includes, code, vi, vdd, max_step, wave_file):
-    lines = [f"* tank at code {code}, vi {vi:.4f}", header]
+def tank_deck(header, includes, code, vi, vp, vdd, max_step, wave_file):
+    lines = [f"* tank at code {code}, vi {vi:.4f}, vp {vp:.4f}", header]
     lines += [f".include {path}" for path in includes]
     lines += [
         ".option method=trap",
@@ -121,7 +117,7 @@ def tank_deck(header, includes, code, vi, vdd, max_step, wave_file):
         f"vvi vi_src 0 {vi:.4f}",
         "xri vi_src vi 0 rppd w=1u l=3.85u",
         "xci vi 0 cap_cmim w=57.7u l=57.7u",
-        f"vvp vp_src 0 {VREF_SHARE * vdd:.4f}",
+        f"vvp vp_src 0 {vp:.4f}",
         "xrp vp_src vp 0 rppd w=0.5u l=19.2u",
         "xcp vp 0 cap_cmim w=21.6u l=21.6u",
         "",
@@ -167,10 +163,10 @@ def tank_figures(waves, end):
     return figures
 
 
-def tank_run(header, includes, end, vdd, folder):
+def tank_run(header, includes, end, taps, vdd, folder):
     setting = ENDS[end]
     max_step = 1 / (setting["f_max"] * TANK_STEPS)
-    deck = tank_deck(header, includes, setting["code"], setting["vi_share"] * vdd, vdd,
+    deck = tank_deck(header, includes, setting["code"], taps[setting["tap"]], taps["vref"], vdd,
                      max_step, "tank.txt")
     spice.run(deck, folder, "tank")
     return tank_figures(measure.read_wrdata(folder / "tank.txt", ["vd", "vc"]), end)
@@ -282,9 +278,12 @@ def run_point(point, log=print):
     folder.mkdir(parents=True, exist_ok=True)
     tank_includes = [*point.netlist, str(VCO_PARENT)]
     drive_includes = [*point.netlist, str(spice.STDCELLS), str(DIVIDER_PARENT)]
+    taps = ladder.taps_at(point.header, point.netlist, point.vdd, folder / "taps")
+    for key in ("vi_lo", "vi_hi", "vref"):
+        log(f"{key}_v = {taps[key]:.4f}")
     total = 0
     for end in ENDS:
-        tank = tank_run(point.header, tank_includes, end, point.vdd, folder / f"{end}_tank")
+        tank = tank_run(point.header, tank_includes, end, taps, point.vdd, folder / f"{end}_tank")
         total += drive_run(point.header, drive_includes, end, tank, point.vdd,
                            folder / f"{end}_drive", log)
     log(f"bad_periods = {total}")

@@ -22,12 +22,12 @@ def deck_levels(deck):
 
 
 def test_tank_deck_sets_bank_code_msb_first():
-    deck = divider.tank_deck(HEADER, [], 13, 0.3, 1.2, 1.6e-12, "w.txt")
+    deck = divider.tank_deck(HEADER, [], 13, 0.3, 0.72, 1.2, 1.6e-12, "w.txt")
     assert deck_levels(deck) == {"b4": False, "b3": True, "b2": True, "b1": False, "b0": True}
-    deck = divider.tank_deck(HEADER, [], 31, 0.3, 1.2, 1.6e-12, "w.txt")
+    deck = divider.tank_deck(HEADER, [], 31, 0.3, 0.72, 1.2, 1.6e-12, "w.txt")
     assert all(deck_levels(deck).values())
     with pytest.raises(BenchError):
-        divider.tank_deck(HEADER, [], 32, 0.3, 1.2, 1.6e-12, "w.txt")
+        divider.tank_deck(HEADER, [], 32, 0.3, 0.72, 1.2, 1.6e-12, "w.txt")
 
 
 def test_start_state_sets_each_latch_to_a_logic_level():
@@ -71,6 +71,8 @@ def fake_run(counts=(31, 32), scale=0.98, drift=0.0, tanks=TANKS, warning=False,
     """Runs that write a tank tone, or the driven tone with FDIV edges after the given
     cycle counts, the NSEL switch ignored."""
     def run(deck, folder, name):
+        if name == "taps":
+            return "vref = 0.72\nvi_lo = 0.35\nvi_mid = 0.67\nvi_hi = 0.93\n"
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         tstop = float(field(deck, r"^tran \S+ (\S+)")[0])
@@ -153,10 +155,18 @@ def test_drive_that_misses_the_tank_swing_fails(monkeypatch, tmp_path):
         divider.run_point(point(tmp_path / "high"))
 
 
+def test_missing_taps_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider.spice, "run", lambda deck, folder, name: "")
+    with pytest.raises(divider.spice.SimulationError):
+        divider.run_point(point(tmp_path))
+
+
 def test_missing_start_node_or_record_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(divider.spice, "run", fake_run(warning=True))
     with pytest.raises(BenchError):
         divider.run_point(point(tmp_path / "node"))
-    monkeypatch.setattr(divider.spice, "run", lambda deck, folder, name: "")
+    taps_only = fake_run()
+    monkeypatch.setattr(divider.spice, "run",
+                        lambda deck, folder, name: taps_only(deck, folder, name) if name == "taps" else "")
     with pytest.raises(MeasureError):
         divider.run_point(point(tmp_path / "empty"))
