@@ -41,10 +41,26 @@ Narrower pairs
    to about ±0.23 V and cell 2 stopped. Narrowing only the hold pairs made cell 2 run at its clock
    rate. Wider clock pairs in cells 2 and 3 did not help either.
 
-Slow corner at 7.0 GHz (open)
-   At slow, cell 1 swallows late and division fails at 7.0 GHz. More current in its toggle loop or
-   its end-of-cycle path gave no clear gain, and narrow toggle latches fixed division by 2 but lost
-   the swallow at 6.4 GHz.
+Swallow lost at the slow low end
+   At slow, with the lowest setting's 0.43 V tank swing, cell 1 never divided by 3 and the
+   period at 31 counted 30. Cell 1's clock pairs are switches with the tails near 0.16 V, and
+   its hold loop gain at slow is 1.03 with 0.4 V of clock and 0.92 with 0.3 V (open-loop DC
+   run, 0.4 mA latch). The buffer gave only ±0.37 V of clock at the low end, so the
+   end-of-cycle latches barely regenerated and latch 4 reached +0.1 V. The div_buf loads are
+   now 250 Ω for a 0.5 V clock at the same 2 mA, and the divider counts right at slow with the
+   drive swing 20 % below the tank's.
+
+Wider hold pairs in cell 1
+   Hold pairs at 31 µA/µm raised cell 1's hold loop gain at slow to 1.56 and fixed the low
+   end, but the heavier output nodes lost the swallow 3 % above the slow top. Hold pairs at
+   42 µA/µm failed the same way, and wider hold pairs in latches 3 and 4 alone broke the low
+   end. The hold pairs stay at 63 µA/µm.
+
+Slow top
+   At slow, cell 1 swallowed late above the oscillator's top and counted 30 for 31 at 4 %
+   beyond it. Cell 2's modulus arrives too late, and 1.2 mA in cell 1's latch 2 alone still
+   failed at 6 %. Latch 2 now runs at 1.2 mA in cells 1 and 2, and the divider counts right up
+   to 8 % above the slow top (it fails at 10 %).
 
 Slow sine clock race
    Driven by a 1 GHz sine, cell 1 ran at the input rate, because both latches are partly
@@ -104,12 +120,27 @@ Dummy node collapsed during one-sided pulses
    cap_cmim on dummy_p holds the node within about 40 mV, and the charge slope is within 4 % of
    the static current at VREF.
 
-Charge offset at the steering switches (open)
-   Each pulse still carries −10 to +9 fC (proportional) and +0.5 to +1.1 fC (integral). An ideal
-   dummy with ideal gate edges leaves about 2 fC and −0.25 fC, and 30 % changes in the UPB or DNB
-   final stage move it by 10 to 20 fC, in opposite directions for the two pumps, so it comes
-   from the UP/UPB and DN/DNB crossings at the source nodes. Scaling both pumps' source-node
-   capacitance to their currents is the next step.
+Enable switches on the source node
+   The 120 µm enable switch and its disable twin hung on the proportional source node, which
+   rides on VP through each pulse. In a short deck of the PFD, pumps, filter and varactor with
+   the loop's edges (typical), UP gave 330 to 430 µA into VP against 543 µA static. The DACs
+   now drive the steering switches directly. PUMP_EN is low only while PFD_EN holds UP and DN
+   low, so the steering switches already send both currents into the dummies.
+
+Proportional dummy lagged VP
+   With 40 µA tails and 5 pF the dummy fell 100 mV behind VP through a phase step, and each
+   switch edge moved the source nodes by that much. An ideal dummy halved the short deck's
+   charge loss. The tails are now 160 µA.
+
+Proportional DAC kicked IREF_CP
+   Its drain steps coupled through its gates into IREF_CP, which feeds the integral DAC. Its
+   gates now sit behind 21 kΩ and 1.4 pF, which took 0.2 to 0.35 fC a pulse off the integral
+   excess.
+
+Source-node capacitance (open)
+   100 fF more on each source node cost 6 % of the charge a pulse in the short deck, so the
+   DAC drains and switches amount to about 0.28 pF against CP of 0.81 pF. The ten-cycle run
+   gives VP steps 18.4 % low (typical, N = 32).
 
 Ladder resistance against power
    One ladder served VREF and the VI taps, so a calibration leg moved VI by 4 mV (L10). Each now has
@@ -162,7 +193,47 @@ Bias nodes recover slowly after start-up (open)
 Level steps inside one run
    After a VI step the frequency overshoots by about 230 ppm and settles within 1 ns. A level that
    still moves by more than 150 ppm across its window runs again on its own, and the window ends,
-   0.58 V apart, always run separately.
+   0.58 V apart, always run separately. Every level now starts the tank afresh with a sized kick.
+
+Kick sized for each start
+   With the 6 mA kick the first cycle at code 16 came out 6 % below the tank's amplitude, and
+   the frequency still read 100 ppm low 1.4 ns later, because the amplitude settles with a time
+   constant near 0.4 ns and moves the frequency by about 60 ppm per 0.1 %. Each level now
+   starts afresh with the kick that landed the nearest start on its amplitude, and counts only
+   when its first cycle lies within 0.8 % of the window's amplitude. It then reads within 30 to
+   60 ppm of the value 2 ns later from 0.35 ns on. The KP pair, the calibration legs and the
+   pair at VREF share one kick, so their remaining error cancels.
+
+Single cycle after a start
+   The first cycle after 0.35 ns scattered by 43 ppm rms about the window's mean, up to 380 ppm
+   in a start that missed, and the second by 11 ppm. The window holds two cycles or more.
+
+Bank bits driven directly
+   The vco bench drove the bank bits from ideal sources while the loop and model benches drive
+   them through 1 kΩ. The switch gates then follow the tank, and the same code read 750 to
+   1180 ppm apart (fast, code 25). Every oscillator run now drives the bits through 1 kΩ.
+
+Vco bench over its CPU budget (open)
+   The bench took 15.9 CPU-minutes at typical, 55 % of it in the bank table. Its three levels
+   ran in one transient with 1.5 ns of start-up and 0.6 ns after each VI step, a third of the
+   codes ran a level again, and levels read after a step were up to 230 ppm off. With fresh
+   starts, and the extremes' search running only codes within 1.5 steps of the target, it takes
+   8.9 to 9.2 CPU-minutes a corner. A start still costs 2.5 to 3 CPU-seconds at 200 steps a
+   cycle, 2.9 Newton iterations a step and 0.7 to 1 ms an iteration, and a start on the real
+   pumps and filter about 12.
+
+Tank drift outside the varactor
+   Review case C1 failed at fast, where code 15 ran 62.5 MHz (about 1.6 steps) slower at 125 °C
+   and 1.26 V than at −40 °C and 1.14 V. Holding the varactor at −40 °C in the hot run moved it
+   by 0.2 MHz, the bank switches by 1 MHz, the core by 23 MHz and the buffers' devices by 38 MHz,
+   so a larger varactor section would only have paid for drift elsewhere. The VI taps now rise
+   with temperature (rsil in the lower half of their ladder).
+
+Tap ladder centred at 27 °C
+   A rising ladder with the old shares at 27 °C gave 1.07 steps of reach at fast but put VI_MID
+   at 0.55 V at the fast corner (−40 °C), where the cold curve flattens. The reach below VI_MID
+   fell to 0.76 step and calibration failed (VI_LO count 7 below target against a margin of 12).
+   The ladder now has the old shares at −40 °C.
 
 KLU in the calibration deck
    With KLU the deck of pumps, filter and oscillator warned of a singular matrix at slow, and the
@@ -192,6 +263,23 @@ Starved tails in the chain bench
    Feeding the bench's IREF_CML diode through an rppd resistor starved the CML tails by about 20 %
    at slow. The chain bench now feeds the diode from a bench current source.
 
+Divider bench
+-------------
+
+Lead periods and the whole oscillator in the divider bench
+   The bench ran the whole oscillator and divider at 50 steps a cycle in four cases, each with
+   two lead periods and four judged ones, and took 26 to 32 CPU-minutes a corner. From its
+   operating point the divider gave its first FDIV edge only after 27 cycles (typical). A 2.5 ns
+   tank run started by a 4.4 mA kick now finds each end, and a sine pair through rppd resistors
+   drives the divider buffer 3 % beyond it at the tank's swing and common mode. Initial
+   conditions set every latch to a logic level with no swallow pending, so the first edge comes
+   after 1.0 to 1.5 ns and opens a full period at 31, halfway through which NSEL rises. The bench
+   takes 1.2 to 1.8 CPU-minutes a corner.
+
+The old bench's zero at slow
+   The new bench counted 30 for 31 at slow at the lowest setting, where the old one had counted
+   right. The old deck at 20 steps a cycle gave 25, 27, 31, 31, 28 and 27 there, so the divider
+   had been working at its threshold (see Swallow lost at the slow low end).
 
 Phase detector
 --------------
@@ -241,6 +329,16 @@ Overlap over 250 ps with PFD_EN
 Bench without wire loads
    The pfd bench had none of the top level's wire capacitors on UP, UPB, DN, DNB and FDIV,
    which hid a 7 ps DN lag and a 10 ps late FDIV. The bench now carries them.
+
+Complement stages too strong
+   With UPB and DNB as strong as UP and DN, each pulse carried about 10 fC (proportional) and
+   0.7 fC (integral) beyond the static currents times the widths (charge bench, typical). At
+   0.7 of the true outputs 4.9 and 0.06 fC are left. The proportional offset still moves with
+   VP, from −8.6 to +7.9 fC over the corners (open).
+
+DN width with REF and FDIV alike
+   With FDIV driven as REF, UP less DN exceeded the phase error by 7 to 9 ps. The DN driver's
+   first PMOS at 4.0 µm leaves ±1.6 ps.
 
 Bias
 ----
@@ -319,14 +417,10 @@ VP step read inside the pump pulse
    the overlap's dip. It is now read 1 ns after the later edge, and the model's step covers
    the same window with the PFD's delay.
 
-Pump charge does not follow the phase error (open)
-   With the pumps on from the operating point the charge a pulse still misses Ip times the
-   error (diagnostic loop run, typical, N = 32). UP rises 312 ps after REF and DN 348 ps
-   after FDIV, because FDIV comes from a kit flip-flop with a slower edge, so at zero error
-   the pumps put 21 fC into VP. While only one of UP and DN is on, the proportional dummy
-   node falls from 0.69 to 0.30 V, since its buffer cannot take the other branch's 650 µA,
-   and the DAC drains share charge with VP at each switch. VP steps come out 15 % below the
-   model's and VI steps 35 to 66 % above. The replica loops held their gates within 2 mV.
+FDIV from the divider's flop
+   FDIV came from cell 4's kit flop with the divider's loads, and DN rose 22 to 36 ps later
+   after FDIV than UP after REF, 21 fC into VP at zero error. FDIV now comes from an inv_1 and
+   an inv_2 as REF does, and REF carries a 6 fF wire like FDIV's, so 2 to 3 ps are left.
 
 Loop bench over its CPU budget (open)
    The whole deck costs about 1100 Newton iterations a nanosecond at 9 to 12 ms each,
@@ -362,6 +456,21 @@ RP from the admittance
 Two VI_MID points
    VI_MID levels from two runs of one code, 0.01 mV and 61 ppm apart, made the interpolated KI
    9.3 GHz/V. A run that measures a code's VI curve now replaces that code's earlier points.
+
+Operating point at slow and −40 °C
+   The filter run's DC sweep failed at its first point at slow and −40 °C after gmin
+   stepping, source stepping and the transient operating point, in 85 to 134 CPU-seconds. A
+   plain operating point converged by source stepping, and bias_bm started in a 100 ns supply
+   ramp and settled within 0.7 µs. The kit's compiled device models add no gmin, so nodes
+   between off devices are nearly floating. Node sets from the operating point and a supply
+   ramp at the head of the sweep failed at later points. The sweeps and the PFD and divider
+   runs now set rshunt to 1 TΩ, which converges the sweep in 12 s and moves the VI leakage at
+   typical by 4 %.
+
+Divider run stopped at the FDIV edge
+   Stopping the divider run at its first FDIV edge made ngspice print "simulation
+   interrupted", which the run wrapper reads as a failure. The first run is 4.5 ns instead,
+   and the first edge came at 3.5 to 4.0 ns at every corner and channel.
 
 Control logic
 -------------
