@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sugel import blocks, divider as divider_run, loop as loop_run, measure  # noqa: E402
 from sugel import charge as charge_run  # noqa: E402
 from sugel import model as model_run, spice  # noqa: E402
-from sugel import settle as settle_run, tuning  # noqa: E402
+from sugel import tuning  # noqa: E402
 from sugel.point import BenchError, point_from_env  # noqa: E402
 
 
@@ -49,21 +49,13 @@ def vco():
     tuning.run_point(point, log=say)
 
 
-def settle():
-    point = point_from_env()
-    try:
-        settle_run.run(point, log=say)
-    except model_run.ModelError as err:
-        raise BenchError(f"settle: {err}") from None
-
-
 def charge():
     point = point_from_env(channel=False)
     charge_run.run_point(point, log=say)
 
 
 BENCHES = {"loop": loop, "divider": divider, "model": model, "c2": c2, "vco": vco,
-           "settle": settle, "charge": charge}
+           "charge": charge}
 
 
 def cpu_minutes():

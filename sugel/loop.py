@@ -1,12 +1,13 @@
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from sugel import blocks, measure, spice
+from sugel import blocks, measure, settle, spice
 from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -230,6 +231,7 @@ class Session:
         self.log_file = self.folder / f"{name}.log"
         self.lines = []
         self.count = 0
+        self.cpu = None
         self.process = subprocess.Popen(
             ["ngspice", "-p", self.deck.name], cwd=self.folder, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -276,9 +278,21 @@ class Session:
             except BrokenPipeError:
                 pass
             self.lines += self.process.stdout.readlines()
-            self.process.wait()
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu = usage.ru_utime + usage.ru_stime
         self.log_file.write_text("".join(self.lines))
         return self.process.returncode
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 def edges(waves, name, vdd):
@@ -333,7 +347,7 @@ def calibration(point, folder):
     pfd = blocks.pfd_delay(point.header, point.netlist, point.vdd, folder / "pfd")
     divider = blocks.divider_delay(point.header, point.netlist, point.vdd, point.ndiv,
                                    folder / "divider")
-    return tank, cal, vi, blocks.loop_at(tank, pump, setting, 0, pfd + divider), pfd
+    return tank, cal, vi, blocks.loop_at(tank, pump, setting, 0, pfd + divider), pfd, divider
 
 
 def preset(point, tank, code, vi, folder):
@@ -360,7 +374,8 @@ def run_point(point, log=print):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = point.vdd
 
-    tank, cal, vi_model, loop_model, pfd_delay = calibration(point, folder / "model")
+    tank, cal, vi_model, loop_model, pfd_delay, divider_delay = calibration(point,
+                                                                            folder / "model")
     code, ptrim, itrim = cal.code, cal.ptrim, cal.itrim
     vi, f_block, offset = preset(point, tank, code, vi_model, folder / "tank")
     log(f"bank_code = {code}")
@@ -377,11 +392,16 @@ def run_point(point, log=print):
                                ("ci_pf", loop_model.ci, 1e12),
                                ("delay_ps", loop_model.delay, 1e12)):
         log(f"model_{name} = {value * scale:.4f}")
+    fitted = settle.fit(point, tank, cal, divider_delay, folder / "model" / "divider",
+                        folder / "settle", log)
 
     # the deck's stop time covers the latest anchor; the run ends at its own stop
     nominal = [1e-9 + k * TREF for k in range(int(LEAD_IN / TREF) + 2)]
     latest = LEAD_IN + 3 * GUARD + REF_EDGE + TREF / 2 + TREF
     deck = loop_deck(point, code, ptrim, itrim, vi, nominal, end_time(latest) + TREF)
+    # The settling run goes beside the ten-cycle run, so a point takes the longer of the two.
+    calibration_cpu = children_cpu()
+    settling = settle.Run(point, fitted, folder / "settle", log)
     session = Session(deck, folder, "loop")
     try:
         session.send(f"stop when time = {LEAD_IN:.6e}", "run", stopping=True)
@@ -411,12 +431,23 @@ def run_point(point, log=print):
                      f"stop when time = {tstop:.6e}", "resume", stopping=True)
         session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
                      f"wrdata loop.txt {PROBES}", "rusage all")
+    except BaseException:
+        settling.stop()
+        raise
     finally:
         session.close()
-    waves = read_waves(folder / "loop.txt", tstop)
-    good, power, cycles = judge(point, waves, enable, log)
-    compare(loop_model, pfd_delay, cycles, period - TREF, vp_rest, log)
-    return good, power, cycles
+    try:
+        waves = read_waves(folder / "loop.txt", tstop)
+        good, power, cycles = judge(point, waves, enable, log)
+        compare(loop_model, pfd_delay, cycles, period - TREF, vp_rest, log)
+    except BaseException:
+        settling.stop()
+        raise
+    log(f"calibration_cpu_minutes = {calibration_cpu / 60:.2f}")
+    log(f"loop_run_cpu_minutes = {session.cpu / 60:.2f}")
+    hold = settling.finish(log)
+    log(f"ten_cycle_cpu_minutes = {(own_cpu() + children_cpu() - settling.cpu) / 60:.2f}")
+    return good, power, cycles, hold
 
 
 def judge(point, waves, enable, log):

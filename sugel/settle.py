@@ -1,6 +1,8 @@
 """Settling run of the loop around an oscillator and divider fitted at the corner."""
 
-import resource
+import os
+import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,12 +21,18 @@ HOLD_WINDOW = 0.5e-6
 SUMMARY_TIMES = (0.5e-6, 1e-6, 1.5e-6, 2e-6)
 PHASE_ERROR = 1e-9
 VI_OFFSET = 0.01
-REF_EDGE = 100e-12
-REF_IMPEDANCE = 100.0
-# An FDIV edge close behind a reference edge can draw one long step across the latter and
-# move it by tens of ps, so corners along the rising edge keep the steps short there.
-REF_CORNERS = 5
 PFD_ENABLE_LEAD = 0.5e-9
+
+# reference
+# The reference buffer is left out, so REF comes from a source through 100 ohm. REF falls
+# 0.5 ns before each rising edge, so its falling edge joins the burst of short steps that the
+# rising edges need anyway instead of drawing one of its own half a period away.
+REF_EDGE = 50e-12
+REF_HIGH = TREF - 0.5e-9
+REF_IMPEDANCE = 100.0
+
+# FDIV falls 0.5 ns before each rising edge for the same reason.
+FDIV_LOW = 0.5e-9
 
 # simulator
 # Trapezoidal integration once ran VP off to -12 V within a picosecond, and a reltol of 2e-3
@@ -76,12 +84,10 @@ def tables(vi_curve, vp_curve, vi_centre, vp_centre, channel):
     return vi_table.tolist(), vp_table.tolist()
 
 
-def divider_timing(point, folder):
-    """Delay from the tank to FDIV and the 10 to 90 % time of FDIV, from the real divider."""
-    delay = blocks.divider_delay(point.header, point.netlist, point.vdd, point.ndiv, folder)
+def fdiv_edge(point, folder):
+    """10 to 90 % time of FDIV in the divider run that blocks.divider_delay left in folder."""
     waves = measure.read_wrdata(Path(folder) / "divider.txt", DIVIDER_WAVES)
-    edge = measure.rise_time(waves["time"], waves["fdiv"], 0.0, point.vdd)
-    return delay, edge
+    return measure.rise_time(waves["time"], waves["fdiv"], 0.0, point.vdd)
 
 
 def varactor_deck(point, vi, vp):
@@ -122,67 +128,58 @@ def varactor_load(point, vi, vp, folder):
     return loads
 
 
-def fit(point, folder, log=print, tank=None):
-    """Bank code and trims as the logic finds them, and the oscillator and divider at them.
-    A tank prepared at the point by the same bench saves its block runs."""
-    folder = Path(folder)
-    if tank is None:
-        tank = blocks.prepare(point, None, folder / "blocks")
-    blocks.search(tank, point.ndiv)
-    cal = blocks.calibrate(tank, point.ndiv)
+def fit(point, tank, cal, divider_delay, divider_folder, folder, log=print):
+    """The oscillator and divider at the bank code and trims of cal, from the block runs
+    that prepared tank and from the divider run in divider_folder."""
     setting = blocks.Setting(point.ndiv, cal.code, cal.ptrim, cal.itrim)
     vi_lock, kp, ki = blocks.lock_point(tank, setting)
     oscillator = tank.oscillator()
     vref = tank.filter.vref
     vi_table, vp_table = tables(oscillator.vi_curves[cal.code], oscillator.vp_curves[cal.code],
                                 vi_lock, vref, point.ndiv * FREF)
-    delay, edge = divider_timing(point, folder / "divider")
-    c_vi, c_vp = varactor_load(point, vi_lock, vref, folder / "varactor")
+    edge = fdiv_edge(point, divider_folder)
+    c_vi, c_vp = varactor_load(point, vi_lock, vref, Path(folder) / "varactor")
     result = Fit(point.ndiv, cal.code, cal.ptrim, cal.itrim, bool(cal.cal_fail), vref, vi_lock,
-                 kp, ki, delay, edge, c_vi, c_vp, vi_table, vp_table)
-    log(f"settle_bank_code = {result.code}")
-    log(f"settle_ptrim = {result.ptrim}")
-    log(f"settle_itrim = {result.itrim}")
-    log(f"settle_cal_fail = {int(result.cal_fail)}")
-    log(f"settle_vi_lock_v = {vi_lock:.4f}")
+                 kp, ki, divider_delay, edge, c_vi, c_vp, vi_table, vp_table)
     log(f"settle_kp_mhz_per_v = {kp / 1e6:.3f}")
     log(f"settle_ki_mhz_per_v = {ki / 1e6:.3f}")
-    log(f"settle_divider_delay_ps = {delay * 1e12:.2f}")
     log(f"settle_fdiv_edge_ps = {edge * 1e12:.2f}")
     log(f"settle_varactor_vi_ff = {c_vi * 1e15:.2f}")
     log(f"settle_varactor_vp_ff = {c_vp * 1e15:.2f}")
-    log(f"settle_oscillator_runs = {tank.runs}")
     return result
 
 
 def behavioural_parameters(fitted):
-    values = dict(fref=FREF, delay=fitted.delay, edge=fitted.edge, c_vi=fitted.c_vi,
-                  c_vp=fitted.c_vp, vi_centre=fitted.vi_lock, vi_step=VI_STEP,
-                  vp_centre=fitted.vref, vp_step=VP_STEP)
+    values = dict(fref=FREF, duty=1 - FDIV_LOW * FREF, edge=fitted.edge, delay=fitted.delay, c_vi=fitted.c_vi, c_vp=fitted.c_vp,
+                  vi_centre=fitted.vi_lock, vi_step=VI_STEP, vp_centre=fitted.vref,
+                  vp_step=VP_STEP)
     values.update({f"i{k}": v for k, v in enumerate(fitted.vi_table)})
     values.update({f"p{k}": v for k, v in enumerate(fitted.vp_table)})
     return values
 
 
 def first_fdiv_edge(fitted, vi):
-    """The divided phase starts at zero, so its first rising edge comes half a period in."""
+    """The divided phase starts at zero with FDIV low, so its first rising edge comes
+    FDIV_LOW in, stretched by the preset frequency."""
     ratio = 1 + float(np.interp(vi, grid(fitted.vi_lock, VI_STEP), fitted.vi_table))
-    return 0.5 / (FREF * ratio) + fitted.edge / 1.6
+    return FDIV_LOW / ratio + fitted.edge / 1.6
 
 
-def reference_pwl(first, count, vdd, edge=REF_EDGE, corners=REF_CORNERS):
+def reference_pwl(first, count, vdd, edge=None, high=None):
     """PWL points of a clock whose rising edges are centred at first + k T, each a ramp of
-    edge with corners evenly along it, and falling edges half a period later."""
-    rising = np.linspace(0, 1, corners)
-    falling = np.array([0.0, 1.0])
+    edge, and whose falling edges are centred high after them."""
+    edge = REF_EDGE if edge is None else edge
+    high = REF_HIGH if high is None else high
     points = [(0.0, 0.0)]
     for k in range(count):
-        for centre, shares, low, high in ((first + k * TREF, rising, 0.0, vdd),
-                                          (first + (k + 0.5) * TREF, falling, vdd, 0.0)):
-            for share in shares:
-                points.append((centre + (share - 0.5) * edge, low + share * (high - low)))
+        for centre, low, high_level in ((first + k * TREF, 0.0, vdd),
+                                        (first + k * TREF + high, vdd, 0.0)):
+            points.append((centre - edge / 2, low))
+            points.append((centre + edge / 2, high_level))
     if points[1][0] <= 0:
         raise BenchError("the first reference edge starts before time zero")
+    if high <= edge or high >= TREF - edge:
+        raise BenchError("reference pulse width outside one period")
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
@@ -206,10 +203,8 @@ def settle_deck(point, fitted, vi_preset, first_ref, tstop, wave_file):
         f"vdd vdd 0 {vdd}",
         "",
         "* reference and detector",
-        f"vrefin refin_src 0 pwl({reference_pwl(first_ref, count, vdd)})",
-        f"rrefin refin_src REFIN {REF_IMPEDANCE:g}",
-        "xref vdd 0 REFIN REF CLK2 refbuf",
-        "xclk2_load clk2_logic CLK2 vdd 0 sg13g2_inv_1",
+        f"vref ref_src 0 pwl({reference_pwl(first_ref, count, vdd)})",
+        f"rref ref_src REF {REF_IMPEDANCE:g}",
         "xpfd vdd 0 REF FDIV PFD_EN UP UPB DN DNB pfd",
         "cw_up UP 0 4f",
         "cw_upb UPB 0 4f",
@@ -261,48 +256,78 @@ def summary(ref_edges, errors, first_ref, times=SUMMARY_TIMES):
     return result
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+FAILURE = re.compile(r"\berror\b|simulation interrupted|timestep too small|singular matrix"
+                     r"|no such vector|failed", re.I)
+HARMLESS = re.compile(r"(gmin|source) stepping failed|warning: singular matrix", re.I)
 
 
-def run(point, log=print, fitted=None):
-    """hold_ps of the settling run at the point; fitted skips the block runs."""
-    folder = Path(point.folder) / "settle"
-    folder.mkdir(parents=True, exist_ok=True)
-    before = cpu_seconds()
-    if fitted is None:
-        fitted = fit(point, folder, log)
-    log(f"settle_fit_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
+class Run:
+    """The settling run in an ngspice process of its own, beside whatever the bench runs."""
 
-    vi_preset = fitted.vi_lock + VI_OFFSET
-    first_ref = first_fdiv_edge(fitted, vi_preset) - PHASE_ERROR
-    if first_ref - PFD_ENABLE_LEAD < REF_EDGE:
-        raise BenchError("the first reference edge comes too early to enable the PFD first")
-    tstop = first_ref + RUN_TIME + 1.2 * TREF
-    log(f"settle_vi_preset_v = {vi_preset:.4f}")
+    def __init__(self, point, fitted, folder, log=print):
+        self.point = point
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        vi_preset = fitted.vi_lock + VI_OFFSET
+        first_ref = first_fdiv_edge(fitted, vi_preset) - PHASE_ERROR
+        while first_ref - PFD_ENABLE_LEAD < REF_EDGE:
+            first_ref += TREF
+        self.first_ref = first_ref
+        tstop = first_ref + RUN_TIME + 1.2 * TREF
+        log(f"settle_vi_preset_v = {vi_preset:.4f}")
 
-    before = cpu_seconds()
-    deck = settle_deck(point, fitted, vi_preset, first_ref, tstop, "settle.txt")
-    spice.run(deck, folder, "settle")
-    log(f"settle_cpu_minutes = {(cpu_seconds() - before) / 60:.2f}")
+        spice.write_spiceinit(self.folder)
+        deck = self.folder / "settle.sp"
+        deck.write_text(settle_deck(point, fitted, vi_preset, first_ref, tstop, "settle.txt"))
+        self.log_file = self.folder / "settle.log"
+        self.cpu = None
+        with open(self.log_file, "w") as output:
+            self.process = subprocess.Popen(
+                ["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                stderr=subprocess.STDOUT,
+                env=dict(os.environ, PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2",
+                         OMP_NUM_THREADS="1"))
 
-    waves = measure.read_wrdata(folder / "settle.txt", ["ref", "fdiv", "vp", "vi"])
-    time = waves["time"]
-    log(f"settle_time_points = {time.size}")
-    ref_edges = measure.crossings(time, waves["ref"], point.vdd / 2)
-    fdiv_edges = measure.crossings(time, waves["fdiv"], point.vdd / 2)
-    errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)
-    if ref_edges.size == 0 or ref_edges[0] > first_ref + TREF / 2:
-        raise BenchError("no reference edge at the PFD in the first cycle")
-    end = ref_edges[0] + RUN_TIME + TREF / 4
-    hold, mean = measure.hold_deviation(ref_edges, errors, end - HOLD_WINDOW, end)
-    log(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
-    for t, error in summary(ref_edges, errors, ref_edges[0]):
-        log(f"settle_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
-    log(f"settle_mean_ps = {mean * 1e12:.3f}")
-    for node in ("vp", "vi"):
-        level = measure.window_mean(time, waves[node], end - HOLD_WINDOW, end)
-        log(f"settle_end_{node}_v = {level:.4f}")
-    log(f"hold_ps = {hold * 1e12:.3f}")
-    return hold
+    def wait(self):
+        """Wait for ngspice and keep its own CPU time; raise on any ngspice error."""
+        if self.cpu is None:
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu = usage.ru_utime + usage.ru_stime
+        text = self.log_file.read_text()
+        bad = [line for line in text.splitlines()
+               if FAILURE.search(line) and not HARMLESS.search(line)]
+        if self.process.returncode != 0 or bad:
+            detail = "; ".join(bad[:5]) or f"exit {self.process.returncode}"
+            raise spice.SimulationError(f"ngspice failed on {self.folder / 'settle.sp'}: "
+                                        f"{detail}")
+        return self.cpu
+
+    def stop(self):
+        if self.cpu is None and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+    def finish(self, log=print):
+        """hold_ps and the settling trace, once the run has ended."""
+        log(f"settle_cpu_minutes = {self.wait() / 60:.2f}")
+        point = self.point
+        waves = measure.read_wrdata(self.folder / "settle.txt", ["ref", "fdiv", "vp", "vi"])
+        time = waves["time"]
+        log(f"settle_time_points = {time.size}")
+        ref_edges = measure.crossings(time, waves["ref"], point.vdd / 2)
+        fdiv_edges = measure.crossings(time, waves["fdiv"], point.vdd / 2)
+        errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)
+        if ref_edges.size == 0 or ref_edges[0] > self.first_ref + TREF / 2:
+            raise BenchError("no reference edge at the PFD in the first cycle")
+        end = ref_edges[0] + RUN_TIME + TREF / 4
+        hold, mean = measure.hold_deviation(ref_edges, errors, end - HOLD_WINDOW, end)
+        log(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
+        for t, error in summary(ref_edges, errors, ref_edges[0]):
+            log(f"settle_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
+        log(f"settle_mean_ps = {mean * 1e12:.3f}")
+        for node in ("vp", "vi"):
+            level = measure.window_mean(time, waves[node], end - HOLD_WINDOW, end)
+            log(f"settle_end_{node}_v = {level:.4f}")
+        log(f"hold_ps = {hold * 1e12:.3f}")
+        return hold

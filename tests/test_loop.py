@@ -213,6 +213,7 @@ def test_session_stops_alters_and_resumes(tmp_path):
         session.send("wrdata rc.txt v(b)")
     finally:
         assert session.close() == 0
+    assert session.cpu >= 0
     waves = loop.measure.read_wrdata(tmp_path / "rc.txt", ["b"])
     assert waves["time"][-1] == pytest.approx(8e-9, rel=1e-9)
     at = loop.measure.sample(waves["time"], waves["b"], [3.9e-9, 7.9e-9])

@@ -30,11 +30,11 @@ def test_tables_follow_the_curves_about_the_lock_point():
     assert fit.vi_table[-1] > 0 and fit.vp_table[-1] > 0
 
 
-def test_first_fdiv_edge_is_half_a_period_of_the_preset_frequency():
+def test_first_fdiv_edge_is_one_low_time_of_the_preset_frequency():
     fit = straight_fit()
     vi = fit.vi_lock + 0.01
     ratio = 1 + KI * 0.01 / CHANNEL
-    expected = 0.5 / (settle.FREF * ratio) + fit.edge / 1.6
+    expected = settle.FDIV_LOW / ratio + fit.edge / 1.6
     assert settle.first_fdiv_edge(fit, vi) == pytest.approx(expected, rel=1e-12)
     assert settle.first_fdiv_edge(fit, vi) < settle.first_fdiv_edge(fit, fit.vi_lock)
 
@@ -45,19 +45,29 @@ def pwl_pairs(text):
 
 
 def test_reference_edges_centred_on_their_times():
-    time, level = pwl_pairs(settle.reference_pwl(2e-9, 3, 1.2))
+    time, level = pwl_pairs(settle.reference_pwl(2e-9, 3, 1.2, edge=50e-12, high=0.3e-9))
     assert np.all(np.diff(time) > 0)
     rising = measure.crossings(time, level, 0.6, rising=True)
     falling = measure.crossings(time, level, 0.6, rising=False)
     assert np.allclose(rising, 2e-9 + settle.TREF * np.arange(3), rtol=0, atol=1e-15)
-    assert np.allclose(falling - rising, settle.TREF / 2, rtol=0, atol=1e-15)
-    ramp = time[(level > 0) & (level < 1.2)]
-    assert ramp.size == 3 * (settle.REF_CORNERS - 2)
+    assert np.allclose(falling - rising, 0.3e-9, rtol=0, atol=1e-15)
+    assert np.allclose(time[2:6] - time[1:5], [50e-12, 0.25e-9, 50e-12, settle.TREF - 0.35e-9],
+                       rtol=0, atol=1e-15)
+    time, level = pwl_pairs(settle.reference_pwl(2e-9, 3, 1.2))
+    falling = measure.crossings(time, level, 0.6, rising=False)
+    assert np.allclose(falling[:2], 2e-9 + settle.TREF * np.arange(1, 3) - 0.5e-9, rtol=0,
+                       atol=1e-15)
 
 
 def test_reference_before_time_zero_fails():
     with pytest.raises(BenchError):
         settle.reference_pwl(settle.REF_EDGE / 4, 2, 1.2)
+
+
+@pytest.mark.parametrize("high", [40e-12, 4.97e-9])
+def test_reference_pulse_outside_a_period_fails(high):
+    with pytest.raises(BenchError):
+        settle.reference_pwl(2e-9, 2, 1.2, edge=50e-12, high=high)
 
 
 def test_deck_sets_trims_preset_and_enable():
@@ -113,6 +123,13 @@ def test_behavioural_block_frequency_and_delay(tmp_path):
     assert np.allclose(late[1] - late[0], expected, rtol=0.02, atol=0)
     assert np.allclose(edges[1][edges[1] < 20e-9], before, rtol=0, atol=1e-14)
 
+    # low for FDIV_LOW before each rising edge, which takes the real divider's rise time
+    falling = measure.crossings(waves["time"], waves["a"], 0.6, rising=False)
+    lows = before[1:] - falling[falling < before[-1]][-(before.size - 1):]
+    assert np.allclose(lows, settle.FDIV_LOW / ratio, rtol=0, atol=2e-12)
+    rise = measure.rise_time(waves["time"], waves["a"], 0.0, 1.2)
+    assert rise == pytest.approx(fit.edge, rel=0.1)
+
 
 def straight_beyond(x, grid, table):
     table = np.asarray(table)
@@ -163,3 +180,39 @@ def test_varactor_load_without_a_cell_fails(tmp_path):
     point = Point("typical", 1.2, 27, 32, spice.kit_header("typical"), [str(cells)], tmp_path)
     with pytest.raises(spice.SimulationError):
         settle.varactor_load(point, 0.6, VREF, tmp_path / "run")
+
+
+RC_DECK = """settle runner test
+vin a 0 pwl(0 0 1n 0 1.1n 1)
+r1 a b 1k
+c1 b 0 100f
+.control
+tran 10p {stop} 0 20p
+wrdata settle.txt v(b)
+.endc
+.end
+"""
+
+
+def runner(monkeypatch, tmp_path, deck):
+    monkeypatch.setattr(settle, "settle_deck", lambda *args: deck)
+    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
+    return settle.Run(point, straight_fit(), tmp_path / "settle", log=lambda line: None)
+
+
+def test_run_reports_its_own_cpu_time(monkeypatch, tmp_path):
+    run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="10n"))
+    assert run.wait() >= 0
+    assert (tmp_path / "settle" / "settle.txt").is_file()
+
+
+def test_run_fails_on_a_simulator_error(monkeypatch, tmp_path):
+    run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="10n").replace("v(b)", "v(nonode)"))
+    with pytest.raises(spice.SimulationError):
+        run.wait()
+
+
+def test_stopped_run_is_ended(monkeypatch, tmp_path):
+    run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="1"))
+    run.stop()
+    assert run.process.poll() is not None

@@ -1,7 +1,7 @@
 * vco_divider_behav: oscillator and divider fitted at the corner, for the settling run only
 
 .subckt vco_divider_behav VDD VSS VI VP FDIV IREF_VCO
-+ fref=200e6 delay=600p edge=40p c_vi=0.3p c_vp=40f
++ fref=200e6 duty=0.5 delay=600p edge=40p c_vi=0.3p c_vp=40f
 + vi_centre=0.6 vi_step=0.025 vp_centre=0.72 vp_step=0.05
 + i0=0 i1=0 i2=0 i3=0 i4=0 i5=0 i6=0 i7=0 i8=0 i9=0 i10=0 i11=0 i12=0 i13=0 i14=0 i15=0 i16=0
 + p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 p10=0 p11=0 p12=0 p13=0 p14=0 p15=0 p16=0
@@ -65,7 +65,7 @@ clag deviation_late VSS {delay/1k}
 * edge lands on time points whatever the step around it.
 adivided deviation_late fdiv_unit divided
 .model divided square(cntl_array=[-1 1] freq_array=[0 {2*fref}] out_low=0 out_high=1
-+ duty_cycle=0.5 rise_time={edge/0.8} fall_time={edge/0.8})
++ duty_cycle={duty} rise_time={edge/0.8} fall_time={edge/0.8})
 bout fdiv_src VSS v = v(fdiv_unit)*v(VDD)
 rout fdiv_src FDIV 100
 
