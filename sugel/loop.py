@@ -402,41 +402,38 @@ def run_point(point, log=print):
     # The settling run goes beside the ten-cycle run, so a point takes the longer of the two.
     calibration_cpu = children_cpu()
     settling = settle.Run(point, fitted, folder / "settle", log)
-    session = Session(deck, folder, "loop")
     try:
-        session.send(f"stop when time = {LEAD_IN:.6e}", "run", stopping=True)
-        session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
-                     f"wrdata lead_in.txt {PROBES}")
-        lead = read_waves(folder / "lead_in.txt", LEAD_IN)
+        session = Session(deck, folder, "loop")
+        try:
+            session.send(f"stop when time = {LEAD_IN:.6e}", "run", stopping=True)
+            session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
+                         f"wrdata lead_in.txt {PROBES}")
+            lead = read_waves(folder / "lead_in.txt", LEAD_IN)
 
-        f_run = oscillation(lead, FREQ_FROM, LEAD_IN)["freq"]
-        log(f"lead_in_freq_ghz = {f_run / 1e9:.6f}")
-        log(f"freq_agree_ppm = {(f_run / f_block - 1) * 1e6:.1f}")
-        vp_rest = measure.window_mean(lead["time"], lead["vp"], FREQ_FROM, LEAD_IN)
-        fdiv_edges = edges(lead, "fdiv", vdd)
-        ref_edges = edges(lead, "ref", vdd)
-        if fdiv_edges.size == 0:
-            raise BenchError(f"divider gave no edge in the {LEAD_IN:.3g} s lead-in")
-        if ref_edges.size == 0:
-            raise BenchError("no REF edge in the lead-in")
-        ref_delay = ref_edges[0] - nominal[0]
-        log(f"ref_buffer_delay_ps = {ref_delay * 1e12:.2f}")
-        period = point.ndiv / f_run
-        refin, enable, anchor = schedule(fdiv_edges[-1], period, ref_delay, nominal)
-        tstop = end_time(anchor)
+            f_run = oscillation(lead, FREQ_FROM, LEAD_IN)["freq"]
+            log(f"lead_in_freq_ghz = {f_run / 1e9:.6f}")
+            log(f"freq_agree_ppm = {(f_run / f_block - 1) * 1e6:.1f}")
+            vp_rest = measure.window_mean(lead["time"], lead["vp"], FREQ_FROM, LEAD_IN)
+            fdiv_edges = edges(lead, "fdiv", vdd)
+            ref_edges = edges(lead, "ref", vdd)
+            if fdiv_edges.size == 0:
+                raise BenchError(f"divider gave no edge in the {LEAD_IN:.3g} s lead-in")
+            if ref_edges.size == 0:
+                raise BenchError("no REF edge in the lead-in")
+            ref_delay = ref_edges[0] - nominal[0]
+            log(f"ref_buffer_delay_ps = {ref_delay * 1e12:.2f}")
+            period = point.ndiv / f_run
+            refin, enable, anchor = schedule(fdiv_edges[-1], period, ref_delay, nominal)
+            tstop = end_time(anchor)
 
-        session.send("delete all",
-                     f"alter @vrefin[pwl] = [ {reference_pwl(refin, vdd)} ]",
-                     f"alter @vpfd_en[pwl] = [ {enable_pwl(enable, vdd)} ]",
-                     f"stop when time = {tstop:.6e}", "resume", stopping=True)
-        session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
-                     f"wrdata loop.txt {PROBES}", "rusage all")
-    except BaseException:
-        settling.stop()
-        raise
-    finally:
-        session.close()
-    try:
+            session.send("delete all",
+                         f"alter @vrefin[pwl] = [ {reference_pwl(refin, vdd)} ]",
+                         f"alter @vpfd_en[pwl] = [ {enable_pwl(enable, vdd)} ]",
+                         f"stop when time = {tstop:.6e}", "resume", stopping=True)
+            session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
+                         f"wrdata loop.txt {PROBES}", "rusage all")
+        finally:
+            session.close()
         waves = read_waves(folder / "loop.txt", tstop)
         good, power, cycles = judge(point, waves, enable, log)
         compare(loop_model, pfd_delay, cycles, period - TREF, vp_rest, log)

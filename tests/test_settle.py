@@ -216,3 +216,14 @@ def test_stopped_run_is_ended(monkeypatch, tmp_path):
     run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="1"))
     run.stop()
     assert run.process.poll() is not None
+
+
+def test_fdiv_edge_reads_the_divider_run(tmp_path):
+    time = np.linspace(0, 1e-9, 1001)
+    fdiv = np.clip((time - 0.4e-9) / 100e-12, 0, 1) * 1.2
+    rows = [" ".join(f"{t:.9e} {v:.6f}" for v in [0.0] * 6 + [f]) for t, f in zip(time, fdiv)]
+    (tmp_path / "divider.txt").write_text("\n".join(rows) + "\n")
+    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
+    assert settle.fdiv_edge(point, tmp_path) == pytest.approx(80e-12, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        settle.fdiv_edge(point, tmp_path / "none")
