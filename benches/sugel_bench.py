@@ -23,6 +23,14 @@ def loop():
     loop_run.run_point(point, log=say)
 
 
+def settle():
+    point = point_from_env()
+    try:
+        loop_run.settle_point(point, log=say)
+    except model_run.ModelError as err:
+        raise BenchError(f"settle: {err}") from None
+
+
 def divider():
     point = point_from_env(channel=False)
     divider_run.run_point(point, log=say)
@@ -54,8 +62,8 @@ def charge():
     charge_run.run_point(point, log=say)
 
 
-BENCHES = {"loop": loop, "divider": divider, "model": model, "c2": c2, "vco": vco,
-           "charge": charge}
+BENCHES = {"loop": loop, "settle": settle, "divider": divider, "model": model, "c2": c2,
+           "vco": vco, "charge": charge}
 
 
 def cpu_minutes():

@@ -392,59 +392,62 @@ def run_point(point, log=print):
                                ("ci_pf", loop_model.ci, 1e12),
                                ("delay_ps", loop_model.delay, 1e12)):
         log(f"model_{name} = {value * scale:.4f}")
-    fitted = settle.fit(point, tank, cal, divider_delay, folder / "model" / "divider",
-                        folder / "settle", log)
-
     # the deck's stop time covers the latest anchor; the run ends at its own stop
     nominal = [1e-9 + k * TREF for k in range(int(LEAD_IN / TREF) + 2)]
     latest = LEAD_IN + 3 * GUARD + REF_EDGE + TREF / 2 + TREF
     deck = loop_deck(point, code, ptrim, itrim, vi, nominal, end_time(latest) + TREF)
-    # The settling run goes beside the ten-cycle run, so a point takes the longer of the two.
     calibration_cpu = children_cpu()
-    settling = settle.Run(point, fitted, folder / "settle", log)
+    session = Session(deck, folder, "loop")
     try:
-        session = Session(deck, folder, "loop")
-        try:
-            session.send(f"stop when time = {LEAD_IN:.6e}", "run", stopping=True)
-            session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
-                         f"wrdata lead_in.txt {PROBES}")
-            lead = read_waves(folder / "lead_in.txt", LEAD_IN)
+        session.send(f"stop when time = {LEAD_IN:.6e}", "run", stopping=True)
+        session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
+                     f"wrdata lead_in.txt {PROBES}")
+        lead = read_waves(folder / "lead_in.txt", LEAD_IN)
 
-            f_run = oscillation(lead, FREQ_FROM, LEAD_IN)["freq"]
-            log(f"lead_in_freq_ghz = {f_run / 1e9:.6f}")
-            log(f"freq_agree_ppm = {(f_run / f_block - 1) * 1e6:.1f}")
-            vp_rest = measure.window_mean(lead["time"], lead["vp"], FREQ_FROM, LEAD_IN)
-            fdiv_edges = edges(lead, "fdiv", vdd)
-            ref_edges = edges(lead, "ref", vdd)
-            if fdiv_edges.size == 0:
-                raise BenchError(f"divider gave no edge in the {LEAD_IN:.3g} s lead-in")
-            if ref_edges.size == 0:
-                raise BenchError("no REF edge in the lead-in")
-            ref_delay = ref_edges[0] - nominal[0]
-            log(f"ref_buffer_delay_ps = {ref_delay * 1e12:.2f}")
-            period = point.ndiv / f_run
-            refin, enable, anchor = schedule(fdiv_edges[-1], period, ref_delay, nominal)
-            tstop = end_time(anchor)
+        f_run = oscillation(lead, FREQ_FROM, LEAD_IN)["freq"]
+        log(f"lead_in_freq_ghz = {f_run / 1e9:.6f}")
+        log(f"freq_agree_ppm = {(f_run / f_block - 1) * 1e6:.1f}")
+        vp_rest = measure.window_mean(lead["time"], lead["vp"], FREQ_FROM, LEAD_IN)
+        fdiv_edges = edges(lead, "fdiv", vdd)
+        ref_edges = edges(lead, "ref", vdd)
+        if fdiv_edges.size == 0:
+            raise BenchError(f"divider gave no edge in the {LEAD_IN:.3g} s lead-in")
+        if ref_edges.size == 0:
+            raise BenchError("no REF edge in the lead-in")
+        ref_delay = ref_edges[0] - nominal[0]
+        log(f"ref_buffer_delay_ps = {ref_delay * 1e12:.2f}")
+        period = point.ndiv / f_run
+        refin, enable, anchor = schedule(fdiv_edges[-1], period, ref_delay, nominal)
+        tstop = end_time(anchor)
 
-            session.send("delete all",
-                         f"alter @vrefin[pwl] = [ {reference_pwl(refin, vdd)} ]",
-                         f"alter @vpfd_en[pwl] = [ {enable_pwl(enable, vdd)} ]",
-                         f"stop when time = {tstop:.6e}", "resume", stopping=True)
-            session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
-                         f"wrdata loop.txt {PROBES}", "rusage all")
-        finally:
-            session.close()
-        waves = read_waves(folder / "loop.txt", tstop)
-        good, power, cycles = judge(point, waves, enable, log)
-        compare(loop_model, pfd_delay, cycles, period - TREF, vp_rest, log)
-    except BaseException:
-        settling.stop()
-        raise
+        session.send("delete all",
+                     f"alter @vrefin[pwl] = [ {reference_pwl(refin, vdd)} ]",
+                     f"alter @vpfd_en[pwl] = [ {enable_pwl(enable, vdd)} ]",
+                     f"stop when time = {tstop:.6e}", "resume", stopping=True)
+        session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
+                     f"wrdata loop.txt {PROBES}", "rusage all")
+    finally:
+        session.close()
+    waves = read_waves(folder / "loop.txt", tstop)
+    good, power, cycles = judge(point, waves, enable, log)
+    compare(loop_model, pfd_delay, cycles, period - TREF, vp_rest, log)
     log(f"calibration_cpu_minutes = {calibration_cpu / 60:.2f}")
     log(f"loop_run_cpu_minutes = {session.cpu / 60:.2f}")
-    hold = settling.finish(log)
-    log(f"ten_cycle_cpu_minutes = {(own_cpu() + children_cpu() - settling.cpu) / 60:.2f}")
-    return good, power, cycles, hold
+    return good, power, cycles
+
+
+def settle_point(point, log=print):
+    """The settling run alone, from the loop bench's calibration at the point."""
+    folder = point.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    tank, cal, _, _, _, divider_delay = calibration(point, folder / "model")
+    log(f"bank_code = {cal.code}")
+    log(f"ptrim = {cal.ptrim}")
+    log(f"itrim = {cal.itrim}")
+    fitted = settle.fit(point, tank, cal, divider_delay, folder / "model" / "divider",
+                        folder / "settle", log)
+    log(f"calibration_cpu_minutes = {children_cpu() / 60:.2f}")
+    return settle.Run(point, fitted, folder / "settle", log).finish(log)
 
 
 def judge(point, waves, enable, log):
