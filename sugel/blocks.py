@@ -17,7 +17,7 @@ VCO_PARENT = ROOT / "top" / "vco.spice"
 DIVIDER_PARENT = ROOT / "top" / "divider.spice"
 PARALLEL = 1
 
-# VI_MID as a share of VDD, only to hold VI in bench decks
+# VI held near the middle of its window in the filter and PFD decks (VI_MID at -40 C)
 VI_MID_SHARE = 0.505
 
 # oscillator levels

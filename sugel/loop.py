@@ -42,7 +42,7 @@ RECORD_TOLERANCE = 0.1e-12
 # a 6 mA kick of 60 ps starts the tank near its amplitude
 KICK = "ikick xpll.TP xpll.TN pulse(0 6m 10p 20p 20p 60p 1)"
 
-# ladder taps as shares of VDD
+# VREF as a share of VDD, and VI near the middle of its window (VI_MID at -40 C)
 VREF_SHARE = 0.6
 VI_MID_SHARE = 0.505
 
