@@ -23,9 +23,8 @@ xmn_start_kick gate_p start VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p
 xmn_start_off start enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-down switch
 
 * pump reference core
-* IREF_CP and IREF_VCO come from a second core on an rsil resistor. A flat pump
-* current holds Ip*RP over temperature, and a flat tail current holds the tank
-* amplitude and with it KP at VREF. IREF_CML keeps the rppd core.
+* IREF_CP has its own core with an rsil resistor, so that the pump current holds
+* Ip*RP over temperature while IREF_VCO and IREF_CML keep the rppd core.
 xmn_pump_core1 pump_gate_n pump_gate_n VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ gm/id 20 at l 0.5, 1.25 ua/um
 xmn_pump_core2 pump_gate_p pump_gate_n pump_degen VSS sg13_lv_nmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ eight times mn_pump_core1
 xr_pump_sil pump_degen VSS VSS rsil w=0.5u l=664u $ about 9 kohm, tc +3100 ppm
@@ -47,7 +46,7 @@ xc_pump_filter pump_gate_pf VDD cap_cmim w=26u l=26u
 
 * outputs
 xmp_cp IREF_CP pump_gate_pf VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ two pump core units, 20 ua
-xmp_vco IREF_VCO pump_gate_pf VDD VDD sg13_lv_pmos w=28u l=0.5u ng=14 as=9.52p ad=9.52p ps=65.52u pd=65.52u $ seven pump core units, 70 ua; the rsil core runs 20 % low at slow, and five units left the tank too small for the divider
+xmp_vco IREF_VCO gate_pf VDD VDD sg13_lv_pmos w=20u l=0.5u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u $ five core units, 50 ua
 xmp_cml cml_diode gate_pf VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=93.6u pd=93.6u $ ten core units, 100 ua
 xmn_cml cml_diode cml_diode VSS VSS sg13_lv_nmos w=10u l=0.26u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one 10 um tail finger at 10 ua/um, as the cml tails
 xr_cml cml_diode IREF_CML VSS rppd w=0.5u l=38u
