@@ -47,19 +47,21 @@ xmp_pt gate_pt gate_pt VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p p
 * The DAC drains are the steering switches' source node, with no enable switch between them.
 * The node rides on VP through each pulse and its capacitance takes charge from the pulse, and
 * a 120 um enable switch there cost about 15 % of the charge of a 150 ps step.
-xmp_pp_fixed src_pp gate_pp pp_fixed_s VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ gm/id 7 at l 0.5, 6 ua/um
+* The PMOS DAC is drawn at l 0.3 rather than 0.5 for the same reason. At the same W/L and 0.6
+* of the width its drains take about 3 % less of each pulse.
+xmp_pp_fixed src_pp gate_pp pp_fixed_s VDD sg13_lv_pmos w=38.4u l=0.3u ng=16 as=13.06p ad=13.06p ps=87.68u pd=87.68u $ gm/id 7 at l 0.3, 9 ua/um
 xmp_pp_fixed_sw pp_fixed_s VSS VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ matches trim switch
-xmp_pp_b4 src_pp gate_pp pp_b4_s VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b4 src_pp gate_pp pp_b4_s VDD sg13_lv_pmos w=38.4u l=0.3u ng=16 as=13.06p ad=13.06p ps=87.68u pd=87.68u $ gm/id 7 at l 0.3, 9 ua/um
 xmp_pp_b4_sw pp_b4_s ptrim_b4 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ trim switch
-xmp_pp_b3 src_pp gate_pp pp_b3_s VDD sg13_lv_pmos w=32u l=0.5u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b3 src_pp gate_pp pp_b3_s VDD sg13_lv_pmos w=19.2u l=0.3u ng=8 as=6.528p ad=6.528p ps=43.84u pd=43.84u $ gm/id 7 at l 0.3, 9 ua/um
 xmp_pp_b3_sw pp_b3_s ptrim_b3 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u $ trim switch
-xmp_pp_b2 src_pp gate_pp pp_b2_s VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b2 src_pp gate_pp pp_b2_s VDD sg13_lv_pmos w=9.6u l=0.3u ng=4 as=3.264p ad=3.264p ps=21.92u pd=21.92u $ gm/id 7 at l 0.3, 9 ua/um
 xmp_pp_b2_sw pp_b2_s ptrim_b2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ trim switch
-xmp_pp_b1 src_pp gate_pp pp_b1_s VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b1 src_pp gate_pp pp_b1_s VDD sg13_lv_pmos w=4.8u l=0.3u ng=2 as=1.632p ad=1.632p ps=10.96u pd=10.96u $ gm/id 7 at l 0.3, 9 ua/um
 xmp_pp_b1_sw pp_b1_s ptrim_b1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ trim switch
-xmp_pp_b0 src_pp gate_pp pp_b0_s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_b0 src_pp gate_pp pp_b0_s VDD sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ gm/id 7 at l 0.3, 9 ua/um
 xmp_pp_b0_sw pp_b0_s ptrim_b0 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trim switch
-xmp_pp_rep rep_pp gate_pp pp_rep_s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/id 7 at l 0.5, 6 ua/um
+xmp_pp_rep rep_pp gate_pp pp_rep_s VDD sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ gm/id 7 at l 0.3, 9 ua/um
 xmp_pp_rep_sw pp_rep_s VSS VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches trim switch
 xmn_pn_fixed src_pn gate_pn pn_fixed_s VSS sg13_lv_nmos w=83.2u l=0.5u ng=32 as=28.288p ad=28.288p ps=188.16u pd=188.16u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_pn_fixed_sw pn_fixed_s VDD VSS VSS sg13_lv_nmos w=41.6u l=0.13u ng=16 as=14.144p ad=14.144p ps=94.08u pd=94.08u $ matches trim switch
