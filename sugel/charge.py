@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from sugel import measure, pumps, spice
+from sugel import measure, pumps, spice, taps as ladder
 
 TREF = 5e-9
 EDGE = 100e-12
@@ -21,22 +21,17 @@ ERRORS = [300e-12, -300e-12, 150e-12, -150e-12, 50e-12, -50e-12]
 # the divider's buffer is slower than the reference buffer by about this much
 FDIV_LEAD = 4e-12
 
-# ladder taps as shares of VDD
-VREF_SHARE = 0.6
-VI_LO_SHARE = 0.263
-VI_MID_SHARE = 0.505
-VI_HI_SHARE = 0.746
 VP_SWING = 0.15
 
 PUMPS = (("proportional", "ip"), ("integral", "ii"))
 
 
-def points(vdd):
+def points(taps):
     """(name, VP, VI): VP at VREF and VREF +- 0.15 V, VI in the middle and at the window ends."""
-    vref = VREF_SHARE * vdd
-    return [("mid", vref, VI_MID_SHARE * vdd),
-            ("high", vref + VP_SWING, VI_HI_SHARE * vdd),
-            ("low", vref - VP_SWING, VI_LO_SHARE * vdd)]
+    vref = taps["vref"]
+    return [("mid", vref, taps["vi_mid"]),
+            ("high", vref + VP_SWING, taps["vi_hi"]),
+            ("low", vref - VP_SWING, taps["vi_lo"])]
 
 
 def reference_edges():
@@ -168,7 +163,10 @@ def measure_point(point, name, vp, vi, folder, log=print):
 def run_point(point, log=print):
     folder = point.folder / "charge"
     worst = {pump: 0.0 for pump, _ in PUMPS}
-    for name, vp, vi in points(point.vdd):
+    taps = ladder.taps_at(point.header, point.netlist, point.vdd, folder / "taps")
+    for key in ("vref", "vi_lo", "vi_mid", "vi_hi"):
+        log(f"{key}_v = {taps[key]:.4f}")
+    for name, vp, vi in points(taps):
         static, results, swing = measure_point(point, name, vp, vi, folder, log)
         for key in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
             log(f"{key}_ua_{name} = {static[key] * 1e6:.3f}")
