@@ -355,17 +355,21 @@ def preset(point, tank, code, vi, folder):
     VREF, and the tank run's offset from the model's curves.
 
     The model's curves come from runs at 200 steps a cycle with a lighter divider load, so
-    one tank run at the loop's own step and load gives the offset that moves them.
+    tank runs at the loop's own step and load give the offset that moves them.
     """
     oscillator = tank.oscillator()
-    here = tank_point(point, code, vi, folder)
-    offset = here.freq - float(oscillator.frequency(code, here.vi, here.vp))
     target = point.ndiv * FREF
     f = tank.filter
-    vi = oscillator.lock_vi(code, target - offset, f.vi_lo, f.vi_hi)
-    if vi is None:
-        raise BenchError(f"N = {point.ndiv} at code {code}: the channel lies outside "
-                         f"VI_LO..VI_HI at the loop's step")
+
+    # The second run sits where the first one's offset puts the channel, so the prediction
+    # rests on the curves over a millivolt or two rather than over the whole offset.
+    for _ in range(2):
+        here = tank_point(point, code, vi, folder)
+        offset = here.freq - float(oscillator.frequency(code, here.vi, here.vp))
+        vi = oscillator.lock_vi(code, target - offset, f.vi_lo, f.vi_hi)
+        if vi is None:
+            raise BenchError(f"N = {point.ndiv} at code {code}: the channel lies outside "
+                             f"VI_LO..VI_HI at the loop's step")
     return vi, float(oscillator.frequency(code, vi, f.vref)) + offset, offset
 
 
