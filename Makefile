@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff sizing plots cases crossings clean
+.PHONY: setup test signoff sizing plots cases crossings settle clean
 
 setup: $(VENV)/.done
 
@@ -33,13 +33,24 @@ cases: setup
 
 CROSSINGS := slow_cold fast_hot_low slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := pfd charge bias divider vco
+CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b).$(c).txt))
 
-crossings: setup
+# one run a target, so that make -j runs them side by side
+crossings: setup $(CROSSING_RUNS)
+
+build/crossings/%.txt:
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim benches/crossings.toml $$bench --corner $$corner \
-			> build/crossings/$$bench.$$corner.txt 2>&1 || echo "$$bench at $$corner failed"; \
-	done; done
+	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out build/crossings/$* > $@.part 2>&1 && mv $@.part $@
+
+SETTLE_RUNS := $(foreach c,typical slow fast,$(foreach n,31 32,build/settle/$(c).$(n).txt))
+
+settle: setup $(SETTLE_RUNS)
+
+build/settle/%.txt:
+	mkdir -p build/settle
+	signoff sim benches/settle.toml loop --corner $(word 1,$(subst ., ,$*)) \
+		--at ndiv=$(word 2,$(subst ., ,$*)) --out build/settle/$* > $@.part 2>&1 && mv $@.part $@
 
 clean:
 	rm -rf build

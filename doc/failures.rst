@@ -137,10 +137,36 @@ Proportional DAC kicked IREF_CP
    gates now sit behind 21 kΩ and 1.4 pF, which took 0.2 to 0.35 fC a pulse off the integral
    excess.
 
-Source-node capacitance (open)
-   100 fF more on each source node cost 6 % of the charge a pulse in the short deck, so the
-   DAC drains and switches amount to about 0.28 pF against CP of 0.81 pF. The ten-cycle run
-   gives VP steps 18.4 % low (typical, N = 32).
+Cascode under the proportional PMOS DAC
+   A 30 µm PMOS cascode between the DAC drains and the steering pair, its gate at 0.35 V, cut
+   the capacitance VP sees while UP conducts from 259 to 178 fF at VREF and the VP charge error
+   from −17.1 to −9.3 %. The DAC then ran in triode, so UP fell 13 % at VREF + 0.2 V and the
+   code-9 current came out 7 % above the replica's share. With the gate at 0.5 V the replica
+   loop railed, wider cascodes sat in triode, and one cascode per branch gave 218 fF. The supply
+   leaves no room for a cascode at the top of the VP range.
+
+Narrower proportional UP switches
+   UP switches of 24 µm in place of 36 µm lowered the capacitance to 217 fF, but the lighter UPB
+   load moved the UP edges by about 5 ps against DN and the charge error grew to −18.5 % (VP) and
+   +9.4 % (VI). At 18 µm the UP current at slow fell 13 % at VREF + 0.15 V.
+
+Trim switches at the DAC drains
+   Trim switches between the DAC drains and the source node raised the capacitance at VREF to
+   300 fF, and on the NMOS side they raised the currents by 7 %.
+
+Weaker complement stages
+   UPB and DNB final stages at 0.62 of the true outputs brought the typical charge error to
+   13.3 % and the loop's VI step to +3.9 %, but at slow and VREF + 0.15 V the proportional offset
+   reached −8.0 fC a pulse (32.1 %). At 0.55 the integral pump fell 0.5 fC short (21 %). Both
+   pumps share the PFD outputs, so their offsets cannot be set apart this way. The stages stay
+   at 0.7.
+
+Charge lost to the proportional source node (open)
+   The UP source node follows VP with a gain of 0.2 to 0.8 and takes charge from each pulse, so
+   VP steps came out 18.4 % short at typical (ten-cycle run, N = 32). The PMOS DAC at
+   L = 0.3 µm and 0.6 of the width lowered the capacitance VP sees while UP conducts from 259 to
+   235 fF and the shortfall to 14.2 %. The dummy buffer also holds dummy_p 11 to 64 mV below VP,
+   and with an ideal dummy the offsets at slow were +3.0 to +5.2 fC a pulse.
 
 Ladder resistance against power
    One ladder served VREF and the VI taps, so a calibration leg moved VI by 4 mV (L10). Each now has
@@ -356,6 +382,22 @@ Finger width in the temperature sweep
    gave 13.5 µA and still rose 11 % at 125 °C, because the model's temperature behaviour depends on
    finger width. The sweep was redone with matched fingers, and plain rsil came out flat.
 
+Gain drift follows the amplitude (open)
+   KP at VREF fell from 146 to 86 MHz/V between −40 and 125 °C (typical, code 13), so the
+   bandwidth with trims kept from the other temperature end missed (review case C2). The slope
+   peak moved only from 0.77 to 0.82 V, while peak slope times amplitude stayed within 7 % and
+   the amplitude rose from 0.46 to 0.71 V with IREF_VCO from the rppd core. No fixed VREF sees
+   equal slopes at both ends. IREF_VCO from the rsil core at five units, with the proportional
+   section at L = 0.2 µm peaking on VREF, brought KP(−40 °C)/KP(125 °C) to 1.07 (typical), but
+   the tail fell from 55 to 40 µA at slow and the tank at code 31 and VI_LO from 0.438 to
+   0.232 V, below the 0.338 V at which the divider still counts. At seven units the slow tank
+   kept 0.452 V and the C2 bandwidth came to 4.07, 3.94 and 3.71 MHz (typical, slow, fast), but
+   the fast and typical tanks swung harder, KI fell by half (183 against 391 MHz/V at fast),
+   the integral trim reached code 31 at typical, the reach at fast fell to 0.13 step, the loop's
+   frequency prediction missed by 208 and 240 ppm at typical and fast, and the model agreement
+   at slow reached 10.3 %. The tail stays on the rppd core. An amplitude loop on the tail, which
+   holds KP and KI together, is the next step.
+
 Series rsil and rppd
    An rsil and an rppd in series gave singular-matrix warnings at their shared node at typical. The
    cell uses one rsil to VSS.
@@ -421,6 +463,12 @@ FDIV from the divider's flop
    FDIV came from cell 4's kit flop with the divider's loads, and DN rose 22 to 36 ps later
    after FDIV than UP after REF, 21 fC into VP at zero error. FDIV now comes from an inv_1 and
    an inv_2 as REF does, and REF carries a 6 fF wire like FDIV's, so 2 to 3 ps are left.
+
+Loop run at 40 steps a cycle
+   The loop run took 16,150 time points against 18,748, since more steps fall below the cap,
+   freq_agree_ppm rose from 108.9 to 141.6, and the divider started with two 2.5 ns FDIV
+   periods, so the first counted cycle held two divider edges (typical, N = 32). The run keeps
+   51 steps.
 
 Loop bench over its CPU budget (open)
    The whole deck costs about 1100 Newton iterations a nanosecond at 9 to 12 ms each,
@@ -525,10 +573,32 @@ Varactor model with its gates held
    loads VI and VP with the cell's small-signal capacitance at the lock point, from a short AC
    run.
 
-CPU time (open)
-   The run takes 13 to 16.5 CPU-minutes a point, plus 1.3 to 3 for its block runs, against 4.
-   With a behavioural oscillator the reference and divider edges and the PFD pulses set the
-   steps, about 110 time points a reference cycle in lock, each over some 330 PSP devices. A
-   reference of 25 % duty did not merge the edge bursts. Inside the loop bench it would take a
-   point past its 30-minute limit, so the run is not in the loop bench yet.
+Steps at the square model's edges
+   The square model works out its next edge from the frequency at every time point, and when
+   the frequency falls over the step that lands on an edge it sets the edge again a few
+   attoseconds later. ngspice then doubles its step some twenty times, about 25 time points an
+   edge (typical, N = 32). Neither delmin nor minbreak changed the count.
 
+Half-rate square
+   A square at half the channel's rate with an FDIV pulse on each edge took 78 time points a
+   reference cycle in lock against 106, but the pulses from its falling edges, where its phase
+   wraps, came up to 2.2 ps off in single cycles and hold_ps read 1.93 ps (typical, N = 32).
+   FDIV comes from the rising edge of a full-rate square.
+
+Source expression behind an RC
+   A 1 pF RC behind the B source, large enough for the truncation-error control to see, still
+   let a 155 ps step cover half an edge, and single cycles came out up to 140 ps off.
+
+trtol of 15
+   The half-rate run took 6.2 CPU-minutes against 7.3, but hold_ps rose from 1.9 to 5.0 ps from
+   cycle-to-cycle noise. The run keeps 7.
+
+CPU time (open)
+   The run takes 10.4 to 11.4 CPU-minutes a point against 4, with 36,000 to 47,000 time points
+   over some 290 PSP devices. Leaving out the reference buffer and letting REF and FDIV fall
+   0.5 ns before their rising edges removed devices and a burst of steps, but the square
+   model's two edges still cost some 40 points a cycle. Beside the ten-cycle run inside the
+   loop bench a point took 22.4 to 24.4 CPU-minutes, so the whole of CI came to about 210
+   CPU-minutes, and two such points on a 2-core machine run four ngspice processes, which
+   puts a point near its 30-minute limit. The settling run is therefore a bench of its own,
+   ``benches/settle.toml``, run by ``make settle`` outside CI.
