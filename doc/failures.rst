@@ -393,10 +393,9 @@ Gain drift follows the amplitude (open)
    0.232 V, below the 0.338 V at which the divider still counts. At seven units the slow tank
    kept 0.452 V and the C2 bandwidth came to 4.07, 3.94 and 3.71 MHz (typical, slow, fast), but
    the fast and typical tanks swung harder, KI fell by half (183 against 391 MHz/V at fast),
-   the integral trim reached code 31 at typical, the reach at fast fell to 0.13 step, the loop's
-   frequency prediction missed by 208 and 240 ppm at typical and fast, and the model agreement
-   at slow reached 10.3 %. The tail stays on the rppd core. An amplitude loop on the tail, which
-   holds KP and KI together, is the next step.
+   the integral trim reached code 31 at typical, the reach at fast fell to 0.13 step and
+   the model agreement at slow reached 10.3 % (loop bench, N = 31). The tail stays on the
+   rppd core. An amplitude loop on the tail, which holds KP and KI together, is the next step.
 
 Series rsil and rppd
    An rsil and an rppd in series gave singular-matrix warnings at their shared node at typical. The
