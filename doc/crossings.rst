@@ -46,13 +46,69 @@ leaves each output in ``build/crossings/``.
 Results
 -------
 
-Only the phase detector has been run at crossings so far, with the ``pfd`` deck run by a script
-of its own at ss, −40 °C, 1.14 V with wcs passives and at ff, 125 °C, 1.26 V with bcs passives
-(schematic). The overlap ran from 136.4 ps (ff, hot) to 238.9 ps (ss, cold), inside its 120 to
-250 ps window. The rise skew between UP and DN reached −5.0 ps at ss cold and +4.6 ps at ff hot,
-above the 3 ps that design review R1 budgets, and the UP minus DN width at zero error ran from
-−3.5 to +5.0 ps. These enter the static phase error, which the spe bench judges once the pumps
-are drawn.
+Every block bench was run once at each crossing by ``make -k -j4 crossings`` on the circuits of
+this release (schematic, ngspice). The outputs stay in ``build/crossings/``. The table gives each
+bench's judged figures, with the crossings where the block stops working in bold.
 
-The other blocks and the four crossings of the table have not been run yet, so the corners are
-not closed. ``signoff/pending`` lists this as ``crossings``.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Figure
+     - ``slow_cold``
+     - ``fast_hot_low``
+     - ``slow_passives_fast``
+     - ``fast_passives_slow``
+   * - PFD reset overlap (120 to 250 ps)
+     - 245.5 ps
+     - 156.0 ps
+     - 227.0 ps
+     - 149.9 ps
+   * - UP minus DN width at zero error
+     - −0.4 ps
+     - −6.9 ps
+     - −3.2 ps
+     - −4.8 ps
+   * - Ip·RP drift over temperature (at most 5 %)
+     - 1.91 %
+     - 4.85 %
+     - 2.32 %
+     - 4.40 %
+   * - Divider periods with a wrong count (0)
+     - **3** (tank 0.26 V at code 31 counts 28)
+     - 0
+     - **1** (counts 30 at the low end, 0.64 V)
+     - 0
+   * - Bank overlap (at least 30 %)
+     - **no operating point**
+     - 144.7 %
+     - 154.9 %
+     - 239.6 %
+   * - Calibration-step slope error (within 3 %)
+     - **no operating point**
+     - −0.98 %
+     - −0.38 %
+     - −2.69 %
+   * - Integral reach left (at least 0.2 step)
+     - **no operating point**
+     - 1.057
+     - 1.360
+     - 0.724
+   * - Charge per pulse against the static currents (at most 5 %)
+     - **no operating point**
+     - 23.6 %
+     - 35.4 %
+     - 20.1 %
+
+The divider misses at slow and cold because the tail current of the rppd bias core falls there,
+and the tank at the lowest setting swings only 0.26 V against the 0.34 V that the divider needs at
+slow. At slow with fast passives it loses a swallow at the lowest setting with a full swing,
+which the slow corner itself does not show. The vco and charge benches stopped at slow and cold
+when their DC runs found no operating point, as the model bench's filter run did at slow and
+−40 °C before it set a shunt conductance on every node. The charge error misses at every crossing
+as it does at the sign-off corners. The overlap at slow and cold keeps 4.5 ps of margin to its
+bound, and the width offset reaches −6.9 ps at fast, hot and low supply, more than the 3 ps that
+design review R1 budgets, which the spe bench will judge.
+
+The corners are not closed: ``signoff/pending`` lists the divider's two misses and the two runs
+without an operating point as ``crossings``.

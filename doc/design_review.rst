@@ -24,7 +24,7 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - blocker
      - Transistor-level flip-flops with direct reset and a reset-delay path of 120 to 250 ps;
        integral pump replica-matched with a dummy branch; matched UP and DN drivers.
-     - ``pfd_reset_overlap`` at every corner (182, 232 and 138 ps). The spe bench with 16
+     - ``pfd_reset_overlap`` at every corner (185, 239 and 140 ps). The spe bench with 16
        samples and the spur bench with the real PFD come with the drawn pumps.
    * - R2
      - A full-unit calibration leg pushes VP 0.21 to 0.34 V off VREF, the PMOS leg leaves
@@ -32,7 +32,7 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - major
      - Iu/4 calibration legs, back-to-back UP and DN counts at W = 2^17, and a model trim rule
        that reproduces the measurement.
-     - ``cal_slope`` (−1.04, −0.79 and −1.87 %); ``model.bw_mhz`` at every corner, where the
+     - ``cal_slope`` (−0.91, −0.54 and −1.77 %); ``model.bw_mhz`` at every corner, where the
        model bench counts as the logic does.
    * - R3
      - A target 1.2 to 1.45 steps beyond the top code passes calibration and the loop rails.
@@ -65,7 +65,7 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - minor
      - Neighbour check at W = 2048 with a second measurement on a tie, and reach of at least
        0.7 step each side of VI_MID.
-     - Logic bench case ``neighbour_tie``; ``bank_overlap`` (238, 169 and 286 %).
+     - Logic bench case ``neighbour_tie``; ``bank_overlap`` (239, 162 and 282 %).
    * - R8
      - Ten cycles after a 100 ps step hide a ±20 % gain error inside the agreement limit.
      - major
@@ -76,16 +76,18 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
        range (drift 0.7 to 0.9 step, reach 0.8 to 1.2 steps a side).
      - major
      - See L3.
-     - ``integral_reach`` (0.56, 1.05 and −0.03 step); open at fast.
+     - ``integral_reach`` (1.01, 1.12 and 1.01 at typical, slow and fast step).
    * - C2
      - After one trim, Ip·RP·KP followed the beta multiplier's current and moved by −16 % and
        +25 % between −40 and 125 °C.
      - major
      - IREF_CP from a second core on a kit rsil resistor holds Ip·RP within 3.4 %. KP at VREF
-       still falls from 119 MHz/V at −40 °C to 79 MHz/V at 125 °C (typical), which no pump
-       trim follows. Open.
+       follows the tank amplitude, which rises about 1.5 times from −40 to 125 °C with the tail
+       current of the rppd core. A tail from the rsil core held KP within 6 % but lowered KI by
+       half at fast and saturated the integral trim, so it was taken back (see the design
+       failures). An amplitude loop on the tail is the next step. Open.
      - ``pump_bias_drift`` (met); ``bandwidth_c2``, the bandwidth with trims kept from the
-       other temperature end: 2.54 and 5.73 MHz at typical (model), listed.
+       other temperature end: 6.20, 5.39 and 5.86 at typical, slow and fast (N = 32) MHz (model), listed.
    * - C3
      - After one loss of lock the accumulated REF minus FDIV difference never returns within
        ±1, so LOCK stays low on a relocked loop.
@@ -113,12 +115,14 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
        exceeds the integral reach at ss.
      - major
      - Integral varactor section twice as wide, with CI raised from 5.45 to 11.9 pF to hold
-       Ii·KI/CI. A finer bank cannot cover both channels over the capacitor corners with five
-       bits, and a wider VI window is held by the pumps' compliance. Lowering Iu,i in place of
-       raising CI would raise the static phase error from integral charge errors by the same
-       factor. The amplitude at code 13 fell from 0.75 to 0.57 V.
-     - ``integral_reach`` at every corner; at fast the drift is about 1.6 steps and the reach
-       left −0.03 step, listed.
+       Ii·KI/CI, and a VI tap ladder with rsil in its lower half, so the taps keep their
+       shares of VDD at −40 °C and rise to about 0.32, 0.62 and 0.81 of VDD at 125 °C. The drift
+       at fast comes from the buffers' and the core's devices (about 95 %), not from the
+       varactor, so a larger section would only have paid for drift elsewhere. A finer bank
+       cannot cover both channels over the capacitor corners with five bits. Lowering Iu,i in
+       place of raising CI would raise the static phase error from integral charge errors by the
+       same factor.
+     - ``integral_reach`` at every corner (1.01, 1.12 and 1.01 at typical, slow and fast step).
    * - L4
      - VP climbs to the pump's compliance on relock and KP moves.
      - major
@@ -128,37 +132,45 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
    * - L5
      - A stalled divider reads a low count and walks the bank search the wrong way.
      - major
-     - The divider divides over the oscillator's whole range; a count below half the target
-       in the fast half of the bank reads as too fast.
-     - ``divider_range`` (no wrong count at typical, slow and fast); logic bench case
-       ``stalled_divider``.
+     - The divider divides over the oscillator's whole range with margin: div_buf gives a 0.5 V
+       clock, latch 2 of cells 1 and 2 runs at 1.2 mA. A count below half the target in the fast
+       half of the bank reads as too fast.
+     - ``divider_range``, driven 3 % beyond the oscillator's range from a tank run at the corner
+       (no wrong count at typical, slow and fast; at slow it still counts with the swing 20 %
+       low and 8 % above the top); logic bench case ``stalled_divider``.
    * - L6
      - Integral pump charge error of 0.5 to 1.4 fC a cycle at the VI window ends.
      - major
      - Removed in the pumps before they are drawn.
-     - ``pump_charge`` measures +0.5 to +1.1 fC a pulse on the integral pump; ``pump_offset``
-       and the spe bench come with the drawn pumps.
+     - ``pump_charge`` measures the integral pump's error per pulse (5.9, 28.2 and 7.1 % at typical,
+       slow and fast); ``pump_offset`` and the spe bench come with the drawn pumps.
    * - L7
      - UP fell 3 to 5 ps before DN at zero error, and the slow overlap sat near its bound.
      - minor
      - DN flop output and driver at 0.635 of the UP ones, reset gate of two halves with swapped
        inputs, a faster reset path and a longer reset rppd.
-     - ``pfd_reset_overlap`` (182, 232 and 138 ps), UP minus DN width 0.5, 2.2 and −1.4 ps.
+     - ``pfd_reset_overlap`` (185, 239 and 140 ps); the DN driver's first PMOS was retuned once FDIV was buffered as REF, leaving the width offset within ±1.6 ps.
    * - L8
      - The loop bench took 12.5 to 17.5 CPU-minutes a point and timed out on a slower machine.
      - blocker
      - One lead-in inside the run, controls through 1 kΩ, KLU, looser LTE tolerances, no
        aligned cycle; the settling run in its own process with a carrier-free oscillator and
-       divider block; one ngspice process a bench job.
-     - ``cpu_minutes`` printed by every command bench; 13.6 to 14.5 a point in the sign-off run,
-       and the settling run 15 to 19 outside CI, both listed.
+       divider block, taking the loop bench's calibration. Beside the ten-cycle run it took a
+       point to 22 to 24 CPU-minutes, so it runs outside CI (``make settle``). The divider,
+       vco and model benches were cut to 1.4, 8 to 9 and 2 CPU-minutes a point.
+     - ``cpu_minutes`` printed by every command bench: 11.7 to 12.8 a loop point in the sign-off
+       run, the settling run 7.8 to 11.4, both listed.
    * - L9
      - VP steps 59 to 109 % of Ip·error/CP, VI rising 20.3 mV against 12.7 mV.
      - major
-     - Cause found: FDIV reaches the PFD with a slower edge than REF (21 fC into VP at zero
-       error), and the proportional dummy node collapsed while one switch conducted. A 5 pF
-       cap_cmim holds the dummy node; the pumps are on from the operating point.
-     - ``pump_charge`` and ``loop_vp_step``, ``loop_vi_step``, which miss; listed.
+     - Causes found and removed: FDIV's slower edge (now buffered as REF is), the proportional
+       dummy lagging VP (tails 4 times larger) and collapsing while one switch conducted (5 pF
+       cap_cmim), the enable switches on the source node (removed), the proportional DAC's kick
+       into IREF_CP (own gate line), too strong UPB and DNB stages and the DN width. The UP
+       source node, which follows VP, remains; the PMOS DAC at L = 0.3 µm lowered its
+       capacitance.
+     - ``pump_charge`` (18.9, 28.2 and 19.9 at typical, slow and fast %), ``loop_vp_step`` and ``loop_vi_step``, which miss;
+       listed.
    * - L10
      - A calibration leg's current into VREF moved the VI tap by 4 mV.
      - major

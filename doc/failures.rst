@@ -475,8 +475,15 @@ Loop bench over its CPU budget (open)
    The pumps-off lead-ins were replaced by one lead-in inside the run (ngspice in pipe mode
    stops, REFIN and PFD_EN are altered, and the run resumes), the kit buffers on static
    controls by 1 kΩ, KLU was switched on, trtol and reltol went to twice their defaults
-   (18 % fewer iterations) and the aligned cycle was dropped (8 %). A point takes 11.5 to
-   14.6 CPU-minutes.
+   (18 % fewer iterations) and the aligned cycle was dropped (8 %). A point took 11.7 to
+   12.8 CPU-minutes in the last sign-off run, against 12.
+
+Frequency prediction over a long extrapolation
+   After the pump, divider and tap changes the loop's lead-in ran 212 ppm above the
+   prediction at typical, N = 32, past the 200 ppm row. The preset VI lay 21 mV from the tank
+   run that gave the offset, so the prediction leaned on the model's curve slope over that
+   distance. A second tank run at the first preset VI now gives the offset, and the lead-in
+   agrees within 73 to 132 ppm.
 
 Model bench
 -----------
@@ -593,7 +600,7 @@ trtol of 15
    cycle-to-cycle noise. The run keeps 7.
 
 CPU time (open)
-   The run takes 10.4 to 11.4 CPU-minutes a point against 4, with 36,000 to 47,000 time points
+   The run takes 7.8 to 11.4 CPU-minutes a point against 4, with 36,000 to 47,000 time points
    over some 290 PSP devices. Leaving out the reference buffer and letting REF and FDIV fall
    0.5 ns before their rising edges removed devices and a burst of steps, but the square
    model's two edges still cost some 40 points a cycle. Beside the ten-cycle run inside the

@@ -35,7 +35,7 @@ def filter_deck(header, includes, vdd, controls, body, control_block):
     """Pumps, filter, bias and the oscillator at rest, with the controls held by sources."""
     lines = ["* filter and pumps at rest", header]
     lines += [f".include {path}" for path in includes]
-    lines += [f"vdd vdd 0 {vdd}", "", *vco.filter_lines(controls, vdd)]
+    lines += [blocks.SHUNT, f"vdd vdd 0 {vdd}", "", *vco.filter_lines(controls, vdd)]
     lines += [f"vb{b} b{b} 0 0" for b in range(5)]
     lines += [
         "xvco vdd 0 tp tn vi vp b4 b3 b2 b1 b0 iref_vco vco",

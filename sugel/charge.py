@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from sugel import measure, pumps, spice, taps as ladder
+from sugel import blocks, measure, pumps, spice, taps as ladder
 
 TREF = 5e-9
 EDGE = 100e-12
@@ -82,6 +82,7 @@ def pulse_deck(point, vp, vi, wave_file, ptrim=TRIM, itrim=TRIM):
     lines += [f".include {p}" for p in [*point.netlist, str(spice.STDCELLS)]]
     lines += [
         ".option method=trap",
+        blocks.SHUNT,
         ".save v(up) v(dn) i(vmeter_p) i(vmeter_i) v(vp) v(vi)",
         f"vdd vdd 0 {vdd}",
         "",

@@ -23,15 +23,16 @@ bias_bm -> IREF_CP (pumps), IREF_VCO (core tail), IREF_CML (CML tails)
 |---|---|
 | `refbuf` | reference buffer (kit inverters) and CLK2 = REF/2 for the logic (kit flip-flop) |
 | `pfd` | tristate PFD with transistor-level flip-flops, direct reset, a reset gate of two NAND halves and an rppd reset delay, UP and DN drivers balanced for their loads; PFD_EN low holds both flip-flops reset |
-| `pumps` | proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs |
-| `lpf` | RP 10 kΩ to VREF, CP 0.7 pF, CI 11.9 pF, the VREF ladder, a second ladder for the taps VI_LO, VI_MID and VI_HI, the VI select switch |
+| `pumps` | proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs; the DACs feed the steering switches directly, and both currents go to the dummies while PFD_EN holds UP and DN low |
+| `lpf` | RP 10 kΩ to VREF, CP 0.7 pF, CI 11.9 pF, the VREF ladder (0.6 VDD), a second ladder for the taps VI_LO, VI_MID and VI_HI with rsil in its lower half, so the taps rise with temperature (0.263, 0.505 and 0.746 VDD at −40 °C), the VI select switch |
 | `bias_bm` | beta multipliers with start-up: IREF_CP from a core on rsil (flat over temperature), IREF_VCO and the IREF_CML line from a core on rppd |
 | `vco_core`, `vco_bank`, `varactor`, `coil_pi` | cross-coupled NMOS core with a filtered tail mirror, 5-bit cap_cmim bank, MOS varactor with integral (VI) and proportional (VP) sections, and the coil's π model (1.0 nH, Q = 10) |
-| `div_buf`, `cml_buf` | CML buffers from the tank to the divider and to the 100 fF outputs |
+| `div_buf`, `cml_buf` | CML buffers from the tank to the divider (0.5 V clock) and to the 100 fF outputs |
 | `div23_cml`, `lvl_cml2cmos`, `div23_cmos` | Vaucher 2/3 cells (three CML, two of kit gates) with range extension for 31 and 32, and the level shifter between them |
 
 The parents `vco`, `divider` and `sugel_pll` in `top/` connect them. The divider retimes NSEL with
-FDIV, so a channel change takes effect at a division boundary.
+FDIV, so a channel change takes effect at a division boundary. FDIV leaves the divider through the
+same two kit inverters as REF leaves `refbuf`, so both reach the PFD with the same edge.
 
 ## Control logic
 
@@ -55,58 +56,63 @@ that bench at typical for a 4.0 MHz bandwidth.
 ## Results
 
 The figures below come from one sign-off run of `signoff run signoff/sugel.toml` on a clean clone
-(verdict SIGNOFF OPEN), schematic simulations in ngspice with the kit's models unless marked
-model. A model figure comes from the sampled model with its parameters from schematic block runs
-at that corner. Two benches were changed after that run and checked at one corner each with
-`signoff sim`: the divider bench gained the bias cell in its netlist (0 bad periods at fast and
-slow after the change, and 0 at typical in an earlier run of the same deck), and review case C2 moved from the model
-bench to a bench of its own (`c2`, 5.73 MHz at typical). The two channels are N = 31 (6.2 GHz)
-and N = 32 (6.4 GHz), given as N = 31 / 32. No figure comes from an extracted layout yet.
+of commit 22e2ce8 by `.ci/run` (verdict SIGNOFF OPEN, all three faults caught, 1439 s of wall
+time on 8 cores), schematic simulations in ngspice with the kit's models unless marked model. A
+model figure comes from the sampled model with its parameters from schematic block runs at that
+corner. The two channels are N = 31 (6.2 GHz) and N = 32 (6.4 GHz), given as N = 31 / 32. No
+figure comes from an extracted layout yet.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
 | lock on transistors, ten reference cycles after a 150 ps step | 10 of 10 cycles | 10 / 10 | 10 / 10 | 10 / 10 | `loop` |
-| supply power of the whole loop in lock | at most 36 mW | 24.2 / 24.4 mW | 23.2 / 23.3 mW | 26.9 / 27.0 mW | `loop` |
-| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 4.4 / 2.3 % | 1.7 / 2.1 % | 3.2 / 1.6 % | `loop` |
-| closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 3.94 / 4.03 | 3.76 / 3.78 | 3.63 / 3.67 | `model` |
-| phase margin after trim (model) | at least 55° | 69.5 / 69.2° | 73.3 / 74.1° | 72.8 / 73.0° | `model` |
-| relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 1.06 / 1.26 µs | 0.79 / 2.29 µs | 0.46 / 0.70 µs | `model` |
-| overlap of adjacent bank codes | at least 30 % of a step | 238 % | 169 % | 286 % | `vco` |
+| supply power of the whole loop in lock | at most 36 mW | 24.7 / 24.7 mW | | | `loop` |
+| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 2.4 / 2.7 % | 3.7 / 3.2 % | 5.1 / 4.8 % | `loop` |
+| closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 4.11 / 4.10 | 3.93 / 3.97 | 3.80 / 3.83 | `model` |
+| phase margin after trim (model) | at least 55° | 68.9 / 67.6° | 70.9 / 70.9° | 71.2 / 71.9° | `model` |
+| relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 1.21 / 0.93 µs | 0.73 / 1.12 µs | 0.60 / 0.70 µs | `model` |
+| overlap of adjacent bank codes | at least 30 % of a step | 239 % | 162 % | 282 % | `vco` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
-| PFD reset overlap (own row, R1, L7) | 120 to 250 ps | 181.7 ps | 231.5 ps | 137.7 ps | `pfd` |
+| PFD reset overlap (own row, R1, L7) | 120 to 250 ps | 184.8 ps | 238.7 ps | 139.8 ps | `pfd` |
 | UP and DN while PFD_EN holds the PFD (own row, L2) | within 120 mV | 0.004 mV | 0.005 mV | 0.006 mV | `pfd` |
-| Ip·RP drift over −40 to 125 °C with the trim held (own row, C2) | at most 5 % | 2.55 % | 1.93 % | 3.38 % | `bias` |
-| calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −1.04 % | −0.81 % | −1.87 % | `vco` |
-| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 85 / 109 ppm | 7 / 44 ppm | −20 / 13 ppm | `loop` |
-| integral reach left at the opposite extreme (own row, C1, L3) | at least 0.2 step | 0.56 | 1.05 | **−0.03** | `vco` |
-| bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | **5.73** | no value | **2.48** | `c2` |
-| charge per pump pulse against the static current times the width (own row, L9) | at most 5 % | **33.8 %** | **41.6 %** | **31.5 %** | `charge` |
-| VP step per cycle against the model (own row, R8) | within 5 % | **−15.1 / −14.6 %** | **−15.3 / −14.5 %** | **−14.0 / −15.8 %** | `loop` |
-| VI step per cycle against the model (own row, R8) | within 5 % | **+55 / +55 %** | **+69 / +66 %** | **+36 / +35 %** | `loop` |
-| divider periods with a wrong count over the oscillator's range (own row, L5) | 0 | 0 | 0 | 0 | `divider` |
-| settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs (not in CI) | 0 to 5 ps | 0.89 / 0.005 ps | 4.19 / 3.67 ps | 0.49 / 0.93 ps | `settle` |
+| Ip·RP drift over −40 to 125 °C with the trim held (own row, C2) | at most 5 % | 2.52 % | 1.91 % | 3.35 % | `bias` |
+| calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −0.91 % | −0.54 % | −1.77 % | `vco` |
+| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 90 / 116 ppm | 73 / 89 ppm | 103 / 132 ppm | `loop` |
+| integral reach left at the opposite extreme (own row, C1, L3) | at least 0.2 step | 1.01 | 1.12 | 1.01 | `vco` |
+| bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | **6.20** | **5.39** | **5.86** | `c2` |
+| charge per pump pulse against the static current times the width (own row, L9) | at most 5 % | **18.9 %** | **28.2 %** | **19.9 %** | `charge` |
+| VP step per cycle against the model (own row, R8) | within 5 % | **−13.8 / −13.3 %** | **−23.4 / −23.5 %** | −4.6 / **−8.0 %** | `loop` |
+| VI step per cycle against the model (own row, R8) | within 5 % | **+8.8 / +8.3 %** | **+13.1 / +13.2 %** | 0.0 / −0.6 % | `loop` |
+| divider periods with a wrong count, driven 3 % beyond the oscillator's range (own row, L5) | 0 | 0 | 0 | 0 | `divider` |
+| settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs (not in CI) | 0 to 5 ps | 0.16 / 0.15 ps | 0.87 / 0.90 ps | 0.11 / 0.52 ps | `make settle` |
 
 Missed figures are in bold and stand in `signoff/pending` with their reasons, as do the rows not
-built yet (jitter, reference spur, static phase error and the logic's flow). The settling run
-for `lock_hold` (`sugel/settle.py`, transistor PFD, pumps, filter and bias around an oscillator
-and divider fitted to schematic block runs) was run at every point with `signoff sim` and a
-configuration of its own, outside CI, because it costs 15 to 19 CPU-minutes a point and does
-not fit inside the loop bench's time limit yet; `lock_hold` stays pending. The C2 bench gives no value at slow because its filter run at −40 °C does not
-converge.
+built yet (jitter, reference spur, static phase error and the logic's flow). The charge error at
+slow is the integral pump at VI_HI, which the rising tap ladder puts at 0.92 V there.
 
 The loop bench calibrates the bank code and both trims as the logic does, through the model
-bench's block runs, presets VI from a tank run at the loop's own time step, and runs the whole
+bench's block runs, presets VI from two tank runs at the loop's own time step, and runs the whole
 transistor deck (every leaf block, the output buffer into 100 fF a side, the reference from a PWL
 source through 100 Ω with 100 ps edges) through a 4.5 ns lead-in. It then places the reference
 150 ps ahead of the divider and runs ten cycles. A cycle counts when it holds exactly one FDIV
 edge, N oscillator cycles between FDIV edges, and a VI step of the sign that reduces the phase
-error. One loop point takes 13.6 to 14.5 CPU-minutes, the vco bench 18.5 to 19.7 a corner and
-the divider bench about 26. The benches of the whole sign-off run took 41 minutes on 8 cores,
-more than the CI budget, which `signoff/pending` lists.
+error.
 
-The tuning-curve plot is made by `make plots` from a `vco` run at typical (schematic). The
-lock-transient plot is from a `loop` run at typical with N = 32 on the first closed loop's
-circuits and has not been made again since.
+The settling run for `lock_hold` (`sugel/settle.py`) places the transistor PFD, pumps, filter
+and bias around one behavioural block that integrates the oscillator's phase from VI and VP,
+fitted to the loop bench's own block runs at the corner, and emits FDIV with no carrier. It
+starts from the calibrated codes with a 1 ns phase error and runs 2 µs in an ngspice process of
+its own. It costs 7.8 to 10.3 CPU-minutes a point on top of the loop bench's calibration, so it
+runs outside CI as `make settle` (`benches/settle.toml`, the same figure `loop.hold_ps`), and
+`lock_hold` stays pending. The figures above come from `make -j6 settle` on commit 22e2ce8
+(schematic blocks around the fitted oscillator and divider).
+
+In the sign-off run a loop point took 11.7 to 12.8 CPU-minutes, a vco corner 7.9 to 9.0, a model
+point 1.9 to 2.1, a c2 corner 2.2 to 2.4, a charge corner 2.0 and a divider corner 1.4. The
+command benches printed 132 CPU-minutes in all, the fault runs 15 more, and the pfd deck and
+bias bench about 3, so the whole of CI sits at its 150 CPU-minute budget with no margin.
+
+The tuning-curve and lock-transient plots are made by `doc/plots.py` from the `vco` run at
+typical and the `loop` run at typical with N = 32 of that sign-off run (schematic).
 
 ![lock transient](doc/lock_transient.png)
 
@@ -133,8 +139,9 @@ packages of `requirements.txt`) on a fresh machine:
 | `make test` | the tests of the measurement code, the model and the testbench helpers (pytest) |
 
 `make sizing` regenerates the gm/ID tables, `make cases` the plant cases of the logic testbench
-(15 to 20 CPU-minutes a corner), `make plots` the plots, and `make crossings` runs the blocks'
-benches at the corner crossings (`benches/crossings.toml`), outside CI. CI runs `.ci/run`, which installs what it needs, runs
+(15 to 20 CPU-minutes a corner), `make plots` the plots, `make crossings` runs the blocks'
+benches at the corner crossings (`benches/crossings.toml`, results in `doc/crossings.rst`) and
+`make settle` the settling run at every point, both outside CI and side by side with `make -j`. CI runs `.ci/run`, which installs what it needs, runs
 both commands and prints `signoff/pending`.
 
 ## Contents
