@@ -80,22 +80,22 @@ bench's judged figures, with the crossings where the block stops working in bold
      - **1** (counts 30 at the low end, 0.64 V)
      - 0
    * - Bank overlap (at least 30 %)
-     - **no operating point**
+     - 253.3 %
      - 144.7 %
      - 154.9 %
      - 239.6 %
    * - Calibration-step slope error (within 3 %)
-     - **no operating point**
+     - −2.08 %
      - −0.98 %
      - −0.38 %
      - −2.69 %
    * - Integral reach left (at least 0.2 step)
-     - **no operating point**
+     - 1.111
      - 1.057
      - 1.360
      - 0.724
    * - Charge per pulse against the static currents (at most 5 %)
-     - **no operating point**
+     - 34.8 %
      - 23.6 %
      - 35.4 %
      - 20.1 %
@@ -103,12 +103,13 @@ bench's judged figures, with the crossings where the block stops working in bold
 The divider misses at slow and cold because the tail current of the rppd bias core falls there,
 and the tank at the lowest setting swings only 0.26 V against the 0.34 V that the divider needs at
 slow. At slow with fast passives it loses a swallow at the lowest setting with a full swing,
-which the slow corner itself does not show. The vco and charge benches stopped at slow and cold
-when their DC runs found no operating point, as the model bench's filter run did at slow and
-−40 °C before it set a shunt conductance on every node. The charge error misses at every crossing
-as it does at the sign-off corners. The overlap at slow and cold keeps 4.5 ps of margin to its
+which the slow corner itself does not show. In the first pass the vco and charge benches stopped
+at slow and cold when their DC runs found no operating point, as the model bench's filter run
+did at slow and −40 °C. With the same 1 TΩ shunt on every node in their decks they ran, and the
+slow and cold column gives that second run. The charge error misses at every crossing as it does
+at the sign-off corners. The overlap at slow and cold keeps 4.5 ps of margin to its
 bound, and the width offset reaches −6.9 ps at fast, hot and low supply, more than the 3 ps that
 design review R1 budgets, which the spe bench will judge.
 
-The corners are not closed: ``signoff/pending`` lists the divider's two misses and the two runs
-without an operating point as ``crossings``.
+The corners are not closed: ``signoff/pending`` lists the divider's two misses as
+``crossings``.
