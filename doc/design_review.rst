@@ -158,8 +158,8 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
        divider block, taking the loop bench's calibration. Beside the ten-cycle run it took a
        point to 22 to 24 CPU-minutes, so it runs outside CI (``make settle``). The divider,
        vco and model benches were cut to 1.4, 8 to 9 and 2 CPU-minutes a point.
-     - ``cpu_minutes`` printed by every command bench: 11.7 to 12.8 a loop point in the sign-off
-       run, the settling run 7.8 to 11.4, both listed.
+     - ``cpu_minutes`` printed by every command bench: 11.7 to 13.6 a loop point in the sign-off
+       runs, the settling run 7.8 to 11.4, both listed.
    * - L9
      - VP steps 59 to 109 % of Ip·error/CP, VI rising 20.3 mV against 12.7 mV.
      - major

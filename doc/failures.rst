@@ -476,7 +476,7 @@ Loop bench over its CPU budget (open)
    stops, REFIN and PFD_EN are altered, and the run resumes), the kit buffers on static
    controls by 1 kΩ, KLU was switched on, trtol and reltol went to twice their defaults
    (18 % fewer iterations) and the aligned cycle was dropped (8 %). A point took 11.7 to
-   12.8 CPU-minutes in the last sign-off run, against 12.
+   13.6 CPU-minutes in the last two sign-off runs, against 12.
 
 Frequency prediction over a long extrapolation
    After the pump, divider and tap changes the loop's lead-in ran 212 ppm above the

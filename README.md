@@ -56,8 +56,8 @@ that bench at typical for a 4.0 MHz bandwidth.
 ## Results
 
 The figures below come from one sign-off run of `signoff run signoff/sugel.toml` on a clean clone
-of commit 22e2ce8 by `.ci/run` (verdict SIGNOFF OPEN, all three faults caught, 1439 s of wall
-time on 8 cores), schematic simulations in ngspice with the kit's models unless marked model. A
+of commit 55fc788 by `.ci/run` (verdict SIGNOFF OPEN, all three faults caught, 1580 s of wall
+time on 8 cores; an earlier run of commit 22e2ce8 gave the same figures in 1439 s), schematic simulations in ngspice with the kit's models unless marked model. A
 model figure comes from the sampled model with its parameters from schematic block runs at that
 corner. The two channels are N = 31 (6.2 GHz) and N = 32 (6.4 GHz), given as N = 31 / 32. No
 figure comes from an extracted layout yet.
@@ -106,10 +106,12 @@ runs outside CI as `make settle` (`benches/settle.toml`, the same figure `loop.h
 `lock_hold` stays pending. The figures above come from `make -j6 settle` on commit 22e2ce8
 (schematic blocks around the fitted oscillator and divider).
 
-In the sign-off run a loop point took 11.7 to 12.8 CPU-minutes, a vco corner 7.9 to 9.0, a model
-point 1.9 to 2.1, a c2 corner 2.2 to 2.4, a charge corner 2.0 and a divider corner 1.4. The
-command benches printed 132 CPU-minutes in all, the fault runs 15 more, and the pfd deck and
-bias bench about 3, so the whole of CI sits at its 150 CPU-minute budget with no margin.
+Over the two sign-off runs a loop point took 11.7 to 13.6 CPU-minutes, a vco corner 7.9 to 9.3,
+a model point 1.9 to 2.4, a c2 corner 2.2 to 2.5, a charge corner 2.0 to 2.2 and a divider
+corner 1.4 to 1.6. The command benches printed 132 and 143 CPU-minutes in all, the fault runs 15
+and 13 more, and the pfd deck and bias bench take about 3 (measured once at typical), so the
+whole of CI takes 150 to 160 CPU-minutes against its budget of 150, which `signoff/pending`
+lists.
 
 The tuning-curve and lock-transient plots are made by `doc/plots.py` from the `vco` run at
 typical and the `loop` run at typical with N = 32 of that sign-off run (schematic).
