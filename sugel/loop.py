@@ -290,11 +290,6 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def own_cpu():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
-
 def edges(waves, name, vdd):
     return measure.crossings(waves["time"], waves[name], vdd / 2, rising=True)
 
