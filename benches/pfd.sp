@@ -37,8 +37,7 @@ cw_dn dn 0 4f
 cw_dnb dnb 0 4f
 
 * pumps at trim 14 as the load
-xcp vdd 0 up upb dn dnb vp vi iref 0 vdd vdd vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 pumps
-iref 0 iref 20u
+xcp vdd 0 vdd up upb dn dnb vp vi 0 vdd vdd vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 pumps
 vvp vp 0 {0.6 * vdd}
 vvi vi 0 {0.505 * vdd}
 

@@ -1,12 +1,13 @@
-.subckt bias_bm VDD VSS EN IREF_CP IREF_VCO IREF_CML
+.subckt bias_bm VDD VSS EN IREF_VCO IREF_CML
+
+* IREF_VCO and IREF_CML come from a beta multiplier on rppd. The pumps hold their own
+* reference core on rsil, so that Ip*RP holds over temperature (review case C2).
 
 * enable
 xmn_inv_en enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
 xmp_inv_en enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic inverter
 xmp_off gate_p EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up switch
 xmn_off gate_n enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-down switch
-xmp_pump_off pump_gate_p EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up switch
-xmn_pump_off pump_gate_n enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-down switch
 
 * beta multiplier
 xmn_core1 gate_n gate_n VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 17 at l 0.5, 2.5 ua/um
@@ -22,30 +23,11 @@ xmn_start_sense start gate_n VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1
 xmn_start_kick gate_p start VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ start-up pull-down
 xmn_start_off start enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-down switch
 
-* pump reference core
-* IREF_CP has its own core with an rsil resistor, so that the pump current holds
-* Ip*RP over temperature while IREF_VCO and IREF_CML keep the rppd core.
-xmn_pump_core1 pump_gate_n pump_gate_n VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ gm/id 20 at l 0.5, 1.25 ua/um
-xmn_pump_core2 pump_gate_p pump_gate_n pump_degen VSS sg13_lv_nmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ eight times mn_pump_core1
-xr_pump_sil pump_degen VSS VSS rsil w=0.5u l=664u $ about 9 kohm, tc +3100 ppm
-xmp_pump_core1 pump_gate_n pump_gate_p VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 10 at l 0.5, 2.5 ua/um
-xmp_pump_core2 pump_gate_p pump_gate_p VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 10 at l 0.5, 2.5 ua/um
-
-* pump core start-up
-xmp_pump_start1 pump_start_mid enb VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, few ua
-xmp_pump_start2 pump_start enb pump_start_mid VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, few ua
-xmn_pump_start_sense pump_start pump_gate_n VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ same as mn_pump_core1
-xmn_pump_start_kick pump_gate_p pump_start VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ start-up pull-down
-xmn_pump_start_off pump_start enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-down switch
-
 * filtered mirror gates
 xr_filter gate_p gate_pf VSS rppd w=0.5u l=77u
 xc_filter gate_pf VDD cap_cmim w=26u l=26u
-xr_pump_filter pump_gate_p pump_gate_pf VSS rppd w=0.5u l=77u
-xc_pump_filter pump_gate_pf VDD cap_cmim w=26u l=26u
 
 * outputs
-xmp_cp IREF_CP pump_gate_pf VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ two pump core units, 20 ua
 xmp_vco IREF_VCO gate_pf VDD VDD sg13_lv_pmos w=20u l=0.5u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u $ five core units, 50 ua
 xmp_cml cml_diode gate_pf VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=93.6u pd=93.6u $ ten core units, 100 ua
 xmn_cml cml_diode cml_diode VSS VSS sg13_lv_nmos w=10u l=0.26u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one 10 um tail finger at 10 ua/um, as the cml tails

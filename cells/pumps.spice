@@ -1,5 +1,31 @@
-.subckt pumps VDD VSS UP UPB DN DNB VP VI IREF_CP PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0
+.subckt pumps VDD VSS EN UP UPB DN DNB VP VI PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0
 + ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 PUMP_EN CALP_UP CALP_DN CALI_UP
+
+* reference core
+* iref_cp comes from a beta multiplier of its own with an rsil resistor, whose rise with
+* temperature holds Ip*RP against the rppd filter resistor (review case C2). EN low holds
+* the core off.
+xmn_inv_en enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
+xmp_inv_en enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic inverter
+xmp_core_off core_gate_p EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up switch
+xmn_core_off core_gate_n enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-down switch
+xmn_core1 core_gate_n core_gate_n VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ gm/id 20 at l 0.5, 1.25 ua/um
+xmn_core2 core_gate_p core_gate_n core_degen VSS sg13_lv_nmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u $ eight times mn_core1
+xr_core_sil core_degen VSS VSS rsil w=0.5u l=664u $ about 9 kohm, tc +3100 ppm
+xmp_core1 core_gate_n core_gate_p VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 10 at l 0.5, 2.5 ua/um
+xmp_core2 core_gate_p core_gate_p VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 10 at l 0.5, 2.5 ua/um
+
+* core start-up
+xmp_start1 start_mid enb VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, few ua
+xmp_start2 start enb start_mid VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, few ua
+xmn_start_sense start core_gate_n VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ same as mn_core1
+xmn_start_kick core_gate_p start VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ start-up pull-down
+xmn_start_off start enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-down switch
+
+* filtered mirror gate and the reference current
+xr_core_filter core_gate_p core_gate_pf VSS rppd w=0.5u l=77u $ 40 kohm
+xc_core_filter core_gate_pf VDD cap_cmim w=26u l=26u $ 1 pf, 40 ns with the filter resistor
+xmp_iref iref_cp core_gate_pf VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ two core units, 20 ua
 
 * control inverters
 * PUMP_EN is not needed here. It is low only while PFD_EN holds UP and DN low, and the
@@ -29,18 +55,18 @@ xmp_inv_calp_up calp_up_b CALP_UP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=
 xmn_inv_cali_up cali_up_b CALI_UP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
 xmp_inv_cali_up cali_up_b CALI_UP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic inverter
 
-* reference
-xmn_ref IREF_CP IREF_CP VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ gm/id 13 at l 0.5, 4 ua/um
-xc_iref IREF_CP VSS cap_cmim w=20u l=20u
+* reference diode, from which every pump current is mirrored
+xmn_ref iref_cp iref_cp VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ gm/id 13 at l 0.5, 4 ua/um
+xc_iref iref_cp VSS cap_cmim w=20u l=20u
 
 * proportional nmos gate line
-* The DAC's drain steps couple into its gates, so an RC keeps them off IREF_CP, which also
+* The DAC's drain steps couple into its gates, so an RC keeps them off iref_cp, which also
 * feeds the integral pump and the buffers.
-xr_gate_pn IREF_CP gate_pn VSS rppd w=0.5u l=40u $ 21 kohm
+xr_gate_pn iref_cp gate_pn VSS rppd w=0.5u l=40u $ 21 kohm
 xc_gate_pn gate_pn VSS cap_cmim w=30u l=30u $ 1.4 pf, about 50 ns with the dac gates
 
 * pmos bias lines
-xmn_pt_feed gate_pt IREF_CP VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4 ua/um bus, 2 ua a finger
+xmn_pt_feed gate_pt iref_cp VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4 ua/um bus, 2 ua a finger
 xmp_pt gate_pt gate_pt VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 11 at l 0.5, 2 ua/um
 
 * proportional pump
@@ -92,7 +118,7 @@ xmn_rep_p replica_p VDD rep_pn VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.13
 xc_dummy_p dummy_p VSS cap_cmim w=58u l=58u
 
 * replica loop sets the proportional up current
-xmn_otarp_tail otarp_tn IREF_CP VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 ua/um bus, 2 ua a finger
+xmn_otarp_tail otarp_tn iref_cp VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 ua/um bus, 2 ua a finger
 xmn_otarp_inp otarp_an replica_p otarp_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 24 at l 0.5, 0.5 ua/um
 xmn_otarp_inn gate_pp VP otarp_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 24 at l 0.5, 0.5 ua/um
 xmp_otarp_diode otarp_an otarp_an VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ mirror load, l 0.5
@@ -107,7 +133,7 @@ xc_comp_p gate_pp VDD cap_cmim w=52u l=52u
 * proportional dummy held at vp
 * The dummy must follow VP between pulses, or the source nodes jump by the difference at
 * every switch edge. With 40 ua tails it lagged VP by 100 mV through a phase step.
-xmn_otap_tail otap_tn IREF_CP VSS VSS sg13_lv_nmos w=40u l=0.5u ng=80 as=13.6p ad=13.6p ps=134.4u pd=134.4u $ 4 ua/um bus, 2 ua a finger, 160 ua
+xmn_otap_tail otap_tn iref_cp VSS VSS sg13_lv_nmos w=40u l=0.5u ng=80 as=13.6p ad=13.6p ps=134.4u pd=134.4u $ 4 ua/um bus, 2 ua a finger, 160 ua
 xmn_otap_inp otap_an VP otap_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 40 ua/um, small to keep its gate load off vp
 xmn_otap_inn dummy_p dummy_p otap_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 40 ua/um, small to keep its gate load off vp
 xmp_otap_diode otap_an otap_an VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u $ mirror load, l 0.5
@@ -133,19 +159,19 @@ xmp_ip_b0 src_ip gate_pi ip_b0_s VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p 
 xmp_ip_b0_sw ip_b0_s itrim_b0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trim switch
 xmp_ip_rep rep_ip gate_pi ip_rep_s VDD sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ gm/id 11 at l 0.5, 2 ua/um
 xmp_ip_rep_sw ip_rep_s VSS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ matches trim switch
-xmn_in_fixed src_in IREF_CP in_fixed_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_fixed src_in iref_cp in_fixed_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_fixed_sw in_fixed_s VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ matches trim switch
-xmn_in_b4 src_in IREF_CP in_b4_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b4 src_in iref_cp in_b4_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b4_sw in_b4_s ITRIM4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ trim switch
-xmn_in_b3 src_in IREF_CP in_b3_s VSS sg13_lv_nmos w=4u l=0.5u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b3 src_in iref_cp in_b3_s VSS sg13_lv_nmos w=4u l=0.5u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b3_sw in_b3_s ITRIM3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ trim switch
-xmn_in_b2 src_in IREF_CP in_b2_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b2 src_in iref_cp in_b2_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b2_sw in_b2_s ITRIM2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ trim switch
-xmn_in_b1 src_in IREF_CP in_b1_s VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b1 src_in iref_cp in_b1_s VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b1_sw in_b1_s ITRIM1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ trim switch
-xmn_in_b0 src_in IREF_CP in_b0_s VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b0 src_in iref_cp in_b0_s VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_b0_sw in_b0_s ITRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trim switch
-xmn_in_rep rep_in IREF_CP in_rep_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_rep rep_in iref_cp in_rep_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_rep_sw in_rep_s VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ matches trim switch
 xmp_up_i VI UPB src_ip VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ steering switch
 xmp_upd_i dummy_i UP src_ip VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ steering switch
@@ -155,7 +181,7 @@ xmp_rep_i replica_i VSS rep_ip VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p
 xmn_rep_i replica_i VDD rep_in VSS sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ steering switch density at code 14
 
 * replica loop sets the integral up current
-xmn_otari_tail otari_tn IREF_CP VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4 ua/um bus, 2 ua a finger
+xmn_otari_tail otari_tn iref_cp VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4 ua/um bus, 2 ua a finger
 xmn_otari_inp otari_an replica_i otari_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 22 at l 0.5, 1 ua/um
 xmn_otari_inn amp_out_i VI otari_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 22 at l 0.5, 1 ua/um
 xmp_otari_diode otari_an otari_an VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ mirror load, l 0.5
@@ -169,7 +195,7 @@ xr_comp_i amp_out_i gate_pi VSS rppd w=0.5u l=19u
 xc_comp_i gate_pi replica_i cap_cmim w=26u l=26u
 
 * integral dummy held at vi
-xmn_otai_tail otai_tn IREF_CP VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ 4 ua/um bus, 2 ua a finger
+xmn_otai_tail otai_tn iref_cp VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ 4 ua/um bus, 2 ua a finger
 xmn_otai_inp otai_an VI otai_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 13 at l 0.5, 5 ua/um
 xmn_otai_inn dummy_i dummy_i otai_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 13 at l 0.5, 5 ua/um
 xmp_otai_diode otai_an otai_an VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ mirror load, l 0.5
@@ -182,7 +208,7 @@ xmn_otai_mirror dummy_i otai_ap VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p a
 xc_dummy_i dummy_i VSS cap_cmim w=18u l=18u
 
 * calibration legs
-xmn_pc_feed gate_pc IREF_CP VSS VSS sg13_lv_nmos w=5.2u l=0.5u ng=2 as=1.768p ad=1.768p ps=11.76u pd=11.76u $ one proportional unit, 22 ua
+xmn_pc_feed gate_pc iref_cp VSS VSS sg13_lv_nmos w=5.2u l=0.5u ng=2 as=1.768p ad=1.768p ps=11.76u pd=11.76u $ one proportional unit, 22 ua
 xmp_pc gate_pc gate_pc VDD VDD sg13_lv_pmos w=10u l=0.5u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ five legs, offsets feed drain voltage
 xmp_calp_up calp_up_s gate_pc VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one fifth of mp_pc, 5.5 ua
 xmp_calp_up_sw VP calp_up_b calp_up_s VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leg switch
@@ -190,12 +216,9 @@ xmp_nc_feed gate_nc gate_pc VDD VDD sg13_lv_pmos w=10u l=0.5u ng=5 as=3.4p ad=3.
 xmn_nc gate_nc gate_nc VSS VSS sg13_lv_nmos w=16.5u l=0.5u ng=6 as=5.61p ad=5.61p ps=37.08u pd=37.08u $ six legs, offsets leg drain voltage
 xmn_calp_dn calp_dn_s gate_nc VSS VSS sg13_lv_nmos w=2.75u l=0.5u as=0.935p ad=0.935p ps=6.18u pd=6.18u $ one sixth of mn_nc, 5.5 ua
 xmn_calp_dn_sw VP CALP_DN calp_dn_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leg switch
-xmn_pci_feed gate_pci IREF_CP VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one integral unit, 2 ua
+xmn_pci_feed gate_pci iref_cp VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one integral unit, 2 ua
 xmp_pci gate_pci gate_pci VDD VDD sg13_lv_pmos w=5u l=0.5u ng=5 as=1.7p ad=1.7p ps=13.4u pd=13.4u $ five legs, gm/id 18 at l 0.5
 xmp_cali_up cali_up_s gate_pci VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one fifth of mp_pci, 0.5 ua
 xmp_cali_up_sw VI cali_up_b cali_up_s VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leg switch
 
-* wire estimates
-cw_vp VP VSS 10f
-cw_vi VI VSS 10f
 .ends pumps

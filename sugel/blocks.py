@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import measure, model, pumps, spice
+from sugel import measure, model, spice
 from sugel.point import BenchError
 from sugel.spice import SimulationError
 
@@ -36,8 +36,7 @@ MIN_AMPLITUDE = 0.1
 MAX_DRIFT = 100e-6
 
 OSCILLATOR_BIAS = """\
-xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
-xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias vdd 0 vdd iref_vco iref_cml bias_bm
 cw_iref_cml iref_cml 0 30f
 """
 
@@ -217,7 +216,7 @@ def trim_levels(prefix, code):
     return {f"{prefix}{b}": code >> b & 1 for b in range(5)}
 
 
-PUMP_PORTS = ("up upb dn dnb {vp} {vi} iref_cp ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 "
+PUMP_PORTS = ("vdd up upb dn dnb {vp} {vi} ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 "
               "itrim2 itrim1 itrim0 pump_en calp_up calp_dn cali_up")
 PUMP_INPUTS = ("up", "upb", "dn", "dnb", "pump_en", "calp_up", "calp_dn", "cali_up",
                *[f"ptrim{b}" for b in range(5)], *[f"itrim{b}" for b in range(5)])
@@ -270,7 +269,6 @@ def filter_deck(header, netlist, vdd, wave_file):
     lines += [
         SHUNT,
         f"vdd vdd 0 {vdd}",
-        pumps.DEFAULT_BIAS,
         "xpumps vdd 0 " + PUMP_PORTS.format(vp="vp_pump", vi="vi_pump") + " pumps",
         "vmeas_p vp_pump vp 0",
         "vmeas_i vi_pump vi 0",
@@ -390,7 +388,6 @@ def pump_deck(header, netlist, vdd, vp, vis, codes, sweep_code, wave_file):
     lines += [
         SHUNT,
         f"vdd vdd 0 {vdd}",
-        pumps.DEFAULT_BIAS,
         "xpumps vdd 0 " + PUMP_PORTS.format(vp="vp", vi="vi") + " pumps",
         *knot_sources(knots, PUMP_INPUTS, ("vp", "vi"), vdd),
         ".control",
@@ -644,7 +641,6 @@ def pfd_deck(header, netlist, vdd, wave_file):
         ".option method=trap klu",
         SHUNT,
         f"vdd vdd 0 {vdd}",
-        pumps.DEFAULT_BIAS,
         "* the first pair leaves the flops reset, the second is measured",
         f"vref ref_src 0 {pulses(0.0)}",
         "rref ref_src ref 100",

@@ -126,10 +126,10 @@ def compliance_deck(header, includes, vdd, node, direction, wave_file):
     lines += [f"vt{name}{b} {name}{b} 0 {(TRIM >> b & 1) * vdd}"
               for name in ("ptrim", "itrim") for b in range(5)]
     lines += [
-        "xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm",
+        "xbias vdd 0 vdd iref_vco iref_cml bias_bm",
         "xmvco iref_vco iref_vco 0 0 sg13_lv_nmos w=5u l=0.5u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u",
         "xmcml iref_cml iref_cml 0 0 sg13_lv_nmos w=10u l=0.26u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
-        "xpumps vdd_p 0 up upb dn dnb vp vi iref_cp ptrim4 ptrim3 ptrim2 ptrim1 ptrim0",
+        "xpumps vdd_p 0 vdd up upb dn dnb vp vi ptrim4 ptrim3 ptrim2 ptrim1 ptrim0",
         "+ itrim4 itrim3 itrim2 itrim1 itrim0 pump_en calp_up calp_dn cali_up pumps",
         f"vvp vp 0 {0.6 * vdd}",
         f"vvi vi 0 {0.5 * vdd}",

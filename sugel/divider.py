@@ -41,8 +41,7 @@ NSEL_EDGE = 100e-12
 SOURCE_GAIN = 1.025
 AMPLITUDE_SPAN = (0.98, 1.02)
 
-BIAS = """xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
-xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+BIAS = """xbias vdd 0 vdd iref_vco iref_cml bias_bm
 cw_iref_cml iref_cml 0 30f
 """
 

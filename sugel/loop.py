@@ -47,8 +47,7 @@ VREF_SHARE = 0.6
 VI_MID_SHARE = 0.505
 
 # the block runs take their bias from bias_bm, as the loop does
-BLOCK_BIAS = """xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
-xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+BLOCK_BIAS = """xbias vdd 0 vdd iref_vco iref_cml bias_bm
 """
 MIN_AMPLITUDE = 0.2
 MAX_DRIFT = 300e-6

@@ -1,16 +1,7 @@
 """Static pump currents at given trims and output voltages."""
 
-from pathlib import Path
-
 from sugel import spice
 
-ROOT = Path(__file__).resolve().parents[1]
-BIAS_CELL = ROOT / "cells" / "bias_bm.spice"
-
-DEFAULT_BIAS = """xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
-xm_vco_load iref_vco iref_vco 0 0 sg13_lv_nmos w=5u l=0.5u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-xc_cml_load iref_cml 0 cap_cmim w=45u l=45u
-"""
 
 # name, UP, DN, PUMP_EN, CALP_UP, CALP_DN, CALI_UP
 # PFD_EN is low whenever PUMP_EN is, so the disabled state has UP and DN low as well
@@ -39,16 +30,12 @@ def _levels(state, vdd):
     return {k: v * vdd for k, v in logic.items()}
 
 
-def currents_deck(header, includes, ptrim, itrim, vp, vi, vdd, bias_lines=None):
+def currents_deck(header, includes, ptrim, itrim, vp, vi, vdd):
     """Deck that holds VP and VI and prints the pump and calibration currents.
 
-    bias_lines must feed node iref_cp from node vdd; the pumps have their own supply.
+    The pumps hold their own reference core and have a supply of their own.
     """
     includes = [str(p) for p in includes]
-    if bias_lines is None:
-        bias_lines = DEFAULT_BIAS
-        if not spice.defines(includes, "bias_bm"):
-            includes.append(str(BIAS_CELL))
 
     trims = []
     for name, code in (("ptrim", ptrim), ("itrim", itrim)):
@@ -78,8 +65,7 @@ def currents_deck(header, includes, ptrim, itrim, vp, vi, vdd, bias_lines=None):
 {"".join(f".include {p}{chr(10)}" for p in includes)}
 vdd vdd 0 {vdd}
 vdd_pumps vdd_p 0 {vdd}
-{bias_lines}
-xpumps vdd_p 0 up upb dn dnb vp vi iref_cp ptrim4 ptrim3 ptrim2 ptrim1 ptrim0
+xpumps vdd_p 0 vdd up upb dn dnb vp vi ptrim4 ptrim3 ptrim2 ptrim1 ptrim0
 + itrim4 itrim3 itrim2 itrim1 itrim0 pump_en calp_up calp_dn cali_up pumps
 vvp vp 0 {vp}
 vvi vi 0 {vi}
@@ -92,13 +78,13 @@ vvi vi 0 {vi}
 """
 
 
-def pump_currents(header, includes, ptrim, itrim, vp, vi, vdd, folder, bias_lines=None):
+def pump_currents(header, includes, ptrim, itrim, vp, vi, vdd, folder):
     """Pump and calibration currents in amperes, positive when flowing the named way.
 
     Also returns the idle and disabled output currents (into the node) and the supply
     current of the pumps when idle and when disabled.
     """
-    deck = currents_deck(header, includes, ptrim, itrim, vp, vi, vdd, bias_lines)
+    deck = currents_deck(header, includes, ptrim, itrim, vp, vi, vdd)
     log = spice.run(deck, folder, f"pumps_p{ptrim}_i{itrim}")
     figures = spice.parse_figures(log)
     try:

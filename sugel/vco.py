@@ -25,10 +25,9 @@ xmcml iref_cml iref_cml 0 0 sg13_lv_nmos w=10u l=0.26u as=3.4p ad=3.4p ps=20.68u
 cw_iref_cml iref_cml 0 30f
 """
 
-# bias from the bias cell, the pumps' reference into a diode as in the pumps
+# bias from the bias cell
 CELL_BIAS = """\
-xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm
-xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias vdd 0 vdd iref_vco iref_cml bias_bm
 cw_iref_cml iref_cml 0 30f
 """
 
@@ -105,8 +104,8 @@ def filter_lines(controls, vdd, trim=TRIM):
     return lines + [
         "",
         "* loop filter side",
-        "xbias vdd 0 vdd iref_cp iref_vco iref_cml bias_bm",
-        "xpumps vdd 0 up upb dn dnb vp vi iref_cp ptrim4 ptrim3 ptrim2 ptrim1 ptrim0",
+        "xbias vdd 0 vdd iref_vco iref_cml bias_bm",
+        "xpumps vdd 0 vdd up upb dn dnb vp vi ptrim4 ptrim3 ptrim2 ptrim1 ptrim0",
         "+ itrim4 itrim3 itrim2 itrim1 itrim0 pump_en calp_up calp_dn cali_up pumps",
         "xlpf vdd 0 vp vi vi_sel1 vi_sel0 pump_en lpf",
         "cw_vp vp 0 10f",

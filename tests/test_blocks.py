@@ -59,7 +59,7 @@ idd_off = 9e-4
 
 def test_pump_currents_signs(monkeypatch, tmp_path):
     monkeypatch.setattr(pumps.spice, "run", fake_run(PUMP_LOG))
-    got = pumps.pump_currents(HEADER, [], 14, 14, 0.72, 0.6, 1.2, tmp_path, bias_lines="")
+    got = pumps.pump_currents(HEADER, [], 14, 14, 0.72, 0.6, 1.2, tmp_path)
     assert got["ip_up"] == pytest.approx(6.5e-4) and got["ip_dn"] == pytest.approx(6.6e-4)
     assert got["ii_up"] == pytest.approx(5.9e-5) and got["ii_dn"] == pytest.approx(5.8e-5)
     assert got["calp_dn"] == pytest.approx(5.6e-6)
@@ -68,9 +68,9 @@ def test_pump_currents_signs(monkeypatch, tmp_path):
 def test_pump_currents_missing_figure_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(pumps.spice, "run", fake_run(PUMP_LOG.replace("vi_dn = -5.8e-5\n", "")))
     with pytest.raises(spice.SimulationError):
-        pumps.pump_currents(HEADER, [], 14, 14, 0.72, 0.6, 1.2, tmp_path, bias_lines="")
+        pumps.pump_currents(HEADER, [], 14, 14, 0.72, 0.6, 1.2, tmp_path)
     with pytest.raises(ValueError):
-        pumps.currents_deck(HEADER, [], 32, 14, 0.72, 0.6, 1.2, bias_lines="")
+        pumps.currents_deck(HEADER, [], 32, 14, 0.72, 0.6, 1.2)
 
 
 def test_defines_finds_subcircuits(tmp_path):

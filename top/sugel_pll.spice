@@ -14,8 +14,8 @@ cw_dn DN VSS 4f
 cw_dnb DNB VSS 4f
 
 * pumps and filter
-xbias VDD VSS EN IREF_CP IREF_VCO IREF_CML bias_bm
-xcp VDD VSS UP UPB DN DNB VP VI IREF_CP PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0
+xbias VDD VSS EN IREF_VCO IREF_CML bias_bm
+xcp VDD VSS EN UP UPB DN DNB VP VI PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0
 + ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 PUMP_EN CALP_UP CALP_DN CALI_UP pumps
 xlpf VDD VSS VP VI VI_SEL1 VI_SEL0 PUMP_EN lpf
 cw_vp VP VSS 10f
