@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import blocks, pumps, search, spice, vco
+from sugel import blocks, model, pumps, search, spice, vco
 from sugel.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -268,6 +268,26 @@ def write_case(case, path):
     text = json.dumps(case, indent=1)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text + "\n")
+
+
+def load_case(corner):
+    path = CASES / f"plant_{corner}.json"
+    if not path.is_file():
+        raise SimulationError(f"no plant case {path.relative_to(ROOT)}; run make cases")
+    return json.loads(path.read_text())
+
+
+def lock_setting(case, ndiv):
+    """Bank code and trims as the logic calibrates them on the case, and VI in lock there."""
+    cal = model.calibrate(model.Plant(case), ndiv)
+    if cal.cal_fail:
+        raise SimulationError(f"calibration fails at N = {ndiv} on the {case['corner']} case")
+    oscillator = model.Oscillator.from_case(case)
+    vi = oscillator.lock_vi(cal.code, ndiv * case["fref"], case["vi_min"], case["vi_max"])
+    if vi is None:
+        raise SimulationError(f"code {cal.code} does not reach N = {ndiv} on the "
+                              f"{case['corner']} case")
+    return dict(code=cal.code, ptrim=cal.ptrim, itrim=cal.itrim, vi=vi)
 
 
 def main(argv=None):
