@@ -14,7 +14,7 @@ REFIN -> refbuf -REF-> pfd -UP/DN-> pumps -VP-> RP to VREF, CP  --+
                   divider /31 /32  <- div_buf <-  vco (coil, core, bank B[4:0], varactor VI/VP)
                   (3 CML 2/3, lvl, 2/3 CMOS x2)                   |
                                                                   +-> cml_buf -> CKP, CKN (100 fF)
-bias_bm -> IREF_CP (pumps), IREF_VCO (core tail), IREF_CML (CML tails)
+bias_bm -> IREF_VCO (core tail), IREF_CML (CML tails); the pumps hold their own IREF_CP core
 ```
 
 ## Blocks
@@ -23,9 +23,9 @@ bias_bm -> IREF_CP (pumps), IREF_VCO (core tail), IREF_CML (CML tails)
 |---|---|
 | `refbuf` | reference buffer (kit inverters) and CLK2 = REF/2 for the logic (kit flip-flop) |
 | `pfd` | tristate PFD with transistor-level flip-flops, direct reset, a reset gate of two NAND halves and an rppd reset delay, UP and DN drivers balanced for their loads; PFD_EN low holds both flip-flops reset |
-| `pumps` | proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs; the DACs feed the steering switches directly, and both currents go to the dummies while PFD_EN holds UP and DN low |
+| `pumps` | IREF_CP from a beta multiplier of their own on rsil with start-up (flat Ip·RP over temperature), proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs; the DACs feed the steering switches directly, and both currents go to the dummies while PFD_EN holds UP and DN low |
 | `lpf` | RP 10 kΩ to VREF, CP 0.7 pF, CI 11.9 pF, the VREF ladder (0.6 VDD), a second ladder for the taps VI_LO, VI_MID and VI_HI with rsil in its lower half, so the taps rise with temperature (0.263, 0.505 and 0.746 VDD at −40 °C), the VI select switch |
-| `bias_bm` | beta multipliers with start-up: IREF_CP from a core on rsil (flat over temperature), IREF_VCO and the IREF_CML line from a core on rppd |
+| `bias_bm` | beta multiplier on rppd with start-up for IREF_VCO and the IREF_CML line |
 | `vco_core`, `vco_bank`, `varactor`, `coil_pi` | cross-coupled NMOS core with a filtered tail mirror, 5-bit cap_cmim bank, MOS varactor with integral (VI) and proportional (VP) sections, and the coil's π model (1.0 nH, Q = 10) |
 | `div_buf`, `cml_buf` | CML buffers from the tank to the divider (0.5 V clock) and to the 100 fF outputs |
 | `div23_cml`, `lvl_cml2cmos`, `div23_cmos` | Vaucher 2/3 cells (three CML, two of kit gates) with range extension for 31 and 32, and the level shifter between them |
