@@ -11,6 +11,7 @@ from sugel import blocks, divider as divider_run, loop as loop_run, measure  # n
 from sugel import charge as charge_run  # noqa: E402
 from sugel import model as model_run, spice  # noqa: E402
 from sugel import tuning  # noqa: E402
+from sugel import spe as spe_run, spur as spur_run  # noqa: E402
 from sugel.point import BenchError, point_from_env  # noqa: E402
 
 
@@ -62,8 +63,18 @@ def charge():
     charge_run.run_point(point, log=say)
 
 
+def spur():
+    point = point_from_env()
+    spur_run.run_point(point, log=say)
+
+
+def spe():
+    point = point_from_env(channel=False)
+    spe_run.run_point(point, log=say)
+
+
 BENCHES = {"loop": loop, "settle": settle, "divider": divider, "model": model, "c2": c2,
-           "vco": vco, "charge": charge}
+           "vco": vco, "charge": charge, "spur": spur, "spe": spe}
 
 
 def cpu_minutes():

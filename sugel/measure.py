@@ -469,3 +469,85 @@ def change_counts(fdiv_edges, vco_edges, switch, guard):
 
     before = fdiv_edges if fdiv_edges.size and fdiv_edges[0] <= switch - guard else fdiv_edges[:0]
     return count(before), count(fdiv_edges[fdiv_edges >= switch + guard])
+
+
+# in-lock measurements
+
+def _record(time, value, name):
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError(f"{name}: time and value must be equal arrays of three or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError(f"{name}: record holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{name}: time does not rise")
+    return time, value
+
+
+def period_charge(time, current, windows):
+    """Mean charge of current over the windows (one reference period each)."""
+    time, current = _record(time, current, "period_charge")
+    if not windows:
+        raise MeasureError("period_charge: no window")
+    return float(np.mean([window_mean(time, current, start, stop) * (stop - start)
+                          for start, stop in windows]))
+
+
+def fundamental(time, value, start, period, count):
+    """Complex amplitude at 1/period of value over count whole periods from start, so that
+    value holds abs(c) * cos(2 pi t / period + angle(c)).
+
+    A drift is taken out first, the line through the first and last period's means, which
+    leaves a periodic waveform as it is.
+    """
+    time, value = _record(time, value, "fundamental")
+    if not (period > 0 and count >= 2 and int(count) == count):
+        raise MeasureError("fundamental: needs a positive period and two or more periods")
+    stop = start + count * period
+    if not (time[0] <= start and stop <= time[-1]):
+        raise MeasureError("fundamental: periods outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, value)
+    first = window_mean(time, value, start, start + period)
+    last = window_mean(time, value, stop - period, stop)
+    v = v - (last - first) * (t - start - period / 2) / ((count - 1) * period)
+    phase = np.exp(-2j * np.pi * (t - start) / period)
+    return complex(2 * np.trapezoid(v * phase, t) / (stop - start))
+
+
+def zero_crossing(x, y, extrapolate=False):
+    """x where y, linear between points sorted by x, crosses zero; with extrapolate, the line
+    through the two points nearest zero when no pair brackets it."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError("zero_crossing: needs two or more points with a value each")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("zero_crossing: a point is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("zero_crossing: x must rise")
+    hit = np.nonzero(y == 0)[0]
+    if hit.size:
+        return float(x[hit[0]])
+    pairs = np.nonzero(np.sign(y[:-1]) != np.sign(y[1:]))[0]
+    if pairs.size:
+        k = pairs[0]
+    elif extrapolate:
+        k = int(np.argmin(np.abs(y[:-1]) + np.abs(y[1:])))
+    else:
+        raise MeasureError("zero_crossing: no pair of points brackets zero")
+    if y[k + 1] == y[k]:
+        raise MeasureError("zero_crossing: flat line")
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def sideband_dbc(deviation, modulation):
+    """Narrowband FM: one sideband against the carrier for a frequency deviation of complex
+    amplitude deviation at modulation (both Hz)."""
+    if not (modulation > 0 and np.isfinite(abs(deviation))):
+        raise MeasureError("sideband_dbc: needs a finite deviation and a positive frequency")
+    if deviation == 0:
+        raise MeasureError("sideband_dbc: no deviation")
+    return float(20 * np.log10(abs(deviation) / (2 * modulation)))

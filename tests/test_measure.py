@@ -631,3 +631,112 @@ def test_change_counts_rejects_garbled_edges():
         change_counts(fdiv, vco[:20], switch, 0.5e-9)
     with pytest.raises(MeasureError):
         change_counts(fdiv, vco, switch, 0.0)
+
+
+# in-lock measurements
+
+from sugel.measure import (fundamental, largest_magnitude, period_charge,  # noqa: E402
+                           sideband_dbc, zero_crossing)
+
+PERIOD = 5e-9
+
+
+def pulse_train(height=80e-6, width=200e-12, start=1e-9, periods=4, step=1e-12):
+    time = np.arange(0.0, periods * PERIOD + step / 2, step)
+    phase = np.mod(time - start, PERIOD)
+    return time, np.where((phase >= 0) & (phase < width), height, 0.0)
+
+
+def test_period_charge_of_a_pulse_train():
+    time, current = pulse_train()
+    windows = [(k * PERIOD + 0.5e-9, (k + 1) * PERIOD + 0.5e-9) for k in range(3)]
+    assert period_charge(time, current, windows) == pytest.approx(16e-15, rel=2e-3)
+    assert period_charge(time, -current, windows[:1]) == pytest.approx(-16e-15, rel=2e-3)
+
+
+def test_period_charge_fails_on_garbled_or_short_input():
+    time, current = pulse_train()
+    with pytest.raises(MeasureError):
+        period_charge(time, current, [])
+    with pytest.raises(MeasureError):
+        period_charge(time, current, [(18e-9, 23e-9)])
+    bad = current.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        period_charge(time, bad, [(0.5e-9, 5.5e-9)])
+    with pytest.raises(MeasureError):
+        period_charge(time[:2], current[:2], [(0.0, 1e-12)])
+
+
+def test_fundamental_of_a_sine_with_offset_and_drift():
+    time = np.linspace(0.0, 6 * PERIOD, 6001)
+    wave = 0.7 + 3e-3 * np.cos(2 * np.pi * time / PERIOD + 0.6) + 2e4 * time
+    value = fundamental(time, wave, PERIOD, PERIOD, 4)
+    assert abs(value) == pytest.approx(3e-3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0.6, abs=2e-3)
+    # a quarter period later the phase has moved by 90 degrees
+    later = fundamental(time, wave, 1.25 * PERIOD, PERIOD, 4)
+    assert np.angle(later) == pytest.approx(0.6 + np.pi / 2, abs=2e-3)
+
+
+def test_fundamental_of_a_pulse_train():
+    height, width, start = 2e-3, 300e-12, 1e-9
+    time, wave = pulse_train(height, width, start, periods=5)
+    omega = 2 * np.pi / PERIOD
+    expected = 2 * height / PERIOD * (np.exp(-1j * omega * start)
+                                      - np.exp(-1j * omega * (start + width))) / (1j * omega)
+    value = fundamental(time, wave, 0.0, PERIOD, 4)
+    assert abs(value) == pytest.approx(abs(expected), rel=5e-3)
+    assert np.angle(value) == pytest.approx(np.angle(expected), abs=5e-3)
+    assert abs(value) == pytest.approx(2 * height * width / PERIOD, rel=0.03)
+
+
+def test_fundamental_fails_on_garbled_or_short_input():
+    time = np.linspace(0.0, 3 * PERIOD, 3001)
+    wave = np.cos(2 * np.pi * time / PERIOD)
+    with pytest.raises(MeasureError):
+        fundamental(time, wave, 0.0, PERIOD, 4)
+    with pytest.raises(MeasureError):
+        fundamental(time, wave, 0.0, PERIOD, 1)
+    with pytest.raises(MeasureError):
+        fundamental(time, wave, 0.0, -PERIOD, 2)
+    with pytest.raises(MeasureError):
+        fundamental(time[::-1], wave, 0.0, PERIOD, 2)
+    bad = wave.copy()
+    bad[10] = np.inf
+    with pytest.raises(MeasureError):
+        fundamental(time, bad, 0.0, PERIOD, 2)
+
+
+def test_zero_crossing_interpolates_and_extrapolates():
+    assert zero_crossing([-8e-12, 32e-12], [-0.4e-15, 3.0e-15]) == pytest.approx(
+        -8e-12 + 0.4 / 3.4 * 40e-12)
+    assert zero_crossing([-10.0, 0.0, 10.0], [-2.0, 1.0, 3.0]) == pytest.approx(-10 / 3)
+    assert zero_crossing([-10.0, 10.0], [2.0, 0.0]) == 10.0
+    with pytest.raises(MeasureError):
+        zero_crossing([0.0, 10.0], [1.0, 3.0])
+    assert zero_crossing([0.0, 10.0], [1.0, 3.0], extrapolate=True) == pytest.approx(-5.0)
+
+
+def test_zero_crossing_fails_on_garbled_or_short_input():
+    for x, y in (([1.0], [1.0]), ([1.0, 0.0], [-1.0, 1.0]), ([0.0, 1.0], [-1.0, np.nan]),
+                 ([0.0, 1.0], [1.0, 1.0, 2.0]), ([0.0, 1.0], [1.0, 1.0])):
+        with pytest.raises(MeasureError):
+            zero_crossing(x, y, extrapolate=True)
+
+
+def test_worse_channel_keeps_its_sign_in_both_orders():
+    assert largest_magnitude([-3.1e-12, 12.5e-12]) == 12.5e-12
+    assert largest_magnitude([12.5e-12, -3.1e-12]) == 12.5e-12
+    assert largest_magnitude([-14e-12, 9e-12]) == -14e-12
+    assert largest_magnitude([9e-12, -14e-12]) == -14e-12
+
+
+def test_sideband_of_a_known_deviation():
+    assert sideband_dbc(4e6, 200e6) == pytest.approx(-40.0)
+    assert sideband_dbc(2e6j, 200e6) == pytest.approx(-46.0206, abs=1e-4)
+    # two paths in antiphase cancel
+    assert sideband_dbc(3e6 + (-1e6 + 0j), 200e6) == pytest.approx(sideband_dbc(2e6, 200e6))
+    for deviation, modulation in ((0.0, 200e6), (1e6, 0.0), (np.nan, 200e6)):
+        with pytest.raises(MeasureError):
+            sideband_dbc(deviation, modulation)
