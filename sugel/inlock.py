@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from sugel import cases, measure, spice
-from sugel.loop import reference_pwl
+from sugel.loop import Session, reference_pwl
 from sugel.point import BenchError
 
 FREF = 200e6
@@ -17,9 +17,11 @@ SOURCE_IMPEDANCE = 100.0
 CONTROL_IMPEDANCE = 1e3
 OPTIONS = "method=trap klu"
 
-# At 20 ps the charge a period came within 0.07 fC (under 1 ps of offset) of runs at 5 ps,
-# and at 50 ps it was 0.8 fC off, so the step is capped here.
-MAX_STEP = 20e-12
+# Runs at 5, 10, 20 and 50 ps put the zero charge of the search at 1.07, 1.24, 2.44 and
+# some 10 ps at the detector (fast, N = 31), so the search steps at 10 ps. The spur run,
+# which reads millivolts of ripple, may take 20 ps.
+FINE_STEP = 10e-12
+COARSE_STEP = 20e-12
 
 # PFD_EN is low at the operating point, so both flops start reset
 ENABLE_AT = 1.5e-9
@@ -28,12 +30,17 @@ FIRST_EDGE = 2.5e-9
 # a period that starts this long before a reference edge holds that edge's whole pulse
 QUIET = 1.0e-9
 
-# Offset search: two cycles at each source offset, the second one read. The first cycle
-# after the operating point or an offset change reads up to 0.15 fC off the later ones.
-# FDIV's path carries the logic's load and reaches the detector 12 to 17 ps after REF, so
-# source offsets of -30 and +10 ps put the detector near -20 and +20 ps.
-SEARCH = (-30e-12, -30e-12, 10e-12, 10e-12)
-SEARCH_READ = (1, 3)
+# Offset search: one cycle at a first source offset, then two at the offset that its charge
+# and the nominal slope point to, the last one read. The first cycle after the operating
+# point or an offset change reads up to 0.1 fC off the later ones, which only moves the
+# second offset. FDIV's path carries the logic's load and reaches the detector 12 to 17 ps
+# after REF, so a source offset of -15 ps puts the detector within a few ps of zero.
+FIRST_OFFSET = -15e-12
+SEARCH_CYCLES = 3
+FIRST_READ = 0
+SECOND_READ = 2
+# below this spacing the two reads give no slope and the nominal one serves
+SECANT_SPAN = 2e-12
 
 HELD = ["ref", "fdiv", "vp", "vi", "ii"]
 RELEASED = ["ref", "fdiv", "vp", "vi"]
@@ -46,16 +53,20 @@ class Lock:
     ptrim: int
     itrim: int
     vi: float
+    slope: float
 
 
 def lock_setting(corner, ndiv):
     """Bank code, trims and lock VI of a channel as the logic calibrates them on the corner's
-    plant case."""
+    plant case, and the integral pump's current, which is the nominal slope of the charge
+    into VI against the offset."""
     try:
-        found = cases.lock_setting(cases.load_case(corner), ndiv)
+        case = cases.load_case(corner)
+        found = cases.lock_setting(case, ndiv)
     except spice.SimulationError as err:
         raise BenchError(str(err)) from None
-    return Lock(ndiv, found["code"], found["ptrim"], found["itrim"], found["vi"])
+    slope = (16 + found["itrim"]) * case["ii_unit"]
+    return Lock(ndiv, found["code"], found["ptrim"], found["itrim"], found["vi"], slope)
 
 
 def bits(name, code):
@@ -74,15 +85,11 @@ def clock(name, node, edges, vdd):
             f"r{name} {node}_src {node} {SOURCE_IMPEDANCE:g}"]
 
 
-def trim_levels(lock):
-    return dict(bits("ptrim", lock.ptrim), **bits("itrim", lock.itrim))
-
-
 def control_sources(lock, vdd):
-    """One source a control line through the resistance that stands in for the logic's
-    driver, so a trim can be altered between runs."""
+    """Static controls from a source resistance that stands in for the logic's drivers."""
     levels = dict(en=1, pump_en=1, calp_up=0, calp_dn=0, cali_up=0, vi_sel1=0, vi_sel0=0)
-    levels.update(trim_levels(lock))
+    levels.update(bits("ptrim", lock.ptrim))
+    levels.update(bits("itrim", lock.itrim))
     lines = []
     for name, level in levels.items():
         lines.append(f"vc_{name} {name}_src 0 {level * vdd:.4g}")
@@ -145,12 +152,8 @@ def netlist(point, lock, offsets, hold):
     return lines
 
 
-def stop_time(cycles):
-    return FIRST_EDGE + cycles * TREF - QUIET + MAX_STEP
-
-
-def tran_line(cycles):
-    return f"tran {MAX_STEP / 4:.3e} {stop_time(cycles):.6e} 0 {MAX_STEP:.3e}"
+def stop_time(cycles, step):
+    return FIRST_EDGE + cycles * TREF - QUIET + step
 
 
 def period(k):
@@ -158,22 +161,18 @@ def period(k):
     return (FIRST_EDGE + k * TREF - QUIET, FIRST_EDGE + (k + 1) * TREF - QUIET)
 
 
-def held_deck(point, locks, title):
-    """The offset search with VI held, one run a channel in one ngspice process."""
-    lines = [title, *netlist(point, locks[0], SEARCH, hold=True), ".control"]
-    for lock in locks:
-        lines += [f"alter vc_{name} = {level * point.vdd:.4g}"
-                  for name, level in trim_levels(lock).items()]
-        lines += [f"alter vhold_vi = {lock.vi:.5f}", tran_line(len(SEARCH)),
-                  "let ii = i(vhold_vi)",
-                  f"wrdata held{lock.ndiv}.txt v(ref) v(fdiv) v(vp) v(vi) ii", "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
+def search_deck(point, lock, step):
+    title = f"sugel in lock, offset search, {point.corner}, ndiv {lock.ndiv}"
+    lines = [title, *netlist(point, lock, [FIRST_OFFSET] * SEARCH_CYCLES, hold=True),
+             f".tran {step / 4:.3e} {stop_time(SEARCH_CYCLES, step):.6e} 0 {step:.3e}", ".end", ""]
+    return "\n".join(lines)
 
 
-def released_deck(point, lock, offset, cycles, title):
+def released_deck(point, lock, offset, cycles, step):
+    title = f"sugel in lock, {point.corner}, ndiv {lock.ndiv}"
     lines = [title, *netlist(point, lock, [offset] * cycles, hold=False), ".control",
-             tran_line(cycles), f"wrdata released{lock.ndiv}.txt v(ref) v(fdiv) v(vp) v(vi)",
-             ".endc", ".end", ""]
+             f"tran {step / 4:.3e} {stop_time(cycles, step):.6e} 0 {step:.3e}",
+             f"wrdata released{lock.ndiv}.txt v(ref) v(fdiv) v(vp) v(vi)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -193,7 +192,8 @@ def detector_offset(waves, vdd, window):
 
 @dataclass
 class Search:
-    """Detector offsets and charges into VI of the cycles read, and the zero between them."""
+    """Source and detector offsets and charges into VI of the two cycles read, and the
+    offsets of zero charge at the detector and at the source."""
     source: list
     detector: list
     charge: list
@@ -201,29 +201,49 @@ class Search:
     source_zero: float
 
 
-def search_result(waves, vdd):
-    source = [SEARCH[k] for k in SEARCH_READ]
-    detector = [detector_offset(waves, vdd, period(k)) for k in SEARCH_READ]
-    charge = [measure.period_charge(waves["time"], waves["ii"], [period(k)])
-              for k in SEARCH_READ]
-    zero = measure.zero_crossing(detector, charge, extrapolate=True)
-    skew = float(np.mean(np.subtract(detector, source)))
-    return Search(source, detector, charge, zero, zero - skew)
+def read_cycle(path, vdd, k):
+    waves = measure.read_wrdata(path, HELD)
+    return (detector_offset(waves, vdd, period(k)),
+            measure.period_charge(waves["time"], waves["ii"], [period(k)]))
 
 
-def zero_charge(point, locks, folder, name):
-    """Offset search of each lock setting, in one run."""
+def zero_charge(point, lock, folder, name, step=FINE_STEP):
+    """Offset at the detector's inputs at which the charge into VI a cycle is zero, from two
+    reads in one run that pauses between them."""
     folder = Path(folder)
-    title = f"sugel in lock, offset search, {point.corner}"
-    spice.run(held_deck(point, locks, title), folder, name)
-    results = []
-    for lock in locks:
-        waves = measure.read_wrdata(folder / f"held{lock.ndiv}.txt", HELD)
-        results.append(search_result(waves, point.vdd))
-    return results
+    vdd = point.vdd
+    refs = reference_edges(SEARCH_CYCLES)
+    probes = "v(ref) v(fdiv) v(vp) v(vi) ii"
+    session = Session(search_deck(point, lock, step), folder, name)
+    try:
+        session.send(f"stop when time = {period(FIRST_READ)[1] + 2 * step:.6e}", "run",
+                     stopping=True)
+        session.send("let ii = i(vhold_vi)", f"wrdata first.txt {probes}")
+        first, first_charge = read_cycle(folder / "first.txt", vdd, FIRST_READ)
+        skew = first - FIRST_OFFSET
+        second_source = first - first_charge / lock.slope - skew
+        offsets = [FIRST_OFFSET] * (SECOND_READ - 1) + [second_source] * (
+            SEARCH_CYCLES - SECOND_READ + 1)
+        edges = [t + d for t, d in zip(refs, offsets)]
+        session.send("delete all",
+                     f"alter @vfdiv[pwl] = [ {reference_pwl(edges, vdd, TREF / 2, EDGE)} ]",
+                     "resume")
+        session.send("let ii = i(vhold_vi)", f"wrdata second.txt {probes}")
+    finally:
+        session.close()
+    second, second_charge = read_cycle(folder / "second.txt", vdd, SECOND_READ)
+    slope = lock.slope
+    if abs(second - first) >= SECANT_SPAN:
+        slope = (second_charge - first_charge) / (second - first)
+    if not slope > 0:
+        raise BenchError(f"N = {lock.ndiv}: charge falls as the divider edge moves later")
+    zero = second - second_charge / slope
+    source_skew = np.mean([first - FIRST_OFFSET, second - second_source])
+    return Search([FIRST_OFFSET, second_source], [first, second],
+                  [first_charge, second_charge], zero, float(zero - source_skew))
 
 
 def log_search(log, lock, found):
     for source, detector, charge in zip(found.source, found.detector, found.charge):
-        log(f"  channel {lock.ndiv}, FDIV source {source * 1e12:+6.1f} ps, at the detector "
+        log(f"  channel {lock.ndiv}, FDIV source {source * 1e12:+6.2f} ps, at the detector "
             f"{detector * 1e12:+7.2f} ps, charge into VI {charge * 1e15:+8.4f} fC a cycle")

@@ -13,7 +13,8 @@ def run_point(point, log=print):
     locks = [inlock.lock_setting(point.corner, ndiv) for ndiv in CHANNELS]
     seed = os.environ.get("SIGNOFF_SEED")
     log(f"mismatch seed {seed}" if seed else "nominal devices, no mismatch seed")
-    found = inlock.zero_charge(point, locks, folder, "spe")
+    found = [inlock.zero_charge(point, lock, folder / f"n{lock.ndiv}", "search")
+             for lock in locks]
     for lock, result in zip(locks, found):
         inlock.log_search(log, lock, result)
         tag = f"n{lock.ndiv}"

@@ -32,14 +32,13 @@ def run_point(point, log=print):
     log(f"itrim = {lock.itrim}")
     log(f"vi_lock_v = {lock.vi:.4f}")
 
-    search = inlock.zero_charge(point, [lock], folder / "search", "search")[0]
+    search = inlock.zero_charge(point, lock, folder / "search", "search", inlock.COARSE_STEP)
     inlock.log_search(log, lock, search)
     log(f"offset_ps = {search.zero * 1e12:.3f}")
 
-    cycles = SETTLE + READ
-    title = f"sugel in lock, {point.corner}, ndiv {lock.ndiv}"
-    inlock.spice.run(inlock.released_deck(point, lock, search.source_zero, cycles, title),
-                     folder / "lock", "lock")
+    deck = inlock.released_deck(point, lock, search.source_zero, SETTLE + READ,
+                                inlock.COARSE_STEP)
+    inlock.spice.run(deck, folder / "lock", "lock")
     waves = measure.read_wrdata(folder / "lock" / f"released{lock.ndiv}.txt", inlock.RELEASED)
     start = inlock.period(SETTLE)[0]
     stop = start + READ * inlock.TREF

@@ -10,7 +10,8 @@ from sugel.point import BenchError, Point
 
 VDD = 1.2
 STEP = 4e-12
-LOCKS = {31: inlock.Lock(31, 15, 18, 21, 0.6522), 32: inlock.Lock(32, 11, 19, 19, 0.6329)}
+LOCKS = {31: inlock.Lock(31, 15, 18, 21, 0.6522, 80e-6),
+         32: inlock.Lock(32, 11, 19, 19, 0.6329, 80e-6)}
 
 
 def point(tmp_path, ndiv=None):
@@ -32,101 +33,141 @@ def write_waves(path, time, columns):
     np.savetxt(path, rows)
 
 
-def held_waves(path, skew, slope, zero, missing_edge=False):
-    """Offset search record: FDIV at the search's source offsets plus skew, and a charge
-    pulse into VI a cycle of slope times the detector offset less zero."""
-    cycles = len(inlock.SEARCH)
-    time = np.arange(0.0, inlock.stop_time(cycles), STEP)
-    refs = inlock.reference_edges(cycles)
-    fdivs = [t + d + skew for t, d in zip(refs, inlock.SEARCH)]
-    if missing_edge:
-        fdivs = fdivs[:-1]
-    current = np.zeros_like(time)
-    for ref, fdiv in zip(refs, fdivs):
-        start = max(ref, fdiv) + 100e-12
-        current[(time >= start) & (time < start + 100e-12)] = slope * (fdiv - ref - zero) / 100e-12
-    write_waves(path, time, [square(time, refs), square(time, fdivs), np.full_like(time, 0.7),
-                             np.full_like(time, 0.65), current])
+def pwl_edges(values):
+    """Rising edge centres of a clock PWL written by reference_pwl."""
+    times = np.array(values[0::2])
+    return list(times[1::4] + inlock.EDGE / 2)
 
 
-def fake_search(zeros, skew=12e-12, slope=80e-6, missing_edge=False):
-    """A spice.run that writes each channel's search record of the held deck."""
-    calls = []
-
-    def run(deck, folder, name):
-        calls.append(deck)
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        for ndiv in re.findall(r"wrdata held(\d+)\.txt", deck):
-            held_waves(folder / f"held{ndiv}.txt", skew, slope, zeros[int(ndiv)], missing_edge)
-        return ""
-    return run, calls
+def deck_edges(deck, source):
+    values = re.search(rf"^{source} .*pwl\((.*)\)$", deck, re.M).group(1).split()
+    return pwl_edges([float(x) for x in values])
 
 
-def test_held_deck_runs_each_channel_at_its_own_trims(tmp_path):
-    deck = inlock.held_deck(point(tmp_path), [LOCKS[31], LOCKS[32]], "title")
-    control = deck.split(".control")[1]
-    runs = control.split("tran ")
-    assert len(runs) == 3
-    # PTRIM 18, ITRIM 21 and VI for the first run, PTRIM 19, ITRIM 19 for the second
-    assert "alter vc_ptrim4 = 1.2" in runs[0] and "alter vc_ptrim0 = 0" in runs[0]
-    assert "alter vc_itrim0 = 1.2" in runs[0] and "alter vhold_vi = 0.65220" in runs[0]
-    assert "alter vc_ptrim0 = 1.2" in runs[1] and "alter vc_itrim2 = 0" in runs[1]
-    assert "alter vhold_vi = 0.63290" in runs[1]
-    assert "wrdata held31.txt" in runs[1] and "wrdata held32.txt" in runs[2]
-    assert deck.index("vhold_vi vi 0") < deck.index(".control")
+class FakeSession:
+    """Stands in for ngspice in pipe mode: writes the search records of a circuit whose charge
+    into VI a cycle is slope times the detector offset less zero."""
+
+    zeros = {31: -4e-12, 32: 9e-12}
+    skew = 12e-12
+    slope = 84e-6
+    missing_edge = False
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.ndiv = int(re.search(r"ndiv (\d+)", deck).group(1))
+        self.fdiv = deck_edges(deck, "vfdiv")
+        self.end = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
+        self.stop = None
+        self.cpu = 0.0
+        self.sent = []
+
+    def send(self, *commands, stopping=False):
+        self.sent += commands
+        for command in commands:
+            if command.startswith("stop when time ="):
+                self.stop = float(command.split("=")[1])
+            elif command.startswith("alter @vfdiv[pwl]"):
+                edges = pwl_edges([float(x) for x in command.split("[")[2].strip(" ]").split()])
+                kept = inlock.FIRST_READ + 1
+                assert edges[:kept] == pytest.approx(self.fdiv[:kept], abs=1e-18)
+                self.fdiv = edges
+            elif command.startswith("wrdata"):
+                name = command.split()[1]
+                self.write(self.folder / name, self.stop if name == "first.txt" else self.end)
+        return []
+
+    def write(self, path, stop):
+        time = np.arange(0.0, stop, STEP)
+        refs = inlock.reference_edges(inlock.SEARCH_CYCLES)
+        fdivs = [t + self.skew for t in self.fdiv]
+        if self.missing_edge:
+            fdivs = fdivs[:1]
+        current = np.zeros_like(time)
+        for ref, fdiv in zip(refs, fdivs):
+            # a pulse of whole steps, so that the sampled charge is exact
+            first = int(np.ceil((max(ref, fdiv) + 100e-12) / STEP))
+            charge = self.slope * (fdiv - ref - self.zeros[self.ndiv])
+            current[first:first + 25] = charge / (25 * STEP)
+        write_waves(path, time, [square(time, refs), square(time, fdivs),
+                                 np.full_like(time, 0.7), np.full_like(time, 0.65), current])
+
+    def close(self):
+        return 0
+
+
+def fake_session(monkeypatch, **changes):
+    session = type("Session", (FakeSession,), changes)
+    monkeypatch.setattr(inlock, "Session", session)
+    return session
+
+
+def test_search_deck_holds_vi_at_the_trims_of_the_channel(tmp_path):
+    deck = inlock.search_deck(point(tmp_path), LOCKS[31], inlock.FINE_STEP)
+    levels = {m.group(1): float(m.group(2))
+              for m in re.finditer(r"^vc_(\w+) \S+ 0 (\S+)$", deck, re.M)}
+    # PTRIM 18, ITRIM 21
+    assert [levels[f"ptrim{b}"] for b in range(5)] == [0, 1.2, 0, 0, 1.2]
+    assert [levels[f"itrim{b}"] for b in range(5)] == [1.2, 0, 1.2, 0, 1.2]
+    assert levels["vi_sel1"] == levels["vi_sel0"] == 0 and levels["pump_en"] == 1.2
+    assert "vhold_vi vi 0 0.65220" in deck
     assert ".ic" not in deck
-
-
-def test_search_offsets_are_placed_on_the_divider_edges(tmp_path):
-    lines = inlock.netlist(point(tmp_path), LOCKS[31], inlock.SEARCH, hold=True)
-    times = {}
-    for line in lines:
-        if line.startswith(("vrefin", "vfdiv")):
-            values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
-            times[line.split()[0]] = np.array(values[0::2])
-    assert times["vfdiv"] - times["vrefin"] == pytest.approx(
-        np.repeat([0.0, *inlock.SEARCH], [1] + [4] * len(inlock.SEARCH)), abs=1e-16)
+    gaps = np.subtract(deck_edges(deck, "vfdiv"), deck_edges(deck, "vrefin"))
+    assert gaps == pytest.approx([inlock.FIRST_OFFSET] * inlock.SEARCH_CYCLES, abs=1e-16)
 
 
 def test_released_deck_starts_vi_on_ci(tmp_path):
-    deck = inlock.released_deck(point(tmp_path), LOCKS[32], -5e-12, 6, "title")
+    deck = inlock.released_deck(point(tmp_path), LOCKS[32], -5e-12, 6, inlock.COARSE_STEP)
     assert ".ic v(vi)=0.63290" in deck
     assert "vhold_vi" not in deck
     assert deck.count("tran ") == 1
+    gaps = np.subtract(deck_edges(deck, "vfdiv"), deck_edges(deck, "vrefin"))
+    assert gaps == pytest.approx([-5e-12] * 6, abs=1e-16)
 
 
-@pytest.mark.parametrize("zeros", [{31: -4e-12, 32: 9e-12}, {31: 9e-12, 32: -4e-12}])
-def test_zero_charge_finds_the_offset_in_both_channels(monkeypatch, tmp_path, zeros):
-    run, calls = fake_search(zeros)
-    monkeypatch.setattr(inlock.spice, "run", run)
-    found = inlock.zero_charge(point(tmp_path), [LOCKS[31], LOCKS[32]], tmp_path, "spe")
-    assert len(calls) == 1
-    for result, ndiv in zip(found, (31, 32)):
-        assert result.zero == pytest.approx(zeros[ndiv], abs=0.05e-12)
-        assert result.source_zero == pytest.approx(zeros[ndiv] - 12e-12, abs=0.05e-12)
-        assert result.charge[1] > 0 > result.charge[0]
+@pytest.mark.parametrize("ndiv, slope", [(31, 84e-6), (32, 84e-6), (31, 60e-6), (32, 110e-6)])
+def test_zero_charge_finds_the_offset(monkeypatch, tmp_path, ndiv, slope):
+    session = fake_session(monkeypatch, slope=slope)
+    found = inlock.zero_charge(point(tmp_path), LOCKS[ndiv], tmp_path, "search")
+    zero = session.zeros[ndiv]
+    # reads closer than SECANT_SPAN take the nominal slope, which leaves a little of the error
+    assert found.zero == pytest.approx(zero, abs=0.1e-12)
+    assert found.source_zero == pytest.approx(zero - session.skew, abs=0.1e-12)
+    # the second read sits where the first charge and the nominal slope point
+    expected = found.detector[0] - found.charge[0] / LOCKS[ndiv].slope
+    assert found.detector[1] == pytest.approx(expected, abs=0.05e-12)
 
 
 def test_zero_charge_fails_on_a_missing_edge(monkeypatch, tmp_path):
-    run, _ = fake_search({31: 0.0}, missing_edge=True)
-    monkeypatch.setattr(inlock.spice, "run", run)
+    fake_session(monkeypatch, missing_edge=True)
     with pytest.raises(BenchError):
-        inlock.zero_charge(point(tmp_path), [LOCKS[31]], tmp_path, "spe")
+        inlock.zero_charge(point(tmp_path), LOCKS[31], tmp_path, "search")
+
+
+def test_zero_charge_fails_when_the_charge_falls_with_the_offset(monkeypatch, tmp_path):
+    fake_session(monkeypatch, slope=-84e-6, zeros={31: -20e-12})
+    with pytest.raises(BenchError):
+        inlock.zero_charge(point(tmp_path), LOCKS[31], tmp_path, "search")
 
 
 def test_zero_charge_fails_on_a_garbled_record(monkeypatch, tmp_path):
-    def run(deck, folder, name):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        Path(folder, "held31.txt").write_text("0 1 0 1\n1 x 1 1\n")
-    monkeypatch.setattr(inlock.spice, "run", run)
+    class Garbled(FakeSession):
+        def write(self, path, stop):
+            Path(path).write_text("0 1 0 1\n1 x 1 1\n")
+    monkeypatch.setattr(inlock, "Session", Garbled)
     with pytest.raises(measure.MeasureError):
-        inlock.zero_charge(point(tmp_path), [LOCKS[31]], tmp_path, "spe")
+        inlock.zero_charge(point(tmp_path), LOCKS[31], tmp_path, "search")
 
 
 def test_lock_setting_of_an_unknown_corner_fails():
     with pytest.raises(BenchError):
         inlock.lock_setting("nokit", 32)
+
+
+def test_lock_setting_slope_is_the_integral_current():
+    lock = inlock.lock_setting("typical", 32)
+    assert lock.slope == pytest.approx((16 + lock.itrim) * 2e-6, rel=0.1)
 
 
 def figures(lines):
@@ -138,14 +179,14 @@ def figures(lines):
                                           ({31: 9e-12, 32: -4e-12}, 9.0),
                                           ({31: -11e-12, 32: 9e-12}, -11.0)])
 def test_spe_reports_the_worse_channel_with_its_sign(monkeypatch, tmp_path, zeros, worse):
-    run, _ = fake_search(zeros)
-    monkeypatch.setattr(inlock.spice, "run", run)
+    fake_session(monkeypatch, zeros=zeros)
     monkeypatch.setattr(spe.inlock, "lock_setting", lambda corner, ndiv: LOCKS[ndiv])
     lines = []
     spe.run_point(point(tmp_path), log=lines.append)
     found = figures(lines)
     assert found["offset_ps"] == pytest.approx(worse, abs=0.05)
     assert found["offset_ps_n31"] == pytest.approx(zeros[31] * 1e12, abs=0.05)
+    assert found["offset_ps_n32"] == pytest.approx(zeros[32] * 1e12, abs=0.05)
 
 
 KP, KI, VP0 = 110e6, 430e6, 0.72
@@ -153,7 +194,7 @@ KP, KI, VP0 = 110e6, 430e6, 0.72
 
 def released_waves(path, vp_amplitude, vp_phase, vi_amplitude, vi_phase, vi0):
     cycles = spur.SETTLE + spur.READ
-    time = np.arange(0.0, inlock.stop_time(cycles), STEP)
+    time = np.arange(0.0, inlock.stop_time(cycles, inlock.COARSE_STEP), STEP)
     refs = inlock.reference_edges(cycles)
     start = inlock.period(spur.SETTLE)[0]
     angle = 2 * np.pi * (time - start) / inlock.TREF
@@ -165,15 +206,12 @@ def released_waves(path, vp_amplitude, vp_phase, vi_amplitude, vi_phase, vi0):
 @pytest.mark.parametrize("vi_phase", [0.0, math.pi])
 def test_spur_adds_both_paths_with_their_phases(monkeypatch, tmp_path, vi_phase):
     lock = LOCKS[32]
-    search, _ = fake_search({32: -3e-12})
+    fake_session(monkeypatch, zeros={32: -3e-12})
 
     def run(deck, folder, name):
-        if "wrdata released32.txt" in deck:
-            Path(folder).mkdir(parents=True, exist_ok=True)
-            released_waves(Path(folder) / "released32.txt", 1e-3, 0.3, 2e-4, 0.3 + vi_phase,
-                           lock.vi)
-        else:
-            search(deck, folder, name)
+        assert "wrdata released32.txt" in deck
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        released_waves(Path(folder) / "released32.txt", 1e-3, 0.3, 2e-4, 0.3 + vi_phase, lock.vi)
 
     def levels(header, netlist, wanted, vdd, folder, ceiling):
         return [dict(freq=6.4e9 + KP * (level.vp - VP0) + KI * (level.vi - lock.vi),
@@ -195,14 +233,11 @@ def test_spur_adds_both_paths_with_their_phases(monkeypatch, tmp_path, vi_phase)
 
 
 def test_spur_fails_when_the_tank_run_fails(monkeypatch, tmp_path):
-    search, _ = fake_search({32: 0.0})
+    fake_session(monkeypatch, zeros={32: 0.0})
 
     def run(deck, folder, name):
-        if "wrdata released32.txt" in deck:
-            Path(folder).mkdir(parents=True, exist_ok=True)
-            released_waves(Path(folder) / "released32.txt", 1e-3, 0.0, 0.0, 0.0, LOCKS[32].vi)
-        else:
-            search(deck, folder, name)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        released_waves(Path(folder) / "released32.txt", 1e-3, 0.0, 0.0, 0.0, LOCKS[32].vi)
 
     def levels(*args):
         raise inlock.spice.SimulationError("the tank does not oscillate")
