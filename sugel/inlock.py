@@ -17,9 +17,9 @@ SOURCE_IMPEDANCE = 100.0
 CONTROL_IMPEDANCE = 1e3
 OPTIONS = "method=trap klu"
 
-# Runs at 5, 10, 20 and 50 ps put the zero charge of the search at 1.07, 1.24, 2.44 and
-# some 10 ps at the detector (fast, N = 31), so the search steps at 10 ps. The spur run,
-# which reads millivolts of ripple, may take 20 ps.
+# The search put the zero at 1.07, 1.24 and 2.44 ps at the detector with steps of 5, 10 and
+# 20 ps (fast, N = 31), and 50 ps steps read the charge 0.8 fC off at typical, so the search
+# steps at 10 ps. The spur run, which reads millivolts of ripple, takes 20 ps.
 FINE_STEP = 10e-12
 COARSE_STEP = 20e-12
 
