@@ -18,10 +18,10 @@ CONTROL_IMPEDANCE = 1e3
 OPTIONS = "method=trap klu"
 
 # The search put the zero at 1.07, 1.24 and 2.44 ps at the detector with steps of 5, 10 and
-# 20 ps (fast, N = 31), and 50 ps steps read the charge 0.8 fC off at typical, so the search
-# steps at 10 ps. The spur run, which reads millivolts of ripple, takes 20 ps.
+# 20 ps (fast, N = 31), and 50 ps steps read the charge 0.8 fC off at typical. A picosecond
+# moves 0.7 fC through the proportional pump and the VP ripple with it, so the in-lock run
+# steps at 10 ps as well.
 FINE_STEP = 10e-12
-COARSE_STEP = 20e-12
 
 # PFD_EN is low at the operating point, so both flops start reset
 ENABLE_AT = 1.5e-9

@@ -3,7 +3,7 @@ the corner, as narrowband FM."""
 
 from sugel import blocks, inlock, measure
 
-SETTLE = 3
+SETTLE = 2
 READ = 3
 # gains over a small step about the lock point, since the ripple is millivolts
 GAIN_STEP = 0.05
@@ -32,12 +32,12 @@ def run_point(point, log=print):
     log(f"itrim = {lock.itrim}")
     log(f"vi_lock_v = {lock.vi:.4f}")
 
-    search = inlock.zero_charge(point, lock, folder / "search", "search", inlock.COARSE_STEP)
+    search = inlock.zero_charge(point, lock, folder / "search", "search")
     inlock.log_search(log, lock, search)
     log(f"offset_ps = {search.zero * 1e12:.3f}")
 
     deck = inlock.released_deck(point, lock, search.source_zero, SETTLE + READ,
-                                inlock.COARSE_STEP)
+                                inlock.FINE_STEP)
     inlock.spice.run(deck, folder / "lock", "lock")
     waves = measure.read_wrdata(folder / "lock" / f"released{lock.ndiv}.txt", inlock.RELEASED)
     start = inlock.period(SETTLE)[0]

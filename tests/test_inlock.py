@@ -118,7 +118,7 @@ def test_search_deck_holds_vi_at_the_trims_of_the_channel(tmp_path):
 
 
 def test_released_deck_starts_vi_on_ci(tmp_path):
-    deck = inlock.released_deck(point(tmp_path), LOCKS[32], -5e-12, 6, inlock.COARSE_STEP)
+    deck = inlock.released_deck(point(tmp_path), LOCKS[32], -5e-12, 6, inlock.FINE_STEP)
     assert ".ic v(vi)=0.63290" in deck
     assert "vhold_vi" not in deck
     assert deck.count("tran ") == 1
@@ -194,7 +194,7 @@ KP, KI, VP0 = 110e6, 430e6, 0.72
 
 def released_waves(path, vp_amplitude, vp_phase, vi_amplitude, vi_phase, vi0):
     cycles = spur.SETTLE + spur.READ
-    time = np.arange(0.0, inlock.stop_time(cycles, inlock.COARSE_STEP), STEP)
+    time = np.arange(0.0, inlock.stop_time(cycles, inlock.FINE_STEP), STEP)
     refs = inlock.reference_edges(cycles)
     start = inlock.period(spur.SETTLE)[0]
     angle = 2 * np.pi * (time - start) / inlock.TREF
