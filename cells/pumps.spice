@@ -145,19 +145,19 @@ xmn_otap_diode otap_ap otap_ap VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 as=2.72p ad
 xmn_otap_mirror dummy_p otap_ap VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ mirror load, l 0.5
 
 * integral pump
-xmp_ip_fixed src_ip gate_pi ip_fixed_s VDD sg13_lv_pmos w=16u l=0.5u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_fixed src_ip gate_pi ip_fixed_s VDD sg13_lv_pmos w=32u l=0.5u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u $ 1 ua/um, headroom at vi_hi
 xmp_ip_fixed_sw ip_fixed_s VSS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ matches trim switch
-xmp_ip_b4 src_ip gate_pi ip_b4_s VDD sg13_lv_pmos w=16u l=0.5u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b4 src_ip gate_pi ip_b4_s VDD sg13_lv_pmos w=32u l=0.5u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u $ 1 ua/um, headroom at vi_hi
 xmp_ip_b4_sw ip_b4_s itrim_b4 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ trim switch
-xmp_ip_b3 src_ip gate_pi ip_b3_s VDD sg13_lv_pmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b3 src_ip gate_pi ip_b3_s VDD sg13_lv_pmos w=16u l=0.5u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 1 ua/um, headroom at vi_hi
 xmp_ip_b3_sw ip_b3_s itrim_b3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ trim switch
-xmp_ip_b2 src_ip gate_pi ip_b2_s VDD sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b2 src_ip gate_pi ip_b2_s VDD sg13_lv_pmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ 1 ua/um, headroom at vi_hi
 xmp_ip_b2_sw ip_b2_s itrim_b2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ trim switch
-xmp_ip_b1 src_ip gate_pi ip_b1_s VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b1 src_ip gate_pi ip_b1_s VDD sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ 1 ua/um, headroom at vi_hi
 xmp_ip_b1_sw ip_b1_s itrim_b1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ trim switch
-xmp_ip_b0 src_ip gate_pi ip_b0_s VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_b0 src_ip gate_pi ip_b0_s VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 1 ua/um, headroom at vi_hi
 xmp_ip_b0_sw ip_b0_s itrim_b0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trim switch
-xmp_ip_rep rep_ip gate_pi ip_rep_s VDD sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ gm/id 11 at l 0.5, 2 ua/um
+xmp_ip_rep rep_ip gate_pi ip_rep_s VDD sg13_lv_pmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ 1 ua/um, headroom at vi_hi
 xmp_ip_rep_sw ip_rep_s VSS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ matches trim switch
 xmn_in_fixed src_in iref_cp in_fixed_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_fixed_sw in_fixed_s VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ matches trim switch
@@ -173,12 +173,12 @@ xmn_in_b0 src_in iref_cp in_b0_s VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17
 xmn_in_b0_sw in_b0_s ITRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trim switch
 xmn_in_rep rep_in iref_cp in_rep_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_rep_sw in_rep_s VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ matches trim switch
-xmp_up_i VI UPB src_ip VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ steering switch
-xmp_upd_i dummy_i UP src_ip VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ steering switch
-xmn_dn_i VI DN src_in VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ steering switch
-xmn_dnd_i dummy_i DNB src_in VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ steering switch
-xmp_rep_i replica_i VSS rep_ip VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering switch density at code 14
-xmn_rep_i replica_i VDD rep_in VSS sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ steering switch density at code 14
+xmp_up_i VI UPB src_ip VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ steering switch, drop at vi ends
+xmp_upd_i dummy_i UP src_ip VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ steering switch, drop at vi ends
+xmn_dn_i VI DN src_in VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ steering switch, drop at vi ends
+xmn_dnd_i dummy_i DNB src_in VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ steering switch, drop at vi ends
+xmp_rep_i replica_i VSS rep_ip VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch density at code 14
+xmn_rep_i replica_i VDD rep_in VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering switch density at code 14
 
 * replica loop sets the integral up current
 xmn_otari_tail otari_tn iref_cp VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4 ua/um bus, 2 ua a finger
@@ -189,8 +189,8 @@ xmp_otari_mirror amp_out_i otari_an VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.3
 xmp_otari_tail otari_tp gate_pt VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 2 ua/um bus, 2 ua a finger
 xmp_otari_inp otari_ap replica_i otari_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 24 at l 0.5, 0.5 ua/um
 xmp_otari_inn amp_out_i VI otari_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 24 at l 0.5, 0.5 ua/um
-xmn_otari_diode otari_ap otari_ap VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ mirror load, l 0.5
-xmn_otari_mirror amp_out_i otari_ap VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ mirror load, l 0.5
+xmn_otari_diode otari_ap otari_ap VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ diode near amp_out_i, low offset
+xmn_otari_mirror amp_out_i otari_ap VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ diode near amp_out_i, low offset
 xr_comp_i amp_out_i gate_pi VSS rppd w=0.5u l=19u
 xc_comp_i gate_pi replica_i cap_cmim w=26u l=26u
 
@@ -198,13 +198,13 @@ xc_comp_i gate_pi replica_i cap_cmim w=26u l=26u
 xmn_otai_tail otai_tn iref_cp VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ 4 ua/um bus, 2 ua a finger
 xmn_otai_inp otai_an VI otai_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 13 at l 0.5, 5 ua/um
 xmn_otai_inn dummy_i dummy_i otai_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 13 at l 0.5, 5 ua/um
-xmp_otai_diode otai_an otai_an VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ mirror load, l 0.5
-xmp_otai_mirror dummy_i otai_an VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ mirror load, l 0.5
+xmp_otai_diode otai_an otai_an VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=93.6u pd=93.6u $ weak inversion, saturated at vi_hi
+xmp_otai_mirror dummy_i otai_an VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=93.6u pd=93.6u $ weak inversion, saturated at vi_hi
 xmp_otai_tail otai_tp gate_pt VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10 as=3.4p ad=3.4p ps=26.8u pd=26.8u $ 2 ua/um bus, 2 ua a finger
 xmp_otai_inp otai_ap VI otai_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 16 at l 0.5, 2.5 ua/um
 xmp_otai_inn dummy_i dummy_i otai_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 16 at l 0.5, 2.5 ua/um
-xmn_otai_diode otai_ap otai_ap VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ mirror load, l 0.5
-xmn_otai_mirror dummy_i otai_ap VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ mirror load, l 0.5
+xmn_otai_diode otai_ap otai_ap VSS VSS sg13_lv_nmos w=20u l=0.5u ng=20 as=6.8p ad=6.8p ps=53.6u pd=53.6u $ weak inversion, saturated at vi_lo
+xmn_otai_mirror dummy_i otai_ap VSS VSS sg13_lv_nmos w=20u l=0.5u ng=20 as=6.8p ad=6.8p ps=53.6u pd=53.6u $ weak inversion, saturated at vi_lo
 xc_dummy_i dummy_i VSS cap_cmim w=18u l=18u
 
 * calibration legs
