@@ -145,19 +145,19 @@ xmn_otap_diode otap_ap otap_ap VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 as=2.72p ad
 xmn_otap_mirror dummy_p otap_ap VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ mirror load, l 0.5
 
 * integral pump
-xmp_ip_fixed src_ip gate_pi ip_fixed_s VDD sg13_lv_pmos w=32u l=0.5u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u $ 1 ua/um, headroom at vi_hi
+xmp_ip_fixed src_ip gate_pi ip_fixed_s VDD sg13_lv_pmos w=24u l=0.5u ng=24 as=8.16p ad=8.16p ps=64.32u pd=64.32u $ 1.3 ua/um, headroom at vi_hi
 xmp_ip_fixed_sw ip_fixed_s VSS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ matches trim switch
-xmp_ip_b4 src_ip gate_pi ip_b4_s VDD sg13_lv_pmos w=32u l=0.5u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u $ 1 ua/um, headroom at vi_hi
+xmp_ip_b4 src_ip gate_pi ip_b4_s VDD sg13_lv_pmos w=24u l=0.5u ng=24 as=8.16p ad=8.16p ps=64.32u pd=64.32u $ 1.3 ua/um, headroom at vi_hi
 xmp_ip_b4_sw ip_b4_s itrim_b4 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ trim switch
-xmp_ip_b3 src_ip gate_pi ip_b3_s VDD sg13_lv_pmos w=16u l=0.5u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 1 ua/um, headroom at vi_hi
+xmp_ip_b3 src_ip gate_pi ip_b3_s VDD sg13_lv_pmos w=12u l=0.5u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u $ 1.3 ua/um, headroom at vi_hi
 xmp_ip_b3_sw ip_b3_s itrim_b3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ trim switch
-xmp_ip_b2 src_ip gate_pi ip_b2_s VDD sg13_lv_pmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ 1 ua/um, headroom at vi_hi
+xmp_ip_b2 src_ip gate_pi ip_b2_s VDD sg13_lv_pmos w=6u l=0.5u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u $ 1.3 ua/um, headroom at vi_hi
 xmp_ip_b2_sw ip_b2_s itrim_b2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ trim switch
-xmp_ip_b1 src_ip gate_pi ip_b1_s VDD sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ 1 ua/um, headroom at vi_hi
+xmp_ip_b1 src_ip gate_pi ip_b1_s VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u $ 1.3 ua/um, headroom at vi_hi
 xmp_ip_b1_sw ip_b1_s itrim_b1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ trim switch
-xmp_ip_b0 src_ip gate_pi ip_b0_s VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 1 ua/um, headroom at vi_hi
+xmp_ip_b0 src_ip gate_pi ip_b0_s VDD sg13_lv_pmos w=1.5u l=0.5u ng=2 as=0.51p ad=0.51p ps=4.36u pd=4.36u $ 1.3 ua/um, headroom at vi_hi
 xmp_ip_b0_sw ip_b0_s itrim_b0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trim switch
-xmp_ip_rep rep_ip gate_pi ip_rep_s VDD sg13_lv_pmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ 1 ua/um, headroom at vi_hi
+xmp_ip_rep rep_ip gate_pi ip_rep_s VDD sg13_lv_pmos w=6u l=0.5u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u $ 1.3 ua/um, headroom at vi_hi
 xmp_ip_rep_sw ip_rep_s VSS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ matches trim switch
 xmn_in_fixed src_in iref_cp in_fixed_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
 xmn_in_fixed_sw in_fixed_s VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ matches trim switch
