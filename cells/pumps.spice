@@ -195,16 +195,19 @@ xr_comp_i amp_out_i gate_pi VSS rppd w=0.5u l=19u
 xc_comp_i gate_pi replica_i cap_cmim w=26u l=26u
 
 * integral dummy held at vi
+* The source nodes of the steering switches move by the dummy's offset from VI at every switch
+* edge, about 1 ps of static phase error for each millivolt at slow. The wide loads keep the
+* mirror outputs in saturation at both ends of the VI window.
 xmn_otai_tail otai_tn iref_cp VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ 4 ua/um bus, 2 ua a finger
 xmn_otai_inp otai_an VI otai_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 13 at l 0.5, 5 ua/um
 xmn_otai_inn dummy_i dummy_i otai_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 13 at l 0.5, 5 ua/um
-xmp_otai_diode otai_an otai_an VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=93.6u pd=93.6u $ weak inversion, saturated at vi_hi
-xmp_otai_mirror dummy_i otai_an VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=93.6u pd=93.6u $ weak inversion, saturated at vi_hi
+xmp_otai_diode otai_an otai_an VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=27.2p ad=27.2p ps=187.2u pd=187.2u $ weak inversion, saturated at vi_hi
+xmp_otai_mirror dummy_i otai_an VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=27.2p ad=27.2p ps=187.2u pd=187.2u $ weak inversion, saturated at vi_hi
 xmp_otai_tail otai_tp gate_pt VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10 as=3.4p ad=3.4p ps=26.8u pd=26.8u $ 2 ua/um bus, 2 ua a finger
 xmp_otai_inp otai_ap VI otai_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 16 at l 0.5, 2.5 ua/um
 xmp_otai_inn dummy_i dummy_i otai_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 16 at l 0.5, 2.5 ua/um
-xmn_otai_diode otai_ap otai_ap VSS VSS sg13_lv_nmos w=20u l=0.5u ng=20 as=6.8p ad=6.8p ps=53.6u pd=53.6u $ weak inversion, saturated at vi_lo
-xmn_otai_mirror dummy_i otai_ap VSS VSS sg13_lv_nmos w=20u l=0.5u ng=20 as=6.8p ad=6.8p ps=53.6u pd=53.6u $ weak inversion, saturated at vi_lo
+xmn_otai_diode otai_ap otai_ap VSS VSS sg13_lv_nmos w=6u l=0.5u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u $ diode near mid vi, low offset
+xmn_otai_mirror dummy_i otai_ap VSS VSS sg13_lv_nmos w=6u l=0.5u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u $ diode near mid vi, low offset
 xc_dummy_i dummy_i VSS cap_cmim w=18u l=18u
 
 * calibration legs
