@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sugel import blocks, divider as divider_run, loop as loop_run, measure  # noqa: E402
 from sugel import charge as charge_run  # noqa: E402
 from sugel import model as model_run, spice  # noqa: E402
+from sugel import pumpq as pumpq_run  # noqa: E402
 from sugel import tuning  # noqa: E402
 from sugel.point import BenchError, point_from_env  # noqa: E402
 
@@ -62,8 +63,13 @@ def charge():
     charge_run.run_point(point, log=say)
 
 
+def pumpq():
+    point = point_from_env(channel=False)
+    pumpq_run.run_point(point, log=say)
+
+
 BENCHES = {"loop": loop, "settle": settle, "divider": divider, "model": model, "c2": c2,
-           "vco": vco, "charge": charge}
+           "vco": vco, "charge": charge, "pumpq": pumpq}
 
 
 def cpu_minutes():

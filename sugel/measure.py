@@ -469,3 +469,44 @@ def change_counts(fdiv_edges, vco_edges, switch, guard):
 
     before = fdiv_edges if fdiv_edges.size and fdiv_edges[0] <= switch - guard else fdiv_edges[:0]
     return count(before), count(fdiv_edges[fdiv_edges >= switch + guard])
+
+
+def charge_offset(charges, current):
+    """Mean charge a cycle over a pump current, as a time: positive for net UP charge."""
+    charges = np.asarray(charges, float)
+    if charges.ndim != 1 or charges.size == 0 or not np.all(np.isfinite(charges)):
+        raise MeasureError("charge_offset: no charges, or one is not finite")
+    if not (np.isfinite(current) and current > 0):
+        raise MeasureError(f"charge_offset: pump current {current} is not positive")
+    return float(np.mean(charges) / current)
+
+
+def worst_of(values):
+    """Name and value of the entry of largest magnitude, with its sign."""
+    names = list(values)
+    if not names:
+        raise MeasureError("worst_of: no values")
+    worst = largest_magnitude([values[name] for name in names])
+    return names[[values[name] for name in names].index(worst)], worst
+
+
+def period_charges(time, current, start, period, count):
+    """Charge of current over count whole periods from start, each period's ends moved to the
+    nearest sample. Summing the simulator's own samples by the trapezoid rule keeps the
+    point-to-point ringing of trapezoidal integration out of the charge."""
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 3:
+        raise MeasureError("period_charges: time and current must be equal arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasureError("period_charges: a sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("period_charges: time does not rise")
+    if not (period > 0 and count >= 1):
+        raise MeasureError("period_charges: period must be positive and count at least 1")
+    ends = start + period * np.arange(count + 1)
+    if ends[0] < time[0] or ends[-1] > time[-1]:
+        raise MeasureError("period_charges: periods outside the record")
+    marks = [int(np.argmin(np.abs(time - t))) for t in ends]
+    return [float(np.trapezoid(current[a:b + 1], time[a:b + 1]))
+            for a, b in zip(marks[:-1], marks[1:])]
