@@ -631,3 +631,70 @@ def test_change_counts_rejects_garbled_edges():
         change_counts(fdiv, vco[:20], switch, 0.5e-9)
     with pytest.raises(MeasureError):
         change_counts(fdiv, vco, switch, 0.0)
+
+
+def pulse_train(period=5e-9, width=200e-12, up=80e-6, dn=78e-6, count=4, step=1e-12):
+    """UP and DN pulses together once a period, with a small net charge of (up - dn) * width."""
+    t = np.arange(0, count * period + step / 2, step)
+    inside = (t % period >= 1e-9) & (t % period < 1e-9 + width)
+    return t, np.where(inside, up - dn, 0.0)
+
+
+def test_period_charges_known_pulses():
+    from sugel.measure import period_charges
+    t, i = pulse_train()
+    charges = period_charges(t, i, 0.5e-9, 5e-9, 3)
+    assert len(charges) == 3
+    assert charges == pytest.approx([2e-6 * 200e-12] * 3, rel=1e-2)
+    # a net DN charge comes out negative
+    t, i = pulse_train(up=78e-6, dn=80e-6)
+    assert period_charges(t, i, 0.5e-9, 5e-9, 2)[0] == pytest.approx(-0.4e-15, rel=1e-2)
+
+
+def test_period_charges_keeps_ringing_out():
+    from sugel.measure import period_charges
+    # alternating samples whose trapezoid sum cancels pair by pair
+    t = np.arange(0, 101) * 1e-11
+    i = np.where(np.arange(101) % 2 == 0, 1e-5, -1e-5)
+    assert abs(period_charges(t, i, 0.0, 2e-10, 4)[0]) < 1e-18
+
+
+def test_period_charges_refuses_garbled_input():
+    from sugel.measure import period_charges
+    t, i = pulse_train()
+    with pytest.raises(MeasureError):
+        period_charges(t, i, 0.5e-9, 5e-9, 4)
+    with pytest.raises(MeasureError):
+        period_charges(t, i, 0.5e-9, 0.0, 2)
+    with pytest.raises(MeasureError):
+        period_charges(t, i, 0.5e-9, 5e-9, 0)
+    with pytest.raises(MeasureError):
+        period_charges(t, i[:-1], 0.5e-9, 5e-9, 2)
+    bad = i.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        period_charges(t, bad, 0.5e-9, 5e-9, 2)
+    with pytest.raises(MeasureError):
+        period_charges(t[::-1], i, 0.5e-9, 5e-9, 2)
+
+
+def test_charge_offset_scale_and_sign():
+    from sugel.measure import charge_offset
+    assert charge_offset([0.4e-15, 0.4e-15], 80e-6) == pytest.approx(5e-12)
+    assert charge_offset([-0.8e-15, -0.4e-15], 60e-6) == pytest.approx(-10e-12)
+    for charges, current in (([], 80e-6), ([float("nan")], 80e-6), ([1e-15], 0.0),
+                             ([1e-15], -80e-6)):
+        with pytest.raises(MeasureError):
+            charge_offset(charges, current)
+
+
+def test_worst_of_in_both_orders():
+    from sugel.measure import worst_of
+    assert worst_of({"lo": 2e-12, "hi": -9e-12, "mid": 5e-12}) == ("hi", -9e-12)
+    assert worst_of({"mid": 5e-12, "hi": -9e-12, "lo": 2e-12}) == ("hi", -9e-12)
+    assert worst_of({"lo": -3e-12, "hi": 8e-12}) == ("hi", 8e-12)
+    assert worst_of({"hi": 8e-12, "lo": -3e-12}) == ("hi", 8e-12)
+    with pytest.raises(MeasureError):
+        worst_of({})
+    with pytest.raises(MeasureError):
+        worst_of({"lo": float("nan")})
