@@ -157,6 +157,7 @@ def run_point(point, log=print):
     if point.corner not in OVERLAP:
         raise SimulationError(f"no PFD overlap for corner {point.corner}")
     overlap = OVERLAP[point.corner]
+    log(f"overlap_ps = {overlap * 1e12:.1f}")
     levels = ladder.taps_at(point.header, [*netlist, str(LPF)], point.vdd, folder / "taps")
     for key in ("vref", *TAPS):
         log(f"{key}_v = {levels[key]:.4f}")
