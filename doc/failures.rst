@@ -105,13 +105,31 @@ Proportional unit 7 % high
    A 2.75 µm finger binned differently from the 0.5 µm fingers of the reference diode. The fingers
    are now 2.6 µm, which gives Iu = 21.7 µA at typical.
 
-Integral charge error (open)
-   The dummy node sits 10 to 20 mV off VI at the window ends, from the buffer's offset when only one
-   of its input pairs works and from a replica switch that matches the main switches' current
-   density only near code 14. Each UP edge recharges about 70 fF of source node by that offset, a
-   net 0.5 to 1.4 fC per cycle against the 0.1 fC budget. A buffer three times larger and no buffer
-   at all were both tried and neither helped. A dummy buffer with matched load drain voltages and
-   a smaller source node are the next step.
+Integral charge error at the VI window ends
+   The dummy node sat 10 to 20 mV off VI at the window ends, and each UP edge recharged about
+   70 fF of source node by that offset. At slow and VI_HI the integral pump lost about 1.5 fC a
+   cycle, −27.6 ps on the ``pumpq`` bench (schematic). The PMOS DAC had 0.19 V left there, and
+   the dummy buffer's 4 µm PMOS mirror left saturation, so dummy_i sat 22 mV below VI (about
+   1.4 ps a millivolt at slow). A buffer three times larger and no buffer at all had not helped.
+   The DAC is now 1.5 times wider, the dummy buffer's PMOS loads are 80 µm in weak inversion and
+   its NMOS loads 6 µm, the replica amplifier's NMOS loads are at L = 2 µm and the integral
+   steering switches are twice as wide. ``pump_offset`` is −4.1, −10.7 and −7.6 ps at typical,
+   slow and fast. A loss of 3 to 5 ps remains at every tap: both PMOS switches are off at the UP
+   and UPB crossing, src_ip rises about 35 mV and kicks gate_pi by 6 mV through the DAC's
+   gate-drain capacitance.
+
+Decoupled integral DAC gate
+   1 pF from gate_pi to VDD took about 1.6 ps off that loss, and 2 pF no more, but the replica
+   loop then rang with a period near 130 ns at slow. Not kept.
+
+UP current set 1 % high
+   A replica unit 1 % narrower put ``pump_offset`` within ±5 ps, but with the real PFD the
+   charge bench's integral offset at VI_HI rose to +0.56 fC at typical. Not kept.
+
+Weak pump drive in the offset bench
+   sg13g2_buf_2 on the UP lines left UP 22 ps narrower than DN, a bench error of −2 fC a
+   cycle. Every line of the ``pumpq`` bench now has sg13g2_buf_16, and the offset moves by up
+   to 5 ps with the drive's edges.
 
 Dummy node collapsed during one-sided pulses
    While one switch conducts into VP, the other DAC draws its whole current through dummy_p,
