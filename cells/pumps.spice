@@ -144,6 +144,13 @@ xmp_otap_inn dummy_p dummy_p otap_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p 
 xmn_otap_diode otap_ap otap_ap VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ mirror load, l 0.5
 xmn_otap_mirror dummy_p otap_ap VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ mirror load, l 0.5
 
+* integral nmos gate line
+* The NMOS DAC and its replica are drawn at l 1 um, since their ratio sets DN against UP, so
+* they take a diode of their own at that length.
+xmp_iref_in gate_in core_gate_pf VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as mp_iref, 20 ua
+xmn_in_ref gate_in gate_in VSS VSS sg13_lv_nmos w=10u l=1u ng=10 as=3.4p ad=3.4p ps=26.8u pd=26.8u $ ten dac units at l 1
+xc_gate_in gate_in VSS cap_cmim w=20u l=20u
+
 * integral pump
 xmp_ip_fixed src_ip gate_pi ip_fixed_s VDD sg13_lv_pmos w=24u l=0.5u ng=24 as=8.16p ad=8.16p ps=64.32u pd=64.32u $ 1.3 ua/um, headroom at vi_hi
 xmp_ip_fixed_sw ip_fixed_s VSS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ matches trim switch
@@ -157,28 +164,28 @@ xmp_ip_b1 src_ip gate_pi ip_b1_s VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=1.02p ad=1
 xmp_ip_b1_sw ip_b1_s itrim_b1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ trim switch
 xmp_ip_b0 src_ip gate_pi ip_b0_s VDD sg13_lv_pmos w=1.5u l=0.5u ng=2 as=0.51p ad=0.51p ps=4.36u pd=4.36u $ 1.3 ua/um, headroom at vi_hi
 xmp_ip_b0_sw ip_b0_s itrim_b0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trim switch
-xmp_ip_rep rep_ip gate_pi ip_rep_s VDD sg13_lv_pmos w=6u l=0.5u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u $ 1.3 ua/um, headroom at vi_hi
-xmp_ip_rep_sw ip_rep_s VSS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ matches trim switch
-xmn_in_fixed src_in iref_cp in_fixed_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
+xmp_ip_rep rep_ip gate_pi ip_rep_s VDD sg13_lv_pmos w=96u l=0.5u ng=96 as=32.64p ad=32.64p ps=257.28u pd=257.28u $ 64 units at 1.3 ua/um, area for up/dn matching
+xmp_ip_rep_sw ip_rep_s VSS VDD VDD sg13_lv_pmos w=64u l=0.13u ng=64 as=21.76p ad=21.76p ps=171.52u pd=171.52u $ matches trim switch
+xmn_in_fixed src_in gate_in in_fixed_s VSS sg13_lv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ l 1 for matching, 2 ua a unit
 xmn_in_fixed_sw in_fixed_s VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ matches trim switch
-xmn_in_b4 src_in iref_cp in_b4_s VSS sg13_lv_nmos w=8u l=0.5u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b4 src_in gate_in in_b4_s VSS sg13_lv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ l 1 for matching, 2 ua a unit
 xmn_in_b4_sw in_b4_s ITRIM4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ trim switch
-xmn_in_b3 src_in iref_cp in_b3_s VSS sg13_lv_nmos w=4u l=0.5u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b3 src_in gate_in in_b3_s VSS sg13_lv_nmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ l 1 for matching, 2 ua a unit
 xmn_in_b3_sw in_b3_s ITRIM3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ trim switch
-xmn_in_b2 src_in iref_cp in_b2_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b2 src_in gate_in in_b2_s VSS sg13_lv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ l 1 for matching, 2 ua a unit
 xmn_in_b2_sw in_b2_s ITRIM2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ trim switch
-xmn_in_b1 src_in iref_cp in_b1_s VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b1 src_in gate_in in_b1_s VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ l 1 for matching, 2 ua a unit
 xmn_in_b1_sw in_b1_s ITRIM1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ trim switch
-xmn_in_b0 src_in iref_cp in_b0_s VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gm/id 13 at l 0.5, 4 ua/um
+xmn_in_b0 src_in gate_in in_b0_s VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ l 1 for matching, 2 ua a unit
 xmn_in_b0_sw in_b0_s ITRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trim switch
-xmn_in_rep rep_in iref_cp in_rep_s VSS sg13_lv_nmos w=2u l=0.5u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ gm/id 13 at l 0.5, 4 ua/um
-xmn_in_rep_sw in_rep_s VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u $ matches trim switch
+xmn_in_rep rep_in gate_in in_rep_s VSS sg13_lv_nmos w=64u l=1u ng=64 as=21.76p ad=21.76p ps=171.52u pd=171.52u $ 64 units at l 1, area for up/dn matching
+xmn_in_rep_sw in_rep_s VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=64 as=10.88p ad=10.88p ps=107.52u pd=107.52u $ matches trim switch
 xmp_up_i VI UPB src_ip VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ steering switch, drop at vi ends
 xmp_upd_i dummy_i UP src_ip VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ steering switch, drop at vi ends
 xmn_dn_i VI DN src_in VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ steering switch, drop at vi ends
 xmn_dnd_i dummy_i DNB src_in VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ steering switch, drop at vi ends
-xmp_rep_i replica_i VSS rep_ip VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ steering switch density at code 14
-xmn_rep_i replica_i VDD rep_in VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering switch density at code 14
+xmp_rep_i replica_i VSS rep_ip VDD sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ steering switch density at code 14
+xmn_rep_i replica_i VDD rep_in VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ steering switch density at code 14
 
 * replica loop sets the integral up current
 xmn_otari_tail otari_tn iref_cp VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4 ua/um bus, 2 ua a finger
@@ -199,13 +206,13 @@ xc_comp_i gate_pi replica_i cap_cmim w=26u l=26u
 * edge, about 1 ps of static phase error for each millivolt at slow. The wide loads keep the
 * mirror outputs in saturation at both ends of the VI window.
 xmn_otai_tail otai_tn iref_cp VSS VSS sg13_lv_nmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ 4 ua/um bus, 2 ua a finger
-xmn_otai_inp otai_an VI otai_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 13 at l 0.5, 5 ua/um
-xmn_otai_inn dummy_i dummy_i otai_tn VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ gm/id 13 at l 0.5, 5 ua/um
+xmn_otai_inp otai_an VI otai_tn VSS sg13_lv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ l 1, area for a low offset
+xmn_otai_inn dummy_i dummy_i otai_tn VSS sg13_lv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ l 1, area for a low offset
 xmp_otai_diode otai_an otai_an VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=27.2p ad=27.2p ps=187.2u pd=187.2u $ weak inversion, saturated at vi_hi
 xmp_otai_mirror dummy_i otai_an VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=27.2p ad=27.2p ps=187.2u pd=187.2u $ weak inversion, saturated at vi_hi
 xmp_otai_tail otai_tp gate_pt VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10 as=3.4p ad=3.4p ps=26.8u pd=26.8u $ 2 ua/um bus, 2 ua a finger
-xmp_otai_inp otai_ap VI otai_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 16 at l 0.5, 2.5 ua/um
-xmp_otai_inn dummy_i dummy_i otai_tp VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ gm/id 16 at l 0.5, 2.5 ua/um
+xmp_otai_inp otai_ap VI otai_tp VDD sg13_lv_pmos w=16u l=1u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u $ l 1, area for a low offset
+xmp_otai_inn dummy_i dummy_i otai_tp VDD sg13_lv_pmos w=16u l=1u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u $ l 1, area for a low offset
 xmn_otai_diode otai_ap otai_ap VSS VSS sg13_lv_nmos w=6u l=0.5u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u $ diode near mid vi, low offset
 xmn_otai_mirror dummy_i otai_ap VSS VSS sg13_lv_nmos w=6u l=0.5u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u $ diode near mid vi, low offset
 xc_dummy_i dummy_i VSS cap_cmim w=18u l=18u
