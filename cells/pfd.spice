@@ -48,11 +48,10 @@ xmp5 OUTB z VDD VDD sg13_lv_pmos w=21.84u l=0.13u ng=3 as=7.4256p ad=7.4256p ps=
 
 .subckt pfd_driver_dn VDD VSS Q OUT OUTB
 * 0.635 of the up driver, which matches the up and dn rise delays into the pump's switches
-* and the wires. x rises slower still, so that DN outlasts UP by the extra charge the integral
-* pump takes from each UP pulse, and its net charge is zero with REF and FDIV in phase at the
-* slow corner.
+* and the wires. x rises slower still, so that UP less DN equals the phase error with REF and
+* FDIV from their own drivers.
 xmn1 x Q VSS VSS sg13_lv_nmos w=5.7u l=0.13u as=1.938p ad=1.938p ps=12.08u pd=12.08u $ 0.635 of up
-xmp1 x Q VDD VDD sg13_lv_pmos w=9.2u l=0.13u ng=2 as=3.128p ad=3.128p ps=19.76u pd=19.76u $ 0.39 of up, sets the static phase error
+xmp1 x Q VDD VDD sg13_lv_pmos w=11.5u l=0.13u ng=2 as=3.91p ad=3.91p ps=24.36u pd=24.36u $ 0.49 of up, dn width against up width
 
 * true output, transmission gate in place of an inverter
 xmn2 y VDD x VSS sg13_lv_nmos w=2.28u l=0.13u as=0.7752p ad=0.7752p ps=5.24u pd=5.24u $ 0.635 of up
