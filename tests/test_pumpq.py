@@ -86,7 +86,7 @@ def test_known_charges_give_offsets_and_the_worst_with_its_sign(monkeypatch, tmp
     assert found["offset_ps_n32_vi_hi"] == pytest.approx(-5.0, abs=0.01)
     assert found["offset_ps"] == pytest.approx(-5.0, abs=0.01)
     assert found["ii_up_ua_n31_vi_hi"] == pytest.approx(80.0)
-    assert found["up_width_ps_n31_vi_mid"] == pytest.approx(184.8, abs=1.5)
+    assert found["up_width_ps_n31_vi_mid"] == pytest.approx(pumpq.OVERLAP["typical"] * 1e12, abs=1.5)
     assert found["itrim_n31"] == 26 and found["ptrim_n32"] == 13
 
 
