@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff sizing plots cases crossings settle clean
+.PHONY: setup test signoff sizing plots cases crossings settle layout clean
 
 setup: $(VENV)/.done
 
@@ -51,6 +51,11 @@ build/settle/%.txt:
 	mkdir -p build/settle
 	signoff sim benches/settle.toml loop --corner $(word 1,$(subst ., ,$*)) \
 		--at ndiv=$(word 2,$(subst ., ,$*)) --out build/settle/$* > $@.part 2>&1 && mv $@.part $@
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	$(PYTHON_EXE) layout/pumps.py build/gds/pumps.gds
 
 clean:
 	rm -rf build

@@ -1,0 +1,506 @@
+import os
+import sys
+
+KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2/libs.tech/klayout')
+sys.path[:0] = [KIT + '/python', KIT + '/python/pycell4klayout-api/source/python']
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+LAYERS = {
+    'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0),
+    'pSD': (14, 0), 'Via1': (19, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'NWell': (31, 0),
+    'Via3': (49, 0), 'Metal4': (50, 0), 'Via4': (66, 0), 'Metal5': (67, 0),
+    'TopVia1': (125, 0), 'TopMetal1': (126, 0),
+    'Metal1.pin': (8, 2), 'Metal2.pin': (10, 2), 'Metal3.pin': (30, 2),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell('pumps')
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+kit_cells = {}
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def rect(name, x0, y0, x1, y1):
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    top.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+
+def place(pcell, params, x, y, rotate=False):
+    key = (pcell, tuple(sorted(params.items())))
+    if key not in kit_cells:
+        kit_cells[key] = layout.create_cell(pcell, 'SG13_dev', params)
+    cell = kit_cells[key]
+    turn = db.Trans.R90 if rotate else db.Trans.R0
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(turn, um(x), um(y))))
+    return cell
+
+
+def text(name, label, x, y):
+    top.shapes(layer[name]).insert(db.Text(label, db.Trans(um(x), um(y))))
+
+
+# vias
+
+def via1(x, y):
+    rect('Via1', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect('Metal1', x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+def via2(x, y):
+    rect('Via2', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def contact(x, y):
+    rect('Cont', x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def stack(x, y, lowest, highest, size=1.0):
+    names = ['Metal2', 'Metal3', 'Metal4', 'Metal5']
+    cuts = {'Metal2': 'Via2', 'Metal3': 'Via3', 'Metal4': 'Via4'}
+    levels = names[names.index(lowest):names.index(highest) + 1]
+    for level in levels:
+        rect(level, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for level in levels[:-1]:
+        for dx in (-0.25, 0.25):
+            for dy in (-0.25, 0.25):
+                rect(cuts[level], x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+
+
+# channels of metal2 tracks above and below a band
+
+TRACK_PITCH = 0.6
+WIDE = {'VDD': 1.2, 'VSS': 1.2, 'VP': 0.9}
+
+
+class Band:
+    def __init__(self, kind, y, top_nets, bottom_nets, height, track=None):
+        self.kind = kind
+        self.tracks = {}
+        self.drops = {}
+        self.ring = None
+        y_track = y
+        for net in reversed(bottom_nets):
+            width = track or WIDE.get(net, 0.3)
+            y_track += width / 2
+            self.tracks[('bottom', net)] = (y_track, width)
+            y_track += width / 2 + (0.5 if track else 0.3)
+        self.y_low = y - 1.0
+        self.y_device = y_track + 0.7
+        y_track = self.y_device + height + 0.6
+        for net in top_nets:
+            width = track or WIDE.get(net, 0.3)
+            y_track += width / 2
+            self.tracks[('top', net)] = (y_track, width)
+            y_track += width / 2 + 0.3
+        self.y_high = y_track + 0.7
+        self.x_low = None
+        self.x_high = None
+
+    def drop(self, side, net, x, y):
+        y_track, width = self.tracks[(side, net)]
+        rect('Metal1', x - 0.08, y, x + 0.08, y_track)
+        via1(x, y_track)
+        self.drops.setdefault((side, net), []).append(x)
+
+    def span(self, x0, x1):
+        self.x_low = x0 if self.x_low is None else min(self.x_low, x0)
+        self.x_high = x1 if self.x_high is None else max(self.x_high, x1)
+
+
+# transistor fingers: a list of (left, gate, right) nets, joined where neighbours share a net
+
+def pair(drain, gate, source):
+    return [(drain, gate, source), (source, gate, drain)]
+
+
+def one(drain, gate, source):
+    return [(drain, gate, source)]
+
+
+def fingers(band, x, kind, width, length, plan):
+    pcell = {'n': 'nmos', 'p': 'pmos'}[kind]
+    rail = {'n': 'VSS', 'p': 'VDD'}[kind]
+    segments = []
+    for finger in plan:
+        last = segments[-1][-1][2] if segments else None
+        left, gate, right = finger
+        if left == last:
+            segments[-1].append(finger)
+        elif right == last:
+            segments[-1].append((right, gate, left))
+        else:
+            segments.append([finger])
+
+    spacing = 0.14 if width < 0.3 else 0.11
+    pitch = 0.16 + 2 * spacing + length
+    shift = max(0.0, (0.3 - width) / 2)
+    y_pad = band.y_device - 0.43
+    y_dummy = band.y_device + max(width, 0.3) + 0.18
+    for segment in segments:
+        band.span(x, x)
+
+        # dummy gates at both ends of every diffusion
+        poly_gate(band, x + 0.15 + length / 2, length, y_pad, y_dummy, rail)
+        x += 0.3 + length
+        count = len(segment)
+        place(pcell, {'w': f'{width * count:.3f}u', 'l': f'{length:.3f}u', 'ng': count}, x, band.y_device)
+        active_top = band.y_device + max(width, 0.3)
+        columns = [segment[0][0]] + [finger[2] for finger in segment]
+        for index, net in enumerate(columns):
+            band.drop('top', net, x + 0.15 + index * pitch, active_top - 0.05)
+        for index, finger in enumerate(segment):
+            x_gate = x + 0.15 + 0.08 + spacing + length / 2 + index * pitch
+            poly_gate(band, x_gate, length, y_pad, band.y_device - 0.17 + shift, finger[1])
+            if index and segment[index - 1][1] == finger[1]:
+                rect('GatPoly', x_gate - pitch, y_pad - 0.15, x_gate, y_pad + 0.15)
+        x += 0.3 + count * pitch
+        poly_gate(band, x + 0.15 + length / 2, length, y_pad, y_dummy, rail)
+        x += 0.3 + length
+        band.span(x, x)
+        x += 0.8
+    return x
+
+
+def poly_gate(band, x, length, y_pad, y_top, net):
+    pad = max(length, 0.3)
+    rect('GatPoly', x - length / 2, y_pad, x + length / 2, y_top)
+    rect('GatPoly', x - pad / 2, y_pad - 0.15, x + pad / 2, y_pad + 0.15)
+    contact(x, y_pad)
+    rect('Metal1', x - 0.08, y_pad - 0.13, x + 0.08, y_pad + 0.13)
+    band.drop('bottom', net, x, y_pad)
+
+
+# resistors in series, joined alternately at the top and the bottom
+
+def resistors(band, x, pcell, length, count, first, last):
+    heads = {'rppd': (0.13, 0.43), 'rsil': (0.07, 0.33)}[pcell]
+    y0 = band.y_device
+    for index in range(count):
+        place(pcell, {'w': '0.5u', 'l': f'{length:.3f}u'}, x + index * 1.5, y0)
+    for index in range(count - 1):
+        if index % 2 == 0:
+            ya, yb = y0 + length + heads[0], y0 + length + heads[1]
+        else:
+            ya, yb = y0 - heads[1], y0 - heads[0]
+        rect('Metal1', x + index * 1.5 + 0.02, ya, x + index * 1.5 + 1.98, yb)
+    band.drop('bottom', first, x + 0.25, y0 - heads[0] - 0.05)
+    x_last = x + (count - 1) * 1.5 + 0.25
+    if count % 2:
+        band.drop('top', last, x_last, y0 + length + heads[0] + 0.05)
+    else:
+        band.drop('bottom', last, x_last, y0 - heads[0] - 0.05)
+    band.span(x, x + (count - 1) * 1.5 + 0.5)
+    return x + count * 1.5 + 1.0
+
+
+# mim capacitors with both plates taken down to metal2 tracks below
+
+def capacitor(band, x, size, top_net, bottom_net):
+    y0 = band.y_device
+    place('cmim', {'w': f'{size:.2f}u', 'l': f'{size:.2f}u'}, x, y0)
+    x_bottom = x + 1.0
+    y_track = band.tracks[('bottom', bottom_net)][0]
+    rect('Metal5', x_bottom - 0.5, y_track, x_bottom + 0.5, y0)
+    stack(x_bottom, y_track, 'Metal2', 'Metal5')
+    band.drops.setdefault(('bottom', bottom_net), []).append(x_bottom)
+    x_top = x + size - 1.5
+    y_track = band.tracks[('bottom', top_net)][0]
+    rect('TopMetal1', x_top - 0.9, y_track - 0.9, x_top + 0.9, y0 + 1.5)
+    rect('TopVia1', x_top - 0.21, y_track - 0.21, x_top + 0.21, y_track + 0.21)
+    rect('Metal5', x_top - 0.6, y_track - 0.5, x_top + 0.6, y_track + 0.5)
+    stack(x_top, y_track, 'Metal2', 'Metal5')
+    band.drops.setdefault(('bottom', top_net), []).append(x_top)
+    band.span(x - 0.6, x + size + 0.6)
+    return x + size + 4.0
+
+
+# guard rings and tracks out to the spine
+
+def ring(band, net):
+    x0, x1 = band.x_low - 1.2, band.x_high + 1.2
+    y0, y1 = band.y_low, band.y_high
+    band.ring = (x0, y0, x1, y1, net)
+    width = 0.4
+    for xa, ya, xb, yb in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                           (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+        rect('Activ', xa, ya, xb, yb)
+        rect('Metal1', xa, ya, xb, yb)
+        if band.kind == 'n':
+            rect('pSD', xa - 0.1, ya - 0.1, xb + 0.1, yb + 0.1)
+        along_x = (xb - xa) > (yb - ya)
+        start, stop = (xa, xb) if along_x else (ya, yb)
+        steps = int((stop - start - 0.4) / 0.5)
+        for step in range(steps + 1):
+            t = start + 0.2 + (stop - start - 0.4) * step / max(steps, 1)
+            if along_x:
+                contact(t, (ya + yb) / 2)
+            else:
+                contact((xa + xb) / 2, t)
+    if band.kind == 'p':
+        rect('NWell', x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
+
+
+SPINE_PITCH = 0.7
+SPINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
+
+
+def finish(bands, first=('VSS', 'VDD', 'VP')):
+    count = {}
+    for band in bands:
+        for side, net in band.drops:
+            count[net] = count.get(net, 0) + 1
+    shared = [net for net in first if net in count]
+    shared += [net for band in bands for side, net in band.drops if count[net] > 1 and net not in shared]
+    shared = list(dict.fromkeys(shared))
+    spine = {}
+    x = min(band.x_low for band in bands) - 3.0
+    for net in shared:
+        width = SPINE_WIDE.get(net, 0.3)
+        x -= width / 2
+        spine[net] = (x, width)
+        x -= width / 2 + 0.4
+    reach = {}
+    for band in bands:
+        for (side, net), xs in band.drops.items():
+            y_track, width = band.tracks[(side, net)]
+            x0, x1 = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.45)
+            if net in spine:
+                x_spine, spine_width = spine[net]
+                x0 = x_spine - spine_width / 2
+                for dx in vias_across(spine_width):
+                    for dy in vias_across(width):
+                        via2(x_spine + dx, y_track + dy)
+                low, high = reach.get(net, (y_track, y_track))
+                reach[net] = (min(low, y_track - width / 2), max(high, y_track + width / 2))
+            rect('Metal2', x0, y_track - width / 2, x1, y_track + width / 2)
+        if band.ring:
+            x_ring, net = band.ring[0], band.ring[4]
+            for side in ('bottom', 'top'):
+                if (side, net) in band.drops:
+                    y_track, width = band.tracks[(side, net)]
+                    for dy in vias_across(width):
+                        via1(x_ring + 0.2, y_track + dy)
+    for net, (low, high) in reach.items():
+        x_spine, width = spine[net]
+        rect('Metal3', x_spine - width / 2, low, x_spine + width / 2, high)
+    return spine, reach
+
+
+def label(net, spine, reach, bands):
+    if net in spine:
+        x_spine, width = spine[net]
+        high = reach[net][1]
+        rect('Metal3.pin', x_spine - width / 2, high - 0.3, x_spine + width / 2, high)
+        text('Metal3.pin', net, x_spine, high - 0.15)
+        return
+    for band in bands:
+        for (side, name), xs in band.drops.items():
+            if name == net:
+                y_track, width = band.tracks[(side, name)]
+                rect('Metal2.pin', min(xs) - 0.15, y_track - width / 2, min(xs) + 0.15, y_track + width / 2)
+                text('Metal2.pin', net, min(xs), y_track)
+                return
+
+
+def vias_across(width):
+    count = max(1, int((width - 0.1) / 0.5))
+    return [(index - (count - 1) / 2) * 0.5 for index in range(count)]
+
+
+# reference core and start-up
+
+bands = []
+y = 0.0
+core_n = Band('n', y, ['core_gate_n', 'core_gate_p', 'core_degen', 'start', 'enb', 'VSS'],
+              ['VSS', 'core_gate_n', 'start', 'enb', 'EN'], 4.0)
+plan = pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
+plan += pair('VSS', 'core_gate_n', 'core_gate_n') + pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
+plan += pair('VSS', 'core_gate_n', 'start')
+x = fingers(core_n, 0.0, 'n', 4.0, 0.5, plan)
+x = fingers(core_n, x + 1.0, 'n', 0.5, 0.5, one('core_gate_p', 'start', 'VSS'))
+plan = one('start', 'enb', 'VSS') + one('VSS', 'enb', 'core_gate_n') + one('enb', 'EN', 'VSS')
+x = fingers(core_n, x + 1.0, 'n', 0.5, 0.13, plan)
+ring(core_n, 'VSS')
+bands.append(core_n)
+
+core_p = Band('p', core_n.y_high + 2.5, ['core_gate_n', 'core_gate_p', 'iref_cp', 'start_mid', 'start', 'enb', 'VDD'],
+              ['VDD', 'core_gate_p', 'core_gate_pf', 'enb', 'EN'], 2.0)
+plan = pair('VDD', 'core_gate_pf', 'iref_cp') + pair('VDD', 'core_gate_p', 'core_gate_n')
+plan += pair('VDD', 'core_gate_p', 'core_gate_p') + pair('VDD', 'core_gate_pf', 'iref_cp')
+x = fingers(core_p, 0.0, 'p', 2.0, 0.5, plan)
+x = fingers(core_p, x + 1.0, 'p', 0.15, 0.5, one('VDD', 'enb', 'start_mid') + one('start_mid', 'enb', 'start'))
+plan = one('core_gate_p', 'EN', 'VDD') + one('VDD', 'EN', 'enb')
+x = fingers(core_p, x + 1.0, 'p', 1.0, 0.13, plan)
+ring(core_p, 'VDD')
+bands.append(core_p)
+
+
+# series resistors
+
+res = Band('n', core_p.y_high + 2.5, ['gate_pn'], ['VSS', 'core_degen', 'core_gate_p', 'core_gate_pf', 'iref_cp'], 42.0)
+x = resistors(res, 0.0, 'rsil', 41.5, 16, 'core_degen', 'VSS')
+x = resistors(res, x + 2.0, 'rppd', 38.5, 2, 'core_gate_p', 'core_gate_pf')
+x = resistors(res, x + 2.0, 'rppd', 40.0, 1, 'iref_cp', 'gate_pn')
+ring(res, 'VSS')
+bands.append(res)
+
+
+def centroid(units):
+    keyed = []
+    for unit, count in units:
+        keyed += [((index + 0.5) / count, unit) for index in range(count)]
+    return [unit for key, unit in sorted(keyed, key=lambda item: item[0])]
+
+
+def flat(units):
+    return [finger for unit in units for finger in unit]
+
+
+# reference diode among the dummy buffer tails
+
+tails = Band('n', res.y_high + 2.5, ['otap_tn', 'iref_cp', 'gate_pt', 'otarp_tn', 'gate_pci', 'gate_pc', 'VSS'],
+             ['VSS', 'iref_cp'], 2.6)
+tail = pair('VSS', 'iref_cp', 'otap_tn')
+ref = pair('VSS', 'iref_cp', 'iref_cp')
+plan = tail * 4 + ref + tail * 8 + ref + tail * 8 + ref + tail * 8 + ref + tail * 8 + ref + tail * 4
+x = fingers(tails, 0.0, 'n', 0.5, 0.5, plan)
+plan = one('gate_pci', 'iref_cp', 'VSS') + pair('VSS', 'iref_cp', 'gate_pt') + one('VSS', 'iref_cp', 'otarp_tn')
+x = fingers(tails, x, 'n', 0.5, 0.5, plan)
+x = fingers(tails, x, 'n', 2.6, 0.5, pair('VSS', 'iref_cp', 'gate_pc'))
+ring(tails, 'VSS')
+bands.append(tails)
+
+# proportional pump, nmos half
+
+bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']
+prop_n = Band('n', tails.y_high + 2.5,
+              ['VP', 'dummy_p', 'src_pn', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['VSS'],
+              ['VSS', 'VDD', 'gate_pn', 'DN', 'DNB', 'PTRIM4', 'PTRIM3', 'PTRIM2', 'PTRIM1', 'PTRIM0'], 2.6)
+steer = one('VP', 'DN', 'src_pn') + one('src_pn', 'DNB', 'dummy_p') + one('dummy_p', 'DNB', 'src_pn')
+steer += one('src_pn', 'DN', 'VP')
+x = fingers(prop_n, 0.0, 'n', 1.5, 0.13, steer * 4)
+half = centroid([(pair('src_pn', 'gate_pn', f'pn_{bit}_s'), count)
+                 for bit, count in (('fixed', 8), ('b4', 8), ('b3', 4), ('b2', 2), ('b1', 1))])
+plan = flat(half) + pair('src_pn', 'gate_pn', 'pn_b0_s') + pair('rep_pn', 'gate_pn', 'pn_rep_s') + flat(half[::-1])
+x = fingers(prop_n, x, 'n', 2.6, 0.5, plan)
+x = fingers(prop_n, x, 'n', 0.4, 0.13, one('replica_p', 'VDD', 'rep_pn'))
+plan = one('pn_b0_s', 'PTRIM0', 'VSS') + pair('VSS', 'PTRIM1', 'pn_b1_s') + pair('VSS', 'PTRIM2', 'pn_b2_s') * 2
+plan += pair('VSS', 'PTRIM3', 'pn_b3_s') * 4 + pair('VSS', 'PTRIM4', 'pn_b4_s') * 8
+plan += pair('VSS', 'VDD', 'pn_fixed_s') * 8 + one('VSS', 'VDD', 'pn_rep_s')
+x = fingers(prop_n, x, 'n', 2.6, 0.13, plan)
+ring(prop_n, 'VSS')
+bands.append(prop_n)
+
+# proportional pump, pmos half
+
+prop_p = Band('p', prop_n.y_high + 2.5,
+              ['VP', 'dummy_p', 'src_pp', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['VDD'],
+              ['VDD', 'VSS', 'gate_pp', 'UP', 'UPB'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)], 3.0)
+steer = one('VP', 'UPB', 'src_pp') + one('src_pp', 'UP', 'dummy_p') + one('dummy_p', 'UP', 'src_pp')
+steer += one('src_pp', 'UPB', 'VP')
+x = fingers(prop_p, 0.0, 'p', 3.0, 0.13, steer * 6)
+half = centroid([(pair('src_pp', 'gate_pp', f'pp_{bit}_s'), count)
+                 for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
+plan = flat(half) + pair('src_pp', 'gate_pp', 'pp_b1_s') + one('src_pp', 'gate_pp', 'pp_b0_s')
+plan += one('pp_rep_s', 'gate_pp', 'rep_pp') + flat(half[::-1])
+x = fingers(prop_p, x, 'p', 2.4, 0.3, plan)
+x = fingers(prop_p, x, 'p', 1.2, 0.13, one('replica_p', 'VSS', 'rep_pp'))
+plan = one('pp_b0_s', 'ptrim_b0', 'VDD') + pair('VDD', 'ptrim_b1', 'pp_b1_s') + pair('VDD', 'ptrim_b2', 'pp_b2_s') * 2
+plan += pair('VDD', 'ptrim_b3', 'pp_b3_s') * 4 + pair('VDD', 'ptrim_b4', 'pp_b4_s') * 8
+plan += pair('VDD', 'VSS', 'pp_fixed_s') * 8 + one('VDD', 'VSS', 'pp_rep_s')
+x = fingers(prop_p, x, 'p', 2.0, 0.13, plan)
+ring(prop_p, 'VDD')
+bands.append(prop_p)
+
+# replica amplifier and dummy buffer of the proportional pump, calibration legs, nmos side
+
+def inputs(out_a, gate_a, tail, out_b, gate_b):
+    return one(out_a, gate_a, tail) + one(tail, gate_b, out_b) + one(out_b, gate_b, tail) + one(tail, gate_a, out_a)
+
+
+amps_n = Band('n', prop_p.y_high + 2.5,
+              ['otap_an', 'otap_tn', 'dummy_p', 'otap_ap', 'otarp_an', 'otarp_tn', 'gate_pp', 'otarp_ap',
+               'gate_nc', 'calp_dn_s', 'VP', 'VSS'],
+              ['VSS', 'VP', 'dummy_p', 'otap_ap', 'replica_p', 'otarp_ap', 'gate_nc', 'CALP_DN'], 1.0)
+plan = inputs('otap_an', 'VP', 'otap_tn', 'dummy_p', 'dummy_p')
+plan += (pair('VSS', 'otap_ap', 'otap_ap') + pair('VSS', 'otap_ap', 'dummy_p')) * 4
+plan += inputs('otarp_an', 'replica_p', 'otarp_tn', 'gate_pp', 'VP')
+plan += pair('VSS', 'otarp_ap', 'otarp_ap') + pair('VSS', 'otarp_ap', 'gate_pp')
+x = fingers(amps_n, 0.0, 'n', 1.0, 0.5, plan)
+plan = pair('VSS', 'gate_nc', 'gate_nc') * 3 + one('VSS', 'gate_nc', 'calp_dn_s')
+x = fingers(amps_n, x + 2.0, 'n', 2.75, 0.5, plan)
+x = fingers(amps_n, x, 'n', 1.0, 0.13, one('VP', 'CALP_DN', 'calp_dn_s'))
+ring(amps_n, 'VSS')
+bands.append(amps_n)
+
+# the same, pmos side
+
+amps_p = Band('p', amps_n.y_high + 2.5,
+              ['otap_tp', 'otarp_tp', 'gate_pt', 'otap_ap', 'dummy_p', 'otap_an', 'otarp_ap', 'gate_pp', 'otarp_an',
+               'gate_pc', 'gate_nc', 'calp_up_s', 'gate_pci', 'cali_up_s', 'VP', 'VI', 'VDD'],
+              ['VDD', 'gate_pt', 'VP', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an', 'gate_pc', 'gate_pci',
+               'calp_up_b', 'cali_up_b'], 2.0)
+tail = pair('VDD', 'gate_pt', 'otap_tp')
+plan = tail * 20 + pair('VDD', 'gate_pt', 'gate_pt') + tail * 20 + one('VDD', 'gate_pt', 'otarp_tp')
+x = fingers(amps_p, 0.0, 'p', 1.0, 0.5, plan)
+plan = inputs('otap_ap', 'VP', 'otap_tp', 'dummy_p', 'dummy_p')
+plan += (pair('VDD', 'otap_an', 'otap_an') + pair('VDD', 'otap_an', 'dummy_p')) * 4
+plan += inputs('otarp_ap', 'replica_p', 'otarp_tp', 'gate_pp', 'VP')
+plan += pair('VDD', 'otarp_an', 'otarp_an') + pair('VDD', 'otarp_an', 'gate_pp')
+x = fingers(amps_p, x, 'p', 2.0, 0.5, plan)
+plan = (pair('VDD', 'gate_pc', 'gate_pc') + pair('VDD', 'gate_pc', 'gate_nc')) * 2 + one('VDD', 'gate_pc', 'gate_pc')
+plan += one('gate_nc', 'gate_pc', 'VDD') + one('VDD', 'gate_pc', 'calp_up_s')
+x = fingers(amps_p, x + 2.0, 'p', 2.0, 0.5, plan)
+plan = pair('VDD', 'gate_pci', 'gate_pci') * 2 + one('VDD', 'gate_pci', 'gate_pci') + one('VDD', 'gate_pci', 'cali_up_s')
+x = fingers(amps_p, x, 'p', 1.0, 0.5, plan)
+x = fingers(amps_p, x, 'p', 1.0, 0.13, one('VP', 'calp_up_b', 'calp_up_s') + one('VI', 'cali_up_b', 'cali_up_s'))
+ring(amps_p, 'VDD')
+bands.append(amps_p)
+
+# control inverters
+
+controls = [('ptrim_b4', 'PTRIM4'), ('ptrim_b3', 'PTRIM3'), ('ptrim_b2', 'PTRIM2'), ('ptrim_b1', 'PTRIM1'),
+            ('ptrim_b0', 'PTRIM0'), ('itrim_b4', 'ITRIM4'), ('itrim_b3', 'ITRIM3'), ('itrim_b2', 'ITRIM2'),
+            ('itrim_b1', 'ITRIM1'), ('itrim_b0', 'ITRIM0'), ('calp_up_b', 'CALP_UP'), ('cali_up_b', 'CALI_UP')]
+outs = [out for out, _ in controls]
+ins = [name for _, name in controls]
+logic_n = Band('n', amps_p.y_high + 2.5, outs + ['VSS'], ['VSS'] + ins, 0.5)
+logic_p = Band('p', logic_n.y_high + 2.5, outs + ['VDD'], ['VDD'] + ins, 1.0)
+for band, rail, width in ((logic_n, 'VSS', 0.5), (logic_p, 'VDD', 1.0)):
+    plan = []
+    for (out_a, in_a), (out_b, in_b) in zip(controls[0::2], controls[1::2]):
+        plan += one(out_a, in_a, rail) + one(rail, in_b, out_b)
+    fingers(band, 0.0, band.kind, width, 0.13, plan)
+    ring(band, rail)
+    bands.append(band)
+
+# capacitors along the top edge
+
+caps_low = Band('c', logic_p.y_high + 3.0, [], ['VSS', 'VDD', 'core_gate_pf', 'iref_cp', 'gate_pn'], 30.0, track=1.0)
+x = capacitor(caps_low, 0.0, 30.0, 'gate_pn', 'VSS')
+x = capacitor(caps_low, x, 26.0, 'core_gate_pf', 'VDD')
+x = capacitor(caps_low, x, 20.0, 'iref_cp', 'VSS')
+bands.append(caps_low)
+caps_high = Band('c', caps_low.y_high + 3.0, [], ['VSS', 'VDD', 'dummy_p', 'gate_pp'], 58.0, track=1.0)
+x = capacitor(caps_high, 0.0, 58.0, 'dummy_p', 'VSS')
+x = capacitor(caps_high, x, 52.0, 'gate_pp', 'VDD')
+bands.append(caps_high)
+
+spine, reach = finish(bands)
+PORTS = ('VDD VSS EN UP UPB DN DNB VP VI PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 '
+         'PUMP_EN CALP_UP CALP_DN CALI_UP').split()
+for net in PORTS:
+    label(net, spine, reach, bands)
+out = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/pumps.gds'
+os.makedirs(os.path.dirname(out), exist_ok=True)
+layout.write(out)
