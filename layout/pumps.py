@@ -347,10 +347,12 @@ bands.append(core_p)
 
 # series resistors
 
-res = Band('n', core_p.y_high + 2.5, ['gate_pn'], ['VSS', 'core_degen', 'core_gate_p', 'core_gate_pf', 'iref_cp'], 42.0)
+res = Band('n', core_p.y_high + 2.5, ['gate_pn', 'gate_pi'],
+           ['VSS', 'core_degen', 'core_gate_p', 'core_gate_pf', 'iref_cp', 'amp_out_i'], 42.0)
 x = resistors(res, 0.0, 'rsil', 41.5, 16, 'core_degen', 'VSS')
 x = resistors(res, x + 2.0, 'rppd', 38.5, 2, 'core_gate_p', 'core_gate_pf')
 x = resistors(res, x + 2.0, 'rppd', 40.0, 1, 'iref_cp', 'gate_pn')
+x = resistors(res, x + 2.0, 'rppd', 19.0, 1, 'amp_out_i', 'gate_pi')
 ring(res, 'VSS')
 bands.append(res)
 
@@ -484,12 +486,75 @@ for band, rail, width in ((logic_n, 'VSS', 0.5), (logic_p, 'VDD', 1.0)):
     ring(band, rail)
     bands.append(band)
 
+# integral pump, nmos half, with its replica amplifier and dummy buffer
+
+integral_n = Band('n', logic_p.y_high + 2.5,
+                  ['VI', 'dummy_i', 'src_in', 'rep_in', 'replica_i'] + [f'in_{bit}_s' for bit in bits + ['rep']]
+                  + ['otai_an', 'otai_tn', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap', 'VSS'],
+                  ['VSS', 'VDD', 'iref_cp', 'DN', 'DNB', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0',
+                   'VI', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
+steer = one('VI', 'DN', 'src_in') + one('src_in', 'DNB', 'dummy_i') + one('dummy_i', 'DNB', 'src_in')
+steer += one('src_in', 'DN', 'VI')
+x = fingers(integral_n, 0.0, 'n', 0.5, 0.13, steer * 2)
+half = centroid([(pair('src_in', 'iref_cp', f'in_{bit}_s'), count)
+                 for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
+replica = pair('rep_in', 'iref_cp', 'in_rep_s')
+plan = replica + flat(half) + pair('src_in', 'iref_cp', 'in_b1_s') + one('src_in', 'iref_cp', 'in_b0_s')
+plan += flat(half[::-1]) + replica
+x = fingers(integral_n, x, 'n', 0.5, 0.5, plan)
+x = fingers(integral_n, x, 'n', 0.25, 0.13, one('replica_i', 'VDD', 'rep_in'))
+plan = one('in_b0_s', 'ITRIM0', 'VSS') + pair('VSS', 'ITRIM1', 'in_b1_s') + pair('VSS', 'ITRIM2', 'in_b2_s') * 2
+plan += pair('VSS', 'ITRIM3', 'in_b3_s') * 4 + pair('VSS', 'ITRIM4', 'in_b4_s') * 8
+plan += pair('VSS', 'VDD', 'in_fixed_s') * 8 + pair('VSS', 'VDD', 'in_rep_s') * 2
+x = fingers(integral_n, x, 'n', 0.5, 0.13, plan)
+x = fingers(integral_n, x + 2.0, 'n', 0.5, 0.5, pair('VSS', 'iref_cp', 'otai_tn') * 5 + pair('VSS', 'iref_cp', 'otari_tn'))
+plan = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i')
+plan += pair('VSS', 'otai_ap', 'otai_ap') + pair('VSS', 'otai_ap', 'dummy_i')
+plan += inputs('otari_an', 'replica_i', 'otari_tn', 'amp_out_i', 'VI')
+plan += pair('VSS', 'otari_ap', 'otari_ap') + pair('VSS', 'otari_ap', 'amp_out_i')
+x = fingers(integral_n, x, 'n', 1.0, 0.5, plan)
+ring(integral_n, 'VSS')
+bands.append(integral_n)
+
+# integral pump, pmos half
+
+integral_p = Band('p', integral_n.y_high + 2.5,
+                  ['VI', 'dummy_i', 'src_ip', 'rep_ip', 'replica_i'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
+                  + ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'VDD'],
+                  ['VDD', 'VSS', 'gate_pi', 'gate_pt', 'UP', 'UPB'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)]
+                  + ['VI', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
+steer = one('VI', 'UPB', 'src_ip') + one('src_ip', 'UP', 'dummy_i') + one('dummy_i', 'UP', 'src_ip')
+steer += one('src_ip', 'UPB', 'VI')
+x = fingers(integral_p, 0.0, 'p', 1.0, 0.13, steer * 2)
+half = centroid([(pair('src_ip', 'gate_pi', f'ip_{bit}_s'), count)
+                 for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
+replica = pair('rep_ip', 'gate_pi', 'ip_rep_s')
+plan = replica + flat(half) + pair('src_ip', 'gate_pi', 'ip_b1_s') + one('src_ip', 'gate_pi', 'ip_b0_s')
+plan += flat(half[::-1]) + replica
+x = fingers(integral_p, x, 'p', 1.0, 0.5, plan)
+x = fingers(integral_p, x, 'p', 0.5, 0.13, one('replica_i', 'VSS', 'rep_ip'))
+plan = one('ip_b0_s', 'itrim_b0', 'VDD') + pair('VDD', 'itrim_b1', 'ip_b1_s') + pair('VDD', 'itrim_b2', 'ip_b2_s') * 2
+plan += pair('VDD', 'itrim_b3', 'ip_b3_s') * 4 + pair('VDD', 'itrim_b4', 'ip_b4_s') * 8
+plan += pair('VDD', 'VSS', 'ip_fixed_s') * 8 + pair('VDD', 'VSS', 'ip_rep_s') * 2
+x = fingers(integral_p, x, 'p', 1.0, 0.13, plan)
+x = fingers(integral_p, x + 2.0, 'p', 1.0, 0.5, pair('VDD', 'gate_pt', 'otai_tp') * 5 + pair('VDD', 'gate_pt', 'otari_tp'))
+plan = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i')
+plan += pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
+plan += inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
+plan += pair('VDD', 'otari_an', 'otari_an') + pair('VDD', 'otari_an', 'amp_out_i')
+x = fingers(integral_p, x, 'p', 2.0, 0.5, plan)
+ring(integral_p, 'VDD')
+bands.append(integral_p)
+
 # capacitors along the top edge
 
-caps_low = Band('c', logic_p.y_high + 3.0, [], ['VSS', 'VDD', 'core_gate_pf', 'iref_cp', 'gate_pn'], 30.0, track=1.0)
+caps_low = Band('c', integral_p.y_high + 3.0, [],
+                ['VSS', 'VDD', 'core_gate_pf', 'iref_cp', 'gate_pn', 'gate_pi', 'replica_i', 'dummy_i'], 30.0, track=1.0)
 x = capacitor(caps_low, 0.0, 30.0, 'gate_pn', 'VSS')
 x = capacitor(caps_low, x, 26.0, 'core_gate_pf', 'VDD')
 x = capacitor(caps_low, x, 20.0, 'iref_cp', 'VSS')
+x = capacitor(caps_low, x, 26.0, 'gate_pi', 'replica_i')
+x = capacitor(caps_low, x, 18.0, 'dummy_i', 'VSS')
 bands.append(caps_low)
 caps_high = Band('c', caps_low.y_high + 3.0, [], ['VSS', 'VDD', 'dummy_p', 'gate_pp'], 58.0, track=1.0)
 x = capacitor(caps_high, 0.0, 58.0, 'dummy_p', 'VSS')
@@ -500,7 +565,14 @@ spine, reach = finish(bands)
 PORTS = ('VDD VSS EN UP UPB DN DNB VP VI PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 '
          'PUMP_EN CALP_UP CALP_DN CALI_UP').split()
 for net in PORTS:
-    label(net, spine, reach, bands)
+    if net != 'PUMP_EN':
+        label(net, spine, reach, bands)
+
+# PUMP_EN reaches no device, so it ends in a labelled stub
+y_stub = logic_p.y_high + 1.25
+rect('Metal2', -2.5, y_stub - 0.25, -1.5, y_stub + 0.25)
+rect('Metal2.pin', -2.5, y_stub - 0.25, -1.5, y_stub + 0.25)
+text('Metal2.pin', 'PUMP_EN', -2.0, y_stub)
 out = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/pumps.gds'
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
