@@ -79,29 +79,33 @@ def stack(x, y, lowest, highest, size=1.0):
 # channels of metal2 tracks above and below a band
 
 TRACK_PITCH = 0.6
-WIDE = {'VDD': 1.2, 'VSS': 1.2, 'VP': 0.9}
+WIDE = {'VDD': 1.2, 'VSS': 1.2, 'VP': 0.9, 'src_pp': 0.2, 'src_pn': 0.2, 'src_ip': 0.2, 'src_in': 0.2}
+
+# every femtofarad on a steering source node takes charge from a pulse, so these tracks lie
+# next to the devices with room to their neighbours
+QUIET = {'src_pp', 'src_pn', 'src_ip', 'src_in'}
 
 
 class Band:
-    def __init__(self, kind, y, top_nets, bottom_nets, height, track=None):
+    def __init__(self, kind, y, top_nets, bottom_nets, height):
         self.kind = kind
         self.tracks = {}
         self.drops = {}
         self.ring = None
         y_track = y
         for net in reversed(bottom_nets):
-            width = track or WIDE.get(net, 0.3)
+            width = WIDE.get(net, 0.3)
             y_track += width / 2
             self.tracks[('bottom', net)] = (y_track, width)
-            y_track += width / 2 + (0.5 if track else 0.3)
+            y_track += width / 2 + 0.3
         self.y_low = y - 1.0
         self.y_device = y_track + 0.7
         y_track = self.y_device + height + 0.6
         for net in top_nets:
-            width = track or WIDE.get(net, 0.3)
+            width = WIDE.get(net, 0.3)
             y_track += width / 2
             self.tracks[('top', net)] = (y_track, width)
-            y_track += width / 2 + 0.3
+            y_track += width / 2 + 0.3 + (1.2 if net in QUIET else 0.0)
         self.y_high = y_track + 0.7
         self.x_low = None
         self.x_high = None
@@ -203,25 +207,38 @@ def resistors(band, x, pcell, length, count, first, last):
     return x + count * 1.5 + 1.0
 
 
-# mim capacitors with both plates taken down to metal2 tracks below
+# mim capacitors beside the bands, each plate taken by a via stack to a metal2 track of its own net
 
-def capacitor(band, x, size, top_net, bottom_net):
-    y0 = band.y_device
-    place('cmim', {'w': f'{size:.2f}u', 'l': f'{size:.2f}u'}, x, y0)
-    x_bottom = x + 1.0
-    y_track = band.tracks[('bottom', bottom_net)][0]
-    rect('Metal5', x_bottom - 0.5, y_track, x_bottom + 0.5, y0)
-    stack(x_bottom, y_track, 'Metal2', 'Metal5')
-    band.drops.setdefault(('bottom', bottom_net), []).append(x_bottom)
-    x_top = x + size - 1.5
-    y_track = band.tracks[('bottom', top_net)][0]
-    rect('TopMetal1', x_top - 0.9, y_track - 0.9, x_top + 0.9, y0 + 1.5)
-    rect('TopVia1', x_top - 0.21, y_track - 0.21, x_top + 0.21, y_track + 0.21)
-    rect('Metal5', x_top - 0.6, y_track - 0.5, x_top + 0.6, y_track + 0.5)
-    stack(x_top, y_track, 'Metal2', 'Metal5')
-    band.drops.setdefault(('bottom', top_net), []).append(x_top)
-    band.span(x - 0.6, x + size + 0.6)
-    return x + size + 4.0
+def capacitor(bands, x, y, size, top_net, bottom_net):
+    place('cmim', {'w': f'{size:.2f}u', 'l': f'{size:.2f}u'}, x, y)
+    x_top, x_bottom = x - 3.0, x - 1.6
+    y_top = reach_track(bands, top_net, x_top, y + 1.0, y + size - 1.0)
+    y_bottom = reach_track(bands, bottom_net, x_bottom, y + 0.5, y + size - 0.5)
+    small_stack(x_bottom, y_bottom)
+    rect('Metal5', x_bottom - 0.3, y_bottom - 0.3, x, y_bottom + 0.3)
+    small_stack(x_top, y_top)
+    rect('TopVia1', x_top - 0.21, y_top - 0.21, x_top + 0.21, y_top + 0.21)
+    rect('TopMetal1', x_top - 0.85, y_top - 0.85, x + 1.0, y_top + 0.85)
+
+
+def reach_track(bands, net, x, low, high):
+    for band in bands:
+        for side in ('bottom', 'top'):
+            y_track = band.tracks.get((side, net), (None,))[0]
+            if y_track is not None and low <= y_track <= high:
+                band.drops.setdefault((side, net), []).append(x)
+                return y_track
+    found = [(band.kind, side, round(band.tracks[(side, net)][0], 1)) for band in bands for side in ('bottom', 'top') if (side, net) in band.tracks]
+    raise ValueError(f'no {net} track between {low:.1f} and {high:.1f}: {found}')
+
+
+def small_stack(x, y):
+    via2(x, y)
+    rect('Metal3', x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect('Via3', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect('Metal4', x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect('Via4', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect('Metal5', x - 0.31, y - 0.31, x + 0.31, y + 0.31)
 
 
 # guard rings and tracks out to the spine
@@ -319,42 +336,8 @@ def vias_across(width):
 
 # reference core and start-up
 
-bands = []
-y = 0.0
-core_n = Band('n', y, ['core_gate_n', 'core_gate_p', 'core_degen', 'start', 'enb', 'VSS'],
-              ['VSS', 'core_gate_n', 'start', 'enb', 'EN'], 4.0)
-plan = pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
-plan += pair('VSS', 'core_gate_n', 'core_gate_n') + pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
-plan += pair('VSS', 'core_gate_n', 'start')
-x = fingers(core_n, 0.0, 'n', 4.0, 0.5, plan)
-x = fingers(core_n, x + 1.0, 'n', 0.5, 0.5, one('core_gate_p', 'start', 'VSS'))
-plan = one('start', 'enb', 'VSS') + one('VSS', 'enb', 'core_gate_n') + one('enb', 'EN', 'VSS')
-x = fingers(core_n, x + 1.0, 'n', 0.5, 0.13, plan)
-ring(core_n, 'VSS')
-bands.append(core_n)
-
-core_p = Band('p', core_n.y_high + 2.5, ['core_gate_n', 'core_gate_p', 'iref_cp', 'start_mid', 'start', 'enb', 'VDD'],
-              ['VDD', 'core_gate_p', 'core_gate_pf', 'enb', 'EN'], 2.0)
-plan = pair('VDD', 'core_gate_pf', 'iref_cp') + pair('VDD', 'core_gate_p', 'core_gate_n')
-plan += pair('VDD', 'core_gate_p', 'core_gate_p') + pair('VDD', 'core_gate_pf', 'iref_cp')
-x = fingers(core_p, 0.0, 'p', 2.0, 0.5, plan)
-x = fingers(core_p, x + 1.0, 'p', 0.15, 0.5, one('VDD', 'enb', 'start_mid') + one('start_mid', 'enb', 'start'))
-plan = one('core_gate_p', 'EN', 'VDD') + one('VDD', 'EN', 'enb')
-x = fingers(core_p, x + 1.0, 'p', 1.0, 0.13, plan)
-ring(core_p, 'VDD')
-bands.append(core_p)
-
-
-# series resistors
-
-res = Band('n', core_p.y_high + 2.5, ['gate_pn', 'gate_pi'],
-           ['VSS', 'core_degen', 'core_gate_p', 'core_gate_pf', 'iref_cp', 'amp_out_i'], 42.0)
-x = resistors(res, 0.0, 'rsil', 41.5, 16, 'core_degen', 'VSS')
-x = resistors(res, x + 2.0, 'rppd', 38.5, 2, 'core_gate_p', 'core_gate_pf')
-x = resistors(res, x + 2.0, 'rppd', 40.0, 1, 'iref_cp', 'gate_pn')
-x = resistors(res, x + 2.0, 'rppd', 19.0, 1, 'amp_out_i', 'gate_pi')
-ring(res, 'VSS')
-bands.append(res)
+bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']
+GAP = 2.5
 
 
 def centroid(units):
@@ -368,10 +351,90 @@ def flat(units):
     return [finger for unit in units for finger in unit]
 
 
+def inputs(out_a, gate_a, tail, out_b, gate_b):
+    return one(out_a, gate_a, tail) + one(tail, gate_b, out_b) + one(out_b, gate_b, tail) + one(tail, gate_a, out_a)
+
+
+core_n = Band('n', 0.0, ['core_gate_n', 'core_gate_p', 'core_degen', 'start', 'enb', 'VSS'],
+              ['VSS', 'core_gate_n', 'start', 'enb', 'EN', 'gate_pn', 'gate_pi', 'replica_i'], 4.0)
+plan = pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
+plan += pair('VSS', 'core_gate_n', 'core_gate_n') + pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
+plan += pair('VSS', 'core_gate_n', 'start')
+x = fingers(core_n, 0.0, 'n', 4.0, 0.5, plan)
+x = fingers(core_n, x + 1.0, 'n', 0.5, 0.5, one('core_gate_p', 'start', 'VSS'))
+plan = one('start', 'enb', 'VSS') + one('VSS', 'enb', 'core_gate_n') + one('enb', 'EN', 'VSS')
+x = fingers(core_n, x + 1.0, 'n', 0.5, 0.13, plan)
+ring(core_n, 'VSS')
+
+core_p = Band('p', core_n.y_high + GAP,
+              ['core_gate_n', 'core_gate_p', 'iref_cp', 'start_mid', 'start', 'enb', 'VDD', 'core_gate_pf'],
+              ['VDD', 'core_gate_p', 'core_gate_pf', 'enb', 'EN'], 2.0)
+plan = pair('VDD', 'core_gate_pf', 'iref_cp') + pair('VDD', 'core_gate_p', 'core_gate_n')
+plan += pair('VDD', 'core_gate_p', 'core_gate_p') + pair('VDD', 'core_gate_pf', 'iref_cp')
+x = fingers(core_p, 0.0, 'p', 2.0, 0.5, plan)
+x = fingers(core_p, x + 1.0, 'p', 0.15, 0.5, one('VDD', 'enb', 'start_mid') + one('start_mid', 'enb', 'start'))
+plan = one('core_gate_p', 'EN', 'VDD') + one('VDD', 'EN', 'enb')
+x = fingers(core_p, x + 1.0, 'p', 1.0, 0.13, plan)
+ring(core_p, 'VDD')
+
+# series resistors
+
+res = Band('n', core_p.y_high + GAP, ['gate_pn', 'gate_pi', 'iref_cp', 'VSS'],
+           ['VSS', 'core_degen', 'core_gate_p', 'core_gate_pf', 'iref_cp', 'amp_out_i', 'VDD', 'gate_pp'], 42.0)
+x = resistors(res, 0.0, 'rsil', 41.5, 16, 'core_degen', 'VSS')
+x = resistors(res, x + 2.0, 'rppd', 38.5, 2, 'core_gate_p', 'core_gate_pf')
+x = resistors(res, x + 2.0, 'rppd', 40.0, 1, 'iref_cp', 'gate_pn')
+x = resistors(res, x + 2.0, 'rppd', 19.0, 1, 'amp_out_i', 'gate_pi')
+ring(res, 'VSS')
+
+# replica amplifier and dummy buffer of the proportional pump, nmos side
+
+amps_n = Band('n', res.y_high + GAP,
+              ['otap_an', 'otap_tn', 'dummy_p', 'otap_ap', 'otarp_an', 'otarp_tn', 'gate_pp', 'otarp_ap', 'VSS'],
+              ['VSS', 'VP', 'dummy_p', 'otap_ap', 'replica_p', 'otarp_ap', 'VDD', 'gate_pp'], 1.0)
+plan = inputs('otap_an', 'VP', 'otap_tn', 'dummy_p', 'dummy_p')
+plan += (pair('VSS', 'otap_ap', 'otap_ap') + pair('VSS', 'otap_ap', 'dummy_p')) * 4
+plan += inputs('otarp_an', 'replica_p', 'otarp_tn', 'gate_pp', 'VP')
+plan += pair('VSS', 'otarp_ap', 'otarp_ap') + pair('VSS', 'otarp_ap', 'gate_pp')
+x = fingers(amps_n, 0.0, 'n', 1.0, 0.5, plan)
+ring(amps_n, 'VSS')
+
+# control inverters and calibration legs
+
+controls = [('ptrim_b4', 'PTRIM4'), ('ptrim_b3', 'PTRIM3'), ('ptrim_b2', 'PTRIM2'), ('ptrim_b1', 'PTRIM1'),
+            ('ptrim_b0', 'PTRIM0'), ('itrim_b4', 'ITRIM4'), ('itrim_b3', 'ITRIM3'), ('itrim_b2', 'ITRIM2'),
+            ('itrim_b1', 'ITRIM1'), ('itrim_b0', 'ITRIM0'), ('calp_up_b', 'CALP_UP'), ('cali_up_b', 'CALI_UP')]
+outs = [out for out, _ in controls]
+ins = [name for _, name in controls]
+logic_n = Band('n', amps_n.y_high + GAP, outs + ['gate_nc', 'calp_dn_s', 'VP', 'VSS'],
+               ['VSS'] + ins + ['gate_nc', 'CALP_DN', 'dummy_p', 'dummy_i'], 2.75)
+logic_p = Band('p', logic_n.y_high + GAP,
+               outs + ['gate_pc', 'gate_nc', 'calp_up_s', 'gate_pci', 'cali_up_s', 'VP', 'VI', 'VDD', 'gate_pp'],
+               ['VDD'] + ins + ['gate_pc', 'gate_pci', 'calp_up_b', 'cali_up_b', 'VSS'], 2.0)
+for band, rail, width in ((logic_n, 'VSS', 0.5), (logic_p, 'VDD', 1.0)):
+    plan = []
+    for (out_a, in_a), (out_b, in_b) in zip(controls[0::2], controls[1::2]):
+        plan += one(out_a, in_a, rail) + one(rail, in_b, out_b)
+    x = fingers(band, 0.0, band.kind, width, 0.13, plan)
+    band.x_controls = x
+
+plan = pair('VSS', 'gate_nc', 'gate_nc') * 3 + one('VSS', 'gate_nc', 'calp_dn_s')
+x = fingers(logic_n, logic_n.x_controls + 2.0, 'n', 2.75, 0.5, plan)
+x = fingers(logic_n, x, 'n', 1.0, 0.13, one('VP', 'CALP_DN', 'calp_dn_s'))
+ring(logic_n, 'VSS')
+
+plan = (pair('VDD', 'gate_pc', 'gate_pc') + pair('VDD', 'gate_pc', 'gate_nc')) * 2 + one('VDD', 'gate_pc', 'gate_pc')
+plan += one('gate_nc', 'gate_pc', 'VDD') + one('VDD', 'gate_pc', 'calp_up_s')
+x = fingers(logic_p, logic_p.x_controls + 2.0, 'p', 2.0, 0.5, plan)
+plan = pair('VDD', 'gate_pci', 'gate_pci') * 2 + one('VDD', 'gate_pci', 'gate_pci') + one('VDD', 'gate_pci', 'cali_up_s')
+x = fingers(logic_p, x, 'p', 1.0, 0.5, plan)
+x = fingers(logic_p, x, 'p', 1.0, 0.13, one('VP', 'calp_up_b', 'calp_up_s') + one('VI', 'cali_up_b', 'cali_up_s'))
+ring(logic_p, 'VDD')
+
 # reference diode among the dummy buffer tails
 
-tails = Band('n', res.y_high + 2.5, ['otap_tn', 'iref_cp', 'gate_pt', 'otarp_tn', 'gate_pci', 'gate_pc', 'VSS'],
-             ['VSS', 'iref_cp'], 2.6)
+tails = Band('n', logic_p.y_high + GAP,
+             ['otap_tn', 'iref_cp', 'gate_pt', 'otarp_tn', 'gate_pci', 'gate_pc', 'VSS'], ['VSS', 'iref_cp'], 2.6)
 tail = pair('VSS', 'iref_cp', 'otap_tn')
 ref = pair('VSS', 'iref_cp', 'iref_cp')
 plan = tail * 4 + ref + tail * 8 + ref + tail * 8 + ref + tail * 8 + ref + tail * 8 + ref + tail * 4
@@ -380,13 +443,11 @@ plan = one('gate_pci', 'iref_cp', 'VSS') + pair('VSS', 'iref_cp', 'gate_pt') + o
 x = fingers(tails, x, 'n', 0.5, 0.5, plan)
 x = fingers(tails, x, 'n', 2.6, 0.5, pair('VSS', 'iref_cp', 'gate_pc'))
 ring(tails, 'VSS')
-bands.append(tails)
 
 # proportional pump, nmos half
 
-bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']
-prop_n = Band('n', tails.y_high + 2.5,
-              ['VP', 'dummy_p', 'src_pn', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['VSS'],
+prop_n = Band('n', tails.y_high + GAP,
+              ['src_pn', 'VP', 'dummy_p', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['VSS'],
               ['VSS', 'VDD', 'gate_pn', 'DN', 'DNB', 'PTRIM4', 'PTRIM3', 'PTRIM2', 'PTRIM1', 'PTRIM0'], 2.6)
 steer = one('VP', 'DN', 'src_pn') + one('src_pn', 'DNB', 'dummy_p') + one('dummy_p', 'DNB', 'src_pn')
 steer += one('src_pn', 'DN', 'VP')
@@ -401,12 +462,11 @@ plan += pair('VSS', 'PTRIM3', 'pn_b3_s') * 4 + pair('VSS', 'PTRIM4', 'pn_b4_s') 
 plan += pair('VSS', 'VDD', 'pn_fixed_s') * 8 + one('VSS', 'VDD', 'pn_rep_s')
 x = fingers(prop_n, x, 'n', 2.6, 0.13, plan)
 ring(prop_n, 'VSS')
-bands.append(prop_n)
 
 # proportional pump, pmos half
 
-prop_p = Band('p', prop_n.y_high + 2.5,
-              ['VP', 'dummy_p', 'src_pp', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['VDD'],
+prop_p = Band('p', prop_n.y_high + GAP,
+              ['src_pp', 'VP', 'dummy_p', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['VDD'],
               ['VDD', 'VSS', 'gate_pp', 'UP', 'UPB'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)], 3.0)
 steer = one('VP', 'UPB', 'src_pp') + one('src_pp', 'UP', 'dummy_p') + one('dummy_p', 'UP', 'src_pp')
 steer += one('src_pp', 'UPB', 'VP')
@@ -422,36 +482,13 @@ plan += pair('VDD', 'ptrim_b3', 'pp_b3_s') * 4 + pair('VDD', 'ptrim_b4', 'pp_b4_
 plan += pair('VDD', 'VSS', 'pp_fixed_s') * 8 + one('VDD', 'VSS', 'pp_rep_s')
 x = fingers(prop_p, x, 'p', 2.0, 0.13, plan)
 ring(prop_p, 'VDD')
-bands.append(prop_p)
 
-# replica amplifier and dummy buffer of the proportional pump, calibration legs, nmos side
+# replica amplifier and dummy buffer of the proportional pump, pmos side
 
-def inputs(out_a, gate_a, tail, out_b, gate_b):
-    return one(out_a, gate_a, tail) + one(tail, gate_b, out_b) + one(out_b, gate_b, tail) + one(tail, gate_a, out_a)
-
-
-amps_n = Band('n', prop_p.y_high + 2.5,
-              ['otap_an', 'otap_tn', 'dummy_p', 'otap_ap', 'otarp_an', 'otarp_tn', 'gate_pp', 'otarp_ap',
-               'gate_nc', 'calp_dn_s', 'VP', 'VSS'],
-              ['VSS', 'VP', 'dummy_p', 'otap_ap', 'replica_p', 'otarp_ap', 'gate_nc', 'CALP_DN'], 1.0)
-plan = inputs('otap_an', 'VP', 'otap_tn', 'dummy_p', 'dummy_p')
-plan += (pair('VSS', 'otap_ap', 'otap_ap') + pair('VSS', 'otap_ap', 'dummy_p')) * 4
-plan += inputs('otarp_an', 'replica_p', 'otarp_tn', 'gate_pp', 'VP')
-plan += pair('VSS', 'otarp_ap', 'otarp_ap') + pair('VSS', 'otarp_ap', 'gate_pp')
-x = fingers(amps_n, 0.0, 'n', 1.0, 0.5, plan)
-plan = pair('VSS', 'gate_nc', 'gate_nc') * 3 + one('VSS', 'gate_nc', 'calp_dn_s')
-x = fingers(amps_n, x + 2.0, 'n', 2.75, 0.5, plan)
-x = fingers(amps_n, x, 'n', 1.0, 0.13, one('VP', 'CALP_DN', 'calp_dn_s'))
-ring(amps_n, 'VSS')
-bands.append(amps_n)
-
-# the same, pmos side
-
-amps_p = Band('p', amps_n.y_high + 2.5,
+amps_p = Band('p', prop_p.y_high + GAP,
               ['otap_tp', 'otarp_tp', 'gate_pt', 'otap_ap', 'dummy_p', 'otap_an', 'otarp_ap', 'gate_pp', 'otarp_an',
-               'gate_pc', 'gate_nc', 'calp_up_s', 'gate_pci', 'cali_up_s', 'VP', 'VI', 'VDD'],
-              ['VDD', 'gate_pt', 'VP', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an', 'gate_pc', 'gate_pci',
-               'calp_up_b', 'cali_up_b'], 2.0)
+               'VDD'],
+              ['VDD', 'gate_pt', 'VP', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an'], 2.0)
 tail = pair('VDD', 'gate_pt', 'otap_tp')
 plan = tail * 20 + pair('VDD', 'gate_pt', 'gate_pt') + tail * 20 + one('VDD', 'gate_pt', 'otarp_tp')
 x = fingers(amps_p, 0.0, 'p', 1.0, 0.5, plan)
@@ -460,36 +497,12 @@ plan += (pair('VDD', 'otap_an', 'otap_an') + pair('VDD', 'otap_an', 'dummy_p')) 
 plan += inputs('otarp_ap', 'replica_p', 'otarp_tp', 'gate_pp', 'VP')
 plan += pair('VDD', 'otarp_an', 'otarp_an') + pair('VDD', 'otarp_an', 'gate_pp')
 x = fingers(amps_p, x, 'p', 2.0, 0.5, plan)
-plan = (pair('VDD', 'gate_pc', 'gate_pc') + pair('VDD', 'gate_pc', 'gate_nc')) * 2 + one('VDD', 'gate_pc', 'gate_pc')
-plan += one('gate_nc', 'gate_pc', 'VDD') + one('VDD', 'gate_pc', 'calp_up_s')
-x = fingers(amps_p, x + 2.0, 'p', 2.0, 0.5, plan)
-plan = pair('VDD', 'gate_pci', 'gate_pci') * 2 + one('VDD', 'gate_pci', 'gate_pci') + one('VDD', 'gate_pci', 'cali_up_s')
-x = fingers(amps_p, x, 'p', 1.0, 0.5, plan)
-x = fingers(amps_p, x, 'p', 1.0, 0.13, one('VP', 'calp_up_b', 'calp_up_s') + one('VI', 'cali_up_b', 'cali_up_s'))
 ring(amps_p, 'VDD')
-bands.append(amps_p)
-
-# control inverters
-
-controls = [('ptrim_b4', 'PTRIM4'), ('ptrim_b3', 'PTRIM3'), ('ptrim_b2', 'PTRIM2'), ('ptrim_b1', 'PTRIM1'),
-            ('ptrim_b0', 'PTRIM0'), ('itrim_b4', 'ITRIM4'), ('itrim_b3', 'ITRIM3'), ('itrim_b2', 'ITRIM2'),
-            ('itrim_b1', 'ITRIM1'), ('itrim_b0', 'ITRIM0'), ('calp_up_b', 'CALP_UP'), ('cali_up_b', 'CALI_UP')]
-outs = [out for out, _ in controls]
-ins = [name for _, name in controls]
-logic_n = Band('n', amps_p.y_high + 2.5, outs + ['VSS'], ['VSS'] + ins, 0.5)
-logic_p = Band('p', logic_n.y_high + 2.5, outs + ['VDD'], ['VDD'] + ins, 1.0)
-for band, rail, width in ((logic_n, 'VSS', 0.5), (logic_p, 'VDD', 1.0)):
-    plan = []
-    for (out_a, in_a), (out_b, in_b) in zip(controls[0::2], controls[1::2]):
-        plan += one(out_a, in_a, rail) + one(rail, in_b, out_b)
-    fingers(band, 0.0, band.kind, width, 0.13, plan)
-    ring(band, rail)
-    bands.append(band)
 
 # integral pump, nmos half, with its replica amplifier and dummy buffer
 
-integral_n = Band('n', logic_p.y_high + 2.5,
-                  ['VI', 'dummy_i', 'src_in', 'rep_in', 'replica_i'] + [f'in_{bit}_s' for bit in bits + ['rep']]
+integral_n = Band('n', amps_p.y_high + GAP,
+                  ['src_in', 'VI', 'dummy_i', 'rep_in', 'replica_i'] + [f'in_{bit}_s' for bit in bits + ['rep']]
                   + ['otai_an', 'otai_tn', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap', 'VSS'],
                   ['VSS', 'VDD', 'iref_cp', 'DN', 'DNB', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0',
                    'VI', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
@@ -499,8 +512,8 @@ x = fingers(integral_n, 0.0, 'n', 0.5, 0.13, steer * 2)
 half = centroid([(pair('src_in', 'iref_cp', f'in_{bit}_s'), count)
                  for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
 replica = pair('rep_in', 'iref_cp', 'in_rep_s')
-plan = replica + flat(half) + pair('src_in', 'iref_cp', 'in_b1_s') + one('src_in', 'iref_cp', 'in_b0_s')
-plan += flat(half[::-1]) + replica
+plan = flat(half) + pair('src_in', 'iref_cp', 'in_b1_s') + one('src_in', 'iref_cp', 'in_b0_s')
+plan += replica * 2 + flat(half[::-1])
 x = fingers(integral_n, x, 'n', 0.5, 0.5, plan)
 x = fingers(integral_n, x, 'n', 0.25, 0.13, one('replica_i', 'VDD', 'rep_in'))
 plan = one('in_b0_s', 'ITRIM0', 'VSS') + pair('VSS', 'ITRIM1', 'in_b1_s') + pair('VSS', 'ITRIM2', 'in_b2_s') * 2
@@ -514,12 +527,11 @@ plan += inputs('otari_an', 'replica_i', 'otari_tn', 'amp_out_i', 'VI')
 plan += pair('VSS', 'otari_ap', 'otari_ap') + pair('VSS', 'otari_ap', 'amp_out_i')
 x = fingers(integral_n, x, 'n', 1.0, 0.5, plan)
 ring(integral_n, 'VSS')
-bands.append(integral_n)
 
 # integral pump, pmos half
 
-integral_p = Band('p', integral_n.y_high + 2.5,
-                  ['VI', 'dummy_i', 'src_ip', 'rep_ip', 'replica_i'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
+integral_p = Band('p', integral_n.y_high + GAP,
+                  ['src_ip', 'VI', 'dummy_i', 'rep_ip', 'replica_i'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
                   + ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'VDD'],
                   ['VDD', 'VSS', 'gate_pi', 'gate_pt', 'UP', 'UPB'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)]
                   + ['VI', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
@@ -529,8 +541,8 @@ x = fingers(integral_p, 0.0, 'p', 1.0, 0.13, steer * 2)
 half = centroid([(pair('src_ip', 'gate_pi', f'ip_{bit}_s'), count)
                  for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
 replica = pair('rep_ip', 'gate_pi', 'ip_rep_s')
-plan = replica + flat(half) + pair('src_ip', 'gate_pi', 'ip_b1_s') + one('src_ip', 'gate_pi', 'ip_b0_s')
-plan += flat(half[::-1]) + replica
+plan = flat(half) + pair('src_ip', 'gate_pi', 'ip_b1_s') + one('src_ip', 'gate_pi', 'ip_b0_s')
+plan += replica * 2 + flat(half[::-1])
 x = fingers(integral_p, x, 'p', 1.0, 0.5, plan)
 x = fingers(integral_p, x, 'p', 0.5, 0.13, one('replica_i', 'VSS', 'rep_ip'))
 plan = one('ip_b0_s', 'itrim_b0', 'VDD') + pair('VDD', 'itrim_b1', 'ip_b1_s') + pair('VDD', 'itrim_b2', 'ip_b2_s') * 2
@@ -544,22 +556,19 @@ plan += inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
 plan += pair('VDD', 'otari_an', 'otari_an') + pair('VDD', 'otari_an', 'amp_out_i')
 x = fingers(integral_p, x, 'p', 2.0, 0.5, plan)
 ring(integral_p, 'VDD')
-bands.append(integral_p)
 
-# capacitors along the top edge
+# capacitors beside the short bands
 
-caps_low = Band('c', integral_p.y_high + 3.0, [],
-                ['VSS', 'VDD', 'core_gate_pf', 'iref_cp', 'gate_pn', 'gate_pi', 'replica_i', 'dummy_i'], 30.0, track=1.0)
-x = capacitor(caps_low, 0.0, 30.0, 'gate_pn', 'VSS')
-x = capacitor(caps_low, x, 26.0, 'core_gate_pf', 'VDD')
-x = capacitor(caps_low, x, 20.0, 'iref_cp', 'VSS')
-x = capacitor(caps_low, x, 26.0, 'gate_pi', 'replica_i')
-x = capacitor(caps_low, x, 18.0, 'dummy_i', 'VSS')
-bands.append(caps_low)
-caps_high = Band('c', caps_low.y_high + 3.0, [], ['VSS', 'VDD', 'dummy_p', 'gate_pp'], 58.0, track=1.0)
-x = capacitor(caps_high, 0.0, 58.0, 'dummy_p', 'VSS')
-x = capacitor(caps_high, x, 52.0, 'gate_pp', 'VDD')
-bands.append(caps_high)
+bands = [core_n, core_p, res, amps_n, logic_n, logic_p, tails, prop_n, prop_p, amps_p, integral_n, integral_p]
+x_caps = max(band.x_high for band in (core_n, core_p, res, amps_n, logic_n, logic_p)) + 6.0
+capacitor(bands, x_caps, core_n.y_low, 30.0, 'gate_pn', 'VSS')
+capacitor(bands, x_caps, res.y_low - 1.0, 52.0, 'gate_pp', 'VDD')
+capacitor(bands, x_caps, amps_n.y_low, 58.0, 'dummy_p', 'VSS')
+x_caps += 64.0
+capacitor(bands, x_caps, core_n.y_low, 26.0, 'gate_pi', 'replica_i')
+capacitor(bands, x_caps, core_p.y_low + 10.0, 26.0, 'core_gate_pf', 'VDD')
+capacitor(bands, x_caps, res.y_high - 20.5, 20.0, 'iref_cp', 'VSS')
+capacitor(bands, x_caps, logic_n.y_low - 1.0, 18.0, 'dummy_i', 'VSS')
 
 spine, reach = finish(bands)
 PORTS = ('VDD VSS EN UP UPB DN DNB VP VI PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 '
@@ -569,7 +578,7 @@ for net in PORTS:
         label(net, spine, reach, bands)
 
 # PUMP_EN reaches no device, so it ends in a labelled stub
-y_stub = logic_p.y_high + 1.25
+y_stub = logic_p.y_high + GAP / 2
 rect('Metal2', -2.5, y_stub - 0.25, -1.5, y_stub + 0.25)
 rect('Metal2.pin', -2.5, y_stub - 0.25, -1.5, y_stub + 0.25)
 text('Metal2.pin', 'PUMP_EN', -2.0, y_stub)
