@@ -91,6 +91,7 @@ class Band:
         self.kind = kind
         self.tracks = {}
         self.drops = {}
+        self.gaps = []
         self.ring = None
         y_track = y
         for net in reversed(bottom_nets):
@@ -131,12 +132,19 @@ def one(drain, gate, source):
     return [(drain, gate, source)]
 
 
+BREAK = [None]
+
+
 def fingers(band, x, kind, width, length, plan):
     pcell = {'n': 'nmos', 'p': 'pmos'}[kind]
     rail = {'n': 'VSS', 'p': 'VDD'}[kind]
     segments = []
+    fresh = True
     for finger in plan:
-        last = segments[-1][-1][2] if segments else None
+        if finger is None:
+            fresh = True
+            continue
+        last = None if fresh else segments[-1][-1][2]
         left, gate, right = finger
         if left == last:
             segments[-1].append(finger)
@@ -144,6 +152,7 @@ def fingers(band, x, kind, width, length, plan):
             segments[-1].append((right, gate, left))
         else:
             segments.append([finger])
+        fresh = False
 
     spacing = 0.14 if width < 0.3 else 0.11
     pitch = 0.16 + 2 * spacing + length
@@ -171,6 +180,7 @@ def fingers(band, x, kind, width, length, plan):
         poly_gate(band, x + 0.15 + length / 2, length, y_pad, y_dummy, rail)
         x += 0.3 + length
         band.span(x, x)
+        band.gaps.append(x + 0.4)
         x += 0.8
     return x
 
@@ -242,6 +252,30 @@ def small_stack(x, y):
 
 
 # guard rings and tracks out to the spine
+
+def guard(band, x0, x1, height):
+    rail = {'n': 'VSS', 'p': 'VDD'}[band.kind]
+    xa, xb = x0 - 1.0, x1 + 1.0
+    ya, yb = band.y_device - 1.4, band.y_device + height + 0.9
+    for side in ((xa, ya, xb, ya + 0.4), (xa, yb - 0.4, xb, yb), (xa, ya, xa + 0.4, yb), (xb - 0.4, ya, xb, yb)):
+        rect('Activ', *side)
+        if band.kind == 'n':
+            rect('pSD', side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
+    for x in (xa + 0.2, xb - 0.2):
+        rect('Metal1', x - 0.2, ya, x + 0.2, yb)
+        steps = int((yb - ya - 0.4) / 0.5)
+        for step in range(steps + 1):
+            contact(x, ya + 0.2 + (yb - ya - 0.4) * step / steps)
+        band.drop('top', rail, x, yb - 0.2)
+
+    # risers and gate stubs cross the top and the bottom, which take contacts only in the gaps between diffusions
+    for x in band.gaps:
+        if x0 + 1.0 < x < x1 - 1.0:
+            for y in (ya + 0.2, yb - 0.2):
+                contact(x, y)
+                rect('Metal1', x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    band.span(xa, xb)
+
 
 def ring(band, net):
     x0, x1 = band.x_low - 1.2, band.x_high + 1.2
@@ -393,10 +427,14 @@ amps_n = Band('n', res.y_high + GAP,
               ['otap_an', 'otap_tn', 'dummy_p', 'otap_ap', 'otarp_an', 'otarp_tn', 'gate_pp', 'otarp_ap', 'VSS'],
               ['VSS', 'VP', 'dummy_p', 'otap_ap', 'replica_p', 'otarp_ap', 'VDD', 'gate_pp'], 1.0)
 plan = inputs('otap_an', 'VP', 'otap_tn', 'dummy_p', 'dummy_p')
-plan += (pair('VSS', 'otap_ap', 'otap_ap') + pair('VSS', 'otap_ap', 'dummy_p')) * 4
+mirror = pair('VSS', 'otap_ap', 'otap_ap') + pair('VSS', 'otap_ap', 'dummy_p')
+plan += mirror * 2 + BREAK + mirror * 2
 plan += inputs('otarp_an', 'replica_p', 'otarp_tn', 'gate_pp', 'VP')
 plan += pair('VSS', 'otarp_ap', 'otarp_ap') + pair('VSS', 'otarp_ap', 'gate_pp')
-x = fingers(amps_n, 0.0, 'n', 1.0, 0.5, plan)
+x_group = 1.6
+x = fingers(amps_n, x_group, 'n', 1.0, 0.5, plan)
+guard(amps_n, x_group, x - 0.8, 1.0)
+x += 1.6
 ring(amps_n, 'VSS')
 
 # control inverters and calibration legs
@@ -451,7 +489,10 @@ prop_n = Band('n', tails.y_high + GAP,
               ['VSS', 'VDD', 'gate_pn', 'DN', 'DNB', 'PTRIM4', 'PTRIM3', 'PTRIM2', 'PTRIM1', 'PTRIM0'], 2.6)
 steer = one('VP', 'DN', 'src_pn') + one('src_pn', 'DNB', 'dummy_p') + one('dummy_p', 'DNB', 'src_pn')
 steer += one('src_pn', 'DN', 'VP')
-x = fingers(prop_n, 0.0, 'n', 1.5, 0.13, steer * 4)
+x_group = 1.6
+x = fingers(prop_n, x_group, 'n', 1.5, 0.13, steer * 4)
+guard(prop_n, x_group, x - 0.8, 1.5)
+x += 1.6
 half = centroid([(pair('src_pn', 'gate_pn', f'pn_{bit}_s'), count)
                  for bit, count in (('fixed', 8), ('b4', 8), ('b3', 4), ('b2', 2), ('b1', 1))])
 plan = flat(half) + pair('src_pn', 'gate_pn', 'pn_b0_s') + pair('rep_pn', 'gate_pn', 'pn_rep_s') + flat(half[::-1])
@@ -470,7 +511,10 @@ prop_p = Band('p', prop_n.y_high + GAP,
               ['VDD', 'VSS', 'gate_pp', 'UP', 'UPB'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)], 3.0)
 steer = one('VP', 'UPB', 'src_pp') + one('src_pp', 'UP', 'dummy_p') + one('dummy_p', 'UP', 'src_pp')
 steer += one('src_pp', 'UPB', 'VP')
-x = fingers(prop_p, 0.0, 'p', 3.0, 0.13, steer * 6)
+x_group = 1.6
+x = fingers(prop_p, x_group, 'p', 3.0, 0.13, steer * 3 + BREAK + steer * 3)
+guard(prop_p, x_group, x - 0.8, 3.0)
+x += 1.6
 half = centroid([(pair('src_pp', 'gate_pp', f'pp_{bit}_s'), count)
                  for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
 plan = flat(half) + pair('src_pp', 'gate_pp', 'pp_b1_s') + one('src_pp', 'gate_pp', 'pp_b0_s')
@@ -493,10 +537,14 @@ tail = pair('VDD', 'gate_pt', 'otap_tp')
 plan = tail * 20 + pair('VDD', 'gate_pt', 'gate_pt') + tail * 20 + one('VDD', 'gate_pt', 'otarp_tp')
 x = fingers(amps_p, 0.0, 'p', 1.0, 0.5, plan)
 plan = inputs('otap_ap', 'VP', 'otap_tp', 'dummy_p', 'dummy_p')
-plan += (pair('VDD', 'otap_an', 'otap_an') + pair('VDD', 'otap_an', 'dummy_p')) * 4
+mirror = pair('VDD', 'otap_an', 'otap_an') + pair('VDD', 'otap_an', 'dummy_p')
+plan += mirror * 2 + BREAK + mirror * 2
 plan += inputs('otarp_ap', 'replica_p', 'otarp_tp', 'gate_pp', 'VP')
 plan += pair('VDD', 'otarp_an', 'otarp_an') + pair('VDD', 'otarp_an', 'gate_pp')
-x = fingers(amps_p, x, 'p', 2.0, 0.5, plan)
+x_group = x + 1.6
+x = fingers(amps_p, x_group, 'p', 2.0, 0.5, plan)
+guard(amps_p, x_group, x - 0.8, 2.0)
+x += 1.6
 ring(amps_p, 'VDD')
 
 # integral pump, nmos half, with its replica amplifier and dummy buffer
@@ -508,7 +556,10 @@ integral_n = Band('n', amps_p.y_high + GAP,
                    'VI', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
 steer = one('VI', 'DN', 'src_in') + one('src_in', 'DNB', 'dummy_i') + one('dummy_i', 'DNB', 'src_in')
 steer += one('src_in', 'DN', 'VI')
-x = fingers(integral_n, 0.0, 'n', 0.5, 0.13, steer * 2)
+x_group = 1.6
+x = fingers(integral_n, x_group, 'n', 0.5, 0.13, steer * 2)
+guard(integral_n, x_group, x - 0.8, 0.5)
+x += 1.6
 half = centroid([(pair('src_in', 'iref_cp', f'in_{bit}_s'), count)
                  for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
 replica = pair('rep_in', 'iref_cp', 'in_rep_s')
@@ -525,7 +576,10 @@ plan = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i')
 plan += pair('VSS', 'otai_ap', 'otai_ap') + pair('VSS', 'otai_ap', 'dummy_i')
 plan += inputs('otari_an', 'replica_i', 'otari_tn', 'amp_out_i', 'VI')
 plan += pair('VSS', 'otari_ap', 'otari_ap') + pair('VSS', 'otari_ap', 'amp_out_i')
-x = fingers(integral_n, x, 'n', 1.0, 0.5, plan)
+x_group = x + 1.6
+x = fingers(integral_n, x_group, 'n', 1.0, 0.5, plan)
+guard(integral_n, x_group, x - 0.8, 1.0)
+x += 1.6
 ring(integral_n, 'VSS')
 
 # integral pump, pmos half
@@ -537,7 +591,10 @@ integral_p = Band('p', integral_n.y_high + GAP,
                   + ['VI', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
 steer = one('VI', 'UPB', 'src_ip') + one('src_ip', 'UP', 'dummy_i') + one('dummy_i', 'UP', 'src_ip')
 steer += one('src_ip', 'UPB', 'VI')
-x = fingers(integral_p, 0.0, 'p', 1.0, 0.13, steer * 2)
+x_group = 1.6
+x = fingers(integral_p, x_group, 'p', 1.0, 0.13, steer * 2)
+guard(integral_p, x_group, x - 0.8, 1.0)
+x += 1.6
 half = centroid([(pair('src_ip', 'gate_pi', f'ip_{bit}_s'), count)
                  for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
 replica = pair('rep_ip', 'gate_pi', 'ip_rep_s')
@@ -554,7 +611,10 @@ plan = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i')
 plan += pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
 plan += inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
 plan += pair('VDD', 'otari_an', 'otari_an') + pair('VDD', 'otari_an', 'amp_out_i')
-x = fingers(integral_p, x, 'p', 2.0, 0.5, plan)
+x_group = x + 1.6
+x = fingers(integral_p, x_group, 'p', 2.0, 0.5, plan)
+guard(integral_p, x_group, x - 0.8, 2.0)
+x += 1.6
 ring(integral_p, 'VDD')
 
 # capacitors beside the short bands
