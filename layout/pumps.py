@@ -305,7 +305,7 @@ SPINE_PITCH = 0.7
 SPINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
 
 
-def finish(bands, first=('VSS', 'VDD', 'VP')):
+def finish(bands, first=('VSS', 'VDD', 'VP', 'VI', 'UP', 'UPB', 'DN', 'DNB')):
     count = {}
     for band in bands:
         for side, net in band.drops:
@@ -482,54 +482,9 @@ x = fingers(tails, x, 'n', 0.5, 0.5, plan)
 x = fingers(tails, x, 'n', 2.6, 0.5, pair('VSS', 'iref_cp', 'gate_pc'))
 ring(tails, 'VSS')
 
-# proportional pump, nmos half
-
-prop_n = Band('n', tails.y_high + GAP,
-              ['src_pn', 'VP', 'dummy_p', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['VSS'],
-              ['VSS', 'VDD', 'gate_pn', 'DN', 'DNB', 'PTRIM4', 'PTRIM3', 'PTRIM2', 'PTRIM1', 'PTRIM0'], 2.6)
-steer = one('VP', 'DN', 'src_pn') + one('src_pn', 'DNB', 'dummy_p') + one('dummy_p', 'DNB', 'src_pn')
-steer += one('src_pn', 'DN', 'VP')
-x_group = 1.6
-x = fingers(prop_n, x_group, 'n', 1.5, 0.13, steer * 4)
-guard(prop_n, x_group, x - 0.8, 1.5)
-x += 1.6
-half = centroid([(pair('src_pn', 'gate_pn', f'pn_{bit}_s'), count)
-                 for bit, count in (('fixed', 8), ('b4', 8), ('b3', 4), ('b2', 2), ('b1', 1))])
-plan = flat(half) + pair('src_pn', 'gate_pn', 'pn_b0_s') + pair('rep_pn', 'gate_pn', 'pn_rep_s') + flat(half[::-1])
-x = fingers(prop_n, x, 'n', 2.6, 0.5, plan)
-x = fingers(prop_n, x, 'n', 0.4, 0.13, one('replica_p', 'VDD', 'rep_pn'))
-plan = one('pn_b0_s', 'PTRIM0', 'VSS') + pair('VSS', 'PTRIM1', 'pn_b1_s') + pair('VSS', 'PTRIM2', 'pn_b2_s') * 2
-plan += pair('VSS', 'PTRIM3', 'pn_b3_s') * 4 + pair('VSS', 'PTRIM4', 'pn_b4_s') * 8
-plan += pair('VSS', 'VDD', 'pn_fixed_s') * 8 + one('VSS', 'VDD', 'pn_rep_s')
-x = fingers(prop_n, x, 'n', 2.6, 0.13, plan)
-ring(prop_n, 'VSS')
-
-# proportional pump, pmos half
-
-prop_p = Band('p', prop_n.y_high + GAP,
-              ['src_pp', 'VP', 'dummy_p', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['VDD'],
-              ['VDD', 'VSS', 'gate_pp', 'UP', 'UPB'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)], 3.0)
-steer = one('VP', 'UPB', 'src_pp') + one('src_pp', 'UP', 'dummy_p') + one('dummy_p', 'UP', 'src_pp')
-steer += one('src_pp', 'UPB', 'VP')
-x_group = 1.6
-x = fingers(prop_p, x_group, 'p', 3.0, 0.13, steer * 3 + BREAK + steer * 3)
-guard(prop_p, x_group, x - 0.8, 3.0)
-x += 1.6
-half = centroid([(pair('src_pp', 'gate_pp', f'pp_{bit}_s'), count)
-                 for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
-plan = flat(half) + pair('src_pp', 'gate_pp', 'pp_b1_s') + one('src_pp', 'gate_pp', 'pp_b0_s')
-plan += one('pp_rep_s', 'gate_pp', 'rep_pp') + flat(half[::-1])
-x = fingers(prop_p, x, 'p', 2.4, 0.3, plan)
-x = fingers(prop_p, x, 'p', 1.2, 0.13, one('replica_p', 'VSS', 'rep_pp'))
-plan = one('pp_b0_s', 'ptrim_b0', 'VDD') + pair('VDD', 'ptrim_b1', 'pp_b1_s') + pair('VDD', 'ptrim_b2', 'pp_b2_s') * 2
-plan += pair('VDD', 'ptrim_b3', 'pp_b3_s') * 4 + pair('VDD', 'ptrim_b4', 'pp_b4_s') * 8
-plan += pair('VDD', 'VSS', 'pp_fixed_s') * 8 + one('VDD', 'VSS', 'pp_rep_s')
-x = fingers(prop_p, x, 'p', 2.0, 0.13, plan)
-ring(prop_p, 'VDD')
-
 # replica amplifier and dummy buffer of the proportional pump, pmos side
 
-amps_p = Band('p', prop_p.y_high + GAP,
+amps_p = Band('p', tails.y_high + GAP,
               ['otap_tp', 'otarp_tp', 'gate_pt', 'otap_ap', 'dummy_p', 'otap_an', 'otarp_ap', 'gate_pp', 'otarp_an',
                'VDD'],
               ['VDD', 'gate_pt', 'VP', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an'], 2.0)
@@ -582,9 +537,54 @@ guard(integral_n, x_group, x - 0.8, 1.0)
 x += 1.6
 ring(integral_n, 'VSS')
 
+# proportional pump, nmos half
+
+prop_n = Band('n', integral_n.y_high + GAP,
+              ['src_pn', 'VP', 'dummy_p', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['VSS'],
+              ['VSS', 'VDD', 'gate_pn', 'DN', 'DNB', 'PTRIM4', 'PTRIM3', 'PTRIM2', 'PTRIM1', 'PTRIM0'], 2.6)
+steer = one('VP', 'DN', 'src_pn') + one('src_pn', 'DNB', 'dummy_p') + one('dummy_p', 'DNB', 'src_pn')
+steer += one('src_pn', 'DN', 'VP')
+x_group = 1.6
+x = fingers(prop_n, x_group, 'n', 1.5, 0.13, steer * 4)
+guard(prop_n, x_group, x - 0.8, 1.5)
+x += 1.6
+half = centroid([(pair('src_pn', 'gate_pn', f'pn_{bit}_s'), count)
+                 for bit, count in (('fixed', 8), ('b4', 8), ('b3', 4), ('b2', 2), ('b1', 1))])
+plan = flat(half) + pair('src_pn', 'gate_pn', 'pn_b0_s') + pair('rep_pn', 'gate_pn', 'pn_rep_s') + flat(half[::-1])
+x = fingers(prop_n, x, 'n', 2.6, 0.5, plan)
+x = fingers(prop_n, x, 'n', 0.4, 0.13, one('replica_p', 'VDD', 'rep_pn'))
+plan = one('pn_b0_s', 'PTRIM0', 'VSS') + pair('VSS', 'PTRIM1', 'pn_b1_s') + pair('VSS', 'PTRIM2', 'pn_b2_s') * 2
+plan += pair('VSS', 'PTRIM3', 'pn_b3_s') * 4 + pair('VSS', 'PTRIM4', 'pn_b4_s') * 8
+plan += pair('VSS', 'VDD', 'pn_fixed_s') * 8 + one('VSS', 'VDD', 'pn_rep_s')
+x = fingers(prop_n, x, 'n', 2.6, 0.13, plan)
+ring(prop_n, 'VSS')
+
+# proportional pump, pmos half
+
+prop_p = Band('p', prop_n.y_high + GAP,
+              ['src_pp', 'VP', 'dummy_p', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['VDD'],
+              ['VDD', 'VSS', 'gate_pp', 'UP', 'UPB'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)], 3.0)
+steer = one('VP', 'UPB', 'src_pp') + one('src_pp', 'UP', 'dummy_p') + one('dummy_p', 'UP', 'src_pp')
+steer += one('src_pp', 'UPB', 'VP')
+x_group = 1.6
+x = fingers(prop_p, x_group, 'p', 3.0, 0.13, steer * 3 + BREAK + steer * 3)
+guard(prop_p, x_group, x - 0.8, 3.0)
+x += 1.6
+half = centroid([(pair('src_pp', 'gate_pp', f'pp_{bit}_s'), count)
+                 for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
+plan = flat(half) + pair('src_pp', 'gate_pp', 'pp_b1_s') + one('src_pp', 'gate_pp', 'pp_b0_s')
+plan += one('pp_rep_s', 'gate_pp', 'rep_pp') + flat(half[::-1])
+x = fingers(prop_p, x, 'p', 2.4, 0.3, plan)
+x = fingers(prop_p, x, 'p', 1.2, 0.13, one('replica_p', 'VSS', 'rep_pp'))
+plan = one('pp_b0_s', 'ptrim_b0', 'VDD') + pair('VDD', 'ptrim_b1', 'pp_b1_s') + pair('VDD', 'ptrim_b2', 'pp_b2_s') * 2
+plan += pair('VDD', 'ptrim_b3', 'pp_b3_s') * 4 + pair('VDD', 'ptrim_b4', 'pp_b4_s') * 8
+plan += pair('VDD', 'VSS', 'pp_fixed_s') * 8 + one('VDD', 'VSS', 'pp_rep_s')
+x = fingers(prop_p, x, 'p', 2.0, 0.13, plan)
+ring(prop_p, 'VDD')
+
 # integral pump, pmos half
 
-integral_p = Band('p', integral_n.y_high + GAP,
+integral_p = Band('p', prop_p.y_high + GAP,
                   ['src_ip', 'VI', 'dummy_i', 'rep_ip', 'replica_i'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
                   + ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'VDD'],
                   ['VDD', 'VSS', 'gate_pi', 'gate_pt', 'UP', 'UPB'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)]
@@ -619,7 +619,7 @@ ring(integral_p, 'VDD')
 
 # capacitors beside the short bands
 
-bands = [core_n, core_p, res, amps_n, logic_n, logic_p, tails, prop_n, prop_p, amps_p, integral_n, integral_p]
+bands = [core_n, core_p, res, amps_n, logic_n, logic_p, tails, amps_p, integral_n, prop_n, prop_p, integral_p]
 x_caps = max(band.x_high for band in (core_n, core_p, res, amps_n, logic_n, logic_p)) + 6.0
 capacitor(bands, x_caps, core_n.y_low, 30.0, 'gate_pn', 'VSS')
 capacitor(bands, x_caps, res.y_low - 1.0, 52.0, 'gate_pp', 'VDD')
