@@ -85,6 +85,10 @@ WIDE = {'VDD': 1.2, 'VSS': 1.2, 'VP': 0.9, 'src_pp': 0.2, 'src_pn': 0.2, 'src_ip
 # next to the devices with room to their neighbours
 QUIET = {'src_pp', 'src_pn', 'src_ip', 'src_in'}
 
+# the detector drives these lines, and load on them moves the pulse edges that the integral pump
+# turns into charge, so they take the shortest place in every channel and in the spine
+EDGES = ('UP', 'UPB', 'DN', 'DNB')
+
 
 class Band:
     def __init__(self, kind, y, top_nets, bottom_nets, height):
@@ -98,7 +102,7 @@ class Band:
             width = WIDE.get(net, 0.3)
             y_track += width / 2
             self.tracks[('bottom', net)] = (y_track, width)
-            y_track += width / 2 + 0.3
+            y_track += width / 2 + 0.3 + (0.6 if net in EDGES else 0.0)
         self.y_low = y - 1.0
         self.y_device = y_track + 0.7
         y_track = self.y_device + height + 0.6
@@ -305,7 +309,7 @@ SPINE_PITCH = 0.7
 SPINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
 
 
-def finish(bands, first=('VSS', 'VDD', 'VP', 'VI', 'UP', 'UPB', 'DN', 'DNB')):
+def finish(bands, first=EDGES + ('VSS', 'VDD', 'VP', 'VI')):
     count = {}
     for band in bands:
         for side, net in band.drops:
@@ -319,7 +323,7 @@ def finish(bands, first=('VSS', 'VDD', 'VP', 'VI', 'UP', 'UPB', 'DN', 'DNB')):
         width = SPINE_WIDE.get(net, 0.3)
         x -= width / 2
         spine[net] = (x, width)
-        x -= width / 2 + 0.4
+        x -= width / 2 + (1.0 if net in EDGES else 0.4)
     reach = {}
     for band in bands:
         for (side, net), xs in band.drops.items():
@@ -507,7 +511,7 @@ ring(amps_p, 'VDD')
 integral_n = Band('n', amps_p.y_high + GAP,
                   ['src_in', 'VI', 'dummy_i', 'rep_in', 'replica_i'] + [f'in_{bit}_s' for bit in bits + ['rep']]
                   + ['otai_an', 'otai_tn', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap', 'VSS'],
-                  ['VSS', 'VDD', 'iref_cp', 'DN', 'DNB', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0',
+                  ['DN', 'DNB', 'VSS', 'VDD', 'iref_cp', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0',
                    'VI', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
 steer = one('VI', 'DN', 'src_in') + one('src_in', 'DNB', 'dummy_i') + one('dummy_i', 'DNB', 'src_in')
 steer += one('src_in', 'DN', 'VI')
@@ -541,7 +545,7 @@ ring(integral_n, 'VSS')
 
 prop_n = Band('n', integral_n.y_high + GAP,
               ['src_pn', 'VP', 'dummy_p', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['VSS'],
-              ['VSS', 'VDD', 'gate_pn', 'DN', 'DNB', 'PTRIM4', 'PTRIM3', 'PTRIM2', 'PTRIM1', 'PTRIM0'], 2.6)
+              ['DN', 'DNB', 'VSS', 'VDD', 'gate_pn', 'PTRIM4', 'PTRIM3', 'PTRIM2', 'PTRIM1', 'PTRIM0'], 2.6)
 steer = one('VP', 'DN', 'src_pn') + one('src_pn', 'DNB', 'dummy_p') + one('dummy_p', 'DNB', 'src_pn')
 steer += one('src_pn', 'DN', 'VP')
 x_group = 1.6
@@ -563,7 +567,7 @@ ring(prop_n, 'VSS')
 
 prop_p = Band('p', prop_n.y_high + GAP,
               ['src_pp', 'VP', 'dummy_p', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['VDD'],
-              ['VDD', 'VSS', 'gate_pp', 'UP', 'UPB'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)], 3.0)
+              ['UP', 'UPB', 'VDD', 'VSS', 'gate_pp'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)], 3.0)
 steer = one('VP', 'UPB', 'src_pp') + one('src_pp', 'UP', 'dummy_p') + one('dummy_p', 'UP', 'src_pp')
 steer += one('src_pp', 'UPB', 'VP')
 x_group = 1.6
@@ -587,7 +591,7 @@ ring(prop_p, 'VDD')
 integral_p = Band('p', prop_p.y_high + GAP,
                   ['src_ip', 'VI', 'dummy_i', 'rep_ip', 'replica_i'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
                   + ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'VDD'],
-                  ['VDD', 'VSS', 'gate_pi', 'gate_pt', 'UP', 'UPB'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)]
+                  ['UP', 'UPB', 'VDD', 'VSS', 'gate_pi', 'gate_pt'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)]
                   + ['VI', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
 steer = one('VI', 'UPB', 'src_ip') + one('src_ip', 'UP', 'dummy_i') + one('dummy_i', 'UP', 'src_ip')
 steer += one('src_ip', 'UPB', 'VI')
