@@ -98,11 +98,15 @@ class Band:
         self.gaps = []
         self.ring = None
         y_track = y
+        previous = None
         for net in reversed(bottom_nets):
             width = WIDE.get(net, 0.3)
+            if net in EDGES and previous not in EDGES:
+                y_track += 0.9
             y_track += width / 2
             self.tracks[('bottom', net)] = (y_track, width)
             y_track += width / 2 + 0.3 + (0.6 if net in EDGES else 0.0)
+            previous = net
         self.y_low = y - 1.0
         self.y_device = y_track + 0.7
         y_track = self.y_device + height + 0.6
