@@ -12,7 +12,7 @@ LAYERS = {
     'pSD': (14, 0), 'Via1': (19, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'NWell': (31, 0),
     'Via3': (49, 0), 'Metal4': (50, 0), 'Via4': (66, 0), 'Metal5': (67, 0),
     'TopVia1': (125, 0), 'TopMetal1': (126, 0),
-    'Metal1.pin': (8, 2), 'Metal2.pin': (10, 2), 'Metal3.pin': (30, 2),
+    'Metal2.pin': (10, 2), 'Metal3.pin': (30, 2),
 }
 
 layout = db.Layout()
@@ -35,14 +35,11 @@ def rect(name, x0, y0, x1, y1):
     top.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
 
 
-def place(pcell, params, x, y, rotate=False):
+def place(pcell, params, x, y):
     key = (pcell, tuple(sorted(params.items())))
     if key not in kit_cells:
         kit_cells[key] = layout.create_cell(pcell, 'SG13_dev', params)
-    cell = kit_cells[key]
-    turn = db.Trans.R90 if rotate else db.Trans.R0
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(turn, um(x), um(y))))
-    return cell
+    top.insert(db.CellInstArray(kit_cells[key].cell_index(), db.Trans(um(x), um(y))))
 
 
 def text(name, label, x, y):
@@ -64,21 +61,8 @@ def contact(x, y):
     rect('Cont', x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-def stack(x, y, lowest, highest, size=1.0):
-    names = ['Metal2', 'Metal3', 'Metal4', 'Metal5']
-    cuts = {'Metal2': 'Via2', 'Metal3': 'Via3', 'Metal4': 'Via4'}
-    levels = names[names.index(lowest):names.index(highest) + 1]
-    for level in levels:
-        rect(level, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    for level in levels[:-1]:
-        for dx in (-0.25, 0.25):
-            for dy in (-0.25, 0.25):
-                rect(cuts[level], x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
-
-
 # channels of metal2 tracks above and below a band
 
-TRACK_PITCH = 0.6
 WIDE = {'VDD': 1.2, 'VSS': 1.2, 'VP': 0.9, 'src_pp': 0.2, 'src_pn': 0.2, 'src_ip': 0.2, 'src_in': 0.2}
 
 # every femtofarad on a steering source node takes charge from a pulse, so these tracks lie
@@ -246,8 +230,7 @@ def reach_track(bands, net, x, low, high):
             if y_track is not None and low <= y_track <= high:
                 band.drops.setdefault((side, net), []).append(x)
                 return y_track
-    found = [(band.kind, side, round(band.tracks[(side, net)][0], 1)) for band in bands for side in ('bottom', 'top') if (side, net) in band.tracks]
-    raise ValueError(f'no {net} track between {low:.1f} and {high:.1f}: {found}')
+    raise ValueError(f'no {net} track between {low:.1f} and {high:.1f} um')
 
 
 def small_stack(x, y):
@@ -309,7 +292,6 @@ def ring(band, net):
         rect('NWell', x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
 
 
-SPINE_PITCH = 0.7
 SPINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
 
 
@@ -376,11 +358,7 @@ def vias_across(width):
     return [(index - (count - 1) / 2) * 0.5 for index in range(count)]
 
 
-# reference core and start-up
-
-bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']
-GAP = 2.5
-
+# finger orders
 
 def centroid(units):
     keyed = []
@@ -396,6 +374,11 @@ def flat(units):
 def inputs(out_a, gate_a, tail, out_b, gate_b):
     return one(out_a, gate_a, tail) + one(tail, gate_b, out_b) + one(out_b, gate_b, tail) + one(tail, gate_a, out_a)
 
+
+# reference core and start-up
+
+bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']
+GAP = 2.5
 
 core_n = Band('n', 0.0, ['core_gate_n', 'core_gate_p', 'core_degen', 'start', 'enb', 'VSS'],
               ['VSS', 'core_gate_n', 'start', 'enb', 'EN', 'gate_pn', 'gate_pi', 'replica_i'], 4.0)
@@ -472,7 +455,8 @@ ring(logic_n, 'VSS')
 plan = (pair('VDD', 'gate_pc', 'gate_pc') + pair('VDD', 'gate_pc', 'gate_nc')) * 2 + one('VDD', 'gate_pc', 'gate_pc')
 plan += one('gate_nc', 'gate_pc', 'VDD') + one('VDD', 'gate_pc', 'calp_up_s')
 x = fingers(logic_p, logic_p.x_controls + 2.0, 'p', 2.0, 0.5, plan)
-plan = pair('VDD', 'gate_pci', 'gate_pci') * 2 + one('VDD', 'gate_pci', 'gate_pci') + one('VDD', 'gate_pci', 'cali_up_s')
+plan = pair('VDD', 'gate_pci', 'gate_pci') * 2 + one('VDD', 'gate_pci', 'gate_pci')
+plan += one('VDD', 'gate_pci', 'cali_up_s')
 x = fingers(logic_p, x, 'p', 1.0, 0.5, plan)
 x = fingers(logic_p, x, 'p', 1.0, 0.13, one('VP', 'calp_up_b', 'calp_up_s') + one('VI', 'cali_up_b', 'cali_up_s'))
 ring(logic_p, 'VDD')
@@ -534,7 +518,8 @@ plan = one('in_b0_s', 'ITRIM0', 'VSS') + pair('VSS', 'ITRIM1', 'in_b1_s') + pair
 plan += pair('VSS', 'ITRIM3', 'in_b3_s') * 4 + pair('VSS', 'ITRIM4', 'in_b4_s') * 8
 plan += pair('VSS', 'VDD', 'in_fixed_s') * 8 + pair('VSS', 'VDD', 'in_rep_s') * 2
 x = fingers(integral_n, x, 'n', 0.5, 0.13, plan)
-x = fingers(integral_n, x + 2.0, 'n', 0.5, 0.5, pair('VSS', 'iref_cp', 'otai_tn') * 5 + pair('VSS', 'iref_cp', 'otari_tn'))
+plan = pair('VSS', 'iref_cp', 'otai_tn') * 5 + pair('VSS', 'iref_cp', 'otari_tn')
+x = fingers(integral_n, x + 2.0, 'n', 0.5, 0.5, plan)
 plan = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i')
 plan += pair('VSS', 'otai_ap', 'otai_ap') + pair('VSS', 'otai_ap', 'dummy_i')
 plan += inputs('otari_an', 'replica_i', 'otari_tn', 'amp_out_i', 'VI')
@@ -614,7 +599,8 @@ plan = one('ip_b0_s', 'itrim_b0', 'VDD') + pair('VDD', 'itrim_b1', 'ip_b1_s') + 
 plan += pair('VDD', 'itrim_b3', 'ip_b3_s') * 4 + pair('VDD', 'itrim_b4', 'ip_b4_s') * 8
 plan += pair('VDD', 'VSS', 'ip_fixed_s') * 8 + pair('VDD', 'VSS', 'ip_rep_s') * 2
 x = fingers(integral_p, x, 'p', 1.0, 0.13, plan)
-x = fingers(integral_p, x + 2.0, 'p', 1.0, 0.5, pair('VDD', 'gate_pt', 'otai_tp') * 5 + pair('VDD', 'gate_pt', 'otari_tp'))
+plan = pair('VDD', 'gate_pt', 'otai_tp') * 5 + pair('VDD', 'gate_pt', 'otari_tp')
+x = fingers(integral_p, x + 2.0, 'p', 1.0, 0.5, plan)
 plan = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i')
 plan += pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
 plan += inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
