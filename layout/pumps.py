@@ -504,7 +504,7 @@ integral_n = Band('n', amps_p.y_high + GAP,
 steer = one('VI', 'DN', 'src_in') + one('src_in', 'DNB', 'dummy_i') + one('dummy_i', 'DNB', 'src_in')
 steer += one('src_in', 'DN', 'VI')
 x_group = 1.6
-x = fingers(integral_n, x_group, 'n', 0.5, 0.13, steer * 2)
+x = fingers(integral_n, x_group, 'n', 0.5, 0.13, steer * 4)
 guard(integral_n, x_group, x - 0.8, 0.5)
 x += 1.6
 half = centroid([(pair('src_in', 'iref_cp', f'in_{bit}_s'), count)
@@ -513,19 +513,19 @@ replica = pair('rep_in', 'iref_cp', 'in_rep_s')
 plan = flat(half) + pair('src_in', 'iref_cp', 'in_b1_s') + one('src_in', 'iref_cp', 'in_b0_s')
 plan += replica * 2 + flat(half[::-1])
 x = fingers(integral_n, x, 'n', 0.5, 0.5, plan)
-x = fingers(integral_n, x, 'n', 0.25, 0.13, one('replica_i', 'VDD', 'rep_in'))
+x = fingers(integral_n, x, 'n', 0.5, 0.13, one('replica_i', 'VDD', 'rep_in'))
 plan = one('in_b0_s', 'ITRIM0', 'VSS') + pair('VSS', 'ITRIM1', 'in_b1_s') + pair('VSS', 'ITRIM2', 'in_b2_s') * 2
 plan += pair('VSS', 'ITRIM3', 'in_b3_s') * 4 + pair('VSS', 'ITRIM4', 'in_b4_s') * 8
 plan += pair('VSS', 'VDD', 'in_fixed_s') * 8 + pair('VSS', 'VDD', 'in_rep_s') * 2
 x = fingers(integral_n, x, 'n', 0.5, 0.13, plan)
 plan = pair('VSS', 'iref_cp', 'otai_tn') * 5 + pair('VSS', 'iref_cp', 'otari_tn')
 x = fingers(integral_n, x + 2.0, 'n', 0.5, 0.5, plan)
-plan = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i')
-plan += pair('VSS', 'otai_ap', 'otai_ap') + pair('VSS', 'otai_ap', 'dummy_i')
+mirror = pair('VSS', 'otai_ap', 'otai_ap') + pair('VSS', 'otai_ap', 'dummy_i')
+plan = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i') + mirror + BREAK + mirror + BREAK + mirror
 plan += inputs('otari_an', 'replica_i', 'otari_tn', 'amp_out_i', 'VI')
-plan += pair('VSS', 'otari_ap', 'otari_ap') + pair('VSS', 'otari_ap', 'amp_out_i')
 x_group = x + 1.6
 x = fingers(integral_n, x_group, 'n', 1.0, 0.5, plan)
+x = fingers(integral_n, x, 'n', 0.5, 2.0, one('otari_ap', 'otari_ap', 'VSS') + one('VSS', 'otari_ap', 'amp_out_i'))
 guard(integral_n, x_group, x - 0.8, 1.0)
 x += 1.6
 ring(integral_n, 'VSS')
@@ -579,41 +579,52 @@ ring(prop_p, 'VDD')
 
 integral_p = Band('p', prop_p.y_high + GAP,
                   ['src_ip', 'VI', 'dummy_i', 'rep_ip', 'replica_i'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
-                  + ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'VDD'],
-                  ['UP', 'UPB', 'VDD', 'VSS', 'gate_pi', 'gate_pt'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)]
-                  + ['VI', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
+                  + ['VDD'],
+                  ['UP', 'UPB', 'VDD', 'VSS', 'gate_pi'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)], 1.0)
 steer = one('VI', 'UPB', 'src_ip') + one('src_ip', 'UP', 'dummy_i') + one('dummy_i', 'UP', 'src_ip')
 steer += one('src_ip', 'UPB', 'VI')
 x_group = 1.6
-x = fingers(integral_p, x_group, 'p', 1.0, 0.13, steer * 2)
+x = fingers(integral_p, x_group, 'p', 1.0, 0.13, steer * 4)
 guard(integral_p, x_group, x - 0.8, 1.0)
 x += 1.6
+
+# the b0 unit has narrower fingers, so it sits in a diffusion of its own at the centre
 half = centroid([(pair('src_ip', 'gate_pi', f'ip_{bit}_s'), count)
-                 for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
-replica = pair('rep_ip', 'gate_pi', 'ip_rep_s')
-plan = flat(half) + pair('src_ip', 'gate_pi', 'ip_b1_s') + one('src_ip', 'gate_pi', 'ip_b0_s')
-plan += replica * 2 + flat(half[::-1])
+                 for bit, count in (('fixed', 6), ('b4', 6), ('b3', 3), ('b2', 1))])
+plan = flat(half) + pair('src_ip', 'gate_pi', 'ip_b2_s') + pair('src_ip', 'gate_pi', 'ip_b1_s')
+plan += one('src_ip', 'gate_pi', 'ip_b1_s') + pair('rep_ip', 'gate_pi', 'ip_rep_s') * 3
 x = fingers(integral_p, x, 'p', 1.0, 0.5, plan)
-x = fingers(integral_p, x, 'p', 0.5, 0.13, one('replica_i', 'VSS', 'rep_ip'))
+x = fingers(integral_p, x, 'p', 0.75, 0.5, pair('src_ip', 'gate_pi', 'ip_b0_s'))
+x = fingers(integral_p, x, 'p', 1.0, 0.5, flat(half[::-1]))
+x = fingers(integral_p, x, 'p', 1.0, 0.13, one('replica_i', 'VSS', 'rep_ip'))
 plan = one('ip_b0_s', 'itrim_b0', 'VDD') + pair('VDD', 'itrim_b1', 'ip_b1_s') + pair('VDD', 'itrim_b2', 'ip_b2_s') * 2
 plan += pair('VDD', 'itrim_b3', 'ip_b3_s') * 4 + pair('VDD', 'itrim_b4', 'ip_b4_s') * 8
 plan += pair('VDD', 'VSS', 'ip_fixed_s') * 8 + pair('VDD', 'VSS', 'ip_rep_s') * 2
 x = fingers(integral_p, x, 'p', 1.0, 0.13, plan)
+ring(integral_p, 'VDD')
+
+# replica amplifier and dummy buffer of the integral pump, pmos side
+
+integral_amps = Band('p', integral_p.y_high + GAP,
+                     ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'dummy_i',
+                      'VDD'],
+                     ['VDD', 'gate_pt', 'VI', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
 plan = pair('VDD', 'gate_pt', 'otai_tp') * 5 + pair('VDD', 'gate_pt', 'otari_tp')
-x = fingers(integral_p, x + 2.0, 'p', 1.0, 0.5, plan)
-plan = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i')
-plan += pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
+x = fingers(integral_amps, 0.0, 'p', 1.0, 0.5, plan)
+mirror = pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
+plan = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i') + (mirror * 2 + BREAK) * 10
 plan += inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
 plan += pair('VDD', 'otari_an', 'otari_an') + pair('VDD', 'otari_an', 'amp_out_i')
 x_group = x + 1.6
-x = fingers(integral_p, x_group, 'p', 2.0, 0.5, plan)
-guard(integral_p, x_group, x - 0.8, 2.0)
+x = fingers(integral_amps, x_group, 'p', 2.0, 0.5, plan)
+guard(integral_amps, x_group, x - 0.8, 2.0)
 x += 1.6
-ring(integral_p, 'VDD')
+ring(integral_amps, 'VDD')
 
 # capacitors beside the short bands
 
-bands = [core_n, core_p, res, amps_n, logic_n, logic_p, tails, amps_p, integral_n, prop_n, prop_p, integral_p]
+bands = [core_n, core_p, res, amps_n, logic_n, logic_p, tails, amps_p, integral_n, prop_n, prop_p, integral_p,
+         integral_amps]
 x_caps = max(band.x_high for band in (core_n, core_p, res, amps_n, logic_n, logic_p)) + 6.0
 capacitor(bands, x_caps, core_n.y_low, 30.0, 'gate_pn', 'VSS')
 capacitor(bands, x_caps, res.y_low - 1.0, 52.0, 'gate_pp', 'VDD')
