@@ -214,7 +214,7 @@ def resistors(band, x, pcell, length, count, first, last):
 def capacitor(bands, x, y, size, top_net, bottom_net):
     place('cmim', {'w': f'{size:.2f}u', 'l': f'{size:.2f}u'}, x, y)
     x_top, x_bottom = x - 3.0, x - 1.6
-    y_top = reach_track(bands, top_net, x_top, y + 1.0, y + size - 1.0)
+    y_top = reach_track(bands, top_net, x_top, y + 1.2, y + size - 1.2)
     y_bottom = reach_track(bands, bottom_net, x_bottom, y + 0.5, y + size - 0.5)
     small_stack(x_bottom, y_bottom)
     rect('Metal5', x_bottom - 0.3, y_bottom - 0.3, x, y_bottom + 0.3)
@@ -294,8 +294,12 @@ def ring(band, net):
 
 SPINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
 
+# spine lines kept further from their neighbours, the detector lines and the integral pump's
+# high-impedance nodes, which take charge straight into VI
+SPACED = EDGES + ('VI', 'gate_pi', 'replica_i', 'dummy_i')
 
-def finish(bands, first=EDGES + ('VSS', 'VDD', 'VP', 'VI')):
+
+def finish(bands, first=EDGES + ('VSS', 'VP', 'VDD', 'VI')):
     count = {}
     for band in bands:
         for side, net in band.drops:
@@ -309,7 +313,7 @@ def finish(bands, first=EDGES + ('VSS', 'VDD', 'VP', 'VI')):
         width = SPINE_WIDE.get(net, 0.3)
         x -= width / 2
         spine[net] = (x, width)
-        x -= width / 2 + (1.0 if net in EDGES else 0.4)
+        x -= width / 2 + (1.0 if net in SPACED else 0.4)
     reach = {}
     for band in bands:
         for (side, net), xs in band.drops.items():
@@ -381,7 +385,7 @@ bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']
 GAP = 2.5
 
 core_n = Band('n', 0.0, ['core_gate_n', 'core_gate_p', 'core_degen', 'start', 'enb', 'VSS'],
-              ['VSS', 'core_gate_n', 'start', 'enb', 'EN', 'gate_pn', 'gate_pi', 'replica_i'], 4.0)
+              ['VSS', 'core_gate_n', 'start', 'enb', 'EN', 'gate_pi', 'replica_i'], 4.0)
 plan = pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
 plan += pair('VSS', 'core_gate_n', 'core_gate_n') + pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
 plan += pair('VSS', 'core_gate_n', 'start')
@@ -393,7 +397,7 @@ ring(core_n, 'VSS')
 
 core_p = Band('p', core_n.y_high + GAP,
               ['core_gate_n', 'core_gate_p', 'iref_cp', 'start_mid', 'start', 'enb', 'VDD', 'core_gate_pf'],
-              ['VDD', 'core_gate_p', 'core_gate_pf', 'enb', 'EN'], 2.0)
+              ['VDD', 'core_gate_p', 'core_gate_pf', 'enb', 'EN', 'gate_pn'], 2.0)
 plan = pair('VDD', 'core_gate_pf', 'iref_cp') + pair('VDD', 'core_gate_p', 'core_gate_n')
 plan += pair('VDD', 'core_gate_p', 'core_gate_p') + pair('VDD', 'core_gate_pf', 'iref_cp')
 x = fingers(core_p, 0.0, 'p', 2.0, 0.5, plan)
@@ -404,7 +408,7 @@ ring(core_p, 'VDD')
 
 # series resistors
 
-res = Band('n', core_p.y_high + GAP, ['gate_pn', 'gate_pi', 'iref_cp', 'VSS'],
+res = Band('n', core_p.y_high + GAP, ['gate_pn', 'VSS', 'iref_cp', 'gate_pi'],
            ['VSS', 'core_degen', 'core_gate_p', 'core_gate_pf', 'iref_cp', 'amp_out_i', 'VDD', 'gate_pp'], 42.0)
 x = resistors(res, 0.0, 'rsil', 41.5, 16, 'core_degen', 'VSS')
 x = resistors(res, x + 2.0, 'rppd', 38.5, 2, 'core_gate_p', 'core_gate_pf')
@@ -438,7 +442,7 @@ ins = [name for _, name in controls]
 logic_n = Band('n', amps_n.y_high + GAP, outs + ['gate_nc', 'calp_dn_s', 'VP', 'VSS'],
                ['VSS'] + ins + ['gate_nc', 'CALP_DN', 'dummy_p', 'dummy_i'], 2.75)
 logic_p = Band('p', logic_n.y_high + GAP,
-               outs + ['gate_pc', 'gate_nc', 'calp_up_s', 'gate_pci', 'cali_up_s', 'VP', 'VI', 'VDD', 'gate_pp'],
+               outs + ['gate_pc', 'gate_nc', 'calp_up_s', 'VP', 'VDD', 'VI', 'cali_up_s', 'gate_pci', 'gate_pp'],
                ['VDD'] + ins + ['gate_pc', 'gate_pci', 'calp_up_b', 'cali_up_b', 'VSS'], 2.0)
 for band, rail, width in ((logic_n, 'VSS', 0.5), (logic_p, 'VDD', 1.0)):
     plan = []
@@ -497,10 +501,11 @@ ring(amps_p, 'VDD')
 # integral pump, nmos half, with its replica amplifier and dummy buffer
 
 integral_n = Band('n', amps_p.y_high + GAP,
-                  ['src_in', 'VI', 'dummy_i', 'rep_in', 'replica_i'] + [f'in_{bit}_s' for bit in bits + ['rep']]
-                  + ['otai_an', 'otai_tn', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap', 'VSS'],
-                  ['DN', 'DNB', 'VSS', 'VDD', 'iref_cp', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0',
-                   'VI', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
+                  ['src_in', 'VI', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']]
+                  + ['VSS', 'dummy_i', 'otai_an', 'otai_tn', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap',
+                     'replica_i'],
+                  ['DN', 'DNB', 'VSS', 'VI', 'VDD', 'iref_cp', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0',
+                   'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
 steer = one('VI', 'DN', 'src_in') + one('src_in', 'DNB', 'dummy_i') + one('dummy_i', 'DNB', 'src_in')
 steer += one('src_in', 'DN', 'VI')
 x_group = 1.6
@@ -578,8 +583,7 @@ ring(prop_p, 'VDD')
 # integral pump, pmos half
 
 integral_p = Band('p', prop_p.y_high + GAP,
-                  ['src_ip', 'VI', 'dummy_i', 'rep_ip', 'replica_i'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
-                  + ['VDD'],
+                  ['src_ip', 'VI', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['VDD', 'dummy_i', 'replica_i'],
                   ['UP', 'UPB', 'VDD', 'VSS', 'gate_pi'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)], 1.0)
 steer = one('VI', 'UPB', 'src_ip') + one('src_ip', 'UP', 'dummy_i') + one('dummy_i', 'UP', 'src_ip')
 steer += one('src_ip', 'UPB', 'VI')
@@ -608,7 +612,7 @@ ring(integral_p, 'VDD')
 integral_amps = Band('p', integral_p.y_high + GAP,
                      ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'dummy_i',
                       'VDD'],
-                     ['VDD', 'gate_pt', 'VI', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
+                     ['VDD', 'VI', 'gate_pt', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
 plan = pair('VDD', 'gate_pt', 'otai_tp') * 5 + pair('VDD', 'gate_pt', 'otari_tp')
 x = fingers(integral_amps, 0.0, 'p', 1.0, 0.5, plan)
 mirror = pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
@@ -632,7 +636,7 @@ capacitor(bands, x_caps, amps_n.y_low, 58.0, 'dummy_p', 'VSS')
 x_caps += 64.0
 capacitor(bands, x_caps, core_n.y_low, 26.0, 'gate_pi', 'replica_i')
 capacitor(bands, x_caps, core_p.y_low + 10.0, 26.0, 'core_gate_pf', 'VDD')
-capacitor(bands, x_caps, res.y_high - 20.5, 20.0, 'iref_cp', 'VSS')
+capacitor(bands, x_caps, res.y_high - 20.0, 20.0, 'iref_cp', 'VSS')
 capacitor(bands, x_caps, logic_n.y_low - 1.0, 18.0, 'dummy_i', 'VSS')
 
 spine, reach = finish(bands)
