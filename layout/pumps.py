@@ -396,10 +396,11 @@ x = fingers(core_n, x + 1.0, 'n', 0.5, 0.13, plan)
 ring(core_n, 'VSS')
 
 core_p = Band('p', core_n.y_high + GAP,
-              ['core_gate_n', 'core_gate_p', 'iref_cp', 'start_mid', 'start', 'enb', 'VDD', 'core_gate_pf'],
+              ['core_gate_n', 'core_gate_p', 'iref_cp', 'gate_in', 'start_mid', 'start', 'enb', 'VDD', 'core_gate_pf'],
               ['VDD', 'core_gate_p', 'core_gate_pf', 'enb', 'EN', 'gate_pn'], 2.0)
-plan = pair('VDD', 'core_gate_pf', 'iref_cp') + pair('VDD', 'core_gate_p', 'core_gate_n')
-plan += pair('VDD', 'core_gate_p', 'core_gate_p') + pair('VDD', 'core_gate_pf', 'iref_cp')
+plan = pair('VDD', 'core_gate_pf', 'gate_in') + pair('VDD', 'core_gate_pf', 'iref_cp')
+plan += pair('VDD', 'core_gate_p', 'core_gate_n') + pair('VDD', 'core_gate_p', 'core_gate_p')
+plan += pair('VDD', 'core_gate_pf', 'iref_cp') + pair('VDD', 'core_gate_pf', 'gate_in')
 x = fingers(core_p, 0.0, 'p', 2.0, 0.5, plan)
 x = fingers(core_p, x + 1.0, 'p', 0.15, 0.5, one('VDD', 'enb', 'start_mid') + one('start_mid', 'enb', 'start'))
 plan = one('core_gate_p', 'EN', 'VDD') + one('VDD', 'EN', 'enb')
@@ -443,7 +444,7 @@ logic_n = Band('n', amps_n.y_high + GAP, outs + ['gate_nc', 'calp_dn_s', 'VP', '
                ['VSS'] + ins + ['gate_nc', 'CALP_DN', 'dummy_p', 'dummy_i'], 2.75)
 logic_p = Band('p', logic_n.y_high + GAP,
                outs + ['gate_pc', 'gate_nc', 'calp_up_s', 'VP', 'VDD', 'VI', 'cali_up_s', 'gate_pci', 'gate_pp'],
-               ['VDD'] + ins + ['gate_pc', 'gate_pci', 'calp_up_b', 'cali_up_b', 'VSS'], 2.0)
+               ['VDD'] + ins + ['gate_pc', 'gate_pci', 'calp_up_b', 'cali_up_b', 'VSS', 'gate_in'], 2.0)
 for band, rail, width in ((logic_n, 'VSS', 0.5), (logic_p, 'VDD', 1.0)):
     plan = []
     for (out_a, in_a), (out_b, in_b) in zip(controls[0::2], controls[1::2]):
@@ -498,41 +499,63 @@ guard(amps_p, x_group, x - 0.8, 2.0)
 x += 1.6
 ring(amps_p, 'VDD')
 
-# integral pump, nmos half, with its replica amplifier and dummy buffer
+# replica amplifier and dummy buffer of the integral pump, nmos side
 
-integral_n = Band('n', amps_p.y_high + GAP,
+integral_amps_n = Band('n', amps_p.y_high + GAP,
+                       ['otai_an', 'otai_tn', 'dummy_i', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap',
+                        'VSS'],
+                       ['VSS', 'VI', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
+pair_inputs = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i')
+x_group = 1.6
+x = fingers(integral_amps_n, x_group, 'n', 1.0, 1.0, (pair_inputs + BREAK) * 8)
+mirror = pair('VSS', 'otai_ap', 'otai_ap') + pair('VSS', 'otai_ap', 'dummy_i')
+plan = mirror + BREAK + mirror + BREAK + mirror + inputs('otari_an', 'replica_i', 'otari_tn', 'amp_out_i', 'VI')
+x = fingers(integral_amps_n, x, 'n', 1.0, 0.5, plan)
+x = fingers(integral_amps_n, x, 'n', 0.5, 2.0, one('otari_ap', 'otari_ap', 'VSS') + one('VSS', 'otari_ap', 'amp_out_i'))
+guard(integral_amps_n, x_group, x - 0.8, 1.0)
+ring(integral_amps_n, 'VSS')
+
+# integral nmos dac in two rows, each with replica units at its ends and diode units at its centre
+
+dac_top = ['src_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']] + ['gate_in', 'VSS']
+
+
+def dac_n(*counts):
+    return flat(centroid([(pair('src_in', 'gate_in', f'in_{bit}_s'), count) for bit, count in counts]))
+
+
+replica = pair('rep_in', 'gate_in', 'in_rep_s')
+diode = pair('VSS', 'gate_in', 'gate_in')
+dac_n_b = Band('n', integral_amps_n.y_high + GAP, dac_top, ['gate_in', 'VSS'], 1.0)
+plan = replica * 8 + dac_n(('fixed', 2), ('b4', 2), ('b3', 1)) + one('src_in', 'gate_in', 'in_b0_s') + diode * 2
+plan += dac_n(('fixed', 2), ('b4', 2), ('b3', 1), ('b2', 1)) + replica * 8
+fingers(dac_n_b, 1.6, 'n', 1.0, 1.0, plan)
+ring(dac_n_b, 'VSS')
+dac_n_a = Band('n', dac_n_b.y_high + GAP, dac_top, ['gate_in', 'VSS'], 1.0)
+plan = replica * 8 + dac_n(('fixed', 2), ('b4', 2), ('b3', 1), ('b2', 1)) + diode * 3
+plan += dac_n(('fixed', 2), ('b4', 2), ('b3', 1), ('b1', 1)) + replica * 8
+fingers(dac_n_a, 1.6, 'n', 1.0, 1.0, plan)
+ring(dac_n_a, 'VSS')
+
+# integral pump, nmos steering and trim switches, replica switch and buffer tails
+
+integral_n = Band('n', dac_n_a.y_high + GAP,
                   ['src_in', 'VI', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']]
-                  + ['VSS', 'dummy_i', 'otai_an', 'otai_tn', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap',
-                     'replica_i'],
-                  ['DN', 'DNB', 'VSS', 'VI', 'VDD', 'iref_cp', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0',
-                   'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
+                  + ['VSS', 'dummy_i', 'replica_i', 'otai_tn', 'otari_tn'],
+                  ['DN', 'DNB', 'VSS', 'VDD', 'iref_cp', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0'], 0.5)
 steer = one('VI', 'DN', 'src_in') + one('src_in', 'DNB', 'dummy_i') + one('dummy_i', 'DNB', 'src_in')
 steer += one('src_in', 'DN', 'VI')
 x_group = 1.6
 x = fingers(integral_n, x_group, 'n', 0.5, 0.13, steer * 4)
 guard(integral_n, x_group, x - 0.8, 0.5)
 x += 1.6
-half = centroid([(pair('src_in', 'iref_cp', f'in_{bit}_s'), count)
-                 for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
-replica = pair('rep_in', 'iref_cp', 'in_rep_s')
-plan = flat(half) + pair('src_in', 'iref_cp', 'in_b1_s') + one('src_in', 'iref_cp', 'in_b0_s')
-plan += replica * 2 + flat(half[::-1])
-x = fingers(integral_n, x, 'n', 0.5, 0.5, plan)
-x = fingers(integral_n, x, 'n', 0.5, 0.13, one('replica_i', 'VDD', 'rep_in'))
+x = fingers(integral_n, x, 'n', 0.5, 0.13, pair('rep_in', 'VDD', 'replica_i') * 8)
 plan = one('in_b0_s', 'ITRIM0', 'VSS') + pair('VSS', 'ITRIM1', 'in_b1_s') + pair('VSS', 'ITRIM2', 'in_b2_s') * 2
 plan += pair('VSS', 'ITRIM3', 'in_b3_s') * 4 + pair('VSS', 'ITRIM4', 'in_b4_s') * 8
-plan += pair('VSS', 'VDD', 'in_fixed_s') * 8 + pair('VSS', 'VDD', 'in_rep_s') * 2
+plan += pair('VSS', 'VDD', 'in_fixed_s') * 8 + pair('VSS', 'VDD', 'in_rep_s') * 32
 x = fingers(integral_n, x, 'n', 0.5, 0.13, plan)
 plan = pair('VSS', 'iref_cp', 'otai_tn') * 5 + pair('VSS', 'iref_cp', 'otari_tn')
 x = fingers(integral_n, x + 2.0, 'n', 0.5, 0.5, plan)
-mirror = pair('VSS', 'otai_ap', 'otai_ap') + pair('VSS', 'otai_ap', 'dummy_i')
-plan = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i') + mirror + BREAK + mirror + BREAK + mirror
-plan += inputs('otari_an', 'replica_i', 'otari_tn', 'amp_out_i', 'VI')
-x_group = x + 1.6
-x = fingers(integral_n, x_group, 'n', 1.0, 0.5, plan)
-x = fingers(integral_n, x, 'n', 0.5, 2.0, one('otari_ap', 'otari_ap', 'VSS') + one('VSS', 'otari_ap', 'amp_out_i'))
-guard(integral_n, x_group, x - 0.8, 1.0)
-x += 1.6
 ring(integral_n, 'VSS')
 
 # proportional pump, nmos half
@@ -580,55 +603,69 @@ plan += pair('VDD', 'VSS', 'pp_fixed_s') * 8 + one('VDD', 'VSS', 'pp_rep_s')
 x = fingers(prop_p, x, 'p', 2.0, 0.13, plan)
 ring(prop_p, 'VDD')
 
-# integral pump, pmos half
+# integral pump, pmos steering and trim switches, replica switch and buffer tails
 
 integral_p = Band('p', prop_p.y_high + GAP,
-                  ['src_ip', 'VI', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['VDD', 'dummy_i', 'replica_i'],
-                  ['UP', 'UPB', 'VDD', 'VSS', 'gate_pi'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)], 1.0)
+                  ['src_ip', 'VI', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
+                  + ['VDD', 'dummy_i', 'otai_tp', 'otari_tp', 'replica_i'],
+                  ['UP', 'UPB', 'VDD', 'VSS', 'gate_pt'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)], 1.0)
 steer = one('VI', 'UPB', 'src_ip') + one('src_ip', 'UP', 'dummy_i') + one('dummy_i', 'UP', 'src_ip')
 steer += one('src_ip', 'UPB', 'VI')
 x_group = 1.6
 x = fingers(integral_p, x_group, 'p', 1.0, 0.13, steer * 4)
 guard(integral_p, x_group, x - 0.8, 1.0)
 x += 1.6
-
-# the b0 unit has narrower fingers, so it sits in a diffusion of its own at the centre
-half = centroid([(pair('src_ip', 'gate_pi', f'ip_{bit}_s'), count)
-                 for bit, count in (('fixed', 6), ('b4', 6), ('b3', 3), ('b2', 1))])
-plan = flat(half) + pair('src_ip', 'gate_pi', 'ip_b2_s') + pair('src_ip', 'gate_pi', 'ip_b1_s')
-plan += one('src_ip', 'gate_pi', 'ip_b1_s') + pair('rep_ip', 'gate_pi', 'ip_rep_s') * 3
-x = fingers(integral_p, x, 'p', 1.0, 0.5, plan)
-x = fingers(integral_p, x, 'p', 0.75, 0.5, pair('src_ip', 'gate_pi', 'ip_b0_s'))
-x = fingers(integral_p, x, 'p', 1.0, 0.5, flat(half[::-1]))
-x = fingers(integral_p, x, 'p', 1.0, 0.13, one('replica_i', 'VSS', 'rep_ip'))
+x = fingers(integral_p, x, 'p', 1.0, 0.13, pair('rep_ip', 'VSS', 'replica_i') * 8)
 plan = one('ip_b0_s', 'itrim_b0', 'VDD') + pair('VDD', 'itrim_b1', 'ip_b1_s') + pair('VDD', 'itrim_b2', 'ip_b2_s') * 2
 plan += pair('VDD', 'itrim_b3', 'ip_b3_s') * 4 + pair('VDD', 'itrim_b4', 'ip_b4_s') * 8
-plan += pair('VDD', 'VSS', 'ip_fixed_s') * 8 + pair('VDD', 'VSS', 'ip_rep_s') * 2
+plan += pair('VDD', 'VSS', 'ip_fixed_s') * 8 + pair('VDD', 'VSS', 'ip_rep_s') * 32
 x = fingers(integral_p, x, 'p', 1.0, 0.13, plan)
+plan = pair('VDD', 'gate_pt', 'otai_tp') * 5 + pair('VDD', 'gate_pt', 'otari_tp')
+x = fingers(integral_p, x + 2.0, 'p', 1.0, 0.5, plan)
 ring(integral_p, 'VDD')
+
+# integral pmos dac in two rows, each with replica units at its ends
+# The b0 unit has narrower fingers, so it sits in a diffusion of its own at the centre of the second row.
+
+dac_top = ['src_ip', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['VDD']
+
+
+def dac_p(*counts):
+    return flat(centroid([(pair('src_ip', 'gate_pi', f'ip_{bit}_s'), count) for bit, count in counts]))
+
+
+replica = pair('rep_ip', 'gate_pi', 'ip_rep_s')
+dac_p_a = Band('p', integral_p.y_high + GAP, dac_top, ['gate_pi', 'VDD'], 1.0)
+plan = replica * 12 + dac_p(('fixed', 6), ('b4', 6), ('b3', 3), ('b2', 2), ('b1', 1)) + replica * 12
+fingers(dac_p_a, 1.6, 'p', 1.0, 0.5, plan)
+ring(dac_p_a, 'VDD')
+dac_p_b = Band('p', dac_p_a.y_high + GAP, dac_top, ['gate_pi', 'VDD'], 1.0)
+plan = replica * 12 + dac_p(('fixed', 3), ('b4', 3), ('b3', 2)) + one('src_ip', 'gate_pi', 'ip_b1_s')
+x = fingers(dac_p_b, 1.6, 'p', 1.0, 0.5, plan)
+x = fingers(dac_p_b, x, 'p', 0.75, 0.5, pair('src_ip', 'gate_pi', 'ip_b0_s'))
+x = fingers(dac_p_b, x, 'p', 1.0, 0.5, dac_p(('fixed', 3), ('b4', 3), ('b3', 1), ('b2', 1)) + replica * 12)
+ring(dac_p_b, 'VDD')
 
 # replica amplifier and dummy buffer of the integral pump, pmos side
 
-integral_amps = Band('p', integral_p.y_high + GAP,
+integral_amps = Band('p', dac_p_b.y_high + GAP,
                      ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'dummy_i',
                       'VDD'],
                      ['VDD', 'VI', 'gate_pt', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
-plan = pair('VDD', 'gate_pt', 'otai_tp') * 5 + pair('VDD', 'gate_pt', 'otari_tp')
-x = fingers(integral_amps, 0.0, 'p', 1.0, 0.5, plan)
+pair_inputs = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i')
+x_group = 1.6
+x = fingers(integral_amps, x_group, 'p', 2.0, 1.0, (pair_inputs + BREAK) * 4)
 mirror = pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
-plan = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i') + (mirror * 2 + BREAK) * 10
-plan += inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
+plan = (mirror * 2 + BREAK) * 10 + inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
 plan += pair('VDD', 'otari_an', 'otari_an') + pair('VDD', 'otari_an', 'amp_out_i')
-x_group = x + 1.6
-x = fingers(integral_amps, x_group, 'p', 2.0, 0.5, plan)
+x = fingers(integral_amps, x, 'p', 2.0, 0.5, plan)
 guard(integral_amps, x_group, x - 0.8, 2.0)
-x += 1.6
 ring(integral_amps, 'VDD')
 
 # capacitors beside the short bands
 
-bands = [core_n, core_p, res, amps_n, logic_n, logic_p, tails, amps_p, integral_n, prop_n, prop_p, integral_p,
-         integral_amps]
+bands = [core_n, core_p, res, amps_n, logic_n, logic_p, tails, amps_p, integral_amps_n, dac_n_b, dac_n_a, integral_n,
+         prop_n, prop_p, integral_p, dac_p_a, dac_p_b, integral_amps]
 x_caps = max(band.x_high for band in (core_n, core_p, res, amps_n, logic_n, logic_p)) + 6.0
 capacitor(bands, x_caps, core_n.y_low, 30.0, 'gate_pn', 'VSS')
 capacitor(bands, x_caps, res.y_low - 1.0, 52.0, 'gate_pp', 'VDD')
@@ -638,6 +675,7 @@ capacitor(bands, x_caps, core_n.y_low, 26.0, 'gate_pi', 'replica_i')
 capacitor(bands, x_caps, core_p.y_low + 10.0, 26.0, 'core_gate_pf', 'VDD')
 capacitor(bands, x_caps, res.y_high - 20.0, 20.0, 'iref_cp', 'VSS')
 capacitor(bands, x_caps, logic_n.y_low - 1.0, 18.0, 'dummy_i', 'VSS')
+capacitor(bands, x_caps, logic_p.y_low - 2.0, 20.0, 'gate_in', 'VSS')
 
 spine, reach = finish(bands)
 PORTS = ('VDD VSS EN UP UPB DN DNB VP VI PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 '
