@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff sizing plots cases crossings settle layout clean
+.PHONY: setup test signoff sizing plots cases crossings settle layout extracted clean
 
 setup: $(VENV)/.done
 
@@ -15,8 +15,12 @@ $(VENV)/.done: requirements.txt
 test: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
-	signoff run signoff/sugel.toml
+# both configurations run, and either one failing fails the target
+signoff: setup extracted
+	status=0; \
+	signoff run signoff/pumps.toml || status=1; \
+	signoff run signoff/sugel.toml || status=1; \
+	exit $$status
 
 sizing: setup
 	$(PY) sizing/gmid.py
@@ -56,6 +60,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout:
 	$(PYTHON_EXE) layout/pumps.py build/gds/pumps.gds
+
+# Magic's netlist with each transistor's fingers merged, which the loop benches simulate
+extracted: setup layout
+	signoff extract signoff/pumps.toml pumps
+	$(PY) layout/fingers.py build/extracted/pumps.spice build/extracted/pumps_merged.spice
 
 clean:
 	rm -rf build
