@@ -98,7 +98,7 @@ class Band:
             width = WIDE.get(net, 0.3)
             y_track += width / 2
             self.tracks[('top', net)] = (y_track, width)
-            y_track += width / 2 + 0.3 + (1.2 if net in QUIET else 0.0)
+            y_track += width / 2 + 0.3 + (2.0 if net in QUIET else 0.0)
         self.y_high = y_track + 0.7
         self.x_low = None
         self.x_high = None
@@ -294,9 +294,9 @@ def ring(band, net):
 
 SPINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
 
-# spine lines kept further from their neighbours, the detector lines and the integral pump's
-# high-impedance nodes, which take charge straight into VI
-SPACED = EDGES + ('VI', 'gate_pi', 'replica_i', 'dummy_i')
+# spine lines kept further from their neighbours: the detector lines, the steering source nodes
+# and the integral pump's high-impedance nodes, which take charge straight into VI
+SPACED = EDGES + tuple(QUIET) + ('VI', 'gate_pi', 'replica_i', 'dummy_i')
 
 
 def finish(bands, first=EDGES + ('VSS', 'VP', 'VDD', 'VI')):
