@@ -62,9 +62,9 @@ layout:
 	$(PYTHON_EXE) layout/pumps.py build/gds/pumps.gds
 
 # Magic's netlist with each transistor's fingers merged, which the loop benches simulate
-extracted: setup layout
+extracted: layout
 	signoff extract signoff/pumps.toml pumps
-	$(PY) layout/fingers.py build/extracted/pumps.spice build/extracted/pumps_merged.spice
+	$(PYTHON) layout/fingers.py build/extracted/pumps.spice build/extracted/pumps_merged.spice
 
 clean:
 	rm -rf build
