@@ -384,6 +384,24 @@ DN width with REF and FDIV alike
    With FDIV driven as REF, UP less DN exceeded the phase error by 7 to 9 ps. The DN driver's
    first PMOS at 4.0 µm leaves ±1.6 ps.
 
+Static phase error under mismatch
+   Over 8 mismatch samples at slow the spe bench reached 3 sigma of −46.5 and +29.6 ps
+   (schematic). Short decks of 16 samples gave an integral UP/DN current mismatch of 4.5 % rms,
+   mostly from the 1 µm² replica NMOS, and a PFD width offset of 7.5 ps rms from its
+   minimum-size devices. The replica pair is now 64 DAC units, the NMOS DAC and its replica are
+   at L = 1 µm on a diode of their own, the dummy buffer inputs are at L = 1 µm, and the PFD's
+   flops, input buffers and drivers are three times wider with one flop cell for both inputs,
+   which leaves 1.2 % and 4 to 6 ps rms. The spe bench then gave 3 sigma of −37.0 and +14.6 ps
+   about −11.2 ps (schematic, 16 samples), because the integral pump takes 0.4 to 0.8 fC more
+   from each UP pulse than its width gives.
+
+DN driver slowed to centre the error
+   A DN driver first PMOS of 9.2 µm for 11.5 µm centred the schematic's error at slow (3 sigma
+   of −27.1 and +26.8 ps about −0.1 ps), but it built a width offset of −15 to −26 ps into the
+   PFD, raised the charge bench's error to 28.5, 36.8 and 22.0 % and held at the slow corner
+   alone. It was taken back. On the extracted pumps the spe bench gives 3 sigma of −47.6 and
+   +2.8 ps about −22.4 ps (open).
+
 Bias
 ----
 
@@ -424,6 +442,56 @@ CML bias diode
    narrow-width effect gave the tails about 40 % more current than their share, which raised the
    output buffer from 4.3 to 6.0 mA and pulled the oscillator 29 MHz low in the loop. The diode is
    now one 10 µm finger.
+
+Pumps layout
+------------
+
+Dummy fingers kept by LVS
+   Real dummy transistors at the ends of each diffusion, gate on the rail and both sides on the
+   neighbouring column, stayed in the extracted netlist whenever that column was not the rail,
+   and LVS counted one NMOS too many. The ends are now dummy poly stripes beside the diffusion.
+
+Narrow fingers on another pitch
+   The kit's PCell puts the gate 0.03 µm further from the contacts for fingers under 0.3 µm, so
+   gate contacts drawn at the usual pitch missed the start-up devices' poly (Gat.b, M1.a). The
+   script now takes that spacing from the finger width.
+
+Guard rings without ties
+   Rings around the steering switches and the amplifiers, with contacts on their sides only,
+   broke LU.d and LU.d1 and, 0.2 µm above the gates, pSD.j. Their top and bottom now take
+   contacts in the gaps between diffusions, long rows are split, and the top lies 0.9 µm above
+   the gates.
+
+Detector lines and the integral pump
+   The first extracted layout carried about 60 fF of wiring on each of UP, UPB, DN and DNB, and
+   the charge bench read 170 % integral error at VI_LO (schematic 3.6 %). Runs with the
+   extracted capacitors removed by groups showed the detector lines as the main cause and the
+   source nodes as the rest. The integral bands now sit beside the proportional ones and those
+   lines take the nearest, spaced tracks (12 to 16 fF each), which brought the row to 20.2 %
+   against 18.8 % on the schematic.
+
+VP and the dummy node beside VI
+   VI ran beside dummy_i (37 fF) and VP (22 fF) on tracks and spine lines. They are now separated
+   by the supplies.
+
+TopVia1 on the capacitor tabs
+   Two TopVia1 cuts on a 1.8 µm TopMetal1 tab failed TV1.b to TV1.d, and a tab ending 1 µm from
+   the plate's edge failed TM1.a. One cut is used and the tracks are chosen inside the plate.
+
+Integral source nodes across four DAC rows (open)
+   After the matching changes the integral DACs fill four rows, and src_ip and src_in carry 44
+   to 46 fF of wiring (15 to 20 fF with one row). The charge bench's integral error at typical
+   went from 18.8 % on the schematic to 36.9 % on the extracted pumps (+1.2 fC a pulse at
+   VI_MID), and the static phase error's mean moved from −11 to −22 ps. Steering switches
+   inside the first DAC row, or shorter source tracks, are the next step.
+
+Every finger a device in the loop benches
+   Magic extracts each gate finger of the kit's PCells as a transistor of its own, 1,360 in
+   place of 163, and the charge bench took 13.3 CPU-minutes in place of 1.4. The loop benches
+   now simulate Magic's netlist with the fingers of each device merged by ``layout/fingers.py``
+   (summed width, junction areas and perimeters, ng the finger count, every wiring capacitor
+   kept). On the ``pumpq`` bench at fast the two netlists read 14.44 and 13.99 ps, and a slow
+   loop point took 12.7 CPU-minutes.
 
 Closing the loop
 ----------------
