@@ -31,9 +31,9 @@ PARENTS = ["top/vco.spice", "top/divider.spice", "top/sugel_pll.spice"]
 
 # lead-in: the run stops at LEAD_IN, the reference is placed on the divider's edges and the
 # run resumes; the frequency is taken from FREQ_FROM on, once the tank has its amplitude.
-# The lead-in holds a whole divider period after the tank's start, so that it always holds
-# a rising FDIV edge, and it ends before the second reference pulse.
-LEAD_IN = 5.8e-9
+# The lead-in holds a whole divider period after the tank's start and the divider's first
+# count, so that it always holds a rising FDIV edge.
+LEAD_IN = 8.0e-9
 FREQ_FROM = 1.5e-9
 GUARD = 0.3e-9
 VP_LEAD = 50e-12

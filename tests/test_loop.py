@@ -102,10 +102,10 @@ def test_bias_bench_refuses_a_run_at_another_temperature():
 
 def test_schedule_steps_the_reference_ahead_of_the_next_divider_edge():
     nominal = [1e-9, 6e-9]
-    refin, enable, anchor = loop.schedule(4.3e-9, 5.0001e-9, 76e-12, nominal)
-    assert anchor == pytest.approx(9.3001e-9, abs=1e-16)
-    assert refin[0] == nominal[0] and len(refin) == 1 + loop.COUNTED
-    counted = np.array(refin[1:]) + 76e-12
+    refin, enable, anchor = loop.schedule(6.5e-9, 5.0001e-9, 76e-12, nominal)
+    assert anchor == pytest.approx(11.5001e-9, abs=1e-16)
+    assert refin[:2] == nominal and len(refin) == 2 + loop.COUNTED
+    counted = np.array(refin[2:]) + 76e-12
     expect = anchor - loop.PHASE_STEP + loop.TREF * np.arange(loop.COUNTED)
     assert np.allclose(counted, expect, rtol=0, atol=1e-16)
     assert enable == pytest.approx(anchor - loop.TREF / 2, abs=1e-16)
@@ -116,10 +116,10 @@ def test_schedule_steps_the_reference_ahead_of_the_next_divider_edge():
 def test_schedule_skips_a_divider_edge_too_close_to_the_stop():
     refin, enable, anchor = loop.schedule(0.1e-9, 5e-9, 0.0, [1e-9, 6e-9])
     assert anchor == pytest.approx(10.1e-9, abs=1e-16)
-    assert enable == pytest.approx(7.6e-9, abs=1e-16)
-    refin, enable, anchor = loop.schedule(1.8e-9, 5e-9, 0.0, [1e-9, 6e-9])
-    assert anchor == pytest.approx(6.8e-9, abs=1e-16)
-    assert refin[1] == pytest.approx(6.8e-9 - loop.PHASE_STEP, abs=1e-16)
+    assert enable == pytest.approx(6e-9 + loop.TREF / 2 + loop.REF_EDGE / 2 + loop.GUARD, abs=1e-16)
+    refin, enable, anchor = loop.schedule(4.0e-9, 5e-9, 0.0, [1e-9])
+    assert anchor == pytest.approx(9.0e-9, abs=1e-16)
+    assert refin[1] == pytest.approx(9.0e-9 - loop.PHASE_STEP, abs=1e-16)
     assert enable == pytest.approx(loop.LEAD_IN + loop.GUARD, abs=1e-16)
 
 

@@ -23,7 +23,7 @@ bias_bm -> IREF_VCO (core tail), IREF_CML (CML tails); the pumps hold their own 
 |---|---|
 | `refbuf` | reference buffer (kit inverters) and CLK2 = REF/2 for the logic (kit flip-flop) |
 | `pfd` | tristate PFD with transistor-level flip-flops, direct reset, a reset gate of two NAND halves and an rppd reset delay, UP and DN drivers balanced for their loads; PFD_EN low holds both flip-flops reset |
-| `pumps` | IREF_CP from a beta multiplier of their own on rsil with start-up (flat Ip·RP over temperature), proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs; the DACs feed the steering switches directly, and both currents go to the dummies while PFD_EN holds UP and DN low |
+| `pumps` (drawn) | IREF_CP from a beta multiplier of their own on rsil with start-up (flat Ip·RP over temperature), proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs; the DACs feed the steering switches directly, and both currents go to the dummies while PFD_EN holds UP and DN low |
 | `lpf` | RP 10 kΩ to VREF, CP 0.7 pF, CI 11.9 pF, the VREF ladder (0.6 VDD), a second ladder for the taps VI_LO, VI_MID and VI_HI with rsil in its lower half, so the taps rise with temperature (0.263, 0.505 and 0.746 VDD at −40 °C), the VI select switch |
 | `bias_bm` | beta multiplier on rppd with start-up for IREF_VCO and the IREF_CML line |
 | `vco_core`, `vco_bank`, `varactor`, `coil_pi` | cross-coupled NMOS core with a filtered tail mirror, 5-bit cap_cmim bank, MOS varactor with integral (VI) and proportional (VP) sections, and the coil's π model (1.0 nH, Q = 10) |
@@ -120,13 +120,44 @@ typical and the `loop` run at typical with N = 32 of that sign-off run (schemati
 
 ![tuning curves](doc/tuning_curves.png)
 
+## Pump layout
+
+The pumps and their reference core are the one drawn block. `layout/pumps.py` places the kit's
+PCells (sg13_lv_nmos, sg13_lv_pmos, rsil, rppd, cap_cmim) in bands of one device type, each in a
+ptap or ntap ring, and draws every wire itself. Drains and sources rise to Metal2 tracks above a
+row, gates drop to tracks below it, and Metal3 lines on the left join the bands. The DAC units
+stand in common-centroid order with their replica units, the steering pairs in ABBA order with
+their dummy-side twins, diode and mirror units alternate, and every diffusion ends in dummy
+poly. The steering switches and the amplifiers have rings of their own. The rsil of the
+reference core is 16 straight segments in series, and the eight capacitors stand at the right
+edge. `layout/picture.py` renders the picture below from the GDS.
+
+Magic extracts every gate finger as a device of its own (1,360 in place of 163), so the loop
+benches simulate that netlist with the fingers of each device merged by `layout/fingers.py`
+(summed widths, junction areas and perimeters, every wiring capacitor kept). On the `pumpq`
+bench at fast the two netlists read 14.44 and 13.99 ps of offset.
+
+| figure (extracted layout, `signoff run signoff/pumps.toml` in the sign-off run below) | value |
+|---|---|
+| area | 94,121 µm² |
+| wiring capacitance | 6,580 fF |
+| DRC errors, LVS | 0, 175 devices and 23 ports match |
+| integral pump offset at zero phase error, worst of the VI taps and both channels' trims (`pump_offset`, −30 to 30 ps) | +6.3 to +14.2 ps over the corners, worst at fast |
+| layout fault (a via left out of the proportional DAC) | caught by LVS |
+
+![pump layout](doc/pumps_layout.png)
+
 ## Sign-off
 
 The project is judged by `signoff`, the sign-off command installed on the design machines; the
-project needs it and does not replace it. `signoff run signoff/sugel.toml` runs every bench at the
-typical, slow and fast corners and compares each figure with the locked limits in
-`signoff/sugel.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`.
+project needs it and does not replace it. Two configurations are signed off. `signoff/pumps.toml`
+(kind analog) holds the drawn pumps alone: DRC with the kit's KLayout deck, LVS of Magic's
+extraction against `cells/pumps.spice`, the capacitance-only extracted netlist, the `pumpq`
+bench at every corner on that netlist and the layout fault. `signoff/sugel.toml` runs every
+bench of the loop at the typical, slow and fast corners, with the pumps from their extracted
+layout, and compares each figure with the locked limits in `signoff/sugel.limits.toml`. Only a
+last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -137,10 +168,10 @@ packages of `requirements.txt`) on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make signoff` | the sign-off run of `signoff/sugel.toml` |
+| `make signoff` | the pump layout and its extracted netlist, then the sign-off runs of `signoff/pumps.toml` and `signoff/sugel.toml` |
 | `make test` | the tests of the measurement code, the model and the testbench helpers (pytest) |
 
-`make sizing` regenerates the gm/ID tables, `make cases` the plant cases of the logic testbench
+`make layout` draws the pumps into `build/gds/pumps.gds` and `make extracted` writes their extracted netlist, `make sizing` regenerates the gm/ID tables, `make cases` the plant cases of the logic testbench
 (15 to 20 CPU-minutes a corner), `make plots` the plots, `make crossings` runs the blocks'
 benches at the corner crossings (`benches/crossings.toml`, results in `doc/crossings.rst`) and
 `make settle` the settling run at every point, both outside CI and side by side with `make -j`. CI runs `.ci/run`, which installs what it needs, runs
@@ -152,6 +183,7 @@ both commands and prints `signoff/pending`.
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE |
 | `top/` | the parents `vco`, `divider` and `sugel_pll`, included by benches |
+| `layout/` | the pumps' layout script, the finger merge of their extracted netlist and the layout picture's script |
 | `benches/` | the `pfd` deck bench, the command benches (`sugel_bench.py`), the crossings configuration and the fitted oscillator-and-divider block of the settling run |
 | `sugel/` | the bench code: kit set-up, block runs, the whole-loop run, the settling run, the sampled model and the measurements |
 | `rtl/`, `tb/` | the control logic and its cocotb testbench, reset test and bench script |
