@@ -23,9 +23,12 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
        mismatch gives 28 to 37 ps of static phase error against 30 ps.
      - blocker
      - Transistor-level flip-flops with direct reset and a reset-delay path of 120 to 250 ps;
-       integral pump replica-matched with a dummy branch; matched UP and DN drivers.
-     - ``pfd_reset_overlap`` at every corner (185, 239 and 140 ps). The spe bench with 16
-       samples and the spur bench with the real PFD come with the drawn pumps.
+       integral pump replica-matched with a dummy branch, the replica pair at 64 DAC units and
+       the NMOS DAC at L = 1 µm; matched UP and DN drivers, three times wider for matching.
+     - ``pfd_reset_overlap`` at every corner (179, 232 and 136 ps); ``reference_spur`` from the
+       spur bench with the real PFD and the extracted pumps (−60.5 dBc worst);
+       ``static_phase_error`` from the spe bench with 16 samples on the extracted pumps
+       (−44.3 / −0.4 ps about −22.4 ps), which misses and is listed.
    * - R2
      - A full-unit calibration leg pushes VP 0.21 to 0.34 V off VREF, the PMOS leg leaves
        saturation and the trim sets the bandwidth 10 to 20 % high.
@@ -141,15 +144,21 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
    * - L6
      - Integral pump charge error of 0.5 to 1.4 fC a cycle at the VI window ends.
      - major
-     - Removed in the pumps before they are drawn.
-     - ``pump_charge`` measures the integral pump's error per pulse (5.9, 28.2 and 7.1 % at typical,
-       slow and fast); ``pump_offset`` and the spe bench come with the drawn pumps.
+     - The dummy buffer's PMOS mirror left saturation at VI_HI and the PMOS DAC had 0.19 V
+       left. The DAC is 1.5 times wider, the dummy buffer's loads hold dummy_i within about
+       5 mV of VI over the window, the replica amplifier's NMOS loads are at L = 2 µm and the
+       integral steering switches are twice as wide.
+     - ``pump_offset`` of the drawn pumps' configuration (6.9, 6.3 and 14.2 ps at typical, slow
+       and fast on the extracted layout; −27.6 ps at slow before the fix, schematic);
+       ``pump_charge`` and the spe bench, which miss on the extracted pumps and are listed.
    * - L7
      - UP fell 3 to 5 ps before DN at zero error, and the slow overlap sat near its bound.
      - minor
-     - DN flop output and driver at 0.635 of the UP ones, reset gate of two halves with swapped
-       inputs, a faster reset path and a longer reset rppd.
-     - ``pfd_reset_overlap`` (185, 239 and 140 ps); the DN driver's first PMOS was retuned once FDIV was buffered as REF, leaving the width offset within ±1.6 ps.
+     - Reset gate of two halves with swapped inputs, a faster reset path and a longer reset
+       rppd; one flop cell for both inputs and drivers three times wider for matching.
+     - ``pfd_reset_overlap`` (179, 232 and 136 ps). The pfd bench's width offset at zero error
+       is −7.1, −10.9 and −8.6 ps at typical, slow and fast since the drivers were widened (it
+       was within ±1.6 ps); no row holds it, and the spe bench carries its effect.
    * - L8
      - The loop bench took 12.5 to 17.5 CPU-minutes a point and timed out on a slower machine.
      - blocker

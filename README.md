@@ -55,44 +55,51 @@ that bench at typical for a 4.0 MHz bandwidth.
 
 ## Results
 
-The figures below come from one sign-off run of `signoff run signoff/sugel.toml` on a clean clone
-of commit 55fc788 by `.ci/run` (verdict SIGNOFF OPEN, all three faults caught, 1580 s of wall
-time on 8 cores; an earlier run of commit 22e2ce8 gave the same figures in 1439 s), schematic simulations in ngspice with the kit's models unless marked model. A
-model figure comes from the sampled model with its parameters from schematic block runs at that
-corner. The two channels are N = 31 (6.2 GHz) and N = 32 (6.4 GHz), given as N = 31 / 32. No
-figure comes from an extracted layout yet.
+The figures below come from one sign-off run of `make signoff` on a clean clone of commit
+8ec8458 by `.ci/run`. `signoff/pumps.toml` gave SIGNOFF PASS. `signoff/sugel.toml` gave SIGNOFF
+FAIL on one row, the project's own 10 % bound on the model's agreement at fast (10.17 % at
+N = 31), which the extracted pumps pushed over it and which now stands in `signoff/pending`;
+every other failure was listed there, and all three faults were caught. The commit after it adds
+that row and these documents only. The figures are ngspice simulations with the kit's models. The pumps come from their extracted layout (capacitance only) in every bench
+that holds them, every other block from its schematic, and a row marked model comes from the
+sampled model with its parameters from such block runs at that corner. The two channels are
+N = 31 (6.2 GHz) and N = 32 (6.4 GHz), given as N = 31 / 32.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
 | lock on transistors, ten reference cycles after a 150 ps step | 10 of 10 cycles | 10 / 10 | 10 / 10 | 10 / 10 | `loop` |
-| supply power of the whole loop in lock | at most 36 mW | 24.7 / 24.7 mW | | | `loop` |
-| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 2.4 / 2.7 % | 3.7 / 3.2 % | 5.1 / 4.8 % | `loop` |
-| closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 4.11 / 4.10 | 3.93 / 3.97 | 3.80 / 3.83 | `model` |
-| phase margin after trim (model) | at least 55° | 68.9 / 67.6° | 70.9 / 70.9° | 71.2 / 71.9° | `model` |
-| relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 1.21 / 0.93 µs | 0.73 / 1.12 µs | 0.60 / 0.70 µs | `model` |
+| supply power of the whole loop in lock | at most 36 mW | 25.1 / 25.2 mW | | | `loop` |
+| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 5.3 / 6.0 % | 2.6 / 2.4 % | **10.2** / 8.9 % | `loop` |
+| closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 4.16 / 4.28 | 4.08 / 4.13 | 3.91 / 3.85 | `model` |
+| phase margin after trim (model) | at least 55° | 66.8 / 65.9° | 69.3 / 69.3° | 70.2 / 69.8° | `model` |
+| relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 1.16 / 0.92 µs | 0.73 / 1.12 µs | 0.58 / 0.72 µs | `model` |
+| reference spur in lock, KP and KI from oscillator runs at the corner | at most −40 dBc | −63.5 / −63.3 dBc | −61.2 / −60.5 dBc | −65.6 / −65.0 dBc | `spur` |
+| static phase error, 16 mismatch samples, mean ± 3σ | −30 to 30 ps | | **−44.3 / −0.4 ps** | | `spe` |
 | overlap of adjacent bank codes | at least 30 % of a step | 239 % | 162 % | 282 % | `vco` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
-| PFD reset overlap (own row, R1, L7) | 120 to 250 ps | 184.8 ps | 238.7 ps | 139.8 ps | `pfd` |
-| UP and DN while PFD_EN holds the PFD (own row, L2) | within 120 mV | 0.004 mV | 0.005 mV | 0.006 mV | `pfd` |
-| Ip·RP drift over −40 to 125 °C with the trim held (own row, C2) | at most 5 % | 2.52 % | 1.91 % | 3.35 % | `bias` |
-| calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −0.91 % | −0.54 % | −1.77 % | `vco` |
-| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 90 / 116 ppm | 73 / 89 ppm | 103 / 132 ppm | `loop` |
+| PFD reset overlap (own row, R1, L7) | 120 to 250 ps | 179.1 ps | 232.1 ps | 135.8 ps | `pfd` |
+| UP and DN while PFD_EN holds the PFD (own row, L2) | within 120 mV | 0.005 mV | 0.005 mV | 0.006 mV | `pfd` |
+| Ip·RP drift over −40 to 125 °C with the trim held (own row, C2) | at most 5 % | 2.58 % | 1.95 % | 3.46 % | `bias` |
+| calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −0.95 % | −0.52 % | −1.87 % | `vco` |
+| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 88 / 64 ppm | 47 / 73 ppm | 49 / 93 ppm | `loop` |
 | integral reach left at the opposite extreme (own row, C1, L3) | at least 0.2 step | 1.01 | 1.12 | 1.01 | `vco` |
-| bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | **6.20** | **5.39** | **5.86** | `c2` |
-| charge per pump pulse against the static current times the width (own row, L9) | at most 5 % | **18.9 %** | **28.2 %** | **19.9 %** | `charge` |
-| VP step per cycle against the model (own row, R8) | within 5 % | **−13.8 / −13.3 %** | **−23.4 / −23.5 %** | −4.6 / **−8.0 %** | `loop` |
-| VI step per cycle against the model (own row, R8) | within 5 % | **+8.8 / +8.3 %** | **+13.1 / +13.2 %** | 0.0 / −0.6 % | `loop` |
+| bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | **6.41** | **5.61** | **6.02** | `c2` |
+| charge per pump pulse against the static current times the width (own row, L9) | at most 5 % | **40.3 %** | **54.5 %** | **34.3 %** | `charge` |
+| VP step per cycle against the model (own row, R8) | within 5 % | **−11.0 / −12.2 %** | **−23.5 / −22.8 %** | −0.5 / −2.9 % | `loop` |
+| VI step per cycle against the model (own row, R8) | within 5 % | **+15.9 / +15.8 %** | **+20.3 / +21.4 %** | **+13.5 / +13.4 %** | `loop` |
 | divider periods with a wrong count, driven 3 % beyond the oscillator's range (own row, L5) | 0 | 0 | 0 | 0 | `divider` |
-| settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs (not in CI) | 0 to 5 ps | 0.16 / 0.15 ps | 0.87 / 0.90 ps | 0.11 / 0.52 ps | `make settle` |
+| settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs (not in CI, schematic pumps) | 0 to 5 ps | 0.16 / 0.15 ps | 0.87 / 0.90 ps | 0.11 / 0.52 ps | `make settle` |
 
-Missed figures are in bold and stand in `signoff/pending` with their reasons, as do the rows not
-built yet (jitter, reference spur, static phase error and the logic's flow). The charge error at
-slow is the integral pump at VI_HI, which the rising tap ladder puts at 0.92 V there.
+The drawn pumps' own row is in the pump layout section below. Missed figures are in bold and
+stand in `signoff/pending` with their reasons, as do the rows not built yet (jitter and the
+logic's flow). On the schematic the charge error was 18.8 % at typical; the extracted pumps add
+about 1.2 fC a pulse in the integral pump, from 44 to 46 fF of wiring on its source nodes, and
+the same wiring moves the static phase error's mean from −11 to −22 ps.
 
 The loop bench calibrates the bank code and both trims as the logic does, through the model
 bench's block runs, presets VI from two tank runs at the loop's own time step, and runs the whole
 transistor deck (every leaf block, the output buffer into 100 fF a side, the reference from a PWL
-source through 100 Ω with 100 ps edges) through a 4.5 ns lead-in. It then places the reference
+source through 100 Ω with 100 ps edges) through an 8 ns lead-in. It then places the reference
 150 ps ahead of the divider and runs ten cycles. A cycle counts when it holds exactly one FDIV
 edge, N oscillator cycles between FDIV edges, and a VI step of the sign that reduces the phase
 error.
@@ -106,15 +113,16 @@ runs outside CI as `make settle` (`benches/settle.toml`, the same figure `loop.h
 `lock_hold` stays pending. The figures above come from `make -j6 settle` on commit 22e2ce8
 (schematic blocks around the fitted oscillator and divider).
 
-Over the two sign-off runs a loop point took 11.7 to 13.6 CPU-minutes, a vco corner 7.9 to 9.3,
-a model point 1.9 to 2.4, a c2 corner 2.2 to 2.5, a charge corner 2.0 to 2.2 and a divider
-corner 1.4 to 1.6. The command benches printed 132 and 143 CPU-minutes in all, the fault runs 15
-and 13 more, and the pfd deck and bias bench take about 3 (measured once at typical), so the
-whole of CI takes 150 to 160 CPU-minutes against its budget of 150, which `signoff/pending`
-lists.
+In that run a loop point took 13.7 to 14.6 CPU-minutes, a vco corner 7.0 to 7.9, a model point
+1.5 to 1.8, a c2 corner 1.9 to 2.3, a charge corner 2.6 to 2.7, a divider corner 1.3 to 1.7, a
+spur point 1.1 to 1.4 and an spe sample 0.7 to 0.9. The command benches of `signoff/sugel.toml`
+printed 160 CPU-minutes, its fault runs take about 15 more, and the `pumpq` bench took 14.4 on
+Magic's netlist of every finger, so the whole of CI takes about 195 CPU-minutes against its
+budget of 150, which `signoff/pending` lists.
 
 The tuning-curve and lock-transient plots are made by `doc/plots.py` from the `vco` run at
-typical and the `loop` run at typical with N = 32 of that sign-off run (schematic).
+typical and the `loop` run at typical with N = 32 of the earlier sign-off run of commit 55fc788,
+with the schematic pumps; they were not remade with the extracted pumps.
 
 ![lock transient](doc/lock_transient.png)
 
