@@ -571,6 +571,19 @@ Frequency prediction over a long extrapolation
    distance. A second tank run at the first preset VI now gives the offset, and the lead-in
    agrees within 73 to 132 ppm.
 
+Lead-in shorter than a divider period
+   With the extracted pumps and the wider PFD, the loop bench at typical and N = 32 stopped with
+   no rising FDIV edge in its 4.5 ns lead-in: FDIV started high, fell at 2.4 ns and its next
+   rise came after the stop (sign-off run of commit 30f4951). 5.8 ns did not reach it either.
+   The lead-in is now 8 ns, a whole divider period after the tank's start and the divider's
+   first count, which costs about 1 CPU-minute a point.
+
+Model agreement at fast with the extracted pumps (open)
+   The model's agreement at fast rose from 5.1 / 4.8 % to 10.2 / 8.9 % at N = 31 / 32 once the
+   extracted pumps entered the loop, over the project's own 10 % at N = 31. The extracted
+   integral pump delivers about 1.2 fC a pulse more than its width gives, which the model's
+   static pump currents do not hold, and the VI step reads +13 to +21 % against the model.
+
 Model bench
 -----------
 
