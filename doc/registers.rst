@@ -271,8 +271,11 @@ placed in the simulator. In every case a monitor fails the case if a calibration
 PUMP_EN is low or PFD_EN high, or if PFD_EN is high outside the closed-loop state. The bench
 prints ``failures`` and ``reset_unknowns`` for the ``logic`` rows.
 
-The results below are from one run of the bench with the typical plant case, which
-``python3 -m sugel.cases typical`` wrote from schematic block runs. They are model figures.
+Pass and fail below are from one run of the bench on commit ceb370b (``signoff sim
+signoff/sugel.toml logic``: 16 cases, no failure, no unknown output), with the plant cases that
+``make cases`` wrote from block runs at typical, slow and fast. The figures after a colon are
+from the first run of the bench, with the typical plant case of that time. They are model
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +303,7 @@ The results below are from one run of the bench with the typical plant case, whi
        81 µs after the change
    * - cold_start_slow, cold_start_fast
      - as at typical, with those corners' plant cases
-     - fail: no plant case yet
+     - pass
    * - unreachable_1p2_steps, unreachable_1p45_steps
      - target 1.2 and 1.45 steps above code 0: CAL_FAIL, code 0, loop open, no LOCK (R3)
      - pass
