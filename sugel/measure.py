@@ -592,3 +592,42 @@ def period_charges(time, current, start, period, count):
     marks = [int(np.argmin(np.abs(time - t))) for t in ends]
     return [float(np.trapezoid(current[a:b + 1], time[a:b + 1]))
             for a, b in zip(marks[:-1], marks[1:])]
+
+
+# device stress
+
+def peak_magnitude(values, name="peak_magnitude"):
+    """Largest magnitude over a record."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: needs a record of finite values")
+    return float(np.max(np.abs(values)))
+
+
+def terminal_stress(drain, gate, source, bulk):
+    """Peak voltages between the terminals of one MOS device over a record: vg is the larger
+    of |VGS| and |VGD|, vgb is |VGB|, vds is |VDS| and vj the larger of |VDB| and |VSB|. A
+    terminal on ground may be given as the number 0."""
+    lengths = {np.size(x) for x in (drain, gate, source, bulk) if np.ndim(x) > 0}
+    if len(lengths) != 1:
+        raise MeasureError("terminal_stress: terminal records of unequal length, or none")
+    size = lengths.pop()
+    d, g, s, b = (np.broadcast_to(np.asarray(x, float), (size,))
+                  for x in (drain, gate, source, bulk))
+
+    def peak(values):
+        return peak_magnitude(values, "terminal_stress")
+
+    return {"vg": max(peak(g - s), peak(g - d)), "vgb": peak(g - b), "vds": peak(d - s),
+            "vj": max(peak(d - b), peak(s - b))}
+
+
+def worst_stress(stresses):
+    """Largest of each stress figure over several devices."""
+    stresses = list(stresses)
+    if not stresses:
+        raise MeasureError("worst_stress: no devices")
+    keys = set(stresses[0])
+    if any(set(s) != keys for s in stresses):
+        raise MeasureError("worst_stress: devices with different figures")
+    return {key: max(s[key] for s in stresses) for key in stresses[0]}

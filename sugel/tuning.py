@@ -73,10 +73,12 @@ class Bench:
         return self.ends[extreme]
 
     def table(self, taps):
+        """Frequency at VI_LO, VI_MID and VI_HI of every code, and the amplitudes alike."""
         levels = [(taps["vi_lo"], taps["vref"]), (taps["vi_mid"], taps["vref"]),
                   (taps["vi_hi"], taps["vref"])]
         rows = [self.tank.run(code, levels, f"bank/code{code}") for code in range(CODES)]
-        return [np.array([row[k]["freq"] for row in rows]) for k in range(3)]
+        freqs = [np.array([row[k]["freq"] for row in rows]) for k in range(3)]
+        return freqs, np.array([[row[k]["amplitude"] for k in range(3)] for row in rows])
 
     def gains(self, code, taps, name):
         mid, vref = taps["vi_mid"], taps["vref"]
@@ -98,6 +100,29 @@ class Bench:
         slope = (high["freq"] - low["freq"]) / (high["vp"] - low["vp"])
         error = slope_error(up["freq"], dn["freq"], up["vp"], dn["vp"], slope)
         return error, up, dn, slope
+
+    def stress(self, amplitudes, taps):
+        """Device stress from rest at the code of the largest swing, at both ends of the VI
+        window: the integral varactor's gate sees most at VI_LO, the tank swings most at
+        VI_HI."""
+        code = int(np.unravel_index(np.argmax(amplitudes), amplitudes.shape)[0])
+        self.log(f"stress_code = {code}")
+        runs = []
+        for key in ("vi_lo", "vi_hi"):
+            level = self.tank.guess(code, taps[key], taps["vref"])
+            groups, settled, amplitude = vco.stress_run(
+                self.point.header, self.includes, code, level, self.point.vdd,
+                self.folder / f"stress_{key}")
+            self.log(f"stress_{key}_amplitude_v = {amplitude:.4f}")
+            self.log(f"stress_{key}_settled_ns = {settled * 1e9:.3f}")
+            runs.append(groups)
+        largest = 0.0
+        for group in vco.STRESS_DEVICES:
+            worst = measure.worst_stress(run[group] for run in runs)
+            for key, value in worst.items():
+                self.log(f"stress_{group}_{key}_v = {value:.4f}")
+            largest = max(largest, *worst.values())
+        self.log(f"stress_max_v = {largest:.4f}")
 
     def end_taps(self, extreme):
         """Ladder taps at an extreme; the VI taps rise with temperature."""
@@ -157,10 +182,13 @@ class Bench:
         log(f"r_vref_ohm = {taps['r_vref']:.1f}")
         log(f"r_vi_mid_ohm = {taps['r_vi']:.1f}")
 
-        lo, mid, hi = self.table(taps)
+        (lo, mid, hi), amplitudes = self.table(taps)
         for code in range(CODES):
             for level, table in (("lo", lo), ("mid", mid), ("hi", hi)):
                 log(f"code{code}_{level}_ghz = {table[code] / 1e9:.5f}")
+        for level, column in zip(("lo", "mid", "hi"), amplitudes.T):
+            log(f"amplitude_{level}_max_v = {column.max():.4f}")
+            log(f"amplitude_{level}_min_v = {column.min():.4f}")
         least, where = overlap(lo, mid, hi)
         step = mid[:-1] - mid[1:]
         log(f"f_min_ghz = {lo[-1] / 1e9:.4f}")
@@ -202,6 +230,7 @@ class Bench:
             if None not in ends:
                 log(f"drift_n{ndiv}_steps = {(ends[1] - ends[0]) / steps[code]:.3f}")
         log(f"reach_left_steps = {min(left):.3f}")
+        self.stress(amplitudes, taps)
         log(f"oscillator_starts = {self.tank.starts + sum(e.starts for e in self.ends.values())}")
 
 

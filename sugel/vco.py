@@ -1,6 +1,7 @@
 """The oscillator in bench decks: tuning points, fresh starts at set levels, and the tank on
 the real pumps and filter."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -544,3 +545,131 @@ class Oscillator:
                 self.known.append((code, figures["vi"], figures["vp"], figures))
                 results[k] = figures
         return results
+
+
+# device stress: the tank from rest through start-up at 200 steps a cycle
+
+STRESS_KICK = 0.1e-3
+STRESS_NS = 8.0
+STRESS_SETTLE_DRIFT = 0.01
+STRESS_DEVICES = {
+    "core": ["xvco.xcore.xma", "xvco.xcore.xmb"],
+    "var_i": ["xvco.xvar.xmip", "xvco.xvar.xmin"],
+    "var_p": ["xvco.xvar.xmpp", "xvco.xvar.xmpn"],
+    "bank": [f"xvco.xbank.x{bit}.{device}" for bit in range(5)
+             for device in ("xms", "xmda", "xmdb")],
+    "div_buf": ["xdbuf.xmp", "xdbuf.xmn"],
+    "cml_buf": ["xobuf.xmp", "xobuf.xmn"],
+}
+
+
+def cards(text):
+    """Cards of a SPICE text in lower case, continuations joined and comments dropped."""
+    found = []
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise SimulationError("netlist begins with a continuation line")
+            found[-1] += " " + line[1:]
+            continue
+        found.append(line)
+    return [re.sub(r"\s*=\s*", "=", card.lower()) for card in found]
+
+
+def instances(texts):
+    """Ports and instances of every subcircuit in the texts, the top level under None. An
+    instance maps to its nodes and its cell."""
+    found = {None: ([], {})}
+    scope = None
+    for text in texts:
+        for card in cards(text):
+            words = card.split()
+            if words[0] == ".subckt":
+                scope = words[1]
+                found[scope] = ([w for w in words[2:] if "=" not in w], {})
+            elif words[0] == ".ends":
+                scope = None
+            elif words[0].startswith("x"):
+                nodes = [w for w in words[1:] if "=" not in w]
+                found[scope][1][words[0]] = (nodes[:-1], nodes[-1])
+    return found
+
+
+def device_terminals(found, path):
+    """Drain, gate, source and bulk nets of the device at an instance path such as
+    xvco.xcore.xma, named as ngspice names them."""
+    names = path.lower().split(".")
+    scope, ports, prefix = None, {}, ""
+    for depth, name in enumerate(names):
+        inside = found[scope][1]
+        if name not in inside:
+            raise SimulationError(f"no instance {name} in {scope or 'the deck'} ({path})")
+        nodes, cell = inside[name]
+        nets = [node if node == "0" else ports.get(node, prefix + node) for node in nodes]
+        if depth == len(names) - 1:
+            if cell in found:
+                raise SimulationError(f"{path} is a {cell}, not a device")
+            if len(nets) != 4:
+                raise SimulationError(f"{path} has {len(nets)} terminals, not 4")
+            return nets
+        if cell not in found:
+            raise SimulationError(f"no subcircuit {cell} for {path}")
+        if len(found[cell][0]) != len(nets):
+            raise SimulationError(f"{path}: {len(nets)} nodes for the {len(found[cell][0])} "
+                                  f"ports of {cell}")
+        scope, ports, prefix = cell, dict(zip(found[cell][0], nets)), prefix + name + "."
+
+
+def stress_circuit(header, includes, code, level, vdd, temp=None):
+    """The tank at one bank code and level, resting at its operating point until a small
+    kick starts it."""
+    bank = bank_sources(code, vdd)
+    paths, has_div_buf = _include_list(includes)
+    if not has_div_buf:
+        raise ValueError("the stress run needs div_buf as the tank's divider load")
+    lines = [f"* oscillator start-up for device stress, code {code}", header]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [f".include {path}" for path in paths]
+    lines += [".option method=trap klu", "", f"vdd vdd 0 {vdd}", "", "* bank code", *bank, "",
+              "* control levels", *control_lines(level.vi, level.vp), "", CELL_BIAS,
+              *oscillator_lines(), "", "* start-up kick, small so that the tank grows itself",
+              f"ikick tp tn pulse({kick_pulse(STRESS_KICK)})"]
+    return lines, paths
+
+
+def stress_deck(header, includes, code, level, vdd, temp=None, extra=()):
+    """The stress run's deck, the nets that it records and each device's terminals."""
+    lines, paths = stress_circuit(header, includes, code, level, vdd, temp)
+    found = instances([*(Path(p).read_text() for p in paths), "\n".join(lines)])
+    terminals = {group: {path: device_terminals(found, path) for path in devices}
+                 for group, devices in STRESS_DEVICES.items()}
+    nets = sorted({net for group in terminals.values() for four in group.values()
+                   for net in four if net != "0"} | {"tp", "tn"})
+    h = step(level.freq)
+    lines += [*extra, "", ".control",
+              f"tran {h / 2:.4e} {STRESS_NS * 1e-9:.4e} 0 {h:.4e}",
+              f"wrdata stress.txt {' '.join(f'v({net})' for net in nets)}",
+              ".endc", ".end", ""]
+    return "\n".join(lines), nets, terminals
+
+
+def stress_figures(path, nets, terminals):
+    """Worst stress of each device group, when the tank settled and its amplitude."""
+    waves = measure.read_wrdata(path, nets)
+    waves["0"] = 0.0
+    settled, amplitude = measure.settle_time(waves["time"], waves["tp"] - waves["tn"],
+                                             max_drift=STRESS_SETTLE_DRIFT)
+    groups = {group: measure.worst_stress(measure.terminal_stress(*(waves[n] for n in four))
+                                          for four in devices.values())
+              for group, devices in terminals.items()}
+    return groups, settled, amplitude
+
+
+def stress_run(header, includes, code, level, vdd, folder, temp=None, extra=()):
+    deck, nets, terminals = stress_deck(header, includes, code, level, vdd, temp, extra)
+    spice.run(deck, folder, "stress")
+    return stress_figures(Path(folder) / "stress.txt", nets, terminals)

@@ -807,3 +807,75 @@ def test_worst_of_in_both_orders():
         worst_of({})
     with pytest.raises(MeasureError):
         worst_of({"lo": float("nan")})
+
+
+# device stress
+
+def tank_terminals():
+    """Core device with its drain on a tank that swings 0.6 V about 1.2 V and its gate on the
+    other side, the source on a tail that sits at 0.7 V."""
+    t = np.linspace(0, 1e-9, 2001)
+    drain = 1.2 + 0.6 * np.sin(2 * np.pi * 5e9 * t)
+    gate = 1.2 - 0.6 * np.sin(2 * np.pi * 5e9 * t)
+    source = np.full_like(t, 0.7)
+    return drain, gate, source
+
+
+def test_terminal_stress_of_a_cross_coupled_device():
+    from sugel.measure import terminal_stress
+    drain, gate, source = tank_terminals()
+    stress = terminal_stress(drain, gate, source, 0)
+    assert stress["vg"] == pytest.approx(1.2, abs=1e-4)   # gate to drain, 2 x 0.6
+    assert stress["vgb"] == pytest.approx(1.8, abs=1e-4)
+    assert stress["vds"] == pytest.approx(1.1, abs=1e-4)
+    assert stress["vj"] == pytest.approx(1.8, abs=1e-4)   # drain to bulk
+
+
+def test_terminal_stress_gate_to_source_and_source_junction():
+    from sugel.measure import terminal_stress
+    t = np.linspace(0, 1.0, 11)
+    # gate 1.5 V above the source, the source 0.9 V below the bulk
+    stress = terminal_stress(np.zeros_like(t) + 0.2, np.full_like(t, 0.6), np.full_like(t, -0.9),
+                             0)
+    assert stress["vg"] == pytest.approx(1.5)
+    assert stress["vds"] == pytest.approx(1.1)
+    assert stress["vj"] == pytest.approx(0.9)
+    assert stress["vgb"] == pytest.approx(0.6)
+
+
+def test_terminal_stress_swapped_drain_and_source_agree():
+    from sugel.measure import terminal_stress
+    drain, gate, source = tank_terminals()
+    assert terminal_stress(drain, gate, source, 0) == terminal_stress(source, gate, drain, 0)
+
+
+def test_terminal_stress_takes_negative_excursions():
+    from sugel.measure import terminal_stress
+    t = np.linspace(0, 1.0, 11)
+    stress = terminal_stress(np.zeros_like(t), -1.7 * t, np.zeros_like(t), 0)
+    assert stress["vg"] == pytest.approx(1.7)
+    assert stress["vgb"] == pytest.approx(1.7)
+
+
+def test_terminal_stress_refuses_unequal_or_broken_records():
+    from sugel.measure import terminal_stress
+    with pytest.raises(MeasureError):
+        terminal_stress(np.zeros(5), np.zeros(4), np.zeros(5), 0)
+    with pytest.raises(MeasureError):
+        terminal_stress(np.array([0.0, np.nan]), np.zeros(2), np.zeros(2), 0)
+    with pytest.raises(MeasureError):
+        terminal_stress(0, 0, 0, 0)
+    with pytest.raises(MeasureError):
+        terminal_stress(np.zeros(0), np.zeros(0), np.zeros(0), 0)
+
+
+def test_worst_stress_takes_each_figure_from_its_own_device():
+    from sugel.measure import worst_stress
+    first = {"vg": 1.1, "vds": 0.4}
+    second = {"vg": 0.9, "vds": 1.3}
+    assert worst_stress([first, second]) == {"vg": 1.1, "vds": 1.3}
+    assert worst_stress([second, first]) == {"vg": 1.1, "vds": 1.3}
+    with pytest.raises(MeasureError):
+        worst_stress([])
+    with pytest.raises(MeasureError):
+        worst_stress([first, {"vg": 1.0}])

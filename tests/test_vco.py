@@ -321,3 +321,30 @@ def test_search_at_an_extreme_runs_only_the_codes_near_the_target(ndiv):
     assert len(tank.codes) < 8
     for run in tank.codes[1:]:
         assert abs(hot(run) - ndiv * FREF) < (PREDICTED_STEPS + 0.5) * 40e6
+
+
+NESTED = """\
+.subckt inner D G S B
+xm D G S B sg13_lv_nmos w=1u l=0.13u
++ as=0.34p
+.ends inner
+.subckt outer TOP BOT CTL VSS
+xi TOP CTL mid VSS inner
+xj mid CTL BOT VSS inner $ second half
+.ends outer
+"""
+
+
+def test_device_terminals_follow_the_ports_down():
+    found = vco.instances([NESTED, "xo tp tn b0 0 outer\nxd a b c 0 sg13_lv_nmos w=1u"])
+    assert vco.device_terminals(found, "xo.xi.xm") == ["tp", "b0", "xo.mid", "0"]
+    assert vco.device_terminals(found, "xo.xj.xm") == ["xo.mid", "b0", "tn", "0"]
+    assert vco.device_terminals(found, "xd") == ["a", "b", "c", "0"]
+
+
+def test_device_terminals_refuse_a_missing_instance():
+    found = vco.instances([NESTED, "xo tp tn b0 0 outer"])
+    with pytest.raises(SimulationError):
+        vco.device_terminals(found, "xo.xk.xm")
+    with pytest.raises(SimulationError):
+        vco.device_terminals(found, "xo.xi")
