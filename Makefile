@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff sizing plots cases crossings settle layout extracted clean
+.PHONY: setup test signoff sizing plots cases crossings settle layout extracted area clean
 
 setup: $(VENV)/.done
 
@@ -65,6 +65,10 @@ layout:
 extracted: layout
 	signoff extract signoff/pumps.toml pumps
 	$(PYTHON) layout/fingers.py build/extracted/pumps.spice build/extracted/pumps_merged.spice
+
+# device-area estimate of the schematic blocks against the drawn pumps' layout
+area: layout
+	$(PYTHON_EXE) doc/area.py --layout build/gds/pumps.gds doc/area.rst
 
 clean:
 	rm -rf build
