@@ -27,7 +27,13 @@ CONTROL_IMPEDANCE = 1e3
 LOAD = 100e-15
 CML_SWING = 0.45
 TRIM = 14
-PARENTS = ["top/vco.spice", "top/divider.spice", "top/sugel_pll.spice"]
+PARENTS = ["top/vco.spice", "top/divider.spice"]
+PLL = ROOT / "top" / "sugel_pll.spice"
+
+# blocks whose supply the loop run reads on a probe of its own, and how far the sum of
+# their powers may lie from the supply's
+BLOCKS = ("refbuf", "pfd", "pumps", "lpf", "bias_bm", "vco", "div_buf", "cml_buf", "divider")
+POWER_TOLERANCE = 1e-3
 
 # lead-in: the run stops at LEAD_IN, the reference is placed on the divider's edges and the
 # run resumes; the frequency is taken from FREQ_FROM on, once the tank has its amplitude.
@@ -57,9 +63,13 @@ MAX_DRIFT = 300e-6
 PORTS = ("vdd 0 REFIN CKP CKN CLK2 FDIV B4 B3 B2 B1 B0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 "
          "ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 NSEL PFD_EN PUMP_EN VI_SEL1 VI_SEL0 CALP_UP "
          "CALP_DN CALI_UP EN")
-WAVES = ["ref", "fdiv", "vco", "vp", "vi", "idd"]
-PROBES = "v(xpll.REF) v(FDIV) vco v(xpll.VP) v(xpll.VI) idd"
-SAVED = "v(xpll.REF) v(FDIV) v(xpll.TP) v(xpll.TN) v(xpll.VP) v(xpll.VI) i(vdd)"
+WAVES = ["ref", "fdiv", "vco", "vp", "vi", "idd", *(f"idd_{block}" for block in BLOCKS)]
+PROBES = ("v(xpll.REF) v(FDIV) vco v(xpll.VP) v(xpll.VI) idd "
+          + " ".join(f"idd_{block}" for block in BLOCKS))
+SAVED = ("v(xpll.REF) v(FDIV) v(xpll.TP) v(xpll.TN) v(xpll.VP) v(xpll.VI) i(vdd) "
+         + " ".join(f"i(vdd_{block})" for block in BLOCKS))
+CURRENTS = ["let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
+            *(f"let idd_{block} = -i(vdd_{block})" for block in BLOCKS)]
 
 
 def code_bits(code):
@@ -179,6 +189,46 @@ def oscillation(waves, start, stop):
     return figures
 
 
+def probed_parent(text, blocks=BLOCKS):
+    """sugel_pll as sugel_pll_probed, each block's VDD on a port of its own, VDD_<block>,
+    appended to the ports. Every block must be placed once, and nothing else may keep VDD."""
+    cards = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and cards:
+            cards[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            cards.append(line.strip())
+    probed, placed = [], []
+    for card in cards:
+        words = card.split()
+        if words[0].lower() == ".subckt":
+            if words[1] != "sugel_pll":
+                raise BenchError(f"expected the subcircuit sugel_pll, found {words[1]}")
+            words[1] = "sugel_pll_probed"
+            words += [f"VDD_{block}" for block in blocks]
+        elif words[0].lower() == ".ends":
+            words = [".ends", "sugel_pll_probed"]
+        elif words[0].lower().startswith("x"):
+            cell = [w for w in words if "=" not in w][-1]
+            if cell in blocks:
+                placed.append(cell)
+                words = [f"VDD_{cell}" if w.upper() == "VDD" else w for w in words]
+        if words[0].lower() != ".subckt" and "VDD" in (w.upper() for w in words[1:]):
+            raise BenchError(f"sugel_pll: {words[0]} is on VDD outside every probed block")
+        probed.append(" ".join(words))
+    if sorted(placed) != sorted(blocks):
+        raise BenchError(f"sugel_pll places {', '.join(placed) or 'none'} of the probed "
+                         f"blocks {', '.join(blocks)}, each once")
+    return "\n".join(probed)
+
+
+def supply_probes(blocks=BLOCKS):
+    return [f"vdd_{block} vdd VDD_{block} 0" for block in blocks]
+
+
 def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop):
     vdd = point.vdd
     controls = bus("B", code)
@@ -193,15 +243,20 @@ def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop):
     lines = [f"sugel loop, {point.corner}, ndiv {point.ndiv}", point.header]
     lines += [f".include {p}" for p in includes]
     lines += [
+        "",
+        "* sugel_pll with a supply probe on each block, made from top/sugel_pll.spice",
+        probed_parent(PLL.read_text()),
+        "",
         f".option {OPTIONS}",
         f".save {SAVED}",
         f"vdd vdd 0 {vdd}",
+        *supply_probes(),
         f"vrefin refin_src 0 pwl({reference_pwl(refin_edges, vdd)})",
         f"rrefin refin_src REFIN {REF_IMPEDANCE}",
         *control_lines(controls, vdd),
         f"vpfd_en pfd_en_src 0 pwl({enable_pwl(None, vdd)})",
         f"rpfd_en pfd_en_src PFD_EN {CONTROL_IMPEDANCE:g}",
-        f"xpll {PORTS} sugel_pll",
+        f"xpll {PORTS} {' '.join(f'VDD_{block}' for block in BLOCKS)} sugel_pll_probed",
         f"cload_p CKP 0 {LOAD}",
         f"cload_n CKN 0 {LOAD}",
         "xclk2_load clk2_logic CLK2 control_high 0 sg13g2_inv_1",
@@ -400,8 +455,7 @@ def run_point(point, log=print):
     session = Session(deck, folder, "loop")
     try:
         session.send(f"stop when time = {LEAD_IN:.6e}", "run", stopping=True)
-        session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
-                     f"wrdata lead_in.txt {PROBES}")
+        session.send(*CURRENTS, f"wrdata lead_in.txt {PROBES}")
         lead = read_waves(folder / "lead_in.txt", LEAD_IN)
 
         f_run = oscillation(lead, FREQ_FROM, LEAD_IN)["freq"]
@@ -424,8 +478,7 @@ def run_point(point, log=print):
                      f"alter @vrefin[pwl] = [ {reference_pwl(refin, vdd)} ]",
                      f"alter @vpfd_en[pwl] = [ {enable_pwl(enable, vdd)} ]",
                      f"stop when time = {tstop:.6e}", "resume", stopping=True)
-        session.send("let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
-                     f"wrdata loop.txt {PROBES}", "rusage all")
+        session.send(*CURRENTS, f"wrdata loop.txt {PROBES}", "rusage all")
     finally:
         session.close()
     waves = read_waves(folder / "loop.txt", tstop)
@@ -471,6 +524,12 @@ def judge(point, waves, enable, log):
     power = measure.average_power(time, waves["idd"], vdd, start, stop)
     good = sum(c.good for c in cycles)
     log(f"power_mw = {power * 1e3:.3f}")
+    by_block = {block: measure.average_power(time, waves[f"idd_{block}"], vdd, start, stop)
+                for block in BLOCKS}
+    for block, value in by_block.items():
+        log(f"power_{block}_mw = {value * 1e3:.3f}")
+    residual = measure.power_split(power, by_block.values(), POWER_TOLERANCE)
+    log(f"power_blocks_residual_pct = {residual * 100:.4f}")
     log(f"tr_good_cycles = {good}")
 
     # the first divider edge comes before any pump pulse can move it

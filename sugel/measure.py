@@ -631,3 +631,17 @@ def worst_stress(stresses):
     if any(set(s) != keys for s in stresses):
         raise MeasureError("worst_stress: devices with different figures")
     return {key: max(s[key] for s in stresses) for key in stresses[0]}
+
+
+def power_split(total, parts, tolerance):
+    """Share by which the parts' sum misses the total; fails beyond tolerance, so that a
+    part left out of the sum shows."""
+    parts = np.asarray(list(parts), float)
+    if parts.size == 0 or not np.all(np.isfinite(parts)) or not np.isfinite(total):
+        raise MeasureError("power_split: needs a finite total and one finite part or more")
+    if total <= 0:
+        raise MeasureError(f"power_split: total {total} is not positive")
+    residual = float((parts.sum() - total) / total)
+    if abs(residual) > tolerance:
+        raise MeasureError(f"power_split: the parts sum to {residual:+.2%} off the total")
+    return residual

@@ -237,8 +237,39 @@ def test_session_fails_on_a_simulator_error(tmp_path):
 
 def test_read_waves_needs_the_record_to_reach_its_stop(tmp_path):
     path = tmp_path / "w.txt"
-    rows = [" ".join(f"{t:.6e} {v:.3f}" for v in range(6)) for t in (0.0, 1e-9, 2e-9)]
+    rows = [" ".join(f"{t:.6e} {v:.3f}" for v in range(len(loop.WAVES)))
+            for t in (0.0, 1e-9, 2e-9)]
     path.write_text("\n".join(rows) + "\n")
     assert loop.read_waves(path, 2e-9)["time"].size == 3
     with pytest.raises(point.BenchError):
         loop.read_waves(path, 3e-9)
+
+
+def test_probed_parent_gives_each_block_its_own_supply():
+    text = loop.probed_parent(loop.PLL.read_text())
+    cards = text.splitlines()
+    assert cards[0].startswith(".subckt sugel_pll_probed VDD VSS REFIN")
+    assert cards[0].endswith(" ".join(f"VDD_{block}" for block in loop.BLOCKS))
+    assert any(c.startswith("xcp VDD_pumps VSS EN UP") and c.endswith(" pumps") for c in cards)
+    assert any(c.startswith("xvco VDD_vco VSS TP TN") for c in cards)
+    assert not [c for c in cards[1:] if "VDD" in c.split()]
+
+
+def test_probed_parent_refuses_a_block_left_off_or_a_device_on_vdd():
+    text = loop.PLL.read_text()
+    with pytest.raises(point.BenchError):
+        loop.probed_parent(text.replace("xobuf VDD VSS TP TN CKP CKN IREF_CML cml_buf", ""))
+    with pytest.raises(point.BenchError):
+        loop.probed_parent(text.replace(".ends sugel_pll", "cw_new VDD VSS 1f\n.ends sugel_pll"))
+    with pytest.raises(point.BenchError):
+        loop.probed_parent(text.replace(".ends sugel_pll",
+                                        "xnew VDD VSS a b sg13g2_inv_1\n.ends sugel_pll"))
+
+
+def test_loop_deck_probes_every_block_supply(tmp_path):
+    deck = loop.loop_deck(deck_point(tmp_path), 13, 14, 15, 0.62, [1e-9], 20e-9).splitlines()
+    for block in loop.BLOCKS:
+        assert f"vdd_{block} vdd VDD_{block} 0" in deck
+    assert not any(line.startswith(".include") and line.endswith("sugel_pll.spice")
+                   for line in deck)
+    assert any(line.startswith("xpll ") and line.endswith("sugel_pll_probed") for line in deck)

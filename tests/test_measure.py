@@ -879,3 +879,17 @@ def test_worst_stress_takes_each_figure_from_its_own_device():
         worst_stress([])
     with pytest.raises(MeasureError):
         worst_stress([first, {"vg": 1.0}])
+
+
+def test_power_split_takes_a_small_residual_and_refuses_a_lost_part():
+    from sugel.measure import power_split
+    assert power_split(25.0, [10.0, 10.0, 5.01], 1e-3) == pytest.approx(4e-4)
+    assert power_split(25.0, [5.0, 10.0, 9.99], 1e-3) == pytest.approx(-4e-4)
+    with pytest.raises(MeasureError):
+        power_split(25.0, [10.0, 10.0], 1e-3)
+    with pytest.raises(MeasureError):
+        power_split(25.0, [10.0, 10.0, 5.0, 0.1], 1e-3)
+    with pytest.raises(MeasureError):
+        power_split(25.0, [], 1e-3)
+    with pytest.raises(MeasureError):
+        power_split(25.0, [10.0, float("nan")], 1e-3)
