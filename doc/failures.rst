@@ -707,3 +707,12 @@ CPU time (open)
    CPU-minutes, and two such points on a 2-core machine run four ngspice processes, which
    puts a point near its 30-minute limit. The settling run is therefore a bench of its own,
    ``benches/settle.toml``, run by ``make settle`` outside CI.
+
+Device stress
+-------------
+
+Stress at the largest swing alone
+   The first stress run started the tank only at the code and level of the largest swing
+   (code 0, VI_HI). There the integral varactor's gate sat 0.66 V from its channel, against
+   1.18 V at VI_LO, where the channel is lowest (fast). The start-up now runs at both ends of
+   the VI window at that code, and each figure is the worse of the two.
