@@ -69,7 +69,7 @@ PROBES = ("v(xpll.REF) v(FDIV) vco v(xpll.VP) v(xpll.VI) idd "
 SAVED = ("v(xpll.REF) v(FDIV) v(xpll.TP) v(xpll.TN) v(xpll.VP) v(xpll.VI) i(vdd) "
          + " ".join(f"i(vdd_{block})" for block in BLOCKS))
 CURRENTS = ["let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
-            *(f"let idd_{block} = -i(vdd_{block})" for block in BLOCKS)]
+            *(f"let idd_{block} = i(vdd_{block})" for block in BLOCKS)]
 
 
 def code_bits(code):
@@ -226,6 +226,7 @@ def probed_parent(text, blocks=BLOCKS):
 
 
 def supply_probes(blocks=BLOCKS):
+    """0-V sources from the supply to each block; their current is the block's own draw."""
     return [f"vdd_{block} vdd VDD_{block} 0" for block in blocks]
 
 

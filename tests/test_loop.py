@@ -273,3 +273,10 @@ def test_loop_deck_probes_every_block_supply(tmp_path):
     assert not any(line.startswith(".include") and line.endswith("sugel_pll.spice")
                    for line in deck)
     assert any(line.startswith("xpll ") and line.endswith("sugel_pll_probed") for line in deck)
+
+
+def test_block_currents_keep_the_supply_sign():
+    # i(vdd) flows into the supply's positive node, the probes' current out of vdd
+    assert "let idd = -i(vdd)" in loop.CURRENTS
+    for block in loop.BLOCKS:
+        assert f"let idd_{block} = i(vdd_{block})" in loop.CURRENTS
