@@ -716,3 +716,13 @@ Stress at the largest swing alone
    (code 0, VI_HI). There the integral varactor's gate sat 0.66 V from its channel, against
    1.18 V at VI_LO, where the channel is lowest (fast). The start-up now runs at both ends of
    the VI window at that code, and each figure is the worse of the two.
+
+Power by block
+--------------
+
+Probe currents with the supply's sign
+   The first loop run with a 0-V probe on each block's supply took each block's current as
+   -i() of its probe, as the supply's own current is read. A probe from the supply to the block
+   carries the block's current in its own positive direction, so every block read negative
+   and the sum check stopped the bench at -200 % (typical, N = 32). The probes are read as
+   i() now.
