@@ -576,6 +576,9 @@ def cards(text):
             found[-1] += " " + line[1:]
             continue
         found.append(line)
+    # blanks inside braces belong to an expression, not between words
+    found = [re.sub(r"\{[^{}]*\}", lambda m: re.sub(r"\s+", "", m.group(0)), card)
+             for card in found]
     return [re.sub(r"\s*=\s*", "=", card.lower()) for card in found]
 
 
@@ -641,7 +644,7 @@ def stress_circuit(header, includes, code, level, vdd, temp=None):
     return lines, paths
 
 
-def stress_deck(header, includes, code, level, vdd, temp=None, extra=()):
+def stress_deck(header, includes, code, level, vdd, temp=None):
     """The stress run's deck, the nets that it records and each device's terminals."""
     lines, paths = stress_circuit(header, includes, code, level, vdd, temp)
     found = instances([*(Path(p).read_text() for p in paths), "\n".join(lines)])
@@ -650,7 +653,7 @@ def stress_deck(header, includes, code, level, vdd, temp=None, extra=()):
     nets = sorted({net for group in terminals.values() for four in group.values()
                    for net in four if net != "0"} | {"tp", "tn"})
     h = step(level.freq)
-    lines += [*extra, "", ".control",
+    lines += ["", ".control",
               f"tran {h / 2:.4e} {STRESS_NS * 1e-9:.4e} 0 {h:.4e}",
               f"wrdata stress.txt {' '.join(f'v({net})' for net in nets)}",
               ".endc", ".end", ""]
@@ -669,7 +672,7 @@ def stress_figures(path, nets, terminals):
     return groups, settled, amplitude
 
 
-def stress_run(header, includes, code, level, vdd, folder, temp=None, extra=()):
-    deck, nets, terminals = stress_deck(header, includes, code, level, vdd, temp, extra)
+def stress_run(header, includes, code, level, vdd, folder, temp=None):
+    deck, nets, terminals = stress_deck(header, includes, code, level, vdd, temp)
     spice.run(deck, folder, "stress")
     return stress_figures(Path(folder) / "stress.txt", nets, terminals)

@@ -325,7 +325,7 @@ def test_search_at_an_extreme_runs_only_the_codes_near_the_target(ndiv):
 
 NESTED = """\
 .subckt inner D G S B
-xm D G S B sg13_lv_nmos w=1u l=0.13u
+xm D G S B sg13_lv_nmos w={max(1u, 2 * 0.5u)} l=0.13u
 + as=0.34p
 .ends inner
 .subckt outer TOP BOT CTL VSS
