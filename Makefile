@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff sizing plots cases crossings settle layout extracted clean
+.PHONY: setup test signoff sizing plots cases crossings settle layout extracted flow clean
 
 setup: $(VENV)/.done
 
@@ -65,6 +65,10 @@ layout:
 extracted: layout
 	signoff extract signoff/pumps.toml pumps
 	$(PYTHON) layout/fingers.py build/extracted/pumps.spice build/extracted/pumps_merged.spice
+
+# the logic through the stock flow and its timing, as the flow bench runs them, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,92 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from sugel.flow import (FlowError, labelled, route_violations, total_power_mw,
+                        unannotated_drivers, worst_over_corners, worst_slack)
+
+CASES = Path(__file__).parent / "cases"
+GOOD = (CASES / "flow_sta_typical.txt").read_text()
+GARBLED = (CASES / "flow_sta_garbled.txt").read_text()
+
+
+def test_slacks_from_a_known_report():
+    assert worst_slack(GOOD, "setup") == pytest.approx(4.0357, abs=1e-9)
+    assert worst_slack(GOOD, "hold") == pytest.approx(0.1854, abs=1e-9)
+
+
+def test_negative_slack_keeps_its_sign():
+    assert worst_slack("worst slack max -0.0420\n", "setup") == pytest.approx(-0.042)
+    assert worst_slack("worst slack min -1.5e-02\n", "hold") == pytest.approx(-0.015)
+
+
+def test_garbled_slacks_fail():
+    # INF means no constrained path, and two hold lines are ambiguous
+    with pytest.raises(FlowError):
+        worst_slack(GARBLED, "setup")
+    with pytest.raises(FlowError):
+        worst_slack(GARBLED, "hold")
+    with pytest.raises(FlowError):
+        worst_slack("", "setup")
+
+
+def test_power_total_in_milliwatts():
+    assert total_power_mw(GOOD) == pytest.approx(6.783061, rel=1e-6)
+
+
+def test_power_without_table_or_total_fails():
+    with pytest.raises(FlowError):
+        total_power_mw(GARBLED)
+    with pytest.raises(FlowError):
+        total_power_mw(GOOD.replace("Group ", "Grp "))
+    # a total that is not the sum of its parts is a misread column
+    with pytest.raises(FlowError):
+        total_power_mw(GOOD.replace("6.783061e-03 100.0%", "1.165114e-03 100.0%"))
+
+
+def test_labelled_areas_and_count():
+    assert labelled(GOOD, "cell count") == 5381
+    assert labelled(GOOD, "cell area") == pytest.approx(77255.3)
+    assert labelled(GOOD, "core area") == pytest.approx(183704.0)
+    assert labelled(GOOD, "die area") == pytest.approx(221243.0)
+
+
+def test_labelled_garbled_or_missing_fails():
+    with pytest.raises(FlowError):
+        labelled(GARBLED, "cell count")
+    with pytest.raises(FlowError):
+        labelled(GARBLED, "core area")
+    with pytest.raises(FlowError):
+        labelled(GARBLED, "die area")
+
+
+def test_unannotated_drivers():
+    assert unannotated_drivers(GOOD) == 0
+    assert unannotated_drivers(GARBLED) == 12
+    with pytest.raises(FlowError):
+        unannotated_drivers("Found some unannotated drivers.\n")
+
+
+def test_route_violations_from_metrics():
+    assert route_violations((CASES / "flow_route.json").read_text()) == 3
+
+
+@pytest.mark.parametrize("text", [
+    "{\"detailedroute__route__wirelength\": 1}",
+    "{\"detailedroute__route__drc_errors\": \"0\"}",
+    "{\"detailedroute__route__drc_errors\": -1}",
+    "{\"detailedroute__route__drc_errors\": 0",
+    "",
+])
+def test_route_metrics_missing_or_garbled_fail(text):
+    with pytest.raises(FlowError):
+        route_violations(text)
+
+
+def test_worst_corner_in_both_orders():
+    assert worst_over_corners({"slow": -0.2, "fast": 0.3}) == (-0.2, "slow")
+    assert worst_over_corners({"slow": 0.3, "fast": -0.2}) == (-0.2, "fast")
+    assert worst_over_corners({"slow": 0.05, "fast": 0.04}) == (0.04, "fast")
+    with pytest.raises(FlowError):
+        worst_over_corners({})
