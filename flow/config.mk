@@ -22,13 +22,14 @@ export SETUP_SLACK_MARGIN = 0.5
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 35
 export CORE_MARGIN = 20
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.60
 
-# a free site beside each cell leaves Metal2 room for pin access
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# two free sites beside each cell leave Metal2 room for pin access, which
+# shortens detailed routing
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # clock tree within the Liberty fanout limit of 8

@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sugel.flow import (FlowError, labelled, route_violations, total_power_mw,  # noqa: E402
-                        unannotated_drivers, worst_over_corners, worst_slack)
+from sugel.flow import (FlowError, antenna_nets, labelled, route_violations,  # noqa: E402
+                        total_power_mw, unannotated_drivers, worst_over_corners, worst_slack)
 
 FLOW = ROOT / "flow"
 STAGE = Path("ihp-sg13g2") / "sugel_ctrl" / "base"
@@ -87,13 +87,15 @@ def read_figures(work):
         say(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
 
     typical = run_sta(work, "typical")
-    metrics = (work / "logs" / STAGE / "5_2_route.json")
-    if not metrics.is_file():
-        raise FlowError(f"no route metrics ({metrics})")
+    path = work / "logs" / STAGE / "5_2_route.json"
+    if not path.is_file():
+        raise FlowError(f"no route metrics ({path})")
+    metrics = path.read_text()
 
     say(f"setup_slack_ns = {worst_over_corners(setup)[0]:.4f}")
     say(f"hold_slack_ns = {worst_over_corners(hold)[0]:.4f}")
-    say(f"route_violations = {route_violations(metrics.read_text())}")
+    say(f"route_violations = {route_violations(metrics)}")
+    say(f"antenna_nets = {antenna_nets(metrics)}")
     say(f"logic_cells = {labelled(typical, 'cell count'):.0f}")
     say(f"logic_cell_area_um2 = {labelled(typical, 'cell area'):.0f}")
     say(f"logic_core_area_um2 = {labelled(typical, 'core area'):.0f}")

@@ -61,19 +61,28 @@ def unannotated_drivers(text):
     return int(field)
 
 
-def route_violations(metrics_text):
-    """Violations left by the detailed router, from its stage metrics (JSON)."""
+def metric_count(metrics_text, key):
+    """A count from a stage's metrics file (JSON)."""
     try:
         metrics = json.loads(metrics_text)
     except json.JSONDecodeError as err:
-        raise FlowError(f"route metrics unreadable: {err}") from None
-    key = "detailedroute__route__drc_errors"
+        raise FlowError(f"metrics unreadable: {err}") from None
     if not isinstance(metrics, dict) or key not in metrics:
-        raise FlowError(f"route metrics: no {key}")
+        raise FlowError(f"metrics: no {key}")
     value = metrics[key]
     if not isinstance(value, int) or isinstance(value, bool) or value < 0:
-        raise FlowError(f"route metrics: {key} is {value!r}, not a count")
+        raise FlowError(f"metrics: {key} is {value!r}, not a count")
     return value
+
+
+def route_violations(metrics_text):
+    """Violations left by the detailed router."""
+    return metric_count(metrics_text, "detailedroute__route__drc_errors")
+
+
+def antenna_nets(metrics_text):
+    """Nets that break the antenna rule after detailed routing."""
+    return metric_count(metrics_text, "detailedroute__antenna__violating__nets")
 
 
 def worst_over_corners(slacks):

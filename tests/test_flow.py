@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from sugel.flow import (FlowError, labelled, route_violations, total_power_mw,
+from sugel.flow import (FlowError, antenna_nets, labelled, route_violations, total_power_mw,
                         unannotated_drivers, worst_over_corners, worst_slack)
 
 CASES = Path(__file__).parent / "cases"
@@ -68,8 +68,10 @@ def test_unannotated_drivers():
         unannotated_drivers("Found some unannotated drivers.\n")
 
 
-def test_route_violations_from_metrics():
-    assert route_violations((CASES / "flow_route.json").read_text()) == 3
+def test_route_counts_from_metrics():
+    metrics = (CASES / "flow_route.json").read_text()
+    assert route_violations(metrics) == 3
+    assert antenna_nets(metrics) == 1
 
 
 @pytest.mark.parametrize("text", [
@@ -82,6 +84,8 @@ def test_route_violations_from_metrics():
 def test_route_metrics_missing_or_garbled_fail(text):
     with pytest.raises(FlowError):
         route_violations(text)
+    with pytest.raises(FlowError):
+        antenna_nets(text)
 
 
 def test_worst_corner_in_both_orders():
