@@ -707,3 +707,31 @@ CPU time (open)
    CPU-minutes, and two such points on a 2-core machine run four ngspice processes, which
    puts a point near its 30-minute limit. The settling run is therefore a bench of its own,
    ``benches/settle.toml``, run by ``make settle`` outside CI.
+
+Logic flow
+----------
+
+The runs named here are the stock flow on ``sugel_ctrl`` with 2 threads, on a shared machine.
+
+Speed synthesis at 40 % utilisation
+   ABC's speed script left 5,508 cells (610 of them single buffers) in 74,078 µm². The
+   detailed router ended its first pass with 1,877 violations, nearly all shorts and spacing on
+   Metal2, and its first two passes took 12 CPU-minutes, so the run was stopped. Synthesis now
+   uses ABC's area script (5,246 cells).
+
+Dense placement
+   At 50 % utilisation with no cell padding the router went from 1,864 to 817, 784, 6 and 0
+   violations. Routing took 540 s of the whole run's 709 s, and the run took 20.6 CPU-minutes.
+   The violations were two nets on one Metal2 track at the cells' pin vias, with global
+   routing at 29 % use of Metal2.
+
+Layer adjustment on Metal2
+   A global-routing adjustment of 0.6 on Metal2 (0.1 on Metal4 and Metal5) left the detailed
+   router's counts exactly as before, because the global router had no overflow and so did not
+   move any route. The plain 0.3 on every layer was kept.
+
+Cell padding
+   One free site beside each cell at 40 % utilisation gave 1,207, 368, 248, 4 and 0
+   violations and a run of 7.2 minutes and 12.1 CPU-minutes. Two sites at 35 % gave 1,141,
+   282, 220 and 0 in 5.7 minutes and 9.5 CPU-minutes, which the flow keeps. Three sites at
+   30 % needed two more passes and took 6.6 minutes and 11.3 CPU-minutes.
