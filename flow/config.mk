@@ -13,9 +13,12 @@ export ABC_AREA = 1
 export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+export CORNERS = slow fast
+
+# synthesis maps at the slow corner; the platform's reading of the period
+# from the SDC can't follow a Tcl variable, so it is given here
 export LIB_FILES = $(SLOW_LIB_FILES)
 export ABC_CLOCK_PERIOD_IN_PS = 10000
-export CORNERS = slow fast
 
 # repair margins that cover the 5 % derate of the sign-off timing
 export SETUP_SLACK_MARGIN = 0.5
@@ -30,13 +33,15 @@ export PLACE_DENSITY = 0.60
 # shortens detailed routing
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
-export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # routing
+export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# fill without decap cells, which break the Metal1 spacing rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED = 17

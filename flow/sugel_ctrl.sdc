@@ -18,6 +18,7 @@ set_input_delay [expr {$clk2_period * $io_fraction}] -clock clk2 [get_ports $dat
 set_output_delay [expr {$clk2_period * $io_fraction}] -clock clk2 [all_outputs]
 
 # rst_n is asserted asynchronously and released through two flip-flops in
-# each domain, whose recovery and removal are timed from their own clocks
+# each domain; the released resets are timed as recovery and removal checks
+# in their own domains
 set_input_delay 0 -clock clk2 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
