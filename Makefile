@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff sizing plots cases crossings settle layout extracted area clean
+.PHONY: setup test signoff sizing plots cases crossings settle layout extracted area flow clean
 
 setup: $(VENV)/.done
 
@@ -69,6 +69,10 @@ extracted: layout
 # device-area estimate of the schematic blocks against the drawn pumps' layout
 area: layout
 	$(PYTHON_EXE) doc/area.py --layout build/gds/pumps.gds doc/area.rst
+
+# the logic through the stock flow and its timing, as the flow bench runs them, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
