@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sugel import blocks, divider as divider_run, loop as loop_run, measure  # noqa: E402
 from sugel import charge as charge_run  # noqa: E402
 from sugel import model as model_run, spice  # noqa: E402
+from sugel import noise as noise_run  # noqa: E402
 from sugel import pumpq as pumpq_run  # noqa: E402
 from sugel import tuning  # noqa: E402
 from sugel import spe as spe_run, spur as spur_run  # noqa: E402
@@ -23,6 +24,14 @@ def say(line):
 def loop():
     point = point_from_env()
     loop_run.run_point(point, log=say)
+
+
+def noise():
+    point = point_from_env()
+    try:
+        noise_run.run_point(point, log=say)
+    except model_run.ModelError as err:
+        raise BenchError(f"noise: {err}") from None
 
 
 def settle():
@@ -79,7 +88,7 @@ def pumpq():
     pumpq_run.run_point(point, log=say)
 
 
-BENCHES = {"loop": loop, "settle": settle, "divider": divider, "model": model, "c2": c2,
+BENCHES = {"loop": loop, "noise": noise, "settle": settle, "divider": divider, "model": model, "c2": c2,
            "vco": vco, "charge": charge, "spur": spur, "spe": spe, "pumpq": pumpq}
 
 

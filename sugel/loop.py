@@ -107,17 +107,12 @@ def control_lines(controls, vdd):
     return lines
 
 
-def tank_deck(point, code, vi, wave_file):
-    """Oscillator with both buffers, the filter and the bias, stepped as the loop run is."""
+def tank_circuit(point, code):
+    """Oscillator with both buffers, the filter and the bias, as the loop holds them."""
     vdd = point.vdd
-    step = time_step(point.ndiv)
     controls = bus("B", code)
     controls.update(VI_SEL1=0, VI_SEL0=0, PUMP_EN=1)
-    lines = [f"sugel loop tank, {point.corner}, code {code}, vi {vi:.4f}", point.header]
-    lines += [f".include {p}" for p in [*point.netlist, str(ROOT / "top/vco.spice")]]
-    lines += [
-        f".option {OPTIONS}",
-        ".save v(tp) v(tn) v(vp) v(vi)",
+    return [
         f"vdd vdd 0 {vdd}",
         *control_lines(controls, vdd),
         BLOCK_BIAS,
@@ -137,18 +132,29 @@ def tank_deck(point, code, vi, wave_file):
         "scale=1",
         "cw_o1p o1p 0 13f",
         "cw_o1n o1n 0 13f",
-        KICK.replace("xpll.TP xpll.TN", "tp tn"),
-        f".ic v(vi)={vi:.4f}",
-        f".tran {step / 4:.4e} {LEAD_IN:.6e} 0 {step:.4e}",
-        ".control",
-        "run",
-        "let vco = v(tp) - v(tn)",
-        f"wrdata {wave_file} vco v(vp) v(vi)",
-        ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+
+
+def tank_deck(point, code, vi, wave_file, steps=STEPS_PER_CYCLE, stop=LEAD_IN, extra=(),
+              waves=("vco", "v(vp)", "v(vi)")):
+    """Oscillator with both buffers, the filter and the bias, stepped as the loop run is.
+    Without a wave_file the deck has no control section, for a Session."""
+    step = 1 / (point.ndiv * FREF * steps)
+    lines = [f"sugel loop tank, {point.corner}, code {code}, vi {vi:.4f}", point.header]
+    lines += [f".include {p}" for p in [*point.netlist, str(ROOT / "top/vco.spice")]]
+    lines += [
+        f".option {OPTIONS}",
+        ".save v(tp) v(tn) v(vp) v(vi)",
+        *tank_circuit(point, code),
+        KICK.replace("xpll.TP xpll.TN", "tp tn"),
+        *extra,
+        f".ic v(vi)={vi:.4f}",
+        f".tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}",
+    ]
+    if wave_file is not None:
+        lines += [".control", "run", "let vco = v(tp) - v(tn)",
+                  f"wrdata {wave_file} {' '.join(waves)}", ".endc"]
+    return "\n".join(lines + [".end", ""])
 
 
 @dataclass

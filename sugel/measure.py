@@ -1,5 +1,7 @@
 """Waveform measurements shared by the benches."""
 
+import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -592,3 +594,193 @@ def period_charges(time, current, start, period, count):
     marks = [int(np.argmin(np.abs(time - t))) for t in ends]
     return [float(np.trapezoid(current[a:b + 1], time[a:b + 1]))
             for a, b in zip(marks[:-1], marks[1:])]
+
+
+# phase noise
+
+def kick_shifts(rising, kicks, settle, order=1, guard=0.0):
+    """Lasting time shift of the rising crossings at each kick, and the kick's phase in the
+    cycle (0 to 1 after the rising crossing before it).
+
+    The crossings between two kicks, from settle after the earlier one to guard before the
+    later one, are fitted by a polynomial of order in their count, and both neighbouring fits are taken to the
+    crossing nearest the kick. A positive shift is a later crossing, so a phase lag.
+    """
+    rising = np.asarray(rising, float)
+    kicks = np.asarray(kicks, float)
+    if rising.ndim != 1 or rising.size < 8 or np.any(np.diff(rising) <= 0):
+        raise MeasureError("kick_shifts: rising crossings must be eight or more, in order")
+    if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise MeasureError("kick_shifts: kicks must be given in order")
+    if kicks[0] <= rising[0] or kicks[-1] >= rising[-1]:
+        raise MeasureError("kick_shifts: every kick must lie inside the record")
+    index = np.arange(rising.size, dtype=float)
+    bounds = np.concatenate(([rising[0] - 1.0], kicks, [rising[-1] + 1.0]))
+    fits = []
+    for k in range(kicks.size + 1):
+        start = bounds[k] + (settle if k > 0 else 0.0)
+        inside = (rising > start) & (rising < bounds[k + 1] - guard)
+        if np.count_nonzero(inside) < order + 3:
+            raise MeasureError(f"kick_shifts: {np.count_nonzero(inside)} crossings between "
+                               f"kicks {k} and {k + 1}")
+        fits.append(np.polyfit(index[inside], rising[inside], order))
+    shifts, phases = [], []
+    for k, kick in enumerate(kicks):
+        before = np.nonzero(rising < kick)[0][-1]
+        if before == 0:
+            raise MeasureError("kick_shifts: a kick in the first cycle of the record")
+        period = rising[before] - rising[before - 1]
+        phases.append((kick - rising[before]) / period)
+        near = before + (1 if kick - rising[before] > period / 2 else 0)
+        shifts.append(np.polyval(fits[k + 1], near) - np.polyval(fits[k], near))
+    return np.array(phases), np.array(shifts)
+
+
+def periodic_resample(phases, values, count):
+    """Values of a periodic function of phase (0 to 1) at count equal steps from 0, by linear
+    interpolation between the given points, across the cycle's end too."""
+    phases = np.asarray(phases, float) % 1.0
+    values = np.asarray(values, float)
+    if phases.shape != values.shape or phases.size < 3:
+        raise MeasureError("periodic_resample: three or more points, one value each")
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    if np.any(np.diff(phases) <= 0):
+        raise MeasureError("periodic_resample: two points at the same phase")
+    grid = np.arange(count) / count
+    return np.interp(grid, phases, values, period=1.0)
+
+
+def band_integral(freq, density, low, high):
+    """Integral of a density over [low, high] on a rising grid that covers it, with the
+    density taken as a power law between grid points."""
+    freq = np.asarray(freq, float)
+    density = np.asarray(density, float)
+    if freq.shape != density.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("band_integral: frequencies must rise, with a density each")
+    if not (freq[0] <= low < high <= freq[-1]) or low <= 0:
+        raise MeasureError("band_integral: band outside the grid")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("band_integral: density negative or not finite")
+    inside = (freq > low) & (freq < high)
+    f = np.concatenate(([low], freq[inside], [high]))
+    with np.errstate(divide="ignore"):
+        logs = np.interp(np.log(f), np.log(freq), np.log(np.maximum(density, 1e-300)))
+    s = np.exp(logs)
+    total = 0.0
+    for k in range(f.size - 1):
+        f1, f2, s1, s2 = f[k], f[k + 1], s[k], s[k + 1]
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def rms_jitter(freq, phase_density, fout, low, high):
+    """Rms jitter (s) of a one-sided phase-noise density (rad^2/Hz) over [low, high]."""
+    if not fout > 0:
+        raise MeasureError("rms_jitter: the carrier must be positive")
+    return math.sqrt(band_integral(freq, phase_density, low, high)) / (2 * math.pi * fout)
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NOISE_LINE = re.compile(rf"^\s*onoise_total(?:_(.+?))?\s*=\s*({NUMBER})\s*$")
+FLICKER_PARTS = ("flicker", "1/f", "1overf")
+
+
+def noise_contributions(text, tolerance=0.01):
+    """Integrated output noise (V^2) of each device's parts, {device: {part: value}}, from
+    one summary that ngspice printed after a noise run. A device printed without parts has
+    the part "".
+
+    A device's own line is left out where its parts are printed, because the compiled
+    device models print it beside them with an unrelated value. The parts must add up to
+    the total within tolerance.
+    """
+    total = None
+    values = {}
+    for line in text.splitlines():
+        m = NOISE_LINE.match(line)
+        if not m:
+            continue
+        name, value = m.group(1), float(m.group(2))
+        if name is None:
+            if total is not None:
+                raise MeasureError("noise_contributions: two summaries in the text")
+            total = value
+        else:
+            values.setdefault(name, []).append(value)
+    if total is None or not values:
+        raise MeasureError("noise_contributions: no noise summary in the text")
+    parents = {name for name in values if any(other.startswith(name + "_") for other in values)}
+    devices = {}
+    for name, found in values.items():
+        if name in parents:
+            continue
+        parent = max((p for p in parents if name.startswith(p + "_")), key=len, default=None)
+        if parent is None:
+            devices.setdefault(name, {})[""] = sum(v * v for v in found)
+        else:
+            part = name[len(parent) + 1:]
+            devices.setdefault(parent, {})[part] = sum(v * v for v in found)
+    summed = sum(sum(parts.values()) for parts in devices.values())
+    if not abs(summed - total ** 2) <= tolerance * total ** 2 + 1e-300:
+        raise MeasureError(f"noise_contributions: parts add to {math.sqrt(summed):.4g} V, "
+                           f"the total is {total:.4g} V")
+    return devices
+
+
+def split_flicker(parts):
+    """White and flicker sums of one device's parts."""
+    flicker = sum(v for part, v in parts.items() if any(f in part for f in FLICKER_PARTS))
+    return sum(parts.values()) - flicker, flicker
+
+
+def marked_sections(text, marker):
+    """Text after each line 'marker KEY', up to the next such line, by KEY."""
+    sections = {}
+    key = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith(marker + " "):
+            key = stripped[len(marker) + 1:].strip()
+            if key in sections:
+                raise MeasureError(f"marked_sections: {marker} {key} twice")
+            sections[key] = []
+        elif key is not None:
+            sections[key].append(line)
+    if not sections:
+        raise MeasureError(f"marked_sections: no {marker} lines")
+    return {key: "\n".join(lines) for key, lines in sections.items()}
+
+
+def edge_slope(time, value, level, start, stop):
+    """Magnitude of the slope (V/s) at the first crossing of level, either way, in
+    [start, stop], from the two points about it."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("edge_slope: time and value must be equal arrays")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size < 2:
+        raise MeasureError("edge_slope: window outside the record")
+    above = value[inside] >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if change.size == 0:
+        raise MeasureError(f"edge_slope: no crossing of {level:.4g} V in {start:.4g}..{stop:.4g} s")
+    k = inside[change[0]]
+    return float(abs(value[k + 1] - value[k]) / (time[k + 1] - time[k]))
+
+
+def pulse_spans(time, value, level, start, stop):
+    """Rising and falling crossing of the one pulse in [start, stop]."""
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    rises = rises[(rises >= start) & (rises < stop)]
+    falls = falls[(falls >= start) & (falls < stop)]
+    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+        raise MeasureError(f"pulse_spans: {rises.size} rising and {falls.size} falling edges "
+                           f"in {start:.4g}..{stop:.4g} s, one pulse expected")
+    return float(rises[0]), float(falls[0])

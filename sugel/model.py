@@ -185,6 +185,44 @@ class Loop:
         return filter_sequence(denominator, np.polyadd(denominator, numerator),
                                np.ones(int(cycles)))
 
+    # noise transfers to the output phase
+
+    def path_loops(self, f):
+        """Proportional and integral parts of L(z), which sum to it."""
+        z = np.exp(2j * np.pi * np.asarray(f, float) * self.tref)
+        tail = math.exp(-(self.tref - self.delay) / self.tau) if self.tau > 0 else 0.0
+        delta = self.delay / self.tref
+        proportional = self.a / (z - 1) - self.a * tail / (z - self.beta)
+        integral = self.b * z / (z - 1) ** 2 - self.b * delta / (z - 1)
+        return proportional, integral
+
+    def noise_gains(self, f):
+        """Squared transfers from each kind of source to the output phase (rad^2/Hz per
+        unit^2/Hz), all from the sampled open loop G = L(z).
+
+        oscillator   phase noise of the free-running oscillator, high-passed by 1/(1+G)
+        edge         timing noise at the PFD (s^2/Hz), (2 pi fout)^2 |G/(1+G)|^2, which is
+                     N*G/(1+G) on the reference phase
+        proportional current noise into VP (A^2/Hz): a pulse of width e carries Ip*e, so a
+                     current i is an error i*T/Ip through the proportional part Gp alone
+        integral     current noise into VI (A^2/Hz), i*T/Ii through the integral part Gi
+        vp           voltage noise on VP (V^2/Hz), 2 pi KP/(j omega) through 1/(1+G)
+        """
+        f = np.asarray(f, float)
+        gain = self.open_loop(f)
+        proportional, integral = self.path_loops(f)
+        fout = self.ndiv / self.tref
+        rest = 1 / (1 + gain)
+        return {
+            "oscillator": np.abs(rest) ** 2,
+            "edge": (2 * np.pi * fout) ** 2 * np.abs(gain * rest) ** 2,
+            "proportional": (2 * np.pi * fout * self.tref / self.ip) ** 2
+            * np.abs(proportional * rest) ** 2,
+            "integral": (2 * np.pi * fout * self.tref / self.ii) ** 2
+            * np.abs(integral * rest) ** 2,
+            "vp": (self.kp / f) ** 2 * np.abs(rest) ** 2,
+        }
+
     # s-domain counterpart
 
     def open_loop_s(self, f, core=False):
@@ -838,3 +876,51 @@ def fit_targets(loop, calibration, registers=REGISTERS, bandwidth=BANDWIDTH_TARG
     i_target = (y * (TRIM_OFFSET + calibration.itrim) * counts["di"]
                 * 2.0 ** (15 - registers["WI"] + 7 - registers["TI"]))
     return p_target, i_target
+
+
+# noise
+
+def edge_density(sigma, tref=TREF):
+    """One-sided density (s^2/Hz) of a white timing error of sigma rms an edge, one edge a
+    reference period, spread over 0 to half the reference."""
+    return 2 * sigma ** 2 * tref
+
+
+def windowed_density(density, white, duty):
+    """Low-frequency density of a noise current that flows a share duty of each reference
+    period, such as a pump's in the reset overlap. The part above white is narrowband and is
+    scaled by duty^2, as its mean over the window is held; white noise, flat far beyond the
+    reference, is scaled by duty, as its folded images add up."""
+    density = np.asarray(density, float)
+    if not 0 < duty <= 1 or np.any(density < 0) or white < 0:
+        raise ModelError("windowed_density: duty in (0, 1], densities not negative")
+    white = np.minimum(white, density)
+    return duty ** 2 * (density - white) + duty * white
+
+
+def oscillator_phase_noise(offsets, sensitivity, white, flicker=None, flicker_at=None):
+    """One-sided phase noise (rad^2/Hz) of the free-running oscillator at the offsets from
+    one group of sources, after the impulse sensitivity function.
+
+    sensitivity is d(phase)/d(charge) (rad/C) at equally spaced phases of the cycle, white
+    the group's one-sided density (A^2/Hz) of current into the tank at those phases, and
+    flicker one row a device of signed root densities (A/rtHz) at flicker_at, falling as
+    1/f. White noise sees the mean of sensitivity^2 * white, each device's flicker the
+    square of the mean of sensitivity times its root density.
+    """
+    offsets = np.asarray(offsets, float)
+    sensitivity = np.asarray(sensitivity, float)
+    white = np.asarray(white, float)
+    if sensitivity.shape != white.shape or sensitivity.ndim != 1 or sensitivity.size < 4:
+        raise ModelError("oscillator_phase_noise: one sensitivity and density a phase")
+    if np.any(white < 0) or np.any(offsets <= 0):
+        raise ModelError("oscillator_phase_noise: negative density or offset")
+    omega = 2 * np.pi * offsets
+    result = np.mean(sensitivity ** 2 * white) / omega ** 2
+    if flicker is not None:
+        flicker = np.atleast_2d(np.asarray(flicker, float))
+        if flicker.shape[1] != sensitivity.size or not flicker_at > 0:
+            raise ModelError("oscillator_phase_noise: flicker needs a value a phase")
+        upconverted = np.sum(np.mean(sensitivity * flicker, axis=1) ** 2)
+        result = result + upconverted * flicker_at / offsets / omega ** 2
+    return result

@@ -1,0 +1,601 @@
+"""Random jitter at one point, estimated from simulated sensitivities and device noise.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+oscillator's impulse sensitivity comes from small charge kicks in one transient, and the
+device noise from .noise at frozen bias points of the cycle and of each edge-forming stage.
+The sampled loop model shapes every source.
+"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from sugel import blocks, loop as loop_run, measure, model, spice
+from sugel.point import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# impulse sensitivity run
+ISF_STEPS = 200
+KICKS = 24
+CHECKS = 6
+KICK_SPACING = 10
+SETTLE_CYCLES = 4
+LEAD = 3e-9
+KICK_CHARGE = 2e-15
+KICK_SIGMA = 1.5e-12
+# differential inductance of coil_pi, which with the tank frequency gives the tank's
+# capacitance and so q_max for the normalised figures
+COIL = 1.0e-9
+
+# frozen bias points of the cycle
+PHASES = 16
+WHITE_BAND = 0.01
+FLICKER_AT = 100e3
+
+# source groups of the tank by instance path; the tail's and the bias cell's noise reaches
+# the tank through the tail current, which changes sides over the cycle
+GROUPS = {
+    "core": ("xvco.xcore.xma.", "xvco.xcore.xmb."),
+    "tail": ("xvco.xcore.",),
+    "varactor": ("xvco.xvar.",),
+    "bank": ("xvco.xbank.",),
+    "coil": ("xvco.xcoil.",),
+    "bias": ("xbias.",),
+}
+TAIL_SIGNED = ("tail", "bias")
+
+LOW, HIGH = 10e3, 100e6
+
+
+def group_of(device):
+    """Source group of a device from its instance path in ngspice's noise summary."""
+    path = device.lower()
+    for name, patterns in GROUPS.items():
+        if any(pattern in path for pattern in patterns):
+            return name
+    return "loads"
+
+
+# impulse sensitivity
+
+def kick_plan(first, period):
+    """Kick times and charges: KICKS phases KICK_SPACING cycles apart, 1/KICKS of a cycle
+    later each time, then every (KICKS/CHECKS)th phase again at twice the charge."""
+    plan = []
+    for n in range(KICKS + CHECKS):
+        if n < KICKS:
+            share, charge = n / KICKS, KICK_CHARGE
+        else:
+            share, charge = (n - KICKS) * (KICKS // CHECKS) / KICKS, 2 * KICK_CHARGE
+        plan.append((first + (n * KICK_SPACING + share) * period, charge))
+    return plan
+
+
+def kick_lines(plan):
+    """Gaussian kicks of KICK_SIGMA from one B source. A PWL source would put breakpoints on
+    the kicks, and the short steps after each one shift trap's phase error by some 10 fs,
+    which is 7 % of a kick's shift."""
+    terms = []
+    for time, charge in plan:
+        height = charge / (KICK_SIGMA * math.sqrt(2 * math.pi))
+        terms.append(f"{height:.6e}*exp(-0.5*((time-{time:.6e})*{1 / KICK_SIGMA:.6e})^2)")
+    lines = ["bkick tp tn i = " + terms[0]]
+    lines += [f"+ + {term}" for term in terms[1:]]
+    return lines
+
+
+@dataclass
+class Sensitivity:
+    period: float
+    amplitude: float
+    q_max: float
+    dphi_dq: np.ndarray
+    linearity: float
+    freeze: list
+    vi: float
+    vp: float
+
+    @property
+    def gamma(self):
+        return self.dphi_dq * self.q_max
+
+
+ISF_WAVES = ["tp", "tn", "vp", "vi"]
+ISF_PROBES = ("v(tp)", "v(tn)", "v(vp)", "v(vi)")
+ISF_OPTIONS = ".option reltol=1e-3 trtol=7"
+
+
+def impulse_sensitivity(point, code, vi, folder):
+    """d(phase)/d(charge) at PHASES equal steps of the cycle, and the tank nodes at those
+    phases in a steady cycle before the first kick.
+
+    A first run to LEAD gives the period, so that the kicks of the second run land on the
+    phases they are meant for. Both runs are the same up to the first kick.
+    """
+    folder = Path(folder)
+    deck = loop_run.tank_deck(point, code, vi, "lead.txt", steps=ISF_STEPS, stop=LEAD,
+                              extra=[ISF_OPTIONS], waves=ISF_PROBES)
+    spice.run(deck, folder, "lead")
+    lead = measure.read_wrdata(folder / "lead.txt", ISF_WAVES)
+    vd = lead["tp"] - lead["tn"]
+    steady = measure.oscillation(lead["time"], vd, LEAD / 2, LEAD)
+    if steady["steps"] < ISF_STEPS * 0.95:
+        raise BenchError(f"isf run: {steady['steps']:.0f} steps a cycle")
+    period = 1 / steady["freq"]
+    lead_rising = measure.crossings(lead["time"], vd, 0.0)
+    plan = kick_plan(lead_rising[-1] + 2 * period, period)
+    end = plan[-1][0] + KICK_SPACING * period
+
+    deck = loop_run.tank_deck(point, code, vi, "isf.txt", steps=ISF_STEPS, stop=end,
+                              extra=[ISF_OPTIONS, *kick_lines(plan)], waves=ISF_PROBES)
+    spice.run(deck, folder, "isf")
+    waves = measure.read_wrdata(folder / "isf.txt", ISF_WAVES)
+    vd = waves["tp"] - waves["tn"]
+    rising = measure.crossings(waves["time"], vd, 0.0)
+    rising = rising[rising > LEAD / 2]
+    times = np.array([t for t, _ in plan])
+    charges = np.array([q for _, q in plan])
+    phases, shifts = measure.kick_shifts(rising, times, SETTLE_CYCLES * period,
+                                         guard=4 * KICK_SIGMA)
+    dphi_dq = -2 * np.pi * shifts / period / charges
+
+    grid = measure.periodic_resample(phases[:KICKS], dphi_dq[:KICKS], PHASES)
+    twins = dphi_dq[:KICKS][::KICKS // CHECKS]
+    linearity = float(np.sqrt(np.mean((dphi_dq[KICKS:] - twins) ** 2))
+                      / np.sqrt(np.mean(dphi_dq[:KICKS] ** 2)))
+    capacitance = 1 / ((2 * np.pi * steady["freq"]) ** 2 * COIL)
+    q_max = capacitance * steady["amplitude"]
+    return Sensitivity(period, steady["amplitude"], q_max, grid, linearity,
+                       frozen_points(lead, lead_rising),
+                       measure.window_mean(lead["time"], lead["vi"], LEAD / 2, LEAD),
+                       measure.window_mean(lead["time"], lead["vp"], LEAD / 2, LEAD))
+
+
+def frozen_points(waves, rising_before):
+    """TP and TN at PHASES equal steps of the last full cycle of the lead."""
+    start, end = rising_before[-2], rising_before[-1]
+    at = start + (end - start) * np.arange(PHASES) / PHASES
+    tp = measure.sample(waves["time"], waves["tp"], at)
+    tn = measure.sample(waves["time"], waves["tn"], at)
+    return list(zip(tp.tolist(), tn.tolist()))
+
+
+# device noise into the tank at frozen points of the cycle
+
+def tank_noise_deck(point, code, sensitivity):
+    """The tank nodes held at each frozen point by sources whose currents, read through
+    current-controlled sources that add no noise, give the differential short-circuit noise
+    current (i(vtn) - i(vtp))/2. VI and VP are held as well, so their own noise is left to
+    the loop side. A unit test current from the tail node gives the sign with which the tail
+    current reaches the tank at each point."""
+    f0 = 1 / sensitivity.period
+    lines = [f"sugel tank noise, {point.corner}, code {code}", point.header]
+    lines += [f".include {p}" for p in [*point.netlist, str(ROOT / "top/vco.spice")]]
+    lines += [
+        ".option method=trap",
+        *loop_run.tank_circuit(point, code),
+        f"vhold_vi vi 0 {sensitivity.vi:.6f}",
+        f"vhold_vp vp 0 {sensitivity.vp:.6f}",
+        "vtp tp 0 0",
+        "vtn tn 0 0",
+        "hprobe_p probe_p 0 vtp 0.5",
+        "hprobe_n probe_n 0 vtn 0.5",
+        "itail xvco.xcore.tail 0 dc 0 ac 1",
+        ".control",
+    ]
+    for k, (tp, tn) in enumerate(sensitivity.freeze):
+        lines += [
+            f"alter vtp dc = {tp:.6f}",
+            f"alter vtn dc = {tn:.6f}",
+            f"noise v(probe_n, probe_p) itail lin 2 {f0 * (1 - WHITE_BAND):.6e} "
+            f"{f0 * (1 + WHITE_BAND):.6e} 1",
+            f"echo sugel_point {k} white",
+            "print all",
+            f"noise v(probe_n, probe_p) itail lin 2 {FLICKER_AT * 0.95:.6e} "
+            f"{FLICKER_AT * 1.05:.6e} 1",
+            f"echo sugel_point {k} flicker",
+            "print all",
+            f"ac lin 1 {FLICKER_AT:.6e} {FLICKER_AT:.6e}",
+            "let tail_sign = real(v(probe_n) - v(probe_p))",
+            f"echo sugel_point {k} sign",
+            "print tail_sign",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class TankNoise:
+    white: dict
+    flicker: dict
+    groups: dict
+
+
+def point_sections(log, name="sugel_point"):
+    return measure.marked_sections(log, name)
+
+
+def tank_noise(point, code, sensitivity, folder):
+    """White densities a group and signed flicker root densities a device, at each frozen
+    point, of the differential current into the tank."""
+    log = spice.run(tank_noise_deck(point, code, sensitivity), folder, "tank_noise")
+    sections = point_sections(log)
+    f0 = 1 / sensitivity.period
+    white_band = 2 * WHITE_BAND * f0
+    flicker_band = 0.1 * FLICKER_AT
+    white = {name: np.zeros(PHASES) for name in (*GROUPS, "loads")}
+    flicker, groups = {}, {}
+    for k in range(PHASES):
+        for device, parts in measure.noise_contributions(sections[f"{k} white"]).items():
+            white[group_of(device)][k] += sum(parts.values()) / white_band
+        figures = spice.parse_figures(sections[f"{k} sign"])
+        if "tail_sign" not in figures:
+            raise BenchError(f"tank noise: no tail sign at point {k}")
+        sign = 1.0 if figures["tail_sign"] >= 0 else -1.0
+        for device, parts in measure.noise_contributions(sections[f"{k} flicker"]).items():
+            group = group_of(device)
+            _, part = measure.split_flicker(parts)
+            root = math.sqrt(part / flicker_band) * (sign if group in TAIL_SIGNED else 1.0)
+            flicker.setdefault(device, np.zeros(PHASES))[k] = root
+            groups[device] = group
+    return TankNoise(white, flicker, groups)
+
+
+def oscillator_spectra(sensitivity, noise, offsets):
+    """Free-running phase noise (rad^2/Hz) of each group at the offsets."""
+    spectra = {}
+    for group, white in noise.white.items():
+        rows = [row for device, row in noise.flicker.items() if noise.groups[device] == group]
+        spectra[group] = model.oscillator_phase_noise(
+            offsets, sensitivity.dphi_dq, white, np.array(rows) if rows else None,
+            FLICKER_AT)
+    return spectra
+
+
+# loop side: pumps, filter and bias from .noise at the lock point
+
+NOISE_BANDS = np.geomspace(LOW / 2, 2 * HIGH, 17)
+BAND_SHARE = 0.05
+PUMP_LOGIC = blocks.PUMP_INPUTS + ("vi_sel1", "vi_sel0")
+
+
+def pump_states(cal):
+    trims = dict(pump_en=1, **blocks.trim_levels("ptrim", cal.ptrim),
+                 **blocks.trim_levels("itrim", cal.itrim))
+    return {"on": dict(trims, up=1, dn=1), "off": dict(trims, upb=1, dnb=1)}
+
+
+def pump_noise_deck(point, cal, vp, vi):
+    """Pumps and filter with VP and VI held at the lock point. Each state's short-circuit
+    noise currents into VP and VI, read through current-controlled sources, in narrow
+    bands. In lock both pumps conduct only while UP and DN overlap."""
+    states = pump_states(cal)
+    lines = [f"sugel pump noise, {point.corner}", point.header]
+    lines += [f".include {p}" for p in point.netlist]
+    lines += [
+        blocks.SHUNT,
+        f"vdd vdd 0 {point.vdd}",
+        "xpumps vdd 0 " + blocks.PUMP_PORTS.format(vp="vp", vi="vi") + " pumps",
+        "xlpf vdd 0 vp vi vi_sel1 vi_sel0 pump_en lpf",
+        *blocks.logic_sources(PUMP_LOGIC, states["off"], point.vdd),
+        f"vhold_vp vp 0 dc {vp:.6f} ac 1",
+        f"vhold_vi vi 0 dc {vi:.6f} ac 1",
+        "hprobe_vp probe_vp 0 vhold_vp 1",
+        "hprobe_vi probe_vi 0 vhold_vi 1",
+        ".control",
+    ]
+    for state, levels in states.items():
+        lines += [f"alter v{name} dc = {levels.get(name, 0) * point.vdd:g}"
+                  for name in PUMP_LOGIC]
+        for node in ("vp", "vi"):
+            for k, f in enumerate(NOISE_BANDS):
+                lines += [
+                    f"noise v(probe_{node}) vhold_{node} lin 2 {f * (1 - BAND_SHARE):.6e} "
+                    f"{f * (1 + BAND_SHARE):.6e} 1",
+                    f"echo sugel_band {state} {node} {k}",
+                    "print all",
+                    "destroy all",
+                ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pump_noise(point, cal, vp, vi, folder):
+    """Densities (A^2/Hz) at NOISE_BANDS of the pumps' and the filter's current into VP and
+    VI, in each pump state: {(state, node, owner): array}."""
+    log = spice.run(pump_noise_deck(point, cal, vp, vi), folder, "pump_noise")
+    sections = point_sections(log, "sugel_band")
+    result = {}
+    for state in ("on", "off"):
+        for node in ("vp", "vi"):
+            for owner in ("pumps", "filter"):
+                result[state, node, owner] = np.zeros(NOISE_BANDS.size)
+            for k, f in enumerate(NOISE_BANDS):
+                text = sections[f"{state} {node} {k}"]
+                for device, parts in measure.noise_contributions(text).items():
+                    owner = "filter" if ".xlpf." in f".{device}" else "pumps"
+                    result[state, node, owner][k] += sum(parts.values()) / (2 * BAND_SHARE * f)
+    return result
+
+
+# edges: reference buffer, the divider's output stage and the PFD
+
+# (name, held input, output, other held nodes at their levels before the edge as shares of
+# VDD); the capture stage's precharged node and output are held, so that its keeper does
+# not latch during the sweep
+STAGES = {
+    "ref": [
+        ("refbuf_in", "refin", "xref.refn", {}),
+        ("refbuf_out", "xref.refn", "ref", {}),
+        ("pfd_ref_in", "ref", "xpfd.refn", {}),
+        ("pfd_ref_buffer", "xpfd.refn", "xpfd.refi", {}),
+        ("up_capture", "xpfd.refi", "xpfd.xup.b", {"xpfd.xup.a": 1, "xpfd.qup": 0}),
+        ("up_copy", "xpfd.xup.b", "xpfd.qdup", {}),
+        ("up_driver_in", "xpfd.qdup", "xpfd.xdup.x", {}),
+        ("up_gate", "xpfd.xdup.x", "xpfd.xdup.y", {}),
+        ("up_driver_out", "xpfd.xdup.y", "up", {}),
+    ],
+    "fdiv": [
+        ("divider_out_a", "fdivin", "fdiv_n", {}),
+        ("divider_out_b", "fdiv_n", "fdiv", {}),
+        ("pfd_fdiv_in", "fdiv", "xpfd.fdivn", {}),
+        ("pfd_fdiv_buffer", "xpfd.fdivn", "xpfd.fdivi", {}),
+        ("dn_capture", "xpfd.fdivi", "xpfd.xdn.b", {"xpfd.xdn.a": 1, "xpfd.qdn": 0}),
+        ("dn_copy", "xpfd.xdn.b", "xpfd.qddn", {}),
+        ("dn_driver_in", "xpfd.qddn", "xpfd.xddn.x", {}),
+        ("dn_gate", "xpfd.xddn.x", "xpfd.xddn.y", {}),
+        ("dn_driver_out", "xpfd.xddn.y", "dn", {}),
+    ],
+}
+EDGE_PAIRS = (0.3e-9, 1.8e-9)
+EDGE_HIGH = 1.0e-9
+EDGE_STEP = 2e-12
+SWEEP_VOLTS = 0.005
+EDGE_NOISE_BAND = (1e6, 1e11)
+
+
+def edge_circuit(point, cal, vp, vi):
+    """REF from refbuf and FDIV from the divider's own output stage (an inv_1 into an inv_2
+    with an inv_1 beside it) into the PFD, the pumps as its load with VP and VI held."""
+    trims = dict(pump_en=1, **blocks.trim_levels("ptrim", cal.ptrim),
+                 **blocks.trim_levels("itrim", cal.itrim))
+    return [
+        blocks.SHUNT,
+        f"vdd vdd 0 {point.vdd}",
+        "xref vdd 0 refin ref clk2 refbuf",
+        "xfdiv_a fdiv_n fdivin vdd 0 sg13g2_inv_1",
+        "xfdiv_b fdiv fdiv_n vdd 0 sg13g2_inv_2",
+        "xfdiv_side fdiv_side fdiv_n vdd 0 sg13g2_inv_1",
+        "cw_fdiv fdiv 0 4f",
+        "xpfd vdd 0 ref fdiv pfd_en up upb dn dnb pfd",
+        "cw_up up 0 4f",
+        "cw_upb upb 0 4f",
+        "cw_dn dn 0 4f",
+        "cw_dnb dnb 0 4f",
+        f"vpfd_en pfd_en_src 0 {point.vdd}",
+        "rpfd_en pfd_en_src pfd_en 1k",
+        "xpumps vdd 0 " + blocks.PUMP_PORTS.format(vp="vp", vi="vi") + " pumps",
+        f"vvp vp 0 {vp:.6f}",
+        f"vvi vi 0 {vi:.6f}",
+        *blocks.logic_sources(blocks.PUMP_INPUTS[4:], trims, point.vdd),
+    ]
+
+
+def edge_pwl(vdd):
+    points = ["0 0"]
+    for t in EDGE_PAIRS:
+        points += [f"{t - blocks.CLOCK_EDGE / 2:.4e} 0", f"{t + blocks.CLOCK_EDGE / 2:.4e} {vdd}",
+                   f"{t + EDGE_HIGH - blocks.CLOCK_EDGE / 2:.4e} {vdd}",
+                   f"{t + EDGE_HIGH + blocks.CLOCK_EDGE / 2:.4e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def edge_nodes():
+    return [stage[2] for path in STAGES.values() for stage in path]
+
+
+def edge_deck(point, cal, vp, vi):
+    """REF and FDIV in phase, so that UP and DN rise together and overlap as in lock."""
+    includes = [*point.netlist, str(spice.STDCELLS)]
+    lines = [f"sugel edges, {point.corner}", point.header]
+    lines += [f".include {p}" for p in includes]
+    lines += [
+        ".option method=trap klu",
+        *edge_circuit(point, cal, vp, vi),
+        f"vrefin refin_src 0 {edge_pwl(point.vdd)}",
+        "rrefin refin_src refin 100",
+        f"vfdivin fdivin_src 0 {edge_pwl(point.vdd)}",
+        "rfdivin fdivin_src fdivin 100",
+        ".control",
+        f"tran 1p {EDGE_PAIRS[-1] + EDGE_HIGH + 0.5e-9:.4e} 0 {EDGE_STEP:.1e}",
+        "wrdata edges.txt " + " ".join(f"v({node})" for node in edge_nodes()),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+@dataclass
+class Edges:
+    overlap: float
+    slopes: dict
+    sigma_v: dict
+
+    def jitter(self, path):
+        return math.sqrt(sum((self.sigma_v[name] / self.slopes[name]) ** 2
+                             for name, *_ in STAGES[path]))
+
+
+def edge_slopes(point, cal, vp, vi, folder):
+    """Overlap of UP and DN, and each stage's output slope at VDD/2 on the second edge."""
+    spice.run(edge_deck(point, cal, vp, vi), folder, "edges")
+    nodes = edge_nodes()
+    waves = measure.read_wrdata(Path(folder) / "edges.txt", nodes)
+    time = waves["time"]
+    half = point.vdd / 2
+    start, stop = EDGE_PAIRS[1] - 0.1e-9, EDGE_PAIRS[1] + 0.8 * EDGE_HIGH
+    slopes = {}
+    for path in STAGES.values():
+        for name, _, output, _ in path:
+            slopes[name] = measure.edge_slope(time, waves[output], half, start, stop)
+    up = measure.pulse_spans(time, waves["up"], half, start, time[-1])
+    dn = measure.pulse_spans(time, waves["dn"], half, start, time[-1])
+    overlap = min(up[1], dn[1]) - max(up[0], dn[0])
+    if not 0 < overlap < model.TREF / 2:
+        raise BenchError(f"edges: UP and DN overlap {overlap * 1e12:.1f} ps")
+    return overlap, slopes
+
+
+def stage_deck(point, cal, vp, vi, stage):
+    """One stage's input held and swept until its output crosses VDD/2, then the output's
+    noise there, integrated over EDGE_NOISE_BAND."""
+    name, held, output, others = stage
+    vdd = point.vdd
+    includes = [*point.netlist, str(spice.STDCELLS)]
+    lines = [f"sugel edge stage {name}, {point.corner}", point.header]
+    lines += [f".include {p}" for p in includes]
+    lines += [
+        *edge_circuit(point, cal, vp, vi),
+        f"vrefin refin 0 {vdd}" if held != "refin" else "",
+        f"vfdivin fdivin 0 {vdd}" if held != "fdivin" else "",
+        f"vhold {held} 0 dc 0 ac 1",
+        *[f"vhold_{k} {node} 0 {share * vdd:g}" for k, (node, share) in enumerate(others.items())],
+        ".control",
+        f"dc vhold 0 {vdd} {SWEEP_VOLTS}",
+        f"meas dc threshold when v({output})={vdd / 2:.6f}",
+        "alter vhold dc = $&threshold",
+        f"noise v({output}) vhold dec 5 {EDGE_NOISE_BAND[0]:g} {EDGE_NOISE_BAND[1]:g}",
+        "echo sugel_stage",
+        "print onoise_total",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def stage_noise(point, cal, vp, vi, folder):
+    """Rms noise voltage (V) of each stage's output with its input at the threshold."""
+    sigma = {}
+    for path in STAGES.values():
+        for stage in path:
+            log = spice.run(stage_deck(point, cal, vp, vi, stage), Path(folder) / stage[0],
+                            "stage")
+            figures = spice.parse_figures(log.split("sugel_stage")[-1])
+            if "threshold" not in spice.parse_figures(log) or "onoise_total" not in figures:
+                raise BenchError(f"edge stage {stage[0]}: no threshold or noise figure")
+            sigma[stage[0]] = figures["onoise_total"]
+    return sigma
+
+
+# shaping by the loop, and the bench
+
+OFFSETS = np.geomspace(LOW, HIGH, 241)
+NOTE = ("note: ngspice has no periodic noise analysis and its devices are silent in transient, "
+        "so jitter_ps is an estimate from simulated sensitivities and device noise (impulse "
+        "sensitivity from charge kicks, .noise at frozen bias points), shaped by the sampled "
+        "loop model; the reference source's own noise is not included")
+
+
+def band_density(values, offsets=OFFSETS):
+    """Densities at NOISE_BANDS taken to the offsets, straight on log scales."""
+    values = np.maximum(np.asarray(values, float), 1e-300)
+    return np.exp(np.interp(np.log(offsets), np.log(NOISE_BANDS), np.log(values)))
+
+
+def output_spectra(loop, oscillator, pumps, duty, edge_sigma, offsets=OFFSETS):
+    """Output phase noise (rad^2/Hz) of each source, and the free-running oscillator's."""
+    gains = loop.noise_gains(offsets)
+    spectra = {f"vco_{group}": density * gains["oscillator"]
+               for group, density in oscillator.items()}
+
+    def pump(node):
+        # the top band stands for the white floor, taken flat far beyond the reference
+        total = 0.0
+        for state, share in (("on", duty), ("off", 1 - duty)):
+            values = pumps[state, node, "pumps"]
+            total = total + model.windowed_density(band_density(values, offsets), values[-1],
+                                                   share)
+        return total
+
+    spectra["pump_p"] = pump("vp") * gains["proportional"]
+    spectra["pump_i"] = pump("vi") * gains["integral"]
+    omega = 2 * np.pi * offsets
+    impedance = loop.rp ** 2 / (1 + (omega * loop.rp * loop.cp) ** 2)
+    spectra["filter"] = (band_density(pumps["off", "vp", "filter"], offsets) * impedance
+                         * gains["vp"]
+                         + band_density(pumps["off", "vi", "filter"], offsets) * gains["integral"])
+    spectra["edges"] = np.full(offsets.shape, model.edge_density(edge_sigma, loop.tref)) \
+        * gains["edge"]
+    return spectra
+
+
+def write_spectra(path, offsets, spectra, free_running):
+    names = list(spectra)
+    lines = ["offset_hz," + ",".join(names) + ",total,free_running"]
+    total = sum(spectra.values())
+    for k, f in enumerate(offsets):
+        values = [spectra[name][k] for name in names] + [total[k], free_running[k]]
+        lines.append(f"{f:.6e}," + ",".join(f"{v:.6e}" for v in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def dbc(density):
+    """Single-sideband phase noise (dBc/Hz) of a one-sided phase density."""
+    return 10 * np.log10(np.asarray(density) / 2)
+
+
+def run_point(point, log=print):
+    folder = point.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    tank, cal, vi, loop, _, _ = loop_run.calibration(point, folder / "model")
+    log(f"bank_code = {cal.code}")
+    log(f"ptrim = {cal.ptrim}")
+    log(f"itrim = {cal.itrim}")
+    log(f"vi_lock_v = {vi:.4f}")
+    log(f"bw_mhz = {loop.bandwidth() / 1e6:.4f}")
+    log(f"calibration_cpu_minutes = {loop_run.children_cpu() / 60:.2f}")
+
+    sensitivity = impulse_sensitivity(point, cal.code, vi, folder / "isf")
+    gamma = sensitivity.gamma
+    log(f"tank_amplitude_v = {sensitivity.amplitude:.4f}")
+    log(f"q_max_fc = {sensitivity.q_max * 1e15:.2f}")
+    log(f"kick_share_pct = {KICK_CHARGE / sensitivity.q_max * 100:.3f}")
+    log(f"gamma_rms = {math.sqrt(np.mean(gamma ** 2)):.4f}")
+    log(f"gamma_dc = {np.mean(gamma):.4f}")
+    log(f"isf_linearity_pct = {sensitivity.linearity * 100:.2f}")
+
+    tank_sources = tank_noise(point, cal.code, sensitivity, folder / "tank_noise")
+    oscillator = oscillator_spectra(sensitivity, tank_sources, OFFSETS)
+    free_running = sum(oscillator.values())
+    for offset, tag in ((1e6, "1mhz"), (10e6, "10mhz")):
+        at = np.interp(np.log(offset), np.log(OFFSETS), np.log(free_running))
+        log(f"vco_pn_{tag}_dbc = {dbc(np.exp(at)):.2f}")
+
+    vp = tank.filter.vref
+    pumps = pump_noise(point, cal, vp, vi, folder / "pump_noise")
+    overlap, slopes = edge_slopes(point, cal, vp, vi, folder / "edges")
+    edges = Edges(overlap, slopes, stage_noise(point, cal, vp, vi, folder / "stages"))
+    duty = overlap / loop.tref
+    log(f"overlap_ps = {overlap * 1e12:.1f}")
+    log(f"pump_duty = {duty:.4f}")
+    for path in STAGES:
+        log(f"edge_jitter_{path}_fs = {edges.jitter(path) * 1e15:.1f}")
+    edge_sigma = math.hypot(edges.jitter("ref"), edges.jitter("fdiv"))
+
+    spectra = output_spectra(loop, oscillator, pumps, duty, edge_sigma)
+    write_spectra(folder / "phase_noise.csv", OFFSETS, spectra, free_running)
+    fout = point.ndiv / loop.tref
+    variances = {name: measure.band_integral(OFFSETS, density, LOW, HIGH)
+                 for name, density in spectra.items()}
+    total = sum(variances.values())
+    for name, variance in variances.items():
+        log(f"share_{name}_pct = {variance / total * 100:.2f}")
+    log(NOTE)
+    log(f"jitter_ps = {math.sqrt(total) / (2 * math.pi * fout) * 1e12:.4f}")
+    return math.sqrt(total) / (2 * math.pi * fout)

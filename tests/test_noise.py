@@ -1,0 +1,236 @@
+import math
+
+import numpy as np
+import pytest
+
+from sugel import measure, model
+from sugel.measure import MeasureError
+from sugel.model import Loop, ModelError
+
+
+def slow_loop(**changes):
+    values = dict(ip=500e-6, rp=10e3, cp=0.0, kp=100e6, ii=50e-6, ki=400e6, ci=12e-12, ndiv=32)
+    values.update(changes)
+    return Loop(**values)
+
+
+# noise transfers
+
+def test_path_loops_add_up_to_the_open_loop():
+    loop = slow_loop(cp=1e-12, delay=1.2e-9)
+    f = np.geomspace(1e4, 9e7, 50)
+    proportional, integral = loop.path_loops(f)
+    assert np.allclose(proportional + integral, loop.open_loop(f), rtol=1e-6, atol=0)
+
+
+def test_oscillator_noise_is_high_passed_as_a_type_two_loop():
+    loop = slow_loop(ip=50e-6, ii=5e-6)
+    gains = loop.noise_gains(np.array([1e2, 2e2, 5e6]))["oscillator"]
+    # |1/(1+G)|^2 rises as f^4 far below the bandwidth and tends to one above it
+    assert gains[1] / gains[0] == pytest.approx(16, rel=0.01)
+    assert gains[2] == pytest.approx(1.0, abs=0.03)
+
+
+def test_edge_noise_is_low_passed_and_multiplied_by_the_carrier():
+    loop = slow_loop(ip=50e-6, ii=5e-6)
+    fout = 32 * model.FREF
+    gains = loop.noise_gains(np.array([1e2, 2.5e6, 5e6]))["edge"]
+    assert gains[0] == pytest.approx((2 * math.pi * fout) ** 2, rel=1e-3)
+    # well above the bandwidth |G|^2 falls as (1 + (fz/f)^2)/f^2
+    shape = 0.25 * (1 + (loop.fz / 5e6) ** 2) / (1 + (loop.fz / 2.5e6) ** 2)
+    assert gains[2] / gains[1] == pytest.approx(shape, rel=0.03)
+
+
+def test_vp_and_proportional_current_meet_their_free_running_forms_above_the_bandwidth():
+    loop = slow_loop(ip=50e-6, ii=5e-6)
+    f = np.array([5e6])
+    gains = loop.noise_gains(f)
+    assert gains["vp"][0] == pytest.approx((loop.kp / f[0]) ** 2, rel=0.03)
+    # a current i into RP moves the frequency by KP*RP*i, so its phase is KP*RP*i/f
+    assert gains["proportional"][0] == pytest.approx((loop.kp * loop.rp / f[0]) ** 2, rel=0.05)
+
+
+def test_integral_current_is_untouched_in_band_and_proportional_current_is_not():
+    loop = slow_loop(ip=50e-6, ii=5e-6)
+    f = np.array([1e2, 2e2])
+    gains = loop.noise_gains(f)
+    fout = 32 * model.FREF
+    # far below the bandwidth the integral path carries the whole loop: the current is an
+    # error i*T/Ii that the loop follows, and the proportional path falls as f^2
+    assert gains["integral"][0] == pytest.approx((2 * math.pi * fout * loop.tref / loop.ii) ** 2,
+                                                 rel=0.01)
+    assert gains["proportional"][1] / gains["proportional"][0] == pytest.approx(4, rel=0.01)
+
+
+def test_edge_density_integrates_to_the_variance():
+    sigma = 0.3e-12
+    density = model.edge_density(sigma)
+    assert density * model.FREF / 2 == pytest.approx(sigma ** 2, rel=1e-12)
+
+
+def test_windowed_density_scales_white_by_the_duty_and_narrowband_by_its_square():
+    assert model.windowed_density(np.array([4.0]), 4.0, 0.1)[0] == pytest.approx(0.4)
+    assert model.windowed_density(np.array([4.0]), 0.0, 0.1)[0] == pytest.approx(0.04)
+    assert model.windowed_density(np.array([10.0]), 2.0, 0.5)[0] == pytest.approx(
+        0.25 * 8 + 0.5 * 2)
+    with pytest.raises(ModelError):
+        model.windowed_density(np.array([1.0]), 0.5, 0.0)
+
+
+def test_oscillator_phase_noise_from_a_flat_sensitivity():
+    sensitivity = np.full(8, 2e12)
+    white = np.full(8, 1e-22)
+    f = np.array([1e6, 2e6])
+    result = model.oscillator_phase_noise(f, sensitivity, white)
+    assert result[0] == pytest.approx(4e24 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-12)
+    assert result[0] / result[1] == pytest.approx(4)
+
+
+def test_flicker_of_alternating_sign_cancels_and_of_one_sign_does_not():
+    sensitivity = np.full(8, 1e12)
+    white = np.zeros(8)
+    alternating = np.array([[1e-11, -1e-11] * 4])
+    steady = np.abs(alternating)
+    f = np.array([1e5, 2e5])
+    none = model.oscillator_phase_noise(f, sensitivity, white, alternating, 1e5)
+    some = model.oscillator_phase_noise(f, sensitivity, white, steady, 1e5)
+    assert np.all(none == 0)
+    assert some[0] == pytest.approx((1e12 * 1e-11) ** 2 / (2 * math.pi * 1e5) ** 2)
+    assert some[0] / some[1] == pytest.approx(8)
+
+
+def test_oscillator_phase_noise_refuses_mismatched_inputs():
+    with pytest.raises(ModelError):
+        model.oscillator_phase_noise([1e6], np.ones(8), np.ones(7))
+    with pytest.raises(ModelError):
+        model.oscillator_phase_noise([1e6], np.ones(8), -np.ones(8))
+
+
+# measurements
+
+def kicked_crossings(period=1e-10, kicks=(2.03e-9, 4.41e-9), shifts=(5e-15, -8e-15),
+                     cycles=80, ring=3e-15):
+    times = np.arange(cycles) * period + 0.37e-10
+    for kick, shift in zip(kicks, shifts):
+        after = times > kick
+        # a transient that dies within two cycles and a lasting shift
+        times[after] += shift + ring * np.exp(-(times[after] - kick) / (0.5 * period))
+    return times
+
+
+def test_kick_shifts_recovers_the_lasting_shift_and_the_phase():
+    period = 1e-10
+    rising = kicked_crossings()
+    phases, shifts = measure.kick_shifts(rising, [2.03e-9, 4.41e-9], 4 * period)
+    assert shifts == pytest.approx([5e-15, -8e-15], abs=2e-17)
+    # the second kick's phase counts from crossings that the first one moved
+    assert phases == pytest.approx([(2.03e-9 - 0.37e-10) / period % 1,
+                                    (4.41e-9 - 0.37e-10 - 5e-15) / period % 1], abs=1e-9)
+
+
+def test_kick_shifts_in_the_other_order_of_sizes():
+    rising = kicked_crossings(shifts=(-8e-15, 5e-15))
+    _, shifts = measure.kick_shifts(rising, [2.03e-9, 4.41e-9], 4e-10)
+    assert shifts == pytest.approx([-8e-15, 5e-15], abs=2e-17)
+
+
+def test_kick_shifts_refuses_a_kick_outside_or_too_close():
+    rising = kicked_crossings()
+    with pytest.raises(MeasureError):
+        measure.kick_shifts(rising, [9e-9], 4e-10)
+    with pytest.raises(MeasureError):
+        measure.kick_shifts(rising, [2.03e-9, 2.3e-9], 4e-10)
+    with pytest.raises(MeasureError):
+        measure.kick_shifts(rising[:5], [2e-10], 1e-10)
+
+
+def test_periodic_resample_across_the_end_of_the_cycle():
+    phases = np.array([0.9, 0.1, 0.5, 0.3, 0.7])
+    values = np.cos(2 * np.pi * phases)
+    grid = measure.periodic_resample(phases, values, 10)
+    assert grid[0] == pytest.approx((np.cos(2 * np.pi * 0.9) + np.cos(2 * np.pi * 0.1)) / 2)
+    assert grid[1] == pytest.approx(np.cos(2 * np.pi * 0.1))
+    with pytest.raises(MeasureError):
+        measure.periodic_resample([0.1, 0.1, 0.5], [1, 2, 3], 4)
+
+
+def test_band_integral_of_known_shapes():
+    f = np.geomspace(1e3, 1e9, 400)
+    assert measure.band_integral(f, np.full(f.size, 2.0), 1e4, 1e8) == pytest.approx(
+        2 * (1e8 - 1e4), rel=1e-9)
+    assert measure.band_integral(f, 1.0 / f ** 2, 1e4, 1e8) == pytest.approx(
+        1e-4 - 1e-8, rel=1e-9)
+    # white noise through a first-order low pass
+    corner = 3e6
+    shaped = 5.0 / (1 + (f / corner) ** 2)
+    expected = 5.0 * corner * (math.atan(1e8 / corner) - math.atan(1e4 / corner))
+    assert measure.band_integral(f, shaped, 1e4, 1e8) == pytest.approx(expected, rel=2e-3)
+
+
+def test_band_integral_refuses_a_band_beyond_the_grid_or_a_bad_density():
+    f = np.geomspace(1e3, 1e6, 10)
+    with pytest.raises(MeasureError):
+        measure.band_integral(f, np.ones(10), 1e4, 1e7)
+    with pytest.raises(MeasureError):
+        measure.band_integral(f, -np.ones(10), 1e4, 1e5)
+
+
+def test_rms_jitter_of_a_flat_density():
+    f = np.geomspace(1e4, 1e8, 50)
+    density = np.full(f.size, 1e-12)
+    expected = math.sqrt(1e-12 * (1e8 - 1e4)) / (2 * math.pi * 6.4e9)
+    assert measure.rms_jitter(f, density, 6.4e9, 1e4, 1e8) == pytest.approx(expected, rel=1e-9)
+
+
+SUMMARY = """\
+inoise_total = 9.0e-04
+onoise_total = 5.0e-03
+onoise_total_n.xa.xm1.nsg13_lv_nmos = 7.0e+00
+onoise_total_n.xa.xm1.nsg13_lv_nmos_flicker = 0.0e+00
+onoise_total_n.xa.xm1.nsg13_lv_nmos_flicker = 3.0e-03
+onoise_total_n.xa.xm1.nsg13_lv_nmos_idid = 4.0e-03
+onoise_total_n.xb.xr.nr1 = 2.0e+06
+onoise_total_n.xb.xr.nr1_body 1/f noise = 0.0e+00
+onoise_total_n.xb.xr.nr1_body thermal noise = 0.0e+00
+onoise_total_r.xc.r1 = 0.0e+00
+"""
+
+
+def test_noise_contributions_drop_the_device_line_and_keep_the_parts():
+    devices = measure.noise_contributions(SUMMARY)
+    assert devices["n.xa.xm1.nsg13_lv_nmos"] == pytest.approx({"flicker": 9e-6, "idid": 16e-6})
+    assert set(devices["n.xb.xr.nr1"]) == {"body 1/f noise", "body thermal noise"}
+    assert devices["r.xc.r1"] == {"": 0.0}
+    white, flicker = measure.split_flicker(devices["n.xa.xm1.nsg13_lv_nmos"])
+    assert (white, flicker) == pytest.approx((16e-6, 9e-6))
+
+
+def test_noise_contributions_fail_on_a_wrong_total_or_no_summary():
+    with pytest.raises(MeasureError):
+        measure.noise_contributions(SUMMARY.replace("5.0e-03", "6.0e-03"))
+    with pytest.raises(MeasureError):
+        measure.noise_contributions("onoise_spectrum = 1.0\n")
+
+
+def test_marked_sections():
+    text = "head\nmark 0 a\nx = 1\nmark 0 b\ny = 2\n"
+    sections = measure.marked_sections(text, "mark")
+    assert sections == {"0 a": "x = 1", "0 b": "y = 2"}
+    with pytest.raises(MeasureError):
+        measure.marked_sections(text + "mark 0 a\n", "mark")
+    with pytest.raises(MeasureError):
+        measure.marked_sections("nothing", "mark")
+
+
+def test_edge_slope_and_pulse_spans():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.clip((t - 0.2e-9) * 2e10, 0, 1.2) - np.clip((t - 0.7e-9) * 4e10, 0, 1.2)
+    assert measure.edge_slope(t, v, 0.6, 0.0, 1e-9) == pytest.approx(2e10, rel=1e-6)
+    assert measure.edge_slope(t, v, 0.6, 0.5e-9, 1e-9) == pytest.approx(4e10, rel=1e-6)
+    rise, fall = measure.pulse_spans(t, v, 0.6, 0.0, 1e-9)
+    assert rise == pytest.approx(0.23e-9, abs=1e-15)
+    assert fall == pytest.approx(0.715e-9, abs=1e-15)
+    with pytest.raises(MeasureError):
+        measure.edge_slope(t, v, 2.0, 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.pulse_spans(t, v, 0.6, 0.25e-9, 1e-9)
