@@ -707,3 +707,35 @@ CPU time (open)
    CPU-minutes, and two such points on a 2-core machine run four ngspice processes, which
    puts a point near its 30-minute limit. The settling run is therefore a bench of its own,
    ``benches/settle.toml``, run by ``make settle`` outside CI.
+
+Noise bench
+-----------
+
+Impulse sensitivity runs here are the loop's tank deck at slow, code 11, N = 32, 200 steps a
+cycle.
+
+Kicks placed by the nominal period
+   The first kick run placed its kicks by the channel's period, but the tank ran 0.23 % fast,
+   so each kick moved on by 0.06 of a cycle in place of 1/32 and the kicks at twice the charge
+   landed on other phases than their twins. A run of 3 ns now measures the period first, and
+   the kicked run places its kicks by it.
+
+First fit window over the start-up
+   The crossings before the first kick were fitted from the start of the record, while the
+   tank was still growing, and the first kick read a sensitivity of 25 against about 1 for its
+   neighbours. The fits now start at half the lead.
+
+Kicks from a PWL source
+   A trapezoidal PWL kick put four breakpoints on every kick, and the short steps ngspice takes
+   after a breakpoint changed trap's phase error by some 10 fs, against a lasting shift of
+   about 130 fs for a 2 fC kick. The kicks at twice the charge then disagreed with their twins
+   by 13 % rms. Gaussian kicks from one B source set no breakpoints, and the two sizes agree
+   within 3.4 % rms.
+
+Pump noise scaled by the duty alone
+   The pumps' on-state noise was scaled by the share of the period that UP and DN overlap
+   (0.047), which holds only for noise that is white far beyond the reference. Their flicker
+   and the noise of the replica loops lie far below it, and the mean of such noise over the
+   window scales with the square of the share. The first estimate gave 0.90 ps with 83 % from
+   the proportional pump; with the white floor scaled by the share and the rest by its square
+   the same run gives 0.36 ps.

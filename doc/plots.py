@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet: lock transient of a loop run and tuning curves of a vco run."""
+"""Plots for the datasheet: lock transient of a loop run, tuning curves of a vco run and
+output phase noise of a noise run."""
 
 import sys
 from pathlib import Path
@@ -58,9 +59,35 @@ def tuning_curves(run, name):
     fig.savefig(OUT / "tuning_curves.png", dpi=80)
 
 
+def phase_noise(run, name):
+    rows = (run / "phase_noise.csv").read_text().splitlines()
+    names = rows[0].split(",")
+    data = np.array([[float(x) for x in row.split(",")] for row in rows[1:]])
+    offsets = data[:, 0]
+    fig, ax = plt.subplots(figsize=(6, 4.5))
+    for k, source in enumerate(names[1:], 1):
+        if source == "free_running":
+            ax.semilogx(offsets, 10 * np.log10(data[:, k] / 2), "k--", lw=0.8,
+                        label="oscillator, free running")
+        elif source == "total":
+            ax.semilogx(offsets, 10 * np.log10(data[:, k] / 2), "k", lw=1.6, label="total")
+        else:
+            ax.semilogx(offsets, 10 * np.log10(data[:, k] / 2), lw=0.9, label=source)
+    ax.set_ylim(-170, -70)
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("phase noise (dBc/Hz)")
+    ax.set_title(f"{name}: output phase noise by source, estimated from simulated device "
+                 "noise", fontsize=8)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(OUT / "phase_noise.png", dpi=80)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: plots.py LOOP_RUN_FOLDER VCO_RUN_FOLDER", file=sys.stderr)
+    if len(sys.argv) != 4:
+        print("usage: plots.py LOOP_RUN_FOLDER VCO_RUN_FOLDER NOISE_RUN_FOLDER", file=sys.stderr)
         sys.exit(2)
     lock_transient(Path(sys.argv[1]), Path(sys.argv[1]).name)
     tuning_curves(Path(sys.argv[2]), f"vco bench, {Path(sys.argv[2]).name}")
+    phase_noise(Path(sys.argv[3]), f"noise bench, {Path(sys.argv[3]).name}")

@@ -19,10 +19,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # impulse sensitivity run
 ISF_STEPS = 200
-KICKS = 24
-CHECKS = 6
-KICK_SPACING = 10
-SETTLE_CYCLES = 4
+KICKS = 20
+CHECKS = 5
+KICK_SPACING = 8
+SETTLE_CYCLES = 3
 LEAD = 3e-9
 KICK_CHARGE = 2e-15
 KICK_SIGMA = 1.5e-12
@@ -46,6 +46,8 @@ GROUPS = {
     "bias": ("xbias.",),
 }
 TAIL_SIGNED = ("tail", "bias")
+# extra tail current of the pushing run, 1 % of the tail
+PUSH = 40e-6
 
 LOW, HIGH = 10e3, 100e6
 
@@ -213,6 +215,7 @@ class TankNoise:
     white: dict
     flicker: dict
     groups: dict
+    tail: np.ndarray
 
 
 def point_sections(log, name="sugel_point"):
@@ -229,20 +232,39 @@ def tank_noise(point, code, sensitivity, folder):
     flicker_band = 0.1 * FLICKER_AT
     white = {name: np.zeros(PHASES) for name in (*GROUPS, "loads")}
     flicker, groups = {}, {}
+    tail = np.zeros(PHASES)
     for k in range(PHASES):
         for device, parts in measure.noise_contributions(sections[f"{k} white"]).items():
             white[group_of(device)][k] += sum(parts.values()) / white_band
         figures = spice.parse_figures(sections[f"{k} sign"])
         if "tail_sign" not in figures:
             raise BenchError(f"tank noise: no tail sign at point {k}")
-        sign = 1.0 if figures["tail_sign"] >= 0 else -1.0
+        tail[k] = figures["tail_sign"]
+        sign = 1.0 if tail[k] >= 0 else -1.0
         for device, parts in measure.noise_contributions(sections[f"{k} flicker"]).items():
             group = group_of(device)
             _, part = measure.split_flicker(parts)
             root = math.sqrt(part / flicker_band) * (sign if group in TAIL_SIGNED else 1.0)
             flicker.setdefault(device, np.zeros(PHASES))[k] = root
             groups[device] = group
-    return TankNoise(white, flicker, groups)
+    return TankNoise(white, flicker, groups, tail)
+
+
+def tail_pushing(point, code, vi, sensitivity, folder):
+    """Frequency step for PUSH more tail current, from a run to LEAD against the lead run."""
+    deck = loop_run.tank_deck(point, code, vi, "push.txt", steps=ISF_STEPS, stop=LEAD,
+                              extra=[ISF_OPTIONS, f"ipush xvco.xcore.tail 0 dc {PUSH:g}"],
+                              waves=ISF_PROBES)
+    spice.run(deck, folder, "push")
+    waves = measure.read_wrdata(Path(folder) / "push.txt", ISF_WAVES)
+    pushed = measure.oscillation(waves["time"], waves["tp"] - waves["tn"], LEAD / 2, LEAD)
+    return pushed["freq"] - 1 / sensitivity.period
+
+
+def predicted_pushing(sensitivity, noise):
+    """The same step from the impulse sensitivity and the tail's transfer into the tank at
+    the frozen points, which is the path of the tail's and the bias cell's flicker."""
+    return float(np.mean(sensitivity.dphi_dq * noise.tail)) * PUSH / (2 * np.pi)
 
 
 def oscillator_spectra(sensitivity, noise, offsets):
@@ -258,7 +280,7 @@ def oscillator_spectra(sensitivity, noise, offsets):
 
 # loop side: pumps, filter and bias from .noise at the lock point
 
-NOISE_BANDS = np.geomspace(LOW / 2, 2 * HIGH, 17)
+NOISE_BANDS = np.geomspace(LOW / 2, 2 * HIGH, 12)
 BAND_SHARE = 0.05
 PUMP_LOGIC = blocks.PUMP_INPUTS + ("vi_sel1", "vi_sel0")
 
@@ -354,7 +376,7 @@ STAGES = {
 EDGE_PAIRS = (0.3e-9, 1.8e-9)
 EDGE_HIGH = 1.0e-9
 EDGE_STEP = 2e-12
-SWEEP_VOLTS = 0.005
+SWEEP_VOLTS = 0.01
 EDGE_NOISE_BAND = (1e6, 1e11)
 
 
@@ -550,6 +572,12 @@ def dbc(density):
     return 10 * np.log10(np.asarray(density) / 2)
 
 
+def step_cpu(log, name, mark):
+    now = loop_run.children_cpu()
+    log(f"{name}_cpu_minutes = {(now - mark) / 60:.2f}")
+    return now
+
+
 def run_point(point, log=print):
     folder = point.folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -560,6 +588,7 @@ def run_point(point, log=print):
     log(f"vi_lock_v = {vi:.4f}")
     log(f"bw_mhz = {loop.bandwidth() / 1e6:.4f}")
     log(f"calibration_cpu_minutes = {loop_run.children_cpu() / 60:.2f}")
+    mark = loop_run.children_cpu()
 
     sensitivity = impulse_sensitivity(point, cal.code, vi, folder / "isf")
     gamma = sensitivity.gamma
@@ -569,19 +598,27 @@ def run_point(point, log=print):
     log(f"gamma_rms = {math.sqrt(np.mean(gamma ** 2)):.4f}")
     log(f"gamma_dc = {np.mean(gamma):.4f}")
     log(f"isf_linearity_pct = {sensitivity.linearity * 100:.2f}")
+    mark = step_cpu(log, "isf", mark)
 
     tank_sources = tank_noise(point, cal.code, sensitivity, folder / "tank_noise")
     oscillator = oscillator_spectra(sensitivity, tank_sources, OFFSETS)
     free_running = sum(oscillator.values())
+    pushed = tail_pushing(point, cal.code, vi, sensitivity, folder / "isf")
+    log(f"tail_pushing_sim_mhz_per_ma = {pushed / PUSH * 1e-9:.3f}")
+    log(f"tail_pushing_isf_mhz_per_ma = "
+        f"{predicted_pushing(sensitivity, tank_sources) / PUSH * 1e-9:.3f}")
+    mark = step_cpu(log, "tank_noise", mark)
     for offset, tag in ((1e6, "1mhz"), (10e6, "10mhz")):
         at = np.interp(np.log(offset), np.log(OFFSETS), np.log(free_running))
         log(f"vco_pn_{tag}_dbc = {dbc(np.exp(at)):.2f}")
 
     vp = tank.filter.vref
     pumps = pump_noise(point, cal, vp, vi, folder / "pump_noise")
+    mark = step_cpu(log, "pump_noise", mark)
     overlap, slopes = edge_slopes(point, cal, vp, vi, folder / "edges")
     edges = Edges(overlap, slopes, stage_noise(point, cal, vp, vi, folder / "stages"))
     duty = overlap / loop.tref
+    step_cpu(log, "edges", mark)
     log(f"overlap_ps = {overlap * 1e12:.1f}")
     log(f"pump_duty = {duty:.4f}")
     for path in STAGES:
