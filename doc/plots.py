@@ -65,6 +65,7 @@ def phase_noise(run, name):
     data = np.array([[float(x) for x in row.split(",")] for row in rows[1:]])
     offsets = data[:, 0]
     fig, ax = plt.subplots(figsize=(6, 4.5))
+    colours = plt.cm.tab20(np.linspace(0, 1, 20))
     for k, source in enumerate(names[1:], 1):
         if source == "free_running":
             ax.semilogx(offsets, 10 * np.log10(data[:, k] / 2), "k--", lw=0.8,
@@ -72,12 +73,13 @@ def phase_noise(run, name):
         elif source == "total":
             ax.semilogx(offsets, 10 * np.log10(data[:, k] / 2), "k", lw=1.6, label="total")
         else:
-            ax.semilogx(offsets, 10 * np.log10(data[:, k] / 2), lw=0.9, label=source)
+            ax.semilogx(offsets, 10 * np.log10(data[:, k] / 2), lw=0.9, label=source,
+                        color=colours[(2 * k) % 20 + (k // 10)])
     ax.set_ylim(-170, -70)
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("phase noise (dBc/Hz)")
-    ax.set_title(f"{name}: output phase noise by source, estimated from simulated device "
-                 "noise", fontsize=8)
+    ax.set_title(f"{name}: output phase noise by source\n(estimate from simulated device "
+                 "noise through the loop model)", fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, ncol=2)
     fig.tight_layout()

@@ -1,10 +1,5 @@
-"""Random jitter at one point, estimated from simulated sensitivities and device noise.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the
-oscillator's impulse sensitivity comes from small charge kicks in one transient, and the
-device noise from .noise at frozen bias points of the cycle and of each edge-forming stage.
-The sampled loop model shapes every source.
-"""
+"""Random jitter at one point, an estimate from simulated sensitivities and device noise,
+because ngspice has no periodic noise analysis and its devices are silent in transient."""
 
 import math
 from dataclasses import dataclass
@@ -218,15 +213,17 @@ class TankNoise:
     tail: np.ndarray
 
 
-def point_sections(log, name="sugel_point"):
-    return measure.marked_sections(log, name)
+def section(sections, key, run):
+    if key not in sections:
+        raise BenchError(f"{run}: ngspice printed no section {key}")
+    return sections[key]
 
 
 def tank_noise(point, code, sensitivity, folder):
     """White densities a group and signed flicker root densities a device, at each frozen
     point, of the differential current into the tank."""
     log = spice.run(tank_noise_deck(point, code, sensitivity), folder, "tank_noise")
-    sections = point_sections(log)
+    sections = measure.marked_sections(log, "sugel_point")
     f0 = 1 / sensitivity.period
     white_band = 2 * WHITE_BAND * f0
     flicker_band = 0.1 * FLICKER_AT
@@ -234,14 +231,16 @@ def tank_noise(point, code, sensitivity, folder):
     flicker, groups = {}, {}
     tail = np.zeros(PHASES)
     for k in range(PHASES):
-        for device, parts in measure.noise_contributions(sections[f"{k} white"]).items():
+        text = section(sections, f"{k} white", "tank noise")
+        for device, parts in measure.noise_contributions(text).items():
             white[group_of(device)][k] += sum(parts.values()) / white_band
-        figures = spice.parse_figures(sections[f"{k} sign"])
+        figures = spice.parse_figures(section(sections, f"{k} sign", "tank noise"))
         if "tail_sign" not in figures:
             raise BenchError(f"tank noise: no tail sign at point {k}")
         tail[k] = figures["tail_sign"]
         sign = 1.0 if tail[k] >= 0 else -1.0
-        for device, parts in measure.noise_contributions(sections[f"{k} flicker"]).items():
+        text = section(sections, f"{k} flicker", "tank noise")
+        for device, parts in measure.noise_contributions(text).items():
             group = group_of(device)
             _, part = measure.split_flicker(parts)
             root = math.sqrt(part / flicker_band) * (sign if group in TAIL_SIGNED else 1.0)
@@ -330,14 +329,14 @@ def pump_noise(point, cal, vp, vi, folder):
     """Densities (A^2/Hz) at NOISE_BANDS of the pumps' and the filter's current into VP and
     VI, in each pump state: {(state, node, owner): array}."""
     log = spice.run(pump_noise_deck(point, cal, vp, vi), folder, "pump_noise")
-    sections = point_sections(log, "sugel_band")
+    sections = measure.marked_sections(log, "sugel_band")
     result = {}
     for state in ("on", "off"):
         for node in ("vp", "vi"):
             for owner in ("pumps", "filter"):
                 result[state, node, owner] = np.zeros(NOISE_BANDS.size)
             for k, f in enumerate(NOISE_BANDS):
-                text = sections[f"{state} {node} {k}"]
+                text = section(sections, f"{state} {node} {k}", "pump noise")
                 for device, parts in measure.noise_contributions(text).items():
                     owner = "filter" if ".xlpf." in f".{device}" else "pumps"
                     result[state, node, owner][k] += sum(parts.values()) / (2 * BAND_SHARE * f)
