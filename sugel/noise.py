@@ -375,7 +375,7 @@ STAGES = {
 EDGE_PAIRS = (0.3e-9, 1.8e-9)
 EDGE_HIGH = 1.0e-9
 EDGE_STEP = 2e-12
-SWEEP_VOLTS = 0.01
+SWEEP_VOLTS = 0.02
 EDGE_NOISE_BAND = (1e6, 1e11)
 
 
@@ -472,43 +472,49 @@ def edge_slopes(point, cal, vp, vi, folder):
     return overlap, slopes
 
 
-def stage_deck(point, cal, vp, vi, stage):
-    """One stage's input held and swept until its output crosses VDD/2, then the output's
-    noise there, integrated over EDGE_NOISE_BAND."""
-    name, held, output, others = stage
+def stage_deck(point, cal, vp, vi, stages):
+    """Each stage's input held and swept until its output crosses VDD/2, then each output's
+    noise there, integrated over EDGE_NOISE_BAND. A stage of the REF path and one of the
+    FDIV path share a deck, as the two paths meet only in the PFD's reset."""
     vdd = point.vdd
+    held = [stage[1] for stage in stages]
     includes = [*point.netlist, str(spice.STDCELLS)]
-    lines = [f"sugel edge stage {name}, {point.corner}", point.header]
+    lines = [f"sugel edge stages {' '.join(s[0] for s in stages)}, {point.corner}", point.header]
     lines += [f".include {p}" for p in includes]
-    lines += [
-        *edge_circuit(point, cal, vp, vi),
-        f"vrefin refin 0 {vdd}" if held != "refin" else "",
-        f"vfdivin fdivin 0 {vdd}" if held != "fdivin" else "",
-        f"vhold {held} 0 dc 0 ac 1",
-        *[f"vhold_{k} {node} 0 {share * vdd:g}" for k, (node, share) in enumerate(others.items())],
-        ".control",
-        f"dc vhold 0 {vdd} {SWEEP_VOLTS}",
-        f"meas dc threshold when v({output})={vdd / 2:.6f}",
-        "alter vhold dc = $&threshold",
-        f"noise v({output}) vhold dec 5 {EDGE_NOISE_BAND[0]:g} {EDGE_NOISE_BAND[1]:g}",
-        "echo sugel_stage",
-        "print onoise_total",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += edge_circuit(point, cal, vp, vi)
+    lines += [f"v{node} {node} 0 {vdd}" for node in ("refin", "fdivin") if node not in held]
+    # with both PFD inputs near their thresholds the reset loop has no stable operating
+    # point, so the reset is held low, as it is before the edges
+    lines.append("vhold_rst xpfd.rst 0 0")
+    for j, (name, node, output, others) in enumerate(stages):
+        lines.append(f"vhold{j} {node} 0 dc 0 ac 1")
+        lines += [f"vhold{j}_{k} {other} 0 {share * vdd:g}"
+                  for k, (other, share) in enumerate(others.items())]
+    lines.append(".control")
+    for j, (name, node, output, others) in enumerate(stages):
+        lines += [f"dc vhold{j} 0 {vdd} {SWEEP_VOLTS}",
+                  f"meas dc threshold{j} when v({output})={vdd / 2:.6f}",
+                  f"alter vhold{j} dc = $&threshold{j}"]
+    for j, (name, node, output, others) in enumerate(stages):
+        lines += [f"noise v({output}) vhold{j} dec 4 {EDGE_NOISE_BAND[0]:g} "
+                  f"{EDGE_NOISE_BAND[1]:g}",
+                  f"echo sugel_stage {name}",
+                  "print onoise_total"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def stage_noise(point, cal, vp, vi, folder):
     """Rms noise voltage (V) of each stage's output with its input at the threshold."""
     sigma = {}
-    for path in STAGES.values():
-        for stage in path:
-            log = spice.run(stage_deck(point, cal, vp, vi, stage), Path(folder) / stage[0],
-                            "stage")
-            figures = spice.parse_figures(log.split("sugel_stage")[-1])
-            if "threshold" not in spice.parse_figures(log) or "onoise_total" not in figures:
+    for pair in zip(STAGES["ref"], STAGES["fdiv"]):
+        name = "_".join(stage[0] for stage in pair)
+        log = spice.run(stage_deck(point, cal, vp, vi, pair), Path(folder) / name, "stages")
+        found = spice.parse_figures(log)
+        sections = measure.marked_sections(log, "sugel_stage")
+        for j, stage in enumerate(pair):
+            figures = spice.parse_figures(section(sections, stage[0], "edge stages"))
+            if f"threshold{j}" not in found or "onoise_total" not in figures:
                 raise BenchError(f"edge stage {stage[0]}: no threshold or noise figure")
             sigma[stage[0]] = figures["onoise_total"]
     return sigma
