@@ -739,3 +739,10 @@ Pump noise scaled by the duty alone
    window scales with the square of the share. The first estimate gave 0.90 ps with 83 % from
    the proportional pump; with the white floor scaled by the share and the rest by its square
    the same run gives 0.36 ps.
+
+Edge stages in pairs with the PFD free
+   A stage of the REF path and one of the FDIV path were held in one deck to save a kit load
+   each, but with both PFD inputs near their thresholds both flops fired, the reset loop had
+   no stable operating point and the noise run's operating point failed. The pair decks now
+   hold the PFD's reset node low, as it is before the edges, and read within 1 % of the
+   stages run one at a time.
