@@ -372,6 +372,10 @@ STAGES = {
         ("dn_driver_out", "xpfd.xddn.y", "dn", {}),
     ],
 }
+# stages whose output noise the pumps' load reaches; the extracted pumps take five sixths of
+# a stage deck's time, so the others run without them, which moved their noise by 0.5 % at
+# most (the drivers' first inverters)
+PUMP_LOADED = ("up_gate", "up_driver_out", "dn_gate", "dn_driver_out")
 EDGE_PAIRS = (0.3e-9, 1.8e-9)
 EDGE_HIGH = 1.0e-9
 EDGE_STEP = 2e-12
@@ -379,11 +383,17 @@ SWEEP_VOLTS = 0.02
 EDGE_NOISE_BAND = (1e6, 1e11)
 
 
-def edge_circuit(point, cal, vp, vi):
+def edge_circuit(point, cal, vp, vi, pumps=True):
     """REF from refbuf and FDIV from the divider's own output stage (an inv_1 into an inv_2
     with an inv_1 beside it) into the PFD, the pumps as its load with VP and VI held."""
     trims = dict(pump_en=1, **blocks.trim_levels("ptrim", cal.ptrim),
                  **blocks.trim_levels("itrim", cal.itrim))
+    load = [
+        "xpumps vdd 0 " + blocks.PUMP_PORTS.format(vp="vp", vi="vi") + " pumps",
+        f"vvp vp 0 {vp:.6f}",
+        f"vvi vi 0 {vi:.6f}",
+        *blocks.logic_sources(blocks.PUMP_INPUTS[4:], trims, point.vdd),
+    ]
     return [
         blocks.SHUNT,
         f"vdd vdd 0 {point.vdd}",
@@ -399,10 +409,7 @@ def edge_circuit(point, cal, vp, vi):
         "cw_dnb dnb 0 4f",
         f"vpfd_en pfd_en_src 0 {point.vdd}",
         "rpfd_en pfd_en_src pfd_en 1k",
-        "xpumps vdd 0 " + blocks.PUMP_PORTS.format(vp="vp", vi="vi") + " pumps",
-        f"vvp vp 0 {vp:.6f}",
-        f"vvi vi 0 {vi:.6f}",
-        *blocks.logic_sources(blocks.PUMP_INPUTS[4:], trims, point.vdd),
+        *(load if pumps else []),
     ]
 
 
@@ -481,7 +488,7 @@ def stage_deck(point, cal, vp, vi, stages):
     includes = [*point.netlist, str(spice.STDCELLS)]
     lines = [f"sugel edge stages {' '.join(s[0] for s in stages)}, {point.corner}", point.header]
     lines += [f".include {p}" for p in includes]
-    lines += edge_circuit(point, cal, vp, vi)
+    lines += edge_circuit(point, cal, vp, vi, pumps=any(s[0] in PUMP_LOADED for s in stages))
     lines += [f"v{node} {node} 0 {vdd}" for node in ("refin", "fdivin") if node not in held]
     # with both PFD inputs near their thresholds the reset loop has no stable operating
     # point, so the reset is held low, as it is before the edges
