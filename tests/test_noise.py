@@ -234,3 +234,41 @@ def test_edge_slope_and_pulse_spans():
         measure.edge_slope(t, v, 2.0, 0.0, 1e-9)
     with pytest.raises(MeasureError):
         measure.pulse_spans(t, v, 0.6, 0.25e-9, 1e-9)
+
+
+def test_kick_shifts_guard_leaves_out_a_crossing_the_kick_has_begun_to_move():
+    period = 1e-10
+    rising = kicked_crossings(ring=0.0, kicks=(2.03e-9, 4.41e-9))
+    # the kick sits 2 ps after the crossing at 2.037 ns, which already carries its shift
+    # and 3 fs more
+    kick = 2.037e-9 + 2e-12
+    rising[20] += 3e-15
+    _, unguarded = measure.kick_shifts(rising, [kick, 4.41e-9], 3 * period)
+    _, guarded = measure.kick_shifts(rising, [kick, 4.41e-9], 3 * period, guard=6e-12)
+    assert abs(unguarded[0] - 5e-15) > 1e-15
+    assert guarded[0] == pytest.approx(5e-15, abs=2e-17)
+
+
+def test_kick_plan_places_every_phase_and_its_twins():
+    from sugel import noise
+    period = 1.5e-10
+    plan = noise.kick_plan(1e-9, period)
+    assert len(plan) == noise.KICKS + noise.CHECKS
+    shares = [((t - 1e-9) / period) % 1 for t, _ in plan]
+    assert shares[:noise.KICKS] == pytest.approx(np.arange(noise.KICKS) / noise.KICKS, abs=1e-9)
+    step = noise.KICKS // noise.CHECKS
+    assert shares[noise.KICKS:] == pytest.approx(shares[:noise.KICKS:step], abs=1e-9)
+    charges = [q for _, q in plan]
+    assert charges[noise.KICKS:] == pytest.approx([2 * noise.KICK_CHARGE] * noise.CHECKS)
+    gaps = np.diff([t for t, _ in plan]) / period
+    assert np.all(gaps > noise.KICK_SPACING - 1)
+
+
+def test_group_of_devices_by_instance_path():
+    from sugel import noise
+    assert noise.group_of("n.xvco.xcore.xma.nsg13_lv_nmos") == "core"
+    assert noise.group_of("n.xvco.xcore.xmt.nsg13_lv_nmos") == "tail"
+    assert noise.group_of("n.xvco.xcore.xr1.nr1") == "tail"
+    assert noise.group_of("r.xvco.xcoil.r1") == "coil"
+    assert noise.group_of("n.xbias.xmn_core1.nsg13_lv_nmos") == "bias"
+    assert noise.group_of("n.xdbuf.xmn.nsg13_lv_nmos") == "loads"
