@@ -714,12 +714,15 @@ def noise_contributions(text, tolerance=0.01):
             values.setdefault(name, []).append(value)
     if total is None or not values:
         raise MeasureError("noise_contributions: no noise summary in the text")
-    parents = {name for name in values if any(other.startswith(name + "_") for other in values)}
+    def prefixes(name):
+        return [name[:k] for k in range(len(name)) if name[k] == "_" and name[:k] in values]
+
+    parents = {prefix for name in values for prefix in prefixes(name)}
     devices = {}
     for name, found in values.items():
         if name in parents:
             continue
-        parent = max((p for p in parents if name.startswith(p + "_")), key=len, default=None)
+        parent = max(prefixes(name), key=len, default=None)
         if parent is None:
             devices.setdefault(name, {})[""] = sum(v * v for v in found)
         else:
