@@ -747,6 +747,12 @@ Edge stages in pairs with the PFD free
    hold the PFD's reset node low, as it is before the edges, and read within 1 % of the
    stages run one at a time.
 
+Noise summaries parsed in quadratic time
+   Each noise summary holds some 2,500 named parts, and the first parser looked for every
+   part's device among all the other names. The bench spent about 1.9 CPU-minutes of its own
+   on the 80 summaries of a point, a third of the point. It now looks up only the prefixes of
+   a name that end at an underscore.
+
 Device stress
 -------------
 
