@@ -11,6 +11,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sugel import spice  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBERTY = (PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
            / "sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -58,19 +62,10 @@ class Row:
 # netlist reading
 
 def cards(text):
-    """Cards in lower case, continuations joined, comments dropped, no blanks about '='."""
-    found = []
-    for line in text.splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise AreaError("netlist begins with a continuation line")
-            found[-1] += " " + line[1:]
-        else:
-            found.append(line)
-    return [re.sub(r"\s*=\s*", "=", card.lower()) for card in found]
+    try:
+        return spice.cards(text)
+    except spice.SimulationError as err:
+        raise AreaError(str(err)) from None
 
 
 def split_words(card):

@@ -96,3 +96,22 @@ def run(deck_text, folder, name="run"):
         detail = "; ".join(bad[:5]) or f"exit {proc.returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {detail}")
     return proc.stdout
+
+
+def cards(text):
+    """Cards of a SPICE text in lower case, continuations joined and comments dropped."""
+    found = []
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise SimulationError("netlist begins with a continuation line")
+            found[-1] += " " + line[1:]
+            continue
+        found.append(line)
+    # blanks inside braces belong to an expression, not between words
+    found = [re.sub(r"\{[^{}]*\}", lambda m: re.sub(r"\s+", "", m.group(0)), card)
+             for card in found]
+    return [re.sub(r"\s*=\s*", "=", card.lower()) for card in found]

@@ -1,7 +1,6 @@
 """The oscillator in bench decks: tuning points, fresh starts at set levels, and the tank on
 the real pumps and filter."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -563,32 +562,13 @@ STRESS_DEVICES = {
 }
 
 
-def cards(text):
-    """Cards of a SPICE text in lower case, continuations joined and comments dropped."""
-    found = []
-    for line in text.splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise SimulationError("netlist begins with a continuation line")
-            found[-1] += " " + line[1:]
-            continue
-        found.append(line)
-    # blanks inside braces belong to an expression, not between words
-    found = [re.sub(r"\{[^{}]*\}", lambda m: re.sub(r"\s+", "", m.group(0)), card)
-             for card in found]
-    return [re.sub(r"\s*=\s*", "=", card.lower()) for card in found]
-
-
 def instances(texts):
     """Ports and instances of every subcircuit in the texts, the top level under None. An
     instance maps to its nodes and its cell."""
     found = {None: ([], {})}
     scope = None
     for text in texts:
-        for card in cards(text):
+        for card in spice.cards(text):
             words = card.split()
             if words[0] == ".subckt":
                 scope = words[1]
