@@ -222,8 +222,8 @@ without LOL. RESTART runs the sequence again from the bias wait.
        the count below 256 (a stalled divider), so the result is the highest code that is not
        slow
    * - neighbour check
-     - count the code and its neighbours inside 0 to 31 at W = 2^11 and keep the smallest
-       |count − 2048|; a tie is measured once more, and a second tie keeps the higher code
+     - count the code and its neighbours inside 0 to 31 at W = 2^11 and keep the one nearest
+       2048 counts; a tie is measured once more, and a second tie keeps the higher code
    * - reach check
      - with VI at VI_LO and then VI_HI, settle 64 CLK2 cycles and count at W = 2^11; CAL_FAIL
        unless count_lo + REACH_MARGIN ≤ 2048 ≤ count_hi − REACH_MARGIN, and then the sequencer

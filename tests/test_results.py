@@ -23,11 +23,18 @@ def test_channels_in_order(tmp_path):
     assert results.cell_text(values["bandwidth", "slow"]) == "4.08 / 4.13"
 
 
-def test_samples_as_mean_and_three_sigma():
-    entries = [("", -20.0), ("", -10.0), ("", -30.0), ("", -20.0)]
-    text = results.cell_text(entries, samples=True)
-    # sigma of the four values is 8.165
-    assert text.startswith("mean -20, 3σ -44.49 to 4.495")
+def test_samples_as_bounds_with_mean_and_sigma(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\n"
+                           'static_phase_error,"slow, 3sigma of 16 samples",-0.5,ps,schematic\n'
+                           'static_phase_error,"slow, 3sigma of 16 samples",-44.5,ps,schematic\n')
+    values = results.read_values(path)
+    text = results.cell_text(values["static_phase_error", "slow"], samples=True)
+    assert text == "-44.5 to -0.5 (mean -22.5, sigma 7.33, 16 samples)"
+
+
+def test_sampled_row_without_bounds_fails():
+    with pytest.raises(results.ResultsError):
+        results.cell_text([("3sigma of 16 samples", -1.0)], samples=True)
 
 
 def test_unknown_corner_fails(tmp_path):

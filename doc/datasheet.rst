@@ -1,0 +1,478 @@
+Sugel clock synthesizer
+=======================
+
+Sugel is an integer-N clock synthesizer for the PHY of a wide stacked-memory interface, on IHP
+SG13G2. It multiplies a 200 MHz reference by 31 or 32 to 6.2 or 6.4 GHz with an LC oscillator and
+drives a 100 fF clock-tree load on each side of a CML output. The loop filter has two paths: a
+proportional pump into a small resistor and an integral pump into a capacitor. Both pump currents
+carry a 5-bit trim, and an on-chip calibration sets the bank code and both trims of each channel,
+so that the closed-loop bandwidth stays at 4 MHz while the oscillator gain moves with bank code,
+process, supply and temperature.
+
+The charge pumps and their bias are drawn and extracted. Every other analog block is a
+schematic, and the control logic is synthesisable SystemVerilog that has been placed and routed
+by the kit's stock OpenROAD flow. A fractional-N mode is not part of this release.
+
+.. code-block:: text
+
+   REFIN -> refbuf -REF-> pfd -UP/DN-> pumps -VP-> RP to VREF, CP  --+
+              |  /2         ^                 -VI-> CI               |
+            CLK2            | FDIV                                   v
+                     divider /31 /32  <- div_buf <-  vco (coil, core, bank B[4:0], varactor VI/VP)
+                     (3 CML 2/3, lvl, 2/3 CMOS x2)                   |
+                                                                     +-> cml_buf -> CKP, CKN
+   bias_bm -> IREF_VCO (core tail), IREF_CML (CML tails); the pumps hold their own IREF_CP core
+
+   sugel_ctrl on CLK2: start-up, bank search, gain calibration, lock and loss of lock, registers
+     -> B PTRIM ITRIM NSEL PFD_EN PUMP_EN VI_SEL CALP_UP CALP_DN CALI_UP EN   <- FDIV
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - supply VDD
+     - 1.14 to 1.26 V
+     - 1.2 V ±5 %
+   * - junction temperature
+     - −40 to 125 °C
+     -
+   * - reference REFIN
+     - 200 MHz, CMOS levels
+     - the reference's own phase noise is not part of the jitter figure
+   * - output frequency
+     - 6.2 GHz (N = 31) or 6.4 GHz (N = 32)
+     - selected by the CHANNEL bit
+   * - output load
+     - 100 fF on each of CKP and CKN
+     -
+   * - logic clock CLK2
+     - 100 MHz
+     - REF divided by two in ``refbuf``
+
+The sign-off corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, resistors and
+capacitors at their worst case) and fast (ff, 1.26 V, −40 °C, resistors and capacitors at their
+best case). Four crossings of these ranges are run outside CI and reported in the corner
+crossings chapter (``doc/crossings.rst``).
+
+Analog ports
+------------
+
+The analog top level ``sugel_pll`` (``top/sugel_pll.spice``) has these ports. Every control
+input is a CMOS level from the control logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 68
+
+   * - Port
+     - Dir
+     - Function
+   * - ``VDD``, ``VSS``
+     - supply
+     - 1.2 V supply and ground
+   * - ``REFIN``
+     - in
+     - 200 MHz reference
+   * - ``CKP``, ``CKN``
+     - out
+     - CML clock output, 100 fF load on each side
+   * - ``CLK2``
+     - out
+     - REF/2 for the control logic
+   * - ``FDIV``
+     - out
+     - divider output, CMOS, to the control logic
+   * - ``B4`` to ``B0``
+     - in
+     - bank code, a higher code adds capacitance and lowers the frequency
+   * - ``PTRIM4`` to ``PTRIM0``
+     - in
+     - proportional pump trim, Ip = (16 + PTRIM)·22 µA
+   * - ``ITRIM4`` to ``ITRIM0``
+     - in
+     - integral pump trim, Ii = (16 + ITRIM)·2 µA
+   * - ``NSEL``
+     - in
+     - divide by 31 (low) or 32 (high), retimed by FDIV
+   * - ``PFD_EN``
+     - in
+     - low holds both PFD flip-flops reset
+   * - ``PUMP_EN``
+     - in
+     - pumps on; both currents go to the dummy nodes while UP and DN are low
+   * - ``VI_SEL1``, ``VI_SEL0``
+     - in
+     - VI switch: 00 released, 01 VI_LO, 10 VI_MID, 11 VI_HI
+   * - ``CALP_UP``, ``CALP_DN``, ``CALI_UP``
+     - in
+     - calibration legs of Iu/4 into VP (up and down) and into VI
+   * - ``EN``
+     - in
+     - bias enable
+
+Control logic
+-------------
+
+``sugel_ctrl`` brings the synthesizer up from reset, finds each channel's bank code by a binary
+search with a neighbour and a reach check, calibrates both pump gains of each channel from FDIV
+counts with the PFD held and the pumps on, closes the loop and qualifies lock over 16 windows of
+1024 reference cycles. Its ports, the calibration sequence and the lock detector are described
+in the control logic chapter (``doc/registers.rst``). The register map is summarised below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 12 52
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x00
+     - CTRL
+     - rw
+     - 0x0000
+     - [0] CHANNEL, [1] USE_PRESET, [2] RESTART
+   * - 0x04
+     - STATUS
+     - r, w1c
+     - 0x0000
+     - [0] LOCK, [1] LOL, [2] CAL_FAIL, [3] TRIM_SAT, [7:4] sequencer state
+   * - 0x08, 0x0C, 0x10
+     - BANK, PTRIM, ITRIM
+     - r
+     - 16
+     - codes driven now
+   * - 0x14, 0x18
+     - PRESET31, PRESET32
+     - rw
+     - 0x0000
+     - [15] VALID, [14:10] ITRIM, [9:5] PTRIM, [4:0] BANK
+   * - 0x1C, 0x20, 0x24
+     - WP, WI, TI
+     - rw
+     - 17, 15, 7
+     - window and pulse exponents
+   * - 0x28, 0x2C
+     - P_TARGET, I_TARGET
+     - rw
+     - 7033, 3478
+     - trim targets
+   * - 0x30
+     - REACH_MARGIN
+     - rw
+     - 12
+     - reach check margin in counts at W = 2^11
+
+Calibration of both channels takes about 3.4 ms from reset, counted from the sequence's
+settle times and windows at the reset exponents (about 172,000 CLK2 cycles a channel, most of
+them in the two proportional counts at W = 2^17). A channel change loads the other channel's bank code, trims
+and NSEL at one CLK2 edge with the loop closed, and restarts lock qualification without LOL.
+
+Loop
+----
+
+The proportional pump drives RP (10 kΩ, rppd) to VREF with CP (0.7 pF) across VP, and the integral
+pump charges CI (11.9 pF). VP and VI tune two sections of one MOS varactor, so the two paths add
+in the tank without an amplifier. The unity-gain frequency follows Ip·RP·KP/N, which the
+proportional trim holds, and the zero follows Ii·KI/(CI·Ip·RP·KP), which the integral trim holds.
+The loop is analysed as a sampled loop with the open loop k(z−α)/(z−1)², the ripple pole of RP
+and CP and the delay of the PFD and divider (``sugel/model.py``).
+
+Results
+-------
+
+Every figure below comes from the sign-off run of commit 7c991e4 by ``.ci/run`` on a clean clone,
+on an idle machine with 8 cores, unless another run is named. The figures are ngspice
+simulations with the kit's models. The pumps come from their extracted layout (capacitance
+only) in every bench that holds them, and every other analog block from its schematic with
+estimated wire loads. A row marked model comes from the sampled model, with its parameters from
+block runs at that corner in the same bench. The two channels are N = 31 (6.2 GHz) and N = 32
+(6.4 GHz), given as N = 31 / 32. A row that misses its limit stands in ``signoff/pending`` with
+its best figure and the attempts made on it (the design failures chapter,
+``doc/failures.rst``).
+
+.. include:: results.rst
+
+Jitter and phase noise
+----------------------
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The jitter
+figure is therefore an estimate from simulated sensitivities and device noise, shaped by the
+sampled loop model, and never the jitter of a noiseless run. The ``noise`` bench makes it at the
+slow corner:
+
+- The oscillator's impulse sensitivity function comes from 20 charge kicks of 2 fC at successive
+  phases of the cycle in one transient at the lock code and lock VI (200 steps a cycle), with
+  five kicks of 4 fC to check that the response is linear.
+- Its device noise comes from ``.noise`` at 16 frozen points of the cycle, as the differential
+  short-circuit current into the tank by group (core pair, tail, varactor, bank switches, coil
+  loss, bias, buffer loads), combined with the sensitivity as cyclostationary noise.
+- The pumps' noise comes from ``.noise`` with VP and VI at their lock values, in the on state
+  scaled by the reset overlap's share of the cycle and in the off state by the rest. RP and the
+  VREF ladder enter as noise on VP.
+- The reference buffer, the divider's output stage and the PFD enter as edge jitter, each
+  stage's output noise at its switching threshold over its slope.
+
+Every source is shaped by the transfer of its entry point in the sampled loop (the proportional
+and integral pumps through their own parts of the open loop) and integrated from 10 kHz to
+100 MHz. The reference source's own noise is not included. The divider's CML cells, ``div_buf``
+and the level shifter are left out because their latches have no meaningful frozen state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure (slow corner)
+     - N = 31
+     - N = 32
+   * - integrated jitter, 10 kHz to 100 MHz (ps rms)
+     - 0.302
+     - 0.304
+   * - free-running oscillator phase noise at 1 MHz (dBc/Hz)
+     - −99.8
+     - −99.5
+   * - free-running oscillator phase noise at 10 MHz (dBc/Hz)
+     - −127.2
+     - −127.0
+   * - impulse sensitivity, rms and dc
+     - 0.736, −0.003
+     - 0.737, −0.003
+   * - linearity, 4 fC against 2 fC kicks (% rms)
+     - 2.9
+     - 2.7
+   * - tail pushing, simulated and from the sensitivity (MHz/mA)
+     - 10.6, 11.1
+     - 10.4, 11.5
+   * - edge jitter of the REF and FDIV paths (fs rms)
+     - 276, 296
+     - 276, 296
+   * - share of the variance: bias into the tail
+     - 43.0 %
+     - 43.1 %
+   * - share: proportional pump
+     - 21.1 %
+     - 21.3 %
+   * - share: integral pump
+     - 12.8 %
+     - 13.0 %
+   * - share: PFD, reference buffer and divider edges
+     - 9.7 %
+     - 9.6 %
+   * - share: tail, core pair, coil, varactor, bank, loads
+     - 12.9 %
+     - 12.4 %
+   * - share: RP and the VREF ladder
+     - 0.6 %
+     - 0.7 %
+
+.. figure:: phase_noise.png
+
+   Output phase noise by source at slow, N = 32, from the ``noise`` bench on commit 03fb36d,
+   an estimate from simulated device noise through the loop model. The sign-off run of 7c991e4
+   wrote the same spectra.
+
+Power
+-----
+
+The supply power is read in the ``loop`` bench over the ten counted reference cycles of the
+whole transistor loop in lock, with the output buffer into its 100 fF loads. Each block's
+supply runs through a probe of its own in the bench, and the probes' sum must equal the supply's
+power within 0.1 %. The control logic's power is OpenSTA's estimate on the routed netlist at the
+typical Liberty corner, with every input toggling once in ten CLK2 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block (typical, transistors, extracted pumps)
+     - N = 31 (mW)
+     - N = 32 (mW)
+   * - ``refbuf``
+     - 0.02
+     - 0.02
+   * - ``pfd``
+     - 0.43
+     - 0.43
+   * - ``pumps``
+     - 1.39
+     - 1.34
+   * - ``lpf`` (both ladders)
+     - 0.78
+     - 0.78
+   * - ``bias_bm``
+     - 0.21
+     - 0.21
+   * - ``vco`` (core, bank, varactor, coil)
+     - 4.51
+     - 4.54
+   * - ``div_buf``
+     - 2.62
+     - 2.62
+   * - ``cml_buf`` into 100 fF a side
+     - 5.18
+     - 5.19
+   * - ``divider``
+     - 9.92
+     - 10.03
+   * - analog total, the ``power`` row (limit 36 mW)
+     - 25.06
+     - 25.17
+   * - ``sugel_ctrl``, routed, OpenSTA estimate at typical
+     - 7.72
+     - 7.72
+
+The ``power`` row of the specification holds the transistor loop. The logic adds its own
+estimate, so the whole synthesizer draws about 33 mW at typical.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - Area (µm²)
+     - Source
+   * - ``pumps`` with their IREF_CP core
+     - 94,121
+     - drawn layout, 175 devices matched by LVS
+   * - ``sugel_ctrl``
+     - 190,086
+     - core of the routed block (die 228,374), 5,513 cells with 73,879 of cell area
+   * - ``lpf``
+     - 14,329
+     - device-area estimate, mostly the cap_cmim of CI and the ladders' decoupling
+   * - the other analog blocks
+     - 8,667
+     - device-area estimate of their devices
+
+The pumps' area is their drawn layout, which DRC and LVS of the ``pumps`` configuration check.
+The logic's area is the core of the routed block from the flow. The other analog blocks are
+schematics, so their figure is a device-area estimate (the device area chapter,
+``doc/area.rst``, generated by ``doc/area.py``), which counts gate, diffusion, capacitor and
+resistor bodies without spacing, wells, guard rings or wiring. The coil has no drawn device in
+this kit and is not counted; a 1.0 nH differential coil takes a few hundred micrometres on a
+side in the top metals.
+
+Device stress
+-------------
+
+An NMOS core with its coil's centre tap at VDD swings its drains above VDD. The ``vco`` bench
+starts the tank from rest at bank code 0, where the tank has the least capacitance and the
+most swing, at both ends of the VI window, and reads the largest terminal voltages of each
+device group through start-up and into the steady oscillation at 200 steps a cycle. The kit's
+low-voltage MOS model cards give 1.6 V for every terminal pair, and the kit characterises its
+low-voltage standard cells up to 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Largest terminal voltage (V), bank code 0
+     - Typical
+     - Slow
+     - Fast (1.26 V, −40 °C)
+   * - core pair: gate to channel, drain to source
+     - 0.874, 0.874
+     - 0.921, 0.921
+     - 0.852, 0.852
+   * - core pair: gate to bulk, drain junction
+     - 1.537, 1.537
+     - 1.500, 1.500
+     - 1.587, 1.587
+   * - integral varactor: gate to channel, gate to bulk, junction
+     - 1.100, 1.537, 0.935
+     - 1.041, 1.500, 0.928
+     - 1.183, 1.587, 0.938
+   * - proportional varactor: gate to channel, gate to bulk, junction
+     - 0.816, 1.537, 0.721
+     - 0.815, 1.500, 0.686
+     - 0.829, 1.587, 0.757
+   * - bank switches: gate to channel, drain to source
+     - 1.481, 1.453
+     - 1.440, 1.415
+     - 1.530, 1.501
+   * - ``div_buf`` inputs: gate to channel, gate to bulk, drain to source
+     - 1.008, 1.537, 0.715
+     - 1.072, 1.500, 0.746
+     - 0.980, 1.587, 0.699
+   * - ``cml_buf`` inputs: gate to channel, gate to bulk, drain to source
+     - 0.986, 1.537, 0.693
+     - 1.045, 1.500, 0.712
+     - 0.960, 1.587, 0.682
+   * - largest of all
+     - 1.537
+     - 1.500
+     - 1.587
+
+The largest figure is the tank node's peak above ground, which appears as the gate-to-bulk
+voltage of the core, the varactor and the buffer inputs and as the core's drain junction. The
+tank nodes exceed the 1.32 V of the standard cells' characterisation, but only analog devices
+sit on them. At the fast corner the kit's own SOA check (``.param SWSOA = 1``) reported no
+device above 1.6 V in the transient of the same two decks, and with its limits lowered in a
+copy of the model cards it agreed with the bench within 0.5 mV on every device but the
+varactors, whose internal nodes it reads behind their gate and substrate resistances (run
+outside CI on commit 88abd4c).
+
+Plots
+-----
+
+.. figure:: tuning_curves.png
+
+   Tuning curves at typical from the ``vco`` bench of the sign-off run of commit 55fc788, with
+   the schematic pumps (schematic).
+
+.. figure:: lock_transient.png
+
+   Lock transient at typical, N = 32, from the ``loop`` bench of the sign-off run of commit
+   55fc788, with the schematic pumps (schematic).
+
+.. figure:: pumps_layout.png
+
+   The drawn pumps, rendered from their GDS by ``layout/picture.py``.
+
+Open items
+----------
+
+These rows of the specification and of the project's own are not met in this release and
+stand in ``signoff/pending`` with their attempts. Figures are from the sign-off run of 7c991e4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Row
+     - Best figure
+     - Cause
+   * - ``static_phase_error`` (binding)
+     - 3σ bounds −44.3 to −0.4 ps about −22.4 ps at slow, 16 samples
+     - the extracted wiring on the integral pump's source nodes adds about 1.2 fC a pulse,
+       which moved the mean from −11 ps (schematic) to −22 ps, and the PFD's width offset
+       adds to it
+   * - ``lock_hold`` (binding)
+     - 0.16 / 0.15 ps typical, 0.87 / 0.90 ps slow, 0.11 / 0.52 ps fast (``make settle``,
+       commit 22e2ce8, schematic pumps)
+     - the settling run is met but runs outside CI for its CPU time
+   * - ``bandwidth_c2``
+     - 6.41, 5.61 and 6.02 MHz at typical, slow and fast (model)
+     - KP follows the tank amplitude, which rises about 1.5 times from −40 to 125 °C
+   * - ``pump_charge``
+     - 40.3, 54.5 and 34.3 %
+     - the integral pump's extra charge a pulse on the extracted wiring
+   * - ``loop_vp_step``, ``loop_vi_step``
+     - −23.5 % and +21.4 % at slow
+     - the UP source node joins VP during a pulse, and the integral pump's extra charge
+   * - corner crossings
+     - divider counts 28 at slow process, 1.14 V and −40 °C
+     - tank amplitude of 0.26 V at code 31 with the tail's drift
+
+The model's agreement with the transistors at fast is 9.85 / 8.43 % against the project's own
+10 % bound, met with little margin, and has the same cause as ``loop_vi_step``.

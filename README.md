@@ -44,6 +44,13 @@ registers and sequence are in `doc/registers.rst`. The cocotb testbench in `tb/`
 around the sampled model, with the oscillator, pump and filter figures of each corner taken from
 block runs (`tests/cases/plant_*.json`, written by `make cases`).
 
+The `flow` bench (`flow/run.py`) takes `sugel_ctrl` through the kit's stock OpenROAD flow in
+`$FLOW_HOME` (ihp-sg13g2, CLK2 at 10 ns and FDIV at 5 ns as asynchronous clock groups, repaired at
+the kit's slow and fast Liberty corners, fixed seed) and then times the routed block in OpenSTA
+one corner at a time with the flow's parasitics and a 5 % derate. It prints the worst setup and
+hold slack over both corners, the detailed router's violations, and the block's cells, area and
+power at typical for the datasheet. The flow's LVS target fails as installed and is not called.
+
 ## Loop model
 
 `sugel/model.py` holds the sampled loop: the core open loop k(z−α)/(z−1)², the extended form with
@@ -53,49 +60,69 @@ the blocks at the corner, counts the calibration exactly as the logic does, and 
 phase margin and relock from the model. P_TARGET and I_TARGET, the trim targets, were fitted by
 that bench at typical for a 4.0 MHz bandwidth.
 
+## Jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+`noise` bench estimates the jitter from simulated sensitivities and device noise. At the
+calibrated lock point it takes the oscillator's impulse sensitivity from 20 charge kicks in one
+transient at 200 steps a cycle, the tank's device noise from `.noise` at 16 frozen points of the
+cycle, the pumps' and the filter's noise from `.noise` at the lock voltages, and the reference
+buffer's, PFD's and divider output stage's edge jitter from their output noise at the threshold
+over the edge's slope. Each source is shaped by its own transfer in the sampled loop and
+integrated from 10 kHz to 100 MHz. The reference source's own noise is not included.
+
 ## Results
 
-The figures below come from one sign-off run of `make signoff` on a clean clone of commit
-8ec8458 by `.ci/run`. `signoff/pumps.toml` gave SIGNOFF PASS. `signoff/sugel.toml` gave SIGNOFF
-FAIL on one row, the project's own 10 % bound on the model's agreement at fast (10.17 % at
-N = 31), which the extracted pumps pushed over it and which now stands in `signoff/pending`;
-every other failure was listed there, and all three faults were caught, in 1915 s of wall time
-on 8 cores. The commit after it adds
-that row and these documents only. The figures are ngspice simulations with the kit's models. The pumps come from their extracted layout (capacitance only) in every bench
-that holds them, every other block from its schematic, and a row marked model comes from the
-sampled model with its parameters from such block runs at that corner. The two channels are
-N = 31 (6.2 GHz) and N = 32 (6.4 GHz), given as N = 31 / 32.
+The figures below come from one sign-off run of `make signoff` by `.ci/run` on a clean clone of
+commit 7c991e4, on an idle machine with 8 cores. `signoff/pumps.toml` gave SIGNOFF PASS.
+`signoff/sugel.toml` gave SIGNOFF FAIL on one item alone: the pending row of the model's
+agreement, under which nothing failed any more (9.85 % at fast N = 31 against the project's own
+10 %, 10.17 % in the run before), so that row was removed. Every other failure is listed in
+`signoff/pending`, and all three faults were caught. The whole of CI took 1407 s of wall time.
+The commits after it change only `signoff/pending`, documents and their generators, and a
+confirming run of the final commit is named in the datasheet. The figures are ngspice
+simulations with the kit's models. The pumps come from their extracted layout (capacitance
+only) in every bench that holds them, every other block from its schematic, and a row marked
+model comes from the sampled model with its parameters from such block runs at that corner. The
+two channels are N = 31 (6.2 GHz) and N = 32 (6.4 GHz), given as N = 31 / 32. The datasheet,
+`doc/datasheet.rst`, holds every row with its limit, source and run, and the area, power and
+device stress.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
 | lock on transistors, ten reference cycles after a 150 ps step | 10 of 10 cycles | 10 / 10 | 10 / 10 | 10 / 10 | `loop` |
 | supply power of the whole loop in lock | at most 36 mW | 25.1 / 25.2 mW | | | `loop` |
-| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 5.3 / 6.0 % | 2.6 / 2.4 % | **10.2** / 8.9 % | `loop` |
+| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 5.3 / 5.6 % | 2.6 / 2.4 % | 9.9 / 8.4 % | `loop` |
 | closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 4.16 / 4.28 | 4.08 / 4.13 | 3.91 / 3.85 | `model` |
 | phase margin after trim (model) | at least 55° | 66.8 / 65.9° | 69.3 / 69.3° | 70.2 / 69.8° | `model` |
+| integrated jitter, 10 kHz to 100 MHz (estimate from device noise, model) | at most 1.5 ps | | 0.302 / 0.304 ps | | `noise` |
 | relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 1.16 / 0.92 µs | 0.73 / 1.12 µs | 0.58 / 0.72 µs | `model` |
 | reference spur in lock, KP and KI from oscillator runs at the corner | at most −40 dBc | −63.5 / −63.3 dBc | −61.2 / −60.5 dBc | −65.6 / −65.0 dBc | `spur` |
 | static phase error, 16 mismatch samples, mean ± 3σ | −30 to 30 ps | | **−44.3 / −0.4 ps** | | `spe` |
 | overlap of adjacent bank codes | at least 30 % of a step | 239 % | 162 % | 282 % | `vco` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
+| logic setup and hold slack at the kit's slow and fast corners, 5 % derate (routed) | at least 0 ns | 0.993, 0.106 ns | | | `flow` |
+| logic router violations | 0 | 0 | | | `flow` |
 | PFD reset overlap (own row, R1, L7) | 120 to 250 ps | 179.1 ps | 232.1 ps | 135.8 ps | `pfd` |
 | UP and DN while PFD_EN holds the PFD (own row, L2) | within 120 mV | 0.005 mV | 0.005 mV | 0.006 mV | `pfd` |
 | Ip·RP drift over −40 to 125 °C with the trim held (own row, C2) | at most 5 % | 2.58 % | 1.95 % | 3.46 % | `bias` |
 | calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −0.95 % | −0.52 % | −1.87 % | `vco` |
-| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 88 / 64 ppm | 47 / 73 ppm | 49 / 93 ppm | `loop` |
+| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 88 / 83 ppm | 47 / 73 ppm | 109 / 167 ppm | `loop` |
 | integral reach left at the opposite extreme (own row, C1, L3) | at least 0.2 step | 1.01 | 1.12 | 1.01 | `vco` |
 | bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | **6.41** | **5.61** | **6.02** | `c2` |
 | charge per pump pulse against the static current times the width (own row, L9) | at most 5 % | **40.3 %** | **54.5 %** | **34.3 %** | `charge` |
-| VP step per cycle against the model (own row, R8) | within 5 % | **−11.0 / −12.2 %** | **−23.5 / −22.8 %** | −0.5 / −2.9 % | `loop` |
-| VI step per cycle against the model (own row, R8) | within 5 % | **+15.9 / +15.8 %** | **+20.3 / +21.4 %** | **+13.5 / +13.4 %** | `loop` |
+| VP step per cycle against the model (own row, R8) | within 5 % | **−11.0 / −12.3 %** | **−23.5 / −22.8 %** | −0.3 / −2.9 % | `loop` |
+| VI step per cycle against the model (own row, R8) | within 5 % | **+15.9 / +15.6 %** | **+20.3 / +21.4 %** | **+13.7 / +13.5 %** | `loop` |
 | divider periods with a wrong count, driven 3 % beyond the oscillator's range (own row, L5) | 0 | 0 | 0 | 0 | `divider` |
+| largest terminal voltage of the oscillator's devices from rest (no row yet) | | 1.537 V | 1.500 V | 1.587 V | `vco` |
 | settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs (not in CI, schematic pumps) | 0 to 5 ps | 0.16 / 0.15 ps | 0.87 / 0.90 ps | 0.11 / 0.52 ps | `make settle` |
 
 The drawn pumps' own row is in the pump layout section below. Missed figures are in bold and
-stand in `signoff/pending` with their reasons, as do the rows not built yet (jitter and the
-logic's flow). On the schematic the charge error was 18.8 % at typical; the extracted pumps add
-about 1.2 fC a pulse in the integral pump, from 44 to 46 fF of wiring on its source nodes, and
-the same wiring moves the static phase error's mean from −11 to −22 ps.
+stand in `signoff/pending` with their reasons. On the schematic the charge error was 18.8 % at
+typical; the extracted pumps add about 1.2 fC a pulse in the integral pump, from 44 to 46 fF of
+wiring on its source nodes, and the same wiring moves the static phase error's mean from −11 to
+−22 ps. The jitter is dominated by the bias cell's flicker noise reaching the oscillator's tail
+(43 % of the variance), then the proportional (21 %) and integral (13 %) pumps.
 
 The loop bench calibrates the bank code and both trims as the logic does, through the model
 bench's block runs, presets VI from two tank runs at the loop's own time step, and runs the whole
@@ -103,31 +130,36 @@ transistor deck (every leaf block, the output buffer into 100 fF a side, the ref
 source through 100 Ω with 100 ps edges) through an 8 ns lead-in. It then places the reference
 150 ps ahead of the divider and runs ten cycles. A cycle counts when it holds exactly one FDIV
 edge, N oscillator cycles between FDIV edges, and a VI step of the sign that reduces the phase
-error.
+error. Each block's supply runs through a probe of its own in the bench's copy of the parent, so
+the bench prints the power of every block.
 
 The settling run for `lock_hold` (`sugel/settle.py`) places the transistor PFD, pumps, filter
 and bias around one behavioural block that integrates the oscillator's phase from VI and VP,
 fitted to the loop bench's own block runs at the corner, and emits FDIV with no carrier. It
 starts from the calibrated codes with a 1 ns phase error and runs 2 µs in an ngspice process of
-its own. It costs 7.8 to 10.3 CPU-minutes a point on top of the loop bench's calibration, so it
-runs outside CI as `make settle` (`benches/settle.toml`, the same figure `loop.hold_ps`), and
-`lock_hold` stays pending. The figures above come from `make -j6 settle` on commit 22e2ce8
-(schematic blocks around the fitted oscillator and divider).
+its own. It costs 7.8 to 10.3 CPU-minutes a point (read with other runs beside it) on top of the
+loop bench's calibration, so it runs outside CI as `make settle` (`benches/settle.toml`, the
+same figure `loop.hold_ps`), and `lock_hold` stays pending. The figures above come from
+`make -j6 settle` on commit 22e2ce8 (schematic blocks around the fitted oscillator and divider).
 
-In that run a loop point took 13.7 to 14.6 CPU-minutes, a vco corner 7.0 to 7.9, a model point
-1.5 to 1.8, a c2 corner 1.9 to 2.3, a charge corner 2.6 to 2.7, a divider corner 1.3 to 1.7, a
-spur point 1.1 to 1.4 and an spe sample 0.7 to 0.9. The command benches of `signoff/sugel.toml`
-printed 160 CPU-minutes, its fault runs take about 15 more, and the `pumpq` bench took 14.4 on
-Magic's netlist of every finger, so the whole of CI takes about 195 CPU-minutes against its
-budget of 150, which `signoff/pending` lists.
+In the sign-off run of 7c991e4, on an idle machine, a loop point took 8.6 to 9.0 CPU-minutes, a
+vco corner 4.1 to 5.0, a noise point 3.7, a model point 1.0 to 1.2, a c2 corner 1.0 to 1.4, a
+charge corner 1.0 to 1.1, a divider corner 1.0, a spur point 0.7 to 0.8, an spe sample 0.4 to
+0.5, the logic bench 1.6 and the flow 10.2. The command benches of `signoff/sugel.toml` took
+113 CPU-minutes, the `pumpq` bench 10.7 and the fault runs about 7, against the budget of 150
+for the command benches.
 
 The tuning-curve and lock-transient plots are made by `doc/plots.py` from the `vco` run at
 typical and the `loop` run at typical with N = 32 of the earlier sign-off run of commit 55fc788,
-with the schematic pumps; they were not remade with the extracted pumps.
+with the schematic pumps; they were not remade with the extracted pumps. The phase-noise plot
+comes from the `noise` bench at slow with N = 32 on commit 03fb36d, whose spectra the sign-off
+run of 7c991e4 repeated exactly.
 
 ![lock transient](doc/lock_transient.png)
 
 ![tuning curves](doc/tuning_curves.png)
+
+![phase noise by source](doc/phase_noise.png)
 
 ## Pump layout
 
@@ -146,7 +178,7 @@ benches simulate that netlist with the fingers of each device merged by `layout/
 (summed widths, junction areas and perimeters, every wiring capacitor kept). On the `pumpq`
 bench at fast the two netlists read 14.44 and 13.99 ps of offset.
 
-| figure (extracted layout, `signoff run signoff/pumps.toml` in the sign-off run below) | value |
+| figure (extracted layout, `signoff run signoff/pumps.toml` in the sign-off run of 7c991e4) | value |
 |---|---|
 | area | 94,121 µm² |
 | wiring capacitance | 6,580 fF |
@@ -170,7 +202,8 @@ listed in `signoff/pending`.
 
 ## Set-up and use
 
-The machine needs ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff` and
+The machine needs ngspice 45, Icarus Verilog, Magic and KLayout, Yosys and OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff` and
 Python 3.11; cocotb comes from `requirements.txt`.
 Each of these two commands does its own set-up (a virtual environment in `build/venv` with the
 packages of `requirements.txt`) on a fresh machine:
@@ -180,11 +213,13 @@ packages of `requirements.txt`) on a fresh machine:
 | `make signoff` | the pump layout and its extracted netlist, then the sign-off runs of `signoff/pumps.toml` and `signoff/sugel.toml` |
 | `make test` | the tests of the measurement code, the model and the testbench helpers (pytest) |
 
-`make layout` draws the pumps into `build/gds/pumps.gds` and `make extracted` writes their extracted netlist, `make sizing` regenerates the gm/ID tables, `make cases` the plant cases of the logic testbench
+`make layout` draws the pumps into `build/gds/pumps.gds` and `make extracted` writes their extracted netlist, `make flow` runs the logic's flow and timing as the `flow` bench does (in `build/flow`), `make area` regenerates the device-area estimate `doc/area.rst`, `make sizing` regenerates the gm/ID tables, `make cases` the plant cases of the logic testbench
 (15 to 20 CPU-minutes a corner), `make plots` the plots, `make crossings` runs the blocks'
 benches at the corner crossings (`benches/crossings.toml`, results in `doc/crossings.rst`) and
-`make settle` the settling run at every point, both outside CI and side by side with `make -j`. CI runs `.ci/run`, which installs what it needs, runs
-both commands and prints `signoff/pending`.
+`make settle` the settling run at every point, both outside CI and side by side with `make -j`. `doc/results.py` writes the datasheet's results
+table, `doc/results.rst`, from the `values.csv` files that a sign-off run leaves in
+`build/signoff/*/spec/`. CI runs `.ci/run`, which installs what it needs, runs both commands and
+prints `signoff/pending` and its wall time.
 
 ## Contents
 
@@ -196,6 +231,7 @@ both commands and prints `signoff/pending`.
 | `benches/` | the `pfd` deck bench, the command benches (`sugel_bench.py`), the crossings configuration and the fitted oscillator-and-divider block of the settling run |
 | `sugel/` | the bench code: kit set-up, block runs, the whole-loop run, the settling run, the sampled model and the measurements |
 | `rtl/`, `tb/` | the control logic and its cocotb testbench, reset test and bench script |
+| `flow/` | the logic's flow configuration, constraints and the `flow` bench script |
 | `sizing/` | gm/ID and CML latch tables with the scripts that write them |
 | `tests/` | tests of the measurement code and the model; `tests/cases/` the plant cases, `tests/faults/` the planted faults |
-| `doc/` | design review table and design failures |
+| `doc/` | datasheet with its generated results and device-area chapters, control logic, design review table, corner crossings, design failures and plots |
