@@ -723,7 +723,7 @@ Kicks placed by the nominal period
 First fit window over the start-up
    The crossings before the first kick were fitted from the start of the record, while the
    tank was still growing, and the first kick read a sensitivity of 25 against about 1 for its
-   neighbours. The fits now start at half the lead.
+   neighbours. The fits now start at half the lead-in.
 
 Kicks from a PWL source
    A trapezoidal PWL kick put four breakpoints on every kick, and the short steps ngspice takes

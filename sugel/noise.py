@@ -152,7 +152,7 @@ def impulse_sensitivity(point, code, vi, folder):
 
 
 def frozen_points(waves, rising_before):
-    """TP and TN at PHASES equal steps of the last full cycle of the lead."""
+    """TP and TN at PHASES equal steps of the last full cycle of the lead-in."""
     start, end = rising_before[-2], rising_before[-1]
     at = start + (end - start) * np.arange(PHASES) / PHASES
     tp = measure.sample(waves["time"], waves["tp"], at)
@@ -250,7 +250,7 @@ def tank_noise(point, code, sensitivity, folder):
 
 
 def tail_pushing(point, code, vi, sensitivity, folder):
-    """Frequency step for PUSH more tail current, from a run to LEAD against the lead run."""
+    """Frequency step for PUSH more tail current, from a run to LEAD against the lead-in run."""
     deck = loop_run.tank_deck(point, code, vi, "push.txt", steps=ISF_STEPS, stop=LEAD,
                               extra=[ISF_OPTIONS, f"ipush xvco.xcore.tail 0 dc {PUSH:g}"],
                               waves=ISF_PROBES)
