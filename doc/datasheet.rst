@@ -189,7 +189,9 @@ Results
 -------
 
 Every figure below comes from the sign-off run of commit 7c991e4 by ``.ci/run`` on a clean clone,
-on an idle machine with 8 cores, unless another run is named. The figures are ngspice
+on an idle machine with 8 cores, unless another run is named. A second such run on commit
+f2aec15, which changes only documents, their generators and the pending list, printed exactly the
+same figures. The figures are ngspice
 simulations with the kit's models. The pumps come from their extracted layout (capacitance
 only) in every bench that holds them, and every other analog block from its schematic with
 estimated wire loads. A row marked model comes from the sampled model, with its parameters from

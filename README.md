@@ -79,8 +79,9 @@ commit 7c991e4, on an idle machine with 8 cores. `signoff/pumps.toml` gave SIGNO
 agreement, under which nothing failed any more (9.85 % at fast N = 31 against the project's own
 10 %, 10.17 % in the run before), so that row was removed. Every other failure is listed in
 `signoff/pending`, and all three faults were caught. The whole of CI took 1407 s of wall time.
-The commits after it change only `signoff/pending`, documents and their generators, and a
-confirming run of the final commit is named in the datasheet. The figures are ngspice
+A confirming run of `.ci/run` on a clean clone of commit f2aec15, which changes only
+`signoff/pending`, documents and their generators, printed exactly the same figures and ended
+SIGNOFF OPEN for `signoff/sugel.toml` in 1299 s of wall time. The figures are ngspice
 simulations with the kit's models. The pumps come from their extracted layout (capacitance
 only) in every bench that holds them, every other block from its schematic, and a row marked
 model comes from the sampled model with its parameters from such block runs at that corner. The
@@ -142,12 +143,12 @@ loop bench's calibration, so it runs outside CI as `make settle` (`benches/settl
 same figure `loop.hold_ps`), and `lock_hold` stays pending. The figures above come from
 `make -j6 settle` on commit 22e2ce8 (schematic blocks around the fitted oscillator and divider).
 
-In the sign-off run of 7c991e4, on an idle machine, a loop point took 8.6 to 9.0 CPU-minutes, a
-vco corner 4.1 to 5.0, a noise point 3.7, a model point 1.0 to 1.2, a c2 corner 1.0 to 1.4, a
+In the sign-off run of 7c991e4, on an idle machine, a loop point took 8.6 to 9.0 CPU-minutes
+(7.5 to 8.0 in the confirming run), a vco corner 4.1 to 5.0 (3.8 to 4.3), a noise point 3.7, a model point 1.0 to 1.2, a c2 corner 1.0 to 1.4, a
 charge corner 1.0 to 1.1, a divider corner 1.0, a spur point 0.7 to 0.8, an spe sample 0.4 to
 0.5, the logic bench 1.6 and the flow 10.2. The command benches of `signoff/sugel.toml` took
-113 CPU-minutes, the `pumpq` bench 10.7 and the fault runs about 7, against the budget of 150
-for the command benches.
+113 CPU-minutes (101 in the confirming run), the `pumpq` bench 10.7 and the fault runs about
+7, against the budget of 150 for the command benches.
 
 The tuning-curve and lock-transient plots are made by `doc/plots.py` from the `vco` run at
 typical and the `loop` run at typical with N = 32 of the earlier sign-off run of commit 55fc788,
