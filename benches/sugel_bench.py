@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Sugel's command benches, one function a bench."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from sugel import noise as noise_run  # noqa: E402
 from sugel import pumpq as pumpq_run  # noqa: E402
 from sugel import tuning  # noqa: E402
 from sugel import spe as spe_run, spur as spur_run  # noqa: E402
-from sugel.point import BenchError, point_from_env  # noqa: E402
+from sugel.point import BenchError, cpu_minutes, point_from_env  # noqa: E402
 
 
 def say(line):
@@ -90,13 +89,6 @@ def pumpq():
 
 BENCHES = {"loop": loop, "noise": noise, "settle": settle, "divider": divider, "model": model, "c2": c2,
            "vco": vco, "charge": charge, "spur": spur, "spe": spe, "pumpq": pumpq}
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    return seconds / 60
 
 
 def main(argv):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -9,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from sugel.point import cpu_minutes  # noqa: E402
 from sugel.flow import (FlowError, antenna_nets, labelled, route_violations,  # noqa: E402
                         total_power_mw, unannotated_drivers, worst_over_corners, worst_slack)
 
@@ -24,13 +24,6 @@ CORES = 2
 
 def say(line):
     print(line, flush=True)
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    return seconds / 60
 
 
 def environment(name):

@@ -198,17 +198,8 @@ def oscillation(waves, start, stop):
 def probed_parent(text, blocks=BLOCKS):
     """sugel_pll as sugel_pll_probed, each block's VDD on a port of its own, VDD_<block>,
     appended to the ports. Every block must be placed once, and nothing else may keep VDD."""
-    cards = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and cards:
-            cards[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            cards.append(line.strip())
     probed, placed = [], []
-    for card in cards:
+    for card in spice.joined_cards(text):
         words = card.split()
         if words[0].lower() == ".subckt":
             if words[1] != "sugel_pll":

@@ -1,6 +1,7 @@
 """The corner and channel that a command bench runs at, from signoff's environment."""
 
 import os
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -46,3 +47,11 @@ def point_from_env(env=os.environ, channel=True):
             raise BenchError(f"missing file {path}")
     return Point(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
                  ndiv, header.read_text(), [str(netlist)], Path(env["SIGNOFF_DIR"]))
+
+
+def cpu_minutes():
+    """CPU of the bench process and the simulators it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return seconds / 60

@@ -98,8 +98,8 @@ def run(deck_text, folder, name="run"):
     return proc.stdout
 
 
-def cards(text):
-    """Cards of a SPICE text in lower case, continuations joined and comments dropped."""
+def joined_cards(text):
+    """Cards of a SPICE text as written, continuations joined and comments dropped."""
     found = []
     for line in text.splitlines():
         line = line.split("$")[0].strip()
@@ -111,7 +111,12 @@ def cards(text):
             found[-1] += " " + line[1:]
             continue
         found.append(line)
+    return found
+
+
+def cards(text):
+    """Cards of a SPICE text in lower case, continuations joined and comments dropped."""
     # blanks inside braces belong to an expression, not between words
     found = [re.sub(r"\{[^{}]*\}", lambda m: re.sub(r"\s+", "", m.group(0)), card)
-             for card in found]
+             for card in joined_cards(text)]
     return [re.sub(r"\s*=\s*", "=", card.lower()) for card in found]
