@@ -1,12 +1,13 @@
 """The detector, pumps and filter in lock: REF and FDIV at set offsets, the lock setting of a
-channel, and the offset at which the integral pump's charge a reference cycle is zero."""
+channel as the logic calibrates it at the corner, and the offset at which the integral pump's
+charge a reference cycle is zero."""
 
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from sugel import cases, measure, spice
+from sugel import blocks, measure, model, spice
 from sugel.loop import Session, reference_pwl
 from sugel.point import BenchError
 
@@ -56,17 +57,63 @@ class Lock:
     slope: float
 
 
-def lock_setting(corner, ndiv):
-    """Bank code, trims and lock VI of a channel as the logic calibrates them on the corner's
-    plant case, and the integral pump's current, which is the nominal slope of the charge
-    into VI against the offset."""
-    try:
-        case = cases.load_case(corner)
-        found = cases.lock_setting(case, ndiv)
-    except spice.SimulationError as err:
-        raise BenchError(str(err)) from None
-    slope = (16 + found["itrim"]) * case["ii_unit"]
-    return Lock(ndiv, found["code"], found["ptrim"], found["itrim"], found["vi"], slope)
+class TrimTank(blocks.Tank):
+    """A tank whose "trims" runs hold only the levels that the logic's counts read: VI_MID,
+    the calibration legs' VP and the CALI_UP step. VI_HI stays in because at 125 C the leakage
+    takes VI some 60 mV above VI_MID in one integral count window. Without the levels below
+    VI_MID the lock VI at slow moved by 2 to 4 mV and the counts by at most one."""
+
+    def plan(self, code, kind):
+        if kind != "trims":
+            return super().plan(code, kind)
+        f = self.filter
+        _, _, mid, step, high = self.vi_levels()
+        return ([blocks.Level(code, mid, vp) for vp in (f.vref, f.vp_up, f.vp_dn)]
+                + [blocks.Level(code, vi, f.vref) for vi in (step, high)])
+
+
+def prepare(point, folder):
+    """Filter and resonances at the point, as blocks.prepare runs them, on a TrimTank."""
+    header = blocks.with_temperature(point.header, point.temp)
+    filt = blocks.filter_run(header, point.netlist, point.vdd, folder / "filter")
+    cal_step = filt.cali_up * (1 << model.REGISTERS["TI"]) * model.CLK2 / filt.ci
+    tank = TrimTank(header, point.netlist, point.vdd, filt, cal_step, folder)
+    tank.resonance = blocks.resonances(header, point.netlist, point.vdd, filt.vi_mid, filt.vref,
+                                       folder / "resonance")
+    return tank
+
+
+def calibrated(point, channels, folder):
+    """Bank code and trims of each channel as the logic counts them on the oscillator at the
+    point, the lock VI there and the integral pump's current at the lock VI, which is the
+    nominal slope of the charge into VI against the offset. Every channel comes from one
+    tank, anchored once."""
+    folder = Path(folder)
+    tank = prepare(point, folder)
+    for k, ndiv in enumerate(channels):
+        blocks.search(tank, ndiv, kind="trims", anchor=k == 0)
+    found = {ndiv: blocks.calibrate(tank, ndiv) for ndiv in channels}
+    for ndiv, cal in found.items():
+        if cal.cal_fail:
+            raise BenchError(f"calibration fails at N = {ndiv}")
+    settings = [blocks.Setting(ndiv, cal.code, cal.ptrim, cal.itrim) for ndiv, cal in found.items()]
+    vis = [blocks.lock_point(tank, setting)[0] for setting in settings]
+    pump = blocks.pump_run(tank.header, point.netlist, point.vdd, tank.filter.vref, vis,
+                           [setting.itrim for setting in settings], None, folder / "pumps")
+    locks = [Lock(s.ndiv, s.code, s.ptrim, s.itrim, vi, pump.ii[k, s.itrim])
+             for k, (s, vi) in enumerate(zip(settings, vis))]
+    return locks, [found[ndiv] for ndiv in channels], tank.runs
+
+
+def log_calibration(log, lock, cal, tag=""):
+    log(f"bank_code{tag} = {lock.code}")
+    log(f"ptrim{tag} = {lock.ptrim}")
+    log(f"itrim{tag} = {lock.itrim}")
+    log(f"trim_sat{tag} = {int(cal.trim_sat)}")
+    log(f"count_dp{tag} = {cal.counts['dp']}")
+    log(f"count_di{tag} = {cal.counts['di']}")
+    log(f"vi_lock_v{tag} = {lock.vi:.4f}")
+    log(f"ii_ua{tag} = {lock.slope * 1e6:.3f}")
 
 
 def bits(name, code):

@@ -26,11 +26,9 @@ def gains(point, lock, vp, folder):
 
 def run_point(point, log=print):
     folder = point.folder / "spur"
-    lock = inlock.lock_setting(point.corner, point.ndiv)
-    log(f"bank_code = {lock.code}")
-    log(f"ptrim = {lock.ptrim}")
-    log(f"itrim = {lock.itrim}")
-    log(f"vi_lock_v = {lock.vi:.4f}")
+    (lock,), (cal,), runs = inlock.calibrated(point, [point.ndiv], folder / "calibration")
+    inlock.log_calibration(log, lock, cal)
+    log(f"oscillator_runs = {runs}")
 
     search = inlock.zero_charge(point, lock, folder / "search", "search")
     inlock.log_search(log, lock, search)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sugel import inlock, measure, spe, spur
+from sugel import blocks, inlock, measure, model, spe, spur
 from sugel.point import BenchError, Point
 
 VDD = 1.2
@@ -160,14 +160,90 @@ def test_zero_charge_fails_on_a_garbled_record(monkeypatch, tmp_path):
         inlock.zero_charge(point(tmp_path), LOCKS[31], tmp_path, "search")
 
 
-def test_lock_setting_of_an_unknown_corner_fails():
+def synthetic_filter():
+    return blocks.Filter(vref=0.72, vi_lo=0.32, vi_mid=0.61, vi_hi=0.9, vp_up=0.78, vp_dn=0.66,
+                         calp_up=5.5e-6, calp_dn=5.5e-6, cali_up=0.5e-6, vi_leak=0.0,
+                         vi_shift=0.0, rp=10e3, r_vref=850.0, cp=0.8e-12, ci=5.5e-12)
+
+
+def truth(code, vi, vp):
+    """A made-up oscillator: 45 MHz a code, 200 MHz/V on VI, 90 MHz/V on VP."""
+    return 7.0e9 - 45e6 * code + 200e6 * (vi - 0.61) + 90e6 * (vp - 0.72)
+
+
+def ii_table(vis, codes):
+    return {(k, c): (16 + c) * 1.6e-6 * (1 + 0.01 * k) for k in range(len(vis)) for c in codes}
+
+
+def fake_blocks(monkeypatch, ratio=1.021):
+    """Block runs of the synthetic oscillator; returns the levels of every oscillator run."""
+    runs = []
+
+    def levels(header, netlist, wanted, vdd, folder, ceiling):
+        runs.append(wanted)
+        return [dict(freq=truth(l.code, l.vi, l.vp), vi=l.vi, vp=l.vp) for l in wanted]
+
+    def pump_run(header, netlist, vdd, vp, vis, codes, sweep_code, folder):
+        assert sweep_code is None
+        ii = ii_table(vis, codes)
+        return blocks.PumpTable({}, ii, math.nan, math.nan, math.nan, math.nan)
+
+    monkeypatch.setattr(blocks, "filter_run", lambda *args: synthetic_filter())
+    monkeypatch.setattr(blocks, "resonances", lambda header, netlist, vdd, vi, vp, folder: {
+        c: truth(c, 0.61, 0.72) / ratio for c in range(model.CODES)})
+    monkeypatch.setattr(blocks, "oscillator_levels", levels)
+    monkeypatch.setattr(blocks, "pump_run", pump_run)
+    return runs
+
+
+def exact_calibration(ndiv):
+    """The logic's counts on the synthetic oscillator itself."""
+    oscillator = model.Oscillator(
+        [model.Curve([0.0, 1.0], [truth(c, 0.0, 0.72), truth(c, 1.0, 0.72)]) for c in range(32)],
+        [model.Curve([0.0, 1.0], [-90e6 * 0.72, 90e6 * 0.28])] * 32, 0.72)
+    tank = blocks.Tank("", [], 1.2, synthetic_filter(), 0.0, Path("."))
+    return model.calibrate(model.Plant(blocks.plant_case(tank, oscillator)), ndiv)
+
+
+def test_trims_run_holds_the_count_levels_and_the_lock_span(tmp_path):
+    f = synthetic_filter()
+    tank = inlock.TrimTank("", [], 1.2, f, 0.05, tmp_path)
+    levels = tank.plan(12, "trims")
+    assert [l.vi for l in levels] == pytest.approx([0.61, 0.61, 0.61, 0.66, 0.9])
+    assert [l.vp for l in levels] == pytest.approx([0.72, 0.78, 0.66, 0.72, 0.72])
+    assert tank.plan(12, "full") == blocks.Tank.plan(tank, 12, "full")
+
+
+def test_calibration_finds_the_logic_codes_of_both_channels(monkeypatch, tmp_path):
+    runs = fake_blocks(monkeypatch)
+    locks, cals, count = inlock.calibrated(point(tmp_path), (31, 32), tmp_path)
+    assert count == len(runs) <= 6
+    assert all(len(levels) in (1, 5) for levels in runs)
+    for k, (lock, cal) in enumerate(zip(locks, cals)):
+        exact = exact_calibration(lock.ndiv)
+        assert (lock.code, lock.ptrim, lock.itrim) == (exact.code, exact.ptrim, exact.itrim)
+        assert (cal.code, cal.ptrim, cal.itrim) == (exact.code, exact.ptrim, exact.itrim)
+        assert truth(lock.code, lock.vi, 0.72) == pytest.approx(lock.ndiv * 200e6, rel=1e-9)
+        assert lock.slope == pytest.approx(ii_table([0, 0], [lock.itrim])[k, lock.itrim])
+    assert [lock.ndiv for lock in locks] == [31, 32]
+    assert locks[0].code != locks[1].code
+
+
+def test_failed_calibration_stops_the_bench(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch)
+    failed = model.Calibration(15, 16, 16, {}, cal_fail=True, trim_sat=False)
+    monkeypatch.setattr(blocks, "calibrate", lambda tank, ndiv: failed)
     with pytest.raises(BenchError):
-        inlock.lock_setting("nokit", 32)
+        inlock.calibrated(point(tmp_path), (31,), tmp_path)
 
 
-def test_lock_setting_slope_is_the_integral_current():
-    lock = inlock.lock_setting("typical", 32)
-    assert lock.slope == pytest.approx((16 + lock.itrim) * 2e-6, rel=0.1)
+def calibration_of(locks):
+    def calibrated(point, channels, folder):
+        chosen = [locks[ndiv] for ndiv in channels]
+        cals = [model.Calibration(lock.code, lock.ptrim, lock.itrim, dict(dp=210, di=100),
+                                  False, False) for lock in chosen]
+        return chosen, cals, 3
+    return calibrated
 
 
 def figures(lines):
@@ -180,10 +256,15 @@ def figures(lines):
                                           ({31: -11e-12, 32: 9e-12}, -11.0)])
 def test_spe_reports_the_worse_channel_with_its_sign(monkeypatch, tmp_path, zeros, worse):
     fake_session(monkeypatch, zeros=zeros)
-    monkeypatch.setattr(spe.inlock, "lock_setting", lambda corner, ndiv: LOCKS[ndiv])
+    monkeypatch.setattr(spe.inlock, "calibrated", calibration_of(LOCKS))
     lines = []
     spe.run_point(point(tmp_path), log=lines.append)
     found = figures(lines)
+    for ndiv in (31, 32):
+        assert found[f"bank_code_n{ndiv}"] == LOCKS[ndiv].code
+        assert found[f"ptrim_n{ndiv}"] == LOCKS[ndiv].ptrim
+        assert found[f"itrim_n{ndiv}"] == LOCKS[ndiv].itrim
+        assert found[f"vi_lock_v_n{ndiv}"] == pytest.approx(LOCKS[ndiv].vi, abs=1e-4)
     assert found["offset_ps"] == pytest.approx(worse, abs=0.05)
     assert found["offset_ps_n31"] == pytest.approx(zeros[31] * 1e12, abs=0.05)
     assert found["offset_ps_n32"] == pytest.approx(zeros[32] * 1e12, abs=0.05)
@@ -218,11 +299,12 @@ def test_spur_adds_both_paths_with_their_phases(monkeypatch, tmp_path, vi_phase)
                      vp=level.vp, vi=level.vi) for level in wanted]
 
     monkeypatch.setattr(inlock.spice, "run", run)
-    monkeypatch.setattr(spur.inlock, "lock_setting", lambda corner, ndiv: lock)
+    monkeypatch.setattr(spur.inlock, "calibrated", calibration_of(LOCKS))
     monkeypatch.setattr(spur.blocks, "oscillator_levels", levels)
     lines = []
     spur.run_point(point(tmp_path, 32), log=lines.append)
     found = figures(lines)
+    assert (found["bank_code"], found["ptrim"], found["itrim"]) == (11, 19, 19)
     assert found["kp_mhz_per_v"] == pytest.approx(KP / 1e6, rel=1e-4)
     assert found["ki_mhz_per_v"] == pytest.approx(KI / 1e6, rel=1e-4)
     assert found["offset_ps"] == pytest.approx(-3.0, abs=0.05)
@@ -243,7 +325,7 @@ def test_spur_fails_when_the_tank_run_fails(monkeypatch, tmp_path):
         raise inlock.spice.SimulationError("the tank does not oscillate")
 
     monkeypatch.setattr(inlock.spice, "run", run)
-    monkeypatch.setattr(spur.inlock, "lock_setting", lambda corner, ndiv: LOCKS[32])
+    monkeypatch.setattr(spur.inlock, "calibrated", calibration_of(LOCKS))
     monkeypatch.setattr(spur.blocks, "oscillator_levels", levels)
     with pytest.raises(inlock.spice.SimulationError):
         spur.run_point(point(tmp_path, 32), log=lambda line: None)
