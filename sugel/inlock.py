@@ -61,7 +61,8 @@ class TrimTank(blocks.Tank):
     """A tank whose "trims" runs hold only the levels that the logic's counts read: VI_MID,
     the calibration legs' VP and the CALI_UP step. VI_HI stays in because at 125 C the leakage
     takes VI some 60 mV above VI_MID in one integral count window. Without the levels below
-    VI_MID the lock VI at slow moved by 2 to 4 mV and the counts by at most one."""
+    VI_MID the lock VI at slow moved by 5 to 8 mV, the counts by one at most and the static
+    phase error by 0.03 ps."""
 
     def plan(self, code, kind):
         if kind != "trims":
@@ -98,8 +99,12 @@ def calibrated(point, channels, folder):
             raise BenchError(f"calibration fails at N = {ndiv}")
     settings = [blocks.Setting(ndiv, cal.code, cal.ptrim, cal.itrim) for ndiv, cal in found.items()]
     vis = [blocks.lock_point(tank, setting)[0] for setting in settings]
+    codes = {setting.itrim for setting in settings}
+    # the pump run's sweep needs three states, and a lone code at one VI gives two
+    if len(codes) * len(vis) < 2:
+        codes.add(min(codes) ^ 1)
     pump = blocks.pump_run(tank.header, point.netlist, point.vdd, tank.filter.vref, vis,
-                           [setting.itrim for setting in settings], None, folder / "pumps")
+                           sorted(codes), None, folder / "pumps")
     locks = [Lock(s.ndiv, s.code, s.ptrim, s.itrim, vi, pump.ii[k, s.itrim])
              for k, (s, vi) in enumerate(zip(settings, vis))]
     return locks, [found[ndiv] for ndiv in channels], tank.runs

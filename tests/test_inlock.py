@@ -229,6 +229,22 @@ def test_calibration_finds_the_logic_codes_of_both_channels(monkeypatch, tmp_pat
     assert locks[0].code != locks[1].code
 
 
+def test_one_channel_reads_its_integral_current(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch)
+    asked = []
+    pump_run = blocks.pump_run
+
+    def counted(header, netlist, vdd, vp, vis, codes, sweep_code, folder):
+        asked.append((len(vis), list(codes)))
+        return pump_run(header, netlist, vdd, vp, vis, codes, sweep_code, folder)
+
+    monkeypatch.setattr(blocks, "pump_run", counted)
+    (lock,), _, _ = inlock.calibrated(point(tmp_path), (32,), tmp_path)
+    count, codes = asked[0]
+    assert count * len(codes) >= 2 and lock.itrim in codes
+    assert lock.slope == pytest.approx((16 + lock.itrim) * 1.6e-6)
+
+
 def test_failed_calibration_stops_the_bench(monkeypatch, tmp_path):
     fake_blocks(monkeypatch)
     failed = model.Calibration(15, 16, 16, {}, cal_fail=True, trim_sat=False)
