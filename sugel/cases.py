@@ -1,13 +1,16 @@
 """Plant cases for the model and the logic bench, from block runs of the schematic."""
 
 import argparse
+import dataclasses
 import json
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from sugel import blocks, model, pumps, search, spice, vco
+from sugel.point import Point
 from sugel.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -211,6 +214,50 @@ def pump_figures(header, includes, vdd, taps, folder):
             "cali_up": currents["cali_up"]}
 
 
+def model_tank(corner, header, cells, folder):
+    """The model bench's tank at the corner: its filter, resonances and the oscillator runs of
+    its bank search for both channels."""
+    settings = spice.CORNERS[corner]
+    point = Point(corner, settings["vdd"], settings["temp"], 31, header, [cells], Path(folder))
+    tank = blocks.prepare(point, point.temp, Path(folder))
+    for k, ndiv in enumerate((31, 32)):
+        blocks.search(tank, ndiv, anchor=k == 0)
+    record = {"vdd": tank.vdd, "filter": dataclasses.asdict(tank.filter), "cal_step": tank.cal_step,
+              "resonance": [tank.resonance[code] for code in range(CODES)]}
+    for name in ("mid", "mid_vp", "vi_curve", "vp_curve"):
+        table = getattr(tank, name)
+        record[name] = {str(code): table[code] for code in sorted(table)}
+    return json.loads(json.dumps(record, default=float))
+
+
+def tank_from_record(record):
+    """A blocks.Tank holding the recorded runs, for the model bench's calibration without a
+    simulator."""
+    tank = blocks.Tank("", [], record["vdd"], blocks.Filter(**record["filter"]), record["cal_step"],
+                       ROOT)
+    tank.resonance = dict(enumerate(record["resonance"]))
+    tank.mid = {int(c): f for c, f in record["mid"].items()}
+    tank.mid_vp = {int(c): v for c, v in record["mid_vp"].items()}
+    for name in ("vi_curve", "vp_curve"):
+        setattr(tank, name, {int(c): [tuple(p) for p in points]
+                             for c, points in record[name].items()})
+    return tank
+
+
+def cells_commit():
+    """Last commit of cells/, marked when cells/ holds changes not yet committed."""
+    def git(*args):
+        done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode:
+            raise SimulationError(f"git {args[0]} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    commit = git("log", "-1", "--format=%h", "--", "cells")
+    if not commit:
+        raise SimulationError("git knows no commit of cells/")
+    return commit + ("+changes" if git("status", "--porcelain", "--", "cells") else "")
+
+
 def make_case(corner, folder):
     settings = spice.CORNERS[corner]
     vdd = settings["vdd"]
@@ -231,9 +278,11 @@ def make_case(corner, folder):
     kp = proportional_gain(tank, taps, channel_codes)
     pfd = blocks.pfd_delay(header, includes, vdd, Path(folder) / "pfd")
     divider = blocks.divider_delay(header, includes, vdd, DELAY_CHANNEL, Path(folder) / "divider")
+    record = model_tank(corner, header, includes[0], Path(folder) / "model")
 
     case = {
         "source": "",
+        "cells_commit": cells_commit(),
         "corner": corner, "vdd": vdd, "temp": settings["temp"], "fref": FREF,
         "vref": taps["vref"], "vi_lo": taps["vi_lo"], "vi_mid": taps["vi_mid"],
         "vi_hi": taps["vi_hi"],
@@ -244,6 +293,7 @@ def make_case(corner, folder):
         "cp": taps["cp"], "ci": taps["ci"],
         **limits,
         "delay": pfd + divider,
+        "model_tank": record,
     }
     case["source"] = (
         f"python3 -m sugel.cases {corner}: schematic block runs at the {corner} corner in ngspice. "
@@ -259,7 +309,9 @@ def make_case(corner, folder):
         f"falls to {COMPLIANCE_SHARE:.0%} of its value at vref or VI_MID, trims {TRIM}. "
         f"delay is the PFD's REF to UP and FDIV to DN delay ({pfd * 1e12:.0f} ps) plus the "
         f"divider's tank to FDIV delay at N {DELAY_CHANNEL} ({divider * 1e12:.0f} ps), from "
-        f"the runs of sugel/blocks.py."
+        f"the runs of sugel/blocks.py. model_tank holds the model bench's filter, resonances and "
+        f"oscillator runs of both channels' bank search (sugel/blocks.py), which the logic bench "
+        f"does not read. cells_commit is the last commit of cells/ when the case was made."
     )
     return case
 

@@ -60,7 +60,7 @@ class Lock:
 class TrimTank(blocks.Tank):
     """A tank whose "trims" runs hold only the levels that the logic's counts read: VI_MID,
     the calibration legs' VP and the CALI_UP step. VI_HI stays in because at 125 C the leakage
-    takes VI some 60 mV above VI_MID in one integral count window. Without the levels below
+    takes VI 50 to 60 mV above VI_MID in one integral count window. Without the levels below
     VI_MID the lock VI at slow moved by 5 to 8 mV, the counts by one at most and the static
     phase error by 0.03 ps."""
 

@@ -1,6 +1,10 @@
+import dataclasses
+import json
+import re
+
 import pytest
 
-from sugel import cases, model
+from sugel import blocks, cases, model
 from sugel.spice import SimulationError
 
 
@@ -29,3 +33,57 @@ def test_lock_setting_out_of_reach_fails():
 def test_missing_case_fails():
     with pytest.raises(SimulationError):
         cases.load_case("nocorner")
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+def test_case_names_the_cells_that_made_it(corner):
+    commit = cases.load_case(corner).get("cells_commit", "")
+    assert re.fullmatch(r"[0-9a-f]{7,40}", commit), f"cells_commit {commit!r}"
+
+
+def test_recorded_tank_calibrates_as_its_runs(tmp_path):
+    filt = blocks.Filter(vref=0.72, vi_lo=0.32, vi_mid=0.61, vi_hi=0.9, vp_up=0.78, vp_dn=0.66,
+                         calp_up=5.5e-6, calp_dn=5.5e-6, cali_up=0.5e-6, vi_leak=1e-9,
+                         vi_shift=0.0, rp=10e3, r_vref=850.0, cp=0.8e-12, ci=5.5e-12)
+    tank = blocks.Tank("", [], 1.2, filt, 0.1, tmp_path)
+    tank.resonance = {c: 6.9e9 - 45e6 * c for c in range(32)}
+    tank.mid = {17: 6.21e9, 18: 6.17e9}
+    tank.mid_vp = {17: 0.721}
+    tank.vi_curve = {17: [(0.32, 6.15e9), (0.61, 6.21e9), (0.71, 6.225e9), (0.9, 6.24e9)]}
+    tank.vp_curve = {17: [(0.66, -5e6), (0.721, 0.0), (0.78, 5.2e6)]}
+    record = json.loads(json.dumps({
+        "vdd": 1.2, "filter": dataclasses.asdict(filt), "cal_step": 0.1,
+        "resonance": [tank.resonance[c] for c in range(32)],
+        **{name: {str(c): v for c, v in getattr(tank, name).items()}
+           for name in ("mid", "mid_vp", "vi_curve", "vp_curve")}}))
+    again = cases.tank_from_record(record)
+    assert blocks.calibrate(again, 31) == blocks.calibrate(tank, 31)
+
+
+# The case's table holds VI_LO, VI_MID and VI_HI alone and one KP, the mean over VREF +- 0.2 V
+# at both channel codes. Through three points the VI curve's slope over the CALI_UP step reads
+# 23 % below the model bench's runs at typical, so ITRIM lies 8 to 11 codes off at typical and
+# fast. The model bench's filter run reads the VI leakage with VI held through 10 MOhm from
+# 0.505 VDD, which is VI_MID at -40 C. At slow VI then sits 95 mV below VI_MID, where the leakage
+# is 4.7 nA against 3.8 nA at VI_MID, and half the counts of the integral calibration come from
+# the leakage, which moves ITRIM by three codes.
+TABLE = "the case's three-point VI table and one KP give KI and KP off the model bench's runs"
+LEAKAGE = "the model bench reads the VI leakage at 0.505 VDD, 95 mV below VI_MID at slow"
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param("typical", marks=pytest.mark.xfail(reason=TABLE)),
+    pytest.param("slow", marks=pytest.mark.xfail(reason=f"{TABLE}; {LEAKAGE}")),
+    pytest.param("fast", marks=pytest.mark.xfail(reason=TABLE))])
+def test_model_bench_and_logic_calibrate_within_one_code(corner):
+    case = cases.load_case(corner)
+    tank = cases.tank_from_record(case["model_tank"])
+    misses = []
+    for ndiv in (31, 32):
+        bench = blocks.calibrate(tank, ndiv)
+        logic = cases.lock_setting(case, ndiv)
+        for name in ("code", "ptrim", "itrim"):
+            if abs(getattr(bench, name) - logic[name]) > 1:
+                misses.append(f"N = {ndiv}: {name} {getattr(bench, name)} in the model bench, "
+                              f"{logic[name]} on the case")
+    assert not misses, "; ".join(misses)
