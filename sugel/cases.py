@@ -18,7 +18,6 @@ CASES = ROOT / "tests" / "cases"
 FREF = 200e6
 CODES = 32
 TRIM = vco.TRIM
-KP_SPAN = 0.2
 TEST_CURRENT = 10e-6
 AC_FREQUENCY = 100e6
 COMPLIANCE_SHARE = 0.9
@@ -186,22 +185,39 @@ def compliance(header, includes, vdd, vref, vi_mid, folder):
             "vi_min": edges["vi_dn"][0], "vi_max": edges["vi_up"][1]}
 
 
-def bank_table(tank, taps):
-    levels = [(taps["vi_lo"], taps["vref"]), (taps["vi_mid"], taps["vref"]),
-              (taps["vi_hi"], taps["vref"])]
-    rows = [tank.run(code, levels, f"bank/code{code}") for code in range(CODES)]
-    return {"bank_f_lo": [row[0]["freq"] for row in rows],
-            "bank_f_mid": [row[1]["freq"] for row in rows],
-            "bank_f_hi": [row[2]["freq"] for row in rows]}
+def tuning_levels(taps, cal_step):
+    """VI_LO, halfway to VI_MID, VI_MID, where CALI_UP takes VI, and VI_HI, as the model
+    bench's oscillator runs hold them."""
+    step = min(taps["vi_mid"] + cal_step, (taps["vi_mid"] + taps["vi_hi"]) / 2)
+    return [taps["vi_lo"], (taps["vi_lo"] + taps["vi_mid"]) / 2, taps["vi_mid"], step,
+            taps["vi_hi"]]
 
 
-def proportional_gain(tank, taps, codes):
-    levels = [(taps["vi_mid"], taps["vref"] - KP_SPAN), (taps["vi_mid"], taps["vref"] + KP_SPAN)]
+def bank_table(tank, taps, cal_step):
+    levels = tuning_levels(taps, cal_step)
+    rows = [tank.run(code, [(vi, taps["vref"]) for vi in levels], f"bank/code{code}")
+            for code in range(CODES)]
+    table = [[level["freq"] for level in row] for row in rows]
+    return {"bank_f_lo": [row[0] for row in table], "bank_f_mid": [row[2] for row in table],
+            "bank_f_hi": [row[4] for row in table], "tuning": {"vi": levels, "bank_f": table}}
+
+
+def proportional_gain(tank, taps, codes, low, high):
+    levels = [(taps["vi_mid"], low), (taps["vi_mid"], high)]
     gains = []
     for code in codes:
-        low, high = tank.run(code, levels, f"kp{code}", shared=True)
-        gains.append((high["freq"] - low["freq"]) / (high["vp"] - low["vp"]))
+        below, above = tank.run(code, levels, f"kp{code}", shared=True)
+        gains.append((above["freq"] - below["freq"]) / (above["vp"] - below["vp"]))
     return gains
+
+
+def code_gains(mids, codes, gains):
+    """KP of every code from the nearest measured one, scaled by the cube of the frequency."""
+    found = []
+    for code in range(CODES):
+        near = min(range(len(codes)), key=lambda k: (abs(codes[k] - code), codes[k]))
+        found.append(gains[near] * (mids[code] / mids[codes[near]]) ** 3)
+    return found
 
 
 def pump_figures(header, includes, vdd, taps, folder):
@@ -269,13 +285,18 @@ def make_case(corner, folder):
                         Path(folder) / "compliance")
     currents = pump_figures(header, includes, vdd, taps, Path(folder) / "pumps")
     tank = vco.Oscillator(header, includes, vdd, folder)
-    table = bank_table(tank, taps)
+    cal_step = currents["cali_up"] * (1 << model.REGISTERS["TI"]) * model.CLK2 / taps["ci"]
+    table = bank_table(tank, taps, cal_step)
 
     channel_codes = []
     for ndiv in (31, 32):
         code = search.bank_search(lambda c: table["bank_f_mid"][c], ndiv, FREF)
         channel_codes.append(code)
-    kp = proportional_gain(tank, taps, channel_codes)
+    # VP where the calibration legs hold it
+    ladder = taps["rp"] + taps["r_vref"]
+    vp_dn = taps["vref"] - currents["calp_dn"] * ladder
+    vp_up = taps["vref"] + currents["calp_up"] * ladder
+    kp = proportional_gain(tank, taps, channel_codes, vp_dn, vp_up)
     pfd = blocks.pfd_delay(header, includes, vdd, Path(folder) / "pfd")
     divider = blocks.divider_delay(header, includes, vdd, DELAY_CHANNEL, Path(folder) / "divider")
     record = model_tank(corner, header, includes[0], Path(folder) / "model")
@@ -287,7 +308,7 @@ def make_case(corner, folder):
         "vref": taps["vref"], "vi_lo": taps["vi_lo"], "vi_mid": taps["vi_mid"],
         "vi_hi": taps["vi_hi"],
         **table,
-        "kp": float(np.mean(kp)),
+        "kp": code_gains(table["bank_f_mid"], channel_codes, kp),
         **currents,
         "vi_leak": taps["vi_leak"], "rp": taps["rp"], "r_vref": taps["r_vref"],
         "cp": taps["cp"], "ci": taps["ci"],
@@ -300,9 +321,12 @@ def make_case(corner, folder):
         f"Bank table from oscillator runs of every code (bias_bm, both buffers loaded, "
         f"{vco.STEPS_PER_CYCLE} or more steps a cycle, every level started afresh by a kick "
         f"sized to land the tank on its amplitude and measured over {vco.WINDOW_PERIODS:g} "
-        f"periods from {vco.WINDOW_NS:g} ns on). kp is the mean over the channel codes "
-        f"{channel_codes[0]} (N 31) and {channel_codes[1]} (N 32) of the slope over "
-        f"vref +-{KP_SPAN:g} V at VI_MID. Pump currents from sugel/pumps.py at trims {TRIM}, "
+        f"periods from {vco.WINDOW_NS:g} ns on), at VI_LO, VI_MID and VI_HI and, under tuning, "
+        f"also halfway from VI_LO to VI_MID and where CALI_UP takes VI from VI_MID. kp is the "
+        f"slope over the calibration legs' VP ({vp_dn:.4f} and {vp_up:.4f} V) at VI_MID at the "
+        f"channel codes {channel_codes[0]} (N 31) and {channel_codes[1]} (N 32), and at every "
+        f"other code that of the nearer one scaled by the cube of the frequency. "
+        f"Pump currents from sugel/pumps.py at trims {TRIM}, "
         f"VP at vref and VI at VI_MID, units as current over {16 + TRIM}. Taps, rp, r_vref and "
         f"vi_leak from operating points and cp, ci from an AC run at {AC_FREQUENCY / 1e6:g} MHz of "
         f"pumps, lpf, bias_bm and the oscillator at rest. Compliance where the pump current "
@@ -329,13 +353,28 @@ def load_case(corner):
     return json.loads(path.read_text())
 
 
+def oscillator(case):
+    """The case's oscillator, each code's VI curve through the tuning levels where the case
+    has them."""
+    found = model.Oscillator.from_case(case)
+    tuning = case.get("tuning")
+    if not tuning:
+        return found
+    return model.Oscillator([model.Curve(tuning["vi"], row) for row in tuning["bank_f"]],
+                            found.vp_curves, case["vref"])
+
+
+def with_oscillator(case):
+    """The case with its oscillator built, for model.Plant."""
+    return dict(case, oscillator=oscillator(case))
+
+
 def lock_setting(case, ndiv):
     """Bank code and trims as the logic calibrates them on the case, and VI in lock there."""
-    cal = model.calibrate(model.Plant(case), ndiv)
+    cal = model.calibrate(model.Plant(with_oscillator(case)), ndiv)
     if cal.cal_fail:
         raise SimulationError(f"calibration fails at N = {ndiv} on the {case['corner']} case")
-    oscillator = model.Oscillator.from_case(case)
-    vi = oscillator.lock_vi(cal.code, ndiv * case["fref"], case["vi_min"], case["vi_max"])
+    vi = oscillator(case).lock_vi(cal.code, ndiv * case["fref"], case["vi_min"], case["vi_max"])
     if vi is None:
         raise SimulationError(f"code {cal.code} does not reach N = {ndiv} on the "
                               f"{case['corner']} case")

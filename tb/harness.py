@@ -4,14 +4,13 @@ import sys
 from pathlib import Path
 
 import cocotb
-import numpy as np
 from cocotb.triggers import Event, FallingEdge, First, ReadOnly, ReadWrite, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sugel import model  # noqa: E402
+from sugel import cases, model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FREF = model.FREF
@@ -54,7 +53,7 @@ def target_frequency(ndiv):
 
 def mid_frequencies(case):
     """Oscillator frequency of every code with VI at VI_MID and VP at VREF."""
-    oscillator = model.Oscillator.from_case(case)
+    oscillator = cases.oscillator(case)
     return [float(oscillator.frequency(code, case["vi_mid"], case["vref"]))
             for code in range(model.CODES)]
 
@@ -69,7 +68,6 @@ def shifted_case(case, scale):
     if case.get("tuning"):
         tuning = moved["tuning"]
         tuning["bank_f"] = [[f * scale for f in row] for row in tuning["bank_f"]]
-        tuning["vp_df"] = (np.asarray(tuning["vp_df"], float) * scale).tolist()
     return moved
 
 
@@ -113,7 +111,7 @@ def trim_ranges(dp, di, registers):
 def reference_trims(case, code, ndiv, wp=17, wi=15, ti=7):
     """The model's calibration of the trims at a code, with the ranges the logic may give."""
     registers = dict(model.REGISTERS, WP=wp, WI=wi, TI=ti)
-    plant = model.Plant(case)
+    plant = model.Plant(cases.with_oscillator(case))
     plant.apply(BANK=code, NSEL=ndiv - 31, VI_SEL=2)
     plant.advance(2e-6)
     ptrim, itrim, counts, saturated = model.trim_cal(plant, registers)
@@ -132,7 +130,7 @@ def railed_case(case):
 
 def rail_offset(case, code, ndiv, ppm):
     """Oscillator offset that leaves the loop ppm slow with VI and VP at their top."""
-    top = model.Oscillator.from_case(case).frequency(code, case["vi_max"], case["vp_max"])
+    top = cases.oscillator(case).frequency(code, case["vi_max"], case["vp_max"])
     return target_frequency(ndiv) * (1 - ppm * 1e-6) - float(top)
 
 
@@ -156,7 +154,7 @@ class Bench:
     def __init__(self, dut, case, seed=1):
         self.top = dut
         self.case = case
-        self.plant = model.Plant(case, seed)
+        self.plant = model.Plant(cases.with_oscillator(case), seed)
         self.word = None
         self.applied = {}
         self.ref_on = True

@@ -11,7 +11,7 @@ from sugel.spice import SimulationError
 @pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
 def test_lock_setting_reaches_channel(corner):
     case = cases.load_case(corner)
-    oscillator = model.Oscillator.from_case(case)
+    oscillator = cases.oscillator(case)
     for ndiv in (31, 32):
         setting = cases.lock_setting(case, ndiv)
         assert 0 <= setting["code"] <= 31
@@ -25,7 +25,9 @@ def test_lock_setting_out_of_reach_fails():
     case = cases.load_case("typical")
     moved = dict(case, bank_f_lo=[f * 2 for f in case["bank_f_lo"]],
                  bank_f_mid=[f * 2 for f in case["bank_f_mid"]],
-                 bank_f_hi=[f * 2 for f in case["bank_f_hi"]])
+                 bank_f_hi=[f * 2 for f in case["bank_f_hi"]],
+                 tuning=dict(case["tuning"],
+                             bank_f=[[f * 2 for f in row] for row in case["tuning"]["bank_f"]]))
     with pytest.raises(SimulationError):
         cases.lock_setting(moved, 32)
 
@@ -33,6 +35,40 @@ def test_lock_setting_out_of_reach_fails():
 def test_missing_case_fails():
     with pytest.raises(SimulationError):
         cases.load_case("nocorner")
+
+
+def test_tuning_levels_follow_the_model_bench():
+    taps = dict(vi_lo=0.35, vi_mid=0.67, vi_hi=0.93)
+    assert cases.tuning_levels(taps, 0.05) == pytest.approx([0.35, 0.51, 0.67, 0.72, 0.93])
+    # a long step stops halfway to VI_HI, as the tank's runs do
+    assert cases.tuning_levels(taps, 0.2)[3] == pytest.approx(0.8)
+
+
+def test_tuning_table_gives_the_vi_curves():
+    case = cases.load_case("typical")
+    levels = [case["vi_lo"], 0.5, case["vi_mid"], 0.7, case["vi_hi"]]
+    table = [[f - 4e7, f - 2e7, f, f + 2.5e7, f + 3e7] for f in case["bank_f_mid"]]
+    tuned = dict(case, tuning={"vi": levels, "bank_f": table})
+    oscillator = cases.oscillator(tuned)
+    for code in (0, 13, 31):
+        for vi, f in zip(levels, table[code]):
+            assert oscillator.frequency(code, vi, case["vref"]) == pytest.approx(f, rel=1e-12)
+    plain = dict(case)
+    plain.pop("tuning", None)
+    assert cases.oscillator(plain).frequency(13, 0.7, case["vref"]) == pytest.approx(
+        model.Oscillator.from_case(plain).frequency(13, 0.7, case["vref"]), rel=1e-12)
+    assert cases.with_oscillator(tuned)["oscillator"].frequency(13, 0.7, case["vref"]) == \
+        pytest.approx(table[13][3], rel=1e-12)
+
+
+def test_code_gains_scale_from_the_nearer_channel_code():
+    mids = [7.0e9 - 4.5e7 * c for c in range(32)]
+    gains = cases.code_gains(mids, [18, 12], [100e6, 110e6])
+    assert gains[18] == pytest.approx(100e6) and gains[12] == pytest.approx(110e6)
+    assert gains[25] == pytest.approx(100e6 * (mids[25] / mids[18]) ** 3)
+    assert gains[2] == pytest.approx(110e6 * (mids[2] / mids[12]) ** 3)
+    # halfway between them the lower code serves
+    assert gains[15] == pytest.approx(110e6 * (mids[15] / mids[12]) ** 3)
 
 
 @pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
@@ -60,21 +96,16 @@ def test_recorded_tank_calibrates_as_its_runs(tmp_path):
     assert blocks.calibrate(again, 31) == blocks.calibrate(tank, 31)
 
 
-# The case's table holds VI_LO, VI_MID and VI_HI alone and one KP, the mean over VREF +- 0.2 V
-# at both channel codes. Through three points the VI curve's slope over the CALI_UP step reads
-# 23 % below the model bench's runs at typical, so ITRIM lies 8 to 11 codes off at typical and
-# fast. The model bench's filter run reads the VI leakage with VI held through 10 MOhm from
-# 0.505 VDD, which is VI_MID at -40 C. At slow VI then sits 95 mV below VI_MID, where the leakage
-# is 4.7 nA against 3.8 nA at VI_MID, and half the counts of the integral calibration come from
-# the leakage, which moves ITRIM by three codes.
-TABLE = "the case's three-point VI table and one KP give KI and KP off the model bench's runs"
+# The model bench's filter run reads the VI leakage with VI held through 10 MOhm from 0.505 VDD,
+# which is VI_MID at -40 C. At slow VI then sits 95 mV below VI_MID, where the leakage is 4.7 nA
+# against 3.8 nA at VI_MID. Half the counts of the integral calibration come from the leakage
+# at slow, so ITRIM there lies two to three codes below the case's; with the model bench's
+# leakage the case gives the model bench's codes.
 LEAKAGE = "the model bench reads the VI leakage at 0.505 VDD, 95 mV below VI_MID at slow"
 
 
 @pytest.mark.parametrize("corner", [
-    pytest.param("typical", marks=pytest.mark.xfail(reason=TABLE)),
-    pytest.param("slow", marks=pytest.mark.xfail(reason=f"{TABLE}; {LEAKAGE}")),
-    pytest.param("fast", marks=pytest.mark.xfail(reason=TABLE))])
+    "typical", pytest.param("slow", marks=pytest.mark.xfail(reason=LEAKAGE)), "fast"])
 def test_model_bench_and_logic_calibrate_within_one_code(corner):
     case = cases.load_case(corner)
     tank = cases.tank_from_record(case["model_tank"])

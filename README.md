@@ -42,7 +42,12 @@ check, calibrates both pump gains of each channel from FDIV counts with the PFD 
 on, closes the loop and qualifies lock over 16 windows of 1024 reference cycles. Its ports,
 registers and sequence are in `doc/registers.rst`. The cocotb testbench in `tb/` closes the loops
 around the sampled model, with the oscillator, pump and filter figures of each corner taken from
-block runs (`tests/cases/plant_*.json`, written by `make cases`).
+block runs (`tests/cases/plant_*.json`, written by `make cases`). A case tabulates every bank code
+at the three VI taps, halfway from VI_LO to VI_MID and where CALI_UP takes VI from VI_MID, and
+takes KP over the VP that the calibration legs set, since the logic's counts read the oscillator
+there. It names the last commit of `cells/` that it was made from and holds the model bench's own
+tank runs at its corner, and `tests/test_cases.py` compares the calibration that the logic counts
+on the case with the model bench's.
 
 The `flow` bench (`flow/run.py`) takes `sugel_ctrl` through the kit's stock OpenROAD flow in
 `$FLOW_HOME` (ihp-sg13g2, CLK2 at 10 ns and FDIV at 5 ns as asynchronous clock groups, repaired at
@@ -133,6 +138,13 @@ source through 100 Ω with 100 ps edges) through an 8 ns lead-in. It then places
 edge, N oscillator cycles between FDIV edges, and a VI step of the sign that reduces the phase
 error. Each block's supply runs through a probe of its own in the bench's copy of the parent, so
 the bench prints the power of every block.
+
+The `spe` and `spur` benches calibrate at their corner in the same way, and the `spe` bench does
+so for each mismatch sample. Both channels come from one tank, and the oscillator runs of the
+chosen codes hold only VI_MID, the calibration legs' VP, the CALI_UP step and VI_HI. The benches
+print the bank code, both trims, the count differences, the lock VI and the integral current that
+their in-lock runs use. Each ngspice deck draws its own mismatch from the sample's seed, so the
+calibration's devices are not the same draw as those of the in-lock run.
 
 The settling run for `lock_hold` (`sugel/settle.py`) places the transistor PFD, pumps, filter
 and bias around one behavioural block that integrates the oscillator's phase from VI and VP,
