@@ -224,7 +224,7 @@ PUMP_INPUTS = ("up", "upb", "dn", "dnb", "pump_en", "calp_up", "calp_dn", "cali_
 
 # filter, pumps and varactor around VP and VI
 
-HOLD_OHMS = 10e6
+HOLD_OHMS = 1e6
 VP_AC_HZ = 1e8
 VI_AC_HZ = 10e6
 IDLE = dict(upb=1, dnb=1, pump_en=1, **trim_levels("ptrim", 14), **trim_levels("itrim", 14))
@@ -280,9 +280,10 @@ def filter_deck(header, netlist, vdd, wave_file):
         "xcoil tp tn vdd coil_pi",
         "xvar tp tn vi vp 0 varactor",
         "",
-        "* VI floats when released, so a 10 MOhm hold reads the leakage into it",
+        "* VI floats when released, so a 1 MOhm hold to the VI_MID tap reads the leakage",
+        "* there, where the integral calibration counts; it moves a driven tap by 0.2 mV",
         f"rhold vi hold {HOLD_OHMS:g}",
-        f"vhold hold 0 {VI_MID_SHARE * vdd:.4f}",
+        "ehold hold 0 xlpf.vi_mid 0 1",
         "* VP and VI hardly couple at these frequencies, so both are driven at once",
         "iac_p 0 vp dc 0 ac 1",
         "iac_i 0 vi dc 0 ac 1",
