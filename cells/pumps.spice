@@ -180,12 +180,26 @@ xmn_in_b0 src_in gate_in in_b0_s VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps
 xmn_in_b0_sw in_b0_s ITRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trim switch
 xmn_in_rep rep_in gate_in in_rep_s VSS sg13_lv_nmos w=64u l=1u ng=64 as=21.76p ad=21.76p ps=171.52u pd=171.52u $ 64 units at l 1, area for up/dn matching
 xmn_in_rep_sw in_rep_s VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=64 as=10.88p ad=10.88p ps=107.52u pd=107.52u $ matches trim switch
-xmp_up_i VI UPB src_ip VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ steering switch, drop at vi ends
-xmp_upd_i dummy_i UP src_ip VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ steering switch, drop at vi ends
-xmn_dn_i VI DN src_in VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ steering switch, drop at vi ends
-xmn_dnd_i dummy_i DNB src_in VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ steering switch, drop at vi ends
+xmp_up_i VI gate_up_i src_ip VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ steering switch, drop at vi ends
+xmp_upd_i dummy_i gate_upd_i src_ip VDD sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ steering switch, drop at vi ends
+xmn_dn_i VI gate_dn_i src_in VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ steering switch, drop at vi ends
+xmn_dnd_i dummy_i gate_dnd_i src_in VSS sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u $ steering switch, drop at vi ends
 xmp_rep_i replica_i VSS rep_ip VDD sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ steering switch density at code 14
 xmn_rep_i replica_i VDD rep_in VSS sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u $ steering switch density at code 14
+
+* integral switch drivers
+* The integral switches take their gates from inverters of their own, not from the PFD's lines.
+* The NMOS switches work as source followers at every VI, so src_in followed the kick on DNB
+* ahead of each DN pulse and left about +0.7 fC a pulse in VI (slow, schematic). Each
+* inverter sees one clean edge of the PFD line, and both edges of a pulse take the same shape.
+xmn_drv_up_i gate_up_i UP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ balanced rise and fall into 8 um pmos
+xmp_drv_up_i gate_up_i UP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ balanced rise and fall into 8 um pmos
+xmn_drv_upd_i gate_upd_i UPB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the up driver
+xmp_drv_upd_i gate_upd_i UPB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ as the up driver
+xmn_drv_dn_i gate_dn_i DNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ balanced rise and fall into 4 um nmos
+xmp_drv_dn_i gate_dn_i DNB VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ balanced rise and fall into 4 um nmos
+xmn_drv_dnd_i gate_dnd_i DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the dn driver
+xmp_drv_dnd_i gate_dnd_i DN VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as the dn driver
 
 * replica loop sets the integral up current
 xmn_otari_tail otari_tn iref_cp VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4 ua/um bus, 2 ua a finger
