@@ -229,7 +229,7 @@ xmp_otai_inp otai_ap VI otai_tp VDD sg13_lv_pmos w=16u l=1u ng=8 as=5.44p ad=5.4
 xmp_otai_inn dummy_i dummy_i otai_tp VDD sg13_lv_pmos w=16u l=1u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u $ l 1, area for a low offset
 xmn_otai_diode otai_ap otai_ap VSS VSS sg13_lv_nmos w=6u l=0.5u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u $ diode near mid vi, low offset
 xmn_otai_mirror dummy_i otai_ap VSS VSS sg13_lv_nmos w=6u l=0.5u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u $ diode near mid vi, low offset
-xc_dummy_i dummy_i VSS cap_cmim w=18u l=18u
+xc_dummy_i dummy_i VSS cap_cmim w=36u l=36u $ 2 pf, dummy_i within about 15 mv through a 300 ps one-sided pulse
 
 * calibration legs
 xmn_pc_feed gate_pc iref_cp VSS VSS sg13_lv_nmos w=5.2u l=0.5u ng=2 as=1.768p ad=1.768p ps=11.76u pd=11.76u $ one proportional unit, 22 ua
