@@ -160,12 +160,26 @@ def measure_point(point, name, vp, vi, folder, log=print):
     return static, results, swing
 
 
+def summary(results):
+    """Figures over the VI taps, from {tap: {pump: (errors, gain, offset)}} with the offsets in
+    coulombs: each pump's worst error, the worse of the two, and the integral pump's offset of
+    largest magnitude in fC, with its sign."""
+    figures = {}
+    for pump, _ in PUMPS:
+        figures[f"{pump}_error_pct"] = max(abs(measure.largest_magnitude(tap[pump][0]))
+                                           for tap in results.values())
+    figures["error_pct"] = max(figures[f"{pump}_error_pct"] for pump, _ in PUMPS)
+    offsets = [tap["integral"][2] for tap in results.values()]
+    figures["integral_offset_fc"] = measure.largest_magnitude(offsets) * 1e15
+    return figures
+
+
 def run_point(point, log=print):
     folder = point.folder / "charge"
-    worst = {pump: 0.0 for pump, _ in PUMPS}
     taps = ladder.taps_at(point.header, point.netlist, point.vdd, folder / "taps")
     for key in ("vref", "vi_lo", "vi_mid", "vi_hi"):
         log(f"{key}_v = {taps[key]:.4f}")
+    every = {}
     for name, vp, vi in points(taps):
         static, results, swing = measure_point(point, name, vp, vi, folder, log)
         for key in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
@@ -173,11 +187,9 @@ def run_point(point, log=print):
         log(f"vp_swing_mv_{name} = {swing['vp'] * 1e3:.2f}")
         log(f"vi_swing_mv_{name} = {swing['vi'] * 1e3:.2f}")
         for pump, (errors, gain, offset) in results.items():
-            here = abs(measure.largest_magnitude(errors))
-            log(f"{pump}_error_pct_{name} = {here:.3f}")
+            log(f"{pump}_error_pct_{name} = {abs(measure.largest_magnitude(errors)):.3f}")
             log(f"{pump}_gain_pct_{name} = {100 * (gain - 1):.3f}")
             log(f"{pump}_offset_fc_{name} = {offset * 1e15:.3f}")
-            worst[pump] = max(worst[pump], here)
-    for pump, value in worst.items():
-        log(f"{pump}_error_pct = {value:.3f}")
-    log(f"error_pct = {max(worst.values()):.3f}")
+        every[name] = results
+    for key, value in summary(every).items():
+        log(f"{key} = {value:.3f}")

@@ -78,3 +78,19 @@ def test_defines_finds_subcircuits(tmp_path):
     path.write_text("* x\n.SUBCKT bias_bm VDD VSS\n.ends\n")
     assert spice.defines([tmp_path / "none.spice", path], "bias_bm")
     assert not spice.defines([path], "bias")
+
+
+def test_charge_summary_keeps_the_sign_of_the_largest_offset():
+    from sugel import charge
+    results = {
+        "mid": {"proportional": ([1.0, -3.0], 0.98, 2e-15), "integral": ([4.0, -2.0], 0.95, 0.1e-15)},
+        "high": {"proportional": ([-6.5, 2.0], 0.97, -4e-15), "integral": ([1.0], 0.95, -0.3e-15)},
+        "low": {"proportional": ([0.5], 0.99, 5e-15), "integral": ([-2.5], 0.94, 0.2e-15)},
+    }
+    figures = charge.summary(results)
+    assert figures["proportional_error_pct"] == 6.5
+    assert figures["integral_error_pct"] == 4.0
+    assert figures["error_pct"] == 6.5
+    assert figures["integral_offset_fc"] == pytest.approx(-0.3)
+    assert list(figures) == ["proportional_error_pct", "integral_error_pct", "error_pct",
+                             "integral_offset_fc"]
