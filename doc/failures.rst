@@ -186,6 +186,50 @@ Charge lost to the proportional source node (open)
    235 fF and the shortfall to 14.2 %. The dummy buffer also holds dummy_p 11 to 64 mV below VP,
    and with an ideal dummy the offsets at slow were +3.0 to +5.2 fC a pulse.
 
+Integral switches on the PFD lines
+   The integral NMOS steering switches work as source followers at every VI, so src_in
+   followed the kick that DNB gives above VDD ahead of each DN pulse. At zero phase error the
+   integral pump left +0.62 fC a pulse in VI (the charge bench's deck with six pulses at zero
+   error, slow, VI_MID, schematic), and an ideal complement of DN on the dummy switch brought
+   it to −0.15 fC. Four inverters of their own now drive the four integral switch gates from
+   UP, UPB, DN and DNB, which gave −0.07 fC there.
+
+Make-before-break integral drivers
+   Inverters skewed so that both PMOS gates were low at the hand-over (1 µm pull-down, 0.5 µm
+   pull-up) and both NMOS gates high (2 µm pull-up, 0.2 µm pull-down) kept the source nodes
+   still, but the zero-width charge went to −0.78, −1.31 and −0.15 fC at VI_MID, VI_HI and
+   VI_LO (slow, the same zero-error deck), against −0.07, −0.37 and +0.09 fC with balanced
+   inverters. Skewing the NMOS pair alone (0.3 µm pull-down, 2 µm pull-up) gave −0.33 fC at
+   VI_MID. The drivers stay balanced.
+
+Narrower integral steering switches
+   Switches of 4 µm (PMOS) and 2 µm (NMOS), with the replica's switches halved as well, halved
+   the change of the zero-width charge across the VI window with an ideal dummy, but with the
+   real buffer the charge bench's integral offset at VI_LO rose to +0.21 fC at slow and
+   +0.22 fC at fast, from +0.07 and −0.08 fC. The switches stay at 8 and 4 µm.
+
+Weaker pull-down in the DN switch driver
+   0.25 µm in place of 0.5 µm for the pull-down that turns off the main NMOS switch lengthens
+   the DN pump's effective pulse. It moved the integral offset at VI_MID from +0.21 to
+   −0.25 fC at fast but from +0.03 to −0.62 fC at slow, so a delay of that kind cannot centre
+   both corners. Not kept.
+
+Integral dummy offset across the VI window (open)
+   dummy_i sits 9.6 mV above VI at 0.35 V and 8.5 mV below it at 0.95 V (slow, DC, the
+   dummy switches moved to an ideal copy of VI), and at VI_HI the PMOS source node recharges
+   by that offset at each UP edge. With an ideal dummy the zero-error deck gives +0.16 fC at
+   slow and VI_HI, with the buffer −0.37 fC. The charge bench's integral offset there is
+   −0.34 fC. Twice the tail current and input width, the loads at L = 1 and 2 µm, the tails
+   at L = 2 µm and the inputs at L = 2 µm each left the offset at 0.95 V within about 2 mV of
+   where it was, and inputs at L = 4 µm took 4 mV off the low end only. Each half of the
+   buffer alone moves by 40 to 55 mV for each volt of VI, the NMOS half still by 40 mV with
+   every device at L = 2 µm and by 44 mV with an ideal mirror in place of its PMOS loads,
+   which points at the input pair, whose drains sit at the diode's level on one side and at
+   dummy_i on the other. A buffer with equal drain voltages on both inputs (cascoded
+   inputs, or a second stage) is needed. Four times the dummy capacitance moved the offset at
+   fast and VI_HI from +0.47 to +0.23 fC but the one at slow and VI_HI from −0.21 to −0.34 fC,
+   closer to the zero-error deck's −0.37 fC.
+
 Ladder resistance against power
    One ladder served VREF and the VI taps, so a calibration leg moved VI by 4 mV (L10). Each now has
    its own ladder with 850 Ω Thevenin at typical (952 Ω slow, 759 Ω fast), about 0.83 mW together
