@@ -214,6 +214,21 @@ Weaker pull-down in the DN switch driver
    −0.25 fC at fast but from +0.03 to −0.62 fC at slow, so a delay of that kind cannot centre
    both corners. Not kept.
 
+Stronger integral switch drivers
+   The extracted gate nets carry about 10 fF each to the rails and 3.0 and 2.57 fF between
+   the two gates of each pair. Added to the schematic at slow and VI_MID, the mutual
+   capacitance alone moved the integral offset from −0.02 to +1.22 fC. Drivers twice as wide
+   brought the share of all that wiring down to +0.51 fC and four times as wide to +0.23 fC,
+   but without the wiring the wider drivers moved VI_HI to −0.44 and −0.49 fC. The drivers
+   keep their size, and the two gate nets of each pair must be drawn apart.
+
+NMOS cascode under the integral switches
+   An NMOS cascode between the NMOS DAC and its steering pair (8 µm, L = 0.3 µm, its gate at
+   an ideal 0.9 V, the replica likewise) brought the integral offset at fast and VI_HI from
+   +0.23 to +0.06 fC, but left slow and VI_HI at −0.39 fC and did not lessen the effect of the
+   gate wiring (+0.99 fC at slow and VI_MID with it). It needs a bias of its own and was not
+   built.
+
 Integral dummy offset across the VI window (open)
    dummy_i sits 9.6 mV above VI at 0.35 V and 8.5 mV below it at 0.95 V (slow, DC, the
    dummy switches moved to an ideal copy of VI), and at VI_HI the PMOS source node recharges
