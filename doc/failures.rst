@@ -222,6 +222,12 @@ Stronger integral switch drivers
    but without the wiring the wider drivers moved VI_HI to −0.44 and −0.49 fC. The drivers
    keep their size, and the two gate nets of each pair must be drawn apart.
 
+Cross-coupled inverters on the DN switch gates
+   A weak inverter pair (0.5 µm pull-down, 0.3 µm pull-up) from each DN switch gate to the
+   other moved the integral offset at slow to +0.40, +0.09 and +0.33 fC (VI_MID, VI_HI, VI_LO),
+   and with the extracted mutual capacitance between the gates still +1.04 fC at VI_MID. Not
+   kept.
+
 NMOS cascode under the integral switches
    An NMOS cascode between the NMOS DAC and its steering pair (8 µm, L = 0.3 µm, its gate at
    an ideal 0.9 V, the replica likewise) brought the integral offset at fast and VI_HI from
