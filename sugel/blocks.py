@@ -749,6 +749,179 @@ def divider_delay(header, netlist, vdd, ndiv, folder):
     return total
 
 
+# VP's response to pump pulses
+
+# the loop bench reads a VP step from VP_LEAD before the earlier of REF and FDIV to VP_SETTLE
+# after the later one; the pulse ends the PFD's delay and reset overlap after the later
+# edge, some 0.55 ns
+VP_LEAD = 50e-12
+VP_SETTLE = 1.0e-9
+
+# One pair of edges a reference period, as in the loop. A train of late FDIV edges starts
+# from rest, as the loop's ten cycles do, and gives CP: every pair of edges joins the
+# pumps' source nodes to VP, and they take charge from it while the dummy lags behind
+# VP. Two cycles without error then show VP's decay, and two early edges complete the
+# charges at zero width.
+PULSE_ERRORS = (150e-12, 120e-12, 90e-12, 60e-12, 0.0, 0.0, -40e-12, -15e-12)
+PULSE_TRAIN = slice(0, 4)
+PULSE_QUIET = slice(4, 6)
+# against a run at 10 ps steps these moved CP by 0.2 %, the decay by 1 % and the charges at
+# zero width by under 0.2 fC (slow, N = 32) for 40 % of the CPU time
+PULSE_OPTIONS = "trtol=2"
+PULSE_MAX_STEP = 100e-12
+PULSE_EDGE = 100e-12
+PULSE_ENABLE = 1.0e-9
+PULSE_START = 2.0e-9
+PULSE_TAIL = 4.1e-9
+# a cycle's charge is counted from this long before its reference edge, over a period
+CHARGE_LEAD = 1.0e-9
+PULSE_WAVES = ["ref", "fdiv", "vp", "vi", "ip", "ii"]
+
+
+@dataclass
+class Pulse:
+    """VP's response to pump pulses at a setting: VP's decay, each pump's charge at zero
+    width, and the CP that gives the model's VP steps for Ip times the error plus that
+    charge."""
+    cp: float
+    decay: float
+    qp_zero: float
+    qi_zero: float
+    errors: list
+    steps: list
+    charges_p: list
+    charges_i: list
+    rest: float
+
+
+def pulse_edges():
+    """REF and FDIV source edges of every cycle."""
+    refs = [PULSE_START + k * model.TREF for k in range(len(PULSE_ERRORS))]
+    return refs, [t + e for t, e in zip(refs, PULSE_ERRORS)]
+
+
+def edge_pwl(edges, vdd, high=model.TREF / 2, edge=PULSE_EDGE):
+    points = ["0 0"]
+    for t in edges:
+        points += [f"{t - edge / 2:.6e} 0", f"{t + edge / 2:.6e} {vdd:.4g}",
+                   f"{t + high - edge / 2:.6e} {vdd:.4g}", f"{t + high + edge / 2:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def pulse_deck(header, netlist, vdd, vi, ptrim, itrim, wave_file):
+    """The loop's detector, pumps and filter with REF through refbuf and FDIV through a
+    divider-like output stage. VI is held at the lock VI, which spares the operating point
+    two thirds of its iterations; a pulse moves the released VI by under a millivolt."""
+    refs, fdivs = pulse_edges()
+    stop = refs[-1] + PULSE_TAIL
+    levels = dict(pump_en=1, **trim_levels("ptrim", ptrim), **trim_levels("itrim", itrim))
+    lines = ["* vp's response to pump pulses from the pfd", header]
+    lines += [f".include {path}" for path in [*netlist, spice.STDCELLS]]
+    lines += [
+        f".option method=trap klu {PULSE_OPTIONS}",
+        SHUNT,
+        ".save v(ref) v(fdiv) v(vp) v(vi) i(vmeter_p) i(vmeter_i)",
+        f"vdd vdd 0 {vdd}",
+        f"vrefin refin_src 0 {edge_pwl(refs, vdd)}",
+        "rrefin refin_src refin 100",
+        "xref vdd 0 refin ref clk2 refbuf",
+        "xclk2_load clk2_logic clk2 vdd 0 sg13g2_inv_1",
+        f"vfdiv fdiv_src 0 {edge_pwl(fdivs, vdd)}",
+        "rfdiv fdiv_src mo4 100",
+        "xfdiv_a fdiv_n mo4 vdd 0 sg13g2_inv_1",
+        "xfdiv_b fdiv fdiv_n vdd 0 sg13g2_inv_2",
+        "cw_fdiv fdiv 0 6f",
+        "xfdiv_load fdiv_logic fdiv vdd 0 sg13g2_inv_1",
+        "* PFD_EN low at the operating point leaves both flops reset",
+        f"ven en_src 0 pwl(0 0 {PULSE_ENABLE - PULSE_EDGE / 2:.4e} 0 "
+        f"{PULSE_ENABLE + PULSE_EDGE / 2:.4e} {vdd:.4g})",
+        "ren en_src pfd_en 1k",
+        "xpfd vdd 0 ref fdiv pfd_en up upb dn dnb pfd",
+        "cw_up up 0 4f",
+        "cw_upb upb 0 4f",
+        "cw_dn dn 0 4f",
+        "cw_dnb dnb 0 4f",
+        "xpumps vdd 0 " + PUMP_PORTS.format(vp="vp_pump", vi="vi_pump") + " pumps",
+        "vmeter_p vp_pump vp 0",
+        "vmeter_i vi_pump vi 0",
+        *logic_sources(("pump_en", "calp_up", "calp_dn", "cali_up", "vi_sel1", "vi_sel0",
+                        *[f"ptrim{b}" for b in range(5)], *[f"itrim{b}" for b in range(5)]),
+                       levels, vdd),
+        "xlpf vdd 0 vp vi vi_sel1 vi_sel0 pump_en lpf",
+        "cw_vp vp 0 10f",
+        "cw_vi vi 0 10f",
+        "xcoil tp tn vdd coil_pi",
+        "xvar tp tn vi vp 0 varactor",
+        f"vhold_vi vi 0 {vi:.5f}",
+        ".control",
+        f"tran 5p {stop:.4e} 0 {PULSE_MAX_STEP:.3e}",
+        f"wrdata {wave_file} v(ref) v(fdiv) v(vp) v(vi) i(vmeter_p) i(vmeter_i)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def pulse_figures(waves, vdd, ip, delay):
+    """Pulse from the pulse deck's record, with Ip the proportional pump's current at the
+    setting and delay the PFD's."""
+    time = waves["time"]
+    refs, _ = pulse_edges()
+    errors, starts, stops = [], [], []
+    for ref in refs:
+        span = (ref - model.TREF / 4, ref + model.TREF / 4)
+        edges = []
+        for name in ("ref", "fdiv"):
+            found = measure.crossings(time, waves[name], vdd / 2)
+            found = found[(found > span[0]) & (found < span[1])]
+            if found.size != 1:
+                raise SimulationError(f"pulse run: {found.size} {name.upper()} edges about "
+                                      f"{ref * 1e9:.1f} ns")
+            edges.append(float(found[0]))
+        errors.append(edges[1] - edges[0])
+        starts.append(min(edges) - VP_LEAD)
+        stops.append(max(edges) + VP_SETTLE)
+    errors = np.array(errors)
+
+    quiet = (PULSE_ENABLE + 0.5e-9, starts[0] - 0.2e-9)
+    rest = measure.window_mean(time, waves["vp"], *quiet)
+    # between the pairs of edges, so that what a pair does to VP stays in the steps
+    between = range(PULSE_TRAIN.stop - 1, PULSE_QUIET.stop)
+    decay = measure.decay_time(time, waves["vp"], rest,
+                               [(stops[k], starts[k + 1]) for k in between])
+
+    periods = [(ref - CHARGE_LEAD, ref - CHARGE_LEAD + model.TREF) for ref in refs]
+    charges = {}
+    for pump in ("ip", "ii"):
+        idle = measure.window_mean(time, waves[pump], *quiet)
+        charges[pump] = np.array(measure.window_charges(time, waves[pump], periods, idle))
+    qp_zero = measure.zero_width_charge(errors, charges["ip"])[0]
+    qi_zero = measure.zero_width_charge(errors, charges["ii"])[0]
+
+    ends = measure.sample(time, waves["vp"], [*starts, *stops])
+    before = ends[:len(starts)] - rest
+    steps = ends[len(starts):] - ends[:len(starts)]
+    settling = model.pulse_step(before, errors, 0.0, 1.0, decay, delay, VP_LEAD, VP_SETTLE)
+    shapes = model.pulse_step(0.0, errors, ip, 1.0, decay, delay, VP_LEAD, VP_SETTLE, qp_zero)
+    cp = measure.charge_over_step(shapes, steps - settling)
+    return Pulse(cp, decay, qp_zero, qi_zero, errors.tolist(), steps.tolist(),
+                 charges["ip"].tolist(), charges["ii"].tolist(), rest)
+
+
+def pulse_run(header, netlist, vdd, vi, ptrim, itrim, ip, delay, folder):
+    folder = Path(folder)
+    spice.run(pulse_deck(header, netlist, vdd, vi, ptrim, itrim, "pulses.txt"), folder, "pulses")
+    waves = measure.read_wrdata(folder / "pulses.txt", PULSE_WAVES)
+    return pulse_figures(waves, vdd, ip, delay)
+
+
+def pulse_at(tank, pump, setting, vi, pfd, folder, vi_index=0):
+    """Pulse of a setting on this tank at its lock VI."""
+    return pulse_run(tank.header, tank.netlist, tank.vdd, vi, setting.ptrim, setting.itrim,
+                     pump.ip[vi_index, setting.ptrim], pfd, folder)
+
+
 # calibration on the model
 
 def flat_oscillator(tank):
@@ -758,7 +931,8 @@ def flat_oscillator(tank):
     return model.Oscillator(flat, [zero] * model.CODES, tank.filter.vref)
 
 
-def plant_case(tank, oscillator, pump=None, delay=0.0, ip_codes=None, ii_codes=None):
+def plant_case(tank, oscillator, pump=None, delay=0.0, ip_codes=None, ii_codes=None,
+               pulse=None):
     f = tank.filter
     case = dict(oscillator=oscillator, fref=model.FREF, vref=f.vref, vi_lo=f.vi_lo,
                 vi_mid=f.vi_mid, vi_hi=f.vi_hi, ip_unit=22e-6, ii_unit=2e-6, calp_up=f.calp_up,
@@ -770,6 +944,9 @@ def plant_case(tank, oscillator, pump=None, delay=0.0, ip_codes=None, ii_codes=N
                     vi_max=pump.vi_max)
     if ip_codes is not None:
         case.update(ip_codes=ip_codes, ii_codes=ii_codes)
+    if pulse is not None:
+        case.update(cp_pulse=pulse.cp, vp_decay=pulse.decay, qp_zero=pulse.qp_zero,
+                    qi_zero=pulse.qi_zero)
     return case
 
 
@@ -844,12 +1021,18 @@ def lock_point(tank, setting):
     return vi, kp, ki
 
 
-def loop_at(tank, pump, setting, vi_index, delay):
+def loop_at(tank, pump, setting, vi_index, delay, pulse=None):
+    """The sampled loop of a setting, with CP, VP's decay and the charges at zero width
+    from a pulse run when one is given, else with the filter's CP at rest."""
     vi, kp, ki = lock_point(tank, setting)
     f = tank.filter
-    return model.Loop(ip=pump.ip[vi_index, setting.ptrim], rp=f.rp, cp=f.cp, kp=kp,
-                      ii=pump.ii[vi_index, setting.itrim], ki=ki, ci=f.ci, ndiv=setting.ndiv,
-                      delay=delay)
+    values = dict(ip=pump.ip[vi_index, setting.ptrim], rp=f.rp, cp=f.cp, kp=kp,
+                  ii=pump.ii[vi_index, setting.itrim], ki=ki, ci=f.ci, ndiv=setting.ndiv,
+                  delay=delay)
+    if pulse is not None:
+        values.update(cp=pulse.cp, decay=pulse.decay, qp_zero=pulse.qp_zero,
+                      qi_zero=pulse.qi_zero)
+    return model.Loop(**values)
 
 
 def prepare(point, temp, folder, reference=None, codes=range(model.CODES)):
@@ -925,9 +1108,18 @@ def report_loop(log, f, pump, loop, vi, pfd, divider):
         ("beta", loop.beta, 1, 6)])
 
 
-def relock(tank, pump, settings, vis, delay):
-    """Relock time from the other channel's lock to this channel's, with the pump currents
-    of both settings."""
+def report_pulse(log, pulse):
+    for k, (error, step, qp, qi) in enumerate(zip(pulse.errors, pulse.steps, pulse.charges_p,
+                                                   pulse.charges_i), 1):
+        log(f"  pulse {k}: error {error * 1e12:+7.2f} ps, VP step {step * 1e3:+8.3f} mV, "
+            f"charge {qp * 1e15:+8.3f} fC into VP, {qi * 1e15:+7.3f} fC into VI")
+    report(log, "", [("cp_pulse_pf", pulse.cp, 1e12, 4), ("vp_decay_ns", pulse.decay, 1e9, 3),
+                     ("qp_zero_fc", pulse.qp_zero, 1e15, 3),
+                     ("qi_zero_fc", pulse.qi_zero, 1e15, 3)])
+
+
+def channel_plant(tank, pump, settings, delay, pulse=None):
+    """The plant with the pump currents of both settings at their own lock VI."""
     here, other = settings
     ip_codes = np.full(model.CODES, pump.ip[0, here.ptrim])
     ii_codes = np.full(model.CODES, pump.ii[0, here.itrim])
@@ -935,10 +1127,24 @@ def relock(tank, pump, settings, vis, delay):
     ii_codes[other.itrim] = pump.ii[1, other.itrim]
     ip_codes[here.ptrim] = pump.ip[0, here.ptrim]
     ii_codes[here.itrim] = pump.ii[0, here.itrim]
-    plant = model.Plant(plant_case(tank, tank.oscillator(), pump, delay, ip_codes, ii_codes))
+    return model.Plant(plant_case(tank, tank.oscillator(), pump, delay, ip_codes, ii_codes,
+                                  pulse))
+
+
+def relock(tank, pump, settings, vis, delay, pulse=None):
+    """Relock time from the other channel's lock to this channel's."""
+    here, other = settings
     start = (other.ndiv, other.code, other.ptrim, other.itrim, vis[1])
     new = (here.ndiv, here.code, here.ptrim, here.itrim, vis[0])
-    return model.relock_time(plant, start, new)
+    return model.relock_time(channel_plant(tank, pump, settings, delay, pulse), start, new)
+
+
+def static_phase_error(tank, pump, settings, vis, delay, pulse):
+    """The nonlinear form's static phase error at this channel's lock."""
+    here = settings[0]
+    plant = channel_plant(tank, pump, settings, delay, pulse)
+    return model.static_phase_error(plant, (here.ndiv, here.code, here.ptrim, here.itrim,
+                                            vis[0]))
 
 
 def run_point(point, log=print):
@@ -949,10 +1155,12 @@ def run_point(point, log=print):
     pfd, divider = loop_delays(point, folder)
     settings, cal = calibrate_channels(tank, point.ndiv)
     pump, vis = channel_pumps(tank, settings)
-    loop = loop_at(tank, pump, settings[0], 0, pfd + divider)
+    pulse = pulse_at(tank, pump, settings[0], vis[0], pfd, folder / "pulses")
+    loop = loop_at(tank, pump, settings[0], 0, pfd + divider, pulse)
 
     report_calibration(log, cal)
     report_loop(log, tank.filter, pump, loop, vis[0], pfd, divider)
+    report_pulse(log, pulse)
     p_target, i_target = model.fit_targets(loop, cal)
     log(f"p_target_fit = {p_target:.1f}")
     log(f"i_target_fit = {i_target:.1f}")
@@ -964,7 +1172,9 @@ def run_point(point, log=print):
     log(f"other_ptrim = {other.ptrim}")
     log(f"other_itrim = {other.itrim}")
     log(f"other_vi_lock_v = {vis[1]:.4f}")
-    log(f"relock_us = {relock(tank, pump, settings, vis, pfd + divider) * 1e6:.4f}")
+    log(f"relock_us = {relock(tank, pump, settings, vis, pfd + divider, pulse) * 1e6:.4f}")
+    spe = static_phase_error(tank, pump, settings, vis, pfd + divider, pulse)
+    log(f"spe_predicted_ps = {spe * 1e12:.3f}")
     log(f"oscillator_runs = {tank.runs}")
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import blocks, measure, settle, spice
+from sugel import blocks, measure, model, settle, spice
 from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,9 +42,8 @@ POWER_TOLERANCE = 1e-3
 LEAD_IN = 8.0e-9
 FREQ_FROM = 1.5e-9
 GUARD = 0.3e-9
-VP_LEAD = 50e-12
-# the pump pulse ends the PFD's delay and reset overlap after the later edge, some 0.55 ns
-VP_SETTLE = 1.0e-9
+VP_LEAD = blocks.VP_LEAD
+VP_SETTLE = blocks.VP_SETTLE
 PLACEMENT_TOLERANCE = 20e-12
 RECORD_TOLERANCE = 0.1e-12
 # a 6 mA kick of 60 ps starts the tank near its amplitude
@@ -396,7 +395,9 @@ def calibration(point, folder):
     pfd = blocks.pfd_delay(point.header, point.netlist, point.vdd, folder / "pfd")
     divider = blocks.divider_delay(point.header, point.netlist, point.vdd, point.ndiv,
                                    folder / "divider")
-    return tank, cal, vi, blocks.loop_at(tank, pump, setting, 0, pfd + divider), pfd, divider
+    pulse = blocks.pulse_at(tank, pump, setting, vi, pfd, folder / "pulses")
+    loop_model = blocks.loop_at(tank, pump, setting, 0, pfd + divider, pulse)
+    return tank, cal, vi, loop_model, pfd, divider
 
 
 def preset(point, tank, code, vi, folder):
@@ -539,48 +540,48 @@ def judge(point, waves, enable, log):
     return good, power, cycles
 
 
-def predicted_errors(unit, first, drift, count):
+def predicted_errors(unit, first, drift, count, zero_width=None):
     """Phase errors of the counted cycles from the loop's unit step response: the first
-    cycle's error as a step, and the divider's free-running drift a cycle as a ramp."""
+    cycle's error as a step, the divider's free-running drift a cycle as a ramp, and the
+    response to the pumps' charges at zero width when given."""
     unit = np.asarray(unit, float)
     if unit.size < count:
         raise BenchError(f"step response of {unit.size} cycles, {count} needed")
     ramp = np.concatenate(([0.0], np.cumsum(unit)[:count - 1]))
-    return first * unit[:count] + drift * ramp
+    errors = first * unit[:count] + drift * ramp
+    if zero_width is not None:
+        errors = errors + np.asarray(zero_width, float)[:count]
+    return errors
 
 
-def predicted_vp_steps(cycles, ip, rp, cp, vref, delay, settle=None, lead=None):
+def predicted_vp_steps(cycles, loop_model, vref, delay, settle=None, lead=None):
     """VP steps over the windows that loop_cycles reads, for a pump pulse of Ip as wide as
-    each cycle's error, delay after the edges, into RP and CP, from VP as the run had it
-    before the pulse."""
+    each cycle's error, delay after the edges, and the charge at zero width, into the
+    model's CP and decay, from VP as the run had it before the pulse."""
     settle = VP_SETTLE if settle is None else settle
     lead = VP_LEAD if lead is None else lead
-    tau = rp * cp
-    steps = []
-    for c in cycles:
-        early = min(c.ref_edge, c.ref_edge + c.phase_error)
-        late = max(c.ref_edge, c.ref_edge + c.phase_error)
-        start, stop = early - lead, late + settle
-        early, late = early + delay, late + delay
-        before = c.vp_before - vref
-        pulse = np.sign(c.phase_error) * ip * rp * (np.exp(-(stop - late) / tau)
-                                                     - np.exp(-(stop - early) / tau))
-        steps.append(before * (np.exp(-(stop - start) / tau) - 1) + pulse)
-    return np.array(steps)
+    before = np.array([c.vp_before for c in cycles]) - vref
+    errors = np.array([c.phase_error for c in cycles])
+    return model.pulse_step(before, errors, loop_model.ip, loop_model.cp, loop_model.tau, delay,
+                            lead, settle, loop_model.qp_zero)
 
 
 def compare(loop_model, pfd_delay, cycles, drift, vp_rest, log):
     """The model's response to the same step, and its VP and VI steps a pulse."""
     unit = loop_model.step_response(COUNTED)
     measured = np.array([c.phase_error for c in cycles])
-    predicted = predicted_errors(unit, measured[0], drift, COUNTED)
+    predicted = predicted_errors(unit, measured[0], drift, COUNTED,
+                                 loop_model.zero_width_response(COUNTED))
     for k, value in enumerate(predicted, 1):
         log(f"model_cycle{k}_phase_error_ps = {value * 1e12:.3f}")
     log(f"agree_pct = {measure.response_difference_pct(measured, predicted, PHASE_STEP):.2f}")
 
-    vp = predicted_vp_steps(cycles, loop_model.ip, loop_model.rp, loop_model.cp, vp_rest,
-                            pfd_delay)
-    vi = loop_model.ii * measured / loop_model.ci
+    for name, value, scale in (("decay_ns", loop_model.tau, 1e9),
+                               ("qp_zero_fc", loop_model.qp_zero, 1e15),
+                               ("qi_zero_fc", loop_model.qi_zero, 1e15)):
+        log(f"model_{name} = {value * scale:.4f}")
+    vp = predicted_vp_steps(cycles, loop_model, vp_rest, pfd_delay)
+    vi = (loop_model.ii * measured + loop_model.qi_zero) / loop_model.ci
     for k, (p, i) in enumerate(zip(vp, vi), 1):
         log(f"model_cycle{k}_vp_step_mv = {p * 1e3:.4f}")
         log(f"model_cycle{k}_vi_step_mv = {i * 1e3:.4f}")

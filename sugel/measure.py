@@ -840,3 +840,54 @@ def power_split(total, parts, tolerance):
     if abs(residual) > tolerance:
         raise MeasureError(f"power_split: the parts sum to {residual:+.2%} off the total")
     return residual
+
+
+def decay_time(time, value, rest, spans):
+    """Time constant of value's decay towards rest, one exponential through every span.
+
+    Each span has an amplitude of its own. The log of the distance from rest is fitted,
+    weighted by the squared distance so that small tails do not set it.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    moments = np.zeros(2)
+    for start, stop in spans:
+        inside = (time >= start) & (time <= stop)
+        distance = value[inside] - rest
+        if distance.size < 3 or not (np.all(distance > 0) or np.all(distance < 0)):
+            raise MeasureError(f"decay_time: {start:.4g}..{stop:.4g} s does not stay on one "
+                               f"side of rest")
+        t, y = time[inside], np.log(np.abs(distance))
+        weight = distance ** 2
+        t = t - np.average(t, weights=weight)
+        y = y - np.average(y, weights=weight)
+        moments += [np.sum(weight * t * y), np.sum(weight * t * t)]
+    if not spans or moments[1] <= 0:
+        raise MeasureError("decay_time: no span to fit")
+    slope = moments[0] / moments[1]
+    if not slope < 0:
+        raise MeasureError("decay_time: value does not decay towards rest")
+    return float(-1 / slope)
+
+
+def charge_over_step(charges, steps):
+    """Capacitance that gives steps from charges, least squares on the steps."""
+    charges, steps = _sequences(charges, steps, "charge_over_step")
+    product = float(np.sum(charges * steps))
+    if not product > 0:
+        raise MeasureError("charge_over_step: the steps do not follow the charges")
+    return float(np.sum(charges * charges)) / product
+
+
+def zero_width_charge(errors, charges):
+    """Charge at zero error of a pump pulse, from a line of its own slope on either side of
+    zero through the charges at the errors (least squares). Returns the charge and both
+    slopes, late side first."""
+    errors, charges = _sequences(errors, charges, "zero_width_charge")
+    late, early = np.count_nonzero(errors > 0), np.count_nonzero(errors < 0)
+    if late < 2 or early < 2:
+        raise MeasureError("zero_width_charge: two or more errors of each sign needed")
+    columns = np.column_stack((np.maximum(errors, 0), np.minimum(errors, 0),
+                               np.ones(errors.size)))
+    (late_slope, early_slope, zero), *_ = np.linalg.lstsq(columns, charges, rcond=None)
+    return float(zero), float(late_slope), float(early_slope)

@@ -51,6 +51,11 @@ class Loop:
 
         L(z) = a/(z - 1) + b*z/(z - 1)**2 - a*gamma*beta/(z - beta) - b*delta/(z - 1)
 
+    When VP's decay after a pulse is measured apart from RP and CP, tau is that decay and
+    the proportional charge integrates to Ip*e*tau/CP, so RP is replaced by tau/CP in a.
+    A pump's charge at zero width (Qp, Qi) acts as a constant error Qp/Ip or Qi/Ii on its
+    own path, which the loop answers from the first pulse on.
+
     With CP and d at zero it is the core form k*(z - alpha)/(z - 1)**2 with k = a + b and
     alpha = a/(a + b). The core closed loop has a pole at z = -1 where
     k*(1 + alpha) = 2a + b = 4. Near z = exp(sT) = 1 + sT the core form is the s-domain
@@ -69,6 +74,9 @@ class Loop:
     ndiv: int
     delay: float = 0.0
     tref: float = TREF
+    decay: float = None
+    qp_zero: float = 0.0
+    qi_zero: float = 0.0
 
     def __post_init__(self):
         for name in ("ip", "rp", "kp", "ii", "ki", "ci", "ndiv", "tref"):
@@ -77,6 +85,10 @@ class Loop:
                 raise ModelError(f"loop parameter {name} = {value} must be positive")
         if self.cp < 0 or not 0 <= self.delay < self.tref:
             raise ModelError(f"cp = {self.cp} and delay = {self.delay} out of range")
+        if self.decay is not None and not (self.decay > 0 and self.cp > 0):
+            raise ModelError(f"a decay of {self.decay} needs a positive decay and CP")
+        if not (math.isfinite(self.qp_zero) and math.isfinite(self.qi_zero)):
+            raise ModelError("charges at zero width must be finite")
 
     @classmethod
     def from_gains(cls, k, alpha, tref=TREF, cp=0.0, delay=0.0):
@@ -86,8 +98,13 @@ class Loop:
                    ndiv=1, delay=delay, tref=tref)
 
     @property
+    def rpulse(self):
+        """The resistance that turns a proportional charge into VP's integral, tau/CP."""
+        return self.rp if self.decay is None else self.decay / self.cp
+
+    @property
     def a(self):
-        return self.ip * self.rp * self.kp * self.tref / self.ndiv
+        return self.ip * self.rpulse * self.kp * self.tref / self.ndiv
 
     @property
     def b(self):
@@ -103,7 +120,7 @@ class Loop:
 
     @property
     def tau(self):
-        return self.rp * self.cp
+        return self.rp * self.cp if self.decay is None else self.decay
 
     @property
     def beta(self):
@@ -111,11 +128,11 @@ class Loop:
 
     @property
     def wc(self):
-        return self.ip * self.rp * self.kp / self.ndiv
+        return self.ip * self.rpulse * self.kp / self.ndiv
 
     @property
     def wz(self):
-        return self.ii * self.ki / (self.ci * self.ip * self.rp * self.kp)
+        return self.ii * self.ki / (self.ci * self.ip * self.rpulse * self.kp)
 
     @property
     def fc(self):
@@ -134,14 +151,10 @@ class Loop:
         a, b = self.a, self.b
         if core:
             return np.array([a + b, -a]), np.array([1.0, -2.0, 1.0])
-        beta = self.beta
-        tail = math.exp(-(self.tref - self.delay) / self.tau) if self.tau > 0 else 0.0
-        delta = self.delay / self.tref
+        proportional, integral = self.path_polynomials()
         one = np.array([1.0, -1.0])
-        pole = np.array([1.0, -beta])
-        numerator = (a * np.polymul(one, pole) - a * tail * np.polymul(one, one)
-                     + b * np.polymul([1.0, 0.0], pole) - b * delta * np.polymul(one, pole))
-        return numerator, np.polymul(np.polymul(one, one), pole)
+        return (np.polyadd(proportional, integral),
+                np.polymul(np.polymul(one, one), [1.0, -self.beta]))
 
     def open_loop(self, f, core=False):
         z = np.exp(2j * np.pi * np.asarray(f, float) * self.tref)
@@ -176,6 +189,27 @@ class Loop:
         if phase[0] > 0:
             phase -= 2 * np.pi
         return 180 + math.degrees(phase[-1])
+
+    def path_polynomials(self):
+        """Numerators of the proportional and integral parts of L(z) over its denominator."""
+        beta = self.beta
+        tail = math.exp(-(self.tref - self.delay) / self.tau) if self.tau > 0 else 0.0
+        delta = self.delay / self.tref
+        one = np.array([1.0, -1.0])
+        pole = np.array([1.0, -beta])
+        proportional = self.a * np.polymul(one, pole) - self.a * tail * np.polymul(one, one)
+        integral = self.b * np.polymul([1.0, 0.0], pole) - self.b * delta * np.polymul(one, pole)
+        return proportional, integral
+
+    def zero_width_response(self, cycles):
+        """Phase error e[n] from the pumps' charges at zero width, which start with the
+        first pulse at n = 0; it ends at -Qi/Ii."""
+        if not self.stable():
+            raise ModelError("closed loop is unstable")
+        numerator, denominator = self.polynomials()
+        proportional, integral = self.path_polynomials()
+        drive = -(self.qp_zero / self.ip * proportional + self.qi_zero / self.ii * integral)
+        return filter_sequence(drive, np.polyadd(denominator, numerator), np.ones(int(cycles)))
 
     def step_response(self, cycles, core=False):
         """Phase error e[n] after a unit step of the reference phase at n = 0."""
@@ -287,6 +321,22 @@ def filter_sequence(numerator, denominator, x):
         total -= sum(denominator[j] * y[n - j] for j in range(1, order + 1) if n - j >= 0)
         y[n] = total
     return y
+
+
+def pulse_step(before, error, current, cp, tau, delay, lead, settle, zero=0.0):
+    """VP step from lead before the earlier of REF and FDIV to settle after the later one.
+
+    VP starts before (volts from rest) and decays with tau. A pulse of current as long as
+    the error starts delay after the earlier edge and charges CP, and the pump's charge at
+    zero width arrives at the pulse's end. Works on arrays.
+    """
+    before, error = np.asarray(before, float), np.asarray(error, float)
+    width = np.abs(error)
+    tail = settle - delay
+    pulse = np.sign(error) * current * tau / cp * (np.exp(-tail / tau)
+                                                   - np.exp(-(tail + width) / tau))
+    kick = zero / cp * np.exp(-tail / tau)
+    return before * np.expm1(-(width + lead + settle) / tau) + pulse + kick
 
 
 # oscillator table
@@ -514,6 +564,12 @@ class Plant:
     of VREF, or integrates its current on CI when released. Both nodes stop at the
     pumps' compliance. The tristate PFD pairs REF and FDIV edges, and the pumps follow it
     after the loop delay. NSEL takes effect at the next FDIV edge, as the divider retimes it.
+
+    A case may give VP's response to a pump pulse apart from RP and CP: cp_pulse, the
+    capacitance that a pulse's charge sees, and vp_decay, VP's time constant after it.
+    VP then sits on vp_decay/RP and a pulse's current is scaled to give the step of
+    cp_pulse. The pumps' charges at zero width (qp_zero, qi_zero) arrive as each pair of
+    edges ends its pulse.
     """
 
     def __init__(self, case, seed=1):
@@ -528,6 +584,9 @@ class Plant:
                                             * case["ip_unit"]), float)
         self.ii_codes = np.asarray(case.get("ii_codes", (TRIM_OFFSET + np.arange(CODES))
                                             * case["ii_unit"]), float)
+        self.vp_capacitance = case.get("vp_decay", case["rp"] * case["cp"]) / case["rp"]
+        self.pulse_share = self.vp_capacitance / case.get("cp_pulse", case["cp"])
+        self.zero_charges = (case.get("qp_zero", 0.0), case.get("qi_zero", 0.0))
         self.controls = dict(CONTROLS)
         rng = np.random.default_rng(seed)
         self.t = 0.0
@@ -607,7 +666,9 @@ class Plant:
                 if ref_time is not None and self.t >= ref_time and self.controls["PFD_EN"]:
                     self._ref_edge()
                 while self.schedule and self.schedule[0][0] <= self.t:
-                    self.pump = self.schedule.pop(0)[1]
+                    _, self.pump, ends = self.schedule.pop(0)
+                    if ends:
+                        self._zero_width_charge()
         return edges
 
     # internals
@@ -626,8 +687,8 @@ class Plant:
         enabled = bool(c["PUMP_EN"])
         pump = self.pump if enabled and c["PFD_EN"] else 0
         legs = (c["CALP_UP"] * case["calp_up"] - c["CALP_DN"] * case["calp_dn"]) if enabled else 0.0
-        proportional = pump * self.ip_codes[c["PTRIM"]] + legs
-        vp = _Node(self.vp, proportional, case["cp"], case["rp"],
+        proportional = pump * self.ip_codes[c["PTRIM"]] * self.pulse_share + legs
+        vp = _Node(self.vp, proportional, self.vp_capacitance, case["rp"],
                    case["vref"] + legs * case["r_vref"], case["vp_min"], case["vp_max"])
         integral = (pump * self.ii_codes[c["ITRIM"]] + c["CALI_UP"] * case["cali_up"]
                     + case["vi_leak"])
@@ -688,10 +749,21 @@ class Plant:
     def _schedule(self, time):
         when = time + self.case["delay"]
         self.schedule = [item for item in self.schedule if item[0] < when]
-        self.schedule.append((when, self.pfd))
+        self.schedule.append((when, self.pfd, self.pfd == 0))
         if self.case["delay"] == 0:
             self.pump = self.pfd
             self.schedule.pop()
+            if self.pfd == 0:
+                self._zero_width_charge()
+
+    def _zero_width_charge(self):
+        if not self.controls["PUMP_EN"]:
+            return
+        case = self.case
+        qp, qi = self.zero_charges
+        self.vp = min(max(self.vp + qp / case.get("cp_pulse", case["cp"]), case["vp_min"]),
+                      case["vp_max"])
+        self.vi = min(max(self.vi + qi / case["ci"], case["vi_min"]), case["vi_max"])
 
 
 # the logic's calibration, counted on the plant
@@ -846,6 +918,28 @@ def relock_time(plant, start, new, tolerance=10e-6, span=15e-6, hold=3e-6):
         raise ModelError(f"relock: still outside {tolerance * 1e6:.0f} ppm "
                          f"{(last - change) * 1e6:.2f} us after the change")
     return last - change
+
+
+# static phase error
+
+def static_phase_error(plant, setting, hold=5e-6, span=1e-6):
+    """Mean of FDIV edge less REF edge over span, after hold in lock. setting is (ndiv,
+    code, ptrim, itrim, vi) with vi the lock VI. Without the pumps' charges at zero width
+    only the leakage into VI is left to set it."""
+    ndiv, code, ptrim, itrim, vi = setting
+    plant.apply(BANK=code, PTRIM=ptrim, ITRIM=itrim, NSEL=ndiv - 31, PUMP_EN=1, VI_SEL=0,
+                CALP_UP=0, CALP_DN=0, CALI_UP=0, PFD_EN=0)
+    plant.force(vi=vi, vp=plant.case["vref"])
+    plant.advance(ndiv * plant.tref * 2)
+    plant.apply(PFD_EN=1)
+    plant.advance(hold)
+    edges = np.array(plant.advance(span))
+    if edges.size < 2:
+        raise ModelError("static phase error: the divider gave no edges")
+    errors = edges - np.round(edges / plant.tref) * plant.tref
+    if np.ptp(errors) > plant.tref / 4:
+        raise ModelError("static phase error: the loop is not in lock")
+    return float(np.mean(errors))
 
 
 # register targets

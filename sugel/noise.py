@@ -560,7 +560,7 @@ def output_spectra(loop, oscillator, pumps, duty, edge_sigma, offsets=OFFSETS):
     spectra["pump_p"] = pump("vp") * gains["proportional"]
     spectra["pump_i"] = pump("vi") * gains["integral"]
     omega = 2 * np.pi * offsets
-    impedance = loop.rp ** 2 / (1 + (omega * loop.rp * loop.cp) ** 2)
+    impedance = loop.rp ** 2 / (1 + (omega * loop.tau) ** 2)
     spectra["filter"] = (band_density(pumps["off", "vp", "filter"], offsets) * impedance
                          * gains["vp"]
                          + band_density(pumps["off", "vi", "filter"], offsets) * gains["integral"])

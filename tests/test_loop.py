@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sugel import loop, point
+from sugel import loop, model, point
 
 
 @pytest.mark.parametrize("text, value", [("31", 31), ("32", 32), ("31.0", 31), ("32.0", 32)])
@@ -175,24 +175,48 @@ def cycle(error, vp_before=0.72, ref=10e-9):
     return Cycle(ref, 1, 32, error, 0.0, 0.0, True, vp_before)
 
 
+def filter_loop(**changes):
+    values = dict(ip=600e-6, rp=10e3, cp=1e-12, kp=80e6, ii=50e-6, ki=300e6, ci=13e-12, ndiv=32)
+    values.update(changes)
+    return model.Loop(**values)
+
+
 def test_predicted_vp_step_is_ip_times_error_over_cp_without_decay():
-    steps = loop.predicted_vp_steps([cycle(100e-12), cycle(-50e-12)], 600e-6, 1e9, 0.8e-12,
-                                    0.72, 0.3e-9)
+    steps = loop.predicted_vp_steps([cycle(100e-12), cycle(-50e-12)],
+                                    filter_loop(rp=1e9, cp=0.8e-12), 0.72, 0.3e-9)
     assert np.allclose(steps, [75e-3, -37.5e-3], rtol=1e-3)
 
 
 def test_predicted_vp_step_decays_towards_vref():
     tau = 10e3 * 1e-12
-    steps = loop.predicted_vp_steps([cycle(0.0, vp_before=0.82)], 600e-6, 10e3, 1e-12, 0.72,
-                                    0.3e-9)
+    steps = loop.predicted_vp_steps([cycle(0.0, vp_before=0.82)], filter_loop(), 0.72, 0.3e-9)
     span = loop.VP_LEAD + loop.VP_SETTLE
     assert steps[0] == pytest.approx(0.1 * (np.exp(-span / tau) - 1), rel=1e-9)
-    late = loop.predicted_vp_steps([cycle(200e-12)], 600e-6, 10e3, 1e-12, 0.72, 0.3e-9)[0]
+    late = loop.predicted_vp_steps([cycle(200e-12)], filter_loop(), 0.72, 0.3e-9)[0]
     early = 600e-6 * 200e-12 / 1e-12
     assert early * np.exp(-(loop.VP_SETTLE - 0.3e-9 + 200e-12) / tau) < late
     assert late < early * np.exp(-(loop.VP_SETTLE - 0.3e-9) / tau)
-    sooner = loop.predicted_vp_steps([cycle(200e-12)], 600e-6, 10e3, 1e-12, 0.72, 0.0)[0]
+    sooner = loop.predicted_vp_steps([cycle(200e-12)], filter_loop(), 0.72, 0.0)[0]
     assert sooner < late
+
+
+def test_predicted_vp_step_follows_the_pulse_cp_decay_and_zero_width_charge():
+    at_rest = filter_loop(cp=1e-12)
+    pulsed = filter_loop(cp=1.25e-12, decay=12e-9, qp_zero=-2e-15)
+    cycles = [cycle(100e-12, vp_before=0.72)]
+    tail = loop.VP_SETTLE - 0.3e-9
+    expected = ((600e-6 * 12e-9 / 1.25e-12) * (np.exp(-tail / 12e-9)
+                                               - np.exp(-(tail + 100e-12) / 12e-9))
+                - 2e-15 / 1.25e-12 * np.exp(-tail / 12e-9))
+    step = loop.predicted_vp_steps(cycles, pulsed, 0.72, 0.3e-9)[0]
+    assert step == pytest.approx(expected, rel=1e-9)
+    assert step < 0.8 * loop.predicted_vp_steps(cycles, at_rest, 0.72, 0.3e-9)[0]
+
+
+def test_predicted_errors_add_the_zero_width_response():
+    unit = 0.5 ** np.arange(4)
+    got = loop.predicted_errors(unit, 100.0, 0.0, 4, zero_width=[0.0, -1.0, -1.5, -1.75])
+    assert np.allclose(got, [100, 49, 23.5, 10.75])
 
 
 RC_DECK = """session test

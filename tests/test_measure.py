@@ -893,3 +893,39 @@ def test_power_split_takes_a_small_residual_and_refuses_a_lost_part():
         power_split(25.0, [], 1e-3)
     with pytest.raises(MeasureError):
         power_split(25.0, [10.0, float("nan")], 1e-3)
+
+
+def test_decay_time_of_exponential_spans_with_their_own_amplitudes():
+    from sugel.measure import decay_time
+    t = np.linspace(0, 40e-9, 4001)
+    value = 0.7 + np.where(t < 20e-9, 0.08 * np.exp(-t / 12e-9),
+                           -0.03 * np.exp(-(t - 20e-9) / 12e-9))
+    tau = decay_time(t, value, 0.7, [(1e-9, 19e-9), (21e-9, 39e-9)])
+    assert tau == pytest.approx(12e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        decay_time(t, value, 0.7, [(15e-9, 25e-9)])
+    with pytest.raises(MeasureError):
+        decay_time(t, 0.7 + 0.01 * np.exp(t / 12e-9), 0.7, [(1e-9, 10e-9)])
+    with pytest.raises(MeasureError):
+        decay_time(t, value, 0.7, [])
+
+
+def test_charge_over_step_is_least_squares_capacitance():
+    from sugel.measure import charge_over_step
+    charges = np.array([90e-15, 70e-15, -25e-15, 3e-15])
+    assert charge_over_step(charges, charges / 1.3e-12) == pytest.approx(1.3e-12)
+    with pytest.raises(MeasureError):
+        charge_over_step(charges, -charges / 1.3e-12)
+    with pytest.raises(MeasureError):
+        charge_over_step(charges[:2], charges / 1.3e-12)
+
+
+def test_zero_width_charge_with_a_slope_either_side():
+    from sugel.measure import zero_width_charge
+    errors = np.array([150e-12, 120e-12, 2.5e-12, -40e-12, -15e-12])
+    charges = np.where(errors > 0, 52e-6, 49e-6) * errors + 1.3e-15
+    zero, late, early = zero_width_charge(errors, charges)
+    assert zero == pytest.approx(1.3e-15, abs=1e-21)
+    assert late == pytest.approx(52e-6) and early == pytest.approx(49e-6)
+    with pytest.raises(MeasureError):
+        zero_width_charge(errors[:4], charges[:4])

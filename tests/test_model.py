@@ -105,6 +105,58 @@ def test_loop_refuses_parameters_out_of_range(bad):
         typical(**bad)
 
 
+def test_decay_apart_from_rp_cp_sets_the_ripple_pole_and_the_proportional_gain():
+    plain = typical()
+    same = typical(decay=10e3 * 0.7e-12)
+    assert same.a == pytest.approx(plain.a) and same.beta == pytest.approx(plain.beta)
+    assert same.bandwidth() == pytest.approx(plain.bandwidth(), rel=1e-9)
+    slower = typical(cp=0.9e-12, decay=7e-9)
+    assert slower.tau == 7e-9 and slower.rpulse == pytest.approx(7e-9 / 0.9e-12)
+    assert slower.a == pytest.approx(plain.a * 0.7 / 0.9)
+    assert slower.beta == pytest.approx(plain.beta)
+    assert slower.fc < plain.fc
+    with pytest.raises(model.ModelError):
+        typical(cp=0.0, decay=7e-9)
+
+
+def sampled_errors(loop, cycles):
+    """e[n] from the pulses' own sums in the Loop docstring, reference held, every pump
+    seeing e plus its zero-width offset."""
+    a, b, beta = loop.a, loop.b, loop.beta
+    gamma, delta = math.exp(loop.delay / loop.tau), loop.delay / loop.tref
+    offset_p, offset_i = loop.qp_zero / loop.ip, loop.qi_zero / loop.ii
+    errors = []
+    for n in range(cycles):
+        errors.append(-sum((e + offset_p) * a * (1 - gamma * beta ** (n - m))
+                           + (e + offset_i) * b * (n - m - delta)
+                           for m, e in enumerate(errors)))
+    return np.array(errors)
+
+
+def test_zero_width_response_follows_the_pulse_sums_and_ends_at_the_integral_offset():
+    loop = typical(delay=0.6e-9, qp_zero=-3e-15, qi_zero=1.2e-15)
+    response = loop.zero_width_response(40)
+    assert response[0] == 0.0
+    assert np.allclose(response, sampled_errors(loop, 40), atol=1e-16)
+    settled = loop.zero_width_response(3000)[-1]
+    assert settled == pytest.approx(-1.2e-15 / 60e-6, rel=1e-3)
+    proportional_only = typical(delay=0.6e-9, qp_zero=-3e-15).zero_width_response(3000)
+    assert abs(proportional_only[-1]) < 1e-15
+    assert np.min(proportional_only[1:]) > 0
+    assert not np.any(typical().zero_width_response(20))
+
+
+def test_pulse_step_of_a_charge_and_of_vp_before_it():
+    tau, delay, lead, settle = 12e-9, 0.4e-9, 50e-12, 1e-9
+    rest = model.pulse_step(0.03, 0.0, 600e-6, 1e-12, tau, delay, lead, settle)
+    assert rest == pytest.approx(0.03 * (math.exp(-(lead + settle) / tau) - 1))
+    kick = model.pulse_step(0.0, 0.0, 600e-6, 1.2e-12, tau, delay, lead, settle, zero=1.2e-15)
+    assert kick == pytest.approx(1e-3 * math.exp(-(settle - delay) / tau))
+    up, down = model.pulse_step(0.0, [100e-12, -100e-12], 600e-6, 1e-12, 1.0, delay, lead,
+                                settle)
+    assert up == pytest.approx(60e-3, rel=1e-5) and down == pytest.approx(-up)
+
+
 # trim rule
 
 def test_rounding_is_half_up_in_integers():
@@ -286,6 +338,38 @@ def test_calibration_leg_moves_vp_through_rp_and_the_ladder():
     plant.apply(PUMP_EN=0)
     plant.advance(1e-6)
     assert plant.vp == pytest.approx(0.72)
+
+
+def test_pulse_sees_its_own_cp_and_decay_and_the_legs_still_see_rp():
+    case = synthetic_case(cp_pulse=1.0e-12, vp_decay=14e-9, vi_leak=0.0, delay=0.0)
+    plant = model.Plant(case)
+    plant.apply(BANK=15, PTRIM=14, ITRIM=14, NSEL=1, PUMP_EN=1, VI_SEL=0)
+    plant.pump = 1
+    plant.controls["PFD_EN"] = 1
+    plant._run(plant.t + 100e-12, cut=False)
+    assert plant.vp - 0.72 == pytest.approx(30 * 22e-6 * 100e-12 / 1.0e-12, rel=0.01)
+    plant.pump = 0
+    start = plant.vp - 0.72
+    plant._run(plant.t + 5e-9, cut=False)
+    assert (plant.vp - 0.72) / start == pytest.approx(math.exp(-5e-9 / 14e-9), rel=1e-6)
+    legs = model.Plant(case)
+    legs.apply(BANK=15, PUMP_EN=1, VI_SEL=2, CALP_UP=1)
+    legs.advance(2e-6)
+    assert legs.vp == pytest.approx(0.72 + 5.5e-6 * 10.85e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.6e-9])
+def test_static_phase_error_is_the_integral_charge_at_zero_width_over_ii(delay):
+    leak = -0.2e-9
+    case = synthetic_case(qp_zero=-4e-15, qi_zero=1.0e-15, cp_pulse=0.9e-12, vp_decay=8e-9,
+                          vi_leak=leak, delay=delay)
+    oscillator = model.Oscillator.from_case(case)
+    vi = oscillator.lock_vi(15, 6.4e9, 0.316, 0.895)
+    error = model.static_phase_error(model.Plant(case, seed=3), (32, 15, 14, 14, vi))
+    assert error == pytest.approx(-(1.0e-15 + leak * 5e-9) / (30 * 2e-6), rel=1e-3)
+    bare = synthetic_case(vi_leak=leak, delay=delay)
+    error = model.static_phase_error(model.Plant(bare, seed=3), (32, 15, 14, 14, vi))
+    assert error == pytest.approx(-leak * 5e-9 / (30 * 2e-6), rel=1e-2)
 
 
 def test_stalled_divider_and_stopped_reference():

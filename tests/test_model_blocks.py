@@ -253,3 +253,61 @@ def test_pump_run_without_compliance_reads_the_currents(monkeypatch, tmp_path):
     table = blocks.pump_run(HEADER, [], 1.2, 0.72, [0.6], [14, 10], None, tmp_path)
     assert table.ip[0, 10] == pytest.approx(26 * 22e-6) and table.ii[0, 14] == pytest.approx(60e-6)
     assert np.isnan(table.vp_max) and np.isnan(table.vi_min)
+
+
+def pulse_record(cp=1.3e-12, decay=12e-9, qp=3e-15, qi=1.2e-15, ip=600e-6, ii=50e-6,
+                 delay=0.4e-9, rest=0.7, vdd=1.2, skew=2.5e-12, buffer=0.13e-9):
+    """A made-up pulse run: every pulse is Ip (Ii) for the error, delay after the earlier
+    edge, and a short charge at its end; VP is CP with the decay."""
+    step = 0.5e-12
+    refs, _ = blocks.pulse_edges()
+    time = np.arange(0.0, refs[-1] + blocks.PULSE_TAIL, step)
+    waves = dict(time=time, ref=np.zeros_like(time), fdiv=np.zeros_like(time),
+                 vp=np.full_like(time, rest), vi=np.full_like(time, 0.6),
+                 ip=np.zeros_like(time), ii=np.zeros_like(time))
+    kick = 20e-12
+    for ref, error in zip(refs, blocks.PULSE_ERRORS):
+        ref_edge, fdiv_edge = ref + buffer, ref + buffer + error + skew
+        for name, edge in (("ref", ref_edge), ("fdiv", fdiv_edge)):
+            waves[name] += np.interp(time, [edge - 10e-12, edge + 10e-12, edge + 2.5e-9,
+                                            edge + 2.52e-9], [0, vdd, vdd, 0], left=0, right=0)
+        start = min(ref_edge, fdiv_edge) + delay
+        end = max(ref_edge, fdiv_edge) + delay
+        sign = np.sign(fdiv_edge - ref_edge)
+        during = (time >= start) & (time < end)
+        after = time >= end
+        rise = ip * decay / cp * (1 - np.exp(-(np.minimum(time, end) - start) / decay))
+        waves["vp"] += sign * np.where(during, rise, 0.0)
+        waves["vp"] += np.where(after, (sign * rise + qp / cp) * np.exp(-(time - end) / decay),
+                                0.0)
+        tail = (time >= end) & (time < end + kick)
+        waves["ip"] += np.where(during, sign * ip, 0.0) + np.where(tail, qp / kick, 0.0)
+        waves["ii"] += np.where(during, sign * ii, 0.0) + np.where(tail, qi / kick, 0.0)
+    return waves
+
+
+def test_pulse_figures_give_back_cp_decay_and_zero_width_charges():
+    waves = pulse_record()
+    pulse = blocks.pulse_figures(waves, 1.2, 600e-6, 0.4e-9)
+    assert pulse.rest == pytest.approx(0.7)
+    assert pulse.decay == pytest.approx(12e-9, rel=1e-3)
+    assert pulse.cp == pytest.approx(1.3e-12, rel=2e-3)
+    assert pulse.qp_zero == pytest.approx(3e-15, abs=0.05e-15)
+    assert pulse.qi_zero == pytest.approx(1.2e-15, abs=0.02e-15)
+    assert pulse.errors[0] == pytest.approx(blocks.PULSE_ERRORS[0] + 2.5e-12, abs=0.1e-12)
+    waves["fdiv"][waves["time"] > 20e-9] = 0.0
+    with pytest.raises(SimulationError):
+        blocks.pulse_figures(waves, 1.2, 600e-6, 0.4e-9)
+
+
+def test_pulse_deck_places_the_loop_paths_and_holds_vi():
+    deck = blocks.pulse_deck(HEADER, ["cells.spice"], 1.2, 0.61, 16, 15, "w.txt")
+    lines = deck.splitlines()
+    assert "xref vdd 0 refin ref clk2 refbuf" in lines
+    assert "xpfd vdd 0 ref fdiv pfd_en up upb dn dnb pfd" in lines
+    assert "vhold_vi vi 0 0.61000" in lines
+    assert "vptrim4 ptrim4_src 0 1.2" in lines and "vptrim0 ptrim0_src 0 0" in lines
+    assert "vitrim3 itrim3_src 0 1.2" in lines and "vitrim4 itrim4_src 0 0" in lines
+    refs, fdivs = blocks.pulse_edges()
+    assert [f - r for r, f in zip(refs, fdivs)] == pytest.approx(list(blocks.PULSE_ERRORS))
+    assert np.allclose(np.diff(refs), model.TREF)
