@@ -1189,8 +1189,9 @@ def end_setting(tank, ndiv):
     return Setting(ndiv, c.code, c.ptrim, c.itrim)
 
 
-def crossed_loop(tank, setting, netlist, delay):
-    """Loop of a setting on a tank at the other end, with the levels its lock VI needs."""
+def crossed_loop(tank, setting, netlist, pfd, divider):
+    """Loop of a setting on a tank at the other end, with the levels its lock VI needs and a
+    pulse run there."""
     if setting.code not in tank.mid:
         tank.measure([(setting.code, "mid")])
     vi = lock_point(tank, setting)[0]
@@ -1200,7 +1201,9 @@ def crossed_loop(tank, setting, netlist, delay):
         vi = lock_point(tank, setting)[0]
     pump = pump_run(tank.header, netlist, tank.vdd, tank.filter.vref, [vi],
                     [setting.ptrim, setting.itrim], None, tank.folder / "pumps_c2")
-    return loop_at(tank, pump, setting, 0, delay)
+    pulse = pulse_run(tank.header, netlist, tank.vdd, vi, setting.ptrim, setting.itrim,
+                      pump.ip[0, setting.ptrim], pfd, tank.folder / "pulses_c2")
+    return loop_at(tank, pump, setting, 0, pfd + divider, pulse)
 
 
 def c2_point(point, log=print):
@@ -1211,8 +1214,8 @@ def c2_point(point, log=print):
     tanks = {temp: prepare(point, temp, folder / f"t{temp:g}") for temp in C2_TEMPS}
     ends = {temp: end_setting(tanks[temp], point.ndiv) for temp in C2_TEMPS}
     cold, hot = C2_TEMPS
-    crossed = {cold: crossed_loop(tanks[hot], ends[cold], point.netlist, pfd + divider),
-               hot: crossed_loop(tanks[cold], ends[hot], point.netlist, pfd + divider)}
+    crossed = {cold: crossed_loop(tanks[hot], ends[cold], point.netlist, pfd, divider),
+               hot: crossed_loop(tanks[cold], ends[hot], point.netlist, pfd, divider)}
 
     report(log, "", [("pfd_delay_ps", pfd, 1e12, 2), ("divider_delay_ps", divider, 1e12, 2)])
     for temp, tag in ((cold, "cold"), (hot, "hot")):

@@ -219,16 +219,23 @@ def test_crossed_loop_measures_the_window_end_its_lock_needs(tmp_path, monkeypat
         table = {(0, c): (16 + c) * 22e-6 for c in codes}
         return blocks.PumpTable(table, {k: v / 11 for k, v in table.items()}, 0.3, 1.0, 0.3, 1.0)
 
+    def fake_pulse_run(header, netlist, vdd, vi, ptrim, itrim, ip, delay, folder):
+        assert vi == calls[0][0] and ip == pytest.approx(30 * 22e-6) and delay == 0.4e-9
+        return blocks.Pulse(1.3e-12, 12e-9, 3e-15, 1.2e-15, [], [], [], [], 0.72)
+
     monkeypatch.setattr(blocks, "pump_run", fake_pump_run)
+    monkeypatch.setattr(blocks, "pulse_run", fake_pulse_run)
     # code 14 reaches 6.4 GHz about 0.16 V above VI_MID, beyond the near run's span of code 12
     setting = blocks.Setting(32, 14, 14, 14)
-    loop = blocks.crossed_loop(tank, setting, [], 0.5e-9)
+    loop = blocks.crossed_loop(tank, setting, [], 0.4e-9, 0.1e-9)
     assert runs[-2] == [blocks.Level(14, tank.filter.vi_mid, tank.filter.vref)]
     assert runs[-1] == [blocks.Level(12, tank.filter.vi_hi, tank.filter.vref)]
     scale = (truth(14, 0.61, 0.72) / truth(12, 0.61, 0.72)) ** 3
     assert calls[0][0] == pytest.approx(0.61 + 0.03e9 / (200e6 * scale), rel=1e-6)
     assert loop.ki == pytest.approx(200e6 * scale, rel=1e-3)
     assert loop.ip == pytest.approx(30 * 22e-6)
+    assert loop.delay == pytest.approx(0.5e-9)
+    assert (loop.cp, loop.tau, loop.qi_zero) == (1.3e-12, 12e-9, 1.2e-15)
 
 
 def test_pump_sweep_without_compliance_holds_the_states_only():
