@@ -182,8 +182,20 @@ The proportional pump drives RP (10 kΩ, rppd) to VREF with CP (0.7 pF) across V
 pump charges CI (11.9 pF). VP and VI tune two sections of one MOS varactor, so the two paths add
 in the tank without an amplifier. The unity-gain frequency follows Ip·RP·KP/N, which the
 proportional trim holds, and the zero follows Ii·KI/(CI·Ip·RP·KP), which the integral trim holds.
-The loop is analysed as a sampled loop with the open loop k(z−α)/(z−1)², the ripple pole of RP
-and CP and the delay of the PFD and divider (``sugel/model.py``).
+The loop is analysed as a sampled loop with the open loop k(z−α)/(z−1)², the ripple pole of VP
+and the delay of the PFD and divider (``sugel/model.py``).
+
+The model takes CP and VP's decay from a short run of the PFD, pumps and filter at the corner,
+because each pair of PFD edges joins the pumps' source nodes to VP and they take charge from it.
+The run starts from rest with four late FDIV edges (150, 120, 90 and 60 ps), as the loop's first
+cycles after a phase step, then gives two cycles without error and two early edges (−40 and
+−15 ps). CP is the charge Ip·error plus the proportional pump's charge at zero width over the
+VP steps, read over the same windows as the loop bench reads them, and the decay is fitted to
+VP between the pairs of edges. Each pump's charge at zero width comes from the charges a period,
+fitted with a line of its own slope on either side of zero error. The proportional path then integrates a
+pulse as Ip·error·τ/CP instead of Ip·error·RP. The cycle-by-cycle form adds both zero-width
+charges at each pair of edges, so it predicts the static phase error, which the model bench
+prints as ``spe_predicted_ps``.
 
 Results
 -------

@@ -625,6 +625,39 @@ Divider run stopped at the FDIV edge
    interrupted", which the run wrapper reads as a failure. The first run is 4.5 ns instead,
    and the first edge came at 3.5 to 4.0 ns at every corner and channel.
 
+Pulse run from ideal edges
+   The first pulse run drove the PFD inputs with 100 ps ramps through 100 Ω, one pulse every
+   10 ns at ±150, ±60 and ±20 ps. It read the integral pump's charge at zero width as 0.36 fC,
+   where the spe bench's offset points to about 1.1 fC, and the proportional one as −6.4 fC
+   (slow, N = 32, extracted pumps, 20 ps steps). REF now comes through refbuf and FDIV through
+   the divider's output stage, one pair of edges a period, which read 1.1 fC at 40 ps steps.
+
+Alternating errors
+   With errors of −20, +20, −60, +60, −150 and +150 ps in successive periods, CP came out at
+   1.08 pF, and the loop's VP steps stayed 19 % below the model's (the loop run at slow, N = 32,
+   compared again with these figures). The source nodes take more charge from VP at each pair
+   of edges while successive pulses keep VP above the steering dummy, as in the loop's first
+   cycles, and a train of four late edges from rest read 1.35 pF. The run now starts with that
+   train.
+
+Decay fitted to the steps
+   CP and the decay fitted together to the loop's own ten VP steps gave 1.20 pF and 8 ns. The
+   steps then agreed within 2 %, but agree_pct rose from 2.4 to 12.4 % and the bandwidth fell
+   from 4.13 to 2.58 MHz (slow, N = 32). The charge that VP loses at a pair of edges falls
+   inside the window of a step, whereas VP between the pairs decays with about RP·CP. The decay
+   is now fitted between the pairs of edges, and the loss stays in CP.
+
+Pulse run at 40 ps steps
+   At a 40 ps step limit the proportional and integral charges at zero width read 3.25 and
+   1.08 fC against 4.94 and 1.37 fC at 10 ps (slow, N = 32), and the errors read at the PFD
+   inputs moved by up to 3.5 ps. The run uses trtol 2 with a 100 ps limit, which came within
+   0.2 fC, and within 0.2 % on CP and the decay, of the 10 ps run in 40 % of its CPU time.
+
+Released VI in the pulse run
+   With VI released from an initial condition at the lock VI, the operating point of the pulse
+   run took 2,070 iterations against 650 with VI held, some 3 CPU-seconds more. VI is now held
+   by a source.
+
 Control logic
 -------------
 
