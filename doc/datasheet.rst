@@ -187,9 +187,9 @@ and the delay of the PFD and divider (``sugel/model.py``).
 
 The model takes CP and VP's decay from a short run of the PFD, pumps and filter at the corner,
 because each pair of PFD edges joins the pumps' source nodes to VP and they take charge from it.
-The run starts from rest with four late FDIV edges (150, 120, 90 and 60 ps), as the loop's first
-cycles after a phase step, then gives two cycles without error and two early edges (−40 and
-−15 ps). CP is the charge Ip·error plus the proportional pump's charge at zero width over the
+The run starts from rest with four late FDIV edges (150, 145, 135 and 125 ps), as the loop's
+first cycles after its phase step, then gives two cycles without error and two early edges
+(−40 and −15 ps). CP is the charge Ip·error plus the proportional pump's charge at zero width over the
 VP steps, read over the same windows as the loop bench reads them, and the decay is fitted to
 VP between the pairs of edges. Each pump's charge at zero width comes from the charges a period,
 fitted with a line of its own slope on either side of zero error. The proportional path then integrates a

@@ -757,12 +757,13 @@ def divider_delay(header, netlist, vdd, ndiv, folder):
 VP_LEAD = 50e-12
 VP_SETTLE = 1.0e-9
 
-# One pair of edges a reference period, as in the loop. A train of late FDIV edges starts
-# from rest, as the loop's ten cycles do, and gives CP: every pair of edges joins the
-# pumps' source nodes to VP, and they take charge from it while the dummy lags behind
-# VP. Two cycles without error then show VP's decay, and two early edges complete the
-# charges at zero width.
-PULSE_ERRORS = (150e-12, 120e-12, 90e-12, 60e-12, 0.0, 0.0, -40e-12, -15e-12)
+# One pair of edges a reference period, as in the loop. A train of late FDIV edges that
+# falls as slowly as the loop's first cycles after its phase step starts from rest and gives
+# CP: every pair of edges joins the pumps' source nodes to VP while the steering dummy and
+# the replica loop lag behind VP. Two cycles without error then show VP's decay, and two
+# early edges complete the charges at zero width. After a train falling from 150 to 60 ps
+# the loop's VP steps came out 8 % above the model's at fast (N = 31).
+PULSE_ERRORS = (150e-12, 145e-12, 135e-12, 125e-12, 0.0, 0.0, -40e-12, -15e-12)
 PULSE_TRAIN = slice(0, 4)
 PULSE_QUIET = slice(4, 6)
 # against a run at 10 ps steps these moved CP and the decay by 0.2 % and the charges at zero
