@@ -647,6 +647,21 @@ Decay fitted to the steps
    inside the window of a step, whereas VP between the pairs decays with about RP·CP. The decay
    is now fitted between the pairs of edges, and the loss stays in CP.
 
+Train falling from 150 to 60 ps
+   After a train of 150, 120, 90 and 60 ps the loop's VP steps came out 8.4 % above the
+   model's and agree_pct read 9.7 % at fast, N = 31 (the loop run compared again with the pulse
+   figures, CP 1.19 pF and a decay of 8.8 ns). The loop's errors fall by only 4 to 15 ps a
+   cycle over its first four cycles. A train of 150, 145, 135 and 125 ps gave +4.4 % and 8.7 %
+   there, and −1.6 % and 3.4 % at slow, N = 32.
+
+Charge in proportion to VP at each pair of edges
+   A fit of the pulse run's steps with a charge at each pair of edges in proportion to VP's
+   distance from rest (−149 fF at slow, N = 32) put the loop's VP steps within 1.2 % of the
+   model's, but the per-period decay of 9.7 ns that follows took the bandwidth to 2.87 MHz
+   and agree_pct to 6.6 %. At fast, N = 31, the factor was +61 fF, the steps 5.9 % off and
+   the bandwidth 4.0 MHz. The charge depends on how far the dummy and the replica loop lag
+   behind VP, which one factor does not hold.
+
 Pulse run at 40 ps steps
    At a 40 ps step limit the proportional and integral charges at zero width read 3.25 and
    1.08 fC against 4.94 and 1.37 fC at 10 ps (slow, N = 32), and the errors read at the PFD
