@@ -1,6 +1,6 @@
 import bisect
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -950,8 +950,7 @@ def fit_targets(loop, calibration, registers=REGISTERS, bandwidth=BANDWIDTH_TARG
     trims did not round. Ip scales with 16 + PTRIM and Ii with 16 + ITRIM."""
     def scaled(x):
         y = x * zero / loop.fz
-        return Loop(loop.ip * x, loop.rp, loop.cp, loop.kp, loop.ii * y, loop.ki, loop.ci,
-                    loop.ndiv, loop.delay, loop.tref), y
+        return replace(loop, ip=loop.ip * x, ii=loop.ii * y), y
 
     low, high = 0.2, 5.0
     if not scaled(low)[0].bandwidth() < bandwidth < scaled(high)[0].bandwidth():

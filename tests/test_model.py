@@ -198,13 +198,14 @@ def test_trim_codes_saturate(dp, di):
     assert 0 <= ptrim <= 31 and 0 <= itrim <= 31
 
 
-def test_fit_targets_gives_the_bandwidth_back():
-    loop = typical(delay=0.6e-9)
+@pytest.mark.parametrize("pulse", [{}, dict(cp=0.9e-12, decay=7.5e-9, qi_zero=1e-15)])
+def test_fit_targets_gives_the_bandwidth_back(pulse):
+    loop = typical(delay=0.6e-9, **pulse)
     calibration = model.Calibration(13, 14, 14, dict(dp=200, di=100), False, False)
     p_target, i_target = model.fit_targets(loop, calibration)
     x = p_target / (30 * 200)
     y = i_target / (30 * 100)
-    fitted = typical(ip=660e-6 * x, ii=60e-6 * y, delay=0.6e-9)
+    fitted = typical(ip=660e-6 * x, ii=60e-6 * y, delay=0.6e-9, **pulse)
     assert fitted.bandwidth() == pytest.approx(4.0e6, rel=1e-4)
     assert fitted.fz == pytest.approx(0.58e6, rel=1e-4)
 
