@@ -690,6 +690,54 @@ Divider run stopped at the FDIV edge
    interrupted", which the run wrapper reads as a failure. The first run is 4.5 ns instead,
    and the first edge came at 3.5 to 4.0 ns at every corner and channel.
 
+Pulse run from ideal edges
+   The first pulse run drove the PFD inputs with 100 ps ramps through 100 Ω, one pulse every
+   10 ns at ±150, ±60 and ±20 ps. It read the integral pump's charge at zero width as 0.36 fC,
+   where the spe bench's offset points to about 1.1 fC, and the proportional one as −6.4 fC
+   (slow, N = 32, extracted pumps, 20 ps steps). REF now comes through refbuf and FDIV through
+   the divider's output stage, one pair of edges a period, which read 1.1 fC at 40 ps steps.
+
+Alternating errors
+   With errors of −20, +20, −60, +60, −150 and +150 ps in successive periods, CP came out at
+   1.08 pF, and the loop's VP steps stayed 19 % below the model's (the loop run at slow, N = 32,
+   compared again with these figures). The source nodes take more charge from VP at each pair
+   of edges while successive pulses keep VP above the steering dummy, as in the loop's first
+   cycles, and a train of four late edges from rest read 1.35 pF. The run now starts with that
+   train.
+
+Decay fitted to the steps
+   CP and the decay fitted together to the loop's own ten VP steps gave 1.20 pF and 8 ns. The
+   steps then agreed within 2 %, but agree_pct rose from 2.4 to 12.4 % and the bandwidth fell
+   from 4.13 to 2.58 MHz (slow, N = 32). The charge that VP loses at a pair of edges falls
+   inside the window of a step, whereas VP between the pairs decays with about RP·CP. The decay
+   is now fitted between the pairs of edges, and the loss stays in CP.
+
+Train falling from 150 to 60 ps
+   After a train of 150, 120, 90 and 60 ps the loop's VP steps came out 8.4 % above the
+   model's and agree_pct read 9.7 % at fast, N = 31 (the loop run compared again with the pulse
+   figures, CP 1.19 pF and a decay of 8.8 ns). The loop's errors fall by only 4 to 15 ps a
+   cycle over its first four cycles. A train of 150, 145, 135 and 125 ps gave +4.4 % and 8.7 %
+   there, and −1.6 % and 3.4 % at slow, N = 32.
+
+Charge in proportion to VP at each pair of edges
+   A fit of the pulse run's steps with a charge at each pair of edges in proportion to VP's
+   distance from rest (−149 fF at slow, N = 32) put the loop's VP steps within 1.2 % of the
+   model's, but the per-period decay of 9.7 ns that follows took the bandwidth to 2.87 MHz
+   and agree_pct to 6.6 %. At fast, N = 31, the factor was +61 fF, the steps 5.9 % off and
+   the bandwidth 4.0 MHz. The charge depends on how far the dummy and the replica loop lag
+   behind VP, which one factor does not hold.
+
+Pulse run at 40 ps steps
+   At a 40 ps step limit the proportional and integral charges at zero width read 3.25 and
+   1.08 fC against 4.94 and 1.37 fC at 10 ps (slow, N = 32), and the errors read at the PFD
+   inputs moved by up to 3.5 ps. The run uses trtol 2 with a 100 ps limit, which came within
+   0.2 fC, and within 0.2 % on CP and the decay, of the 10 ps run in 40 % of its CPU time.
+
+Released VI in the pulse run
+   With VI released from an initial condition at the lock VI, the operating point of the pulse
+   run took 2,070 iterations against 650 with VI held, some 3 CPU-seconds more. VI is now held
+   by a source.
+
 Control logic
 -------------
 
