@@ -11,18 +11,24 @@ vrefbuf vdd_ref 0 {vdd}
 vrin refsrc 0 pulse(0 {vdd} 0.95n 100p 100p 2.4n 5n)
 xrin refsrc refin 0 rppd w=4u l=0.6u
 xrb vdd_ref 0 refin ref clk2 refbuf
+cw_ref ref 0 6f
 
 * divider edges at +300 ps (held), +100, -100, +10, -10 and 0 ps
-* each comes 4 ps early, the extra delay of the divider's buffer at typical
+* FDIV has the divider's output stage and the same wire as REF, so both inputs see the same
+* edge and the figures are the detector's own. The top level loads FDIV more than REF (the
+* divider's wire and the logic's inverter), and the slower edge comes later through the
+* input buffer.
 vfin fdivsrc 0 pwl(0 0
-+ 1.246n 0 1.346n {vdd} 3.746n {vdd} 3.846n 0
-+ 6.046n 0 6.146n {vdd} 8.546n {vdd} 8.646n 0
-+ 10.846n 0 10.946n {vdd} 13.346n {vdd} 13.446n 0
-+ 15.956n 0 16.056n {vdd} 18.456n {vdd} 18.556n 0
-+ 20.936n 0 21.036n {vdd} 23.436n {vdd} 23.536n 0
-+ 25.946n 0 26.046n {vdd} 28.446n {vdd} 28.546n 0)
++ 1.250n 0 1.350n {vdd} 3.750n {vdd} 3.850n 0
++ 6.050n 0 6.150n {vdd} 8.550n {vdd} 8.650n 0
++ 10.850n 0 10.950n {vdd} 13.350n {vdd} 13.450n 0
++ 15.960n 0 16.060n {vdd} 18.460n {vdd} 18.560n 0
++ 20.940n 0 21.040n {vdd} 23.440n {vdd} 23.540n 0
++ 25.950n 0 26.050n {vdd} 28.450n {vdd} 28.550n 0)
 xfin fdivsrc fdivin 0 rppd w=4u l=0.6u
-xfb fdiv fdivin vdd 0 sg13g2_buf_2
+xfa fdivn fdivin vdd 0 sg13g2_inv_1
+xfb fdiv fdivn vdd 0 sg13g2_inv_2
+xfs fdiv_side fdivn vdd 0 sg13g2_inv_1
 cw_fdiv fdiv 0 6f
 
 * pfd_en low through the first cycle
@@ -115,6 +121,16 @@ let overlap = 1e12 * (min(fup_z, fdn_z) - max(rup_z, rdn_z))
 let skew = 1e12 * ((rup_z - rref_z) - (rdn_z - rfdiv_z))
 let skew_fall = 1e12 * (fup_z - fdn_z)
 let offset = 1e12 * (diff_z - phase_z)
+
+* width offset: the input error at which UP and DN are equally wide, from the two near
+* points that bracket it
+if diff_z ge 0
+  let width_zero = phase_ms - diff_ms * (phase_z - phase_ms) / (diff_z - diff_ms)
+else
+  let width_zero = phase_z - diff_z * (phase_ps - phase_z) / (diff_ps - diff_z)
+end
+let width_offset = 1e12 * width_zero
+
 let upb_dn_skew = 1e12 * ((fupb_z - rref_z) - (rdn_z - rfdiv_z))
 let upb_rise = 1e12 * (fupb_z - rup_z)
 let upb_fall = 1e12 * (rupb_z - fup_z)
@@ -144,6 +160,7 @@ echo "overlap_ps = $&overlap"
 echo "skew_ps = $&skew"
 echo "skew_fall_ps = $&skew_fall"
 echo "offset_ps = $&offset"
+echo "width_offset_ps = $&width_offset"
 echo "upb_dn_skew_ps = $&upb_dn_skew"
 echo "upb_rise_ps = $&upb_rise"
 echo "upb_fall_ps = $&upb_fall"

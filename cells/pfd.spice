@@ -27,7 +27,7 @@ xmn6 QD b VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68
 xmp6 QD b VDD VDD sg13_lv_pmos w=15.6u l=0.13u ng=2 as=5.304p ad=5.304p ps=32.56u pd=32.56u $ 165 ua/um on, l 0.13
 .ends
 
-.subckt pfd_driver_up VDD VSS Q OUT OUTB
+.subckt pfd_driver VDD VSS Q OUT OUTB
 xmn1 x Q VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.36u pd=19.36u $ 428 ua/um on, l 0.13
 xmp1 x Q VDD VDD sg13_lv_pmos w=23.4u l=0.13u ng=3 as=7.956p ad=7.956p ps=48.84u pd=48.84u $ 165 ua/um on, l 0.13
 
@@ -44,26 +44,6 @@ xmn4 z x VSS VSS sg13_lv_nmos w=5.1u l=0.13u as=1.734p ad=1.734p ps=10.88u pd=10
 xmp4 z x VDD VDD sg13_lv_pmos w=13.26u l=0.13u ng=2 as=4.5084p ad=4.5084p ps=27.88u pd=27.88u $ 165 ua/um on, l 0.13
 xmn5 OUTB z VSS VSS sg13_lv_nmos w=8.4u l=0.13u ng=2 as=2.856p ad=2.856p ps=18.16u pd=18.16u $ 0.7 of xmp3 and xmn3
 xmp5 OUTB z VDD VDD sg13_lv_pmos w=21.84u l=0.13u ng=3 as=7.4256p ad=7.4256p ps=45.72u pd=45.72u $ 0.7 of xmp3 and xmn3
-.ends
-
-.subckt pfd_driver_dn VDD VSS Q OUT OUTB
-* 0.635 of the up driver, which matches the up and dn rise delays into the pump's switches
-* and the wires. x rises slower still, so that UP less DN equals the phase error with REF and
-* FDIV from their own drivers.
-xmn1 x Q VSS VSS sg13_lv_nmos w=5.7u l=0.13u as=1.938p ad=1.938p ps=12.08u pd=12.08u $ 0.635 of up
-xmp1 x Q VDD VDD sg13_lv_pmos w=11.5u l=0.13u ng=2 as=3.91p ad=3.91p ps=24.36u pd=24.36u $ 0.49 of up, dn width against up width
-
-* true output, transmission gate in place of an inverter
-xmn2 y VDD x VSS sg13_lv_nmos w=2.28u l=0.13u as=0.7752p ad=0.7752p ps=5.24u pd=5.24u $ 0.635 of up
-xmp2 y VSS x VDD sg13_lv_pmos w=5.94u l=0.13u as=2.0196p ad=2.0196p ps=12.56u pd=12.56u $ 0.635 of up
-xmn3 OUT y VSS VSS sg13_lv_nmos w=7.62u l=0.13u as=2.5908p ad=2.5908p ps=15.92u pd=15.92u $ 0.635 of up
-xmp3 OUT y VDD VDD sg13_lv_pmos w=19.8u l=0.13u ng=3 as=6.732p ad=6.732p ps=41.64u pd=41.64u $ 0.635 of up
-
-* complement output, last stage weakened as in the up driver
-xmn4 z x VSS VSS sg13_lv_nmos w=3.24u l=0.13u as=1.1016p ad=1.1016p ps=7.16u pd=7.16u $ 0.635 of up
-xmp4 z x VDD VDD sg13_lv_pmos w=8.4u l=0.13u ng=2 as=2.856p ad=2.856p ps=18.16u pd=18.16u $ 0.635 of up
-xmn5 OUTB z VSS VSS sg13_lv_nmos w=5.33u l=0.13u as=1.8122p ad=1.8122p ps=11.34u pd=11.34u $ 0.7 of xmp3 and xmn3
-xmp5 OUTB z VDD VDD sg13_lv_pmos w=13.86u l=0.13u ng=2 as=4.7124p ad=4.7124p ps=29.08u pd=29.08u $ 0.7 of xmp3 and xmn3
 .ends
 
 .subckt pfd VDD VSS REF FDIV PFD_EN UP UPB DN DNB
@@ -104,6 +84,16 @@ xmpd rst slow VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.36u 
 xmpe rst PFD_EN VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ static hold of the three flop-sized reset load
 
 * drivers
-xdup VDD VSS qdup UP UPB pfd_driver_up
-xddn VDD VSS qddn DN DNB pfd_driver_dn
+* UP and DN have the same driver. The pumps load UP and UPB with PMOS switches and DN and
+* DNB with NMOS ones, so DN and DNB carry dummy gates that bring their charge to that of UP
+* and UPB on both edges. UP and DN then rise and fall within 0.3 ps of each other at every
+* corner, without a delay set at one of them.
+xdup VDD VSS qdup UP UPB pfd_driver
+xddn VDD VSS qddn DN DNB pfd_driver
+
+* load dummies
+xmln_dn VSS DN VSS VSS sg13_lv_nmos w=6.3u l=0.13u ng=3 as=2.142p ad=2.142p ps=14.64u pd=14.64u $ dn rise against up
+xmlp_dn VDD DN VDD VDD sg13_lv_pmos w=7.3u l=0.13u ng=3 as=2.482p ad=2.482p ps=16.64u pd=16.64u $ dn fall against up
+xmln_dnb VSS DNB VSS VSS sg13_lv_nmos w=6.3u l=0.13u ng=3 as=2.142p ad=2.142p ps=14.64u pd=14.64u $ as on dn
+xmlp_dnb VDD DNB VDD VDD sg13_lv_pmos w=7.3u l=0.13u ng=3 as=2.482p ad=2.482p ps=16.64u pd=16.64u $ as on dn
 .ends

@@ -402,6 +402,25 @@ DN driver slowed to centre the error
    alone. It was taken back. On the extracted pumps the spe bench gives 3 sigma of −47.6 and
    +2.8 ps about −22.4 ps (open).
 
+Pump switches as dummy loads
+   The DN driver at 0.635 of the UP one left a width offset of 9.4 ps at slow (pfd bench with
+   the divider's buffer on FDIV). With one driver for both sides and each output given the
+   other side's pump switches as dummies at the rails (16 µm NMOS on UP and UPB, 44 µm PMOS on
+   DN and DNB), the falls matched but UP rose 6.2 ps before DN at slow and 4.6 ps at typical.
+   The pump's own switches have their sources 0.35 to 0.45 V from the rails, and dummies with
+   their sources held at 0.25, 0.4 and 0.55 V by ideal sources still left 5.0, 3.5 and 2.2 ps.
+   With no dummies at all the widths matched but UP lagged DN by 4.6 ps on both edges. The
+   dummies are now on DN and DNB alone (6.3 µm NMOS and 7.3 µm PMOS), sized from the slopes of
+   three trial sizes, which leaves both edges within 0.3 ps at every corner.
+
+FDIV's slower edge at the top level (open)
+   At the top level FDIV carries the divider's 4 fF wire and the logic's inverter beyond REF's
+   load, and its edge is 33 ps slower at slow (113 against 80 ps, 10 to 90 %). The detector's
+   input buffer turns that into 11.7 ps of later FDIV, which the width offset follows. A first
+   input stage twice or half as wide gave 9.3 and 13.2 ps, so the input buffer cannot absorb
+   it, and the pfd bench now drives both inputs with the same edge. Equal loads on REF and FDIV
+   at the top level are the fix.
+
 Bias
 ----
 
