@@ -421,6 +421,23 @@ FDIV's slower edge at the top level (open)
    it, and the pfd bench now drives both inputs with the same edge. Equal loads on REF and FDIV
    at the top level are the fix.
 
+Shorter reset overlap at slow (open)
+   The overlap is 135, 176 and 227 ps at fast, typical and slow, and about 30 ps of it is the
+   reset rppd, which spreads far less than the gates. An rppd into a MOS gate alone reaches
+   half swing within 6 to 9 % over the corners (against 49 % with a cmim), but every follower
+   tried turned the RC's slow edge back into a gate-like delay. With a reset inverter of
+   24 µm, whose gate is then most of the capacitance, the RC took 54 and 56 ps at fast and
+   slow but the inverter after it 28 and 59 ps, because it turns on at VDD less its threshold,
+   and the overlap was 154 and 248 ps. Three inverters after the RC for a sharp threshold took
+   130 ps at fast, against 38 ps for the one. Pulling b high from the RC node, past the reset
+   inverter and node a, gave 132 and 217 ps, slow over fast 1.65 against 1.68 before. A delay
+   of the same kind in the set path (QD as the NOR of b and b delayed by two inverters) cancels
+   part of the reset path's gate delay and gave 130, 155 and 177 ps, but the PFD's gain
+   between the ±10 ps points rose to 1.28 at slow. The later side's pulse ended 3 ps before
+   the earlier side's at ±10 ps and 13 ps at ±100 ps. Over every variant that gain at slow
+   follows the slow overlap (1.07 at 227 ps, 1.13 at 211 ps, 1.22 at 189 ps and 1.37 at
+   161 ps), so the overlap was left as it was.
+
 Bias
 ----
 
