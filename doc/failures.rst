@@ -435,9 +435,9 @@ Shorter reset overlap at slow (open)
    part of the reset path's gate delay and gave 130, 155 and 177 ps, but the PFD's gain
    between the ±10 ps points rose to 1.28 at slow. The later side's pulse ended 3 ps before
    the earlier side's at ±10 ps and 13 ps at ±100 ps, because its QD and the driver's first
-   node had too short a pulse to settle before the reset. A sharp NOR and a strong last delay
-   stage moved the ±100 ps difference at QD from 2.6 to 1.2 ps, but it still grew to 10 ps at
-   the driver's first node with 181 ps of overlap at slow. Over every variant the gain at slow
+   node had too short a pulse to settle before the reset. With a sharp NOR and a strong last
+   delay stage the overlap was 132 and 181 ps at fast and slow, and the difference at ±100 ps
+   grew from 3.6 ps at QD to 11 ps at the driver's first node. Over every variant the gain at slow
    follows the slow overlap (1.07 at 227 ps, 1.13 at 211 ps, 1.22 at 189 ps, 1.32 at 181 ps
    and 1.37 at 161 ps), so the overlap was left as it was. A shorter overlap needs a driver
    whose first stage settles well within it at slow.
