@@ -22,7 +22,7 @@ bias_bm -> IREF_VCO (core tail), IREF_CML (CML tails); the pumps hold their own 
 | leaf | function |
 |---|---|
 | `refbuf` | reference buffer (kit inverters) and CLK2 = REF/2 for the logic (kit flip-flop) |
-| `pfd` | tristate PFD with transistor-level flip-flops, direct reset, a reset gate of two NAND halves and an rppd reset delay, UP and DN drivers balanced for their loads; PFD_EN low holds both flip-flops reset |
+| `pfd` | tristate PFD with transistor-level flip-flops, direct reset, a reset gate of two NAND halves and an rppd reset delay, one driver for UP and DN with dummy gates on DN and DNB that match the pumps' load on UP and UPB; PFD_EN low holds both flip-flops reset |
 | `pumps` (drawn) | IREF_CP from a beta multiplier of their own on rsil with start-up (flat Ip·RP over temperature), proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs; the DACs feed the steering switches directly, and both currents go to the dummies while PFD_EN holds UP and DN low |
 | `lpf` | RP 10 kΩ to VREF, CP 0.7 pF, CI 11.9 pF, the VREF ladder (0.6 VDD), a second ladder for the taps VI_LO, VI_MID and VI_HI with rsil in its lower half, so the taps rise with temperature (0.263, 0.505 and 0.746 VDD at −40 °C), the VI select switch |
 | `bias_bm` | beta multiplier on rppd with start-up for IREF_VCO and the IREF_CML line |
@@ -32,7 +32,9 @@ bias_bm -> IREF_VCO (core tail), IREF_CML (CML tails); the pumps hold their own 
 
 The parents `vco`, `divider` and `sugel_pll` in `top/` connect them. The divider retimes NSEL with
 FDIV, so a channel change takes effect at a division boundary. FDIV leaves the divider through the
-same two kit inverters as REF leaves `refbuf`, so both reach the PFD with the same edge.
+same two kit inverters as REF leaves `refbuf`. FDIV also carries the divider's wire and the logic's
+input, which REF does not, so its edge is slower and the PFD's input buffer passes it on later
+(design failures, "FDIV's slower edge at the top level").
 
 ## Control logic
 
