@@ -419,7 +419,10 @@ FDIV's slower edge at the top level (open)
    input buffer turns that into 11.7 ps of later FDIV, which the width offset follows. A first
    input stage twice or half as wide gave 9.3 and 13.2 ps, so the input buffer cannot absorb
    it, and the pfd bench now drives both inputs with the same edge. Equal loads on REF and FDIV
-   at the top level are the fix.
+   at the top level are the fix. In the spe bench at slow on nominal devices, with this PFD, a
+   kit inverter on REF moved the static phase error from −35.9 to −28.7 ps (N = 31), and the
+   inverter with 4 fF to −23.4 ps. With the previous PFD the figure was −21.0 ps, because its
+   built-in width offset cancelled part of the integral pump's charge at zero width.
 
 Shorter reset overlap at slow (open)
    The overlap is 135, 176 and 227 ps at fast, typical and slow, and about 30 ps of it is the
