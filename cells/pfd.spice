@@ -87,7 +87,8 @@ xmpe rst PFD_EN VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=
 * UP and DN have the same driver. The pumps load UP and UPB with PMOS switches and DN and
 * DNB with NMOS ones, so DN and DNB carry dummy gates that bring their charge to that of UP
 * and UPB on both edges. UP and DN then rise and fall within 0.3 ps of each other at every
-* corner, without a delay set at one of them.
+* corner, without a delay set at one of them. The dummies were sized against the pumps'
+* steering switches (44 um PMOS, 16 um NMOS on each line) and must follow them.
 xdup VDD VSS qdup UP UPB pfd_driver
 xddn VDD VSS qddn DN DNB pfd_driver
 
