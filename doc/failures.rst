@@ -467,6 +467,49 @@ DN driver slowed to centre the error
    alone. It was taken back. On the extracted pumps the spe bench gives 3 sigma of −47.6 and
    +2.8 ps about −22.4 ps (open).
 
+Pump switches as dummy loads
+   The DN driver at 0.635 of the UP one left a width offset of 9.4 ps at slow (pfd bench with
+   the divider's buffer on FDIV). With one driver for both sides and each output given the
+   other side's pump switches as dummies at the rails (16 µm NMOS on UP and UPB, 44 µm PMOS on
+   DN and DNB), the falls matched but UP rose 6.2 ps before DN at slow and 4.6 ps at typical.
+   The pump's own switches have their sources 0.35 to 0.45 V from the rails, and dummies with
+   their sources held at 0.25, 0.4 and 0.55 V by ideal sources still left 5.0, 3.5 and 2.2 ps.
+   With no dummies at all the widths matched but UP lagged DN by 4.6 ps on both edges. The
+   dummies are now on DN and DNB alone (6.3 µm NMOS and 7.3 µm PMOS), sized from the slopes of
+   three trial sizes, which leaves both edges within 0.3 ps at every corner.
+
+FDIV's slower edge at the top level (open)
+   At the top level FDIV carries the divider's 4 fF wire and the logic's inverter beyond REF's
+   load, and its edge is 33 ps slower at slow (113 against 80 ps, 10 to 90 %). The detector's
+   input buffer turns that into 11.7 ps of later FDIV, which the width offset follows. A first
+   input stage twice or half as wide gave 9.3 and 13.2 ps, so the input buffer cannot absorb
+   it, and the pfd bench now drives both inputs with the same edge. Equal loads on REF and FDIV
+   at the top level are the fix. In the spe bench at slow on nominal devices, with this PFD, a
+   kit inverter on REF moved the static phase error from −35.9 to −28.7 ps (N = 31), and the
+   inverter with 4 fF to −23.4 ps. With the previous PFD the figure was −21.0 ps, because its
+   built-in width offset cancelled part of the integral pump's charge at zero width.
+
+Shorter reset overlap at slow (open)
+   The overlap is 135, 176 and 227 ps at fast, typical and slow, and about 30 ps of it is the
+   reset rppd, which spreads far less than the gates. An rppd into a MOS gate alone reaches
+   half swing within 6 to 9 % over the corners (against 49 % with a cmim), but every follower
+   tried turned the RC's slow edge back into a gate-like delay. With a reset inverter of
+   24 µm, whose gate is then most of the capacitance, the RC took 54 and 56 ps at fast and
+   slow but the inverter after it 28 and 59 ps, because it turns on at VDD less its threshold,
+   and the overlap was 154 and 248 ps. Three inverters after the RC for a sharp threshold took
+   130 ps at fast, against 38 ps for the one. Pulling b high from the RC node, past the reset
+   inverter and node a, gave 132 and 217 ps, slow over fast 1.65 against 1.68 before. A delay
+   of the same kind in the set path (QD as the NOR of b and b delayed by two inverters) cancels
+   part of the reset path's gate delay and gave 130, 155 and 177 ps, but the PFD's gain
+   between the ±10 ps points rose to 1.28 at slow. The later side's pulse ended 3 ps before
+   the earlier side's at ±10 ps and 13 ps at ±100 ps, because its QD and the driver's first
+   node had too short a pulse to settle before the reset. With a sharp NOR and a strong last
+   delay stage the overlap was 132 and 181 ps at fast and slow, and the difference at ±100 ps
+   grew from 3.6 ps at QD to 11 ps at the driver's first node. Over every variant the gain at slow
+   follows the slow overlap (1.07 at 227 ps, 1.13 at 211 ps, 1.22 at 189 ps, 1.32 at 181 ps
+   and 1.37 at 161 ps), so the overlap was left as it was. A shorter overlap needs a driver
+   whose first stage settles well within it at slow.
+
 Bias
 ----
 
