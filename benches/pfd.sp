@@ -14,10 +14,8 @@ xrb vdd_ref 0 refin ref clk2 refbuf
 cw_ref ref 0 6f
 
 * divider edges at +300 ps (held), +100, -100, +10, -10 and 0 ps
-* FDIV has the divider's output stage and the same wire as REF, so both inputs see the same
-* edge and the figures are the detector's own. The top level loads FDIV more than REF (the
-* divider's wire and the logic's inverter), and the slower edge comes later through the
-* input buffer.
+* FDIV has the divider's output stage, its wire and the logic's input as at the top level,
+* which refbuf matches on REF
 vfin fdivsrc 0 pwl(0 0
 + 1.250n 0 1.350n {vdd} 3.750n {vdd} 3.850n 0
 + 6.050n 0 6.150n {vdd} 8.550n {vdd} 8.650n 0
@@ -29,7 +27,9 @@ xfin fdivsrc fdivin 0 rppd w=4u l=0.6u
 xfa fdivn fdivin vdd 0 sg13g2_inv_1
 xfb fdiv fdivn vdd 0 sg13g2_inv_2
 xfs fdiv_side fdivn vdd 0 sg13g2_inv_1
+cw_fdiv_cell fdiv 0 4f
 cw_fdiv fdiv 0 6f
+xfl fdiv_logic fdiv vdd 0 sg13g2_inv_1
 
 * pfd_en low through the first cycle
 ven ensrc 0 pwl(0 0 4.2n 0 4.3n {vdd})
