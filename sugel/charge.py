@@ -18,9 +18,6 @@ FIRST_EDGE = 2.5e-9
 # the errors alternate in sign, so that VP and VI stay near their set values
 ERRORS = [300e-12, -300e-12, 150e-12, -150e-12, 50e-12, -50e-12]
 
-# the divider's buffer is slower than the reference buffer by about this much
-FDIV_LEAD = 4e-12
-
 VP_SWING = 0.15
 
 PUMPS = (("proportional", "ip"), ("integral", "ii"))
@@ -39,7 +36,7 @@ def reference_edges():
 
 
 def divider_edges():
-    return [t + e - FDIV_LEAD for t, e in zip(reference_edges(), ERRORS)]
+    return [t + e for t, e in zip(reference_edges(), ERRORS)]
 
 
 def windows():
@@ -86,16 +83,20 @@ def pulse_deck(point, vp, vi, wave_file, ptrim=TRIM, itrim=TRIM):
         ".save v(up) v(dn) i(vmeter_p) i(vmeter_i) v(vp) v(vi)",
         f"vdd vdd 0 {vdd}",
         "",
-        "* reference and divider edges",
+        "* reference, and the divider's output stage as at the top level",
         f"vrefin refin_src 0 pwl({clock_pwl(reference_edges(), vdd)})",
         f"rrefin refin_src refin {SOURCE_IMPEDANCE:g}",
         "xref vdd 0 refin ref clk2 refbuf",
+        "cw_ref ref 0 6f",
         "xclk2_load clk2_logic clk2 vdd 0 sg13g2_inv_1",
         f"vfdiv fdiv_src 0 pwl({clock_pwl(divider_edges(), vdd)})",
-        f"rfdiv fdiv_src fdiv_in {SOURCE_IMPEDANCE:g}",
-        "xfdiv fdiv fdiv_in vdd 0 sg13g2_buf_2",
-        "xfdiv_load fdiv_logic fdiv vdd 0 sg13g2_inv_1",
+        f"rfdiv fdiv_src mo4 {SOURCE_IMPEDANCE:g}",
+        "xfdiv_a fdiv_n mo4 vdd 0 sg13g2_inv_1",
+        "xfdiv_b fdiv fdiv_n vdd 0 sg13g2_inv_2",
+        "xfdiv_side fdiv_side fdiv_n vdd 0 sg13g2_inv_1",
+        "cw_fdiv_cell fdiv 0 4f",
         "cw_fdiv fdiv 0 6f",
+        "xfdiv_load fdiv_logic fdiv vdd 0 sg13g2_inv_1",
         "",
         "* detector",
         f"vpfd_en pfd_en_src 0 pwl(0 0 {ENABLE_AT - EDGE / 2:.6e} 0 "
