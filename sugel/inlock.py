@@ -2,7 +2,7 @@
 channel as the logic calibrates it at the corner, and the offset at which the integral pump's
 charge a reference cycle is zero."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -84,12 +84,23 @@ def prepare(point, folder):
     return tank
 
 
+def nominal_header(header):
+    """The corner's header with its mismatch sections swapped for the nominal ones."""
+    lines = [line.replace("_mismatch", "") for line in header.splitlines()
+             if not line.lower().replace(" ", "").startswith(".optionseed")]
+    return "\n".join(lines) + "\n"
+
+
 def calibrated(point, channels, folder):
     """Bank code and trims of each channel as the logic counts them on the oscillator at the
     point, the lock VI there and the integral pump's current at the lock VI, which is the
     nominal slope of the charge into VI against the offset. Every channel comes from one
     tank, anchored once."""
     folder = Path(folder)
+    # The kit draws mismatch device by device in deck order, so each calibration deck would
+    # hold other devices than the in-lock deck, and the bank search would compare codes
+    # measured on different oscillators. The calibration runs on nominal devices instead.
+    point = replace(point, header=nominal_header(point.header))
     tank = prepare(point, folder)
     for k, ndiv in enumerate(channels):
         blocks.search(tank, ndiv, kind="trims", anchor=k == 0)

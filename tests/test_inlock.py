@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -345,3 +346,31 @@ def test_spur_fails_when_the_tank_run_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spur.blocks, "oscillator_levels", levels)
     with pytest.raises(inlock.spice.SimulationError):
         spur.run_point(point(tmp_path, 32), log=lambda line: None)
+
+
+def test_calibration_header_has_no_mismatch():
+    header = ("* slow sample 9\n"
+              ".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+              ".lib /kit/cornerRES.lib res_wcs_mismatch\n"
+              ".lib /kit/cornerDIO.lib dio_ss\n"
+              ".option seed=9 \n"
+              ".temp 125\n")
+    nominal = inlock.nominal_header(header)
+    assert "mismatch" not in nominal and "seed" not in nominal
+    assert ".lib /kit/cornerMOSlv.lib mos_ss" in nominal
+    assert ".lib /kit/cornerDIO.lib dio_ss" in nominal and ".temp 125" in nominal
+
+
+def test_calibration_runs_on_nominal_devices(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch)
+    headers = []
+    filter_run = blocks.filter_run
+
+    def seen(header, netlist, vdd, folder):
+        headers.append(header)
+        return filter_run(header, netlist, vdd, folder)
+
+    monkeypatch.setattr(blocks, "filter_run", seen)
+    sampled = replace(point(tmp_path), header=".lib m.lib mos_ss_mismatch\n.option seed=3\n")
+    inlock.calibrated(sampled, (32,), tmp_path)
+    assert headers and all("mismatch" not in h and "seed" not in h for h in headers)
