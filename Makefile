@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff sizing plots cases crossings settle layout extracted area flow clean
+.PHONY: setup test signoff sizing plots cases crossings layout extracted area flow clean
 
 setup: $(VENV)/.done
 
@@ -48,15 +48,6 @@ build/crossings/%.txt:
 	mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@.part 2>&1 && mv $@.part $@
-
-SETTLE_RUNS := $(foreach c,typical slow fast,$(foreach n,31 32,build/settle/$(c).$(n).txt))
-
-settle: setup $(SETTLE_RUNS)
-
-build/settle/%.txt:
-	mkdir -p build/settle
-	signoff sim benches/settle.toml loop --corner $(word 1,$(subst ., ,$*)) \
-		--at ndiv=$(word 2,$(subst ., ,$*)) --out build/settle/$* > $@.part 2>&1 && mv $@.part $@
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 

@@ -33,14 +33,6 @@ def noise():
         raise BenchError(f"noise: {err}") from None
 
 
-def settle():
-    point = point_from_env()
-    try:
-        loop_run.settle_point(point, log=say)
-    except model_run.ModelError as err:
-        raise BenchError(f"settle: {err}") from None
-
-
 def divider():
     point = point_from_env(channel=False)
     divider_run.run_point(point, log=say)
@@ -87,7 +79,7 @@ def pumpq():
     pumpq_run.run_point(point, log=say)
 
 
-BENCHES = {"loop": loop, "noise": noise, "settle": settle, "divider": divider, "model": model, "c2": c2,
+BENCHES = {"loop": loop, "noise": noise, "divider": divider, "model": model, "c2": c2,
            "vco": vco, "charge": charge, "spur": spur, "spe": spe, "pumpq": pumpq}
 
 

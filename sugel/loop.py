@@ -484,21 +484,13 @@ def run_point(point, log=print):
     compare(loop_model, pfd_delay, cycles, period - TREF, vp_rest, log)
     log(f"calibration_cpu_minutes = {calibration_cpu / 60:.2f}")
     log(f"loop_run_cpu_minutes = {session.cpu / 60:.2f}")
-    return good, power, cycles
 
-
-def settle_point(point, log=print):
-    """The settling run alone, from the loop bench's calibration at the point."""
-    folder = point.folder
-    folder.mkdir(parents=True, exist_ok=True)
-    tank, cal, _, _, _, divider_delay = calibration(point, folder / "model")
-    log(f"bank_code = {cal.code}")
-    log(f"ptrim = {cal.ptrim}")
-    log(f"itrim = {cal.itrim}")
+    # The settling run follows the ten cycles rather than running beside them, so a point
+    # holds one ngspice process at a time.
     fitted = settle.fit(point, tank, cal, divider_delay, folder / "model" / "divider",
                         folder / "settle", log)
-    log(f"calibration_cpu_minutes = {children_cpu() / 60:.2f}")
-    return settle.Run(point, fitted, folder / "settle", log).finish(log)
+    hold = settle.run(point, fitted, folder / "settle", log)
+    return good, power, cycles, hold
 
 
 def judge(point, waves, enable, log):

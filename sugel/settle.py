@@ -1,8 +1,6 @@
 """Settling run of the loop around an oscillator and divider fitted at the corner."""
 
-import os
-import re
-import subprocess
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -256,78 +254,46 @@ def summary(ref_edges, errors, first_ref, times=SUMMARY_TIMES):
     return result
 
 
-FAILURE = re.compile(r"\berror\b|simulation interrupted|timestep too small|singular matrix"
-                     r"|no such vector|failed", re.I)
-HARMLESS = re.compile(r"(gmin|source) stepping failed|warning: singular matrix", re.I)
+def run(point, fitted, folder, log=print):
+    """hold_ps and the settling trace from a run at the fitted point."""
+    folder = Path(folder)
+    vi_preset = fitted.vi_lock + VI_OFFSET
+    first_ref = first_fdiv_edge(fitted, vi_preset) - PHASE_ERROR
+    while first_ref - PFD_ENABLE_LEAD < REF_EDGE:
+        first_ref += TREF
+    tstop = first_ref + RUN_TIME + 1.2 * TREF
+    log(f"settle_vi_preset_v = {vi_preset:.4f}")
+
+    before = children_cpu()
+    spice.run(settle_deck(point, fitted, vi_preset, first_ref, tstop, "settle.txt"), folder,
+              "settle")
+    log(f"settle_cpu_minutes = {(children_cpu() - before) / 60:.2f}")
+    return trace(point, folder / "settle.txt", first_ref, log)
 
 
-class Run:
-    """The settling run in an ngspice process of its own, beside whatever the bench runs."""
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    def __init__(self, point, fitted, folder, log=print):
-        self.point = point
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        vi_preset = fitted.vi_lock + VI_OFFSET
-        first_ref = first_fdiv_edge(fitted, vi_preset) - PHASE_ERROR
-        while first_ref - PFD_ENABLE_LEAD < REF_EDGE:
-            first_ref += TREF
-        self.first_ref = first_ref
-        tstop = first_ref + RUN_TIME + 1.2 * TREF
-        log(f"settle_vi_preset_v = {vi_preset:.4f}")
 
-        spice.write_spiceinit(self.folder)
-        deck = self.folder / "settle.sp"
-        deck.write_text(settle_deck(point, fitted, vi_preset, first_ref, tstop, "settle.txt"))
-        self.log_file = self.folder / "settle.log"
-        self.cpu = None
-        with open(self.log_file, "w") as output:
-            self.process = subprocess.Popen(
-                ["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
-                stderr=subprocess.STDOUT,
-                env=dict(os.environ, PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2",
-                         OMP_NUM_THREADS="1"))
-
-    def wait(self):
-        """Wait for ngspice and keep its own CPU time; raise on any ngspice error."""
-        if self.cpu is None:
-            _, status, usage = os.wait4(self.process.pid, 0)
-            self.process.returncode = os.waitstatus_to_exitcode(status)
-            self.cpu = usage.ru_utime + usage.ru_stime
-        text = self.log_file.read_text()
-        bad = [line for line in text.splitlines()
-               if FAILURE.search(line) and not HARMLESS.search(line)]
-        if self.process.returncode != 0 or bad:
-            detail = "; ".join(bad[:5]) or f"exit {self.process.returncode}"
-            raise spice.SimulationError(f"ngspice failed on {self.folder / 'settle.sp'}: "
-                                        f"{detail}")
-        return self.cpu
-
-    def stop(self):
-        if self.cpu is None and self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-
-    def finish(self, log=print):
-        """hold_ps and the settling trace, once the run has ended."""
-        log(f"settle_cpu_minutes = {self.wait() / 60:.2f}")
-        point = self.point
-        waves = measure.read_wrdata(self.folder / "settle.txt", ["ref", "fdiv", "vp", "vi"])
-        time = waves["time"]
-        log(f"settle_time_points = {time.size}")
-        ref_edges = measure.crossings(time, waves["ref"], point.vdd / 2)
-        fdiv_edges = measure.crossings(time, waves["fdiv"], point.vdd / 2)
-        errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)
-        if ref_edges.size == 0 or ref_edges[0] > self.first_ref + TREF / 2:
-            raise BenchError("no reference edge at the PFD in the first cycle")
-        end = ref_edges[0] + RUN_TIME + TREF / 4
-        hold, mean = measure.hold_deviation(ref_edges, errors, end - HOLD_WINDOW, end)
-        log(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
-        for t, error in summary(ref_edges, errors, ref_edges[0]):
-            log(f"settle_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
-        log(f"settle_mean_ps = {mean * 1e12:.3f}")
-        for node in ("vp", "vi"):
-            level = measure.window_mean(time, waves[node], end - HOLD_WINDOW, end)
-            log(f"settle_end_{node}_v = {level:.4f}")
-        log(f"hold_ps = {hold * 1e12:.3f}")
-        return hold
+def trace(point, wave_file, first_ref, log=print):
+    """hold_ps, the phase error along the run and the filter's levels at its end."""
+    waves = measure.read_wrdata(wave_file, ["ref", "fdiv", "vp", "vi"])
+    time = waves["time"]
+    log(f"settle_time_points = {time.size}")
+    ref_edges = measure.crossings(time, waves["ref"], point.vdd / 2)
+    fdiv_edges = measure.crossings(time, waves["fdiv"], point.vdd / 2)
+    errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)
+    if ref_edges.size == 0 or ref_edges[0] > first_ref + TREF / 2:
+        raise BenchError("no reference edge at the PFD in the first cycle")
+    end = ref_edges[0] + RUN_TIME + TREF / 4
+    hold, mean = measure.hold_deviation(ref_edges, errors, end - HOLD_WINDOW, end)
+    log(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
+    for t, error in summary(ref_edges, errors, ref_edges[0]):
+        log(f"settle_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
+    log(f"settle_mean_ps = {mean * 1e12:.3f}")
+    for node in ("vp", "vi"):
+        level = measure.window_mean(time, waves[node], end - HOLD_WINDOW, end)
+        log(f"settle_end_{node}_v = {level:.4f}")
+    log(f"hold_ps = {hold * 1e12:.3f}")
+    return hold

@@ -187,35 +187,66 @@ vin a 0 pwl(0 0 1n 0 1.1n 1)
 r1 a b 1k
 c1 b 0 100f
 .control
-tran 10p {stop} 0 20p
-wrdata settle.txt v(b)
+tran 10p 10n 0 20p
+wrdata settle.txt v(nonode)
 .endc
 .end
 """
 
 
-def runner(monkeypatch, tmp_path, deck):
-    monkeypatch.setattr(settle, "settle_deck", lambda *args: deck)
-    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
-    return settle.Run(point, straight_fit(), tmp_path / "settle", log=lambda line: None)
-
-
-def test_run_reports_its_own_cpu_time(monkeypatch, tmp_path):
-    run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="10n"))
-    assert run.wait() >= 0
-    assert (tmp_path / "settle" / "settle.txt").is_file()
-
-
 def test_run_fails_on_a_simulator_error(monkeypatch, tmp_path):
-    run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="10n").replace("v(b)", "v(nonode)"))
+    monkeypatch.setattr(settle, "settle_deck", lambda *args: RC_DECK)
+    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
     with pytest.raises(spice.SimulationError):
-        run.wait()
+        settle.run(point, straight_fit(), tmp_path / "settle", log=lambda line: None)
 
 
-def test_stopped_run_is_ended(monkeypatch, tmp_path):
-    run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="1"))
-    run.stop()
-    assert run.process.poll() is not None
+def clock(rising, high, edge, vdd):
+    """Corner times and levels of a clock with the given rising edges."""
+    points = [(0.0, 0.0)]
+    for t in rising:
+        points += [(t - edge / 2, 0.0), (t + edge / 2, vdd), (t + high - edge / 2, vdd),
+                   (t + high + edge / 2, 0.0)]
+    return np.array(points)
+
+
+def test_trace_reads_the_hold_over_the_last_window(tmp_path):
+    vdd = 1.2
+    first = 3e-9
+    count = int((settle.RUN_TIME + 1.2 * settle.TREF) / settle.TREF) + 1
+    ref = first + settle.TREF * np.arange(count)
+    errors = 1e-9 * np.exp(-np.arange(count) / 20.0)
+    stop = first + settle.RUN_TIME + settle.TREF / 4
+    late = ref >= stop - settle.HOLD_WINDOW
+    errors[late] = 0.1e-12 + 2e-12 * (-1) ** np.arange(late.sum())
+    errors[np.flatnonzero(ref <= stop)[-1]] = 0.1e-12 + 3e-12
+    ref_wave = clock(ref, settle.REF_HIGH, settle.REF_EDGE, vdd)
+    fdiv_wave = clock(ref + errors, settle.TREF - settle.FDIV_LOW, 40e-12, vdd)
+    time = np.union1d(ref_wave[:, 0], fdiv_wave[:, 0])
+    time = time[time <= ref[-1] + 1e-9]
+    columns = [np.interp(time, ref_wave[:, 0], ref_wave[:, 1]),
+               np.interp(time, fdiv_wave[:, 0], fdiv_wave[:, 1]),
+               np.full(time.size, 0.72), np.full(time.size, 0.6)]
+    rows = [" ".join(f"{t:.15e} {v:.12e}" for v in values)
+            for t, values in zip(time, zip(*columns))]
+    (tmp_path / "settle.txt").write_text("\n".join(rows) + "\n")
+    point = Point("typical", vdd, 27, 32, "* header", ["cells.spice"], tmp_path)
+    lines = []
+    hold = settle.trace(point, tmp_path / "settle.txt", first, log=lines.append)
+    window = errors[late & (ref <= stop)]
+    assert hold == pytest.approx(np.max(np.abs(window - window.mean())), abs=1e-15)
+    assert hold > 2.5e-12
+    assert f"hold_ps = {hold * 1e12:.3f}" in lines
+    assert "settle_start_error_ps = 1000.00" in lines
+
+
+def test_trace_without_a_first_reference_edge_fails(tmp_path):
+    time = np.linspace(0, 3e-6, 400)
+    rows = [" ".join(f"{t:.9e} 0.0" for _ in range(4)) for t in time]
+    (tmp_path / "settle.txt").write_text("\n".join(rows) + "\n")
+    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
+    with pytest.raises((BenchError, measure.MeasureError)):
+        settle.trace(point, tmp_path / "settle.txt", 3e-9, log=lambda line: None)
 
 
 def test_fdiv_edge_reads_the_divider_run(tmp_path):

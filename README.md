@@ -215,9 +215,9 @@ packages of `requirements.txt`) on a fresh machine:
 | `make test` | the tests of the measurement code, the model and the testbench helpers (pytest) |
 
 `make layout` draws the pumps into `build/gds/pumps.gds` and `make extracted` writes their extracted netlist, `make flow` runs the logic's flow and timing as the `flow` bench does (in `build/flow`), `make area` regenerates the device-area estimate `doc/area.rst`, `make sizing` regenerates the gm/ID tables, `make cases` the plant cases of the logic testbench
-(15 to 20 CPU-minutes a corner), `make plots` the plots, `make crossings` runs the blocks'
-benches at the corner crossings (`benches/crossings.toml`, results in `doc/crossings.rst`) and
-`make settle` the settling run at every point, both outside CI and side by side with `make -j`. `doc/results.py` writes the datasheet's results
+(15 to 20 CPU-minutes a corner), `make plots` the plots, and `make crossings` runs the blocks'
+benches at the corner crossings (`benches/crossings.toml`, results in `doc/crossings.rst`)
+outside CI, side by side with `make -j`. `doc/results.py` writes the datasheet's results
 table, `doc/results.rst`, from the `values.csv` files that a sign-off run leaves in
 `build/signoff/*/spec/`. CI runs `.ci/run`, which installs what it needs, runs both commands and
 prints `signoff/pending` and its wall time.
