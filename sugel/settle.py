@@ -181,18 +181,22 @@ def reference_pwl(first, count, vdd, edge=None, high=None):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def code_levels(prefix, code, vdd):
-    return {f"{prefix}{b}": vdd * (code >> b & 1) for b in range(5)}
+def code_pins(prefix, code):
+    return {f"{prefix}{b}": "vdd" if code >> b & 1 else "0" for b in range(5)}
 
 
 def settle_deck(point, fitted, vi_preset, first_ref, tstop, wave_file):
     vdd = point.vdd
-    controls = dict(code_levels("PTRIM", fitted.ptrim, vdd),
-                    **code_levels("ITRIM", fitted.itrim, vdd))
-    controls.update(PUMP_EN=vdd, CALP_UP=0, CALP_DN=0, CALI_UP=0, VI_SEL1=0, VI_SEL0=0, EN=vdd)
+    # Static controls sit on the rails themselves, which spares a node and a source each.
+    pins = dict(code_pins("PTRIM", fitted.ptrim), **code_pins("ITRIM", fitted.itrim))
+    pins.update(EN="vdd", PUMP_EN="vdd", CALP_UP="0", CALP_DN="0", CALI_UP="0", VI_SEL1="0",
+                VI_SEL0="0")
     count = int(np.ceil((tstop - first_ref) / TREF)) + 1
     enable = first_ref - PFD_ENABLE_LEAD
     params = " ".join(f"{k}={v:.10g}" for k, v in behavioural_parameters(fitted).items())
+    enable_pin = pins["EN"]
+    trims = " ".join(pins[f"{bus}{b}"] for bus in ("PTRIM", "ITRIM") for b in (4, 3, 2, 1, 0))
+    calibration = " ".join(pins[name] for name in ("PUMP_EN", "CALP_UP", "CALP_DN", "CALI_UP"))
     lines = [f"sugel settling run, {point.corner}, ndiv {point.ndiv}", point.header]
     lines += [f".include {p}" for p in [*point.netlist, spice.STDCELLS, BEHAVIOURAL]]
     lines += [
@@ -209,25 +213,18 @@ def settle_deck(point, fitted, vi_preset, first_ref, tstop, wave_file):
         "cw_dn DN 0 4f",
         "cw_dnb DNB 0 4f",
         "",
-        "* pumps, filter and bias",
-        "xbias vdd 0 EN IREF_VCO IREF_CML bias_bm",
-        "xcp vdd 0 EN UP UPB DN DNB VP VI PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0",
-        "+ ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 PUMP_EN CALP_UP CALP_DN CALI_UP pumps",
-        "xlpf vdd 0 VP VI VI_SEL1 VI_SEL0 PUMP_EN lpf",
+        "* pumps and filter",
+        f"xcp vdd 0 {enable_pin} UP UPB DN DNB VP VI {trims} {calibration} pumps",
+        f"xlpf vdd 0 VP VI {pins['VI_SEL1']} {pins['VI_SEL0']} {pins['PUMP_EN']} lpf",
         "cw_vp VP 0 10f",
         "cw_vi VI 0 10f",
-        "cw_iref_cml IREF_CML 0 30f",
         "",
         "* fitted oscillator and divider",
-        f"xosc vdd 0 VI VP FDIV IREF_VCO vco_divider_behav {params}",
+        f"xosc vdd 0 VI VP FDIV vco_divider_behav {params}",
         "cw_fdiv FDIV 0 6f",
         "xfdiv_load fdiv_logic FDIV vdd 0 sg13g2_inv_1",
         "",
-        "* static controls",
     ]
-    for name, level in controls.items():
-        lines.append(f"v{name.lower()} {name}_src 0 {level:g}")
-        lines.append(f"r{name.lower()} {name}_src {name} 1k")
     lines += [
         f"vpfd_en pfd_en_src 0 pwl(0 0 {enable:.6e} 0 {enable + REF_EDGE:.6e} {vdd})",
         "rpfd_en pfd_en_src PFD_EN 1k",

@@ -75,10 +75,14 @@ def test_deck_sets_trims_preset_and_enable():
     point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], Path("."))
     deck = settle.settle_deck(point, fit, 0.61, 3e-9, 20e-9, "waves.txt")
     lines = deck.splitlines()
-    levels = {line.split()[0]: float(line.split()[3]) for line in lines
-              if line.startswith(("vptrim", "vitrim"))}
-    assert [levels[f"vptrim{b}"] > 0 for b in (4, 3, 2, 1, 0)] == [False, True, False, True, True]
-    assert [levels[f"vitrim{b}"] > 0 for b in (4, 3, 2, 1, 0)] == [False, True, False, False, True]
+    pumps = next(line for line in lines if line.startswith("xcp")).split()
+    assert pumps[:4] == ["xcp", "vdd", "0", "vdd"]
+    assert pumps[10:15] == ["0", "vdd", "0", "vdd", "vdd"]
+    assert pumps[15:20] == ["0", "vdd", "0", "0", "vdd"]
+    assert pumps[20:] == ["vdd", "0", "0", "0", "pumps"]
+    assert next(line for line in lines if line.startswith("xlpf")).split()[5:] == ["0", "0", "vdd",
+                                                                                 "lpf"]
+    assert not any(line.startswith(("xbias", "vptrim", "rptrim")) for line in lines)
     assert ".ic v(VI)=0.61000" in lines
     enable = next(line for line in lines if line.startswith("vpfd_en"))
     times, _ = pwl_pairs(enable.split("pwl(")[1].rstrip(")"))
@@ -95,8 +99,8 @@ def behavioural_deck(vi, vp_step, delays, fit):
     for k, delay in enumerate(delays):
         params = dict(settle.behavioural_parameters(fit), delay=delay)
         values = " ".join(f"{name}={value:.10g}" for name, value in params.items())
-        lines += [f"xosc{k} vdd 0 vi vp fdiv{k} iref{k} vco_divider_behav {values}",
-                  f"cw{k} fdiv{k} 0 6f", f"iref{k} vdd iref{k} 50u"]
+        lines += [f"xosc{k} vdd 0 vi vp fdiv{k} vco_divider_behav {values}",
+                  f"cw{k} fdiv{k} 0 6f"]
     lines += [".control", "set xtrtol=7", "tran 10p 60n 0 200p",
               "wrdata waves.txt " + " ".join(f"v(fdiv{k})" for k in range(len(delays))),
               ".endc", ".end", ""]
@@ -148,7 +152,7 @@ def test_behavioural_tables_inside_and_beyond_the_grid(tmp_path):
     values = " ".join(f"{k}={v:.10g}" for k, v in settle.behavioural_parameters(fit).items())
     deck = "\n".join([
         "behavioural tables", spice.kit_header("typical"), f".include {settle.BEHAVIOURAL}", "vdd vdd 0 1.2", "vvi vi 0 0.6", f"vvp vp 0 {VREF}",
-        f"xosc vdd 0 vi vp fdiv iref vco_divider_behav {values}", "iref vdd iref 50u",
+        f"xosc vdd 0 vi vp fdiv vco_divider_behav {values}",
         ".control", "dc vvi 0.3 0.9 0.01", "wrdata vi.txt v(xosc.deviation)",
         f"alter vvi = 0.6", f"dc vvp {VREF - 0.6:.3f} {VREF + 0.45:.3f} 0.01",
         "wrdata vp.txt v(xosc.deviation)", ".endc", ".end", ""])

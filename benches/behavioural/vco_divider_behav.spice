@@ -1,6 +1,6 @@
 * vco_divider_behav: oscillator and divider fitted at the corner, for the settling run only
 
-.subckt vco_divider_behav VDD VSS VI VP FDIV IREF_VCO
+.subckt vco_divider_behav VDD VSS VI VP FDIV
 + fref=200e6 duty=0.5 delay=600p edge=40p c_vi=0.3p c_vp=40f
 + vi_centre=0.6 vi_step=0.025 vp_centre=0.72 vp_step=0.05
 + i0=0 i1=0 i2=0 i3=0 i4=0 i5=0 i6=0 i7=0 i8=0 i9=0 i10=0 i11=0 i12=0 i13=0 i14=0 i15=0 i16=0
@@ -69,10 +69,9 @@ adivided deviation_late fdiv_unit divided
 bout fdiv_src VSS v = v(fdiv_unit)*v(VDD)
 rout fdiv_src FDIV 100
 
-* loads of the real blocks on VI, VP and IREF_VCO
+* loads of the real blocks on VI and VP
 * The varactor stands as its capacitance at the lock point, because its non-quasi-static
 * model with the gates held still stopped a fast-corner run with a timestep too small.
 cvar_i VI VSS {c_vi}
 cvar_p VP VSS {c_vp}
-xmd IREF_VCO IREF_VCO VSS VSS sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ the core's tail diode
 .ends vco_divider_behav
