@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -280,3 +282,59 @@ def test_block_currents_keep_the_supply_sign():
     assert "let idd = -i(vdd)" in loop.CURRENTS
     for block in loop.BLOCKS:
         assert f"let idd_{block} = i(vdd_{block})" in loop.CURRENTS
+
+
+class FakeSession:
+    def __init__(self, events, deck_text, folder, name):
+        self.events = events
+        self.cpu = 60.0
+        events.append("ten-cycle run starts")
+
+    def send(self, *commands, stopping=False):
+        return []
+
+    def close(self):
+        self.events.append("ten-cycle run ends")
+        return 0
+
+
+def test_settling_run_follows_the_ten_cycle_run_from_the_same_calibration(monkeypatch,
+                                                                          tmp_path):
+    events = []
+    cal = SimpleNamespace(code=11, ptrim=15, itrim=14)
+    model_loop = SimpleNamespace(ip=580e-6, ii=50e-6, kp=86e6, ki=370e6, rp=11e3, cp=1e-12,
+                                 ci=13e-12, delay=1.3e-9)
+    calibration = (object(), cal, 0.65, model_loop, 0.33e-9, 0.9e-9)
+
+    def calibrate(here, folder):
+        events.append("calibration")
+        return calibration
+
+    def fit(here, tank, fitted_cal, divider_delay, divider_folder, folder, log):
+        assert (tank, fitted_cal, divider_delay) == (calibration[0], cal, calibration[5])
+        events.append("fit")
+        return "fitted"
+
+    def settling_run(here, fitted, folder, log):
+        assert fitted == "fitted"
+        events.append("settling run")
+        return 1.5e-12
+
+    lead = {"time": np.linspace(0, loop.LEAD_IN, 50), "vp": np.full(50, 0.68)}
+    monkeypatch.setattr(loop, "calibration", calibrate)
+    monkeypatch.setattr(loop, "preset", lambda *args: (0.63, 6.4e9, 7e6))
+    monkeypatch.setattr(loop, "Session", lambda *args: FakeSession(events, *args))
+    monkeypatch.setattr(loop, "read_waves", lambda path, stop: lead)
+    monkeypatch.setattr(loop, "oscillation", lambda *args: {"freq": 6.4e9})
+    monkeypatch.setattr(loop, "edges", lambda waves, name, vdd: np.array(
+        [3.75e-9] if name == "fdiv" else [1.1e-9]))
+    monkeypatch.setattr(loop, "judge", lambda *args: (10, 5e-3, []))
+    monkeypatch.setattr(loop, "compare", lambda *args: events.append("compare"))
+    monkeypatch.setattr(loop.settle, "fit", fit)
+    monkeypatch.setattr(loop.settle, "run", settling_run)
+    lines = []
+    result = loop.run_point(deck_point(tmp_path), log=lines.append)
+    assert events == ["calibration", "ten-cycle run starts", "ten-cycle run ends", "compare",
+                      "fit", "settling run"]
+    assert result[3] == 1.5e-12
+    assert "loop_run_cpu_minutes = 1.00" in lines
