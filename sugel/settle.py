@@ -22,25 +22,25 @@ VI_OFFSET = 0.01
 PFD_ENABLE_LEAD = 0.5e-9
 
 # reference
-# The reference buffer is left out, so REF comes from a source through 100 ohm. REF falls
-# 0.5 ns before each rising edge, so its falling edge joins the burst of short steps that the
-# rising edges need anyway instead of drawing one of its own half a period away.
+# The reference buffer is left out, so REF comes from a source through 100 ohm. REF and FDIV
+# fall 0.45 ns after their rising edges, while the pump pulse that follows every edge already
+# holds the simulator to steps of 10 to 20 ps, so the falling edges draw no burst of their own.
 REF_EDGE = 50e-12
-REF_HIGH = TREF - 0.5e-9
+REF_HIGH = 0.45e-9
 REF_IMPEDANCE = 100.0
-
-# FDIV falls 0.5 ns before each rising edge for the same reason.
-FDIV_LOW = 0.5e-9
+FDIV_LOW = TREF - 0.45e-9
 
 # simulator
-# Trapezoidal integration once ran VP off to -12 V within a picosecond, and a reltol of 2e-3
-# saves a quarter of the steps but leaves about 1.5 ps of numerical noise on the settled phase
-# error. ngspice drops trtol to 1 when an XSPICE device is present, which doubles the steps,
-# so xtrtol restores the default.
+# Trapezoidal integration takes a quarter fewer time points than Gear at reltol 1e-3. At
+# reltol 2e-3 it once ran VP off to -12 V within a picosecond, so trace() fails a run whose VP
+# or VI leaves the rails. A reltol of 2e-3 also leaves about 1.5 ps of numerical noise on the
+# settled phase error. ngspice drops trtol to 1 when an XSPICE device is present, which
+# doubles the steps, so xtrtol restores the default.
 MAX_STEP = 1e-9
-METHOD = "gear"
+METHOD = "trap"
 RELTOL = 1e-3
 TRTOL = 7
+RAIL_MARGIN = 0.1
 
 # fitted tables, 17 points centred on the lock VI and on VREF
 GRID = 17
@@ -283,6 +283,11 @@ def trace(point, wave_file, first_ref, log=print):
     errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)
     if ref_edges.size == 0 or ref_edges[0] > first_ref + TREF / 2:
         raise BenchError("no reference edge at the PFD in the first cycle")
+    for node in ("vp", "vi"):
+        low, high = float(np.min(waves[node])), float(np.max(waves[node]))
+        if low < -RAIL_MARGIN or high > point.vdd + RAIL_MARGIN:
+            raise BenchError(f"settling run: {node.upper()} reached {low:.3f} to {high:.3f} V, "
+                             f"beyond the rails")
     end = ref_edges[0] + RUN_TIME + TREF / 4
     hold, mean = measure.hold_deviation(ref_edges, errors, end - HOLD_WINDOW, end)
     log(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")

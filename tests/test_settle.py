@@ -55,7 +55,7 @@ def test_reference_edges_centred_on_their_times():
                        rtol=0, atol=1e-15)
     time, level = pwl_pairs(settle.reference_pwl(2e-9, 3, 1.2))
     falling = measure.crossings(time, level, 0.6, rising=False)
-    assert np.allclose(falling[:2], 2e-9 + settle.TREF * np.arange(1, 3) - 0.5e-9, rtol=0,
+    assert np.allclose(falling[:2], 2e-9 + settle.TREF * np.arange(2) + 0.45e-9, rtol=0,
                        atol=1e-15)
 
 
@@ -262,3 +262,18 @@ def test_fdiv_edge_reads_the_divider_run(tmp_path):
     assert settle.fdiv_edge(point, tmp_path) == pytest.approx(80e-12, rel=0.02)
     with pytest.raises(measure.MeasureError):
         settle.fdiv_edge(point, tmp_path / "none")
+
+
+def test_trace_fails_a_run_that_leaves_the_rails(tmp_path):
+    first = 3e-9
+    count = int((settle.RUN_TIME + 1.2 * settle.TREF) / settle.TREF) + 1
+    ref = first + settle.TREF * np.arange(count)
+    ref_wave = clock(ref, settle.REF_HIGH, settle.REF_EDGE, 1.2)
+    time = ref_wave[:, 0]
+    vp = np.where(time > 1e-6, -12.0, 0.72)
+    rows = [f"{t:.15e} {r:.6e} {t:.15e} {r:.6e} {t:.15e} {p:.6e} {t:.15e} 0.6"
+            for t, r, p in zip(time, ref_wave[:, 1], vp)]
+    (tmp_path / "settle.txt").write_text("\n".join(rows) + "\n")
+    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
+    with pytest.raises(BenchError, match="VP"):
+        settle.trace(point, tmp_path / "settle.txt", first, log=lambda line: None)
