@@ -23,12 +23,14 @@ PFD_ENABLE_LEAD = 0.5e-9
 
 # reference
 # The reference buffer is left out, so REF comes from a source through 100 ohm. REF and FDIV
-# fall 0.45 ns after their rising edges, while the pump pulse that follows every edge already
-# holds the simulator to steps of 10 to 20 ps, so the falling edges draw no burst of their own.
+# fall 0.15 ns after their rising edges, inside the burst of short steps that the rising edges
+# draw anyway and before the pump pulse. The square model sets its falling edge again each
+# time the frequency falls over the step that lands on it, so an FDIV edge inside the pump
+# pulse, where VP moves fast, drew some 20 time points of its own.
 REF_EDGE = 50e-12
-REF_HIGH = 0.45e-9
+REF_HIGH = 0.15e-9
 REF_IMPEDANCE = 100.0
-FDIV_LOW = TREF - 0.45e-9
+FDIV_LOW = TREF - 0.15e-9
 
 # simulator
 # Trapezoidal integration takes a quarter fewer time points than Gear at reltol 1e-3. At

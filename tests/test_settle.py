@@ -55,7 +55,7 @@ def test_reference_edges_centred_on_their_times():
                        rtol=0, atol=1e-15)
     time, level = pwl_pairs(settle.reference_pwl(2e-9, 3, 1.2))
     falling = measure.crossings(time, level, 0.6, rising=False)
-    assert np.allclose(falling[:2], 2e-9 + settle.TREF * np.arange(2) + 0.45e-9, rtol=0,
+    assert np.allclose(falling[:2], 2e-9 + settle.TREF * np.arange(2) + 0.15e-9, rtol=0,
                        atol=1e-15)
 
 
