@@ -660,7 +660,9 @@ XSPICE lowers trtol
 
 Trapezoidal integration diverged
    With trapezoidal integration and reltol 2e-3, VP ran to −12 V within a picosecond 65 ns into a
-   run near lock (typical, N = 32). The run uses Gear integration.
+   run near lock (typical, N = 32). The run used Gear integration until its CPU time called for
+   the trapezoidal rule again at reltol 1e-3 (see Gear integration in the pump pulse), and a run
+   whose VP or VI leaves the rails by more than 0.1 V now fails.
 
 Long step across the reference edge
    When an FDIV edge fell within the 100 ps reference ramp, the simulator stepped from the ramp's
@@ -698,15 +700,47 @@ trtol of 15
    The half-rate run took 6.2 CPU-minutes against 7.3, but hold_ps rose from 1.9 to 5.0 ps from
    cycle-to-cycle noise. The run keeps 7.
 
-CPU time (open)
-   The run takes 7.8 to 11.4 CPU-minutes a point against 4, with 36,000 to 47,000 time points
-   over some 290 PSP devices. Leaving out the reference buffer and letting REF and FDIV fall
-   0.5 ns before their rising edges removed devices and a burst of steps, but the square
-   model's two edges still cost some 40 points a cycle. Beside the ten-cycle run inside the
-   loop bench a point took 22.4 to 24.4 CPU-minutes, so the whole of CI came to about 210
-   CPU-minutes, and two such points on a 2-core machine run four ngspice processes, which
-   puts a point near its 30-minute limit. The settling run is therefore a bench of its own,
-   ``benches/settle.toml``, run by ``make settle`` outside CI.
+Settling run beside the ten-cycle run
+   The run took 7.8 to 11.4 CPU-minutes a point against 4, with 36,000 to 47,000 time points
+   over some 290 PSP devices. Beside the ten-cycle run inside the loop bench a point took 22.4
+   to 24.4 CPU-minutes, and two such points on a 2-core machine run four ngspice processes,
+   which puts a point near its 30-minute limit. For a time the run was a bench of its own
+   outside CI. It now follows the ten-cycle run in the loop bench, from the same calibration,
+   so that a point holds one ngspice process at a time.
+
+Static controls and the bias block
+   The pumps' trims and controls and the filter's selects came from sources through 1 kΩ, and
+   bias_bm fed only the behavioural block's tail diode, which fed nothing. With the controls on
+   the rails and both blocks left out, the run took 5.9 CPU-minutes against 6.3 for the same
+   41,950 time points (slow, N = 32, schematic pumps, machine load near 8), too little on its
+   own. The change was kept.
+
+Gear integration in the pump pulse
+   Under Gear integration a reference cycle in lock took 92 time points (slow, N = 32,
+   schematic pumps): some 20 at the falling edges of REF and FDIV, 17 at the rising edges and
+   34 in the pump pulse 0.3 to 1 ns after them, where the pumps' switching held the steps to
+   10 to 20 ps. Inside the loop bench, with the extracted pumps, the run took 5.2 CPU-minutes
+   and 41,300 time points. On the same deck the trapezoidal rule at reltol 1e-3 took 71 points
+   a cycle and 4.2 CPU-minutes against 5.9, and the run now uses it.
+
+FDIV falling inside the pump pulse
+   With REF and FDIV falling 0.45 ns after their rising edges, inside the pump pulse, the
+   schematic run at slow took 63 points a cycle, but with the extracted pumps the runs took 82
+   (slow, N = 32) and 85 (typical, N = 31). Some 20 of them were tiny steps at FDIV's falling
+   edge: VP falls fast in the pump pulse, so the square model set that edge again a dozen times
+   (see Steps at the square model's edges). REF and FDIV now fall 0.15 ns after their rising
+   edges, inside the rising edges' own burst and ahead of the pump pulse. On the deck of
+   typical, N = 31, with REF still falling at 0.45 ns, FDIV falling at 0.15 ns took 67 points a
+   cycle and 30,600 time points against 36,200, and FDIV falling 0.5 ns before its rising edge,
+   as before, took 79 and 35,400.
+
+Settled mean and the falling edges
+   The mean phase error over the last 0.5 µs moves with details that leave the hold figure
+   alone. At slow, N = 32 it read −8.6 ps under Gear and −14.9 ps under the trapezoidal rule on
+   the schematic pumps, and −24.9 ps with REF and FDIV falling 0.45 ns after their rising edges
+   against −12.6 ps at 0.15 ns on the extracted pumps, where the flip-flops' clocks fall before
+   the reset and not after it as in the loop. The hold figure is the deviation from that mean,
+   so the settling run's mean is no measure of the static phase error.
 
 Noise bench
 -----------
