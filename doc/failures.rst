@@ -734,6 +734,10 @@ FDIV falling inside the pump pulse
    cycle and 30,600 time points against 36,200, and FDIV falling 0.5 ns before its rising edge,
    as before, took 79 and 35,400.
 
+abstol of 1e-10
+   On the deck of fast, N = 31, an abstol of 1e-10 left the time points (29,838) and the Newton
+   iterations (130,666 against 131,741) as they were, so the run keeps the default.
+
 Settled mean and the falling edges
    The mean phase error over the last 0.5 µs moves with details that leave the hold figure
    alone. At slow, N = 32 it read −8.6 ps under Gear and −14.9 ps under the trapezoidal rule on

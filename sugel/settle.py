@@ -296,6 +296,8 @@ def trace(point, wave_file, first_ref, log=print):
     for t, error in summary(ref_edges, errors, ref_edges[0]):
         log(f"settle_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
     log(f"settle_mean_ps = {mean * 1e12:.3f}")
+    inside = (time >= end - HOLD_WINDOW) & (time <= end)
+    log(f"settle_hold_points_per_cycle = {np.count_nonzero(inside) * TREF / HOLD_WINDOW:.1f}")
     for node in ("vp", "vi"):
         level = measure.window_mean(time, waves[node], end - HOLD_WINDOW, end)
         log(f"settle_end_{node}_v = {level:.4f}")

@@ -242,6 +242,7 @@ def test_trace_reads_the_hold_over_the_last_window(tmp_path):
     assert hold > 2.5e-12
     assert f"hold_ps = {hold * 1e12:.3f}" in lines
     assert "settle_start_error_ps = 1000.00" in lines
+    assert "settle_hold_points_per_cycle = 8.0" in lines
 
 
 def test_trace_without_a_first_reference_edge_fails(tmp_path):
