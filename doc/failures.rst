@@ -706,7 +706,9 @@ Settling run beside the ten-cycle run
    to 24.4 CPU-minutes, and two such points on a 2-core machine run four ngspice processes,
    which puts a point near its 30-minute limit. For a time the run was a bench of its own
    outside CI. It now follows the ten-cycle run in the loop bench, from the same calibration,
-   so that a point holds one ngspice process at a time.
+   so that a point holds one ngspice process at a time. With the changes below a loop point
+   took 11.5 to 13.1 CPU-minutes at the six points, 3.3 to 4.5 of them in the settling run
+   (extracted pumps, 1-minute load averages of 3 to 8 on 8 cores).
 
 Static controls and the bias block
    The pumps' trims and controls and the filter's selects came from sources through 1 kΩ, and
