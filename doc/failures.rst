@@ -740,6 +740,11 @@ abstol of 1e-10
    On the deck of fast, N = 31, an abstol of 1e-10 left the time points (29,838) and the Newton
    iterations (130,666 against 131,741) as they were, so the run keeps the default.
 
+Longest step of 2 ns
+   On the deck of typical, N = 32, a longest step of 2 ns in place of 1 ns took 28,918 time
+   points against 29,312 and 195 CPU-seconds against 203 in a run beside it, about the spread
+   of such readings, so the run keeps 1 ns.
+
 Settled mean and the falling edges
    The mean phase error over the last 0.5 µs moves with details that leave the hold figure
    alone. At slow, N = 32 it read −8.6 ps under Gear and −14.9 ps under the trapezoidal rule on
