@@ -707,8 +707,9 @@ Settling run beside the ten-cycle run
    which puts a point near its 30-minute limit. For a time the run was a bench of its own
    outside CI. It now follows the ten-cycle run in the loop bench, from the same calibration,
    so that a point holds one ngspice process at a time. With the changes below a loop point
-   took 11.5 to 13.1 CPU-minutes at the six points, 3.3 to 4.5 of them in the settling run
-   (extracted pumps, 1-minute load averages of 3 to 8 on 8 cores).
+   took 9.4 to 13.1 CPU-minutes over two rounds of the six points, 2.8 to 4.5 of them in the
+   settling run (extracted pumps, 1-minute load averages of 3 to 8 on 8 cores). The same
+   point read up to 60 % apart from one round to the other with the same time points.
 
 Static controls and the bias block
    The pumps' trims and controls and the filter's selects came from sources through 1 kΩ, and
