@@ -1,8 +1,6 @@
 """Settling run of the loop around an oscillator and divider fitted at the corner."""
 
-import os
-import re
-import subprocess
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,25 +22,27 @@ VI_OFFSET = 0.01
 PFD_ENABLE_LEAD = 0.5e-9
 
 # reference
-# The reference buffer is left out, so REF comes from a source through 100 ohm. REF falls
-# 0.5 ns before each rising edge, so its falling edge joins the burst of short steps that the
-# rising edges need anyway instead of drawing one of its own half a period away.
+# The reference buffer is left out, so REF comes from a source through 100 ohm. REF and FDIV
+# fall 0.15 ns after their rising edges, inside the burst of short steps that the rising edges
+# draw anyway and before the pump pulse. The square model sets its falling edge again each
+# time the frequency falls over the step that lands on it, so an FDIV edge inside the pump
+# pulse, where VP moves fast, drew some 20 time points of its own.
 REF_EDGE = 50e-12
-REF_HIGH = TREF - 0.5e-9
+REF_HIGH = 0.15e-9
 REF_IMPEDANCE = 100.0
-
-# FDIV falls 0.5 ns before each rising edge for the same reason.
-FDIV_LOW = 0.5e-9
+FDIV_LOW = TREF - 0.15e-9
 
 # simulator
-# Trapezoidal integration once ran VP off to -12 V within a picosecond, and a reltol of 2e-3
-# saves a quarter of the steps but leaves about 1.5 ps of numerical noise on the settled phase
-# error. ngspice drops trtol to 1 when an XSPICE device is present, which doubles the steps,
-# so xtrtol restores the default.
+# Trapezoidal integration takes a quarter fewer time points than Gear at reltol 1e-3. At
+# reltol 2e-3 it once ran VP off to -12 V within a picosecond, so trace() fails a run whose VP
+# or VI leaves the rails. A reltol of 2e-3 also leaves about 1.5 ps of numerical noise on the
+# settled phase error. ngspice drops trtol to 1 when an XSPICE device is present, which
+# doubles the steps, so xtrtol restores the default.
 MAX_STEP = 1e-9
-METHOD = "gear"
+METHOD = "trap"
 RELTOL = 1e-3
 TRTOL = 7
+RAIL_MARGIN = 0.1
 
 # fitted tables, 17 points centred on the lock VI and on VREF
 GRID = 17
@@ -183,18 +183,22 @@ def reference_pwl(first, count, vdd, edge=None, high=None):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def code_levels(prefix, code, vdd):
-    return {f"{prefix}{b}": vdd * (code >> b & 1) for b in range(5)}
+def code_pins(prefix, code):
+    return {f"{prefix}{b}": "vdd" if code >> b & 1 else "0" for b in range(5)}
 
 
 def settle_deck(point, fitted, vi_preset, first_ref, tstop, wave_file):
     vdd = point.vdd
-    controls = dict(code_levels("PTRIM", fitted.ptrim, vdd),
-                    **code_levels("ITRIM", fitted.itrim, vdd))
-    controls.update(PUMP_EN=vdd, CALP_UP=0, CALP_DN=0, CALI_UP=0, VI_SEL1=0, VI_SEL0=0, EN=vdd)
+    # Static controls sit on the rails themselves, which spares a node and a source each.
+    pins = dict(code_pins("PTRIM", fitted.ptrim), **code_pins("ITRIM", fitted.itrim))
+    pins.update(EN="vdd", PUMP_EN="vdd", CALP_UP="0", CALP_DN="0", CALI_UP="0", VI_SEL1="0",
+                VI_SEL0="0")
     count = int(np.ceil((tstop - first_ref) / TREF)) + 1
     enable = first_ref - PFD_ENABLE_LEAD
     params = " ".join(f"{k}={v:.10g}" for k, v in behavioural_parameters(fitted).items())
+    enable_pin = pins["EN"]
+    trims = " ".join(pins[f"{bus}{b}"] for bus in ("PTRIM", "ITRIM") for b in (4, 3, 2, 1, 0))
+    calibration = " ".join(pins[name] for name in ("PUMP_EN", "CALP_UP", "CALP_DN", "CALI_UP"))
     lines = [f"sugel settling run, {point.corner}, ndiv {point.ndiv}", point.header]
     lines += [f".include {p}" for p in [*point.netlist, spice.STDCELLS, BEHAVIOURAL]]
     lines += [
@@ -211,25 +215,18 @@ def settle_deck(point, fitted, vi_preset, first_ref, tstop, wave_file):
         "cw_dn DN 0 4f",
         "cw_dnb DNB 0 4f",
         "",
-        "* pumps, filter and bias",
-        "xbias vdd 0 EN IREF_VCO IREF_CML bias_bm",
-        "xcp vdd 0 EN UP UPB DN DNB VP VI PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0",
-        "+ ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 PUMP_EN CALP_UP CALP_DN CALI_UP pumps",
-        "xlpf vdd 0 VP VI VI_SEL1 VI_SEL0 PUMP_EN lpf",
+        "* pumps and filter",
+        f"xcp vdd 0 {enable_pin} UP UPB DN DNB VP VI {trims} {calibration} pumps",
+        f"xlpf vdd 0 VP VI {pins['VI_SEL1']} {pins['VI_SEL0']} {pins['PUMP_EN']} lpf",
         "cw_vp VP 0 10f",
         "cw_vi VI 0 10f",
-        "cw_iref_cml IREF_CML 0 30f",
         "",
         "* fitted oscillator and divider",
-        f"xosc vdd 0 VI VP FDIV IREF_VCO vco_divider_behav {params}",
+        f"xosc vdd 0 VI VP FDIV vco_divider_behav {params}",
         "cw_fdiv FDIV 0 6f",
         "xfdiv_load fdiv_logic FDIV vdd 0 sg13g2_inv_1",
         "",
-        "* static controls",
     ]
-    for name, level in controls.items():
-        lines.append(f"v{name.lower()} {name}_src 0 {level:g}")
-        lines.append(f"r{name.lower()} {name}_src {name} 1k")
     lines += [
         f"vpfd_en pfd_en_src 0 pwl(0 0 {enable:.6e} 0 {enable + REF_EDGE:.6e} {vdd})",
         "rpfd_en pfd_en_src PFD_EN 1k",
@@ -256,78 +253,53 @@ def summary(ref_edges, errors, first_ref, times=SUMMARY_TIMES):
     return result
 
 
-FAILURE = re.compile(r"\berror\b|simulation interrupted|timestep too small|singular matrix"
-                     r"|no such vector|failed", re.I)
-HARMLESS = re.compile(r"(gmin|source) stepping failed|warning: singular matrix", re.I)
+def run(point, fitted, folder, log=print):
+    """hold_ps and the settling trace from a run at the fitted point."""
+    folder = Path(folder)
+    vi_preset = fitted.vi_lock + VI_OFFSET
+    first_ref = first_fdiv_edge(fitted, vi_preset) - PHASE_ERROR
+    while first_ref - PFD_ENABLE_LEAD < REF_EDGE:
+        first_ref += TREF
+    tstop = first_ref + RUN_TIME + 1.2 * TREF
+    log(f"settle_vi_preset_v = {vi_preset:.4f}")
+
+    before = children_cpu()
+    spice.run(settle_deck(point, fitted, vi_preset, first_ref, tstop, "settle.txt"), folder,
+              "settle")
+    log(f"settle_cpu_minutes = {(children_cpu() - before) / 60:.2f}")
+    return trace(point, folder / "settle.txt", first_ref, log)
 
 
-class Run:
-    """The settling run in an ngspice process of its own, beside whatever the bench runs."""
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    def __init__(self, point, fitted, folder, log=print):
-        self.point = point
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        vi_preset = fitted.vi_lock + VI_OFFSET
-        first_ref = first_fdiv_edge(fitted, vi_preset) - PHASE_ERROR
-        while first_ref - PFD_ENABLE_LEAD < REF_EDGE:
-            first_ref += TREF
-        self.first_ref = first_ref
-        tstop = first_ref + RUN_TIME + 1.2 * TREF
-        log(f"settle_vi_preset_v = {vi_preset:.4f}")
 
-        spice.write_spiceinit(self.folder)
-        deck = self.folder / "settle.sp"
-        deck.write_text(settle_deck(point, fitted, vi_preset, first_ref, tstop, "settle.txt"))
-        self.log_file = self.folder / "settle.log"
-        self.cpu = None
-        with open(self.log_file, "w") as output:
-            self.process = subprocess.Popen(
-                ["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
-                stderr=subprocess.STDOUT,
-                env=dict(os.environ, PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2",
-                         OMP_NUM_THREADS="1"))
-
-    def wait(self):
-        """Wait for ngspice and keep its own CPU time; raise on any ngspice error."""
-        if self.cpu is None:
-            _, status, usage = os.wait4(self.process.pid, 0)
-            self.process.returncode = os.waitstatus_to_exitcode(status)
-            self.cpu = usage.ru_utime + usage.ru_stime
-        text = self.log_file.read_text()
-        bad = [line for line in text.splitlines()
-               if FAILURE.search(line) and not HARMLESS.search(line)]
-        if self.process.returncode != 0 or bad:
-            detail = "; ".join(bad[:5]) or f"exit {self.process.returncode}"
-            raise spice.SimulationError(f"ngspice failed on {self.folder / 'settle.sp'}: "
-                                        f"{detail}")
-        return self.cpu
-
-    def stop(self):
-        if self.cpu is None and self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-
-    def finish(self, log=print):
-        """hold_ps and the settling trace, once the run has ended."""
-        log(f"settle_cpu_minutes = {self.wait() / 60:.2f}")
-        point = self.point
-        waves = measure.read_wrdata(self.folder / "settle.txt", ["ref", "fdiv", "vp", "vi"])
-        time = waves["time"]
-        log(f"settle_time_points = {time.size}")
-        ref_edges = measure.crossings(time, waves["ref"], point.vdd / 2)
-        fdiv_edges = measure.crossings(time, waves["fdiv"], point.vdd / 2)
-        errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)
-        if ref_edges.size == 0 or ref_edges[0] > self.first_ref + TREF / 2:
-            raise BenchError("no reference edge at the PFD in the first cycle")
-        end = ref_edges[0] + RUN_TIME + TREF / 4
-        hold, mean = measure.hold_deviation(ref_edges, errors, end - HOLD_WINDOW, end)
-        log(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
-        for t, error in summary(ref_edges, errors, ref_edges[0]):
-            log(f"settle_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
-        log(f"settle_mean_ps = {mean * 1e12:.3f}")
-        for node in ("vp", "vi"):
-            level = measure.window_mean(time, waves[node], end - HOLD_WINDOW, end)
-            log(f"settle_end_{node}_v = {level:.4f}")
-        log(f"hold_ps = {hold * 1e12:.3f}")
-        return hold
+def trace(point, wave_file, first_ref, log=print):
+    """hold_ps, the phase error along the run and the filter's levels at its end."""
+    waves = measure.read_wrdata(wave_file, ["ref", "fdiv", "vp", "vi"])
+    time = waves["time"]
+    log(f"settle_time_points = {time.size}")
+    ref_edges = measure.crossings(time, waves["ref"], point.vdd / 2)
+    fdiv_edges = measure.crossings(time, waves["fdiv"], point.vdd / 2)
+    errors = measure.phase_errors(ref_edges, fdiv_edges, TREF)
+    if ref_edges.size == 0 or ref_edges[0] > first_ref + TREF / 2:
+        raise BenchError("no reference edge at the PFD in the first cycle")
+    for node in ("vp", "vi"):
+        low, high = float(np.min(waves[node])), float(np.max(waves[node]))
+        if low < -RAIL_MARGIN or high > point.vdd + RAIL_MARGIN:
+            raise BenchError(f"settling run: {node.upper()} reached {low:.3f} to {high:.3f} V, "
+                             f"beyond the rails")
+    end = ref_edges[0] + RUN_TIME + TREF / 4
+    hold, mean = measure.hold_deviation(ref_edges, errors, end - HOLD_WINDOW, end)
+    log(f"settle_start_error_ps = {errors[0] * 1e12:.2f}")
+    for t, error in summary(ref_edges, errors, ref_edges[0]):
+        log(f"settle_error_{t * 1e9:.0f}ns_ps = {error * 1e12:.3f}")
+    log(f"settle_mean_ps = {mean * 1e12:.3f}")
+    inside = (time >= end - HOLD_WINDOW) & (time <= end)
+    log(f"settle_hold_points_per_cycle = {np.count_nonzero(inside) * TREF / HOLD_WINDOW:.1f}")
+    for node in ("vp", "vi"):
+        level = measure.window_mean(time, waves[node], end - HOLD_WINDOW, end)
+        log(f"settle_end_{node}_v = {level:.4f}")
+    log(f"hold_ps = {hold * 1e12:.3f}")
+    return hold

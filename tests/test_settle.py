@@ -55,7 +55,7 @@ def test_reference_edges_centred_on_their_times():
                        rtol=0, atol=1e-15)
     time, level = pwl_pairs(settle.reference_pwl(2e-9, 3, 1.2))
     falling = measure.crossings(time, level, 0.6, rising=False)
-    assert np.allclose(falling[:2], 2e-9 + settle.TREF * np.arange(1, 3) - 0.5e-9, rtol=0,
+    assert np.allclose(falling[:2], 2e-9 + settle.TREF * np.arange(2) + 0.15e-9, rtol=0,
                        atol=1e-15)
 
 
@@ -75,10 +75,14 @@ def test_deck_sets_trims_preset_and_enable():
     point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], Path("."))
     deck = settle.settle_deck(point, fit, 0.61, 3e-9, 20e-9, "waves.txt")
     lines = deck.splitlines()
-    levels = {line.split()[0]: float(line.split()[3]) for line in lines
-              if line.startswith(("vptrim", "vitrim"))}
-    assert [levels[f"vptrim{b}"] > 0 for b in (4, 3, 2, 1, 0)] == [False, True, False, True, True]
-    assert [levels[f"vitrim{b}"] > 0 for b in (4, 3, 2, 1, 0)] == [False, True, False, False, True]
+    pumps = next(line for line in lines if line.startswith("xcp")).split()
+    assert pumps[:4] == ["xcp", "vdd", "0", "vdd"]
+    assert pumps[10:15] == ["0", "vdd", "0", "vdd", "vdd"]
+    assert pumps[15:20] == ["0", "vdd", "0", "0", "vdd"]
+    assert pumps[20:] == ["vdd", "0", "0", "0", "pumps"]
+    assert next(line for line in lines if line.startswith("xlpf")).split()[5:] == ["0", "0", "vdd",
+                                                                                 "lpf"]
+    assert not any(line.startswith(("xbias", "vptrim", "rptrim")) for line in lines)
     assert ".ic v(VI)=0.61000" in lines
     enable = next(line for line in lines if line.startswith("vpfd_en"))
     times, _ = pwl_pairs(enable.split("pwl(")[1].rstrip(")"))
@@ -95,8 +99,8 @@ def behavioural_deck(vi, vp_step, delays, fit):
     for k, delay in enumerate(delays):
         params = dict(settle.behavioural_parameters(fit), delay=delay)
         values = " ".join(f"{name}={value:.10g}" for name, value in params.items())
-        lines += [f"xosc{k} vdd 0 vi vp fdiv{k} iref{k} vco_divider_behav {values}",
-                  f"cw{k} fdiv{k} 0 6f", f"iref{k} vdd iref{k} 50u"]
+        lines += [f"xosc{k} vdd 0 vi vp fdiv{k} vco_divider_behav {values}",
+                  f"cw{k} fdiv{k} 0 6f"]
     lines += [".control", "set xtrtol=7", "tran 10p 60n 0 200p",
               "wrdata waves.txt " + " ".join(f"v(fdiv{k})" for k in range(len(delays))),
               ".endc", ".end", ""]
@@ -148,7 +152,7 @@ def test_behavioural_tables_inside_and_beyond_the_grid(tmp_path):
     values = " ".join(f"{k}={v:.10g}" for k, v in settle.behavioural_parameters(fit).items())
     deck = "\n".join([
         "behavioural tables", spice.kit_header("typical"), f".include {settle.BEHAVIOURAL}", "vdd vdd 0 1.2", "vvi vi 0 0.6", f"vvp vp 0 {VREF}",
-        f"xosc vdd 0 vi vp fdiv iref vco_divider_behav {values}", "iref vdd iref 50u",
+        f"xosc vdd 0 vi vp fdiv vco_divider_behav {values}",
         ".control", "dc vvi 0.3 0.9 0.01", "wrdata vi.txt v(xosc.deviation)",
         f"alter vvi = 0.6", f"dc vvp {VREF - 0.6:.3f} {VREF + 0.45:.3f} 0.01",
         "wrdata vp.txt v(xosc.deviation)", ".endc", ".end", ""])
@@ -187,35 +191,67 @@ vin a 0 pwl(0 0 1n 0 1.1n 1)
 r1 a b 1k
 c1 b 0 100f
 .control
-tran 10p {stop} 0 20p
-wrdata settle.txt v(b)
+tran 10p 10n 0 20p
+wrdata settle.txt v(nonode)
 .endc
 .end
 """
 
 
-def runner(monkeypatch, tmp_path, deck):
-    monkeypatch.setattr(settle, "settle_deck", lambda *args: deck)
-    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
-    return settle.Run(point, straight_fit(), tmp_path / "settle", log=lambda line: None)
-
-
-def test_run_reports_its_own_cpu_time(monkeypatch, tmp_path):
-    run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="10n"))
-    assert run.wait() >= 0
-    assert (tmp_path / "settle" / "settle.txt").is_file()
-
-
 def test_run_fails_on_a_simulator_error(monkeypatch, tmp_path):
-    run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="10n").replace("v(b)", "v(nonode)"))
+    monkeypatch.setattr(settle, "settle_deck", lambda *args: RC_DECK)
+    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
     with pytest.raises(spice.SimulationError):
-        run.wait()
+        settle.run(point, straight_fit(), tmp_path / "settle", log=lambda line: None)
 
 
-def test_stopped_run_is_ended(monkeypatch, tmp_path):
-    run = runner(monkeypatch, tmp_path, RC_DECK.format(stop="1"))
-    run.stop()
-    assert run.process.poll() is not None
+def clock(rising, high, edge, vdd):
+    """Corner times and levels of a clock with the given rising edges."""
+    points = [(0.0, 0.0)]
+    for t in rising:
+        points += [(t - edge / 2, 0.0), (t + edge / 2, vdd), (t + high - edge / 2, vdd),
+                   (t + high + edge / 2, 0.0)]
+    return np.array(points)
+
+
+def test_trace_reads_the_hold_over_the_last_window(tmp_path):
+    vdd = 1.2
+    first = 3e-9
+    count = int((settle.RUN_TIME + 1.2 * settle.TREF) / settle.TREF) + 1
+    ref = first + settle.TREF * np.arange(count)
+    errors = 1e-9 * np.exp(-np.arange(count) / 20.0)
+    stop = first + settle.RUN_TIME + settle.TREF / 4
+    late = ref >= stop - settle.HOLD_WINDOW
+    errors[late] = 0.1e-12 + 2e-12 * (-1) ** np.arange(late.sum())
+    errors[np.flatnonzero(ref <= stop)[-1]] = 0.1e-12 + 3e-12
+    ref_wave = clock(ref, settle.REF_HIGH, settle.REF_EDGE, vdd)
+    fdiv_wave = clock(ref + errors, settle.TREF - settle.FDIV_LOW, 40e-12, vdd)
+    time = np.union1d(ref_wave[:, 0], fdiv_wave[:, 0])
+    time = time[time <= ref[-1] + 1e-9]
+    columns = [np.interp(time, ref_wave[:, 0], ref_wave[:, 1]),
+               np.interp(time, fdiv_wave[:, 0], fdiv_wave[:, 1]),
+               np.full(time.size, 0.72), np.full(time.size, 0.6)]
+    rows = [" ".join(f"{t:.15e} {v:.12e}" for v in values)
+            for t, values in zip(time, zip(*columns))]
+    (tmp_path / "settle.txt").write_text("\n".join(rows) + "\n")
+    point = Point("typical", vdd, 27, 32, "* header", ["cells.spice"], tmp_path)
+    lines = []
+    hold = settle.trace(point, tmp_path / "settle.txt", first, log=lines.append)
+    window = errors[late & (ref <= stop)]
+    assert hold == pytest.approx(np.max(np.abs(window - window.mean())), abs=1e-15)
+    assert hold > 2.5e-12
+    assert f"hold_ps = {hold * 1e12:.3f}" in lines
+    assert "settle_start_error_ps = 1000.00" in lines
+    assert "settle_hold_points_per_cycle = 8.0" in lines
+
+
+def test_trace_without_a_first_reference_edge_fails(tmp_path):
+    time = np.linspace(0, 3e-6, 400)
+    rows = [" ".join(f"{t:.9e} 0.0" for _ in range(4)) for t in time]
+    (tmp_path / "settle.txt").write_text("\n".join(rows) + "\n")
+    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
+    with pytest.raises((BenchError, measure.MeasureError)):
+        settle.trace(point, tmp_path / "settle.txt", 3e-9, log=lambda line: None)
 
 
 def test_fdiv_edge_reads_the_divider_run(tmp_path):
@@ -227,3 +263,18 @@ def test_fdiv_edge_reads_the_divider_run(tmp_path):
     assert settle.fdiv_edge(point, tmp_path) == pytest.approx(80e-12, rel=0.02)
     with pytest.raises(measure.MeasureError):
         settle.fdiv_edge(point, tmp_path / "none")
+
+
+def test_trace_fails_a_run_that_leaves_the_rails(tmp_path):
+    first = 3e-9
+    count = int((settle.RUN_TIME + 1.2 * settle.TREF) / settle.TREF) + 1
+    ref = first + settle.TREF * np.arange(count)
+    ref_wave = clock(ref, settle.REF_HIGH, settle.REF_EDGE, 1.2)
+    time = ref_wave[:, 0]
+    vp = np.where(time > 1e-6, -12.0, 0.72)
+    rows = [f"{t:.15e} {r:.6e} {t:.15e} {r:.6e} {t:.15e} {p:.6e} {t:.15e} 0.6"
+            for t, r, p in zip(time, ref_wave[:, 1], vp)]
+    (tmp_path / "settle.txt").write_text("\n".join(rows) + "\n")
+    point = Point("typical", 1.2, 27, 32, "* header", ["cells.spice"], tmp_path)
+    with pytest.raises(BenchError, match="VP"):
+        settle.trace(point, tmp_path / "settle.txt", first, log=lambda line: None)
