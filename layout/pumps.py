@@ -7,6 +7,53 @@ sys.path[:0] = [KIT + '/python', KIT + '/python/pycell4klayout-api/source/python
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
+# finger width and length (um) and finger count of every device in cells/pumps.spice
+
+DEVICES = {
+    # reference core and start-up
+    'mn_core1': (4.0, 0.5, 2), 'mn_core2': (4.0, 0.5, 16), 'mp_core1': (2.0, 0.5, 2), 'mp_core2': (2.0, 0.5, 2),
+    'mn_start_sense': (4.0, 0.5, 2), 'mn_start_kick': (0.5, 0.5, 1), 'mp_start': (0.15, 0.5, 1),
+    'mn_switch': (0.5, 0.13, 1), 'mp_switch': (1.0, 0.13, 1),
+    'mp_iref': (2.0, 0.5, 4), 'mp_iref_in': (2.0, 0.5, 4),
+    'mn_ref': (0.5, 0.5, 10), 'mn_pt_feed': (0.5, 0.5, 2), 'mp_pt': (1.0, 0.5, 2),
+
+    # proportional pump
+    'mp_pp': (2.4, 0.3, {'fixed': 16, 'b4': 16, 'b3': 8, 'b2': 4, 'b1': 2, 'b0': 1, 'rep': 1}),
+    'mp_pp_sw': (2.0, 0.13, {'fixed': 16, 'b4': 16, 'b3': 8, 'b2': 4, 'b1': 2, 'b0': 1, 'rep': 1}),
+    'mn_pn': (2.6, 0.5, {'fixed': 32, 'b4': 32, 'b3': 16, 'b2': 8, 'b1': 4, 'b0': 2, 'rep': 2}),
+    'mn_pn_sw': (2.6, 0.13, {'fixed': 16, 'b4': 16, 'b3': 8, 'b2': 4, 'b1': 2, 'b0': 1, 'rep': 1}),
+    'mp_up_p': (3.0, 0.13, 12), 'mn_dn_p': (1.5, 0.13, 8),
+    'mp_rep_p': (1.2, 0.13, 1), 'mn_rep_p': (0.4, 0.13, 1),
+    'mn_otarp_tail': (0.5, 0.5, 1), 'mn_otarp_in': (1.0, 0.5, 2), 'mp_otarp_load': (2.0, 0.5, 2),
+    'mp_otarp_tail': (1.0, 0.5, 1), 'mp_otarp_in': (2.0, 0.5, 2), 'mn_otarp_load': (1.0, 0.5, 2),
+    'mn_otap_tail': (0.5, 0.5, 80), 'mn_otap_in': (1.0, 0.5, 2), 'mp_otap_load': (2.0, 0.5, 8),
+    'mp_otap_tail': (1.0, 0.5, 80), 'mp_otap_in': (2.0, 0.5, 2), 'mn_otap_load': (1.0, 0.5, 8),
+
+    # integral pump
+    'mn_in_ref': (1.0, 1.0, 10),
+    'mp_ip': (1.0, 0.5, {'fixed': 24, 'b4': 24, 'b3': 12, 'b2': 6, 'b1': 3, 'rep': 96}),
+    'mp_ip_b0': (0.75, 0.5, 2),
+    'mp_ip_sw': (1.0, 0.13, {'fixed': 16, 'b4': 16, 'b3': 8, 'b2': 4, 'b1': 2, 'b0': 1, 'rep': 64}),
+    'mn_in': (1.0, 1.0, {'fixed': 16, 'b4': 16, 'b3': 8, 'b2': 4, 'b1': 2, 'b0': 1, 'rep': 64}),
+    'mn_in_sw': (0.5, 0.13, {'fixed': 16, 'b4': 16, 'b3': 8, 'b2': 4, 'b1': 2, 'b0': 1, 'rep': 64}),
+    'mp_up_i': (1.0, 0.13, 8), 'mn_dn_i': (0.5, 0.13, 8),
+    'mp_rep_i': (1.0, 0.13, 16), 'mn_rep_i': (0.5, 0.13, 16),
+    'mn_otari_tail': (0.5, 0.5, 2), 'mn_otari_in': (1.0, 0.5, 2), 'mp_otari_load': (2.0, 0.5, 2),
+    'mp_otari_tail': (1.0, 0.5, 2), 'mp_otari_in': (2.0, 0.5, 2), 'mn_otari_load': (0.5, 2.0, 1),
+    'mn_otai_tail': (0.5, 0.5, 10), 'mn_otai_in': (1.0, 1.0, 16), 'mp_otai_load': (2.0, 0.5, 40),
+    'mp_otai_tail': (1.0, 0.5, 10), 'mp_otai_in': (2.0, 1.0, 8), 'mn_otai_load': (1.0, 0.5, 6),
+
+    # calibration legs
+    'mn_pc_feed': (2.6, 0.5, 2), 'mp_pc': (2.0, 0.5, 5), 'mp_nc_feed': (2.0, 0.5, 5), 'mn_nc': (2.75, 0.5, 6),
+    'mn_pci_feed': (0.5, 0.5, 1), 'mp_pci': (1.0, 0.5, 5), 'mp_leg': (1.0, 0.13, 1),
+}
+
+# resistor segment lengths (um) and counts, capacitor sides (um)
+RESISTORS = {'r_core_sil': ('rsil', 41.5, 16), 'r_core_filter': ('rppd', 38.5, 2), 'r_gate_pn': ('rppd', 40.0, 1),
+             'r_comp_i': ('rppd', 19.0, 1)}
+CAPACITORS = {'c_core_filter': 26.0, 'c_iref': 20.0, 'c_gate_pn': 30.0, 'c_comp_p': 52.0, 'c_dummy_p': 58.0,
+              'c_comp_i': 26.0, 'c_dummy_i': 18.0, 'c_gate_in': 20.0}
+
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0),
     'pSD': (14, 0), 'Via1': (19, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'NWell': (31, 0),
@@ -20,6 +67,16 @@ layout.dbu = 0.001
 top = layout.create_cell('pumps')
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 kit_cells = {}
+canvas = top
+
+
+def size(device):
+    width, length, _ = DEVICES[device]
+    return width, length
+
+
+def count(device):
+    return DEVICES[device][2]
 
 
 def um(value):
@@ -32,18 +89,18 @@ def snap(value):
 
 def rect(name, x0, y0, x1, y1):
     x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
-    top.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+    canvas.shapes(layer[name]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
 
 
 def place(pcell, params, x, y):
     key = (pcell, tuple(sorted(params.items())))
     if key not in kit_cells:
         kit_cells[key] = layout.create_cell(pcell, 'SG13_dev', params)
-    top.insert(db.CellInstArray(kit_cells[key].cell_index(), db.Trans(um(x), um(y))))
+    canvas.insert(db.CellInstArray(kit_cells[key].cell_index(), db.Trans(um(x), um(y))))
 
 
 def text(name, label, x, y):
-    top.shapes(layer[name]).insert(db.Text(label, db.Trans(um(x), um(y))))
+    canvas.shapes(layer[name]).insert(db.Text(label, db.Trans(um(x), um(y))))
 
 
 # vias
@@ -61,27 +118,38 @@ def contact(x, y):
     rect('Cont', x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-# channels of metal2 tracks above and below a band
+# bands: a row of devices in a cell of its own, with metal2 tracks above for drains and sources
+# and below for gates, placed and joined once every band is drawn
 
 WIDE = {'VDD': 1.2, 'VSS': 1.2, 'VP': 0.9, 'src_pp': 0.2, 'src_pn': 0.2, 'src_ip': 0.2, 'src_in': 0.2}
 
-# every femtofarad on a steering source node takes charge from a pulse, so these tracks lie
-# next to the devices with room to their neighbours
+# every femtofarad on a steering source node takes charge from a pulse, so these nets run on a
+# metal2 track straight over their row's diffusion, with no riser and no neighbour, and the two
+# rows of a DAC are joined by short metal3 jumpers
 QUIET = {'src_pp', 'src_pn', 'src_ip', 'src_in'}
 
 # the detector drives these lines, and load on them moves the pulse edges that the integral pump
 # turns into charge, so they take the shortest place in every channel and in the spine
 EDGES = ('UP', 'UPB', 'DN', 'DNB')
 
+bands = []
+
 
 class Band:
-    def __init__(self, kind, y, top_nets, bottom_nets, height):
+    def __init__(self, group, kind, top_nets, bottom_nets, height):
+        global canvas
+        self.group = group
         self.kind = kind
+        self.height = height
+        self.cell = layout.create_cell(f'{group}_{len(bands)}')
+        canvas = self.cell
+        bands.append(self)
         self.tracks = {}
         self.drops = {}
         self.gaps = []
-        self.ring = None
-        y_track = y
+        self.origin = None
+        self.mirror = False
+        y_track = 0.0
         previous = None
         for net in reversed(bottom_nets):
             width = WIDE.get(net, 0.3)
@@ -91,14 +159,17 @@ class Band:
             self.tracks[('bottom', net)] = (y_track, width)
             y_track += width / 2 + 0.3 + (0.6 if net in EDGES else 0.0)
             previous = net
-        self.y_low = y - 1.0
+        self.y_low = -1.0
         self.y_device = y_track + 0.7
-        y_track = self.y_device + height + 0.6
+        y_track = self.y_device + height + 1.1
         for net in top_nets:
             width = WIDE.get(net, 0.3)
+            if net in QUIET:
+                self.tracks[('top', net)] = (self.y_device + 0.25, width)
+                continue
             y_track += width / 2
             self.tracks[('top', net)] = (y_track, width)
-            y_track += width / 2 + 0.3 + (2.0 if net in QUIET else 0.0)
+            y_track += width / 2 + 0.3
         self.y_high = y_track + 0.7
         self.x_low = None
         self.x_high = None
@@ -112,6 +183,24 @@ class Band:
     def span(self, x0, x1):
         self.x_low = x0 if self.x_low is None else min(self.x_low, x0)
         self.x_high = x1 if self.x_high is None else max(self.x_high, x1)
+
+    def place(self, x, y, mirror=False):
+        self.origin = (snap(x), snap(y))
+        self.mirror = mirror
+
+    def insert(self):
+        rotation = db.Trans.M0 if self.mirror else db.Trans.R0
+        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(rotation, um(self.origin[0]), um(self.origin[1]))))
+
+    def gx(self, x):
+        return self.origin[0] + x
+
+    def gy(self, y):
+        return self.origin[1] + (-y if self.mirror else y)
+
+    def box(self):
+        ya, yb = sorted((self.gy(self.y_low), self.gy(self.y_high)))
+        return self.gx(self.x_low - 1.2), ya, self.gx(self.x_high + 1.2), yb
 
 
 # transistor fingers: a list of (left, gate, right) nets, joined where neighbours share a net
@@ -128,6 +217,8 @@ BREAK = [None]
 
 
 def fingers(band, x, kind, width, length, plan):
+    global canvas
+    canvas = band.cell
     pcell = {'n': 'nmos', 'p': 'pmos'}[kind]
     rail = {'n': 'VSS', 'p': 'VDD'}[kind]
     segments = []
@@ -177,6 +268,11 @@ def fingers(band, x, kind, width, length, plan):
     return x
 
 
+def device(band, x, name, plan, kind=None):
+    width, length = size(name)
+    return fingers(band, x, kind or name[1], width, length, plan)
+
+
 def poly_gate(band, x, length, y_pad, y_top, net):
     pad = max(length, 0.3)
     rect('GatPoly', x - length / 2, y_pad, x + length / 2, y_top)
@@ -188,7 +284,10 @@ def poly_gate(band, x, length, y_pad, y_top, net):
 
 # resistors in series, joined alternately at the top and the bottom
 
-def resistors(band, x, pcell, length, count, first, last):
+def resistors(band, x, name, first, last):
+    global canvas
+    canvas = band.cell
+    pcell, length, count = RESISTORS[name]
     heads = {'rppd': (0.13, 0.43), 'rsil': (0.07, 0.33)}[pcell]
     y0 = band.y_device
     for index in range(count):
@@ -209,42 +308,11 @@ def resistors(band, x, pcell, length, count, first, last):
     return x + count * 1.5 + 1.0
 
 
-# mim capacitors beside the bands, each plate taken by a via stack to a metal2 track of its own net
-
-def capacitor(bands, x, y, size, top_net, bottom_net):
-    place('cmim', {'w': f'{size:.2f}u', 'l': f'{size:.2f}u'}, x, y)
-    x_top, x_bottom = x - 3.0, x - 1.6
-    y_top = reach_track(bands, top_net, x_top, y + 1.2, y + size - 1.2)
-    y_bottom = reach_track(bands, bottom_net, x_bottom, y + 0.5, y + size - 0.5)
-    small_stack(x_bottom, y_bottom)
-    rect('Metal5', x_bottom - 0.3, y_bottom - 0.3, x, y_bottom + 0.3)
-    small_stack(x_top, y_top)
-    rect('TopVia1', x_top - 0.21, y_top - 0.21, x_top + 0.21, y_top + 0.21)
-    rect('TopMetal1', x_top - 0.85, y_top - 0.85, x + 1.0, y_top + 0.85)
-
-
-def reach_track(bands, net, x, low, high):
-    for band in bands:
-        for side in ('bottom', 'top'):
-            y_track = band.tracks.get((side, net), (None,))[0]
-            if y_track is not None and low <= y_track <= high:
-                band.drops.setdefault((side, net), []).append(x)
-                return y_track
-    raise ValueError(f'no {net} track between {low:.1f} and {high:.1f} um')
-
-
-def small_stack(x, y):
-    via2(x, y)
-    rect('Metal3', x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    rect('Via3', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect('Metal4', x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    rect('Via4', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect('Metal5', x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-
-
-# guard rings and tracks out to the spine
+# guard rings inside a band, and the tap ring around a band or a pair of bands
 
 def guard(band, x0, x1, height):
+    global canvas
+    canvas = band.cell
     rail = {'n': 'VSS', 'p': 'VDD'}[band.kind]
     xa, xb = x0 - 1.0, x1 + 1.0
     ya, yb = band.y_device - 1.4, band.y_device + height + 0.9
@@ -268,16 +336,27 @@ def guard(band, x0, x1, height):
     band.span(xa, xb)
 
 
-def ring(band, net):
-    x0, x1 = band.x_low - 1.2, band.x_high + 1.2
-    y0, y1 = band.y_low, band.y_high
-    band.ring = (x0, y0, x1, y1, net)
+def guarded(band, x, name, plan):
+    x_group = x + 1.6
+    x = device(band, x_group, name, plan)
+    guard(band, x_group, x - 0.8, size(name)[0])
+    return x + 1.6
+
+
+def ring(members):
+    kind = members[0].kind
+    net = {'n': 'VSS', 'p': 'VDD'}[kind]
+    boxes = [member.box() for member in members]
+    x0, y0 = min(box[0] for box in boxes), min(box[1] for box in boxes)
+    x1, y1 = max(box[2] for box in boxes), max(box[3] for box in boxes)
+    for member in members:
+        member.ring = (x0, y0, x1, y1, net)
     width = 0.4
     for xa, ya, xb, yb in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
                            (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
         rect('Activ', xa, ya, xb, yb)
         rect('Metal1', xa, ya, xb, yb)
-        if band.kind == 'n':
+        if kind == 'n':
             rect('pSD', xa - 0.1, ya - 0.1, xb + 0.1, yb + 0.1)
         along_x = (xb - xa) > (yb - ya)
         start, stop = (xa, xb) if along_x else (ya, yb)
@@ -288,86 +367,16 @@ def ring(band, net):
                 contact(t, (ya + yb) / 2)
             else:
                 contact((xa + xb) / 2, t)
-    if band.kind == 'p':
+    if kind == 'p':
         rect('NWell', x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
-
-
-SPINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
-
-# spine lines kept further from their neighbours: the detector lines, the steering source nodes
-# and the integral pump's high-impedance nodes, which take charge straight into VI
-SPACED = EDGES + tuple(QUIET) + ('VI', 'gate_pi', 'replica_i', 'dummy_i')
-
-
-def finish(bands, first=EDGES + ('VSS', 'VP', 'VDD', 'VI')):
-    count = {}
-    for band in bands:
-        for side, net in band.drops:
-            count[net] = count.get(net, 0) + 1
-    shared = [net for net in first if net in count]
-    shared += [net for band in bands for side, net in band.drops if count[net] > 1 and net not in shared]
-    shared = list(dict.fromkeys(shared))
-    spine = {}
-    x = min(band.x_low for band in bands) - 3.0
-    for net in shared:
-        width = SPINE_WIDE.get(net, 0.3)
-        x -= width / 2
-        spine[net] = (x, width)
-        x -= width / 2 + (1.0 if net in SPACED else 0.4)
-    reach = {}
-    for band in bands:
-        for (side, net), xs in band.drops.items():
-            y_track, width = band.tracks[(side, net)]
-            x0, x1 = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.45)
-            if net in spine:
-                x_spine, spine_width = spine[net]
-                x0 = x_spine - spine_width / 2
-                for dx in vias_across(spine_width):
-                    for dy in vias_across(width):
-                        via2(x_spine + dx, y_track + dy)
-                low, high = reach.get(net, (y_track, y_track))
-                reach[net] = (min(low, y_track - width / 2), max(high, y_track + width / 2))
-            rect('Metal2', x0, y_track - width / 2, x1, y_track + width / 2)
-        if band.ring:
-            x_ring, net = band.ring[0], band.ring[4]
-            for side in ('bottom', 'top'):
-                if (side, net) in band.drops:
-                    y_track, width = band.tracks[(side, net)]
-                    for dy in vias_across(width):
-                        via1(x_ring + 0.2, y_track + dy)
-    for net, (low, high) in reach.items():
-        x_spine, width = spine[net]
-        rect('Metal3', x_spine - width / 2, low, x_spine + width / 2, high)
-    return spine, reach
-
-
-def label(net, spine, reach, bands):
-    if net in spine:
-        x_spine, width = spine[net]
-        high = reach[net][1]
-        rect('Metal3.pin', x_spine - width / 2, high - 0.3, x_spine + width / 2, high)
-        text('Metal3.pin', net, x_spine, high - 0.15)
-        return
-    for band in bands:
-        for (side, name), xs in band.drops.items():
-            if name == net:
-                y_track, width = band.tracks[(side, name)]
-                rect('Metal2.pin', min(xs) - 0.15, y_track - width / 2, min(xs) + 0.15, y_track + width / 2)
-                text('Metal2.pin', net, min(xs), y_track)
-                return
-
-
-def vias_across(width):
-    count = max(1, int((width - 0.1) / 0.5))
-    return [(index - (count - 1) / 2) * 0.5 for index in range(count)]
 
 
 # finger orders
 
 def centroid(units):
     keyed = []
-    for unit, count in units:
-        keyed += [((index + 0.5) / count, unit) for index in range(count)]
+    for unit, number in units:
+        keyed += [((index + 0.5) / number, unit) for index in range(number)]
     return [unit for key, unit in sorted(keyed, key=lambda item: item[0])]
 
 
@@ -379,316 +388,586 @@ def inputs(out_a, gate_a, tail, out_b, gate_b):
     return one(out_a, gate_a, tail) + one(tail, gate_b, out_b) + one(out_b, gate_b, tail) + one(tail, gate_a, out_a)
 
 
-# reference core and start-up
+def split_dac(counts):
+    """Units of each bit over two rows, a quarter at each end of each row and the rest in the centres."""
+    rows = [dict(side={}, centre=[]) for _ in range(2)]
+    for bit, number in counts.items():
+        pairs, single = divmod(number, 2)
+        quarter, extra = divmod(pairs, 4)
+        for row in rows:
+            row['side'][bit] = quarter
+        if extra >= 2:
+            row = min(rows, key=lambda row: sum(row['side'].values()))
+            row['side'][bit] += 1
+            extra -= 2
+        for _ in range(extra):
+            min(rows, key=lambda row: len(row['centre']))['centre'].append((bit, 2))
+        if single:
+            min(rows, key=lambda row: len(row['centre']))['centre'].append((bit, 1))
+    return rows
+
+
+def dac_half(row, drain, gate, source):
+    units = [(pair(drain, gate, source(bit)), number) for bit, number in row['side'].items() if number]
+    return centroid(units)
+
+
+def dac_centre(row, drain, gate, source):
+    plan = []
+    for bit, number in row['centre']:
+        plan += (pair if number == 2 else one)(drain, gate, source(bit))
+    return plan
+
+
+def steering(out, on, off, source, dummy):
+    return one(out, on, source) + one(source, off, dummy) + one(dummy, off, source) + one(source, on, out)
+
 
 bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']
-GAP = 2.5
 
-core_n = Band('n', 0.0, ['core_gate_n', 'core_gate_p', 'core_degen', 'start', 'enb', 'VSS'],
-              ['VSS', 'core_gate_n', 'start', 'enb', 'EN', 'gate_pi', 'replica_i'], 4.0)
-plan = pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
-plan += pair('VSS', 'core_gate_n', 'core_gate_n') + pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
-plan += pair('VSS', 'core_gate_n', 'start')
-x = fingers(core_n, 0.0, 'n', 4.0, 0.5, plan)
-x = fingers(core_n, x + 1.0, 'n', 0.5, 0.5, one('core_gate_p', 'start', 'VSS'))
-plan = one('start', 'enb', 'VSS') + one('VSS', 'enb', 'core_gate_n') + one('enb', 'EN', 'VSS')
-x = fingers(core_n, x + 1.0, 'n', 0.5, 0.13, plan)
-ring(core_n, 'VSS')
 
-core_p = Band('p', core_n.y_high + GAP,
-              ['core_gate_n', 'core_gate_p', 'iref_cp', 'gate_in', 'start_mid', 'start', 'enb', 'VDD', 'core_gate_pf'],
-              ['VDD', 'core_gate_p', 'core_gate_pf', 'enb', 'EN', 'gate_pn'], 2.0)
-plan = pair('VDD', 'core_gate_pf', 'gate_in') + pair('VDD', 'core_gate_pf', 'iref_cp')
-plan += pair('VDD', 'core_gate_p', 'core_gate_n') + pair('VDD', 'core_gate_p', 'core_gate_p')
-plan += pair('VDD', 'core_gate_pf', 'iref_cp') + pair('VDD', 'core_gate_pf', 'gate_in')
-x = fingers(core_p, 0.0, 'p', 2.0, 0.5, plan)
-x = fingers(core_p, x + 1.0, 'p', 0.15, 0.5, one('VDD', 'enb', 'start_mid') + one('start_mid', 'enb', 'start'))
-plan = one('core_gate_p', 'EN', 'VDD') + one('VDD', 'EN', 'enb')
-x = fingers(core_p, x + 1.0, 'p', 1.0, 0.13, plan)
-ring(core_p, 'VDD')
+# integral pump: amplifier nmos, switches, nmos dac pair, pmos dac pair, switches, amplifier pmos
 
-# series resistors
+i_amps_n = Band('integral', 'n',
+                ['otai_an', 'otai_tn', 'dummy_i', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap', 'VSS'],
+                ['VSS', 'VI', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
+pair_inputs = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i')
+x = 1.6
+x = device(i_amps_n, x, 'mn_otai_in', (pair_inputs + BREAK) * (count('mn_otai_in') // 2))
+mirror = pair('VSS', 'otai_ap', 'otai_ap') + pair('VSS', 'otai_ap', 'dummy_i')
+plan = mirror + BREAK + mirror + BREAK + mirror + inputs('otari_an', 'replica_i', 'otari_tn', 'amp_out_i', 'VI')
+x = device(i_amps_n, x, 'mn_otai_load', plan)
+x = device(i_amps_n, x, 'mn_otari_load', one('otari_ap', 'otari_ap', 'VSS') + one('VSS', 'otari_ap', 'amp_out_i'))
+guard(i_amps_n, 1.6, x - 0.8, 1.0)
 
-res = Band('n', core_p.y_high + GAP, ['gate_pn', 'VSS', 'iref_cp', 'gate_pi'],
-           ['VSS', 'core_degen', 'core_gate_p', 'core_gate_pf', 'iref_cp', 'amp_out_i', 'VDD', 'gate_pp'], 42.0)
-x = resistors(res, 0.0, 'rsil', 41.5, 16, 'core_degen', 'VSS')
-x = resistors(res, x + 2.0, 'rppd', 38.5, 2, 'core_gate_p', 'core_gate_pf')
-x = resistors(res, x + 2.0, 'rppd', 40.0, 1, 'iref_cp', 'gate_pn')
-x = resistors(res, x + 2.0, 'rppd', 19.0, 1, 'amp_out_i', 'gate_pi')
-ring(res, 'VSS')
+i_switch_n = Band('integral', 'n',
+                  ['rep_in', 'replica_i', 'VSS'] + [f'in_{bit}_s' for bit in bits + ['rep']] + ['otai_tn', 'otari_tn'],
+                  ['VSS', 'VDD', 'iref_cp', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0'], 0.5)
+x = device(i_switch_n, 0.0, 'mn_rep_i', pair('rep_in', 'VDD', 'replica_i') * (count('mn_rep_i') // 2))
+plan = []
+for bit, number in count('mn_in_sw').items():
+    gate = 'VDD' if bit in ('fixed', 'rep') else f'ITRIM{bit[1:]}'
+    plan += one(f'in_{bit}_s', gate, 'VSS') if number == 1 else pair('VSS', gate, f'in_{bit}_s') * (number // 2)
+x = device(i_switch_n, x, 'mn_in_sw', plan)
+plan = pair('VSS', 'iref_cp', 'otai_tn') * (count('mn_otai_tail') // 2) + pair('VSS', 'iref_cp', 'otari_tn')
+x = device(i_switch_n, x + 2.0, 'mn_otai_tail', plan)
 
-# replica amplifier and dummy buffer of the proportional pump, nmos side
 
-amps_n = Band('n', res.y_high + GAP,
-              ['otap_an', 'otap_tn', 'dummy_p', 'otap_ap', 'otarp_an', 'otarp_tn', 'gate_pp', 'otarp_ap', 'VSS'],
-              ['VSS', 'VP', 'dummy_p', 'otap_ap', 'replica_p', 'otarp_ap', 'VDD', 'gate_pp'], 1.0)
+def dac_pair(group, kind, unit, counts, top_nets, bottom_nets, drain, gate, source, replica, diode, extras, switch):
+    """Two rows of DAC units facing each other across the shared source-node track; each row has
+    replica units at its ends and its centre units and the row's extra devices in the middle."""
+    rows = split_dac(counts)
+    height = max(size(unit)[0], size(switch)[0], 1.0)
+    pair_bands = []
+    for index, row in enumerate(rows):
+        band = Band(group, kind, top_nets, bottom_nets, height)
+        half = dac_half(row, drain, gate, source)
+        x = 1.6
+        if replica:
+            x = device(band, x, unit, replica[index])
+        centre = dac_centre(row, drain, gate, source) + (diode[index] if diode else [])
+        x = device(band, x, unit, flat(half) + centre)
+        for extra in extras[index]:
+            x = extra(band, x)
+        plan = flat(half[::-1])
+        if replica:
+            plan += replica[index]
+        x = device(band, x, unit, plan)
+        pair_bands.append(band)
+    return pair_bands
+
+
+def diode_split(unit, total):
+    pairs = total // 2
+    return [unit * (pairs // 2), unit * (pairs - pairs // 2)]
+
+
+replica_units = pair('rep_in', 'gate_in', 'in_rep_s') * (count('mn_in')['rep'] // 8)
+dac_counts = {bit: number for bit, number in count('mn_in').items() if bit != 'rep'}
+top_nets = ['VSS', 'gate_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI', 'src_in']
+dac_n = dac_pair('integral', 'n', 'mn_in', dac_counts, top_nets, ['gate_in', 'VSS', 'DN', 'DNB'],
+                 'src_in', 'gate_in', lambda bit: f'in_{bit}_s', [replica_units, replica_units],
+                 diode_split(pair('VSS', 'gate_in', 'gate_in'), count('mn_in_ref')),
+                 [[lambda band, x: guarded(band, x, 'mn_dn_i',
+                                           steering('VI', 'DN', 'DNB', 'src_in', 'dummy_i') * (count('mn_dn_i') // 2))],
+                  []], 'mn_dn_i')
+
+replica_units = pair('rep_ip', 'gate_pi', 'ip_rep_s') * (count('mp_ip')['rep'] // 8)
+dac_counts = {bit: number for bit, number in count('mp_ip').items() if bit != 'rep'}
+top_nets = ['VDD', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI', 'src_ip']
+
+
+# the b0 unit has narrower fingers, so it sits in a diffusion of its own
+def narrow_b0(band, x):
+    return device(band, x, 'mp_ip_b0', pair('src_ip', 'gate_pi', 'ip_b0_s') * (count('mp_ip_b0') // 2))
+
+
+dac_p = dac_pair('integral', 'p', 'mp_ip', dac_counts, top_nets, ['gate_pi', 'VDD', 'UP', 'UPB'],
+                 'src_ip', 'gate_pi', lambda bit: f'ip_{bit}_s', [replica_units, replica_units], None,
+                 [[lambda band, x: guarded(band, x, 'mp_up_i',
+                                           steering('VI', 'UPB', 'UP', 'src_ip', 'dummy_i') * (count('mp_up_i') // 2))],
+                  [narrow_b0]], 'mp_up_i')
+
+i_switch_p = Band('integral', 'p',
+                  ['rep_ip', 'replica_i', 'VDD'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['otai_tp', 'otari_tp'],
+                  ['VDD', 'VSS', 'gate_pt'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)], 1.0)
+x = device(i_switch_p, 0.0, 'mp_rep_i', pair('rep_ip', 'VSS', 'replica_i') * (count('mp_rep_i') // 2))
+plan = []
+for bit, number in count('mp_ip_sw').items():
+    gate = 'VSS' if bit in ('fixed', 'rep') else f'itrim_b{bit[1:]}'
+    plan += one(f'ip_{bit}_s', gate, 'VDD') if number == 1 else pair('VDD', gate, f'ip_{bit}_s') * (number // 2)
+x = device(i_switch_p, x, 'mp_ip_sw', plan)
+plan = pair('VDD', 'gate_pt', 'otai_tp') * (count('mp_otai_tail') // 2) + pair('VDD', 'gate_pt', 'otari_tp')
+x = device(i_switch_p, x + 2.0, 'mp_otai_tail', plan)
+
+i_amps_p = Band('integral', 'p',
+                ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'dummy_i', 'VDD'],
+                ['VDD', 'VI', 'gate_pt', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
+pair_inputs = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i')
+x = device(i_amps_p, 1.6, 'mp_otai_in', (pair_inputs + BREAK) * (count('mp_otai_in') // 2))
+mirror = pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
+plan = (mirror * 2 + BREAK) * (count('mp_otai_load') // 4) + inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
+plan += pair('VDD', 'otari_an', 'otari_an') + pair('VDD', 'otari_an', 'amp_out_i')
+x = device(i_amps_p, x, 'mp_otai_load', plan)
+guard(i_amps_p, 1.6, x - 0.8, 2.0)
+
+
+# proportional pump: amplifiers and tails, nmos dac pair, pmos dac pair
+
+p_amps_n = Band('proportional', 'n',
+                ['otap_an', 'otap_tn', 'dummy_p', 'otap_ap', 'otarp_an', 'otarp_tn', 'gate_pp', 'otarp_ap', 'VSS'],
+                ['VSS', 'VP', 'dummy_p', 'otap_ap', 'replica_p', 'otarp_ap', 'VDD', 'gate_pp'], 1.0)
 plan = inputs('otap_an', 'VP', 'otap_tn', 'dummy_p', 'dummy_p')
 mirror = pair('VSS', 'otap_ap', 'otap_ap') + pair('VSS', 'otap_ap', 'dummy_p')
 plan += mirror * 2 + BREAK + mirror * 2
 plan += inputs('otarp_an', 'replica_p', 'otarp_tn', 'gate_pp', 'VP')
 plan += pair('VSS', 'otarp_ap', 'otarp_ap') + pair('VSS', 'otarp_ap', 'gate_pp')
-x_group = 1.6
-x = fingers(amps_n, x_group, 'n', 1.0, 0.5, plan)
-guard(amps_n, x_group, x - 0.8, 1.0)
-x += 1.6
-ring(amps_n, 'VSS')
-
-# control inverters and calibration legs
-
-controls = [('ptrim_b4', 'PTRIM4'), ('ptrim_b3', 'PTRIM3'), ('ptrim_b2', 'PTRIM2'), ('ptrim_b1', 'PTRIM1'),
-            ('ptrim_b0', 'PTRIM0'), ('itrim_b4', 'ITRIM4'), ('itrim_b3', 'ITRIM3'), ('itrim_b2', 'ITRIM2'),
-            ('itrim_b1', 'ITRIM1'), ('itrim_b0', 'ITRIM0'), ('calp_up_b', 'CALP_UP'), ('cali_up_b', 'CALI_UP')]
-outs = [out for out, _ in controls]
-ins = [name for _, name in controls]
-logic_n = Band('n', amps_n.y_high + GAP, outs + ['gate_nc', 'calp_dn_s', 'VP', 'VSS'],
-               ['VSS'] + ins + ['gate_nc', 'CALP_DN', 'dummy_p', 'dummy_i'], 2.75)
-logic_p = Band('p', logic_n.y_high + GAP,
-               outs + ['gate_pc', 'gate_nc', 'calp_up_s', 'VP', 'VDD', 'VI', 'cali_up_s', 'gate_pci', 'gate_pp'],
-               ['VDD'] + ins + ['gate_pc', 'gate_pci', 'calp_up_b', 'cali_up_b', 'VSS', 'gate_in'], 2.0)
-for band, rail, width in ((logic_n, 'VSS', 0.5), (logic_p, 'VDD', 1.0)):
-    plan = []
-    for (out_a, in_a), (out_b, in_b) in zip(controls[0::2], controls[1::2]):
-        plan += one(out_a, in_a, rail) + one(rail, in_b, out_b)
-    x = fingers(band, 0.0, band.kind, width, 0.13, plan)
-    band.x_controls = x
-
-plan = pair('VSS', 'gate_nc', 'gate_nc') * 3 + one('VSS', 'gate_nc', 'calp_dn_s')
-x = fingers(logic_n, logic_n.x_controls + 2.0, 'n', 2.75, 0.5, plan)
-x = fingers(logic_n, x, 'n', 1.0, 0.13, one('VP', 'CALP_DN', 'calp_dn_s'))
-ring(logic_n, 'VSS')
-
-plan = (pair('VDD', 'gate_pc', 'gate_pc') + pair('VDD', 'gate_pc', 'gate_nc')) * 2 + one('VDD', 'gate_pc', 'gate_pc')
-plan += one('gate_nc', 'gate_pc', 'VDD') + one('VDD', 'gate_pc', 'calp_up_s')
-x = fingers(logic_p, logic_p.x_controls + 2.0, 'p', 2.0, 0.5, plan)
-plan = pair('VDD', 'gate_pci', 'gate_pci') * 2 + one('VDD', 'gate_pci', 'gate_pci')
-plan += one('VDD', 'gate_pci', 'cali_up_s')
-x = fingers(logic_p, x, 'p', 1.0, 0.5, plan)
-x = fingers(logic_p, x, 'p', 1.0, 0.13, one('VP', 'calp_up_b', 'calp_up_s') + one('VI', 'cali_up_b', 'cali_up_s'))
-ring(logic_p, 'VDD')
+x = device(p_amps_n, 1.6, 'mn_otap_load', plan)
+guard(p_amps_n, 1.6, x - 0.8, 1.0)
 
 # reference diode among the dummy buffer tails
-
-tails = Band('n', logic_p.y_high + GAP,
-             ['otap_tn', 'iref_cp', 'gate_pt', 'otarp_tn', 'gate_pci', 'gate_pc', 'VSS'], ['VSS', 'iref_cp'], 2.6)
+p_tails = Band('proportional', 'n',
+               ['otap_tn', 'iref_cp', 'gate_pt', 'otarp_tn', 'gate_pci', 'gate_pc', 'VSS'], ['VSS', 'iref_cp'], 2.6)
 tail = pair('VSS', 'iref_cp', 'otap_tn')
 ref = pair('VSS', 'iref_cp', 'iref_cp')
-plan = tail * 4 + ref + tail * 8 + ref + tail * 8 + ref + tail * 8 + ref + tail * 8 + ref + tail * 4
-x = fingers(tails, 0.0, 'n', 0.5, 0.5, plan)
+blocks = count('mn_ref') // 2
+per_block = count('mn_otap_tail') // 2 // blocks
+plan = tail * (per_block // 2) + (ref + tail * per_block) * (blocks - 1) + ref + tail * (per_block - per_block // 2)
+x = device(p_tails, 0.0, 'mn_ref', plan)
 plan = one('gate_pci', 'iref_cp', 'VSS') + pair('VSS', 'iref_cp', 'gate_pt') + one('VSS', 'iref_cp', 'otarp_tn')
-x = fingers(tails, x, 'n', 0.5, 0.5, plan)
-x = fingers(tails, x, 'n', 2.6, 0.5, pair('VSS', 'iref_cp', 'gate_pc'))
-ring(tails, 'VSS')
+x = device(p_tails, x, 'mn_ref', plan)
+x = device(p_tails, x, 'mn_pc_feed', pair('VSS', 'iref_cp', 'gate_pc'))
 
-# replica amplifier and dummy buffer of the proportional pump, pmos side
-
-amps_p = Band('p', tails.y_high + GAP,
-              ['otap_tp', 'otarp_tp', 'gate_pt', 'otap_ap', 'dummy_p', 'otap_an', 'otarp_ap', 'gate_pp', 'otarp_an',
-               'VDD'],
-              ['VDD', 'gate_pt', 'VP', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an'], 2.0)
+p_amps_p = Band('proportional', 'p',
+                ['otap_tp', 'otarp_tp', 'gate_pt', 'otap_ap', 'dummy_p', 'otap_an', 'otarp_ap', 'gate_pp', 'otarp_an',
+                 'VDD'],
+                ['VDD', 'gate_pt', 'VP', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an'], 2.0)
 tail = pair('VDD', 'gate_pt', 'otap_tp')
-plan = tail * 20 + pair('VDD', 'gate_pt', 'gate_pt') + tail * 20 + one('VDD', 'gate_pt', 'otarp_tp')
-x = fingers(amps_p, 0.0, 'p', 1.0, 0.5, plan)
+half = count('mp_otap_tail') // 4
+plan = tail * half + pair('VDD', 'gate_pt', 'gate_pt') + tail * half + one('VDD', 'gate_pt', 'otarp_tp')
+x = device(p_amps_p, 0.0, 'mp_otap_tail', plan)
 plan = inputs('otap_ap', 'VP', 'otap_tp', 'dummy_p', 'dummy_p')
 mirror = pair('VDD', 'otap_an', 'otap_an') + pair('VDD', 'otap_an', 'dummy_p')
 plan += mirror * 2 + BREAK + mirror * 2
 plan += inputs('otarp_ap', 'replica_p', 'otarp_tp', 'gate_pp', 'VP')
 plan += pair('VDD', 'otarp_an', 'otarp_an') + pair('VDD', 'otarp_an', 'gate_pp')
 x_group = x + 1.6
-x = fingers(amps_p, x_group, 'p', 2.0, 0.5, plan)
-guard(amps_p, x_group, x - 0.8, 2.0)
-x += 1.6
-ring(amps_p, 'VDD')
-
-# replica amplifier and dummy buffer of the integral pump, nmos side
-
-integral_amps_n = Band('n', amps_p.y_high + GAP,
-                       ['otai_an', 'otai_tn', 'dummy_i', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap',
-                        'VSS'],
-                       ['VSS', 'VI', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
-pair_inputs = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i')
-x_group = 1.6
-x = fingers(integral_amps_n, x_group, 'n', 1.0, 1.0, (pair_inputs + BREAK) * 8)
-mirror = pair('VSS', 'otai_ap', 'otai_ap') + pair('VSS', 'otai_ap', 'dummy_i')
-plan = mirror + BREAK + mirror + BREAK + mirror + inputs('otari_an', 'replica_i', 'otari_tn', 'amp_out_i', 'VI')
-x = fingers(integral_amps_n, x, 'n', 1.0, 0.5, plan)
-x = fingers(integral_amps_n, x, 'n', 0.5, 2.0, one('otari_ap', 'otari_ap', 'VSS') + one('VSS', 'otari_ap', 'amp_out_i'))
-guard(integral_amps_n, x_group, x - 0.8, 1.0)
-ring(integral_amps_n, 'VSS')
-
-# integral nmos dac in two rows, each with replica units at its ends and diode units at its centre
-
-dac_top = ['src_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']] + ['gate_in', 'VSS']
+x = device(p_amps_p, x_group, 'mp_otap_load', plan)
+guard(p_amps_p, x_group, x - 0.8, 2.0)
 
 
-def dac_n(*counts):
-    return flat(centroid([(pair('src_in', 'gate_in', f'in_{bit}_s'), count) for bit, count in counts]))
+def trim_switches(name, rail, on, gate_of, source, net):
+    plan = []
+    for bit, number in count(name).items():
+        gate = on if bit in ('fixed', 'rep') else gate_of(bit)
+        plan += one(source(bit), gate, rail) if number == 1 else pair(rail, gate, source(bit)) * (number // 2)
+    return plan
 
 
-replica = pair('rep_in', 'gate_in', 'in_rep_s')
-diode = pair('VSS', 'gate_in', 'gate_in')
-dac_n_b = Band('n', integral_amps_n.y_high + GAP, dac_top, ['gate_in', 'VSS'], 1.0)
-plan = replica * 8 + dac_n(('fixed', 2), ('b4', 2), ('b3', 1)) + one('src_in', 'gate_in', 'in_b0_s') + diode * 2
-plan += dac_n(('fixed', 2), ('b4', 2), ('b3', 1), ('b2', 1)) + replica * 8
-fingers(dac_n_b, 1.6, 'n', 1.0, 1.0, plan)
-ring(dac_n_b, 'VSS')
-dac_n_a = Band('n', dac_n_b.y_high + GAP, dac_top, ['gate_in', 'VSS'], 1.0)
-plan = replica * 8 + dac_n(('fixed', 2), ('b4', 2), ('b3', 1), ('b2', 1)) + diode * 3
-plan += dac_n(('fixed', 2), ('b4', 2), ('b3', 1), ('b1', 1)) + replica * 8
-fingers(dac_n_a, 1.6, 'n', 1.0, 1.0, plan)
-ring(dac_n_a, 'VSS')
-
-# integral pump, nmos steering and trim switches, replica switch and buffer tails
-
-integral_n = Band('n', dac_n_a.y_high + GAP,
-                  ['src_in', 'VI', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']]
-                  + ['VSS', 'dummy_i', 'replica_i', 'otai_tn', 'otari_tn'],
-                  ['DN', 'DNB', 'VSS', 'VDD', 'iref_cp', 'ITRIM4', 'ITRIM3', 'ITRIM2', 'ITRIM1', 'ITRIM0'], 0.5)
-steer = one('VI', 'DN', 'src_in') + one('src_in', 'DNB', 'dummy_i') + one('dummy_i', 'DNB', 'src_in')
-steer += one('src_in', 'DN', 'VI')
-x_group = 1.6
-x = fingers(integral_n, x_group, 'n', 0.5, 0.13, steer * 4)
-guard(integral_n, x_group, x - 0.8, 0.5)
-x += 1.6
-x = fingers(integral_n, x, 'n', 0.5, 0.13, pair('rep_in', 'VDD', 'replica_i') * 8)
-plan = one('in_b0_s', 'ITRIM0', 'VSS') + pair('VSS', 'ITRIM1', 'in_b1_s') + pair('VSS', 'ITRIM2', 'in_b2_s') * 2
-plan += pair('VSS', 'ITRIM3', 'in_b3_s') * 4 + pair('VSS', 'ITRIM4', 'in_b4_s') * 8
-plan += pair('VSS', 'VDD', 'in_fixed_s') * 8 + pair('VSS', 'VDD', 'in_rep_s') * 32
-x = fingers(integral_n, x, 'n', 0.5, 0.13, plan)
-plan = pair('VSS', 'iref_cp', 'otai_tn') * 5 + pair('VSS', 'iref_cp', 'otari_tn')
-x = fingers(integral_n, x + 2.0, 'n', 0.5, 0.5, plan)
-ring(integral_n, 'VSS')
-
-# proportional pump, nmos half
-
-prop_n = Band('n', integral_n.y_high + GAP,
-              ['src_pn', 'VP', 'dummy_p', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['VSS'],
-              ['DN', 'DNB', 'VSS', 'VDD', 'gate_pn', 'PTRIM4', 'PTRIM3', 'PTRIM2', 'PTRIM1', 'PTRIM0'], 2.6)
-steer = one('VP', 'DN', 'src_pn') + one('src_pn', 'DNB', 'dummy_p') + one('dummy_p', 'DNB', 'src_pn')
-steer += one('src_pn', 'DN', 'VP')
-x_group = 1.6
-x = fingers(prop_n, x_group, 'n', 1.5, 0.13, steer * 4)
-guard(prop_n, x_group, x - 0.8, 1.5)
-x += 1.6
-half = centroid([(pair('src_pn', 'gate_pn', f'pn_{bit}_s'), count)
-                 for bit, count in (('fixed', 8), ('b4', 8), ('b3', 4), ('b2', 2), ('b1', 1))])
-plan = flat(half) + pair('src_pn', 'gate_pn', 'pn_b0_s') + pair('rep_pn', 'gate_pn', 'pn_rep_s') + flat(half[::-1])
-x = fingers(prop_n, x, 'n', 2.6, 0.5, plan)
-x = fingers(prop_n, x, 'n', 0.4, 0.13, one('replica_p', 'VDD', 'rep_pn'))
-plan = one('pn_b0_s', 'PTRIM0', 'VSS') + pair('VSS', 'PTRIM1', 'pn_b1_s') + pair('VSS', 'PTRIM2', 'pn_b2_s') * 2
-plan += pair('VSS', 'PTRIM3', 'pn_b3_s') * 4 + pair('VSS', 'PTRIM4', 'pn_b4_s') * 8
-plan += pair('VSS', 'VDD', 'pn_fixed_s') * 8 + one('VSS', 'VDD', 'pn_rep_s')
-x = fingers(prop_n, x, 'n', 2.6, 0.13, plan)
-ring(prop_n, 'VSS')
-
-# proportional pump, pmos half
-
-prop_p = Band('p', prop_n.y_high + GAP,
-              ['src_pp', 'VP', 'dummy_p', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['VDD'],
-              ['UP', 'UPB', 'VDD', 'VSS', 'gate_pp'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)], 3.0)
-steer = one('VP', 'UPB', 'src_pp') + one('src_pp', 'UP', 'dummy_p') + one('dummy_p', 'UP', 'src_pp')
-steer += one('src_pp', 'UPB', 'VP')
-x_group = 1.6
-x = fingers(prop_p, x_group, 'p', 3.0, 0.13, steer * 3 + BREAK + steer * 3)
-guard(prop_p, x_group, x - 0.8, 3.0)
-x += 1.6
-half = centroid([(pair('src_pp', 'gate_pp', f'pp_{bit}_s'), count)
-                 for bit, count in (('fixed', 4), ('b4', 4), ('b3', 2), ('b2', 1))])
-plan = flat(half) + pair('src_pp', 'gate_pp', 'pp_b1_s') + one('src_pp', 'gate_pp', 'pp_b0_s')
-plan += one('pp_rep_s', 'gate_pp', 'rep_pp') + flat(half[::-1])
-x = fingers(prop_p, x, 'p', 2.4, 0.3, plan)
-x = fingers(prop_p, x, 'p', 1.2, 0.13, one('replica_p', 'VSS', 'rep_pp'))
-plan = one('pp_b0_s', 'ptrim_b0', 'VDD') + pair('VDD', 'ptrim_b1', 'pp_b1_s') + pair('VDD', 'ptrim_b2', 'pp_b2_s') * 2
-plan += pair('VDD', 'ptrim_b3', 'pp_b3_s') * 4 + pair('VDD', 'ptrim_b4', 'pp_b4_s') * 8
-plan += pair('VDD', 'VSS', 'pp_fixed_s') * 8 + one('VDD', 'VSS', 'pp_rep_s')
-x = fingers(prop_p, x, 'p', 2.0, 0.13, plan)
-ring(prop_p, 'VDD')
-
-# integral pump, pmos steering and trim switches, replica switch and buffer tails
-
-integral_p = Band('p', prop_p.y_high + GAP,
-                  ['src_ip', 'VI', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
-                  + ['VDD', 'dummy_i', 'otai_tp', 'otari_tp', 'replica_i'],
-                  ['UP', 'UPB', 'VDD', 'VSS', 'gate_pt'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)], 1.0)
-steer = one('VI', 'UPB', 'src_ip') + one('src_ip', 'UP', 'dummy_i') + one('dummy_i', 'UP', 'src_ip')
-steer += one('src_ip', 'UPB', 'VI')
-x_group = 1.6
-x = fingers(integral_p, x_group, 'p', 1.0, 0.13, steer * 4)
-guard(integral_p, x_group, x - 0.8, 1.0)
-x += 1.6
-x = fingers(integral_p, x, 'p', 1.0, 0.13, pair('rep_ip', 'VSS', 'replica_i') * 8)
-plan = one('ip_b0_s', 'itrim_b0', 'VDD') + pair('VDD', 'itrim_b1', 'ip_b1_s') + pair('VDD', 'itrim_b2', 'ip_b2_s') * 2
-plan += pair('VDD', 'itrim_b3', 'ip_b3_s') * 4 + pair('VDD', 'itrim_b4', 'ip_b4_s') * 8
-plan += pair('VDD', 'VSS', 'ip_fixed_s') * 8 + pair('VDD', 'VSS', 'ip_rep_s') * 32
-x = fingers(integral_p, x, 'p', 1.0, 0.13, plan)
-plan = pair('VDD', 'gate_pt', 'otai_tp') * 5 + pair('VDD', 'gate_pt', 'otari_tp')
-x = fingers(integral_p, x + 2.0, 'p', 1.0, 0.5, plan)
-ring(integral_p, 'VDD')
-
-# integral pmos dac in two rows, each with replica units at its ends
-# The b0 unit has narrower fingers, so it sits in a diffusion of its own at the centre of the second row.
-
-dac_top = ['src_ip', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['VDD']
+def rep_unit(row_index, drain, gate, source, number):
+    plan = (pair if number == 2 else one)(drain, gate, source)
+    return [plan if index == row_index else [] for index in range(2)]
 
 
-def dac_p(*counts):
-    return flat(centroid([(pair('src_ip', 'gate_pi', f'ip_{bit}_s'), count) for bit, count in counts]))
+dac_counts = {bit: number for bit, number in count('mn_pn').items() if bit != 'rep'}
+top_nets = ['VSS', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['dummy_p', 'VP', 'src_pn']
+prop_n = dac_pair('proportional', 'n', 'mn_pn', dac_counts, top_nets,
+                  ['gate_pn', 'VSS', 'VDD', 'DN', 'DNB'] + [f'PTRIM{bit}' for bit in range(4, -1, -1)],
+                  'src_pn', 'gate_pn', lambda bit: f'pn_{bit}_s', None,
+                  rep_unit(1, 'rep_pn', 'gate_pn', 'pn_rep_s', count('mn_pn')['rep']),
+                  [[lambda band, x: guarded(band, x, 'mn_dn_p',
+                                            steering('VP', 'DN', 'DNB', 'src_pn', 'dummy_p') * (count('mn_dn_p') // 2))],
+                   [lambda band, x: device(band, x + 2.0, 'mn_rep_p', one('replica_p', 'VDD', 'rep_pn')),
+                    lambda band, x: device(band, x, 'mn_pn_sw',
+                                           trim_switches('mn_pn_sw', 'VSS', 'VDD', lambda bit: f'PTRIM{bit[1:]}',
+                                                         lambda bit: f'pn_{bit}_s', 'pn'))]], 'mn_dn_p')
+
+dac_counts = {bit: number for bit, number in count('mp_pp').items() if bit != 'rep'}
+top_nets = ['VDD', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['dummy_p', 'VP', 'src_pp']
+prop_p = dac_pair('proportional', 'p', 'mp_pp', dac_counts, top_nets,
+                  ['gate_pp', 'VDD', 'VSS', 'UP', 'UPB'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)],
+                  'src_pp', 'gate_pp', lambda bit: f'pp_{bit}_s', None,
+                  rep_unit(1, 'pp_rep_s', 'gate_pp', 'rep_pp', count('mp_pp')['rep']),
+                  [[lambda band, x: guarded(band, x, 'mp_up_p',
+                                            steering('VP', 'UPB', 'UP', 'src_pp', 'dummy_p') * (count('mp_up_p') // 4)
+                                            + BREAK
+                                            + steering('VP', 'UPB', 'UP', 'src_pp', 'dummy_p') * (count('mp_up_p') // 4))],
+                   [lambda band, x: device(band, x + 2.0, 'mp_rep_p', one('replica_p', 'VSS', 'rep_pp')),
+                    lambda band, x: device(band, x, 'mp_pp_sw',
+                                           trim_switches('mp_pp_sw', 'VDD', 'VSS', lambda bit: f'ptrim_b{bit[1:]}',
+                                                         lambda bit: f'pp_{bit}_s', 'pp'))]], 'mp_up_p')
 
 
-replica = pair('rep_ip', 'gate_pi', 'ip_rep_s')
-dac_p_a = Band('p', integral_p.y_high + GAP, dac_top, ['gate_pi', 'VDD'], 1.0)
-plan = replica * 12 + dac_p(('fixed', 6), ('b4', 6), ('b3', 3), ('b2', 2), ('b1', 1)) + replica * 12
-fingers(dac_p_a, 1.6, 'p', 1.0, 0.5, plan)
-ring(dac_p_a, 'VDD')
-dac_p_b = Band('p', dac_p_a.y_high + GAP, dac_top, ['gate_pi', 'VDD'], 1.0)
-plan = replica * 12 + dac_p(('fixed', 3), ('b4', 3), ('b3', 2)) + one('src_ip', 'gate_pi', 'ip_b1_s')
-x = fingers(dac_p_b, 1.6, 'p', 1.0, 0.5, plan)
-x = fingers(dac_p_b, x, 'p', 0.75, 0.5, pair('src_ip', 'gate_pi', 'ip_b0_s'))
-x = fingers(dac_p_b, x, 'p', 1.0, 0.5, dac_p(('fixed', 3), ('b4', 3), ('b3', 1), ('b2', 1)) + replica * 12)
-ring(dac_p_b, 'VDD')
+# reference core, start-up, series resistors, control inverters and calibration legs
 
-# replica amplifier and dummy buffer of the integral pump, pmos side
+core_n = Band('bias', 'n', ['core_gate_n', 'core_gate_p', 'core_degen', 'start', 'enb', 'VSS'],
+              ['VSS', 'core_gate_n', 'start', 'enb', 'EN'], 4.0)
+plan = pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
+plan += pair('VSS', 'core_gate_n', 'core_gate_n') + pair('core_degen', 'core_gate_n', 'core_gate_p') * 4
+plan += pair('VSS', 'core_gate_n', 'start')
+x = device(core_n, 0.0, 'mn_core2', plan)
+x = device(core_n, x + 1.0, 'mn_start_kick', one('core_gate_p', 'start', 'VSS'))
+plan = one('start', 'enb', 'VSS') + one('VSS', 'enb', 'core_gate_n') + one('enb', 'EN', 'VSS')
+x = device(core_n, x + 1.0, 'mn_switch', plan)
 
-integral_amps = Band('p', dac_p_b.y_high + GAP,
-                     ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'dummy_i',
-                      'VDD'],
-                     ['VDD', 'VI', 'gate_pt', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
-pair_inputs = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i')
-x_group = 1.6
-x = fingers(integral_amps, x_group, 'p', 2.0, 1.0, (pair_inputs + BREAK) * 4)
-mirror = pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
-plan = (mirror * 2 + BREAK) * 10 + inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
-plan += pair('VDD', 'otari_an', 'otari_an') + pair('VDD', 'otari_an', 'amp_out_i')
-x = fingers(integral_amps, x, 'p', 2.0, 0.5, plan)
-guard(integral_amps, x_group, x - 0.8, 2.0)
-ring(integral_amps, 'VDD')
+core_p = Band('bias', 'p',
+              ['core_gate_n', 'core_gate_p', 'iref_cp', 'gate_in', 'start_mid', 'start', 'enb', 'VDD', 'core_gate_pf'],
+              ['VDD', 'core_gate_p', 'core_gate_pf', 'enb', 'EN'], 2.0)
+plan = pair('VDD', 'core_gate_pf', 'gate_in') + pair('VDD', 'core_gate_pf', 'iref_cp')
+plan += pair('VDD', 'core_gate_p', 'core_gate_n') + pair('VDD', 'core_gate_p', 'core_gate_p')
+plan += pair('VDD', 'core_gate_pf', 'iref_cp') + pair('VDD', 'core_gate_pf', 'gate_in')
+x = device(core_p, 0.0, 'mp_iref', plan)
+x = device(core_p, x + 1.0, 'mp_start', one('VDD', 'enb', 'start_mid') + one('start_mid', 'enb', 'start'))
+plan = one('core_gate_p', 'EN', 'VDD') + one('VDD', 'EN', 'enb')
+x = device(core_p, x + 1.0, 'mp_switch', plan)
 
-# capacitors beside the short bands
+res = Band('bias', 'n', ['gate_pn', 'VSS', 'iref_cp', 'gate_pi'],
+           ['VSS', 'core_degen', 'core_gate_p', 'core_gate_pf', 'iref_cp', 'amp_out_i', 'VDD', 'gate_pp'], 42.0)
+x = resistors(res, 0.0, 'r_core_sil', 'core_degen', 'VSS')
+x = resistors(res, x + 2.0, 'r_core_filter', 'core_gate_p', 'core_gate_pf')
+x = resistors(res, x + 2.0, 'r_gate_pn', 'iref_cp', 'gate_pn')
+x = resistors(res, x + 2.0, 'r_comp_i', 'amp_out_i', 'gate_pi')
 
-bands = [core_n, core_p, res, amps_n, logic_n, logic_p, tails, amps_p, integral_amps_n, dac_n_b, dac_n_a, integral_n,
-         prop_n, prop_p, integral_p, dac_p_a, dac_p_b, integral_amps]
-x_caps = max(band.x_high for band in (core_n, core_p, res, amps_n, logic_n, logic_p)) + 6.0
-capacitor(bands, x_caps, core_n.y_low, 30.0, 'gate_pn', 'VSS')
-capacitor(bands, x_caps, res.y_low - 1.0, 52.0, 'gate_pp', 'VDD')
-capacitor(bands, x_caps, amps_n.y_low, 58.0, 'dummy_p', 'VSS')
-x_caps += 64.0
-capacitor(bands, x_caps, core_n.y_low, 26.0, 'gate_pi', 'replica_i')
-capacitor(bands, x_caps, core_p.y_low + 10.0, 26.0, 'core_gate_pf', 'VDD')
-capacitor(bands, x_caps, res.y_high - 20.0, 20.0, 'iref_cp', 'VSS')
-capacitor(bands, x_caps, logic_n.y_low - 1.0, 18.0, 'dummy_i', 'VSS')
-capacitor(bands, x_caps, logic_p.y_low - 2.0, 20.0, 'gate_in', 'VSS')
+controls = [('ptrim_b4', 'PTRIM4'), ('ptrim_b3', 'PTRIM3'), ('ptrim_b2', 'PTRIM2'), ('ptrim_b1', 'PTRIM1'),
+            ('ptrim_b0', 'PTRIM0'), ('itrim_b4', 'ITRIM4'), ('itrim_b3', 'ITRIM3'), ('itrim_b2', 'ITRIM2'),
+            ('itrim_b1', 'ITRIM1'), ('itrim_b0', 'ITRIM0'), ('calp_up_b', 'CALP_UP'), ('cali_up_b', 'CALI_UP')]
+outs = [out for out, _ in controls]
+ins = [name for _, name in controls]
+logic_n = Band('bias', 'n', outs + ['gate_nc', 'calp_dn_s', 'VP', 'VSS'],
+               ['VSS'] + ins + ['gate_nc', 'CALP_DN'], 2.75)
+logic_p = Band('bias', 'p',
+               outs + ['gate_pc', 'gate_nc', 'calp_up_s', 'VP', 'VDD', 'VI', 'cali_up_s', 'gate_pci'],
+               ['VDD'] + ins + ['gate_pc', 'gate_pci', 'calp_up_b', 'cali_up_b', 'VSS'], 2.0)
+for band, rail, name in ((logic_n, 'VSS', 'mn_switch'), (logic_p, 'VDD', 'mp_switch')):
+    plan = []
+    for (out_a, in_a), (out_b, in_b) in zip(controls[0::2], controls[1::2]):
+        plan += one(out_a, in_a, rail) + one(rail, in_b, out_b)
+    band.x_controls = device(band, 0.0, name, plan)
 
-spine, reach = finish(bands)
+plan = pair('VSS', 'gate_nc', 'gate_nc') * 3 + one('VSS', 'gate_nc', 'calp_dn_s')
+x = device(logic_n, logic_n.x_controls + 2.0, 'mn_nc', plan)
+x = fingers(logic_n, x, 'n', 1.0, 0.13, one('VP', 'CALP_DN', 'calp_dn_s'))
+
+plan = (pair('VDD', 'gate_pc', 'gate_pc') + pair('VDD', 'gate_pc', 'gate_nc')) * 2 + one('VDD', 'gate_pc', 'gate_pc')
+plan += one('gate_nc', 'gate_pc', 'VDD') + one('VDD', 'gate_pc', 'calp_up_s')
+x = device(logic_p, logic_p.x_controls + 2.0, 'mp_pc', plan)
+plan = pair('VDD', 'gate_pci', 'gate_pci') * 2 + one('VDD', 'gate_pci', 'gate_pci')
+plan += one('VDD', 'gate_pci', 'cali_up_s')
+x = device(logic_p, x, 'mp_pci', plan)
+x = device(logic_p, x, 'mp_leg', one('VP', 'calp_up_b', 'calp_up_s') + one('VI', 'cali_up_b', 'cali_up_s'))
+
+
+# floorplan: the integral pump left of the spine, the proportional pump and the bias right of it,
+# each column's bands stacked from the bottom with the pairs' rows mirrored about their shared track
+
+GAP = 2.5
+canvas = top
+
+COLUMNS = {
+    'left': [i_amps_n, i_switch_n, dac_n, dac_p, i_switch_p, i_amps_p],
+    'right': [p_amps_n, p_tails, p_amps_p, prop_n, prop_p, core_n, core_p, res, logic_n, logic_p],
+}
+JUMPED = {id(dac_n[0]): 'src_in', id(dac_p[0]): 'src_ip', id(prop_n[0]): 'src_pn', id(prop_p[0]): 'src_pp'}
+
+
+def stack(items):
+    y = 0.0
+    for item in items:
+        if isinstance(item, list):
+            lower, upper = item
+            lower.place(0.0, y - lower.y_low)
+            upper.place(0.0, lower.gy(lower.y_high) + 1.0 + upper.y_high, mirror=True)
+            y = upper.gy(upper.y_low) + GAP
+        else:
+            item.place(0.0, y - item.y_low)
+            y = item.gy(item.y_high) + GAP
+
+
+for items in COLUMNS.values():
+    stack(items)
+
+
+# tracks by net and height; every net with more than one track takes a metal3 line in the channel
+# between the columns, over the span of its tracks if it stays in one group and over all of them if not
+
+tracks = {}
+for band in bands:
+    for (side, net), xs in band.drops.items():
+        y_local, width = band.tracks[(side, net)]
+        entry = tracks.setdefault((net, round(band.gy(y_local), 3)), dict(width=width, drops=[], group=band.group))
+        entry['drops'].append((band, xs))
+
+column_of = {band.group: side for side, items in COLUMNS.items() for item in items
+             for band in (item if isinstance(item, list) else [item])}
+
+LINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
+
+# lines kept further from their neighbours: the detector lines, the steering source nodes and
+# the integral pump's high-impedance nodes, which take charge straight into VI
+SPACED = EDGES + tuple(QUIET) + ('VI', 'gate_pi', 'replica_i', 'dummy_i')
+
+groups = {}
+for (net, y), entry in tracks.items():
+    groups.setdefault(net, {}).setdefault(entry['group'], []).append((y, entry['width']))
+spans = []
+for net, by_group in groups.items():
+    if len(by_group) > 1:
+        parts = [(None, [track for group_tracks in by_group.values() for track in group_tracks])]
+    else:
+        parts = list(by_group.items())
+    for group, group_tracks in parts:
+        if len(group_tracks) > 1 and net not in QUIET:
+            low = min(y - width / 2 for y, width in group_tracks)
+            high = max(y + width / 2 for y, width in group_tracks)
+            spans.append((low, high, net, group))
+
+# left-edge packing: a line shares a slot with earlier lines of its width that end below it
+slots = []
+line_of = {}
+for low, high, net, group in sorted(spans, key=lambda span: (span[2] not in EDGES + ('VSS', 'VDD', 'VP'), span[0])):
+    width = LINE_WIDE.get(net, 0.3)
+    for slot in slots:
+        if slot['width'] == width and slot['high'] + 1.0 < low:
+            break
+    else:
+        slot = dict(width=width, high=None, spaced=False, lines=[])
+        slots.append(slot)
+    slot['high'] = high
+    slot['spaced'] |= net in SPACED
+    slot['lines'].append((net, group, low, high))
+
+x_left = -1.5
+x = x_left + 1.5
+for slot in slots:
+    x += (1.0 if slot['spaced'] else 0.4) + slot['width'] / 2
+    for net, group, low, high in slot['lines']:
+        line_of[(net, group)] = (x, slot['width'], low, high)
+    x += slot['width'] / 2
+x_right = x + 1.5
+
+
+def line(net, group):
+    return line_of.get((net, None)) or line_of.get((net, group))
+
+
+for side, items in COLUMNS.items():
+    for item in items:
+        members = item if isinstance(item, list) else [item]
+        if side == 'left':
+            x = x_left - 1.5 - max(member.x_high + 1.2 for member in members)
+        else:
+            x = x_right + 1.5 - min(member.x_low - 1.2 for member in members)
+        for member in members:
+            member.place(x, member.origin[1], member.mirror)
+            member.insert()
+        ring(members)
+
+for entry in tracks.values():
+    entry['xs'] = [band.gx(x) for band, xs in entry['drops'] for x in xs]
+
+
+# source-node jumpers between the rows of each DAC, at the middle of the units they share
+
+def via3(x, y):
+    rect('Via3', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+for items in COLUMNS.values():
+    for item in items:
+        if isinstance(item, list):
+            net = JUMPED[id(item[0])]
+            ends = []
+            for member in item:
+                y_local, width = member.tracks[('top', net)]
+                ends.append((member.gy(y_local), sorted(member.gx(x) for x in member.drops[('top', net)])))
+            common = sorted(set(ends[0][1]) & set(ends[1][1]))
+            middle = common[len(common) // 2]
+            for x_jump in (middle - 0.2, ):
+                for y_track, xs in ends:
+                    via2(x_jump, y_track)
+                rect('Metal3', x_jump - 0.15, ends[0][0] - 0.15, x_jump + 0.15, ends[1][0] + 0.15)
+
+
+# mim capacitors beside the columns, each plate taken by a via stack to a metal2 track of its own net
+
+placed = []
+
+
+def capacitor(name, side, y, top_net, bottom_net):
+    extent = CAPACITORS[name]
+    boxes = [band.box() for band in bands if column_of[band.group] == side] + placed
+    near = [box for box in boxes if box[1] < y + extent + 3.0 and box[3] > y - 3.0]
+    if side == 'left':
+        x = min(box[0] for box in near) - 6.0 - extent
+        x_plate, x_top, x_bottom = x + extent, x + extent + 3.0, x + extent + 1.6
+    else:
+        x = max(box[2] for box in near) + 6.0
+        x_plate, x_top, x_bottom = x, x - 3.0, x - 1.6
+    place('cmim', {'w': f'{extent:.2f}u', 'l': f'{extent:.2f}u'}, x, y)
+    placed.append((x - 4.0, y, x + extent + 4.0, y + extent))
+    y_top = reach_track(top_net, side, x_top, y + 1.2, y + extent - 1.2)
+    y_bottom = reach_track(bottom_net, side, x_bottom, y + 0.5, y + extent - 0.5)
+    small_stack(x_bottom, y_bottom)
+    rect('Metal5', x_bottom - 0.3, y_bottom - 0.3, x_plate, y_bottom + 0.3)
+    small_stack(x_top, y_top)
+    rect('TopVia1', x_top - 0.21, y_top - 0.21, x_top + 0.21, y_top + 0.21)
+    if side == 'left':
+        rect('TopMetal1', x_plate - 1.0, y_top - 0.85, x_top + 0.85, y_top + 0.85)
+    else:
+        rect('TopMetal1', x_top - 0.85, y_top - 0.85, x_plate + 1.0, y_top + 0.85)
+
+
+def reach_track(net, side, x, low, high):
+    for (name, y), entry in sorted(tracks.items(), key=lambda item: item[0][1]):
+        if name == net and low <= y <= high and column_of[entry['group']] == side:
+            entry['xs'].append(x)
+            return y
+    raise ValueError(f'no {net} track between {low:.1f} and {high:.1f} um')
+
+
+def small_stack(x, y):
+    via2(x, y)
+    rect('Metal3', x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect('Via3', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect('Metal4', x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect('Via4', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect('Metal5', x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+
+
+def facing(side, near, extent, top_net, bottom_net):
+    """Lowest edge for a capacitor, nearest the height given, with a track of each plate's net
+    in the column's bands within its side."""
+    heights = {net: [y for (name, y), entry in tracks.items() if name == net and column_of[entry['group']] == side]
+               for net in (top_net, bottom_net)}
+    options = []
+    for y_top in heights[top_net]:
+        for y_bottom in heights[bottom_net]:
+            for y in (y_top - 1.3, y_top - extent + 1.3, y_bottom - 0.6, y_bottom - extent + 0.6):
+                if y + 1.2 <= y_top <= y + extent - 1.2 and y + 0.5 <= y_bottom <= y + extent - 0.5:
+                    options.append(y)
+    return min(options, key=lambda y: abs(y + extent / 2 - near))
+
+
+def capacitor_near(name, side, near, top_net, bottom_net):
+    y = facing(side, near, CAPACITORS[name], top_net, bottom_net)
+    capacitor(name, side, y, top_net, bottom_net)
+
+
+def middle(band):
+    return (band.box()[1] + band.box()[3]) / 2
+
+
+capacitor_near('c_comp_i', 'left', middle(i_switch_p), 'gate_pi', 'replica_i')
+capacitor_near('c_dummy_i', 'left', middle(i_amps_n), 'dummy_i', 'VSS')
+capacitor_near('c_gate_in', 'left', middle(dac_n[0]), 'gate_in', 'VSS')
+capacitor_near('c_dummy_p', 'right', middle(p_tails), 'dummy_p', 'VSS')
+capacitor_near('c_comp_p', 'right', middle(prop_p[0]), 'gate_pp', 'VDD')
+capacitor_near('c_gate_pn', 'right', middle(prop_n[0]), 'gate_pn', 'VSS')
+capacitor_near('c_core_filter', 'right', middle(core_p), 'core_gate_pf', 'VDD')
+capacitor_near('c_iref', 'right', middle(res), 'iref_cp', 'VSS')
+
+
+# tracks, vias to the lines and to the rings; the right column's tracks cross the channel on
+# metal4, so that they never meet the left column's metal2 tracks there
+
+def vias_across(width):
+    number = max(1, int((width - 0.1) / 0.5))
+    return [(index - (number - 1) / 2) * 0.5 for index in range(number)]
+
+
+for band in bands:
+    x0, y0, x1, y1, net = band.ring
+    x_ring = x1 - 0.2 if column_of[band.group] == 'left' else x0 + 0.2
+    for side in ('bottom', 'top'):
+        if (side, net) in band.drops:
+            y_track, width = band.tracks[(side, net)]
+            y_track = band.gy(y_track)
+            for dy in vias_across(width):
+                via1(x_ring, y_track + dy)
+            tracks[(net, round(y_track, 3))]['xs'].append(x_ring)
+
+
+x_turn = x_right + 0.5
+for (net, y_track), entry in tracks.items():
+    width, xs = entry['width'], entry['xs']
+    x0, x1 = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.45)
+    found = line(net, entry['group'])
+    if found and column_of[entry['group']] == 'left':
+        x_line, line_width = found[:2]
+        x1 = max(x1, x_line + line_width / 2)
+        for dx in vias_across(line_width):
+            for dy in vias_across(width):
+                via2(x_line + dx, y_track + dy)
+    elif found:
+        x_line, line_width = found[:2]
+        x0 = min(x0, x_turn - 0.3)
+        rect('Metal3', x_turn - 0.3, y_track - width / 2, x_turn + 0.3, y_track + width / 2)
+        rect('Metal4', x_line - line_width / 2, y_track - width / 2, x_turn + 0.3, y_track + width / 2)
+        for dy in vias_across(width):
+            via2(x_turn, y_track + dy)
+            via3(x_turn, y_track + dy)
+            for dx in vias_across(line_width):
+                via3(x_line + dx, y_track + dy)
+    rect('Metal2', x0, y_track - width / 2, x1, y_track + width / 2)
+    if os.environ.get('PUMPS_NET_TEXT'):
+        canvas.shapes(layout.layer(*map(int, os.environ['PUMPS_NET_TEXT'].split('/')))).insert(db.Text(net, db.Trans(um(snap(x0 + 0.1)), um(snap(y_track)))))
+
+for (net, group), (x_line, width, low, high) in line_of.items():
+    rect('Metal3', x_line - width / 2, low, x_line + width / 2, high)
+
+
+# ports
+
+def label(net):
+    for (name, group), (x_line, width, low, high) in line_of.items():
+        if name == net:
+            rect('Metal3.pin', x_line - width / 2, high - 0.3, x_line + width / 2, high)
+            text('Metal3.pin', net, x_line, high - 0.15)
+            return
+    for (name, y_track), entry in tracks.items():
+        if name == net:
+            x = min(entry['xs'])
+            rect('Metal2.pin', x - 0.15, y_track - entry['width'] / 2, x + 0.15, y_track + entry['width'] / 2)
+            text('Metal2.pin', net, x, y_track)
+            return
+    raise ValueError(f'port {net} reaches no track')
+
+
 PORTS = ('VDD VSS EN UP UPB DN DNB VP VI PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 '
          'PUMP_EN CALP_UP CALP_DN CALI_UP').split()
 for net in PORTS:
     if net != 'PUMP_EN':
-        label(net, spine, reach, bands)
+        label(net)
 
-# PUMP_EN reaches no device, so it ends in a labelled stub
-y_stub = logic_p.y_high + GAP / 2
-rect('Metal2', -2.5, y_stub - 0.25, -1.5, y_stub + 0.25)
-rect('Metal2.pin', -2.5, y_stub - 0.25, -1.5, y_stub + 0.25)
-text('Metal2.pin', 'PUMP_EN', -2.0, y_stub)
+# PUMP_EN reaches no device, so it ends in a labelled stub below the channel
+x_stub = (x_left + x_right) / 2
+y_stub = min(low for x_line, width, low, high in line_of.values()) - 2.0
+rect('Metal2', x_stub - 0.5, y_stub - 0.25, x_stub + 0.5, y_stub + 0.25)
+rect('Metal2.pin', x_stub - 0.5, y_stub - 0.25, x_stub + 0.5, y_stub + 0.25)
+text('Metal2.pin', 'PUMP_EN', x_stub, y_stub)
+
 out = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/pumps.gds'
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
+box = top.dbbox()
+print(f'{box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():,.0f} um2')
