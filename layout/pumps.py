@@ -178,6 +178,9 @@ class Band:
         y_track, width = self.tracks[(side, net)]
         rect('Metal1', x - 0.08, y, x + 0.08, y_track)
         via1(x, y_track)
+        if net in QUIET:
+            rect('Metal2', x - 0.145, y_track - 0.25, x + 0.145, y_track + 0.25)
+            via2(x, y_track)
         self.drops.setdefault((side, net), []).append(x)
 
     def span(self, x0, x1):
@@ -453,28 +456,34 @@ plan = pair('VSS', 'iref_cp', 'otai_tn') * (count('mn_otai_tail') // 2) + pair('
 x = device(i_switch_n, x + 2.0, 'mn_otai_tail', plan)
 
 
-def dac_pair(group, kind, unit, counts, top_nets, bottom_nets, drain, gate, source, replica, diode, extras, switch):
-    """Two rows of DAC units facing each other across the shared source-node track; each row has
-    replica units at its ends and its centre units and the row's extra devices in the middle."""
-    rows = split_dac(counts)
-    height = max(size(unit)[0], size(switch)[0], 1.0)
-    pair_bands = []
-    for index, row in enumerate(rows):
-        band = Band(group, kind, top_nets, bottom_nets, height)
-        half = dac_half(row, drain, gate, source)
+def dac_pair(group, kind, unit, counts, top_nets, bottom_nets, drain, gate, source, height, rows):
+    """Two rows of DAC units with their halves in common-centroid order, aligned one above the
+    other; each row has its centre units between the halves and its own parts before and after."""
+    split = split_dac(counts)
+    bands_of_pair = [Band(group, kind, top_nets, bottom_nets, height) for _ in rows]
+    starts = []
+    for band, row in zip(bands_of_pair, rows):
         x = 1.6
-        if replica:
-            x = device(band, x, unit, replica[index])
-        centre = dac_centre(row, drain, gate, source) + (diode[index] if diode else [])
-        x = device(band, x, unit, flat(half) + centre)
-        for extra in extras[index]:
-            x = extra(band, x)
-        plan = flat(half[::-1])
-        if replica:
-            plan += replica[index]
-        x = device(band, x, unit, plan)
-        pair_bands.append(band)
-    return pair_bands
+        for part in row.get('before', []):
+            x = part(band, x)
+        starts.append(x)
+    for band, row, half_row in zip(bands_of_pair, rows, split):
+        half = dac_half(half_row, drain, gate, source)
+        x = device(band, max(starts), unit, flat(half) + dac_centre(half_row, drain, gate, source) + row.get('centre', []))
+        for part in row.get('centre_parts', []):
+            x = part(band, x)
+        x = device(band, x, unit, flat(half[::-1]))
+        for part in row.get('after', []):
+            x = part(band, x)
+    return bands_of_pair
+
+
+def units(name, plan):
+    return lambda band, x: device(band, x, name, plan)
+
+
+def steered(name, plan):
+    return lambda band, x: guarded(band, x, name, plan)
 
 
 def diode_split(unit, total):
@@ -482,19 +491,18 @@ def diode_split(unit, total):
     return [unit * (pairs // 2), unit * (pairs - pairs // 2)]
 
 
-replica_units = pair('rep_in', 'gate_in', 'in_rep_s') * (count('mn_in')['rep'] // 8)
-dac_counts = {bit: number for bit, number in count('mn_in').items() if bit != 'rep'}
-top_nets = ['VSS', 'gate_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI', 'src_in']
-dac_n = dac_pair('integral', 'n', 'mn_in', dac_counts, top_nets, ['gate_in', 'VSS', 'DN', 'DNB'],
-                 'src_in', 'gate_in', lambda bit: f'in_{bit}_s', [replica_units, replica_units],
-                 diode_split(pair('VSS', 'gate_in', 'gate_in'), count('mn_in_ref')),
-                 [[lambda band, x: guarded(band, x, 'mn_dn_i',
-                                           steering('VI', 'DN', 'DNB', 'src_in', 'dummy_i') * (count('mn_dn_i') // 2))],
-                  []], 'mn_dn_i')
+# the left column's rows end at the channel on their right, so the steering pair sits at the
+# right end of the first row, and the replica units stand at opposite ends of the two rows
 
-replica_units = pair('rep_ip', 'gate_pi', 'ip_rep_s') * (count('mp_ip')['rep'] // 8)
-dac_counts = {bit: number for bit, number in count('mp_ip').items() if bit != 'rep'}
-top_nets = ['VDD', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI', 'src_ip']
+replica = units('mn_in', pair('rep_in', 'gate_in', 'in_rep_s') * (count('mn_in')['rep'] // 4))
+dac_counts = {bit: number for bit, number in count('mn_in').items() if bit != 'rep'}
+top_nets = ['src_in', 'VSS', 'gate_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI']
+diodes = diode_split(pair('VSS', 'gate_in', 'gate_in'), count('mn_in_ref'))
+steer = steered('mn_dn_i', steering('VI', 'DN', 'DNB', 'src_in', 'dummy_i') * (count('mn_dn_i') // 2))
+dac_n = dac_pair('integral', 'n', 'mn_in', dac_counts, top_nets, ['DN', 'DNB', 'gate_in', 'VSS'],
+                 'src_in', 'gate_in', lambda bit: f'in_{bit}_s', max(size('mn_in')[0], size('mn_dn_i')[0]),
+                 [dict(before=[replica], centre=diodes[0], after=[steer]),
+                  dict(centre=diodes[1], after=[replica])])
 
 
 # the b0 unit has narrower fingers, so it sits in a diffusion of its own
@@ -502,11 +510,14 @@ def narrow_b0(band, x):
     return device(band, x, 'mp_ip_b0', pair('src_ip', 'gate_pi', 'ip_b0_s') * (count('mp_ip_b0') // 2))
 
 
-dac_p = dac_pair('integral', 'p', 'mp_ip', dac_counts, top_nets, ['gate_pi', 'VDD', 'UP', 'UPB'],
-                 'src_ip', 'gate_pi', lambda bit: f'ip_{bit}_s', [replica_units, replica_units], None,
-                 [[lambda band, x: guarded(band, x, 'mp_up_i',
-                                           steering('VI', 'UPB', 'UP', 'src_ip', 'dummy_i') * (count('mp_up_i') // 2))],
-                  [narrow_b0]], 'mp_up_i')
+replica = units('mp_ip', pair('rep_ip', 'gate_pi', 'ip_rep_s') * (count('mp_ip')['rep'] // 4))
+dac_counts = {bit: number for bit, number in count('mp_ip').items() if bit != 'rep'}
+top_nets = ['src_ip', 'VDD', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI']
+steer = steered('mp_up_i', steering('VI', 'UPB', 'UP', 'src_ip', 'dummy_i') * (count('mp_up_i') // 2))
+dac_p = dac_pair('integral', 'p', 'mp_ip', dac_counts, top_nets, ['UP', 'UPB', 'gate_pi', 'VDD'],
+                 'src_ip', 'gate_pi', lambda bit: f'ip_{bit}_s', max(size('mp_ip')[0], size('mp_up_i')[0]),
+                 [dict(before=[replica], after=[steer]),
+                  dict(centre_parts=[narrow_b0], after=[replica])])
 
 i_switch_p = Band('integral', 'p',
                   ['rep_ip', 'replica_i', 'VDD'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['otai_tp', 'otari_tp'],
@@ -576,7 +587,7 @@ x = device(p_amps_p, x_group, 'mp_otap_load', plan)
 guard(p_amps_p, x_group, x - 0.8, 2.0)
 
 
-def trim_switches(name, rail, on, gate_of, source, net):
+def trim_switches(name, rail, on, gate_of, source):
     plan = []
     for bit, number in count(name).items():
         gate = on if bit in ('fixed', 'rep') else gate_of(bit)
@@ -584,38 +595,37 @@ def trim_switches(name, rail, on, gate_of, source, net):
     return plan
 
 
-def rep_unit(row_index, drain, gate, source, number):
-    plan = (pair if number == 2 else one)(drain, gate, source)
-    return [plan if index == row_index else [] for index in range(2)]
+def rep_unit(drain, gate, source, number):
+    return (pair if number == 2 else one)(drain, gate, source)
 
+
+# the right column's rows start at the channel on their left, so the steering pair leads the
+# first row and the switches trail the second
 
 dac_counts = {bit: number for bit, number in count('mn_pn').items() if bit != 'rep'}
-top_nets = ['VSS', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['dummy_p', 'VP', 'src_pn']
+top_nets = ['src_pn', 'VSS', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['dummy_p', 'VP']
+steer = steered('mn_dn_p', steering('VP', 'DN', 'DNB', 'src_pn', 'dummy_p') * (count('mn_dn_p') // 2))
+switches = units('mn_pn_sw', trim_switches('mn_pn_sw', 'VSS', 'VDD', lambda bit: f'PTRIM{bit[1:]}', lambda bit: f'pn_{bit}_s'))
 prop_n = dac_pair('proportional', 'n', 'mn_pn', dac_counts, top_nets,
-                  ['gate_pn', 'VSS', 'VDD', 'DN', 'DNB'] + [f'PTRIM{bit}' for bit in range(4, -1, -1)],
-                  'src_pn', 'gate_pn', lambda bit: f'pn_{bit}_s', None,
-                  rep_unit(1, 'rep_pn', 'gate_pn', 'pn_rep_s', count('mn_pn')['rep']),
-                  [[lambda band, x: guarded(band, x, 'mn_dn_p',
-                                            steering('VP', 'DN', 'DNB', 'src_pn', 'dummy_p') * (count('mn_dn_p') // 2))],
-                   [lambda band, x: device(band, x + 2.0, 'mn_rep_p', one('replica_p', 'VDD', 'rep_pn')),
-                    lambda band, x: device(band, x, 'mn_pn_sw',
-                                           trim_switches('mn_pn_sw', 'VSS', 'VDD', lambda bit: f'PTRIM{bit[1:]}',
-                                                         lambda bit: f'pn_{bit}_s', 'pn'))]], 'mn_dn_p')
+                  ['DN', 'DNB', 'gate_pn', 'VSS', 'VDD'] + [f'PTRIM{bit}' for bit in range(4, -1, -1)],
+                  'src_pn', 'gate_pn', lambda bit: f'pn_{bit}_s', max(size('mn_pn')[0], size('mn_dn_p')[0]),
+                  [dict(before=[steer]),
+                   dict(centre=rep_unit('rep_pn', 'gate_pn', 'pn_rep_s', count('mn_pn')['rep']),
+                        after=[lambda band, x: device(band, x + 2.0, 'mn_rep_p', one('replica_p', 'VDD', 'rep_pn')),
+                               switches])])
 
 dac_counts = {bit: number for bit, number in count('mp_pp').items() if bit != 'rep'}
-top_nets = ['VDD', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['dummy_p', 'VP', 'src_pp']
+top_nets = ['src_pp', 'VDD', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['dummy_p', 'VP']
+half_steer = steering('VP', 'UPB', 'UP', 'src_pp', 'dummy_p') * (count('mp_up_p') // 4)
+steer = steered('mp_up_p', half_steer + BREAK + half_steer)
+switches = units('mp_pp_sw', trim_switches('mp_pp_sw', 'VDD', 'VSS', lambda bit: f'ptrim_b{bit[1:]}', lambda bit: f'pp_{bit}_s'))
 prop_p = dac_pair('proportional', 'p', 'mp_pp', dac_counts, top_nets,
-                  ['gate_pp', 'VDD', 'VSS', 'UP', 'UPB'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)],
-                  'src_pp', 'gate_pp', lambda bit: f'pp_{bit}_s', None,
-                  rep_unit(1, 'pp_rep_s', 'gate_pp', 'rep_pp', count('mp_pp')['rep']),
-                  [[lambda band, x: guarded(band, x, 'mp_up_p',
-                                            steering('VP', 'UPB', 'UP', 'src_pp', 'dummy_p') * (count('mp_up_p') // 4)
-                                            + BREAK
-                                            + steering('VP', 'UPB', 'UP', 'src_pp', 'dummy_p') * (count('mp_up_p') // 4))],
-                   [lambda band, x: device(band, x + 2.0, 'mp_rep_p', one('replica_p', 'VSS', 'rep_pp')),
-                    lambda band, x: device(band, x, 'mp_pp_sw',
-                                           trim_switches('mp_pp_sw', 'VDD', 'VSS', lambda bit: f'ptrim_b{bit[1:]}',
-                                                         lambda bit: f'pp_{bit}_s', 'pp'))]], 'mp_up_p')
+                  ['UP', 'UPB', 'gate_pp', 'VDD', 'VSS'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)],
+                  'src_pp', 'gate_pp', lambda bit: f'pp_{bit}_s', max(size('mp_pp')[0], size('mp_up_p')[0]),
+                  [dict(before=[steer]),
+                   dict(centre=rep_unit('pp_rep_s', 'gate_pp', 'rep_pp', count('mp_pp')['rep']),
+                        after=[lambda band, x: device(band, x + 2.0, 'mp_rep_p', one('replica_p', 'VSS', 'rep_pp')),
+                               switches])])
 
 
 # reference core, start-up, series resistors, control inverters and calibration legs
@@ -684,9 +694,12 @@ GAP = 2.5
 canvas = top
 
 COLUMNS = {
-    'left': [i_amps_n, i_switch_n, dac_n, dac_p, i_switch_p, i_amps_p],
-    'right': [p_amps_n, p_tails, p_amps_p, prop_n, prop_p, core_n, core_p, res, logic_n, logic_p],
+    'left': [i_amps_n, i_switch_n, dac_n, i_switch_p, dac_p, i_amps_p, core_n, core_p, res],
+    'right': [p_amps_n, p_tails, prop_n, prop_p, p_amps_p, logic_n, logic_p],
 }
+
+# each proportional pair stands level with the integral pair on the same detector lines
+LEVEL = {id(prop_n[0]): dac_n[0], id(prop_p[0]): dac_p[0]}
 JUMPED = {id(dac_n[0]): 'src_in', id(dac_p[0]): 'src_ip', id(prop_n[0]): 'src_pn', id(prop_p[0]): 'src_pp'}
 
 
@@ -695,9 +708,12 @@ def stack(items):
     for item in items:
         if isinstance(item, list):
             lower, upper = item
-            lower.place(0.0, y - lower.y_low)
-            upper.place(0.0, lower.gy(lower.y_high) + 1.0 + upper.y_high, mirror=True)
-            y = upper.gy(upper.y_low) + GAP
+            if id(lower) in LEVEL:
+                partner = LEVEL[id(lower)]
+                y = max(y, partner.gy(partner.y_high))
+            lower.place(0.0, y + lower.y_high, mirror=True)
+            upper.place(0.0, lower.gy(lower.y_low) + 0.5 - upper.y_low)
+            y = upper.gy(upper.y_high) + GAP
         else:
             item.place(0.0, y - item.y_low)
             y = item.gy(item.y_high) + GAP
@@ -717,8 +733,13 @@ for band in bands:
         entry = tracks.setdefault((net, round(band.gy(y_local), 3)), dict(width=width, drops=[], group=band.group))
         entry['drops'].append((band, xs))
 
-column_of = {band.group: side for side, items in COLUMNS.items() for item in items
-             for band in (item if isinstance(item, list) else [item])}
+for side, items in COLUMNS.items():
+    for item in items:
+        for band in (item if isinstance(item, list) else [item]):
+            band.side = side
+for entry in tracks.values():
+    entry['side'] = entry['drops'][0][0].side
+    entry['pair'] = any(net in QUIET for side, net in entry['drops'][0][0].tracks)
 
 LINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
 
@@ -802,29 +823,28 @@ for items in COLUMNS.values():
                 ends.append((member.gy(y_local), sorted(member.gx(x) for x in member.drops[('top', net)])))
             common = sorted(set(ends[0][1]) & set(ends[1][1]))
             middle = common[len(common) // 2]
-            for x_jump in (middle - 0.2, ):
-                for y_track, xs in ends:
-                    via2(x_jump, y_track)
-                rect('Metal3', x_jump - 0.15, ends[0][0] - 0.15, x_jump + 0.15, ends[1][0] + 0.15)
+            rect('Metal3', middle - 0.1, ends[0][0], middle + 0.1, ends[1][0])
 
 
-# mim capacitors beside the columns, each plate taken by a via stack to a metal2 track of its own net
+# mim capacitors over the columns' outer parts, each plate taken by a via stack to a metal2 track
+# of its own net; the DAC rows, whose source nodes run on metal3, take none
 
-placed = []
+placed = {'left': [], 'right': []}
 
 
 def capacitor(name, side, y, top_net, bottom_net):
     extent = CAPACITORS[name]
-    boxes = [band.box() for band in bands if column_of[band.group] == side] + placed
-    near = [box for box in boxes if box[1] < y + extent + 3.0 and box[3] > y - 3.0]
+    column = [band.box() for band in bands if band.side == side]
+    overlapping = [box for box in placed[side] if box[1] < y + extent + 1.0 and box[3] > y - 1.0]
     if side == 'left':
-        x = min(box[0] for box in near) - 6.0 - extent
+        x = max([min(box[0] for box in column) + 1.0] + [box[2] + 1.0 for box in overlapping])
         x_plate, x_top, x_bottom = x + extent, x + extent + 3.0, x + extent + 1.6
+        placed[side].append((x, y, x_top + 0.85, y + extent))
     else:
-        x = max(box[2] for box in near) + 6.0
+        x = min([max(box[2] for box in column) - 1.0] + [box[0] - 1.0 for box in overlapping]) - extent
         x_plate, x_top, x_bottom = x, x - 3.0, x - 1.6
+        placed[side].append((x_top - 0.85, y, x + extent, y + extent))
     place('cmim', {'w': f'{extent:.2f}u', 'l': f'{extent:.2f}u'}, x, y)
-    placed.append((x - 4.0, y, x + extent + 4.0, y + extent))
     y_top = reach_track(top_net, side, x_top, y + 1.2, y + extent - 1.2)
     y_bottom = reach_track(bottom_net, side, x_bottom, y + 0.5, y + extent - 0.5)
     small_stack(x_bottom, y_bottom)
@@ -839,7 +859,7 @@ def capacitor(name, side, y, top_net, bottom_net):
 
 def reach_track(net, side, x, low, high):
     for (name, y), entry in sorted(tracks.items(), key=lambda item: item[0][1]):
-        if name == net and low <= y <= high and column_of[entry['group']] == side:
+        if name == net and low <= y <= high and entry['side'] == side:
             entry['xs'].append(x)
             return y
     raise ValueError(f'no {net} track between {low:.1f} and {high:.1f} um')
@@ -857,7 +877,7 @@ def small_stack(x, y):
 def facing(side, near, extent, top_net, bottom_net):
     """Lowest edge for a capacitor, nearest the height given, with a track of each plate's net
     in the column's bands within its side."""
-    heights = {net: [y for (name, y), entry in tracks.items() if name == net and column_of[entry['group']] == side]
+    heights = {net: [y for (name, y), entry in tracks.items() if name == net and entry['side'] == side]
                for net in (top_net, bottom_net)}
     options = []
     for y_top in heights[top_net]:
@@ -877,14 +897,14 @@ def middle(band):
     return (band.box()[1] + band.box()[3]) / 2
 
 
-capacitor_near('c_comp_i', 'left', middle(i_switch_p), 'gate_pi', 'replica_i')
+capacitor_near('c_comp_i', 'left', middle(dac_p[1]), 'gate_pi', 'replica_i')
 capacitor_near('c_dummy_i', 'left', middle(i_amps_n), 'dummy_i', 'VSS')
 capacitor_near('c_gate_in', 'left', middle(dac_n[0]), 'gate_in', 'VSS')
 capacitor_near('c_dummy_p', 'right', middle(p_tails), 'dummy_p', 'VSS')
 capacitor_near('c_comp_p', 'right', middle(prop_p[0]), 'gate_pp', 'VDD')
 capacitor_near('c_gate_pn', 'right', middle(prop_n[0]), 'gate_pn', 'VSS')
-capacitor_near('c_core_filter', 'right', middle(core_p), 'core_gate_pf', 'VDD')
-capacitor_near('c_iref', 'right', middle(res), 'iref_cp', 'VSS')
+capacitor_near('c_core_filter', 'left', middle(core_p), 'core_gate_pf', 'VDD')
+capacitor_near('c_iref', 'left', middle(res), 'iref_cp', 'VSS')
 
 
 # tracks, vias to the lines and to the rings; the right column's tracks cross the channel on
@@ -897,7 +917,7 @@ def vias_across(width):
 
 for band in bands:
     x0, y0, x1, y1, net = band.ring
-    x_ring = x1 - 0.2 if column_of[band.group] == 'left' else x0 + 0.2
+    x_ring = x1 - 0.2 if band.side == 'left' else x0 + 0.2
     for side in ('bottom', 'top'):
         if (side, net) in band.drops:
             y_track, width = band.tracks[(side, net)]
@@ -912,7 +932,7 @@ for (net, y_track), entry in tracks.items():
     width, xs = entry['width'], entry['xs']
     x0, x1 = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.45)
     found = line(net, entry['group'])
-    if found and column_of[entry['group']] == 'left':
+    if found and entry['side'] == 'left':
         x_line, line_width = found[:2]
         x1 = max(x1, x_line + line_width / 2)
         for dx in vias_across(line_width):
@@ -928,9 +948,10 @@ for (net, y_track), entry in tracks.items():
             via3(x_turn, y_track + dy)
             for dx in vias_across(line_width):
                 via3(x_line + dx, y_track + dy)
-    rect('Metal2', x0, y_track - width / 2, x1, y_track + width / 2)
+    rect('Metal3' if net in QUIET else 'Metal2', x0, y_track - width / 2, x1, y_track + width / 2)
     if os.environ.get('PUMPS_NET_TEXT'):
-        canvas.shapes(layout.layer(*map(int, os.environ['PUMPS_NET_TEXT'].split('/')))).insert(db.Text(net, db.Trans(um(snap(x0 + 0.1)), um(snap(y_track)))))
+        purpose = (30 if net in QUIET else 10, int(os.environ['PUMPS_NET_TEXT']))
+        canvas.shapes(layout.layer(*purpose)).insert(db.Text(net, db.Trans(um(snap(min(xs))), um(snap(y_track)))))
 
 for (net, group), (x_line, width, low, high) in line_of.items():
     rect('Metal3', x_line - width / 2, low, x_line + width / 2, high)
