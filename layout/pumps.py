@@ -37,6 +37,9 @@ DEVICES = {
     'mn_in': (1.0, 1.0, {'fixed': 16, 'b4': 16, 'b3': 8, 'b2': 4, 'b1': 2, 'b0': 1, 'rep': 64}),
     'mn_in_sw': (0.5, 0.13, {'fixed': 16, 'b4': 16, 'b3': 8, 'b2': 4, 'b1': 2, 'b0': 1, 'rep': 64}),
     'mp_up_i': (1.0, 0.13, 8), 'mn_dn_i': (0.5, 0.13, 8),
+    'mn_drv_up_i': (1.0, 0.13, 1), 'mp_drv_up_i': (1.5, 0.13, 2), 'mn_drv_upd_i': (1.0, 0.13, 1),
+    'mp_drv_upd_i': (1.5, 0.13, 2), 'mn_drv_dn_i': (0.5, 0.13, 1), 'mp_drv_dn_i': (1.5, 0.13, 1),
+    'mn_drv_dnd_i': (0.5, 0.13, 1), 'mp_drv_dnd_i': (1.5, 0.13, 1),
     'mp_rep_i': (1.0, 0.13, 16), 'mn_rep_i': (0.5, 0.13, 16),
     'mn_otari_tail': (0.5, 0.5, 2), 'mn_otari_in': (1.0, 0.5, 2), 'mp_otari_load': (2.0, 0.5, 2),
     'mp_otari_tail': (1.0, 0.5, 2), 'mp_otari_in': (2.0, 0.5, 2), 'mn_otari_load': (0.5, 2.0, 1),
@@ -460,7 +463,7 @@ def dac_pair(group, kind, unit, counts, top_nets, bottom_nets, drain, gate, sour
     """Two rows of DAC units with their halves in common-centroid order, aligned one above the
     other; each row has its centre units between the halves and its own parts before and after."""
     split = split_dac(counts)
-    bands_of_pair = [Band(group, kind, top_nets, bottom_nets, height) for _ in rows]
+    bands_of_pair = [Band(group, kind, row.get('top', top_nets), row.get('bottom', bottom_nets), height) for row in rows]
     starts = []
     for band, row in zip(bands_of_pair, rows):
         x = 1.6
@@ -491,18 +494,45 @@ def diode_split(unit, total):
     return [unit * (pairs // 2), unit * (pairs - pairs // 2)]
 
 
-# the left column's rows end at the channel on their right, so the steering pair sits at the
-# right end of the first row, and the replica units stand at opposite ends of the two rows
+# inverters of the integral switch gates, beside the steering pairs: their nmos halves in the
+# nmos steering row and their pmos halves in the pmos one, which stands next to it
 
-replica = units('mn_in', pair('rep_in', 'gate_in', 'in_rep_s') * (count('mn_in')['rep'] // 4))
+DRIVERS = (('up', 'gate_up_i', 'UP'), ('upd', 'gate_upd_i', 'UPB'), ('dn', 'gate_dn_i', 'DNB'),
+           ('dnd', 'gate_dnd_i', 'DN'))
+
+
+def drivers(kind):
+    rail = {'n': 'VSS', 'p': 'VDD'}[kind]
+    plans = {}
+    for name, out, gate in DRIVERS:
+        device_name = f'm{kind}_drv_{name}_i'
+        plan = plans.setdefault(size(device_name), [])
+        for _ in range(count(device_name)):
+            plan += one(out, gate, rail) if len(plan) % 2 == 0 else one(rail, gate, out)
+
+    def draw(band, x):
+        for (width, length), plan in plans.items():
+            x = fingers(band, x, kind, width, length, plan)
+        return x
+    return draw
+
+
+# the left column's rows end at the channel on their right, so the steering pair and its drivers
+# sit at the right end of the first row, beyond the replica units at both ends of each row
+
+replica = units('mn_in', pair('rep_in', 'gate_in', 'in_rep_s') * (count('mn_in')['rep'] // 8))
 dac_counts = {bit: number for bit, number in count('mn_in').items() if bit != 'rep'}
-top_nets = ['src_in', 'VSS', 'gate_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI']
+switch_gates = [out for name, out, gate in DRIVERS]
+top_nets = (['src_in', 'VSS', 'gate_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI']
+            + switch_gates)
 diodes = diode_split(pair('VSS', 'gate_in', 'gate_in'), count('mn_in_ref'))
-steer = steered('mn_dn_i', steering('VI', 'DN', 'DNB', 'src_in', 'dummy_i') * (count('mn_dn_i') // 2))
-dac_n = dac_pair('integral', 'n', 'mn_in', dac_counts, top_nets, ['DN', 'DNB', 'gate_in', 'VSS'],
+steer = steered('mn_dn_i', steering('VI', 'gate_dn_i', 'gate_dnd_i', 'src_in', 'dummy_i') * (count('mn_dn_i') // 2))
+dac_n = dac_pair('integral', 'n', 'mn_in', dac_counts, top_nets,
+                 ['gate_dn_i', 'gate_dnd_i', 'UP', 'UPB', 'DN', 'DNB', 'gate_in', 'VSS'],
                  'src_in', 'gate_in', lambda bit: f'in_{bit}_s', max(size('mn_in')[0], size('mn_dn_i')[0]),
-                 [dict(before=[replica], centre=diodes[0], after=[steer]),
-                  dict(centre=diodes[1], after=[replica])])
+                 [dict(before=[replica], centre=diodes[0], after=[replica, steer, drivers('n')]),
+                  dict(before=[replica], centre=diodes[1], after=[replica], top=top_nets[:-6],
+                       bottom=['gate_in', 'VSS'])])
 
 
 # the b0 unit has narrower fingers, so it sits in a diffusion of its own
@@ -510,17 +540,20 @@ def narrow_b0(band, x):
     return device(band, x, 'mp_ip_b0', pair('src_ip', 'gate_pi', 'ip_b0_s') * (count('mp_ip_b0') // 2))
 
 
-replica = units('mp_ip', pair('rep_ip', 'gate_pi', 'ip_rep_s') * (count('mp_ip')['rep'] // 4))
+replica = units('mp_ip', pair('rep_ip', 'gate_pi', 'ip_rep_s') * (count('mp_ip')['rep'] // 8))
 dac_counts = {bit: number for bit, number in count('mp_ip').items() if bit != 'rep'}
-top_nets = ['src_ip', 'VDD', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI']
-steer = steered('mp_up_i', steering('VI', 'UPB', 'UP', 'src_ip', 'dummy_i') * (count('mp_up_i') // 2))
-dac_p = dac_pair('integral', 'p', 'mp_ip', dac_counts, top_nets, ['UP', 'UPB', 'gate_pi', 'VDD'],
+top_nets = (['src_ip', 'VDD', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI']
+            + switch_gates)
+steer = steered('mp_up_i', steering('VI', 'gate_up_i', 'gate_upd_i', 'src_ip', 'dummy_i') * (count('mp_up_i') // 2))
+dac_p = dac_pair('integral', 'p', 'mp_ip', dac_counts, top_nets,
+                 ['gate_up_i', 'gate_upd_i', 'UP', 'UPB', 'DN', 'DNB', 'gate_pi', 'VDD'],
                  'src_ip', 'gate_pi', lambda bit: f'ip_{bit}_s', max(size('mp_ip')[0], size('mp_up_i')[0]),
-                 [dict(before=[replica], after=[steer]),
-                  dict(centre_parts=[narrow_b0], after=[replica])])
+                 [dict(before=[replica], after=[replica, steer, drivers('p')]),
+                  dict(before=[replica], centre_parts=[narrow_b0], after=[replica], top=top_nets[:-6],
+                       bottom=['gate_pi', 'VDD'])])
 
 i_switch_p = Band('integral', 'p',
-                  ['rep_ip', 'replica_i', 'VDD'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['otai_tp', 'otari_tp'],
+                  ['rep_ip', 'VDD'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['otai_tp', 'otari_tp', 'replica_i'],
                   ['VDD', 'VSS', 'gate_pt'] + [f'itrim_b{bit}' for bit in range(4, -1, -1)], 1.0)
 x = device(i_switch_p, 0.0, 'mp_rep_i', pair('rep_ip', 'VSS', 'replica_i') * (count('mp_rep_i') // 2))
 plan = []
@@ -694,13 +727,16 @@ GAP = 2.5
 canvas = top
 
 COLUMNS = {
-    'left': [i_amps_n, i_switch_n, dac_n, i_switch_p, dac_p, i_amps_p, core_n, core_p, res],
-    'right': [p_amps_n, p_tails, prop_n, prop_p, p_amps_p, logic_n, logic_p],
+    'left': [i_amps_n, i_switch_n, dac_n[::-1], dac_p, i_switch_p, i_amps_p, core_n, core_p, res],
+    'right': [p_amps_n, p_tails, prop_n[::-1], prop_p, p_amps_p, logic_n, logic_p],
 }
 
-# each proportional pair stands level with the integral pair on the same detector lines
-LEVEL = {id(prop_n[0]): dac_n[0], id(prop_p[0]): dac_p[0]}
-JUMPED = {id(dac_n[0]): 'src_in', id(dac_p[0]): 'src_ip', id(prop_n[0]): 'src_pn', id(prop_p[0]): 'src_pp'}
+# the steering rows of the two DACs of each pump face each other, each proportional pair stands
+# level with the integral one, and the pmos switch band turns its drains towards its DAC rows
+LEVEL = {id(prop_n[1]): dac_n[1], id(prop_p[0]): dac_p[0]}
+MIRRORED = {id(i_switch_p)}
+JUMPED = {id(band): net for rows, net in ((dac_n, 'src_in'), (dac_p, 'src_ip'), (prop_n, 'src_pn'), (prop_p, 'src_pp'))
+          for band in rows}
 
 
 def stack(items):
@@ -710,10 +746,13 @@ def stack(items):
             lower, upper = item
             if id(lower) in LEVEL:
                 partner = LEVEL[id(lower)]
-                y = max(y, partner.gy(partner.y_high))
+                y = max(y, partner.box()[1])
             lower.place(0.0, y + lower.y_high, mirror=True)
             upper.place(0.0, lower.gy(lower.y_low) + 0.5 - upper.y_low)
             y = upper.gy(upper.y_high) + GAP
+        elif id(item) in MIRRORED:
+            item.place(0.0, y + item.y_high, mirror=True)
+            y = item.gy(item.y_low) + GAP
         else:
             item.place(0.0, y - item.y_low)
             y = item.gy(item.y_high) + GAP
@@ -749,7 +788,7 @@ SPACED = EDGES + tuple(QUIET) + ('VI', 'gate_pi', 'replica_i', 'dummy_i')
 
 groups = {}
 for (net, y), entry in tracks.items():
-    groups.setdefault(net, {}).setdefault(entry['group'], []).append((y, entry['width']))
+    groups.setdefault(net, {}).setdefault(entry['group'], []).append((y, entry['width'], entry['side']))
 spans = []
 for net, by_group in groups.items():
     if len(by_group) > 1:
@@ -758,20 +797,22 @@ for net, by_group in groups.items():
         parts = list(by_group.items())
     for group, group_tracks in parts:
         if len(group_tracks) > 1 and net not in QUIET:
-            low = min(y - width / 2 for y, width in group_tracks)
-            high = max(y + width / 2 for y, width in group_tracks)
-            spans.append((low, high, net, group))
+            low = min(y - width / 2 for y, width, side in group_tracks)
+            high = max(y + width / 2 for y, width, side in group_tracks)
+            sides = {side for y, width, side in group_tracks}
+            spans.append((low, high, net, group, 1 if len(sides) > 1 else {'left': 0, 'right': 2}[sides.pop()]))
 
-# left-edge packing: a line shares a slot with earlier lines of its width that end below it
+# left-edge packing: lines of the left column's nets nearest it, those of both columns in the
+# middle, and a line shares a slot with earlier lines of its width and side that end below it
 slots = []
 line_of = {}
-for low, high, net, group in sorted(spans, key=lambda span: (span[2] not in EDGES + ('VSS', 'VDD', 'VP'), span[0])):
+for low, high, net, group, order in sorted(spans, key=lambda span: (span[4], span[2] not in EDGES, span[0])):
     width = LINE_WIDE.get(net, 0.3)
     for slot in slots:
-        if slot['width'] == width and slot['high'] + 1.0 < low:
+        if slot['width'] == width and slot['order'] == order and slot['high'] + 1.0 < low:
             break
     else:
-        slot = dict(width=width, high=None, spaced=False, lines=[])
+        slot = dict(width=width, order=order, high=None, spaced=False, lines=[])
         slots.append(slot)
     slot['high'] = high
     slot['spaced'] |= net in SPACED
