@@ -129,7 +129,7 @@ WIDE = {'VDD': 1.2, 'VSS': 1.2, 'VP': 0.9, 'src_pp': 0.2, 'src_pn': 0.2, 'src_ip
 # every femtofarad on a steering source node takes charge from a pulse, so these nets run on a
 # metal2 track straight over their row's diffusion, with no riser and no neighbour, and the two
 # rows of a DAC are joined by short metal3 jumpers
-QUIET = {'src_pp', 'src_pn', 'src_ip', 'src_in'}
+QUIET = ('src_pp', 'src_pn', 'src_ip', 'src_in')
 
 # the detector drives these lines, and load on them moves the pulse edges that the integral pump
 # turns into charge, so they take the shortest place in every channel and in the spine
@@ -436,7 +436,7 @@ bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']
 
 i_amps_n = Band('integral', 'n',
                 ['otai_an', 'otai_tn', 'dummy_i', 'otai_ap', 'otari_an', 'otari_tn', 'amp_out_i', 'otari_ap', 'VSS'],
-                ['VSS', 'VI', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
+                ['VI', 'VSS', 'dummy_i', 'otai_ap', 'replica_i', 'otari_ap'], 1.0)
 pair_inputs = inputs('otai_an', 'VI', 'otai_tn', 'dummy_i', 'dummy_i')
 x = 1.6
 x = device(i_amps_n, x, 'mn_otai_in', (pair_inputs + BREAK) * (count('mn_otai_in') // 2))
@@ -523,7 +523,7 @@ def drivers(kind):
 replica = units('mn_in', pair('rep_in', 'gate_in', 'in_rep_s') * (count('mn_in')['rep'] // 8))
 dac_counts = {bit: number for bit, number in count('mn_in').items() if bit != 'rep'}
 switch_gates = [out for name, out, gate in DRIVERS]
-top_nets = (['src_in', 'VSS', 'gate_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI']
+top_nets = (['src_in', 'dummy_i', 'VSS', 'VI', 'gate_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']]
             + switch_gates)
 diodes = diode_split(pair('VSS', 'gate_in', 'gate_in'), count('mn_in_ref'))
 steer = steered('mn_dn_i', steering('VI', 'gate_dn_i', 'gate_dnd_i', 'src_in', 'dummy_i') * (count('mn_dn_i') // 2))
@@ -531,7 +531,7 @@ dac_n = dac_pair('integral', 'n', 'mn_in', dac_counts, top_nets,
                  ['gate_dn_i', 'gate_dnd_i', 'UP', 'UPB', 'DN', 'DNB', 'gate_in', 'VSS'],
                  'src_in', 'gate_in', lambda bit: f'in_{bit}_s', max(size('mn_in')[0], size('mn_dn_i')[0]),
                  [dict(before=[replica], centre=diodes[0], after=[replica, steer, drivers('n')]),
-                  dict(before=[replica], centre=diodes[1], after=[replica], top=top_nets[:-6],
+                  dict(before=[replica], centre=diodes[1], after=[replica], top=[net for net in top_nets if net not in switch_gates + ['VI', 'dummy_i']],
                        bottom=['gate_in', 'VSS'])])
 
 
@@ -542,14 +542,14 @@ def narrow_b0(band, x):
 
 replica = units('mp_ip', pair('rep_ip', 'gate_pi', 'ip_rep_s') * (count('mp_ip')['rep'] // 8))
 dac_counts = {bit: number for bit, number in count('mp_ip').items() if bit != 'rep'}
-top_nets = (['src_ip', 'VDD', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']] + ['dummy_i', 'VI']
+top_nets = (['src_ip', 'dummy_i', 'VDD', 'VI', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
             + switch_gates)
 steer = steered('mp_up_i', steering('VI', 'gate_up_i', 'gate_upd_i', 'src_ip', 'dummy_i') * (count('mp_up_i') // 2))
 dac_p = dac_pair('integral', 'p', 'mp_ip', dac_counts, top_nets,
                  ['gate_up_i', 'gate_upd_i', 'UP', 'UPB', 'DN', 'DNB', 'gate_pi', 'VDD'],
                  'src_ip', 'gate_pi', lambda bit: f'ip_{bit}_s', max(size('mp_ip')[0], size('mp_up_i')[0]),
                  [dict(before=[replica], after=[replica, steer, drivers('p')]),
-                  dict(before=[replica], centre_parts=[narrow_b0], after=[replica], top=top_nets[:-6],
+                  dict(before=[replica], centre_parts=[narrow_b0], after=[replica], top=[net for net in top_nets if net not in switch_gates + ['VI', 'dummy_i']],
                        bottom=['gate_pi', 'VDD'])])
 
 i_switch_p = Band('integral', 'p',
@@ -580,7 +580,7 @@ guard(i_amps_p, 1.6, x - 0.8, 2.0)
 
 p_amps_n = Band('proportional', 'n',
                 ['otap_an', 'otap_tn', 'dummy_p', 'otap_ap', 'otarp_an', 'otarp_tn', 'gate_pp', 'otarp_ap', 'VSS'],
-                ['VSS', 'VP', 'dummy_p', 'otap_ap', 'replica_p', 'otarp_ap', 'VDD', 'gate_pp'], 1.0)
+                ['VP', 'VSS', 'dummy_p', 'otap_ap', 'replica_p', 'otarp_ap', 'VDD', 'gate_pp'], 1.0)
 plan = inputs('otap_an', 'VP', 'otap_tn', 'dummy_p', 'dummy_p')
 mirror = pair('VSS', 'otap_ap', 'otap_ap') + pair('VSS', 'otap_ap', 'dummy_p')
 plan += mirror * 2 + BREAK + mirror * 2
@@ -605,7 +605,7 @@ x = device(p_tails, x, 'mn_pc_feed', pair('VSS', 'iref_cp', 'gate_pc'))
 p_amps_p = Band('proportional', 'p',
                 ['otap_tp', 'otarp_tp', 'gate_pt', 'otap_ap', 'dummy_p', 'otap_an', 'otarp_ap', 'gate_pp', 'otarp_an',
                  'VDD'],
-                ['VDD', 'gate_pt', 'VP', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an'], 2.0)
+                ['VP', 'VDD', 'gate_pt', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an'], 2.0)
 tail = pair('VDD', 'gate_pt', 'otap_tp')
 half = count('mp_otap_tail') // 4
 plan = tail * half + pair('VDD', 'gate_pt', 'gate_pt') + tail * half + one('VDD', 'gate_pt', 'otarp_tp')
@@ -636,7 +636,7 @@ def rep_unit(drain, gate, source, number):
 # first row and the switches trail the second
 
 dac_counts = {bit: number for bit, number in count('mn_pn').items() if bit != 'rep'}
-top_nets = ['src_pn', 'VSS', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']] + ['dummy_p', 'VP']
+top_nets = ['src_pn', 'dummy_p', 'VSS', 'VP', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']]
 steer = steered('mn_dn_p', steering('VP', 'DN', 'DNB', 'src_pn', 'dummy_p') * (count('mn_dn_p') // 2))
 switches = units('mn_pn_sw', trim_switches('mn_pn_sw', 'VSS', 'VDD', lambda bit: f'PTRIM{bit[1:]}', lambda bit: f'pn_{bit}_s'))
 prop_n = dac_pair('proportional', 'n', 'mn_pn', dac_counts, top_nets,
@@ -648,7 +648,7 @@ prop_n = dac_pair('proportional', 'n', 'mn_pn', dac_counts, top_nets,
                                switches])])
 
 dac_counts = {bit: number for bit, number in count('mp_pp').items() if bit != 'rep'}
-top_nets = ['src_pp', 'VDD', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']] + ['dummy_p', 'VP']
+top_nets = ['src_pp', 'dummy_p', 'VDD', 'VP', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']]
 half_steer = steering('VP', 'UPB', 'UP', 'src_pp', 'dummy_p') * (count('mp_up_p') // 4)
 steer = steered('mp_up_p', half_steer + BREAK + half_steer)
 switches = units('mp_pp_sw', trim_switches('mp_pp_sw', 'VDD', 'VSS', lambda bit: f'ptrim_b{bit[1:]}', lambda bit: f'pp_{bit}_s'))
@@ -786,6 +786,9 @@ LINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
 # the integral pump's high-impedance nodes, which take charge straight into VI
 SPACED = EDGES + tuple(QUIET) + ('VI', 'gate_pi', 'replica_i', 'dummy_i')
 
+# VI and VP stand between the supply lines at the left of the middle, away from their dummies
+SHIELDED = ('VSS', 'VI', 'VDD', 'VP')
+
 groups = {}
 for (net, y), entry in tracks.items():
     groups.setdefault(net, {}).setdefault(entry['group'], []).append((y, entry['width'], entry['side']))
@@ -796,17 +799,23 @@ for net, by_group in groups.items():
     else:
         parts = list(by_group.items())
     for group, group_tracks in parts:
-        if len(group_tracks) > 1 and net not in QUIET:
+        if len(group_tracks) > 1 and net not in QUIET + tuple(switch_gates):
             low = min(y - width / 2 for y, width, side in group_tracks)
             high = max(y + width / 2 for y, width, side in group_tracks)
             sides = {side for y, width, side in group_tracks}
-            spans.append((low, high, net, group, 1 if len(sides) > 1 else {'left': 0, 'right': 2}[sides.pop()]))
+            middle = len(sides) > 1 or net in SHIELDED
+            spans.append((low, high, net, group, 1 if middle else {'left': 0, 'right': 2}[sides.pop()]))
 
 # left-edge packing: lines of the left column's nets nearest it, those of both columns in the
 # middle, and a line shares a slot with earlier lines of its width and side that end below it
 slots = []
 line_of = {}
-for low, high, net, group, order in sorted(spans, key=lambda span: (span[4], span[2] not in EDGES, span[0])):
+def rank(span):
+    low, high, net, group, order = span
+    return order, SHIELDED.index(net) if net in SHIELDED else len(SHIELDED), net not in EDGES, low
+
+
+for low, high, net, group, order in sorted(spans, key=rank):
     width = LINE_WIDE.get(net, 0.3)
     for slot in slots:
         if slot['width'] == width and slot['order'] == order and slot['high'] + 1.0 < low:
@@ -865,6 +874,19 @@ for items in COLUMNS.values():
             common = sorted(set(ends[0][1]) & set(ends[1][1]))
             middle = common[len(common) // 2]
             rect('Metal3', middle - 0.1, ends[0][0], middle + 0.1, ends[1][0])
+
+
+# the integral switch gates take a metal3 jumper each at their outermost drain, beyond the steering
+# pairs and their source-node tracks, in place of a channel line
+
+for net in switch_gates:
+    found = [(y, entry) for (name, y), entry in tracks.items() if name == net]
+    x_jump = max(x for y, entry in found for x in entry['xs'])
+    for y, entry in found:
+        entry['xs'].append(x_jump)
+        via2(x_jump, y)
+    heights = [y for y, entry in found]
+    rect('Metal3', x_jump - 0.1, min(heights) - 0.15, x_jump + 0.1, max(heights) + 0.15)
 
 
 # mim capacitors over the columns' outer parts, each plate taken by a via stack to a metal2 track

@@ -840,3 +840,27 @@ def power_split(total, parts, tolerance):
     if abs(residual) > tolerance:
         raise MeasureError(f"power_split: the parts sum to {residual:+.2%} off the total")
     return residual
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SPICE_VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", re.I)
+
+
+def net_capacitance(cards, nets):
+    """Capacitance (F) on each of the nets, summed over every capacitor card that touches the
+    net, to ground or to another net, as an extracted netlist gives its wiring."""
+    totals = dict.fromkeys(nets, 0.0)
+    for card in cards:
+        fields = card.split()
+        if not fields or fields[0][0] not in "cC":
+            continue
+        if len(fields) < 4:
+            raise MeasureError(f"net_capacitance: capacitor card without a value: {card}")
+        m = SPICE_VALUE.fullmatch(fields[3])
+        if not m:
+            raise MeasureError(f"net_capacitance: unreadable value in {card}")
+        value = float(m.group(1)) * SPICE_SCALE[m.group(2).lower()]
+        for node in set(fields[1:3]):
+            if node in totals:
+                totals[node] += value
+    return totals

@@ -1,5 +1,7 @@
 """Static offset of the pumps: net integral charge a reference cycle at zero phase error."""
 
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -8,6 +10,7 @@ from sugel.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 LPF = ROOT / "cells" / "lpf.spice"
+FINGERS = ROOT / "layout" / "fingers.py"
 
 TREF = 5e-9
 EDGE = 100e-12
@@ -38,6 +41,8 @@ LINES = (("up", False, "sg13g2_buf_16"), ("upb", True, "sg13g2_buf_16"),
 STATIC_UP = {"up": 1, "upb": -1}
 
 WAVES = ("up", "dn", "ii")
+
+SOURCE_NODES = {"integral": ("src_in", "src_ip"), "proportional": ("src_pn", "src_pp")}
 
 
 def pulse_times():
@@ -146,6 +151,39 @@ def measure_offset(header, netlist, vdd, overlap, ptrim, itrim, vp, vi, folder, 
     return dict(ii_up=current, charges=charges, widths=widths, offset=offset, waves=waves)
 
 
+def source_wiring(text):
+    """Extracted wiring (F) on each steering source node, or None for a netlist without
+    capacitor cards, such as the schematic."""
+    cards = spice.joined_cards(text)
+    if not any(card[0] in "cC" for card in cards):
+        return None
+    nets = [net for pair in SOURCE_NODES.values() for net in pair]
+    totals = measure.net_capacitance(cards, nets)
+    bare = [net for net in nets if totals[net] <= 0]
+    if bare:
+        raise SimulationError(f"the extracted netlist has no wiring on {', '.join(bare)}")
+    return totals
+
+
+def merged_netlist(path, folder, log):
+    """Magic's netlist with the fingers of each device merged by layout/fingers.py in the run
+    folder, as the loop benches simulate it. A netlist whose devices give ng, the schematic,
+    is simulated as it is."""
+    text = Path(path).read_text()
+    if any(" ng=" in card for card in spice.cards(text) if "sg13_lv_" in card):
+        log("netlist with ng: simulated without merging")
+        return str(path)
+    target = Path(folder) / "pumps_merged.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    proc = subprocess.run([sys.executable, str(FINGERS), str(path), str(target)],
+                          capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise SimulationError(f"layout/fingers.py failed on {path}: "
+                              f"{(proc.stderr or proc.stdout).strip()}")
+    log(f"merged: {proc.stdout.strip()}")
+    return str(target)
+
+
 def settings(corner):
     case = cases.load_case(corner)
     return {ndiv: cases.lock_setting(case, ndiv) for ndiv in CHANNELS}
@@ -153,10 +191,23 @@ def settings(corner):
 
 def run_point(point, log=print):
     folder = Path(point.folder) / "pumpq"
-    netlist = [*point.netlist]
     if point.corner not in OVERLAP:
         raise SimulationError(f"no PFD overlap for corner {point.corner}")
     overlap = OVERLAP[point.corner]
+    if len(point.netlist) != 1:
+        raise SimulationError(f"expected the pumps' netlist alone, got {len(point.netlist)} files")
+    wiring = source_wiring(Path(point.netlist[0]).read_text())
+    if wiring is None:
+        log("source node wiring: the netlist has no capacitor cards, so no figure")
+    else:
+        for net, value in wiring.items():
+            log(f"wiring_ff_{net} = {value * 1e15:.2f}")
+        log(f"source_node_wiring_ff = {max(wiring[net] for net in SOURCE_NODES['integral']) * 1e15:.2f}")
+        log(f"source_node_wiring_proportional_ff = "
+            f"{max(wiring[net] for net in SOURCE_NODES['proportional']) * 1e15:.2f}")
+
+    # Magic gives every gate finger as a device, which costs several times the simulation time
+    netlist = [merged_netlist(point.netlist[0], folder, log)]
     log(f"overlap_ps = {overlap * 1e12:.1f}")
     levels = ladder.taps_at(point.header, [*netlist, str(LPF)], point.vdd, folder / "taps")
     for key in ("vref", *TAPS):

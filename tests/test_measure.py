@@ -893,3 +893,21 @@ def test_power_split_takes_a_small_residual_and_refuses_a_lost_part():
         power_split(25.0, [], 1e-3)
     with pytest.raises(MeasureError):
         power_split(25.0, [10.0, float("nan")], 1e-3)
+
+
+def test_net_capacitance_sums_every_capacitor_on_a_net_with_its_unit():
+    from sugel.measure import net_capacitance
+    cards = ["X0 a g b VSS sg13_lv_nmos w=1u l=1u",
+             "C0 src_in VSS 2.5e-15",
+             "Cw1 DN src_in 0.5f",
+             "C2 src_in src_ip 1e-15",
+             "C3 src_ip 0 0.25F",
+             "C4 VDD VSS 3p"]
+    totals = net_capacitance(cards, ["src_in", "src_ip", "src_pn"])
+    assert totals["src_in"] == pytest.approx(4.0e-15)
+    assert totals["src_ip"] == pytest.approx(1.25e-15)
+    assert totals["src_pn"] == 0.0
+    with pytest.raises(MeasureError):
+        net_capacitance(["C0 src_in VSS big"], ["src_in"])
+    with pytest.raises(MeasureError):
+        net_capacitance(["C0 src_in VSS"], ["src_in"])

@@ -57,8 +57,28 @@ def fake_run(extra_by_vi, dn_pulse=True, static=True):
     return run
 
 
-def point(tmp_path, corner="typical"):
-    return Point(corner, 1.2, 27, None, "* header", [str(tmp_path / "pumps.spice")], tmp_path)
+SCHEMATIC = """.subckt pumps VDD VSS VP VI
+xmn_dn_i VI DN src_in VSS sg13_lv_nmos w=4u l=0.13u ng=8
+.ends pumps
+"""
+
+EXTRACTED = """* pumps, extracted by Magic
+.subckt pumps VDD VSS VP VI
+X0 VI DN src_in VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0
+X1 src_in DN VI VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0
+C0 src_in VSS 4.5e-15
+C1 src_ip DN 0.75f
+C2 src_ip VSS 6e-15
+C3 src_pn VSS 12e-15
+C4 src_pp src_pn 3e-15
+.ends pumps
+"""
+
+
+def point(tmp_path, corner="typical", netlist=SCHEMATIC):
+    path = tmp_path / "pumps.spice"
+    path.write_text(netlist)
+    return Point(corner, 1.2, 27, None, "* header", [str(path)], tmp_path)
 
 
 @pytest.fixture
@@ -164,3 +184,38 @@ def test_bench_exits_non_zero_on_a_failed_run(monkeypatch):
     monkeypatch.setattr(bench.pumpq_run, "run_point", fail)
     monkeypatch.setattr(bench, "point_from_env", lambda channel: None)
     assert bench.main(["sugel_bench.py", "pumpq"]) == 1
+
+
+def test_extracted_netlist_is_merged_and_its_source_wiring_printed(monkeypatch, tmp_path, trims):
+    decks = []
+    run = fake_run({k: 0.0 for k in TAPS})
+
+    def keep(deck, folder, name="run"):
+        decks.append(deck)
+        return run(deck, folder, name)
+    monkeypatch.setattr(pumpq.spice, "run", keep)
+    lines = []
+    pumpq.run_point(point(tmp_path, netlist=EXTRACTED), log=lines.append)
+    found = figures(lines)
+    assert found["wiring_ff_src_in"] == pytest.approx(4.5)
+    assert found["wiring_ff_src_ip"] == pytest.approx(6.75)
+    assert found["source_node_wiring_ff"] == pytest.approx(6.75)
+    assert found["source_node_wiring_proportional_ff"] == pytest.approx(15.0)
+    merged = tmp_path / "pumpq" / "pumps_merged.spice"
+    assert "ng=2" in merged.read_text()
+    offset_decks = [deck for deck in decks if "pump offset" in deck]
+    assert offset_decks and all(f".include {merged}" in deck for deck in offset_decks)
+
+
+def test_schematic_netlist_gives_no_wiring_figure(monkeypatch, tmp_path, trims):
+    monkeypatch.setattr(pumpq.spice, "run", fake_run({k: 0.0 for k in TAPS}))
+    lines = []
+    pumpq.run_point(point(tmp_path), log=lines.append)
+    found = figures(lines)
+    assert "source_node_wiring_ff" not in found and "offset_ps" in found
+
+
+def test_extracted_netlist_without_wiring_on_a_source_node_fails(tmp_path, trims):
+    netlist = EXTRACTED.replace("C3 src_pn VSS 12e-15\n", "").replace("C4 src_pp src_pn 3e-15\n", "")
+    with pytest.raises(SimulationError, match="src_pn, src_pp"):
+        pumpq.run_point(point(tmp_path, netlist=netlist), log=lambda line: None)
