@@ -135,6 +135,10 @@ QUIET = ('src_pp', 'src_pn', 'src_ip', 'src_in')
 # turns into charge, so they take the shortest place in every channel and in the spine
 EDGES = ('UP', 'UPB', 'DN', 'DNB')
 
+# the integral switch gates swing in opposite directions in pairs, so their tracks keep apart too
+SWITCH_GATES = ('gate_up_i', 'gate_upd_i', 'gate_dn_i', 'gate_dnd_i')
+APART = EDGES + SWITCH_GATES
+
 bands = []
 
 
@@ -156,11 +160,11 @@ class Band:
         previous = None
         for net in reversed(bottom_nets):
             width = WIDE.get(net, 0.3)
-            if net in EDGES and previous not in EDGES:
+            if net in APART and previous not in APART:
                 y_track += 0.9
             y_track += width / 2
             self.tracks[('bottom', net)] = (y_track, width)
-            y_track += width / 2 + 0.3 + (0.6 if net in EDGES else 0.0)
+            y_track += width / 2 + 0.3 + (0.6 if net in APART else 0.0)
             previous = net
         self.y_low = -1.0
         self.y_device = y_track + 0.7
@@ -172,7 +176,7 @@ class Band:
                 continue
             y_track += width / 2
             self.tracks[('top', net)] = (y_track, width)
-            y_track += width / 2 + 0.3
+            y_track += width / 2 + 0.3 + (0.6 if net in APART else 0.0)
         self.y_high = y_track + 0.7
         self.x_low = None
         self.x_high = None
@@ -503,16 +507,15 @@ DRIVERS = (('up', 'gate_up_i', 'UP'), ('upd', 'gate_upd_i', 'UPB'), ('dn', 'gate
 
 def drivers(kind):
     rail = {'n': 'VSS', 'p': 'VDD'}[kind]
-    plans = {}
-    for name, out, gate in DRIVERS:
-        device_name = f'm{kind}_drv_{name}_i'
-        plan = plans.setdefault(size(device_name), [])
-        for _ in range(count(device_name)):
-            plan += one(out, gate, rail) if len(plan) % 2 == 0 else one(rail, gate, out)
 
+    # each inverter in a diffusion of its own, so that the four gate jumpers stand apart
     def draw(band, x):
-        for (width, length), plan in plans.items():
-            x = fingers(band, x, kind, width, length, plan)
+        for name, out, gate in DRIVERS:
+            device_name = f'm{kind}_drv_{name}_i'
+            plan = []
+            for _ in range(count(device_name)):
+                plan += one(out, gate, rail) if len(plan) % 2 == 0 else one(rail, gate, out)
+            x = device(band, x + 1.0, device_name, plan)
         return x
     return draw
 
@@ -522,7 +525,7 @@ def drivers(kind):
 
 replica = units('mn_in', pair('rep_in', 'gate_in', 'in_rep_s') * (count('mn_in')['rep'] // 8))
 dac_counts = {bit: number for bit, number in count('mn_in').items() if bit != 'rep'}
-switch_gates = [out for name, out, gate in DRIVERS]
+switch_gates = list(SWITCH_GATES)
 top_nets = (['src_in', 'dummy_i', 'VSS', 'VI', 'gate_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']]
             + switch_gates)
 diodes = diode_split(pair('VSS', 'gate_in', 'gate_in'), count('mn_in_ref'))
