@@ -501,22 +501,24 @@ def diode_split(unit, total):
 # inverters of the integral switch gates, beside the steering pairs: their nmos halves in the
 # nmos steering row and their pmos halves in the pmos one, which stands next to it
 
-DRIVERS = (('up', 'gate_up_i', 'UP'), ('upd', 'gate_upd_i', 'UPB'), ('dn', 'gate_dn_i', 'DNB'),
-           ('dnd', 'gate_dnd_i', 'DN'))
+DRIVERS = (('dn', 'gate_dn_i', 'DNB'), ('dnd', 'gate_dnd_i', 'DN'), ('up', 'gate_up_i', 'UP'),
+           ('upd', 'gate_upd_i', 'UPB'))
+DRIVER_PITCH = 3.6
 
 
 def drivers(kind):
     rail = {'n': 'VSS', 'p': 'VDD'}[kind]
 
-    # each inverter in a diffusion of its own, so that the four gate jumpers stand apart
+    # each inverter in a slot of its own at the same pitch in both rows, so that its drain lies
+    # right above or below its other half and the four gate jumpers stand apart
     def draw(band, x):
-        for name, out, gate in DRIVERS:
+        for index, (name, out, gate) in enumerate(DRIVERS):
             device_name = f'm{kind}_drv_{name}_i'
             plan = []
             for _ in range(count(device_name)):
                 plan += one(out, gate, rail) if len(plan) % 2 == 0 else one(rail, gate, out)
-            x = device(band, x + 1.0, device_name, plan)
-        return x
+            device(band, x + index * DRIVER_PITCH, device_name, plan)
+        return x + len(DRIVERS) * DRIVER_PITCH
     return draw
 
 
@@ -567,16 +569,23 @@ x = device(i_switch_p, x, 'mp_ip_sw', plan)
 plan = pair('VDD', 'gate_pt', 'otai_tp') * (count('mp_otai_tail') // 2) + pair('VDD', 'gate_pt', 'otari_tp')
 x = device(i_switch_p, x + 2.0, 'mp_otai_tail', plan)
 
-i_amps_p = Band('integral', 'p',
-                ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'dummy_i', 'VDD'],
-                ['VDD', 'VI', 'gate_pt', 'dummy_i', 'otai_an', 'replica_i', 'otari_an'], 2.0)
+# the pmos half of the dummy buffer and the replica amplifier in two bands, each about as wide as
+# the DAC rows
+amps_top = ['otai_tp', 'otari_tp', 'otai_ap', 'otai_an', 'otari_ap', 'amp_out_i', 'otari_an', 'dummy_i', 'VDD']
+amps_bottom = ['VDD', 'VI', 'gate_pt', 'dummy_i', 'otai_an', 'replica_i', 'otari_an']
+mirror = pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
+groups_of_mirror = count('mp_otai_load') // 4
+i_amps_p = Band('integral', 'p', amps_top, amps_bottom, 2.0)
 pair_inputs = inputs('otai_ap', 'VI', 'otai_tp', 'dummy_i', 'dummy_i')
 x = device(i_amps_p, 1.6, 'mp_otai_in', (pair_inputs + BREAK) * (count('mp_otai_in') // 2))
-mirror = pair('VDD', 'otai_an', 'otai_an') + pair('VDD', 'otai_an', 'dummy_i')
-plan = (mirror * 2 + BREAK) * (count('mp_otai_load') // 4) + inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
-plan += pair('VDD', 'otari_an', 'otari_an') + pair('VDD', 'otari_an', 'amp_out_i')
-x = device(i_amps_p, x, 'mp_otai_load', plan)
+x = device(i_amps_p, x, 'mp_otai_load', (mirror * 2 + BREAK) * (groups_of_mirror // 2))
 guard(i_amps_p, 1.6, x - 0.8, 2.0)
+i_amps_p2 = Band('integral', 'p', amps_top, amps_bottom, 2.0)
+plan = (mirror * 2 + BREAK) * (groups_of_mirror - groups_of_mirror // 2)
+plan += inputs('otari_ap', 'replica_i', 'otari_tp', 'amp_out_i', 'VI')
+plan += pair('VDD', 'otari_an', 'otari_an') + pair('VDD', 'otari_an', 'amp_out_i')
+x = device(i_amps_p2, 1.6, 'mp_otai_load', plan)
+guard(i_amps_p2, 1.6, x - 0.8, 2.0)
 
 
 # proportional pump: amplifiers and tails, nmos dac pair, pmos dac pair
@@ -605,22 +614,22 @@ plan = one('gate_pci', 'iref_cp', 'VSS') + pair('VSS', 'iref_cp', 'gate_pt') + o
 x = device(p_tails, x, 'mn_ref', plan)
 x = device(p_tails, x, 'mn_pc_feed', pair('VSS', 'iref_cp', 'gate_pc'))
 
-p_amps_p = Band('proportional', 'p',
-                ['otap_tp', 'otarp_tp', 'gate_pt', 'otap_ap', 'dummy_p', 'otap_an', 'otarp_ap', 'gate_pp', 'otarp_an',
-                 'VDD'],
-                ['VP', 'VDD', 'gate_pt', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an'], 2.0)
+p_tails_p = Band('proportional', 'p', ['otap_tp', 'otarp_tp', 'gate_pt', 'VDD'], ['VDD', 'gate_pt'], 1.0)
 tail = pair('VDD', 'gate_pt', 'otap_tp')
 half = count('mp_otap_tail') // 4
 plan = tail * half + pair('VDD', 'gate_pt', 'gate_pt') + tail * half + one('VDD', 'gate_pt', 'otarp_tp')
-x = device(p_amps_p, 0.0, 'mp_otap_tail', plan)
+x = device(p_tails_p, 0.0, 'mp_otap_tail', plan)
+
+p_amps_p = Band('proportional', 'p',
+                ['otap_tp', 'otarp_tp', 'otap_ap', 'dummy_p', 'otap_an', 'otarp_ap', 'gate_pp', 'otarp_an', 'VDD'],
+                ['VP', 'VDD', 'dummy_p', 'otap_an', 'replica_p', 'otarp_an'], 2.0)
 plan = inputs('otap_ap', 'VP', 'otap_tp', 'dummy_p', 'dummy_p')
 mirror = pair('VDD', 'otap_an', 'otap_an') + pair('VDD', 'otap_an', 'dummy_p')
 plan += mirror * 2 + BREAK + mirror * 2
 plan += inputs('otarp_ap', 'replica_p', 'otarp_tp', 'gate_pp', 'VP')
 plan += pair('VDD', 'otarp_an', 'otarp_an') + pair('VDD', 'otarp_an', 'gate_pp')
-x_group = x + 1.6
-x = device(p_amps_p, x_group, 'mp_otap_load', plan)
-guard(p_amps_p, x_group, x - 0.8, 2.0)
+x = device(p_amps_p, 1.6, 'mp_otap_load', plan)
+guard(p_amps_p, 1.6, x - 0.8, 2.0)
 
 
 def trim_switches(name, rail, on, gate_of, source):
@@ -730,8 +739,8 @@ GAP = 2.5
 canvas = top
 
 COLUMNS = {
-    'left': [i_amps_n, i_switch_n, dac_n[::-1], dac_p, i_switch_p, i_amps_p, core_n, core_p, res],
-    'right': [p_amps_n, p_tails, prop_n[::-1], prop_p, p_amps_p, logic_n, logic_p],
+    'left': [i_amps_n, i_switch_n, dac_n[::-1], dac_p, i_switch_p, i_amps_p, i_amps_p2, core_n, core_p, res],
+    'right': [p_amps_n, p_tails, prop_n[::-1], prop_p, p_amps_p, p_tails_p, logic_n, logic_p],
 }
 
 # the steering rows of the two DACs of each pump face each other, each proportional pair stands
@@ -879,12 +888,13 @@ for items in COLUMNS.values():
             rect('Metal3', middle - 0.1, ends[0][0], middle + 0.1, ends[1][0])
 
 
-# the integral switch gates take a metal3 jumper each at their outermost drain, beyond the steering
+# the integral switch gates take a metal3 jumper each at their drivers' drains, beyond the steering
 # pairs and their source-node tracks, in place of a channel line
 
 for net in switch_gates:
     found = [(y, entry) for (name, y), entry in tracks.items() if name == net]
-    x_jump = max(x for y, entry in found for x in entry['xs'])
+    drains = [band.gx(x) for y, entry in found for band, xs in entry['drops'] for x in band.drops.get(('top', net), [])]
+    x_jump = min(drains)
     for y, entry in found:
         entry['xs'].append(x_jump)
         via2(x_jump, y)
@@ -910,6 +920,8 @@ def capacitor(name, side, y, top_net, bottom_net):
         x = min([max(box[2] for box in column) - 1.0] + [box[0] - 1.0 for box in overlapping]) - extent
         x_plate, x_top, x_bottom = x, x - 3.0, x - 1.6
         placed[side].append((x_top - 0.85, y, x + extent, y + extent))
+    if x_top < x_right + 1.5 if side == 'right' else x_top > x_left - 1.5:
+        raise ValueError(f'{name} finds no room beside the {side} column at {y:.1f} um')
     place('cmim', {'w': f'{extent:.2f}u', 'l': f'{extent:.2f}u'}, x, y)
     y_top = reach_track(top_net, side, x_top, y + 1.2, y + extent - 1.2)
     y_bottom = reach_track(bottom_net, side, x_bottom, y + 0.5, y + extent - 0.5)
@@ -941,8 +953,9 @@ def small_stack(x, y):
 
 
 def facing(side, near, extent, top_net, bottom_net):
-    """Lowest edge for a capacitor, nearest the height given, with a track of each plate's net
-    in the column's bands within its side."""
+    """Lowest edge for a capacitor with a track of each plate's net in the column's bands within
+    its side, clear of the capacitors placed on that side where it can be, and nearest the height
+    given."""
     heights = {net: [y for (name, y), entry in tracks.items() if name == net and entry['side'] == side]
                for net in (top_net, bottom_net)}
     options = []
@@ -951,26 +964,25 @@ def facing(side, near, extent, top_net, bottom_net):
             for y in (y_top - 1.3, y_top - extent + 1.3, y_bottom - 0.6, y_bottom - extent + 0.6):
                 if y + 1.2 <= y_top <= y + extent - 1.2 and y + 0.5 <= y_bottom <= y + extent - 0.5:
                     options.append(y)
-    return min(options, key=lambda y: abs(y + extent / 2 - near))
+
+    def crowded(y):
+        return any(box[1] < y + extent + 1.0 and box[3] > y - 1.0 for box in placed[side])
+    return min(options, key=lambda y: (crowded(y), abs(y + extent / 2 - near)))
 
 
-def capacitor_near(name, side, near, top_net, bottom_net):
-    y = facing(side, near, CAPACITORS[name], top_net, bottom_net)
-    capacitor(name, side, y, top_net, bottom_net)
+def capacitor_near(name, band, top_net, bottom_net):
+    y = facing(band.side, (band.box()[1] + band.box()[3]) / 2, CAPACITORS[name], top_net, bottom_net)
+    capacitor(name, band.side, y, top_net, bottom_net)
 
 
-def middle(band):
-    return (band.box()[1] + band.box()[3]) / 2
-
-
-capacitor_near('c_comp_i', 'left', middle(dac_p[1]), 'gate_pi', 'replica_i')
-capacitor_near('c_dummy_i', 'left', middle(i_amps_n), 'dummy_i', 'VSS')
-capacitor_near('c_gate_in', 'left', middle(dac_n[0]), 'gate_in', 'VSS')
-capacitor_near('c_dummy_p', 'right', middle(p_tails), 'dummy_p', 'VSS')
-capacitor_near('c_comp_p', 'right', middle(prop_p[0]), 'gate_pp', 'VDD')
-capacitor_near('c_gate_pn', 'right', middle(prop_n[0]), 'gate_pn', 'VSS')
-capacitor_near('c_core_filter', 'left', middle(core_p), 'core_gate_pf', 'VDD')
-capacitor_near('c_iref', 'left', middle(res), 'iref_cp', 'VSS')
+capacitor_near('c_comp_i', dac_p[1], 'gate_pi', 'replica_i')
+capacitor_near('c_dummy_i', i_amps_n, 'dummy_i', 'VSS')
+capacitor_near('c_gate_in', dac_n[0], 'gate_in', 'VSS')
+capacitor_near('c_dummy_p', p_tails, 'dummy_p', 'VSS')
+capacitor_near('c_comp_p', p_amps_p, 'gate_pp', 'VDD')
+capacitor_near('c_gate_pn', prop_n[1], 'gate_pn', 'VSS')
+capacitor_near('c_core_filter', core_p, 'core_gate_pf', 'VDD')
+capacitor_near('c_iref', res, 'iref_cp', 'VSS')
 
 
 # tracks, vias to the lines and to the rings; the right column's tracks cross the channel on
