@@ -478,12 +478,12 @@ TopVia1 on the capacitor tabs
    Two TopVia1 cuts on a 1.8 µm TopMetal1 tab failed TV1.b to TV1.d, and a tab ending 1 µm from
    the plate's edge failed TM1.a. One cut is used and the tracks are chosen inside the plate.
 
-Integral source nodes across four DAC rows (open)
+Integral source nodes across four DAC rows
    After the matching changes the integral DACs fill four rows, and src_ip and src_in carry 44
    to 46 fF of wiring (15 to 20 fF with one row). The charge bench's integral error at typical
    went from 18.8 % on the schematic to 36.9 % on the extracted pumps (+1.2 fC a pulse at
-   VI_MID), and the static phase error's mean moved from −11 to −22 ps. Steering switches
-   inside the first DAC row, or shorter source tracks, are the next step.
+   VI_MID), and the static phase error's mean moved from −11 to −22 ps. The layout was redrawn
+   by function, as the notes below describe.
 
 Every finger a device in the loop benches
    Magic extracts each gate finger of the kit's PCells as a transistor of its own, 1,360 in
@@ -492,6 +492,49 @@ Every finger a device in the loop benches
    (summed width, junction areas and perimeters, ng the finger count, every wiring capacitor
    kept). On the ``pumpq`` bench at fast the two netlists read 14.44 and 13.99 ps, and a slow
    loop point took 12.7 CPU-minutes.
+
+Source track shared by facing DAC rows
+   The first layout by function gave each DAC two rows facing each other across one source
+   track, the last in both rows' channels. Every source riser then crossed the whole channel,
+   and the extraction put 52, 62, 96 and 74 fF on src_in, src_ip, src_pn and src_pp, most of
+   it to the substrate. The source node now runs on a track of its own straight over its row's
+   diffusion, and a jumper joins the two rows.
+
+Source track on Metal2 over the gates
+   On Metal2 over the diffusion the source tracks carried 16.7, 18.0, 36.8 and 30.5 fF, 7 to
+   12 fF of it to the DAC gates. They now run on Metal3 over a via stack at each drain
+   (15.6, 17.9, 35.4 and 29.4 fF with the same rows).
+
+Steering pairs in the middle of the rows
+   With the steering pairs between the DAC halves, UP, UPB, DN and DNB ran from the middle of
+   each row to the channel and carried 30 to 37 fF each, against 12 to 16 fF in the layout
+   before. The steering pairs now stand at the channel end of the first row of each DAC.
+
+Switch gate drivers on channel lines
+   The integral switches' inverters were first joined to their switches by lines in the
+   channel, side by side, and gate_up_i, gate_upd_i, gate_dn_i and gate_dnd_i carried 45 to
+   77 fF, 14 to 39 fF of it between the two nets of a pair. The drivers were too slow with that
+   load (gate_dn_i high for 163 ps against 142 ps on the schematic) and ``pump_offset`` read
+   +74 ps at fast (``pumpq`` bench, extracted). Each gate now has a Metal3 jumper at its drivers' drains beyond the steering
+   pair (10 to 12 fF, +32 ps). With each pump's drivers nearest its own steering pair at one
+   pitch in both rows, the slow corner read +20.1 ps at N = 32, VI_MID. On the deck of that
+   point at slow, the four nets without their wiring gave −1.0 ps against +39.2 ps with all of
+   it and +12.2 ps with half of it (extracted).
+
+VI beside dummy_i
+   VI and dummy_i, and VP and dummy_p, ran side by side in the amplifier bands and the channel
+   (40 to 54 fF between each pair). VI and VP now stand between the supply lines and apart from
+   their dummies in every band. ``pump_offset`` did not move with it (+74.2 ps at fast,
+   extracted), so the coupling was not the cause of that offset.
+
+Source node wiring under 10 and 20 fF (open)
+   The integral source nodes reached 14.4 and 16.6 fF with the replica units at the outer ends
+   of the rows and 16.5 and 18.7 fF with them at both ends of each row as before. Lengthening a
+   track showed about 0.07 fF a micrometre of Metal3, so some 6 fF of src_in is the drains and
+   their vias, and the two rows of 24 units and the steering pair take the rest. The
+   proportional NMOS DAC's 48 drain columns on 2.6 µm fingers give src_pn about 28 fF before any
+   track, above its 20 fF. Attempts: the shared track, the Metal2 and the Metal3 track over the
+   rows, the steering pairs moved from the middle to the end of the rows.
 
 Closing the loop
 ----------------

@@ -165,27 +165,38 @@ run of 7c991e4 repeated exactly.
 ## Pump layout
 
 The pumps and their reference core are the one drawn block. `layout/pumps.py` places the kit's
-PCells (sg13_lv_nmos, sg13_lv_pmos, rsil, rppd, cap_cmim) in bands of one device type, each in a
-ptap or ntap ring, and draws every wire itself. Drains and sources rise to Metal2 tracks above a
-row, gates drop to tracks below it, and Metal3 lines on the left join the bands. The DAC units
-stand in common-centroid order with their replica units, the steering pairs in ABBA order with
-their dummy-side twins, diode and mirror units alternate, and every diffusion ends in dummy
-poly. The steering switches and the amplifiers have rings of their own. The rsil of the
-reference core is 16 straight segments in series, and the eight capacitors stand at the right
-edge. `layout/picture.py` renders the picture below from the GDS.
+PCells (sg13_lv_nmos, sg13_lv_pmos, rsil, rppd, cap_cmim) by function, with finger widths,
+lengths and counts from a table at its top that follows `cells/pumps.spice`. The integral pump
+stands in a column on the left and the proportional pump on the right, each with its DAC rows,
+steering pairs, switches, dummy buffer and replica amplifier. Between them a channel of Metal3
+lines carries the supplies, VI, VP, UP, UPB, DN, DNB, the bias and trim lines, and the nets local
+to each column. Each band is a row of one device type in a ptap or ntap ring, with drains and
+sources on Metal2 tracks on one side and gates on the other. Each DAC fills two rows whose
+halves stand in common-centroid order, with replica units at both ends of the integral rows and
+diode units in the middle of the integral NMOS rows. The steering pair (ABBA with its dummy-side
+twin) and, in the integral pump, the inverters that drive its gates stand at the channel end of
+the first row. The steering source node runs on a Metal3 track straight over its rows, and a
+Metal3 jumper joins the two rows, so that no other net runs beside it. The eight capacitors lie
+over the outer parts of the columns with their bottom plates on a supply, and the rsil of the
+reference core is 16 straight segments in series. `layout/picture.py` renders the picture
+below from the GDS.
 
-Magic extracts every gate finger as a device of its own (1,360 in place of 163), so the loop
-benches simulate that netlist with the fingers of each device merged by `layout/fingers.py`
-(summed widths, junction areas and perimeters, every wiring capacitor kept). On the `pumpq`
-bench at fast the two netlists read 14.44 and 13.99 ps of offset.
+Magic extracts every gate finger as a device of its own (1,370 in place of 171), so the loop
+benches and the `pumpq` bench simulate that netlist with the fingers of each device merged by
+`layout/fingers.py` (summed widths, junction areas and perimeters, every wiring capacitor kept).
+The `pumpq` bench merges the netlist that signoff extracts in its own run folder, and takes
+0.36 to 0.40 CPU-minutes a corner in place of 3 to 3.9 on Magic's netlist. It also prints the
+wiring on the four steering source nodes, the sum of every extracted capacitor on each.
 
-| figure (extracted layout, `signoff run signoff/pumps.toml` in the sign-off run of 7c991e4) | value |
+| figure (extracted layout, `signoff run signoff/pumps.toml` on commit 7ac5dc2) | value |
 |---|---|
-| area | 94,121 µm² |
-| wiring capacitance | 6,580 fF |
-| DRC errors, LVS | 0, 175 devices and 23 ports match |
-| integral pump offset at zero phase error, worst of the VI taps and both channels' trims (`pump_offset`, −30 to 30 ps) | +6.3 to +14.2 ps over the corners, worst at fast |
-| layout fault (a via left out of the proportional DAC) | caught by LVS |
+| area | 81,368 µm² |
+| wiring capacitance | 5,284 fF |
+| DRC errors, LVS | 0, match |
+| integral pump offset at zero phase error, worst of the VI taps and both channels' trims (`pump_offset`, −30 to 30 ps) | +16.6, +20.2 and +15.4 ps at typical, slow and fast |
+| wiring on the integral source nodes, src_ip and src_in (`source_node_wiring`, at most 10 fF) | 18.74 and 16.5 fF, pending |
+| wiring on the proportional source nodes, src_pn and src_pp (`source_node_wiring_proportional`, at most 20 fF) | 33.15 and 26.0 fF, pending |
+| layout fault (a via left out of the proportional PMOS DAC) | caught by LVS |
 
 ![pump layout](doc/pumps_layout.png)
 
