@@ -127,12 +127,12 @@ def contact(x, y):
 WIDE = {'VDD': 1.2, 'VSS': 1.2, 'VP': 0.9, 'src_pp': 0.2, 'src_pn': 0.2, 'src_ip': 0.2, 'src_in': 0.2}
 
 # every femtofarad on a steering source node takes charge from a pulse, so these nets run on a
-# metal2 track straight over their row's diffusion, with no riser and no neighbour, and the two
-# rows of a DAC are joined by short metal3 jumpers
+# metal3 track straight over their row's diffusion, with no riser and no neighbour, and the two
+# rows of a DAC are joined by a short metal3 jumper
 QUIET = ('src_pp', 'src_pn', 'src_ip', 'src_in')
 
 # the detector drives these lines, and load on them moves the pulse edges that the integral pump
-# turns into charge, so they take the shortest place in every channel and in the spine
+# turns into charge, so they keep room to their neighbours in every channel
 EDGES = ('UP', 'UPB', 'DN', 'DNB')
 
 # the integral switch gates swing in opposite directions in pairs, so their tracks keep apart too
@@ -503,7 +503,15 @@ def diode_split(unit, total):
 
 DRIVERS = (('dn', 'gate_dn_i', 'DNB'), ('dnd', 'gate_dnd_i', 'DN'), ('up', 'gate_up_i', 'UP'),
            ('upd', 'gate_upd_i', 'UPB'))
-DRIVER_PITCH = 3.6
+
+
+def segment_length(name):
+    width, length = size(name)
+    pitch = 0.16 + 2 * (0.14 if width < 0.3 else 0.11) + length
+    return 2 * (0.3 + length) + 0.3 + count(name) * pitch + 0.8
+
+
+DRIVER_PITCH = 1.0 + max(segment_length(f'm{kind}_drv_{name}_i') for kind in 'np' for name, out, gate in DRIVERS)
 
 
 def drivers(kind):
@@ -1027,9 +1035,6 @@ for (net, y_track), entry in tracks.items():
             for dx in vias_across(line_width):
                 via3(x_line + dx, y_track + dy)
     rect('Metal3' if net in QUIET else 'Metal2', x0, y_track - width / 2, x1, y_track + width / 2)
-    if os.environ.get('PUMPS_NET_TEXT'):
-        purpose = (30 if net in QUIET else 10, int(os.environ['PUMPS_NET_TEXT']))
-        canvas.shapes(layout.layer(*purpose)).insert(db.Text(net, db.Trans(um(snap(min(xs))), um(snap(y_track)))))
 
 for (net, group), (x_line, width, low, high) in line_of.items():
     rect('Metal3', x_line - width / 2, low, x_line + width / 2, high)
