@@ -7,7 +7,7 @@ sys.path[:0] = [KIT + '/python', KIT + '/python/pycell4klayout-api/source/python
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-# finger width and length (um) and finger count of every device in cells/pumps.spice
+# finger width and length (um) and finger count of the devices in cells/pumps.spice, by name or by kind
 
 DEVICES = {
     # reference core and start-up
@@ -740,8 +740,8 @@ x = device(logic_p, x, 'mp_pci', plan)
 x = device(logic_p, x, 'mp_leg', one('VP', 'calp_up_b', 'calp_up_s') + one('VI', 'cali_up_b', 'cali_up_s'))
 
 
-# floorplan: the integral pump left of the spine, the proportional pump and the bias right of it,
-# each column's bands stacked from the bottom with the pairs' rows mirrored about their shared track
+# floorplan: the integral pump and the reference core left of the channel, the proportional pump
+# and the control inverters right of it, each column's bands stacked from the bottom
 
 GAP = 2.5
 canvas = top
@@ -798,7 +798,6 @@ for side, items in COLUMNS.items():
             band.side = side
 for entry in tracks.values():
     entry['side'] = entry['drops'][0][0].side
-    entry['pair'] = any(net in QUIET for side, net in entry['drops'][0][0].tracks)
 
 LINE_WIDE = {'VDD': 3.0, 'VSS': 3.0, 'VP': 1.5}
 
@@ -911,7 +910,7 @@ for net in switch_gates:
 
 
 # mim capacitors over the columns' outer parts, each plate taken by a via stack to a metal2 track
-# of its own net; the DAC rows, whose source nodes run on metal3, take none
+# of its own net
 
 placed = {'left': [], 'right': []}
 
