@@ -55,7 +55,7 @@ DEVICES = {
 RESISTORS = {'r_core_sil': ('rsil', 41.5, 16), 'r_core_filter': ('rppd', 38.5, 2), 'r_gate_pn': ('rppd', 40.0, 1),
              'r_comp_i': ('rppd', 19.0, 1)}
 CAPACITORS = {'c_core_filter': 26.0, 'c_iref': 20.0, 'c_gate_pn': 30.0, 'c_comp_p': 52.0, 'c_dummy_p': 58.0,
-              'c_comp_i': 26.0, 'c_dummy_i': 18.0, 'c_gate_in': 20.0}
+              'c_comp_i': 26.0, 'c_dummy_i': 36.0, 'c_gate_in': 20.0}
 
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0),
@@ -983,7 +983,7 @@ def capacitor_near(name, band, top_net, bottom_net):
 
 
 capacitor_near('c_comp_i', dac_p[1], 'gate_pi', 'replica_i')
-capacitor_near('c_dummy_i', i_amps_n, 'dummy_i', 'VSS')
+capacitor_near('c_dummy_i', i_switch_n, 'dummy_i', 'VSS')
 capacitor_near('c_gate_in', dac_n[0], 'gate_in', 'VSS')
 capacitor_near('c_dummy_p', p_tails, 'dummy_p', 'VSS')
 capacitor_near('c_comp_p', p_amps_p, 'gate_pp', 'VDD')
