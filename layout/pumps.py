@@ -109,15 +109,18 @@ def text(name, label, x, y):
 # vias
 
 def via1(x, y):
+    x, y = snap(x), snap(y)
     rect('Via1', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect('Metal1', x - 0.105, y - 0.145, x + 0.105, y + 0.145)
 
 
 def via2(x, y):
+    x, y = snap(x), snap(y)
     rect('Via2', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def contact(x, y):
+    x, y = snap(x), snap(y)
     rect('Cont', x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
@@ -369,7 +372,9 @@ def ring(members):
         if kind == 'n':
             rect('pSD', xa - 0.1, ya - 0.1, xb + 0.1, yb + 0.1)
         along_x = (xb - xa) > (yb - ya)
-        start, stop = (xa, xb) if along_x else (ya, yb)
+
+        # the long sides take the corners' contacts
+        start, stop = (xa, xb) if along_x else (ya + 0.5, yb - 0.5)
         steps = int((stop - start - 0.4) / 0.5)
         for step in range(steps + 1):
             t = start + 0.2 + (stop - start - 0.4) * step / max(steps, 1)
@@ -429,8 +434,16 @@ def dac_centre(row, drain, gate, source):
     return plan
 
 
-def steering(out, on, off, source, dummy):
-    return one(out, on, source) + one(source, off, dummy) + one(dummy, off, source) + one(source, on, out)
+def steering(out, on, off, source, dummy, number):
+    """ABBA units of a steering pair with number fingers on each side, in diffusions of at most
+    four units so that the guard ring's ties stay close enough."""
+    unit = one(out, on, source) + one(source, off, dummy) + one(dummy, off, source) + one(source, on, out)
+    units = number // 2
+    groups = -(-units // 4)
+    plan = []
+    for index in range(groups):
+        plan += (BREAK if plan else []) + unit * (units // groups + (1 if index < units % groups else 0))
+    return plan
 
 
 bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']
@@ -539,7 +552,7 @@ switch_gates = list(SWITCH_GATES)
 top_nets = (['src_in', 'dummy_i', 'VSS', 'VI', 'gate_in', 'rep_in'] + [f'in_{bit}_s' for bit in bits + ['rep']]
             + switch_gates)
 diodes = diode_split(pair('VSS', 'gate_in', 'gate_in'), count('mn_in_ref'))
-steer = steered('mn_dn_i', steering('VI', 'gate_dn_i', 'gate_dnd_i', 'src_in', 'dummy_i') * (count('mn_dn_i') // 2))
+steer = steered('mn_dn_i', steering('VI', 'gate_dn_i', 'gate_dnd_i', 'src_in', 'dummy_i', count('mn_dn_i')))
 dac_n = dac_pair('integral', 'n', 'mn_in', dac_counts, top_nets,
                  ['gate_dn_i', 'gate_dnd_i', 'UP', 'UPB', 'DN', 'DNB', 'gate_in', 'VSS'],
                  'src_in', 'gate_in', lambda bit: f'in_{bit}_s', max(size('mn_in')[0], size('mn_dn_i')[0]),
@@ -557,7 +570,7 @@ replica = units('mp_ip', pair('rep_ip', 'gate_pi', 'ip_rep_s') * (count('mp_ip')
 dac_counts = {bit: number for bit, number in count('mp_ip').items() if bit != 'rep'}
 top_nets = (['src_ip', 'dummy_i', 'VDD', 'VI', 'rep_ip'] + [f'ip_{bit}_s' for bit in bits + ['rep']]
             + switch_gates)
-steer = steered('mp_up_i', steering('VI', 'gate_up_i', 'gate_upd_i', 'src_ip', 'dummy_i') * (count('mp_up_i') // 2))
+steer = steered('mp_up_i', steering('VI', 'gate_up_i', 'gate_upd_i', 'src_ip', 'dummy_i', count('mp_up_i')))
 dac_p = dac_pair('integral', 'p', 'mp_ip', dac_counts, top_nets,
                  ['gate_up_i', 'gate_upd_i', 'UP', 'UPB', 'DN', 'DNB', 'gate_pi', 'VDD'],
                  'src_ip', 'gate_pi', lambda bit: f'ip_{bit}_s', max(size('mp_ip')[0], size('mp_up_i')[0]),
@@ -657,7 +670,7 @@ def rep_unit(drain, gate, source, number):
 
 dac_counts = {bit: number for bit, number in count('mn_pn').items() if bit != 'rep'}
 top_nets = ['src_pn', 'dummy_p', 'VSS', 'VP', 'rep_pn', 'replica_p'] + [f'pn_{bit}_s' for bit in bits + ['rep']]
-steer = steered('mn_dn_p', steering('VP', 'DN', 'DNB', 'src_pn', 'dummy_p') * (count('mn_dn_p') // 2))
+steer = steered('mn_dn_p', steering('VP', 'DN', 'DNB', 'src_pn', 'dummy_p', count('mn_dn_p')))
 switches = units('mn_pn_sw', trim_switches('mn_pn_sw', 'VSS', 'VDD', lambda bit: f'PTRIM{bit[1:]}', lambda bit: f'pn_{bit}_s'))
 prop_n = dac_pair('proportional', 'n', 'mn_pn', dac_counts, top_nets,
                   ['DN', 'DNB', 'gate_pn', 'VSS', 'VDD'] + [f'PTRIM{bit}' for bit in range(4, -1, -1)],
@@ -669,8 +682,7 @@ prop_n = dac_pair('proportional', 'n', 'mn_pn', dac_counts, top_nets,
 
 dac_counts = {bit: number for bit, number in count('mp_pp').items() if bit != 'rep'}
 top_nets = ['src_pp', 'dummy_p', 'VDD', 'VP', 'rep_pp', 'replica_p'] + [f'pp_{bit}_s' for bit in bits + ['rep']]
-half_steer = steering('VP', 'UPB', 'UP', 'src_pp', 'dummy_p') * (count('mp_up_p') // 4)
-steer = steered('mp_up_p', half_steer + BREAK + half_steer)
+steer = steered('mp_up_p', steering('VP', 'UPB', 'UP', 'src_pp', 'dummy_p', count('mp_up_p')))
 switches = units('mp_pp_sw', trim_switches('mp_pp_sw', 'VDD', 'VSS', lambda bit: f'ptrim_b{bit[1:]}', lambda bit: f'pp_{bit}_s'))
 prop_p = dac_pair('proportional', 'p', 'mp_pp', dac_counts, top_nets,
                   ['UP', 'UPB', 'gate_pp', 'VDD', 'VSS'] + [f'ptrim_b{bit}' for bit in range(4, -1, -1)],
@@ -879,6 +891,7 @@ for entry in tracks.values():
 # source-node jumpers between the rows of each DAC, at the middle of the units they share
 
 def via3(x, y):
+    x, y = snap(x), snap(y)
     rect('Via3', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
@@ -929,6 +942,7 @@ def capacitor(name, side, y, top_net, bottom_net):
         placed[side].append((x_top - 0.85, y, x + extent, y + extent))
     if x_top < x_right + 1.5 if side == 'right' else x_top > x_left - 1.5:
         raise ValueError(f'{name} finds no room beside the {side} column at {y:.1f} um')
+    x_top, x_bottom = snap(x_top), snap(x_bottom)
     place('cmim', {'w': f'{extent:.2f}u', 'l': f'{extent:.2f}u'}, x, y)
     y_top = reach_track(top_net, side, x_top, y + 1.2, y + extent - 1.2)
     y_bottom = reach_track(bottom_net, side, x_bottom, y + 0.5, y + extent - 0.5)
@@ -951,6 +965,7 @@ def reach_track(net, side, x, low, high):
 
 
 def small_stack(x, y):
+    x, y = snap(x), snap(y)
     via2(x, y)
     rect('Metal3', x - 0.3, y - 0.3, x + 0.3, y + 0.3)
     rect('Via3', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
