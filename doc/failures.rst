@@ -527,6 +527,22 @@ VI beside dummy_i
    their dummies in every band. ``pump_offset`` did not move with it (+74.2 ps at fast,
    extracted), so the coupling was not the cause of that offset.
 
+Switch gates facing the pmos steering row
+   Turning the nmos steering row over, so that its gate tracks faced the pmos steering row and
+   its drivers' pmos halves, raised gate_dn_i from 9.1 to 9.7 fF, gate_up_i from 11.0 to 12.5 fF
+   and src_in from 16.5 to 17.7 fF (extracted), because the jumpers and the source-node jumper
+   then crossed the drain channels. It was taken back.
+
+Area of the layout by function (open)
+   The layout covers 80,809 µm² against the 47,000 µm² or so that half of the layout by device
+   type would be. Its bands take 32,300 µm², and the channel between the columns is 56 µm wide
+   because up to 52 lines overlap at one height, 20 of them the trim bits and their
+   complements between the control inverters and the four switch rows. The left column is as
+   wide as its widest DAC row (133 µm). The capacitors lie over the columns, which took the
+   area from 107,323 to 82,930 µm², and splitting the two widest amplifier bands took 84,220 to
+   81,540 µm². Other orders of the bands gave 79,390 to 90,067 µm² by bounding box and were not
+   taken.
+
 Source node wiring under 10 and 20 fF (open)
    The integral source nodes reached 14.4 and 16.6 fF with the replica units at the outer ends
    of the rows and 16.5 and 18.7 fF with them at both ends of each row as before. Lengthening a
