@@ -539,7 +539,7 @@ Area of the layout by function (open)
    because up to 52 lines overlap at one height, 20 of them the trim bits and their
    complements between the control inverters and the four switch rows. The left column is as
    wide as its widest DAC row (133 µm). The capacitors lie over the columns, which took the
-   area from 107,323 to 82,930 µm², and splitting the two widest amplifier bands took 84,220 to
+   area from 111,427 to 82,930 µm², and splitting the two widest amplifier bands took 84,220 to
    81,540 µm². Other orders of the bands gave 79,390 to 90,067 µm² by bounding box and were not
    taken.
 
