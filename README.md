@@ -168,7 +168,8 @@ The pumps and their reference core are the one drawn block. `layout/pumps.py` pl
 PCells (sg13_lv_nmos, sg13_lv_pmos, rsil, rppd, cap_cmim) by function, with finger widths,
 lengths and counts from a table at its top that follows `cells/pumps.spice`. The integral pump
 stands in a column on the left and the proportional pump on the right, each with its DAC rows,
-steering pairs, switches, dummy buffer and replica amplifier. Between them a channel of Metal3
+steering pairs, switches, dummy buffer and replica amplifier, and the reference core and the
+control inverters with the calibration legs stand above them. Between them a channel of Metal3
 lines carries the supplies, VI, VP, UP, UPB, DN, DNB, the bias and trim lines, and the nets local
 to each column. Each band is a row of one device type in a ptap or ntap ring, with drains and
 sources on Metal2 tracks on one side and gates on the other. Each DAC fills two rows whose
@@ -177,9 +178,8 @@ diode units in the middle of the integral NMOS rows. The steering pair (ABBA wit
 twin) and, in the integral pump, the inverters that drive its gates stand at the channel end of
 the first row. The steering source node runs on a Metal3 track straight over its rows, and a
 Metal3 jumper joins the two rows, so that no other net runs beside it. The eight capacitors lie
-over the outer parts of the columns with their bottom plates on a supply, and the rsil of the
-reference core is 16 straight segments in series. `layout/picture.py` renders the picture
-below from the GDS.
+over the outer parts of the columns, and the rsil of the reference core is 16 straight
+segments in series. `layout/picture.py` renders the picture below from the GDS.
 
 Magic extracts every gate finger as a device of its own (1,370 in place of 171), so the loop
 benches and the `pumpq` bench simulate that netlist with the fingers of each device merged by
