@@ -533,6 +533,11 @@ Switch gates facing the pmos steering row
    and src_in from 16.5 to 17.7 fF (extracted), because the jumpers and the source-node jumper
    then crossed the drain channels. It was taken back.
 
+Switch gate jumpers on Metal5
+   Jumpers on Metal5 over via stacks, in place of Metal3, gave the four switch gates 0.2 to
+   0.4 fF more (gate_dn_i 9.3 against 9.1 fF, extracted), because the stacks' pads outweighed the
+   lower line. The jumpers stay on Metal3.
+
 Area of the layout by function (open)
    The layout covers 80,809 µm² against the 47,000 µm² or so that half of the layout by device
    type would be. Its bands take 32,300 µm², and the channel between the columns is 56 µm wide
