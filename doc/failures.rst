@@ -546,7 +546,9 @@ Area of the layout by function (open)
    wide as its widest DAC row (133 µm). The capacitors lie over the columns, which took the
    area from 111,427 to 82,930 µm², and splitting the two widest amplifier bands took 84,220 to
    81,540 µm². Other orders of the bands gave 79,390 to 90,067 µm² by bounding box and were not
-   taken.
+   taken. The reference core's nmos band beside the control inverters gave 76,228 µm², but its
+   nodes then crossed the channel and core_gate_n, core_gate_p, start and enb carried 68, 88,
+   59 and 80 fF against 41, 52, 20 and 20 fF (extracted), so the core stays in one column.
 
 Source node wiring under 10 and 20 fF (open)
    The integral source nodes reached 14.4 and 16.6 fF with the replica units at the outer ends
