@@ -571,6 +571,17 @@ VI beside dummy_i
    their dummies in every band. ``pump_offset`` did not move with it (+74.2 ps at fast,
    extracted), so the coupling was not the cause of that offset.
 
+Interleaved steering pairs
+   The steering pairs stood in ABBA order, so the gates of each main switch and its dummy-side
+   twin met at every other finger, and the extraction put 2.6 fF between gate_dn_i and
+   gate_dnd_i and 3.0 fF between gate_up_i and gate_upd_i. That mutual capacitance alone moves
+   the integral offset by about +1.2 fC (schematic with it added, slow, VI_MID). Each pair now
+   has its main switch in two halves around its dummy-side twin, each in a diffusion of its
+   own, and the switch gate tracks lie 1.8 µm apart: 0.8 and 1.1 fF, and ``pump_offset`` at
+   slow went from +20.2 to +10.5 ps (``pumpq``, extracted). A supply track between the two gate
+   tracks took the mutual capacitance to 0.5 and 0.6 fF but left the dummy-side nets 1.4 fF
+   above the main ones, and read +10.7 ps.
+
 Switch gates facing the pmos steering row
    Turning the nmos steering row over, so that its gate tracks faced the pmos steering row and
    its drivers' pmos halves, raised gate_dn_i from 9.1 to 9.7 fF, gate_up_i from 11.0 to 12.5 fF

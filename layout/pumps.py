@@ -167,7 +167,7 @@ class Band:
                 y_track += 0.9
             y_track += width / 2
             self.tracks[('bottom', net)] = (y_track, width)
-            y_track += width / 2 + 0.3 + (0.6 if net in APART else 0.0)
+            y_track += width / 2 + 0.3 + (1.5 if net in SWITCH_GATES else 0.6 if net in APART else 0.0)
             previous = net
         self.y_low = -1.0
         self.y_device = y_track + 0.7
@@ -435,15 +435,15 @@ def dac_centre(row, drain, gate, source):
 
 
 def steering(out, on, off, source, dummy, number):
-    """ABBA units of a steering pair with number fingers on each side, in diffusions of at most
-    four units so that the guard ring's ties stay close enough."""
-    unit = one(out, on, source) + one(source, off, dummy) + one(dummy, off, source) + one(source, on, out)
-    units = number // 2
-    groups = -(-units // 4)
-    plan = []
-    for index in range(groups):
-        plan += (BREAK if plan else []) + unit * (units // groups + (1 if index < units % groups else 0))
-    return plan
+    """A steering pair with number fingers on each side in common-centroid order: the main switch
+    in two halves around its dummy-side twin, each in a diffusion of its own, so that the two
+    gates meet only at the diffusion breaks."""
+    def side(left, gate, fingers):
+        plan = []
+        for _ in range(fingers):
+            plan += one(left, gate, source) if len(plan) % 2 == 0 else one(source, gate, left)
+        return plan
+    return side(out, on, number // 2) + BREAK + side(dummy, off, number) + BREAK + side(out, on, number - number // 2)
 
 
 bits = ['fixed', 'b4', 'b3', 'b2', 'b1', 'b0']

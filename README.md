@@ -174,9 +174,10 @@ lines carries the supplies, VI, VP, UP, UPB, DN, DNB, the bias and trim lines, a
 to each column. Each band is a row of one device type in a ptap or ntap ring, with drains and
 sources on Metal2 tracks on one side and gates on the other. Each DAC fills two rows whose
 halves stand in common-centroid order, with replica units at both ends of the integral rows and
-diode units in the middle of the integral NMOS rows. The steering pair (ABBA with its dummy-side
-twin) and, in the integral pump, the inverters that drive its gates stand at the channel end of
-the first row. The steering source node runs on a Metal3 track straight over its rows, and a
+diode units in the middle of the integral NMOS rows. The steering pair, its main switch in two
+halves around its dummy-side twin, each in a diffusion of its own so that the two gates meet
+only at the breaks, and, in the integral pump, the inverters that drive its gates stand at the
+channel end of the first row. The steering source node runs on a Metal3 track straight over its rows, and a
 Metal3 jumper joins the two rows, so that no other net runs beside it. The eight capacitors lie
 over the outer parts of the columns, and the rsil of the reference core is 16 straight
 segments in series. `layout/picture.py` renders the picture below from the GDS.
