@@ -574,8 +574,8 @@ VI beside dummy_i
 Interleaved steering pairs
    The steering pairs stood in ABBA order, so the gates of each main switch and its dummy-side
    twin met at every other finger, and the extraction put 2.6 fF between gate_dn_i and
-   gate_dnd_i and 3.0 fF between gate_up_i and gate_upd_i. That mutual capacitance alone moves
-   the integral offset by about +1.2 fC (schematic with it added, slow, VI_MID). Each pair now
+   gate_dnd_i and 3.0 fF between gate_up_i and gate_upd_i, which the note on stronger integral
+   switch drivers finds worth about +1.2 fC of integral offset on its own. Each pair now
    has its main switch in two halves around its dummy-side twin, each in a diffusion of its
    own, and the switch gate tracks lie 1.8 µm apart: 0.8 and 1.1 fF, and ``pump_offset`` at
    slow went from +20.2 to +10.5 ps (``pumpq``, extracted). A supply track between the two gate
