@@ -594,11 +594,12 @@ Switch gate jumpers on Metal5
    lower line. The jumpers stay on Metal3.
 
 Area of the layout by function (open)
-   The layout covers 80,809 µm² against the 47,000 µm² or so that half of the layout by device
-   type would be. Its bands take 32,300 µm², and the channel between the columns is 56 µm wide
+   The layout covers 84,071 µm² (80,809 µm² before the steering pairs were split into three
+   diffusions) against the 47,000 µm² or so that half of the layout by device type would be.
+   Its bands take 33,100 µm², and the channel between the columns is 56 µm wide
    because up to 52 lines overlap at one height, 20 of them the trim bits and their
    complements between the control inverters and the four switch rows. The left column is as
-   wide as its widest DAC row (133 µm). The capacitors lie over the columns, which took the
+   wide as its widest DAC row (137 µm). The capacitors lie over the columns, which took the
    area from 111,427 to 82,930 µm², and splitting the two widest amplifier bands took 84,220 to
    81,540 µm². Other orders of the bands gave 79,390 to 90,067 µm² by bounding box and were not
    taken. The reference core's nmos band beside the control inverters gave 76,228 µm², but its
