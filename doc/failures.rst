@@ -608,13 +608,13 @@ Area of the layout by function (open)
 
 Source node wiring under 10 and 20 fF (open)
    The integral source nodes reached 14.4 and 16.6 fF with the replica units at the outer ends
-   of the rows and 16.5 and 18.7 fF with them at both ends of each row as before (16.9 and 19.2 fF with
-   the steering pairs split into three diffusions). Lengthening a
-   track showed about 0.07 fF a micrometre of Metal3, so some 6 fF of src_in is the drains and
-   their vias, and the two rows of 24 units and the steering pair take the rest. The
-   proportional NMOS DAC's 48 drain columns on 2.6 µm fingers give src_pn about 28 fF before any
-   track, above its 20 fF. Attempts: the shared track, the Metal2 and the Metal3 track over the
-   rows, the steering pairs moved from the middle to the end of the rows.
+   of the rows and 16.5 and 18.7 fF with them at both ends of each row as before (16.9 and 19.2
+   fF with the steering pairs split into three diffusions). Lengthening a track showed about
+   0.07 fF a micrometre of Metal3, so some 6 fF of src_in is the drains and their vias, and the
+   two rows of 24 units and the steering pair take the rest. The proportional NMOS DAC's 48
+   drain columns on 2.6 µm fingers give src_pn about 28 fF before any track, above its 20 fF.
+   Attempts: the shared track, the Metal2 and the Metal3 track over the rows, the steering pairs
+   moved from the middle to the end of the rows.
 
 Closing the loop
 ----------------
