@@ -860,8 +860,10 @@ for low, high, net, group, order in sorted(spans, key=rank):
 
 x_left = -1.5
 x = x_left + 1.5
+spaced = False
 for slot in slots:
-    x += (1.0 if slot['spaced'] else 0.4) + slot['width'] / 2
+    x += (1.0 if slot['spaced'] or spaced else 0.4) + slot['width'] / 2
+    spaced = slot['spaced']
     for net, group, low, high in slot['lines']:
         line_of[(net, group)] = (x, slot['width'], low, high)
     x += slot['width'] / 2
