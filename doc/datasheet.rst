@@ -344,8 +344,8 @@ Area
      - Area (µm²)
      - Source
    * - ``pumps`` with their IREF_CP core
-     - 84,071
-     - drawn layout, matched by LVS (sign-off run of the ``pumps`` configuration on commit 8b80bc4)
+     - 84,922
+     - drawn layout, matched by LVS (sign-off run of the ``pumps`` configuration on commit a78fa7a)
    * - ``sugel_ctrl``
      - 190,086
      - core of the routed block (die 228,374), 5,513 cells with 73,879 of cell area

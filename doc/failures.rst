@@ -615,8 +615,8 @@ Switch gate jumpers on Metal5
    lower line. The jumpers stay on Metal3.
 
 Area of the layout by function (open)
-   The layout covers 84,071 µm² (80,809 µm² before the steering pairs were split into three
-   diffusions) against the 47,000 µm² or so that half of the layout by device type would be.
+   The layout covers 84,922 µm² (80,809 µm² before the steering pairs were split into three
+   diffusions and the channel lines took more room) against the 47,000 µm² or so that half of the layout by device type would be.
    Its bands take 33,100 µm², and the channel between the columns is 56 µm wide
    because up to 52 lines overlap at one height, 20 of them the trim bits and their
    complements between the control inverters and the four switch rows. The left column is as

@@ -186,15 +186,15 @@ Magic extracts every gate finger as a device of its own (1,370 in place of 171),
 benches and the `pumpq` bench simulate that netlist with the fingers of each device merged by
 `layout/fingers.py` (summed widths, junction areas and perimeters, every wiring capacitor kept).
 The `pumpq` bench merges the netlist that signoff extracts in its own run folder, and takes
-0.26 to 0.30 CPU-minutes a corner in place of 3 to 3.9 on Magic's netlist. It also prints the
+0.26 to 0.38 CPU-minutes a corner in place of 3 to 3.9 on Magic's netlist. It also prints the
 wiring on the four steering source nodes, the sum of every extracted capacitor on each.
 
-| figure (extracted layout, `signoff run signoff/pumps.toml` on commit 8b80bc4) | value |
+| figure (extracted layout, `signoff run signoff/pumps.toml` on commit a78fa7a) | value |
 |---|---|
-| area | 84,071 µm² |
-| wiring capacitance | 5,348 fF |
+| area | 84,922 µm² |
+| wiring capacitance | 5,337 fF |
 | DRC errors, LVS | 0, match |
-| integral pump offset at zero phase error, worst of the VI taps and both channels' trims (`pump_offset`, −30 to 30 ps) | +11.0, +10.5 and +8.7 ps at typical, slow and fast |
+| integral pump offset at zero phase error, worst of the VI taps and both channels' trims (`pump_offset`, −30 to 30 ps) | +10.9, +10.0 and +8.7 ps at typical, slow and fast |
 | wiring on the integral source nodes, src_ip and src_in (`source_node_wiring`, at most 10 fF) | 19.17 and 16.9 fF, pending |
 | wiring on the proportional source nodes, src_pn and src_pp (`source_node_wiring_proportional`, at most 20 fF) | 33.47 and 26.2 fF, pending |
 | layout fault (a via left out of the proportional PMOS DAC) | caught by LVS |
