@@ -614,18 +614,26 @@ Switch gate jumpers on Metal5
    0.4 fF more (gate_dn_i 9.3 against 9.1 fF, extracted), because the stacks' pads outweighed the
    lower line. The jumpers stay on Metal3.
 
+Detector lines across the channel (open)
+   UP, UPB, DN and DNB carry 25.5 to 28.5 fF each (extracted), against 11.7 to 16.1 fF in the
+   layout by device type, because each now reaches a steering row of the proportional pump in
+   one column and the inverters of the integral switches in two rows of the other. The line
+   after a spaced one kept only 0.4 µm to it, which put 4.9 fF between UP and ITRIM0; spaced
+   lines now keep 1 µm on both sides (1.9 fF). Lines 2 µm apart among the four detector lines
+   moved none of them by more than 1 fF and were not kept.
+
 Area of the layout by function (open)
    The layout covers 84,922 µm² (80,809 µm² before the steering pairs were split into three
-   diffusions and the channel lines took more room) against the 47,000 µm² or so that half of the layout by device type would be.
-   Its bands take 33,100 µm², and the channel between the columns is 56 µm wide
-   because up to 52 lines overlap at one height, 20 of them the trim bits and their
-   complements between the control inverters and the four switch rows. The left column is as
-   wide as its widest DAC row (137 µm). The capacitors lie over the columns, which took the
-   area from 111,427 to 82,930 µm², and splitting the two widest amplifier bands took 84,220 to
-   81,540 µm². Other orders of the bands gave 79,390 to 90,067 µm² by bounding box and were not
-   taken. The reference core's nmos band beside the control inverters gave 76,228 µm², but its
-   nodes then crossed the channel and core_gate_n, core_gate_p, start and enb carried 68, 88,
-   59 and 80 fF against 41, 52, 20 and 20 fF (extracted), so the core stays in one column.
+   diffusions and the channel lines took more room) against the 47,000 µm² or so that half of
+   the layout by device type would be. Its bands take 33,100 µm², and the channel between the
+   columns is 59 µm wide because up to 52 lines overlap at one height, 20 of them the trim bits
+   and their complements between the control inverters and the four switch rows. The left column
+   is as wide as its widest DAC row (137 µm). The capacitors lie over the columns, which took
+   the area from 111,427 to 82,930 µm², and splitting the two widest amplifier bands took 84,220
+   to 81,540 µm². Other orders of the bands gave 79,390 to 90,067 µm² by bounding box and were
+   not taken. The reference core's nmos band beside the control inverters gave 76,228 µm², but
+   its nodes then crossed the channel and core_gate_n, core_gate_p, start and enb carried 68,
+   88, 59 and 80 fF against 41, 52, 20 and 20 fF (extracted), so the core stays in one column.
 
 Source node wiring under 10 and 20 fF (open)
    The integral source nodes reached 14.4 and 16.6 fF with the replica units at the outer ends
