@@ -1007,7 +1007,10 @@ class Setting:
 
 
 def lock_point(tank, setting):
-    """Lock VI, KP over VREF +- VP_SPAN and KI at the lock VI of a setting on this tank."""
+    """Lock VI, KP across VREF and KI at the lock VI of a setting on this tank. KP is the
+    secant between the calibration legs' VP levels, where the logic measures it, some 60 mV
+    either side of VREF; over VREF +- VP_SPAN it came out 10 to 15 % lower, because the
+    tuning curve flattens away from VREF."""
     oscillator = tank.oscillator()
     f = tank.filter
     target = setting.ndiv * model.FREF
@@ -1018,7 +1021,7 @@ def lock_point(tank, setting):
     vi_curve = oscillator.vi_curves[setting.code]
     vp_curve = oscillator.vp_curves[setting.code]
     scale = (target / float(vi_curve(f.vi_mid))) ** 3
-    kp = float(vp_curve(f.vref + VP_SPAN) - vp_curve(f.vref - VP_SPAN)) / (2 * VP_SPAN) * scale
+    kp = float(vp_curve(f.vp_up) - vp_curve(f.vp_dn)) / (f.vp_up - f.vp_dn) * scale
     ki = float(vi_curve.slope(vi))
     return vi, kp, ki
 

@@ -199,6 +199,23 @@ def test_lock_point_of_a_setting(tmp_path, monkeypatch):
         blocks.lock_point(tank, blocks.Setting(32, 0, 14, 14))
 
 
+def test_kp_is_the_secant_between_the_calibration_legs(tmp_path, monkeypatch):
+    tank, _ = synthetic_tank(tmp_path, monkeypatch)
+    bend = -800e6
+
+    def bent_levels(header, netlist, levels, vdd, folder, freq_ceiling):
+        return [dict(freq=truth(l.code, l.vi, l.vp) + bend * (l.vp - 0.72) ** 3, vi=l.vi,
+                     vp=l.vp) for l in levels]
+
+    monkeypatch.setattr(blocks, "oscillator_levels", bent_levels)
+    code = blocks.search(tank, 32, anchor=True)
+    _, kp, _ = blocks.lock_point(tank, blocks.Setting(32, code, 14, 14))
+    scale = (6.4e9 / truth(code, 0.61, 0.72)) ** 3
+    assert kp == pytest.approx((90e6 + bend * 0.06 ** 2) * scale, rel=1e-6)
+    span = blocks.VP_SPAN
+    assert kp > (90e6 + bend * span ** 2) * scale * 1.4
+
+
 def test_one_window_end_adds_a_point_to_the_curve(tmp_path, monkeypatch):
     tank, runs = synthetic_tank(tmp_path, monkeypatch)
     tank.measure([(12, "near")])
