@@ -772,10 +772,6 @@ PULSE_QUIET = slice(4, 6)
 PULSE_OPTIONS = "trtol=2"
 PULSE_MAX_STEP = 100e-12
 PULSE_EDGE = 100e-12
-# REF and FDIV fall while the pumps still conduct, so the falling edges take no time steps
-# of their own; against falling edges half a period later the figures moved by under 0.02 fC
-# at 10 ps steps, and the run took 30 % less CPU time (fast, N = 31)
-PULSE_HIGH = 0.4e-9
 PULSE_ENABLE = 1.0e-9
 PULSE_START = 2.0e-9
 PULSE_TAIL = 4.1e-9
@@ -828,11 +824,11 @@ def pulse_deck(header, netlist, vdd, vi, ptrim, itrim, wave_file):
         SHUNT,
         ".save v(ref) v(fdiv) v(vp) v(vi) i(vmeter_p) i(vmeter_i)",
         f"vdd vdd 0 {vdd}",
-        f"vrefin refin_src 0 {edge_pwl(refs, vdd, PULSE_HIGH)}",
+        f"vrefin refin_src 0 {edge_pwl(refs, vdd)}",
         "rrefin refin_src refin 100",
         "xref vdd 0 refin ref clk2 refbuf",
         "xclk2_load clk2_logic clk2 vdd 0 sg13g2_inv_1",
-        f"vfdiv fdiv_src 0 {edge_pwl(fdivs, vdd, PULSE_HIGH)}",
+        f"vfdiv fdiv_src 0 {edge_pwl(fdivs, vdd)}",
         "rfdiv fdiv_src mo4 100",
         "xfdiv_a fdiv_n mo4 vdd 0 sg13g2_inv_1",
         "xfdiv_b fdiv fdiv_n vdd 0 sg13g2_inv_2",
