@@ -162,7 +162,7 @@ in the control logic chapter (``doc/registers.rst``). The register map is summar
    * - 0x28, 0x2C
      - P_TARGET, I_TARGET
      - rw
-     - 7033, 3478
+     - 7319, 3478
      - trim targets
    * - 0x30
      - REACH_MARGIN

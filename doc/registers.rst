@@ -179,7 +179,7 @@ addresses and of illegal window exponents are ignored, and unknown addresses rea
    * - 0x28
      - P_TARGET
      - rw
-     - 7033
+     - 7319
      - proportional trim target
    * - 0x2C
      - I_TARGET

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module regs #(
-    parameter logic [15:0] P_TARGET_RESET = 16'd7033,
+    parameter logic [15:0] P_TARGET_RESET = 16'd7319,
     parameter logic [15:0] I_TARGET_RESET = 16'd3478,
     parameter logic [7:0]  REACH_MARGIN_RESET = 8'd12
 ) (
