@@ -197,6 +197,13 @@ pulse as Ip·error·τ/CP instead of Ip·error·RP. The cycle-by-cycle form adds
 charges at each pair of edges, so it predicts the static phase error, which the model bench
 prints as ``spe_predicted_ps``.
 
+KP in the linear model is the secant of the oscillator's frequency between the calibration legs'
+VP levels, some 60 mV either side of VREF, at the lock code and scaled to the lock VI by the cube
+of the frequency ratio. The logic's proportional calibration measures KP over the same levels.
+The tuning curve flattens away from VREF, and at −40 °C it is peaked there, so a secant over
+VREF ± 0.2 V reads 9 % lower at 125 °C and 29 % lower at −40 °C (code 11 at slow, the c2
+bench's schematic runs at N = 32).
+
 Results
 -------
 

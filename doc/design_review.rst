@@ -129,8 +129,9 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
    * - L4
      - VP climbs to the pump's compliance on relock and KP moves.
      - major
-     - KP over VREF ±0.2 V; the nonlinear model clips VP and VI at the compliance measured by
-       the pump run, and relock comes from that form.
+     - The nonlinear model follows the measured VP curve out to VREF ±0.2 V and clips VP and
+       VI at the compliance measured by the pump run, and relock comes from that form. The
+       linear model's KP is the secant between the calibration legs' VP.
      - ``relock`` and ``loop_model_agreement``.
    * - L5
      - A stalled divider reads a low count and walks the bank search the wrong way.

@@ -776,6 +776,34 @@ Pulse run at 40 ps steps
    inputs moved by up to 3.5 ps. The run uses trtol 2 with a 100 ps limit, which came within
    0.2 fC, and within 0.2 % on CP and the decay, of the 10 ps run in 40 % of its CPU time.
 
+KP over VREF ± 0.2 V
+   The secant over VREF ± 0.2 V gave KP 87.4 MHz/V where the calibration legs' secant gives
+   96.2 (slow, N = 32, 125 °C), and 116 against 163 MHz/V at −40 °C (code 11), because the curve
+   flattens away from VREF. On the same loop runs agree_pct read 3.0 and 6.4 % with it against
+   0.75 and 2.1 % with the legs' secant (slow, N = 32, and fast, N = 31). KP is now the legs'
+   secant.
+
+Falling edges inside the pump pulse
+   REF and FDIV falling 0.4 ns after they rise saved 30 % of the pulse run's CPU time at fast,
+   N = 31, where the figures at 10 ps steps moved by under 0.02 fC. At slow, N = 32, CP rose by
+   3.4 % and the proportional charge at zero width fell by 0.19 fC at 10 ps steps. The cause
+   was not isolated; the PFD's delay is 410 ps at slow against 230 ps at fast. Falling 0.9 ns
+   after the rise kept the figures but saved only 2 % of the time steps. The edges still fall half a period after they rise.
+
+One cycle without error
+   A single cycle without error between the train and the early edges took 10 % fewer time
+   steps, but it moved CP by −1.8 % and the proportional charge at zero width by −1.3 fC at
+   slow, N = 32 (trtol 2, 100 ps limit), and by −0.4 % and −0.5 fC at fast, N = 31 (10 ps
+   steps). The run keeps two.
+
+Pulse run at trtol 4 and without gmin stepping
+   At trtol 4 the run took a third less CPU time at fast, but at slow CP moved by −2.0 % and the
+   proportional charge at zero width by −2.8 fC against the 10 ps run. Skipping gmin stepping
+   (gminsteps=0) saved 38 % on the deck before REF carried the logic's input, where dynamic and
+   true gmin stepping both failed. On the present deck dynamic gmin stepping converges, the
+   operating point takes 1.4 CPU-seconds of 9 to 15, and skipping it saved nothing. The run
+   uses trtol 3.
+
 Released VI in the pulse run
    With VI released from an initial condition at the lock VI, the operating point of the pulse
    run took 2,070 iterations against 650 with VI held, some 3 CPU-seconds more. VI is now held
