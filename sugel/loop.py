@@ -245,6 +245,8 @@ def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop):
         probed_parent(PLL.read_text()),
         "",
         f".option {OPTIONS}",
+        "* without it the operating point failed at fast, N = 31, PTRIM 8 (gmin and source stepping)",
+        blocks.SHUNT,
         f".save {SAVED}",
         f"vdd vdd 0 {vdd}",
         *supply_probes(),

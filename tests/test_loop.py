@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sugel import loop, model, point
+from sugel import blocks, loop, model, point
 
 
 @pytest.mark.parametrize("text, value", [("31", 31), ("32", 32), ("31.0", 31), ("32.0", 32)])
@@ -297,6 +297,13 @@ def test_loop_deck_probes_every_block_supply(tmp_path):
     assert not any(line.startswith(".include") and line.endswith("sugel_pll.spice")
                    for line in deck)
     assert any(line.startswith("xpll ") and line.endswith("sugel_pll_probed") for line in deck)
+
+
+def test_loop_deck_shunts_every_node_as_the_block_decks_do(tmp_path):
+    deck = loop.loop_deck(deck_point(tmp_path), 8, 8, 1, 0.62, [1e-9], 20e-9).splitlines()
+    assert blocks.SHUNT in deck
+    assert deck.index(blocks.SHUNT) < next(k for k, line in enumerate(deck)
+                                           if line.startswith(".tran"))
 
 
 def test_block_currents_keep_the_supply_sign():
