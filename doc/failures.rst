@@ -796,13 +796,16 @@ One cycle without error
    slow, N = 32 (trtol 2, 100 ps limit), and by −0.4 % and −0.5 fC at fast, N = 31 (10 ps
    steps). The run keeps two.
 
-Pulse run at trtol 4 and without gmin stepping
-   At trtol 4 the run took a third less CPU time at fast, but at slow CP moved by −2.0 % and the
-   proportional charge at zero width by −2.8 fC against the 10 ps run. Skipping gmin stepping
+Pulse run at trtol 3 and 4 and without gmin stepping
+   At trtol 3 the run took 10 % fewer time points, but no less CPU time in paired runs at every
+   corner and channel, and it read CP within 0.5 % and the charges at zero width within 0.5 fC
+   of a run at 10 ps steps, as trtol 2 does. At trtol 4 the run took a third less CPU time at
+   fast, but at slow CP moved by −2.0 % and the proportional charge at zero width by −2.8 fC
+   against the 10 ps run. Skipping gmin stepping
    (gminsteps=0) saved 38 % on the deck before REF carried the logic's input, where dynamic and
    true gmin stepping both failed. On the present deck dynamic gmin stepping converges, the
    operating point takes 1.4 CPU-seconds of 9 to 15, and skipping it saved nothing. The run
-   uses trtol 3.
+   keeps trtol 2.
 
 Released VI in the pulse run
    With VI released from an initial condition at the lock VI, the operating point of the pulse
