@@ -767,8 +767,9 @@ VP_SETTLE = 1.0e-9
 PULSE_ERRORS = (150e-12, 145e-12, 135e-12, 125e-12, 0.0, 0.0, -40e-12, -15e-12)
 PULSE_TRAIN = slice(0, 4)
 PULSE_QUIET = slice(4, 6)
-# against a run at 10 ps steps these moved CP and the decay by 0.2 % and the charges at zero
-# width by under 0.2 fC (slow, N = 32) for 40 % of the CPU time
+# against a run at 10 ps steps and trtol=1 these moved CP by under 0.4 %, the decay by 0.1 %
+# and the charges at zero width by under 0.6 fC (slow N = 32, fast N = 31) for 40 to 60 % of
+# the CPU time
 PULSE_OPTIONS = "trtol=2"
 PULSE_MAX_STEP = 100e-12
 PULSE_EDGE = 100e-12
