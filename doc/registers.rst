@@ -197,6 +197,9 @@ Calibration writes its result into the channel's preset and sets VALID. The sequ
 STATUS is 0 bias wait, 1 channel choice, 2 bank search, 3 gain calibration, 4 settle, 5 loop
 closed and 6 failed. The reset values of P_TARGET, I_TARGET and REACH_MARGIN are parameters of
 ``regs`` and must equal the model's register values, which the logic bench checks.
+P_TARGET's reset value is the mean of the model bench's ``p_target_fit`` over the three corners
+and both channels (7063 to 7687, with the schematic's blocks and KP between the calibration
+legs), so the calibrated bandwidth at every corner lies within 7 % of 4 MHz.
 
 Calibration sequence
 --------------------
