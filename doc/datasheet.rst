@@ -162,7 +162,7 @@ in the control logic chapter (``doc/registers.rst``). The register map is summar
    * - 0x28, 0x2C
      - P_TARGET, I_TARGET
      - rw
-     - 7033, 3478
+     - 7319, 3478
      - trim targets
    * - 0x30
      - REACH_MARGIN
@@ -196,6 +196,13 @@ fitted with a line of its own slope on either side of zero error. The proportion
 pulse as Ip·error·τ/CP instead of Ip·error·RP. The cycle-by-cycle form adds both zero-width
 charges at each pair of edges, so it predicts the static phase error, which the model bench
 prints as ``spe_predicted_ps``.
+
+KP in the linear model is the secant of the oscillator's frequency between the calibration legs'
+VP levels, some 60 mV either side of VREF, at the lock code and scaled to the lock VI by the cube
+of the frequency ratio. The logic's proportional calibration measures KP over the same levels.
+The tuning curve flattens away from VREF, and at −40 °C it is peaked there, so a secant over
+VREF ± 0.2 V reads 9 % lower at 125 °C and 29 % lower at −40 °C (code 11 at slow, the c2
+bench's schematic runs at N = 32).
 
 Results
 -------

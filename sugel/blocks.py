@@ -767,8 +767,9 @@ VP_SETTLE = 1.0e-9
 PULSE_ERRORS = (150e-12, 145e-12, 135e-12, 125e-12, 0.0, 0.0, -40e-12, -15e-12)
 PULSE_TRAIN = slice(0, 4)
 PULSE_QUIET = slice(4, 6)
-# against a run at 10 ps steps these moved CP and the decay by 0.2 % and the charges at zero
-# width by under 0.2 fC (slow, N = 32) for 40 % of the CPU time
+# against a run at 10 ps steps and trtol=1 these moved CP by under 0.4 %, the decay by 0.1 %
+# and the charges at zero width by under 0.6 fC (slow N = 32, fast N = 31) for 40 to 60 % of
+# the CPU time
 PULSE_OPTIONS = "trtol=2"
 PULSE_MAX_STEP = 100e-12
 PULSE_EDGE = 100e-12
@@ -1007,7 +1008,10 @@ class Setting:
 
 
 def lock_point(tank, setting):
-    """Lock VI, KP over VREF +- VP_SPAN and KI at the lock VI of a setting on this tank."""
+    """Lock VI, KP across VREF and KI at the lock VI of a setting on this tank. KP is the
+    secant between the calibration legs' VP levels, where the logic measures it, some 60 mV
+    either side of VREF; over VREF +- VP_SPAN it came out 10 to 15 % lower, because the
+    tuning curve flattens away from VREF."""
     oscillator = tank.oscillator()
     f = tank.filter
     target = setting.ndiv * model.FREF
@@ -1018,7 +1022,7 @@ def lock_point(tank, setting):
     vi_curve = oscillator.vi_curves[setting.code]
     vp_curve = oscillator.vp_curves[setting.code]
     scale = (target / float(vi_curve(f.vi_mid))) ** 3
-    kp = float(vp_curve(f.vref + VP_SPAN) - vp_curve(f.vref - VP_SPAN)) / (2 * VP_SPAN) * scale
+    kp = float(vp_curve(f.vp_up) - vp_curve(f.vp_dn)) / (f.vp_up - f.vp_dn) * scale
     ki = float(vi_curve.slope(vi))
     return vi, kp, ki
 
