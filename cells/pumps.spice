@@ -196,10 +196,10 @@ xmn_drv_up_i gate_up_i UP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps
 xmp_drv_up_i gate_up_i UP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ balanced rise and fall into 8 um pmos
 xmn_drv_upd_i gate_upd_i UPB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the up driver
 xmp_drv_upd_i gate_upd_i UPB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ as the up driver
-xmn_drv_dn_i gate_dn_i DNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ balanced rise and fall into 4 um nmos
-xmp_drv_dn_i gate_dn_i DNB VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ balanced rise and fall into 4 um nmos
-xmn_drv_dnd_i gate_dnd_i DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the dn driver
-xmp_drv_dnd_i gate_dnd_i DN VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as the dn driver
+xmn_drv_dn_i gate_dn_i DNB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ drives the gate's 9 ff of wiring as fast as the 4 um nmos alone
+xmp_drv_dn_i gate_dn_i DNB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u $ drives the gate's 9 ff of wiring as fast as the 4 um nmos alone
+xmn_drv_dnd_i gate_dnd_i DN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ as the dn driver
+xmp_drv_dnd_i gate_dnd_i DN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u $ as the dn driver
 
 * replica loop sets the integral up current
 xmn_otari_tail otari_tn iref_cp VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4 ua/um bus, 2 ua a finger
