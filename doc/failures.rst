@@ -464,8 +464,17 @@ DN driver slowed to centre the error
    A DN driver first PMOS of 9.2 µm for 11.5 µm centred the schematic's error at slow (3 sigma
    of −27.1 and +26.8 ps about −0.1 ps), but it built a width offset of −15 to −26 ps into the
    PFD, raised the charge bench's error to 28.5, 36.8 and 22.0 % and held at the slow corner
-   alone. It was taken back. On the extracted pumps the spe bench gives 3 sigma of −47.6 and
-   +2.8 ps about −22.4 ps (open).
+   alone. It was taken back. On the extracted pumps the spe bench gave 3 sigma of −47.6 and
+   +2.8 ps about −22.4 ps, which the matched PFD, the REF load and the integral pump's own
+   switch drivers later removed.
+
+Calibration on the sample's own decks
+   The spe bench first calibrated each mismatch sample on its own decks. The kit draws mismatch
+   device by device in the order of the deck, so every oscillator and pump run of the
+   calibration held other devices than the in-lock run and than each other, and the bank
+   search compared codes measured on different oscillators. Two of 16 samples at slow failed
+   the reach check at N = 32 (schematic). The calibration now runs on nominal devices at the
+   corner and the in-lock run keeps the sample's mismatch.
 
 Pump switches as dummy loads
    The DN driver at 0.635 of the UP one left a width offset of 9.4 ps at slow (pfd bench with
@@ -478,16 +487,16 @@ Pump switches as dummy loads
    dummies are now on DN and DNB alone (6.3 µm NMOS and 7.3 µm PMOS), sized from the slopes of
    three trial sizes, which leaves both edges within 0.3 ps at every corner.
 
-FDIV's slower edge at the top level (open)
+FDIV's slower edge at the top level
    At the top level FDIV carries the divider's 4 fF wire and the logic's inverter beyond REF's
    load, and its edge is 33 ps slower at slow (113 against 80 ps, 10 to 90 %). The detector's
    input buffer turns that into 11.7 ps of later FDIV, which the width offset follows. A first
    input stage twice or half as wide gave 9.3 and 13.2 ps, so the input buffer cannot absorb
-   it, and the pfd bench now drives both inputs with the same edge. Equal loads on REF and FDIV
-   at the top level are the fix. In the spe bench at slow on nominal devices, with this PFD, a
-   kit inverter on REF moved the static phase error from −35.9 to −28.7 ps (N = 31), and the
-   inverter with 4 fF to −23.4 ps. With the previous PFD the figure was −21.0 ps, because its
-   built-in width offset cancelled part of the integral pump's charge at zero width.
+   it. In the spe bench at slow on nominal devices, with this PFD, a kit inverter on REF moved
+   the static phase error from −35.9 to −28.7 ps (N = 31), and the inverter with 4 fF to
+   −23.4 ps. With the previous PFD the figure was −21.0 ps, because its built-in width offset
+   cancelled part of the integral pump's charge at zero width. refbuf now carries the same
+   inverter and 4 fF on REF, and the pfd and charge benches load FDIV as the top level does.
 
 Shorter reset overlap at slow (open)
    The overlap is 135, 176 and 227 ps at fast, typical and slow, and about 30 ps of it is the
@@ -553,6 +562,17 @@ CML bias diode
 
 Pumps layout
 ------------
+
+DN switch-gate drivers too weak for the drawn wiring
+   The local inverters that drive the integral pump's steering switches were sized for the
+   switch gates alone (0.5 and 1.5 µm on the DN side). The layout put about 9 fF of wiring on
+   each DN gate net, and because the NMOS switches work as source followers their slower gate
+   edges came back as charge on src_in: the zero-width charge at slow and VI_MID was +0.92 fC
+   on the extracted pumps against +0.04 fC on the schematic, and the spe bench's mean at slow
+   on nominal devices was −13.7 ps. DN drivers twice as wide gave +0.41 fC, four times as wide
+   +0.24 fC (widths edited in a copy of the extraction), and the drawn four-times drivers +0.27 fC at
+   slow and −1.3 / 0.0 ps of static phase error (N = 31 / 32). Typical and fast still read
+   +0.48 and +0.58 fC at the worst tap, which stays listed.
 
 Dummy fingers kept by LVS
    Real dummy transistors at the ends of each diffusion, gate on the rail and both sides on the
