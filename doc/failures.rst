@@ -510,6 +510,24 @@ Shorter reset overlap at slow (open)
    and 1.37 at 161 ps), so the overlap was left as it was. A shorter overlap needs a driver
    whose first stage settles well within it at slow.
 
+Width offset under mismatch (open)
+   With the flops, input buffers and drivers at three times their speed's width, the pfd bench
+   at slow gave a width offset of 5.7 ps rms over 16 mismatch samples. Decks of the same bench
+   with one group of devices on a copy of the kit's models whose mismatch is scaled by 10⁻⁶
+   draw the same values for every other device, which splits the offset by group. Over six
+   samples the flops gave 3.6 ps rms, the input buffers 2.3, the drivers' first stages 1.3,
+   their last stages 0.7, refbuf, the kit cells and the pumps 0.55, and the reset gate nothing.
+   Gate lengths of 0.2 µm at 1.54 times the width slowed every stage and raised the overlap to
+   416 ps, and left 4.0 against 3.9 ps rms over eight samples. Four times the width with the
+   reset rppd widened by the same factor gave 195 ps and a gain of 1.20 at −10 ps (gain_ok
+   false), because the overlap fell. Three and four times the width with the first input stage
+   at twice gave 3.1 ps rms over eight samples, as the input buffers' share grew from 2.3 to
+   2.7 ps when their first stage drove four times the load. Every stage but the keepers, the
+   drivers' last stages and the dummies is now four times wider and the rppd is 1.2 µm wide,
+   which gives 4.3 ps rms about 0.9 ps over 16 samples. Seeds 1 to 8 fell from 3.9 to 2.7 ps
+   rms but seeds 9 to 16 moved little (−8.8 to −5.7 ps, −4.1 to −6.2 ps) and were not split by
+   group. The PFD now takes 1.08, 1.23 and 1.42 mW at slow, typical and fast.
+
 Bias
 ----
 
