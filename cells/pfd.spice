@@ -1,7 +1,7 @@
 .subckt pfd_flop VDD VSS CK RST Q QD
-* The flops, input buffers, reset path and the drivers' first stages are twelve times the
-* width their speed needs, because their mismatch sets the width offset between UP and DN.
-* The keepers and the drivers' last stages add little of it and keep their sizes.
+* The flops, input buffers and reset path are twelve times the width their speed needs,
+* because their mismatch sets the width offset between UP and DN. The drivers keep three
+* times, because the pumps' charge at zero width follows their edges.
 
 * precharge and reset of a
 xmp1 s1 RST VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u $ 165 ua/um on, l 0.13
@@ -29,20 +29,20 @@ xmp6 QD b VDD VDD sg13_lv_pmos w=62.4u l=0.13u ng=8 as=21.216p ad=21.216p ps=130
 .ends
 
 .subckt pfd_driver VDD VSS Q OUT OUTB
-xmn1 x Q VSS VSS sg13_lv_nmos w=36u l=0.13u ng=5 as=12.24p ad=12.24p ps=75.4u pd=75.4u $ 428 ua/um on, l 0.13
-xmp1 x Q VDD VDD sg13_lv_pmos w=93.6u l=0.13u ng=12 as=31.824p ad=31.824p ps=195.36u pd=195.36u $ 165 ua/um on, l 0.13
+xmn1 x Q VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.36u pd=19.36u $ 428 ua/um on, l 0.13
+xmp1 x Q VDD VDD sg13_lv_pmos w=23.4u l=0.13u ng=3 as=7.956p ad=7.956p ps=48.84u pd=48.84u $ 165 ua/um on, l 0.13
 
 * true output, transmission gate in place of an inverter
-xmn2 y VDD x VSS sg13_lv_nmos w=14.4u l=0.13u ng=2 as=4.896p ad=4.896p ps=30.16u pd=30.16u $ 428 ua/um on, l 0.13
-xmp2 y VSS x VDD sg13_lv_pmos w=37.44u l=0.13u ng=5 as=12.7296p ad=12.7296p ps=78.28u pd=78.28u $ 165 ua/um on, l 0.13
+xmn2 y VDD x VSS sg13_lv_nmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ 428 ua/um on, l 0.13
+xmp2 y VSS x VDD sg13_lv_pmos w=9.36u l=0.13u ng=2 as=3.1824p ad=3.1824p ps=20.08u pd=20.08u $ 165 ua/um on, l 0.13
 xmn3 OUT y VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u $ 428 ua/um on, l 0.13
 xmp3 OUT y VDD VDD sg13_lv_pmos w=31.2u l=0.13u ng=4 as=10.608p ad=10.608p ps=65.12u pd=65.12u $ 165 ua/um on, l 0.13
 
 * complement output
 * The last stage is 0.7 of the true output's. As strong as that one, it left about 10 fC
 * (proportional) and 0.7 fC (integral) a pulse beyond the static currents times the widths.
-xmn4 z x VSS VSS sg13_lv_nmos w=20.4u l=0.13u ng=3 as=6.936p ad=6.936p ps=42.84u pd=42.84u $ 428 ua/um on, l 0.13
-xmp4 z x VDD VDD sg13_lv_pmos w=53.04u l=0.13u ng=7 as=18.0336p ad=18.0336p ps=110.84u pd=110.84u $ 165 ua/um on, l 0.13
+xmn4 z x VSS VSS sg13_lv_nmos w=5.1u l=0.13u as=1.734p ad=1.734p ps=10.88u pd=10.88u $ 428 ua/um on, l 0.13
+xmp4 z x VDD VDD sg13_lv_pmos w=13.26u l=0.13u ng=2 as=4.5084p ad=4.5084p ps=27.88u pd=27.88u $ 165 ua/um on, l 0.13
 xmn5 OUTB z VSS VSS sg13_lv_nmos w=8.4u l=0.13u ng=2 as=2.856p ad=2.856p ps=18.16u pd=18.16u $ 0.7 of xmp3 and xmn3
 xmp5 OUTB z VDD VDD sg13_lv_pmos w=21.84u l=0.13u ng=3 as=7.4256p ad=7.4256p ps=45.72u pd=45.72u $ 0.7 of xmp3 and xmn3
 .ends
