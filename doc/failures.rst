@@ -523,10 +523,15 @@ Width offset under mismatch (open)
    false), because the overlap fell. Three and four times the width with the first input stage
    at twice gave 3.1 ps rms over eight samples, as the input buffers' share grew from 2.3 to
    2.7 ps when their first stage drove four times the load. Every stage but the keepers, the
-   drivers' last stages and the dummies is now four times wider and the rppd is 1.2 µm wide,
-   which gives 4.3 ps rms about 0.9 ps over 16 samples. Seeds 1 to 8 fell from 3.9 to 2.7 ps
-   rms but seeds 9 to 16 moved little (−8.8 to −5.7 ps, −4.1 to −6.2 ps) and were not split by
-   group. The PFD now takes 1.08, 1.23 and 1.42 mW at slow, typical and fast.
+   drivers' last stages and the dummies four times wider and the rppd 1.2 µm wide gave 4.3 ps
+   rms about 0.9 ps over 16 samples. Seeds 1 to 8 fell from 3.9 to 2.7 ps rms, but seeds 9 to
+   16 moved little (−8.8 to −5.7 ps, −4.1 to −6.2 ps) and were not split by group. The spe
+   bench at slow (16 samples) then moved from 0.0 to +14.5 ps with the same sigma of 7.6 ps,
+   so the drivers went back to their former sizes. With four times the width in the flops,
+   input buffers and reset path alone the pfd bench gives 4.5 ps rms about 0.8 ps over 16
+   samples at slow, and the PFD takes 0.85, 0.97 and 1.11 mW at slow, typical and fast.
+   The spe bench at slow (16 samples) then gave 3 sigma of −27.1 and +22.6 ps about −2.2 ps,
+   a sigma of 8.3 against 7.6 ps, so the PFD was left at three times.
 
 Bias
 ----
