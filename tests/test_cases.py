@@ -96,16 +96,7 @@ def test_recorded_tank_calibrates_as_its_runs(tmp_path):
     assert blocks.calibrate(again, 31) == blocks.calibrate(tank, 31)
 
 
-# The model bench's filter run reads the VI leakage with VI held through 10 MOhm from 0.505 VDD,
-# which is VI_MID at -40 C. At slow VI then sits 95 mV below VI_MID, where the leakage is 4.7 nA
-# against 3.8 nA at VI_MID. Half the counts of the integral calibration come from the leakage
-# at slow, so ITRIM there lies two to three codes below the case's; with the model bench's
-# leakage the case gives the model bench's codes.
-LEAKAGE = "the model bench reads the VI leakage at 0.505 VDD, 95 mV below VI_MID at slow"
-
-
-@pytest.mark.parametrize("corner", [
-    "typical", pytest.param("slow", marks=pytest.mark.xfail(reason=LEAKAGE)), "fast"])
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
 def test_model_bench_and_logic_calibrate_within_one_code(corner):
     case = cases.load_case(corner)
     tank = cases.tank_from_record(case["model_tank"])
