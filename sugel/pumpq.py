@@ -29,8 +29,8 @@ LEAD = 1e-9
 CHANNELS = (31, 32)
 TAPS = ("vi_lo", "vi_mid", "vi_hi")
 
-# PFD reset overlap with the pumps as load, pfd.overlap_ps of the pfd deck on commit 4dff7a3
-OVERLAP = {"typical": 177.2e-12, "slow": 229.5e-12, "fast": 133.8e-12}
+# PFD reset overlap with the pumps as load, pfd.overlap_ps of the pfd deck on commit f72b8e7
+OVERLAP = {"typical": 173.4e-12, "slow": 222.8e-12, "fast": 133.0e-12}
 
 # The offset moves by several ps with the drive's edge rates and skew, so every line has the
 # strongest kit buffer, which keeps UP and DN within about 2 ps of each other at the pumps.
