@@ -885,19 +885,26 @@ def calibrate(plant, ndiv, registers=REGISTERS):
     return Calibration(code, ptrim, itrim, counts, cal_fail, saturated)
 
 
-# relock
+# in lock
 
-def relock_time(plant, start, new, tolerance=10e-6, span=15e-6, hold=3e-6):
-    """Time from a channel change until the frequency over every FDIV period stays within
-    tolerance of the new channel. The plant is locked on the start channel first; start and
-    new are (ndiv, code, ptrim, itrim, vi) with vi the start's lock VI."""
-    ndiv, code, ptrim, itrim, vi = start
+def settle_in_lock(plant, setting, hold):
+    """Start the plant at a setting's lock VI with VP at VREF, enable the PFD and run hold."""
+    ndiv, code, ptrim, itrim, vi = setting
     plant.apply(BANK=code, PTRIM=ptrim, ITRIM=itrim, NSEL=ndiv - 31, PUMP_EN=1, VI_SEL=0,
                 CALP_UP=0, CALP_DN=0, CALI_UP=0, PFD_EN=0)
     plant.force(vi=vi, vp=plant.case["vref"])
     plant.advance(ndiv * plant.tref * 2)
     plant.apply(PFD_EN=1)
     plant.advance(hold)
+
+
+# relock
+
+def relock_time(plant, start, new, tolerance=10e-6, span=15e-6, hold=3e-6):
+    """Time from a channel change until the frequency over every FDIV period stays within
+    tolerance of the new channel. The plant is locked on the start channel first; start and
+    new are (ndiv, code, ptrim, itrim, vi) with vi the start's lock VI."""
+    settle_in_lock(plant, start, hold)
     plant.advance(CLK2 - plant.t % CLK2)
 
     ndiv, code, ptrim, itrim, _ = new
@@ -926,13 +933,7 @@ def static_phase_error(plant, setting, hold=5e-6, span=1e-6):
     """Mean of FDIV edge less REF edge over span, after hold in lock. setting is (ndiv,
     code, ptrim, itrim, vi) with vi the lock VI. Without the pumps' charges at zero width
     only the leakage into VI is left to set it."""
-    ndiv, code, ptrim, itrim, vi = setting
-    plant.apply(BANK=code, PTRIM=ptrim, ITRIM=itrim, NSEL=ndiv - 31, PUMP_EN=1, VI_SEL=0,
-                CALP_UP=0, CALP_DN=0, CALI_UP=0, PFD_EN=0)
-    plant.force(vi=vi, vp=plant.case["vref"])
-    plant.advance(ndiv * plant.tref * 2)
-    plant.apply(PFD_EN=1)
-    plant.advance(hold)
+    settle_in_lock(plant, setting, hold)
     edges = np.array(plant.advance(span))
     if edges.size < 2:
         raise ModelError("static phase error: the divider gave no edges")

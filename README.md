@@ -21,9 +21,9 @@ bias_bm -> IREF_VCO (core tail), IREF_CML (CML tails); the pumps hold their own 
 
 | leaf | function |
 |---|---|
-| `refbuf` | reference buffer (kit inverters) and CLK2 = REF/2 for the logic (kit flip-flop) |
+| `refbuf` | reference buffer (kit inverters) with REF loaded as FDIV is, and CLK2 = REF/2 for the logic (kit flip-flop) |
 | `pfd` | tristate PFD with transistor-level flip-flops, direct reset, a reset gate of two NAND halves and an rppd reset delay, one driver for UP and DN with dummy gates on DN and DNB that match the pumps' load on UP and UPB; PFD_EN low holds both flip-flops reset |
-| `pumps` (drawn) | IREF_CP from a beta multiplier of their own on rsil with start-up (flat Ip·RP over temperature), proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs; the DACs feed the steering switches directly, and both currents go to the dummies while PFD_EN holds UP and DN low |
+| `pumps` (drawn) | IREF_CP from a beta multiplier of their own on rsil with start-up (flat Ip·RP over temperature), proportional and integral current-steering pumps with replica loops and dummy nodes, 5-bit trims Ip = (16 + PTRIM)·22 µA and Ii = (16 + ITRIM)·2 µA, Iu/4 calibration legs; the DACs feed the steering switches directly, the integral pump's switches have inverters of their own, and both currents go to the dummies while PFD_EN holds UP and DN low |
 | `lpf` | RP 10 kΩ to VREF, CP 0.7 pF, CI 11.9 pF, the VREF ladder (0.6 VDD), a second ladder for the taps VI_LO, VI_MID and VI_HI with rsil in its lower half, so the taps rise with temperature (0.263, 0.505 and 0.746 VDD at −40 °C), the VI select switch |
 | `bias_bm` | beta multiplier on rppd with start-up for IREF_VCO and the IREF_CML line |
 | `vco_core`, `vco_bank`, `varactor`, `coil_pi` | cross-coupled NMOS core with a filtered tail mirror, 5-bit cap_cmim bank, MOS varactor with integral (VI) and proportional (VP) sections, and the coil's π model (1.0 nH, Q = 10) |
@@ -33,8 +33,8 @@ bias_bm -> IREF_VCO (core tail), IREF_CML (CML tails); the pumps hold their own 
 The parents `vco`, `divider` and `sugel_pll` in `top/` connect them. The divider retimes NSEL with
 FDIV, so a channel change takes effect at a division boundary. FDIV leaves the divider through the
 same two kit inverters as REF leaves `refbuf`. FDIV also carries the divider's wire and the logic's
-input, which REF does not, so its edge is slower and the PFD's input buffer passes it on later
-(design failures, "FDIV's slower edge at the top level").
+input, and `refbuf` loads REF with a kit inverter and 4 fF to match, so both PFD inputs see the
+same edge (design failures, "FDIV's slower edge at the top level").
 
 ## Control logic
 
@@ -64,8 +64,13 @@ power at typical for the datasheet. The flow's LVS target fails as installed and
 the ripple pole exp(−T/(RP·CP)) and the PFD and divider delay, and a cycle-by-cycle nonlinear form
 with pump and node clipping, cycle slips and the logic's integer rules. The `model` bench measures
 the blocks at the corner, counts the calibration exactly as the logic does, and gives bandwidth,
-phase margin and relock from the model. P_TARGET and I_TARGET, the trim targets, were fitted by
-that bench at typical for a 4.0 MHz bandwidth.
+phase margin and relock from the model. CP, the decay of VP and each pump's charge at zero width
+come from a short run of the PFD, pumps and filter with a train of pump pulses at the corner,
+because the pumps' source nodes join VP during a pulse. KP is the slope between the calibration
+legs' VP levels at the lock code, which is where the logic measures it. The cycle-by-cycle form
+adds the zero-width charges at every pair of edges, so the model bench also predicts the static
+phase error (`spe_predicted_ps`). P_TARGET (7319) is the mean of the model bench's fits for a
+4.0 MHz bandwidth over every corner and channel.
 
 ## Jitter
 
@@ -141,21 +146,21 @@ edge, N oscillator cycles between FDIV edges, and a VI step of the sign that red
 error. Each block's supply runs through a probe of its own in the bench's copy of the parent, so
 the bench prints the power of every block.
 
-The `spe` and `spur` benches calibrate at their corner in the same way, and the `spe` bench does
-so for each mismatch sample. Both channels come from one tank, and the oscillator runs of the
-chosen codes hold only VI_MID, the calibration legs' VP, the CALI_UP step and VI_HI. The benches
-print the bank code, both trims, the count differences, the lock VI and the integral current that
-their in-lock runs use. Each ngspice deck draws its own mismatch from the sample's seed, so the
-calibration's devices are not the same draw as those of the in-lock run.
+The `spe` and `spur` benches calibrate at their corner in the same way. Both channels come from
+one tank, and the oscillator runs of the chosen codes hold only VI_MID, the calibration legs' VP,
+the CALI_UP step and VI_HI. The benches print the bank code, both trims, the count differences,
+the lock VI and the integral current that their in-lock runs use. The kit draws mismatch device by
+device in the order of a deck, so a calibration deck of a mismatch sample would hold other
+devices than the in-lock deck. The calibration therefore runs on nominal devices at the corner,
+and each sample's in-lock run holds its own mismatch at those codes (design failures,
+"Calibration on the sample's own decks").
 
-The settling run for `lock_hold` (`sugel/settle.py`) places the transistor PFD, pumps, filter
-and bias around one behavioural block that integrates the oscillator's phase from VI and VP,
-fitted to the loop bench's own block runs at the corner, and emits FDIV with no carrier. It
-starts from the calibrated codes with a 1 ns phase error and runs 2 µs in an ngspice process of
-its own. It costs 7.8 to 10.3 CPU-minutes a point (read with other runs beside it) on top of the
-loop bench's calibration, so it runs outside CI as `make settle` (`benches/settle.toml`, the
-same figure `loop.hold_ps`), and `lock_hold` stays pending. The figures above come from
-`make -j6 settle` on commit 22e2ce8 (schematic blocks around the fitted oscillator and divider).
+After the ten cycles the loop bench runs the settling run for `lock_hold` (`sugel/settle.py`) in
+the same command. It places the transistor PFD, pumps and filter around one behavioural block
+that integrates the oscillator's phase from VI and VP, fitted to the loop bench's own block runs
+at the corner, and emits FDIV with no carrier. It starts from the calibrated codes with a 1 ns
+phase error, runs 2 µs with the trapezoidal rule, and reads the largest deviation of the phase
+error from its mean over the last 0.5 µs.
 
 In the sign-off run of 7c991e4, on an idle machine, a loop point took 8.6 to 9.0 CPU-minutes
 (7.5 to 8.0 in the confirming run), a vco corner 4.1 to 5.0 (3.8 to 4.3), a noise point 3.7, a model point 1.0 to 1.2, a c2 corner 1.0 to 1.4, a
