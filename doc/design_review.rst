@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases
 through it by reading and with small cycle models. Every finding below was fixed in the plan.
-A second reading of the plan and the specification added cases C1 to C3, and a review of the
-first closed loop added L1 to L12. The table gives each failing case, its severity, the fix and
+A second reading of the plan and the specification added cases C1 to C3, a review of the
+first closed loop added L1 to L12, and a review of the drawn pumps and the corners added S1 to
+S12, of which S1 to S5 and S12 are taken here. The table gives each failing case, its severity, the fix and
 the test or run that covers it. Figures are from the benches of ``signoff/sugel.toml`` at
 typical, slow and fast, schematic unless marked as model. A row that is not met stands in
 ``signoff/pending`` with its best figure.
@@ -28,7 +29,7 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - ``pfd_reset_overlap`` at every corner (179, 232 and 136 ps); ``reference_spur`` from the
        spur bench with the real PFD and the extracted pumps (−60.5 dBc worst);
        ``static_phase_error`` from the spe bench with 16 samples on the extracted pumps
-       (−44.3 / −0.4 ps about −22.4 ps), which misses and is listed.
+       (−26.9 / +23.6 ps about −1.7 ps, S2 and S12).
    * - R2
      - A full-unit calibration leg pushes VP 0.21 to 0.34 V off VREF, the PMOS leg leaves
        saturation and the trim sets the bandwidth 10 to 20 % high.
@@ -164,12 +165,12 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - The loop bench took 12.5 to 17.5 CPU-minutes a point and timed out on a slower machine.
      - blocker
      - One lead-in inside the run, controls through 1 kΩ, KLU, looser LTE tolerances, no
-       aligned cycle; the settling run in its own process with a carrier-free oscillator and
-       divider block, taking the loop bench's calibration. Beside the ten-cycle run it took a
-       point to 22 to 24 CPU-minutes, so it runs outside CI (``make settle``). The divider,
-       vco and model benches were cut to 1.4, 8 to 9 and 2 CPU-minutes a point.
-     - ``cpu_minutes`` printed by every command bench: 11.7 to 13.6 a loop point in the sign-off
-       runs, the settling run 7.8 to 11.4, both listed.
+       aligned cycle; the settling run with a carrier-free oscillator and divider block, after
+       the ten-cycle run in the same command (S5). The divider, vco and model benches were cut
+       to 1.0, 4 to 5 and 1.1 to 1.5 CPU-minutes a point.
+     - ``cpu_minutes`` printed by every command bench: 12.2 to 13.6 a loop point with its
+       settling run (4.7 to 5.2) in the sign-off run of 0de8669, which stays listed against
+       the settling run's own 4.
    * - L9
      - VP steps 59 to 109 % of Ip·error/CP, VI rising 20.3 mV against 12.7 mV.
      - major
@@ -197,3 +198,58 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - A watchdog in the FDIV domain clears LOCK and sets LOL after 8 FDIV cycles without a
        CLK2 edge.
      - Logic bench case ``clk2_stopped``: LOL 55.5 ns after the last CLK2 edge.
+   * - S1
+     - The spe bench took its bank code and trims from the committed plant case (PTRIM 18 and
+       ITRIM 20 at slow, N = 31) while the model and loop benches calibrated 17 and 16.
+     - major
+     - The spe and spur benches calibrate at their corner through the model bench's block runs,
+       on nominal devices because the kit draws mismatch device by device in each deck's order,
+       and print their codes. The disagreement came from the cases' three-point VI tables, one
+       KP over VREF ± 0.2 V, and the model bench reading the VI leakage 95 mV below VI_MID at
+       slow. The cases now hold five VI levels, KP over the legs and the commit of the cells that
+       made them.
+     - spe and spur logs with the codes; ``tests/test_cases.py`` runs the model bench's trim rule
+       and the logic's count on each plant case and expects codes within one (met at every
+       corner).
+   * - S2
+     - Equal UP and DN widths needed +9.4 ps of input error at slow, and the integral pump took
+       +1.34 fC a pulse at zero width, which alone needs 27 ps of error.
+     - blocker
+     - One driver design for UP and DN with dummy loads that match the pumps' UP and UPB load,
+       REF loaded as FDIV is, and inverters of their own for the integral pump's switch gates,
+       four times wider on the DN side for the drawn wiring.
+     - ``pfd_width_offset`` (0.77, 0.88 and 0.66 ps); ``integral_offset_charge`` (+0.48, +0.27
+       and +0.58 fC on the extracted pumps), which misses at every corner and is listed.
+   * - S3
+     - The pump layout routed every net through one spine, with 44 to 46 fF on the integral
+       source nodes in 94,121 µm².
+     - major
+     - Drawn by function, an integral and a proportional column with their DAC rows, steering
+       pairs, dummy buffers and replicas, and a channel of cross-group lines between them
+       (84,922 µm², 5,337 fF of wiring).
+     - ``source_node_wiring`` (19.2 fF) and ``source_node_wiring_proportional`` (33.5 fF) from
+       the ``pumpq`` bench, which miss and are listed.
+   * - S4
+     - The model took CP at rest, so the VP step of a pulse was 23 % below the model's at slow.
+     - major
+     - CP, the decay of VP and each pump's zero-width charge from a run of pump pulses at the
+       corner, and KP between the calibration legs, where the logic measures it; P_TARGET refitted
+       over every corner and channel.
+     - ``loop_vp_step`` (−3.0 to +3.1 %) and ``loop_model_agreement`` (0.7 to 4.0 %) at every
+       corner; ``loop_vi_step`` (+5.2 / +5.9 % at slow), which misses and is listed; the model
+       bench's ``spe_predicted_ps``.
+   * - S5
+     - The settling run stood outside CI, so ``lock_hold`` was never judged there.
+     - blocker
+     - The loop bench runs it after the ten cycles from its own calibration, with the trapezoidal
+       rule and the reference edges placed out of the pump pulse.
+     - ``lock_hold`` at every corner and channel (0.26 to 1.46 ps); the CPU budget rows, which
+       miss and are listed.
+   * - S12
+     - A mean of 8 ps with a sigma of 7.3 ps spends the whole static phase error limit.
+     - major
+     - The mean came to −1.7 ps with the changes of S2. The PFD's mismatch-critical devices four
+       times wider cut its own share from 5.7 to 4.5 ps rms but not the bench's sigma, and were
+       taken back.
+     - ``static_phase_error`` (3 sigma of −26.9 / +23.6 ps about −1.7 ps on the extracted pumps,
+       sigma 8.4 ps against the plan's 5.5 ps, listed as a budget).

@@ -104,37 +104,40 @@ device stress.
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
 | lock on transistors, ten reference cycles after a 150 ps step | 10 of 10 cycles | 10 / 10 | 10 / 10 | 10 / 10 | `loop` |
-| supply power of the whole loop in lock | at most 36 mW | 25.1 / 25.2 mW | | | `loop` |
-| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 5.3 / 5.6 % | 2.6 / 2.4 % | 9.9 / 8.4 % | `loop` |
-| closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 4.16 / 4.28 | 4.08 / 4.13 | 3.91 / 3.85 | `model` |
-| phase margin after trim (model) | at least 55° | 66.8 / 65.9° | 69.3 / 69.3° | 70.2 / 69.8° | `model` |
-| integrated jitter, 10 kHz to 100 MHz (estimate from device noise, model) | at most 1.5 ps | | 0.302 / 0.304 ps | | `noise` |
-| relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 1.16 / 0.92 µs | 0.73 / 1.12 µs | 0.58 / 0.72 µs | `model` |
-| reference spur in lock, KP and KI from oscillator runs at the corner | at most −40 dBc | −63.5 / −63.3 dBc | −61.2 / −60.5 dBc | −65.6 / −65.0 dBc | `spur` |
-| static phase error, 16 mismatch samples, mean ± 3σ | −30 to 30 ps | | **−44.3 / −0.4 ps** | | `spe` |
+| settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs | 0 to 5 ps | 1.24 / 0.47 ps | 1.46 / 1.10 ps | 0.26 / 0.40 ps | `loop` |
+| supply power of the whole loop in lock | at most 36 mW | 25.2 / 25.3 mW | | | `loop` |
+| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 2.1 / 2.8 % | 0.9 / 0.7 % | 4.0 / 2.9 % | `loop` |
+| closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 4.22 / 4.22 | 4.07 / 4.10 | 3.85 / 3.78 | `model` |
+| phase margin after trim (model) | at least 55° | 66.1 / 64.7° | 67.9 / 67.8° | 69.6 / 69.9° | `model` |
+| integrated jitter, 10 kHz to 100 MHz (estimate from device noise, model) | at most 1.5 ps | | 0.302 / 0.303 ps | | `noise` |
+| relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 0.97 / 0.72 µs | 0.96 / 1.01 µs | 0.53 / 0.52 µs | `model` |
+| reference spur in lock, KP and KI from oscillator runs at the corner | at most −40 dBc | −75.6 / −73.2 dBc | −76.1 / −74.1 dBc | −64.8 / −63.9 dBc | `spur` |
+| static phase error, 16 mismatch samples, mean ± 3σ | −30 to 30 ps | | −26.9 / +23.6 ps | | `spe` |
 | overlap of adjacent bank codes | at least 30 % of a step | 239 % | 162 % | 282 % | `vco` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
-| logic setup and hold slack at the kit's slow and fast corners, 5 % derate (routed) | at least 0 ns | 0.993, 0.106 ns | | | `flow` |
+| logic setup and hold slack at the kit's slow and fast corners, 5 % derate (routed) | at least 0 ns | 1.039, 0.094 ns | | | `flow` |
 | logic router violations | 0 | 0 | | | `flow` |
-| PFD reset overlap (own row, R1, L7) | 120 to 250 ps | 179.1 ps | 232.1 ps | 135.8 ps | `pfd` |
-| UP and DN while PFD_EN holds the PFD (own row, L2) | within 120 mV | 0.005 mV | 0.005 mV | 0.006 mV | `pfd` |
+| PFD reset overlap (own row, R1, L7) | 120 to 250 ps | 173.4 ps | 222.8 ps | 133.0 ps | `pfd` |
+| input error for equal UP and DN widths (own row, S2) | −2 to 2 ps | 0.77 ps | 0.88 ps | 0.66 ps | `pfd` |
+| UP and DN while PFD_EN holds the PFD (own row, L2) | within 120 mV | 0.004 mV | 0.004 mV | 0.005 mV | `pfd` |
 | Ip·RP drift over −40 to 125 °C with the trim held (own row, C2) | at most 5 % | 2.58 % | 1.95 % | 3.46 % | `bias` |
-| calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −0.95 % | −0.52 % | −1.87 % | `vco` |
-| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 88 / 83 ppm | 47 / 73 ppm | 109 / 167 ppm | `loop` |
+| calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −0.94 % | −0.52 % | −1.84 % | `vco` |
+| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 89 / 83 ppm | 65 / 97 ppm | 110 / 167 ppm | `loop` |
 | integral reach left at the opposite extreme (own row, C1, L3) | at least 0.2 step | 1.01 | 1.12 | 1.01 | `vco` |
-| bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | **6.41** | **5.61** | **6.02** | `c2` |
-| charge per pump pulse against the static current times the width (own row, L9) | at most 5 % | **40.3 %** | **54.5 %** | **34.3 %** | `charge` |
-| VP step per cycle against the model (own row, R8) | within 5 % | **−11.0 / −12.3 %** | **−23.5 / −22.8 %** | −0.3 / −2.9 % | `loop` |
-| VI step per cycle against the model (own row, R8) | within 5 % | **+15.9 / +15.6 %** | **+20.3 / +21.4 %** | **+13.7 / +13.5 %** | `loop` |
+| bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | **6.90** | **7.29** | **2.29** | `c2` |
+| charge per pump pulse against the static current times the width (own row, L9) | at most 5 % | **22.1 %** | **24.0 %** | **20.9 %** | `charge` |
+| integral pump's charge at zero width, worst VI tap (own row, S2) | −0.25 to 0.25 fC | **+0.48 fC** | **+0.27 fC** | **+0.58 fC** | `charge` |
+| VP step per cycle against the model (own row, R8, S4) | within 5 % | +0.2 / −1.2 % | −3.0 / −2.7 % | +3.1 / +1.2 % | `loop` |
+| VI step per cycle against the model (own row, R8, S4) | within 5 % | +1.6 / +2.9 % | **+5.2 / +5.9 %** | +3.2 / +3.3 % | `loop` |
 | divider periods with a wrong count, driven 3 % beyond the oscillator's range (own row, L5) | 0 | 0 | 0 | 0 | `divider` |
 | largest terminal voltage of the oscillator's devices from rest (no row yet) | | 1.537 V | 1.500 V | 1.587 V | `vco` |
-| settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs (not in CI, schematic pumps) | 0 to 5 ps | 0.16 / 0.15 ps | 0.87 / 0.90 ps | 0.11 / 0.52 ps | `make settle` |
 
 The drawn pumps' own row is in the pump layout section below. Missed figures are in bold and
-stand in `signoff/pending` with their reasons. On the schematic the charge error was 18.8 % at
-typical; the extracted pumps add about 1.2 fC a pulse in the integral pump, from 44 to 46 fF of
-wiring on its source nodes, and the same wiring moves the static phase error's mean from −11 to
-−22 ps. The jitter is dominated by the bias cell's flicker noise reaching the oscillator's tail
+stand in `signoff/pending` with their reasons. The static phase error is −1.7 ps in the mean
+with a sigma of 8.4 ps over the 16 samples (the plan's budget is 5.5 ps, listed), and the model
+bench predicts +0.4 / +1.5 ps at slow from the pumps' zero-width charges. On nominal devices the
+spe bench's calibration gives bank codes 15 and 11, PTRIM 18 and 17 and ITRIM 19 and 18 at slow
+(N = 31 / 32). The jitter is dominated by the bias cell's flicker noise reaching the oscillator's tail
 (43 % of the variance), then the proportional (21 %) and integral (13 %) pumps.
 
 The loop bench calibrates the bank code and both trims as the logic does, through the model
