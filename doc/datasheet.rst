@@ -207,10 +207,8 @@ bench's schematic runs at N = 32).
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 7c991e4 by ``.ci/run`` on a clean clone,
-on an idle machine with 8 cores, unless another run is named. A second such run on commit
-f2aec15, which changes only documents, their generators and the pending list, printed exactly the
-same figures. The figures are ngspice
+Every figure below comes from the sign-off run of commit 0de8669 by ``.ci/run`` on a clean clone,
+with nothing else running on a machine with 8 cores, unless another run is named. The figures are ngspice
 simulations with the kit's models. The pumps come from their extracted layout (capacitance
 only) in every bench that holds them, and every other analog block from its schematic with
 estimated wire loads. A row marked model comes from the sampled model, with its parameters from
@@ -296,8 +294,9 @@ and the level shifter are left out because their latches have no meaningful froz
 .. figure:: phase_noise.png
 
    Output phase noise by source at slow, N = 32, from the ``noise`` bench on commit 03fb36d,
-   an estimate from simulated device noise through the loop model. The sign-off run of 7c991e4
-   wrote the same spectra.
+   an estimate from simulated device noise through the loop model. Its pumps and oscillator
+   predate the pulse run and the integral pump's own switch drivers; the sign-off run of 0de8669
+   gave 0.302 / 0.303 ps of jitter at slow against 0.302 / 0.304 ps then.
 
 Power
 -----
@@ -463,7 +462,7 @@ Open items
 ----------
 
 These rows of the specification and of the project's own are not met in this release and
-stand in ``signoff/pending`` with their attempts. Figures are from the sign-off run of 7c991e4.
+stand in ``signoff/pending`` with their attempts. Figures are from the sign-off run of 0de8669.
 
 .. list-table::
    :header-rows: 1
@@ -472,27 +471,27 @@ stand in ``signoff/pending`` with their attempts. Figures are from the sign-off 
    * - Row
      - Best figure
      - Cause
-   * - ``static_phase_error`` (binding)
-     - 3σ bounds −44.3 to −0.4 ps about −22.4 ps at slow, 16 samples
-     - the extracted wiring on the integral pump's source nodes adds about 1.2 fC a pulse,
-       which moved the mean from −11 ps (schematic) to −22 ps, and the PFD's width offset
-       adds to it
-   * - ``lock_hold`` (binding)
-     - 0.16 / 0.15 ps typical, 0.87 / 0.90 ps slow, 0.11 / 0.52 ps fast (``make settle``,
-       commit 22e2ce8, schematic pumps)
-     - the settling run is met but runs outside CI for its CPU time
+   * - ``integral_offset_charge``
+     - +0.48, +0.27 and +0.58 fC at typical, slow and fast
+     - the switch-gate nets' drawn wiring, which the NMOS switches pass to the source node as
+       followers, and the dummy buffer's offset at VI_HI
+   * - ``loop_vi_step``
+     - +5.2 / +5.9 % at slow
+     - the pulse run's zero-width integral charge (−0.10 fC) extrapolates from late edges and
+       lies 0.37 fC below the charge bench's
    * - ``bandwidth_c2``
-     - 6.41, 5.61 and 6.02 MHz at typical, slow and fast (model)
+     - 6.90, 7.29 and 2.29 MHz at typical, slow and fast (model)
      - KP follows the tank amplitude, which rises about 1.5 times from −40 to 125 °C
    * - ``pump_charge``
-     - 40.3, 54.5 and 34.3 %
-     - the integral pump's extra charge a pulse on the extracted wiring
-   * - ``loop_vp_step``, ``loop_vi_step``
-     - −23.5 % and +21.4 % at slow
-     - the UP source node joins VP during a pulse, and the integral pump's extra charge
+     - 22.1, 24.0 and 20.9 %
+     - the proportional pump's charge at zero width
+   * - ``source_node_wiring``, ``source_node_wiring_proportional``
+     - 19.2 and 33.5 fF
+     - the DAC rows' drains and source tracks on each node
    * - corner crossings
      - divider counts 28 at slow process, 1.14 V and −40 °C
      - tank amplitude of 0.26 V at code 31 with the tail's drift
 
-The model's agreement with the transistors at fast is 9.85 / 8.43 % against the project's own
-10 % bound, met with little margin, and has the same cause as ``loop_vi_step``.
+The static phase error is met with a sigma of 8.4 ps against the plan's 5.5 ps, and the CI run
+took 160 CPU-minutes of command benches against the plan's 150. Both stand in the pending list
+as budgets.

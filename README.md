@@ -86,14 +86,12 @@ integrated from 10 kHz to 100 MHz. The reference source's own noise is not inclu
 ## Results
 
 The figures below come from one sign-off run of `make signoff` by `.ci/run` on a clean clone of
-commit 7c991e4, on an idle machine with 8 cores. `signoff/pumps.toml` gave SIGNOFF PASS.
-`signoff/sugel.toml` gave SIGNOFF FAIL on one item alone: the pending row of the model's
-agreement, under which nothing failed any more (9.85 % at fast N = 31 against the project's own
-10 %, 10.17 % in the run before), so that row was removed. Every other failure is listed in
-`signoff/pending`, and all three faults were caught. The whole of CI took 1407 s of wall time.
-A confirming run of `.ci/run` on a clean clone of commit f2aec15, which changes only
-`signoff/pending`, documents and their generators, printed exactly the same figures and ended
-SIGNOFF OPEN for `signoff/sugel.toml` in 1299 s of wall time. The figures are ngspice
+commit 0de8669, with nothing else running on a machine with 8 cores. `signoff/pumps.toml` gave
+SIGNOFF OPEN, with only its two listed wiring rows open. `signoff/sugel.toml` gave SIGNOFF FAIL
+on two items that were then mended: `loop_vi_step` at slow, now listed, and the planted fault
+`calibration_leg_wide`, whose patch still named the old layout script (rewritten, and the fault
+caught again: 4 of 6 bandwidth points below 3.2 MHz). The other two faults were caught. The whole
+of CI took 1541 s of wall time. The figures are ngspice
 simulations with the kit's models. The pumps come from their extracted layout (capacitance
 only) in every bench that holds them, every other block from its schematic, and a row marked
 model comes from the sampled model with its parameters from such block runs at that corner. The
@@ -165,12 +163,13 @@ at the corner, and emits FDIV with no carrier. It starts from the calibrated cod
 phase error, runs 2 µs with the trapezoidal rule, and reads the largest deviation of the phase
 error from its mean over the last 0.5 µs.
 
-In the sign-off run of 7c991e4, on an idle machine, a loop point took 8.6 to 9.0 CPU-minutes
-(7.5 to 8.0 in the confirming run), a vco corner 4.1 to 5.0 (3.8 to 4.3), a noise point 3.7, a model point 1.0 to 1.2, a c2 corner 1.0 to 1.4, a
-charge corner 1.0 to 1.1, a divider corner 1.0, a spur point 0.7 to 0.8, an spe sample 0.4 to
-0.5, the logic bench 1.6 and the flow 10.2. The command benches of `signoff/sugel.toml` took
-113 CPU-minutes (101 in the confirming run), the `pumpq` bench 10.7 and the fault runs about
-7, against the budget of 150 for the command benches.
+In the sign-off run of 0de8669 a loop point took 12.2 to 13.6 CPU-minutes with its settling run
+(6.4 to 7.4 for the ten cycles, 4.7 to 5.2 for the settling run and 1.0 to 1.1 for the
+calibration), a vco corner 4.0 to 4.8, a noise point 4.4 to 5.0, a model point 1.1 to 1.7, a c2
+corner 1.8 to 1.9, a charge corner 1.2 to 1.4, a divider corner 0.9 to 1.0, a spur point 1.3 to 1.5, an
+spe sample 1.1 to 1.4 with its calibration, the logic bench 2.0 and the flow 9.9. The command benches of
+`signoff/sugel.toml` took 160 CPU-minutes and the `pumpq` bench 0.9, against the budget of 150
+for the command benches, which stands in `signoff/pending`.
 
 The tuning-curve and lock-transient plots are made by `doc/plots.py` from the `vco` run at
 typical and the `loop` run at typical with N = 32 of the earlier sign-off run of commit 55fc788,
@@ -211,12 +210,12 @@ The `pumpq` bench merges the netlist that signoff extracts in its own run folder
 0.26 to 0.38 CPU-minutes a corner in place of 3 to 3.9 on Magic's netlist. It also prints the
 wiring on the four steering source nodes, the sum of every extracted capacitor on each.
 
-| figure (extracted layout, `signoff run signoff/pumps.toml` on commit a78fa7a) | value |
+| figure (extracted layout, the sign-off run of 0de8669) | value |
 |---|---|
 | area | 84,922 µm² |
-| wiring capacitance | 5,337 fF |
+| wiring capacitance | 5,343 fF |
 | DRC errors, LVS | 0, match |
-| integral pump offset at zero phase error, worst of the VI taps and both channels' trims (`pump_offset`, −30 to 30 ps) | +10.9, +10.0 and +8.7 ps at typical, slow and fast |
+| integral pump offset at zero phase error, worst of the VI taps and both channels' trims (`pump_offset`, −30 to 30 ps) | −3.5, −9.9 and −9.7 ps at typical, slow and fast |
 | wiring on the integral source nodes, src_ip and src_in (`source_node_wiring`, at most 10 fF) | 19.17 and 16.9 fF, pending |
 | wiring on the proportional source nodes, src_pn and src_pp (`source_node_wiring_proportional`, at most 20 fF) | 33.47 and 26.2 fF, pending |
 | layout fault (a via left out of the proportional PMOS DAC) | caught by LVS |
