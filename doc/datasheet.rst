@@ -208,7 +208,8 @@ Results
 -------
 
 Every figure below comes from the sign-off run of commit 0de8669 by ``.ci/run`` on a clean clone,
-with nothing else running on a machine with 8 cores, unless another run is named. The figures are ngspice
+with nothing else running on a machine with 8 cores, unless another run is named. A second such
+run on commit 4544c1f printed exactly the same figures. The figures are ngspice
 simulations with the kit's models. The pumps come from their extracted layout (capacitance
 only) in every bench that holds them, and every other analog block from its schematic with
 estimated wire loads. A row marked model comes from the sampled model, with its parameters from
@@ -316,13 +317,13 @@ typical Liberty corner, with every input toggling once in ten CLK2 cycles.
      - N = 32 (mW)
    * - ``refbuf``
      - 0.02
-     - 0.02
+     - 0.03
    * - ``pfd``
-     - 0.43
-     - 0.43
+     - 0.50
+     - 0.50
    * - ``pumps``
+     - 1.44
      - 1.39
-     - 1.34
    * - ``lpf`` (both ladders)
      - 0.78
      - 0.78
@@ -342,9 +343,9 @@ typical Liberty corner, with every input toggling once in ten CLK2 cycles.
      - 9.92
      - 10.03
    * - analog total, the ``power`` row (limit 36 mW)
-     - 25.06
-     - 25.17
-   * - ``sugel_ctrl``, routed, OpenSTA estimate at typical
+     - 25.18
+     - 25.30
+   * - ``sugel_ctrl``, routed, OpenSTA estimate at typical (sign-off run of 7c991e4)
      - 7.72
      - 7.72
 

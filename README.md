@@ -169,7 +169,11 @@ calibration), a vco corner 4.0 to 4.8, a noise point 4.4 to 5.0, a model point 1
 corner 1.8 to 1.9, a charge corner 1.2 to 1.4, a divider corner 0.9 to 1.0, a spur point 1.3 to 1.5, an
 spe sample 1.1 to 1.4 with its calibration, the logic bench 2.0 and the flow 9.9. The command benches of
 `signoff/sugel.toml` took 160 CPU-minutes and the `pumpq` bench 0.9, against the budget of 150
-for the command benches, which stands in `signoff/pending`.
+for the command benches, which stands in `signoff/pending`. A confirming run of `.ci/run` on a
+clean clone of commit 4544c1f, which changes documents, the pending list, the planted fault's
+patch and one shared step of the model, printed exactly the same figures, caught all four faults
+and ended SIGNOFF OPEN for both configurations, in 1731 s of wall time with 164 CPU-minutes of
+command benches (a loop point 13.7 to 14.8).
 
 The tuning-curve and lock-transient plots are made by `doc/plots.py` from the `vco` run at
 typical and the `loop` run at typical with N = 32 of the earlier sign-off run of commit 55fc788,
