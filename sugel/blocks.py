@@ -1041,12 +1041,13 @@ def loop_at(tank, pump, setting, vi_index, delay, pulse=None):
     return model.Loop(**values)
 
 
-def prepare(point, temp, folder, reference=None, codes=range(model.CODES)):
+def prepare(point, temp, folder, reference=None, codes=range(model.CODES), kind=None):
     header = with_temperature(point.header, temp)
     filt = filter_run(header, point.netlist, point.vdd, folder / "filter")
     registers = model.REGISTERS
     cal_step = filt.cali_up * (1 << registers["TI"]) * model.CLK2 / filt.ci
-    tank = Tank(header, point.netlist, point.vdd, filt, cal_step, folder, reference=reference)
+    tank = (kind or Tank)(header, point.netlist, point.vdd, filt, cal_step, folder,
+                          reference=reference)
     tank.resonance = resonances(header, point.netlist, point.vdd, filt.vi_mid, filt.vref,
                                 folder / "resonance", codes)
     return tank

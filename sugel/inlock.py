@@ -73,17 +73,6 @@ class TrimTank(blocks.Tank):
                 + [blocks.Level(code, vi, f.vref) for vi in (step, high)])
 
 
-def prepare(point, folder):
-    """Filter and resonances at the point, as blocks.prepare runs them, on a TrimTank."""
-    header = blocks.with_temperature(point.header, point.temp)
-    filt = blocks.filter_run(header, point.netlist, point.vdd, folder / "filter")
-    cal_step = filt.cali_up * (1 << model.REGISTERS["TI"]) * model.CLK2 / filt.ci
-    tank = TrimTank(header, point.netlist, point.vdd, filt, cal_step, folder)
-    tank.resonance = blocks.resonances(header, point.netlist, point.vdd, filt.vi_mid, filt.vref,
-                                       folder / "resonance")
-    return tank
-
-
 def nominal_header(header):
     """The corner's header with its mismatch sections swapped for the nominal ones."""
     lines = [line.replace("_mismatch", "") for line in header.splitlines()
@@ -101,7 +90,7 @@ def calibrated(point, channels, folder):
     # hold other devices than the in-lock deck, and the bank search would compare codes
     # measured on different oscillators. The calibration runs on nominal devices instead.
     point = replace(point, header=nominal_header(point.header))
-    tank = prepare(point, folder)
+    tank = blocks.prepare(point, point.temp, folder, kind=TrimTank)
     for k, ndiv in enumerate(channels):
         blocks.search(tank, ndiv, kind="trims", anchor=k == 0)
     found = {ndiv: blocks.calibrate(tank, ndiv) for ndiv in channels}

@@ -190,7 +190,7 @@ def fake_blocks(monkeypatch, ratio=1.021):
         return blocks.PumpTable({}, ii, math.nan, math.nan, math.nan, math.nan)
 
     monkeypatch.setattr(blocks, "filter_run", lambda *args: synthetic_filter())
-    monkeypatch.setattr(blocks, "resonances", lambda header, netlist, vdd, vi, vp, folder: {
+    monkeypatch.setattr(blocks, "resonances", lambda header, netlist, vdd, vi, vp, folder, codes=None: {
         c: truth(c, 0.61, 0.72) / ratio for c in range(model.CODES)})
     monkeypatch.setattr(blocks, "oscillator_levels", levels)
     monkeypatch.setattr(blocks, "pump_run", pump_run)
