@@ -1,0 +1,65 @@
+.subckt vco_amp VDD VSS TP TN IREF_VCO TAIL
+
+* The amplitude target is a tap difference of one rppd ladder, a fixed share of VDD, so
+* it does not move with temperature. The replica followers cancel the detector's own
+* threshold and its drift; what is left is the peak detector's conduction offset.
+
+* bias mirrors from IREF_VCO, 50 ua
+xmn_ref IREF_VCO IREF_VCO VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ 5 ua/um
+xmn_det pk IREF_VCO VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ detector sink, 10 ua
+xmn_rep rpk IREF_VCO VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica sink, 10 ua
+xmn_pb pbias IREF_VCO VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 ua into the pmos diode
+xmp_pb pbias pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 2.5 ua/um
+xmp_ota ota_tail pbias VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ error amplifier, 40 ua, 4 mv/ns into c_int
+xmp_lim lim_tail pbias VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=32.64p ad=32.64p ps=208.08u pd=208.08u $ 240 ua, 9.6 ma of tail at most
+xmp_start TAIL pbias VDD VDD sg13_lv_pmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ 30 ua, a floor of 1.2 ma of tail
+
+* target ladder, 240 kohm, taps at 0.8, 0.6, 0.45 and 0.2 of vdd
+xr_l1 VDD vtop VSS rppd w=0.5u l=92.2u $ 48 kohm
+xr_l2 vtop vbias VSS rppd w=0.5u l=92.2u $ 48 kohm, the target
+xr_l3 vbias vstart VSS rppd w=0.5u l=69.1u $ 36 kohm
+xr_l4 vstart vlim VSS rppd w=0.5u l=115.2u $ 60 kohm
+xr_l5 vlim VSS VSS rppd w=0.5u l=92.2u $ 48 kohm
+xc_top vtop VSS cap_cmim w=36.5u l=36.5u $ 2 pf
+xc_bias vbias VSS cap_cmim w=36.5u l=36.5u $ 2 pf
+xc_start vstart VSS cap_cmim w=26u l=26u $ 1 pf
+xc_lim vlim VSS cap_cmim w=26u l=26u $ 1 pf
+
+* peak detector, ac coupled to the tank
+xc_cp TP gp cap_cmim w=10u l=10u $ 150 ff, so the gate sees 0.85 of the tank
+xc_cn TN gn cap_cmim w=10u l=10u $ 150 ff
+xr_bp gp vbias VSS rhigh w=0.5u l=184u $ 500 kohm, corner 3 mhz
+xr_bn gn vbias VSS rhigh w=0.5u l=184u $ 500 kohm
+xmd_p VDD gp pk VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ weak inversion at the peak
+xmd_n VDD gn pk VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xc_pk pk VSS cap_cmim w=18.3u l=18.3u $ 0.5 pf, 20 mv/ns of droop
+
+* replica detector at the target
+* The replica runs at eight times the detector's current density. That matches the peak
+* current of the detector's short conduction, so the offset of peak detection cancels with
+* its temperature drift.
+xmr_a VDD vtop rpk VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ an eighth of a follower
+xmr_b VDD vtop rpk VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc_rpk rpk VSS cap_cmim w=18.3u l=18.3u $ 0.5 pf
+
+* error integrator, ctrl rises when the peak is above the replica
+xmp_in1 in1 pk ota_tail VDD sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=43.4u pd=43.4u $ weak inversion, low flicker
+xmp_in2 ctrl rpk ota_tail VDD sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=43.4u pd=43.4u
+xmn_ld1 in1 in1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
+xmn_ld2 ctrl in1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc_int VDD ctrl cap_cmim w=81.6u l=81.6u $ 10 pf to vdd, so ctrl follows the supply at power-up
+
+* tail current limiter, tail = 40 * (floor + steered share of lim_tail)
+xmp_l1 TAIL ctrl lim_a VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=84.8u pd=84.8u $ moderate inversion at 80 ua
+xmp_l2 VSS vlim lim_b VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=84.8u pd=84.8u
+xr_la lim_tail lim_a VSS rppd w=1.5u l=7.7u $ 1.3 kohm, sets the loop gain
+xr_lb lim_tail lim_b VSS rppd w=1.5u l=7.7u $ 1.3 kohm
+xmn_tail TAIL TAIL VSS VSS sg13_lv_nmos w=4.2u l=0.5u as=1.43p ad=1.43p ps=9.08u pd=9.08u $ one finger of the core tail
+
+* ctrl is held at vstart while IREF_VCO is off, so the core restarts at about 3 ma
+xmn_ok bias_ok IREF_VCO VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 ua when biased
+xmp_ok bias_ok VSS VDD VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, under 1 ua
+xmp_inv hold_b bias_ok VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
+xmn_inv hold_b bias_ok VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
+xmp_hold ctrl hold_b vstart VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ctrl to vstart
+.ends vco_amp
