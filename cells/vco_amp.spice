@@ -12,11 +12,11 @@ xmn_pb pbias IREF_VCO VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u 
 xmp_pb pbias pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 2.5 ua/um
 xmp_ota ota_tail pbias VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ error amplifier, 40 ua, 4 mv/ns into c_int
 xmp_lim lim_tail pbias VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=32.64p ad=32.64p ps=208.08u pd=208.08u $ 240 ua, 9.6 ma of tail at most
-xmp_start TAIL pbias VDD VDD sg13_lv_pmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ 30 ua, a floor of 1.2 ma of tail
+xmp_start TAIL pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 20 ua, a floor of 0.8 ma of tail
 
-* target ladder, 240 kohm, taps at 0.8, 0.6, 0.45 and 0.2 of vdd
-xr_l1 VDD vtop VSS rppd w=0.5u l=92.2u $ 48 kohm
-xr_l2 vtop vbias VSS rppd w=0.5u l=92.2u $ 48 kohm, the target
+* target ladder, 240 kohm, taps at 0.725, 0.6, 0.45 and 0.2 of vdd
+xr_l1 VDD vtop VSS rppd w=0.5u l=126.7u $ 66 kohm
+xr_l2 vtop vbias VSS rppd w=0.5u l=57.6u $ 30 kohm, the target
 xr_l3 vbias vstart VSS rppd w=0.5u l=69.1u $ 36 kohm
 xr_l4 vstart vlim VSS rppd w=0.5u l=115.2u $ 60 kohm
 xr_l5 vlim VSS VSS rppd w=0.5u l=92.2u $ 48 kohm
@@ -35,11 +35,10 @@ xmd_n VDD gn pk VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd
 xc_pk pk VSS cap_cmim w=18.3u l=18.3u $ 0.5 pf, 20 mv/ns of droop
 
 * replica detector at the target
-* The replica runs at eight times the detector's current density. That matches the peak
-* current of the detector's short conduction, so the offset of peak detection cancels with
-* its temperature drift.
-xmr_a VDD vtop rpk VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ an eighth of a follower
-xmr_b VDD vtop rpk VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The replica runs at 2.4 times the detector's current density, which cancels the temperature
+* drift of the detector's offset from its short conduction at the peak.
+xmr_a VDD vtop rpk VSS sg13_lv_nmos w=3.33u l=0.5u as=1.13p ad=1.13p ps=7.34u pd=7.34u $ 1/2.4 of a follower
+xmr_b VDD vtop rpk VSS sg13_lv_nmos w=3.33u l=0.5u as=1.13p ad=1.13p ps=7.34u pd=7.34u
 xc_rpk rpk VSS cap_cmim w=18.3u l=18.3u $ 0.5 pf
 
 * error integrator, ctrl rises when the peak is above the replica
