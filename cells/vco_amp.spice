@@ -14,10 +14,10 @@ xmp_ota ota_tail pbias VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps
 xmp_lim lim_tail pbias VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=32.64p ad=32.64p ps=208.08u pd=208.08u $ 240 ua, 9.6 ma of tail at most
 xmp_start TAIL pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 20 ua, a floor of 0.8 ma of tail
 
-* target ladder, 240 kohm, taps at 0.725, 0.6, 0.45 and 0.2 of vdd
-xr_l1 VDD vtop VSS rppd w=0.5u l=126.7u $ 66 kohm
+* target ladder, 240 kohm, taps at 0.6, 0.475, 0.45 and 0.2 of vdd
+xr_l1 VDD vtop VSS rppd w=0.5u l=184.3u $ 96 kohm
 xr_l2 vtop vbias VSS rppd w=0.5u l=57.6u $ 30 kohm, the target
-xr_l3 vbias vstart VSS rppd w=0.5u l=69.1u $ 36 kohm
+xr_l3 vbias vstart VSS rppd w=0.5u l=11.5u $ 6 kohm
 xr_l4 vstart vlim VSS rppd w=0.5u l=115.2u $ 60 kohm
 xr_l5 vlim VSS VSS rppd w=0.5u l=92.2u $ 48 kohm
 xc_top vtop VSS cap_cmim w=36.5u l=36.5u $ 2 pf
@@ -44,9 +44,9 @@ xc_rpk rpk VSS cap_cmim w=18.3u l=18.3u $ 0.5 pf
 * error integrator, ctrl rises when the peak is above the replica
 xmp_in1 in1 pk ota_tail VDD sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=43.4u pd=43.4u $ weak inversion, low flicker
 xmp_in2 ctrl rpk ota_tail VDD sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=43.4u pd=43.4u
-xmn_ld1 in1 in1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
-xmn_ld2 ctrl in1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc_int VDD ctrl cap_cmim w=81.6u l=81.6u $ 10 pf to vdd, so ctrl follows the supply at power-up
+xmn_ld1 in1 in1 VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ mirror load, 0.1 v of overdrive so ctrl can sit at 0.15 v
+xmn_ld2 ctrl in1 VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+xc_int VDD ctrl cap_cmim w=44.7u l=44.7u $ 3 pf, about 3 mhz of loop bandwidth
 
 * tail current limiter, tail = 40 * (floor + steered share of lim_tail)
 xmp_l1 TAIL ctrl lim_a VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=84.8u pd=84.8u $ moderate inversion at 80 ua

@@ -349,6 +349,41 @@ KLU in the calibration deck
    warning came out joined to an OSDI line that the run check read as a failure. The deck runs
    without KLU, and the run check now excuses the warning wherever it stands in a line.
 
+Amplitude loop
+--------------
+
+Tail on the pair's source node
+   The first amplitude loop moved nothing: ctrl from 0.1 to 0.7 V left the core's current at
+   3.88 mA (typical, DC sweep). The core's port ``TAIL`` and its internal node ``tail`` are one
+   net in ngspice, which ignores case, so the loop's diode sat on the pair's common source. The
+   internal node is now ``common``.
+
+Integrator held above the limiter
+   The first cut reset ctrl to VDD and referred the limiter to 0.42 of VDD. The error amplifier
+   cannot drive ctrl above its own tail node (about 1.0 V), where the limiter still conducted,
+   so the tank ran at 0.89 V with the drains at 1.589 V (typical, code 16, 1.2 V). The limiter
+   is referred to 0.2 of VDD and ctrl is reset to a ladder tap.
+
+Floor current too high
+   With a floor of 2.4 mA the loop could not bring the tank down to its target at typical and
+   at slow and 125 °C (code 16 settled 38 mV above the replica, code 31 at VI_MID 45 mV above
+   it). The floor is 0.8 mA, and the reset tap at 0.45 of VDD gives about 2.4 to 3.2 mA at the
+   start.
+
+Replica current density
+   With the replica at the detector's current density the target amplitude rose with
+   temperature (0.96 V at typical and 125 °C). At eight times the density it fell 35 % from
+   -40 to 125 °C (0.517 to 0.338 V, typical, code 16), at three times 8 % (0.422 to 0.387 V) and
+   at twice it rose 5 %. At 2.4 times it moves by 0.2 % at typical, 0.5 % at slow and 1.2 % at
+   fast (amp.settle at code 16, VI_MID).
+
+Slow loop
+   With 10 pF on ctrl the loop closed at about 1 MHz at typical and 0.1 MHz at slow and -40 °C,
+   where the error amplifier's tail had 0.1 V left: after a bank step from code 16 to 24 the
+   amplitude was still 2 mV (typical) and 6 mV (slow) of detector error off after 360 ns. The
+   ladder moved down by 0.125 of VDD to give the amplifier's tail headroom, and ctrl carries
+   3 pF.
+
 Divider back end
 ----------------
 
