@@ -1,8 +1,7 @@
 .subckt vco_amp VDD VSS TP TN IREF_VCO TAIL
 
-* The amplitude target is a tap difference of one rppd ladder, a fixed share of VDD, so
-* it does not move with temperature. The replica followers cancel the detector's own
-* threshold and its drift; what is left is the peak detector's conduction offset.
+* The amplitude target is a tap difference of one rppd ladder, a fixed share of VDD, so it
+* does not move with temperature. The replica followers cancel the detector's threshold.
 
 * bias mirrors from IREF_VCO, 50 ua
 xmn_ref IREF_VCO IREF_VCO VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ 5 ua/um
@@ -14,9 +13,9 @@ xmp_ota ota_tail pbias VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps
 xmp_lim lim_tail pbias VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=32.64p ad=32.64p ps=208.08u pd=208.08u $ 240 ua, 9.6 ma of tail at most
 xmp_start TAIL pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 20 ua, a floor of 0.8 ma of tail
 
-* target ladder, 240 kohm, taps at 0.6, 0.475, 0.45 and 0.2 of vdd
-xr_l1 VDD vtop VSS rppd w=0.5u l=184.3u $ 96 kohm
-xr_l2 vtop vbias VSS rppd w=0.5u l=57.6u $ 30 kohm, the target
+* target ladder, 240 kohm, taps at 0.625, 0.475, 0.45 and 0.2 of vdd
+xr_l1 VDD vtop VSS rppd w=0.5u l=172.8u $ 90 kohm
+xr_l2 vtop vbias VSS rppd w=0.5u l=69.1u $ 36 kohm, the target, about 0.55 v of tank
 xr_l3 vbias vstart VSS rppd w=0.5u l=11.5u $ 6 kohm
 xr_l4 vstart vlim VSS rppd w=0.5u l=115.2u $ 60 kohm
 xr_l5 vlim VSS VSS rppd w=0.5u l=92.2u $ 48 kohm
@@ -42,10 +41,10 @@ xmr_b VDD vtop rpk VSS sg13_lv_nmos w=3.33u l=0.5u as=1.13p ad=1.13p ps=7.34u pd
 xc_rpk rpk VSS cap_cmim w=18.3u l=18.3u $ 0.5 pf
 
 * error integrator, ctrl rises when the peak is above the replica
-xmp_in1 in1 pk ota_tail VDD sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=43.4u pd=43.4u $ weak inversion, low flicker
-xmp_in2 ctrl rpk ota_tail VDD sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=43.4u pd=43.4u
-xmn_ld1 in1 in1 VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ mirror load, 0.1 v of overdrive so ctrl can sit at 0.15 v
-xmn_ld2 ctrl in1 VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+xmp_in1 in1 pk ota_tail VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=86.8u pd=86.8u $ weak inversion, low flicker and dibl
+xmp_in2 ctrl rpk ota_tail VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=86.8u pd=86.8u
+xmn_ld1 in1 in1 VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ mirror load, long against dibl: ctrl sits 0.2 to 0.6 v from in1
+xmn_ld2 ctrl in1 VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 xc_int VDD ctrl cap_cmim w=44.7u l=44.7u $ 3 pf, about 3 mhz of loop bandwidth
 
 * tail current limiter, tail = 40 * (floor + steered share of lim_tail)
