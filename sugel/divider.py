@@ -3,7 +3,8 @@ beyond them."""
 
 from pathlib import Path
 
-from sugel import measure, spice, taps as ladder
+from sugel import amp, measure, spice, taps as ladder
+from sugel.blocks import with_temperature
 from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +16,10 @@ DIVIDER_PARENT = ROOT / "top" / "divider.spice"
 ENDS = {"lo": dict(code=31, tap="vi_lo", f_min=5.2e9, f_max=6.2e9, beyond=-1),
         "hi": dict(code=0, tap="vi_hi", f_min=6.8e9, f_max=7.8e9, beyond=1)}
 CHANNELS = (31, 32)
+
+# At the slow corner the divider runs again at -40 C, where slow process and cold once left
+# the tank too small for the first cell (review S6).
+COLD = {"slow": -40.0}
 
 # The drive sits 3 % beyond each end. That covers the tank run's capacitive divider load (the
 # divider raises the tank by about 0.1 %), VP away from VREF in lock and the trapezoidal
@@ -98,7 +103,7 @@ def bank_drivers(code):
     return lines
 
 
-def tank_deck(header, includes, code, vi, vp, vdd, max_step, wave_file):
+def tank_deck(header, includes, code, vi, vp, vdd, max_step, wave_file, preset=None):
     lines = [f"* tank at code {code}, vi {vi:.4f}, vp {vp:.4f}", header]
     lines += [f".include {path}" for path in includes]
     lines += [
@@ -131,6 +136,7 @@ def tank_deck(header, includes, code, vi, vp, vdd, max_step, wave_file):
         "",
         "* A 4.4 mA kick of 80 ps puts 0.35 pC on the tank, near its orbit at both ends.",
         "ikick tp tn pulse(0 4.4m 10p 20p 20p 60p 1)",
+        *amp.preset_lines(preset),
         "",
         ".control",
         f"tran {max_step / 4:.3e} {TANK_SPAN:.4e} 0 {max_step:.3e}",
@@ -162,11 +168,11 @@ def tank_figures(waves, end):
     return figures
 
 
-def tank_run(header, includes, end, taps, vdd, folder):
+def tank_run(header, includes, end, taps, vdd, folder, preset=None):
     setting = ENDS[end]
     max_step = 1 / (setting["f_max"] * TANK_STEPS)
     deck = tank_deck(header, includes, setting["code"], taps[setting["tap"]], taps["vref"], vdd,
-                     max_step, "tank.txt")
+                     max_step, "tank.txt", preset)
     spice.run(deck, folder, "tank")
     return tank_figures(measure.read_wrdata(folder / "tank.txt", ["vd", "vc"]), end)
 
@@ -195,9 +201,9 @@ def drive_deck(header, includes, freq, amplitude, common, vdd, wave_file):
         f"vbench bench_vdd 0 {vdd}",
         "",
         BIAS,
-        "* the core's tail mirror diode on IREF_VCO",
-        ("xmvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u "
-         "pd=5.68u $ as the core's diode"),
+        "* the amplitude loop's reference diode on IREF_VCO",
+        ("xmvco iref_vco iref_vco 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u "
+         "pd=21.36u $ as vco_amp's xmn_ref"),
         "",
         "* the tank's swing, starting at its peak, through a source resistance",
         f"vtp tp_src 0 sin({common:.4f} {half:.4f} {freq:.6g} 0 0 90)",
@@ -221,7 +227,8 @@ def drive_deck(header, includes, freq, amplitude, common, vdd, wave_file):
         f"tran {max_step / 4:.3e} {stop:.4e} 0 {max_step:.3e}",
         "let vd = v(tp) - v(tn)",
         "let idiv = -i(vdiv)",
-        f"wrdata {wave_file} vd v(fdiv) idiv",
+        "let vck = v(dckp) - v(dckn)",
+        f"wrdata {wave_file} vd v(fdiv) idiv vck",
         ".endc",
         ".end",
         "",
@@ -229,7 +236,7 @@ def drive_deck(header, includes, freq, amplitude, common, vdd, wave_file):
     return "\n".join(lines)
 
 
-def drive_run(header, includes, end, tank, vdd, folder, log=print):
+def drive_run(header, includes, end, tank, vdd, folder, log=print, tag=""):
     """Bad periods of the divider driven beyond one end of the oscillator's range."""
     freq = tank["freq"] * (1 + ENDS[end]["beyond"] * MARGIN)
     deck = drive_deck(header, includes, freq, tank["amplitude"], tank["common"], vdd,
@@ -238,13 +245,14 @@ def drive_run(header, includes, end, tank, vdd, folder, log=print):
     # ngspice only warns about an initial condition on a node that does not exist
     if "ic on non-existent node" in text.lower():
         raise BenchError(f"{end} drive: the divider's start state names a missing node")
-    waves = measure.read_wrdata(folder / "drive.txt", ["vd", "fdiv", "idiv"])
+    waves = measure.read_wrdata(folder / "drive.txt", ["vd", "fdiv", "idiv", "vck"])
 
     time = waves["time"]
     switch, _ = drive_times(freq)
     vco_edges = measure.crossings(time, waves["vd"], 0.0, rising=True)
     fdiv_edges = measure.crossings(time, waves["fdiv"], vdd / 2, rising=True)
     drive = measure.oscillation(time, waves["vd"], vco_edges[0], time[-1])
+    first_cell = measure.oscillation(time, waves["vck"], vco_edges[0], time[-1])
     ratio = drive["amplitude"] / tank["amplitude"]
     if not AMPLITUDE_SPAN[0] <= ratio <= AMPLITUDE_SPAN[1]:
         raise BenchError(f"{end} drive: {drive['amplitude']:.3f} V at the tank nodes against "
@@ -255,35 +263,58 @@ def drive_run(header, includes, end, tank, vdd, folder, log=print):
 
     counts = measure.change_counts(fdiv_edges, vco_edges, switch, GUARD)
     bad = sum(count != ndiv for count, ndiv in zip(counts, CHANNELS))
-    log(f"{end}_tank_ghz = {tank['freq'] / 1e9:.4f}")
-    log(f"{end}_tank_amplitude_v = {tank['amplitude']:.3f}")
-    log(f"{end}_tank_common_v = {tank['common']:.3f}")
-    log(f"{end}_drive_ghz = {freq / 1e9:.4f}")
-    log(f"{end}_drive_amplitude_v = {drive['amplitude']:.3f}")
+    name = end + tag
+    log(f"{name}_tank_ghz = {tank['freq'] / 1e9:.4f}")
+    log(f"{name}_tank_amplitude_v = {tank['amplitude']:.3f}")
+    log(f"{name}_tank_common_v = {tank['common']:.3f}")
+    log(f"{name}_drive_ghz = {freq / 1e9:.4f}")
+    log(f"{name}_drive_amplitude_v = {drive['amplitude']:.3f}")
+    log(f"{name}_first_cell_swing_v = {first_cell['amplitude']:.3f}")
     if fdiv_edges.size:
-        log(f"{end}_first_fdiv_ns = {fdiv_edges[0] * 1e9:.3f}")
+        log(f"{name}_first_fdiv_ns = {fdiv_edges[0] * 1e9:.3f}")
     for ndiv, count in zip(CHANNELS, counts):
         if count is not None:
-            log(f"{end}{ndiv}_cycles = {count}")
+            log(f"{name}{ndiv}_cycles = {count}")
     if None not in counts:
         current = measure.window_mean(time, waves["idiv"], fdiv_edges[0], fdiv_edges[2])
-        log(f"{end}_divider_ma = {current * 1e3:.3f}")
-    log(f"{end}_bad_periods = {bad}")
+        log(f"{name}_divider_ma = {current * 1e3:.3f}")
+    log(f"{name}_bad_periods = {bad}")
     return bad
+
+
+def range_at(point, header, folder, log, tag=""):
+    """Bad periods beyond both ends at the header's temperature, each oscillator setting
+    with the amplitude loop settled there first."""
+    tank_includes = [*point.netlist, str(VCO_PARENT)]
+    drive_includes = [*point.netlist, str(spice.STDCELLS), str(DIVIDER_PARENT)]
+    taps = ladder.taps_at(header, point.netlist, point.vdd, folder / "taps")
+    for key in ("vi_lo", "vi_hi", "vref"):
+        log(f"{key}{tag}_v = {taps[key]:.4f}")
+    total = 0
+    for end, setting in ENDS.items():
+        name = end + tag
+        preset, runs = amp.settle(header, tank_includes, setting["code"], taps[setting["tap"]],
+                                  taps["vref"], point.vdd, folder / f"{end}_amp")
+        log(f"{name}_amp_ctrl_v = {preset.ctrl:.4f}")
+        log(f"{name}_amp_pk_v = {preset.pk:.4f}")
+        log(f"{name}_amp_settled_v = {runs[-1]['amplitude']:.3f}")
+        log(f"{name}_amp_runs = {len(runs)}")
+        tank = tank_run(header, tank_includes, end, taps, point.vdd, folder / f"{end}_tank",
+                        preset)
+        total += drive_run(header, drive_includes, end, tank, point.vdd, folder / f"{end}_drive",
+                           log, tag)
+    return total
 
 
 def run_point(point, log=print):
     folder = point.folder
     folder.mkdir(parents=True, exist_ok=True)
-    tank_includes = [*point.netlist, str(VCO_PARENT)]
-    drive_includes = [*point.netlist, str(spice.STDCELLS), str(DIVIDER_PARENT)]
-    taps = ladder.taps_at(point.header, point.netlist, point.vdd, folder / "taps")
-    for key in ("vi_lo", "vi_hi", "vref"):
-        log(f"{key}_v = {taps[key]:.4f}")
-    total = 0
-    for end in ENDS:
-        tank = tank_run(point.header, tank_includes, end, taps, point.vdd, folder / f"{end}_tank")
-        total += drive_run(point.header, drive_includes, end, tank, point.vdd,
-                           folder / f"{end}_drive", log)
+    total = range_at(point, point.header, folder, log)
     log(f"bad_periods = {total}")
+    if point.corner in COLD:
+        temp = COLD[point.corner]
+        log(f"cold_temp_c = {temp:g}")
+        cold = range_at(point, with_temperature(point.header, temp), folder / "cold", log,
+                        "_cold")
+        log(f"bad_periods_cold = {cold}")
     return total

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sugel import divider
+from sugel import amp, divider
 from sugel.measure import MeasureError
 from sugel.point import BenchError, Point
 
@@ -95,14 +95,27 @@ def fake_run(counts=(31, 32), scale=0.98, drift=0.0, tanks=TANKS, warning=False,
             fdiv = np.zeros_like(time)
             for edge in edges:
                 fdiv[(time >= edge) & (time < edge + 8 / freq)] = 1.2
-            rows = [time, tank, time, fdiv, time, np.full_like(time, 9e-3)]
+            first_cell = 0.3 * np.cos(2 * np.pi * freq * time)
+            rows = [time, tank, time, fdiv, time, np.full_like(time, 9e-3), time, first_cell]
         np.savetxt(folder / f"{name}.txt", np.column_stack(rows))
         return "Warning : IC on non-existent node - xdiv.o9, ignored\n" if warning else ""
     return run
 
 
-def point(tmp_path):
-    return Point("typical", 1.2, 27.0, None, HEADER, [], tmp_path)
+def point(tmp_path, corner="typical"):
+    return Point(corner, 1.2, 27.0, None, HEADER, [], tmp_path)
+
+
+@pytest.fixture(autouse=True)
+def fake_settle(monkeypatch):
+    """Settles that record their code, VI and header, and give a fixed preset."""
+    calls = []
+
+    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+        calls.append((code, vi, header))
+        return amp.Preset(0.5 + code / 1000, 0.8), [{"amplitude": 0.45}]
+    monkeypatch.setattr(divider.amp, "settle", settle)
+    return calls
 
 
 def test_clean_divider_counts_both_channels_beyond_both_ends(monkeypatch, tmp_path):
@@ -114,7 +127,49 @@ def test_clean_divider_counts_both_channels_beyond_both_ends(monkeypatch, tmp_pa
     assert "lo31_cycles = 31" in lines and "hi32_cycles = 32" in lines
     assert "lo_tank_amplitude_v = 0.450" in lines
     assert "lo_divider_ma = 9.000" in lines
+    assert "lo_first_cell_swing_v = 0.300" in lines
     assert lines[-1] == "bad_periods = 0"
+    assert not any("cold" in line for line in lines)
+
+
+def test_each_setting_settles_the_amplitude_loop_and_presets_its_tank(monkeypatch, tmp_path,
+                                                                       fake_settle):
+    run = fake_run()
+    decks = {}
+
+    def recording(deck, folder, name):
+        decks[Path(folder).name] = deck
+        return run(deck, folder, name)
+    monkeypatch.setattr(divider.spice, "run", recording)
+    divider.run_point(point(tmp_path))
+    assert [(code, vi) for code, vi, _ in fake_settle] == [(31, 0.35), (0, 0.93)]
+    assert ".ic v(xvco.xamp.ctrl)=0.53100 v(xvco.xamp.pk)=0.80000" in decks["lo_tank"]
+    assert ".ic v(xvco.xamp.ctrl)=0.50000 v(xvco.xamp.pk)=0.80000" in decks["hi_tank"]
+    assert "xamp" not in decks["lo_drive"]
+
+
+def test_slow_corner_runs_the_range_again_cold(monkeypatch, tmp_path, fake_settle):
+    monkeypatch.setattr(divider.spice, "run", fake_run())
+    lines = []
+    header = "* slow\n.temp 125\n"
+    slow = Point("slow", 1.14, 125.0, None, header, [], tmp_path)
+    assert divider.run_point(slow, lines.append) == 0
+    assert lines.index("bad_periods = 0") < lines.index("bad_periods_cold = 0")
+    assert "lo_cold31_cycles = 31" in lines and "hi_cold_bad_periods = 0" in lines
+    assert lines[-1] == "bad_periods_cold = 0"
+    cold = [h for _, _, h in fake_settle[2:]]
+    assert len(cold) == 2 and all(".temp -40" in h and ".temp 125" not in h for h in cold)
+
+
+def test_cold_miscount_is_its_own_figure(monkeypatch, tmp_path):
+    good, bad = fake_run(), fake_run(counts=(28, 32))
+
+    def run(deck, folder, name):
+        return (bad if Path(folder).parent.name == "cold" else good)(deck, folder, name)
+    monkeypatch.setattr(divider.spice, "run", run)
+    lines = []
+    assert divider.run_point(point(tmp_path, "slow"), lines.append) == 0
+    assert "bad_periods_cold = 2" in lines
 
 
 @pytest.mark.parametrize("counts, bad", [((30, 32), 1), ((31, 31), 1), ((32, 31), 2),
