@@ -1018,3 +1018,19 @@ def oscillator_phase_noise(offsets, sensitivity, white, flicker=None, flicker_at
         upconverted = np.sum(np.mean(sensitivity * flicker, axis=1) ** 2)
         result = result + upconverted * flicker_at / offsets / omega ** 2
     return result
+
+
+def amplitude_loop_phase_noise(offsets, density, detector_gain, pushing, bandwidth):
+    """One-sided phase noise (rad^2/Hz) at the offsets from noise at the amplitude loop's
+    input (density, V^2/Hz at the detector's output). Inside the loop's bandwidth the loop
+    moves the tank amplitude by the input noise over the detector's gain (V/V); above it
+    the integrator lets through a share that falls as one pole. pushing (Hz/V) turns the
+    amplitude into frequency."""
+    offsets = np.asarray(offsets, float)
+    density = np.asarray(density, float)
+    if density.shape != offsets.shape or np.any(density < 0) or np.any(offsets <= 0):
+        raise ModelError("amplitude_loop_phase_noise: a density a positive offset")
+    if detector_gain == 0 or not bandwidth > 0:
+        raise ModelError("amplitude_loop_phase_noise: detector gain and bandwidth needed")
+    amplitude = density / detector_gain ** 2 / (1 + (offsets / bandwidth) ** 2)
+    return pushing ** 2 * amplitude / offsets ** 2

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import blocks, loop as loop_run, measure, model, spice
+from sugel import amp, blocks, loop as loop_run, measure, model, spice
 from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
+VCO_PARENT = ROOT / "top" / "vco.spice"
 
 # impulse sensitivity run
 ISF_STEPS = 200
@@ -30,17 +31,19 @@ PHASES = 16
 WHITE_BAND = 0.01
 FLICKER_AT = 100e3
 
-# source groups of the tank by instance path; the tail's and the bias cell's noise reaches
-# the tank through the tail current, which changes sides over the cycle
+# source groups of the tank by instance path; the tail's, the amplitude loop's and the bias
+# cell's noise reaches the tank through the tail current, which changes sides over the cycle
 GROUPS = {
     "core": ("xvco.xcore.xma.", "xvco.xcore.xmb."),
     "tail": ("xvco.xcore.",),
+    "amp": ("xvco.xamp.",),
     "varactor": ("xvco.xvar.",),
     "bank": ("xvco.xbank.",),
     "coil": ("xvco.xcoil.",),
     "bias": ("xbias.",),
 }
-TAIL_SIGNED = ("tail", "bias")
+TAIL_SIGNED = ("tail", "amp", "bias")
+TAIL_NODE = "xvco.xcore.common"
 # extra tail current of the pushing run, 1 % of the tail
 PUSH = 40e-6
 
@@ -105,7 +108,7 @@ ISF_PROBES = ("v(tp)", "v(tn)", "v(vp)", "v(vi)")
 ISF_OPTIONS = ".option reltol=1e-3 trtol=7"
 
 
-def impulse_sensitivity(point, code, vi, folder):
+def impulse_sensitivity(point, code, vi, folder, preset=None):
     """d(phase)/d(charge) at PHASES equal steps of the cycle, and the tank nodes at those
     phases in a steady cycle before the first kick.
 
@@ -113,8 +116,9 @@ def impulse_sensitivity(point, code, vi, folder):
     phases they are meant for. Both runs are the same up to the first kick.
     """
     folder = Path(folder)
+    held = amp.preset_lines(preset)
     deck = loop_run.tank_deck(point, code, vi, "lead.txt", steps=ISF_STEPS, stop=LEAD,
-                              extra=[ISF_OPTIONS], waves=ISF_PROBES)
+                              extra=[ISF_OPTIONS, *held], waves=ISF_PROBES)
     spice.run(deck, folder, "lead")
     lead = measure.read_wrdata(folder / "lead.txt", ISF_WAVES)
     vd = lead["tp"] - lead["tn"]
@@ -127,7 +131,7 @@ def impulse_sensitivity(point, code, vi, folder):
     end = plan[-1][0] + KICK_SPACING * period
 
     deck = loop_run.tank_deck(point, code, vi, "isf.txt", steps=ISF_STEPS, stop=end,
-                              extra=[ISF_OPTIONS, *kick_lines(plan)], waves=ISF_PROBES)
+                              extra=[ISF_OPTIONS, *held, *kick_lines(plan)], waves=ISF_PROBES)
     spice.run(deck, folder, "isf")
     waves = measure.read_wrdata(folder / "isf.txt", ISF_WAVES)
     vd = waves["tp"] - waves["tn"]
@@ -162,7 +166,7 @@ def frozen_points(waves, rising_before):
 
 # device noise into the tank at frozen points of the cycle
 
-def tank_noise_deck(point, code, sensitivity):
+def tank_noise_deck(point, code, sensitivity, preset=None):
     """The tank nodes held at each frozen point by sources whose currents, read through
     current-controlled sources that add no noise, give the differential short-circuit noise
     current (i(vtn) - i(vtp))/2. VI and VP are held as well, so their own noise is left to
@@ -180,7 +184,14 @@ def tank_noise_deck(point, code, sensitivity):
         "vtn tn 0 0",
         "hprobe_p probe_p 0 vtp 0.5",
         "hprobe_n probe_n 0 vtn 0.5",
-        "itail xvco.xcore.tail 0 dc 0 ac 1",
+        f"itail {TAIL_NODE} 0 dc 0 ac 1",
+    ]
+    # The held tank has no swing to detect, so the amplitude loop would rail its integrator.
+    # ctrl is held at the preset instead, and the loop's own noise through the detector is
+    # added from the amplitude loop's run.
+    if preset is not None:
+        lines.append(f"vhold_ctrl {amp.INSTANCE}.ctrl 0 {preset.ctrl:.5f}")
+    lines += [
         ".control",
     ]
     for k, (tp, tn) in enumerate(sensitivity.freeze):
@@ -219,10 +230,10 @@ def section(sections, key, run):
     return sections[key]
 
 
-def tank_noise(point, code, sensitivity, folder):
+def tank_noise(point, code, sensitivity, folder, preset=None):
     """White densities a group and signed flicker root densities a device, at each frozen
     point, of the differential current into the tank."""
-    log = spice.run(tank_noise_deck(point, code, sensitivity), folder, "tank_noise")
+    log = spice.run(tank_noise_deck(point, code, sensitivity, preset), folder, "tank_noise")
     sections = measure.marked_sections(log, "sugel_point")
     f0 = 1 / sensitivity.period
     white_band = 2 * WHITE_BAND * f0
@@ -249,15 +260,17 @@ def tank_noise(point, code, sensitivity, folder):
     return TankNoise(white, flicker, groups, tail)
 
 
-def tail_pushing(point, code, vi, sensitivity, folder):
-    """Frequency step for PUSH more tail current, from a run to LEAD against the lead-in run."""
+def tail_pushing(point, code, vi, sensitivity, folder, preset=None):
+    """Frequency and amplitude steps for PUSH more tail current, from a run to LEAD against
+    the lead-in run."""
     deck = loop_run.tank_deck(point, code, vi, "push.txt", steps=ISF_STEPS, stop=LEAD,
-                              extra=[ISF_OPTIONS, f"ipush xvco.xcore.tail 0 dc {PUSH:g}"],
+                              extra=[ISF_OPTIONS, *amp.preset_lines(preset),
+                                     f"ipush {TAIL_NODE} 0 dc {PUSH:g}"],
                               waves=ISF_PROBES)
     spice.run(deck, folder, "push")
     waves = measure.read_wrdata(Path(folder) / "push.txt", ISF_WAVES)
     pushed = measure.oscillation(waves["time"], waves["tp"] - waves["tn"], LEAD / 2, LEAD)
-    return pushed["freq"] - 1 / sensitivity.period
+    return pushed["freq"] - 1 / sensitivity.period, pushed["amplitude"] - sensitivity.amplitude
 
 
 def predicted_pushing(sensitivity, noise):
@@ -275,6 +288,179 @@ def oscillator_spectra(sensitivity, noise, offsets):
             offsets, sensitivity.dphi_dq, white, np.array(rows) if rows else None,
             FLICKER_AT)
     return spectra
+
+
+# the amplitude loop's own noise: detector, replica, error amplifier and target ladder
+
+# ctrl is held for the operating point by an inductor that is open at every band
+HOLD_HENRY = 1e6
+LIFT_SPAN = 3e-6
+LIFT_STEP = 2e-9
+GAIN_AT = 1e6
+# the settle runs' slopes need presets this far apart; closer pairs read the ripple of pk
+SLOPE_SPAN = 0.01
+SLOPE_STEP = 0.03
+AMP_PARTS = {
+    "detector": ("xmd_", "xmn_det", "xr_bp", "xr_bn"),
+    "replica": ("xmr_", "xmn_rep"),
+    "amplifier": ("xmp_in", "xmn_ld", "xmp_ota"),
+    "ladder": ("xr_l",),
+    "mirrors": ("xmn_ref", "xmn_pb", "xmp_pb"),
+}
+
+
+def amp_part(device):
+    path = device.lower()
+    if ".xbias." in f".{path}":
+        return "bias"
+    if f"{amp.INSTANCE}." not in path:
+        return "others"
+    for name, patterns in AMP_PARTS.items():
+        if any(f"{amp.INSTANCE}.{pattern}" in path for pattern in patterns):
+            return name
+    return "others"
+
+
+def amp_noise_deck(point, code, sensitivity, preset):
+    """The amplitude loop around the tank at rest, VI and VP held at the lock point. In the
+    settled loop pk sits at rpk and the detector conducts at the tank's peaks, so ideal
+    currents into both detector gates lift them until pk meets rpk. An AC current into pk
+    gives the gain from pk to ctrl; the noise at ctrl over that gain is the noise at the
+    loop's input."""
+    where = amp.INSTANCE
+    lines = [f"sugel amplitude loop noise, {point.corner}, code {code}", point.header]
+    lines += [f".include {p}" for p in [*point.netlist, str(VCO_PARENT)]]
+    lines += [
+        blocks.SHUNT,
+        *loop_run.tank_circuit(point, code),
+        f"vhold_vi vi 0 {sensitivity.vi:.6f}",
+        f"vhold_vp vp 0 {sensitivity.vp:.6f}",
+        f"vctrl ctrl_src 0 {preset.ctrl:.5f}",
+        f"lhold ctrl_src {where}.ctrl {HOLD_HENRY:g}",
+        "ilift 0 lift_p dc 0",
+        f"vlift_p lift_p {where}.gp 0",
+        f"flift_n 0 {where}.gn vlift_p 1",
+        f"ipk 0 {where}.pk dc 0 ac 1",
+        ".control",
+        f"dc ilift 0 {LIFT_SPAN:g} {LIFT_STEP:g}",
+        f"meas dc lift when v({where}.pk)=v({where}.rpk)",
+        "alter ilift dc = $&lift",
+        "op",
+        f"let amp_pk = v({where}.pk)",
+        f"let amp_rpk = v({where}.rpk)",
+        f"let amp_gp = v({where}.gp)",
+        "echo sugel_amp op",
+        "print amp_pk amp_rpk amp_gp",
+        f"ac lin 1 {GAIN_AT:.6e} {GAIN_AT:.6e}",
+        f"let integrator = mag(v({where}.ctrl) / v({where}.pk)) * {2 * math.pi * GAIN_AT:.6e}",
+        "echo sugel_amp gain",
+        "print integrator",
+        "destroy all",
+    ]
+    for k, f in enumerate(NOISE_BANDS):
+        lines += [
+            f"ac lin 1 {f:.6e} {f:.6e}",
+            f"let gain = mag(v({where}.ctrl) / v({where}.pk))",
+            f"echo sugel_amp {k} gain",
+            "print gain",
+            "destroy all",
+            f"noise v({where}.ctrl) ipk lin 2 {f * (1 - BAND_SHARE):.6e} "
+            f"{f * (1 + BAND_SHARE):.6e} 1",
+            f"echo sugel_amp {k} noise",
+            "print all",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class AmpNoise:
+    """Noise at the amplitude loop's input (V^2/Hz at pk) at NOISE_BANDS, by part of the
+    loop, and the integrator's gm over its capacitance (1/s)."""
+    parts: dict
+    integrator: float
+
+    @property
+    def total(self):
+        return sum(self.parts.values())
+
+
+def amp_noise(point, code, sensitivity, preset, folder):
+    log = spice.run(amp_noise_deck(point, code, sensitivity, preset), folder, "amp_noise")
+    sections = measure.marked_sections(log, "sugel_amp")
+    figures = spice.parse_figures(log)
+    if "lift" not in figures:
+        raise BenchError("amplitude loop noise: pk never meets rpk as the detector gates rise")
+    gain = spice.parse_figures(section(sections, "gain", "amplitude loop noise"))
+    if not gain.get("integrator", 0) > 0:
+        raise BenchError("amplitude loop noise: no gain from pk to ctrl")
+    parts = {name: np.zeros(NOISE_BANDS.size) for name in (*AMP_PARTS, "bias", "others")}
+    for k, f in enumerate(NOISE_BANDS):
+        at = spice.parse_figures(section(sections, f"{k} gain", "amplitude loop noise"))
+        if not at.get("gain", 0) > 0:
+            raise BenchError(f"amplitude loop noise: no gain at {f:.3g} Hz")
+        text = section(sections, f"{k} noise", "amplitude loop noise")
+        for device, values in measure.noise_contributions(text).items():
+            parts[amp_part(device)][k] += (sum(values.values()) / (2 * BAND_SHARE * f)
+                                           / at["gain"] ** 2)
+    return AmpNoise(parts, gain["integrator"])
+
+
+def detector_slopes(point, code, vi, vp, runs, folder):
+    """Slopes of the loop's error (pk - rpk) against ctrl and against the tank amplitude,
+    from the settle's last run and the nearest one at least SLOPE_SPAN away; a run
+    SLOPE_STEP above the last preset is added when the settle made none."""
+    last = runs[-1]
+    others = [run for run in runs[:-1] if run["amplitude"] >= amp.MIN_AMPLITUDE
+              and abs(run["preset"] - last["preset"]) >= SLOPE_SPAN]
+    if others:
+        other = min(others, key=lambda run: abs(run["preset"] - last["preset"]))
+    else:
+        ctrl = last["preset"] + SLOPE_STEP
+        deck, nodes = amp.short_deck(point.header, [*point.netlist, str(VCO_PARENT)], code, vi,
+                                     vp, point.vdd, ctrl)
+        spice.run(deck, folder, "loop")
+        other = {"preset": ctrl, **amp.loop_error(Path(folder) / "loop.txt", nodes)}
+    rise = last["error"] - other["error"]
+    if other["amplitude"] == last["amplitude"]:
+        raise BenchError("amplitude loop: two runs with the same amplitude")
+    return rise / (last["preset"] - other["preset"]), rise / (last["amplitude"] - other["amplitude"])
+
+
+def amplitude_loop(point, code, vi, vp, sensitivity, preset, runs, pushed, swing, folder, log):
+    """Free-running phase noise (rad^2/Hz at OFFSETS) from the amplitude loop's input noise.
+
+    The loop holds the detector's output at the replica, so inside its bandwidth the tank
+    amplitude follows the input noise of the detector, replica, ladder and error amplifier,
+    and the tail's pushing turns that into frequency (df/dA = df/dI over dA/dI from the
+    push run). The bandwidth is the integrator's gm/C times the error's slope against ctrl.
+
+    Left out: the loop's suppression of the tail's, the bias cell's and its own limiter's
+    noise inside its bandwidth (those groups keep their free-running values); the detector
+    conducting only at the peaks, which .noise treats as a follower at DC; the tail filter's
+    pole and the detector's hold, so the loop is a lone integrator; and any pushing that
+    does not pass through the amplitude.
+    """
+    noise = amp_noise(point, code, sensitivity, preset, Path(folder) / "amp_noise")
+    slope, detector = detector_slopes(point, code, vi, vp, runs, Path(folder) / "amp_slope")
+    bandwidth = abs(slope) * noise.integrator / (2 * math.pi)
+    if swing == 0:
+        raise BenchError("amplitude loop: the push run did not move the amplitude")
+    through = pushed / swing
+    log(f"amp_error_per_ctrl = {slope:.4f}")
+    log(f"amp_detector_gain = {detector:.4f}")
+    log(f"amp_integrator_per_us = {noise.integrator * 1e-6:.3f}")
+    log(f"amp_loop_bw_mhz = {bandwidth / 1e6:.4f}")
+    log(f"amp_pushing_mhz_per_v = {through / 1e6:.2f}")
+    for offset, tag in ((100e3, "100khz"), (1e6, "1mhz")):
+        density = band_density(noise.total, np.array([offset]))[0]
+        log(f"amp_input_{tag}_nv_rthz = {math.sqrt(density) * 1e9:.1f}")
+        for name, values in noise.parts.items():
+            part = band_density(values, np.array([offset]))[0]
+            log(f"amp_input_{tag}_{name}_pct = {part / density * 100:.1f}")
+    return model.amplitude_loop_phase_noise(OFFSETS, band_density(noise.total), detector,
+                                            through, bandwidth)
 
 
 # loop side: pumps, filter and bias from .noise at the lock point
@@ -533,7 +719,8 @@ OFFSETS = np.geomspace(LOW, HIGH, 241)
 NOTE = ("note: ngspice has no periodic noise analysis and its devices are silent in transient, "
         "so jitter_ps is an estimate from simulated sensitivities and device noise (impulse "
         "sensitivity from charge kicks, .noise at frozen bias points), shaped by the sampled "
-        "loop model; the reference source's own noise is not included")
+        "loop model; the amplitude loop's own noise enters through its detector and pushing "
+        "as a one-integrator loop; the reference source's own noise is not included")
 
 
 def band_density(values, offsets=OFFSETS):
@@ -602,7 +789,16 @@ def run_point(point, log=print):
     log(f"calibration_cpu_minutes = {loop_run.children_cpu() / 60:.2f}")
     mark = loop_run.children_cpu()
 
-    sensitivity = impulse_sensitivity(point, cal.code, vi, folder / "isf")
+    vp = tank.filter.vref
+    preset, settle_runs = amp.settle(point.header, [*point.netlist, str(VCO_PARENT)], cal.code,
+                                     vi, vp, point.vdd, folder / "amp")
+    log(f"amp_ctrl_v = {preset.ctrl:.4f}")
+    log(f"amp_pk_v = {preset.pk:.4f}")
+    log(f"amp_settled_v = {settle_runs[-1]['amplitude']:.4f}")
+    log(f"amp_runs = {len(settle_runs)}")
+    mark = step_cpu(log, "amp_settle", mark)
+
+    sensitivity = impulse_sensitivity(point, cal.code, vi, folder / "isf", preset)
     gamma = sensitivity.gamma
     log(f"tank_amplitude_v = {sensitivity.amplitude:.4f}")
     log(f"q_max_fc = {sensitivity.q_max * 1e15:.2f}")
@@ -612,19 +808,24 @@ def run_point(point, log=print):
     log(f"isf_linearity_pct = {sensitivity.linearity * 100:.2f}")
     mark = step_cpu(log, "isf", mark)
 
-    tank_sources = tank_noise(point, cal.code, sensitivity, folder / "tank_noise")
+    tank_sources = tank_noise(point, cal.code, sensitivity, folder / "tank_noise", preset)
     oscillator = oscillator_spectra(sensitivity, tank_sources, OFFSETS)
-    free_running = sum(oscillator.values())
-    pushed = tail_pushing(point, cal.code, vi, sensitivity, folder / "isf")
+    pushed, swing = tail_pushing(point, cal.code, vi, sensitivity, folder / "isf", preset)
     log(f"tail_pushing_sim_mhz_per_ma = {pushed / PUSH * 1e-9:.3f}")
     log(f"tail_pushing_isf_mhz_per_ma = "
         f"{predicted_pushing(sensitivity, tank_sources) / PUSH * 1e-9:.3f}")
+    log(f"tail_swing_mv_per_ma = {swing / PUSH:.3f}")
     mark = step_cpu(log, "tank_noise", mark)
+
+    amp_loop = amplitude_loop(point, cal.code, vi, vp, sensitivity, preset, settle_runs,
+                              pushed, swing, folder, log)
+    oscillator["amp"] = oscillator["amp"] + amp_loop
+    mark = step_cpu(log, "amp_noise", mark)
+    free_running = sum(oscillator.values())
     for offset, tag in ((1e6, "1mhz"), (10e6, "10mhz")):
         at = np.interp(np.log(offset), np.log(OFFSETS), np.log(free_running))
         log(f"vco_pn_{tag}_dbc = {dbc(np.exp(at)):.2f}")
 
-    vp = tank.filter.vref
     pumps = pump_noise(point, cal, vp, vi, folder / "pump_noise")
     mark = step_cpu(log, "pump_noise", mark)
     overlap, slopes = edge_slopes(point, cal, vp, vi, folder / "edges")
@@ -645,6 +846,9 @@ def run_point(point, log=print):
     total = sum(variances.values())
     for name, variance in variances.items():
         log(f"share_{name}_pct = {variance / total * 100:.2f}")
+    through_loop = measure.band_integral(
+        OFFSETS, amp_loop * loop.noise_gains(OFFSETS)["oscillator"], LOW, HIGH)
+    log(f"share_amp_loop_pct = {through_loop / total * 100:.2f}")
     log(NOTE)
     log(f"jitter_ps = {math.sqrt(total) / (2 * math.pi * fout) * 1e12:.4f}")
     return math.sqrt(total) / (2 * math.pi * fout)

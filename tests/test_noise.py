@@ -6,6 +6,7 @@ import pytest
 from sugel import measure, model
 from sugel.measure import MeasureError
 from sugel.model import Loop, ModelError
+from sugel.point import BenchError
 
 
 def slow_loop(**changes):
@@ -272,3 +273,115 @@ def test_group_of_devices_by_instance_path():
     assert noise.group_of("r.xvco.xcoil.r1") == "coil"
     assert noise.group_of("n.xbias.xmn_core1.nsg13_lv_nmos") == "bias"
     assert noise.group_of("n.xdbuf.xmn.nsg13_lv_nmos") == "loads"
+    assert noise.group_of("n.xvco.xamp.xmp_l1.nsg13_lv_pmos") == "amp"
+    assert "amp" in noise.TAIL_SIGNED
+
+
+# the amplitude loop
+
+def test_amplitude_loop_noise_follows_the_input_in_band_and_falls_above():
+    offsets = np.array([1e4, 2e4, 1e8, 2e8])
+    density = np.full(4, 1e-14)
+    result = model.amplitude_loop_phase_noise(offsets, density, 0.4, 50e6, 1e6)
+    in_band = (50e6 ** 2 * 1e-14 / 0.16) / 1e4 ** 2
+    assert result[0] == pytest.approx(in_band, rel=1e-3)
+    assert result[0] / result[1] == pytest.approx(4, rel=1e-3)
+    # a further 1/f^2 from the loop's single pole far above its bandwidth
+    assert result[2] / result[3] == pytest.approx(16, rel=1e-3)
+    same = model.amplitude_loop_phase_noise(offsets, density, -0.4, -50e6, 1e6)
+    assert np.allclose(same, result)
+    with pytest.raises(ModelError):
+        model.amplitude_loop_phase_noise(offsets, density, 0.0, 50e6, 1e6)
+    with pytest.raises(ModelError):
+        model.amplitude_loop_phase_noise(offsets, density[:3], 0.4, 50e6, 1e6)
+
+
+def test_amplitude_loop_parts_by_device():
+    from sugel import noise
+    assert noise.amp_part("n.xvco.xamp.xmd_p.nsg13_lv_nmos") == "detector"
+    assert noise.amp_part("n.xvco.xamp.xr_bn.nr1") == "detector"
+    assert noise.amp_part("n.xvco.xamp.xmr_b.nsg13_lv_nmos") == "replica"
+    assert noise.amp_part("n.xvco.xamp.xmp_in2.nsg13_lv_pmos") == "amplifier"
+    assert noise.amp_part("n.xvco.xamp.xr_l2.nr1") == "ladder"
+    assert noise.amp_part("n.xbias.xmp_core2.nsg13_lv_pmos") == "bias"
+    assert noise.amp_part("n.xvco.xcore.xmt.nsg13_lv_nmos") == "others"
+
+
+def noise_point(tmp_path):
+    from sugel.point import Point
+    return Point("slow", 1.14, 125.0, 32, "* slow\n", [], tmp_path)
+
+
+def test_amplitude_loop_deck_holds_ctrl_only_for_the_operating_point(tmp_path):
+    from sugel import amp, noise
+    held = noise.Sensitivity(1.6e-10, 0.45, 1e-13, np.zeros(16), 0.0, [], 0.61, 0.68)
+    deck = noise.amp_noise_deck(noise_point(tmp_path), 16, held, amp.Preset(0.45123, 0.46))
+    assert "vctrl ctrl_src 0 0.45123" in deck
+    assert f"lhold ctrl_src xvco.xamp.ctrl {noise.HOLD_HENRY:g}" in deck
+    assert "flift_n 0 xvco.xamp.gn vlift_p 1" in deck
+    assert "meas dc lift when v(xvco.xamp.pk)=v(xvco.xamp.rpk)" in deck
+    assert deck.count("noise v(xvco.xamp.ctrl) ipk") == noise.NOISE_BANDS.size
+    assert "vhold_vi vi 0 0.610000" in deck
+    tank = noise.tank_noise_deck(noise_point(tmp_path), 16, held, amp.Preset(0.45123, 0.46))
+    assert "vhold_ctrl xvco.xamp.ctrl 0 0.45123" in tank
+    assert f"itail {noise.TAIL_NODE} 0 dc 0 ac 1" in tank
+
+
+def amp_log(gain=2.0, lift=True):
+    from sugel import noise
+    lines = ["lift = 7.5e-08" if lift else "", "sugel_amp op", "amp_pk = 0.46",
+             "sugel_amp gain", "integrator = 1.4e+07"]
+    for k, f in enumerate(noise.NOISE_BANDS):
+        band = 2 * noise.BAND_SHARE * f
+        lines += [f"sugel_amp {k} gain", f"gain = {gain:g}", f"sugel_amp {k} noise",
+                  f"onoise_total = {math.sqrt(3 * band):.9e}",
+                  f"onoise_total_n.xvco.xamp.xmd_p.nsg13_lv_nmos = {math.sqrt(band):.9e}",
+                  f"onoise_total_n.xbias.xmp_core2.nsg13_lv_pmos = {math.sqrt(2 * band):.9e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_amplitude_loop_noise_is_referred_to_pk(monkeypatch, tmp_path):
+    from sugel import amp, noise
+    held = noise.Sensitivity(1.6e-10, 0.45, 1e-13, np.zeros(16), 0.0, [], 0.61, 0.68)
+    monkeypatch.setattr(noise.spice, "run", lambda deck, folder, name: amp_log())
+    found = noise.amp_noise(noise_point(tmp_path), 16, held, amp.Preset(0.45, 0.46), tmp_path)
+    assert found.integrator == pytest.approx(1.4e7)
+    assert found.parts["detector"] == pytest.approx(np.full(noise.NOISE_BANDS.size, 0.25))
+    assert found.parts["bias"] == pytest.approx(np.full(noise.NOISE_BANDS.size, 0.5))
+    assert found.total == pytest.approx(np.full(noise.NOISE_BANDS.size, 0.75))
+    monkeypatch.setattr(noise.spice, "run", lambda deck, folder, name: amp_log(lift=False))
+    with pytest.raises(BenchError):
+        noise.amp_noise(noise_point(tmp_path), 16, held, amp.Preset(0.45, 0.46), tmp_path)
+    monkeypatch.setattr(noise.spice, "run", lambda deck, folder, name: amp_log(gain=0))
+    with pytest.raises(BenchError):
+        noise.amp_noise(noise_point(tmp_path), 16, held, amp.Preset(0.45, 0.46), tmp_path)
+
+
+def settle_run(preset, error, amplitude):
+    return {"preset": preset, "error": error, "amplitude": amplitude, "ctrl": preset, "pk": 0.4}
+
+
+def test_detector_slopes_take_the_nearest_run_far_enough(tmp_path):
+    from sugel import noise
+    runs = [settle_run(0.50, 0.020, 0.50), settle_run(0.55, -0.004, 0.44),
+            settle_run(0.545, -0.001, 0.445), settle_run(0.5452, 0.0, 0.4448)]
+    slope, detector = noise.detector_slopes(noise_point(tmp_path), 16, 0.6, 0.68, runs, tmp_path)
+    # the run at 0.55 is 4.8 mV away, under SLOPE_SPAN, so the one at 0.50 serves
+    assert slope == pytest.approx(-0.020 / 0.0452)
+    assert detector == pytest.approx(-0.020 / (0.4448 - 0.50))
+
+
+def test_detector_slopes_add_a_run_when_the_settle_made_none(monkeypatch, tmp_path):
+    from sugel import noise
+    calls = []
+    monkeypatch.setattr(noise.amp, "short_deck",
+                        lambda *args: (calls.append(args[6]) or "deck", ("tp",)))
+    monkeypatch.setattr(noise.spice, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(noise.amp, "loop_error",
+                        lambda path, nodes: {"error": -0.012, "amplitude": 0.42, "ctrl": 0.5,
+                                             "pk": 0.4})
+    runs = [settle_run(0.48, 0.0, 0.45)]
+    slope, detector = noise.detector_slopes(noise_point(tmp_path), 16, 0.6, 0.68, runs, tmp_path)
+    assert calls == [pytest.approx(0.48 + noise.SLOPE_STEP)]
+    assert slope == pytest.approx(-0.012 / noise.SLOPE_STEP)
+    assert detector == pytest.approx(0.4)
