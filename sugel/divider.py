@@ -282,19 +282,21 @@ def drive_run(header, includes, end, tank, vdd, folder, log=print, tag=""):
     return bad
 
 
-def range_at(point, header, folder, log, tag=""):
+def range_at(point, header, folder, log, tag="", guesses=None):
     """Bad periods beyond both ends at the header's temperature, each oscillator setting
-    with the amplitude loop settled there first."""
+    with the amplitude loop settled there first, and the presets."""
     tank_includes = [*point.netlist, str(VCO_PARENT)]
     drive_includes = [*point.netlist, str(spice.STDCELLS), str(DIVIDER_PARENT)]
     taps = ladder.taps_at(header, point.netlist, point.vdd, folder / "taps")
     for key in ("vi_lo", "vi_hi", "vref"):
         log(f"{key}{tag}_v = {taps[key]:.4f}")
-    total = 0
+    total, presets = 0, {}
     for end, setting in ENDS.items():
         name = end + tag
+        guess = guesses[end].ctrl if guesses else None
         preset, runs = amp.settle(header, tank_includes, setting["code"], taps[setting["tap"]],
-                                  taps["vref"], point.vdd, folder / f"{end}_amp")
+                                  taps["vref"], point.vdd, folder / f"{end}_amp", guess=guess)
+        presets[end] = preset
         log(f"{name}_amp_ctrl_v = {preset.ctrl:.4f}")
         log(f"{name}_amp_pk_v = {preset.pk:.4f}")
         log(f"{name}_amp_settled_v = {runs[-1]['amplitude']:.3f}")
@@ -303,18 +305,19 @@ def range_at(point, header, folder, log, tag=""):
                         preset)
         total += drive_run(header, drive_includes, end, tank, point.vdd, folder / f"{end}_drive",
                            log, tag)
-    return total
+    return total, presets
 
 
 def run_point(point, log=print):
     folder = point.folder
     folder.mkdir(parents=True, exist_ok=True)
-    total = range_at(point, point.header, folder, log)
+    total, presets = range_at(point, point.header, folder, log)
     log(f"bad_periods = {total}")
     if point.corner in COLD:
         temp = COLD[point.corner]
         log(f"cold_temp_c = {temp:g}")
-        cold = range_at(point, with_temperature(point.header, temp), folder / "cold", log,
-                        "_cold")
+        # each cold setting starts its settle from the same setting's preset
+        cold, _ = range_at(point, with_temperature(point.header, temp), folder / "cold", log,
+                           "_cold", presets)
         log(f"bad_periods_cold = {cold}")
     return total

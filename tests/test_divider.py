@@ -112,7 +112,7 @@ def fake_settle(monkeypatch):
     calls = []
 
     def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
-        calls.append((code, vi, header))
+        calls.append((code, vi, header, guess))
         return amp.Preset(0.5 + code / 1000, 0.8), [{"amplitude": 0.45}]
     monkeypatch.setattr(divider.amp, "settle", settle)
     return calls
@@ -142,7 +142,7 @@ def test_each_setting_settles_the_amplitude_loop_and_presets_its_tank(monkeypatc
         return run(deck, folder, name)
     monkeypatch.setattr(divider.spice, "run", recording)
     divider.run_point(point(tmp_path))
-    assert [(code, vi) for code, vi, _ in fake_settle] == [(31, 0.35), (0, 0.93)]
+    assert [(code, vi) for code, vi, _, _ in fake_settle] == [(31, 0.35), (0, 0.93)]
     assert ".ic v(xvco.xamp.ctrl)=0.53100 v(xvco.xamp.pk)=0.80000" in decks["lo_tank"]
     assert ".ic v(xvco.xamp.ctrl)=0.50000 v(xvco.xamp.pk)=0.80000" in decks["hi_tank"]
     assert "xamp" not in decks["lo_drive"]
@@ -157,8 +157,9 @@ def test_slow_corner_runs_the_range_again_cold(monkeypatch, tmp_path, fake_settl
     assert lines.index("bad_periods = 0") < lines.index("bad_periods_cold = 0")
     assert "lo_cold31_cycles = 31" in lines and "hi_cold_bad_periods = 0" in lines
     assert lines[-1] == "bad_periods_cold = 0"
-    cold = [h for _, _, h in fake_settle[2:]]
+    cold = [h for _, _, h, _ in fake_settle[2:]]
     assert len(cold) == 2 and all(".temp -40" in h and ".temp 125" not in h for h in cold)
+    assert [guess for *_, guess in fake_settle] == [None, None, 0.531, 0.5]
 
 
 def test_cold_miscount_is_its_own_figure(monkeypatch, tmp_path):
