@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sugel import blocks, inlock, measure, model, spe, spur
+from sugel import amp, blocks, inlock, measure, model, spe, spur
 from sugel.point import BenchError, Point
 
 VDD = 1.2
@@ -177,10 +177,11 @@ def ii_table(vis, codes):
 
 
 def fake_blocks(monkeypatch, ratio=1.021):
-    """Block runs of the synthetic oscillator; returns the levels of every oscillator run."""
+    """Block runs of the synthetic oscillator, with the amplitude loop settled at a fixed
+    preset; returns the levels of every oscillator run."""
     runs = []
 
-    def levels(header, netlist, wanted, vdd, folder, ceiling):
+    def levels(header, netlist, wanted, vdd, folder, ceiling, presets=None, kick=None):
         runs.append(wanted)
         return [dict(freq=truth(l.code, l.vi, l.vp), vi=l.vi, vp=l.vp) for l in wanted]
 
@@ -194,6 +195,8 @@ def fake_blocks(monkeypatch, ratio=1.021):
         c: truth(c, 0.61, 0.72) / ratio for c in range(model.CODES)})
     monkeypatch.setattr(blocks, "oscillator_levels", levels)
     monkeypatch.setattr(blocks, "pump_run", pump_run)
+    monkeypatch.setattr(amp, "settle", lambda *args, **kwargs: (amp.Preset(0.5, 0.45),
+                                                                [{"amplitude": 0.44}]))
     return runs
 
 
