@@ -2,13 +2,14 @@
 
 import math
 import re
+import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from sugel import measure, model, spice
+from sugel import amp, measure, model, spice
 from sugel.point import BenchError
 from sugel.spice import SimulationError
 
@@ -34,6 +35,10 @@ MEASURE_VP_NS = 0.5
 EDGE_NS = 0.02
 MIN_AMPLITUDE = 0.1
 MAX_DRIFT = 100e-6
+KICK = 6e-3
+# A kick of 13 mA per volt of settled amplitude lands the first cycle within some 5 % of it
+# (slow, 4 mA gave 0.326 V against 0.309 V settled at VI_MID, 6 mA 0.442 V at VI_LO).
+KICK_PER_VOLT = 13e-3
 
 OSCILLATOR_BIAS = """\
 xbias vdd 0 vdd iref_vco iref_cml bias_bm
@@ -84,7 +89,8 @@ def pwl(values, changes, edge_ns=EDGE_NS):
     return "pwl(" + " ".join(points) + ")"
 
 
-def oscillator_deck(header, netlist, levels, vdd, wave_file, freq_ceiling=FREQ_CEILING):
+def oscillator_deck(header, netlist, levels, vdd, wave_file, freq_ceiling=FREQ_CEILING,
+                    preset=None, kick=KICK):
     for level in levels:
         if not 0 <= level.code <= 31:
             raise BenchError(f"bank code {level.code} outside 0..31")
@@ -120,8 +126,9 @@ def oscillator_deck(header, netlist, levels, vdd, wave_file, freq_ceiling=FREQ_C
         "xldp dckp 0 cap_cmim w=3.65u l=3.65u",
         "xldn dckn 0 cap_cmim w=3.65u l=3.65u",
         "",
-        "* A 6 mA kick of 60 ps starts the tank near its amplitude.",
-        "ikick tp tn pulse(0 6m 10p 20p 20p 60p 1)",
+        "* a kick of 60 ps starts the tank near its amplitude",
+        f"ikick tp tn pulse(0 {kick:.4g} 10p 20p 20p 60p 1)",
+        *amp.preset_lines(preset),
         "",
         ".control",
         f"tran {step / 2:.4f}p {stop:.4f}n 0 {step:.4f}p",
@@ -134,12 +141,14 @@ def oscillator_deck(header, netlist, levels, vdd, wave_file, freq_ceiling=FREQ_C
     return "\n".join(lines), windows
 
 
-def oscillator_levels(header, netlist, levels, vdd, folder, freq_ceiling=FREQ_CEILING):
-    """Frequency (Hz), amplitude, drift and the simulated VI and VP of every level, in one run.
-    The step is set for STEPS_PER_CYCLE at freq_ceiling, and a run that turns out faster runs
-    again at FREQ_CEILING."""
+def oscillator_levels(header, netlist, levels, vdd, folder, freq_ceiling=FREQ_CEILING,
+                      preset=None, kick=KICK):
+    """Frequency (Hz), amplitude, drift and the simulated VI and VP of every level, in one run,
+    the amplitude loop preset to preset (an amp.Preset). The step is set for STEPS_PER_CYCLE
+    at freq_ceiling, and a run that turns out faster runs again at FREQ_CEILING."""
     folder = Path(folder)
-    deck, windows = oscillator_deck(header, netlist, levels, vdd, "levels.txt", freq_ceiling)
+    deck, windows = oscillator_deck(header, netlist, levels, vdd, "levels.txt", freq_ceiling,
+                                    preset, kick)
     spice.run(deck, folder, "levels")
     waves = measure.read_wrdata(folder / "levels.txt", ["vd", "vi", "vp"])
     results = []
@@ -149,7 +158,8 @@ def oscillator_levels(header, netlist, levels, vdd, folder, freq_ceiling=FREQ_CE
         if figures["amplitude"] < MIN_AMPLITUDE:
             raise SimulationError(f"{where}: the tank does not oscillate")
         if figures["steps"] < STEPS_PER_CYCLE and freq_ceiling < FREQ_CEILING:
-            return oscillator_levels(header, netlist, levels, vdd, folder / "full")
+            return oscillator_levels(header, netlist, levels, vdd, folder / "full",
+                                     preset=preset, kick=kick)
         if figures["steps"] < STEPS_PER_CYCLE:
             raise SimulationError(f"{where}: {figures['steps']:.0f} steps a cycle")
         if abs(figures["drift"]) > MAX_DRIFT:
@@ -159,6 +169,11 @@ def oscillator_levels(header, netlist, levels, vdd, folder, freq_ceiling=FREQ_CE
         figures["vp"] = measure.window_mean(waves["time"], waves["vp"], start * 1e-9, stop * 1e-9)
         results.append(figures)
     return results
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_parallel(jobs):
@@ -494,6 +509,17 @@ PRIOR_RATIO = 1.022
 VP_SPAN = 0.2
 
 
+def vi_groups(levels):
+    """Runs of consecutive levels at one VI."""
+    groups = []
+    for level in levels:
+        if groups and groups[-1][-1].vi == level.vi:
+            groups[-1].append(level)
+        else:
+            groups.append([level])
+    return groups
+
+
 @dataclass
 class Tank:
     """Oscillator frequencies at one temperature: the small-signal resonance of some codes,
@@ -516,6 +542,8 @@ class Tank:
     vi_curve: dict = field(default_factory=dict)
     vp_curve: dict = field(default_factory=dict)
     runs: int = 0
+    main_code: int = None
+    settled: dict = field(default_factory=dict)
 
     def vi_levels(self):
         """VI_LO, halfway to VI_MID, VI_MID, where CALI_UP takes VI, and VI_HI."""
@@ -558,17 +586,52 @@ class Tank:
                                                      else [])
         return levels
 
+    def amplitude_at(self, vi):
+        """The amplitude loop settled at the main code (that of the tank's first run), vi and
+        VREF: the runs' last figures with the preset, the number of runs and their CPU (s).
+        At slow the tail settled at VI_MID left the tank at VI_LO at half its amplitude, so
+        every VI level settles once."""
+        key = round(vi, 6)
+        if key not in self.settled:
+            guess = None
+            if self.settled:
+                near = min(self.settled, key=lambda v: abs(v - key))
+                guess = self.settled[near]["preset"].ctrl
+            before = children_cpu()
+            preset, runs = amp.settle(self.header, [*self.netlist, VCO_PARENT], self.main_code,
+                                      vi, self.filter.vref, self.vdd,
+                                      self.folder / f"amplitude{len(self.settled)}", guess=guess)
+            self.settled[key] = dict(runs[-1], vi=vi, preset=preset, runs=len(runs),
+                                     cpu=children_cpu() - before)
+        return self.settled[key]
+
     def _run(self, code, kind):
+        """The levels of a run, a start of its own for each VI with the VP levels at it. The
+        core's tail gate follows ctrl through 20 ns, so a VI step inside a run would keep
+        the tail of the VI before."""
         levels = self.plan(code, kind)
         folder = self.folder / f"code{code}_{kind}"
         margin = CEILING_MARGINS["mid" if kind == "mid" else "levels"]
         ceiling = min(self.predicted(code) * margin, FREQ_CEILING)
-        return code, levels, oscillator_levels(self.header, self.netlist, levels, self.vdd,
-                                               folder, ceiling)
+        groups = vi_groups(levels)
+        results = []
+        for k, group in enumerate(groups):
+            settled = self.settled[round(group[0].vi, 6)]
+            where = folder if len(groups) == 1 else folder / f"vi{k}"
+            results += oscillator_levels(self.header, self.netlist, group, self.vdd, where,
+                                         ceiling, settled["preset"],
+                                         KICK_PER_VOLT * settled["amplitude"])
+        return code, levels, results
 
     def measure(self, runs):
-        """runs: (code, kind) pairs, run PARALLEL at a time."""
+        """runs: (code, kind) pairs, run PARALLEL at a time. The amplitude loop is settled
+        first at every VI the runs hold."""
         f = self.filter
+        if runs and self.main_code is None:
+            self.main_code = runs[0][0]
+        for code, kind in runs:
+            for level in self.plan(code, kind):
+                self.amplitude_at(level.vi)
         for (code, kind), (_, levels, results) in zip(runs, run_parallel([
                 (lambda c=c, k=k: self._run(c, k)) for c, k in runs])):
             self.runs += 1
@@ -1115,6 +1178,28 @@ def report_loop(log, f, pump, loop, vi, pfd, divider):
         ("beta", loop.beta, 1, 6)])
 
 
+def report_amplitude(log, prefix, tank):
+    """The amplitude loop's presets at the VI levels the tank ran, and what settling took."""
+    if not tank.settled:
+        raise BenchError("the amplitude loop was never settled on this tank")
+    log(f"{prefix}amp_code = {tank.main_code}")
+    for k, key in enumerate(sorted(tank.settled)):
+        settled = tank.settled[key]
+        log(f"  {prefix}amp {k}: VI {settled['vi']:.4f} V, ctrl {settled['preset'].ctrl:.4f} V, "
+            f"pk {settled['preset'].pk:.4f} V, amplitude {settled['amplitude']:.4f} V, "
+            f"{settled['runs']} runs")
+    values = list(tank.settled.values())
+    amplitudes = [settled["amplitude"] for settled in values]
+    ctrls = [settled["preset"].ctrl for settled in values]
+    report(log, prefix, [
+        ("amp_amplitude_min_v", min(amplitudes), 1, 4),
+        ("amp_amplitude_max_v", max(amplitudes), 1, 4),
+        ("amp_ctrl_min_v", min(ctrls), 1, 4), ("amp_ctrl_max_v", max(ctrls), 1, 4),
+        ("amp_settles", len(values), 1, 0),
+        ("amp_settle_runs", sum(settled["runs"] for settled in values), 1, 0),
+        ("amp_settle_cpu_minutes", sum(settled["cpu"] for settled in values), 1 / 60, 2)])
+
+
 def report_pulse(log, pulse):
     for k, (error, step, qp, qi) in enumerate(zip(pulse.errors, pulse.steps, pulse.charges_p,
                                                    pulse.charges_i), 1):
@@ -1166,6 +1251,7 @@ def run_point(point, log=print):
     loop = loop_at(tank, pump, settings[0], 0, pfd + divider, pulse)
 
     report_calibration(log, cal)
+    report_amplitude(log, "", tank)
     report_loop(log, tank.filter, pump, loop, vis[0], pfd, divider)
     report_pulse(log, pulse)
     p_target, i_target = model.fit_targets(loop, cal)
@@ -1232,6 +1318,7 @@ def c2_point(point, log=print):
             ("itrim", setting.itrim, 1, 0), ("ip_ua", loop.ip, 1e6, 3),
             ("ii_ua", loop.ii, 1e6, 3), ("kp_mhz_per_v", loop.kp, 1e-6, 3),
             ("ki_mhz_per_v", loop.ki, 1e-6, 3), ("bw_mhz", loop.bandwidth(), 1e-6, 4)])
+        report_amplitude(log, f"c2_{tag}_", tanks[temp])
     log(f"oscillator_runs = {sum(t.runs for t in tanks.values())}")
     worst = max((loop.bandwidth() for loop in crossed.values()),
                 key=lambda bw: abs(bw - model.BANDWIDTH_TARGET))

@@ -4,12 +4,13 @@ import argparse
 import dataclasses
 import json
 import math
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from sugel import blocks, model, pumps, search, spice, vco
+from sugel import amp, blocks, model, pumps, search, spice, vco
 from sugel.point import Point
 from sugel.spice import SimulationError
 
@@ -185,6 +186,47 @@ def compliance(header, includes, vdd, vref, vi_mid, folder):
             "vi_min": edges["vi_dn"][0], "vi_max": edges["vi_up"][1]}
 
 
+def preset_deck(text, presets):
+    """A start deck with the amplitude loop's ctrl driven at the preset of each start's VI,
+    interpolated between presets, a list of (VI, amp.Preset), and pk preset."""
+    lines = text.splitlines()
+    if ".control" not in lines:
+        raise SimulationError("start deck without a control section")
+    vis = [vi for vi, _ in presets]
+    ctrls = [preset.ctrl for _, preset in presets]
+    pk = float(np.mean([preset.pk for _, preset in presets]))
+    deck = []
+    for line in lines:
+        if line == ".control":
+            deck += [f"vctrl {amp.INSTANCE}.ctrl 0 {ctrls[0]:.5f}",
+                     f".ic v({amp.INSTANCE}.pk)={pk:.5f}"]
+        deck.append(line)
+        found = re.fullmatch(r"alter vvi dc = (\S+)", line)
+        if found:
+            ctrl = float(np.interp(float(found.group(1)), vis, ctrls))
+            deck.append(f"alter vctrl dc = {ctrl:.5f}")
+    return "\n".join(deck) + "\n"
+
+
+class PresetOscillator(vco.Oscillator):
+    """vco.Oscillator whose starts hold the amplitude loop at the presets of their VI."""
+
+    def __init__(self, header, includes, vdd, folder, presets):
+        super().__init__(header, includes, vdd, folder)
+        self.presets = sorted(presets)
+
+    def run(self, code, levels, name, shared=False):
+        planned = [self.guess(code, vi, vp) for vi, vp in levels]
+        if shared:
+            planned = vco.share(planned)
+
+        def deck(levels):
+            return preset_deck(vco.start_deck(self.header, self.includes, code, levels, self.vdd,
+                                              self.temp), self.presets)
+
+        return self._finish(code, planned, deck, name, shared)
+
+
 def tuning_levels(taps, cal_step):
     """VI_LO, halfway to VI_MID, VI_MID, where CALI_UP takes VI, and VI_HI, as the model
     bench's oscillator runs hold them."""
@@ -231,15 +273,19 @@ def pump_figures(header, includes, vdd, taps, folder):
 
 
 def model_tank(corner, header, cells, folder):
-    """The model bench's tank at the corner: its filter, resonances and the oscillator runs of
-    its bank search for both channels."""
+    """The model bench's tank at the corner: its filter, resonances, the amplitude loop's
+    preset and the oscillator runs of its bank search for both channels."""
     settings = spice.CORNERS[corner]
     point = Point(corner, settings["vdd"], settings["temp"], 31, header, [cells], Path(folder))
     tank = blocks.prepare(point, point.temp, Path(folder))
     for k, ndiv in enumerate((31, 32)):
         blocks.search(tank, ndiv, anchor=k == 0)
     record = {"vdd": tank.vdd, "filter": dataclasses.asdict(tank.filter), "cal_step": tank.cal_step,
-              "resonance": [tank.resonance[code] for code in range(CODES)]}
+              "resonance": [tank.resonance[code] for code in range(CODES)],
+              "amplitude_code": tank.main_code,
+              "amplitude_presets": [dict(vi=settled["vi"], ctrl=settled["preset"].ctrl,
+                                         pk=settled["preset"].pk, amplitude=settled["amplitude"])
+                                    for _, settled in sorted(tank.settled.items())]}
     for name in ("mid", "mid_vp", "vi_curve", "vp_curve"):
         table = getattr(tank, name)
         record[name] = {str(code): table[code] for code in sorted(table)}
@@ -284,7 +330,11 @@ def make_case(corner, folder):
     limits = compliance(header, includes, vdd, taps["vref"], taps["vi_mid"],
                         Path(folder) / "compliance")
     currents = pump_figures(header, includes, vdd, taps, Path(folder) / "pumps")
-    tank = vco.Oscillator(header, includes, vdd, folder)
+    # the model bench's tank settles the amplitude loop at the first channel's code, and the
+    # bank table and gains hold its presets
+    record = model_tank(corner, header, includes[0], Path(folder) / "model")
+    presets = [(p["vi"], amp.Preset(p["ctrl"], p["pk"])) for p in record["amplitude_presets"]]
+    tank = PresetOscillator(header, includes, vdd, folder, presets)
     cal_step = currents["cali_up"] * (1 << model.REGISTERS["TI"]) * model.CLK2 / taps["ci"]
     table = bank_table(tank, taps, cal_step)
 
@@ -299,7 +349,6 @@ def make_case(corner, folder):
     kp = proportional_gain(tank, taps, channel_codes, vp_dn, vp_up)
     pfd = blocks.pfd_delay(header, includes, vdd, Path(folder) / "pfd")
     divider = blocks.divider_delay(header, includes, vdd, DELAY_CHANNEL, Path(folder) / "divider")
-    record = model_tank(corner, header, includes[0], Path(folder) / "model")
 
     case = {
         "source": "",
@@ -321,7 +370,8 @@ def make_case(corner, folder):
         f"Bank table from oscillator runs of every code (bias_bm, both buffers loaded, "
         f"{vco.STEPS_PER_CYCLE} or more steps a cycle, every level started afresh by a kick "
         f"sized to land the tank on its amplitude and measured over {vco.WINDOW_PERIODS:g} "
-        f"periods from {vco.WINDOW_NS:g} ns on), at VI_LO, VI_MID and VI_HI and, under tuning, "
+        f"periods from {vco.WINDOW_NS:g} ns on, the amplitude loop's ctrl held at model_tank's "
+        f"amplitude_presets, interpolated in VI), at VI_LO, VI_MID and VI_HI and, under tuning, "
         f"also halfway from VI_LO to VI_MID and where CALI_UP takes VI from VI_MID. kp is the "
         f"slope over the calibration legs' VP ({vp_dn:.4f} and {vp_up:.4f} V) at VI_MID at the "
         f"channel codes {channel_codes[0]} (N 31) and {channel_codes[1]} (N 32), and at every "
@@ -333,9 +383,10 @@ def make_case(corner, folder):
         f"falls to {COMPLIANCE_SHARE:.0%} of its value at vref or VI_MID, trims {TRIM}. "
         f"delay is the PFD's REF to UP and FDIV to DN delay ({pfd * 1e12:.0f} ps) plus the "
         f"divider's tank to FDIV delay at N {DELAY_CHANNEL} ({divider * 1e12:.0f} ps), from "
-        f"the runs of sugel/blocks.py. model_tank holds the model bench's filter, resonances and "
-        f"oscillator runs of both channels' bank search (sugel/blocks.py), which the logic bench "
-        f"does not read. cells_commit is the last commit of cells/ when the case was made."
+        f"the runs of sugel/blocks.py. model_tank holds the model bench's filter, resonances, "
+        f"the amplitude loop's presets, settled at each VI level of its runs at the code of the "
+        f"first channel's search (amplitude_code, sugel/amp.py), and the oscillator runs of "
+        f"both channels' bank search (sugel/blocks.py), which the logic bench does not read. cells_commit is the last commit of cells/ when the case was made."
     )
     return case
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import blocks, measure, model, settle, spice
+from sugel import amp, blocks, measure, model, settle, spice
 from sugel.point import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,6 +29,7 @@ CML_SWING = 0.45
 TRIM = 14
 PARENTS = ["top/vco.spice", "top/divider.spice"]
 PLL = ROOT / "top" / "sugel_pll.spice"
+AMP = "xpll.xvco.xamp"
 
 # blocks whose supply the loop run reads on a probe of its own, and how far the sum of
 # their powers may lie from the supply's
@@ -46,8 +47,7 @@ VP_LEAD = blocks.VP_LEAD
 VP_SETTLE = blocks.VP_SETTLE
 PLACEMENT_TOLERANCE = 20e-12
 RECORD_TOLERANCE = 0.1e-12
-# a 6 mA kick of 60 ps starts the tank near its amplitude
-KICK = "ikick xpll.TP xpll.TN pulse(0 6m 10p 20p 20p 60p 1)"
+KICK = 6e-3
 
 # VREF as a share of VDD, and VI near the middle of its window (VI_MID at -40 C)
 VREF_SHARE = 0.6
@@ -62,10 +62,10 @@ MAX_DRIFT = 300e-6
 PORTS = ("vdd 0 REFIN CKP CKN CLK2 FDIV B4 B3 B2 B1 B0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 "
          "ITRIM4 ITRIM3 ITRIM2 ITRIM1 ITRIM0 NSEL PFD_EN PUMP_EN VI_SEL1 VI_SEL0 CALP_UP "
          "CALP_DN CALI_UP EN")
-WAVES = ["ref", "fdiv", "vco", "vp", "vi", "idd", *(f"idd_{block}" for block in BLOCKS)]
-PROBES = ("v(xpll.REF) v(FDIV) vco v(xpll.VP) v(xpll.VI) idd "
+WAVES = ["ref", "fdiv", "vco", "vp", "vi", "ctrl", "idd", *(f"idd_{block}" for block in BLOCKS)]
+PROBES = (f"v(xpll.REF) v(FDIV) vco v(xpll.VP) v(xpll.VI) v({AMP}.ctrl) idd "
           + " ".join(f"idd_{block}" for block in BLOCKS))
-SAVED = ("v(xpll.REF) v(FDIV) v(xpll.TP) v(xpll.TN) v(xpll.VP) v(xpll.VI) i(vdd) "
+SAVED = (f"v(xpll.REF) v(FDIV) v(xpll.TP) v(xpll.TN) v(xpll.VP) v(xpll.VI) v({AMP}.ctrl) i(vdd) "
          + " ".join(f"i(vdd_{block})" for block in BLOCKS))
 CURRENTS = ["let vco = v(xpll.TP) - v(xpll.TN)", "let idd = -i(vdd)",
             *(f"let idd_{block} = i(vdd_{block})" for block in BLOCKS)]
@@ -144,8 +144,14 @@ def tank_circuit(point, code):
     ]
 
 
+def kick_line(nodes, amplitude=None):
+    """A kick of 60 ps that starts the tank near its amplitude, the settled one where given."""
+    kick = KICK if amplitude is None else blocks.KICK_PER_VOLT * amplitude
+    return f"ikick {nodes} pulse(0 {kick:.4g} 10p 20p 20p 60p 1)"
+
+
 def tank_deck(point, code, vi, wave_file, steps=STEPS_PER_CYCLE, stop=LEAD_IN, extra=(),
-              waves=("vco", "v(vp)", "v(vi)")):
+              waves=("vco", "v(vp)", "v(vi)"), amplitude=None):
     """Oscillator with both buffers, the filter and the bias, stepped as the loop run is.
     Without a wave_file the deck has no control section, for a Session."""
     step = 1 / (point.ndiv * FREF * steps)
@@ -155,7 +161,7 @@ def tank_deck(point, code, vi, wave_file, steps=STEPS_PER_CYCLE, stop=LEAD_IN, e
         f".option {OPTIONS}",
         ".save v(tp) v(tn) v(vp) v(vi)",
         *tank_circuit(point, code),
-        KICK.replace("xpll.TP xpll.TN", "tp tn"),
+        kick_line("tp tn", amplitude),
         *extra,
         f".ic v(vi)={vi:.4f}",
         f".tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}",
@@ -173,10 +179,12 @@ class TankPoint:
     vi: float
 
 
-def tank_point(point, code, vi, folder):
-    """Frequency and the mean VP and VI over the window that the lead-in measures."""
+def tank_point(point, code, vi, folder, amplitude=None, settled=None):
+    """Frequency and the mean VP and VI over the window that the lead-in measures, the
+    amplitude loop preset to amplitude and the tank kicked to settled (V)."""
     name = f"tank_{code}_{vi:.4f}".replace(".", "p")
-    deck = tank_deck(point, code, vi, f"{name}.txt")
+    deck = tank_deck(point, code, vi, f"{name}.txt", extra=amp.preset_lines(amplitude),
+                     amplitude=settled)
     spice.run(deck, Path(folder) / name, name)
     waves = measure.read_wrdata(Path(folder) / name / f"{name}.txt", ["vco", "vp", "vi"])
     figures = oscillation(waves, FREQ_FROM, LEAD_IN)
@@ -226,7 +234,8 @@ def supply_probes(blocks=BLOCKS):
     return [f"vdd_{block} vdd VDD_{block} 0" for block in blocks]
 
 
-def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop):
+def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop, amplitude=None,
+              settled=None):
     vdd = point.vdd
     controls = bus("B", code)
     controls.update(bus("PTRIM", ptrim))
@@ -260,8 +269,9 @@ def loop_deck(point, code, ptrim, itrim, vi_preset, refin_edges, tstop):
         f"cload_n CKN 0 {LOAD}",
         "xclk2_load clk2_logic CLK2 control_high 0 sg13g2_inv_1",
         "xfdiv_load fdiv_logic FDIV control_high 0 sg13g2_inv_1",
-        KICK,
+        kick_line("xpll.TP xpll.TN", settled),
         f".ic v(xpll.VI)={vi_preset:.4f}",
+        *amp.preset_lines(amplitude, AMP),
         f".tran {step / 4:.3e} {tstop:.6e} 0 {step:.3e}",
         ".end",
         "",
@@ -402,7 +412,17 @@ def calibration(point, folder):
     return tank, cal, vi, loop_model, pfd, divider
 
 
-def preset(point, tank, code, vi, folder):
+def amplitude_preset(point, tank, code, vi, folder):
+    """The amplitude loop settled at the lock code and VI with VP at VREF, starting from the
+    model tank's preset at the nearest VI."""
+    near = min(tank.settled.values(), key=lambda settled: abs(settled["vi"] - vi), default=None)
+    guess = None if near is None else near["preset"].ctrl
+    includes = [*point.netlist, str(ROOT / "top/vco.spice")]
+    return amp.settle(point.header, includes, code, vi, tank.filter.vref, point.vdd, folder,
+                      guess=guess)
+
+
+def preset(point, tank, code, vi, folder, amplitude=None, settled=None):
     """VI that puts the loop run on the channel, the frequency predicted there with VP at
     VREF, and the tank run's offset from the model's curves.
 
@@ -416,7 +436,7 @@ def preset(point, tank, code, vi, folder):
     # The second run sits where the first one's offset puts the channel, so the prediction
     # rests on the curves over a millivolt or two rather than over the whole offset.
     for _ in range(2):
-        here = tank_point(point, code, vi, folder)
+        here = tank_point(point, code, vi, folder, amplitude, settled)
         offset = here.freq - float(oscillator.frequency(code, here.vi, here.vp))
         vi = oscillator.lock_vi(code, target - offset, f.vi_lo, f.vi_hi)
         if vi is None:
@@ -433,11 +453,17 @@ def run_point(point, log=print):
     tank, cal, vi_model, loop_model, pfd_delay, divider_delay = calibration(point,
                                                                             folder / "model")
     code, ptrim, itrim = cal.code, cal.ptrim, cal.itrim
-    vi, f_block, offset = preset(point, tank, code, vi_model, folder / "tank")
+    amplitude, runs = amplitude_preset(point, tank, code, vi_model, folder / "amplitude")
+    settled = runs[-1]["amplitude"]
+    vi, f_block, offset = preset(point, tank, code, vi_model, folder / "tank", amplitude, settled)
     log(f"bank_code = {code}")
     log(f"ptrim = {ptrim}")
     log(f"itrim = {itrim}")
     log(f"vi_lock_model_v = {vi_model:.4f}")
+    log(f"amp_ctrl_v = {amplitude.ctrl:.4f}")
+    log(f"amp_pk_v = {amplitude.pk:.4f}")
+    log(f"amp_amplitude_v = {settled:.4f}")
+    log(f"amp_settle_runs = {len(runs)}")
     log(f"tank_offset_ppm = {offset / (point.ndiv * FREF) * 1e6:.1f}")
     log(f"vi_preset_v = {vi:.4f}")
     log(f"vco_block_f_ghz = {f_block / 1e9:.6f}")
@@ -451,7 +477,8 @@ def run_point(point, log=print):
     # the deck's stop time covers the latest anchor; the run ends at its own stop
     nominal = [1e-9 + k * TREF for k in range(int(LEAD_IN / TREF) + 2)]
     latest = LEAD_IN + 3 * GUARD + REF_EDGE + TREF / 2 + TREF
-    deck = loop_deck(point, code, ptrim, itrim, vi, nominal, end_time(latest) + TREF)
+    deck = loop_deck(point, code, ptrim, itrim, vi, nominal, end_time(latest) + TREF, amplitude,
+                     settled)
     calibration_cpu = children_cpu()
     session = Session(deck, folder, "loop")
     try:
@@ -459,8 +486,10 @@ def run_point(point, log=print):
         session.send(*CURRENTS, f"wrdata lead_in.txt {PROBES}")
         lead = read_waves(folder / "lead_in.txt", LEAD_IN)
 
-        f_run = oscillation(lead, FREQ_FROM, LEAD_IN)["freq"]
+        lead_figures = oscillation(lead, FREQ_FROM, LEAD_IN)
+        f_run = lead_figures["freq"]
         log(f"lead_in_freq_ghz = {f_run / 1e9:.6f}")
+        log(f"lead_in_amplitude_v = {lead_figures['amplitude']:.4f}")
         log(f"freq_agree_ppm = {(f_run / f_block - 1) * 1e6:.1f}")
         vp_rest = measure.window_mean(lead["time"], lead["vp"], FREQ_FROM, LEAD_IN)
         fdiv_edges = edges(lead, "fdiv", vdd)
@@ -483,6 +512,7 @@ def run_point(point, log=print):
     finally:
         session.close()
     waves = read_waves(folder / "loop.txt", tstop)
+    ctrl_drift(waves, enable, log)
     good, power, cycles = judge(point, waves, enable, log)
     compare(loop_model, pfd_delay, cycles, period - TREF, vp_rest, log)
     log(f"calibration_cpu_minutes = {calibration_cpu / 60:.2f}")
@@ -494,6 +524,15 @@ def run_point(point, log=print):
                         folder / "settle", log)
     hold = settle.run(point, fitted, folder / "settle", log)
     return good, power, cycles, hold
+
+
+def ctrl_drift(waves, enable, log):
+    """How far the amplitude loop's ctrl moved from its preset over the whole run, and over
+    the counted cycles from PFD_EN on."""
+    time = waves["time"]
+    start, at_enable, end = measure.sample(time, waves["ctrl"], [time[0], enable, time[-1]])
+    log(f"amp_ctrl_drift_mv = {(end - start) * 1e3:.3f}")
+    log(f"amp_ctrl_counted_drift_mv = {(end - at_enable) * 1e3:.3f}")
 
 
 def judge(point, waves, enable, log):

@@ -109,3 +109,26 @@ def test_model_bench_and_logic_calibrate_within_one_code(corner):
                 misses.append(f"N = {ndiv}: {name} {getattr(bench, name)} in the model bench, "
                               f"{logic[name]} on the case")
     assert not misses, "; ".join(misses)
+
+
+def test_starts_of_the_case_oscillator_hold_the_amplitude_presets(tmp_path, monkeypatch):
+    presets = [(0.7, cases.amp.Preset(0.56, 0.46)), (0.4, cases.amp.Preset(0.50, 0.44))]
+    tank = cases.PresetOscillator("* header", [], 1.2, tmp_path, presets)
+    decks = []
+
+    def finish(code, planned, deck, name, shared):
+        decks.append(deck(planned))
+        return [None] * len(planned)
+
+    monkeypatch.setattr(tank, "_finish", finish)
+    tank.run(12, [(0.4, 0.7), (0.6, 0.7)], "bank/code12")
+    lines = decks[0].splitlines()
+    control = lines.index(".control")
+    assert lines[control - 2:control] == ["vctrl xvco.xamp.ctrl 0 0.50000",
+                                          ".ic v(xvco.xamp.pk)=0.45000"]
+    altered = [line for line in lines if line.startswith("alter vctrl")]
+    assert altered == ["alter vctrl dc = 0.50000", "alter vctrl dc = 0.54000"]
+    for line in altered:
+        assert lines[lines.index(line) - 1].startswith("alter vvi dc = ")
+    with pytest.raises(SimulationError):
+        cases.preset_deck("* no control\n.end\n", presets)

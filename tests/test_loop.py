@@ -1,9 +1,10 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from sugel import blocks, loop, model, point
+from sugel import amp, blocks, loop, model, point
 
 
 @pytest.mark.parametrize("text, value", [("31", 31), ("32", 32), ("31.0", 31), ("32.0", 32)])
@@ -158,6 +159,45 @@ def test_tank_and_loop_decks_step_alike(tmp_path):
     assert "rcontrol_ptrim0 control_low PTRIM0 1000" in whole
     assert "rcontrol_pump_en control_high PUMP_EN 1000" in whole
     assert any(line.startswith("xc1 ") and "div23_cml" in line for line in tank)
+
+
+def test_tank_and_loop_decks_preset_the_amplitude_loop(tmp_path):
+    here = deck_point(tmp_path)
+    preset = amp.Preset(0.512, 0.871)
+    whole = loop.loop_deck(here, 13, 14, 15, 0.62, [1e-9], 20e-9, preset).splitlines()
+    assert ".ic v(xpll.xvco.xamp.ctrl)=0.51200 v(xpll.xvco.xamp.pk)=0.87100" in whole
+    assert whole.index(".ic v(xpll.xvco.xamp.ctrl)=0.51200 v(xpll.xvco.xamp.pk)=0.87100") < next(
+        k for k, line in enumerate(whole) if line.startswith(".tran"))
+    saved = next(line for line in whole if line.startswith(".save"))
+    assert "v(xpll.xvco.xamp.ctrl)" in saved.split()
+    assert "v(xpll.xvco.xamp.ctrl)" in loop.PROBES.split()
+    assert len(loop.PROBES.split()) == len(loop.WAVES)
+
+    texts = []
+
+    def fake_run(deck, folder, name):
+        texts.append(deck)
+        rows = [f"{t:.6e} {np.sin(2 * np.pi * 6.4e9 * t) * 0.4:.6f} {t:.6e} 0.7 {t:.6e} 0.62"
+                for t in np.arange(0, loop.LEAD_IN, 2e-12)]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch = pytest.MonkeyPatch()
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    try:
+        loop.tank_point(here, 13, 0.62, tmp_path, preset, 0.3)
+    finally:
+        monkeypatch.undo()
+    assert ".ic v(xvco.xamp.ctrl)=0.51200 v(xvco.xamp.pk)=0.87100" in texts[0].splitlines()
+    assert "ikick tp tn pulse(0 0.0039 10p 20p 20p 60p 1)" in texts[0].splitlines()
+
+
+def test_ctrl_drift_over_the_run_and_the_counted_cycles():
+    time = np.linspace(0, 60e-9, 61)
+    waves = {"time": time, "ctrl": 0.5 + 1e-3 * time / 60e-9}
+    lines = []
+    loop.ctrl_drift(waves, 10e-9, lines.append)
+    assert lines == ["amp_ctrl_drift_mv = 1.000", "amp_ctrl_counted_drift_mv = 0.833"]
 
 
 def test_predicted_errors_from_a_known_step_response():
@@ -351,12 +391,31 @@ def test_settling_run_follows_the_ten_cycle_run_from_the_same_calibration(monkey
         events.append("settling run")
         return 1.5e-12
 
-    lead = {"time": np.linspace(0, loop.LEAD_IN, 50), "vp": np.full(50, 0.68)}
+    lead = {"time": np.linspace(0, 80e-9, 50), "vp": np.full(50, 0.68),
+            "ctrl": np.full(50, 0.5)}
+    preset = amp.Preset(0.5, 0.87)
+
+    def amplitude_preset(here, tank, code, vi, folder):
+        assert (tank, code, vi) == (calibration[0], 11, 0.65)
+        events.append("amplitude settle")
+        return preset, [{"amplitude": 0.45}]
+
+    def vi_preset(here, tank, code, vi, folder, amplitude, settled):
+        assert amplitude is preset and settled == 0.45
+        return 0.63, 6.4e9, 7e6
+
+    def session(deck_text, folder, name):
+        assert ".ic v(xpll.xvco.xamp.ctrl)=0.50000 v(xpll.xvco.xamp.pk)=0.87000" in deck_text
+        kick = f"ikick xpll.TP xpll.TN pulse(0 {blocks.KICK_PER_VOLT * 0.45:.4g} 10p 20p 20p 60p 1)"
+        assert kick in deck_text.splitlines()
+        return FakeSession(events, deck_text, folder, name)
+
     monkeypatch.setattr(loop, "calibration", calibrate)
-    monkeypatch.setattr(loop, "preset", lambda *args: (0.63, 6.4e9, 7e6))
-    monkeypatch.setattr(loop, "Session", lambda *args: FakeSession(events, *args))
+    monkeypatch.setattr(loop, "amplitude_preset", amplitude_preset)
+    monkeypatch.setattr(loop, "preset", vi_preset)
+    monkeypatch.setattr(loop, "Session", session)
     monkeypatch.setattr(loop, "read_waves", lambda path, stop: lead)
-    monkeypatch.setattr(loop, "oscillation", lambda *args: {"freq": 6.4e9})
+    monkeypatch.setattr(loop, "oscillation", lambda *args: {"freq": 6.4e9, "amplitude": 0.45})
     monkeypatch.setattr(loop, "edges", lambda waves, name, vdd: np.array(
         [3.75e-9] if name == "fdiv" else [1.1e-9]))
     monkeypatch.setattr(loop, "judge", lambda *args: (10, 5e-3, []))
@@ -365,7 +424,8 @@ def test_settling_run_follows_the_ten_cycle_run_from_the_same_calibration(monkey
     monkeypatch.setattr(loop.settle, "run", settling_run)
     lines = []
     result = loop.run_point(deck_point(tmp_path), log=lines.append)
-    assert events == ["calibration", "ten-cycle run starts", "ten-cycle run ends", "compare",
-                      "fit", "settling run"]
+    assert events == ["calibration", "amplitude settle", "ten-cycle run starts",
+                      "ten-cycle run ends", "compare", "fit", "settling run"]
     assert result[3] == 1.5e-12
     assert "loop_run_cpu_minutes = 1.00" in lines
+    assert "amp_ctrl_v = 0.5000" in lines and "amp_ctrl_drift_mv = 0.000" in lines

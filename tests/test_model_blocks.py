@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sugel import blocks, model
+from sugel import amp, blocks, model
 from sugel.point import BenchError
 from sugel.spice import SimulationError
 
@@ -149,17 +149,77 @@ def truth(code, vi, vp):
     return 7.0e9 - 45e6 * code + 200e6 * (vi - 0.61) + 90e6 * (vp - 0.72)
 
 
+def fake_settle(settles):
+    """Settles whose ctrl follows VI and whose amplitude is 0.3 V."""
+    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+        settles.append((code, vi, vp, guess))
+        preset = amp.Preset(0.4 + 0.1 * vi, 0.45)
+        return preset, [dict(preset=0.5, amplitude=0.28, pk=0.45, ctrl=0.49, error=1e-3),
+                        dict(preset=preset.ctrl, amplitude=0.3, pk=0.45, ctrl=preset.ctrl,
+                             error=1e-4)]
+    return settle
+
+
 def synthetic_tank(tmp_path, monkeypatch, ratio=1.02):
     tank = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
     tank.resonance = {c: truth(c, 0.61, 0.72) / ratio for c in range(model.CODES)}
     runs = []
 
-    def fake_levels(header, netlist, levels, vdd, folder, freq_ceiling):
-        runs.append(levels)
+    def fake_levels(header, netlist, levels, vdd, folder, freq_ceiling, preset=None,
+                    kick=blocks.KICK):
+        assert len({l.vi for l in levels}) == 1
+        assert preset.ctrl == pytest.approx(0.4 + 0.1 * levels[0].vi)
+        assert kick == pytest.approx(blocks.KICK_PER_VOLT * 0.3)
+        # the starts at each VI of one run go into one entry
+        where = Path(folder)
+        if where.name.startswith("vi") and where.name != "vi0":
+            runs[-1] += levels
+        else:
+            runs.append(list(levels))
         return [dict(freq=truth(l.code, l.vi, l.vp), vi=l.vi, vp=l.vp) for l in levels]
 
     monkeypatch.setattr(blocks, "oscillator_levels", fake_levels)
+    monkeypatch.setattr(blocks.amp, "settle", fake_settle([]))
     return tank, runs
+
+
+def test_oscillator_deck_presets_the_amplitude_loop_and_sizes_the_kick():
+    levels = [blocks.Level(12, 0.6, 0.7), blocks.Level(12, 0.6, 0.8)]
+    deck, _ = blocks.oscillator_deck(HEADER, [], levels, 1.2, "w.txt",
+                                     preset=amp.Preset(0.48, 0.86), kick=4e-3)
+    lines = deck.splitlines()
+    assert ".ic v(xvco.xamp.ctrl)=0.48000 v(xvco.xamp.pk)=0.86000" in lines
+    assert "ikick tp tn pulse(0 0.004 10p 20p 20p 60p 1)" in lines
+    bare, _ = blocks.oscillator_deck(HEADER, [], levels, 1.2, "w.txt")
+    assert not any(line.startswith(".ic") for line in bare.splitlines())
+
+
+def test_a_run_starts_afresh_at_each_vi():
+    levels = [blocks.Level(3, 0.3, 0.7), blocks.Level(3, 0.5, 0.7), blocks.Level(3, 0.5, 0.8),
+              blocks.Level(3, 0.5, 0.6), blocks.Level(3, 0.9, 0.7)]
+    assert blocks.vi_groups(levels) == [levels[:1], levels[1:4], levels[4:]]
+
+
+def test_tank_settles_the_amplitude_loop_once_at_every_vi_of_its_main_code(tmp_path,
+                                                                           monkeypatch):
+    tank, runs = synthetic_tank(tmp_path, monkeypatch)
+    settles = []
+    monkeypatch.setattr(blocks.amp, "settle", fake_settle(settles))
+    code = blocks.search(tank, 32, anchor=True)
+    tank.measure([(code + 2, "ends")])
+    main = runs[0][0].code
+    f = tank.filter
+    assert {(c, vp) for c, _, vp, _ in settles} == {(main, f.vref)}
+    assert sorted(vi for _, vi, _, _ in settles) == pytest.approx(sorted(tank.vi_levels()))
+    assert settles[0][3] is None and all(guess is not None for *_, guess in settles[1:])
+    lines = []
+    blocks.report_amplitude(lines.append, "c2_cold_", tank)
+    assert f"c2_cold_amp_code = {main}" in lines
+    assert "c2_cold_amp_settles = 5" in lines and "c2_cold_amp_settle_runs = 10" in lines
+    assert "c2_cold_amp_amplitude_min_v = 0.3000" in lines
+    with pytest.raises(BenchError):
+        blocks.report_amplitude(lines.append, "", blocks.Tank(HEADER, [], 1.2, synthetic_filter(),
+                                                              0.12, tmp_path))
 
 
 def test_tank_predicts_from_the_nearest_measured_code(tmp_path, monkeypatch):
@@ -203,7 +263,8 @@ def test_kp_is_the_secant_between_the_calibration_legs(tmp_path, monkeypatch):
     tank, _ = synthetic_tank(tmp_path, monkeypatch)
     bend = -800e6
 
-    def bent_levels(header, netlist, levels, vdd, folder, freq_ceiling):
+    def bent_levels(header, netlist, levels, vdd, folder, freq_ceiling, preset=None,
+                    kick=blocks.KICK):
         return [dict(freq=truth(l.code, l.vi, l.vp) + bend * (l.vp - 0.72) ** 3, vi=l.vi,
                      vp=l.vp) for l in levels]
 
