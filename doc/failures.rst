@@ -349,6 +349,22 @@ KLU in the calibration deck
    warning came out joined to an OSDI line that the run check read as a failure. The deck runs
    without KLU, and the run check now excuses the warning wherever it stands in a line.
 
+Amplitude loop preset once a tank
+   The model bench (slow, N = 32) settled the amplitude loop once, at VI_MID of the channel's
+   code, and preset every tank run with it. The tank at VI_LO then kept the tail that suits
+   VI_MID, fell from 0.44 V after the kick to 0.20 V at 2.5 ns (0.16 V after 12 ns, near its
+   start-up limit), and its first window still moved by 192 ppm, so the bench stopped. Settled
+   at each VI level, the loop holds 0.306 to 0.309 V with ctrl from 0.510 V at VI_LO to 0.588 V
+   at VI_HI, and linear interpolation between VI_LO, VI_MID and VI_HI missed ctrl at the
+   level halfway to VI_MID by 8 mV (about 5 % of amplitude). The tank now settles the loop
+   once at every VI level of its main code.
+
+ctrl stepped inside one run
+   Driving ctrl from a source that stepped with VI inside one run left the tank at VI_MID at
+   0.42 V against 0.31 V settled (slow), because the core's tail gate follows ctrl through
+   20 kΩ and 1 pF. Each VI now runs as a start of its own from its preset, with the VP levels
+   at that VI in the same run.
+
 Divider back end
 ----------------
 
