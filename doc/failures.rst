@@ -67,6 +67,16 @@ Slow sine clock race
    transparent through the slow crossings. In the chain every cell after the first sees CML edges,
    and cell 1 sees the buffered tank, so this only concerns benches.
 
+Divider buffer gain at slow and −40 °C
+   At slow and −40 °C the rppd core gave IREF_CML 55 % of its 125 °C current, and cell 1
+   stopped dividing properly. Its output swing was ±0.13 V at the slowest setting, where it
+   never divided by 3 (30 cycles for 31), and ±0.01 V at the fastest. div_buf loads 1.6 times
+   longer raised the clock from ±0.28 to ±0.34 V and from ±0.24 to ±0.27 V, and cell 1 failed
+   as before (the bench's drive decks at both ends, schematic). With the whole IREF_CML
+   1.3 times higher cell 1 divided right at both ends, but at 125 °C 0.85 times the current
+   already lost the swallow at both ends, so the current must hold over temperature rather
+   than rise everywhere. IREF_CML now takes most of its current from an rsil core.
+
 Pumps, bias and filter
 ----------------------
 
