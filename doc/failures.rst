@@ -79,9 +79,9 @@ Divider buffer gain at slow and −40 °C
 
 Slow process with fast passives (open)
    At slow process with fast passives, 1.14 V and 125 °C (the crossing slow_passives_fast) the
-   divider counts 30 for 31 at the slowest setting with IREF_CML from both cores, and 30 and
-   29 with the rppd core alone (drive deck of the divider bench, schematic). Cell 1's output
-   reaches only ±0.2 V, latch 3 catches a weak end of cycle and latch 4 never flips, with the
+   divider counts 30 for 31 at the slowest setting with IREF_CML from both cores, and 30 for
+   31 and 29 for 32 with the rppd core alone (drive deck of the divider bench, schematic). Cell 1's output
+   swings ±0.2 to ±0.29 V, latch 3 catches a weak end of cycle and latch 4 never flips, with the
    tails at 0.13 to 0.14 V. Clock pairs at 20 µA/µm in cell 1 made it race (counts 21 to 23),
    and 1.5 mA in cell 1's latch 2 stopped the toggle loop (counts 23).
 
