@@ -83,8 +83,8 @@ def nominal_header(header):
 def calibrated(point, channels, folder):
     """Bank code and trims of each channel as the logic counts them on the oscillator at the
     point, the lock VI there and the integral pump's current at the lock VI, which is the
-    nominal slope of the charge into VI against the offset. Every channel comes from one
-    tank, anchored once."""
+    nominal slope of the charge into VI against the offset, and the tank. Every channel comes
+    from one tank, anchored once, whose runs take the amplitude loop settled at their VI."""
     folder = Path(folder)
     # The kit draws mismatch device by device in deck order, so each calibration deck would
     # hold other devices than the in-lock deck, and the bank search would compare codes
@@ -107,7 +107,12 @@ def calibrated(point, channels, folder):
                            sorted(codes), None, folder / "pumps")
     locks = [Lock(s.ndiv, s.code, s.ptrim, s.itrim, vi, pump.ii[k, s.itrim])
              for k, (s, vi) in enumerate(zip(settings, vis))]
-    return locks, [found[ndiv] for ndiv in channels], tank.runs
+    return locks, [found[ndiv] for ndiv in channels], tank
+
+
+def log_tank(log, tank):
+    log(f"oscillator_runs = {tank.runs}")
+    blocks.report_amplitude(log, "cal_", tank)
 
 
 def log_calibration(log, lock, cal, tag=""):

@@ -108,7 +108,7 @@ ISF_PROBES = ("v(tp)", "v(tn)", "v(vp)", "v(vi)")
 ISF_OPTIONS = ".option reltol=1e-3 trtol=7"
 
 
-def impulse_sensitivity(point, code, vi, folder, preset=None):
+def impulse_sensitivity(point, code, vi, folder, preset=None, amplitude=None):
     """d(phase)/d(charge) at PHASES equal steps of the cycle, and the tank nodes at those
     phases in a steady cycle before the first kick.
 
@@ -118,7 +118,7 @@ def impulse_sensitivity(point, code, vi, folder, preset=None):
     folder = Path(folder)
     held = amp.preset_lines(preset)
     deck = loop_run.tank_deck(point, code, vi, "lead.txt", steps=ISF_STEPS, stop=LEAD,
-                              extra=[ISF_OPTIONS, *held], waves=ISF_PROBES)
+                              extra=[ISF_OPTIONS, *held], waves=ISF_PROBES, amplitude=amplitude)
     spice.run(deck, folder, "lead")
     lead = measure.read_wrdata(folder / "lead.txt", ISF_WAVES)
     vd = lead["tp"] - lead["tn"]
@@ -131,7 +131,8 @@ def impulse_sensitivity(point, code, vi, folder, preset=None):
     end = plan[-1][0] + KICK_SPACING * period
 
     deck = loop_run.tank_deck(point, code, vi, "isf.txt", steps=ISF_STEPS, stop=end,
-                              extra=[ISF_OPTIONS, *held, *kick_lines(plan)], waves=ISF_PROBES)
+                              extra=[ISF_OPTIONS, *held, *kick_lines(plan)], waves=ISF_PROBES,
+                              amplitude=amplitude)
     spice.run(deck, folder, "isf")
     waves = measure.read_wrdata(folder / "isf.txt", ISF_WAVES)
     vd = waves["tp"] - waves["tn"]
@@ -260,13 +261,13 @@ def tank_noise(point, code, sensitivity, folder, preset=None):
     return TankNoise(white, flicker, groups, tail)
 
 
-def tail_pushing(point, code, vi, sensitivity, folder, preset=None):
+def tail_pushing(point, code, vi, sensitivity, folder, preset=None, amplitude=None):
     """Frequency and amplitude steps for PUSH more tail current, from a run to LEAD against
     the lead-in run."""
     deck = loop_run.tank_deck(point, code, vi, "push.txt", steps=ISF_STEPS, stop=LEAD,
                               extra=[ISF_OPTIONS, *amp.preset_lines(preset),
                                      f"ipush {TAIL_NODE} 0 dc {PUSH:g}"],
-                              waves=ISF_PROBES)
+                              waves=ISF_PROBES, amplitude=amplitude)
     spice.run(deck, folder, "push")
     waves = measure.read_wrdata(Path(folder) / "push.txt", ISF_WAVES)
     pushed = measure.oscillation(waves["time"], waves["tp"] - waves["tn"], LEAD / 2, LEAD)
@@ -790,15 +791,15 @@ def run_point(point, log=print):
     mark = loop_run.children_cpu()
 
     vp = tank.filter.vref
-    preset, settle_runs = amp.settle(point.header, [*point.netlist, str(VCO_PARENT)], cal.code,
-                                     vi, vp, point.vdd, folder / "amp")
+    preset, settle_runs = loop_run.amplitude_preset(point, tank, cal.code, vi, folder / "amp")
+    settled = settle_runs[-1]["amplitude"]
     log(f"amp_ctrl_v = {preset.ctrl:.4f}")
     log(f"amp_pk_v = {preset.pk:.4f}")
-    log(f"amp_settled_v = {settle_runs[-1]['amplitude']:.4f}")
+    log(f"amp_settled_v = {settled:.4f}")
     log(f"amp_runs = {len(settle_runs)}")
     mark = step_cpu(log, "amp_settle", mark)
 
-    sensitivity = impulse_sensitivity(point, cal.code, vi, folder / "isf", preset)
+    sensitivity = impulse_sensitivity(point, cal.code, vi, folder / "isf", preset, settled)
     gamma = sensitivity.gamma
     log(f"tank_amplitude_v = {sensitivity.amplitude:.4f}")
     log(f"q_max_fc = {sensitivity.q_max * 1e15:.2f}")
@@ -810,7 +811,8 @@ def run_point(point, log=print):
 
     tank_sources = tank_noise(point, cal.code, sensitivity, folder / "tank_noise", preset)
     oscillator = oscillator_spectra(sensitivity, tank_sources, OFFSETS)
-    pushed, swing = tail_pushing(point, cal.code, vi, sensitivity, folder / "isf", preset)
+    pushed, swing = tail_pushing(point, cal.code, vi, sensitivity, folder / "isf", preset,
+                                 settled)
     log(f"tail_pushing_sim_mhz_per_ma = {pushed / PUSH * 1e-9:.3f}")
     log(f"tail_pushing_isf_mhz_per_ma = "
         f"{predicted_pushing(sensitivity, tank_sources) / PUSH * 1e-9:.3f}")

@@ -12,8 +12,8 @@ def run_point(point, log=print):
     folder = point.folder / "spe"
     seed = os.environ.get("SIGNOFF_SEED")
     log(f"mismatch seed {seed}" if seed else "nominal devices, no mismatch seed")
-    locks, cals, runs = inlock.calibrated(point, CHANNELS, folder / "calibration")
-    log(f"oscillator_runs = {runs}")
+    locks, cals, tank = inlock.calibrated(point, CHANNELS, folder / "calibration")
+    inlock.log_tank(log, tank)
     found = [inlock.zero_charge(point, lock, folder / f"n{lock.ndiv}", "search")
              for lock in locks]
     for lock, cal, result in zip(locks, cals, found):

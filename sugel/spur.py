@@ -2,6 +2,7 @@
 the corner, as narrowband FM."""
 
 from sugel import blocks, inlock, measure
+from sugel.loop import amplitude_preset
 
 SETTLE = 2
 READ = 3
@@ -9,16 +10,17 @@ READ = 3
 GAIN_STEP = 0.05
 
 
-def gains(point, lock, vp, folder):
+def gains(point, lock, vp, preset, amplitude, folder):
     """KP and KI at the lock code, about VP and the lock VI, from one oscillator run at
-    200 steps a cycle."""
+    200 steps a cycle. Every level keeps the amplitude loop's lock preset, as the loop cannot
+    follow the ripple at the reference frequency."""
     level = blocks.Level
     levels = [level(lock.code, lock.vi, vp),
               level(lock.code, lock.vi, vp + GAIN_STEP), level(lock.code, lock.vi, vp - GAIN_STEP),
               level(lock.code, lock.vi + GAIN_STEP, vp), level(lock.code, lock.vi - GAIN_STEP, vp)]
     ceiling = min(lock.ndiv * inlock.FREF * blocks.CEILING_MARGINS["levels"], blocks.FREQ_CEILING)
     found = blocks.oscillator_levels(point.header, point.netlist, levels, point.vdd, folder,
-                                     ceiling)
+                                     ceiling, preset, blocks.KICK_PER_VOLT * amplitude)
     kp = (found[1]["freq"] - found[2]["freq"]) / (found[1]["vp"] - found[2]["vp"])
     ki = (found[3]["freq"] - found[4]["freq"]) / (found[3]["vi"] - found[4]["vi"])
     return kp, ki, found[0]["freq"]
@@ -26,9 +28,9 @@ def gains(point, lock, vp, folder):
 
 def run_point(point, log=print):
     folder = point.folder / "spur"
-    (lock,), (cal,), runs = inlock.calibrated(point, [point.ndiv], folder / "calibration")
+    (lock,), (cal,), tank = inlock.calibrated(point, [point.ndiv], folder / "calibration")
     inlock.log_calibration(log, lock, cal)
-    log(f"oscillator_runs = {runs}")
+    inlock.log_tank(log, tank)
 
     search = inlock.zero_charge(point, lock, folder / "search", "search")
     inlock.log_search(log, lock, search)
@@ -52,7 +54,14 @@ def run_point(point, log=print):
     log(f"vp_ripple_uv = {abs(vp_ripple) * 1e6:.3f}")
     log(f"vi_ripple_uv = {abs(vi_ripple) * 1e6:.3f}")
 
-    kp, ki, freq = gains(point, lock, vp_mean, folder / "gains")
+    preset, settled = amplitude_preset(point, tank, lock.code, lock.vi, folder / "amp")
+    amplitude = settled[-1]["amplitude"]
+    log(f"amp_ctrl_v = {preset.ctrl:.4f}")
+    log(f"amp_pk_v = {preset.pk:.4f}")
+    log(f"amp_settled_v = {amplitude:.4f}")
+    log(f"amp_runs = {len(settled)}")
+
+    kp, ki, freq = gains(point, lock, vp_mean, preset, amplitude, folder / "gains")
     log(f"vco_freq_ghz = {freq / 1e9:.6f}")
     log(f"kp_mhz_per_v = {kp / 1e6:.3f}")
     log(f"ki_mhz_per_v = {ki / 1e6:.3f}")

@@ -2,6 +2,7 @@ import math
 import re
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -181,7 +182,7 @@ def fake_blocks(monkeypatch, ratio=1.021):
     preset; returns the levels of every oscillator run."""
     runs = []
 
-    def levels(header, netlist, wanted, vdd, folder, ceiling, presets=None, kick=None):
+    def levels(header, netlist, wanted, vdd, folder, ceiling, preset=None, kick=None):
         runs.append(wanted)
         return [dict(freq=truth(l.code, l.vi, l.vp), vi=l.vi, vp=l.vp) for l in wanted]
 
@@ -220,9 +221,11 @@ def test_trims_run_holds_the_count_levels_and_the_lock_span(tmp_path):
 
 def test_calibration_finds_the_logic_codes_of_both_channels(monkeypatch, tmp_path):
     runs = fake_blocks(monkeypatch)
-    locks, cals, count = inlock.calibrated(point(tmp_path), (31, 32), tmp_path)
-    assert count == len(runs) <= 6
-    assert all(len(levels) in (1, 5) for levels in runs)
+    locks, cals, tank = inlock.calibrated(point(tmp_path), (31, 32), tmp_path)
+    # a run may start afresh at each of its VI levels
+    assert tank.runs <= 6 and sum(len(levels) for levels in runs) <= 5 * tank.runs
+    assert all({level.vi for level in levels} <= set(inlock.TrimTank.vi_levels(tank))
+               for levels in runs)
     for k, (lock, cal) in enumerate(zip(locks, cals)):
         exact = exact_calibration(lock.ndiv)
         assert (lock.code, lock.ptrim, lock.itrim) == (exact.code, exact.ptrim, exact.itrim)
@@ -262,7 +265,9 @@ def calibration_of(locks):
         chosen = [locks[ndiv] for ndiv in channels]
         cals = [model.Calibration(lock.code, lock.ptrim, lock.itrim, dict(dp=210, di=100),
                                   False, False) for lock in chosen]
-        return chosen, cals, 3
+        settled = dict(vi=0.61, preset=amp.Preset(0.5, 0.45), amplitude=0.44, runs=3, cpu=30.0)
+        return chosen, cals, SimpleNamespace(runs=3, main_code=11, settled={0.61: settled},
+                                             filter=SimpleNamespace(vref=0.72))
     return calibrated
 
 
@@ -293,6 +298,17 @@ def test_spe_reports_the_worse_channel_with_its_sign(monkeypatch, tmp_path, zero
 KP, KI, VP0 = 110e6, 430e6, 0.72
 
 
+def fake_settle(monkeypatch):
+    """Settles of the amplitude loop that record their code and VI."""
+    calls = []
+
+    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+        calls.append((code, vi, vp, guess))
+        return amp.Preset(0.5, 0.45), [{"amplitude": 0.44}]
+    monkeypatch.setattr(amp, "settle", settle)
+    return calls
+
+
 def released_waves(path, vp_amplitude, vp_phase, vi_amplitude, vi_phase, vi0):
     cycles = spur.SETTLE + spur.READ
     time = np.arange(0.0, inlock.stop_time(cycles, inlock.FINE_STEP), STEP)
@@ -314,16 +330,26 @@ def test_spur_adds_both_paths_with_their_phases(monkeypatch, tmp_path, vi_phase)
         Path(folder).mkdir(parents=True, exist_ok=True)
         released_waves(Path(folder) / "released32.txt", 1e-3, 0.3, 2e-4, 0.3 + vi_phase, lock.vi)
 
-    def levels(header, netlist, wanted, vdd, folder, ceiling):
+    held = []
+
+    def levels(header, netlist, wanted, vdd, folder, ceiling, preset=None, kick=None):
+        held.append((preset, kick))
         return [dict(freq=6.4e9 + KP * (level.vp - VP0) + KI * (level.vi - lock.vi),
                      vp=level.vp, vi=level.vi) for level in wanted]
 
     monkeypatch.setattr(inlock.spice, "run", run)
     monkeypatch.setattr(spur.inlock, "calibrated", calibration_of(LOCKS))
     monkeypatch.setattr(spur.blocks, "oscillator_levels", levels)
+    settles = fake_settle(monkeypatch)
     lines = []
     spur.run_point(point(tmp_path, 32), log=lines.append)
     found = figures(lines)
+    # one settle at the lock code and VI, the preset of every level of the gain run
+    assert settles == [(lock.code, lock.vi, 0.72, 0.5)]
+    (preset, kick), = held
+    assert preset == amp.Preset(0.5, 0.45)
+    assert kick == pytest.approx(blocks.KICK_PER_VOLT * 0.44)
+    assert found["amp_settled_v"] == pytest.approx(0.44)
     assert (found["bank_code"], found["ptrim"], found["itrim"]) == (11, 19, 19)
     assert found["kp_mhz_per_v"] == pytest.approx(KP / 1e6, rel=1e-4)
     assert found["ki_mhz_per_v"] == pytest.approx(KI / 1e6, rel=1e-4)
@@ -347,6 +373,7 @@ def test_spur_fails_when_the_tank_run_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(inlock.spice, "run", run)
     monkeypatch.setattr(spur.inlock, "calibrated", calibration_of(LOCKS))
     monkeypatch.setattr(spur.blocks, "oscillator_levels", levels)
+    fake_settle(monkeypatch)
     with pytest.raises(inlock.spice.SimulationError):
         spur.run_point(point(tmp_path, 32), log=lambda line: None)
 
