@@ -426,7 +426,8 @@ def detector_slopes(point, code, vi, vp, runs, folder):
     rise = last["error"] - other["error"]
     if other["amplitude"] == last["amplitude"]:
         raise BenchError("amplitude loop: two runs with the same amplitude")
-    return rise / (last["preset"] - other["preset"]), rise / (last["amplitude"] - other["amplitude"])
+    return (rise / (last["preset"] - other["preset"]),
+            rise / (last["amplitude"] - other["amplitude"]))
 
 
 def amplitude_loop(point, code, vi, vp, sensitivity, preset, runs, pushed, swing, folder, log):
@@ -440,8 +441,9 @@ def amplitude_loop(point, code, vi, vp, sensitivity, preset, runs, pushed, swing
     Left out: the loop's suppression of the tail's, the bias cell's and its own limiter's
     noise inside its bandwidth (those groups keep their free-running values); the detector
     conducting only at the peaks, which .noise treats as a follower at DC; the tail filter's
-    pole and the detector's hold, so the loop is a lone integrator; and any pushing that
-    does not pass through the amplitude.
+    pole and the detector's hold, so the loop is a lone integrator. The whole of the tail's
+    pushing is taken as passing through the amplitude, which overstates this path by any
+    pushing that reaches the frequency otherwise.
     """
     noise = amp_noise(point, code, sensitivity, preset, Path(folder) / "amp_noise")
     slope, detector = detector_slopes(point, code, vi, vp, runs, Path(folder) / "amp_slope")
