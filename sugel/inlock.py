@@ -2,6 +2,9 @@
 channel as the logic calibrates it at the corner, and the offset at which the integral pump's
 charge a reference cycle is zero."""
 
+import fcntl
+import hashlib
+import pickle
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -108,6 +111,28 @@ def calibrated(point, channels, folder):
     locks = [Lock(s.ndiv, s.code, s.ptrim, s.itrim, vi, pump.ii[k, s.itrim])
              for k, (s, vi) in enumerate(zip(settings, vis))]
     return locks, [found[ndiv] for ndiv in channels], tank
+
+
+def shared_calibrated(point, channels):
+    """calibrated() once for every sample of a bench run. The samples differ only in their
+    mismatch draw, which the calibration leaves out, so the first sample to come calibrates
+    beside the samples' folders and the others wait for it and read its result. The folder is
+    named by the nominal header, the netlist and the channels, so another corner or netlist
+    calibrates anew."""
+    header = nominal_header(point.header)
+    text = [header, *(Path(path).read_text() for path in point.netlist), repr(channels),
+            repr(point.vdd)]
+    key = hashlib.sha256("\n".join(text).encode()).hexdigest()[:16]
+    folder = point.folder.parent / f"calibration_{key}"
+    folder.mkdir(parents=True, exist_ok=True)
+    saved = folder / "calibration.pickle"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.exists():
+            return (*pickle.loads(saved.read_bytes()), False)
+        result = calibrated(point, channels, folder)
+        saved.write_bytes(pickle.dumps(result))
+    return (*result, True)
 
 
 def log_tank(log, tank):

@@ -12,7 +12,8 @@ def run_point(point, log=print):
     folder = point.folder / "spe"
     seed = os.environ.get("SIGNOFF_SEED")
     log(f"mismatch seed {seed}" if seed else "nominal devices, no mismatch seed")
-    locks, cals, tank = inlock.calibrated(point, CHANNELS, folder / "calibration")
+    locks, cals, tank, made = inlock.shared_calibrated(point, CHANNELS)
+    log("calibration made here" if made else "calibration read from the first sample's run")
     inlock.log_tank(log, tank)
     found = [inlock.zero_charge(point, lock, folder / f"n{lock.ndiv}", "search")
              for lock in locks]

@@ -283,8 +283,9 @@ def test_spe_reports_the_worse_channel_with_its_sign(monkeypatch, tmp_path, zero
     fake_session(monkeypatch, zeros=zeros)
     monkeypatch.setattr(spe.inlock, "calibrated", calibration_of(LOCKS))
     lines = []
-    spe.run_point(point(tmp_path), log=lines.append)
+    spe.run_point(sample(tmp_path, 1), log=lines.append)
     found = figures(lines)
+    assert "calibration made here" in lines
     for ndiv in (31, 32):
         assert found[f"bank_code_n{ndiv}"] == LOCKS[ndiv].code
         assert found[f"ptrim_n{ndiv}"] == LOCKS[ndiv].ptrim
@@ -293,6 +294,36 @@ def test_spe_reports_the_worse_channel_with_its_sign(monkeypatch, tmp_path, zero
     assert found["offset_ps"] == pytest.approx(worse, abs=0.05)
     assert found["offset_ps_n31"] == pytest.approx(zeros[31] * 1e12, abs=0.05)
     assert found["offset_ps_n32"] == pytest.approx(zeros[32] * 1e12, abs=0.05)
+
+
+def sample(tmp_path, k, header="* slow\n.lib m.lib mos_ss_mismatch\n"):
+    """One sample's point of a bench run, its netlist beside the samples' folders."""
+    netlist = Path(tmp_path) / "cells.spice"
+    netlist.write_text("* cells\n")
+    return Point("slow", VDD, 125.0, None, header + f".option seed={k}\n", [str(netlist)],
+                 Path(tmp_path) / f"slow_sample_{k}")
+
+
+def test_samples_share_one_calibration(monkeypatch, tmp_path):
+    made = []
+    fake = calibration_of(LOCKS)
+
+    def calibrated(point, channels, folder):
+        made.append((point.corner, Path(folder).parent))
+        return fake(point, channels, folder)
+
+    monkeypatch.setattr(inlock, "calibrated", calibrated)
+    first = inlock.shared_calibrated(sample(tmp_path, 1), (31, 32))
+    second = inlock.shared_calibrated(sample(tmp_path, 2), (31, 32))
+    assert (first[-1], second[-1]) == (True, False)
+    assert [lock.code for lock in second[0]] == [lock.code for lock in first[0]]
+    assert second[2].settled == first[2].settled
+    # the calibration strips the mismatch itself, so the samples' seeds do not part them
+    assert len(made) == 1 and made[0][1] == tmp_path
+    # another corner's header or another channel list calibrates anew
+    inlock.shared_calibrated(sample(tmp_path, 3, "* fast\n"), (31, 32))
+    inlock.shared_calibrated(sample(tmp_path, 4), (32,))
+    assert len(made) == 3
 
 
 KP, KI, VP0 = 110e6, 430e6, 0.72
