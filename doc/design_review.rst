@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
 through it by reading and with small cycle models. Every finding below was fixed in the plan.
 A second reading of the plan and the specification added cases C1 to C3, a review of the
 first closed loop added L1 to L12, and a review of the drawn pumps and the corners added S1 to
-S12, of which S1 to S5 and S12 are taken here. The table gives each failing case, its severity, the fix and
+S12. The table gives each failing case, its severity, the fix and
 the test or run that covers it. Figures are from the benches of ``signoff/sugel.toml`` at
 typical, slow and fast, schematic unless marked as model. A row that is not met stands in
 ``signoff/pending`` with its best figure.
@@ -245,6 +245,56 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
        rule and the reference edges placed out of the pump pulse.
      - ``lock_hold`` at every corner and channel (0.26 to 1.46 ps); the CPU budget rows, which
        miss and are listed.
+   * - S6
+     - The core's tail followed the rppd beta multiplier, so the tank amplitude grew about 1.5
+       times from -40 to 125 °C. With trims kept from the other temperature end the bandwidth
+       was 5.6 to 6.4 MHz, the divider counted 28 instead of 31 at slow and -40 °C (0.26 V of
+       tank at code 31), and the tank nodes peaked near 1.63 V at fast.
+     - major
+     - An amplitude loop, ``vco_amp``: a peak detector AC-coupled to TP and TN against a
+       replica at a tap difference of an rppd ladder (0.125 of VDD), an integrator and a
+       limiter that sets the tail between a floor of 0.8 mA and about 9 mA. The replica runs at
+       2.4 times the detector's current density, which cancels the drift of the detector's
+       offset from its short conduction at the peak.
+     - ``bandwidth_c2`` at every corner; ``divider_range_cold``, the divider bench at slow and
+       -40 °C; ``device_stress`` from the vco bench.
+   * - S7
+     - The tuning curves showed three VI points a code, and the plots predated the extracted
+       pumps.
+     - minor
+     - Tuning curves from nine VI points a code at typical, slow and fast, and every plot
+       remade from the sign-off run that its caption names.
+     - ``make plots`` on the sign-off run.
+   * - S8
+     - At fast the calibration gave PTRIM 6 and 8 and ITRIM 2 and 3, two codes from the end.
+     - minor
+     - The unit currents re-centred after S6 (see the trims in the results).
+     - The trims printed by the model bench; TRIM_SAT in the logic bench's corner cases.
+   * - S9
+     - An amplitude loop that starts with its tail fully on swings the tank past the 1.6 V that
+       the kit's model cards give for every terminal pair at fast and 1.26 V.
+     - major
+     - While IREF_VCO is off, ctrl is held at a ladder tap (0.45 of VDD), so the tail starts at
+       about 2.4 to 3.2 mA and the integrator raises it from there. The start current still
+       starts code 31 at slow, 1.14 V and 125 °C.
+     - ``device_stress`` over the start from the bias cell's enable at code 0 and VI_HI, and the
+       settled tank; the vco bench's start at code 31 at every corner.
+   * - S10
+     - A reference of IREF_VCO through a resistor drifts about 2.2 times over temperature, like
+       the tail.
+     - major
+     - The target is a share of VDD from one rppd ladder, and the replica detector cancels the
+       detector's threshold and its drift.
+     - ``amplitude_drift``, the settled amplitude at -40 and 125 °C within 10 % at every
+       process corner, from the vco bench.
+   * - S11
+     - 320 ns of amplitude settling in every oscillator run at 200 steps a cycle would cost six
+       times the whole ten-cycle run.
+     - major
+     - Each bench finds the loop's operating point once at its main code and VI from a few
+       12 ns runs (``sugel/amp.py``) and presets ctrl and the detector's hold node in every
+       later oscillator run.
+     - The budget rows in ``signoff/pending``.
    * - S12
      - A mean of 8 ps with a sigma of 7.3 ps spends the whole static phase error limit.
      - major

@@ -17,7 +17,10 @@ FREQ_CEILING = 7.6e9
 START_KICK = 4e-3
 FIRST_STEP = 0.05
 MAX_RUNS = 8
-TOLERANCE = 5e4  # V/s of ctrl, 0.05 mV/ns
+TOLERANCE = 0.5e-3
+SETTLE_NS = 150.0
+SETTLE_STEPS = 50
+OFFSET_STEP = 0.01
 MIN_AMPLITUDE = 0.05
 GUESS = 0.42
 
@@ -37,18 +40,19 @@ def preset_lines(preset, instance=INSTANCE):
     return [] if preset is None else preset.lines(instance)
 
 
-def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None, pk=None):
-    """The tank kicked from rest with ctrl (and pk, where given) preset, for SHORT_NS at
-    STEPS_PER_CYCLE."""
+def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None, pk=None,
+               stop_ns=SHORT_NS, steps=STEPS_PER_CYCLE):
+    """The tank kicked from rest with ctrl (and pk, where given) preset, for stop_ns at steps
+    a cycle."""
     lines, _ = vco.stress_circuit(header, includes, code, vco.Level(vi, vp), vdd, temp)
     lines = [line for line in lines if not line.startswith("ikick")]
-    h = 1 / (STEPS_PER_CYCLE * FREQ_CEILING)
+    h = 1 / (steps * FREQ_CEILING)
     nodes = ("tp", "tn", f"{INSTANCE}.ctrl", f"{INSTANCE}.pk", f"{INSTANCE}.rpk")
     lines += [f"ikick tp tn pulse({vco.kick_pulse(START_KICK)})",
               f".ic v({INSTANCE}.ctrl)={ctrl:.5f}"
               + ("" if pk is None else f" v({INSTANCE}.pk)={pk:.5f}"),
               ".control",
-              f"tran {h / 2:.4e} {SHORT_NS * 1e-9:.4e} 0 {h:.4e}",
+              f"tran {h / 2:.4e} {stop_ns * 1e-9:.4e} 0 {h:.4e}",
               f"wrdata loop.txt {' '.join(f'v({node})' for node in nodes)}",
               ".endc", ".end", ""]
     return "\n".join(lines), nodes
@@ -72,52 +76,84 @@ def loop_error(path, nodes):
             "amplitude": float((swing.max() - swing.min()) / 2)}
 
 
+def offset_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None):
+    """Operating point of the tank at rest with ctrl held and pk held OFFSET_STEP above and
+    below rpk; the current into ctrl's source gives the error amplifier's offset."""
+    lines, _ = vco.stress_circuit(header, includes, code, vco.Level(vi, vp), vdd, temp)
+    lines = [line for line in lines if not line.startswith("ikick")]
+    lines += [f"vctrl {INSTANCE}.ctrl 0 {ctrl:.5f}",
+              f"vpk {INSTANCE}.pk pk_ref 0",
+              f"epk pk_ref 0 {INSTANCE}.rpk 0 1",
+              ".control"]
+    for k, offset in enumerate((-OFFSET_STEP, OFFSET_STEP)):
+        lines += [f"alter vpk {offset:.4f}", "op", "let current = i(vctrl)",
+                  f"echo offset_current{k} = $&current"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def amplifier_offset(log):
+    """pk - rpk (V) at which the error amplifier gives no current into ctrl."""
+    figures = spice.parse_figures(log)
+    try:
+        low, high = figures["offset_current0"], figures["offset_current1"]
+    except KeyError as err:
+        raise SimulationError(f"amplitude loop: no {err.args[0]} in the offset run") from None
+    if low == high:
+        raise SimulationError("amplitude loop: the error amplifier does not respond to pk")
+    return -OFFSET_STEP + 2 * OFFSET_STEP * low / (low - high)
+
+
 def next_ctrl(runs):
-    """Next preset of ctrl from the runs so far: between the two nearest presets on either
-    side of zero slope where there are such, else a secant step on the last two. A tank that
-    does not oscillate asks for more current (lower ctrl). The loop is settled where ctrl
-    stands still, which is not exactly where the mean of pk meets rpk, because the error
-    amplifier has a few millivolts of offset at slow and -40 C."""
+    """Next preset of ctrl, a secant step on the error of the last two runs. A tank that does
+    not oscillate asks for more current (lower ctrl)."""
     last = runs[-1]
     if last["amplitude"] < MIN_AMPLITUDE:
         return last["preset"] - 2 * FIRST_STEP
     running = [run for run in runs if run["amplitude"] >= MIN_AMPLITUDE]
-    rising = [run for run in running if run["slope"] > 0]
-    falling = [run for run in running if run["slope"] < 0]
-    if rising and falling:
-        low = max(rising, key=lambda run: run["preset"])
-        high = min(falling, key=lambda run: run["preset"])
-        share = low["slope"] / (low["slope"] - high["slope"])
-        return low["preset"] + share * (high["preset"] - low["preset"])
     if len(running) < 2:
-        return last["preset"] + (FIRST_STEP if last["slope"] > 0 else -FIRST_STEP)
+        return last["preset"] + (FIRST_STEP if last["error"] > 0 else -FIRST_STEP)
     before = running[-2]
     if last["preset"] == before["preset"]:
         raise SimulationError("amplitude loop: two runs at the same preset")
-    gain = (last["slope"] - before["slope"]) / (last["preset"] - before["preset"])
+    gain = (last["error"] - before["error"]) / (last["preset"] - before["preset"])
     if gain >= 0:
-        raise SimulationError("amplitude loop: ctrl's slope does not fall as ctrl rises")
-    # a secant step no longer than FIRST_STEP, because the slope is read to 0.03 mV/ns or so
-    step = -last["slope"] / gain
-    return last["preset"] + max(-FIRST_STEP, min(FIRST_STEP, step))
+        raise SimulationError("amplitude loop: the error does not fall as ctrl rises")
+    return last["preset"] - last["error"] / gain
 
 
 def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
     """Preset of the amplitude loop at one code and control level, and the runs that found
-    it. Raise SimulationError when MAX_RUNS runs leave ctrl moving faster than TOLERANCE."""
+    it. Short runs from rest find the ctrl at which pk - rpk equals the error amplifier's
+    offset, a few millivolts that follow process and temperature. A start disturbs the bias
+    lines, which recover over 40 to 70 ns, so one run of SETTLE_NS from there, with pk preset
+    and at SETTLE_STEPS a cycle, lets the loop itself take the last step, and its end is the
+    preset. Raise SimulationError when MAX_RUNS runs leave the error above TOLERANCE."""
     ctrl = GUESS * vdd if guess is None else guess
-    pk = None
     runs = []
     for attempt in range(MAX_RUNS):
-        deck, nodes = short_deck(header, includes, code, vi, vp, vdd, ctrl, temp, pk)
         where = Path(folder) / f"run{attempt}"
+        log = spice.run(offset_deck(header, includes, code, vi, vp, vdd, ctrl, temp), where,
+                        "offset")
+        offset = amplifier_offset(log)
+        deck, nodes = short_deck(header, includes, code, vi, vp, vdd, ctrl, temp)
         spice.run(deck, where, "loop")
-        runs.append({"preset": ctrl, **loop_error(where / "loop.txt", nodes)})
+        figures = loop_error(where / "loop.txt", nodes)
+        runs.append({**figures, "preset": ctrl, "offset": offset,
+                     "error": figures["error"] - offset})
         last = runs[-1]
-        if last["amplitude"] >= MIN_AMPLITUDE and abs(last["slope"]) < TOLERANCE:
-            return Preset(ctrl, last["pk"]), runs
-        if last["amplitude"] >= MIN_AMPLITUDE:
-            pk = last["pk"]
+        if last["amplitude"] >= MIN_AMPLITUDE and abs(last["error"]) < TOLERANCE:
+            break
         ctrl = min(max(next_ctrl(runs), 0.05), vdd - 0.1)
-    raise SimulationError(f"{folder}: ctrl still moves {runs[-1]['slope'] * 1e-6:+.3f} mV/ns "
-                          f"after {MAX_RUNS} runs")
+    else:
+        raise SimulationError(f"{folder}: amplitude loop error {runs[-1]['error'] * 1e3:+.2f} "
+                              f"mV after {MAX_RUNS} runs")
+    where = Path(folder) / "settle"
+    deck, nodes = short_deck(header, includes, code, vi, vp, vdd, ctrl, temp, last["pk"],
+                             SETTLE_NS, SETTLE_STEPS)
+    spice.run(deck, where, "loop")
+    waves = measure.read_wrdata(where / "loop.txt", nodes)
+    final = {**loop_error(where / "loop.txt", nodes), "preset": ctrl,
+             "ctrl": float(waves[f"{INSTANCE}.ctrl"][-1])}
+    runs.append(final)
+    return Preset(final["ctrl"], final["pk"]), runs
