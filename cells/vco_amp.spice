@@ -10,7 +10,7 @@ xmn_rep rpk IREF_VCO VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u p
 xmn_pb pbias IREF_VCO VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 ua into the pmos diode
 xmp_pb pbias pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 2.5 ua/um
 xmp_ota ota_tail pbias VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ error amplifier, 40 ua, 4 mv/ns into c_int
-xmp_lim lim_tail pbias VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=32.64p ad=32.64p ps=208.08u pd=208.08u $ 240 ua, 9.6 ma of tail at most
+xmp_lim lim_tail pbias VDD VDD sg13_lv_pmos w=144u l=1u ng=36 as=48.96p ad=48.96p ps=312.12u pd=312.12u $ 360 ua, so code 31 holds its amplitude at slow and -40 c
 xmp_start TAIL pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 20 ua, a floor of 0.8 ma of tail
 
 * target ladder, 240 kohm, taps at 0.625, 0.475, 0.45 and 0.2 of vdd
@@ -45,13 +45,13 @@ xmp_in1 in1 pk ota_tail VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=86
 xmp_in2 ctrl rpk ota_tail VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=86.8u pd=86.8u
 xmn_ld1 in1 in1 VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ mirror load, long against dibl: ctrl sits 0.2 to 0.6 v from in1
 xmn_ld2 ctrl in1 VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-xc_int VDD ctrl cap_cmim w=44.7u l=44.7u $ 3 pf, about 3 mhz of loop bandwidth
+xc_int VDD ctrl cap_cmim w=36.5u l=36.5u $ 2 pf, about 2 mhz of loop bandwidth
 
 * tail current limiter, tail = 40 * (floor + steered share of lim_tail)
 xmp_l1 TAIL ctrl lim_a VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=84.8u pd=84.8u $ moderate inversion at 80 ua
 xmp_l2 VSS vlim lim_b VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=84.8u pd=84.8u
-xr_la lim_tail lim_a VSS rppd w=1.5u l=7.7u $ 1.3 kohm, sets the loop gain
-xr_lb lim_tail lim_b VSS rppd w=1.5u l=7.7u $ 1.3 kohm
+xr_la lim_tail lim_a VSS rppd w=2.2u l=7.7u $ 0.9 kohm, sets the loop gain
+xr_lb lim_tail lim_b VSS rppd w=2.2u l=7.7u $ 0.9 kohm
 xmn_tail TAIL TAIL VSS VSS sg13_lv_nmos w=4.2u l=0.5u as=1.43p ad=1.43p ps=9.08u pd=9.08u $ one finger of the core tail
 
 * ctrl is held at vstart while IREF_VCO is off, so the core restarts at about 3 ma

@@ -418,6 +418,34 @@ ctrl stepped inside one run
    20 kΩ and 1 pF. Each VI now runs as a start of its own from its preset, with the VP levels
    at that VI in the same run.
 
+Error amplifier offset from DIBL
+   With L = 1 µm in the error amplifier, the loop stood still with pk 4, 17 and 25 mV above rpk
+   at typical -40 °C, typical 125 °C and fast 125 °C and 9 mV below it at slow -40 °C (DC runs
+   with pk forced), because ctrl sits 0.2 to 0.6 V from the diode side of the NMOS mirror and
+   DIBL in weak inversion moves the mirror's current by tens of percent. With the mirror at
+   L = 4 µm and the input pair at L = 2 µm the offsets are +0.5, +4.4, +7.9 and -5.1 mV, and the
+   amplitude moves by 3 to 5 % over -40 to 125 °C (amp.settle at code 16).
+
+Presets from the mean error alone
+   Short runs that drove the mean of pk - rpk to zero left ctrl moving at up to 0.65 mV/ns once
+   preset, because of the amplifier's offset and because a start disturbs the bias lines for 40
+   to 70 ns. Stepping the preset on ctrl's slope instead did not converge: the slope depends on
+   how pk and the bias lines come up in each run. The settle now takes the offset from an
+   operating point with pk forced, and ends with a 150 ns run of the loop itself at 50 steps a
+   cycle, whose end is the preset (ctrl then moves by 0.01 to 0.03 mV/ns).
+
+Integral reach at fast with the amplitude held
+   With the target at 0.125 VDD (about 0.46 V) the model bench failed calibration at fast,
+   N = 32: the count at VI_LO lay 11 below the target against a margin of 12, and KI read
+   300 MHz/V against 430 before the loop, because the held amplitude no longer rises with VI
+   and the swing that smears the varactor's curve was smaller. At 0.15 VDD (about 0.55 V) the
+   same case calibrates with 19 and 35 counts either side.
+
+Limiter at its top at slow and -40 °C
+   With 240 µA in the limiter, code 31 at VI_LO held ctrl at 0.14 V at slow and -40 °C, close
+   to where the limiter saturates, and the amplitude came to 0.47 V against 0.51 V at 125 °C.
+   The limiter carries 360 µA.
+
 Divider back end
 ----------------
 
