@@ -25,14 +25,12 @@ signoff: setup extracted
 sizing: setup
 	$(PY) sizing/gmid.py
 
+# the checkout that the last make signoff ran on, unless COMMIT= names another
+COMMIT ?= $(shell git describe --always --dirty --exclude="*")
+
 plots: setup
 	$(PY) -m pip install -q --disable-pip-version-check matplotlib
-	signoff sim signoff/sugel.toml loop --corner typical --at ndiv=32
-	signoff sim signoff/sugel.toml vco --corner typical
-	signoff sim signoff/sugel.toml noise --corner slow --at ndiv=32
-	$(PY) doc/plots.py build/signoff/sugel.sim.loop/spec/loop/typical_ndiv_32.0 \
-		build/signoff/sugel.sim.vco/spec/vco/typical \
-		build/signoff/sugel.sim.noise/spec/noise/slow_ndiv_32.0
+	$(PY) doc/plots.py build/signoff/sugel/spec $(COMMIT)
 
 cases: setup
 	$(PY) -m sugel.cases typical slow fast
