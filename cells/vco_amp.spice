@@ -45,7 +45,7 @@ xmp_in1 in1 pk ota_tail VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=86
 xmp_in2 ctrl rpk ota_tail VDD sg13_lv_pmos w=40u l=2u ng=8 as=13.6p ad=13.6p ps=86.8u pd=86.8u
 xmn_ld1 in1 in1 VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ mirror load, long against dibl: ctrl sits 0.2 to 0.6 v from in1
 xmn_ld2 ctrl in1 VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-xc_int VDD ctrl cap_cmim w=36.5u l=36.5u $ 2 pf, about 2 mhz of loop bandwidth
+xc_int VDD ctrl cap_cmim w=57.7u l=57.7u $ 5 pf, loop bandwidth 1 to 4 mhz over the corners and codes
 
 * tail current limiter, tail = 40 * (floor + steered share of lim_tail)
 xmp_l1 TAIL ctrl lim_a VDD sg13_lv_pmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=84.8u pd=84.8u $ moderate inversion at 80 ua
@@ -54,10 +54,10 @@ xr_la lim_tail lim_a VSS rppd w=2.2u l=7.7u $ 0.9 kohm, sets the loop gain
 xr_lb lim_tail lim_b VSS rppd w=2.2u l=7.7u $ 0.9 kohm
 xmn_tail TAIL TAIL VSS VSS sg13_lv_nmos w=4.2u l=0.5u as=1.43p ad=1.43p ps=9.08u pd=9.08u $ one finger of the core tail
 
-* ctrl is held at vstart while IREF_VCO is off, so the core restarts at about 3 ma
+* ctrl is held at vstart while IREF_VCO is off and for about 150 ns after it comes up, so the
+* core starts at about 3 ma and the integrator cannot wind down while the bias ramps.
 xmn_ok bias_ok IREF_VCO VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 ua when biased
 xmp_ok bias_ok VSS VDD VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, under 1 ua
-xmp_inv hold_b bias_ok VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
-xmn_inv hold_b bias_ok VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
-xmp_hold ctrl hold_b vstart VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ctrl to vstart
+xc_ok bias_ok VSS cap_cmim w=26u l=26u $ 1 pf, ctrl released about 150 ns after the bias is up
+xmn_hold ctrl bias_ok vstart VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ctrl to vstart, stronger than the error amplifier until bias_ok falls below 0.9 v
 .ends vco_amp
