@@ -117,10 +117,12 @@ def shared_calibrated(point, channels):
     """calibrated() once for every sample of a bench run. The samples differ only in their
     mismatch draw, which the calibration leaves out, so the first sample to come calibrates
     beside the samples' folders and the others wait for it and read its result. The folder is
-    named by the nominal header, the netlist and the channels, so another corner or netlist
-    calibrates anew."""
-    header = nominal_header(point.header)
-    text = [header, *(Path(path).read_text() for path in point.netlist), repr(channels),
+    named by the nominal header's cards, the netlist and the channels, so another corner or
+    netlist calibrates anew."""
+    # the samples' headers differ in their title comment as well
+    header = [line for line in nominal_header(point.header).splitlines()
+              if not line.lstrip().startswith("*")]
+    text = [*header, *(Path(path).read_text() for path in point.netlist), repr(channels),
             repr(point.vdd)]
     key = hashlib.sha256("\n".join(text).encode()).hexdigest()[:16]
     folder = point.folder.parent / f"calibration_{key}"

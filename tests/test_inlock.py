@@ -296,12 +296,12 @@ def test_spe_reports_the_worse_channel_with_its_sign(monkeypatch, tmp_path, zero
     assert found["offset_ps_n32"] == pytest.approx(zeros[32] * 1e12, abs=0.05)
 
 
-def sample(tmp_path, k, header="* slow\n.lib m.lib mos_ss_mismatch\n"):
+def sample(tmp_path, k, header=".lib m.lib mos_ss_mismatch\n"):
     """One sample's point of a bench run, its netlist beside the samples' folders."""
     netlist = Path(tmp_path) / "cells.spice"
     netlist.write_text("* cells\n")
-    return Point("slow", VDD, 125.0, None, header + f".option seed={k}\n", [str(netlist)],
-                 Path(tmp_path) / f"slow_sample_{k}")
+    return Point("slow", VDD, 125.0, None, f"* slow sample {k}\n{header}.option seed={k}\n",
+                 [str(netlist)], Path(tmp_path) / f"slow_sample_{k}")
 
 
 def test_samples_share_one_calibration(monkeypatch, tmp_path):
@@ -321,7 +321,7 @@ def test_samples_share_one_calibration(monkeypatch, tmp_path):
     # the calibration strips the mismatch itself, so the samples' seeds do not part them
     assert len(made) == 1 and made[0][1] == tmp_path
     # another corner's header or another channel list calibrates anew
-    inlock.shared_calibrated(sample(tmp_path, 3, "* fast\n"), (31, 32))
+    inlock.shared_calibrated(sample(tmp_path, 3, ".lib m.lib mos_ff_mismatch\n"), (31, 32))
     inlock.shared_calibrated(sample(tmp_path, 4), (32,))
     assert len(made) == 3
 
