@@ -67,6 +67,24 @@ Slow sine clock race
    transparent through the slow crossings. In the chain every cell after the first sees CML edges,
    and cell 1 sees the buffered tank, so this only concerns benches.
 
+Divider buffer gain at slow and −40 °C
+   At slow and −40 °C the rppd core gave IREF_CML 55 % of its 125 °C current, and cell 1
+   stopped dividing properly. Its output swing was ±0.13 V at the slowest setting, where it
+   never divided by 3 (30 cycles for 31), and ±0.01 V at the fastest. div_buf loads 1.6 times
+   longer raised the clock from ±0.28 to ±0.34 V and from ±0.24 to ±0.27 V, and cell 1 failed
+   as before (the bench's drive decks at both ends, schematic). With the whole IREF_CML
+   1.3 times higher cell 1 divided right at both ends, but at 125 °C 0.85 times the current
+   already lost the swallow at both ends, so the current must hold over temperature rather
+   than rise everywhere. IREF_CML now takes most of its current from an rsil core.
+
+Slow process with fast passives (open)
+   At slow process with fast passives, 1.14 V and 125 °C (the crossing slow_passives_fast) the
+   divider counts 30 for 31 at the slowest setting with IREF_CML from both cores, and 30 for
+   31 and 29 for 32 with the rppd core alone (drive deck of the divider bench, schematic). Cell 1's output
+   swings ±0.2 to ±0.29 V, latch 3 catches a weak end of cycle and latch 4 never flips, with the
+   tails at 0.13 to 0.14 V. Clock pairs at 20 µA/µm in cell 1 made it race (counts 21 to 23),
+   and 1.5 mA in cell 1's latch 2 stopped the toggle loop (counts 23).
+
 Pumps, bias and filter
 ----------------------
 
@@ -348,6 +366,41 @@ KLU in the calibration deck
    With KLU the deck of pumps, filter and oscillator warned of a singular matrix at slow, and the
    warning came out joined to an OSDI line that the run check read as a failure. The deck runs
    without KLU, and the run check now excuses the warning wherever it stands in a line.
+
+Amplitude loop
+--------------
+
+Tail on the pair's source node
+   The first amplitude loop moved nothing: ctrl from 0.1 to 0.7 V left the core's current at
+   3.88 mA (typical, DC sweep). The core's port ``TAIL`` and its internal node ``tail`` are one
+   net in ngspice, which ignores case, so the loop's diode sat on the pair's common source. The
+   internal node is now ``common``.
+
+Integrator held above the limiter
+   The first cut reset ctrl to VDD and referred the limiter to 0.42 of VDD. The error amplifier
+   cannot drive ctrl above its own tail node (about 1.0 V), where the limiter still conducted,
+   so the tank ran at 0.89 V with the drains at 1.589 V (typical, code 16, 1.2 V). The limiter
+   is referred to 0.2 of VDD and ctrl is reset to a ladder tap.
+
+Floor current too high
+   With a floor of 2.4 mA the loop could not bring the tank down to its target at typical and
+   at slow and 125 °C (code 16 settled 38 mV above the replica, code 31 at VI_MID 45 mV above
+   it). The floor is 0.8 mA, and the reset tap at 0.45 of VDD gives about 2.4 to 3.2 mA at the
+   start.
+
+Replica current density
+   With the replica at the detector's current density the target amplitude rose with
+   temperature (0.96 V at typical and 125 °C). At eight times the density it fell 35 % from
+   -40 to 125 °C (0.517 to 0.338 V, typical, code 16), at three times 8 % (0.422 to 0.387 V) and
+   at twice it rose 5 %. At 2.4 times it moves by 0.2 % at typical, 0.5 % at slow and 1.2 % at
+   fast (amp.settle at code 16, VI_MID).
+
+Slow loop
+   With 10 pF on ctrl the loop closed at about 1 MHz at typical and 0.1 MHz at slow and -40 °C,
+   where the error amplifier's tail had 0.1 V left: after a bank step from code 16 to 24 the
+   amplitude was still 2 mV (typical) and 6 mV (slow) of detector error off after 360 ns. The
+   ladder moved down by 0.125 of VDD to give the amplifier's tail headroom, and ctrl carries
+   3 pF.
 
 Amplitude loop preset once a tank
    The model bench (slow, N = 32) settled the amplitude loop once, at VI_MID of the channel's
