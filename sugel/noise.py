@@ -410,11 +410,15 @@ def amp_noise(point, code, sensitivity, preset, folder):
 
 def detector_slopes(point, code, vi, vp, runs, folder):
     """Slopes of the loop's error (pk - rpk) against ctrl and against the tank amplitude,
-    from the settle's last run and the nearest one at least SLOPE_SPAN away; a run
-    SLOPE_STEP above the last preset is added when the settle made none."""
-    last = runs[-1]
-    others = [run for run in runs[:-1] if run["amplitude"] >= amp.MIN_AMPLITUDE
-              and abs(run["preset"] - last["preset"]) >= SLOPE_SPAN]
+    from the settle's last short run and the nearest one at least SLOPE_SPAN away; a run
+    SLOPE_STEP above the last preset is added when the settle made none. The settle's long
+    closing run starts from its own pk and is left out."""
+    short = [{**run, "error": run["error"] + run["offset"]} for run in runs
+             if "offset" in run and run["amplitude"] >= amp.MIN_AMPLITUDE]
+    if not short:
+        raise BenchError("amplitude loop: the settle has no short run that oscillates")
+    last = short[-1]
+    others = [run for run in short[:-1] if abs(run["preset"] - last["preset"]) >= SLOPE_SPAN]
     if others:
         other = min(others, key=lambda run: abs(run["preset"] - last["preset"]))
     else:

@@ -357,16 +357,24 @@ def test_amplitude_loop_noise_is_referred_to_pk(monkeypatch, tmp_path):
         noise.amp_noise(noise_point(tmp_path), 16, held, amp.Preset(0.45, 0.46), tmp_path)
 
 
-def settle_run(preset, error, amplitude):
-    return {"preset": preset, "error": error, "amplitude": amplitude, "ctrl": preset, "pk": 0.4}
+def settle_run(preset, error, amplitude, offset=0.002):
+    """A short settle run, its error read against the error amplifier's offset."""
+    return {"preset": preset, "error": error - offset, "offset": offset, "amplitude": amplitude,
+            "ctrl": preset, "pk": 0.4}
+
+
+def closing_run(preset):
+    return {"preset": preset, "error": 0.05, "amplitude": 0.9, "ctrl": preset, "pk": 0.4}
 
 
 def test_detector_slopes_take_the_nearest_run_far_enough(tmp_path):
     from sugel import noise
-    runs = [settle_run(0.50, 0.020, 0.50), settle_run(0.55, -0.004, 0.44),
-            settle_run(0.545, -0.001, 0.445), settle_run(0.5452, 0.0, 0.4448)]
+    runs = [settle_run(0.50, 0.020, 0.50, 0.003), settle_run(0.55, -0.004, 0.44),
+            settle_run(0.545, -0.001, 0.445), settle_run(0.5452, 0.0, 0.4448),
+            closing_run(0.546)]
     slope, detector = noise.detector_slopes(noise_point(tmp_path), 16, 0.6, 0.68, runs, tmp_path)
-    # the run at 0.55 is 4.8 mV away, under SLOPE_SPAN, so the one at 0.50 serves
+    # the run at 0.55 is 4.8 mV away, under SLOPE_SPAN, so the one at 0.50 serves, and the
+    # closing run is no short run
     assert slope == pytest.approx(-0.020 / 0.0452)
     assert detector == pytest.approx(-0.020 / (0.4448 - 0.50))
 
@@ -380,8 +388,9 @@ def test_detector_slopes_add_a_run_when_the_settle_made_none(monkeypatch, tmp_pa
     monkeypatch.setattr(noise.amp, "loop_error",
                         lambda path, nodes: {"error": -0.012, "amplitude": 0.42, "ctrl": 0.5,
                                              "pk": 0.4})
-    runs = [settle_run(0.48, 0.0, 0.45)]
+    runs = [settle_run(0.48, 0.0, 0.45), closing_run(0.481)]
     slope, detector = noise.detector_slopes(noise_point(tmp_path), 16, 0.6, 0.68, runs, tmp_path)
     assert calls == [pytest.approx(0.48 + noise.SLOPE_STEP)]
+    # the added run's error is read as the short runs' before the offset
     assert slope == pytest.approx(-0.012 / noise.SLOPE_STEP)
     assert detector == pytest.approx(0.4)
