@@ -325,9 +325,10 @@ def amp_part(device):
 def amp_noise_deck(point, code, sensitivity, preset):
     """The amplitude loop around the tank at rest, VI and VP held at the lock point. In the
     settled loop pk sits at rpk and the detector conducts at the tank's peaks, so ideal
-    currents into both detector gates lift them until pk meets rpk. An AC current into pk
-    gives the gain from pk to ctrl; the noise at ctrl over that gain is the noise at the
-    loop's input."""
+    currents into both detector gates lift them until pk meets rpk. The same current is drawn
+    back out of vbias, as it would raise the target ladder's taps by some 25 mV at slow. An AC
+    current into pk gives the gain from pk to ctrl; the noise at ctrl over that gain is the
+    noise at the loop's input."""
     where = amp.INSTANCE
     lines = [f"sugel amplitude loop noise, {point.corner}, code {code}", point.header]
     lines += [f".include {p}" for p in [*point.netlist, str(VCO_PARENT)]]
@@ -341,6 +342,7 @@ def amp_noise_deck(point, code, sensitivity, preset):
         "ilift 0 lift_p dc 0",
         f"vlift_p lift_p {where}.gp 0",
         f"flift_n 0 {where}.gn vlift_p 1",
+        f"freturn {where}.vbias 0 vlift_p 2",
         f"ipk 0 {where}.pk dc 0 ac 1",
         ".control",
         f"dc ilift 0 {LIFT_SPAN:g} {LIFT_STEP:g}",

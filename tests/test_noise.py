@@ -319,6 +319,7 @@ def test_amplitude_loop_deck_holds_ctrl_only_for_the_operating_point(tmp_path):
     assert "vctrl ctrl_src 0 0.45123" in deck
     assert f"lhold ctrl_src xvco.xamp.ctrl {noise.HOLD_HENRY:g}" in deck
     assert "flift_n 0 xvco.xamp.gn vlift_p 1" in deck
+    assert "freturn xvco.xamp.vbias 0 vlift_p 2" in deck
     assert "meas dc lift when v(xvco.xamp.pk)=v(xvco.xamp.rpk)" in deck
     assert deck.count("noise v(xvco.xamp.ctrl) ipk") == noise.NOISE_BANDS.size
     assert "vhold_vi vi 0 0.610000" in deck
