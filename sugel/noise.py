@@ -325,9 +325,10 @@ def amp_part(device):
 def amp_noise_deck(point, code, sensitivity, preset):
     """The amplitude loop around the tank at rest, VI and VP held at the lock point. In the
     settled loop pk sits at rpk and the detector conducts at the tank's peaks, so ideal
-    currents into both detector gates lift them until pk meets rpk. An AC current into pk
-    gives the gain from pk to ctrl; the noise at ctrl over that gain is the noise at the
-    loop's input."""
+    currents into both detector gates lift them until pk meets rpk. The same current is drawn
+    back out of vbias, as it would raise the target ladder's taps by some 25 mV at slow. An AC
+    current into pk gives the gain from pk to ctrl; the noise at ctrl over that gain is the
+    noise at the loop's input."""
     where = amp.INSTANCE
     lines = [f"sugel amplitude loop noise, {point.corner}, code {code}", point.header]
     lines += [f".include {p}" for p in [*point.netlist, str(VCO_PARENT)]]
@@ -341,6 +342,7 @@ def amp_noise_deck(point, code, sensitivity, preset):
         "ilift 0 lift_p dc 0",
         f"vlift_p lift_p {where}.gp 0",
         f"flift_n 0 {where}.gn vlift_p 1",
+        f"freturn {where}.vbias 0 vlift_p 2",
         f"ipk 0 {where}.pk dc 0 ac 1",
         ".control",
         f"dc ilift 0 {LIFT_SPAN:g} {LIFT_STEP:g}",
@@ -410,11 +412,15 @@ def amp_noise(point, code, sensitivity, preset, folder):
 
 def detector_slopes(point, code, vi, vp, runs, folder):
     """Slopes of the loop's error (pk - rpk) against ctrl and against the tank amplitude,
-    from the settle's last run and the nearest one at least SLOPE_SPAN away; a run
-    SLOPE_STEP above the last preset is added when the settle made none."""
-    last = runs[-1]
-    others = [run for run in runs[:-1] if run["amplitude"] >= amp.MIN_AMPLITUDE
-              and abs(run["preset"] - last["preset"]) >= SLOPE_SPAN]
+    from the settle's last short run and the nearest one at least SLOPE_SPAN away; a run
+    SLOPE_STEP above the last preset is added when the settle made none. The settle's long
+    closing run starts from its own pk and is left out."""
+    short = [{**run, "error": run["error"] + run["offset"]} for run in runs
+             if "offset" in run and run["amplitude"] >= amp.MIN_AMPLITUDE]
+    if not short:
+        raise BenchError("amplitude loop: the settle has no short run that oscillates")
+    last = short[-1]
+    others = [run for run in short[:-1] if abs(run["preset"] - last["preset"]) >= SLOPE_SPAN]
     if others:
         other = min(others, key=lambda run: abs(run["preset"] - last["preset"]))
     else:
