@@ -39,8 +39,7 @@ def preset_lines(preset, instance=INSTANCE):
 
 def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None):
     """The tank kicked from rest with ctrl preset, for SHORT_NS at STEPS_PER_CYCLE."""
-    lines, _ = vco.stress_circuit(header, includes, code, vco.Level(vi, vp), vdd, temp)
-    lines = [line for line in lines if not line.startswith("ikick")]
+    lines, _ = vco.tank_circuit(header, includes, code, vco.Level(vi, vp), vdd, temp)
     h = 1 / (STEPS_PER_CYCLE * FREQ_CEILING)
     nodes = ("tp", "tn", f"{INSTANCE}.ctrl", f"{INSTANCE}.pk", f"{INSTANCE}.rpk")
     lines += [f"ikick tp tn pulse({vco.kick_pulse(START_KICK)})",
@@ -50,6 +49,28 @@ def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None):
               f"wrdata loop.txt {' '.join(f'v({node})' for node in nodes)}",
               ".endc", ".end", ""]
     return "\n".join(lines), nodes
+
+
+def stress_deck(header, includes, code, vi, vp, vdd, preset, temp=None):
+    """The tank kicked from rest with the loop preset to its settled state, for SHORT_NS, with
+    the nets of every stress device recorded."""
+    lines, paths = vco.tank_circuit(header, includes, code, vco.Level(vi, vp), vdd, temp)
+    lines += [f"ikick tp tn pulse({vco.kick_pulse(START_KICK)})", *preset.lines()]
+    terminals, nets = vco.stress_terminals(lines, paths)
+    nets = ["tp", "tn", *(net for net in nets if net not in ("tp", "tn"))]
+    lines += vco.record_lines(nets, SHORT_NS, STEPS_PER_CYCLE, "stress.txt")
+    return "\n".join(lines), nets, terminals
+
+
+def settled_stress(header, includes, code, vi, vp, vdd, preset, folder, temp=None):
+    """Worst stress of each device group over the last WINDOW_NS of a preset run, and the
+    amplitude there."""
+    deck, nets, terminals = stress_deck(header, includes, code, vi, vp, vdd, preset, temp)
+    spice.run(deck, folder, "stress")
+    waves = measure.read_wrdata(Path(folder) / "stress.txt", nets)
+    inside = waves["time"] >= waves["time"][-1] - WINDOW_NS * 1e-9
+    swing = waves["tp"][inside] - waves["tn"][inside]
+    return vco.group_stress(waves, terminals, inside), float((swing.max() - swing.min()) / 2)
 
 
 def loop_error(path, nodes):

@@ -431,6 +431,29 @@ def settle_time(time, value, share=0.9, tail=0.25, max_drift=0.02):
     return float(edges[first]), float(final)
 
 
+def loop_settling(time, level, swing, span):
+    """Change of a control level's mean and of an oscillation's amplitude (as a share) from
+    the second-last span of a record to the last."""
+    time = np.asarray(time, float)
+    end = time[-1]
+    if end - time[0] < 2 * span:
+        raise MeasureError("loop_settling: record shorter than two spans")
+    last = (time >= end - span)
+    before = (time >= end - 2 * span) & ~last
+    if min(np.count_nonzero(last), np.count_nonzero(before)) < 10:
+        raise MeasureError("loop_settling: too few points in a span")
+    level = np.asarray(level, float)
+    swing = np.asarray(swing, float)
+
+    def amplitude(inside):
+        return (swing[inside].max() - swing[inside].min()) / 2
+
+    if amplitude(before) <= 0:
+        raise MeasureError("loop_settling: no oscillation")
+    return (float(level[last].mean() - level[before].mean()),
+            float(amplitude(last) / amplitude(before) - 1))
+
+
 def peak_amplitude(time, value, start, stop):
     """Half the peak-to-peak value over [start, stop]."""
     time = np.asarray(time, float)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sugel import cases, measure, search, taps as ladder, vco
+from sugel import amp, cases, measure, search, spice, taps as ladder, vco
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 200e6
@@ -14,6 +14,18 @@ KP_SPAN = 0.2
 SLOPE_SPAN = 0.03
 PREDICTED_STEPS = 1.5
 EXTREMES = {"cold_low": dict(temp=-40, vdd=1.14), "hot_high": dict(temp=125, vdd=1.26)}
+SETTLE_CODE = 16
+CURVE_STEPS = 4
+STRONG_CODE = 0
+WEAK_CODE = 31
+STARTUP_NS = 300.0
+WEAK_START_NS = 250.0
+START_SHARE = 0.9
+SETTLED_SPAN_NS = 25.0
+SETTLED_CTRL_V = 2e-3
+SETTLED_AMPLITUDE = 0.005
+DRIFT_TEMPS = {"cold": -40, "hot": 125}
+DRIFT_CODES = (0, 31)
 
 
 def overlap(lo, mid, hi):
@@ -63,22 +75,43 @@ class Bench:
         self.ends = {}
         self.mids = {extreme: {} for extreme in EXTREMES}
         self.taps = {}
+        self.settle_runs = 0
+
+    def settle(self, name, code, vi, vp, vdd, temp=None, guess=None):
+        """The amplitude loop's preset at one code and level, and its settled amplitude."""
+        preset, runs = amp.settle(self.point.header, self.includes, code, vi, vp, vdd,
+                                  self.folder / name, temp, guess)
+        self.settle_runs += len(runs)
+        return preset, runs[-1]["amplitude"]
 
     def end(self, extreme):
         if extreme not in self.ends:
             settings = EXTREMES[extreme]
+            taps = self.end_taps(extreme)
+            preset, amplitude = self.settle(f"{extreme}/settle", SETTLE_CODE, taps["vi_mid"],
+                                            taps["vref"], settings["vdd"], settings["temp"],
+                                            self.tank.preset.ctrl)
+            self.log(f"{extreme}_preset_ctrl_v = {preset.ctrl:.4f}")
+            self.log(f"{extreme}_preset_pk_v = {preset.pk:.4f}")
+            self.log(f"{extreme}_preset_amplitude_v = {amplitude:.4f}")
             self.ends[extreme] = vco.Oscillator(self.point.header, self.includes,
                                                 settings["vdd"], self.folder / extreme,
-                                                settings["temp"], reference=self.tank)
+                                                settings["temp"], reference=self.tank,
+                                                preset=preset)
         return self.ends[extreme]
 
     def table(self, taps):
-        """Frequency at VI_LO, VI_MID and VI_HI of every code, and the amplitudes alike."""
-        levels = [(taps["vi_lo"], taps["vref"]), (taps["vi_mid"], taps["vref"]),
-                  (taps["vi_hi"], taps["vref"])]
+        """Frequency of every code at VI_LO, VI_MID, VI_HI and CURVE_STEPS - 1 points
+        between each pair, and the amplitudes alike."""
+        inner = np.linspace(0, 1, CURVE_STEPS + 1)[1:-1]
+        lower = taps["vi_lo"] + inner * (taps["vi_mid"] - taps["vi_lo"])
+        upper = taps["vi_mid"] + inner * (taps["vi_hi"] - taps["vi_mid"])
+        vis = [taps["vi_lo"], *lower, taps["vi_mid"], *upper, taps["vi_hi"]]
+        levels = [(vi, taps["vref"]) for vi in vis]
         rows = [self.tank.run(code, levels, f"bank/code{code}") for code in range(CODES)]
-        freqs = [np.array([row[k]["freq"] for row in rows]) for k in range(3)]
-        return freqs, np.array([[row[k]["amplitude"] for k in range(3)] for row in rows])
+        freqs = np.array([[level["freq"] for level in row] for row in rows])
+        amplitudes = np.array([[level["amplitude"] for level in row] for row in rows])
+        return vis, freqs, amplitudes
 
     def gains(self, code, taps, name):
         mid, vref = taps["vi_mid"], taps["vref"]
@@ -101,28 +134,89 @@ class Bench:
         error = slope_error(up["freq"], dn["freq"], up["vp"], dn["vp"], slope)
         return error, up, dn, slope
 
-    def stress(self, amplitudes, taps):
-        """Device stress from rest at the code of the largest swing, at both ends of the VI
-        window: the integral varactor's gate sees most at VI_LO, the tank swings most at
-        VI_HI."""
-        code = int(np.unravel_index(np.argmax(amplitudes), amplitudes.shape)[0])
-        self.log(f"stress_code = {code}")
-        runs = []
-        for key in ("vi_lo", "vi_hi"):
-            level = self.tank.guess(code, taps[key], taps["vref"])
-            groups, settled, amplitude = vco.stress_run(
-                self.point.header, self.includes, code, level, self.point.vdd,
-                self.folder / f"stress_{key}")
-            self.log(f"stress_{key}_amplitude_v = {amplitude:.4f}")
-            self.log(f"stress_{key}_settled_ns = {settled * 1e9:.3f}")
-            runs.append(groups)
+    def startup(self, code, vi, vref, stop_ns, name, stress=True):
+        """The tank from the bias cell's enable, its record and its stress devices."""
+        deck, nets, terminals = vco.startup_deck(self.point.header, self.includes, code,
+                                                 vco.Level(vi, vref), self.point.vdd, stop_ns,
+                                                 stress=stress)
+        folder = self.folder / name
+        spice.run(deck, folder, "startup")
+        return measure.read_wrdata(folder / "startup.txt", nets), terminals
+
+    def stress(self, taps):
+        """Device stress at the code of the largest swing: from the bias cell's enable at
+        VI_HI until the amplitude loop has settled, and in the settled state at VI_LO, where
+        the integral varactor's gate sees most."""
+        waves, terminals = self.startup(STRONG_CODE, taps["vi_hi"], taps["vref"], STARTUP_NS,
+                                        "stress_start")
+        time, swing, ctrl = waves["time"], waves["tp"] - waves["tn"], waves[vco.CTRL]
+        span = SETTLED_SPAN_NS * 1e-9
+        ctrl_change, amplitude_change = measure.loop_settling(time, ctrl, swing, span)
+        self.log(f"stress_start_ctrl_change_mv = {ctrl_change * 1e3:.3f}")
+        self.log(f"stress_start_amplitude_change_pct = {amplitude_change * 100:.3f}")
+        self.log(f"stress_start_ctrl_v = {ctrl[time >= time[-1] - span].mean():.4f}")
+        amplitude = measure.peak_amplitude(time, swing, time[-1] - span, time[-1])
+        self.log(f"stress_start_amplitude_v = {amplitude:.4f}")
+        # An unsettled start withholds stress_max_v, so that device_stress fails as unmeasured
+        # while the bench's other rows still read their figures.
+        unsettled = (abs(ctrl_change) > SETTLED_CTRL_V
+                     or abs(amplitude_change) > SETTLED_AMPLITUDE)
+        if unsettled:
+            self.log(f"device stress withheld: the amplitude loop has not settled "
+                     f"{STARTUP_NS:g} ns after the enable (ctrl {ctrl_change * 1e3:+.2f} mV and "
+                     f"amplitude {amplitude_change:+.2%} over the last {SETTLED_SPAN_NS:g} ns)")
+        start = vco.group_stress(waves, terminals)
+
+        preset, _ = self.settle("stress_vi_lo/settle", STRONG_CODE, taps["vi_lo"], taps["vref"],
+                                self.point.vdd, guess=self.tank.preset.ctrl)
+        settled, amplitude = amp.settled_stress(self.point.header, self.includes, STRONG_CODE,
+                                                taps["vi_lo"], taps["vref"], self.point.vdd,
+                                                preset, self.folder / "stress_vi_lo")
+        self.log(f"stress_vi_lo_amplitude_v = {amplitude:.4f}")
+
         largest = 0.0
         for group in vco.STRESS_DEVICES:
-            worst = measure.worst_stress(run[group] for run in runs)
+            worst = measure.worst_stress((start[group], settled[group]))
             for key, value in worst.items():
                 self.log(f"stress_{group}_{key}_v = {value:.4f}")
             largest = max(largest, *worst.values())
-        self.log(f"stress_max_v = {largest:.4f}")
+        if unsettled:
+            self.log(f"stress_largest_unsettled_v = {largest:.4f}")
+        else:
+            self.log(f"stress_max_v = {largest:.4f}")
+
+    def weak_start(self, taps):
+        """Time from the bias cell's enable until the weakest code reaches START_SHARE of its
+        settled amplitude at VI_MID."""
+        _, settled = self.settle("weak/settle", WEAK_CODE, taps["vi_mid"], taps["vref"],
+                                 self.point.vdd, guess=self.tank.preset.ctrl)
+        self.log(f"start_weak_settled_v = {settled:.4f}")
+        waves, _ = self.startup(WEAK_CODE, taps["vi_mid"], taps["vref"], WEAK_START_NS,
+                                "weak/start", stress=False)
+        reached = measure.crossings(waves["time"], waves["tp"] - waves["tn"],
+                                    START_SHARE * settled)
+        if reached.size == 0:
+            raise measure.MeasureError(f"code {WEAK_CODE} does not reach {START_SHARE:.0%} of "
+                                       f"its settled amplitude within {WEAK_START_NS:g} ns")
+        self.log(f"start_weak_ns = {(reached[0] - vco.ENABLE_NS * 1e-9) * 1e9:.2f}")
+
+    def amplitude_drift(self):
+        """Settled amplitude at both temperature ends at the corner's process and supply."""
+        amplitudes = {}
+        for end, temp in DRIFT_TEMPS.items():
+            taps = ladder.taps_at(self.point.header, self.includes, self.point.vdd,
+                                  self.folder / f"drift_{end}" / "taps", temp)
+            guess = self.tank.preset.ctrl
+            for code in DRIFT_CODES:
+                preset, amplitude = self.settle(f"drift_{end}/code{code}", code,
+                                                taps["vi_mid"], taps["vref"], self.point.vdd,
+                                                temp, guess)
+                guess = preset.ctrl
+                amplitudes[end, code] = amplitude
+                self.log(f"amplitude_c{code}_{end}_v = {amplitude:.4f}")
+        drift = max(100 * abs(amplitudes["hot", code] / amplitudes["cold", code] - 1)
+                    for code in DRIFT_CODES)
+        self.log(f"amplitude_drift_pct = {drift:.2f}")
 
     def end_taps(self, extreme):
         """Ladder taps at an extreme; the VI taps rise with temperature."""
@@ -182,11 +276,24 @@ class Bench:
         log(f"r_vref_ohm = {taps['r_vref']:.1f}")
         log(f"r_vi_mid_ohm = {taps['r_vi']:.1f}")
 
-        (lo, mid, hi), amplitudes = self.table(taps)
+        preset, amplitude = self.settle("settle", SETTLE_CODE, taps["vi_mid"], taps["vref"], vdd)
+        self.tank.preset = preset
+        log(f"preset_ctrl_v = {preset.ctrl:.4f}")
+        log(f"preset_pk_v = {preset.pk:.4f}")
+        log(f"preset_amplitude_v = {amplitude:.4f}")
+
+        vis, freqs, amplitudes = self.table(taps)
+        middle = len(vis) // 2
+        lo, mid, hi = freqs[:, 0], freqs[:, middle], freqs[:, -1]
         for code in range(CODES):
             for level, table in (("lo", lo), ("mid", mid), ("hi", hi)):
                 log(f"code{code}_{level}_ghz = {table[code] / 1e9:.5f}")
-        for level, column in zip(("lo", "mid", "hi"), amplitudes.T):
+        for k, vi in enumerate(vis):
+            log(f"curve_vi{k}_v = {vi:.4f}")
+        for code in range(CODES):
+            for k in range(len(vis)):
+                log(f"code{code}_vi{k}_ghz = {freqs[code, k] / 1e9:.5f}")
+        for level, column in zip(("lo", "mid", "hi"), amplitudes[:, [0, middle, -1]].T):
             log(f"amplitude_{level}_max_v = {column.max():.4f}")
             log(f"amplitude_{level}_min_v = {column.min():.4f}")
         least, where = overlap(lo, mid, hi)
@@ -230,8 +337,11 @@ class Bench:
             if None not in ends:
                 log(f"drift_n{ndiv}_steps = {(ends[1] - ends[0]) / steps[code]:.3f}")
         log(f"reach_left_steps = {min(left):.3f}")
-        self.stress(amplitudes, taps)
+        self.stress(taps)
+        self.amplitude_drift()
+        self.weak_start(taps)
         log(f"oscillator_starts = {self.tank.starts + sum(e.starts for e in self.ends.values())}")
+        log(f"settle_runs = {self.settle_runs}")
 
 
 def run_point(point, log=print):

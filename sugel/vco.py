@@ -50,6 +50,11 @@ def _include_list(includes):
     return paths, has_div_buf
 
 
+def preset_lines(preset):
+    """The amplitude loop's .ic lines, none without a preset."""
+    return [] if preset is None else preset.lines()
+
+
 def bank_sources(code, vdd):
     if not 0 <= code <= 31:
         raise ValueError(f"bank code {code} outside 0..31")
@@ -119,11 +124,13 @@ def _cycles(tstop_ns):
     return int((tstop_ns - START_NS - 0.5) * MIN_FREQ_GHZ)
 
 
-def tuning_deck(header, includes, code, vi, vp, vdd, bias_lines=None, tstop_ns=12.0):
+def tuning_deck(header, includes, code, vi, vp, vdd, bias_lines=None, tstop_ns=12.0,
+                preset=None):
     """Deck that runs the oscillator at one bank code, VI and VP and prints its figures.
 
     The tank carries div_buf and cml_buf, each into its load, and the period is
-    averaged over every cycle after START_NS.
+    averaged over every cycle after START_NS. A preset holds the amplitude loop's nodes
+    in the operating point.
     """
     bank = bank_sources(code, vdd)
     cycles = _cycles(tstop_ns)
@@ -163,6 +170,7 @@ def tuning_deck(header, includes, code, vi, vp, vdd, bias_lines=None, tstop_ns=1
         "",
         "* start-up kick",
         "ikick tp tn pulse(0 200u 10p 20p 20p 60p 1)",
+        *preset_lines(preset),
         "",
         ".control",
         f"tran 1p {tstop_ns}n 0 {MAX_STEP_PS}p",
@@ -200,11 +208,11 @@ FIGURES = ("freq", "amplitude", "amplitude_drift", "core_ma", "buffer_ma", "div_
 
 
 def tuning_figures(header, includes, code, vi, vp, vdd, folder, bias_lines=None,
-                   tstop_ns=12.0):
+                   tstop_ns=12.0, preset=None):
     """Figures of one tuning point: freq (Hz), amplitude (V, differential peak),
     amplitude_drift, core_ma, buffer_ma, div_buffer_ma, tank_cm and ck_swing
     (V, single-ended). Raise SimulationError unless the tank runs steadily."""
-    deck = tuning_deck(header, includes, code, vi, vp, vdd, bias_lines, tstop_ns)
+    deck = tuning_deck(header, includes, code, vi, vp, vdd, bias_lines, tstop_ns, preset)
     name = f"tune_c{code}_vi{vi:.3f}_vp{vp:.3f}".replace(".", "p")
     # One folder a point, so that parallel points never share a .spiceinit.
     log = spice.run(deck, Path(folder) / name, name)
@@ -219,9 +227,10 @@ def tuning_figures(header, includes, code, vi, vp, vdd, folder, bias_lines=None,
     return {key: figures[key] for key in FIGURES}
 
 
-def tuning_point(header, includes, code, vi, vp, vdd, folder, bias_lines=None):
+def tuning_point(header, includes, code, vi, vp, vdd, folder, bias_lines=None, preset=None):
     """Oscillation frequency in Hz at one bank code, VI and VP."""
-    return tuning_figures(header, includes, code, vi, vp, vdd, folder, bias_lines)["freq"]
+    return tuning_figures(header, includes, code, vi, vp, vdd, folder, bias_lines,
+                          preset=preset)["freq"]
 
 
 # fresh starts: every level of a run starts the tank again from its operating point
@@ -319,8 +328,9 @@ def start_commands(levels, vdd, calibration=False):
     return commands
 
 
-def start_deck(header, includes, code, levels, vdd, temp=None, filter_like=False):
-    """The tank at one bank code, started afresh at every level."""
+def start_deck(header, includes, code, levels, vdd, temp=None, filter_like=False, preset=None):
+    """The tank at one bank code, started afresh at every level, the amplitude loop's nodes
+    held at the preset in each operating point."""
     bank = bank_sources(code, vdd)
     if not levels:
         raise ValueError("one level or more")
@@ -334,12 +344,12 @@ def start_deck(header, includes, code, levels, vdd, temp=None, filter_like=False
     lines += [".option method=trap klu", "", f"vdd vdd 0 {vdd}", "", "* bank code", *bank, "",
               "* control levels", *control_lines(levels[0].vi, levels[0].vp, filter_like), "",
               CELL_BIAS, *oscillator_lines(), "", "* start-up kick",
-              f"ikick tp tn pulse({kick_pulse(levels[0].kick)})", "",
+              f"ikick tp tn pulse({kick_pulse(levels[0].kick)})", *preset_lines(preset), "",
               ".control", *start_commands(levels, vdd), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def calibration_deck(header, includes, code, levels, vdd, temp=None):
+def calibration_deck(header, includes, code, levels, vdd, temp=None, preset=None):
     """The tank on the real pumps and filter with the PFD held (UP and DN low), PUMP_EN high
     and VI on VI_MID; each level names the calibration leg that is on."""
     bank = bank_sources(code, vdd)
@@ -356,7 +366,8 @@ def calibration_deck(header, includes, code, levels, vdd, temp=None):
     # come out joined to another line that the run check then reads as a failure
     lines += [".option method=trap", f"vdd vdd 0 {vdd}", "", *filter_lines(controls, vdd), "",
               "* bank code", *bank, "cw_iref_cml iref_cml 0 30f", "", *oscillator_lines(), "",
-              "* start-up kick", f"ikick tp tn pulse({kick_pulse(levels[0].kick)})", "",
+              "* start-up kick", f"ikick tp tn pulse({kick_pulse(levels[0].kick)})",
+              *preset_lines(preset), "",
               ".control", *start_commands(levels, vdd, calibration=True), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -425,10 +436,12 @@ class Oscillator:
     """Starts of the tank at one supply and temperature. Every start's frequency, amplitude
     and kick are kept, so that a later start near it gets the step and the kick that land it
     on its orbit; a start that misses runs again with what it measured. A reference tank at
-    another supply or temperature lends its table's shape."""
+    another supply or temperature lends its table's shape, and a preset holds the amplitude
+    loop in every start."""
 
-    def __init__(self, header, includes, vdd, folder, temp=None, reference=None):
+    def __init__(self, header, includes, vdd, folder, temp=None, reference=None, preset=None):
         self.header = header
+        self.preset = preset
         self.reference = reference
         self.includes = list(includes)
         self.vdd = vdd
@@ -486,7 +499,7 @@ class Oscillator:
 
         def deck(levels):
             return start_deck(self.header, self.includes, code, levels, self.vdd, self.temp,
-                              filter_like)
+                              filter_like, self.preset)
 
         return self._finish(code, planned, deck, name, shared)
 
@@ -501,7 +514,7 @@ class Oscillator:
 
         def deck(levels):
             return calibration_deck(self.header, self.includes, code, levels, self.vdd,
-                                    self.temp)
+                                    self.temp, self.preset)
 
         return self._finish(code, share(planned), deck, name, shared=True)
 
@@ -546,11 +559,15 @@ class Oscillator:
         return results
 
 
-# device stress: the tank from rest through start-up at 200 steps a cycle
+# start-up: the bias cell's enable rising with the amplitude loop in its reset state
 
 STRESS_KICK = 0.1e-3
-STRESS_NS = 8.0
-STRESS_SETTLE_DRIFT = 0.01
+ENABLE_NS = 1.0
+ENABLE_RISE_NS = 0.1
+# Nothing in a simulation is noisy enough to start a symmetric tank, so a small kick once
+# the bias is up stands in for noise.
+STARTUP_KICK_NS = 4.0
+STARTUP_STEPS_PER_CYCLE = 100
 STRESS_DEVICES = {
     "core": ["xvco.xcore.xma", "xvco.xcore.xmb"],
     "var_i": ["xvco.xvar.xmip", "xvco.xvar.xmin"],
@@ -559,7 +576,10 @@ STRESS_DEVICES = {
              for device in ("xms", "xmda", "xmdb")],
     "div_buf": ["xdbuf.xmp", "xdbuf.xmn"],
     "cml_buf": ["xobuf.xmp", "xobuf.xmn"],
+    "detector": ["xvco.xamp.xmd_p", "xvco.xamp.xmd_n"],
 }
+CTRL = "xvco.xamp.ctrl"
+PK = "xvco.xamp.pk"
 
 
 def instances(texts):
@@ -606,53 +626,72 @@ def device_terminals(found, path):
         scope, ports, prefix = cell, dict(zip(found[cell][0], nets)), prefix + name + "."
 
 
-def stress_circuit(header, includes, code, level, vdd, temp=None):
-    """The tank at one bank code and level, resting at its operating point until a small
-    kick starts it."""
+def enable_lines(vdd):
+    return [
+        "* bias cell enabled after a rest",
+        f"ven en 0 pwl(0 0 {ENABLE_NS:g}n 0 {ENABLE_NS + ENABLE_RISE_NS:g}n {vdd})",
+        "xbias vdd 0 en iref_vco iref_cml bias_bm",
+        "cw_iref_cml iref_cml 0 30f",
+    ]
+
+
+def tank_circuit(header, includes, code, level, vdd, temp=None, enable=False):
+    """The tank at one bank code and level without a kick, with the bias on from the start
+    or, with enable, off until ENABLE_NS."""
     bank = bank_sources(code, vdd)
     paths, has_div_buf = _include_list(includes)
     if not has_div_buf:
-        raise ValueError("the stress run needs div_buf as the tank's divider load")
-    lines = [f"* oscillator start-up for device stress, code {code}", header]
+        raise ValueError("the tank needs div_buf as its divider load")
+    lines = [f"* oscillator from rest, code {code}", header]
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += [f".include {path}" for path in paths]
+    bias = enable_lines(vdd) if enable else [CELL_BIAS]
     lines += [".option method=trap klu", "", f"vdd vdd 0 {vdd}", "", "* bank code", *bank, "",
-              "* control levels", *control_lines(level.vi, level.vp), "", CELL_BIAS,
-              *oscillator_lines(), "", "* start-up kick, small so that the tank grows itself",
-              f"ikick tp tn pulse({kick_pulse(STRESS_KICK)})"]
+              "* control levels", *control_lines(level.vi, level.vp), "", *bias,
+              *oscillator_lines()]
     return lines, paths
 
 
-def stress_deck(header, includes, code, level, vdd, temp=None):
-    """The stress run's deck, the nets that it records and each device's terminals."""
-    lines, paths = stress_circuit(header, includes, code, level, vdd, temp)
+def stress_terminals(lines, paths):
+    """Every stress device's terminals and the nets that they need."""
     found = instances([*(Path(p).read_text() for p in paths), "\n".join(lines)])
     terminals = {group: {path: device_terminals(found, path) for path in devices}
                  for group, devices in STRESS_DEVICES.items()}
-    nets = sorted({net for group in terminals.values() for four in group.values()
-                   for net in four if net != "0"} | {"tp", "tn"})
-    h = step(level.freq)
-    lines += ["", ".control",
-              f"tran {h / 2:.4e} {STRESS_NS * 1e-9:.4e} 0 {h:.4e}",
-              f"wrdata stress.txt {' '.join(f'v({net})' for net in nets)}",
-              ".endc", ".end", ""]
+    nets = {net for group in terminals.values() for four in group.values() for net in four}
+    return terminals, sorted(nets - {"0"})
+
+
+def record_lines(nets, stop_ns, steps_per_cycle, name):
+    """One transient at steps_per_cycle of the fastest tank, saving only nets."""
+    h = 1 / (steps_per_cycle * FREQ_CEILING)
+    return [".control",
+            "save " + " ".join(nets),
+            f"tran {h / 2:.4e} {stop_ns * 1e-9:.4e} 0 {h:.4e}",
+            f"wrdata {name} {' '.join(f'v({net})' for net in nets)}",
+            ".endc", ".end", ""]
+
+
+def startup_deck(header, includes, code, level, vdd, stop_ns, temp=None, stress=True):
+    """The tank from rest as the bias cell's enable rises, with the amplitude loop starting
+    from its reset; the deck, the nets it records and, with stress, each stress device's
+    terminals."""
+    lines, paths = tank_circuit(header, includes, code, level, vdd, temp, enable=True)
+    kick = kick_pulse(STRESS_KICK).split()
+    kick[2] = f"{STARTUP_KICK_NS * 1e-9:.4g}"
+    lines += ["", "* noise stand-in", f"ikick tp tn pulse({' '.join(kick)})"]
+    terminals, nets = stress_terminals(lines, paths) if stress else ({}, [])
+    first = ["tp", "tn", CTRL, PK]
+    nets = [*first, *(net for net in nets if net not in first)]
+    lines += ["", *record_lines(nets, stop_ns, STARTUP_STEPS_PER_CYCLE, "startup.txt")]
     return "\n".join(lines), nets, terminals
 
 
-def stress_figures(path, nets, terminals):
-    """Worst stress of each device group, when the tank settled and its amplitude."""
-    waves = measure.read_wrdata(path, nets)
-    waves["0"] = 0.0
-    settled, amplitude = measure.settle_time(waves["time"], waves["tp"] - waves["tn"],
-                                             max_drift=STRESS_SETTLE_DRIFT)
-    groups = {group: measure.worst_stress(measure.terminal_stress(*(waves[n] for n in four))
-                                          for four in devices.values())
-              for group, devices in terminals.items()}
-    return groups, settled, amplitude
-
-
-def stress_run(header, includes, code, level, vdd, folder, temp=None):
-    deck, nets, terminals = stress_deck(header, includes, code, level, vdd, temp)
-    spice.run(deck, folder, "stress")
-    return stress_figures(Path(folder) / "stress.txt", nets, terminals)
+def group_stress(waves, terminals, inside=slice(None)):
+    """Worst stress of each device group over the records, or a part of them."""
+    waves = dict(waves, **{"0": 0.0})
+    return {group: measure.worst_stress(
+                measure.terminal_stress(*(waves[net] if net == "0" else waves[net][inside]
+                                          for net in four))
+                for four in devices.values())
+            for group, devices in terminals.items()}

@@ -881,6 +881,40 @@ def test_worst_stress_takes_each_figure_from_its_own_device():
         worst_stress([first, {"vg": 1.0}])
 
 
+# amplitude loop settling
+
+def loop_record(ctrl_slope, growth):
+    t = np.linspace(0, 100e-9, 200001)
+    amplitude = 0.5 * (1 + growth * t / 100e-9)
+    return t, 0.55 + ctrl_slope * t, amplitude * np.sin(2 * np.pi * 6.1e9 * t)
+
+
+def test_loop_settling_of_a_steady_loop():
+    from sugel.measure import loop_settling
+    t, ctrl, swing = loop_record(0.0, 0.0)
+    ctrl_change, amplitude_change = loop_settling(t, ctrl, swing, 20e-9)
+    assert ctrl_change == pytest.approx(0, abs=1e-12)
+    assert amplitude_change == pytest.approx(0, abs=1e-4)
+
+
+def test_loop_settling_reads_a_loop_still_moving():
+    from sugel.measure import loop_settling
+    t, ctrl, swing = loop_record(-0.1e6, 0.1)   # -0.1 mv/ns, 10 % over the record
+    ctrl_change, amplitude_change = loop_settling(t, ctrl, swing, 20e-9)
+    assert ctrl_change == pytest.approx(-2e-3, rel=1e-3)
+    # 0.5 * (1.1 / 1.08) - 1
+    assert amplitude_change == pytest.approx(1.1 / 1.08 - 1, abs=2e-4)
+
+
+def test_loop_settling_refuses_a_short_or_dead_record():
+    from sugel.measure import loop_settling
+    t, ctrl, swing = loop_record(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        loop_settling(t, ctrl, swing, 60e-9)
+    with pytest.raises(MeasureError):
+        loop_settling(t, ctrl, np.zeros_like(t), 20e-9)
+
+
 def test_power_split_takes_a_small_residual_and_refuses_a_lost_part():
     from sugel.measure import power_split
     assert power_split(25.0, [10.0, 10.0, 5.01], 1e-3) == pytest.approx(4e-4)

@@ -120,6 +120,27 @@ def test_start_deck_starts_every_level_afresh():
         vco.start_deck("* header", ["div_buf.spice"], 5, [], 1.2)
 
 
+class Held:
+    def lines(self):
+        return [".ic v(xvco.xamp.ctrl)=0.51000 v(xvco.xamp.pk)=0.58000"]
+
+
+def ic_lines(deck):
+    return [line for line in deck.splitlines() if line.startswith(".ic")]
+
+
+def test_every_oscillator_deck_carries_the_preset():
+    levels = [vco.Level(0.3, 0.7, 6.4e9), vco.Level(0.6, 0.7, 6.5e9)]
+    held = Held().lines()
+    assert ic_lines(vco.start_deck("* header", ["div_buf.spice"], 5, levels, 1.2,
+                                   preset=Held())) == held
+    legs = [leg_level(0, 1), leg_level(1, 0)]
+    assert ic_lines(vco.calibration_deck("* header", [], 13, legs, 1.2, preset=Held())) == held
+    assert ic_lines(vco.tuning_deck("* header", ["div_buf.spice"], 5, 0.6, 0.7, 1.2,
+                                    preset=Held())) == held
+    assert ic_lines(vco.start_deck("* header", ["div_buf.spice"], 5, levels, 1.2)) == []
+
+
 def test_kick_pulse_carries_the_kick():
     fields = vco.kick_pulse(6.2e-3).split()
     assert float(fields[1]) == pytest.approx(6.2e-3)
@@ -348,3 +369,39 @@ def test_device_terminals_refuse_a_missing_instance():
         vco.device_terminals(found, "xo.xk.xm")
     with pytest.raises(SimulationError):
         vco.device_terminals(found, "xo.xi")
+
+
+VCO_TOP = """\
+.subckt vco VDD VSS TP TN VI VP B4 B3 B2 B1 B0 IREF_VCO
+xamp VDD VSS TP TN IREF_VCO TAIL vco_amp
+.ends vco
+.subckt vco_amp VDD VSS TP TN IREF_VCO TAIL
+xmd_p VDD gp pk VSS sg13_lv_nmos w=8u l=0.5u
+.ends vco_amp
+.subckt div_buf VDD VSS INP INN OUTP OUTN IREF_CML
+.ends div_buf
+"""
+
+
+def test_startup_deck_enables_the_bias_late_and_records_the_loop(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(VCO_TOP)
+    monkeypatch.setattr(vco, "STRESS_DEVICES", {"detector": ["xvco.xamp.xmd_p"]})
+    deck, nets, terminals = vco.startup_deck("* header", [cells], 0, vco.Level(0.9, 0.7), 1.26,
+                                             300.0)
+    lines = deck.splitlines()
+    assert "xbias vdd 0 en iref_vco iref_cml bias_bm" in lines
+    enable = next(line for line in lines if line.startswith("ven "))
+    assert enable.endswith(f"{vco.ENABLE_NS + vco.ENABLE_RISE_NS:g}n 1.26)")
+    assert not any(line.startswith(".ic") for line in lines)
+    kick = next(line for line in lines if line.startswith("ikick")).split("(")[1].split()
+    assert float(kick[1]) == pytest.approx(vco.STRESS_KICK)
+    assert float(kick[2]) == pytest.approx(vco.STARTUP_KICK_NS * 1e-9)
+    assert terminals == {"detector": {"xvco.xamp.xmd_p": ["vdd", "xvco.xamp.gp",
+                                                          "xvco.xamp.pk", "0"]}}
+    assert nets[:4] == ["tp", "tn", vco.CTRL, vco.PK]
+    assert set(nets) == {"tp", "tn", vco.CTRL, vco.PK, "vdd", "xvco.xamp.gp"}
+    assert len(nets) == len(set(nets))
+    tran = next(line for line in lines if line.startswith("tran ")).split()
+    assert float(tran[2]) == pytest.approx(300e-9)
+    assert float(tran[4]) == pytest.approx(1 / (vco.STARTUP_STEPS_PER_CYCLE * vco.FREQ_CEILING))
