@@ -76,13 +76,18 @@ class Bench:
         self.mids = {extreme: {} for extreme in EXTREMES}
         self.taps = {}
         self.settle_runs = 0
+        self.settled = {}
 
     def settle(self, name, code, vi, vp, vdd, temp=None, guess=None):
-        """The amplitude loop's preset at one code and level, and its settled amplitude."""
-        preset, runs = amp.settle(self.point.header, self.includes, code, vi, vp, vdd,
-                                  self.folder / name, temp, guess)
-        self.settle_runs += len(runs)
-        return preset, runs[-1]["amplitude"]
+        """The amplitude loop's preset at one code and level, and its settled amplitude; a
+        point settled before is not run again."""
+        key = (code, round(vi, 4), round(vp, 4), vdd, temp)
+        if key not in self.settled:
+            preset, runs = amp.settle(self.point.header, self.includes, code, vi, vp, vdd,
+                                      self.folder / name, temp, guess)
+            self.settle_runs += len(runs)
+            self.settled[key] = preset, runs[-1]["amplitude"]
+        return self.settled[key]
 
     def end(self, extreme):
         if extreme not in self.ends:
@@ -200,12 +205,16 @@ class Bench:
                                        f"its settled amplitude within {WEAK_START_NS:g} ns")
         self.log(f"start_weak_ns = {(reached[0] - vco.ENABLE_NS * 1e-9) * 1e9:.2f}")
 
-    def amplitude_drift(self):
+    def amplitude_drift(self, corner_taps):
         """Settled amplitude at both temperature ends at the corner's process and supply."""
         amplitudes = {}
         for end, temp in DRIFT_TEMPS.items():
-            taps = ladder.taps_at(self.point.header, self.includes, self.point.vdd,
-                                  self.folder / f"drift_{end}" / "taps", temp)
+            # the corner's own temperature shares its taps and settled points with the weak start
+            if temp == self.point.temp:
+                taps, temp = corner_taps, None
+            else:
+                taps = ladder.taps_at(self.point.header, self.includes, self.point.vdd,
+                                      self.folder / f"drift_{end}" / "taps", temp)
             guess = self.tank.preset.ctrl
             for code in DRIFT_CODES:
                 preset, amplitude = self.settle(f"drift_{end}/code{code}", code,
@@ -338,7 +347,7 @@ class Bench:
                 log(f"drift_n{ndiv}_steps = {(ends[1] - ends[0]) / steps[code]:.3f}")
         log(f"reach_left_steps = {min(left):.3f}")
         self.stress(taps)
-        self.amplitude_drift()
+        self.amplitude_drift(taps)
         self.weak_start(taps)
         log(f"oscillator_starts = {self.tank.starts + sum(e.starts for e in self.ends.values())}")
         log(f"settle_runs = {self.settle_runs}")

@@ -561,12 +561,12 @@ class Oscillator:
 
 # start-up: the bias cell's enable rising with the amplitude loop in its reset state
 
-STRESS_KICK = 0.1e-3
 ENABLE_NS = 1.0
 ENABLE_RISE_NS = 0.1
-# Nothing in a simulation is noisy enough to start a symmetric tank, so a small kick once
-# the bias is up stands in for noise.
-STARTUP_KICK_NS = 4.0
+# A transient carries no device noise, so a white current across the tank at about the
+# thermal noise of its parallel resistance (400 ohm) stands in for it and starts the tank.
+NOISE_DENSITY = 7e-12
+NOISE_SAMPLE_PS = 40.0
 STARTUP_STEPS_PER_CYCLE = 100
 STRESS_DEVICES = {
     "core": ["xvco.xcore.xma", "xvco.xcore.xmb"],
@@ -677,9 +677,8 @@ def startup_deck(header, includes, code, level, vdd, stop_ns, temp=None, stress=
     from its reset; the deck, the nets it records and, with stress, each stress device's
     terminals."""
     lines, paths = tank_circuit(header, includes, code, level, vdd, temp, enable=True)
-    kick = kick_pulse(STRESS_KICK).split()
-    kick[2] = f"{STARTUP_KICK_NS * 1e-9:.4g}"
-    lines += ["", "* noise stand-in", f"ikick tp tn pulse({' '.join(kick)})"]
+    rms = NOISE_DENSITY / (2 * NOISE_SAMPLE_PS * 1e-12) ** 0.5
+    lines += ["", "* tank noise", f"inoise tp tn dc 0 trnoise({rms:.4g} {NOISE_SAMPLE_PS:g}p 0 0)"]
     terminals, nets = stress_terminals(lines, paths) if stress else ({}, [])
     first = ["tp", "tn", CTRL, PK]
     nets = [*first, *(net for net in nets if net not in first)]

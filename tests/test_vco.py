@@ -394,9 +394,10 @@ def test_startup_deck_enables_the_bias_late_and_records_the_loop(monkeypatch, tm
     enable = next(line for line in lines if line.startswith("ven "))
     assert enable.endswith(f"{vco.ENABLE_NS + vco.ENABLE_RISE_NS:g}n 1.26)")
     assert not any(line.startswith(".ic") for line in lines)
-    kick = next(line for line in lines if line.startswith("ikick")).split("(")[1].split()
-    assert float(kick[1]) == pytest.approx(vco.STRESS_KICK)
-    assert float(kick[2]) == pytest.approx(vco.STARTUP_KICK_NS * 1e-9)
+    assert not any(line.startswith("ikick") for line in lines)
+    noise = next(line for line in lines if line.startswith("inoise")).split("(")[1].split()
+    sample = float(noise[1].rstrip("p")) * 1e-12
+    assert float(noise[0]) * (2 * sample) ** 0.5 == pytest.approx(vco.NOISE_DENSITY, rel=1e-3)
     assert terminals == {"detector": {"xvco.xamp.xmd_p": ["vdd", "xvco.xamp.gp",
                                                           "xvco.xamp.pk", "0"]}}
     assert nets[:4] == ["tp", "tn", vco.CTRL, vco.PK]
