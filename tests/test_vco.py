@@ -406,3 +406,32 @@ def test_startup_deck_enables_the_bias_late_and_records_the_loop(monkeypatch, tm
     tran = next(line for line in lines if line.startswith("tran ")).split()
     assert float(tran[2]) == pytest.approx(300e-9)
     assert float(tran[4]) == pytest.approx(1 / (vco.STARTUP_STEPS_PER_CYCLE * vco.FREQ_CEILING))
+
+
+def test_settled_stress_deck_presets_the_loop_and_records_the_devices(monkeypatch, tmp_path):
+    from sugel import amp
+    cells = tmp_path / "cells.spice"
+    cells.write_text(VCO_TOP)
+    monkeypatch.setattr(vco, "STRESS_DEVICES", {"detector": ["xvco.xamp.xmd_p"]})
+    deck, nets, terminals = amp.stress_deck("* header", [cells], 0, 0.32, 0.75, 1.26,
+                                            amp.Preset(0.51, 0.43))
+    lines = deck.splitlines()
+    assert ic_lines(deck) == amp.Preset(0.51, 0.43).lines()
+    assert "xbias vdd 0 vdd iref_vco iref_cml bias_bm" in lines
+    assert nets[:2] == ["tp", "tn"] and len(nets) == len(set(nets))
+    assert set(nets) == {"tp", "tn", "vdd", "xvco.xamp.gp", "xvco.xamp.pk"}
+    assert terminals["detector"]["xvco.xamp.xmd_p"] == ["vdd", "xvco.xamp.gp", "xvco.xamp.pk",
+                                                        "0"]
+    wrdata = next(line for line in lines if line.startswith("wrdata")).split()
+    assert wrdata[2:] == [f"v({net})" for net in nets]
+
+
+def test_group_stress_takes_the_worst_device_within_the_window():
+    time = np.linspace(0, 1e-9, 11)
+    waves = {"time": time, "a": np.where(time > 0.5e-9, 1.5, 0.2), "b": np.full(11, 0.3),
+             "c": np.zeros(11)}
+    terminals = {"pair": {"x1": ["a", "b", "c", "0"], "x2": ["b", "a", "c", "0"]}}
+    whole = vco.group_stress(waves, terminals)["pair"]
+    assert whole["vds"] == pytest.approx(1.5) and whole["vg"] == pytest.approx(1.5)
+    early = vco.group_stress(waves, terminals, time <= 0.5e-9)["pair"]
+    assert early["vds"] == pytest.approx(0.3) and early["vgb"] == pytest.approx(0.3)
