@@ -1164,7 +1164,7 @@ Kick in place of noise
    The first start from the bias cell's enable kicked the tank with 0.1 mA for 60 ps, 4 ns
    after the enable. The tail at the amplitude loop's reset tap does not start the tank, so the
    kick died away, and the tank grew from the simulator's rounding only once the loop had
-   raised the tail. It reached 0.44 V about 20 ns later than with a noise current (typical,
+   raised the tail. Its swing passed 50 mV 21 ns later than with a noise current (typical,
    code 31, VI_MID, the first cut of the loop). A white current of 7 pA/√Hz across the tank,
    near the thermal noise of its parallel resistance, now starts it.
 
