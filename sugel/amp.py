@@ -103,6 +103,12 @@ def next_ctrl(runs):
     if last["amplitude"] < MIN_AMPLITUDE:
         return last["preset"] - 2 * FIRST_STEP
     running = [run for run in runs if run["amplitude"] >= MIN_AMPLITUDE]
+    # A run that starts pk from rest reads another slope at the same preset than one with pk
+    # held (0.11 against -0.20 mV/ns at fast, code 0, VI_LO), so it is left out once two
+    # held runs exist.
+    held = [run for run in running if run.get("pk_held")]
+    if len(held) >= 2:
+        running = held
     rising = [run for run in running if run["slope"] > 0]
     falling = [run for run in running if run["slope"] < 0]
     if rising and falling:
@@ -133,7 +139,8 @@ def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
         deck, nodes = short_deck(header, includes, code, vi, vp, vdd, ctrl, temp, pk)
         where = Path(folder) / f"run{attempt}"
         spice.run(deck, where, "loop")
-        runs.append({"preset": ctrl, **loop_error(where / "loop.txt", nodes)})
+        runs.append({"preset": ctrl, "pk_held": pk is not None,
+                     **loop_error(where / "loop.txt", nodes)})
         last = runs[-1]
         if last["amplitude"] >= MIN_AMPLITUDE and abs(last["slope"]) < TOLERANCE:
             return Preset(ctrl, last["pk"]), runs
