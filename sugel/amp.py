@@ -142,13 +142,14 @@ def next_ctrl(runs):
     return last["preset"] - last["error"] / gain
 
 
-def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None, finish=False):
     """Preset of the amplitude loop at one code and control level, and the runs that found
     it. Short runs from rest find the ctrl at which pk - rpk equals the error amplifier's
     offset, a few millivolts that follow process and temperature. A start disturbs the bias
-    lines, which recover over 40 to 70 ns, so one run of SETTLE_NS from there, with pk preset
-    and at SETTLE_STEPS a cycle, lets the loop itself take the last step, and its end is the
-    preset. Raise SimulationError when MAX_RUNS runs leave the error above TOLERANCE."""
+    lines, which recover over 40 to 70 ns, so with finish one run of SETTLE_NS from there,
+    with pk preset and at SETTLE_STEPS a cycle, lets the loop itself take the last step, and
+    its end is the preset. A run longer than a few nanoseconds (the whole loop's ten cycles)
+    needs that; a short oscillator run does not, and the closing run costs about a minute. Raise SimulationError when MAX_RUNS runs leave the error above TOLERANCE."""
     ctrl = GUESS * vdd if guess is None else guess
     runs = []
     for attempt in range(MAX_RUNS):
@@ -168,6 +169,8 @@ def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
     else:
         raise SimulationError(f"{folder}: amplitude loop error {runs[-1]['error'] * 1e3:+.2f} "
                               f"mV after {MAX_RUNS} runs")
+    if not finish:
+        return Preset(ctrl, last["pk"]), runs
     where = Path(folder) / "settle"
     deck, nodes = short_deck(header, includes, code, vi, vp, vdd, ctrl, temp, last["pk"],
                              SETTLE_NS, SETTLE_STEPS)

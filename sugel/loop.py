@@ -419,7 +419,7 @@ def amplitude_preset(point, tank, code, vi, folder):
     guess = None if near is None else near["preset"].ctrl
     includes = [*point.netlist, str(ROOT / "top/vco.spice")]
     return amp.settle(point.header, includes, code, vi, tank.filter.vref, point.vdd, folder,
-                      guess=guess)
+                      guess=guess, finish=True)
 
 
 def preset(point, tank, code, vi, folder, amplitude=None, settled=None):
