@@ -54,10 +54,10 @@ xr_la lim_tail lim_a VSS rppd w=2.2u l=7.7u $ 0.9 kohm, sets the loop gain
 xr_lb lim_tail lim_b VSS rppd w=2.2u l=7.7u $ 0.9 kohm
 xmn_tail TAIL TAIL VSS VSS sg13_lv_nmos w=4.2u l=0.5u as=1.43p ad=1.43p ps=9.08u pd=9.08u $ one finger of the core tail
 
-* ctrl is held at vstart while IREF_VCO is off and for about 150 ns after it comes up, so the
+* ctrl is held at vstart while IREF_VCO is off and for about 80 ns after it comes up, so the
 * core starts at about 3 ma and the integrator cannot wind down while the bias ramps.
 xmn_ok bias_ok IREF_VCO VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 ua when biased
 xmp_ok bias_ok VSS VDD VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, under 1 ua
-xc_ok bias_ok VSS cap_cmim w=26u l=26u $ 1 pf, ctrl released about 150 ns after the bias is up
-xmn_hold ctrl bias_ok vstart VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ctrl to vstart, stronger than the error amplifier until bias_ok falls below 0.9 v
+xc_ok bias_ok VSS cap_cmim w=18.3u l=18.3u $ 0.5 pf, ctrl released about 80 ns after the bias is up
+xmn_hold ctrl bias_ok vstart VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ ctrl to vstart, stronger than the error amplifier until bias_ok falls below 0.9 v
 .ends vco_amp

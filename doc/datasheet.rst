@@ -204,6 +204,46 @@ The tuning curve flattens away from VREF, and at −40 °C it is peaked there, s
 VREF ± 0.2 V reads 9 % lower at 125 °C and 29 % lower at −40 °C (code 11 at slow, the c2
 bench's schematic runs at N = 32).
 
+Amplitude loop
+--------------
+
+The tank amplitude is held by ``vco_amp``, so the oscillator's gains, the divider's drive and
+the devices' stress do not follow the tail's temperature drift. Two NMOS followers, coupled to
+TP and TN through 150 fF and biased from a ladder tap, charge a hold node (pk) to the tank's
+peak. A replica pair with its gates on a higher tap of the same rppd ladder sets rpk, so the
+target is a tap difference of 0.15 VDD at the followers' gates, which does not move with
+temperature. The replica runs at 2.4 times the detector's current density, which cancels the
+drift of the detector's offset from its short conduction at the peak. An error amplifier
+integrates pk − rpk on ctrl (5 pF), and a degenerated PMOS pair steers up to 360 µA from ctrl
+into the diode that the core's tail mirrors 40 times, on top of a floor of 20 µA (0.8 mA of
+tail). While IREF_VCO is off, and for about 80 ns after it comes up, an NMOS switch holds ctrl at
+the 0.45 VDD tap, where the tail starts at 2.4 to 3.7 mA over the corners, so the integrator
+cannot wind down while the bias ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value (schematic)
+   * - amplitude held (differential peak)
+     - 0.48 to 0.62 V over the corners and codes, within 5 % over −40 to 125 °C
+   * - tail current
+     - 0.8 mA floor to about 15 mA at typical
+   * - start, ctrl at 0.45 VDD
+     - 2.4 to 3.7 mA of tail
+   * - recovery from a bank step (code 16 to 24 at typical, 23 to 31 at slow and −40 °C)
+     - within 0.5 % after 150 to 200 ns
+   * - supply current
+     - about 0.5 mA
+
+The benches find the loop's operating point once at their main code and VI from a few 12 ns
+oscillator runs (``sugel/amp.py``): the error amplifier's offset comes from an operating point
+with pk forced, and a secant on the preset of ctrl drives pk − rpk to that offset. Later
+oscillator runs preset ctrl and pk, and within a run of a few nanoseconds the loop barely
+moves. The whole loop's ten cycles take their preset after a further 150 ns run of the loop
+itself, since a start disturbs the bias lines for 40 to 70 ns.
+
 Results
 -------
 

@@ -252,8 +252,8 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
        tank at code 31), and the tank nodes peaked near 1.63 V at fast.
      - major
      - An amplitude loop, ``vco_amp``: a peak detector AC-coupled to TP and TN against a
-       replica at a tap difference of an rppd ladder (0.125 of VDD), an integrator and a
-       limiter that sets the tail between a floor of 0.8 mA and about 9 mA. The replica runs at
+       replica at a tap difference of an rppd ladder (0.15 of VDD), an integrator and a
+       limiter that sets the tail between a floor of 0.8 mA and about 15 mA. The replica runs at
        2.4 times the detector's current density, which cancels the drift of the detector's
        offset from its short conduction at the peak.
      - ``bandwidth_c2`` at every corner; ``divider_range_cold``, the divider bench at slow and
@@ -274,11 +274,15 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - An amplitude loop that starts with its tail fully on swings the tank past the 1.6 V that
        the kit's model cards give for every terminal pair at fast and 1.26 V.
      - major
-     - While IREF_VCO is off, ctrl is held at a ladder tap (0.45 of VDD), so the tail starts at
-       about 2.4 to 3.2 mA and the integrator raises it from there. The start current still
-       starts code 31 at slow, 1.14 V and 125 °C.
+     - While IREF_VCO is off, and for about 80 ns after it comes up, ctrl is held at a ladder
+       tap (0.45 of VDD), so the tail starts at 2.4 to 3.7 mA and the integrator cannot wind
+       down while the bias ramps. Code 31 at slow, 1.14 V and 125 °C does not start at that
+       current. It starts about 85 ns after the release, when the integrator has raised the
+       tail, and overshoots its amplitude by 3 %. A start current that starts it at once
+       would be about 1.5 times larger at fast and -40 °C, where the same tap gives 3.7 mA
+       against 2.5 mA at slow, and would swing code 0 past 1.6 V.
      - ``device_stress`` over the start from the bias cell's enable at code 0 and VI_HI, and the
-       settled tank; the vco bench's start at code 31 at every corner.
+       settled tank; the vco bench's start at code 31 at every corner (``start_weak_ns``).
    * - S10
      - A reference of IREF_VCO through a resistor drifts about 2.2 times over temperature, like
        the tail.
