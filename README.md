@@ -27,7 +27,7 @@ bias_bm -> IREF_VCO (core tail), IREF_CML (CML tails); the pumps hold their own 
 | `lpf` | RP 10 kΩ to VREF, CP 0.7 pF, CI 11.9 pF, the VREF ladder (0.6 VDD), a second ladder for the taps VI_LO, VI_MID and VI_HI with rsil in its lower half, so the taps rise with temperature (0.263, 0.505 and 0.746 VDD at −40 °C), the VI select switch |
 | `bias_bm` | beta multiplier on rppd with start-up for IREF_VCO, and IREF_CML from that core and a second one on rsil, so the CML currents fall less at cold |
 | `vco_core`, `vco_bank`, `varactor`, `coil_pi` | cross-coupled NMOS core with a filtered tail gate, 5-bit cap_cmim bank, MOS varactor with integral (VI) and proportional (VP) sections, and the coil's π model (1.0 nH, Q = 10) |
-| `vco_amp` | amplitude loop: a peak detector AC-coupled to TP and TN against a replica at a tap difference of an rppd ladder (0.15 VDD), an integrator and a limiter that sets the core's tail between 0.8 mA and about 9 mA; while IREF_VCO is off the integrator is held where the tail starts at about 3 mA |
+| `vco_amp` | amplitude loop: a peak detector AC-coupled to TP and TN against a replica at a tap difference of an rppd ladder (0.15 VDD), an integrator and a limiter that sets the core's tail between 0.8 mA and about 15 mA; while IREF_VCO is off, and for about 80 ns after, the integrator is held where the tail starts at 2.4 to 3.7 mA |
 | `div_buf`, `cml_buf` | CML buffers from the tank to the divider (0.5 V clock) and to the 100 fF outputs |
 | `div23_cml`, `lvl_cml2cmos`, `div23_cmos` | Vaucher 2/3 cells (three CML, two of kit gates) with range extension for 31 and 32, and the level shifter between them |
 
