@@ -274,7 +274,7 @@ def pump_figures(header, includes, vdd, taps, folder):
 
 def model_tank(corner, header, cells, folder):
     """The model bench's tank at the corner: its filter, resonances, the amplitude loop's
-    preset and the oscillator runs of its bank search for both channels."""
+    presets and the oscillator runs of its bank search for both channels."""
     settings = spice.CORNERS[corner]
     point = Point(corner, settings["vdd"], settings["temp"], 31, header, [cells], Path(folder))
     tank = blocks.prepare(point, point.temp, Path(folder))
@@ -386,7 +386,8 @@ def make_case(corner, folder):
         f"the runs of sugel/blocks.py. model_tank holds the model bench's filter, resonances, "
         f"the amplitude loop's presets, settled at each VI level of its runs at the code of the "
         f"first channel's search (amplitude_code, sugel/amp.py), and the oscillator runs of "
-        f"both channels' bank search (sugel/blocks.py), which the logic bench does not read. cells_commit is the last commit of cells/ when the case was made."
+        f"both channels' bank search (sugel/blocks.py), which the logic bench does not read. "
+        f"cells_commit is the last commit of cells/ when the case was made."
     )
     return case
 
