@@ -72,6 +72,14 @@ adds the zero-width charges at every pair of edges, so the model bench also pred
 phase error (`spe_predicted_ps`). P_TARGET (7319) is the mean of the model bench's fits for a
 4.0 MHz bandwidth over every corner and channel.
 
+The oscillator's amplitude loop settles over tens of nanoseconds, far longer than a tank run. The
+model and c2 benches settle it once at each VI level of the code that the bank search runs first
+(`sugel/amp.py`), and every tank run starts from that level's preset with a kick sized to the
+settled amplitude. The core's tail gate follows the loop through 20 ns, so each VI level runs as
+a start of its own. The loop bench settles once more at the lock code and VI for its tank runs and
+the whole-loop deck, and prints how far the loop's integrator moved over that run
+(`amp_ctrl_drift_mv`).
+
 ## Jitter
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the
