@@ -509,6 +509,44 @@ PRIOR_RATIO = 1.022
 VP_SPAN = 0.2
 
 
+NEWTON_RUNS = 3
+
+
+def loop_slope(runs):
+    """Slope of the amplitude loop's error against the preset of ctrl between the last two
+    oscillating runs of a settle; None without two or where the error does not fall."""
+    good = [run for run in runs if run["amplitude"] >= amp.MIN_AMPLITUDE]
+    if len(good) < 2 or good[-1]["preset"] == good[-2]["preset"]:
+        return None
+    slope = (good[-1]["error"] - good[-2]["error"]) / (good[-1]["preset"] - good[-2]["preset"])
+    return slope if slope < 0 else None
+
+
+def resettle(header, includes, code, vi, vp, vdd, folder, guess, slope):
+    """The amplitude loop settled from a guess, stepped by the slope of the error that an
+    earlier settle found, and (amp.Preset, runs) as amp.settle gives them. The slope stayed
+    within 10 % over the VI window at slow, so the second run mostly lands within
+    amp.TOLERANCE, where amp.settle's fixed first step needs a third. amp.settle takes over
+    after NEWTON_RUNS runs or a run that does not oscillate."""
+    ctrl = guess
+    runs = []
+    for attempt in range(NEWTON_RUNS):
+        deck, nodes = amp.short_deck(header, includes, code, vi, vp, vdd, ctrl)
+        where = Path(folder) / f"run{attempt}"
+        spice.run(deck, where, "loop")
+        runs.append({"preset": ctrl, **amp.loop_error(where / "loop.txt", nodes)})
+        last = runs[-1]
+        if last["amplitude"] < amp.MIN_AMPLITUDE:
+            break
+        if abs(last["error"]) < amp.TOLERANCE:
+            return amp.Preset(ctrl, last["pk"]), runs
+        slope = loop_slope(runs) or slope
+        ctrl = min(max(ctrl - last["error"] / slope, 0.05), vdd - 0.1)
+    preset, more = amp.settle(header, includes, code, vi, vp, vdd, Path(folder) / "secant",
+                              guess=ctrl)
+    return preset, runs + more
+
+
 def vi_groups(levels):
     """Runs of consecutive levels at one VI."""
     groups = []
@@ -544,6 +582,7 @@ class Tank:
     runs: int = 0
     main_code: int = None
     settled: dict = field(default_factory=dict)
+    slope: float = None
 
     def vi_levels(self):
         """VI_LO, halfway to VI_MID, VI_MID, where CALI_UP takes VI, and VI_HI."""
@@ -586,6 +625,29 @@ class Tank:
                                                      else [])
         return levels
 
+    def ctrl_guess(self, vi):
+        """ctrl at vi on the line through the two nearest settled VI levels."""
+        near = sorted(self.settled.values(), key=lambda settled: abs(settled["vi"] - vi))[:2]
+        if len(near) == 1:
+            return near[0]["preset"].ctrl
+        (vi0, ctrl0), (vi1, ctrl1) = [(settled["vi"], settled["preset"].ctrl) for settled in near]
+        return ctrl0 + (ctrl1 - ctrl0) * (vi - vi0) / (vi1 - vi0)
+
+    def settle_loop(self, code, vi, folder):
+        """The amplitude loop settled at code, vi and VREF, as amp.settle returns it. Once the
+        tank knows the slope of the loop's error, a settle starts from ctrl_guess and steps
+        with that slope."""
+        includes = [*self.netlist, VCO_PARENT]
+        if self.slope is None:
+            guess = self.ctrl_guess(vi) if self.settled else None
+            found = amp.settle(self.header, includes, code, vi, self.filter.vref, self.vdd,
+                               folder, guess=guess)
+        else:
+            found = resettle(self.header, includes, code, vi, self.filter.vref, self.vdd,
+                             folder, self.ctrl_guess(vi), self.slope)
+        self.slope = loop_slope(found[1]) or self.slope
+        return found
+
     def amplitude_at(self, vi):
         """The amplitude loop settled at the main code (that of the tank's first run), vi and
         VREF: the runs' last figures with the preset, the number of runs and their CPU (s).
@@ -593,14 +655,9 @@ class Tank:
         every VI level settles once."""
         key = round(vi, 6)
         if key not in self.settled:
-            guess = None
-            if self.settled:
-                near = min(self.settled, key=lambda v: abs(v - key))
-                guess = self.settled[near]["preset"].ctrl
             before = children_cpu()
-            preset, runs = amp.settle(self.header, [*self.netlist, VCO_PARENT], self.main_code,
-                                      vi, self.filter.vref, self.vdd,
-                                      self.folder / f"amplitude{len(self.settled)}", guess=guess)
+            preset, runs = self.settle_loop(self.main_code, vi,
+                                            self.folder / f"amplitude{len(self.settled)}")
             self.settled[key] = dict(runs[-1], vi=vi, preset=preset, runs=len(runs),
                                      cpu=children_cpu() - before)
         return self.settled[key]

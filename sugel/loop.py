@@ -412,14 +412,10 @@ def calibration(point, folder):
     return tank, cal, vi, loop_model, pfd, divider
 
 
-def amplitude_preset(point, tank, code, vi, folder):
-    """The amplitude loop settled at the lock code and VI with VP at VREF, starting from the
-    model tank's preset at the nearest VI."""
-    near = min(tank.settled.values(), key=lambda settled: abs(settled["vi"] - vi), default=None)
-    guess = None if near is None else near["preset"].ctrl
-    includes = [*point.netlist, str(ROOT / "top/vco.spice")]
-    return amp.settle(point.header, includes, code, vi, tank.filter.vref, point.vdd, folder,
-                      guess=guess)
+def amplitude_preset(tank, code, vi, folder):
+    """The amplitude loop settled at the lock code and VI with VP at VREF on the model tank,
+    starting from its presets."""
+    return tank.settle_loop(code, vi, folder)
 
 
 def preset(point, tank, code, vi, folder, amplitude=None, settled=None):
@@ -453,7 +449,7 @@ def run_point(point, log=print):
     tank, cal, vi_model, loop_model, pfd_delay, divider_delay = calibration(point,
                                                                             folder / "model")
     code, ptrim, itrim = cal.code, cal.ptrim, cal.itrim
-    amplitude, runs = amplitude_preset(point, tank, code, vi_model, folder / "amplitude")
+    amplitude, runs = amplitude_preset(tank, code, vi_model, folder / "amplitude")
     settled = runs[-1]["amplitude"]
     vi, f_block, offset = preset(point, tank, code, vi_model, folder / "tank", amplitude, settled)
     log(f"bank_code = {code}")

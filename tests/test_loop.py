@@ -192,20 +192,11 @@ def test_tank_and_loop_decks_preset_the_amplitude_loop(tmp_path):
     assert "ikick tp tn pulse(0 0.0039 10p 20p 20p 60p 1)" in texts[0].splitlines()
 
 
-def test_lock_settle_starts_from_the_nearest_settled_vi(tmp_path, monkeypatch):
+def test_lock_settle_runs_on_the_model_tank(tmp_path):
     calls = []
-
-    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
-        calls.append((code, vi, vp, guess, includes[-1]))
-        return amp.Preset(0.45, 0.49), [{"amplitude": 0.43}]
-
-    monkeypatch.setattr(loop.amp, "settle", settle)
-    tank = SimpleNamespace(filter=SimpleNamespace(vref=0.68), settled={
-        0.37: {"vi": 0.37, "preset": amp.Preset(0.39, 0.49)},
-        0.72: {"vi": 0.72, "preset": amp.Preset(0.446, 0.49)}})
-    preset, runs = loop.amplitude_preset(deck_point(tmp_path), tank, 10, 0.69, tmp_path)
-    assert preset == amp.Preset(0.45, 0.49) and runs[-1]["amplitude"] == 0.43
-    assert calls == [(10, 0.69, 0.68, 0.446, str(loop.ROOT / "top/vco.spice"))]
+    tank = SimpleNamespace(settle_loop=lambda *args: calls.append(args) or "found")
+    assert loop.amplitude_preset(tank, 10, 0.69, tmp_path) == "found"
+    assert calls == [(10, 0.69, tmp_path)]
 
 
 def test_ctrl_drift_over_the_run_and_the_counted_cycles():
@@ -411,7 +402,7 @@ def test_settling_run_follows_the_ten_cycle_run_from_the_same_calibration(monkey
             "ctrl": np.full(50, 0.5)}
     preset = amp.Preset(0.5, 0.87)
 
-    def amplitude_preset(here, tank, code, vi, folder):
+    def amplitude_preset(tank, code, vi, folder):
         assert (tank, code, vi) == (calibration[0], 11, 0.65)
         events.append("amplitude settle")
         return preset, [{"amplitude": 0.45}]

@@ -222,6 +222,77 @@ def test_tank_settles_the_amplitude_loop_once_at_every_vi_of_its_main_code(tmp_p
                                                               0.12, tmp_path))
 
 
+def fake_short_runs(monkeypatch, root, slope=-0.43, dead_above=1.0):
+    """Short runs whose error falls by slope against the preset, zero at 0.40 + 0.1 VI, and
+    whose tank does not start with ctrl above dead_above."""
+    runs = []
+
+    def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None):
+        return f"{vi} {ctrl}", ("tp",)
+
+    def run(deck, folder, name):
+        runs.append(Path(folder))
+        (Path(folder)).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "loop.txt").write_text(deck)
+
+    def loop_error(path, nodes):
+        vi, ctrl = map(float, Path(path).read_text().split())
+        return dict(error=slope * (ctrl - 0.40 - 0.1 * vi), ctrl=ctrl, pk=0.45,
+                    amplitude=0.3 if ctrl <= dead_above else 0.01)
+
+    monkeypatch.setattr(blocks.amp, "short_deck", short_deck)
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.amp, "loop_error", loop_error)
+    return runs
+
+
+def test_resettle_steps_by_the_known_slope(tmp_path, monkeypatch):
+    runs = fake_short_runs(monkeypatch, tmp_path)
+    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.48, -0.42)
+    assert len(found) == 2 and len(runs) == 2
+    assert abs(found[-1]["error"]) < blocks.amp.TOLERANCE
+    assert preset == blocks.amp.Preset(found[-1]["preset"], 0.45)
+    assert blocks.loop_slope(found) == pytest.approx(-0.43)
+    assert blocks.loop_slope(found[:1]) is None
+
+
+def test_resettle_hands_over_to_the_secant_settle(tmp_path, monkeypatch):
+    fake_short_runs(monkeypatch, tmp_path, dead_above=0.55)
+    handed = []
+
+    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+        handed.append((Path(folder).name, guess))
+        return blocks.amp.Preset(0.45, 0.45), [dict(preset=0.45, error=0.0, amplitude=0.3)]
+
+    monkeypatch.setattr(blocks.amp, "settle", settle)
+    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.60, -0.43)
+    assert len(found) == 2 and handed == [("secant", 0.60)]
+    assert preset == blocks.amp.Preset(0.45, 0.45)
+
+
+def test_tank_guesses_ctrl_on_the_line_through_the_nearest_levels(tmp_path):
+    tank = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
+    tank.settled = {0.3: dict(vi=0.3, preset=amp.Preset(0.43, 0.45)),
+                    0.6: dict(vi=0.6, preset=amp.Preset(0.46, 0.45)),
+                    0.9: dict(vi=0.9, preset=amp.Preset(0.50, 0.45))}
+    assert tank.ctrl_guess(0.45) == pytest.approx(0.445)
+    assert tank.ctrl_guess(1.0) == pytest.approx(0.50 + 0.04 / 3)
+    tank.settled = {0.6: dict(vi=0.6, preset=amp.Preset(0.46, 0.45))}
+    assert tank.ctrl_guess(0.3) == 0.46
+
+
+def test_tank_settles_by_secant_first_and_by_its_slope_after(tmp_path, monkeypatch):
+    tank = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
+    tank.main_code = 11
+    fake_short_runs(monkeypatch, tmp_path)
+    monkeypatch.setattr(blocks.amp, "settle", blocks.amp.settle)
+    first = tank.amplitude_at(0.61)
+    assert first["runs"] >= 3 and tank.slope == pytest.approx(-0.43)
+    later = tank.amplitude_at(0.32)
+    assert later["runs"] == 2
+    assert later["preset"].ctrl == pytest.approx(0.432, abs=2e-3)
+
+
 def test_tank_predicts_from_the_nearest_measured_code(tmp_path, monkeypatch):
     tank, _ = synthetic_tank(tmp_path, monkeypatch, ratio=1.03)
     assert tank.predicted(10) == pytest.approx(truth(10, 0.61, 0.72) / 1.03 * blocks.PRIOR_RATIO)
