@@ -512,36 +512,36 @@ VP_SPAN = 0.2
 NEWTON_RUNS = 3
 
 
-def loop_slope(runs):
-    """Slope of the amplitude loop's error against the preset of ctrl between the last two
-    oscillating runs of a settle; None without two or where the error does not fall."""
+def loop_gain(runs):
+    """How fast ctrl's slope (V/s) falls as its preset rises, fitted over the oscillating runs
+    of a settle; None without two presets or where the slope does not fall."""
     good = [run for run in runs if run["amplitude"] >= amp.MIN_AMPLITUDE]
-    if len(good) < 2 or good[-1]["preset"] == good[-2]["preset"]:
+    if len({run["preset"] for run in good}) < 2:
         return None
-    slope = (good[-1]["error"] - good[-2]["error"]) / (good[-1]["preset"] - good[-2]["preset"])
-    return slope if slope < 0 else None
+    gain = np.polyfit([run["preset"] for run in good], [run["slope"] for run in good], 1)[0]
+    return float(gain) if gain < 0 else None
 
 
-def resettle(header, includes, code, vi, vp, vdd, folder, guess, slope):
-    """The amplitude loop settled from a guess, stepped by the slope of the error that an
-    earlier settle found, and (amp.Preset, runs) as amp.settle gives them. The slope stayed
-    within 10 % over the VI window at slow, so the second run mostly lands within
-    amp.TOLERANCE, where amp.settle's fixed first step needs a third. amp.settle takes over
+def resettle(header, includes, code, vi, vp, vdd, folder, guess, gain, pk=None):
+    """The amplitude loop settled from a guess of ctrl (and of pk), stepped by the gain that an
+    earlier settle found, and (amp.Preset, runs) as amp.settle gives them. amp.settle's first
+    step is a fixed one, so this saves it a run where the guess is near. amp.settle takes over
     after NEWTON_RUNS runs or a run that does not oscillate."""
     ctrl = guess
     runs = []
     for attempt in range(NEWTON_RUNS):
-        deck, nodes = amp.short_deck(header, includes, code, vi, vp, vdd, ctrl)
+        deck, nodes = amp.short_deck(header, includes, code, vi, vp, vdd, ctrl, pk=pk)
         where = Path(folder) / f"run{attempt}"
         spice.run(deck, where, "loop")
         runs.append({"preset": ctrl, **amp.loop_error(where / "loop.txt", nodes)})
         last = runs[-1]
         if last["amplitude"] < amp.MIN_AMPLITUDE:
             break
-        if abs(last["error"]) < amp.TOLERANCE:
+        if abs(last["slope"]) < amp.TOLERANCE:
             return amp.Preset(ctrl, last["pk"]), runs
-        slope = loop_slope(runs) or slope
-        ctrl = min(max(ctrl - last["error"] / slope, 0.05), vdd - 0.1)
+        pk = last["pk"]
+        step = -last["slope"] / gain
+        ctrl = min(max(ctrl + max(-amp.FIRST_STEP, min(amp.FIRST_STEP, step)), 0.05), vdd - 0.1)
     preset, more = amp.settle(header, includes, code, vi, vp, vdd, Path(folder) / "secant",
                               guess=ctrl)
     return preset, runs + more
@@ -582,7 +582,7 @@ class Tank:
     runs: int = 0
     main_code: int = None
     settled: dict = field(default_factory=dict)
-    slope: float = None
+    gain: float = None
 
     def vi_levels(self):
         """VI_LO, halfway to VI_MID, VI_MID, where CALI_UP takes VI, and VI_HI."""
@@ -635,17 +635,18 @@ class Tank:
 
     def settle_loop(self, code, vi, folder):
         """The amplitude loop settled at code, vi and VREF, as amp.settle returns it. Once the
-        tank knows the slope of the loop's error, a settle starts from ctrl_guess and steps
-        with that slope."""
+        tank knows the loop's gain, a settle starts from ctrl_guess and the nearest pk and
+        steps with that gain."""
         includes = [*self.netlist, VCO_PARENT]
-        if self.slope is None:
-            guess = self.ctrl_guess(vi) if self.settled else None
+        guess = self.ctrl_guess(vi) if self.settled else None
+        if self.gain is None:
             found = amp.settle(self.header, includes, code, vi, self.filter.vref, self.vdd,
                                folder, guess=guess)
         else:
+            near = min(self.settled.values(), key=lambda settled: abs(settled["vi"] - vi))
             found = resettle(self.header, includes, code, vi, self.filter.vref, self.vdd,
-                             folder, self.ctrl_guess(vi), self.slope)
-        self.slope = loop_slope(found[1]) or self.slope
+                             folder, guess, self.gain, near["preset"].pk)
+        self.gain = loop_gain(found[1]) or self.gain
         return found
 
     def amplitude_at(self, vi):

@@ -154,9 +154,9 @@ def fake_settle(settles):
     def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
         settles.append((code, vi, vp, guess))
         preset = amp.Preset(0.4 + 0.1 * vi, 0.45)
-        return preset, [dict(preset=0.5, amplitude=0.28, pk=0.45, ctrl=0.49, error=1e-3),
+        return preset, [dict(preset=0.5, amplitude=0.28, pk=0.45, ctrl=0.49, slope=1e5),
                         dict(preset=preset.ctrl, amplitude=0.3, pk=0.45, ctrl=preset.ctrl,
-                             error=1e-4)]
+                             slope=2e4)]
     return settle
 
 
@@ -222,22 +222,25 @@ def test_tank_settles_the_amplitude_loop_once_at_every_vi_of_its_main_code(tmp_p
                                                               0.12, tmp_path))
 
 
-def fake_short_runs(monkeypatch, root, slope=-0.43, dead_above=1.0):
-    """Short runs whose error falls by slope against the preset, zero at 0.40 + 0.1 VI, and
-    whose tank does not start with ctrl above dead_above."""
+GAIN = -2e7
+
+
+def fake_short_runs(monkeypatch, root, gain=GAIN, dead_above=1.0):
+    """Short runs in which ctrl moves by gain (V/s per V) off 0.40 + 0.1 VI, and whose tank
+    does not start with ctrl above dead_above."""
     runs = []
 
-    def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None):
-        return f"{vi} {ctrl}", ("tp",)
+    def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None, pk=None):
+        return f"{vi} {ctrl} {pk}", ("tp",)
 
     def run(deck, folder, name):
-        runs.append(Path(folder))
+        runs.append((Path(folder), deck.split()[2]))
         (Path(folder)).mkdir(parents=True, exist_ok=True)
         (Path(folder) / "loop.txt").write_text(deck)
 
     def loop_error(path, nodes):
-        vi, ctrl = map(float, Path(path).read_text().split())
-        return dict(error=slope * (ctrl - 0.40 - 0.1 * vi), ctrl=ctrl, pk=0.45,
+        vi, ctrl = map(float, Path(path).read_text().split()[:2])
+        return dict(slope=gain * (ctrl - 0.40 - 0.1 * vi), error=0.0, ctrl=ctrl, pk=0.45,
                     amplitude=0.3 if ctrl <= dead_above else 0.01)
 
     monkeypatch.setattr(blocks.amp, "short_deck", short_deck)
@@ -246,14 +249,15 @@ def fake_short_runs(monkeypatch, root, slope=-0.43, dead_above=1.0):
     return runs
 
 
-def test_resettle_steps_by_the_known_slope(tmp_path, monkeypatch):
+def test_resettle_steps_by_the_known_gain(tmp_path, monkeypatch):
     runs = fake_short_runs(monkeypatch, tmp_path)
-    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.48, -0.42)
-    assert len(found) == 2 and len(runs) == 2
-    assert abs(found[-1]["error"]) < blocks.amp.TOLERANCE
+    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.48, GAIN * 1.02,
+                                    pk=0.44)
+    assert len(found) == 2 and [pk for _, pk in runs] == ["0.44", "0.45"]
+    assert abs(found[-1]["slope"]) < blocks.amp.TOLERANCE
     assert preset == blocks.amp.Preset(found[-1]["preset"], 0.45)
-    assert blocks.loop_slope(found) == pytest.approx(-0.43)
-    assert blocks.loop_slope(found[:1]) is None
+    assert blocks.loop_gain(found) == pytest.approx(GAIN)
+    assert blocks.loop_gain(found[:1]) is None
 
 
 def test_resettle_hands_over_to_the_secant_settle(tmp_path, monkeypatch):
@@ -262,10 +266,10 @@ def test_resettle_hands_over_to_the_secant_settle(tmp_path, monkeypatch):
 
     def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
         handed.append((Path(folder).name, guess))
-        return blocks.amp.Preset(0.45, 0.45), [dict(preset=0.45, error=0.0, amplitude=0.3)]
+        return blocks.amp.Preset(0.45, 0.45), [dict(preset=0.45, slope=0.0, amplitude=0.3)]
 
     monkeypatch.setattr(blocks.amp, "settle", settle)
-    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.60, -0.43)
+    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.60, GAIN)
     assert len(found) == 2 and handed == [("secant", 0.60)]
     assert preset == blocks.amp.Preset(0.45, 0.45)
 
@@ -281,13 +285,13 @@ def test_tank_guesses_ctrl_on_the_line_through_the_nearest_levels(tmp_path):
     assert tank.ctrl_guess(0.3) == 0.46
 
 
-def test_tank_settles_by_secant_first_and_by_its_slope_after(tmp_path, monkeypatch):
+def test_tank_settles_by_secant_first_and_by_its_gain_after(tmp_path, monkeypatch):
     tank = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
     tank.main_code = 11
     fake_short_runs(monkeypatch, tmp_path)
     monkeypatch.setattr(blocks.amp, "settle", blocks.amp.settle)
     first = tank.amplitude_at(0.61)
-    assert first["runs"] >= 3 and tank.slope == pytest.approx(-0.43)
+    assert first["runs"] >= 3 and tank.gain == pytest.approx(GAIN)
     later = tank.amplitude_at(0.32)
     assert later["runs"] == 2
     assert later["preset"].ctrl == pytest.approx(0.432, abs=2e-3)
