@@ -512,39 +512,83 @@ VP_SPAN = 0.2
 NEWTON_RUNS = 3
 
 
+def short_runs(runs):
+    """The short runs of a settle that oscillated, each with the error amplifier's offset."""
+    return [run for run in runs if "offset" in run and run["amplitude"] >= amp.MIN_AMPLITUDE]
+
+
 def loop_gain(runs):
-    """How fast ctrl's slope (V/s) falls as its preset rises, fitted over the oscillating runs
-    of a settle; None without two presets or where the slope does not fall."""
-    good = [run for run in runs if run["amplitude"] >= amp.MIN_AMPLITUDE]
-    if len({run["preset"] for run in good}) < 2:
+    """How fast the loop's error falls as the preset of ctrl rises, fitted over the short
+    runs of a settle; None without two presets or where the error does not fall."""
+    short = short_runs(runs)
+    if len({run["preset"] for run in short}) < 2:
         return None
-    gain = np.polyfit([run["preset"] for run in good], [run["slope"] for run in good], 1)[0]
+    gain = np.polyfit([run["preset"] for run in short], [run["error"] for run in short], 1)[0]
     return float(gain) if gain < 0 else None
 
 
-def resettle(header, includes, code, vi, vp, vdd, folder, guess, gain, pk=None):
-    """The amplitude loop settled from a guess of ctrl (and of pk), stepped by the gain that an
-    earlier settle found, and (amp.Preset, runs) as amp.settle gives them. amp.settle's first
-    step is a fixed one, so this saves it a run where the guess is near. amp.settle takes over
-    after NEWTON_RUNS runs or a run that does not oscillate."""
-    ctrl = guess
+def last_step(runs, preset):
+    """What a settle's long run of the loop itself added to the ctrl of its last short run,
+    and the pk it ended at; None where the settle holds no short run."""
+    short = short_runs(runs)
+    if not short:
+        return None
+    return preset.ctrl - short[-1]["preset"], preset.pk
+
+
+def resettle(header, includes, code, vi, vp, vdd, folder, guess, gain, step):
+    """The amplitude loop settled from a guess of ctrl, with the short runs of amp.settle
+    stepped by the gain that an earlier settle found, and (amp.Preset, runs) as amp.settle
+    gives them. The earlier settle's long run stands in for this one's: its step of ctrl is
+    added and its pk kept. amp.settle takes over after NEWTON_RUNS runs or a run that does not
+    oscillate."""
+    shift, pk = step
+    ctrl = guess - shift
     runs = []
     for attempt in range(NEWTON_RUNS):
-        deck, nodes = amp.short_deck(header, includes, code, vi, vp, vdd, ctrl, pk=pk)
         where = Path(folder) / f"run{attempt}"
+        log = spice.run(amp.offset_deck(header, includes, code, vi, vp, vdd, ctrl), where,
+                        "offset")
+        offset = amp.amplifier_offset(log)
+        deck, nodes = amp.short_deck(header, includes, code, vi, vp, vdd, ctrl)
         spice.run(deck, where, "loop")
-        runs.append({"preset": ctrl, **amp.loop_error(where / "loop.txt", nodes)})
+        figures = amp.loop_error(where / "loop.txt", nodes)
+        runs.append({**figures, "preset": ctrl, "offset": offset,
+                     "error": figures["error"] - offset})
         last = runs[-1]
         if last["amplitude"] < amp.MIN_AMPLITUDE:
             break
-        if abs(last["slope"]) < amp.TOLERANCE:
-            return amp.Preset(ctrl, last["pk"]), runs
-        pk = last["pk"]
-        step = -last["slope"] / gain
-        ctrl = min(max(ctrl + max(-amp.FIRST_STEP, min(amp.FIRST_STEP, step)), 0.05), vdd - 0.1)
+        if abs(last["error"]) < amp.TOLERANCE:
+            return amp.Preset(ctrl + shift, pk), runs
+        change = -last["error"] / gain
+        ctrl = min(max(ctrl + max(-amp.FIRST_STEP, min(amp.FIRST_STEP, change)), 0.05),
+                   vdd - 0.1)
     preset, more = amp.settle(header, includes, code, vi, vp, vdd, Path(folder) / "secant",
                               guess=ctrl)
     return preset, runs + more
+
+
+def ctrl_guess(settled, vi):
+    """ctrl at vi on the line through the two nearest of the settled levels."""
+    near = sorted(settled.values(), key=lambda entry: abs(entry["vi"] - vi))[:2]
+    if len(near) == 1:
+        return near[0]["preset"].ctrl
+    (vi0, ctrl0), (vi1, ctrl1) = [(entry["vi"], entry["preset"].ctrl) for entry in near]
+    return ctrl0 + (ctrl1 - ctrl0) * (vi - vi0) / (vi1 - vi0)
+
+
+def settle_near(header, includes, code, vi, vp, vdd, folder, settled):
+    """The amplitude loop settled at code, vi and vp, next to the settled levels (a dict of
+    entries with vi, preset and loop), as amp.settle returns it, and the loop's gain and long
+    run step that later settles take. Once a level holds them, a settle starts from ctrl_guess
+    and runs as resettle."""
+    guess = ctrl_guess(settled, vi) if settled else None
+    loop = next((entry["loop"] for entry in settled.values() if entry.get("loop")), None)
+    if loop is None:
+        found = amp.settle(header, includes, code, vi, vp, vdd, folder, guess=guess)
+        gain, step = loop_gain(found[1]), last_step(found[1], found[0])
+        return found, None if gain is None or step is None else (gain, step)
+    return resettle(header, includes, code, vi, vp, vdd, folder, guess, *loop), loop
 
 
 def vi_groups(levels):
@@ -582,7 +626,6 @@ class Tank:
     runs: int = 0
     main_code: int = None
     settled: dict = field(default_factory=dict)
-    gain: float = None
 
     def vi_levels(self):
         """VI_LO, halfway to VI_MID, VI_MID, where CALI_UP takes VI, and VI_HI."""
@@ -625,30 +668,6 @@ class Tank:
                                                      else [])
         return levels
 
-    def ctrl_guess(self, vi):
-        """ctrl at vi on the line through the two nearest settled VI levels."""
-        near = sorted(self.settled.values(), key=lambda settled: abs(settled["vi"] - vi))[:2]
-        if len(near) == 1:
-            return near[0]["preset"].ctrl
-        (vi0, ctrl0), (vi1, ctrl1) = [(settled["vi"], settled["preset"].ctrl) for settled in near]
-        return ctrl0 + (ctrl1 - ctrl0) * (vi - vi0) / (vi1 - vi0)
-
-    def settle_loop(self, code, vi, folder):
-        """The amplitude loop settled at code, vi and VREF, as amp.settle returns it. Once the
-        tank knows the loop's gain, a settle starts from ctrl_guess and the nearest pk and
-        steps with that gain."""
-        includes = [*self.netlist, VCO_PARENT]
-        guess = self.ctrl_guess(vi) if self.settled else None
-        if self.gain is None:
-            found = amp.settle(self.header, includes, code, vi, self.filter.vref, self.vdd,
-                               folder, guess=guess)
-        else:
-            near = min(self.settled.values(), key=lambda settled: abs(settled["vi"] - vi))
-            found = resettle(self.header, includes, code, vi, self.filter.vref, self.vdd,
-                             folder, guess, self.gain, near["preset"].pk)
-        self.gain = loop_gain(found[1]) or self.gain
-        return found
-
     def amplitude_at(self, vi):
         """The amplitude loop settled at the main code (that of the tank's first run), vi and
         VREF: the runs' last figures with the preset, the number of runs and their CPU (s).
@@ -657,9 +676,10 @@ class Tank:
         key = round(vi, 6)
         if key not in self.settled:
             before = children_cpu()
-            preset, runs = self.settle_loop(self.main_code, vi,
-                                            self.folder / f"amplitude{len(self.settled)}")
-            self.settled[key] = dict(runs[-1], vi=vi, preset=preset, runs=len(runs),
+            (preset, runs), loop = settle_near(
+                self.header, [*self.netlist, VCO_PARENT], self.main_code, vi, self.filter.vref,
+                self.vdd, self.folder / f"amplitude{len(self.settled)}", self.settled)
+            self.settled[key] = dict(runs[-1], vi=vi, preset=preset, runs=len(runs), loop=loop,
                                      cpu=children_cpu() - before)
         return self.settled[key]
 

@@ -412,10 +412,13 @@ def calibration(point, folder):
     return tank, cal, vi, loop_model, pfd, divider
 
 
-def amplitude_preset(tank, code, vi, folder):
-    """The amplitude loop settled at the lock code and VI with VP at VREF on the model tank,
-    starting from its presets."""
-    return tank.settle_loop(code, vi, folder)
+def amplitude_preset(point, tank, code, vi, folder):
+    """The amplitude loop settled at the lock code and VI with VP at VREF, next to the model
+    tank's presets."""
+    includes = [*point.netlist, str(ROOT / "top/vco.spice")]
+    found, _ = blocks.settle_near(point.header, includes, code, vi, tank.filter.vref,
+                                  point.vdd, folder, tank.settled)
+    return found
 
 
 def preset(point, tank, code, vi, folder, amplitude=None, settled=None):
@@ -449,7 +452,7 @@ def run_point(point, log=print):
     tank, cal, vi_model, loop_model, pfd_delay, divider_delay = calibration(point,
                                                                             folder / "model")
     code, ptrim, itrim = cal.code, cal.ptrim, cal.itrim
-    amplitude, runs = amplitude_preset(tank, code, vi_model, folder / "amplitude")
+    amplitude, runs = amplitude_preset(point, tank, code, vi_model, folder / "amplitude")
     settled = runs[-1]["amplitude"]
     vi, f_block, offset = preset(point, tank, code, vi_model, folder / "tank", amplitude, settled)
     log(f"bank_code = {code}")

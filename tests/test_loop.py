@@ -192,11 +192,18 @@ def test_tank_and_loop_decks_preset_the_amplitude_loop(tmp_path):
     assert "ikick tp tn pulse(0 0.0039 10p 20p 20p 60p 1)" in texts[0].splitlines()
 
 
-def test_lock_settle_runs_on_the_model_tank(tmp_path):
+def test_lock_settle_starts_next_to_the_model_tank(tmp_path, monkeypatch):
     calls = []
-    tank = SimpleNamespace(settle_loop=lambda *args: calls.append(args) or "found")
-    assert loop.amplitude_preset(tank, 10, 0.69, tmp_path) == "found"
-    assert calls == [(10, 0.69, tmp_path)]
+
+    def settle_near(header, includes, code, vi, vp, vdd, folder, settled):
+        calls.append((code, vi, vp, includes[-1], settled))
+        return (amp.Preset(0.45, 0.49), [{"amplitude": 0.43}]), None
+
+    monkeypatch.setattr(loop.blocks, "settle_near", settle_near)
+    tank = SimpleNamespace(filter=SimpleNamespace(vref=0.68), settled={"levels": 1})
+    preset, runs = loop.amplitude_preset(deck_point(tmp_path), tank, 10, 0.69, tmp_path)
+    assert preset == amp.Preset(0.45, 0.49) and runs[-1]["amplitude"] == 0.43
+    assert calls == [(10, 0.69, 0.68, str(loop.ROOT / "top/vco.spice"), {"levels": 1})]
 
 
 def test_ctrl_drift_over_the_run_and_the_counted_cycles():
@@ -402,7 +409,7 @@ def test_settling_run_follows_the_ten_cycle_run_from_the_same_calibration(monkey
             "ctrl": np.full(50, 0.5)}
     preset = amp.Preset(0.5, 0.87)
 
-    def amplitude_preset(tank, code, vi, folder):
+    def amplitude_preset(here, tank, code, vi, folder):
         assert (tank, code, vi) == (calibration[0], 11, 0.65)
         events.append("amplitude settle")
         return preset, [{"amplitude": 0.45}]

@@ -222,40 +222,56 @@ def test_tank_settles_the_amplitude_loop_once_at_every_vi_of_its_main_code(tmp_p
                                                               0.12, tmp_path))
 
 
-GAIN = -2e7
+GAIN = -0.43
+OFFSET = 2e-3
 
 
 def fake_short_runs(monkeypatch, root, gain=GAIN, dead_above=1.0):
-    """Short runs in which ctrl moves by gain (V/s per V) off 0.40 + 0.1 VI, and whose tank
-    does not start with ctrl above dead_above."""
+    """Short runs whose error falls by gain against the preset of ctrl, zero (less the
+    amplifier's offset) at 0.40 + 0.1 VI, and whose tank does not start with ctrl above
+    dead_above."""
     runs = []
 
-    def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None, pk=None):
-        return f"{vi} {ctrl} {pk}", ("tp",)
+    def offset_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None):
+        return "offset"
+
+    def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None, pk=None,
+                   stop_ns=12.0, steps=100):
+        return f"{vi} {ctrl} {stop_ns}", ("tp",)
 
     def run(deck, folder, name):
-        runs.append((Path(folder), deck.split()[2]))
+        runs.append((Path(folder).name, deck.split()[-1]))
         (Path(folder)).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "loop.txt").write_text(deck)
+        if name == "loop":
+            (Path(folder) / "loop.txt").write_text(deck)
+        return ""
 
     def loop_error(path, nodes):
-        vi, ctrl = map(float, Path(path).read_text().split()[:2])
-        return dict(slope=gain * (ctrl - 0.40 - 0.1 * vi), error=0.0, ctrl=ctrl, pk=0.45,
-                    amplitude=0.3 if ctrl <= dead_above else 0.01)
+        vi, ctrl, _ = map(float, Path(path).read_text().split())
+        return dict(error=OFFSET + gain * (ctrl - 0.40 - 0.1 * vi), ctrl=ctrl, pk=0.45,
+                    slope=0.0, amplitude=0.3 if ctrl <= dead_above else 0.01)
 
+    def read_wrdata(path, nodes):
+        vi, ctrl, _ = map(float, Path(path).read_text().split())
+        return {"xvco.xamp.ctrl": [ctrl, ctrl + 0.004]}
+
+    monkeypatch.setattr(blocks.amp, "offset_deck", offset_deck)
+    monkeypatch.setattr(blocks.amp, "amplifier_offset", lambda log: OFFSET)
     monkeypatch.setattr(blocks.amp, "short_deck", short_deck)
-    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.amp.spice, "run", run)
     monkeypatch.setattr(blocks.amp, "loop_error", loop_error)
+    monkeypatch.setattr(blocks.amp.measure, "read_wrdata", read_wrdata)
     return runs
 
 
-def test_resettle_steps_by_the_known_gain(tmp_path, monkeypatch):
+def test_resettle_steps_by_the_known_gain_and_adds_the_long_run_step(tmp_path, monkeypatch):
     runs = fake_short_runs(monkeypatch, tmp_path)
-    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.48, GAIN * 1.02,
-                                    pk=0.44)
-    assert len(found) == 2 and [pk for _, pk in runs] == ["0.44", "0.45"]
-    assert abs(found[-1]["slope"]) < blocks.amp.TOLERANCE
-    assert preset == blocks.amp.Preset(found[-1]["preset"], 0.45)
+    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.484,
+                                    GAIN * 1.02, (0.004, 0.46))
+    assert len(found) == 2 and [name for name, _ in runs] == ["run0", "run0", "run1", "run1"]
+    assert abs(found[-1]["error"]) < blocks.amp.TOLERANCE
+    assert preset == blocks.amp.Preset(pytest.approx(found[-1]["preset"] + 0.004), 0.46)
+    assert found[-1]["preset"] == pytest.approx(0.45, abs=1e-3)
     assert blocks.loop_gain(found) == pytest.approx(GAIN)
     assert blocks.loop_gain(found[:1]) is None
 
@@ -266,35 +282,44 @@ def test_resettle_hands_over_to_the_secant_settle(tmp_path, monkeypatch):
 
     def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
         handed.append((Path(folder).name, guess))
-        return blocks.amp.Preset(0.45, 0.45), [dict(preset=0.45, slope=0.0, amplitude=0.3)]
+        return blocks.amp.Preset(0.45, 0.45), [dict(preset=0.45, amplitude=0.3)]
 
     monkeypatch.setattr(blocks.amp, "settle", settle)
-    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.60, GAIN)
+    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.60, GAIN,
+                                    (0.0, 0.45))
     assert len(found) == 2 and handed == [("secant", 0.60)]
     assert preset == blocks.amp.Preset(0.45, 0.45)
 
 
-def test_tank_guesses_ctrl_on_the_line_through_the_nearest_levels(tmp_path):
-    tank = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
-    tank.settled = {0.3: dict(vi=0.3, preset=amp.Preset(0.43, 0.45)),
-                    0.6: dict(vi=0.6, preset=amp.Preset(0.46, 0.45)),
-                    0.9: dict(vi=0.9, preset=amp.Preset(0.50, 0.45))}
-    assert tank.ctrl_guess(0.45) == pytest.approx(0.445)
-    assert tank.ctrl_guess(1.0) == pytest.approx(0.50 + 0.04 / 3)
-    tank.settled = {0.6: dict(vi=0.6, preset=amp.Preset(0.46, 0.45))}
-    assert tank.ctrl_guess(0.3) == 0.46
+def test_ctrl_guess_on_the_line_through_the_nearest_levels():
+    settled = {0.3: dict(vi=0.3, preset=amp.Preset(0.43, 0.45)),
+               0.6: dict(vi=0.6, preset=amp.Preset(0.46, 0.45)),
+               0.9: dict(vi=0.9, preset=amp.Preset(0.50, 0.45))}
+    assert blocks.ctrl_guess(settled, 0.45) == pytest.approx(0.445)
+    assert blocks.ctrl_guess(settled, 1.0) == pytest.approx(0.50 + 0.04 / 3)
+    assert blocks.ctrl_guess({0.6: settled[0.6]}, 0.3) == 0.46
 
 
-def test_tank_settles_by_secant_first_and_by_its_gain_after(tmp_path, monkeypatch):
+def test_tank_settles_by_amp_settle_first_and_by_resettle_after(tmp_path, monkeypatch):
     tank = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
     tank.main_code = 11
-    fake_short_runs(monkeypatch, tmp_path)
-    monkeypatch.setattr(blocks.amp, "settle", blocks.amp.settle)
+    runs = fake_short_runs(monkeypatch, tmp_path)
     first = tank.amplitude_at(0.61)
-    assert first["runs"] >= 3 and tank.gain == pytest.approx(GAIN)
+    gain, (shift, pk) = first["loop"]
+    assert first["runs"] >= 3 and gain == pytest.approx(GAIN)
+    # the long run's ctrl ended 4 mV above its start
+    assert shift == pytest.approx(0.004, abs=1e-3) and pk == 0.45
+    runs.clear()
     later = tank.amplitude_at(0.32)
-    assert later["runs"] == 2
-    assert later["preset"].ctrl == pytest.approx(0.432, abs=2e-3)
+    assert later["runs"] == 2 and "settle" not in [name for name, _ in runs]
+    assert later["preset"].ctrl == pytest.approx(0.432 + shift, abs=1e-3)
+    assert later["loop"] == first["loop"]
+    # settles with no short runs, as the in-lock tests fake them, keep to amp.settle
+    other = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
+    other.main_code = 11
+    monkeypatch.setattr(blocks.amp, "settle", lambda *args, **kwargs: (
+        amp.Preset(0.5, 0.45), [{"amplitude": 0.44}]))
+    assert other.amplitude_at(0.61)["loop"] is None
 
 
 def test_tank_predicts_from_the_nearest_measured_code(tmp_path, monkeypatch):
