@@ -577,6 +577,15 @@ def ctrl_guess(settled, vi):
     return ctrl0 + (ctrl1 - ctrl0) * (vi - vi0) / (vi1 - vi0)
 
 
+def kick_amplitude(settled, vi):
+    """The settled amplitude that a start at vi is kicked to: that of the nearest of the
+    settled levels whose settle ended with a long run of the loop, since a short run reads
+    some 15 % above it at slow."""
+    entries = [entry for entry in settled.values() if entry.get("long")]
+    entries = entries or list(settled.values())
+    return min(entries, key=lambda entry: abs(entry["vi"] - vi))["amplitude"]
+
+
 def settle_near(header, includes, code, vi, vp, vdd, folder, settled):
     """The amplitude loop settled at code, vi and vp, next to the settled levels (a dict of
     entries with vi, preset and loop), as amp.settle returns it, and the loop's gain and long
@@ -680,8 +689,10 @@ class Tank:
                 self.header, [*self.netlist, VCO_PARENT], self.main_code, vi, self.filter.vref,
                 self.vdd, self.folder / f"amplitude{len(self.settled)}", self.settled)
             self.settled[key] = dict(runs[-1], vi=vi, preset=preset, runs=len(runs), loop=loop,
+                                     long="offset" not in runs[-1],
                                      cpu=children_cpu() - before)
         return self.settled[key]
+
 
     def _run(self, code, kind):
         """The levels of a run, a start of its own for each VI with the VP levels at it. The
@@ -698,7 +709,8 @@ class Tank:
             where = folder if len(groups) == 1 else folder / f"vi{k}"
             results += oscillator_levels(self.header, self.netlist, group, self.vdd, where,
                                          ceiling, settled["preset"],
-                                         KICK_PER_VOLT * settled["amplitude"])
+                                         KICK_PER_VOLT * kick_amplitude(self.settled,
+                                                                        group[0].vi))
         return code, levels, results
 
     def measure(self, runs):
@@ -1263,15 +1275,14 @@ def report_amplitude(log, prefix, tank):
     log(f"{prefix}amp_code = {tank.main_code}")
     for k, key in enumerate(sorted(tank.settled)):
         settled = tank.settled[key]
+        run = "long" if settled.get("long") else "short"
         log(f"  {prefix}amp {k}: VI {settled['vi']:.4f} V, ctrl {settled['preset'].ctrl:.4f} V, "
-            f"pk {settled['preset'].pk:.4f} V, amplitude {settled['amplitude']:.4f} V, "
-            f"{settled['runs']} runs")
+            f"pk {settled['preset'].pk:.4f} V, amplitude {settled['amplitude']:.4f} V at the "
+            f"end of its {run} run, {settled['runs']} runs")
     values = list(tank.settled.values())
-    amplitudes = [settled["amplitude"] for settled in values]
     ctrls = [settled["preset"].ctrl for settled in values]
     report(log, prefix, [
-        ("amp_amplitude_min_v", min(amplitudes), 1, 4),
-        ("amp_amplitude_max_v", max(amplitudes), 1, 4),
+        ("amp_amplitude_v", kick_amplitude(tank.settled, values[0]["vi"]), 1, 4),
         ("amp_ctrl_min_v", min(ctrls), 1, 4), ("amp_ctrl_max_v", max(ctrls), 1, 4),
         ("amp_settles", len(values), 1, 0),
         ("amp_settle_runs", sum(settled["runs"] for settled in values), 1, 0),

@@ -453,7 +453,10 @@ def run_point(point, log=print):
                                                                             folder / "model")
     code, ptrim, itrim = cal.code, cal.ptrim, cal.itrim
     amplitude, runs = amplitude_preset(point, tank, code, vi_model, folder / "amplitude")
+    # a settle without a long run of its own reads its amplitude from a short run
     settled = runs[-1]["amplitude"]
+    if "offset" in runs[-1]:
+        settled = blocks.kick_amplitude(tank.settled, vi_model)
     vi, f_block, offset = preset(point, tank, code, vi_model, folder / "tank", amplitude, settled)
     log(f"bank_code = {code}")
     log(f"ptrim = {ptrim}")

@@ -216,7 +216,7 @@ def test_tank_settles_the_amplitude_loop_once_at_every_vi_of_its_main_code(tmp_p
     blocks.report_amplitude(lines.append, "c2_cold_", tank)
     assert f"c2_cold_amp_code = {main}" in lines
     assert "c2_cold_amp_settles = 5" in lines and "c2_cold_amp_settle_runs = 10" in lines
-    assert "c2_cold_amp_amplitude_min_v = 0.3000" in lines
+    assert "c2_cold_amp_amplitude_v = 0.3000" in lines
     with pytest.raises(BenchError):
         blocks.report_amplitude(lines.append, "", blocks.Tank(HEADER, [], 1.2, synthetic_filter(),
                                                               0.12, tmp_path))
@@ -314,6 +314,10 @@ def test_tank_settles_by_amp_settle_first_and_by_resettle_after(tmp_path, monkey
     assert later["runs"] == 2 and "settle" not in [name for name, _ in runs]
     assert later["preset"].ctrl == pytest.approx(0.432 + shift, abs=1e-3)
     assert later["loop"] == first["loop"]
+    assert first["long"] and not later["long"]
+    # every start is kicked to the amplitude at the end of the long run
+    first["amplitude"], later["amplitude"] = 0.50, 0.58
+    assert blocks.kick_amplitude(tank.settled, 0.32) == 0.50
     # settles with no short runs, as the in-lock tests fake them, keep to amp.settle
     other = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
     other.main_code = 11
