@@ -73,11 +73,15 @@ phase error (`spe_predicted_ps`). P_TARGET (7319) is the mean of the model bench
 4.0 MHz bandwidth over every corner and channel.
 
 The oscillator's amplitude loop settles over tens of nanoseconds, far longer than a tank run. The
-model and c2 benches settle it once at each VI level of the code that the bank search runs first
-(`sugel/amp.py`), and every tank run starts from that level's preset with a kick sized to the
-settled amplitude. The core's tail gate follows the loop through 20 ns, so each VI level runs as
-a start of its own. The loop bench settles once more at the lock code and VI for its tank runs and
-the whole-loop deck, and prints how far the loop's integrator moved over that run
+model and c2 benches settle it once at each VI level of the code that the bank search runs first,
+and every tank run starts from that level's preset with a kick sized to the settled amplitude.
+The held tail that suits VI_MID leaves the tank at VI_LO far below its amplitude, and a VI step
+inside a run keeps the tail of the level before, so each VI level runs as a start of its own. The
+first level takes `amp.settle` in full, with its long run of the loop. The others take its gain
+and the step of ctrl over that long run in place of their own. At slow (model bench, N = 32,
+schematic) that took 11 to 35 s a level against 100 to 150 s for a full settle, and moved ctrl by
+0.7 and 3.4 mV against a full settle at VI_LO and VI_HI. The loop bench settles once more at the lock code and VI for its tank runs and the
+whole-loop deck, and prints how far the loop's integrator moved over that run
 (`amp_ctrl_drift_mv`).
 
 ## Jitter
