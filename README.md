@@ -78,10 +78,11 @@ and every tank run starts from that level's preset with a kick sized to the sett
 The held tail that suits VI_MID leaves the tank at VI_LO far below its amplitude, and a VI step
 inside a run keeps the tail of the level before, so each VI level runs as a start of its own. The
 first level takes `amp.settle` in full, with its long run of the loop. The others take its gain
-and the step of ctrl over that long run in place of their own. At slow (model bench, N = 32,
-schematic) that took 11 to 35 s a level against 100 to 150 s for a full settle, and moved ctrl by
-0.7 and 3.4 mV against a full settle at VI_LO and VI_HI. The loop bench settles once more at the lock code and VI for its tank runs and the
-whole-loop deck, and prints how far the loop's integrator moved over that run
+and the step of ctrl over that long run in place of their own. In the model bench at slow
+(N = 32, schematic, cells of eabf95d) that took 11 to 35 s a level against 100 to 150 s for a full
+settle, and put ctrl 0.7 and 3.4 mV from where a full `amp.settle` at the same code put it at
+VI_LO and VI_HI. The loop bench settles once more at the lock code and VI for its tank runs and
+the whole-loop deck, and prints how far the loop's integrator moved over that run
 (`amp_ctrl_drift_mv`).
 
 ## Jitter
