@@ -418,6 +418,14 @@ ctrl stepped inside one run
    20 kΩ and 1 pF. Each VI now runs as a start of its own from its preset, with the VP levels
    at that VI in the same run.
 
+KLU in the whole-loop deck
+   On the cells of eabf95d the loop bench's whole-loop deck stopped with a time step too small
+   in the lead-in, at 3.2 to 3.5 ns at slow and 2.7 ns at typical (N = 32), each time on another
+   node (the bias cell's filtered gate, IREF_VCO, NSEL, REFIN). Gear and the default tolerances
+   stopped the same way at slow, and of four variants with and without the amplitude preset and
+   with a 6 and a 6.6 mA kick, only one ran through. Without KLU the lead-in ran at both
+   corners, and the deck now runs without it.
+
 Divider back end
 ----------------
 

@@ -17,8 +17,10 @@ PHASE_STEP = 150e-12
 COUNTED = 10
 STEPS_PER_CYCLE = 51
 # trtol and reltol at twice their defaults take 18 % of the iterations off the loop run and
-# moved no per-cycle figure by more than 0.25 ps or 0.2 % (typical, N = 32)
-OPTIONS = "method=trap klu trtol=15 reltol=2e-3"
+# moved no per-cycle figure by more than 0.25 ps or 0.2 % (typical, N = 32). With KLU the
+# whole-loop deck on the cells of eabf95d stopped with a time step too small in the lead-in at
+# slow and typical (2.7 to 3.5 ns, on bias, divider and reference nodes), so it runs without.
+OPTIONS = "method=trap trtol=15 reltol=2e-3"
 REF_EDGE = 100e-12
 REF_IMPEDANCE = 100.0
 # Through a source resistance the bank switches' gates follow the tank, which moves it by
