@@ -403,14 +403,14 @@ Slow loop
    3 pF.
 
 Amplitude loop preset once a tank
-   The model bench (slow, N = 32) settled the amplitude loop once, at VI_MID of the channel's
-   code, and preset every tank run with it. The tank at VI_LO then kept the tail that suits
-   VI_MID, fell from 0.44 V after the kick to 0.20 V at 2.5 ns (0.16 V after 12 ns, near its
-   start-up limit), and its first window still moved by 192 ppm, so the bench stopped. Settled
-   at each VI level, the loop holds 0.306 to 0.309 V with ctrl from 0.510 V at VI_LO to 0.588 V
-   at VI_HI, and linear interpolation between VI_LO, VI_MID and VI_HI missed ctrl at the
-   level halfway to VI_MID by 8 mV (about 5 % of amplitude). The tank now settles the loop
-   once at every VI level of its main code.
+   The model bench (slow, N = 32, amplitude loop of 28a633d) settled the loop once, at VI_MID
+   of the channel's code, and preset every tank run with it. The tank at VI_LO kept the tail
+   that suits VI_MID, fell from 0.44 V after the kick to 0.20 V at 2.5 ns (0.16 V after 12 ns,
+   near its start-up limit), and its first window still moved by 192 ppm, so the bench
+   stopped. Settled at each VI level, the loop holds 0.306 to 0.309 V with ctrl from 0.510 V at
+   VI_LO to 0.588 V at VI_HI, and linear interpolation between VI_LO, VI_MID and VI_HI missed
+   ctrl at the level halfway to VI_MID by 8 mV (about 5 % of amplitude). The tank now settles
+   the loop once at every VI level of its main code.
 
 ctrl stepped inside one run
    Driving ctrl from a source that stepped with VI inside one run left the tank at VI_MID at
@@ -445,6 +445,14 @@ Limiter at its top at slow and -40 °C
    With 240 µA in the limiter, code 31 at VI_LO held ctrl at 0.14 V at slow and -40 °C, close
    to where the limiter saturates, and the amplitude came to 0.47 V against 0.51 V at 125 °C.
    The limiter carries 360 µA.
+
+KLU in the whole-loop deck
+   On the cells of eabf95d the loop bench's whole-loop deck stopped with a time step too small
+   in the lead-in, at 3.2 to 3.5 ns at slow and 2.7 ns at typical (N = 32), each time on another
+   node (the bias cell's filtered gate, IREF_VCO, NSEL, REFIN). Gear and the default tolerances
+   stopped the same way at slow, and of four variants with and without the amplitude preset and
+   with a 6 and a 6.6 mA kick, only one ran through. Without KLU the lead-in ran at both
+   corners, and the deck now runs without it.
 
 Divider back end
 ----------------

@@ -509,6 +509,97 @@ PRIOR_RATIO = 1.022
 VP_SPAN = 0.2
 
 
+NEWTON_RUNS = 3
+
+
+def short_runs(runs):
+    """The short runs of a settle that oscillated, each with the error amplifier's offset."""
+    return [run for run in runs if "offset" in run and run["amplitude"] >= amp.MIN_AMPLITUDE]
+
+
+def loop_gain(runs):
+    """How fast the loop's error falls as the preset of ctrl rises, fitted over the short
+    runs of a settle; None without two presets or where the error does not fall."""
+    short = short_runs(runs)
+    if len({run["preset"] for run in short}) < 2:
+        return None
+    gain = np.polyfit([run["preset"] for run in short], [run["error"] for run in short], 1)[0]
+    return float(gain) if gain < 0 else None
+
+
+def last_step(runs, preset):
+    """What a settle's long run of the loop itself added to the ctrl of its last short run,
+    and the pk it ended at; None where the settle holds no short run."""
+    short = short_runs(runs)
+    if not short:
+        return None
+    return preset.ctrl - short[-1]["preset"], preset.pk
+
+
+def resettle(header, includes, code, vi, vp, vdd, folder, guess, gain, step):
+    """The amplitude loop settled from a guess of ctrl, with the short runs of amp.settle
+    stepped by the gain that an earlier settle found, and (amp.Preset, runs) as amp.settle
+    gives them. The earlier settle's long run stands in for this one's: its step of ctrl is
+    added and its pk kept. amp.settle takes over after NEWTON_RUNS runs or a run that does not
+    oscillate."""
+    shift, pk = step
+    ctrl = guess - shift
+    runs = []
+    for attempt in range(NEWTON_RUNS):
+        where = Path(folder) / f"run{attempt}"
+        log = spice.run(amp.offset_deck(header, includes, code, vi, vp, vdd, ctrl), where,
+                        "offset")
+        offset = amp.amplifier_offset(log)
+        deck, nodes = amp.short_deck(header, includes, code, vi, vp, vdd, ctrl)
+        spice.run(deck, where, "loop")
+        figures = amp.loop_error(where / "loop.txt", nodes)
+        runs.append({**figures, "preset": ctrl, "offset": offset,
+                     "error": figures["error"] - offset})
+        last = runs[-1]
+        if last["amplitude"] < amp.MIN_AMPLITUDE:
+            break
+        if abs(last["error"]) < amp.TOLERANCE:
+            return amp.Preset(ctrl + shift, pk), runs
+        change = -last["error"] / gain
+        ctrl = min(max(ctrl + max(-amp.FIRST_STEP, min(amp.FIRST_STEP, change)), 0.05),
+                   vdd - 0.1)
+    preset, more = amp.settle(header, includes, code, vi, vp, vdd, Path(folder) / "secant",
+                              guess=ctrl, finish=True)
+    return preset, runs + more
+
+
+def ctrl_guess(settled, vi):
+    """ctrl at vi on the line through the two nearest of the settled levels."""
+    near = sorted(settled.values(), key=lambda entry: abs(entry["vi"] - vi))[:2]
+    if len(near) == 1:
+        return near[0]["preset"].ctrl
+    (vi0, ctrl0), (vi1, ctrl1) = [(entry["vi"], entry["preset"].ctrl) for entry in near]
+    return ctrl0 + (ctrl1 - ctrl0) * (vi - vi0) / (vi1 - vi0)
+
+
+def kick_amplitude(settled, vi):
+    """The settled amplitude that a start at vi is kicked to: that of the nearest of the
+    settled levels whose settle ended with a long run of the loop, since a short run reads
+    some 15 % above it at slow."""
+    entries = [entry for entry in settled.values() if entry.get("long")]
+    entries = entries or list(settled.values())
+    return min(entries, key=lambda entry: abs(entry["vi"] - vi))["amplitude"]
+
+
+def settle_near(header, includes, code, vi, vp, vdd, folder, settled):
+    """The amplitude loop settled at code, vi and vp, next to the settled levels (a dict of
+    entries with vi, preset and loop), as amp.settle returns it, and the loop's gain and long
+    run step that later settles take. Once a level holds them, a settle starts from ctrl_guess
+    and runs as resettle."""
+    guess = ctrl_guess(settled, vi) if settled else None
+    loop = next((entry["loop"] for entry in settled.values() if entry.get("loop")), None)
+    if loop is None:
+        found = amp.settle(header, includes, code, vi, vp, vdd, folder, guess=guess, finish=True)
+        gain, step = loop_gain(found[1]), last_step(found[1], found[0])
+        return found, None if gain is None or step is None else (gain, step)
+    return resettle(header, includes, code, vi, vp, vdd, folder, guess, *loop), loop
+
+
 def vi_groups(levels):
     """Runs of consecutive levels at one VI."""
     groups = []
@@ -593,17 +684,15 @@ class Tank:
         every VI level settles once."""
         key = round(vi, 6)
         if key not in self.settled:
-            guess = None
-            if self.settled:
-                near = min(self.settled, key=lambda v: abs(v - key))
-                guess = self.settled[near]["preset"].ctrl
             before = children_cpu()
-            preset, runs = amp.settle(self.header, [*self.netlist, VCO_PARENT], self.main_code,
-                                      vi, self.filter.vref, self.vdd,
-                                      self.folder / f"amplitude{len(self.settled)}", guess=guess)
-            self.settled[key] = dict(runs[-1], vi=vi, preset=preset, runs=len(runs),
+            (preset, runs), loop = settle_near(
+                self.header, [*self.netlist, VCO_PARENT], self.main_code, vi, self.filter.vref,
+                self.vdd, self.folder / f"amplitude{len(self.settled)}", self.settled)
+            self.settled[key] = dict(runs[-1], vi=vi, preset=preset, runs=len(runs), loop=loop,
+                                     long="offset" not in runs[-1],
                                      cpu=children_cpu() - before)
         return self.settled[key]
+
 
     def _run(self, code, kind):
         """The levels of a run, a start of its own for each VI with the VP levels at it. The
@@ -620,7 +709,8 @@ class Tank:
             where = folder if len(groups) == 1 else folder / f"vi{k}"
             results += oscillator_levels(self.header, self.netlist, group, self.vdd, where,
                                          ceiling, settled["preset"],
-                                         KICK_PER_VOLT * settled["amplitude"])
+                                         KICK_PER_VOLT * kick_amplitude(self.settled,
+                                                                        group[0].vi))
         return code, levels, results
 
     def measure(self, runs):
@@ -1185,15 +1275,14 @@ def report_amplitude(log, prefix, tank):
     log(f"{prefix}amp_code = {tank.main_code}")
     for k, key in enumerate(sorted(tank.settled)):
         settled = tank.settled[key]
+        run = "long" if settled.get("long") else "short"
         log(f"  {prefix}amp {k}: VI {settled['vi']:.4f} V, ctrl {settled['preset'].ctrl:.4f} V, "
-            f"pk {settled['preset'].pk:.4f} V, amplitude {settled['amplitude']:.4f} V, "
-            f"{settled['runs']} runs")
+            f"pk {settled['preset'].pk:.4f} V, amplitude {settled['amplitude']:.4f} V at the "
+            f"end of its {run} run, {settled['runs']} runs")
     values = list(tank.settled.values())
-    amplitudes = [settled["amplitude"] for settled in values]
     ctrls = [settled["preset"].ctrl for settled in values]
     report(log, prefix, [
-        ("amp_amplitude_min_v", min(amplitudes), 1, 4),
-        ("amp_amplitude_max_v", max(amplitudes), 1, 4),
+        ("amp_amplitude_v", kick_amplitude(tank.settled, values[0]["vi"]), 1, 4),
         ("amp_ctrl_min_v", min(ctrls), 1, 4), ("amp_ctrl_max_v", max(ctrls), 1, 4),
         ("amp_settles", len(values), 1, 0),
         ("amp_settle_runs", sum(settled["runs"] for settled in values), 1, 0),

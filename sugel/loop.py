@@ -17,8 +17,10 @@ PHASE_STEP = 150e-12
 COUNTED = 10
 STEPS_PER_CYCLE = 51
 # trtol and reltol at twice their defaults take 18 % of the iterations off the loop run and
-# moved no per-cycle figure by more than 0.25 ps or 0.2 % (typical, N = 32)
-OPTIONS = "method=trap klu trtol=15 reltol=2e-3"
+# moved no per-cycle figure by more than 0.25 ps or 0.2 % (typical, N = 32). With KLU the
+# whole-loop deck on the cells of eabf95d stopped with a time step too small in the lead-in at
+# slow and typical (2.7 to 3.5 ns, on bias, divider and reference nodes), so it runs without.
+OPTIONS = "method=trap trtol=15 reltol=2e-3"
 REF_EDGE = 100e-12
 REF_IMPEDANCE = 100.0
 # Through a source resistance the bank switches' gates follow the tank, which moves it by
@@ -413,13 +415,12 @@ def calibration(point, folder):
 
 
 def amplitude_preset(point, tank, code, vi, folder):
-    """The amplitude loop settled at the lock code and VI with VP at VREF, starting from the
-    model tank's preset at the nearest VI."""
-    near = min(tank.settled.values(), key=lambda settled: abs(settled["vi"] - vi), default=None)
-    guess = None if near is None else near["preset"].ctrl
+    """The amplitude loop settled at the lock code and VI with VP at VREF, next to the model
+    tank's presets."""
     includes = [*point.netlist, str(ROOT / "top/vco.spice")]
-    return amp.settle(point.header, includes, code, vi, tank.filter.vref, point.vdd, folder,
-                      guess=guess, finish=True)
+    found, _ = blocks.settle_near(point.header, includes, code, vi, tank.filter.vref,
+                                  point.vdd, folder, tank.settled)
+    return found
 
 
 def preset(point, tank, code, vi, folder, amplitude=None, settled=None):
@@ -454,7 +455,10 @@ def run_point(point, log=print):
                                                                             folder / "model")
     code, ptrim, itrim = cal.code, cal.ptrim, cal.itrim
     amplitude, runs = amplitude_preset(point, tank, code, vi_model, folder / "amplitude")
+    # a settle without a long run of its own reads its amplitude from a short run
     settled = runs[-1]["amplitude"]
+    if "offset" in runs[-1]:
+        settled = blocks.kick_amplitude(tank.settled, vi_model)
     vi, f_block, offset = preset(point, tank, code, vi_model, folder / "tank", amplitude, settled)
     log(f"bank_code = {code}")
     log(f"ptrim = {ptrim}")

@@ -154,9 +154,9 @@ def fake_settle(settles):
     def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
         settles.append((code, vi, vp, guess))
         preset = amp.Preset(0.4 + 0.1 * vi, 0.45)
-        return preset, [dict(preset=0.5, amplitude=0.28, pk=0.45, ctrl=0.49, error=1e-3),
+        return preset, [dict(preset=0.5, amplitude=0.28, pk=0.45, ctrl=0.49, slope=1e5),
                         dict(preset=preset.ctrl, amplitude=0.3, pk=0.45, ctrl=preset.ctrl,
-                             error=1e-4)]
+                             slope=2e4)]
     return settle
 
 
@@ -216,10 +216,114 @@ def test_tank_settles_the_amplitude_loop_once_at_every_vi_of_its_main_code(tmp_p
     blocks.report_amplitude(lines.append, "c2_cold_", tank)
     assert f"c2_cold_amp_code = {main}" in lines
     assert "c2_cold_amp_settles = 5" in lines and "c2_cold_amp_settle_runs = 10" in lines
-    assert "c2_cold_amp_amplitude_min_v = 0.3000" in lines
+    assert "c2_cold_amp_amplitude_v = 0.3000" in lines
     with pytest.raises(BenchError):
         blocks.report_amplitude(lines.append, "", blocks.Tank(HEADER, [], 1.2, synthetic_filter(),
                                                               0.12, tmp_path))
+
+
+GAIN = -0.43
+OFFSET = 2e-3
+
+
+def fake_short_runs(monkeypatch, root, gain=GAIN, dead_above=1.0):
+    """Short runs whose error falls by gain against the preset of ctrl, zero (less the
+    amplifier's offset) at 0.40 + 0.1 VI, and whose tank does not start with ctrl above
+    dead_above."""
+    runs = []
+
+    def offset_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None):
+        return "offset"
+
+    def short_deck(header, includes, code, vi, vp, vdd, ctrl, temp=None, pk=None,
+                   stop_ns=12.0, steps=100):
+        return f"{vi} {ctrl} {stop_ns}", ("tp",)
+
+    def run(deck, folder, name):
+        runs.append((Path(folder).name, deck.split()[-1]))
+        (Path(folder)).mkdir(parents=True, exist_ok=True)
+        if name == "loop":
+            (Path(folder) / "loop.txt").write_text(deck)
+        return ""
+
+    def loop_error(path, nodes):
+        vi, ctrl, _ = map(float, Path(path).read_text().split())
+        return dict(error=OFFSET + gain * (ctrl - 0.40 - 0.1 * vi), ctrl=ctrl, pk=0.45,
+                    slope=0.0, amplitude=0.3 if ctrl <= dead_above else 0.01)
+
+    def read_wrdata(path, nodes):
+        vi, ctrl, _ = map(float, Path(path).read_text().split())
+        return {"xvco.xamp.ctrl": [ctrl, ctrl + 0.004]}
+
+    monkeypatch.setattr(blocks.amp, "offset_deck", offset_deck)
+    monkeypatch.setattr(blocks.amp, "amplifier_offset", lambda log: OFFSET)
+    monkeypatch.setattr(blocks.amp, "short_deck", short_deck)
+    monkeypatch.setattr(blocks.amp.spice, "run", run)
+    monkeypatch.setattr(blocks.amp, "loop_error", loop_error)
+    monkeypatch.setattr(blocks.amp.measure, "read_wrdata", read_wrdata)
+    return runs
+
+
+def test_resettle_steps_by_the_known_gain_and_adds_the_long_run_step(tmp_path, monkeypatch):
+    runs = fake_short_runs(monkeypatch, tmp_path)
+    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.484,
+                                    GAIN * 1.02, (0.004, 0.46))
+    assert len(found) == 2 and [name for name, _ in runs] == ["run0", "run0", "run1", "run1"]
+    assert abs(found[-1]["error"]) < blocks.amp.TOLERANCE
+    assert preset == blocks.amp.Preset(pytest.approx(found[-1]["preset"] + 0.004), 0.46)
+    assert found[-1]["preset"] == pytest.approx(0.45, abs=1e-3)
+    assert blocks.loop_gain(found) == pytest.approx(GAIN)
+    assert blocks.loop_gain(found[:1]) is None
+
+
+def test_resettle_hands_over_to_the_secant_settle(tmp_path, monkeypatch):
+    fake_short_runs(monkeypatch, tmp_path, dead_above=0.55)
+    handed = []
+
+    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+        handed.append((Path(folder).name, guess))
+        return blocks.amp.Preset(0.45, 0.45), [dict(preset=0.45, amplitude=0.3)]
+
+    monkeypatch.setattr(blocks.amp, "settle", settle)
+    preset, found = blocks.resettle(HEADER, [], 11, 0.5, 0.7, 1.2, tmp_path, 0.60, GAIN,
+                                    (0.0, 0.45))
+    assert len(found) == 2 and handed == [("secant", 0.60)]
+    assert preset == blocks.amp.Preset(0.45, 0.45)
+
+
+def test_ctrl_guess_on_the_line_through_the_nearest_levels():
+    settled = {0.3: dict(vi=0.3, preset=amp.Preset(0.43, 0.45)),
+               0.6: dict(vi=0.6, preset=amp.Preset(0.46, 0.45)),
+               0.9: dict(vi=0.9, preset=amp.Preset(0.50, 0.45))}
+    assert blocks.ctrl_guess(settled, 0.45) == pytest.approx(0.445)
+    assert blocks.ctrl_guess(settled, 1.0) == pytest.approx(0.50 + 0.04 / 3)
+    assert blocks.ctrl_guess({0.6: settled[0.6]}, 0.3) == 0.46
+
+
+def test_tank_settles_by_amp_settle_first_and_by_resettle_after(tmp_path, monkeypatch):
+    tank = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
+    tank.main_code = 11
+    runs = fake_short_runs(monkeypatch, tmp_path)
+    first = tank.amplitude_at(0.61)
+    gain, (shift, pk) = first["loop"]
+    assert first["runs"] >= 3 and gain == pytest.approx(GAIN)
+    # the long run's ctrl ended 4 mV above its start
+    assert shift == pytest.approx(0.004, abs=1e-3) and pk == 0.45
+    runs.clear()
+    later = tank.amplitude_at(0.32)
+    assert later["runs"] == 2 and "settle" not in [name for name, _ in runs]
+    assert later["preset"].ctrl == pytest.approx(0.432 + shift, abs=1e-3)
+    assert later["loop"] == first["loop"]
+    assert first["long"] and not later["long"]
+    # every start is kicked to the amplitude at the end of the long run
+    first["amplitude"], later["amplitude"] = 0.50, 0.58
+    assert blocks.kick_amplitude(tank.settled, 0.32) == 0.50
+    # settles with no short runs, as the in-lock tests fake them, keep to amp.settle
+    other = blocks.Tank(HEADER, [], 1.2, synthetic_filter(), 0.12, tmp_path)
+    other.main_code = 11
+    monkeypatch.setattr(blocks.amp, "settle", lambda *args, **kwargs: (
+        amp.Preset(0.5, 0.45), [{"amplitude": 0.44}]))
+    assert other.amplitude_at(0.61)["loop"] is None
 
 
 def test_tank_predicts_from_the_nearest_measured_code(tmp_path, monkeypatch):

@@ -73,6 +73,19 @@ adds the zero-width charges at every pair of edges, so the model bench also pred
 phase error (`spe_predicted_ps`). P_TARGET (7319) is the mean of the model bench's fits for a
 4.0 MHz bandwidth over every corner and channel.
 
+The oscillator's amplitude loop settles over tens of nanoseconds, far longer than a tank run. The
+model and c2 benches settle it once at each VI level of the code that the bank search runs first,
+and every tank run starts from that level's preset with a kick sized to the settled amplitude.
+The held tail that suits VI_MID leaves the tank at VI_LO far below its amplitude, and a VI step
+inside a run keeps the tail of the level before, so each VI level runs as a start of its own. The
+first level takes `amp.settle` in full, with its long run of the loop. The others take its gain
+and the step of ctrl over that long run in place of their own. In the model bench at slow
+(N = 32, schematic, cells of eabf95d) that took 11 to 35 s a level against 100 to 150 s for a full
+settle, and put ctrl 0.7 and 3.4 mV from where a full `amp.settle` at the same code put it at
+VI_LO and VI_HI. The loop bench settles once more at the lock code and VI for its tank runs and
+the whole-loop deck, and prints how far the loop's integrator moved over that run
+(`amp_ctrl_drift_mv`).
+
 ## Jitter
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the
