@@ -111,7 +111,7 @@ def fake_settle(monkeypatch):
     """Settles that record their code, VI and header, and give a fixed preset."""
     calls = []
 
-    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None, finish=False):
         calls.append((code, vi, header, guess))
         return amp.Preset(0.5 + code / 1000, 0.8), [{"amplitude": 0.45}]
     monkeypatch.setattr(divider.amp, "settle", settle)

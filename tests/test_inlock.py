@@ -333,7 +333,7 @@ def fake_settle(monkeypatch):
     """Settles of the amplitude loop that record their code and VI."""
     calls = []
 
-    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None, finish=False):
         calls.append((code, vi, vp, guess))
         return amp.Preset(0.5, 0.45), [{"amplitude": 0.44}]
     monkeypatch.setattr(amp, "settle", settle)

@@ -151,7 +151,7 @@ def truth(code, vi, vp):
 
 def fake_settle(settles):
     """Settles whose ctrl follows VI and whose amplitude is 0.3 V."""
-    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None, finish=False):
         settles.append((code, vi, vp, guess))
         preset = amp.Preset(0.4 + 0.1 * vi, 0.45)
         return preset, [dict(preset=0.5, amplitude=0.28, pk=0.45, ctrl=0.49, slope=1e5),
@@ -280,7 +280,7 @@ def test_resettle_hands_over_to_the_secant_settle(tmp_path, monkeypatch):
     fake_short_runs(monkeypatch, tmp_path, dead_above=0.55)
     handed = []
 
-    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None):
+    def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None, finish=False):
         handed.append((Path(folder).name, guess))
         return blocks.amp.Preset(0.45, 0.45), [dict(preset=0.45, amplitude=0.3)]
 
