@@ -567,8 +567,9 @@ ENABLE_RISE_NS = 0.1
 # thermal noise of its parallel resistance (400 ohm) stands in for it and starts the tank.
 NOISE_DENSITY = 7e-12
 NOISE_SAMPLE_PS = 40.0
-# the starts are read for peaks, not the frequency, so 100 steps a cycle do
-STARTUP_STEPS_PER_CYCLE = 100
+# the starts are read for peaks, not the frequency, so 50 steps a cycle do: a sampled peak
+# falls short of the true one by at most 0.2 %
+STARTUP_STEPS_PER_CYCLE = 50
 STRESS_DEVICES = {
     "core": ["xvco.xcore.xma", "xvco.xcore.xmb"],
     "var_i": ["xvco.xvar.xmip", "xvco.xvar.xmin"],
