@@ -454,6 +454,20 @@ KLU in the whole-loop deck
    with a 6 and a 6.6 mA kick, only one ran through. Without KLU the lead-in ran at both
    corners, and the deck now runs without it.
 
+Integrator wound down while the bias ramped
+   The first reset held ctrl with a PMOS switch whose source sat at the 0.45 VDD tap, so it
+   had about 0.5 V of gate drive. Once IREF_VCO came up, the error amplifier pulled ctrl down
+   through it while the tank was still at rest, and the tank then started on a large current:
+   0.91 V and drains at 1.706 V at fast, code 0, VI_HI (start from the bias cell's enable, no
+   noise source). The hold is now an NMOS switch driven by bias_ok, which a 0.5 pF capacitor
+   lets fall about 80 ns after the bias is up.
+
+Loop bandwidth above the PLL's
+   With 2 pF on ctrl the noise bench read the amplitude loop's bandwidth as 5.6 MHz against the
+   PLL's 4.2 MHz, and the loop's own noise was 66 % of the jitter variance (0.43 ps at slow,
+   N = 32). At 5 pF a bank step from code 23 to 31 at slow and -40 °C recovers within 0.5 %
+   in about 150 ns.
+
 Divider back end
 ----------------
 
