@@ -46,70 +46,60 @@ leaves each output in ``build/crossings/``.
 Results
 -------
 
-Every block bench was run once at each crossing by ``make -k -j4 crossings`` on the circuits of
-this release (schematic, ngspice). The outputs stay in ``build/crossings/``. The table gives each
-bench's judged figures, with the crossings where the block stops working in bold.
+With the amplitude loop, ``make -j4 crossings`` was started once on commit 7118036 (schematic,
+ngspice) and stopped after its first four jobs that missed a row, because it ran without
+``-k``. The vco bench of that commit still gave its starts from the enable 300 ns, where the
+bench now gives them 500 ns. The outputs are in ``build/crossings/``. The table gives what was
+run, with misses in bold. The crossings ``slow_passives_fast`` and ``fast_passives_slow`` and
+the divider, vco and bias benches at ``fast_hot_low`` were not run in this pass.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 20 20 20
+   :widths: 40 30 30
 
    * - Figure
      - ``slow_cold``
      - ``fast_hot_low``
-     - ``slow_passives_fast``
-     - ``fast_passives_slow``
    * - PFD reset overlap (120 to 250 ps)
-     - 245.5 ps
-     - 156.0 ps
-     - 227.0 ps
-     - 149.9 ps
-   * - UP minus DN width at zero error
-     - −0.4 ps
-     - −6.9 ps
-     - −3.2 ps
-     - −4.8 ps
+     - 229.9 ps
+     - 148.1 ps
+   * - UP minus DN width offset (within 2 ps)
+     - 0.75 ps
+     - 0.83 ps
    * - Ip·RP drift over temperature (at most 5 %)
-     - 1.91 %
-     - 4.85 %
-     - 2.32 %
-     - 4.40 %
+     - 1.95 %
+     - not run
    * - Divider periods with a wrong count (0)
-     - **3** (tank 0.26 V at code 31 counts 28)
      - 0
-     - **1** (counts 30 at the low end, 0.64 V)
-     - 0
+     - not run
    * - Bank overlap (at least 30 %)
-     - 253.3 %
-     - 144.7 %
-     - 154.9 %
-     - 239.6 %
+     - 197.8 %
+     - not run
    * - Calibration-step slope error (within 3 %)
-     - −2.08 %
-     - −0.98 %
-     - −0.38 %
-     - −2.69 %
+     - −0.60 %
+     - not run
    * - Integral reach left (at least 0.2 step)
-     - 1.111
-     - 1.057
-     - 1.360
-     - 0.724
+     - 1.053
+     - not run
+   * - Tank amplitude over −40 to 125 °C (at most 10 %)
+     - 3.81 %
+     - not run
+   * - Code 31 started from the enable (within the run)
+     - **not within 300 ns**
+     - not run
    * - Charge per pulse against the static currents (at most 5 %)
-     - 34.8 %
-     - 23.6 %
-     - 35.4 %
-     - 20.1 %
+     - **34.6 %**
+     - **24.6 %**
+   * - Integral pump's charge at zero width (within 0.25 fC)
+     - **+0.79 fC**
+     - −0.17 fC
 
-The divider misses at slow and cold because the tail current of the rppd bias core falls there,
-and the tank at the lowest setting swings only 0.26 V against the 0.34 V that the divider needs at
-slow. At slow with fast passives it loses a swallow at the lowest setting with a full swing,
-which the slow corner itself does not show. In the first pass the vco and charge benches stopped
-at slow and cold when their DC runs found no operating point, as the model bench's filter run
-did at slow and −40 °C. With the same 1 TΩ shunt on every node in their decks they ran, and the
-slow and cold column gives that second run. The charge error misses at every crossing as it does
-at the sign-off corners. The overlap at slow and cold keeps 4.5 ps of margin to its
-bound, and the width offset reaches −6.9 ps at fast, hot and low supply, more than the 3 ps that
-design review R1 budgets, which the spe bench will judge.
+The divider now counts right at slow and cold, where it counted 28 before the amplitude loop
+and the divider's flatter CML bias. The charge rows miss as they do at the sign-off corners.
+At slow and cold, code 31 at VI_MID had not reached 90 % of its settled amplitude 300 ns after
+the enable. The hold releases ctrl about 80 ns after the bias is up, and code 31 starts only
+when the integrator has raised the tail, so the 500 ns that the vco bench now gives its starts
+is needed there as well.
 
-The corners are not closed: ``signoff/pending`` lists the divider's two misses as
-``crossings``.
+The corners are not closed: ``signoff/pending`` lists the crossings that were not run and the
+misses above as ``crossings``.

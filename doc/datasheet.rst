@@ -279,6 +279,12 @@ slow corner:
   VREF ladder enter as noise on VP.
 - The reference buffer, the divider's output stage and the PFD enter as edge jitter, each
   stage's output noise at its switching threshold over its slope.
+- The amplitude loop holds the tank to its detector, so the noise of the detector, the replica,
+  the error amplifier, the target ladder and their bias, referred to pk by ``.noise`` of the
+  loop at its operating point, moves the tail inside the loop's bandwidth. The bandwidth comes
+  from the integrator's gm over its capacitance and the error's slope against ctrl in the settle
+  runs, and the amplitude noise becomes frequency noise through the tail push run's df/dI over
+  its dA/dI.
 
 Every source is shaped by the transfer of its entry point in the sampled loop (the proportional
 and integral pumps through their own parts of the open loop) and integrated from 10 kHz to
