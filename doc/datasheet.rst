@@ -247,9 +247,8 @@ itself, since a start disturbs the bias lines for 40 to 70 ns.
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 0de8669 by ``.ci/run`` on a clean clone,
-with nothing else running on a machine with 8 cores, unless another run is named. A second such
-run on commit 4544c1f printed exactly the same figures. The figures are ngspice
+Every figure below comes from the sign-off run of commit 5d2db61 by ``.ci/run`` on a clean clone,
+with nothing else running on a machine with 8 cores, unless another run is named. The figures are ngspice
 simulations with the kit's models. The pumps come from their extracted layout (capacitance
 only) in every bench that holds them, and every other analog block from its schematic with
 estimated wire loads. A row marked model comes from the sampled model, with its parameters from
@@ -299,51 +298,49 @@ and the level shifter are left out because their latches have no meaningful froz
      - N = 31
      - N = 32
    * - integrated jitter, 10 kHz to 100 MHz (ps rms)
-     - 0.302
-     - 0.304
+     - 0.378
+     - 0.405
    * - free-running oscillator phase noise at 1 MHz (dBc/Hz)
-     - −99.8
-     - −99.5
+     - −95.4
+     - −94.3
    * - free-running oscillator phase noise at 10 MHz (dBc/Hz)
-     - −127.2
-     - −127.0
-   * - impulse sensitivity, rms and dc
-     - 0.736, −0.003
-     - 0.737, −0.003
-   * - linearity, 4 fC against 2 fC kicks (% rms)
-     - 2.9
-     - 2.7
+     - −127.3
+     - −126.6
    * - tail pushing, simulated and from the sensitivity (MHz/mA)
-     - 10.6, 11.1
-     - 10.4, 11.5
+     - 15.0, 12.2
+     - 17.9, 14.5
+   * - amplitude loop's bandwidth (MHz)
+     - 2.35
+     - 2.43
    * - edge jitter of the REF and FDIV paths (fs rms)
-     - 276, 296
-     - 276, 296
-   * - share of the variance: bias into the tail
-     - 43.0 %
-     - 43.1 %
+     - 290, 285
+     - 290, 285
+   * - share of the variance: the amplitude loop's own noise
+     - 55.4 %
+     - 58.1 %
+   * - share: bias into the tail
+     - 6.4 %
+     - 7.0 %
    * - share: proportional pump
-     - 21.1 %
-     - 21.3 %
-   * - share: integral pump
-     - 12.8 %
      - 13.0 %
+     - 11.7 %
+   * - share: integral pump
+     - 7.7 %
+     - 7.1 %
    * - share: PFD, reference buffer and divider edges
-     - 9.7 %
-     - 9.6 %
+     - 6.4 %
+     - 5.7 %
    * - share: tail, core pair, coil, varactor, bank, loads
-     - 12.9 %
-     - 12.4 %
+     - 8.0 %
+     - 7.2 %
    * - share: RP and the VREF ladder
      - 0.6 %
-     - 0.7 %
+     - 0.6 %
 
-.. figure:: phase_noise.png
-
-   Output phase noise by source at slow, N = 32, from the ``noise`` bench on commit 03fb36d,
-   an estimate from simulated device noise through the loop model. Its pumps and oscillator
-   predate the pulse run and the integral pump's own switch drivers; the sign-off run of 0de8669
-   gave 0.302 / 0.303 ps of jitter at slow against 0.302 / 0.304 ps then.
+The amplitude loop's own noise now leads the estimate. Most of the loop's input noise comes
+from the detector, its 500 kΩ gate resistors above all, and the loop passes it to the tail
+within its bandwidth. The figures
+come from the sign-off run of 5d2db61.
 
 Power
 -----
@@ -363,40 +360,43 @@ typical Liberty corner, with every input toggling once in ten CLK2 cycles.
      - N = 32 (mW)
    * - ``refbuf``
      - 0.02
-     - 0.03
+     - 0.02
    * - ``pfd``
      - 0.50
      - 0.50
    * - ``pumps``
-     - 1.44
+     - 1.43
      - 1.39
    * - ``lpf`` (both ladders)
      - 0.78
      - 0.78
    * - ``bias_bm``
-     - 0.21
-     - 0.21
-   * - ``vco`` (core, bank, varactor, coil)
-     - 4.51
-     - 4.54
+     - 0.28
+     - 0.28
+   * - ``vco`` (core, amplitude loop, bank, varactor, coil)
+     - 5.04
+     - 4.82
    * - ``div_buf``
-     - 2.62
-     - 2.62
+     - 3.22
+     - 3.22
    * - ``cml_buf`` into 100 fF a side
-     - 5.18
-     - 5.19
+     - 6.40
+     - 6.39
    * - ``divider``
-     - 9.92
-     - 10.03
+     - 12.01
+     - 12.07
    * - analog total, the ``power`` row (limit 36 mW)
-     - 25.18
-     - 25.30
+     - 29.68
+     - 29.48
    * - ``sugel_ctrl``, routed, OpenSTA estimate at typical (sign-off run of 7c991e4)
      - 7.72
      - 7.72
 
 The ``power`` row of the specification holds the transistor loop. The logic adds its own
-estimate, so the whole synthesizer draws about 33 mW at typical.
+estimate, so the whole synthesizer draws about 37 mW at typical. The CML currents now come
+partly from an rsil core, so that the divider counts right at slow and −40 °C, and they rose by
+about a fifth at typical; this and the amplitude loop took the loop from 25.2 / 25.3 mW in the
+sign-off run of 0de8669 to 29.7 / 29.5 mW (run of 5d2db61).
 
 Area
 ----
@@ -432,11 +432,12 @@ Device stress
 -------------
 
 An NMOS core with its coil's centre tap at VDD swings its drains above VDD. The ``vco`` bench
-starts the tank from rest at bank code 0, where the tank has the least capacitance and the
-most swing, at both ends of the VI window, and reads the largest terminal voltages of each
-device group through start-up and into the steady oscillation at 200 steps a cycle. The kit's
-low-voltage MOS model cards give 1.6 V for every terminal pair, and the kit characterises its
-low-voltage standard cells up to 1.32 V.
+starts the oscillator from the bias cell's enable at bank code 0 and VI_HI, where the tank has
+the most swing, with the amplitude loop starting from its reset and the tank's thermal noise as
+a current source, and runs 500 ns at 50 steps a cycle until the loop has settled. It reads the
+largest terminal voltages of each device group over the whole run, and at VI_LO from a short
+run of the settled loop. The kit's low-voltage MOS model cards give 1.6 V for every terminal
+pair (``device_stress``). Figures are from the sign-off run of 5d2db61 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -446,60 +447,53 @@ low-voltage standard cells up to 1.32 V.
      - Typical
      - Slow
      - Fast (1.26 V, −40 °C)
-   * - core pair: gate to channel, drain to source
-     - 0.874, 0.874
-     - 0.921, 0.921
-     - 0.852, 0.852
-   * - core pair: gate to bulk, drain junction
-     - 1.537, 1.537
-     - 1.500, 1.500
-     - 1.587, 1.587
+   * - core pair: gate to channel, drain junction
+     - 0.854, 1.522
+     - 0.853, 1.443
+     - 0.860, 1.595
    * - integral varactor: gate to channel, gate to bulk, junction
-     - 1.100, 1.537, 0.935
-     - 1.041, 1.500, 0.928
-     - 1.183, 1.587, 0.938
-   * - proportional varactor: gate to channel, gate to bulk, junction
-     - 0.816, 1.537, 0.721
-     - 0.815, 1.500, 0.686
-     - 0.829, 1.587, 0.757
+     - 1.121, 1.522, 0.935
+     - 1.033, 1.443, 0.928
+     - 1.212, 1.595, 0.938
    * - bank switches: gate to channel, drain to source
-     - 1.481, 1.453
-     - 1.440, 1.415
-     - 1.530, 1.501
-   * - ``div_buf`` inputs: gate to channel, gate to bulk, drain to source
-     - 1.008, 1.537, 0.715
-     - 1.072, 1.500, 0.746
-     - 0.980, 1.587, 0.699
-   * - ``cml_buf`` inputs: gate to channel, gate to bulk, drain to source
-     - 0.986, 1.537, 0.693
-     - 1.045, 1.500, 0.712
-     - 0.960, 1.587, 0.682
+     - 1.467, 1.442
+     - 1.392, 1.371
+     - 1.535, 1.507
+   * - ``div_buf`` and ``cml_buf`` inputs: gate to channel, gate to bulk
+     - 1.008, 1.522
+     - 0.992, 1.443
+     - 1.052, 1.595
+   * - amplitude detector: gate to channel, junction
+     - 0.981, 1.200
+     - 0.929, 1.140
+     - 1.032, 1.260
    * - largest of all
-     - 1.537
-     - 1.500
-     - 1.587
+     - 1.522
+     - 1.443
+     - 1.595
 
-The largest figure is the tank node's peak above ground, which appears as the gate-to-bulk
-voltage of the core, the varactor and the buffer inputs and as the core's drain junction. The
-tank nodes exceed the 1.32 V of the standard cells' characterisation, but only analog devices
-sit on them. At the fast corner the kit's own SOA check (``.param SWSOA = 1``) reported no
-device above 1.6 V in the transient of the same two decks, and with its limits lowered in a
-copy of the model cards it agreed with the bench within 0.5 mV on every device but the
-varactors, whose internal nodes it reads behind their gate and substrate resistances (run
-outside CI on commit 88abd4c).
+The largest figure is the tank node's peak above ground in the start's first overshoot at
+fast, which appears as the gate-to-bulk voltage of the core, the varactors and the buffer
+inputs. It stands 5 mV below the limit. The settled tank at the same code peaks at about
+1.54 V there.
 
 Plots
 -----
 
 .. figure:: tuning_curves.png
 
-   Tuning curves at typical from the ``vco`` bench of the sign-off run of commit 55fc788, with
-   the schematic pumps (schematic).
+   Tuning curves at typical, slow and fast, nine VI points a code at VP = VREF, from the
+   ``vco`` bench of the sign-off run of commit 5d2db61 (schematic).
 
 .. figure:: lock_transient.png
 
    Lock transient at typical, N = 32, from the ``loop`` bench of the sign-off run of commit
-   55fc788, with the schematic pumps (schematic).
+   5d2db61, with the extracted pumps and the loop model's errors beside the transistors'.
+
+.. figure:: phase_noise.png
+
+   Output phase noise by source at slow, N = 32, from the ``noise`` bench of the sign-off run
+   of commit 5d2db61 (estimate from device noise through the loop model).
 
 .. figure:: pumps_layout.png
 
@@ -509,7 +503,7 @@ Open items
 ----------
 
 These rows of the specification and of the project's own are not met in this release and
-stand in ``signoff/pending`` with their attempts. Figures are from the sign-off run of 0de8669.
+stand in ``signoff/pending`` with their attempts. Figures are from the sign-off run of 5d2db61.
 
 .. list-table::
    :header-rows: 1
@@ -522,13 +516,10 @@ stand in ``signoff/pending`` with their attempts. Figures are from the sign-off 
      - +0.48, +0.27 and +0.58 fC at typical, slow and fast
      - the switch-gate nets' drawn wiring, which the NMOS switches pass to the source node as
        followers, and the dummy buffer's offset at VI_HI
-   * - ``loop_vi_step``
-     - +5.2 / +5.9 % at slow
-     - the pulse run's zero-width integral charge (−0.10 fC) extrapolates from late edges and
-       lies 0.37 fC below the charge bench's
    * - ``bandwidth_c2``
-     - 6.90, 7.29 and 2.29 MHz at typical, slow and fast (model)
-     - KP follows the tank amplitude, which rises about 1.5 times from −40 to 125 °C
+     - 4.70, 5.02 and 2.94 MHz at typical, slow and fast (model)
+     - the amplitude is now held within 3.5 % over temperature, and what is left is the
+       varactor's curve, which is steeper at VREF in the cold
    * - ``pump_charge``
      - 22.1, 24.0 and 20.9 %
      - the proportional pump's charge at zero width
@@ -536,9 +527,9 @@ stand in ``signoff/pending`` with their attempts. Figures are from the sign-off 
      - 19.2 and 33.5 fF
      - the DAC rows' drains and source tracks on each node
    * - corner crossings
-     - divider counts 28 at slow process, 1.14 V and −40 °C
-     - tank amplitude of 0.26 V at code 31 with the tail's drift
+     - run in part with the amplitude loop (``doc/crossings.rst``)
+     - two crossings not run; code 31's start at slow and −40 °C needs the bench's 500 ns
 
-The static phase error is met with a sigma of 8.4 ps against the plan's 5.5 ps, and the CI run
-took 160 CPU-minutes of command benches against the plan's 150. Both stand in the pending list
-as budgets.
+The static phase error is met with a sigma of 8.0 ps against the plan's 5.5 ps, the amplitude
+loop draws about 0.56 mW against the plan's 0.3 mW, and the CI run took 252 CPU-minutes of
+command benches against the plan's 150. These stand in the pending list as budgets.

@@ -268,8 +268,14 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
    * - S8
      - At fast the calibration gave PTRIM 6 and 8 and ITRIM 2 and 3, two codes from the end.
      - minor
-     - The unit currents re-centred after S6 (see the trims in the results).
-     - The trims printed by the model bench; TRIM_SAT in the logic bench's corner cases.
+     - With the amplitude held, the model bench calibrates PTRIM 8 to 15 and ITRIM 5 to 24 over
+       the corners and channels, at least four codes from either end, so the unit currents were
+       left as they were. ITRIM's spread over the corners (1.9 times in current) takes most of
+       its DAC's range (2.9 times), so a different unit current would only move the margin from
+       one end to the other.
+     - The trims printed by the model bench (sign-off run of 5d2db61); TRIM_SAT never set in the
+       logic bench's corner cases, remade from the same circuits; the crossings do not run the
+       model bench.
    * - S9
      - An amplitude loop that starts with its tail fully on swings the tank past the 1.6 V that
        the kit's model cards give for every terminal pair at fast and 1.26 V.

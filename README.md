@@ -100,12 +100,10 @@ integrated from 10 kHz to 100 MHz. The reference source's own noise is not inclu
 ## Results
 
 The figures below come from one sign-off run of `make signoff` by `.ci/run` on a clean clone of
-commit 0de8669, with nothing else running on a machine with 8 cores. `signoff/pumps.toml` gave
+commit 5d2db61, with nothing else running on a machine with 8 cores. `signoff/pumps.toml` gave
 SIGNOFF OPEN, with only its two listed wiring rows open. `signoff/sugel.toml` gave SIGNOFF FAIL
-on two items that were then mended: `loop_vi_step` at slow, now listed, and the planted fault
-`calibration_leg_wide`, whose patch still named the old layout script (rewritten, and the fault
-caught again: 4 of 6 bandwidth points below 3.2 MHz). The other two faults were caught. The whole
-of CI took 1541 s of wall time. The figures are ngspice
+on one item that was then mended: the pending row of `loop_vi_step`, which now meets its limit at
+every corner and was removed. FAULTS_SENTENCE The whole of CI took WALL_SECONDS s of wall time. The figures are ngspice
 simulations with the kit's models. The pumps come from their extracted layout (capacitance
 only) in every bench that holds them, every other block from its schematic, and a row marked
 model comes from the sampled model with its parameters from such block runs at that corner. The
@@ -116,16 +114,16 @@ device stress.
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
 | lock on transistors, ten reference cycles after a 150 ps step | 10 of 10 cycles | 10 / 10 | 10 / 10 | 10 / 10 | `loop` |
-| settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs | 0 to 5 ps | 1.24 / 0.47 ps | 1.46 / 1.10 ps | 0.26 / 0.40 ps | `loop` |
-| supply power of the whole loop in lock | at most 36 mW | 25.2 / 25.3 mW | | | `loop` |
-| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 2.1 / 2.8 % | 0.9 / 0.7 % | 4.0 / 2.9 % | `loop` |
-| closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 4.22 / 4.22 | 4.07 / 4.10 | 3.85 / 3.78 | `model` |
-| phase margin after trim (model) | at least 55° | 66.1 / 64.7° | 67.9 / 67.8° | 69.6 / 69.9° | `model` |
-| integrated jitter, 10 kHz to 100 MHz (estimate from device noise, model) | at most 1.5 ps | | 0.302 / 0.303 ps | | `noise` |
-| relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 0.97 / 0.72 µs | 0.96 / 1.01 µs | 0.53 / 0.52 µs | `model` |
-| reference spur in lock, KP and KI from oscillator runs at the corner | at most −40 dBc | −75.6 / −73.2 dBc | −76.1 / −74.1 dBc | −64.8 / −63.9 dBc | `spur` |
-| static phase error, 16 mismatch samples, mean ± 3σ | −30 to 30 ps | | −26.9 / +23.6 ps | | `spe` |
-| overlap of adjacent bank codes | at least 30 % of a step | 239 % | 162 % | 282 % | `vco` |
+| settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs | 0 to 5 ps | 0.36 / 0.80 ps | 1.11 / 2.03 ps | 0.90 / 0.53 ps | `loop` |
+| supply power of the whole loop in lock | at most 36 mW | 29.7 / 29.5 mW | | | `loop` |
+| model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 0.87 / 0.88 % | 1.79 / 1.85 % | 2.52 / 1.71 % | `loop` |
+| closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 4.12 / 4.26 | 4.19 / 4.26 | 3.69 / 3.68 | `model` |
+| phase margin after trim (model) | at least 55° | 65.6 / 66.3° | 67.3 / 67.1° | 71.0 / 71.0° | `model` |
+| integrated jitter, 10 kHz to 100 MHz (estimate from device noise, model) | at most 1.5 ps | | 0.378 / 0.405 ps | | `noise` |
+| relock after a 200 MHz channel change, to 10 ppm (model) | at most 5 µs | 0.93 / 1.04 µs | 0.62 / 0.68 µs | 0.09 / 0.08 µs | `model` |
+| reference spur in lock, KP and KI from oscillator runs at the corner | at most −40 dBc | −74.7 / −76.0 dBc | −76.3 / −75.6 dBc | −64.5 / −65.1 dBc | `spur` |
+| static phase error, 16 mismatch samples, mean ± 3σ | −30 to 30 ps | | −27.7 / +20.3 ps | | `spe` |
+| overlap of adjacent bank codes | at least 30 % of a step | 222 % | 162 % | 249 % | `vco` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
 | logic setup and hold slack at the kit's slow and fast corners, 5 % derate (routed) | at least 0 ns | 1.039, 0.094 ns | | | `flow` |
 | logic router violations | 0 | 0 | | | `flow` |
@@ -133,16 +131,18 @@ device stress.
 | input error for equal UP and DN widths (own row, S2) | −2 to 2 ps | 0.77 ps | 0.88 ps | 0.66 ps | `pfd` |
 | UP and DN while PFD_EN holds the PFD (own row, L2) | within 120 mV | 0.004 mV | 0.004 mV | 0.005 mV | `pfd` |
 | Ip·RP drift over −40 to 125 °C with the trim held (own row, C2) | at most 5 % | 2.58 % | 1.95 % | 3.46 % | `bias` |
-| calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −0.94 % | −0.52 % | −1.84 % | `vco` |
-| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 89 / 83 ppm | 65 / 97 ppm | 110 / 167 ppm | `loop` |
-| integral reach left at the opposite extreme (own row, C1, L3) | at least 0.2 step | 1.01 | 1.12 | 1.01 | `vco` |
-| bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | **6.90** | **7.29** | **2.29** | `c2` |
+| calibration step's slope against the slope at VREF (own row, R2, L10) | −3 to 3 % | −0.82 % | −0.53 % | −1.17 % | `vco` |
+| lead-in frequency against the tank run (own row, L1) | within 200 ppm | 45 / 90 ppm | 29 / 51 ppm | −32 / 92 ppm | `loop` |
+| integral reach left at the opposite extreme (own row, C1, L3) | at least 0.2 step | 1.09 | 1.06 | 1.45 | `vco` |
+| bandwidth with trims from the other temperature end (own row, C2, model) | 3.2 to 4.8 MHz | 4.70 | **5.02** | **2.94** | `c2` |
 | charge per pump pulse against the static current times the width (own row, L9) | at most 5 % | **22.1 %** | **24.0 %** | **20.9 %** | `charge` |
 | integral pump's charge at zero width, worst VI tap (own row, S2) | −0.25 to 0.25 fC | **+0.48 fC** | **+0.27 fC** | **+0.58 fC** | `charge` |
-| VP step per cycle against the model (own row, R8, S4) | within 5 % | +0.2 / −1.2 % | −3.0 / −2.7 % | +3.1 / +1.2 % | `loop` |
-| VI step per cycle against the model (own row, R8, S4) | within 5 % | +1.6 / +2.9 % | **+5.2 / +5.9 %** | +3.2 / +3.3 % | `loop` |
+| VP step per cycle against the model (own row, R8, S4) | within 5 % | −0.7 / +0.1 % | −3.2 / −2.4 % | +2.8 / −1.6 % | `loop` |
+| VI step per cycle against the model (own row, R8, S4) | within 5 % | +2.7 / +1.8 % | +4.4 / +4.9 % | +4.1 / +3.8 % | `loop` |
 | divider periods with a wrong count, driven 3 % beyond the oscillator's range (own row, L5) | 0 | 0 | 0 | 0 | `divider` |
-| largest terminal voltage of the oscillator's devices from rest (no row yet) | | 1.537 V | 1.500 V | 1.587 V | `vco` |
+| divider at slow process and −40 °C, periods with a wrong count (own row, S6) | 0 | | 0 | | `divider` |
+| largest terminal voltage of the oscillator's devices from the enable through the settled state (own row, S6, S9) | at most 1.6 V | 1.522 V | 1.443 V | 1.595 V | `vco` |
+| tank amplitude over −40 to 125 °C, codes 0 and 31 (own row, S10) | within 10 % | 3.21 % | 3.50 % | 3.39 % | `vco` |
 
 The drawn pumps' own row is in the pump layout section below. Missed figures are in bold and
 stand in `signoff/pending` with their reasons. The static phase error is −1.7 ps in the mean
@@ -177,23 +177,20 @@ at the corner, and emits FDIV with no carrier. It starts from the calibrated cod
 phase error, runs 2 µs with the trapezoidal rule, and reads the largest deviation of the phase
 error from its mean over the last 0.5 µs.
 
-In the sign-off run of 0de8669 a loop point took 12.2 to 13.6 CPU-minutes with its settling run
-(6.4 to 7.4 for the ten cycles, 4.7 to 5.2 for the settling run and 1.0 to 1.1 for the
-calibration), a vco corner 4.0 to 4.8, a noise point 4.4 to 5.0, a model point 1.1 to 1.7, a c2
-corner 1.8 to 1.9, a charge corner 1.2 to 1.4, a divider corner 0.9 to 1.0, a spur point 1.3 to 1.5, an
-spe sample 1.1 to 1.4 with its calibration, the logic bench 2.0 and the flow 9.9. The command benches of
-`signoff/sugel.toml` took 160 CPU-minutes and the `pumpq` bench 0.9, against the budget of 150
-for the command benches, which stands in `signoff/pending`. A confirming run of `.ci/run` on a
-clean clone of commit 4544c1f, which changes documents, the pending list, the planted fault's
-patch and one shared step of the model, printed exactly the same figures, caught all four faults
-and ended SIGNOFF OPEN for both configurations, in 1731 s of wall time with 164 CPU-minutes of
-command benches (a loop point 13.7 to 14.8).
+In the sign-off run of 5d2db61 a loop point took 11.9 to 13.1 CPU-minutes with its settling run
+(2.6 to 2.9 of them), a vco corner 20.5 to 23.5 (the nine-point tuning table, the amplitude
+loop's settles at three temperatures and two 500 ns starts from the enable), a noise point 7.3
+to 7.4, a model point 4.2 to 4.7, a c2 corner 6.5 to 7.4, a spur point 3.7 to 4.1, a divider
+corner 1.6 to 3.9, a charge corner 0.8, the spe bench 7.6 for its 16 samples (one calibration,
+shared), the logic bench 1.2 and the flow 6.1. The command benches of `signoff/sugel.toml` took
+252 CPU-minutes against the budget of 150, which stands in `signoff/pending`. About 100 of them
+are the amplitude loop's settles and starts, which every bench that runs the oscillator now
+makes.
 
-The tuning-curve and lock-transient plots are made by `doc/plots.py` from the `vco` run at
-typical and the `loop` run at typical with N = 32 of the earlier sign-off run of commit 55fc788,
-with the schematic pumps; they were not remade with the extracted pumps. The phase-noise plot
-comes from the `noise` bench at slow with N = 32 on commit 03fb36d, whose spectra the sign-off
-run of 7c991e4 repeated exactly.
+The plots are made by `make plots` (`doc/plots.py`) from the sign-off run of 5d2db61: the tuning
+curves from the `vco` bench at typical, slow and fast (nine VI points a code), the lock transient
+from the `loop` bench at typical with N = 32, with the extracted pumps, and the phase noise by
+source from the `noise` bench at slow with N = 32.
 
 ![lock transient](doc/lock_transient.png)
 
