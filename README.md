@@ -103,7 +103,7 @@ The figures below come from one sign-off run of `make signoff` by `.ci/run` on a
 commit 5d2db61, with nothing else running on a machine with 8 cores. `signoff/pumps.toml` gave
 SIGNOFF OPEN, with only its two listed wiring rows open. `signoff/sugel.toml` gave SIGNOFF FAIL
 on one item that was then mended: the pending row of `loop_vi_step`, which now meets its limit at
-every corner and was removed. FAULTS_SENTENCE The whole of CI took WALL_SECONDS s of wall time. The figures are ngspice
+every corner and was removed. All four planted faults were caught (three in `signoff/sugel.toml`, the layout fault in `signoff/pumps.toml`). The whole of CI took 3009 s of wall time. The figures are ngspice
 simulations with the kit's models. The pumps come from their extracted layout (capacitance
 only) in every bench that holds them, every other block from its schematic, and a row marked
 model comes from the sampled model with its parameters from such block runs at that corner. The
