@@ -227,13 +227,16 @@ cannot wind down while the bias ramps.
    * - Quantity
      - Value (schematic)
    * - amplitude held (differential peak)
-     - 0.48 to 0.62 V over the corners and codes, within 5 % over −40 to 125 °C
+     - 0.48 to 0.62 V over the corners and codes (``amp.settle`` runs outside CI on the
+       circuit of 0e15fc9), within 3.2 to 3.5 % over −40 to 125 °C (``amplitude_drift``,
+       sign-off run of 5d2db61)
    * - tail current
      - 0.8 mA floor to about 15 mA at typical
    * - start, ctrl at 0.45 VDD
      - 2.4 to 3.7 mA of tail
-   * - recovery from a bank step (code 16 to 24 at typical, 23 to 31 at slow and −40 °C)
-     - within 0.5 % after 150 to 200 ns
+   * - recovery from a bank step, code 23 to 31 at slow and −40 °C (transient outside CI on
+       the circuit of 00a3166)
+     - within 0.5 % after about 140 ns
    * - supply current
      - about 0.5 mA
 

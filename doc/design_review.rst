@@ -283,10 +283,12 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
      - While IREF_VCO is off, and for about 80 ns after it comes up, ctrl is held at a ladder
        tap (0.45 of VDD), so the tail starts at 2.4 to 3.7 mA and the integrator cannot wind
        down while the bias ramps. Code 31 at slow, 1.14 V and 125 °C does not start at that
-       current. It starts about 85 ns after the release, when the integrator has raised the
-       tail, and overshoots its amplitude by 3 %. A start current that starts it at once
+       current. It starts once the integrator has raised the tail after the release, and
+       reaches 90 % of its settled amplitude 262 ns after the enable (vco bench, sign-off run of
+       5d2db61). A start current that starts it at once
        would be about 1.5 times larger at fast and -40 °C, where the same tap gives 3.7 mA
-       against 2.5 mA at slow, and would swing code 0 past 1.6 V.
+       against 2.5 mA at slow (DC sweeps with an ideal 50 µA on IREF_VCO), and would swing
+       code 0 past 1.6 V.
      - ``device_stress`` over the start from the bias cell's enable at code 0 and VI_HI, and the
        settled tank; the vco bench's start at code 31 at every corner (``start_weak_ns``).
    * - S10

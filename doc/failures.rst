@@ -466,7 +466,7 @@ Loop bandwidth above the PLL's
    With 2 pF on ctrl the noise bench read the amplitude loop's bandwidth as 5.6 MHz against the
    PLL's 4.2 MHz, and the loop's own noise was 66 % of the jitter variance (0.43 ps at slow,
    N = 32). At 5 pF a bank step from code 23 to 31 at slow and -40 °C recovers within 0.5 %
-   in about 150 ns.
+   in about 140 ns.
 
 Divider back end
 ----------------
