@@ -244,8 +244,10 @@ The benches find the loop's operating point once at their main code and VI from 
 oscillator runs (``sugel/amp.py``): the error amplifier's offset comes from an operating point
 with pk forced, and a secant on the preset of ctrl drives pk − rpk to that offset. Later
 oscillator runs preset ctrl and pk, and within a run of a few nanoseconds the loop barely
-moves. The whole loop's ten cycles take their preset after a further 150 ns run of the loop
-itself, since a start disturbs the bias lines for 40 to 70 ns.
+moves. A start disturbs the bias lines for 40 to 70 ns, so the model bench's first settle
+of a tank ends with a 150 ns run of the loop itself, and its later VI levels and the loop
+bench's lock point add that run's step of ctrl. Over the whole loop's run ctrl then moved by
+−0.9 to −4.3 mV (``amp_ctrl_drift_mv``, sign-off run of 5d2db61).
 
 Results
 -------
