@@ -148,8 +148,8 @@ def settle(header, includes, code, vi, vp, vdd, folder, temp=None, guess=None, f
     offset, a few millivolts that follow process and temperature. A start disturbs the bias
     lines, which recover over 40 to 70 ns, so with finish one run of SETTLE_NS from there,
     with pk preset and at SETTLE_STEPS a cycle, lets the loop itself take the last step, and
-    its end is the preset. A run longer than a few nanoseconds (the whole loop's ten cycles)
-    needs that; a short oscillator run does not, and the closing run costs about a minute. Raise SimulationError when MAX_RUNS runs leave the error above TOLERANCE."""
+    its end is the preset. A run longer than a few nanoseconds needs that (the model tank takes
+    it once and passes its step on); a short oscillator run does not, and it costs about a minute. Raise SimulationError when MAX_RUNS runs leave the error above TOLERANCE."""
     ctrl = GUESS * vdd if guess is None else guess
     runs = []
     for attempt in range(MAX_RUNS):
