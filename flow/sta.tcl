@@ -34,8 +34,6 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
 if {$corner eq "typical"} {
-    set_power_activity -input -activity 0.1 -duty 0.5
-    report_power -digits 6
     report_design_area
 
     # cells other than fill, and the floorplan's areas

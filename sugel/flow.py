@@ -33,18 +33,73 @@ def worst_slack(text, check):
     return to_float(field, f"{check} slack")
 
 
-def total_power_mw(text):
-    """Total power in mW from the Total row of report_power."""
+def power_row_watts(text, group):
+    """Total in watts of one row of report_power's table, checked against its parts."""
     if not re.search(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total", text, re.MULTILINE):
         raise FlowError("power: no report_power table")
-    fields = one_match(r"^Total\s+(.*)$", text, "power").split()
+    fields = one_match(rf"^{group}\s+(.*)$", text, f"power {group}").split()
     if len(fields) < 4:
-        raise FlowError(f"power: Total row has {len(fields)} fields")
+        raise FlowError(f"power: {group} row has {len(fields)} fields")
     watts = to_float(fields[3], "power")
     internal, switching, leakage = (to_float(f, "power") for f in fields[:3])
-    if watts <= 0 or abs(internal + switching + leakage - watts) > 0.01 * watts:
-        raise FlowError(f"power: total {watts} does not add up from its parts")
+    if watts < 0 or abs(internal + switching + leakage - watts) > 0.01 * watts + 1e-12:
+        raise FlowError(f"power: {group} {watts} does not add up from its parts")
+    return watts
+
+
+def total_power_mw(text):
+    """Total power in mW from the Total row of report_power."""
+    watts = power_row_watts(text, "Total")
+    if watts <= 0:
+        raise FlowError(f"power: total {watts} is not positive")
     return watts * 1e3
+
+
+def power_groups_mw(text):
+    """Sequential, combinational and clock power in mW, which must make up the total."""
+    groups = {name.lower(): power_row_watts(text, name) * 1e3
+              for name in ("Sequential", "Combinational", "Clock")}
+    total = total_power_mw(text)
+    if abs(sum(groups.values()) - total) > 0.01 * total:
+        raise FlowError(f"power: groups add up to {sum(groups.values()):.4f} mW, total {total:.4f}")
+    return groups
+
+
+def activity_annotation(text):
+    """Pins annotated from the VCD and pins left without activity, from report_activity_annotation."""
+    annotated = one_match(r"^vcd\s+(\d+)\s*$", text, "annotated pins")
+    missing = one_match(r"^unannotated\s+(\d+)\s*$", text, "unannotated pins")
+    return int(annotated), int(missing)
+
+
+def printed_counts(text, names):
+    """Integers printed as 'name = value' by a testbench, each exactly once."""
+    return {name: int(one_match(rf"^{name} = (-?\d+)\s*$", text, name)) for name in names}
+
+
+def sdf_problems(text):
+    """Icarus's SDF messages other than its notice that timing checks are not supported."""
+    problems = []
+    for line in text.splitlines():
+        if line.startswith("SDF"):
+            if not re.match(r"^SDF WARNING: \S+:\d+: TIMINGCHECK not supported\.$", line):
+                problems.append(line)
+    return problems
+
+
+def fill_typical(sdf):
+    """The header's voltage and temperature with the typical value that Icarus needs.
+
+    Only equal ends are filled, since an STA run at one corner writes no spread there."""
+    def fill(match):
+        low, high = match.group(2), match.group(3)
+        if low != high:
+            raise FlowError(f"SDF {match.group(1)} spans {low} to {high}")
+        return f"({match.group(1)} {low}:{low}:{high})"
+    filled, count = re.subn(r"\((VOLTAGE|TEMPERATURE) ([^:()\s]+)::([^:()\s]+)\)", fill, sdf)
+    if count != 2:
+        raise FlowError(f"SDF header: {count} of VOLTAGE and TEMPERATURE found")
+    return filled
 
 
 def labelled(text, label):

@@ -3,12 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from sugel.flow import (FlowError, antenna_nets, labelled, route_violations, total_power_mw,
-                        unannotated_drivers, worst_over_corners, worst_slack)
+from sugel.flow import (FlowError, activity_annotation, antenna_nets, fill_typical, labelled,
+                        power_groups_mw, printed_counts, route_violations, sdf_problems,
+                        total_power_mw, unannotated_drivers, worst_over_corners, worst_slack)
 
 CASES = Path(__file__).parent / "cases"
 GOOD = (CASES / "flow_sta_typical.txt").read_text()
 GARBLED = (CASES / "flow_sta_garbled.txt").read_text()
+LOCK = (CASES / "flow_lock_power.txt").read_text()
 
 
 def test_slacks_from_a_known_report():
@@ -94,3 +96,60 @@ def test_worst_corner_in_both_orders():
     assert worst_over_corners({"slow": 0.05, "fast": 0.04}) == (0.04, "fast")
     with pytest.raises(FlowError):
         worst_over_corners({})
+
+
+def test_power_groups_from_a_lock_report():
+    groups = power_groups_mw(LOCK)
+    assert groups["sequential"] == pytest.approx(3.206424, rel=1e-6)
+    assert groups["combinational"] == pytest.approx(0.1481673, rel=1e-6)
+    assert groups["clock"] == pytest.approx(3.903666, rel=1e-6)
+    assert total_power_mw(LOCK) == pytest.approx(7.258252, rel=1e-6)
+
+
+def test_power_groups_that_miss_the_total_fail():
+    with pytest.raises(FlowError):
+        power_groups_mw(LOCK.replace("Clock                2.825934e-03 1.077471e-03 2.615878e-07 3.903666e-03",
+                                     "Clock                0.825934e-03 1.077471e-03 2.615878e-07 1.903666e-03"))
+    with pytest.raises(FlowError):
+        power_groups_mw(LOCK.replace("Sequential ", "Registers "))
+
+
+def test_activity_annotation_counts():
+    assert activity_annotation(LOCK) == (17733, 0)
+    assert activity_annotation("vcd 12\nunannotated 3\n") == (12, 3)
+    assert activity_annotation("unannotated 3\nvcd 12\n") == (12, 3)
+    with pytest.raises(FlowError):
+        activity_annotation("Annotated 17733 pin activities.\n")
+    with pytest.raises(FlowError):
+        activity_annotation("vcd 12\nunannotated some\n")
+
+
+def test_printed_counts_each_once():
+    text = "lock_after_cycles = 8641\nwindow_ps = 10240000\nlock_drops = 0\n"
+    assert printed_counts(text, ["window_ps", "lock_drops"]) == {"window_ps": 10240000, "lock_drops": 0}
+    with pytest.raises(FlowError):
+        printed_counts(text, ["window_fdiv_edges"])
+    with pytest.raises(FlowError):
+        printed_counts(text + "lock_drops = 2\n", ["lock_drops"])
+    with pytest.raises(FlowError):
+        printed_counts("window_ps = 1.5e7\n", ["window_ps"])
+
+
+def test_sdf_messages_other_than_timing_checks_count():
+    quiet = "SDF WARNING: a.sdf:68215: TIMINGCHECK not supported.\nlock_drops = 0\n"
+    assert sdf_problems(quiet) == []
+    loud = quiet + "SDF ERROR: a.sdf:11: Chosen value not defined.\n"
+    assert sdf_problems(loud) == ["SDF ERROR: a.sdf:11: Chosen value not defined."]
+    assert len(sdf_problems("SDF WARNING: a.sdf:9: Unknown cell.\n")) == 1
+
+
+def test_sdf_header_gets_its_typical_value():
+    header = '(VOLTAGE 1.200::1.200)\n(PROCESS "1.000::1.000")\n(TEMPERATURE 25.000::25.000)\n'
+    filled = fill_typical(header)
+    assert "(VOLTAGE 1.200:1.200:1.200)" in filled
+    assert "(TEMPERATURE 25.000:25.000:25.000)" in filled
+    assert '(PROCESS "1.000::1.000")' in filled
+    with pytest.raises(FlowError):
+        fill_typical(header.replace("1.200::1.200", "1.080::1.320"))
+    with pytest.raises(FlowError):
+        fill_typical("(VOLTAGE 1.200::1.200)\n")
