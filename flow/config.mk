@@ -38,6 +38,11 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# the fanout limit holds every clock buffer to 8 loads, which buf_2 drives;
+# left to choose, CTS builds the tree of buf_16, and in lock that tree drew
+# more than half of the logic's power
+export CTS_BUF_LIST = sg13g2_buf_2
+
 # routing
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
