@@ -354,7 +354,11 @@ The supply power is read in the ``loop`` bench over the ten counted reference cy
 whole transistor loop in lock, with the output buffer into its 100 fF loads. Each block's
 supply runs through a probe of its own in the bench, and the probes' sum must equal the supply's
 power within 0.1 %. The control logic's power is OpenSTA's estimate on the routed netlist at the
-typical Liberty corner, with every input toggling once in ten CLK2 cycles.
+typical Liberty corner, with the activity of every pin from a gate-level run of that netlist
+with typical delays over the 1024 CLK2 cycles after LOCK rises. In lock CLK2 runs at 100 MHz
+and FDIV at 200 MHz, and the register port is idle. The specification's 36 mW holds the
+synthesizer as a whole, so the goal ``synthesizer_power_mw`` adds the logic's figure to the
+``power`` row's worse channel.
 
 .. list-table::
    :header-rows: 1
@@ -393,15 +397,16 @@ typical Liberty corner, with every input toggling once in ten CLK2 cycles.
    * - analog total, the ``power`` row (limit 36 mW)
      - 29.68
      - 29.48
-   * - ``sugel_ctrl``, routed, OpenSTA estimate at typical (sign-off run of 7c991e4)
-     - 7.72
-     - 7.72
+   * - ``sugel_ctrl`` in lock, routed (``logic_lock_power``)
+     - 4.38
+     - 4.38
+   * - synthesizer, ``synthesizer_power_mw`` from the worse channel (limit 36 mW)
+     - 34.06
+     -
 
-The ``power`` row of the specification holds the transistor loop. The logic adds its own
-estimate, so the whole synthesizer draws about 37 mW at typical. The CML currents now come
-partly from an rsil core, so that the divider counts right at slow and −40 °C, and they rose by
-about a fifth at typical; this and the amplitude loop took the loop from 25.2 / 25.3 mW in the
-sign-off run of 0de8669 to 29.7 / 29.5 mW (run of 5d2db61).
+The analog figures are from the sign-off run of 5d2db61, and the logic's from a run of the
+``flow`` bench on commit 89b7ccf outside CI. Of the logic's 4.38 mW, 3.17 mW is the flip-flops,
+most of it their clock pins, 1.07 mW the two clock trees and 0.15 mW the gates.
 
 Area
 ----
@@ -417,8 +422,8 @@ Area
      - 84,922
      - drawn layout, matched by LVS (sign-off run of the ``pumps`` configuration on commit a78fa7a)
    * - ``sugel_ctrl``
-     - 190,086
-     - core of the routed block (die 228,374), 5,513 cells with 73,879 of cell area
+     - 187,812
+     - core of the routed block (die 226,633), 5,557 cells with 68,548 µm² of cell area (``flow`` bench on commit 89b7ccf)
    * - ``lpf``
      - 14,329
      - device-area estimate, mostly the cap_cmim of CI and the ladders' decoupling

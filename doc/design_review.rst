@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases
 through it by reading and with small cycle models. Every finding below was fixed in the plan.
 A second reading of the plan and the specification added cases C1 to C3, a review of the
-first closed loop added L1 to L12, and a review of the drawn pumps and the corners added S1 to
-S12. The table gives each failing case, its severity, the fix and
+first closed loop added L1 to L12, a review of the drawn pumps and the corners added S1 to
+S12, and the synthesizer's power with its logic added P1. The table gives each failing case, its severity, the fix and
 the test or run that covers it. Figures are from the benches of ``signoff/sugel.toml`` at
 typical, slow and fast, schematic unless marked as model. A row that is not met stands in
 ``signoff/pending`` with its best figure.
@@ -315,3 +315,8 @@ typical, slow and fast, schematic unless marked as model. A row that is not met 
        taken back.
      - ``static_phase_error`` (3 sigma of −26.9 / +23.6 ps about −1.7 ps on the extracted pumps,
        sigma 8.4 ps against the plan's 5.5 ps, listed as a budget).
+   * - P1
+     - The loop's 29.7 mW and the logic's 7.3 mW in lock exceed 36 mW.
+     - major
+     - The logic's clock tree of ``sg13g2_buf_2`` in place of ``sg13g2_buf_16``.
+     - The goal ``synthesizer_power_mw``, with the flow bench's power in lock.

@@ -1289,3 +1289,11 @@ Cell padding
    violations and a run of 7.2 minutes and 12.1 CPU-minutes. Two sites at 35 % gave 1,141,
    282, 220 and 0 in 5.7 minutes and 9.5 CPU-minutes, which the flow keeps. Three sites at
    30 % needed two more passes and took 6.6 minutes and 11.3 CPU-minutes.
+
+Clock tree of the largest buffer
+   Left to choose, CTS built both clock trees of ``sg13g2_buf_16`` (179 buffers), although the
+   Liberty fanout limit holds every buffer to 8 loads. In lock, with the activity of the
+   gate-level run, the tree drew 3.90 mW of the logic's 7.26 mW, and the synthesizer with the
+   loop's 29.68 mW took 36.94 mW against 36 mW (flow bench outside CI, commit 4faec06). The
+   tree is now of ``sg13g2_buf_2`` alone, 1.07 mW, and the logic 4.38 mW in lock (commit
+   89b7ccf). A tree of ``sg13g2_buf_4`` saved 0.37 mW less at the old default activity.

@@ -56,8 +56,19 @@ The `flow` bench (`flow/run.py`) takes `sugel_ctrl` through the kit's stock Open
 `$FLOW_HOME` (ihp-sg13g2, CLK2 at 10 ns and FDIV at 5 ns as asynchronous clock groups, repaired at
 the kit's slow and fast Liberty corners, fixed seed) and then times the routed block in OpenSTA
 one corner at a time with the flow's parasitics and a 5 % derate. It prints the worst setup and
-hold slack over both corners, the detailed router's violations, and the block's cells, area and
-power at typical for the datasheet. The flow's LVS target fails as installed and is not called.
+hold slack over both corners, the detailed router's violations, and the block's cells and area
+for the datasheet. The flow's LVS target fails as installed and is not called. The clock trees
+are built of `sg13g2_buf_2` alone, since the fanout limit of 8 leaves a larger buffer nothing to
+drive but its own input load.
+
+The logic's power in lock comes from its own activity. The flow bench writes the routed netlist
+and its typical delays as SDF, runs it in Icarus (`tb/lock_activity.sv`) from reset with both
+presets valid, so the loop closes without calibration, and records a VCD of the 1024 CLK2 cycles
+after LOCK rises, with CLK2 at 100 MHz, FDIV at 200 MHz and the register port idle. OpenSTA
+reads that activity on every pin of the routed block at the kit's typical Liberty corner. The
+bench prints both clocks' rates over the window and the power by group (`lock_power_mw`). Icarus
+reads no escaped names in an SDF, so the netlist and the power run both give the cells and nets
+that have one a numbered plain name (`flow/sim_names.tcl`).
 
 ## Loop model
 
@@ -109,13 +120,17 @@ only) in every bench that holds them, every other block from its schematic, and 
 model comes from the sampled model with its parameters from such block runs at that corner. The
 two channels are N = 31 (6.2 GHz) and N = 32 (6.4 GHz), given as N = 31 / 32. The datasheet,
 `doc/datasheet.rst`, holds every row with its limit, source and run, and the area, power and
-device stress.
+device stress. The logic's power in lock comes from a run of the flow bench on commit 89b7ccf
+outside CI, and the synthesizer's power adds it to the loop's 29.68 mW at N = 31 from the
+sign-off run of 5d2db61, whose circuits are unchanged.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
 | lock on transistors, ten reference cycles after a 150 ps step | 10 of 10 cycles | 10 / 10 | 10 / 10 | 10 / 10 | `loop` |
 | settling run, 2 µs from a 1 ns error with a fitted oscillator and divider: largest deviation from the mean over the last 0.5 µs | 0 to 5 ps | 0.36 / 0.80 ps | 1.11 / 2.03 ps | 0.90 / 0.53 ps | `loop` |
 | supply power of the whole loop in lock | at most 36 mW | 29.7 / 29.5 mW | | | `loop` |
+| power of the routed logic in lock, typical Liberty corner (own row) | at most 36 mW | 4.38 mW | | | `flow` |
+| synthesizer power in lock, the loop's worse channel and the logic (own goal) | at most 36 mW | 34.06 mW | | | `loop`, `flow` |
 | model against transistors on the 150 ps step | at most 20 % (own row 10 %) | 0.87 / 0.88 % | 1.79 / 1.85 % | 2.52 / 1.71 % | `loop` |
 | closed-loop bandwidth after trim (model) | 3.2 to 4.8 MHz | 4.12 / 4.26 | 4.19 / 4.26 | 3.69 / 3.68 | `model` |
 | phase margin after trim (model) | at least 55° | 65.6 / 66.3° | 67.3 / 67.1° | 71.0 / 71.0° | `model` |
