@@ -50,8 +50,10 @@ With the amplitude loop, ``make -j4 crossings`` was started once on commit 71180
 ngspice) and stopped after its first four jobs that missed a row, because it ran without
 ``-k``. The vco bench of that commit still gave its starts from the enable 300 ns, where the
 bench now gives them 500 ns. The outputs are in ``build/crossings/``. The table gives what was
-run, with misses in bold. The crossings ``slow_passives_fast`` and ``fast_passives_slow`` and
-the divider, vco and bias benches at ``fast_hot_low`` were not run in this pass.
+run, with misses in bold. At slow process with fast passives (1.14 V, 125 °C) calibration fails
+the bank search's reach check at N = 31 and ends in CAL_FAIL with the loop open. The crossing
+``fast_passives_slow`` and the divider, vco and bias benches at ``fast_hot_low`` were not run in
+this pass.
 
 .. list-table::
    :header-rows: 1
@@ -101,5 +103,5 @@ the enable. The hold releases ctrl about 80 ns after the bias is up, and code 31
 when the integrator has raised the tail, so the 500 ns that the vco bench now gives its starts
 is needed there as well.
 
-The corners are not closed: ``signoff/pending`` lists the crossings that were not run and the
-misses above as ``crossings``.
+The corners are not closed: ``signoff/pending`` lists the crossings that were not run, the
+calibration that fails at ``slow_passives_fast`` and the misses above as ``crossings``.

@@ -484,8 +484,9 @@ pair (``device_stress``). Figures are from the sign-off run of 5d2db61 (schemati
 
 The largest figure is the tank node's peak above ground in the start's first overshoot at
 fast, which appears as the gate-to-bulk voltage of the core, the varactors and the buffer
-inputs. It stands 5 mV below the limit. The settled tank at the same code peaks at about
-1.54 V there.
+inputs. It stands 5 mV below the limit. At fast process, 1.26 V and 125 °C, and on a re-enable
+soon after a power-down, the start's overshoot exceeds 1.6 V. The settled tank at code 0 peaks
+at about 1.54 V at fast (1.26 V, −40 °C).
 
 Plots
 -----
