@@ -404,8 +404,8 @@ synthesizer as a whole, so the goal ``synthesizer_power_mw`` adds the logic's fi
      - 34.06
      -
 
-The analog figures are from the sign-off run of 5d2db61, and the logic's from a run of the
-``flow`` bench on commit 89b7ccf outside CI. Of the logic's 4.38 mW, 3.17 mW is the flip-flops,
+The figures are from the sign-off run of 02a2f5d, the analog ones from the ``loop`` bench's
+probes and the logic's from the ``flow`` bench. Of the logic's 4.38 mW, 3.17 mW is the flip-flops,
 most of it their clock pins, 1.07 mW the two clock trees and 0.15 mW the gates.
 
 Area
@@ -423,7 +423,7 @@ Area
      - drawn layout, matched by LVS (sign-off run of the ``pumps`` configuration on commit a78fa7a)
    * - ``sugel_ctrl``
      - 187,812
-     - core of the routed block (die 226,633), 5,557 cells with 68,548 µm² of cell area (``flow`` bench on commit 89b7ccf)
+     - core of the routed block (die 226,633), 5,557 cells with 68,548 µm² of cell area (``flow`` bench, sign-off run of 02a2f5d)
    * - ``lpf``
      - 14,329
      - device-area estimate, mostly the cap_cmim of CI and the ladders' decoupling

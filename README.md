@@ -111,18 +111,18 @@ integrated from 10 kHz to 100 MHz. The reference source's own noise is not inclu
 ## Results
 
 The figures below come from one sign-off run of `make signoff` by `.ci/run` on a clean clone of
-commit 5d2db61, with nothing else running on a machine with 8 cores. `signoff/pumps.toml` gave
-SIGNOFF OPEN, with only its two listed wiring rows open. `signoff/sugel.toml` gave SIGNOFF FAIL
-on one item that was then mended: the pending row of `loop_vi_step`, which now meets its limit at
-every corner and was removed. All four planted faults were caught (three in `signoff/sugel.toml`, the layout fault in `signoff/pumps.toml`). The whole of CI took 3009 s of wall time. The figures are ngspice
-simulations with the kit's models. The pumps come from their extracted layout (capacitance
+commit 02a2f5d, with nothing else running on a machine with 8 cores. `signoff/pumps.toml` gave
+SIGNOFF OPEN, with only its two listed wiring rows open, and `signoff/sugel.toml` gave SIGNOFF
+OPEN, with only its listed rows open. All four planted faults were caught (three in
+`signoff/sugel.toml`, the layout fault in `signoff/pumps.toml`). The whole of CI took 3528 s of
+wall time. The figures are ngspice simulations with the kit's models, except the logic's, which
+come from its routed netlist. The pumps come from their extracted layout (capacitance
 only) in every bench that holds them, every other block from its schematic, and a row marked
 model comes from the sampled model with its parameters from such block runs at that corner. The
 two channels are N = 31 (6.2 GHz) and N = 32 (6.4 GHz), given as N = 31 / 32. The datasheet,
 `doc/datasheet.rst`, holds every row with its limit, source and run, and the area, power and
-device stress. The logic's power in lock comes from a run of the flow bench on commit 89b7ccf
-outside CI, and the synthesizer's power adds it to the loop's 29.68 mW at N = 31 from the
-sign-off run of 5d2db61, whose circuits are unchanged.
+device stress. The synthesizer's power is the goal `synthesizer_power_mw` of that run, the
+loop's 29.68 mW at N = 31 and the logic's 4.38 mW.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -140,7 +140,7 @@ sign-off run of 5d2db61, whose circuits are unchanged.
 | static phase error, 16 mismatch samples, mean ± 3σ | −30 to 30 ps | | −27.7 / +20.3 ps | | `spe` |
 | overlap of adjacent bank codes | at least 30 % of a step | 222 % | 162 % | 249 % | `vco` |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
-| logic setup and hold slack at the kit's slow and fast corners, 5 % derate (routed) | at least 0 ns | 1.039, 0.094 ns | | | `flow` |
+| logic setup and hold slack at the kit's slow and fast corners, 5 % derate (routed) | at least 0 ns | 0.867, 0.109 ns | | | `flow` |
 | logic router violations | 0 | 0 | | | `flow` |
 | PFD reset overlap (own row, R1, L7) | 120 to 250 ps | 173.4 ps | 222.8 ps | 133.0 ps | `pfd` |
 | input error for equal UP and DN widths (own row, S2) | −2 to 2 ps | 0.77 ps | 0.88 ps | 0.66 ps | `pfd` |
@@ -156,16 +156,16 @@ sign-off run of 5d2db61, whose circuits are unchanged.
 | VI step per cycle against the model (own row, R8, S4) | within 5 % | +2.7 / +1.8 % | +4.4 / +4.9 % | +4.1 / +3.8 % | `loop` |
 | divider periods with a wrong count, driven 3 % beyond the oscillator's range (own row, L5) | 0 | 0 | 0 | 0 | `divider` |
 | divider at slow process and −40 °C, periods with a wrong count (own row, S6) | 0 | | 0 | | `divider` |
-| largest terminal voltage of the oscillator's devices from the enable through the settled state (own row, S6, S9) | at most 1.6 V | 1.522 V | 1.443 V | 1.595 V | `vco` |
+| largest terminal voltage of the oscillator's devices from the enable through the settled state (own row, S6, S9) | at most 1.6 V | 1.521 V | 1.443 V | 1.595 V | `vco` |
 | tank amplitude over −40 to 125 °C, codes 0 and 31 (own row, S10) | within 10 % | 3.21 % | 3.50 % | 3.39 % | `vco` |
 
 The drawn pumps' own row is in the pump layout section below. Missed figures are in bold and
-stand in `signoff/pending` with their reasons. The static phase error is −1.7 ps in the mean
-with a sigma of 8.4 ps over the 16 samples (the plan's budget is 5.5 ps, listed), and the model
-bench predicts +0.4 / +1.5 ps at slow from the pumps' zero-width charges. On nominal devices the
-spe bench's calibration gives bank codes 15 and 11, PTRIM 18 and 17 and ITRIM 19 and 18 at slow
-(N = 31 / 32). The jitter is dominated by the bias cell's flicker noise reaching the oscillator's tail
-(43 % of the variance), then the proportional (21 %) and integral (13 %) pumps.
+stand in `signoff/pending` with their reasons. The static phase error is −3.7 ps in the mean
+with a sigma of 8.0 ps over the 16 samples (the plan's budget is 5.5 ps, listed), and the model
+bench predicts −1.7 / −0.7 ps at slow from the pumps' zero-width charges. On nominal devices the
+spe bench's calibration gives bank codes 14 and 10, PTRIM 15 and 14 and ITRIM 23 and 21 at slow
+(N = 31 / 32). The jitter is dominated by the amplitude loop's own noise (55 / 58 % of the
+variance), then the proportional (13 / 12 %) and integral (8 / 7 %) pumps.
 
 The loop bench calibrates the bank code and both trims as the logic does, through the model
 bench's block runs, presets VI from two tank runs at the loop's own time step, and runs the whole
@@ -192,15 +192,17 @@ at the corner, and emits FDIV with no carrier. It starts from the calibrated cod
 phase error, runs 2 µs with the trapezoidal rule, and reads the largest deviation of the phase
 error from its mean over the last 0.5 µs.
 
-In the sign-off run of 5d2db61 a loop point took 11.9 to 13.1 CPU-minutes with its settling run
-(2.6 to 2.9 of them), a vco corner 20.5 to 23.5 (the nine-point tuning table, the amplitude
-loop's settles at three temperatures and two 500 ns starts from the enable), a noise point 7.3
-to 7.4, a model point 4.2 to 4.7, a c2 corner 6.5 to 7.4, a spur point 3.7 to 4.1, a divider
-corner 1.6 to 3.9, a charge corner 0.8, the spe bench 7.6 for its 16 samples (one calibration,
-shared), the logic bench 1.2 and the flow 6.1. The command benches of `signoff/sugel.toml` took
-252 CPU-minutes against the budget of 150, which stands in `signoff/pending`. About 100 of them
-are the amplitude loop's settles and starts, which every bench that runs the oscillator now
-makes.
+In the sign-off run of 02a2f5d a loop point took 15.5 to 17.7 CPU-minutes with its settling run
+(3.3 to 3.9 of them), a vco corner 24.6 to 27.5 (the nine-point tuning table, the amplitude
+loop's settles at three temperatures and two 500 ns starts from the enable), a noise point 8.4
+to 8.5, a model point 4.9 to 5.8, a c2 corner 7.2 to 8.2, a spur point 4.2 to 4.5, a divider
+corner 1.7 to 4.1, a charge corner 0.8 to 0.9, the spe bench 7.9 for its 16 samples (one
+calibration, shared), the logic bench 1.3 and the flow 8.3 with its gate-level lock run. The
+command benches of `signoff/sugel.toml` took 305 CPU-minutes against the budget of 150, which
+stands in `signoff/pending`. The sign-off run of 5d2db61, whose benches differ only in the flow's,
+took 252 on the same kind of machine, so the same benches read 15 to 35 % higher here. About 100
+of them are the amplitude loop's settles and starts, which every bench that runs the oscillator
+now makes.
 
 The plots are made by `make plots` (`doc/plots.py`) from the sign-off run of 5d2db61: the tuning
 curves from the `vco` bench at typical, slow and fast (nine VI points a code), the lock transient
