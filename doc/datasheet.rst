@@ -539,8 +539,9 @@ stand in ``signoff/pending`` with their attempts. Figures are from the sign-off 
      - the DAC rows' drains and source tracks on each node
    * - corner crossings
      - run in part with the amplitude loop (``doc/crossings.rst``)
-     - two crossings not run; code 31's start at slow and −40 °C needs the bench's 500 ns
+     - at slow process with fast passives calibration ends in CAL_FAIL with the loop open;
+       one crossing not run; code 31's start at slow and −40 °C needs the bench's 500 ns
 
 The static phase error is met with a sigma of 8.0 ps against the plan's 5.5 ps, the amplitude
-loop draws about 0.56 mW against the plan's 0.3 mW, and the CI run took 252 CPU-minutes of
-command benches against the plan's 150. These stand in the pending list as budgets.
+loop draws about 0.56 mW against the plan's 0.3 mW, and the sign-off run of 02a2f5d took 305
+CPU-minutes of command benches against the plan's 150. These stand in the pending list as budgets.
