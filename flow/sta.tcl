@@ -1,12 +1,7 @@
 # one corner loaded at a time, as sign-off reads it
+source [file join [file dirname [info script]] routed.tcl]
 set corner $::env(STA_CORNER)
-set results $::env(STA_RESULTS)
-
-read_liberty $::env(STA_LIBERTY)
-read_db $results/6_final.odb
-read_sdc $::env(STA_SDC)
-set_propagated_clock [all_clocks]
-read_spef $results/6_final.spef
+load_routed
 report_parasitic_annotation
 
 # outputs with no net, such as the clock tree's dummy loads, are the only

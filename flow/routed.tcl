@@ -1,3 +1,13 @@
+# the routed block at one Liberty corner, with the flow's parasitics
+proc load_routed {} {
+    set results $::env(STA_RESULTS)
+    read_liberty $::env(STA_LIBERTY)
+    read_db $results/6_final.odb
+    read_sdc $::env(STA_SDC)
+    set_propagated_clock [all_clocks]
+    read_spef $results/6_final.spef
+}
+
 # Icarus can't read escaped names in an SDF, so every instance and internal
 # net whose name is not a plain identifier takes a numbered one; the order is
 # by name, so the netlist step and the power step give the same names

@@ -68,7 +68,7 @@ after LOCK rises, with CLK2 at 100 MHz, FDIV at 200 MHz and the register port id
 reads that activity on every pin of the routed block at the kit's typical Liberty corner. The
 bench prints both clocks' rates over the window and the power by group (`lock_power_mw`). Icarus
 reads no escaped names in an SDF, so the netlist and the power run both give the cells and nets
-that have one a numbered plain name (`flow/sim_names.tcl`).
+that have one a numbered plain name (`flow/routed.tcl`).
 
 ## Loop model
 
